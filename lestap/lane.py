@@ -1,0 +1,399 @@
+"""Lane bench: codes from short transistor runs, then PRBS7 through the whole lane."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lestap import measure
+from lestap.netlist import logical_lines, strip_subcircuits
+from lestap.spice import Folder, SpiceError, measured, setting
+
+ROOT = Path.cwd()
+UI = 100e-12
+PERIOD = 2 * UI
+WORD = 8 * UI
+PULSE_BIT = 30                 # even, so the pulse lands on a CKD rising edge
+TX_START = 0.0
+CLOCK_START = 0.0
+EDGE_CODES = 16                # CKE is CKD shifted by half a UI
+DEFAULT_BOOST = (7, 7)
+LEAD_BITS = 40                 # warm-up before the compared window
+PRBS_BITS = 210
+
+CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
+             "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
+             "tapbpos0 tapbpos1 tapbsign tapbmag0 tapbmag1 tapbmag2 tapbmag3 tapbmag4 "
+             "thsign th0 th1 th2 th3 th4").split()
+INTERP_PINS = [f"t{index}" for index in range(16)] + ["si", "sq"]
+OUTPUTS = [f"ev{index}" for index in range(4)] + [f"od{index}" for index in range(4)]
+# Word framings: even bit first, or odd bit first. Which holds depends on where the
+# dividers start the 8-bit groups, so the bench takes the one that fits.
+FRAMINGS = ([0, 2, 4, 6, 1, 3, 5, 7], [1, 3, 5, 7, 0, 2, 4, 6])
+
+
+# CODES
+
+def interp_controls(code):
+    """Thermometer and sign controls of the glitch-free interpolator."""
+    if not 0 <= code < 64:
+        raise ValueError("interpolator code must be 0..63")
+    quadrant, step = divmod(code, 16)
+    weight_q = step if quadrant % 2 == 0 else 16 - step
+    thermometer = [1 if unit < weight_q else 0 for unit in range(16)]
+    sign_i = 1 if quadrant in (0, 3) else 0
+    sign_q = 1 if quadrant in (0, 1) else 0
+    return thermometer + [sign_i, sign_q]
+
+
+def tap_pins(position, code):
+    """pos1 pos0 = k - 2, then sign and 5-bit magnitude."""
+    if not 2 <= position <= 5 or not -31 <= code <= 31:
+        raise ValueError("tap position 2..5 and code -31..31")
+    select = position - 2
+    magnitude = abs(code)
+    return [select & 1, select >> 1, 1 if code >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5)]
+
+
+def lane_codes(boost, tap_a, tap_b, threshold, data_code):
+    codes = [(boost[0] >> bit) & 1 for bit in range(3)] + [(boost[1] >> bit) & 1 for bit in range(3)]
+    codes += tap_pins(*tap_a) + tap_pins(*tap_b)
+    magnitude = abs(threshold)
+    codes += [1 if threshold >= 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5)]
+    edge_code = (data_code + EDGE_CODES) % 64
+    return codes + interp_controls(data_code) + interp_controls(edge_code)
+
+
+# BENCH SOURCES
+
+def static_sources(names, values):
+    lines = []
+    for name, value in zip(names, values):
+        lines.append(f"v{name} {name}_s 0 {{{'vdd' if value else '0'}}}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return "\n".join(lines)
+
+
+def tx_source(bits, edge=30e-12):
+    """Differential EMF +-400 mV from 50 ohm a side, DC coupled at the receiver's
+    common mode so that a long run rests at V_DC as in training."""
+    def pwl(sign):
+        points, level = [], None
+        for index, bit in enumerate(bits):
+            value = sign * (0.2 if bit else -0.2)
+            start = TX_START + index * UI
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points += [(start, level), (start + edge, value)]
+            level = value
+        return " ".join(f"{time:.4e} {value:.3f}" for time, value in points)
+    return "\n".join([
+        "vtxcm txcm 0 {0.62*vcc}",
+        f"vtxp txp0 txcm pwl({pwl(+1)})", "rtxp txp0 txp 50",
+        f"vtxn txn0 txcm pwl({pwl(-1)})", "rtxn txn0 txn 50",
+    ])
+
+
+def clock_sources():
+    """I and Q at 5 GHz, collector level, 20 ps edges, 50 ohm a side."""
+    lines = []
+    for name, delay in (("ckip", 0.0), ("ckin", UI), ("ckqp", UI / 2), ("ckqn", 1.5 * UI)):
+        start = CLOCK_START + delay
+        lines.append(f"v{name} {name}_s 0 pulse({{vcc-0.3}} {{vcc}} {start:.4e} 20p 20p 80p 200p)")
+        lines.append(f"r{name} {name}_s {name} 50")
+    return "\n".join(lines)
+
+
+def supplies():
+    return "\n".join([
+        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
+        "iref vdd irefpin 100u",
+    ])
+
+
+def lane_instance(codes):
+    pins = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "irefpin"] + CODE_PINS
+    pins += ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+    pins += [f"{name}{side}" for name in OUTPUTS for side in "pn"]
+    pins += ["vcc", "vdd", "0"]
+    code_names = CODE_PINS + ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+    return static_sources(code_names, codes) + "\nxlane " + " ".join(pins) + " lane"
+
+
+# DECKS
+
+def bias_units(lane_text):
+    """Bias outputs tied to each ibias net of the lane, from its xbias line."""
+    for line in logical_lines(lane_text):
+        words = line.split()
+        if words[0].lower() == "xbias":
+            outputs = words[2:-3]
+            return {net: outputs.count(net) for net in set(outputs) if not net.startswith("spare")}
+    raise SpiceError("the lane has no xbias instance")
+
+
+class LaneBench:
+    def __init__(self, folder, standins=()):
+        self.folder = folder
+        cells = folder.netlist.read_text()
+        self.library = ""
+        if standins:
+            cells = strip_subcircuits(cells, standins)
+            self.library = f".include {ROOT / 'dev' / 'standins.sp'}\n"
+        (folder.path / "lane_cells.spice").write_text(cells)
+        self.library = (f".include {folder.path / 'lane_cells.spice'}\n" + self.library
+                        + f".include {ROOT / 'spice' / 'cml_demux14.sp'}\n"
+                        + f".include {ROOT / 'spice' / 'lane.sp'}\n"
+                        + f".include {ROOT / 'channel' / 'channel.sp'}\n")
+
+    def deck(self, bits, codes, stop, saves, name, control=()):
+        body = "\n".join([
+            self.library, supplies(), clock_sources(), tx_source(bits),
+            "xchannel txp txn padp padn channel",
+            lane_instance(codes),
+            ".options method=gear",
+            ".control",
+            f"tran 0.5p {stop:.4e} 0 1p",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(saves),
+            "meas tran ivcc avg i(vvcc) from=2n",
+            "meas tran ivdd avg i(vvdd) from=2n",
+            *control,
+            ".endc",
+        ])
+        log = self.folder.run(name, body)
+        return self.folder.table(f"{name}.txt"), log
+
+    def phase_table(self):
+        """CKD rising edge against the bench I clock for all 64 codes, clock path alone."""
+        units = bias_units((ROOT / "spice" / "lane.sp").read_text())
+        pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
+        lines = [self.library, supplies(), clock_sources()]
+        lines += [f"i{pin} vdd {pin} {units[pin] * 100}u" for pin in pins]
+        names = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+        lines.append(static_sources(names, interp_controls(0) + interp_controls(EDGE_CODES)))
+        lines.append("xclocks ckip ckin ckqp ckqn " + " ".join(names)
+                     + " ckdp ckdn ckep cken " + " ".join(pins) + " vcc vdd 0 lane_clocks")
+        lines.append("iload vdd nload 300u")
+        lines.append("xloadbias nload 0 cml_bias n=3")
+        for index in range(7):
+            lines.append(f"xloadd{index} ckdp ckdn fd{index}p fd{index}n nload vcc 0 cml_follower")
+        for index in range(3):
+            lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
+        lines += [".options method=gear", ".control"]
+        for code in range(64):
+            for pin, value in zip(names, interp_controls(code) + interp_controls((code + EDGE_CODES) % 64)):
+                lines.append(f"alter v{pin} dc = {float(setting('SIGNOFF_VDD')) if value else 0.0}")
+            lines.append("tran 0.5p 1.0n 0 1p")
+            lines.append("meas tran tckd when v(ckdp)=v(ckdn) rise=1 from=0.6n")
+        lines.append(".endc")
+        log = self.folder.run("phase_table", "\n".join(lines))
+        crossings = [float(line.split()[2]) for line in log.splitlines()
+                     if line.split()[:2] == ["tckd", "="]]
+        if len(crossings) != 64:
+            raise SpiceError(f"phase table has {len(crossings)} of 64 codes")
+        phase = np.unwrap(np.array(crossings) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
+        return phase - phase[0]
+
+    def pulse(self, codes, name):
+        """Isolated '1' at PULSE_BIT on a '0' baseline."""
+        bits = np.zeros(PULSE_BIT + 60, dtype=int)
+        bits[PULSE_BIT] = 1
+        stop = (PULSE_BIT + 45) * UI
+        saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(padp)", "v(padn)",
+                 "v(xlane.ckdp)", "v(xlane.ckdn)"]
+        return self.deck(bits, codes, stop, saves, name)[0]
+
+    def prbs(self, codes, bits):
+        stop = len(bits) * UI
+        saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)",
+                 "v(xlane.e0p)", "v(xlane.e0n)", "v(xlane.o0p)", "v(xlane.o0n)",
+                 "v(xlane.k5ip)", "v(xlane.k5in)", "v(xlane.k5qp)", "v(xlane.k5qn)",
+                 "v(xlane.k25ip)", "v(xlane.k25in)"]
+        saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
+        return self.deck(bits, codes, stop, saves, "prbs")
+
+
+# PULSE RESPONSE
+
+def pulse_response(wave):
+    """Peak time and h(t) = (v - baseline) / 2 at the summer output."""
+    time = wave["time"]
+    summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
+    launch = TX_START + PULSE_BIT * UI
+    quiet = (time > launch - 10 * UI) & (time < launch)
+    if not quiet.any():
+        raise SpiceError("no baseline before the pulse")
+    baseline = float(np.median(summer[quiet]))
+    response = (summer - baseline) / 2
+    after = time > launch
+    peak = int(np.argmax(np.where(after, response, -np.inf)))
+    return time[peak], time, response, baseline
+
+
+def cursors(peak_time, time, response, first=-2, last=10):
+    instants = peak_time + UI * np.arange(first, last + 1)
+    return dict(zip(range(first, last + 1), measure.sample(time, response, instants)))
+
+
+def rising_crossings(wave, plus, minus, after):
+    times = measure.crossings(wave["time"], wave[plus] - wave[minus], direction=+1)
+    times = times[times > after]
+    if times.size < 3:
+        raise SpiceError(f"clock {plus} does not run")
+    return times
+
+
+def circular(delta, period):
+    return (delta + period / 2) % period - period / 2
+
+
+def choose_taps(h, step_mv_per_code):
+    """The two largest |h[k]|, k = 2..5, with codes that cancel them."""
+    ranked = sorted(range(2, 6), key=lambda k: -abs(h[k]))[:2]
+    taps = []
+    for k in sorted(ranked):
+        code = int(np.clip(np.round(-h[k] * 1e3 / step_mv_per_code), -31, 31))
+        taps.append((k, code))
+    return taps
+
+
+def main():
+    folder = Folder.from_environment()
+    standins = [name for name in os.environ.get("LESTAP_STANDINS", "").split(",") if name]
+    corner = setting("SIGNOFF_CORNER")
+    bench = LaneBench(folder, standins)
+    if standins:
+        print(f"development run with stand-ins for: {' '.join(standins)}")
+    boost = tuple(int(value) for value in os.environ.get("LESTAP_BOOST", "").split(",") if value) or DEFAULT_BOOST
+
+    # SAMPLING PHASE FROM THE PULSE RESPONSE
+    table = bench.phase_table()
+    start_code = 0
+    idle = lane_codes(boost, (2, 0), (4, 0), 0, start_code)
+    wave = bench.pulse(idle, "pulse")
+    peak, time, response, baseline = pulse_response(wave)
+    clock = rising_crossings(wave, "v(xlane.ckdp)", "v(xlane.ckdn)", 2e-9)
+    lane_edge = clock[0] + float(np.median(circular(clock - clock[0], PERIOD)))
+    edges = lane_edge + table - table[start_code]
+    data_code = int(np.argmin(np.abs(circular(peak - edges, PERIOD))))
+
+    pad = wave["v(padp)"] - wave["v(padn)"]
+    launch = TX_START + PULSE_BIT * UI
+    quiet = (time > launch - 10 * UI) & (time < launch)
+    vdc_pad = -float(np.median(pad[quiet]))
+    vdc_summer = -baseline
+
+    # TAP STEP, FROM A SECOND PULSE WITH THE TAPS AT OPPOSITE FULL SCALE
+    # Opposite signs leave the baseline where it was, so the pulse still reads '1'.
+    h = cursors(peak, time, response)
+    probe = lane_codes(boost, (2, 31), (4, -31), 0, data_code)
+    wave_taps = bench.pulse(probe, "pulse_taps")
+    peak_taps, time_taps, response_taps, _ = pulse_response(wave_taps)
+    h_taps = cursors(peak_taps, time_taps, response_taps)
+    step = np.mean([(h_taps[2] - h[2]) * 1e3 / 31, (h[4] - h_taps[4]) * 1e3 / 31])
+    if abs(step) < 0.1:
+        raise SpiceError(f"tap step of {step:.3f} mV per code: the taps do not act")
+    taps = choose_taps(h, step)
+
+    for k in range(-2, 11):
+        print(f"pulse h{k} {h[k] * 1e3:.2f} mV")
+    print(f"tap step {step:.3f} mV per code, taps {taps}, data code {data_code}")
+
+    # PRBS7 THROUGH THE LANE
+    bits = measure.prbs7(PRBS_BITS)
+    codes = lane_codes(boost, taps[0], taps[1], 0, data_code)
+    wave, log = bench.prbs(codes, bits)
+    report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer)
+
+
+def report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer):
+    time = wave["time"]
+    summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
+    delay = peak - (TX_START + PULSE_BIT * UI)
+    first = LEAD_BITS
+    last = int((time[-1] - delay) / UI) - 2
+    symbols = bits[first:last]
+    first_instant = TX_START + first * UI + delay
+
+    # EYE AT THE SUMMER
+    height, width, centre = measure.eye_height_width(time, summer, symbols, first_instant, UI)
+
+    # SAMPLING INSTANT AND RESIDUAL
+    clock = measure.crossings(time, wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"])
+    clock = clock[clock > first_instant - UI]
+    sampling = float(np.median(circular(clock - first_instant, UI)))
+    levels = measure.sample(time, summer, first_instant + sampling + UI * np.arange(symbols.size))
+    h, offset, rms = measure.fit_pulse_response(levels, symbols, 2, 10)
+
+    # BITS AT THE DEMUX OUTPUTS
+    errors, compared = compare_outputs(wave, bits, delay)
+
+    power = -(measured(log, "ivcc") * float(setting("SIGNOFF_VCC"))
+              + measured(log, "ivdd") * float(setting("SIGNOFF_VDD")))
+
+    print(f"errors = {errors}")
+    print(f"bits = {compared}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.3f}")
+    print(f"residual_a_mv = {h[taps[0][0]] * 1e3:.3f}")
+    print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
+    print(f"vdc_pad_mv = {vdc_pad * 1e3:.1f}")
+    print(f"vdc_summer_mv = {vdc_summer * 1e3:.1f}")
+    print(f"sampling_offset_ui = {(sampling - centre) / UI:.3f}")
+    print(f"lane_power_mw = {power * 1e3:.1f}")
+    print(f"fit_rms_mv = {rms * 1e3:.3f}")
+    plot_eye(time, summer, first_instant, centre, symbols.size)
+
+
+def compare_outputs(wave, bits, delay):
+    """Sample the eight outputs once a word in their common stable window."""
+    time = wave["time"]
+    start = TX_START + (LEAD_BITS + 8) * UI + delay
+    columns, edges = {}, []
+    for name in OUTPUTS:
+        signal = wave[f"v({name}p)"] - wave[f"v({name}n)"]
+        columns[name] = signal
+        found = measure.crossings(time, signal)
+        edges.extend(found[found > start])
+    if not edges:
+        raise SpiceError("the demux outputs never change")
+    phase = np.array(edges) % WORD
+    candidates = np.linspace(0, WORD, 161)[:-1]
+    margin = [np.min(np.abs(circular(phase - candidate, WORD))) for candidate in candidates]
+    best = candidates[int(np.argmax(margin))]
+    instants = start + ((best - start) % WORD) + WORD * np.arange(int((time[-1] - start) / WORD))
+    instants = instants[instants < time[-1] - 20e-12]
+    outputs = [(measure.sample(time, columns[name], instants) > 0).astype(int) for name in OUTPUTS]
+    results = [measure.compare_words(bits, outputs, framing, len(bits)) for framing in FRAMINGS]
+    errors, _, compared = min(results, key=lambda result: result[0])
+    return errors, compared
+
+
+def plot_eye(time, summer, first_instant, centre, count):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for index in range(count - 1):
+        middle = first_instant + centre + index * UI
+        window = (time > middle - UI) & (time < middle + UI)
+        axes.plot((time[window] - middle) / UI, summer[window] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("summer output (mV, differential)")
+    axes.set_title(f"Summer-output eye, transistor lane, {setting('SIGNOFF_CORNER')}")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(setting("SIGNOFF_DIR")) / "eye.png")
+
+
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, measure.MeasureError) as problem:
+        print(f"lane bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+"""Measurements on lane waveforms: PRBS, bit comparison, eye and pulse-response fit."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# PRBS
+
+def prbs7(count, state=0x7F):
+    """x^7 + x^6 + 1, period 127, as 0/1 integers."""
+    if not 0 < state < 128:
+        raise MeasureError("PRBS7 state must be 1..127")
+    bits = np.empty(count, dtype=int)
+    for index in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits[index] = new
+    return bits
+
+
+# BIT COMPARISON
+
+def compare_words(sent, outputs, positions, max_offset):
+    """Compare demux outputs with the bits sent.
+
+    outputs[j][m] is the bit read from output j in word m; positions[j] is the
+    place of output j inside the word (0..width-1, earliest first). Word m,
+    place p carries sent[offset + width*m + p] for one offset, found by search
+    over 0..max_offset. Returns (errors, offset, bits).
+    """
+    sent = _bits(sent, "sent")
+    outputs = [_bits(column, "output") for column in outputs]
+    if not outputs or len(outputs) != len(positions):
+        raise MeasureError("one position is needed for each output")
+    width = len(outputs)
+    if sorted(positions) != list(range(width)):
+        raise MeasureError("positions must be a permutation of 0..width-1")
+    words = len(outputs[0])
+    if any(len(column) != words for column in outputs) or words == 0:
+        raise MeasureError("every output needs the same, nonzero number of words")
+
+    received = np.zeros((words, width), dtype=int)
+    for column, place in zip(outputs, positions):
+        received[:, place] = column
+    received = received.reshape(-1)
+    serial_index = np.arange(received.size)
+
+    best = None
+    for offset in range(max_offset + 1):
+        index = serial_index + offset
+        if index[-1] >= sent.size:
+            break
+        errors = int(np.count_nonzero(sent[index] != received))
+        if best is None or errors < best[0]:
+            best = (errors, offset)
+    if best is None:
+        raise MeasureError("no offset keeps the comparison inside the bits sent")
+    return best[0], best[1], int(received.size)
+
+
+def _bits(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a nonempty list of bits")
+    if not np.isin(array, (0, 1)).all():
+        raise MeasureError(f"{name} holds values other than 0 and 1")
+    return array.astype(int)
+
+
+# SAMPLING A WAVEFORM
+
+def sample(time, value, instants):
+    """Linear interpolation of a waveform; fails outside the simulated span."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != value.size:
+        raise MeasureError("waveform needs matching time and value arrays")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("waveform time must increase")
+    if not np.isfinite(value).all():
+        raise MeasureError("waveform holds values that are not finite")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("sampling instant outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def crossings(time, value, level=0.0, direction=0):
+    """Linear-interpolated times where value crosses level (+1 rising, -1 falling, 0 both)."""
+    time = np.asarray(time, dtype=float)
+    shifted = np.asarray(value, dtype=float) - level
+    above = shifted > 0
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    left, right = shifted[change], shifted[change + 1]
+    return time[change] + (time[change + 1] - time[change]) * left / (left - right)
+
+
+# EYE
+
+def eye_opening(time, value, symbols, first_instant, unit_interval, phases):
+    """Inner eye at each phase: lowest '1' level minus highest '0' level.
+
+    symbols[n] (0/1) is the bit whose sample nominally falls at
+    first_instant + n*unit_interval; phases are offsets from that instant.
+    """
+    symbols = _bits(symbols, "symbols")
+    ones, zeros = symbols == 1, symbols == 0
+    if not ones.any() or not zeros.any():
+        raise MeasureError("the eye needs both ones and zeros")
+    base = first_instant + unit_interval * np.arange(symbols.size)
+    opening = []
+    for phase in phases:
+        levels = sample(time, value, base + phase)
+        opening.append(levels[ones].min() - levels[zeros].max())
+    return np.array(opening)
+
+
+def eye_height_width(time, value, symbols, first_instant, unit_interval, steps=64):
+    """Eye height (best phase) and width (phases with an open eye, in UI).
+
+    Phases span two UI centred on first_instant, so that a late or early eye
+    is not cut off. The width counts the contiguous open region around the
+    best phase; steps is the number of phases in one UI.
+    """
+    phases = (np.arange(2 * steps + 1) / steps - 1.0) * unit_interval
+    opening = eye_opening(time, value, symbols, first_instant, unit_interval, phases)
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    if height <= 0:
+        return height, 0.0, float(phases[best])
+    low = best
+    while low > 0 and opening[low - 1] > 0:
+        low -= 1
+    high = best
+    while high < len(phases) - 1 and opening[high + 1] > 0:
+        high += 1
+    left = _edge(phases, opening, low, -1)
+    right = _edge(phases, opening, high, +1)
+    centre = 0.5 * (left + right)
+    return height, (right - left) / unit_interval, centre
+
+
+def _edge(phases, opening, index, step):
+    """Phase where the opening falls to zero beyond index, interpolated."""
+    outside = index + step
+    if outside < 0 or outside >= len(phases):
+        return phases[index]
+    inside_value, outside_value = opening[index], opening[outside]
+    fraction = inside_value / (inside_value - outside_value)
+    return phases[index] + fraction * (phases[outside] - phases[index])
+
+
+# PULSE-RESPONSE FIT
+
+def fit_pulse_response(levels, symbols, precursors, postcursors):
+    """Least-squares h[k], k = -precursors..postcursors, with symbols as +-1.
+
+    levels[n] is the sampled signal for bit n; returns (h, offset, rms residual).
+    """
+    symbols = _bits(symbols, "symbols")
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != symbols.size:
+        raise MeasureError("one level is needed for each symbol")
+    signed = 2.0 * symbols - 1.0
+    taps = np.arange(-precursors, postcursors + 1)
+    first, last = postcursors, symbols.size - precursors
+    rows = last - first
+    if rows <= taps.size + 1:
+        raise MeasureError("too few symbols for the fit")
+    matrix = np.ones((rows, taps.size + 1))
+    for column, k in enumerate(taps):
+        matrix[:, column] = signed[first - k:last - k]
+    target = levels[first:last]
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the pattern does not determine every tap")
+    residual = target - matrix @ solution
+    response = dict(zip(taps.tolist(), solution[:-1]))
+    return response, float(solution[-1]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+# WORST CASE
+
+def worst(values, key=lambda value: value):
+    """The entry with the smallest key; fails on an empty list."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick a worst case from")
+    return min(values, key=key)

@@ -1,0 +1,123 @@
+* CTLE STAGE
+* Each boost bit steers its tail units between a peaking pair and a flat pair that are identical
+* at DC, so the DC gain is the same at every code.
+.subckt ctle_stage inp inn outp outn boost0 boost1 boost2 ibias vcc vdd vss  $ ibias 5 x 100 uA
+
+* BIAS REFERENCE
+* Built from the same 100 uA unit as every tail (Nx=1, rppd, on nMOS), so the switch drop cancels.
+xqref ibias ibias refe vss npn13G2 Nx=1 m=5  $ 5 units of 100 uA
+xrref refe refs vss rppd w=0.5u l=1.28u m=5  $ about 80 mV degeneration per unit
+xmref refs vdd vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=5  $ replica of the tail switches
+
+* CASCODE BIAS
+* Cascode bases at 0.9 vcc split the 1.8 V from pair emitter to load between two devices at ff_cold.
+xrcu vcc vcas vss rppd w=4.5u l=43.5u  $ 2.5 kohm, 0.1 mA divider
+xrcd vcas vss vss rppd w=0.5u l=43.5u  $ 22.5 kohm, same l so the ratio holds
+xccas vcas vss cap_cmim w=25u l=25u  $ about 1 pF, AC ground for the cascode bases
+
+* LOADS AND CASCODES
+* RL is rppd with an rsil fifth on top. The rsil's +3100 ppm/K offsets the rise of 2/gm with
+* temperature, which would otherwise move the DC gain by 0.7 dB between ss_hot and ff_cold.
+xrsp vcc topp vss rsil w=4u l=9.6u  $ RL temperature trim, about 19 ohm
+xrsn vcc topn vss rsil w=4u l=9.6u  $ matched to xrsp
+xrlp topp loadp vss rppd w=7.64u l=2u  $ RL, same l as RE so the ratio holds over corners
+xrln topn loadn vss rppd w=7.64u l=2u  $ matched to xrlp
+xqcp loadp vcas sump vss npn13G2 Nx=1  $ takes the full 1.4 mA side current
+xqcn loadn vcas sumn vss npn13G2 Nx=1  $ matched to xqcp
+cwlp loadp vss 6f  $ estimated wire load
+cwln loadn vss 6f  $ estimated wire load
+
+* The unbypassed halves give the peaking pairs of bits 0 and 1 the same share of emitter
+* impedance left at high frequency as bit 2 has from its own re and 2/gm. Without them the
+* code 3 to 4 step shrank to 0.6 dB at ss_hot.
+
+* BIT 0, 1 OF 7 TAIL UNITS
+xqpkp0 sumn inp pkp0 vss npn13G2 Nx=1  $ 200 uA, Nx=1 keeps the pad capacitance down
+xqpkn0 sump inn pkn0 vss npn13G2 Nx=1  $ matched
+xrupkp0 pkp0 pkap0 vss rppd w=6.79u l=2u  $ unbypassed half, about 86 ohm
+xrupkn0 pkn0 pkan0 vss rppd w=6.79u l=2u  $ matched
+xrpk0 pkap0 pkan0 vss rppd w=0.516u l=2u  $ RE less the unbypassed part
+xcpk0 pkap0 pkan0 cap_cmim w=9.2u l=9.2u  $ CE, sets the zero with RE
+xtpkp0 pkp0 ibias pktp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
+xtpkn0 pkn0 ibias pktn0 vss npn13G2 Nx=1 m=2  $ matched
+xrtpkp0 pktp0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xrtpkn0 pktn0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xmspk0 pks0 boostbuf0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
+xqflp0 sumn inp flp0 vss npn13G2 Nx=1  $ 200 uA a side
+xqfln0 sump inn fln0 vss npn13G2 Nx=1  $ matched
+xrfl0 flp0 fln0 vss rppd w=0.447u l=2u  $ RE, with re and 2/gm 1/7 of the stage's transconductance
+xtflp0 flp0 ibias fltp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
+xtfln0 fln0 ibias fltn0 vss npn13G2 Nx=1 m=2  $ matched
+xrtflp0 fltp0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xrtfln0 fltn0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xmsfl0 fls0 boostbar0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
+
+* BIT 1, 2 OF 7 TAIL UNITS
+xqpkp1 sumn inp pkp1 vss npn13G2 Nx=1  $ 400 uA a side
+xqpkn1 sump inn pkn1 vss npn13G2 Nx=1  $ matched
+xrupkp1 pkp1 pkap1 vss rppd w=20u l=2u  $ unbypassed half, about 29 ohm
+xrupkn1 pkn1 pkan1 vss rppd w=20u l=2u  $ matched
+xrpk1 pkap1 pkan1 vss rppd w=1.039u l=2u  $ RE less the unbypassed part
+xcpk1 pkap1 pkan1 cap_cmim w=14u l=14u  $ CE, twice bit 0
+xtpkp1 pkp1 ibias pktp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
+xtpkn1 pkn1 ibias pktn1 vss npn13G2 Nx=1 m=4  $ matched
+xrtpkp1 pktp1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xrtpkn1 pktn1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xmspk1 pks1 boostbuf1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
+xqflp1 sumn inp flp1 vss npn13G2 Nx=1  $ 400 uA a side
+xqfln1 sump inn fln1 vss npn13G2 Nx=1  $ matched
+xrfl1 flp1 fln1 vss rppd w=0.94u l=2u  $ RE, 2/7 of the transconductance
+xtflp1 flp1 ibias fltp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
+xtfln1 fln1 ibias fltn1 vss npn13G2 Nx=1 m=4  $ matched
+xrtflp1 fltp1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xrtfln1 fltn1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xmsfl1 fls1 boostbar1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
+
+* BIT 2, 4 OF 7 TAIL UNITS
+xqpkp2 sumn inp pkp2 vss npn13G2 Nx=1  $ 800 uA a side
+xqpkn2 sump inn pkn2 vss npn13G2 Nx=1  $ matched
+xrpk2 pkp2 pkn2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
+xcpk2 pkp2 pkn2 cap_cmim w=20.2u l=20.2u  $ CE, 4.8 x bit 0 for even code steps
+xtpkp2 pkp2 ibias pktp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtpkn2 pkn2 ibias pktn2 vss npn13G2 Nx=1 m=8  $ matched
+xrtpkp2 pktp2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtpkn2 pktn2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmspk2 pks2 boostbuf2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
+xqflp2 sumn inp flp2 vss npn13G2 Nx=1  $ 800 uA a side
+xqfln2 sump inn fln2 vss npn13G2 Nx=1  $ matched
+xrfl2 flp2 fln2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
+xtflp2 flp2 ibias fltp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtfln2 fln2 ibias fltn2 vss npn13G2 Nx=1 m=8  $ matched
+xrtflp2 fltp2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtfln2 fltn2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmsfl2 fls2 boostbar2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
+
+* BOOST DECODE
+* Static bits, so minimum inverters.
+xmip0 boostbar0 boost0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmin0 boostbar0 boost0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbp0 boostbuf0 boostbar0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbn0 boostbuf0 boostbar0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmip1 boostbar1 boost1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmin1 boostbar1 boost1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbp1 boostbuf1 boostbar1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbn1 boostbuf1 boostbar1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmip2 boostbar2 boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmin2 boostbar2 boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbp2 boostbuf2 boostbar2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbn2 boostbuf2 boostbar2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* OUTPUT FOLLOWERS
+* The rppd in each follower tail collector keeps the tail Vce under 1.6 V at ff_cold.
+xqfp vcc loadp outp vss npn13G2 Nx=1  $ 800 uA
+xqfn vcc loadn outn vss npn13G2 Nx=1  $ matched
+xrfp outp ftp vss rppd w=1u l=0.5u  $ about 200 ohm
+xrfn outn ftn vss rppd w=1u l=0.5u  $ matched
+xtfp ftp ibias ftep vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtfn ftn ibias ften vss npn13G2 Nx=1 m=8  $ matched
+xrtfp ftep fts vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtfn ften fts vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmfs fts vdd vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ always on, matches the switched tails
+cwop outp vss 8f  $ estimated wire load
+cwon outn vss 8f  $ estimated wire load
+.ends ctle_stage

@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from lestap.measure import (MeasureError, compare_words, crossings, eye_height_width,
+                            fit_pulse_response, prbs7, sample, worst)
+
+UI = 100e-12
+
+
+def nrz(symbols, amplitude, isi=0.0, edge_shift=None, points=20, noise=0.0):
+    """Staircase NRZ with instantaneous edges: v[n] = A*a[n] + isi*a[n-1] + noise[n]."""
+    signed = 2.0 * np.asarray(symbols) - 1.0
+    level = amplitude * signed + isi * np.concatenate(([signed[0]], signed[:-1]))
+    level = level + np.random.default_rng(7).uniform(-noise, noise, level.size)
+    shifts = np.zeros(len(symbols) + 1) if edge_shift is None else edge_shift
+    time, value = [], []
+    for n, v in enumerate(level):
+        start = (n - 0.5) * UI + shifts[n]
+        stop = (n + 0.5) * UI + shifts[n + 1]
+        grid = np.linspace(start, stop, points)[:-1]
+        time.extend(grid)
+        value.extend([v] * len(grid))
+    return np.array(time), np.array(value)
+
+
+# PRBS
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert not any(np.array_equal(bits[:127], np.roll(bits[:127], s)) for s in range(1, 127))
+
+
+def test_prbs7_rejects_zero_state():
+    with pytest.raises(MeasureError):
+        prbs7(10, state=0)
+
+
+# BIT COMPARISON
+
+def split_words(serial, offset, width, words):
+    return [serial[offset + place:offset + place + width * words:width].copy() for place in range(width)]
+
+
+def test_compare_finds_latency_without_errors():
+    sent = prbs7(300)
+    outputs = split_words(sent, 13, 8, 20)
+    errors, latency, bits = compare_words(sent, outputs, list(range(8)), 40)
+    assert (errors, latency, bits) == (0, 13, 160)
+
+
+def test_compare_counts_a_single_flip():
+    sent = prbs7(300)
+    outputs = split_words(sent, 13, 8, 20)
+    outputs[5][9] ^= 1
+    assert compare_words(sent, outputs, list(range(8)), 40)[:2] == (1, 13)
+
+
+def test_compare_catches_swapped_outputs():
+    sent = prbs7(300)
+    outputs = split_words(sent, 13, 8, 20)
+    swapped = [2, 1, 0, 3, 4, 5, 6, 7]
+    errors = compare_words(sent, outputs, swapped, 40)[0]
+    assert errors >= 10
+
+
+def test_compare_rejects_garbled_and_missing_input():
+    sent = prbs7(300)
+    outputs = split_words(sent, 0, 8, 20)
+    garbled = [column.copy() for column in outputs]
+    garbled[3][4] = 2
+    with pytest.raises(MeasureError):
+        compare_words(sent, garbled, list(range(8)), 40)
+    with pytest.raises(MeasureError):
+        compare_words(sent, outputs[:7], list(range(8)), 40)
+    with pytest.raises(MeasureError):
+        compare_words(sent, [[]] * 8, list(range(8)), 40)
+    with pytest.raises(MeasureError):
+        compare_words(sent, outputs, [0, 1, 2, 3, 4, 5, 6, 6], 40)
+
+
+# WAVEFORM SAMPLING
+
+def test_sample_and_crossings():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([-1.0, 1.0, 1.0, -3.0])
+    assert sample(time, value, [0.25])[0] == pytest.approx(-0.5)
+    assert crossings(time, value, direction=+1) == pytest.approx([0.5])
+    assert crossings(time, value, direction=-1) == pytest.approx([2.25])
+    with pytest.raises(MeasureError):
+        sample(time, value, [3.5])
+    with pytest.raises(MeasureError):
+        sample(time, np.array([0.0, np.nan, 1.0, 1.0]), [0.5])
+
+
+# EYE
+
+def test_eye_height_with_known_isi():
+    symbols = prbs7(127)
+    time, value = nrz(symbols, 0.050, isi=0.012)
+    height, width, centre = eye_height_width(time, value, symbols[1:-1], UI, UI)
+    assert height == pytest.approx(2 * (0.050 - 0.012), rel=1e-6)
+    assert width == pytest.approx(1.0, abs=0.05)
+
+
+def test_eye_width_with_edge_jitter_and_centre_sign():
+    symbols = prbs7(127)
+    rng = np.random.default_rng(1)
+    jitter = 15e-12
+    shifts = rng.uniform(-jitter, jitter, len(symbols) + 1)
+    shifts[10], shifts[40] = -jitter, jitter
+    time, value = nrz(symbols, 0.050, edge_shift=shifts, points=400)
+    _, width, centre = eye_height_width(time, value, symbols[1:-1], UI, UI, steps=200)
+    assert width == pytest.approx(1.0 - 2 * jitter / UI, abs=0.03)
+    assert abs(centre) < 3e-12
+
+    late = np.full(len(symbols) + 1, 20e-12)
+    time, value = nrz(symbols, 0.050, edge_shift=late, points=400)
+    _, _, centre = eye_height_width(time, value, symbols[1:-1], UI, UI, steps=200)
+    assert centre == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_closed_eye_reports_no_width():
+    symbols = prbs7(127)
+    time, value = nrz(symbols, 0.010, noise=0.030)
+    height, width, _ = eye_height_width(time, value, symbols[1:-1], UI, UI)
+    assert height < 0 and width == 0.0
+
+
+def test_eye_rejects_single_level():
+    time, value = nrz(np.ones(20, dtype=int), 0.05)
+    with pytest.raises(MeasureError):
+        eye_height_width(time, value, np.ones(18, dtype=int), UI, UI)
+
+
+# PULSE-RESPONSE FIT
+
+def test_fit_recovers_signed_taps():
+    symbols = prbs7(254)
+    signed = 2.0 * symbols - 1.0
+    truth = {-1: 0.004, 0: 0.060, 1: 0.018, 3: -0.003, 4: 0.0015}
+    levels = np.full(symbols.size, 0.002)
+    for k, h in truth.items():
+        levels += h * np.roll(signed, k)
+    response, offset, rms = fit_pulse_response(levels, symbols, 2, 6)
+    for k in range(-2, 7):
+        assert response[k] == pytest.approx(truth.get(k, 0.0), abs=1e-9)
+    assert offset == pytest.approx(0.002, abs=1e-9)
+    assert rms < 1e-9
+
+
+def test_fit_needs_enough_symbols():
+    with pytest.raises(MeasureError):
+        fit_pulse_response(np.zeros(8), prbs7(8), 2, 6)
+    with pytest.raises(MeasureError):
+        fit_pulse_response(np.zeros(9), prbs7(10), 2, 6)
+
+
+# WORST CASE
+
+def test_worst_in_both_orders():
+    assert worst([3.0, -1.5]) == -1.5
+    assert worst([-1.5, 3.0]) == -1.5
+    assert worst([("a", 7), ("b", 2)], key=lambda item: item[1]) == ("b", 2)
+    assert worst([("b", 2), ("a", 7)], key=lambda item: item[1]) == ("b", 2)
+    with pytest.raises(MeasureError):
+        worst([])
