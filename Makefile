@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 

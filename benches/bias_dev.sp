@@ -1,6 +1,9 @@
 bias development testbench
-.include ../spice/cml_latch.sp
-.include ../spice/bias.sp
+.include spice/cml_bias.sp
+.include spice/cml_tail.sp
+.include spice/cml_follower.sp
+.include spice/cml_latch.sp
+.include spice/bias.sp
 
 * LOAD WITH AMMETER
 .subckt metered_load pin vss

@@ -1,9 +1,12 @@
 demux_dev: CKD divider chain and CML 1:4 demuxes at 5 Gb/s
 
-.include ../spice/cml_latch.sp
-.include ../spice/cml_div2.sp
-.include ../spice/cml_demux12.sp
-.include ../spice/cml_demux14.sp
+.include spice/cml_bias.sp
+.include spice/cml_tail.sp
+.include spice/cml_follower.sp
+.include spice/cml_latch.sp
+.include spice/cml_div2.sp
+.include spice/cml_demux12.sp
+.include spice/cml_demux14.sp
 
 * SUPPLIES AND CURRENT SENSES
 vvcc vcc 0 {vcc}
@@ -65,7 +68,7 @@ roddn oddsn oddn 50
 
 * DEMUXES UNDER TEST
 xeven evenp evenn q1p q1n q2p q2n e0p e0n e1p e1n e2p e2n e3p e3n ibeven0 ibeven1 ibeven2 vcceven 0 cml_demux14
-xodd oddp oddn i1p i1n i2p i2n o0p o0n o1p o1n o2p o2n o3p o3n ibodd0 ibodd1 ibodd2 vccodd 0 cml_demux14
+xodd oddp oddn i1p i1n q2p q2n o0p o0n o1p o1n o2p o2n o3p o3n ibodd0 ibodd1 ibodd2 vccodd 0 cml_demux14
 ibeven0 vdd ibeven0 200u
 ibeven1 vdd ibeven1 200u
 ibeven2 vdd ibeven2 200u
@@ -120,7 +123,7 @@ save xodd.xfirst.cfp xodd.xfirst.cfn xodd.xsecond0.cfp xodd.xsecond0.cfn xodd.xs
 save e0p e0n e1p e1n e2p e2n e3p e3n o0p o0n o1p o1n o2p o2n o3p o3n
 save vsensediv1#branch vsensediv2#branch vsenseeven#branch vsenseodd#branch
 
-* A 10 ps step limit stalls near 0.43 ns, so 5 ps is used.
+* The step limit is 5 ps because 10 ps stalls the transient near 0.43 ns.
 tran 2p 10n 0 5p
 if time[length(time)-1] lt 9.99n
   echo "transient stopped early"
@@ -200,11 +203,18 @@ echo "ibias_demux_v = $&vbias"
 
 * CLOCK-TO-Q
 * Mean delay from a clock crossing at the block pins to the output crossing that follows it.
-let reference = t_ckd
-let delay = 0
-let tally = 0
-foreach out i1 q1
-  let output = t_{$out}
+let r_i1 = t_ckd
+let r_q1 = t_ckd
+let r_i2 = t_q1
+let r_q2 = t_q1
+let r_even_second0_data = t_q1
+let r_even_second1_data = t_q1
+let r_even_out0 = t_q2
+foreach sig i1 q1 i2 q2 even_second0_data even_second1_data even_out0
+  let reference = r_{$sig}
+  let output = t_{$sig}
+  let delay = 0
+  let tally = 0
   let k = 0
   while k lt length(output)
     if (output[k] gt tfirst) and (output[k] lt tlast)
@@ -213,60 +223,19 @@ foreach out i1 q1
     end
     let k = k + 1
   end
+  if tally lt 1
+    echo "no output crossing on $sig"
+    quit 1
+  end
+  let d_{$sig} = delay / tally * 1e12
 end
-let delay = delay / tally * 1e12
+let delay = (d_i1 + d_q1) / 2
 echo "div1_tcq_ps = $&delay"
-
-let reference = t_q1
-let delay = 0
-let tally = 0
-foreach out i2 q2
-  let output = t_{$out}
-  let k = 0
-  while k lt length(output)
-    if (output[k] gt tfirst) and (output[k] lt tlast)
-      let delay = delay + output[k] - vecmax(reference * (reference lt output[k]))
-      let tally = tally + 1
-    end
-    let k = k + 1
-  end
-end
-let delay = delay / tally * 1e12
+let delay = (d_i2 + d_q2) / 2
 echo "div2_tcq_ps = $&delay"
-
-let reference = t_q1
-let delay = 0
-let tally = 0
-foreach out even_second0_data even_second1_data
-  let output = t_{$out}
-  let k = 0
-  while k lt length(output)
-    if (output[k] gt tfirst) and (output[k] lt tlast)
-      let delay = delay + output[k] - vecmax(reference * (reference lt output[k]))
-      let tally = tally + 1
-    end
-    let k = k + 1
-  end
-end
-let delay = delay / tally * 1e12
+let delay = (d_even_second0_data + d_even_second1_data) / 2
 echo "demux_first_tcq_ps = $&delay"
-
-let reference = t_q2
-let delay = 0
-let tally = 0
-foreach out even_out0
-  let output = t_{$out}
-  let k = 0
-  while k lt length(output)
-    if (output[k] gt tfirst) and (output[k] lt tlast)
-      let delay = delay + output[k] - vecmax(reference * (reference lt output[k]))
-      let tally = tally + 1
-    end
-    let k = k + 1
-  end
-end
-let delay = delay / tally * 1e12
-echo "demux_second_tcq_ps = $&delay"
+echo "demux_second_tcq_ps = $&d_even_out0"
 
 * OUTPUT SWING
 * Smallest differential level three quarters of the way between two crossings, which keeps

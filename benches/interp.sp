@@ -1,8 +1,11 @@
 interp: clock receiver, data and edge interpolators and clock buffers over 64 codes
-.include ../spice/cml_latch.sp
-.include ../spice/clk_rx.sp
-.include ../spice/phase_interp.sp
-.include ../spice/clk_buf.sp
+.include spice/cml_bias.sp
+.include spice/cml_tail.sp
+.include spice/cml_follower.sp
+.include spice/cml_latch.sp
+.include spice/clk_rx.sp
+.include spice/phase_interp.sp
+.include spice/clk_buf.sp
 
 * SUPPLIES AND BIAS
 vvcc vcc 0 {vcc}
@@ -13,22 +16,29 @@ ibei vdd ibei 200u
 ibdb vdd ibdb 200u
 ibeb vdd ibeb 200u
 ibld vdd ibld 100u
-xbld ibld 0 cml_bias n=1
+xbld ibld 0 cml_bias n=1  $ tail line of the load followers
 
 * I AND Q CLOCKS
 * I rises through its midpoint at 110 ps and every 200 ps after, Q 50 ps later.
-vip sip 0 pulse({vcc-0.3} {vcc} 100p 20p 20p 80p 200p)
-vin sin 0 pulse({vcc} {vcc-0.3} 100p 20p 20p 80p 200p)
-vqp sqp 0 pulse({vcc-0.3} {vcc} 150p 20p 20p 80p 200p)
-vqn sqn 0 pulse({vcc} {vcc-0.3} 150p 20p 20p 80p 200p)
+* Both start at mid-level, so that the operating point has every pair balanced.
+* Started from a static low level, the pairs began with a thermal offset that
+* drifted the phase by 4 ps over the first 20 ns.
+vip sip 0 pwl(0 {vcc-0.15} 80p {vcc-0.15} 100p {vcc-0.3} 120p {vcc} 200p {vcc} 220p {vcc-0.3} 300p {vcc-0.3}) r=100p
+vin sin 0 pwl(0 {vcc-0.15} 80p {vcc-0.15} 100p {vcc} 120p {vcc-0.3} 200p {vcc-0.3} 220p {vcc} 300p {vcc}) r=100p
+vqp sqp 0 pwl(0 {vcc-0.15} 130p {vcc-0.15} 150p {vcc-0.3} 170p {vcc} 250p {vcc} 270p {vcc-0.3} 350p {vcc-0.3}) r=150p
+vqn sqn 0 pwl(0 {vcc-0.15} 130p {vcc-0.15} 150p {vcc} 170p {vcc-0.3} 250p {vcc-0.3} 270p {vcc} 350p {vcc}) r=150p
 rip sip ip 50
 rin sin in 50
 rqp sqp qp 50
 rqn sqn qn 50
 
+* CLOCK RECEIVER
 xrx ip in qp qn cip cin cqp cqn ibrx vcc 0 clk_rx
 
 * DATA INTERPOLATOR INTO CKD
+* Eight follower pairs stand for the CKD fan-out (three samplers, two in the
+* DFE chain, two tap muxes and the divider). Each follower output carries 35 fF
+* for the latch clock bases behind it, and each CKD side 60 fF of wire.
 xdi cip cin cqp cqn dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq dip din ibdi vcc vdd 0 phase_interp
 xdb dip din ckdp ckdn ibdb vcc 0 clk_buf
 xdl1 ckdp ckdn fd1p fd1n ibld vcc 0 cml_follower
@@ -38,24 +48,28 @@ xdl4 ckdp ckdn fd4p fd4n ibld vcc 0 cml_follower
 xdl5 ckdp ckdn fd5p fd5n ibld vcc 0 cml_follower
 xdl6 ckdp ckdn fd6p fd6n ibld vcc 0 cml_follower
 xdl7 ckdp ckdn fd7p fd7n ibld vcc 0 cml_follower
+xdl8 ckdp ckdn fd8p fd8n ibld vcc 0 cml_follower
 cdwp ckdp 0 60f
 cdwn ckdn 0 60f
-cd1p fd1p 0 25f
-cd1n fd1n 0 25f
-cd2p fd2p 0 25f
-cd2n fd2n 0 25f
-cd3p fd3p 0 25f
-cd3n fd3n 0 25f
-cd4p fd4p 0 25f
-cd4n fd4n 0 25f
-cd5p fd5p 0 25f
-cd5n fd5n 0 25f
-cd6p fd6p 0 25f
-cd6n fd6n 0 25f
-cd7p fd7p 0 25f
-cd7n fd7n 0 25f
+cd1p fd1p 0 35f
+cd1n fd1n 0 35f
+cd2p fd2p 0 35f
+cd2n fd2n 0 35f
+cd3p fd3p 0 35f
+cd3n fd3n 0 35f
+cd4p fd4p 0 35f
+cd4n fd4n 0 35f
+cd5p fd5p 0 35f
+cd5n fd5n 0 35f
+cd6p fd6p 0 35f
+cd6n fd6n 0 35f
+cd7p fd7p 0 35f
+cd7n fd7n 0 35f
+cd8p fd8p 0 35f
+cd8n fd8n 0 35f
 
 * EDGE INTERPOLATOR INTO CKE
+* Three follower pairs, loaded as above, and 30 fF of wire a side.
 xei cip cin cqp cqn et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq eip ein ibei vcc vdd 0 phase_interp
 xeb eip ein ckep cken ibeb vcc 0 clk_buf
 xel1 ckep cken fe1p fe1n ibld vcc 0 cml_follower
@@ -63,34 +77,35 @@ xel2 ckep cken fe2p fe2n ibld vcc 0 cml_follower
 xel3 ckep cken fe3p fe3n ibld vcc 0 cml_follower
 cewp ckep 0 30f
 cewn cken 0 30f
-ce1p fe1p 0 25f
-ce1n fe1n 0 25f
-ce2p fe2p 0 25f
-ce2n fe2n 0 25f
-ce3p fe3p 0 25f
-ce3n fe3n 0 25f
+ce1p fe1p 0 35f
+ce1n fe1n 0 35f
+ce2p fe2p 0 35f
+ce2n fe2n 0 35f
+ce3p fe3p 0 35f
+ce3n fe3n 0 35f
 
 * CODE SEQUENCE
-* Codes 0 to 63 and then 0 again, 400 ps each, changing 200 ps after an I
-* midpoint. Both interpolators take the same code.
-vt0 st0 0 pwl(0p 0 600p 0 620p {vdd} 13000p {vdd} 13020p 0 13400p 0 13420p {vdd} 25800p {vdd} 25820p 0)
-vt1 st1 0 pwl(0p 0 1000p 0 1020p {vdd} 12600p {vdd} 12620p 0 13800p 0 13820p {vdd} 25400p {vdd} 25420p 0)
-vt2 st2 0 pwl(0p 0 1400p 0 1420p {vdd} 12200p {vdd} 12220p 0 14200p 0 14220p {vdd} 25000p {vdd} 25020p 0)
-vt3 st3 0 pwl(0p 0 1800p 0 1820p {vdd} 11800p {vdd} 11820p 0 14600p 0 14620p {vdd} 24600p {vdd} 24620p 0)
-vt4 st4 0 pwl(0p 0 2200p 0 2220p {vdd} 11400p {vdd} 11420p 0 15000p 0 15020p {vdd} 24200p {vdd} 24220p 0)
-vt5 st5 0 pwl(0p 0 2600p 0 2620p {vdd} 11000p {vdd} 11020p 0 15400p 0 15420p {vdd} 23800p {vdd} 23820p 0)
-vt6 st6 0 pwl(0p 0 3000p 0 3020p {vdd} 10600p {vdd} 10620p 0 15800p 0 15820p {vdd} 23400p {vdd} 23420p 0)
-vt7 st7 0 pwl(0p 0 3400p 0 3420p {vdd} 10200p {vdd} 10220p 0 16200p 0 16220p {vdd} 23000p {vdd} 23020p 0)
-vt8 st8 0 pwl(0p 0 3800p 0 3820p {vdd} 9800p {vdd} 9820p 0 16600p 0 16620p {vdd} 22600p {vdd} 22620p 0)
-vt9 st9 0 pwl(0p 0 4200p 0 4220p {vdd} 9400p {vdd} 9420p 0 17000p 0 17020p {vdd} 22200p {vdd} 22220p 0)
-vt10 st10 0 pwl(0p 0 4600p 0 4620p {vdd} 9000p {vdd} 9020p 0 17400p 0 17420p {vdd} 21800p {vdd} 21820p 0)
-vt11 st11 0 pwl(0p 0 5000p 0 5020p {vdd} 8600p {vdd} 8620p 0 17800p 0 17820p {vdd} 21400p {vdd} 21420p 0)
-vt12 st12 0 pwl(0p 0 5400p 0 5420p {vdd} 8200p {vdd} 8220p 0 18200p 0 18220p {vdd} 21000p {vdd} 21020p 0)
-vt13 st13 0 pwl(0p 0 5800p 0 5820p {vdd} 7800p {vdd} 7820p 0 18600p 0 18620p {vdd} 20600p {vdd} 20620p 0)
-vt14 st14 0 pwl(0p 0 6200p 0 6220p {vdd} 7400p {vdd} 7420p 0 19000p 0 19020p {vdd} 20200p {vdd} 20220p 0)
-vt15 st15 0 pwl(0p 0 6600p 0 6620p {vdd} 7000p {vdd} 7020p 0 19400p 0 19420p {vdd} 19800p {vdd} 19820p 0)
-vsi ssi 0 pwl(0p {vdd} 6600p {vdd} 6620p 0 19400p 0 19420p {vdd})
-vsq ssq 0 pwl(0p {vdd} 13000p {vdd} 13020p 0 25800p 0 25820p {vdd})
+* Codes 0 to 63 and then 0 again, both interpolators alike. A slot is two clock
+* periods plus one mean step (403.125 ps), so that every code is read about
+* 300 ps after its bits change, and the settling left over is the same for all.
+vt0 st0 0 pwl(0p 0 1083.125p 0 1103.125p {vdd} 13580p {vdd} 13600p 0 13983.125p 0 14003.125p {vdd} 26480p {vdd} 26500p 0)
+vt1 st1 0 pwl(0p 0 1486.25p 0 1506.25p {vdd} 13176.875p {vdd} 13196.875p 0 14386.25p 0 14406.25p {vdd} 26076.875p {vdd} 26096.875p 0)
+vt2 st2 0 pwl(0p 0 1889.375p 0 1909.375p {vdd} 12773.75p {vdd} 12793.75p 0 14789.375p 0 14809.375p {vdd} 25673.75p {vdd} 25693.75p 0)
+vt3 st3 0 pwl(0p 0 2292.5p 0 2312.5p {vdd} 12370.625p {vdd} 12390.625p 0 15192.5p 0 15212.5p {vdd} 25270.625p {vdd} 25290.625p 0)
+vt4 st4 0 pwl(0p 0 2695.625p 0 2715.625p {vdd} 11967.5p {vdd} 11987.5p 0 15595.625p 0 15615.625p {vdd} 24867.5p {vdd} 24887.5p 0)
+vt5 st5 0 pwl(0p 0 3098.75p 0 3118.75p {vdd} 11564.375p {vdd} 11584.375p 0 15998.75p 0 16018.75p {vdd} 24464.375p {vdd} 24484.375p 0)
+vt6 st6 0 pwl(0p 0 3501.875p 0 3521.875p {vdd} 11161.25p {vdd} 11181.25p 0 16401.875p 0 16421.875p {vdd} 24061.25p {vdd} 24081.25p 0)
+vt7 st7 0 pwl(0p 0 3905p 0 3925p {vdd} 10758.125p {vdd} 10778.125p 0 16805p 0 16825p {vdd} 23658.125p {vdd} 23678.125p 0)
+vt8 st8 0 pwl(0p 0 4308.125p 0 4328.125p {vdd} 10355p {vdd} 10375p 0 17208.125p 0 17228.125p {vdd} 23255p {vdd} 23275p 0)
+vt9 st9 0 pwl(0p 0 4711.25p 0 4731.25p {vdd} 9951.875p {vdd} 9971.875p 0 17611.25p 0 17631.25p {vdd} 22851.875p {vdd} 22871.875p 0)
+vt10 st10 0 pwl(0p 0 5114.375p 0 5134.375p {vdd} 9548.75p {vdd} 9568.75p 0 18014.375p 0 18034.375p {vdd} 22448.75p {vdd} 22468.75p 0)
+vt11 st11 0 pwl(0p 0 5517.5p 0 5537.5p {vdd} 9145.625p {vdd} 9165.625p 0 18417.5p 0 18437.5p {vdd} 22045.625p {vdd} 22065.625p 0)
+vt12 st12 0 pwl(0p 0 5920.625p 0 5940.625p {vdd} 8742.5p {vdd} 8762.5p 0 18820.625p 0 18840.625p {vdd} 21642.5p {vdd} 21662.5p 0)
+vt13 st13 0 pwl(0p 0 6323.75p 0 6343.75p {vdd} 8339.375p {vdd} 8359.375p 0 19223.75p 0 19243.75p {vdd} 21239.375p {vdd} 21259.375p 0)
+vt14 st14 0 pwl(0p 0 6726.875p 0 6746.875p {vdd} 7936.25p {vdd} 7956.25p 0 19626.875p 0 19646.875p {vdd} 20836.25p {vdd} 20856.25p 0)
+vt15 st15 0 pwl(0p 0 7130p 0 7150p {vdd} 7533.125p {vdd} 7553.125p 0 20030p 0 20050p {vdd} 20433.125p {vdd} 20453.125p 0)
+vsi ssi 0 pwl(0p {vdd} 7130p {vdd} 7150p 0 20030p 0 20050p {vdd})
+vsq ssq 0 pwl(0p {vdd} 13580p {vdd} 13600p 0 26480p 0 26500p {vdd})
 
 * CODE BITS THROUGH 1 KOHM
 rdt0 st0 dt0 1k
@@ -132,49 +147,76 @@ resi ssi esi 1k
 resq ssq esq 1k
 
 .options method=gear
+
 .control
-tran 1p 26.2n 0 2p
+tran 1p 27.08n 0 5p
 let ckd = v(ckdp) - v(ckdn)
 let cke = v(ckep) - v(cken)
 
 * PHASE PER CODE
-* Each code is read at the first rising CKD and CKE crossing that comes at
-* least 200 ps after its bits changed, against the I midpoints at 110 ps + n x 200 ps.
+* A code is read at the first rising CKD and CKE zero crossing at least
+* 200 ps after its bits change and at the falling crossing after it, against
+* the I midpoints (110 ps + n x 200 ps). The phase is the rising crossing with
+* the duty-cycle error taken out, the mean of the two less a quarter period.
+* Limiter offsets from mismatch leave the operating point unbalanced, and the
+* rising crossing alone then drifted up to 3 ps over the run as the pairs warmed.
+* The meas lines print to /dev/null so that the log holds only the figures
+* below. A missing crossing still fails the run.
 let period = 200e-12
 let ideal = period / 64
+let slot = 403.125e-12
 let phase = vector(130)
 let missing = 0
 let s = 0
 while s < 65
-  let from = 400e-12 * (s + 1)
+  let from = 880e-12 + slot * s
   let tdata = -1
   let tedge = -1
+  let fdata = -1
+  let fedge = -1
   meas tran tdata when ckd=0 rise=1 from=$&from > /dev/null
   meas tran tedge when cke=0 rise=1 from=$&from > /dev/null
-  let missing = missing + (tdata lt 0) + (tedge lt 0)
-  let phase[s] = tdata - 110e-12
-  let phase[s + 65] = tedge - 110e-12
+  meas tran fdata when ckd=0 fall=1 from=$&tdata > /dev/null
+  meas tran fedge when cke=0 fall=1 from=$&tedge > /dev/null
+  let missing = missing + (tdata lt 0) + (tedge lt 0) + (fdata lt 0) + (fedge lt 0)
+  let phase[s] = (tdata + fdata - period / 2) / 2 - 110e-12
+  let phase[s + 65] = (tedge + fedge - period / 2) / 2 - 110e-12
   let s = s + 1
 end
 
 * UNWRAP AND STEP STATISTICS
-* Slot 64 repeats code 0, so the last step is the real wrap from 63 to 0.
+* Slot 0 only starts the circuit. Code 0 is read in slot 64, after code 63, so
+* the last step is the real wrap from 63 to 0.
 foreach first 0 65
-  let ph = phase[$first, $first + 64]
+  let ph = phase[$first + 1, $first + 64]
   let ph[0] = ph[0] - period * floor(ph[0] / period)
-  let step = vector(64)
   let i = 1
-  while i < 65
+  while i < 64
     let d = ph[i] - ph[i - 1]
-    let d = d - period * floor(d / period + 0.5)
-    let ph[i] = ph[i - 1] + d
-    let step[i - 1] = d
+    let ph[i] = ph[i - 1] + d - period * floor(d / period + 0.5)
     let i = i + 1
   end
+  let table = vector(64)
+  let table[0] = ph[63] - period
+  let i = 1
+  while i < 64
+    let table[i] = ph[i - 1]
+    let i = i + 1
+  end
+  if table[0] < 0
+    let table = table + period
+  end
+  let step = vector(64)
+  let i = 0
+  while i < 63
+    let step[i] = table[i + 1] - table[i]
+    let i = i + 1
+  end
+  let step[63] = table[0] + period - table[63]
   let maxstep = vecmax(step) * 1e12
   let minstep = vecmin(step) * 1e12
   let reversals = mean(step lt 0) * 64
-  let fit = ph[0, 63] - ideal * vector(64)
+  let fit = table - ideal * vector(64)
   let inl = (vecmax(fit) - vecmin(fit)) / 2 * 1e12
   if missing > 0
     let maxstep = 999
@@ -182,7 +224,7 @@ foreach first 0 65
   end
   let i = 0
   while i < 64
-    let pps = ph[i] * 1e12
+    let pps = table[i] * 1e12
     if $first = 0
       echo data phase code $&i : $&pps ps
     else

@@ -1,4 +1,7 @@
 * sampler input offset
+.include spice/cml_bias.sp
+.include spice/cml_tail.sp
+.include spice/cml_follower.sp
 .include spice/cml_latch.sp
 .include spice/sampler.sp
 
@@ -29,7 +32,7 @@ cloadp outp 0 30f  $ next flip-flop, demux, two tap muxes and wire
 cloadn outn 0 30f
 
 * BISECTION
-.options noinit
+.options noinit rshunt=1e12
 .control
 let low = -0.04
 let high = 0.04

@@ -1,87 +1,94 @@
 LESTAP floating taps settling into the summer at positions 2 to 5
-.include ../spice/cml_latch.sp
-.include ../spice/sampler.sp
-.include ../spice/dfe_chain.sp
-.include ../spice/tap_mux.sp
-.include ../spice/summer.sp
+.include spice/cml_bias.sp
+.include spice/cml_tail.sp
+.include spice/cml_follower.sp
+.include spice/cml_latch.sp
+.include spice/sampler.sp
+.include spice/sampler_th.sp
+.include spice/dfe_chain.sp
+.include spice/tap_mux.sp
+.include spice/summer.sp
 
 .param posa0=0 posa1=0 maga=0
-.param dhi={vcc-0.9175} dlo={vcc-1.0425}
+.options method=gear  $ trapezoidal stalls at the first clock edges on the idle mux tails
+.param high=-0.9175 low=-1.0425  $ under vcc, 250 mVppd at the CTLE output common mode
 
 * SUPPLIES AND BIAS
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-ibsum vdd ibsum 200u
-ibeven vdd ibeven 200u
-ibodd vdd ibodd 200u
-ibedgee vdd ibedgee 200u
-ibedgeo vdd ibedgeo 200u
-iberr vdd iberr 200u
-ibchain vdd ibchain 500u
-ibmuxa vdd ibmuxa 200u
-ibmuxb vdd ibmuxb 200u
+* The run starts from zero with the rails ramping up over 4 ns, and every source rides on its
+* rail, because the operating point of the summer with its samplers does not converge. The
+* clocks start at 20 ns, once the tap DAC reference has charged its gate line.
+vvcc vcc 0 pwl(0 0 4n {vcc})
+vvdd vdd 0 pwl(0 0 4n {vdd})
+ibsum vdd ibsum pwl(0 0 4n 200u)
+ibeven vdd ibeven pwl(0 0 4n 200u)
+ibodd vdd ibodd pwl(0 0 4n 200u)
+ibedgee vdd ibedgee pwl(0 0 4n 200u)
+ibedgeo vdd ibedgeo pwl(0 0 4n 200u)
+iberr vdd iberr pwl(0 0 4n 200u)
+ibchain vdd ibchain pwl(0 0 4n 500u)
+ibmuxa vdd ibmuxa pwl(0 0 4n 200u)
+ibmuxb vdd ibmuxb pwl(0 0 4n 200u)
 
 * CKD AND CKE
-* CKD rises through its midpoint at 600 ps, the sampling instant of bit 0, and every 200 ps after.
-vckdp sckdp 0 pulse({vcc-0.3} {vcc} 190p 20p 20p 80p 200p)
-vckdn sckdn 0 pulse({vcc} {vcc-0.3} 190p 20p 20p 80p 200p)
+* CKD rises through its midpoint at 20600 ps, the sampling instant of bit 0, and every 200 ps after.
+vckdp sckdp vcc pulse(-0.3 0 20190p 20p 20p 80p 200p)
+vckdn sckdn vcc pulse(0 -0.3 20190p 20p 20p 80p 200p)
 rckdp sckdp ckdp 50
 rckdn sckdn ckdn 50
-vckep sckep 0 pulse({vcc-0.3} {vcc} 240p 20p 20p 80p 200p)
-vcken scken 0 pulse({vcc} {vcc-0.3} 240p 20p 20p 80p 200p)
+vckep sckep vcc pulse(-0.3 0 20240p 20p 20p 80p 200p)
+vcken scken vcc pulse(0 -0.3 20240p 20p 20p 80p 200p)
 rckep sckep ckep 50
 rcken scken cken 50
 
 * SUMMER INPUT
-* Bit n is centred on its sampling instant, 250 mVppd at the CTLE output common mode.
-vinp sinp 0 pwl(0 {dlo} 1340p {dlo} 1360p {dhi} 1940p {dhi} 1960p {dlo} 2640p {dlo} 2660p {dhi}
-+ 3340p {dhi} 3360p {dlo} 4040p {dlo} 4060p {dhi} 4140p {dhi} 4160p {dlo} 4240p {dlo}
-+ 4260p {dhi} 4440p {dhi} 4460p {dlo} 4540p {dlo} 4560p {dhi} 4640p {dhi} 4660p {dlo}
-+ 4840p {dlo} 4860p {dhi} 5140p {dhi} 5160p {dlo} 5340p {dlo} 5360p {dhi} 5440p {dhi}
-+ 5460p {dlo} 5540p {dlo} 5560p {dhi} 5640p {dhi} 5660p {dlo} 5740p {dlo} 5760p {dhi}
-+ 5940p {dhi} 5960p {dlo})
-vinn sinn 0 pwl(0 {dhi} 1340p {dhi} 1360p {dlo} 1940p {dlo} 1960p {dhi} 2640p {dhi} 2660p {dlo}
-+ 3340p {dlo} 3360p {dhi} 4040p {dhi} 4060p {dlo} 4140p {dlo} 4160p {dhi} 4240p {dhi}
-+ 4260p {dlo} 4440p {dlo} 4460p {dhi} 4540p {dhi} 4560p {dlo} 4640p {dlo} 4660p {dhi}
-+ 4840p {dhi} 4860p {dlo} 5140p {dlo} 5160p {dhi} 5340p {dhi} 5360p {dlo} 5440p {dlo}
-+ 5460p {dhi} 5540p {dhi} 5560p {dlo} 5640p {dlo} 5660p {dhi} 5740p {dhi} 5760p {dlo}
-+ 5940p {dlo} 5960p {dhi})
+* Bit n is centred on its sampling instant.
+vinp sinp vcc pwl(0 {low} 21340p {low} 21360p {high} 21840p {high} 21860p {low} 22440p {low} 22460p {high}
++ 22940p {high} 22960p {low} 23440p {low} 23460p {high} 23540p {high} 23560p {low}
++ 23640p {low} 23660p {high} 23840p {high} 23860p {low} 24040p {low} 24060p {high}
++ 24140p {high} 24160p {low} 24240p {low} 24260p {high} 24540p {high} 24560p {low})
+vinn sinn vcc pwl(0 {high} 21340p {high} 21360p {low} 21840p {low} 21860p {high} 22440p {high} 22460p {low}
++ 22940p {low} 22960p {high} 23440p {high} 23460p {low} 23540p {low} 23560p {high}
++ 23640p {high} 23660p {low} 23840p {low} 23860p {high} 24040p {high} 24060p {low}
++ 24140p {low} 24160p {high} 24240p {high} 24260p {low} 24540p {low} 24560p {high})
 rinp sinp inp 50
 rinn sinn inn 50
 
-* TAP CODES
-* Tap a runs at full scale with positive sign and position k. Tap b is at zero, a load only.
-vcode1 one 0 {vdd}
-vcode0 zero 0 0
-vmaga maga 0 {vdd*maga}
-vposa0 posa0 0 {vdd*posa0}
-vposa1 posa1 0 {vdd*posa1}
-rasign one asign 1k
+* CODES
+* Tap a runs at full scale with positive sign at position k. Tap b sits at zero, as a load.
+emaga maga 0 vdd 0 {maga}
+eposa0 posa0 0 vdd 0 {posa0}
+eposa1 posa1 0 vdd 0 {posa1}
+rasign vdd asign 1k
 ram0 maga am0 1k
 ram1 maga am1 1k
 ram2 maga am2 1k
 ram3 maga am3 1k
 ram4 maga am4 1k
-rbsign one bsign 1k
-rbm0 zero bm0 1k
-rbm1 zero bm1 1k
-rbm2 zero bm2 1k
-rbm3 zero bm3 1k
-rbm4 zero bm4 1k
+rbsign vdd bsign 1k
+rbm0 0 bm0 1k
+rbm1 0 bm1 1k
+rbm2 0 bm2 1k
+rbm3 0 bm3 1k
+rbm4 0 bm4 1k
 rapos0 posa0 apos0 1k
 rapos1 posa1 apos1 1k
-rbpos0 zero bpos0 1k
-rbpos1 zero bpos1 1k
+rbpos0 0 bpos0 1k
+rbpos1 0 bpos1 1k
+rthsign 0 thsign 1k
+rth0 0 th0 1k
+rth1 0 th1 1k
+rth2 0 th2 1k
+rth3 0 th3 1k
+rth4 0 th4 1k
 
 * SUMMER AND SAMPLERS
-* A plain sampler stands in for the error sampler's load.
 xsum inp inn tapap tapan tapbp tapbn asign am0 am1 am2 am3 am4 bsign bm0 bm1 bm2 bm3 bm4
 + sump sumn ibsum vcc vdd 0 summer
 xeven sump sumn ckdp ckdn e0p e0n ibeven vcc 0 sampler
 xodd sump sumn ckdn ckdp o0p o0n ibodd vcc 0 sampler
 xedgee sump sumn ckep cken xe0p xe0n ibedgee vcc 0 sampler
 xedgeo sump sumn cken ckep xo0p xo0n ibedgeo vcc 0 sampler
-xerr sump sumn ckdp ckdn errp errn iberr vcc 0 sampler
+xerr sump sumn ckdp ckdn thsign th0 th1 th2 th3 th4 errp errn iberr vcc vdd 0 sampler_th
 
 * FLOATING TAPS
 xchain e0p e0n o0p o0n ckdp ckdn e1p e1n e2p e2n e3p e3n o1p o1n o2p o2n o3p o3n ibchain vcc 0 dfe_chain
@@ -99,20 +106,27 @@ cdon o0n 0 8f
 .control
 set noaskquit
 setplot const
-compose bits values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 1 0 1 0 0 1 1 1 0 0 1 0 1 0 1 1 0 0 0 0
-let nbits = 58
+compose bits values 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 0
+let nbits = 43
 let before = vector(nbits)*0
 let sample = vector(nbits)*0
+let settled = vector(4)*0
+let last = vector(1)
 let wrong = 0
 let worst = 100
-let settled = vector(4)*0
 
 * REFERENCE WITH TAP A AT ZERO
+* Sample times are indices on a 1 ps grid that starts when the clocks do.
 alterparam maga=0
 reset
-tran 1p 6350p
+tran 1p 24850p 20000p 10p uic
+let last[0] = time[length(time)-1]
 linearize v(sump) v(sumn)
 let vd = v(sump) - v(sumn)
+if last < 24849e-12
+  echo "taps: the reference run stopped early"
+  quit 1
+end
 let n = 0
 while n < nbits
   let tick = 600 + 100*n
@@ -141,11 +155,22 @@ foreach k 2 3 4 5
   end
   alterparam maga=1
   reset
-  tran 1p 6350p
+  destroy all
+  let settled[0] = 0
+  let settled[1] = 0
+  let settled[2] = 0
+  let settled[3] = 0
+  let last[0] = 0
+  tran 1p 24850p 20000p 10p uic
+  let last[0] = time[length(time)-1]
   linearize v(sump) v(sumn)
   let vd = v(sump) - v(sumn)
+  if last < 24849e-12
+    echo "taps: the run at position $k stopped early"
+    quit 1
+  end
 
-  * the tap's bit at each sampling instant, from bit k on
+  * tap bit at every sampling instant from bit k on
   let n = $k
   while n < nbits
     let tick = 600 + 100*n
@@ -163,9 +188,9 @@ foreach k 2 3 4 5
     let n = n + 1
   end
 
-  * steps passed by the even chain (from bits 8 and 14) and the odd chain (21 and 28)
+  * settled share of each step, even chain from bits 8 and 24, odd from 13 and 19
   let case = 0
-  foreach first 8 14 21 28
+  foreach first 8 24 13 19
     let n = $first + $k
     let tick = 600 + 100*n
     let vstart = vd[tick-100] - before[n-1]

@@ -85,3 +85,55 @@ or run that covers it. A run listed as pending stands in ``signoff/pending``.
        deserialisers from their block benches at the same corner.
      - Row energy, pending until cml2cmos and cmos_deser14 exist. The lane
        prints its own ``lane_power_mw``.
+   * - S1
+     - The CML dividers have no reset and the edge demuxes had their own
+       dividers on CKE, so the edge bits could enter the word 4 UI away from
+       the data bits they belong between, and the CDR could not lock. The 20
+       CMOS 1:4 lanes each made their own ck4 without reset.
+     - serious
+     - Every CML demux, edge and error ones included, runs from the one
+       divider chain on CKD. Still to build: a CKD flip-flop after each edge
+       sampler (on the shared chain the edge streams get only 37 to 63 ps of
+       window, estimated by hand) and one shared counter with reset for all
+       CMOS 1:4 lanes.
+     - The lane prints the retiming windows on the shared chain. The
+       edge_demux bench with data and edge words from every divider start
+       state is pending.
+   * - S2
+     - A binary code from routed word-clock logic, passing 31 to 32 with one
+       late bit, sets the interpolator to code 0 for a clock period and CKD
+       gains or loses an edge.
+     - serious
+     - ``phase_interp`` takes 16 thermometer controls and two sign controls.
+       Each code step moves one unit, and a sign changes only where its pair
+       carries no weight. The logic must register these controls.
+     - ``interp`` bench steps the codes upwards through all 64 and the wrap
+       with the clock running. A bench stepping both ways that counts CKD
+       edges is pending, and so is the logic.
+   * - S3
+     - With rising-edge votes only, the data sample sits 0.5 UI after the
+       rising crossing of the training pulse, near its falling crossing. At
+       0.48 UI of pulse width the sampler reads '0' and training fails.
+     - serious
+     - In pulse mode the data sample is placed half the measured '1' window
+       after the rising-edge lock, and 16 codes are restored before data
+       mode.
+     - Pending with the logic: a training case at 0.45 UI pulse width.
+   * - S4
+     - No tap cancels h[1] or h[-1], so the error signs barely depend on a
+       6 mV tap error and the sign-sign LMS loses its restoring force in
+       mission mode.
+     - serious
+     - Taps and threshold update only for one fixed pattern of d[n-1], d[n],
+       d[n+1], so the untapped ISI is constant.
+     - Pending with the logic and model: both residuals checked through the
+       long mission run, starting from wrong weights.
+   * - S5
+     - The AMI library gets PRBS in AMI_GetWave and never the isolated
+       pulses that tap training needs, so the user sees a receiver with both
+       taps at zero.
+     - serious
+     - AMI_Init builds the 65 UI pulse train from the impulse response,
+       trains the logic on it, and keeps that state for AMI_GetWave.
+     - Pending with the AMI library: the ami bench must fail unless training
+       ends with the expected taps.

@@ -7,20 +7,26 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.netlist import logical_lines, strip_subcircuits
+from lestap.netlist import keep_subcircuits, logical_lines, strip_subcircuits, subcircuits
 from lestap.spice import Folder, SpiceError, measured, setting
 
 ROOT = Path.cwd()
 UI = 100e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
-PULSE_BIT = 30                 # even, so the pulse lands on a CKD rising edge
+PULSE_BIT = 24                 # even, so the pulse lands on a CKD rising edge
 TX_START = 0.0
 CLOCK_START = 0.0
 EDGE_CODES = 16                # CKE is CKD shifted by half a UI
+TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 DEFAULT_BOOST = (7, 7)
-LEAD_BITS = 40                 # warm-up before the compared window
+LEAD_BITS = 24                 # warm-up before the compared window
 PRBS_BITS = 210
+
+# Switched-off DAC units leave emitters floating; the 1 Tohm shunt on every node
+# helps the operating point without loading any of them. KLU takes a Newton
+# iteration of the whole lane several times faster than the default solver.
+OPTIONS = ".options method=gear rshunt=1e12 klu itl1=1000 itl6=500"
 
 CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
@@ -97,19 +103,30 @@ def tx_source(bits, edge=30e-12):
 
 
 def clock_sources():
-    """I and Q at 5 GHz, collector level, 20 ps edges, 50 ohm a side."""
+    """I and Q at 5 GHz, collector level, 20 ps edges, 50 ohm a side.
+
+    Each pair is complementary from t = 0, so that every latch starts the
+    operating point either tracking or holding and none sits half-way.
+    """
     lines = []
-    for name, delay in (("ckip", 0.0), ("ckin", UI), ("ckqp", UI / 2), ("ckqn", 1.5 * UI)):
-        start = CLOCK_START + delay
-        lines.append(f"v{name} {name}_s 0 pulse({{vcc-0.3}} {{vcc}} {start:.4e} 20p 20p 80p 200p)")
+    for name, delay, invert in (("ckip", 0.0, False), ("ckin", 0.0, True),
+                                ("ckqp", UI / 2, False), ("ckqn", UI / 2, True)):
+        low, high = ("{vcc}", "{vcc-0.3}") if invert else ("{vcc-0.3}", "{vcc}")
+        lines.append(f"v{name} {name}_s 0 pulse({low} {high} {CLOCK_START + delay:.4e} 20p 20p 80p 200p)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
 
 
 def supplies():
+    """Rails, and the 100 uA reference from 5 V through 43 kohm.
+
+    The reference has a real source impedance: an ideal current source leaves
+    its node at I/gmin in the first Newton step, where the npn self-heating
+    model returns NaN.
+    """
     return "\n".join([
         "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-        "iref vdd irefpin 100u",
+        "vrefsource refsource 0 5", "rrefsource refsource irefpin 43k",
     ])
 
 
@@ -138,12 +155,14 @@ class LaneBench:
     def __init__(self, folder, standins=()):
         self.folder = folder
         cells = folder.netlist.read_text()
-        self.library = ""
         if standins:
-            cells = strip_subcircuits(cells, standins)
-            self.library = f".include {ROOT / 'dev' / 'standins.sp'}\n"
+            names = {name.lower() for name in standins}
+            cells = strip_subcircuits(cells, names)
+            behavioural = (ROOT / "dev" / "standins.sp").read_text()
+            primitives = {block.lower() for block in subcircuits(behavioural) if block.startswith("bh_")}
+            cells += keep_subcircuits(behavioural, names | primitives)
         (folder.path / "lane_cells.spice").write_text(cells)
-        self.library = (f".include {folder.path / 'lane_cells.spice'}\n" + self.library
+        self.library = (f".include {folder.path / 'lane_cells.spice'}\n"
                         + f".include {ROOT / 'spice' / 'cml_demux14.sp'}\n"
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
@@ -153,9 +172,9 @@ class LaneBench:
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
             lane_instance(codes),
-            ".options method=gear",
+            OPTIONS,
             ".control",
-            f"tran 0.5p {stop:.4e} 0 1p",
+            f"tran 1p {stop:.4e} 0 2p",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(saves),
             "meas tran ivcc avg i(vvcc) from=2n",
@@ -167,41 +186,53 @@ class LaneBench:
         return self.folder.table(f"{name}.txt"), log
 
     def phase_table(self):
-        """CKD rising edge against the bench I clock for all 64 codes, clock path alone."""
+        """CKD rising edge against the bench I clock at every TABLE_STEP-th code.
+
+        One transient on the clock path alone steps the codes through PWL
+        controls, as the word-clock logic would, and reads each code in the
+        last clock period of its slot.
+        """
         units = bias_units((ROOT / "spice" / "lane.sp").read_text())
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
+        codes = list(range(0, 64, TABLE_STEP))
+        slot = 2 * PERIOD + TABLE_STEP * PERIOD / 64
+        names = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+        vdd = float(setting("SIGNOFF_VDD"))
         lines = [self.library, supplies(), clock_sources()]
         lines += [f"i{pin} vdd {pin} {units[pin] * 100}u" for pin in pins]
-        names = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
-        lines.append(static_sources(names, interp_controls(0) + interp_controls(EDGE_CODES)))
+        levels = [interp_controls(code) + interp_controls((code + EDGE_CODES) % 64) for code in codes]
+        for index, name in enumerate(names):
+            points = []
+            for step, level in enumerate(levels):
+                value = vdd if level[index] else 0.0
+                points.append(f"{step * slot + 5e-12:.4e} {value}")
+                points.append(f"{(step + 1) * slot:.4e} {value}")
+            lines.append(f"v{name} {name}_s 0 pwl(0 {vdd if levels[0][index] else 0.0} {' '.join(points)})")
+            lines.append(f"r{name} {name}_s {name} 1k")
         lines.append("xclocks ckip ckin ckqp ckqn " + " ".join(names)
                      + " ckdp ckdn ckep cken " + " ".join(pins) + " vcc vdd 0 lane_clocks")
         lines.append("iload vdd nload 300u")
         lines.append("xloadbias nload 0 cml_bias n=3")
-        for index in range(7):
+        for index in range(8):
             lines.append(f"xloadd{index} ckdp ckdn fd{index}p fd{index}n nload vcc 0 cml_follower")
         for index in range(3):
             lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
-        lines += [".options method=gear", ".control"]
-        for code in range(64):
-            for pin, value in zip(names, interp_controls(code) + interp_controls((code + EDGE_CODES) % 64)):
-                lines.append(f"alter v{pin} dc = {float(setting('SIGNOFF_VDD')) if value else 0.0}")
-            lines.append("tran 0.5p 1.0n 0 1p")
-            lines.append("meas tran tckd when v(ckdp)=v(ckdn) rise=1 from=0.6n")
-        lines.append(".endc")
-        log = self.folder.run("phase_table", "\n".join(lines))
-        crossings = [float(line.split()[2]) for line in log.splitlines()
-                     if line.split()[:2] == ["tckd", "="]]
-        if len(crossings) != 64:
-            raise SpiceError(f"phase table has {len(crossings)} of 64 codes")
-        phase = np.unwrap(np.array(crossings) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
-        return phase - phase[0]
+        lines += [OPTIONS, ".control", f"tran 0.5p {len(codes) * slot:.4e} 0 1p",
+                  "set wr_singlescale", "set wr_vecnames", "wrdata phase_table.txt v(ckdp) v(ckdn)", ".endc"]
+        self.folder.run("phase_table", "\n".join(lines))
+        wave = self.folder.table("phase_table.txt")
+        phases = []
+        for step in range(len(codes)):
+            start = step * slot + slot - PERIOD - 1e-12
+            phases.append(measure.clock_edge(wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], start, start + PERIOD + 2e-12, PERIOD))
+        phases = np.unwrap(np.array(phases) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
+        return np.interp(np.arange(64), codes + [64], np.append(phases, phases[0] + PERIOD)) - phases[0]
 
     def pulse(self, codes, name):
         """Isolated '1' at PULSE_BIT on a '0' baseline."""
         bits = np.zeros(PULSE_BIT + 60, dtype=int)
         bits[PULSE_BIT] = 1
-        stop = (PULSE_BIT + 45) * UI
+        stop = (PULSE_BIT + 36) * UI
         saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(padp)", "v(padn)",
                  "v(xlane.ckdp)", "v(xlane.ckdn)"]
         return self.deck(bits, codes, stop, saves, name)[0]
@@ -210,8 +241,11 @@ class LaneBench:
         stop = len(bits) * UI
         saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)",
                  "v(xlane.e0p)", "v(xlane.e0n)", "v(xlane.o0p)", "v(xlane.o0n)",
+                 "v(xlane.errp)", "v(xlane.errn)",
                  "v(xlane.k5ip)", "v(xlane.k5in)", "v(xlane.k5qp)", "v(xlane.k5qn)",
-                 "v(xlane.k25ip)", "v(xlane.k25in)"]
+                 "v(xlane.k25qp)", "v(xlane.k25qn)"]
+        for demux in ("xdmxeven", "xdmxodd"):
+            saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
         return self.deck(bits, codes, stop, saves, "prbs")
 
@@ -236,14 +270,6 @@ def pulse_response(wave):
 def cursors(peak_time, time, response, first=-2, last=10):
     instants = peak_time + UI * np.arange(first, last + 1)
     return dict(zip(range(first, last + 1), measure.sample(time, response, instants)))
-
-
-def rising_crossings(wave, plus, minus, after):
-    times = measure.crossings(wave["time"], wave[plus] - wave[minus], direction=+1)
-    times = times[times > after]
-    if times.size < 3:
-        raise SpiceError(f"clock {plus} does not run")
-    return times
 
 
 def circular(delta, period):
@@ -275,7 +301,9 @@ def main():
     idle = lane_codes(boost, (2, 0), (4, 0), 0, start_code)
     wave = bench.pulse(idle, "pulse")
     peak, time, response, baseline = pulse_response(wave)
-    clock = rising_crossings(wave, "v(xlane.ckdp)", "v(xlane.ckdn)", 2e-9)
+    ckd = wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"]
+    clock = np.array([measure.clock_edge(time, ckd, 2e-9 + index * PERIOD, 2e-9 + (index + 1) * PERIOD, PERIOD)
+                      for index in range(8)])
     lane_edge = clock[0] + float(np.median(circular(clock - clock[0], PERIOD)))
     edges = lane_edge + table - table[start_code]
     data_code = int(np.argmin(np.abs(circular(peak - edges, PERIOD))))
@@ -330,6 +358,7 @@ def report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer):
 
     # BITS AT THE DEMUX OUTPUTS
     errors, compared = compare_outputs(wave, bits, delay)
+    windows = demux_windows(wave, first_instant)
 
     power = -(measured(log, "ivcc") * float(setting("SIGNOFF_VCC"))
               + measured(log, "ivdd") * float(setting("SIGNOFF_VDD")))
@@ -345,7 +374,34 @@ def report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer):
     print(f"sampling_offset_ui = {(sampling - centre) / UI:.3f}")
     print(f"lane_power_mw = {power * 1e3:.1f}")
     print(f"fit_rms_mv = {rms * 1e3:.3f}")
+    for name, (setup, hold) in windows.items():
+        print(f"window_{name}_setup_ps = {setup * 1e12:.1f}")
+        print(f"window_{name}_hold_ps = {hold * 1e12:.1f}")
+    print(f"window_min_ps = {min(min(pair) for pair in windows.values()) * 1e12:.1f}")
     plot_eye(time, summer, first_instant, centre, symbols.size)
+
+
+# Retiming inputs: data nets and the clock that samples them, at the block pins
+RETIMING = {
+    "even1": ("xlane.e0", "xlane.k5q"),
+    "odd1": ("xlane.o0", "xlane.k5i"),
+    "error1": ("xlane.err", "xlane.k5q"),
+    "even2early": ("xlane.xdmxeven.early", "xlane.k25q"),
+    "even2late": ("xlane.xdmxeven.late", "xlane.k25q"),
+    "odd2early": ("xlane.xdmxodd.early", "xlane.k25q"),
+    "odd2late": ("xlane.xdmxodd.late", "xlane.k25q"),
+}
+
+
+def demux_windows(wave, start):
+    """Setup and hold at each demux stage input, both clock edges."""
+    time = wave["time"]
+    windows = {}
+    for name, (data, clock) in RETIMING.items():
+        data_edges = measure.crossings(time, wave[f"v({data}p)"] - wave[f"v({data}n)"])
+        clock_edges = measure.crossings(time, wave[f"v({clock}p)"] - wave[f"v({clock}n)"])
+        windows[name] = measure.retiming_window(data_edges[data_edges > start], clock_edges[clock_edges > start])
+    return windows
 
 
 def compare_outputs(wave, bits, delay):

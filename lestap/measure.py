@@ -194,3 +194,42 @@ def worst(values, key=lambda value: value):
     if not values:
         raise MeasureError("nothing to pick a worst case from")
     return min(values, key=key)
+
+
+# RETIMING WINDOW
+
+def retiming_window(data_edges, clock_edges):
+    """Smallest setup and hold of clock edges against data transitions.
+
+    Setup is the time from the last data transition to a clock edge, hold the
+    time from that clock edge to the next transition. Only clock edges with a
+    transition on each side count.
+    """
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if data_edges.size < 2 or clock_edges.size == 0:
+        raise MeasureError("the window needs data transitions and clock edges")
+    inside = clock_edges[(clock_edges > data_edges[0]) & (clock_edges < data_edges[-1])]
+    if inside.size == 0:
+        raise MeasureError("no clock edge falls between data transitions")
+    after = np.searchsorted(data_edges, inside)
+    setup = inside - data_edges[after - 1]
+    hold = data_edges[after] - inside
+    return float(setup.min()), float(hold.min())
+
+
+# CLOCK EDGE
+
+def clock_edge(time, clock, start, stop, period):
+    """Rising edge of the period that starts in [start, stop), corrected for duty
+    cycle: the mean of the rising and the following falling crossing, less a
+    quarter period."""
+    rising = crossings(time, clock, direction=+1)
+    rising = rising[(rising >= start) & (rising < stop)]
+    if rising.size == 0:
+        raise MeasureError(f"no rising clock edge between {start:.4e} and {stop:.4e}")
+    falling = crossings(time, clock, direction=-1)
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise MeasureError(f"no falling clock edge after {rising[0]:.4e}")
+    return 0.5 * (rising[0] + falling[0]) - period / 4

@@ -49,18 +49,24 @@ def subcircuits(text):
 
 def strip_subcircuits(text, names):
     """The text without the definitions of the named subcircuits."""
-    names = {name.lower() for name in names}
-    kept, skipping = [], None
+    return _select(text, lambda name: name not in names, keep_outside=True)
+
+
+def keep_subcircuits(text, names):
+    """Only the definitions of the named subcircuits."""
+    return _select(text, lambda name: name in names, keep_outside=False)
+
+
+def _select(text, wanted, keep_outside):
+    kept, inside, keeping = [], False, keep_outside
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = words[1].lower()
-            continue
-        if skipping is not None:
-            if words and words[0].lower() == ".ends":
-                skipping = None
-            continue
-        kept.append(line)
+        if words and words[0].lower() == ".subckt":
+            inside, keeping = True, wanted(words[1].lower())
+        if keeping if inside else keep_outside:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            inside, keeping = False, keep_outside
     return "\n".join(kept) + "\n"
 
 

@@ -8,6 +8,7 @@ import numpy as np
 
 SPICEINIT = """set num_threads=1
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 

@@ -6,7 +6,8 @@ xp out pgate vdd vdd sg13_lv_pmos w=800u l=4u ng=80 ad=152p as=155p pd=830.4u ps
 .ends bias_unit
 
 .subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
-+ ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47 vdd vss
++ ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47
++ ib48 ib49 ib50 ib51 ib52 ib53 ib54 ib55 ib56 ib57 ib58 ib59 ib60 ib61 ib62 ib63 vdd vss
 
 * REFERENCE SINK
 * A low-voltage cascode keeps both mirror devices at the same Vds while the pMOS gate
@@ -18,7 +19,7 @@ xnmout nsout ngate vss vss sg13_lv_nmos w=80u l=16u ng=8 ad=15.2p as=18.2p pd=83
 xncout pgate iref nsout vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  $ copy of xncin
 
 * PMOS GATE LINE
-* The line holds about 2 nF of gate, so the outputs take about 8 us to reach 99 % after
+* The line holds about 2.6 nF of gate, so the outputs take about 10 us to reach 99 % after
 * iref is applied. Benches start from the operating point.
 xref pgate pgate vdd bias_unit
 
@@ -71,4 +72,20 @@ xout44 ib44 pgate vdd bias_unit
 xout45 ib45 pgate vdd bias_unit
 xout46 ib46 pgate vdd bias_unit
 xout47 ib47 pgate vdd bias_unit
+xout48 ib48 pgate vdd bias_unit
+xout49 ib49 pgate vdd bias_unit
+xout50 ib50 pgate vdd bias_unit
+xout51 ib51 pgate vdd bias_unit
+xout52 ib52 pgate vdd bias_unit
+xout53 ib53 pgate vdd bias_unit
+xout54 ib54 pgate vdd bias_unit
+xout55 ib55 pgate vdd bias_unit
+xout56 ib56 pgate vdd bias_unit
+xout57 ib57 pgate vdd bias_unit
+xout58 ib58 pgate vdd bias_unit
+xout59 ib59 pgate vdd bias_unit
+xout60 ib60 pgate vdd bias_unit
+xout61 ib61 pgate vdd bias_unit
+xout62 ib62 pgate vdd bias_unit
+xout63 ib63 pgate vdd bias_unit
 .ends bias

@@ -43,6 +43,7 @@ xtpkn0 pkn0 ibias pktn0 vss npn13G2 Nx=1 m=2  $ matched
 xrtpkp0 pktp0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
 xrtpkn0 pktn0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
 xmspk0 pks0 boostbuf0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
+xrbpk0 pks0 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
 xqflp0 sumn inp flp0 vss npn13G2 Nx=1  $ 200 uA a side
 xqfln0 sump inn fln0 vss npn13G2 Nx=1  $ matched
 xrfl0 flp0 fln0 vss rppd w=0.447u l=2u  $ RE, with re and 2/gm 1/7 of the stage's transconductance
@@ -51,6 +52,7 @@ xtfln0 fln0 ibias fltn0 vss npn13G2 Nx=1 m=2  $ matched
 xrtflp0 fltp0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
 xrtfln0 fltn0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
 xmsfl0 fls0 boostbar0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
+xrbfl0 fls0 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
 
 * BIT 1, 2 OF 7 TAIL UNITS
 xqpkp1 sumn inp pkp1 vss npn13G2 Nx=1  $ 400 uA a side
@@ -64,6 +66,7 @@ xtpkn1 pkn1 ibias pktn1 vss npn13G2 Nx=1 m=4  $ matched
 xrtpkp1 pktp1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
 xrtpkn1 pktn1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
 xmspk1 pks1 boostbuf1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
+xrbpk1 pks1 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
 xqflp1 sumn inp flp1 vss npn13G2 Nx=1  $ 400 uA a side
 xqfln1 sump inn fln1 vss npn13G2 Nx=1  $ matched
 xrfl1 flp1 fln1 vss rppd w=0.94u l=2u  $ RE, 2/7 of the transconductance
@@ -72,6 +75,7 @@ xtfln1 fln1 ibias fltn1 vss npn13G2 Nx=1 m=4  $ matched
 xrtflp1 fltp1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
 xrtfln1 fltn1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
 xmsfl1 fls1 boostbar1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
+xrbfl1 fls1 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
 
 * BIT 2, 4 OF 7 TAIL UNITS
 xqpkp2 sumn inp pkp2 vss npn13G2 Nx=1  $ 800 uA a side
@@ -83,6 +87,7 @@ xtpkn2 pkn2 ibias pktn2 vss npn13G2 Nx=1 m=8  $ matched
 xrtpkp2 pktp2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
 xrtpkn2 pktn2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
 xmspk2 pks2 boostbuf2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
+xrbpk2 pks2 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
 xqflp2 sumn inp flp2 vss npn13G2 Nx=1  $ 800 uA a side
 xqfln2 sump inn fln2 vss npn13G2 Nx=1  $ matched
 xrfl2 flp2 fln2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
@@ -91,6 +96,10 @@ xtfln2 fln2 ibias fltn2 vss npn13G2 Nx=1 m=8  $ matched
 xrtflp2 fltp2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
 xrtfln2 fltn2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
 xmsfl2 fls2 boostbar2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
+xrbfl2 fls2 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+
+* An off tail would leave its pair's emitter network floating, where the resistor models
+* pinch off and the lane's operating point fails. Each switch node has a 65 kohm bleed.
 
 * BOOST DECODE
 * Static bits, so minimum inverters.

@@ -42,26 +42,34 @@ xclocks ckip ckin ckqp ckqn
 
 * DIVIDERS
 * One chain on CKD clocks every CML demux, edge and error ones too, so that
-* no two dividers can wake up in different states.
+* no two dividers can wake up in different states. I changes on the clock's
+* rising edge and Q on its falling edge.
 xdiv5 ckdp ckdn k5ip k5in k5qp k5qn ibdiv5 vcc vss cml_div2
-xdiv25 k5ip k5in k25ip k25in k25qp k25qn ibdiv25 vcc vss cml_div2
+xdiv25 k5qp k5qn k25ip k25in k25qp k25qn ibdiv25 vcc vss cml_div2
 
 * DEMUX
-xdmxeven e0p e0n k5qp k5qn k25ip k25in ev0p ev0n ev1p ev1n ev2p ev2n ev3p ev3n
+* Even data and error change at CKD rising, so their first stage takes Q of the
+* 2.5 GHz divider, whose edges fall mid-way through the bit. Odd data takes I.
+* Both second stages take Q of the 1.25 GHz divider, which switches near the
+* first stage's falling clock.
+xdmxeven e0p e0n k5qp k5qn k25qp k25qn ev0p ev0n ev1p ev1n ev2p ev2n ev3p ev3n
 + ibdmxeven0 ibdmxeven1 ibdmxeven2 vcc vss cml_demux14
-xdmxodd o0p o0n k5ip k5in k25ip k25in od0p od0n od1p od1n od2p od2n od3p od3n
+xdmxodd o0p o0n k5ip k5in k25qp k25qn od0p od0n od1p od1n od2p od2n od3p od3n
 + ibdmxodd0 ibdmxodd1 ibdmxodd2 vcc vss cml_demux14
 xdmxedgee xe0p xe0n k5qp k5qn xe0ap xe0an xe0bp xe0bn ibdmxedgee vcc vss cml_demux12
 xdmxedgeo xo0p xo0n k5ip k5in xo0ap xo0an xo0bp xo0bn ibdmxedgeo vcc vss cml_demux12
 xdmxerr errp errn k5qp k5qn erap eran erbp erbn ibdmxerr vcc vss cml_demux12
 
 * BIAS
+* Each block's ibias pin takes as many 100 uA outputs as its .subckt line asks for.
 xbias iref
-+ ibctle1 ibctle2 ibsum ibseven ibsodd ibsedgee ibsedgeo ibserr ibchain ibmuxa ibmuxb
-+ ibclkrx ibpid ibpie ibbufd ibbufe ibdiv5 ibdiv25
-+ ibdmxeven0 ibdmxeven1 ibdmxeven2 ibdmxodd0 ibdmxodd1 ibdmxodd2 ibdmxedgee ibdmxedgeo ibdmxerr
-+ spare27 spare28 spare29 spare30 spare31 spare32 spare33 spare34 spare35 spare36 spare37
-+ spare38 spare39 spare40 spare41 spare42 spare43 spare44 spare45 spare46 spare47
++ ibctle1 ibctle1 ibctle1 ibctle1 ibctle1 ibctle2 ibctle2 ibctle2 ibctle2 ibctle2
++ ibsum ibsum ibseven ibseven ibsodd ibsodd ibsedgee ibsedgee ibsedgeo ibsedgeo
++ ibserr ibserr ibchain ibchain ibchain ibchain ibchain ibmuxa ibmuxa ibmuxb
++ ibmuxb ibclkrx ibclkrx ibclkrx ibpid ibpid ibpie ibpie ibbufd ibbufd
++ ibbufe ibbufe ibdiv5 ibdiv5 ibdiv25 ibdiv25 ibdmxeven0 ibdmxeven0 ibdmxeven1 ibdmxeven1
++ ibdmxeven2 ibdmxeven2 ibdmxodd0 ibdmxodd0 ibdmxodd1 ibdmxodd1 ibdmxodd2 ibdmxodd2 ibdmxedgee ibdmxedgee
++ ibdmxedgeo ibdmxedgeo ibdmxerr ibdmxerr
 + vdd vss bias
 .ends lane
 

@@ -19,59 +19,61 @@ xqcb eb vdd sb vss npn13G2 Nx=1
 
 * REFERENCE
 xref pref nbias vss cml_tail k=1
-xmpd pref pref vdd vdd sg13_lv_pmos w=8u l=1u ad=2.7p as=2.7p pd=17u ps=17u  $ 100 uA at 0.2 V overdrive
-xmpo nref pref vdd vdd sg13_lv_pmos w=8u l=1u ad=2.7p as=2.7p pd=17u ps=17u
-xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=18 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 18 half units: h = 5.6 uA, 0.83 mV LSB into 75 ohm
-
-* INVERTERS
-xsignb signb sign vdd vss tap_inv
-xmagb0 magb0 mag0 vdd vss tap_inv
-xmagb1 magb1 mag1 vdd vss tap_inv
-xmagb2 magb2 mag2 vdd vss tap_inv
-xmagb3 magb3 mag3 vdd vss tap_inv
-xmagb4 magb4 mag4 vdd vss tap_inv
+xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ leaves the reference npn 0.4 V at ss_hot
+xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u
+xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=9 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 9 half units: h = 11 uA, 0.89 mV LSB into 40 ohm
 
 * MAGNITUDE BITS
-xbit0 sa sb sign signb mag0 magb0 nref vss tap_bit units=1
-xbit1 sa sb sign signb mag1 magb1 nref vss tap_bit units=2
-xbit2 sa sb sign signb mag2 magb2 nref vss tap_bit units=4
-xbit3 sa sb sign signb mag3 magb3 nref vss tap_bit units=8
-xbit4 sa sb sign signb mag4 magb4 nref vss tap_bit units=16
+xbit0 sa sb sign mag0 nref vdd vss tap_bit units=1
+xbit1 sa sb sign mag1 nref vdd vss tap_bit units=2
+xbit2 sa sb sign mag2 nref vdd vss tap_bit units=4
+xbit3 sa sb sign mag3 nref vdd vss tap_bit units=8
+xbit4 sa sb sign mag4 nref vdd vss tap_bit units=16
 .ends tap_dac
 
 * ONE MAGNITUDE BIT, two halves of units half units
 * Half p goes to A unless the bit is on with negative sign, half n goes to B unless the bit is
 * on with positive sign. Switches scale with units, so every bit drops the same 10 mV or so.
-.subckt tap_bit sa sb sign signb mag magb nref vss units=1
+.subckt tap_bit sa sb sign mag nref vdd vss units=1
 xmsp dp nref vss vss sg13_lv_nmos w=4u l=2u m={units} ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ half unit, matches the reference
 xmsn dn nref vss vss sg13_lv_nmos w=4u l=2u m={units} ad=1.4p as=1.4p pd=8.7u ps=8.7u
 
-xpa1 sa sign dp vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xpa2 sa magb dp vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xpb1 sb mag pm vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xpb2 pm signb dp vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xmagb magb mag vdd vss tap_inv
+xgpa pa mag magb sign vdd vdd vss tap_sel
+xgpb pb pa vdd vss tap_inv
+xgna na mag magb sign vss vdd vss tap_sel
+xgnb nb na vdd vss tap_inv
 
-xna1 sa mag nm vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xna2 nm sign dn vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xnb1 sb signb dn vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xnb2 sb magb dn vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xspa sa pa dp vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xspb sb pb dp vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xsna sa na dn vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xsnb sb nb dn vss sg13_lv_nmos w=1u l=0.13u m={units} ad=0.34p as=0.34p pd=2.7u ps=2.7u
 .ends tap_bit
 
-* CODE INVERTER
+* CODE GATES
 .subckt tap_inv y a vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 .ends tap_inv
 
+* Transmission-gate select (y = s ? a : b). Logic gates with stacked devices are avoided here
+* because their floating middle nodes stalled the operating point of the whole lane.
+.subckt tap_sel y s sb a b vdd vss
+xmna y s a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xmpa y sb a vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xmnb y sb b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xmpb y s b vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+.ends tap_sel
+
 * SUMMER
 .subckt summer inp inn tapap tapan tapbp tapbn tapasign tapamag0 tapamag1 tapamag2 tapamag3
-+ tapamag4 tapbsign tapbmag0 tapbmag1 tapbmag2 tapbmag3 tapbmag4 outp outn ibias vcc vdd vss  $ ibias 2 x 100 uA
-xbias ibias vss cml_bias n=2  $ 4.7 mA of tails
++ tapamag4 tapbsign tapbmag0 tapbmag1 tapbmag2 tapbmag3 tapbmag4 outp outn ibias vcc vdd vss  $ ibias 3 x 100 uA
+xbias ibias vss cml_bias n=3  $ 5.4 mA of tails
 
 * GM PAIR
-xq1 c1 inp e1 vss npn13G2 Nx=4  $ 2.5 mA, near peak fT
-xq2 c2 inn e2 vss npn13G2 Nx=4
-xre e1 e2 vss rppd w=2u l=0.73u  $ 129 ohm
+xq1 c1 inp e1 vss npn13G2 Nx=8  $ 2.5 mA, wide to keep its emitter resistance small against RE
+xq2 c2 inn e2 vss npn13G2 Nx=8
+xre e1 e2 vss rppd w=5u l=0.86u  $ 58 ohm, 2 x RL / 0.891 less the devices for -1.0 dB
 xt1 e1 ibias vss cml_tail k=25
 xt2 e2 ibias vss cml_tail k=25
 
@@ -85,8 +87,8 @@ xtcb vcb ibias vss cml_tail k=2
 xccb vcb vcc cap_cmim w=12u l=12u
 
 * LOADS
-xrlp vcc outp vss rppd w=4u l=0.895u  $ 75 ohm, sets the output pole and the 0.83 mV tap LSB
-xrln vcc outn vss rppd w=4u l=0.895u
+xrlp vcc outp vss rppd w=8u l=0.97u  $ 40 ohm against 130 fF of samplers, sets the tap LSB
+xrln vcc outn vss rppd w=8u l=0.97u
 
 * TAPS
 xtapa tapap tapan tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 outp outn ibias vcc vdd vss tap_dac

@@ -166,3 +166,29 @@ def test_worst_in_both_orders():
     assert worst([("b", 2), ("a", 7)], key=lambda item: item[1]) == ("b", 2)
     with pytest.raises(MeasureError):
         worst([])
+
+
+# RETIMING WINDOW
+
+def test_window_known_setup_and_hold():
+    from lestap.measure import retiming_window
+    data = np.array([0.0, 200.0, 400.0, 800.0, 1000.0])
+    clock = np.array([130.0, 330.0, 530.0, 930.0])
+    assert retiming_window(data, clock) == (130.0, 70.0)
+    assert retiming_window(data, clock - 100.0)[0] == pytest.approx(30.0)
+    assert retiming_window(data[::-1], clock) == (130.0, 70.0)
+
+
+def test_window_picks_the_worst_edge_in_both_orders():
+    from lestap.measure import retiming_window
+    data = np.array([0.0, 200.0, 400.0])
+    assert retiming_window(data, [50.0, 390.0]) == (50.0, 10.0)
+    assert retiming_window(data, [390.0, 50.0]) == (50.0, 10.0)
+
+
+def test_window_needs_edges():
+    from lestap.measure import retiming_window
+    with pytest.raises(MeasureError):
+        retiming_window([5.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        retiming_window([0.0, 10.0], [20.0])

@@ -1,3 +1,48 @@
 # Design failures
 
-Each entry is a failure met while building the lane, with its cause and the fix.
+Each entry is a failure met while building the lane, with its cause and the fix. Block entries were met on the block's own bench; lane entries on the lane bench.
+
+## Channel
+- A plain LC ladder missed the 5 ps peak-time check against the inverse FFT even with 1 mm sections, and 25 ns of it took 4.5 minutes. The cause is the delay error of lumped sections, which grows with frequency. Each 2 mm cell is now a bridged T of coupled half coils (k = 0.5, bridge C/12), a constant-resistance delay section, and the loss branches sit every 10 mm.
+- Without the bridge capacitor the coupled T lost 27 dB too much at 20 GHz, because its impedance fell at high frequency. The C/12 bridge fixed it.
+- With the dielectric branch on the coil's centre tap, the bridge capacitor bypassed it and the loss came out 0.9 dB low at 10 GHz. The loss branches moved to the cell boundaries.
+- The first echo check took the largest residual within a window around 2.7 and 4.0 UI and landed on the window edges, because the pad capacitance makes each echo two-lobed. The check now reads the samples at 3 and 4 UI.
+
+## Front end
+- Return loss was 9.94 dB at ss_hot when each CTLE bit was built from m = 1, 2, 4 unit devices with duplicated peaking and flat pairs, which put 63 to 74 fF of CTLE input on each pad. One Nx=1 device per bit and pair brought it to 11.1 dB.
+- After that change the DC gain depended on the code and fell to -2.9 dB, because the unscaled re of 28.5 ohm is not the same share of each bit's emitter impedance. RE per bit is now corrected for 2re + 2/gm.
+- The DC gain moved 0.69 dB between ss_hot and ff_cold because 2Vt/I drifts with temperature. About a fifth of RL is now rsil, whose +3100 ppm/K cancels it to 0.12 dB.
+- The code 3 to 4 boost step was only 0.6 dB at ss_hot, because bit 2 had the largest share of emitter impedance that CE cannot bypass. Unbypassed rppd halves in the bit 0 and bit 1 peaking pairs evened the steps.
+- The input pair's Vce would have been 1.7 to 1.8 V at ff_cold for the chosen output common mode. An npn cascode with its base at 0.9 vcc splits the voltage.
+
+## Samplers
+- Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
+- The extra hold devices slowed master tracking (7.9 GHz at ss_hot). Two hold devices a side and 1.4 mA into 214 ohm restored it.
+- In sampler_th, clock edges kicked the ibias line by 9 mV, which moved the threshold in proportion to the code. Decoupling caps and an RC-filtered tail bias removed it.
+- Charge kicked back by the slave as it opens left up to 3 mV of memory at the input and made the threshold steps uneven. Base-shorted dummy devices cancel it.
+- A threshold search that started each code from the previous code's state found a self-heated state with the bias line at 0.12 V. Each code now starts from a fresh operating point.
+- The shared clock follower's tail saw 1.65 V at ff_cold, above vce_max. A 120 mV rppd drop between each follower output and its tail keeps it below 1.6 V.
+
+## Clocks
+- One operating point and a short transient per code took 24 s a code, dominated by the MOS models. The interpolator bench now steps the codes with PWL controls in one transient.
+- Every sign change gave a phase reversal, because the emitter node of a pair with no units floated and took 400 ps to pull down. Each mixing pair now has a 50 uA keep-alive tail.
+- Q edges put a 30 mV bump on the I output of clk_rx through the shared bias line. Each clock block's bias line now has a 1 pF cap.
+- Sign changes settled slowly, because a minimum inverter drove 150 fF of switch gates and the open sign node let the unused tails conduct with the wrong sign. A buffer chain and a pull-up fixed both.
+- Unit tail Vce reached 1.64 to 1.70 V at ff_cold. Series tail resistors and a diode level shift fixed it.
+- The interpolator's rising crossing drifted up to 3 ps over a run under mismatch, as limiter offsets unbalanced the operating point and the pairs warmed. The phase is now the duty-cycle-corrected edge, the mean of the rising and the next falling crossing less a quarter period.
+- A pMOS pull-up and an inverter overshoot put 1.35 V and 1.32 V across sg13_lv devices at ff_cold. An nMOS follower pull-up and a smaller unit inverter fixed both.
+
+## Dividers and demux
+- The divider's ibias pin peaked at 0.9525 V at ff_cold from clock kick through the tail junctions, above the 0.95 V the bias block can source. A 0.6 pF cap on the bias line brought it to 0.936 V.
+- With one divider chain, no phase centres the odd stream's second demux stage. It takes Q of the 1.25 GHz divider, which leaves 106 ps of hold, instead of I, which left 88 ps of setup.
+
+## Bias
+- A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
+- With 100 um fingers the pMOS outputs needed 0.2 V more Vsg and lost 4 % at 0.95 V at ss_hot. Fingers are 10 um.
+- Spare bias outputs left open made floating nodes in the lane. The bias block has exactly as many outputs as the lane uses.
+
+## Lane
+- The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
+- A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
+- The tap step was first measured with both taps at +31, which pulled the baseline down by 46 mV so the pulse never read '1' and the taps never acted. The probe now uses +31 and -31, which leaves the baseline where it was.
+- The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.

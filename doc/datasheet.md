@@ -1,0 +1,50 @@
+# LESTAP datasheet
+
+LESTAP takes a 10 GBd NRZ stream from a lossy host channel and delivers it as eight 1.25 Gb/s CML streams. Two CTLE stages undo most of the channel loss, a summer with two floating DFE taps cancels the reflections of the connector and the pad, and half-rate samplers on interpolated clocks make the decisions. Every figure below names the run that made it and whether it comes from the schematic (transistor netlists with estimated wire loads), the model or an extracted layout. Nothing here is from an extracted layout yet.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| vcc (npn13G2 CML) | 2.5 V +- 5 % |
+| vdd (sg13_lv bias, DACs, CMOS) | 1.2 V +- 5 % |
+| Temperature | -20 to 110 C |
+| Corners signed off | tt (2.5 V, 1.2 V, 27 C), ss_hot (2.375 V, 1.14 V, 110 C, wcs), ff_cold (2.625 V, 1.26 V, -20 C, bcs) |
+| Input | 100 ohm differential, DC coupled at 0.62 vcc |
+| Clock inputs | I and Q at 5 GHz, CML at collector level |
+| Reference | 100 uA into iref |
+
+## Block interfaces
+
+CML signals between blocks sit at collector level, high near vcc and low about 0.3 V below it. Data enters every two-level stage at collector level, and only clock paths take an emitter follower. Every block sinks its bias as a number of 100 uA units from the bias block into its own npn reference diode; the pin voltage is the block's tail bias line.
+
+| Block | Signal ports | Bias units | vcc current at tt |
+|---|---|---|---|
+| rx_term | padp padn to inp inn | none | 0.20 mA |
+| ctle_stage | inp inn to outp outn, boost0..2 | 5 | 4.45 mA |
+| summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 2 | see below |
+| sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
+| sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
+| dfe_chain | e0 o0, ckp ckn to e1..e3 o1..o3 | 5 | see below |
+| tap_mux | e0..e3 o0..o3, ckp ckn, pos0 pos1 to dp dn | 2 | see below |
+| clk_rx | I and Q in to I and Q out | 3 | 5.85 mA |
+| phase_interp | I and Q, t0..t15, si sq to outp outn | 2 | 3.91 mA |
+| clk_buf | inp inn to outp outn | 2 | 3.15 mA |
+| cml_div2 | ckp ckn to I and Q | 2 | 1.39 mA |
+| cml_demux12 | inp inn, ckp ckn to out0 out1 | 2 | 1.4 mA (first stage) |
+| cml_demux14 | three cml_demux12 | 2 + 2 + 2 | 3.19 mA |
+| bias | iref to ib0..ib63 | | 4.97 mA from vdd |
+
+The block currents come from each block's own bench at tt (schematic).
+
+## Interpolator control
+
+The interpolators take 16 thermometer controls and two sign controls rather than a binary code, so that the word-clock logic can register them and every code step moves exactly one unit. Code c = 16q + k puts nQ units on the Q pair, nQ = k for even q and 16 - k for odd q, with t0 to t(nQ-1) high. si is high for q = 0 and 3, sq for q = 0 and 1. A sign changes only where its pair carries no units. Increasing code delays the clock by 3.125 ps a code on average.
+
+## Block results
+
+BLOCK_RESULTS
+
+## Lane results
+
+LANE_RESULTS
