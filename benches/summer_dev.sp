@@ -82,8 +82,10 @@ cwn sumn 0 20f  $ estimated wire load
 .options method=gear
 .control
 set noaskquit
+let stop = 0
 tran 1p 32n 0 5p uic
-if time[length(time)-1] < 31.99e-9
+let stop = time[length(time)-1]
+if stop < 31.99e-9
   echo "summer_dev: the transient stopped early"
   quit 1
 end

@@ -53,9 +53,10 @@ xsum inp inn tapap tapan tapbp tapbn asign am0 am1 am2 am3 am4 bsign bm0 bm1 bm2
 set noaskquit
 
 * CODE SWEEP
-* The operating point does not converge from scratch once the HBT self-heating meets the hot
-* corner, so the sweep starts at 27 C and the outer loop walks the temperature to the corner.
-* Only the last pass over the codes is used.
+* The operating point does not converge from scratch once the HBT self-heating meets a hot
+* corner, so there the codes are swept at 27 C first and then again at the corner, starting from
+* the 27 C solution. Only the last pass over the codes is used.
+let total = 0
 let corner = $temp
 if corner < 60
   dc vcode -31 31 1

@@ -136,8 +136,9 @@ xb inp inn outp outn vcc bh_buffer
 
 .subckt cml_div2 ckp ckn ip in qp qn ibias vcc vss k=5 kf=2
 xload ibias vss bh_load
-xm qn qp ckn ckp ip in vcc bh_latch
-xs ip in ckp ckn qp qn vcc bh_latch
+* I follows the inverted Q while ckp is high, Q follows I while ckp is low
+xm qn qp ckp ckn ip in vcc bh_latch
+xs ip in ckn ckp qp qn vcc bh_latch
 .ends cml_div2
 
 .subckt cml_demux12 inp inn ckp ckn out0p out0n out1p out1n ibias vcc vss k=2 kf=2
@@ -149,7 +150,7 @@ xa2 ap an ckp ckn out0p out0n vcc bh_latch
 xb inp inn ckp ckn out1p out1n vcc bh_flipflop
 .ends cml_demux12
 
-.subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47 ib48 ib49 ib50 ib51 ib52 ib53 ib54 ib55 ib56 ib57 ib58 ib59 ib60 ib61 ib62 ib63 vdd vss
+.subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47 ib48 ib49 ib50 ib51 ib52 ib53 ib54 ib55 ib56 ib57 ib58 ib59 ib60 ib61 ib62 ib63 ib64 vdd vss
 rref iref vss 5k
 i0 vdd ib0 100u
 i1 vdd ib1 100u
@@ -215,6 +216,7 @@ i60 vdd ib60 100u
 i61 vdd ib61 100u
 i62 vdd ib62 100u
 i63 vdd ib63 100u
+i64 vdd ib64 100u
 .ends bias
 
 .subckt cml_latch dp dn ckp ckn qp qn nbias vcc vss k=10 ll=0.9u

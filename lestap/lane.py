@@ -296,10 +296,10 @@ def main():
     boost = tuple(int(value) for value in os.environ.get("LESTAP_BOOST", "").split(",") if value) or DEFAULT_BOOST
 
     # SAMPLING PHASE FROM THE PULSE RESPONSE
-    table = bench.phase_table()
     start_code = 0
     idle = lane_codes(boost, (2, 0), (4, 0), 0, start_code)
     wave = bench.pulse(idle, "pulse")
+    table = bench.phase_table()
     peak, time, response, baseline = pulse_response(wave)
     ckd = wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"]
     clock = np.array([measure.clock_edge(time, ckd, 2e-9 + index * PERIOD, 2e-9 + (index + 1) * PERIOD, PERIOD)

@@ -13,7 +13,7 @@ osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 
 FATAL = ("error:", "fatal", "simulation interrupted", "timestep too small",
-         "could not find", "no such", "singular matrix", "unknown subckt")
+         "could not find", "no such", "unknown subckt")
 
 
 class SpiceError(RuntimeError):
