@@ -18,8 +18,9 @@ doc/channel_loss.png: channel/gen_channel.py
 
 # Whole transistor lane at one corner, with its figures and eye plot
 lane: channel
-	$(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER)
-	cp build/signoff/lestap.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+	$(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER); status=$$?; \
+	eye=build/signoff/lestap.sim.lane/spec/lane/$(CORNER)/eye.png; \
+	if [ -f $$eye ]; then cp $$eye doc/eye_$(CORNER).png; fi; exit $$status
 
 # Development only: the same bench with behavioural stand-ins for the listed blocks
 lane-dev: channel

@@ -182,7 +182,7 @@ def cell_abcd(cell, f):
     tee = abcd(1 + arm / leg, 2 * arm + arm ** 2 / leg, 1 / leg, 1 + arm / leg)
 
     # Bridge in parallel with the tee, added in Y parameters
-    a, b, c, d = tee[:, 0, 0], tee[:, 0, 1], tee[:, 1, 0], tee[:, 1, 1]
+    a, b, d = tee[:, 0, 0], tee[:, 0, 1], tee[:, 1, 1]
     y_bridge = s * cell.bridge
     y11, y12, y22 = d / b + y_bridge, -1 / b - y_bridge, a / b + y_bridge
     return abcd(-y22 / y12, -1 / y12, -(y11 * y22 - y12 ** 2) / y12, -y11 / y12)

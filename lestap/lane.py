@@ -289,7 +289,6 @@ def choose_taps(h, step_mv_per_code):
 def main():
     folder = Folder.from_environment()
     standins = [name for name in os.environ.get("LESTAP_STANDINS", "").split(",") if name]
-    corner = setting("SIGNOFF_CORNER")
     bench = LaneBench(folder, standins)
     if standins:
         print(f"development run with stand-ins for: {' '.join(standins)}")
@@ -334,10 +333,11 @@ def main():
     bits = measure.prbs7(PRBS_BITS)
     codes = lane_codes(boost, taps[0], taps[1], 0, data_code)
     wave, log = bench.prbs(codes, bits)
-    report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer)
+    source = "behavioural stand-ins" if standins else "transistor lane, schematic"
+    report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source)
 
 
-def report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer):
+def report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source):
     time = wave["time"]
     summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
     delay = peak - (TX_START + PULSE_BIT * UI)
@@ -378,7 +378,7 @@ def report(wave, log, bits, peak, taps, corner, vdc_pad, vdc_summer):
         print(f"window_{name}_setup_ps = {setup * 1e12:.1f}")
         print(f"window_{name}_hold_ps = {hold * 1e12:.1f}")
     print(f"window_min_ps = {min(min(pair) for pair in windows.values()) * 1e12:.1f}")
-    plot_eye(time, summer, first_instant, centre, symbols.size)
+    plot_eye(time, summer, first_instant, centre, symbols.size, source)
 
 
 # Retiming inputs: data nets and the clock that samples them, at the block pins
@@ -428,7 +428,7 @@ def compare_outputs(wave, bits, delay):
     return errors, compared
 
 
-def plot_eye(time, summer, first_instant, centre, count):
+def plot_eye(time, summer, first_instant, centre, count, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -439,7 +439,7 @@ def plot_eye(time, summer, first_instant, centre, count):
         axes.plot((time[window] - middle) / UI, summer[window] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
     axes.set_xlabel("time from eye centre (UI)")
     axes.set_ylabel("summer output (mV, differential)")
-    axes.set_title(f"Summer-output eye, transistor lane, {setting('SIGNOFF_CORNER')}")
+    axes.set_title(f"Summer-output eye, {source}, {setting('SIGNOFF_CORNER')}, {count} bits")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(Path(setting("SIGNOFF_DIR")) / "eye.png")
