@@ -43,8 +43,38 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-BLOCK_RESULTS
+Figures from the block benches, schematic, run through `signoff run` at every corner (and over mismatch samples at tt where the row asks for them).
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.06 dB | 11.09 dB | 11.41 dB |
+| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 6.98 mV | | |
+| Tap DAC full scale (tapdac) | at least 23 mV | 27.0 mV | 27.1 mV | 26.6 mV |
+| Tap DAC largest step (tapdac) | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.87 mV |
+| Tap DAC reversals, 8 samples (tapdac) | 0 | 0 | | |
+| Threshold full scale (thdac) | at least 155 mV | 185.9 mV | 194.5 mV | 173.4 mV |
+| Threshold largest step (thdac) | at most 10 mV | 6.0 mV | 6.4 mV | 5.6 mV |
+| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps |
+| Interpolator largest step over 8 samples (interp) | at most 6.25 ps | 3.74 ps | | |
+| Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
+| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | no result | 97.5 % | no result |
+
+The taps bench's transient stops at tt and ff_cold with a time step too small in a tap mux tail, so those corners give no figure.
+
+Figures from the blocks' own development decks, schematic, run by hand with each corner's model header:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CTLE DC gain, one stage | -2.00 dB | -1.94 dB | -2.05 dB |
+| CTLE boost at 5 GHz, one stage, code 7 | 8.6 dB | 8.1 dB | 8.7 dB |
+| Summer DC gain | -1.00 dB | -1.59 dB | -0.64 dB |
+| Summer bandwidth with its sampler load | 16.8 GHz | 13.2 GHz | 21.0 GHz |
+| Tap step settled 45 ps after the tap data edge (summer alone) | 95.8 % | 93.9 % | 97.4 % |
+| Sampler clock-to-Q | 17.0 ps | 22.5 ps | 13.8 ps |
+| Divider clock-to-Q, 5 GHz in | 18.4 ps | 24.3 ps | 14.4 ps |
+| Narrowest demux retiming window (demux_dev) | 91.8 ps | 97.7 ps | 86.1 ps |
+| Bias output current, 0 to 0.95 V, worst error | 1.9 % | 1.7 % | 2.4 % |
 
 ## Lane results
 
-LANE_RESULTS
+The whole transistor lane has no DC operating point in ngspice yet, so no transistor lane figure exists. With behavioural stand-ins for every block (`make lane-dev`, development only) the lane reads 0 errors in 152 bits at tt, with a 220 mV, 0.85 UI eye at the summer. The lane closure note records both steps.

@@ -36,6 +36,14 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The divider's ibias pin peaked at 0.9525 V at ff_cold from clock kick through the tail junctions, above the 0.95 V the bias block can source. A 0.6 pF cap on the bias line brought it to 0.936 V.
 - With one divider chain, no phase centres the odd stream's second demux stage. It takes Q of the 1.25 GHz divider, which leaves 106 ps of hold, instead of I, which left 88 ps of setup.
 
+## Summer
+- With the kit's HBT self-heating on, the summer and its loads had no operating point, and above 80 C a single npn13G2 already returns a NaN from the temperature limiter in the first Newton step. The tapdac bench sweeps the codes at 27 C first and then at the corner from that solution, and the development deck starts from zero with ramped supplies.
+- Stacked NAND gates in the tap code logic left floating middle nodes that stalled the operating point. Transmission-gate selects replaced them.
+- An Nx=1 gm pair at 2.5 mA added about 20 ohm a side and gave -3.9 dB. Nx=8 with RE retuned gave -1.0 dB.
+- The tap DAC's pMOS reference mirror was too weak and left its npn saturated. It is now w=60u l=0.3u.
+- The DAC current was 6 % low at ss_hot because the tail base currents took too much of a 2-unit ibias. The summer takes 3 units.
+- Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
+
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
 - With 100 um fingers the pMOS outputs needed 0.2 V more Vsg and lost 4 % at 0.95 V at ss_hot. Fingers are 10 um.
@@ -45,4 +53,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
 - A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
 - The tap step was first measured with both taps at +31, which pulled the baseline down by 46 mV so the pulse never read '1' and the taps never acted. The probe now uses +31 and -31, which leaves the baseline where it was.
+- The whole transistor lane has no DC operating point. Gmin and source stepping, the transient operating point, KLU, up to 5000 Newton iterations, node shunts, node sets from converged pieces and self-heating off all failed, while the front end and the back end each converge on their own. The cause is not found yet. The reference current now has a real source impedance, because an ideal source into a diode-connected npn gives a NaN in the first Newton step, and each CTLE tail switch has a 65 kohm bleed so that an off pair's emitter network never floats. Neither closed the lane.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.
