@@ -1,7 +1,5 @@
 """Reading SPICE subcircuits: blocks by name and a flat list of leaf devices."""
 
-import re
-
 
 class NetlistError(ValueError):
     pass
@@ -115,13 +113,3 @@ def flatten(blocks, top, leaf_models, prefix="", nets=None, ignore=()):
         else:
             raise NetlistError(f"{path}: unknown subcircuit {model}")
     return devices
-
-
-def ports_of(blocks, name):
-    if name.lower() not in blocks:
-        raise NetlistError(f"no subcircuit {name}")
-    return blocks[name.lower()][0]
-
-
-def is_ngspice_node(name):
-    return re.fullmatch(r"[a-z0-9_.#\[\]]+", name) is not None

@@ -23,6 +23,11 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A threshold search that started each code from the previous code's state found a self-heated state with the bias line at 0.12 V. Each code now starts from a fresh operating point.
 - The shared clock follower's tail saw 1.65 V at ff_cold, above vce_max. A 120 mV rppd drop between each follower output and its tail keeps it below 1.6 V.
 
+## Floating taps
+- The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
+- With emitter switches alone, idle tap mux tails floated and a 1 ns supply ramp stalled there. Each idle cell now keeps a trickle through a 30 kohm resistor.
+- Still open: "timestep too small" stops the taps transient a few ns after the clocks start, at tt and ff_cold in the signed-off run, in a tap mux tail. Trapezoidal and gear integration both stall, and a 3 kohm keeper did not help.
+
 ## Clocks
 - One operating point and a short transient per code took 24 s a code, dominated by the MOS models. The interpolator bench now steps the codes with PWL controls in one transient.
 - Every sign change gave a phase reversal, because the emitter node of a pair with no units floated and took 400 ps to pull down. Each mixing pair now has a 50 uA keep-alive tail.
