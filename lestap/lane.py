@@ -252,17 +252,22 @@ class LaneBench:
 
 # PULSE RESPONSE
 
-def pulse_response(wave):
-    """Peak time and h(t) = (v - baseline) / 2 at the summer output."""
-    time = wave["time"]
-    summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
+def resting_level(time, signal):
+    """Median of a signal over the 10 UI before the pulse is launched."""
     launch = TX_START + PULSE_BIT * UI
     quiet = (time > launch - 10 * UI) & (time < launch)
     if not quiet.any():
         raise SpiceError("no baseline before the pulse")
-    baseline = float(np.median(summer[quiet]))
+    return float(np.median(signal[quiet]))
+
+
+def pulse_response(wave):
+    """Peak time and h(t) = (v - baseline) / 2 at the summer output."""
+    time = wave["time"]
+    summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
+    baseline = resting_level(time, summer)
     response = (summer - baseline) / 2
-    after = time > launch
+    after = time > TX_START + PULSE_BIT * UI
     peak = int(np.argmax(np.where(after, response, -np.inf)))
     return time[peak], time, response, baseline
 
@@ -307,10 +312,7 @@ def main():
     edges = lane_edge + table - table[start_code]
     data_code = int(np.argmin(np.abs(circular(peak - edges, PERIOD))))
 
-    pad = wave["v(padp)"] - wave["v(padn)"]
-    launch = TX_START + PULSE_BIT * UI
-    quiet = (time > launch - 10 * UI) & (time < launch)
-    vdc_pad = -float(np.median(pad[quiet]))
+    vdc_pad = -resting_level(time, wave["v(padp)"] - wave["v(padn)"])
     vdc_summer = -baseline
 
     # TAP STEP, FROM A SECOND PULSE WITH THE TAPS AT OPPOSITE FULL SCALE

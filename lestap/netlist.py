@@ -47,11 +47,13 @@ def subcircuits(text):
 
 def strip_subcircuits(text, names):
     """The text without the definitions of the named subcircuits."""
+    names = {name.lower() for name in names}
     return _select(text, lambda name: name not in names, keep_outside=True)
 
 
 def keep_subcircuits(text, names):
     """Only the definitions of the named subcircuits."""
+    names = {name.lower() for name in names}
     return _select(text, lambda name: name in names, keep_outside=False)
 
 
