@@ -3,10 +3,17 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all channel lane lane-dev test signoff clean
+# matplotlib needs a writable folder of its own, also where HOME is empty
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all setup channel lane lane-dev test signoff clean
 STANDINS ?= rx_term,ctle_stage,summer,sampler,sampler_th,dfe_chain,tap_mux,clk_rx,phase_interp,clk_buf,cml_div2,cml_demux12,bias,cml_latch
 
 all: channel
+
+# Missing Debian packages from tools/packages.txt, the list that CI installs too
+setup:
+	bash tools/setup.sh
 
 channel: channel/channel.sp
 
@@ -17,19 +24,19 @@ doc/channel_loss.png: channel/gen_channel.py
 	$(PYTHON) channel/gen_channel.py --plot $@
 
 # Whole transistor lane at one corner, with its figures and eye plot
-lane: channel
+lane: setup channel
 	$(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER); status=$$?; \
 	eye=build/signoff/lestap.sim.lane/spec/lane/$(CORNER)/eye.png; \
 	if [ -f $$eye ]; then cp $$eye doc/eye_$(CORNER).png; fi; exit $$status
 
 # Development only: the same bench with behavioural stand-ins for the listed blocks
-lane-dev: channel
+lane-dev: setup channel
 	LESTAP_STANDINS=$(STANDINS) $(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER)
 
-test: channel
+test: setup channel
 	$(PYTHON) -m pytest -q tests
 
-signoff: channel
+signoff: setup channel
 	$(SIGNOFF) run signoff/lestap.toml
 
 clean:
