@@ -150,73 +150,41 @@ xa2 ap an ckp ckn out0p out0n vcc bh_latch
 xb inp inn ckp ckn out1p out1n vcc bh_flipflop
 .ends cml_demux12
 
-.subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47 ib48 ib49 ib50 ib51 ib52 ib53 ib54 ib55 ib56 ib57 ib58 ib59 ib60 ib61 ib62 ib63 ib64 vdd vss
+* Ramped ideal units, so that a power-up from zero can run without the bias block.
+.subckt bh_bias_unit out vdd vss units=1
+bunit vdd out i={units}*100u*min(max(v(vdd,vss)/1.1, 0), 1)
+.ends bh_bias_unit
+
+.subckt bias iref ibctle1 ibctle2 ibsum ibseven ibsodd ibsedgee ibsedgeo ibserr ibchain ibmuxa ibmuxb ibclkrx
++ ibpid ibpie ibbufd ibbufe ibdiv5 ibdiv25 ibdmxeven0 ibdmxeven1 ibdmxeven2 ibdmxodd0 ibdmxodd1 ibdmxodd2 ibdmxedgee ibdmxedgeo ibdmxerr vdd vss
 rref iref vss 5k
-i0 vdd ib0 100u
-i1 vdd ib1 100u
-i2 vdd ib2 100u
-i3 vdd ib3 100u
-i4 vdd ib4 100u
-i5 vdd ib5 100u
-i6 vdd ib6 100u
-i7 vdd ib7 100u
-i8 vdd ib8 100u
-i9 vdd ib9 100u
-i10 vdd ib10 100u
-i11 vdd ib11 100u
-i12 vdd ib12 100u
-i13 vdd ib13 100u
-i14 vdd ib14 100u
-i15 vdd ib15 100u
-i16 vdd ib16 100u
-i17 vdd ib17 100u
-i18 vdd ib18 100u
-i19 vdd ib19 100u
-i20 vdd ib20 100u
-i21 vdd ib21 100u
-i22 vdd ib22 100u
-i23 vdd ib23 100u
-i24 vdd ib24 100u
-i25 vdd ib25 100u
-i26 vdd ib26 100u
-i27 vdd ib27 100u
-i28 vdd ib28 100u
-i29 vdd ib29 100u
-i30 vdd ib30 100u
-i31 vdd ib31 100u
-i32 vdd ib32 100u
-i33 vdd ib33 100u
-i34 vdd ib34 100u
-i35 vdd ib35 100u
-i36 vdd ib36 100u
-i37 vdd ib37 100u
-i38 vdd ib38 100u
-i39 vdd ib39 100u
-i40 vdd ib40 100u
-i41 vdd ib41 100u
-i42 vdd ib42 100u
-i43 vdd ib43 100u
-i44 vdd ib44 100u
-i45 vdd ib45 100u
-i46 vdd ib46 100u
-i47 vdd ib47 100u
-i48 vdd ib48 100u
-i49 vdd ib49 100u
-i50 vdd ib50 100u
-i51 vdd ib51 100u
-i52 vdd ib52 100u
-i53 vdd ib53 100u
-i54 vdd ib54 100u
-i55 vdd ib55 100u
-i56 vdd ib56 100u
-i57 vdd ib57 100u
-i58 vdd ib58 100u
-i59 vdd ib59 100u
-i60 vdd ib60 100u
-i61 vdd ib61 100u
-i62 vdd ib62 100u
-i63 vdd ib63 100u
-i64 vdd ib64 100u
+xunitctle1 ibctle1 vdd vss bh_bias_unit units=5
+xunitctle2 ibctle2 vdd vss bh_bias_unit units=5
+xunitsum ibsum vdd vss bh_bias_unit units=3
+xunitseven ibseven vdd vss bh_bias_unit units=2
+xunitsodd ibsodd vdd vss bh_bias_unit units=2
+xunitsedgee ibsedgee vdd vss bh_bias_unit units=2
+xunitsedgeo ibsedgeo vdd vss bh_bias_unit units=2
+xunitserr ibserr vdd vss bh_bias_unit units=2
+xunitchain ibchain vdd vss bh_bias_unit units=5
+xunitmuxa ibmuxa vdd vss bh_bias_unit units=2
+xunitmuxb ibmuxb vdd vss bh_bias_unit units=2
+xunitclkrx ibclkrx vdd vss bh_bias_unit units=3
+xunitpid ibpid vdd vss bh_bias_unit units=2
+xunitpie ibpie vdd vss bh_bias_unit units=2
+xunitbufd ibbufd vdd vss bh_bias_unit units=2
+xunitbufe ibbufe vdd vss bh_bias_unit units=2
+xunitdiv5 ibdiv5 vdd vss bh_bias_unit units=2
+xunitdiv25 ibdiv25 vdd vss bh_bias_unit units=2
+xunitdmxeven0 ibdmxeven0 vdd vss bh_bias_unit units=2
+xunitdmxeven1 ibdmxeven1 vdd vss bh_bias_unit units=2
+xunitdmxeven2 ibdmxeven2 vdd vss bh_bias_unit units=2
+xunitdmxodd0 ibdmxodd0 vdd vss bh_bias_unit units=2
+xunitdmxodd1 ibdmxodd1 vdd vss bh_bias_unit units=2
+xunitdmxodd2 ibdmxodd2 vdd vss bh_bias_unit units=2
+xunitdmxedgee ibdmxedgee vdd vss bh_bias_unit units=2
+xunitdmxedgeo ibdmxedgeo vdd vss bh_bias_unit units=2
+xunitdmxerr ibdmxerr vdd vss bh_bias_unit units=2
 .ends bias
 
 .subckt cml_latch dp dn ckp ckn qp qn nbias vcc vss k=10 ll=0.9u

@@ -1,92 +1,103 @@
-* SOURCE UNIT
-* Fingers stay at 10 um because with 100 um fingers the model needs about 0.2 V more Vsg for the same current.
-* There is no output cascode: at ss_hot a pin at 0.95 V leaves only 0.19 V across the device.
-.subckt bias_unit out pgate vdd
-xp out pgate vdd vdd sg13_lv_pmos w=800u l=4u ng=80 ad=152p as=155p pd=830.4u ps=851u  $ near weak inversion at 100 uA so 0.19 V still saturates, l for Rout over 0 to 0.95 V
+.subckt bias_unit out ngate ncas vdd vss units=1
+
+* MIRROR
+xdiode diode gate vdd vdd sg13_lv_pmos w=240u l=0.2u ng=24 ad=45.6p as=48.6p pd=249.1u ps=269.7u  m={units}  $ W/L 1200, deep in weak inversion, so that 0.19 V still holds the current at ss_hot
+xdiodecas gate casgate diode vdd sg13_lv_pmos w=150u l=0.15u ng=16 ad=28.5p as=31.31p pd=156.1u ps=175.4u  m={units}  $ short for little gate charge, wide for a small drop at the top of the pin range
+xshift gate casgate vss rppd w=1u l=6.5u  m={units}  $ 1.8 kohm: both mirror devices sit near 0.13 V
+xcas casgate ncas sinkdrain vss sg13_lv_nmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  m={units}  $ holds the sink drain at the reference's level
+xsink sinkdrain ngate vss vss sg13_lv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u  m={units}  $ strong inversion, 2.4 um2 for about 2 % sigma
+xout outmid gate vdd vdd sg13_lv_pmos w=240u l=0.2u ng=24 ad=45.6p as=48.6p pd=249.1u ps=269.7u  m={units}  $ copy of xdiode
+xoutcas out casgate outmid vdd sg13_lv_pmos w=150u l=0.15u ng=16 ad=28.5p as=31.31p pd=156.1u ps=175.4u  m={units}  $ copy of xdiodecas, in triode at the top of the pin range
+
+* START-UP KICK
+* At power-up both gates ride up with vdd, and the sink alone would need about 5 ns
+* to pull them back. While the diode carries less than about two thirds of the sink
+* current, xsense loses to xthreshold and xkick pulls the gates down.
+xsense sense gate vdd vdd sg13_lv_pmos w=11.25u l=0.2u ad=3.825p as=3.825p pd=23.18u ps=23.18u  m={units}  $ 1/21 of xdiode
+xthreshold sense ngate vss vss sg13_lv_nmos w=0.3u l=1.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  m={units}  $ about 65 % of xsense at the final gate voltage
+xinvp kick sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
+xinvn kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u m={units}
+xkick gate kick vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  m={units}  $ gate held at vss once the unit is up
+xkickcas casgate kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  m={units}  $ moves the cascode gate with the mirror gate
 .ends bias_unit
 
-.subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23
-+ ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47
-+ ib48 ib49 ib50 ib51 ib52 ib53 ib54 ib55 ib56 ib57 ib58 ib59 ib60 ib61 ib62 ib63 ib64 vdd vss
+.subckt bias_feed out ngate ncas vdd vss
 
-* REFERENCE SINK
-* A low-voltage cascode keeps both mirror devices at the same Vds while the pMOS gate
-* line moves between 0.70 V and 0.85 V over corners.
-xrshift iref ngate vss rppd w=1u l=8u  $ 2.1 kohm, 0.21 V puts both mirror drains near 0.3 V
-xncin ngate iref nsin vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  $ keeps 0.2 V of Vds at 100 uA
-xnmin nsin ngate vss vss sg13_lv_nmos w=80u l=16u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u  $ 1280 um2 for 0.1 mV sigma Vt, common to every output
-xnmout nsout ngate vss vss sg13_lv_nmos w=80u l=16u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u  $ copy of xnmin
-xncout pgate iref nsout vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  $ copy of xncin
+* MIRROR
+xdiode diode gate vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 ad=364.8p as=367.8p pd=1993u ps=2014u
+xdiodecas gate casgate diode vdd sg13_lv_pmos w=1200u l=0.15u ng=128 ad=228p as=230.8p pd=1249u ps=1268u
+xshift gate casgate vss rppd w=8u l=6.5u
+xcas casgate ncas sinkdrain vss sg13_lv_nmos w=64u l=0.2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+xsink sinkdrain ngate vss vss sg13_lv_nmos w=32u l=0.6u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xout outmid gate vdd vdd sg13_lv_pmos w=1920u l=0.2u ng=192 ad=364.8p as=367.8p pd=1993u ps=2014u
+xoutcas out casgate outmid vdd sg13_lv_pmos w=1200u l=0.15u ng=128 ad=228p as=230.8p pd=1249u ps=1268u
 
-* PMOS GATE LINE
-* The line holds about 2.6 nF of gate, so the outputs take about 10 us to reach 99 % after
-* iref is applied. Benches start from the operating point.
-xref pgate pgate vdd bias_unit
+* START-UP KICK
+xsense sense gate vdd vdd sg13_lv_pmos w=90u l=0.2u ng=8 ad=17.1p as=20.48p pd=93.04u ps=116.1u
+xthreshold sense ngate vss vss sg13_lv_nmos w=2.4u l=1.4u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
+xinvp kick sense vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xinvn kick sense vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xkick gate kick vss vss sg13_lv_nmos w=4u l=0.13u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xkickcas casgate kick vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
+.ends bias_feed
+
+.subckt bias iref ibctle1 ibctle2 ibsum ibseven ibsodd ibsedgee ibsedgeo ibserr ibchain ibmuxa ibmuxb ibclkrx
++ ibpid ibpie ibbufd ibbufe ibdiv5 ibdiv25 ibdmxeven0 ibdmxeven1 ibdmxeven2 ibdmxodd0 ibdmxodd1 ibdmxodd2 ibdmxedgee ibdmxedgeo ibdmxerr vdd vss
+
+* PIN REFERENCE
+xrefshift iref refgate vss rppd w=1u l=5.6u  $ 1.5 kohm: the pin sits at 0.67 to 0.82 V, so the 43 kohm feed gives 97 to 101 uA
+xrefcas refgate iref refdrain vss sg13_lv_nmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ as xcas in the units
+xrefsink refdrain refgate vss vss sg13_lv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ as xsink in the units
+
+* LINE DRIVER
+* The feed copies the pin current eight times into the ngate and ncas lines.
+xfeed ncas refgate iref vdd vss bias_feed
+xlineshift ncas ngate vss rppd w=8u l=5.6u  $ eight xrefshift in parallel
+xlinecas ngate ncas linedrain vss sg13_lv_nmos w=64u l=0.2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+xlinesink linedrain ngate vss vss sg13_lv_nmos w=32u l=0.6u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+
+* LINE BOOST
+* At power-up the follower charges ngate until it is 20 to 40 mV below the pin
+* reference gate, and the feed does the rest. The wider xcomparengate sets that offset,
+* so that mismatch cannot leave the follower on.
+xcompareref compareref refgate comparetail vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcomparengate boost ngate comparetail vss sg13_lv_nmos w=2.4u l=1u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xcomparetail comparetail refgate vss vss sg13_lv_nmos w=3u l=0.6u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ biased from the pin reference, so the trip point tracks it
+xcompareload compareref compareref vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcompareout boost compareref vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xboostinv1p boostb boost vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xboostinv1n boostb boost vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xboostinv2p boostdrive boostb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xboostinv2n boostdrive boostb vss vss sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xboost vdd boostdrive ngate vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ follower, off by 0.6 V once ngate is up
 
 * OUTPUTS
-xout0 ib0 pgate vdd bias_unit
-xout1 ib1 pgate vdd bias_unit
-xout2 ib2 pgate vdd bias_unit
-xout3 ib3 pgate vdd bias_unit
-xout4 ib4 pgate vdd bias_unit
-xout5 ib5 pgate vdd bias_unit
-xout6 ib6 pgate vdd bias_unit
-xout7 ib7 pgate vdd bias_unit
-xout8 ib8 pgate vdd bias_unit
-xout9 ib9 pgate vdd bias_unit
-xout10 ib10 pgate vdd bias_unit
-xout11 ib11 pgate vdd bias_unit
-xout12 ib12 pgate vdd bias_unit
-xout13 ib13 pgate vdd bias_unit
-xout14 ib14 pgate vdd bias_unit
-xout15 ib15 pgate vdd bias_unit
-xout16 ib16 pgate vdd bias_unit
-xout17 ib17 pgate vdd bias_unit
-xout18 ib18 pgate vdd bias_unit
-xout19 ib19 pgate vdd bias_unit
-xout20 ib20 pgate vdd bias_unit
-xout21 ib21 pgate vdd bias_unit
-xout22 ib22 pgate vdd bias_unit
-xout23 ib23 pgate vdd bias_unit
-xout24 ib24 pgate vdd bias_unit
-xout25 ib25 pgate vdd bias_unit
-xout26 ib26 pgate vdd bias_unit
-xout27 ib27 pgate vdd bias_unit
-xout28 ib28 pgate vdd bias_unit
-xout29 ib29 pgate vdd bias_unit
-xout30 ib30 pgate vdd bias_unit
-xout31 ib31 pgate vdd bias_unit
-xout32 ib32 pgate vdd bias_unit
-xout33 ib33 pgate vdd bias_unit
-xout34 ib34 pgate vdd bias_unit
-xout35 ib35 pgate vdd bias_unit
-xout36 ib36 pgate vdd bias_unit
-xout37 ib37 pgate vdd bias_unit
-xout38 ib38 pgate vdd bias_unit
-xout39 ib39 pgate vdd bias_unit
-xout40 ib40 pgate vdd bias_unit
-xout41 ib41 pgate vdd bias_unit
-xout42 ib42 pgate vdd bias_unit
-xout43 ib43 pgate vdd bias_unit
-xout44 ib44 pgate vdd bias_unit
-xout45 ib45 pgate vdd bias_unit
-xout46 ib46 pgate vdd bias_unit
-xout47 ib47 pgate vdd bias_unit
-xout48 ib48 pgate vdd bias_unit
-xout49 ib49 pgate vdd bias_unit
-xout50 ib50 pgate vdd bias_unit
-xout51 ib51 pgate vdd bias_unit
-xout52 ib52 pgate vdd bias_unit
-xout53 ib53 pgate vdd bias_unit
-xout54 ib54 pgate vdd bias_unit
-xout55 ib55 pgate vdd bias_unit
-xout56 ib56 pgate vdd bias_unit
-xout57 ib57 pgate vdd bias_unit
-xout58 ib58 pgate vdd bias_unit
-xout59 ib59 pgate vdd bias_unit
-xout60 ib60 pgate vdd bias_unit
-xout61 ib61 pgate vdd bias_unit
-xout62 ib62 pgate vdd bias_unit
-xout63 ib63 pgate vdd bias_unit
-xout64 ib64 pgate vdd bias_unit
+* One cell for each block, as many 100 uA units as its ibias pin takes.
+xunitctle1 ibctle1 ngate ncas vdd vss bias_unit units=5
+xunitctle2 ibctle2 ngate ncas vdd vss bias_unit units=5
+xunitsum ibsum ngate ncas vdd vss bias_unit units=3
+xunitseven ibseven ngate ncas vdd vss bias_unit units=2
+xunitsodd ibsodd ngate ncas vdd vss bias_unit units=2
+xunitsedgee ibsedgee ngate ncas vdd vss bias_unit units=2
+xunitsedgeo ibsedgeo ngate ncas vdd vss bias_unit units=2
+xunitserr ibserr ngate ncas vdd vss bias_unit units=2
+xunitchain ibchain ngate ncas vdd vss bias_unit units=5
+xunitmuxa ibmuxa ngate ncas vdd vss bias_unit units=2
+xunitmuxb ibmuxb ngate ncas vdd vss bias_unit units=2
+xunitclkrx ibclkrx ngate ncas vdd vss bias_unit units=3
+xunitpid ibpid ngate ncas vdd vss bias_unit units=2
+xunitpie ibpie ngate ncas vdd vss bias_unit units=2
+xunitbufd ibbufd ngate ncas vdd vss bias_unit units=2
+xunitbufe ibbufe ngate ncas vdd vss bias_unit units=2
+xunitdiv5 ibdiv5 ngate ncas vdd vss bias_unit units=2
+xunitdiv25 ibdiv25 ngate ncas vdd vss bias_unit units=2
+xunitdmxeven0 ibdmxeven0 ngate ncas vdd vss bias_unit units=2
+xunitdmxeven1 ibdmxeven1 ngate ncas vdd vss bias_unit units=2
+xunitdmxeven2 ibdmxeven2 ngate ncas vdd vss bias_unit units=2
+xunitdmxodd0 ibdmxodd0 ngate ncas vdd vss bias_unit units=2
+xunitdmxodd1 ibdmxodd1 ngate ncas vdd vss bias_unit units=2
+xunitdmxodd2 ibdmxodd2 ngate ncas vdd vss bias_unit units=2
+xunitdmxedgee ibdmxedgee ngate ncas vdd vss bias_unit units=2
+xunitdmxedgeo ibdmxedgeo ngate ncas vdd vss bias_unit units=2
+xunitdmxerr ibdmxerr ngate ncas vdd vss bias_unit units=2
 .ends bias

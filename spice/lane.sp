@@ -61,16 +61,10 @@ xdmxedgeo xo0p xo0n k5ip k5in xo0ap xo0an xo0bp xo0bn ibdmxedgeo vcc vss cml_dem
 xdmxerr errp errn k5qp k5qn erap eran erbp erbn ibdmxerr vcc vss cml_demux12
 
 * BIAS
-* Each block's ibias pin takes as many 100 uA outputs as its .subckt line asks for.
-xbias iref
-+ ibctle1 ibctle1 ibctle1 ibctle1 ibctle1 ibctle2 ibctle2 ibctle2 ibctle2 ibctle2
-+ ibsum ibsum ibsum ibseven ibseven ibsodd ibsodd ibsedgee ibsedgee ibsedgeo
-+ ibsedgeo ibserr ibserr ibchain ibchain ibchain ibchain ibchain ibmuxa ibmuxa
-+ ibmuxb ibmuxb ibclkrx ibclkrx ibclkrx ibpid ibpid ibpie ibpie ibbufd
-+ ibbufd ibbufe ibbufe ibdiv5 ibdiv5 ibdiv25 ibdiv25 ibdmxeven0 ibdmxeven0 ibdmxeven1
-+ ibdmxeven1 ibdmxeven2 ibdmxeven2 ibdmxodd0 ibdmxodd0 ibdmxodd1 ibdmxodd1 ibdmxodd2 ibdmxodd2 ibdmxedgee
-+ ibdmxedgee ibdmxedgeo ibdmxedgeo ibdmxerr ibdmxerr
-+ vdd vss bias
+* One bias cell for each block's ibias pin, with as many 100 uA units as the block takes.
+xbias iref ibctle1 ibctle2 ibsum ibseven ibsodd ibsedgee ibsedgeo ibserr ibchain ibmuxa ibmuxb
++ ibclkrx ibpid ibpie ibbufd ibbufe ibdiv5 ibdiv25 ibdmxeven0 ibdmxeven1 ibdmxeven2 ibdmxodd0 ibdmxodd1
++ ibdmxodd2 ibdmxedgee ibdmxedgeo ibdmxerr vdd vss bias
 .ends lane
 
 * Clock path, apart so that the lane bench can measure the interpolator's
