@@ -2,31 +2,35 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from lestap import measure
-from lestap.netlist import keep_subcircuits, logical_lines, strip_subcircuits, subcircuits
+from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
 from lestap.spice import Folder, SpiceError, measured, setting
 
 ROOT = Path.cwd()
 UI = 100e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
-PULSE_BIT = 24                 # even, so the pulse lands on a CKD rising edge
-TX_START = 0.0
-CLOCK_START = 0.0
+RAMP = 2e-9                    # rails and reference rise from zero
+CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
+TX_START = 7e-9                # first bit; the line rests at '0' from the end of the ramp
+RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
+PULSE_BIT = 20                 # even, and late enough that the summer rests at -V_DC before it
 EDGE_CODES = 16                # CKE is CKD shifted by half a UI
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
+TABLE_START = 11e-9            # the clock path alone is running by then
 DEFAULT_BOOST = (7, 7)
 LEAD_BITS = 24                 # warm-up before the compared window
-PRBS_BITS = 210
+PRBS_BITS = 190                # about 130 of them reach the compared window
 
-# Switched-off DAC units leave emitters floating; the 1 Tohm shunt on every node
-# helps the operating point without loading any of them. KLU takes a Newton
-# iteration of the whole lane several times faster than the default solver.
-OPTIONS = ".options method=gear rshunt=1e12 klu itl1=1000 itl6=500"
+# Every run is a power-up from zero (uic): the whole lane has no DC operating point.
+# Gear integration rides through the clock edges where trapezoidal rings on the idle
+# emitter nodes, and KLU takes a Newton iteration of the whole lane several times faster.
+OPTIONS = ".options method=gear klu"
 
 CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
@@ -72,31 +76,32 @@ def lane_codes(boost, tap_a, tap_b, threshold, data_code):
 
 
 # BENCH SOURCES
+# Every bench source rides on its rail, because a source at full value while the
+# rails are still at zero forward-biases junctions and stops the time step.
 
 def static_sources(names, values):
     lines = []
     for name, value in zip(names, values):
-        lines.append(f"v{name} {name}_s 0 {{{'vdd' if value else '0'}}}")
+        lines.append(f"v{name} {name}_s {'vdd' if value else '0'} 0")
         lines.append(f"r{name} {name}_s {name} 1k")
     return "\n".join(lines)
 
 
 def tx_source(bits, edge=30e-12):
     """Differential EMF +-400 mV from 50 ohm a side, DC coupled at the receiver's
-    common mode so that a long run rests at V_DC as in training."""
+    common mode, so that a long run rests at V_DC as in training. The line rests
+    at '0' from the end of the ramp, and bits[0] leaves at TX_START."""
     def pwl(sign):
-        points, level = [], None
+        points, level = [(0.0, 0.0), (RAMP, -0.2 * sign)], -0.2 * sign
         for index, bit in enumerate(bits):
             value = sign * (0.2 if bit else -0.2)
             start = TX_START + index * UI
-            if level is None:
-                points.append((0.0, value))
-            elif value != level:
+            if value != level:
                 points += [(start, level), (start + edge, value)]
             level = value
         return " ".join(f"{time:.4e} {value:.3f}" for time, value in points)
     return "\n".join([
-        "vtxcm txcm 0 {0.62*vcc}",
+        "etxcm txcm 0 vcc 0 0.62",
         f"vtxp txp0 txcm pwl({pwl(+1)})", "rtxp txp0 txp 50",
         f"vtxn txn0 txcm pwl({pwl(-1)})", "rtxn txn0 txn 50",
     ])
@@ -105,28 +110,29 @@ def tx_source(bits, edge=30e-12):
 def clock_sources():
     """I and Q at 5 GHz, collector level, 20 ps edges, 50 ohm a side.
 
-    Each pair is complementary from t = 0, so that every latch starts the
-    operating point either tracking or holding and none sits half-way.
+    Each side sits 150 mV under vcc during the ramp and swings +-150 mV about
+    that level from CLOCK_START on.
     """
     lines = []
-    for name, delay, invert in (("ckip", 0.0, False), ("ckin", 0.0, True),
-                                ("ckqp", UI / 2, False), ("ckqn", UI / 2, True)):
-        low, high = ("{vcc}", "{vcc-0.3}") if invert else ("{vcc-0.3}", "{vcc}")
-        lines.append(f"v{name} {name}_s 0 pulse({low} {high} {CLOCK_START + delay:.4e} 20p 20p 80p 200p)")
+    for name, delay, sign in (("ckip", 0.0, 1), ("ckin", 0.0, -1),
+                              ("ckqp", UI / 2, 1), ("ckqn", UI / 2, -1)):
+        lines.append(f"v{name}level {name}_l vcc pwl(0 0 {RAMP:.4e} -0.15)")
+        lines.append(f"v{name} {name}_s {name}_l pulse({-0.15 * sign} {0.15 * sign} "
+                     f"{CLOCK_START + delay:.4e} 20p 20p 80p 200p)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
 
 
 def supplies():
-    """Rails, and the 100 uA reference from 5 V through 43 kohm.
+    """Rails, and the 100 uA reference from 5 V through 43 kohm, ramped from zero.
 
     The reference has a real source impedance: an ideal current source leaves
     its node at I/gmin in the first Newton step, where the npn self-heating
     model returns NaN.
     """
     return "\n".join([
-        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-        "vrefsource refsource 0 5", "rrefsource refsource irefpin 43k",
+        f"vvcc vcc 0 pwl(0 0 {RAMP:.4e} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        f"vrefsource refsource 0 pwl(0 0 {RAMP:.4e} 5)", "rrefsource refsource irefpin 43k",
     ])
 
 
@@ -141,14 +147,29 @@ def lane_instance(codes):
 
 # DECKS
 
-def bias_units(lane_text):
-    """Bias outputs tied to each ibias net of the lane, from its xbias line."""
-    for line in logical_lines(lane_text):
+def bias_units(cells_text):
+    """100 uA units on each output of the bias block: the units= of the cell on each port."""
+    blocks = subcircuits(cells_text)
+    if "bias" not in blocks:
+        raise SpiceError("no bias subcircuit among the cells")
+    ports, body = blocks["bias"]
+    units = {}
+    for line in body:
         words = line.split()
-        if words[0].lower() == "xbias":
-            outputs = words[2:-3]
-            return {net: outputs.count(net) for net in set(outputs) if not net.startswith("spare")}
-    raise SpiceError("the lane has no xbias instance")
+        settings = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes and nodes[-1].lower().endswith("bias_unit"):
+            units[nodes[0]] = int(settings.get("units", "1"))
+    outputs = ports[1:-2]
+    missing = [port for port in outputs if port not in units]
+    if missing:
+        raise SpiceError(f"bias outputs without a cell: {' '.join(missing)}")
+    return {port: units[port] for port in outputs}
+
+
+def development_standins():
+    """Blocks to replace by behavioural stand-ins, for development runs only."""
+    return [name for name in os.environ.get("LESTAP_STANDINS", "").split(",") if name]
 
 
 class LaneBench:
@@ -161,24 +182,26 @@ class LaneBench:
             behavioural = (ROOT / "dev" / "standins.sp").read_text()
             primitives = {block.lower() for block in subcircuits(behavioural) if block.startswith("bh_")}
             cells += keep_subcircuits(behavioural, names | primitives)
+        self.cells = cells
         (folder.path / "lane_cells.spice").write_text(cells)
         self.library = (f".include {folder.path / 'lane_cells.spice'}\n"
                         + f".include {ROOT / 'spice' / 'cml_demux14.sp'}\n"
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
-    def deck(self, bits, codes, stop, saves, name, control=()):
+    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0):
+        """Power-up and one transient of the whole lane; waveforms are kept from keep_from."""
         body = "\n".join([
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
             lane_instance(codes),
             OPTIONS,
             ".control",
-            f"tran 1p {stop:.4e} 0 2p",
+            f"tran 1p {stop:.4e} {keep_from:.4e} 2p uic",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(saves),
-            "meas tran ivcc avg i(vvcc) from=2n",
-            "meas tran ivdd avg i(vvdd) from=2n",
+            f"meas tran ivcc avg i(vvcc) from={RUNNING:.4e}",
+            f"meas tran ivdd avg i(vvdd) from={RUNNING:.4e}",
             *control,
             ".endc",
         ])
@@ -192,22 +215,28 @@ class LaneBench:
         controls, as the word-clock logic would, and reads each code in the
         last clock period of its slot.
         """
-        units = bias_units((ROOT / "spice" / "lane.sp").read_text())
+        units = bias_units(self.cells)
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
         codes = list(range(0, 64, TABLE_STEP))
         slot = 2 * PERIOD + TABLE_STEP * PERIOD / 64
         names = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
         vdd = float(setting("SIGNOFF_VDD"))
         lines = [self.library, supplies(), clock_sources()]
-        lines += [f"i{pin} vdd {pin} {units[pin] * 100}u" for pin in pins]
+
+        # The bias block as in the lane; the outputs of blocks left out go into their own diodes.
+        lines.append("xbias irefpin " + " ".join(net if net in pins else f"idle_{net}" for net in units)
+                     + " vdd 0 bias")
+        for net, count in units.items():
+            if net not in pins:
+                lines.append(f"xidle_{net} idle_{net} 0 cml_bias n={count}")
         levels = [interp_controls(code) + interp_controls((code + EDGE_CODES) % 64) for code in codes]
         for index, name in enumerate(names):
-            points = []
+            points = [f"0 0 {RAMP:.4e} {vdd if levels[0][index] else 0.0}"]
             for step, level in enumerate(levels):
                 value = vdd if level[index] else 0.0
-                points.append(f"{step * slot + 5e-12:.4e} {value}")
-                points.append(f"{(step + 1) * slot:.4e} {value}")
-            lines.append(f"v{name} {name}_s 0 pwl(0 {vdd if levels[0][index] else 0.0} {' '.join(points)})")
+                points.append(f"{TABLE_START + step * slot + 5e-12:.4e} {value}")
+                points.append(f"{TABLE_START + (step + 1) * slot:.4e} {value}")
+            lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
             lines.append(f"r{name} {name}_s {name} 1k")
         lines.append("xclocks ckip ckin ckqp ckqn " + " ".join(names)
                      + " ckdp ckdn ckep cken " + " ".join(pins) + " vcc vdd 0 lane_clocks")
@@ -217,28 +246,40 @@ class LaneBench:
             lines.append(f"xloadd{index} ckdp ckdn fd{index}p fd{index}n nload vcc 0 cml_follower")
         for index in range(3):
             lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
-        lines += [OPTIONS, ".control", f"tran 0.5p {len(codes) * slot:.4e} 0 1p",
+        lines += [OPTIONS, ".control", f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 1p uic",
                   "set wr_singlescale", "set wr_vecnames", "wrdata phase_table.txt v(ckdp) v(ckdn)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))
         wave = self.folder.table("phase_table.txt")
         phases = []
         for step in range(len(codes)):
-            start = step * slot + slot - PERIOD - 1e-12
+            start = TABLE_START + step * slot + slot - PERIOD - 1e-12
             phases.append(measure.clock_edge(wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], start, start + PERIOD + 2e-12, PERIOD))
         phases = np.unwrap(np.array(phases) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
         return np.interp(np.arange(64), codes + [64], np.append(phases, phases[0] + PERIOD)) - phases[0]
+
+    def tap_step(self):
+        """Mean tap DAC step into the summer load, mV a code, from the tapdac deck
+        run here at the same corner."""
+        deck = (ROOT / "benches" / "tapdac.sp").read_text().splitlines()[1:]
+        body = "\n".join(line for line in deck
+                          if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+        log = self.folder.run("tapdac", self.library + body + "\n")
+        full_scale = measured(log, "full_scale_mv")
+        if full_scale < 3.1:
+            raise SpiceError(f"tap full scale of {full_scale:.2f} mV: the taps do not act")
+        return full_scale / 31
 
     def pulse(self, codes, name):
         """Isolated '1' at PULSE_BIT on a '0' baseline."""
         bits = np.zeros(PULSE_BIT + 60, dtype=int)
         bits[PULSE_BIT] = 1
-        stop = (PULSE_BIT + 36) * UI
+        stop = TX_START + (PULSE_BIT + 36) * UI
         saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(padp)", "v(padn)",
                  "v(xlane.ckdp)", "v(xlane.ckdn)"]
         return self.deck(bits, codes, stop, saves, name)[0]
 
     def prbs(self, codes, bits):
-        stop = len(bits) * UI
+        stop = TX_START + len(bits) * UI
         saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)",
                  "v(xlane.e0p)", "v(xlane.e0n)", "v(xlane.o0p)", "v(xlane.o0n)",
                  "v(xlane.errp)", "v(xlane.errn)",
@@ -293,21 +334,29 @@ def choose_taps(h, step_mv_per_code):
 
 def main():
     folder = Folder.from_environment()
-    standins = [name for name in os.environ.get("LESTAP_STANDINS", "").split(",") if name]
+    standins = development_standins()
     bench = LaneBench(folder, standins)
     if standins:
         print(f"development run with stand-ins for: {' '.join(standins)}")
     boost = tuple(int(value) for value in os.environ.get("LESTAP_BOOST", "").split(",") if value) or DEFAULT_BOOST
 
-    # SAMPLING PHASE FROM THE PULSE RESPONSE
+    # SHORT RUNS: PULSE RESPONSE, PHASE TABLE AND TAP STEP
+    # They are independent, so they run side by side, one ngspice thread each.
     start_code = 0
     idle = lane_codes(boost, (2, 0), (4, 0), 0, start_code)
-    wave = bench.pulse(idle, "pulse")
-    table = bench.phase_table()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pulse_run = pool.submit(bench.pulse, idle, "pulse")
+        table_run = pool.submit(bench.phase_table)
+        step_run = pool.submit(bench.tap_step)
+        wave, table, step = pulse_run.result(), table_run.result(), step_run.result()
+
+    # SAMPLING PHASE AT THE PEAK OF THE PULSE RESPONSE
     peak, time, response, baseline = pulse_response(wave)
     ckd = wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"]
-    clock = np.array([measure.clock_edge(time, ckd, 2e-9 + index * PERIOD, 2e-9 + (index + 1) * PERIOD, PERIOD)
-                      for index in range(8)])
+    # CKD is read once the clock path has settled, after the pulse has reached the summer.
+    settled = TX_START + (PULSE_BIT + 20) * UI
+    clock = np.array([measure.clock_edge(time, ckd, settled + index * PERIOD, settled + (index + 1) * PERIOD, PERIOD)
+                      for index in range(7)])
     lane_edge = clock[0] + float(np.median(circular(clock - clock[0], PERIOD)))
     edges = lane_edge + table - table[start_code]
     data_code = int(np.argmin(np.abs(circular(peak - edges, PERIOD))))
@@ -315,16 +364,8 @@ def main():
     vdc_pad = -resting_level(time, wave["v(padp)"] - wave["v(padn)"])
     vdc_summer = -baseline
 
-    # TAP STEP, FROM A SECOND PULSE WITH THE TAPS AT OPPOSITE FULL SCALE
-    # Opposite signs leave the baseline where it was, so the pulse still reads '1'.
+    # TAPS
     h = cursors(peak, time, response)
-    probe = lane_codes(boost, (2, 31), (4, -31), 0, data_code)
-    wave_taps = bench.pulse(probe, "pulse_taps")
-    peak_taps, time_taps, response_taps, _ = pulse_response(wave_taps)
-    h_taps = cursors(peak_taps, time_taps, response_taps)
-    step = np.mean([(h_taps[2] - h[2]) * 1e3 / 31, (h[4] - h_taps[4]) * 1e3 / 31])
-    if abs(step) < 0.1:
-        raise SpiceError(f"tap step of {step:.3f} mV per code: the taps do not act")
     taps = choose_taps(h, step)
 
     for k in range(-2, 11):
@@ -344,7 +385,7 @@ def report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source):
     summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
     delay = peak - (TX_START + PULSE_BIT * UI)
     first = LEAD_BITS
-    last = int((time[-1] - delay) / UI) - 2
+    last = int((time[-1] - TX_START - delay) / UI) - 2
     symbols = bits[first:last]
     first_instant = TX_START + first * UI + delay
 

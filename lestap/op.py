@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from lestap import measure
-from lestap.lane import DEFAULT_BOOST, ROOT, LaneBench, UI, lane_codes
+from lestap.lane import DEFAULT_BOOST, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes
 from lestap.netlist import NetlistError, flatten, subcircuits
 from lestap.spice import Folder, SpiceError
 
@@ -15,7 +15,7 @@ LEAVES = {"npn13g2": NPN, "sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS}
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "diodevdd_2kv", "diodevss_2kv"}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
-BITS = 48
+BITS = 70
 
 
 def lane_devices(cells_text):
@@ -54,17 +54,27 @@ def stress_lines(devices):
 
 def main():
     folder = Folder.from_environment()
-    cells = folder.netlist.read_text()
-    devices = lane_devices(cells)
+    standins = development_standins()
+    if standins:
+        print(f"development run with stand-ins for: {' '.join(standins)}")
+    bench = LaneBench(folder, standins)
+    devices = lane_devices(bench.cells)
     npn = [device for device in devices if device[1] == "npn13g2"]
     if not npn:
         raise SpiceError("the lane has no npn13G2")
     lines, order = stress_lines(devices)
-    bench = LaneBench(folder)
     codes = lane_codes(DEFAULT_BOOST, (3, 16), (4, -16), 0, 0)
-    _, log = bench.deck(measure.prbs7(BITS), codes, BITS * UI, ["v(padp)"], "op", lines)
-    values = [float(line.split("=")[1]) for line in log.splitlines()
-              if line.startswith("vecmax(") or line.startswith("vecmin(")]
+    # Extremes are taken from the running lane only, not from the power-up ramp.
+    _, log = bench.deck(measure.prbs7(BITS), codes, TX_START + BITS * UI, ["v(padp)"], "op", lines,
+                        keep_from=RUNNING)
+    values = []
+    for line in log.splitlines():
+        if line.startswith(("vecmax(", "vecmin(")):
+            name, _, value = line.partition("=")
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise SpiceError(f"unparsed stress line: {line[:120]}") from None
     if len(values) != len(order):
         raise SpiceError(f"expected {len(order)} stress values, read {len(values)}")
 

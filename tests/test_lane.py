@@ -3,6 +3,7 @@ import pytest
 
 from lestap.lane import bias_units, choose_taps, interp_controls, lane_codes, tap_pins
 from lestap.measure import MeasureError, clock_edge
+from lestap.spice import SpiceError
 
 
 def test_interp_moves_one_unit_per_code_and_flips_signs_at_zero_weight():
@@ -54,9 +55,25 @@ def test_taps_take_the_two_largest_and_cancel_them():
     assert choose_taps({2: 0.1, 3: 0.0, 4: 0.0, 5: -0.1}, 0.75) == [(2, -31), (5, 31)]
 
 
-def test_bias_units_count_outputs_per_pin():
-    text = "xbias iref\n+ iba iba ibb\n+ ibc iba\n+ vdd vss bias\n"
-    assert bias_units(text) == {"iba": 3, "ibb": 1, "ibc": 1}
+BIAS = """.subckt bias iref iba ibb
++ ibc vdd vss
+xa iba ngate ncas vdd vss bias_unit units=5
+xb ibb ngate ncas vdd vss bias_unit
+xc ibc ngate ncas vdd vss bias_unit units=2  $ two units
+.ends bias
+"""
+
+
+def test_bias_units_read_each_output_cell():
+    assert bias_units(BIAS) == {"iba": 5, "ibb": 1, "ibc": 2}
+    assert list(bias_units(BIAS)) == ["iba", "ibb", "ibc"]
+
+
+def test_bias_units_fail_on_a_missing_cell_or_block():
+    with pytest.raises(SpiceError):
+        bias_units(BIAS.replace("xb ibb", "xb other"))
+    with pytest.raises(SpiceError):
+        bias_units(".subckt other a b\n.ends other\n")
 
 
 def test_clock_edge_corrects_duty_cycle():
