@@ -83,7 +83,8 @@ xt2 e2 ibias vss cml_tail k=25
 xq3 outn vcb c1 vss npn13G2 Nx=1  $ near peak fT at 2.5 mA, smallest collector on the output
 xq4 outp vcb c2 vss npn13G2 Nx=1
 xrcb vcc vcb vss rppd w=1u l=6.54u  $ 1.75 kohm at 200 uA
-xtcb vcb ibias vss cml_tail k=2  $ base current of the cascodes moves vcb by 10 % only
+xrdrop vcb tcb vss rppd w=1u l=15.29u  $ 4 kohm drops 0.8 V, so the tail below stays under vce_max at ff_cold
+xtcb tcb ibias vss cml_tail k=2  $ base current of the cascodes moves vcb by 10 % only
 xccb vcb vcc cap_cmim w=12u l=12u  $ about 0.2 pF, holds the cascode bases above 1 GHz
 
 * LOADS
