@@ -136,13 +136,17 @@ def supplies():
     ])
 
 
-def lane_instance(codes):
+def lane_pins():
+    """Bench nets on the lane's ports, in port order."""
     pins = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "irefpin"] + CODE_PINS
     pins += ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
     pins += [f"{name}{side}" for name in OUTPUTS for side in "pn"]
-    pins += ["vcc", "vdd", "0"]
+    return pins + ["vcc", "vdd", "0"]
+
+
+def lane_instance(codes):
     code_names = CODE_PINS + ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
-    return static_sources(code_names, codes) + "\nxlane " + " ".join(pins) + " lane"
+    return static_sources(code_names, codes) + "\nxlane " + " ".join(lane_pins()) + " lane"
 
 
 # DECKS

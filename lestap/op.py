@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from lestap import measure
-from lestap.lane import DEFAULT_BOOST, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes
+from lestap.lane import (DEFAULT_BOOST, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes,
+                         lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
 from lestap.spice import Folder, SpiceError
 
@@ -27,9 +28,12 @@ def lane_devices(cells_text):
 
 
 def lane_nets(blocks):
-    """Lane ports as the bench connects them (vss is ground)."""
+    """Lane ports as the bench connects them."""
     ports = blocks["lane"][0]
-    return {port.lower(): ("0" if port.lower() == "vss" else port.lower()) for port in ports}
+    pins = lane_pins()
+    if len(ports) != len(pins):
+        raise SpiceError(f"the lane has {len(ports)} ports and the bench connects {len(pins)}")
+    return {port.lower(): pin.lower() for port, pin in zip(ports, pins)}
 
 
 def voltage(net):
