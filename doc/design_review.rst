@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the architecture and the locked limits. They worked concrete
 cases through it by reading and arithmetic on the kit's model cards, with no
 simulation, and reported only faults they could show. A second reading of the
-plan added cases S1 to S5. The table keeps each finding, its fix and the test
-or run that covers it. A run listed as pending stands in ``signoff/pending``.
+plan added cases S1 to S5. The first landed lane was then read and run block by
+block (L1 to L9), and the plan's rewritten logic, model, start-up, layout and
+flow sections were read once more (T1 to T6). The table keeps each finding, its
+fix and the test or run that covers it. A run listed as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +139,115 @@ or run that covers it. A run listed as pending stands in ``signoff/pending``.
        trains the logic on it, and keeps that state for AMI_GetWave.
      - Pending with the AMI library: the ami bench must fail unless training
        ends with the expected taps.
+   * - L1
+     - The whole transistor lane had no DC operating point, and a power-up
+       from zero never started because the bias block's 2.6 nF pMOS gate
+       line needs about 10 us to settle.
+     - blocking
+     - No lane bench needs an operating point: each powers the lane up from
+       zero with the rails and reference ramped and every bench source riding
+       on its rail. The bias block was redesigned to settle in nanoseconds.
+     - ``lane`` bench, rows prbs_tt and prbs_tt_bits, and the other lane rows
+       at every corner; ``bias`` bench prints the settling time; ``op`` bench
+       prints the operating state it reached.
+   * - L2
+     - Emitter-switched tails in the CTLE, tap_mux and phase_interp leave
+       nodes held only by leakage and a bleed; the taps transient stalls in a
+       tap mux tail at tt and ff_cold.
+     - serious
+     - Not yet fixed: a deselected stage must be cut at the base of its tail,
+       keep a bleed, or steer into a dummy load.
+     - ``taps`` bench, row tap_settling at every corner, pending; ``op`` bench
+       at boost 0 and 7, pending (it runs at boost 7 today).
+   * - L3
+     - The CTLE's boost range was never measured.
+     - serious
+     - A ``ctle`` bench of both stages into the summer, AC at every boost
+       code.
+     - Row ctle_boost at every corner, pending until the bench exists.
+   * - L4
+     - ``make test`` and ``make lane`` stopped on a fresh machine for want of
+       pytest, numpy and matplotlib.
+     - serious
+     - Both targets first run ``tools/setup.sh``, which installs what is
+       missing from ``tools/packages.txt``, the list that CI uses.
+     - Both README commands in a fresh clone with an empty HOME.
+   * - L5
+     - The bias block had 0.21 mm2 of pMOS gate for 6.5 mA and settled in
+       10 us.
+     - moderate
+     - Redesigned for the 0.19 V headroom and for settling (see the bias
+       block in the datasheet).
+     - ``bias`` bench at every corner: each output's error and the settling
+       time from power-up.
+   * - L6
+     - Development decks stood among the signed-off benches.
+     - minor
+     - ``ctle_ac``, ``demux_dev``, ``summer_dev`` and ``bias_dev`` moved to
+       ``dev/``. Every deck in ``benches/`` is a bench of
+       ``signoff/lestap.toml``.
+     - Reading ``benches/`` against the configuration.
+   * - L7
+     - The phase-table deck fed the clock blocks from ideal current sources.
+     - minor
+     - The phase-table deck instantiates the bias block as the lane does;
+       outputs of blocks it leaves out go into their own npn diodes.
+     - ``lane`` bench prints ``sampling_offset_ui``; row model_phase is
+       pending with the model.
+   * - L8
+     - The lane's pulse probe read half of the real tap step, so the k = 2
+       tap over-corrected to +11.7 mV.
+     - serious
+     - The lane bench takes the tap step from the tapdac deck, run inside the
+       bench at its corner. The LMS of the logic is to set the final weights.
+     - Rows residual_a and residual_b at every corner. The LMS is pending
+       with the logic.
+   * - L9
+     - Boost 7 on both stages over-equalizes: h1 = -31.6 mV at tt, and a
+       floating tap goes to the k = 2 undershoot.
+     - serious
+     - The model must choose the boost code at each corner as the one that
+       maximises the trained eye.
+     - Pending with the model. The lane prints its boost code and h1.
+   * - T1
+     - The pulse-mode scan ran against a 200 ppm offset, so a 0.45 UI pulse
+       read as 24 codes wide, or no edge was found.
+     - serious
+     - Scan only until a '1' is seen, lock on rising edges with a
+       provisional 4-code spacing, then measure the window against the
+       locked edge.
+     - Pending with the logic: 0.45 UI pulse at +-200 ppm in both scan
+       directions.
+   * - T2
+     - Three words of CDR loop latency give a +-3.5 code limit cycle.
+     - serious
+     - At most 2 words from sample to interpolator move; the lane takes mean
+       codes and weights over 256 words.
+     - Pending with the logic: loop latency and limit cycle printed; rows
+       model_phase and jtol.
+   * - T3
+     - The stress run's supply and temperature coefficients had no source.
+     - serious
+     - The model bench measures what moves at the ramp's far end and at the
+       stepped rail.
+     - Pending with the model: rows stress and stress_bits.
+   * - T4
+     - The agreement row compared a noisy, dithering model eye with a silent
+       transistor eye.
+     - moderate
+     - Agreement on the same 160 UI stretch with noise and RJ off, codes
+       frozen, both eyes read at the same instant.
+     - Row model_agreement, pending with the model.
+   * - T5
+     - The logic bench's 192 trainings outran its time with a waveform
+       model.
+     - moderate
+     - A sampled-instant model from a pulse-response table; 8 start codes per
+       offset in CI and all 64 as a make target.
+     - Pending with the logic: row logic_cases.
+   * - T6
+     - The plan still gave the edge demuxes CKE dividers without reset.
+     - moderate
+     - ``edge_retime`` on CKD after each edge sampler, and every CML demux on
+       the one CKD chain.
+     - Pending: the edge_demux bench from every divider start state.

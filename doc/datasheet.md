@@ -22,7 +22,7 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 |---|---|---|---|
 | rx_term | padp padn to inp inn | none | 0.20 mA |
 | ctle_stage | inp inn to outp outn, boost0..2 | 5 | 4.45 mA |
-| summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 2 | see below |
+| summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 3 | see below |
 | sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
 | sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
 | dfe_chain | e0 o0, ckp ckn to e1..e3 o1..o3 | 5 | see below |
@@ -33,7 +33,7 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 | cml_div2 | ckp ckn to I and Q | 2 | 1.39 mA |
 | cml_demux12 | inp inn, ckp ckn to out0 out1 | 2 | 1.4 mA (first stage) |
 | cml_demux14 | three cml_demux12 | 2 + 2 + 2 | 3.19 mA |
-| bias | iref to ib0..ib63 | | 4.97 mA from vdd |
+| bias | iref to one output for each block's ibias pin | | 14.9 mA from vdd |
 
 The block currents come from each block's own bench at tt (schematic).
 
@@ -73,7 +73,23 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 | Sampler clock-to-Q | 17.0 ps | 22.5 ps | 13.8 ps |
 | Divider clock-to-Q, 5 GHz in | 18.4 ps | 24.3 ps | 14.4 ps |
 | Narrowest demux retiming window (demux_dev) | 91.8 ps | 97.7 ps | 86.1 ps |
-| Bias output current, 0 to 0.95 V, worst error | 1.9 % | 1.7 % | 2.4 % |
+
+## Bias block
+
+Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point at ss_hot, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy.
+
+Figures from the bias bench, schematic, `signoff sim signoff/lestap.toml bias` at each corner. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Settling, outputs without decoupling | 5.98 ns | 5.95 ns | 5.92 ns |
+| Settling, every output with its block's decoupling (ibpid, 1 pF) | 9.89 ns | 11.95 ns | 7.71 ns |
+| Output against 3 x iref on ibsum, worst of 0, 0.3, 0.6, 0.8 and 0.95 V | 3.07 % | 3.94 % | 5.74 % |
+| Worst output against its nominal units x 100 uA | 0.67 % | 4.47 % | 3.30 % |
+| Current from vdd | 14.9 mA | 14.3 mA | 15.5 mA |
+| Largest voltage across the block during power-up | 1.22 V | 1.16 V | 1.28 V |
+
+The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss_hot); at 0.6 and 0.8 V the output is within 1.3 % at tt, 1.8 % at ss_hot and 3.9 % at ff_cold. Over 10 mismatch samples at tt, when the block still had one cell for each 100 uA output, the error of one output had a sigma of about 2.1 %.
 
 ## Lane results
 

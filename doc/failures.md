@@ -48,15 +48,22 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The tap DAC's pMOS reference mirror was too weak and left its npn saturated. It is now w=60u l=0.3u.
 - The DAC current was 6 % low at ss_hot because the tail base currents took too much of a 2-unit ibias. The summer takes 3 units.
 - Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
+- The first op bench run of the powered-up lane found 2.02 V across the npn that sinks the cascode base line's current at tt, against vce_max of 1.6 V, because its collector sat on that line at vcc - 0.35 V. A 4 kohm rppd in series drops 0.8 V and leaves the current as it was.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
 - With 100 um fingers the pMOS outputs needed 0.2 V more Vsg and lost 4 % at 0.95 V at ss_hot. Fingers are 10 um.
 - Spare bias outputs left open made floating nodes in the lane. The bias block has exactly as many outputs as the lane uses.
+- The first bias block could not start the lane from power-up, because its shared pMOS gate line (about 2.6 nF) settled in about 10 us. Small 1:1 pMOS mirrors, one for each output with its own diode, settle fast, but they erred by 5 to 15 % over a 0 to 0.95 V pin, because the diode sits at Vsd = Vsg while the output sits at vdd - Vpin. Matched pMOS cascodes, biased 1.8 kohm x 100 uA below the mirror gate, hold both mirror devices near 0.13 V, which brought the error to 3 to 6 % over the whole 0 to 0.95 V sweep.
+- The per-output mirrors still took about 5 ns to start, because every pMOS gate rides up with vdd during the ramp and only the 100 uA sink pulls it back. A detector in each cell pulls its gates down until the cell carries about two thirds of its sink current, and a comparator-controlled follower charges the shared nMOS gate line until it is 20 to 40 mV below the reference gate. Every output without a decoupling cap now settles within 1 % about 6 ns after the ramp.
+- Two variants with 0.2 um pMOS cascodes had no operating point at ss_hot. The cascodes are 0.15 um long.
+- Still open: the nMOS sinks sit 0.2 to 0.3 V from the edge of saturation, so cascode DIBL gives about +-2 % of error that changes sign between ss and ff.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
 - A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
 - The tap step was first measured with both taps at +31, which pulled the baseline down by 46 mV so the pulse never read '1' and the taps never acted. The probe now uses +31 and -31, which leaves the baseline where it was.
-- The whole transistor lane has no DC operating point. Gmin and source stepping, the transient operating point, KLU, up to 5000 Newton iterations, node shunts, node sets from converged pieces and self-heating off all failed, while the front end and the back end each converge on their own. The cause is not found yet. The reference current now has a real source impedance, because an ideal source into a diode-connected npn gives a NaN in the first Newton step, and each CTLE tail switch has a 65 kohm bleed so that an off pair's emitter network never floats. Neither closed the lane.
+- The whole transistor lane has no DC operating point. Gmin and source stepping, the transient operating point, KLU, up to 5000 Newton iterations, node shunts, node sets from converged pieces and self-heating off all failed, while the front end and the back end each converge on their own. Bisection with every removed block's nets driven from ideal sources found the smallest failing case: the summer with one sampler on its outputs. It fails even with the sampler's bias removed, and converges with one npn follower per output in place of the sampler or with gmin at 1e-10. The likeliest cause is the pool of emitter nodes that only junction leakage defines (the off side of every clock-switched pair, and the emitter-switched tails of the CTLE, tap_mux and phase_interp). The reference current has a real source impedance, because an ideal source into a diode-connected npn gives a NaN in the first Newton step, and each CTLE tail switch has a 65 kohm bleed. Neither closed the operating point. The fix is to need none: every lane run is now a power-up transient from zero (`uic`) with the rails and the reference ramped over 2 ns and every bench source riding on its rail.
+- A power-up of the whole lane with the first bias block never started. vcc drew 10 to 13 mA against about 75 mA, and CKD never toggled, because the block's pMOS gate line (66 devices of 800 um by 4 um, about 2.6 nF, driven by one 100 uA diode) needs about 10 us to settle. With ramped ideal 100 uA units in its place (a development stand-in) the same power-up runs CKD at 5 GHz by 6 ns and the lane carries PRBS7. The bias block was redesigned to settle in nanoseconds (see Bias).
+- After the power-up was added, the phase table's last code found its rising clock edge but no falling one, because the bench clocks now start at 2.5 ns and CKD moved half a period against the code slots. The table's run is one clock period longer.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.

@@ -20,12 +20,14 @@ These are behavioural figures, not transistor ones. The stand-ins have nearly no
 
 ## Step 2: transistor blocks
 
-Every block simulates on its own bench at all three corners. Put together, the lane has no DC operating point in ngspice yet, so no transistor PRBS run has been made and rows prbs_tt and prbs_tt_bits are still open.
+Every block simulates on its own bench at all three corners. Put together, the lane has no DC operating point in ngspice, and none is needed: every lane run is a power-up transient from zero (`uic`). The rails and the 5 V reference ramp over 2 ns, the bench clocks ride 150 mV under vcc and start toggling at 2.5 ns, the code pins and the transmitter's common mode ride on their rails, and the first bit leaves the transmitter at 7 ns. The lane's supply currents are averaged from 11 ns on.
 
-What has been run on the whole transistor lane at tt, and what it showed:
-- The default operating point, gmin stepping, source stepping and ngspice's transient operating point all fail. The log starts with a NaN from the npn self-heating model, which an ideal current source into a diode-connected npn produces in the first Newton step. The bench's reference therefore comes from 5 V through 43 kohm.
-- The front end alone (rx_term, both CTLE stages and the summer with its tap DACs) converges only with 1000 to 2000 Newton iterations (`itl1`), and without the two tap DACs it converges by default. The back end alone (samplers, DFE chain, tap muxes, dividers and demuxes with the summer outputs driven from ideal sources) converges. Together they do not, with self-heating on or off, with KLU or the default solver, and with node sets taken from the converged pieces.
-- The solver's last complaints point into the CTLE (its reference diode, an off tail and the emitter resistor of an off peaking pair). Off tails left their pair's emitter network floating, so each CTLE tail switch now has a 65 kohm bleed to vss. That did not close the lane on its own.
-- A power-up transient from zero, with vcc ramped, vdd on and the bias block started at its own operating point, stops at the first picosecond in a CTLE tail.
+What was run on the whole transistor lane at tt, and what it showed:
+- The default operating point, gmin stepping, source stepping and ngspice's transient operating point all fail (see the design failures). Bisection gave the summer with one sampler on its outputs as the smallest failing case.
+- With the first bias block, a power-up from zero ran without a convergence failure but never started, because the block's gate line needs about 10 us to settle.
+- With ramped ideal 100 uA units in the bias block's place (`LESTAP_STANDINS=bias`, development only), the power-up ran CKD at 5 GHz by 6 ns, and the lane bench carried PRBS7 with 0 errors in 152 bits at tt and at ff_cold.
+- With the redesigned bias block, CKD starts at about 8 ns and reaches full swing by about 10.5 ns at tt. The lane bench carried PRBS7 with 0 errors in 136 bits at tt (`signoff sim signoff/lestap.toml lane --corner tt`, schematic), with a 158.6 mV, 0.82 UI eye at the summer.
 
-Until this is solved, the lane bench fails at its first transistor run, which is written down as the reason of the open rows.
+## The lane bench
+
+At its corner the bench runs three short transients side by side: a pulse response of the whole lane (an isolated '1' on a '0' baseline), the phase table of the clock path with the bias block (CKD against the bench clock at every fourth interpolator code), and the tapdac deck for the tap step. The data code puts the sampling instant at the peak of the pulse response, and the two largest |h[k]| for k = 2..5 get the taps, each coded as -h[k] over the tap step. Then the whole lane carries 190 bits of PRBS7, and the bits at the eight 1.25 Gb/s outputs are compared with those sent. These codes are a first cut, until the logic trains the taps on the model.
