@@ -15,23 +15,38 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice; no figure comes from the model or an extracted layout yet. Block figures come from the block's own bench, named in the run column, run through `signoff sim` or `signoff run` unless marked otherwise.
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice; no figure comes from the model or an extracted layout yet. Each figure names the bench that made it. The lane and op figures come from `signoff sim signoff/lestap.toml BENCH --corner CORNER` runs of the committed netlists, the block figures from `signoff run` in CI.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| PRBS7 errors, transistor lane | 0 | not run | not run | not run | lane; the whole lane has no DC operating point in ngspice yet, see the lane closure note |
-| PRBS7 errors, behavioural stand-ins | 0 | 0 of 152 bits | | | `make lane-dev`, development only |
+| PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic |
+| Eye height at the summer | at least 50 mV | 158.6 mV | 176.3 mV | 135.7 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.820 UI | 0.777 UI | 0.846 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +0.46 mV | -3.99 mV | +1.49 mV | lane, schematic; missed at ss_hot |
+| Residual at the second tapped position | +-2.5 mV | +0.71 mV | +0.11 mV | +0.22 mV | lane, schematic |
+| Largest npn13G2 Vce | at most 1.6 V | 1.548 V | 1.570 V | 1.575 V | op, schematic |
+| Largest voltage across an sg13_lv device | at most 1.32 V | 1.201 V | 1.144 V | 1.261 V | op, schematic |
 | Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.06 dB | 11.09 dB | 11.41 dB | rl, schematic |
 | Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
-| Tap DAC full scale | at least 23 mV | 27.01 mV | 27.14 mV | 26.62 mV | tapdac, schematic |
+| Tap DAC full scale | at least 23 mV | 26.90 mV | 27.14 mV | 26.62 mV | tapdac, schematic |
 | Tap DAC largest step | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.87 mV | tapdac, schematic |
 | Threshold DAC full scale | at least 155 mV | 185.9 mV | 194.5 mV | 173.4 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.37 mV | 5.60 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.61 / 3.61 ps | 3.40 / 3.41 ps | 3.96 / 4.02 ps | interp, schematic |
 | Interpolator reversals | 0 | 0 | 0 | 0 | interp, schematic |
-| Tap settling at the sampling edge | at least 90 % | not measured | not measured | not measured | taps; the bench's transient stops in a tap mux tail |
+| Tap settling at the sampling edge | at least 90 % | not measured | 97.5 % | not measured | taps; the bench's transient stops in a tap mux tail at tt and ff_cold |
 
-The ss_hot and ff_cold figures of rl, tapdac, thdac and interp were first taken by running the same decks by hand with the corner's model header; `signoff run` repeats them at every corner.
+The lane's codes are a first cut, found by the lane bench itself from a pulse response, until the logic trains the taps on the model. The lane rows are met on the schematic; the specification asks for them through the extracted summer, which is not drawn yet. Lane figures that are printed but have no row yet, from the same runs:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| V_DC at the pad / at the summer | 170.2 / 93.7 mV | 205.2 / 99.1 mV | 142.4 / 85.6 mV |
+| Taps chosen (position, code) | k = 2 at +17, k = 4 at -2 | k = 2 at +21, k = 4 at +3 | k = 2 at +8, k = 4 at -5 |
+| Sampling instant from the eye centre | 0.090 UI | 0.082 UI | 0.081 UI |
+| Narrowest demux retiming window | 93.0 ps | 91.1 ps | 94.3 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 204.9 mW | 179.4 mW | 227.8 mW |
+
+The eye at tt is in `doc/eye_tt.png`. The boost code is 7 on both CTLE stages at every corner, which leaves h1 near -30 mV at tt; choosing it per corner waits for the model.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 
@@ -44,7 +59,7 @@ make lane     # the whole transistor lane at tt: prints its figures and writes d
 make test     # the measurement code's tests and the channel check
 ```
 
-Today `make lane` stops at its first transistor run, because the whole lane has no DC operating point in ngspice yet. The lane closure note in `doc/` records what was tried. `make lane-dev` runs the same bench with behavioural stand-ins.
+Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` takes about 20 minutes on two to three cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). `make lane-dev` runs the same bench with behavioural stand-ins.
 
 `make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does.
 
@@ -64,7 +79,8 @@ Today `make lane` stops at its first transistor run, because the whole lane has 
 | `channel/` | the RLGC channel generator and the `channel.sp` it writes |
 | `benches/` | plain ngspice decks for the block benches |
 | `lestap/` | the lane and operating-point benches and their measurement code |
-| `dev/` | behavioural stand-ins for development runs of the lane (`make lane-dev`) |
+| `dev/` | behavioural stand-ins for development runs of the lane (`make lane-dev`) and development decks |
+| `tools/` | the package list and the set-up script that `make` and CI share |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | tests of the measurement code and the channel |

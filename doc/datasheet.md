@@ -93,4 +93,18 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane has no DC operating point in ngspice yet, so no transistor lane figure exists. With behavioural stand-ins for every block (`make lane-dev`, development only) the lane reads 0 errors in 152 bits at tt, with a 220 mV, 0.85 UI eye at the summer. The lane closure note records both steps.
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with codes found by the lane bench from its own pulse response (`signoff sim signoff/lestap.toml lane --corner CORNER`, schematic).
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
+| Eye height at the summer | at least 50 mV | 158.6 mV | 176.3 mV | 135.7 mV |
+| Eye width at the summer | at least 0.45 UI | 0.820 UI | 0.777 UI | 0.846 UI |
+| Residual, first and second tapped position | +-2.5 mV | +0.46, +0.71 mV | -3.99, +0.11 mV | +1.49, +0.22 mV |
+| V_DC at the summer | | 93.7 mV | 99.1 mV | 85.6 mV |
+| Narrowest demux retiming window | | 93.0 ps | 91.1 ps | 94.3 ps |
+| Lane power, both rails | | 204.9 mW | 179.4 mW | 227.8 mW |
+
+From the op bench at boost 7 (same corners, schematic), the largest npn13G2 Vce is 1.548, 1.570 and 1.575 V (a follower tail in sampler_th), and the largest voltage across an sg13_lv device is 1.201, 1.144 and 1.261 V. The smallest tail Vce it prints, 0.068 to 0.167 V, belongs to interpolator unit tails that their code switches off at the emitter.
+
+CKD reaches full swing about 10.5 ns after the start of the 2 ns supply ramp at tt. With ramped ideal 100 uA units in the bias block's place it takes about 6 ns, so the bias block's start-up sets the rest.
