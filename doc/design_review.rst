@@ -148,8 +148,8 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
        zero with the rails and reference ramped and every bench source riding
        on its rail. The bias block was redesigned to settle in nanoseconds.
      - ``lane`` bench, rows prbs_tt and prbs_tt_bits, and the other lane rows
-       at every corner; ``bias`` bench prints the settling time; ``op`` bench
-       prints the operating state it reached.
+       at every corner; ``bias`` bench, project rows bias_settling and
+       bias_stress at every corner; ``op`` bench, rows vce and lv_stress.
    * - L2
      - Emitter-switched tails in the CTLE, tap_mux and phase_interp leave
        nodes held only by leakage and a bleed; the taps transient stalls in a
@@ -178,8 +178,10 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - moderate
      - Redesigned for the 0.19 V headroom and for settling (see the bias
        block in the datasheet).
-     - ``bias`` bench at every corner: each output's error and the settling
-       time from power-up.
+     - ``bias`` bench at every corner, project rows bias_settling and
+       bias_stress; it also prints the compliance error and the error of
+       every output. The accuracy is 1 to 3 % worse than the first block's
+       (see the datasheet).
    * - L6
      - Development decks stood among the signed-off benches.
      - minor

@@ -15,7 +15,7 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice; no figure comes from the model or an extracted layout yet. Each figure names the bench that made it. The lane and op figures come from `signoff sim signoff/lestap.toml BENCH --corner CORNER` runs of the committed netlists, the block figures from `signoff run` in CI.
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice; no figure comes from the model or an extracted layout yet. Each figure names the bench that made it. The lane, op and bias figures come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the block figures from the `signoff run` of `.ci/run` in a clean clone; that run gave the same lane and op figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
@@ -26,15 +26,17 @@ The table gives every row of the specification that has a bench today. "Schemati
 | Residual at the second tapped position | +-2.5 mV | +0.71 mV | +0.11 mV | +0.22 mV | lane, schematic |
 | Largest npn13G2 Vce | at most 1.6 V | 1.548 V | 1.570 V | 1.575 V | op, schematic |
 | Largest voltage across an sg13_lv device | at most 1.32 V | 1.201 V | 1.144 V | 1.261 V | op, schematic |
-| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.06 dB | 11.09 dB | 11.41 dB | rl, schematic |
+| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.08 dB | 11.40 dB | rl, schematic |
 | Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
-| Tap DAC full scale | at least 23 mV | 26.90 mV | 27.14 mV | 26.62 mV | tapdac, schematic |
-| Tap DAC largest step | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.87 mV | tapdac, schematic |
-| Threshold DAC full scale | at least 155 mV | 185.9 mV | 194.5 mV | 173.4 mV | thdac, schematic |
-| Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.37 mV | 5.60 mV | thdac, schematic |
-| Interpolator largest step, data / edge | at most 6.25 ps | 3.61 / 3.61 ps | 3.40 / 3.41 ps | 3.96 / 4.02 ps | interp, schematic |
+| Tap DAC full scale | at least 23 mV | 26.90 mV | 27.06 mV | 26.49 mV | tapdac, schematic |
+| Tap DAC largest step | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.86 mV | tapdac, schematic |
+| Threshold DAC full scale | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV | thdac, schematic |
+| Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
+| Interpolator largest step, data / edge | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps | interp, schematic |
 | Interpolator reversals | 0 | 0 | 0 | 0 | interp, schematic |
 | Tap settling at the sampling edge | at least 90 % | not measured | 97.5 % | not measured | taps; the bench's transient stops in a tap mux tail at tt and ff_cold |
+| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.98 ns | 5.95 ns | 5.92 ns | bias, schematic |
+| Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.22 V | 1.16 V | 1.28 V | bias, schematic |
 
 The lane's codes are a first cut, found by the lane bench itself from a pulse response, until the logic trains the taps on the model. The lane rows are met on the schematic; the specification asks for them through the extracted summer, which is not drawn yet. Lane figures that are printed but have no row yet, from the same runs:
 

@@ -76,7 +76,7 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 ## Bias block
 
-Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point at ss_hot, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy.
+Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point with the ss models, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy.
 
 Figures from the bias bench, schematic, `signoff sim signoff/lestap.toml bias` at each corner. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
 

@@ -57,6 +57,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The first bias block could not start the lane from power-up, because its shared pMOS gate line (about 2.6 nF) settled in about 10 us. Small 1:1 pMOS mirrors, one for each output with its own diode, settle fast, but they erred by 5 to 15 % over a 0 to 0.95 V pin, because the diode sits at Vsd = Vsg while the output sits at vdd - Vpin. Matched pMOS cascodes, biased 1.8 kohm x 100 uA below the mirror gate, hold both mirror devices near 0.13 V, which brought the error to 3 to 6 % over the whole 0 to 0.95 V sweep.
 - The per-output mirrors still took about 5 ns to start, because every pMOS gate rides up with vdd during the ramp and only the 100 uA sink pulls it back. A detector in each cell pulls its gates down until the cell carries about two thirds of its sink current, and a comparator-controlled follower charges the shared nMOS gate line until it is 20 to 40 mV below the reference gate. Every output without a decoupling cap now settles within 1 % about 6 ns after the ramp.
 - Two variants with 0.2 um pMOS cascodes had no operating point at ss_hot. The cascodes are 0.15 um long.
+- With one cell for each 100 uA output the block held 806 MOS devices against 560 in the rest of the lane, and the whole lane ran about 40 % slower a nanosecond. Each block's ibias pin now has one cell whose devices are scaled by its unit count (m), 350 MOS devices in all.
+- With the m-scaled cells the block has no DC operating point with the ss models, at 110 C and at 27 C, where the unscaled cells had one. The lane needs none, and the bias bench runs only transients: a power-up for settling and a second power-up with one pin held at stepped voltages for the compliance.
 - Still open: the nMOS sinks sit 0.2 to 0.3 V from the edge of saturation, so cascode DIBL gives about +-2 % of error that changes sign between ss and ff.
 
 ## Lane
