@@ -34,7 +34,7 @@ The table gives every row of the specification that has a bench today. "Schemati
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps | interp, schematic |
 | Interpolator reversals | 0 | 0 | 0 | 0 | interp, schematic |
-| Tap settling at the sampling edge | at least 90 % | not measured | 97.5 % | not measured | taps; the bench's transient stops in a tap mux tail at tt and ff_cold |
+| Tap settling at the sampling edge | at least 90 % | 96.2 % | 97.5 % | not measured | taps; the bench's transient stops in a tap mux tail at ff_cold |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.98 ns | 5.95 ns | 5.92 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.22 V | 1.16 V | 1.28 V | bias, schematic |
 
@@ -61,7 +61,7 @@ make lane     # the whole transistor lane at tt: prints its figures and writes d
 make test     # the measurement code's tests and the channel check
 ```
 
-Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` takes about 20 minutes on two to three cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). `make lane-dev` runs the same bench with behavioural stand-ins.
+Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` takes about 20 to 25 minutes on two to three cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while rows energy, model_agreement and model_phase are not measured, because their parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
 
 `make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does.
 

@@ -43,23 +43,23 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-Figures from the block benches, schematic, run through `signoff run` at every corner (and over mismatch samples at tt where the row asks for them).
+Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at every corner (and over mismatch samples at tt where the row asks for them).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.06 dB | 11.09 dB | 11.41 dB |
+| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.04 dB | 11.08 dB | 11.40 dB |
 | Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 6.98 mV | | |
-| Tap DAC full scale (tapdac) | at least 23 mV | 27.0 mV | 27.1 mV | 26.6 mV |
-| Tap DAC largest step (tapdac) | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.87 mV |
+| Tap DAC full scale (tapdac) | at least 23 mV | 26.9 mV | 27.1 mV | 26.5 mV |
+| Tap DAC largest step (tapdac) | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.86 mV |
 | Tap DAC reversals, 8 samples (tapdac) | 0 | 0 | | |
-| Threshold full scale (thdac) | at least 155 mV | 185.9 mV | 194.5 mV | 173.4 mV |
+| Threshold full scale (thdac) | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.0 mV | 6.4 mV | 5.6 mV |
 | Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps |
 | Interpolator largest step over 8 samples (interp) | at most 6.25 ps | 3.74 ps | | |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
-| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | no result | 97.5 % | no result |
+| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.2 % | 97.5 % | no result |
 
-The taps bench's transient stops at tt and ff_cold with a time step too small in a tap mux tail, so those corners give no figure.
+The taps bench's transient stops at ff_cold with a time step too small in a tap mux tail, so that corner gives no figure.
 
 Figures from the blocks' own development decks, schematic, run by hand with each corner's model header:
 
