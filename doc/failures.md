@@ -68,4 +68,6 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The whole transistor lane has no DC operating point. Gmin and source stepping, the transient operating point, KLU, up to 5000 Newton iterations, node shunts, node sets from converged pieces and self-heating off all failed, while the front end and the back end each converge on their own. Bisection with every removed block's nets driven from ideal sources found the smallest failing case: the summer with one sampler on its outputs. It fails even with the sampler's bias removed, and converges with one npn follower per output in place of the sampler or with gmin at 1e-10. The likeliest cause is the pool of emitter nodes that only junction leakage defines (the off side of every clock-switched pair, and the emitter-switched tails of the CTLE, tap_mux and phase_interp). The reference current has a real source impedance, because an ideal source into a diode-connected npn gives a NaN in the first Newton step, and each CTLE tail switch has a 65 kohm bleed. Neither closed the operating point. The fix is to need none: every lane run is now a power-up transient from zero (`uic`) with the rails and the reference ramped over 2 ns and every bench source riding on its rail.
 - A power-up of the whole lane with the first bias block never started. vcc drew 10 to 13 mA against about 75 mA, and CKD never toggled, because the block's pMOS gate line (66 devices of 800 um by 4 um, about 2.6 nF, driven by one 100 uA diode) needs about 10 us to settle. With ramped ideal 100 uA units in its place (a development stand-in) the same power-up runs CKD at 5 GHz by 6 ns and the lane carries PRBS7. The bias block was redesigned to settle in nanoseconds (see Bias).
 - After the power-up was added, the phase table's last code found its rising clock edge but no falling one, because the bench clocks now start at 2.5 ns and CKD moved half a period against the code slots. The table's run is one clock period longer.
+- The first op run of the powered-up lane stopped on a stress line it could not read, because the op bench named the lane's iref port after itself while the bench connects it to irefpin. The op bench now takes the net on each lane port from the same list that the lane instance uses.
+- With the real bias block the lane's clocks reach full swing about 3 ns later than with ideal units, so a pulse launched at 8 ns met a CKD still building up, and the phase table found no clock at 5 ns. The first bit now leaves at 7 ns, the pulse at 9 ns, CKD is read from 11 ns, and the phase table starts at 11 ns.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.
