@@ -37,6 +37,7 @@ CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapbpos0 tapbpos1 tapbsign tapbmag0 tapbmag1 tapbmag2 tapbmag3 tapbmag4 "
              "thsign th0 th1 th2 th3 th4").split()
 INTERP_PINS = [f"t{index}" for index in range(16)] + ["si", "sq"]
+INTERP_CONTROLS = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]  # data, then edge
 OUTPUTS = [f"ev{index}" for index in range(4)] + [f"od{index}" for index in range(4)]
 # Word framings: even bit first, or odd bit first. Which holds depends on where the
 # dividers start the 8-bit groups, so the bench takes the one that fits.
@@ -139,14 +140,13 @@ def supplies():
 def lane_pins():
     """Bench nets on the lane's ports, in port order."""
     pins = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "irefpin"] + CODE_PINS
-    pins += ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+    pins += INTERP_CONTROLS
     pins += [f"{name}{side}" for name in OUTPUTS for side in "pn"]
     return pins + ["vcc", "vdd", "0"]
 
 
 def lane_instance(codes):
-    code_names = CODE_PINS + ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
-    return static_sources(code_names, codes) + "\nxlane " + " ".join(lane_pins()) + " lane"
+    return static_sources(CODE_PINS + INTERP_CONTROLS, codes) + "\nxlane " + " ".join(lane_pins()) + " lane"
 
 
 # DECKS
@@ -223,7 +223,7 @@ class LaneBench:
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
         codes = list(range(0, 64, TABLE_STEP))
         slot = 2 * PERIOD + TABLE_STEP * PERIOD / 64
-        names = ["d" + pin for pin in INTERP_PINS] + ["e" + pin for pin in INTERP_PINS]
+        names = INTERP_CONTROLS
         vdd = float(setting("SIGNOFF_VDD"))
         lines = [self.library, supplies(), clock_sources()]
 

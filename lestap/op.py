@@ -74,7 +74,7 @@ def main():
     values = []
     for line in log.splitlines():
         if line.startswith(("vecmax(", "vecmin(")):
-            name, _, value = line.partition("=")
+            value = line.partition("=")[2]
             try:
                 values.append(float(value))
             except ValueError:
