@@ -6,7 +6,7 @@ CORNER ?= tt
 # matplotlib needs a writable folder of its own, also where HOME is empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane lane-dev test signoff clean
+.PHONY: all setup channel lane lane-dev test signoff crossed clean
 STANDINS ?= rx_term,ctle_stage,summer,sampler,sampler_th,dfe_chain,tap_mux,clk_rx,phase_interp,clk_buf,cml_div2,cml_demux12,bias,cml_latch
 
 all: channel
@@ -38,6 +38,10 @@ test: setup channel
 
 signoff: setup channel
 	$(SIGNOFF) run signoff/lestap.toml
+
+# Block benches at the crossed corners, outside CI (BENCHES="taps interp", CORNERS=ss_cold)
+crossed: setup channel
+	$(PYTHON) tools/crossed_corners.py --signoff $(SIGNOFF) $(if $(BENCHES),--benches "$(BENCHES)") $(if $(CORNERS),--corners "$(CORNERS)")
 
 clean:
 	rm -rf build
