@@ -26,6 +26,7 @@ CORNERS = {
     "ss_bcs_hot": dict(process="ss", res="bcs", cap="bcs", hbt="wcs", temp=110, vdd=1.14, vcc=2.375),
     "ff_wcs_cold": dict(process="ff", res="wcs", cap="wcs", hbt="bcs", temp=-20, vdd=1.26, vcc=2.625),
     "ss_bcs_cold": dict(process="ss", res="bcs", cap="bcs", hbt="wcs", temp=-20, vdd=1.14, vcc=2.375),
+    "ss_cold_high": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", temp=-20, vdd=1.26, vcc=2.625),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -1,0 +1,81 @@
+# Crossed corners
+
+The three corners of the sign-off pair slow transistors with slow passives, heat and low rails (ss_hot), and fast transistors with fast passives, cold and high rails (ff_cold). The specification allows more than that: both rails at +-5 %, -20 to 110 C, and process and passives each at either end. We run the shortest bench of every block once at the crossings that these ranges allow and that the sign-off corners leave out. These runs are not part of CI. `make crossed` makes them, and every figure below comes from it, on the schematic (transistor netlists with estimated wire loads), simulated in ngspice.
+
+## Corners
+
+| Corner | MOS, HBT | Resistors, capacitors | Temperature | vdd / vcc |
+|---|---|---|---|---|
+| ss_cold | ss, wcs | wcs | -20 C | 1.14 / 2.375 V |
+| ff_hot_low | ff, bcs | bcs | 110 C | 1.14 / 2.375 V |
+| ss_bcs_hot | ss, wcs | bcs | 110 C | 1.14 / 2.375 V |
+| ff_wcs_cold | ff, bcs | wcs | -20 C | 1.26 / 2.625 V |
+| ss_bcs_cold | ss, wcs | bcs | -20 C | 1.14 / 2.375 V |
+| ss_cold_high | ss, wcs | wcs | -20 C | 1.26 / 2.625 V |
+
+We chose them as follows:
+- ss_cold puts slow devices at low rails where every npn needs its largest Vbe, about 0.2 V more than at 110 C. Stacked CML on 2.375 V loses that much headroom, and the sg13_lv mirrors need their largest gate voltage on 1.14 V.
+- ff_hot_low puts fast devices at the low rails and at 110 C, where leakage is largest, with the smallest resistors (bcs), so CML swings and DAC full scales are smallest for a given current.
+- ss_bcs_hot takes the slow transistors with the fast passives. We put it at 110 C and the low rails, because that is where the slow transistors are slowest and their tails have least headroom, while the bcs loads (rppd 234 against 286 ohm/sq at wcs) give the smallest swing and the smallest tap and threshold full scale. Settling, interpolator steps and the DAC ranges should all be at their worst here.
+- ff_wcs_cold takes the fast transistors with the slow passives. We put it at -20 C and the high rails, because the wcs loads give the largest swing for the largest currents, and ff_cold, which is also cold and high, gives the largest npn13G2 Vce and sg13_lv voltage of the sign-off corners. The stress rows (1.6 V Vce, 1.32 V on sg13_lv) have the least margin of the block rows at ff_cold, and speed is not at risk with fast transistors.
+- ss_bcs_cold was added after the first runs. The tap DAC full scale met its 23 mV at ss_bcs_hot by only 0.03 mV, and ss_cold gave a 2.5 % smaller full scale than ss_hot, so the same passives cold can bind.
+- ss_cold_high was added after ss_cold missed the Vce row on the error sampler's clock follower, whose tails see a collector voltage that we expected to rise with vcc. It did not (see below), so ss_cold stays the worse of the two.
+
+Return loss binds at the sign-off corners themselves. The termination is rsil, whose sheet resistance and positive temperature coefficient add at ss_hot (wcs and hot, 11.08 dB) and at ff_cold (bcs and cold, 11.40 dB), and partly cancel at every crossing here.
+
+## How the runs are made
+
+Each simulation must see exactly what the sign-off tool would give it, with only the corner changed. For every bench, `tools/crossed_corners.py` starts `signoff sim signoff/lestap.toml BENCH --corner ss_hot --samples 0` into `build/crossed/template/`, keeps the run folder and the environment that the tool starts the simulation with, and stops the tool and that simulation as soon as it has started. In a copy of that folder for each corner it then changes only the corner's lines:
+- the `.lib` sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO (the high-voltage MOS and the diodes follow the transistor process, as in the tool's own headers);
+- `.temp`, and every `.param vdd` and `.param vcc`;
+- the title line.
+
+For the deck benches this is the tool's `run.sp`, for the op command bench it is `header.spice`, and the command runs with the template's environment, where SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _RES, _CAP, _HBT and _VCC are set to the corner and the paths point at the new folder. Each run has a folder of its own (`build/crossed/CORNER/BENCH`), which also holds `signoff.env`, the exact settings and command. At most two simulations run at once (`-j`). As a check, the rl deck rewritten back to ss_hot was byte for byte the tool's own and gave the same 11.0753 dB.
+
+Every `name = number` line of a run's log is read. Each figure is held against the limit of the specification's row that names it, and the bias bench against the project's two bias rows. Rows restricted to the typical corner are not applied. The rows measured over mismatch samples (sampler offset, tap monotonicity, the interpolator's mismatch rows) are held here by the nominal run, without samples. Where a bench prints a figure more than once, the value with the least margin is judged. A row fails when its figure is missing, when a line that names a judged figure holds no number, when the run exits non-zero or stops in the simulator, or when it runs more than twice the bench's minutes.
+
+```
+make crossed                                   # every bench at every crossed corner
+make crossed BENCHES="taps interp" CORNERS=ss_cold
+```
+
+A corner takes about 14 minutes on two cores, most of it in the op bench (8 to 9 minutes) and the taps bench (4 to 5 minutes). The table is written to `build/crossed/table.md` and `build/crossed/values.csv`, and the command exits non-zero on any miss. `tools/crossed_corners.py --judge` judges finished run folders again without simulating.
+
+## Results
+
+The figures are from `tools/crossed_corners.py` (`make crossed`) on the schematic (ngspice 45 with the kit's models), at the blocks of commit 3722036. A figure in bold fails its row, and "none" means the bench printed no figure.
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| rl | return_loss | at least 10 dB | 12.88 | 13.00 | 12.71 | 13.15 | 11.26 | 12.91 |
+| sampler | sampler_offset | -10 to 10 mV | -0.0006 | +0.0006 | +0.0006 | +0.0006 | +0.0006 | -0.0116 |
+| thdac | threshold_range | at least 155 mV | 189.5 | 181.6 | 171.6 | 196.7 | 167.0 | **192.3** |
+| thdac | threshold_step | at most 10 mV | 6.14 | 5.97 | 5.62 | 6.35 | 5.41 | **6.27** |
+| tapdac | tap_range | at least 23 mV | 26.39 | 25.64 | 23.03 | 30.95 | **22.58** | 28.33 |
+| tapdac | tap_step | at most 1.5 mV | 0.86 | 0.84 | 0.75 | 1.01 | 0.74 | 0.92 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias | bias_settling (project row) | at most 8 ns | 6.36 | 5.68 | 5.96 | 6.14 | 6.39 | 5.42 |
+| bias | bias_stress (project row) | at most 1.32 V | 1.164 | 1.153 | 1.160 | 1.282 | 1.164 | 1.288 |
+| taps | tap_settling | at least 90 % | 96.5 | **none** | **none** | 95.8 | 96.5 | 96.3 |
+| interp | interp_data_step | at most 6.25 ps | 3.43 | 3.93 | 3.77 | 3.62 | 3.79 | 3.41 |
+| interp | interp_data_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| interp | interp_edge_step | at most 6.25 ps | 3.48 | 3.88 | 3.78 | 3.48 | 3.91 | 3.45 |
+| interp | interp_edge_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| op | vce | at most 1.6 V | **1.891** | 1.440 | 1.519 | 1.594 | 1.518 | **1.759** |
+| op | lv_stress | at most 1.32 V | 1.148 | 1.141 | 1.144 | 1.261 | 1.148 | 1.267 |
+
+The sampler figure is the nominal offset of a symmetric circuit, so it shows only that the bench runs at these corners. The mismatch row is judged by the sign-off at the typical corner.
+
+The op bench also prints the smallest tail Vce, which has no row. It is -0.100 V at ss_cold and -0.104 V at ss_bcs_cold, both in the edge interpolator (xlane.xclocks.xpie.xu0.xqqn), and 0.046 to 0.175 V at the other crossed corners.
+
+The ctle_stage, tap_mux and phase_interp blocks are being reworked, so the taps, interp and op figures hold for the blocks of commit 3722036 only. They must be remade with `make crossed BENCHES="taps interp op"` once those blocks change.
+
+## Misses
+
+Four rows fail at a crossed corner:
+- Vce (op) at ss_cold: 1.891 V against 1.6 V. Four npn13G2 exceed 1.6 V. Both tails of the error sampler's clock follower (xlane.xserr.xfol.xtp and xtn) reach 1.891 V and never fall below 1.15 V over the run, and one device in each interpolator (xlane.xclocks.xpid and xpie, collector camp, emitter ea) reaches 1.606 V. The same follower tails are the worst npn at every crossed corner, and at ff_wcs_cold they are 6 mV inside the limit. At ss_cold_high they reach 1.759 V, and with bcs passives at the temperature and rails of ss_cold (ss_bcs_cold) 1.518 V, so it is largest with the slow npn, the wcs resistors, the cold and the low rails together. The cause in the circuit has not been looked for yet.
+- Tap DAC full scale (tapdac) at ss_bcs_cold: 22.58 mV against 23 mV, and 23.03 mV at ss_bcs_hot. The summer's loads are rppd, which bcs puts at 234 ohm/sq against 260 typical, and the tap current is smallest with slow transistors and cold. The sign-off corners do not reach it, because ss_hot has wcs loads and ff_cold has fast transistors.
+- Tap settling (taps) at ff_hot_low and ss_bcs_hot: no figure. The bench's reference transient stops at 20.2 ns with a time step too small in xmuxb.xc3.xt, the tail npn of a tap mux cell, after ngspice reports a NaN from the npn13G2 temperature limiter. This is the failure already listed for ff_cold. It appears with bcs passives at ff_cold, ff_hot_low and ss_bcs_hot, but not at ss_bcs_cold, and the bench runs at every corner with wcs passives.
+- Threshold DAC (thdac) at ss_cold_high: the run is void, because one operating point of the threshold search between codes -5 and -4 failed ("Transient op failed, timestep too small") before the search went on. The figures that it printed (192.3 mV and 6.27 mV) would meet their rows, but a run with a simulator error counts as failed.
+
+Every other figure meets its row at every crossed corner. The tightest are the tap DAC full scale at ss_bcs_hot (0.03 mV inside), Vce at ff_wcs_cold (6 mV inside) and the threshold DAC full scale at ss_bcs_cold (12 mV inside).
