@@ -133,3 +133,27 @@ def test_header_rewritten_for_ss_transistors_and_bcs_passives():
 def test_header_without_temperature_fails():
     with pytest.raises(crossed.CornerError, match="temp"):
         crossed.rewrite_header((CASES / "header_no_temp.spice").read_text(), "ss_cold", "deck")
+
+
+# RUN STATUS
+
+def test_simulator_error_voids_figures_that_meet_their_rows():
+    rows = [dict(name="threshold_range", figure="thdac.full_scale_mv", min=155),
+            dict(name="threshold_step", figure="thdac.max_step_mv", max=10)]
+    results, error = crossed.verdicts_from_log("thdac", (CASES / "thdac_void.log").read_text(), {
+        row["figure"]: [row] for row in rows}, None)
+    assert "Transient op failed" in error
+    assert [result["value"] for result in results] == pytest.approx([192.345, 6.273], abs=1e-3)
+    assert not any(result["passed"] for result in results)
+
+
+@pytest.mark.parametrize("status, passed", [("0\n", True), ("1\n", False), (None, False)])
+def test_judged_again_only_with_a_clean_exit(tmp_path, status, passed):
+    folder = tmp_path / "build" / "crossed" / "ss_cold" / "taps"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text((CASES / "taps_settled.log").read_text())
+    if status is not None:
+        (folder / "exit.status").write_text(status)
+    rows = {"taps.min_settled_pct": [SETTLING]}
+    result = crossed.judge_folder(tmp_path, "taps", "ss_cold", rows)
+    assert [verdict["passed"] for verdict in result["verdicts"]] == [passed]
