@@ -30,7 +30,7 @@ Each simulation must see exactly what the sign-off tool would give it, with only
 - `.temp`, and every `.param vdd` and `.param vcc`;
 - the title line.
 
-For the deck benches this is the tool's `run.sp`, for the op command bench it is `header.spice`, and the command runs with the template's environment, where SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _RES, _CAP, _HBT and _VCC are set to the corner and the paths point at the new folder. Each run has a folder of its own (`build/crossed/CORNER/BENCH`), which also holds `signoff.env`, the exact settings and command. At most two simulations run at once (`-j`). As a check, the rl deck rewritten back to ss_hot was byte for byte the tool's own and gave the same 11.0753 dB.
+For the deck benches this is the tool's `run.sp`, for the op command bench it is `header.spice`, and the command runs with the template's environment, where SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _RES, _CAP, _HBT and _VCC are set to the corner and the paths point at the new folder. Each run has a folder of its own (`build/crossed/CORNER/BENCH`), which also holds `signoff.env`, the exact settings and command. At most two simulations run at once (`-j`). As a check, the rl deck rewritten back to ss_hot was byte for byte the tool's own and gave the same 11.0753 dB, and the op bench rewritten back to ss_hot gave 1.570 V and 1.144 V, the figures of the tool's own ss_hot run in the project's results table.
 
 Every `name = number` line of a run's log is read. Each figure is held against the limit of the specification's row that names it, and the bias bench against the project's two bias rows. Rows restricted to the typical corner are not applied. The rows measured over mismatch samples (sampler offset, tap monotonicity, the interpolator's mismatch rows) are held here by the nominal run, without samples. Where a bench prints a figure more than once, the value with the least margin is judged. A row fails when its figure is missing, when a line that names a judged figure holds no number, when the run exits non-zero or stops in the simulator, or when it runs more than twice the bench's minutes.
 
