@@ -10,7 +10,7 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 .include spice/summer.sp
 
 .param posa0=0 posa1=0 maga=0
-.options method=gear  $ trapezoidal stalls at the first clock edges on the idle mux tails
+.options method=gear klu  $ trapezoidal stalls at the first clock edges on the idle mux tails; KLU as in the lane runs
 .param high=-0.9175 low=-1.0425  $ under vcc, 250 mVppd at the CTLE output common mode
 
 * SUPPLIES AND BIAS

@@ -1,7 +1,8 @@
-"""Operating-point bench: device stress and tail headroom over a lane transient."""
+"""Operating-point bench: device stress and tail headroom over lane transients."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lestap import measure
@@ -17,6 +18,13 @@ PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "diodevdd_2kv", "diodevss_2kv"}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 BITS = 70
+
+# Lowest and highest boost on both stages. Each tap mux has its selected cell at a
+# different position in each run, so every mux cell runs both selected and deselected.
+RUNS = {
+    "boost0": ((0, 0), (2, 16), (3, -16)),
+    "boost7": ((7, 7), (4, 16), (5, -16)),
+}
 
 
 def lane_devices(cells_text):
@@ -56,6 +64,46 @@ def stress_lines(devices):
     return lines, order
 
 
+def read_stress(log, count):
+    """Values of the stress lines in an ngspice log, in order; fails unless there are count."""
+    values = []
+    for line in log.splitlines():
+        if line.startswith(("vecmax(", "vecmin(")):
+            value = line.partition("=")[2]
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise SpiceError(f"unparsed stress line: {line[:120]}") from None
+    if len(values) != count:
+        raise SpiceError(f"expected {count} stress values, read {len(values)}")
+    return values
+
+
+def extremes(order, runs, tails):
+    """Largest Vce, largest sg13_lv voltage and smallest tail Vce over every run.
+
+    order lists (device path, kind) for each stress line, runs maps a run name to its
+    values in that order, and tails holds the paths of the tail npns. Each result is
+    (value, device path, run name).
+    """
+    vce, lv, headroom = [], [], []
+    for name, values in runs.items():
+        for (path, kind), value in zip(order, values):
+            if kind == "vce":
+                vce.append((value, path, name))
+            elif kind == "lv":
+                lv.append((value, path, name))
+            elif kind == "vce_min" and path in tails:
+                headroom.append((value, path, name))
+    if not vce:
+        raise SpiceError("no npn13G2 stress values")
+    if not lv:
+        raise SpiceError("no sg13_lv stress values")
+    if not headroom:
+        raise SpiceError("no tail npn stress values")
+    return max(vce), max(lv), measure.worst(headroom, key=lambda item: item[0])
+
+
 def main():
     folder = Folder.from_environment()
     standins = development_standins()
@@ -66,50 +114,51 @@ def main():
     npn = [device for device in devices if device[1] == "npn13g2"]
     if not npn:
         raise SpiceError("the lane has no npn13G2")
-    lines, order = stress_lines(devices)
-    codes = lane_codes(DEFAULT_BOOST, (3, 16), (4, -16), 0, 0)
-    # Extremes are taken from the running lane only, not from the power-up ramp.
-    _, log = bench.deck(measure.prbs7(BITS), codes, TX_START + BITS * UI, ["v(padp)"], "op", lines,
-                        keep_from=RUNNING)
-    values = []
-    for line in log.splitlines():
-        if line.startswith(("vecmax(", "vecmin(")):
-            value = line.partition("=")[2]
-            try:
-                values.append(float(value))
-            except ValueError:
-                raise SpiceError(f"unparsed stress line: {line[:120]}") from None
-    if len(values) != len(order):
-        raise SpiceError(f"expected {len(order)} stress values, read {len(values)}")
-
-    bias_nets = {net for net in bias_lines(devices)}
-    vce = [(value, path) for (path, kind), value in zip(order, values) if kind == "vce"]
-    lv = [(value, path) for (path, kind), value in zip(order, values) if kind == "lv"]
-    tails = [(value, path) for (path, kind), value in zip(order, values)
-             if kind == "vce_min" and path in bias_nets]
-    worst_vce = max(vce)
-    print(f"max_vce_v = {worst_vce[0]:.3f}")
-    print(f"worst npn {worst_vce[1]}")
-    if lv:
-        worst_lv = max(lv)
-        print(f"max_lv_v = {worst_lv[0]:.3f}")
-        print(f"worst lv device {worst_lv[1]}")
-    else:
+    if len(npn) == len(devices):
         raise SpiceError("the lane has no sg13_lv device")
-    if tails:
-        smallest = measure.worst(tails, key=lambda item: item[0])
-        print(f"min_tail_vce_v = {smallest[0]:.3f}")
-        print(f"smallest tail headroom {smallest[1]}")
+    lines, order = stress_lines(devices)
+
+    # BOTH BOOST ENDS SIDE BY SIDE
+    # Extremes are taken from the running lane only, not from the power-up ramp.
+    def run(name):
+        boost, tap_a, tap_b = RUNS[name]
+        codes = lane_codes(boost, tap_a, tap_b, 0, 0)
+        _, log = bench.deck(measure.prbs7(BITS), codes, TX_START + BITS * UI, ["v(padp)"], f"op_{name}", lines,
+                            keep_from=RUNNING)
+        return read_stress(log, len(order))
+
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        futures = {name: pool.submit(run, name) for name in RUNS}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    tails = set(bias_lines(devices))
+    worst_vce, worst_lv, smallest = extremes(order, runs, tails)
+    for name, (boost, tap_a, tap_b) in RUNS.items():
+        print(f"run {name}: boost {boost[0]} and {boost[1]}, tap a at {tap_a[0]}, tap b at {tap_b[0]}")
+    print(f"max_vce_v = {worst_vce[0]:.3f}")
+    print(f"worst npn {worst_vce[1]} in run {worst_vce[2]}")
+    print(f"max_lv_v = {worst_lv[0]:.3f}")
+    print(f"worst lv device {worst_lv[1]} in run {worst_lv[2]}")
+    print(f"min_tail_vce_v = {smallest[0]:.3f}")
+    print(f"smallest tail headroom {smallest[1]} in run {smallest[2]}")
     print(f"npn_count = {len(npn)}")
     print(f"lv_count = {len(devices) - len(npn)}")
 
 
 def bias_lines(devices):
-    """Paths of npn tails: base on an ibias line, collector not tied to it."""
-    ibias = {nodes["b"] for _, model, nodes in devices
-             if model == "npn13g2" and nodes["b"] == nodes["c"]}
+    """Paths of npn tails: base on an ibias line or fed from one through a MOS switch,
+    collector not on that line.
+
+    A line is the collector of a reference npn whose base sits on it or is fed from it
+    through a MOS channel.
+    """
+    channels = [(nodes["d"], nodes["s"]) for _, model, nodes in devices if model != "npn13g2"]
+    joined = set(channels) | {(second, first) for first, second in channels}
+    lines = {nodes["c"] for _, model, nodes in devices
+             if model == "npn13g2" and (nodes["b"] == nodes["c"] or (nodes["c"], nodes["b"]) in joined)}
+    bases = lines | {second for first, second in joined if first in lines}
     return [path for path, model, nodes in devices
-            if model == "npn13g2" and nodes["b"] in ibias and nodes["c"] != nodes["b"]]
+            if model == "npn13g2" and nodes["b"] in bases and nodes["c"] not in lines]
 
 
 if __name__ == "__main__":

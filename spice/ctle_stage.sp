@@ -4,10 +4,11 @@
 .subckt ctle_stage inp inn outp outn boost0 boost1 boost2 ibias vcc vdd vss  $ ibias 5 x 100 uA
 
 * BIAS REFERENCE
-* Built from the same 100 uA unit as every tail (Nx=1, rppd, on nMOS), so the switch drop cancels.
-xqref ibias ibias refe vss npn13G2 Nx=1 m=5  $ 5 units of 100 uA
-xrref refe refs vss rppd w=0.5u l=1.28u m=5  $ about 80 mV degeneration per unit
-xmref refs vdd vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=5  $ replica of the tail switches
+* Built from the same 100 uA unit as every tail (Nx=1, rppd, base fed through an on pMOS), so
+* the drop of the base current in the tail switches cancels.
+xqref ibias refb refe vss npn13G2 Nx=1 m=5  $ 5 units of 100 uA
+xmref refb vss ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=5  $ replica of the tail switches
+xrref refe vss vss rppd w=0.5u l=1.28u m=5  $ about 80 mV degeneration per unit
 
 * CASCODE BIAS
 * Cascode bases at 0.9 vcc split the 1.8 V from pair emitter to load between two devices at ff_cold.
@@ -37,22 +38,26 @@ xqpkn0 sump inn pkn0 vss npn13G2 Nx=1  $ matched
 xrupkp0 pkp0 pkap0 vss rppd w=6.79u l=2u  $ unbypassed half, about 86 ohm
 xrupkn0 pkn0 pkan0 vss rppd w=6.79u l=2u  $ matched
 xrpk0 pkap0 pkan0 vss rppd w=0.516u l=2u  $ RE less the unbypassed part
-xcpk0 pkap0 pkan0 cap_cmim w=9.2u l=9.2u  $ CE, sets the zero with RE
-xtpkp0 pkp0 ibias pktp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
-xtpkn0 pkn0 ibias pktn0 vss npn13G2 Nx=1 m=2  $ matched
-xrtpkp0 pktp0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
-xrtpkn0 pktn0 pks0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
-xmspk0 pks0 boostbuf0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
-xrbpk0 pks0 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xcpk0 pkap0 pkan0 cap_cmim w=10.5u l=10.5u  $ CE, sets the zero with RE
+xtpkp0 pkp0 pkb0 pktp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
+xtpkn0 pkn0 pkb0 pktn0 vss npn13G2 Nx=1 m=2  $ matched
+xrtpkp0 pktp0 vss vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xrtpkn0 pktn0 vss vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xmbpk0 pkb0 boostbar0 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4  $ feeds the tail bases, one unit a tail unit
+xmcpk0 pkb0 boostbar0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbpkp0 pkp0 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbpkn0 pkn0 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp0 sumn inp flp0 vss npn13G2 Nx=1  $ 200 uA a side
 xqfln0 sump inn fln0 vss npn13G2 Nx=1  $ matched
 xrfl0 flp0 fln0 vss rppd w=0.447u l=2u  $ RE, with re and 2/gm 1/7 of the stage's transconductance
-xtflp0 flp0 ibias fltp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
-xtfln0 fln0 ibias fltn0 vss npn13G2 Nx=1 m=2  $ matched
-xrtflp0 fltp0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
-xrtfln0 fltn0 fls0 vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
-xmsfl0 fls0 boostbar0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=4  $ unit switch density
-xrbfl0 fls0 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xtflp0 flp0 flb0 fltp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
+xtfln0 fln0 flb0 fltn0 vss npn13G2 Nx=1 m=2  $ matched
+xrtflp0 fltp0 vss vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xrtfln0 fltn0 vss vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
+xmbfl0 flb0 boostbuf0 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4  $ feeds the tail bases, one unit a tail unit
+xmcfl0 flb0 boostbuf0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbflp0 flp0 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbfln0 fln0 vss vss rhigh w=0.5u l=150u  $ matched
 
 * BIT 1, 2 OF 7 TAIL UNITS
 xqpkp1 sumn inp pkp1 vss npn13G2 Nx=1  $ 400 uA a side
@@ -60,46 +65,59 @@ xqpkn1 sump inn pkn1 vss npn13G2 Nx=1  $ matched
 xrupkp1 pkp1 pkap1 vss rppd w=20u l=2u  $ unbypassed half, about 29 ohm
 xrupkn1 pkn1 pkan1 vss rppd w=20u l=2u  $ matched
 xrpk1 pkap1 pkan1 vss rppd w=1.039u l=2u  $ RE less the unbypassed part
-xcpk1 pkap1 pkan1 cap_cmim w=14u l=14u  $ CE, twice bit 0
-xtpkp1 pkp1 ibias pktp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
-xtpkn1 pkn1 ibias pktn1 vss npn13G2 Nx=1 m=4  $ matched
-xrtpkp1 pktp1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
-xrtpkn1 pktn1 pks1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
-xmspk1 pks1 boostbuf1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
-xrbpk1 pks1 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xcpk1 pkap1 pkan1 cap_cmim w=16u l=16u  $ CE, twice bit 0
+xtpkp1 pkp1 pkb1 pktp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
+xtpkn1 pkn1 pkb1 pktn1 vss npn13G2 Nx=1 m=4  $ matched
+xrtpkp1 pktp1 vss vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xrtpkn1 pktn1 vss vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xmbpk1 pkb1 boostbar1 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=8  $ feeds the tail bases, one unit a tail unit
+xmcpk1 pkb1 boostbar1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbpkp1 pkp1 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbpkn1 pkn1 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp1 sumn inp flp1 vss npn13G2 Nx=1  $ 400 uA a side
 xqfln1 sump inn fln1 vss npn13G2 Nx=1  $ matched
 xrfl1 flp1 fln1 vss rppd w=0.94u l=2u  $ RE, 2/7 of the transconductance
-xtflp1 flp1 ibias fltp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
-xtfln1 fln1 ibias fltn1 vss npn13G2 Nx=1 m=4  $ matched
-xrtflp1 fltp1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
-xrtfln1 fltn1 fls1 vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
-xmsfl1 fls1 boostbar1 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=8  $ unit switch density
-xrbfl1 fls1 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xtflp1 flp1 flb1 fltp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
+xtfln1 fln1 flb1 fltn1 vss npn13G2 Nx=1 m=4  $ matched
+xrtflp1 fltp1 vss vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xrtfln1 fltn1 vss vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
+xmbfl1 flb1 boostbuf1 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=8  $ feeds the tail bases, one unit a tail unit
+xmcfl1 flb1 boostbuf1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbflp1 flp1 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbfln1 fln1 vss vss rhigh w=0.5u l=150u  $ matched
 
 * BIT 2, 4 OF 7 TAIL UNITS
 xqpkp2 sumn inp pkp2 vss npn13G2 Nx=1  $ 800 uA a side
 xqpkn2 sump inn pkn2 vss npn13G2 Nx=1  $ matched
 xrpk2 pkp2 pkn2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
-xcpk2 pkp2 pkn2 cap_cmim w=20.2u l=20.2u  $ CE, 4.8 x bit 0 for even code steps
-xtpkp2 pkp2 ibias pktp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
-xtpkn2 pkn2 ibias pktn2 vss npn13G2 Nx=1 m=8  $ matched
-xrtpkp2 pktp2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xrtpkn2 pktn2 pks2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xmspk2 pks2 boostbuf2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
-xrbpk2 pks2 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xcpk2 pkp2 pkn2 cap_cmim w=23u l=23u  $ CE, 4.8 x bit 0 for even code steps
+xtpkp2 pkp2 pkb2 pktp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtpkn2 pkn2 pkb2 pktn2 vss npn13G2 Nx=1 m=8  $ matched
+xrtpkp2 pktp2 vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtpkn2 pktn2 vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmbpk2 pkb2 boostbar2 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16  $ feeds the tail bases, one unit a tail unit
+xmcpk2 pkb2 boostbar2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbpkp2 pkp2 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbpkn2 pkn2 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp2 sumn inp flp2 vss npn13G2 Nx=1  $ 800 uA a side
 xqfln2 sump inn fln2 vss npn13G2 Nx=1  $ matched
 xrfl2 flp2 fln2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
-xtflp2 flp2 ibias fltp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
-xtfln2 fln2 ibias fltn2 vss npn13G2 Nx=1 m=8  $ matched
-xrtflp2 fltp2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xrtfln2 fltn2 fls2 vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xmsfl2 fls2 boostbar2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ unit switch density
-xrbfl2 fls2 vss vss rhigh w=0.5u l=20u  $ 65 kohm bleed, a few uA keep the off pair defined
+xtflp2 flp2 flb2 fltp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtfln2 fln2 flb2 fltn2 vss npn13G2 Nx=1 m=8  $ matched
+xrtflp2 fltp2 vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtfln2 fltn2 vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmbfl2 flb2 boostbuf2 ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16  $ feeds the tail bases, one unit a tail unit
+xmcfl2 flb2 boostbuf2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the bases at vss while off
+xrbflp2 flp2 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are off
+xrbfln2 fln2 vss vss rhigh w=0.5u l=150u  $ matched
 
-* An off tail would leave its pair's emitter network floating, where the resistor models
-* pinch off and the lane's operating point fails. Each switch node has a 65 kohm bleed.
+* SWITCHING A PAIR OFF
+* A code turns a pair off by opening the pMOS that feeds its tail bases and pulling the bases
+* to vss, so that no node is left to junction leakage. A pair's emitters keep a bleed, because
+* an off pair whose emitter network floats pinched the resistor models and stopped the lane's
+* operating point. The bleeds load the peaking and the flat pair alike, so the DC gain stays
+* the same at every code. They are long because the current they leave in an off pair adds to
+* the DC gain: at 40 um the two stages gained about 1.3 dB at ff_cold.
 
 * BOOST DECODE
 * Static bits, so minimum inverters.
@@ -122,11 +140,11 @@ xqfp vcc loadp outp vss npn13G2 Nx=1  $ 800 uA
 xqfn vcc loadn outn vss npn13G2 Nx=1  $ matched
 xrfp outp ftp vss rppd w=1u l=0.5u  $ about 200 ohm
 xrfn outn ftn vss rppd w=1u l=0.5u  $ matched
-xtfp ftp ibias ftep vss npn13G2 Nx=1 m=8  $ 8 tail units
-xtfn ftn ibias ften vss npn13G2 Nx=1 m=8  $ matched
-xrtfp ftep fts vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xrtfn ften fts vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
-xmfs fts vdd vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=16  $ always on, matches the switched tails
+xtfp ftp fb ftep vss npn13G2 Nx=1 m=8  $ 8 tail units
+xtfn ftn fb ften vss npn13G2 Nx=1 m=8  $ matched
+xrtfp ftep vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xrtfn ften vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
+xmbf fb vss ibias vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16  $ always on, matches the switched tails
 cwop outp vss 8f  $ estimated wire load
 cwon outn vss 8f  $ estimated wire load
 .ends ctle_stage

@@ -12,11 +12,18 @@ xqqn tqn nbias e4 vss npn13G2 Nx=1
 
 * EMITTER SWITCHES
 * The switch sits right at the emitter, so that a unit turning off leaves only
-* a few fF floating and its current dies out quickly.
+* a few fF and its current dies out quickly. Each emitter keeps a bleed, so that
+* an off tail still carries a few uA and no node is left to junction leakage.
+* Within a unit the bleeds of the off tails cancel between the I pairs and between
+* the Q pairs, so they leave the weights as they are.
 xm1 e1 tn s1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ about 7 mV at 100 uA
 xm2 e2 tn s2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xm3 e3 t s3 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xm4 e4 t s4 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xb1 e1 vss vss rhigh w=0.5u l=20u  $ bleed, a few uA in an off tail
+xb2 e2 vss vss rhigh w=0.5u l=20u
+xb3 e3 vss vss rhigh w=0.5u l=20u
+xb4 e4 vss vss rhigh w=0.5u l=20u
 xr1 s1 gip vss rppd w=0.5u l=1.5u  $ 91 mV, holds the unit ratio against Vbe spread
 xr2 s2 gin vss rppd w=0.5u l=1.5u
 xr3 s3 gqp vss rppd w=0.5u l=1.5u
@@ -30,6 +37,7 @@ xr4 s4 gqn vss rppd w=0.5u l=1.5u
 * switch drop. The sign switch is matched at half load.
 xqref ibias ibias eref vss npn13G2 Nx=1 m=2
 xmref eref vdd sref vss sg13_lv_nmos w=4u l=0.13u m=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xbref eref vss vss rhigh w=0.5u l=20u m=2  $ the units' bleeds
 xrref sref mref vss rppd w=1u l=1.5u
 xmrefs mref vdd vss vss sg13_lv_nmos w=4u l=0.13u m=4 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
