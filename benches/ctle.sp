@@ -1,20 +1,16 @@
 * LESTAP CTLE boost and DC gain against boost code, both stages into the summer
 .include spice/cml_bias.sp
 .include spice/cml_tail.sp
-.include spice/cml_follower.sp
-.include spice/cml_latch.sp
 .include spice/rx_term.sp
 .include spice/ctle_stage.sp
 .include spice/summer.sp
-.include spice/sampler.sp
-.include spice/sampler_th.sp
 
 .param code=7
 
-* The summer with its samplers has no operating point under the default options. A gmin of
-* 1e-10 S and a 1 Tohm shunt on every node let it converge at tt and ff_cold and change no
-* gain. At ss_hot the operating point still fails.
-.options gmin=1e-10 rshunt=1e12
+* The summer alone loads the second stage. With the lane's five samplers on the summer output
+* the operating point failed at ss_hot under every option tried and at some codes at tt, while
+* at ff_cold, where it converged, they moved the boost and DC gain at codes 0 and 7 by less than
+* 0.001 dB: the summer's cascodes keep them off its input.
 
 * SUPPLIES AND BIAS
 * Each bias pin is fed from 20 V through a resistor rather than from an ideal source, because
@@ -26,11 +22,6 @@ vfeed feed 0 20
 rbctle1 feed ibctle1 38.2k  $ 500 uA
 rbctle2 feed ibctle2 38.2k  $ 500 uA
 rbsum feed ibsum 63.7k  $ 300 uA
-rbeven feed ibeven 95.5k  $ 200 uA
-rbodd feed ibodd 95.5k  $ 200 uA
-rbedgee feed ibedgee 95.5k  $ 200 uA
-rbedgeo feed ibedgeo 95.5k  $ 200 uA
-rberr feed iberr 95.5k  $ 200 uA
 
 * BOOST CODE, BOTH STAGES
 vcode0 code0 0 {vdd*(code-2*floor(code/2))}
@@ -55,10 +46,8 @@ xterm padp padn inp inn vcc 0 rx_term
 xctle1 inp inn c1p c1n boost0 boost1 boost2 ibctle1 vcc vdd 0 ctle_stage
 xctle2 c1p c1n c2p c2n boost0 boost1 boost2 ibctle2 vcc vdd 0 ctle_stage
 
-* SUMMER, TAPS AT FULL SCALE
-* The tap DACs and the threshold DAC run at full code, so that every one of their tails carries
-* current; at code zero their emitter-switched tails are left to leakage. Taps a and b at +31
-* and -31 on the same tap data cancel at the summer output.
+* SUMMER, TAPS AT ZERO
+* The tap data inputs sit at the tap mux's levels, a full step apart.
 vtapp stapp vcc 0
 vtapn stapn vcc -0.3
 rtapap stapp tapap 50
@@ -66,43 +55,41 @@ rtapan stapn tapan 50
 rtapbp stapp tapbp 50
 rtapbn stapn tapbn 50
 rzero 0 zero 1k
-rone vdd one 1k
-xsum c2p c2n tapap tapan tapbp tapbn one one one one one one zero one one one one one
+xsum c2p c2n tapap tapan tapbp tapbn zero zero zero zero zero zero zero zero zero zero zero zero
 + sump sumn ibsum vcc vdd 0 summer
-
-* SAMPLERS, CLOCKS AT THEIR CROSSING
-* Both clock sides sit at the crossing level, halfway between track and hold, which is the
-* mean load of a running sampler. With one clock side held high the latches in hold left the
-* operating point without convergence at some codes.
-vckd sckd vcc -0.15
-rckdp sckd ckdp 50
-rckdn sckd ckdn 50
-vcke scke vcc -0.15
-rckep scke ckep 50
-rcken scke cken 50
-xeven sump sumn ckdp ckdn e0p e0n ibeven vcc 0 sampler
-xodd sump sumn ckdn ckdp o0p o0n ibodd vcc 0 sampler
-xedgee sump sumn ckep cken xe0p xe0n ibedgee vcc 0 sampler
-xedgeo sump sumn cken ckep xo0p xo0n ibedgeo vcc 0 sampler
-xerr sump sumn ckdp ckdn one one one one one one errp errn iberr vcc vdd 0 sampler_th
 
 .control
 set noaskquit
 setplot const
-let dc = vector(8)
-let boost = vector(8)
+let dc = vector(8)*0 + 1e9
+let boost = vector(8)*0 + 1e9
 
 * AC PER CODE
-* Point 0 of the sweep is 10 MHz and the last is 5 GHz.
+* Point 0 of the sweep is 10 MHz and the last is 5 GHz. Only the new plot is kept, so a code
+* whose operating point fails leaves its entries at 1e9 instead of the previous code's.
+* Such a code is tried once more with a larger gmin and a shunt on every node.
 let c = 0
 while c < 8
-  alterparam code = $&c
-  reset
-  ac lin 500 10meg 5g
-  let gain = db(v(c2p)-v(c2n)) - db(v(inp)-v(inn))
-  let dc[c] = gain[0]
-  let boost[c] = gain[length(gain)-1] - gain[0]
+  foreach attempt 1 2
+    if dc[c] > 1e8
+      alterparam code = $&c
+      reset
+      if $attempt = 2
+        option gmin=1e-10 rshunt=1e12
+      end
+      destroy all
+      ac lin 500 10meg 5g
+      let gain = db(v(c2p)-v(c2n)) - db(v(inp)-v(inn))
+      let dc[c] = gain[0]
+      let boost[c] = gain[length(gain)-1] - gain[0]
+      unlet gain
+    end
+  end
   let c = c + 1
+end
+if vecmax(dc) > 1e8
+  echo "ctle: the operating point failed at some code"
+  quit 1
 end
 
 let c = 0
