@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lestap import measure
-from lestap.lane import (DEFAULT_BOOST, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes,
+from lestap.lane import (ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes,
                          lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
 from lestap.spice import Folder, SpiceError
