@@ -1,0 +1,166 @@
+// Bang-bang CDR with half-word votes, a second-order loop and both interpolators.
+module cdr #(
+  parameter int FRAC_BITS      = 10,  // fraction of a code in the loop
+  parameter int PROPORTIONAL   = 512, // 1/2 code a half-word vote
+  parameter int INTEGRAL       = 4,   // 1/256 code a word per vote
+  parameter int INTEGRAL_LIMIT = 512  // 1/2 code a word, 244 ppm
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // registered words
+  input  logic [63:0] data_word,
+  input  logic [63:0] edge_word,
+  input  logic        data_last,     // bit 63 of the word before
+  input  logic        edge_last,
+
+  // sequencer
+  input  logic        loop_on,       // votes move the phase
+  input  logic        both_edges,    // falling transitions vote too
+  input  logic        clear,         // integral and accumulator to zero
+  input  logic signed [1:0] slew,    // move both interpolators one code
+  input  logic [5:0]  spacing,       // wanted edge code minus data code
+  input  logic        move_edge,     // spacing is reached by the edge alone
+
+  output logic [5:0]  data_code,
+  output logic [5:0]  edge_code,
+  output logic signed [1:0] data_step, // move of data_code in this word
+  output logic signed [2:0] vote,
+  output logic [15:0] data_therm,
+  output logic        data_sign_i,
+  output logic        data_sign_q,
+  output logic [15:0] edge_therm,
+  output logic        edge_sign_i,
+  output logic        edge_sign_q
+);
+
+  localparam int ACC_BITS = FRAC_BITS + 3;
+
+  // PHASE DETECTOR
+  logic [64:0] data_ext, edge_ext;
+  logic [5:0]  early [2], late [2];
+  logic signed [1:0] half_vote [2];
+
+  assign data_ext = {data_word, data_last};
+  assign edge_ext = {edge_word, edge_last};
+
+  // Transition j sits between data_ext[j] and data_ext[j+1], with edge_ext[j] between them.
+  always_comb begin
+    for (int half = 0; half < 2; half++) begin
+      early[half] = '0;
+      late[half]  = '0;
+      for (int k = 0; k < 32; k++) begin
+        if (data_ext[32*half+k] != data_ext[32*half+k+1] && (both_edges || data_ext[32*half+k+1])) begin
+          if (edge_ext[32*half+k] == data_ext[32*half+k+1])
+            late[half]  = late[half] + 6'd1;
+          else
+            early[half] = early[half] + 6'd1;
+        end
+      end
+      half_vote[half] = early[half] > late[half] ? 2'sd1 :
+                        late[half] > early[half] ? -2'sd1 : 2'sd0;
+    end
+  end
+
+  assign vote = loop_on ? 3'(half_vote[0]) + 3'(half_vote[1]) : 3'sd0;
+
+  // LOOP FILTER
+  logic signed [ACC_BITS-1:0] integral, integral_sum, integral_next;
+  logic signed [ACC_BITS-1:0] accumulator, accumulator_sum, accumulator_next;
+  logic signed [1:0] loop_step;
+
+  localparam logic signed [ACC_BITS-1:0] ONE   = ACC_BITS'(1) <<< FRAC_BITS;
+  localparam logic signed [ACC_BITS-1:0] LIMIT = ACC_BITS'(INTEGRAL_LIMIT);
+
+  always_comb begin
+    integral_sum = integral + ACC_BITS'(vote) * ACC_BITS'(INTEGRAL);
+    if (integral_sum > LIMIT)
+      integral_next = LIMIT;
+    else if (integral_sum < -LIMIT)
+      integral_next = -LIMIT;
+    else
+      integral_next = integral_sum;
+
+    accumulator_sum = accumulator + ACC_BITS'(vote) * ACC_BITS'(PROPORTIONAL) + integral_next;
+    loop_step = 2'sd0;
+    accumulator_next = accumulator_sum;
+    if (accumulator_sum >= ONE) begin
+      loop_step = 2'sd1;
+      accumulator_next = accumulator_sum - ONE;
+    end else if (accumulator_sum <= -ONE) begin
+      loop_step = -2'sd1;
+      accumulator_next = accumulator_sum + ONE;
+    end
+
+    // at most one code a word, so the excess is dropped
+    if (accumulator_next >= ONE)
+      accumulator_next = ONE - ACC_BITS'(1);
+    else if (accumulator_next <= -ONE)
+      accumulator_next = -ONE + ACC_BITS'(1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral    <= '0;
+      accumulator <= '0;
+    end else if (clear) begin
+      integral    <= '0;
+      accumulator <= '0;
+    end else if (loop_on) begin
+      integral    <= integral_next;
+      accumulator <= accumulator_next;
+    end
+  end
+
+  // CODES
+  logic [5:0] spacing_now, data_next, edge_next;
+  logic signed [1:0] common_step, spacing_step, data_move, edge_move;
+
+  assign spacing_now = edge_code - data_code;
+  assign common_step = loop_on ? loop_step : slew;
+
+  always_comb begin
+    spacing_step = 2'sd0;
+    if (spacing > spacing_now)
+      spacing_step = 2'sd1;
+    else if (spacing < spacing_now)
+      spacing_step = -2'sd1;
+
+    data_move = common_step;
+    edge_move = common_step;
+    if (move_edge) begin
+      if (common_step == 2'sd0 || common_step == -spacing_step)
+        edge_move = common_step + spacing_step;
+    end else begin
+      if (common_step == 2'sd0 || common_step == spacing_step)
+        data_move = common_step - spacing_step;
+    end
+
+    data_next = data_code + 6'(data_move);
+    edge_next = edge_code + 6'(edge_move);
+  end
+
+  assign data_step = data_move;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      data_code <= 6'd0;
+      edge_code <= 6'd16;
+    end else begin
+      data_code <= data_next;
+      edge_code <= edge_next;
+    end
+  end
+
+  // INTERPOLATOR CONTROLS
+  interp_control #(.RESET_CODE(6'd0)) data_control (
+    .clk, .rst_n, .code_next(data_next),
+    .therm(data_therm), .sign_i(data_sign_i), .sign_q(data_sign_q)
+  );
+
+  interp_control #(.RESET_CODE(6'd16)) edge_control (
+    .clk, .rst_n, .code_next(edge_next),
+    .therm(edge_therm), .sign_i(edge_sign_i), .sign_q(edge_sign_q)
+  );
+
+endmodule
