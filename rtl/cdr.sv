@@ -15,7 +15,7 @@ module cdr #(
   input  logic        edge_last,
 
   // sequencer
-  input  logic        loop_on,       // votes move the phase
+  input  logic        votes_on,      // votes move the phase
   input  logic        both_edges,    // falling transitions vote too
   input  logic        clear,         // integral and accumulator to zero
   input  logic signed [1:0] slew,    // move both interpolators one code
@@ -62,7 +62,7 @@ module cdr #(
     end
   end
 
-  assign vote = loop_on ? 3'(half_vote[0]) + 3'(half_vote[1]) : 3'sd0;
+  assign vote = votes_on ? 3'(half_vote[0]) + 3'(half_vote[1]) : 3'sd0;
 
   // LOOP FILTER
   logic signed [ACC_BITS-1:0] integral, integral_sum, integral_next;
@@ -106,7 +106,7 @@ module cdr #(
     end else if (clear) begin
       integral    <= '0;
       accumulator <= '0;
-    end else if (loop_on) begin
+    end else begin
       integral    <= integral_next;
       accumulator <= accumulator_next;
     end
@@ -117,7 +117,7 @@ module cdr #(
   logic signed [1:0] common_step, spacing_step, data_move, edge_move;
 
   assign spacing_now = edge_code - data_code;
-  assign common_step = loop_on ? loop_step : slew;
+  assign common_step = loop_step != 2'sd0 ? loop_step : slew;
 
   always_comb begin
     spacing_step = 2'sd0;

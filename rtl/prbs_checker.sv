@@ -15,19 +15,24 @@ module prbs_checker #(
   // Unlocked, each bit is predicted from the received bits, so the check is self-synchronising.
   // Locked, the generator runs on its own, so every wrong bit counts once.
   logic [6:0]  history;
-  logic [70:0] received, generated;
+  logic [64:0] received;
+  logic [63:0] generated;
   logic [63:0] expected, mismatch;
   logic [6:0]  bit_errors;
 
-  assign received = {data_word, history};
+  assign received = {data_word[57:0], history};
 
-  always_comb begin
-    generated[6:0] = history;
+  function automatic logic [63:0] run(input logic [6:0] seed);
+    logic [70:0] sequence_bits;
+    sequence_bits = {64'd0, seed};
     for (int n = 7; n < 71; n++)
-      generated[n] = generated[n-6] ^ generated[n-7];
-  end
+      sequence_bits[n] = sequence_bits[n-6] ^ sequence_bits[n-7];
+    return sequence_bits[70:7];
+  endfunction
 
-  assign expected = locked ? generated[70:7] : received[64:1] ^ received[63:0];
+  assign generated = run(history);
+
+  assign expected = locked ? generated : received[64:1] ^ received[63:0];
   assign mismatch = expected ^ data_word;
 
   always_comb begin
@@ -47,7 +52,7 @@ module prbs_checker #(
       clean_count <= '0;
       bad_count   <= '0;
     end else begin
-      history <= locked ? generated[70:64] : data_word[63:57];
+      history <= locked ? generated[63:57] : data_word[63:57];
 
       if (!locked) begin
         bad_count <= '0;

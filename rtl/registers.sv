@@ -4,7 +4,9 @@ module registers (
   input  logic        rst_n,
   input  logic        reg_we,
   input  logic [3:0]  reg_addr,
-  input  logic [15:0] reg_wdata,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] reg_wdata,       // no field uses bits 15:14
+  /* verilator lint_on UNUSEDSIGNAL */
   output logic [15:0] reg_rdata,
 
   // read-only fields

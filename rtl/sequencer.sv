@@ -1,0 +1,332 @@
+// Training sequencer: acquisition on the pulse train, pulse response, tap choice and LMS modes.
+module sequencer #(
+  parameter int SIGNAL_WORDS = 16384, // time-out of the wait for signal
+  parameter int DATA_WORDS   = 65535, // time-out of the wait for data
+  parameter int TRAIN_WORDS  = 4096   // LMS with training mu, a multiple of 256
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        override,
+  input  logic [63:0] data_word,
+  input  logic [31:0] error_word,
+  input  logic signed [2:0] vote,
+  input  logic [5:0]  spacing_now,
+  input  logic        cursor_found,
+  input  logic        cursor_mismatch,
+  input  logic        sweep_done,
+  input  logic        sweep_timeout,
+  input  logic        baseline_crossing,
+  input  logic        cursor_crossing,
+  input  logic [3:0]  tap_crossing,    // positions 2..5
+
+  output logic [3:0]  state,
+  output logic [3:0]  status,
+  output logic        trained,
+
+  // CDR
+  output logic        votes_on,
+  output logic        both_edges,
+  output logic        loop_clear,
+  output logic signed [1:0] slew,
+  output logic [5:0]  spacing,
+  output logic        move_edge,
+
+  // pulse response
+  output logic        cursor_search,
+  output logic        cursor_track,
+  output logic        sweep_enable,
+
+  // LMS
+  output logic        lms_clear,
+  output logic        lms_load,
+  output logic        lms_training,
+  output logic        lms_mission,
+  output logic        mean_enable,
+  output logic        threshold_signal  // the threshold DAC takes the signal level
+);
+
+  // STATES
+  localparam logic [3:0] IDLE    = 4'd0;
+  localparam logic [3:0] SIGNAL  = 4'd1;
+  localparam logic [3:0] SCAN    = 4'd2;
+  localparam logic [3:0] LOCK    = 4'd3;
+  localparam logic [3:0] WINDOW  = 4'd4;
+  localparam logic [3:0] PLACE   = 4'd5;
+  localparam logic [3:0] CURSOR  = 4'd6;
+  localparam logic [3:0] SWEEP   = 4'd7;
+  localparam logic [3:0] CHOOSE  = 4'd8;
+  localparam logic [3:0] DATA    = 4'd9;
+  localparam logic [3:0] SPACING = 4'd10;
+  localparam logic [3:0] TRAIN   = 4'd11;
+  localparam logic [3:0] MISSION = 4'd12;
+  localparam logic [3:0] FAILED  = 4'd13;
+
+  // STATUS CODES
+  localparam logic [3:0] OK          = 4'd0;
+  localparam logic [3:0] NO_SIGNAL   = 4'd1;
+  localparam logic [3:0] NO_WINDOW   = 4'd2;
+  localparam logic [3:0] NO_LOCK     = 4'd3;
+  localparam logic [3:0] WIDE_WINDOW = 4'd4;
+  localparam logic [3:0] PERIOD      = 4'd5;
+  localparam logic [3:0] NO_BASELINE = 4'd6;
+  localparam logic [3:0] NO_CURSOR   = 4'd7;
+  localparam logic [3:0] NO_TAP      = 4'd8;
+  localparam logic [3:0] NO_DATA     = 4'd9;
+  localparam logic [3:0] TIMEOUT     = 4'd10;
+
+  // TIMING IN WORDS
+  localparam int SETTLE        = 4;    // a move reaches the registered words
+  localparam int SCAN_WORDS    = 512;
+  localparam int LOCK_WORDS    = 4096;
+  localparam int LOCK_MIN      = 512;
+  localparam int STEP_WORDS    = 1024; // time-out of the short states
+  localparam int WINDOW_LOOK   = 8;
+  localparam int CURSOR_CHECK  = 64;
+  localparam logic [4:0] FIRST_OFFSET = 5'd4;  // data after the edge while locking
+  localparam logic [4:0] LAST_OFFSET  = 5'd28;
+
+  // WORD FEATURES
+  logic       any_one, quiet, busy;
+  logic [5:0] error_ones;
+  logic [6:0] data_ones;
+
+  always_comb begin
+    error_ones = '0;
+    for (int j = 0; j < 32; j++)
+      error_ones = error_ones + 6'(error_word[j]);
+    data_ones = '0;
+    for (int i = 0; i < 64; i++)
+      data_ones = data_ones + 7'(data_word[i]);
+  end
+
+  assign any_one = data_word != '0;
+  assign quiet   = error_ones <= 6'd4;    // summer below the signal level nearly everywhere
+  assign busy    = data_ones >= 7'd16;    // PRBS, not pulses
+
+  // SEQUENCE
+  logic        start_last;
+  logic [15:0] timer;      // words in the state
+  logic [7:0]  step_timer; // words in the step of a state
+  logic [8:0]  count;
+  logic signed [9:0] vote_sum;
+  logic [4:0]  offset;     // data sample after the edge sample, codes
+
+  logic        spacing_reached;
+  assign spacing_reached = spacing_now == spacing;
+
+  task automatic enter(input logic [3:0] next);
+    state      <= next;
+    timer      <= '0;
+    step_timer <= '0;
+    count      <= '0;
+    vote_sum   <= '0;
+  endtask
+
+  task automatic fail(input logic [3:0] code);
+    status <= code;
+    enter(FAILED);
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      status        <= OK;
+      trained       <= 1'b0;
+      start_last    <= 1'b0;
+      timer         <= '0;
+      step_timer    <= '0;
+      count         <= '0;
+      vote_sum      <= '0;
+      offset        <= 5'd16;
+    end else begin
+      start_last    <= start;
+      if (timer != 16'hFFFF)
+        timer <= timer + 16'd1;
+
+      if (override) begin
+        if (state != MISSION)
+          enter(MISSION);
+        offset <= 5'd16;
+      end else if (start && !start_last) begin
+        status  <= OK;
+        trained <= 1'b0;
+        offset  <= FIRST_OFFSET;
+        enter(SIGNAL);
+      end else begin
+        case (state)
+
+          // WAIT FOR SIGNAL
+          // Between pulses the summer rests at -V_DC, under a small negative threshold.
+          SIGNAL: begin
+            if (timer >= 16'(SETTLE) && spacing_reached)
+              count <= quiet ? count + 9'd1 : '0;
+            if (count == 9'd16)
+              enter(SCAN);
+            else if (timer == 16'(SIGNAL_WORDS))
+              fail(NO_SIGNAL);
+          end
+
+          // SCAN FOR A CURSOR
+          SCAN: begin
+            step_timer <= step_timer == 8'd2 ? '0 : step_timer + 8'd1;
+            if (any_one)
+              enter(LOCK);
+            else if (timer == 16'(SCAN_WORDS))
+              fail(NO_WINDOW);
+          end
+
+          // LOCK ON RISING EDGES
+          LOCK: begin
+            step_timer <= step_timer + 8'd1;
+            count      <= count + 9'(any_one);
+            vote_sum   <= vote_sum + 10'(vote);
+            if (step_timer == 8'd255) begin
+              count    <= '0;
+              vote_sum <= '0;
+              if (timer >= 16'(LOCK_MIN) && count >= 9'd224 &&
+                  vote_sum <= 10'sd64 && vote_sum >= -10'sd64)
+                enter(WINDOW);
+            end
+            if (timer == 16'(LOCK_WORDS))
+              fail(NO_LOCK);
+          end
+
+          // MEASURE THE '1' WINDOW
+          // The data sample steps later against the locked edge until the cursor reads '0'.
+          WINDOW: begin
+            if (!spacing_reached) begin
+              step_timer <= '0;
+              count      <= '0;
+            end else begin
+              step_timer <= step_timer + 8'd1;
+              if (step_timer >= 8'(SETTLE))
+                count <= count + 9'(any_one);
+              if (step_timer == 8'(SETTLE + WINDOW_LOOK)) begin
+                step_timer <= '0;
+                count      <= '0;
+                if (count >= 9'(WINDOW_LOOK - 2)) begin
+                  if (offset == LAST_OFFSET)
+                    fail(WIDE_WINDOW);
+                  else
+                    offset <= offset + 5'd1;
+                end else if (offset == FIRST_OFFSET)
+                  fail(NO_WINDOW);
+                else begin
+                  offset <= offset >> 1;
+                  enter(PLACE);
+                end
+              end
+            end
+            if (timer == 16'(STEP_WORDS))
+              fail(TIMEOUT);
+          end
+
+          // HALF THE WINDOW AFTER THE EDGE
+          PLACE: begin
+            step_timer <= spacing_reached ? step_timer + 8'd1 : '0;
+            if (step_timer == 8'(2 * SETTLE))
+              enter(CURSOR);
+            else if (timer == 16'(STEP_WORDS))
+              fail(TIMEOUT);
+          end
+
+          // CURSOR AND PERIOD
+          CURSOR: begin
+            if (cursor_found) begin
+              step_timer <= step_timer + 8'd1;
+              count      <= count + 9'(cursor_mismatch);
+              if (step_timer == 8'(CURSOR_CHECK - 1)) begin
+                if (count + 9'(cursor_mismatch) > 9'd2)
+                  fail(PERIOD);
+                else
+                  enter(SWEEP);
+              end
+            end else if (timer == 16'd256)
+              fail(PERIOD);
+          end
+
+          // PULSE RESPONSE
+          // A lost cursor adds 8 and a kept one takes 1 away, so a few stray bits are let through.
+          SWEEP: begin
+            if (cursor_mismatch)
+              count <= count + 9'd8;
+            else if (count != '0)
+              count <= count - 9'd1;
+            if (count >= 9'd40)
+              fail(PERIOD);
+            else if (sweep_timeout)
+              fail(TIMEOUT);
+            else if (sweep_done)
+              enter(CHOOSE);
+          end
+
+          // TAP CHOICE
+          CHOOSE: begin
+            if (!baseline_crossing)
+              fail(NO_BASELINE);
+            else if (!cursor_crossing)
+              fail(NO_CURSOR);
+            else if (tap_crossing != 4'hF)
+              fail(NO_TAP);
+            else
+              enter(DATA);
+          end
+
+          // WAIT FOR DATA
+          DATA: begin
+            count <= busy ? count + 9'd1 : '0;
+            if (count == 9'd4) begin
+              offset <= 5'd16;
+              enter(SPACING);
+            end else if (timer == 16'(DATA_WORDS))
+              fail(NO_DATA);
+          end
+
+          // DATA MODE SPACING
+          SPACING: begin
+            step_timer <= spacing_reached ? step_timer + 8'd1 : '0;
+            if (step_timer == 8'(SETTLE))
+              enter(TRAIN);
+            else if (timer == 16'(STEP_WORDS))
+              fail(TIMEOUT);
+          end
+
+          // LMS WITH TRAINING MU
+          TRAIN: begin
+            if (timer == 16'(TRAIN_WORDS - 1)) begin
+              trained <= 1'b1;
+              enter(MISSION);
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // CONTROLS
+  logic pulse_mode;
+  assign pulse_mode = state == LOCK || state == WINDOW || state == PLACE || state == CURSOR ||
+                      state == SWEEP || state == CHOOSE || state == DATA || state == FAILED;
+
+  assign votes_on   = pulse_mode || state == TRAIN || state == MISSION;
+  assign both_edges = state == MISSION;
+  assign loop_clear = state == IDLE || state == SIGNAL || state == SCAN;
+  assign slew       = state == SCAN && step_timer != 8'd2 && !any_one ? 2'sd1 : 2'sd0;
+  assign spacing    = 6'd32 - 6'(offset);
+  assign move_edge  = state != WINDOW && state != PLACE;
+
+  assign cursor_search = state == CURSOR;
+  assign cursor_track  = state == CURSOR || state == SWEEP;
+  assign sweep_enable  = state == SWEEP;
+
+  assign lms_clear    = (start && !start_last) || state == FAILED;
+  assign lms_load     = state == CHOOSE && baseline_crossing && cursor_crossing && tap_crossing == 4'hF;
+  assign lms_training = state == TRAIN;
+  assign lms_mission  = state == MISSION;
+  assign mean_enable  = state == TRAIN;
+  assign threshold_signal = state == SIGNAL;
+
+endmodule
