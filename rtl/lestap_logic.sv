@@ -105,8 +105,8 @@ module lestap_logic #(
   logic [5:0]  cursor, last_cursor;
   logic        sweep_done, sweep_timeout;
   logic signed [5:0] sweep_threshold;
-  logic signed [6:0] level [11];
-  logic signed [7:0] height [10];
+  logic signed [11:0] level [11];
+  logic signed [11:0] height [10];
   logic [10:0] crossing;
 
   sequencer #(
@@ -138,9 +138,9 @@ module lestap_logic #(
   );
 
   pulse_sweep pulse_sweep (
-    .clk, .rst_n(reset_n), .enable(sweep_enable), .error_word(error_q),
+    .clk, .rst_n(reset_n), .clear(lms_clear), .enable(sweep_enable), .error_word(error_q),
     .cursor_valid, .cursor, .last_valid, .last_cursor,
-    .threshold(sweep_threshold), .done(sweep_done), .timeout(sweep_timeout), .level
+    .threshold(sweep_threshold), .done(sweep_done), .timeout(sweep_timeout), .crossing, .level
   );
 
   // TAP CHOICE
@@ -149,7 +149,7 @@ module lestap_logic #(
   logic signed [5:0] choice_weight_a, choice_weight_b, choice_threshold;
 
   tap_choice tap_choice (
-    .level, .reference, .tap_ratio, .height, .crossing,
+    .level, .reference, .tap_ratio, .height,
     .enable_a(choice_enable_a), .enable_b(choice_enable_b),
     .position_a(choice_position_a), .position_b(choice_position_b),
     .weight_a(choice_weight_a), .weight_b(choice_weight_b), .threshold(choice_threshold)
@@ -159,8 +159,8 @@ module lestap_logic #(
   logic [3:0] entry;
 
   assign entry   = pulse_select == 4'd15 ? 4'd0 : pulse_select <= 4'd8 ? pulse_select + 4'd1 : 4'd9;
-  assign pulse_h = pulse_select == 4'd9 ? {crossing[10], 7'd0, 8'(level[10])} :
-                   pulse_select <= 4'd8 || pulse_select == 4'd15 ? {crossing[entry], 7'd0, height[entry]} :
+  assign pulse_h = pulse_select == 4'd9 ? {crossing[10], 3'd0, level[10]} :
+                   pulse_select <= 4'd8 || pulse_select == 4'd15 ? {crossing[entry], 3'd0, height[entry]} :
                    16'd0;
 
   // LMS

@@ -5,6 +5,7 @@ module pulse_sweep #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear,
   input  logic        enable,
   input  logic [31:0] error_word,
   input  logic        cursor_valid,
@@ -14,8 +15,8 @@ module pulse_sweep #(
   output logic signed [5:0] threshold,
   output logic        done,
   output logic        timeout,
-  // first code reading under 50 %: -31 or 32 when the crossing lies outside the DAC
-  output logic signed [6:0] level [11]
+  output logic [10:0] crossing,     // the 50 % point lies inside the DAC range
+  output logic signed [11:0] level [11]  // threshold codes x 32
 );
 
   // Positions -1..8 in entries 0..9, the baseline 32 UI after the cursor in entry 10.
@@ -45,8 +46,13 @@ module pulse_sweep #(
   end
 
   // COUNTS AT ONE CODE
-  logic [5:0] observed [11];
-  logic [5:0] ones [11];
+  // Every code counts exactly 32 observations of a position, so the sum of the ones over
+  // the sweep is 32 times the sum of the fractions above each code. With a symmetric
+  // spread that puts the 50 % point at -31.5 + total / 32 codes, finer than one code.
+  logic [5:0]  observed [11];
+  logic [5:0]  ones [11];
+  logic [10:0] total [11];
+  logic [10:0] above;          // the 50 % point still lies above the code
   logic [7:0] timer;
   logic       counting, complete;
   logic [10:0] full;
@@ -65,29 +71,40 @@ module pulse_sweep #(
       done      <= 1'b0;
       timeout   <= 1'b0;
       timer     <= '0;
+      crossing  <= '0;
+      above     <= '0;
       for (int entry = 0; entry < 11; entry++) begin
         observed[entry] <= '0;
         ones[entry]     <= '0;
-        level[entry]    <= 7'sd32;
+        total[entry]    <= '0;
       end
-    end else if (!enable) begin
+    end else if (clear || !enable) begin
       threshold <= -6'sd31;
       done      <= 1'b0;
       timeout   <= 1'b0;
       timer     <= '0;
+      above     <= '1;
       for (int entry = 0; entry < 11; entry++) begin
         observed[entry] <= '0;
         ones[entry]     <= '0;
-        level[entry]    <= 7'sd32;
+      end
+      // results stay readable after the sweep until the next start
+      if (clear) begin
+        crossing <= '0;
+        for (int entry = 0; entry < 11; entry++)
+          total[entry] <= '0;
       end
     end else if (!done) begin
       timer <= timer + 8'd1;
 
       if (complete) begin
-        // The first code under 50 % marks the crossing, and later codes are ignored.
         for (int entry = 0; entry < 11; entry++) begin
-          if (level[entry] == 7'sd32 && {ones[entry], 1'b0} < {1'b0, observed[entry]})
-            level[entry] <= 7'(threshold);
+          total[entry] <= total[entry] + 11'(ones[entry]);
+          if ({ones[entry], 1'b0} < {1'b0, observed[entry]}) begin
+            above[entry] <= 1'b0;
+            if (above[entry] && threshold != -6'sd31)
+              crossing[entry] <= 1'b1;
+          end
           observed[entry] <= '0;
           ones[entry]     <= '0;
         end
@@ -109,6 +126,11 @@ module pulse_sweep #(
         end
       end
     end
+  end
+
+  always_comb begin
+    for (int entry = 0; entry < 11; entry++)
+      level[entry] = 12'(total[entry]) - 12'sd1008;
   end
 
 endmodule

@@ -66,7 +66,7 @@ module registers (
     if (!rst_n) begin
       control            <= '0;
       boost              <= 6'o77;
-      reference          <= 5'd1;
+      reference          <= 5'd0;
       mu                 <= 8'hA6;
       override_a         <= '0;
       override_b         <= 14'h0001;

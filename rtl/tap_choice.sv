@@ -1,10 +1,9 @@
 // Tap positions and starting weights from the measured pulse response.
 module tap_choice (
-  input  logic signed [6:0] level [11],
+  input  logic signed [11:0] level [11], // threshold codes x 32
   input  logic [4:0]  reference,
   input  logic [7:0]  tap_ratio,       // threshold step over tap gain, x 16
-  output logic signed [7:0] height [10], // level[k] - baseline, 2 h[k] in threshold codes
-  output logic [10:0] crossing,        // the level lies inside the DAC range
+  output logic signed [11:0] height [10], // level[k] - baseline, 2 h[k] in threshold codes x 32
   output logic        enable_a,
   output logic        enable_b,
   output logic [1:0]  position_a,      // k - 2
@@ -16,21 +15,19 @@ module tap_choice (
 
   // PULSE RESPONSE
   always_comb begin
-    for (int entry = 0; entry < 11; entry++)
-      crossing[entry] = level[entry] > -7'sd31 && level[entry] < 7'sd32;
     for (int entry = 0; entry < 10; entry++)
-      height[entry] = 8'(level[entry]) - 8'(level[10]);
+      height[entry] = level[entry] - level[10];
   end
 
   // CANDIDATES
   // Entry k + 1 holds position k.
-  logic [6:0] size [4];
-  logic [3:0] candidate;
+  logic [10:0] size [4];
+  logic [3:0]  candidate;
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
-      size[k] = height[k+3] < 0 ? 7'(-height[k+3]) : 7'(height[k+3]);
-      candidate[k] = size[k] > {2'd0, reference};
+      size[k] = height[k+3] < 0 ? 11'(-height[k+3]) : 11'(height[k+3]);
+      candidate[k] = size[k] > {1'b0, reference, 5'd0};
     end
   end
 
@@ -64,15 +61,15 @@ module tap_choice (
   assign position_b = second;
 
   // STARTING WEIGHTS
-  // w = -h[k] / tap_gain = -height * ratio / 32, rounded and held to +-31.
-  function automatic logic signed [5:0] start_weight(input logic signed [7:0] h, input logic [7:0] ratio);
-    logic signed [16:0] product;
-    logic signed [16:0] code;
-    product = -(17'(h) * 17'(signed'({1'b0, ratio})));
-    code    = (product + 17'sd16) >>> 5;
-    if (code > 17'sd31)
+  // w = -h[k] / tap_gain = -height * ratio / 1024, rounded and held to +-31.
+  function automatic logic signed [5:0] start_weight(input logic signed [11:0] h, input logic [7:0] ratio);
+    logic signed [20:0] product;
+    logic signed [20:0] code;
+    product = -(21'(h) * 21'(signed'({1'b0, ratio})));
+    code    = (product + 21'sd512) >>> 10;
+    if (code > 21'sd31)
       return 6'sd31;
-    else if (code < -17'sd31)
+    else if (code < -21'sd31)
       return -6'sd31;
     else
       return 6'(code);
@@ -83,13 +80,13 @@ module tap_choice (
 
   // STARTING THRESHOLD
   // The LMS pattern d[n-1] d[n] d[n+1] = 1 1 1 sits near h[-1] + h[0] + h[1] above zero.
-  logic signed [9:0] level_sum;
+  logic signed [13:0] level_sum;
 
   always_comb begin
-    level_sum = (10'(height[0]) + 10'(height[1]) + 10'(height[2])) >>> 1;
-    if (level_sum > 10'sd31)
+    level_sum = (14'(height[0]) + 14'(height[1]) + 14'(height[2]) + 14'sd32) >>> 6;
+    if (level_sum > 14'sd31)
       threshold = 6'sd31;
-    else if (level_sum < -10'sd31)
+    else if (level_sum < -14'sd31)
       threshold = -6'sd31;
     else
       threshold = 6'(level_sum);
