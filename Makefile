@@ -6,7 +6,7 @@ CORNER ?= tt
 # matplotlib needs a writable folder of its own, also where HOME is empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane lane-dev test signoff clean
+.PHONY: all setup channel lane lane-dev test signoff clean logic logic-all model-stress model-boost model-parameters
 STANDINS ?= rx_term,ctle_stage,summer,sampler,sampler_th,dfe_chain,tap_mux,clk_rx,phase_interp,clk_buf,cml_div2,cml_demux12,bias,cml_latch
 
 all: channel
@@ -35,6 +35,25 @@ lane-dev: setup channel
 
 test: setup channel
 	$(PYTHON) -m pytest -q tests
+
+# Logic bench on the model's nominal parameters, as CI runs it
+logic: setup
+	$(SIGNOFF) sim signoff/lestap.toml logic --corner tt
+
+# The same cases from all 64 start codes at each offset, recorded in doc/model.md
+logic-all: setup
+	$(PYTHON) -m lestap.logic --all
+
+# Model runs from a parameter file: the stress run, and the trained eye at every boost code
+PARAMETERS ?= tests/cases/model_nominal.txt
+model-stress: setup
+	$(PYTHON) -m lestap.model stress $(PARAMETERS)
+
+model-boost: setup
+	$(PYTHON) -m lestap.model boost $(PARAMETERS)
+
+model-parameters: channel
+	$(PYTHON) tests/cases/model_nominal.py
 
 signoff: setup channel
 	$(SIGNOFF) run signoff/lestap.toml

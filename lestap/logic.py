@@ -1,0 +1,299 @@
+import argparse
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path.cwd()
+PARAMETERS = Path("tests/cases/model_nominal.txt")
+BUILD = Path("build/model/logic")
+MODEL_SOURCES = ["model/model_pkg.sv", "RTL", "model/interp_decode.sv", "model/front_end.sv",
+                 "model/lestap_model.sv", "model/model_dpi.cpp"]
+RESET_BENCH = Path("verif/reset_tb.sv")
+
+# Boost code that gives the largest trained eye on the nominal parameters (lestap.model boost sweep)
+BOOST = 5
+DATA_STATE = 9                  # the sequencer waits for data
+NO_SIGNAL, PERIOD = 1, 5        # status codes
+RESIDUAL_MV = 2.5
+SAME_WEIGHT = 3                 # codes between start phases that still count as the same tap
+# Start phases for the 0.45 UI window: the upward scan from the reset code meets the window at
+# once (near) or after about 16 codes, the window having just passed the reset code (far)
+WINDOW_STARTS = {"near": 0, "far": 18}
+TIMEOUT = 600                   # s, one simulator run
+WORD = 64
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+LOOKS_LIKE_FIGURE = re.compile(r"^[^=]*\S =( |$)")
+
+
+class BenchError(Exception):
+    pass
+
+
+# BUILD
+
+def verilator_command(rtl, binary_folder, name="lestap_model"):
+    sources = []
+    for source in MODEL_SOURCES:
+        sources += sorted(str(path) for path in Path(rtl).glob("*.sv")) if source == "RTL" else [source]
+    return ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+            "--timescale", "1ns/1ps", "--assert", "-O3", "--x-assign", "unique", "--x-initial", "unique",
+            "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", "lestap_model",
+            "-Mdir", str(binary_folder), "-o", name] + sources
+
+
+def build(rtl="rtl", folder=BUILD):
+    """Verilate the model around the RTL; returns the binary."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not list(Path(rtl).glob("*.sv")):
+        raise BenchError(f"no RTL in {rtl}")
+    result = subprocess.run(verilator_command(rtl, folder), capture_output=True, text=True)
+    binary = folder / "lestap_model"
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError("Verilator build failed:\n" + (result.stdout + result.stderr)[-3000:])
+    return binary
+
+
+# RUNS
+
+def parse_figures(text, required=("done",)):
+    """name = number lines of a run, and its assertion and coefficient lines. A line that
+    looks like a figure but holds no number, or a missing required figure, raises."""
+    figures, notes = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(("assertion:", "coefficient ")):
+            notes.append(line)
+            continue
+        if not LOOKS_LIKE_FIGURE.match(line):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BenchError(f"garbled line: {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"garbled value: {line!r}") from None
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    return figures, notes
+
+
+def run_model(binary, arguments, required=("done",)):
+    command = [str(Path(binary).resolve()), f"+params={Path(arguments.pop('params', PARAMETERS)).resolve()}"]
+    command += [f"+{name}={value}" for name, value in arguments.items()]
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"timed out after {TIMEOUT} s") from None
+    if result.returncode != 0:
+        raise BenchError(f"exit {result.returncode}: {(result.stdout + result.stderr)[-1500:]}")
+    figures, notes = parse_figures(result.stdout, required)
+    figures["wall_seconds"] = time.monotonic() - started
+    return figures, notes
+
+
+# CASES
+
+@dataclass
+class Case:
+    name: str
+    arguments: dict
+    expect: str = "train"           # train, fail_with_zero_taps
+    status: int = 0                 # expected status for a failing case, 0 for any
+    group: str = ""                 # cases whose taps must agree
+    residuals: bool = False
+    figures: dict = field(default_factory=dict)
+    reasons: list = field(default_factory=list)
+
+
+TRAINED = ("locked", "prbs_errors", "model_position_a", "model_position_b", "model_weight_a",
+           "model_weight_b")
+ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
+          "seconds")
+
+
+def check(case):
+    figures, reasons = case.figures, case.reasons
+    if figures.get("assertion_failures", 0):
+        reasons.append(f"{figures['assertion_failures']:.0f} assertion failures")
+    if case.expect == "train":
+        if figures["status"] != 0 or not figures["trained"]:
+            reasons.append(f"training ended in status {figures['status']:.0f} "
+                           f"(state {figures.get('state', -1):.0f})")
+        elif not figures["locked"]:
+            reasons.append("no PRBS lock after training")
+        elif figures["prbs_errors"]:
+            reasons.append(f"{figures['prbs_errors']:.0f} PRBS errors after lock")
+        if case.residuals:
+            for tap in "ab":
+                residual = figures.get(f"residual_{tap}_mv")
+                if residual is None:
+                    reasons.append(f"no residual at tap {tap}")
+                elif abs(residual) > RESIDUAL_MV:
+                    reasons.append(f"residual {tap} {residual:+.2f} mV outside +-{RESIDUAL_MV} mV")
+    else:
+        if figures["status"] == 0 or figures["trained"]:
+            reasons.append("training did not fail")
+        elif case.status and figures["status"] != case.status:
+            reasons.append(f"status {figures['status']:.0f}, not {case.status}")
+        if figures["final_weight_a"] or figures["final_weight_b"]:
+            reasons.append(f"taps left at {figures['final_weight_a']:.0f} and {figures['final_weight_b']:.0f}")
+
+
+def check_groups(cases):
+    """Cases of one group must choose the same positions and weights within SAME_WEIGHT."""
+    groups = {}
+    for case in cases:
+        if case.group and not case.reasons:
+            groups.setdefault(case.group, []).append(case)
+    for members in groups.values():
+        positions = {}
+        for case in members:
+            key = (case.figures["model_position_a"], case.figures["model_position_b"])
+            positions.setdefault(key, []).append(case)
+        common = max(positions, key=lambda key: len(positions[key]))
+        weights = sorted((case.figures["model_weight_a"], case.figures["model_weight_b"])
+                         for case in positions[common])
+        middle = weights[len(weights) // 2]
+        for case in members:
+            key = (case.figures["model_position_a"], case.figures["model_position_b"])
+            if key != common:
+                case.reasons.append(f"taps at {key[0]:.0f} and {key[1]:.0f}, most of its group at "
+                                    f"{common[0]:.0f} and {common[1]:.0f}")
+                continue
+            a, b = case.figures["model_weight_a"], case.figures["model_weight_b"]
+            if abs(a - middle[0]) > SAME_WEIGHT or abs(b - middle[1]) > SAME_WEIGHT:
+                case.reasons.append(f"weights {a:+.1f} and {b:+.1f} against {middle[0]:+.1f} and "
+                                    f"{middle[1]:+.1f} in its group")
+
+
+def cases(all_starts=False):
+    common = {"boost": BOOST, "data_state": DATA_STATE}
+    starts = range(64) if all_starts else range(0, 64, 8)
+    result = [Case("prbs_0ppm", {**common, "latency": 1}, residuals=True)]
+    for ppm in (0, 200, -200):
+        for start in starts:
+            result.append(Case(f"start_{start}_{ppm:+d}ppm", {**common, "ppm": ppm, "start": start,
+                                                              "seed": 100 + start}, group=f"{ppm:+d}ppm"))
+    result += [
+        Case("vdc_120mv", {**common, "vdc": 0.12}),
+        Case("vdc_180mv", {**common, "vdc": 0.18}, expect="fail_with_zero_taps"),
+        Case("vdc_200mv", {**common, "vdc": 0.20}, expect="fail_with_zero_taps"),
+        Case("window_0.45ui", {**common, "window": 0.45}),
+    ]
+    for ppm in (200, -200):
+        for label, start in WINDOW_STARTS.items():
+            result.append(Case(f"window_0.45ui_{ppm:+d}ppm_{label}", {**common, "window": 0.45, "ppm": ppm,
+                                                                       "start": start}))
+    result += [
+        Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
+        Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",
+             status=NO_SIGNAL),
+        Case("wrong_period", {**common, "period": 64}, expect="fail_with_zero_taps", status=PERIOD),
+    ]
+    return result
+
+
+def run_case(binary, case):
+    """Runs and checks one case; False when the simulator itself failed."""
+    try:
+        case.figures, _ = run_model(binary, dict(case.arguments), required=ALWAYS)
+        if case.figures["trained"] and case.figures.get("locked"):
+            missing = [name for name in TRAINED if name not in case.figures]
+            if missing:
+                raise BenchError("missing " + ", ".join(missing))
+    except BenchError as error:
+        case.reasons.append(f"run failed: {error}")
+        return False
+    check(case)
+    return True
+
+
+# RESET TEST
+
+def reset_test(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in Path("rtl").glob("*.sv"))
+    if not sources or not RESET_BENCH.is_file():
+        raise BenchError("reset test: RTL or verif/reset_tb.sv missing")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), *sources, str(RESET_BENCH)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("reset test: Icarus compile failed:\n" + compiled.stderr[-2000:])
+    result = subprocess.run(["vvp", "-n", str(folder / "reset.vvp")], capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise BenchError(f"reset test: vvp exit {result.returncode}")
+    return reset_count(result.stdout)
+
+
+def reset_count(text):
+    values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith("reset_unknown =")]
+    if len(values) != 1 or not values[0].isdigit():
+        raise BenchError("reset test printed no single reset_unknown count")
+    return int(values[0])
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description="Logic bench closed around the lane model.")
+    parser.add_argument("--all", action="store_true", help="all 64 start codes at each offset")
+    arguments = parser.parse_args()
+
+    broken = False
+    try:
+        binary = build()
+    except BenchError as error:
+        print(f"build failed: {error}")
+        return 1
+
+    started = time.monotonic()
+    run = cases(arguments.all)
+    for case in run:
+        if not run_case(binary, case):
+            broken = True
+    check_groups(run)
+
+    failures = [case for case in run if case.reasons]
+    for case in run:
+        print(f"case {case.name}: " + ("FAIL, " + "; ".join(case.reasons) if case.reasons else "pass"))
+
+    try:
+        reset_unknown = reset_test(BUILD / "reset")
+        print(f"reset_unknown = {reset_unknown}")
+    except BenchError as error:
+        print(f"reset test failed: {error}")
+        broken = True
+
+    simulated = sum(case.figures.get("simulated_ui", 0) for case in run)
+    seconds = sum(case.figures.get("seconds", 0) for case in run)
+    nominal = run[0].figures
+    print(f"cases = {len(run)}")
+    print(f"failures = {len(failures)}")
+    print(f"simulated_ui = {simulated:.0f}")
+    if seconds > 0:
+        print(f"ui_per_second = {simulated / seconds:.0f}")
+    if "loop_latency_words" in nominal:
+        print(f"loop_latency_words = {nominal['loop_latency_words']:.0f}")
+    if "model_code_spread" in nominal:
+        print(f"limit_cycle_codes = {nominal['model_code_spread'] / 2:.1f}")
+    mission = next(case for case in run if case.name == "override_mission")
+    for name, case in (("nominal", run[0]), ("mission", mission)):
+        for tap in "ab":
+            if f"residual_{tap}_mv" in case.figures:
+                print(f"{name}_residual_{tap}_mv = {case.figures[f'residual_{tap}_mv']:.2f}")
+    print(f"bench_seconds = {time.monotonic() - started:.1f}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+import argparse
+import sys
+from pathlib import Path
+
+from lestap.logic import BOOST, DATA_STATE, BenchError, build, run_model
+
+BUILD = Path("build/model/runs")
+
+STRESS_BITS = 2_000_000
+BOOST_CODES = range(8)
+
+
+def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS):
+    """2,000,000 bits under the rail step, the temperature ramp and the +-200 ppm sweep."""
+    figures, notes = run_model(binary, {"params": parameters, "mode": "stress", "boost": BOOST, "data_state": DATA_STATE,
+                                    "reference_celsius": reference_celsius, "stress_bits": bits},
+                           required=("status", "trained", "done"))
+    if not figures["trained"]:
+        raise BenchError(f"training before the stress run ended in status {figures['status']:.0f}")
+    for name in ("stress_bits", "stress_errors"):
+        if name not in figures:
+            raise BenchError(f"stress run printed no {name}")
+    return figures, [note for note in notes if note.startswith("coefficient ")]
+
+
+def wave(binary, parameters, boost, code, tap_a, tap_b, first, bits, samples="", waveform="", step=1e-12):
+    """Summer over a PRBS7 stretch with frozen codes, no noise and no jitter; returns the eye
+    height at the data instant in volts. tap_a and tap_b are (position, weight)."""
+    arguments = {"params": parameters, "mode": "wave", "boost": boost, "code": code,
+                 "position_a": tap_a[0], "weight_a": tap_a[1], "position_b": tap_b[0], "weight_b": tap_b[1],
+                 "first": first, "bits": bits, "wave_step": step}
+    if samples:
+        arguments["samples"] = Path(samples).resolve()
+    if waveform:
+        arguments["wave"] = Path(waveform).resolve()
+    figures, _ = run_model(binary, arguments, required=("eye_height_mv", "done"))
+    return figures["eye_height_mv"] * 1e-3
+
+
+def boost_sweep(binary, parameters, codes=BOOST_CODES):
+    """Trained eye at each boost code on both stages; a code whose training fails gives None."""
+    eyes = {}
+    for code in codes:
+        figures, _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": code,
+                                        "data_state": DATA_STATE}, required=("status", "trained", "done"))
+        eyes[code] = figures.get("trained_eye_mv") if figures["trained"] else None
+    return eyes
+
+
+def best_boost(eyes):
+    trained = {code: eye for code, eye in eyes.items() if eye is not None}
+    if not trained:
+        raise BenchError("no boost code trains")
+    return max(trained, key=trained.get)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model runs from a parameter file.")
+    parser.add_argument("run", choices=["stress", "wave", "boost"])
+    parser.add_argument("parameters", type=Path)
+    parser.add_argument("--reference-celsius", type=float, default=27.0,
+                        help="temperature at which the parameters were measured")
+    parser.add_argument("--boost", type=int, default=BOOST)
+    parser.add_argument("--code", type=float, help="data code, fractions allowed")
+    parser.add_argument("--tap-a", type=float, nargs=2, metavar=("POSITION", "WEIGHT"), default=(2, 0))
+    parser.add_argument("--tap-b", type=float, nargs=2, metavar=("POSITION", "WEIGHT"), default=(3, 0))
+    parser.add_argument("--first", type=int, default=0, help="first bit of lestap.measure.prbs7")
+    parser.add_argument("--bits", type=int, default=160)
+    parser.add_argument("--samples", default="")
+    parser.add_argument("--wave", default="")
+    arguments = parser.parse_args()
+    if not arguments.parameters.is_file():
+        print(f"no parameter file {arguments.parameters}")
+        return 1
+
+    try:
+        binary = build(folder=BUILD)
+        if arguments.run == "stress":
+            figures, coefficients = stress(binary, arguments.parameters, arguments.reference_celsius)
+            print("\n".join(coefficients) if coefficients else "no temperature or supply coefficient in the file")
+            for name in ("stress_bits", "stress_errors", "stress_locked", "stress_rebuilds", "residual_a_mv",
+                         "residual_b_mv", "ui_per_second"):
+                if name in figures:
+                    print(f"{name} = {figures[name]:g}")
+        elif arguments.run == "wave":
+            if arguments.code is None:
+                parser.error("wave needs --code")
+            eye = wave(binary, arguments.parameters, arguments.boost, arguments.code,
+                       (int(arguments.tap_a[0]), arguments.tap_a[1]), (int(arguments.tap_b[0]), arguments.tap_b[1]),
+                       arguments.first, arguments.bits, arguments.samples, arguments.wave)
+            print(f"eye_height_mv = {eye * 1e3:.3f}")
+        else:
+            eyes = boost_sweep(binary, arguments.parameters)
+            for code, eye in eyes.items():
+                print(f"boost {code}: " + (f"trained eye {eye:.1f} mV" if eye is not None else "training failed"))
+            print(f"best_boost = {best_boost(eyes)}")
+    except BenchError as error:
+        print(f"model run failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+import stat
+
+import pytest
+
+from lestap import logic
+from lestap.logic import BenchError, Case
+
+
+GOOD = """vdc_summer_mv = 99.216
+assertion: data interpolator: code 3 to 5 in one word
+status = 0
+trained = 1
+coefficient ctle.5.gain.temp = -0.0005
+done = 1
+"""
+
+
+def test_figures_are_read():
+    figures, notes = logic.parse_figures(GOOD, required=("status", "done"))
+    assert figures["vdc_summer_mv"] == pytest.approx(99.216)
+    assert figures["trained"] == 1
+    assert len(notes) == 2
+
+
+@pytest.mark.parametrize("line", ["failures = many", "failures = 1.2.3", "fail ures = 3", "status = "])
+def test_garbled_line_fails(line):
+    with pytest.raises(BenchError):
+        logic.parse_figures(GOOD + line + "\n")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(BenchError, match="prbs_errors"):
+        logic.parse_figures(GOOD, required=("done", "prbs_errors"))
+
+
+def fake_binary(tmp_path, text, status=0):
+    script = tmp_path / "model"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}END\nexit {status}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return script
+
+
+def test_run_without_done_fails(tmp_path):
+    with pytest.raises(BenchError, match="done"):
+        logic.run_model(fake_binary(tmp_path, "status = 0\n"), {})
+
+
+def test_crashed_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="exit 3"):
+        logic.run_model(fake_binary(tmp_path, GOOD, status=3), {})
+
+
+def trained(**changes):
+    figures = {"status": 0, "state": 12, "trained": 1, "locked": 1, "prbs_errors": 0, "assertion_failures": 0,
+               "final_weight_a": -7, "final_weight_b": -5, "model_position_a": 2, "model_position_b": 3,
+               "model_weight_a": -7.0, "model_weight_b": -5.0, "residual_a_mv": 0.5, "residual_b_mv": -0.4}
+    figures.update(changes)
+    return figures
+
+
+def checked(case, figures):
+    case.figures = figures
+    logic.check(case)
+    return case.reasons
+
+
+def test_clean_training_passes():
+    assert checked(Case("nominal", {}, residuals=True), trained()) == []
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"prbs_errors": 2}, "2 PRBS errors"),
+    ({"status": 3, "trained": 0}, "status 3"),
+    ({"locked": 0}, "no PRBS lock"),
+    ({"assertion_failures": 1}, "assertion"),
+    ({"residual_b_mv": -2.6}, "residual b -2.60"),
+    ({"residual_a_mv": 2.6}, "residual a +2.60"),
+])
+def test_training_misses_are_named(changes, reason):
+    reasons = checked(Case("nominal", {}, residuals=True), trained(**changes))
+    assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_failure_case_needs_status_and_zero_taps():
+    case = Case("no_signal", {}, expect="fail_with_zero_taps", status=logic.NO_SIGNAL)
+    assert checked(case, trained())[0] == "training did not fail"
+    case = Case("no_signal", {}, expect="fail_with_zero_taps", status=logic.NO_SIGNAL)
+    assert "status 5" in checked(case, trained(status=5, trained=0, final_weight_a=0, final_weight_b=0))[0]
+    case = Case("no_signal", {}, expect="fail_with_zero_taps", status=logic.NO_SIGNAL)
+    assert "taps left at -7 and -5" in checked(case, trained(status=1, trained=0))[0]
+    case = Case("no_signal", {}, expect="fail_with_zero_taps", status=logic.NO_SIGNAL)
+    assert checked(case, trained(status=1, trained=0, final_weight_a=0, final_weight_b=0)) == []
+
+
+@pytest.mark.parametrize("odd", [0, 2])
+def test_group_flags_the_odd_start_in_any_order(odd):
+    members = []
+    for index in range(3):
+        case = Case(f"start_{index}", {}, group="+0ppm")
+        case.figures = trained(model_weight_a=-7.0 + (8 if index == odd else 0))
+        members.append(case)
+    logic.check_groups(members)
+    assert [bool(case.reasons) for case in members] == [index == odd for index in range(3)]
+
+
+def test_group_flags_other_positions():
+    members = []
+    for index in range(3):
+        case = Case(f"start_{index}", {}, group="-200ppm")
+        case.figures = trained(model_position_b=4 if index == 1 else 3)
+        members.append(case)
+    logic.check_groups(members)
+    assert "taps at 2 and 4" in members[1].reasons[0]
+    assert not members[0].reasons and not members[2].reasons
+
+
+def test_every_case_counts():
+    names = [case.name for case in logic.cases()]
+    assert len(names) == len(set(names))
+    assert len([name for name in names if name.startswith("start_")]) == 24
+    assert len([case for case in logic.cases(all_starts=True) if case.name.startswith("start_")]) == 192
+    assert {"vdc_120mv", "vdc_180mv", "window_0.45ui", "override_mission", "no_signal", "wrong_period"} <= set(names)
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown = x\n", "reset_unknown = 1\nreset_unknown = 0\n"])
+def test_reset_count_must_be_one_number(text):
+    with pytest.raises(BenchError):
+        logic.reset_count(text)
+
+
+def test_reset_count_is_read():
+    assert logic.reset_count("VCD info\nreset_unknown = 3\n") == 3

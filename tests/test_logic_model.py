@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lestap import logic, model
+from lestap.logic import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import model_nominal  # noqa: E402
+
+
+# NOMINAL PARAMETERS
+
+def test_pad_pulse_holds_the_line_dc():
+    pulse, vdc = model_nominal.pad_pulse()
+    resistance = 11.0 * 0.28
+    expected = 0.4 * 44.0 / (50.0 + resistance + 44.0)
+    assert vdc == pytest.approx(expected, rel=1e-3)
+    # the file keeps 20 ns, which loses only the end of the skin-effect tail
+    assert pulse.sum() * model_nominal.STEP / model_nominal.UI == pytest.approx(expected, rel=0.03)
+    assert np.argmax(pulse) * model_nominal.STEP == pytest.approx(1.95e-9, abs=0.1e-9)
+
+
+def test_ctle_codes_span_flat_to_top_boost():
+    top = model_nominal.ctle_zero_top()
+    boost = 20 * np.log10(model_nominal.magnitude(5e9, top, model_nominal.CTLE_POLE1, model_nominal.CTLE_POLE2))
+    assert boost == pytest.approx(8.6, abs=0.01)
+    assert model_nominal.ctle_zero(0, top) == pytest.approx(model_nominal.CTLE_POLE1)
+    zeros = [model_nominal.ctle_zero(code, top) for code in range(8)]
+    assert zeros == sorted(zeros, reverse=True)
+
+
+# MODEL, KNOWN ANSWER
+# A 100 mV rectangle one UI wide, filters at 100 GHz that settle well within half a UI, and
+# a summer gain of 2: each data sample is 0.2 V times the bit plus the tap's 1 mV a code on
+# the bit two before.
+
+def known_parameters(path):
+    pulse = [0.1] * 100 + [0.0] * 5000
+    lines = ["ui 1e-10", "pad.dt 1e-12", "pad.pulse " + " ".join(f"{value:g}" for value in pulse)]
+    for code in range(8):
+        lines += [f"ctle.{code}.gain 1", f"ctle.{code}.zero 1e11", f"ctle.{code}.pole1 1e11", f"ctle.{code}.pole2 1e11"]
+    lines += ["summer.gain 2", "summer.pole 1e11", "delay.pad_to_summer 0", "tap.gain 1e-3", "tap.settled 1",
+              "threshold.step 5e-3", "sampler.offset 0", "clock.insertion 0", "clock.clk_to_q 0",
+              "interp.phase " + " ".join(f"{code * 3.125e-12:g}" for code in range(64)),
+              "noise.rms 0", "rj.rms 0"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return logic.build(folder=tmp_path_factory.mktemp("model"))
+
+
+@pytest.mark.parametrize("weight", [10, -10])
+def test_samples_follow_the_pulse_and_the_tap(binary, tmp_path, weight):
+    parameters = known_parameters(tmp_path / "known.txt")
+    samples = tmp_path / "samples.txt"
+    eye = model.wave(binary, parameters, 0, 16, (2, weight), (5, 0), 3, 127, samples=samples)
+    rows = np.loadtxt(samples)
+    assert len(rows) == 127 and rows[0, 0] == 3
+    levels = 2 * rows[:, 1] - 1
+    expected = 0.2 * levels[2:] + 1e-3 * weight * levels[:-2]
+    assert rows[2:, 2] == pytest.approx(expected, abs=1e-6)
+    assert eye == pytest.approx(0.4 - 2e-3 * abs(weight), abs=1e-6)
+
+
+def test_garbled_parameter_file_fails(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt")
+    parameters.write_text(parameters.read_text().replace("tap.gain 1e-3", "tap.gain 1e-3x"))
+    with pytest.raises(BenchError, match="bad value"):
+        model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 0, 16)
+
+
+def test_missing_parameter_fails(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt")
+    parameters.write_text(parameters.read_text().replace("summer.pole 1e11\n", ""))
+    with pytest.raises(BenchError, match="summer.pole"):
+        model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 0, 16)
