@@ -13,7 +13,9 @@ MODEL_SOURCES = ["model/model_pkg.sv", "RTL", "model/interp_decode.sv", "model/f
                  "model/lestap_model.sv", "model/model_dpi.cpp"]
 RESET_BENCH = Path("verif/reset_tb.sv")
 
-# Boost code that gives the largest trained eye on the nominal parameters (lestap.model boost sweep)
+# Boost code of every case. On the nominal parameters code 6 trains to a larger eye from start
+# phase 0, but its 0.90 UI '1' window is wider than the window scan's 28 codes from most start
+# phases, so the cases run at 5, the largest eye among codes whose window fits.
 BOOST = 5
 DATA_STATE = 9                  # the sequencer waits for data
 NO_SIGNAL, PERIOD = 1, 5        # status codes

@@ -38,17 +38,18 @@ def wave(binary, parameters, boost, code, tap_a, tap_b, first, bits, samples="",
 
 
 def boost_sweep(binary, parameters, codes=BOOST_CODES):
-    """Trained eye at each boost code on both stages; a code whose training fails gives None."""
+    """Trained eye in mV at each boost code on both stages; a code whose training fails gives
+    its status code, negated."""
     eyes = {}
     for code in codes:
         figures, _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": code,
                                         "data_state": DATA_STATE}, required=("status", "trained", "done"))
-        eyes[code] = figures.get("trained_eye_mv") if figures["trained"] else None
+        eyes[code] = figures.get("trained_eye_mv") if figures["trained"] else -figures["status"]
     return eyes
 
 
 def best_boost(eyes):
-    trained = {code: eye for code, eye in eyes.items() if eye is not None}
+    trained = {code: eye for code, eye in eyes.items() if eye > 0}
     if not trained:
         raise BenchError("no boost code trains")
     return max(trained, key=trained.get)
@@ -92,7 +93,7 @@ def main():
         else:
             eyes = boost_sweep(binary, arguments.parameters)
             for code, eye in eyes.items():
-                print(f"boost {code}: " + (f"trained eye {eye:.1f} mV" if eye is not None else "training failed"))
+                print(f"boost {code}: " + (f"trained eye {eye:.1f} mV" if eye > 0 else f"training failed, status {-eye:.0f}"))
             print(f"best_boost = {best_boost(eyes)}")
     except BenchError as error:
         print(f"model run failed: {error}")

@@ -193,30 +193,29 @@ module lestap_model import model_pkg::*; ;
     end
   endtask
 
-  // Words from a phase step of the far end to the loop's answer: the first of three moves
-  // in a row towards the step, counted from the first word sampled after it
-  task automatic measure_latency(output int median);
-    int answers[8], moves, direction, found;
-    longint last;
-    for (int trial = 0; trial < 8; trial++) begin
-      repeat (300) @(negedge clk);
+  // Words from a phase step of the far end to the loop's answer. The bang-bang limit cycle
+  // has runs of moves of its own, so the answer is the mean code path over many steps,
+  // turned to the step's direction: the first word sampled with a moved code is where that
+  // mean passes half a code, counted from the first word sampled after the step.
+  task automatic measure_latency(output int latency);
+    real    path[17];                  // mean code path over the 16 words after a step
+    int     direction;
+    longint start_code;
+    foreach (path[m]) path[m] = 0.0;
+    for (int trial = 0; trial < 64; trial++) begin
+      repeat (200 + 7 * trial % 61) @(negedge clk);
       direction = trial % 2 == 0 ? 1 : -1;
       launch += direction * 0.4 * front.ui;
-      last = front.data_unwrapped;
-      moves = 0;
-      found = -1;
-      for (int m = 1; m <= 40 && found < 0; m++) begin
+      start_code = front.data_unwrapped;
+      for (int m = 1; m <= 16; m++) begin
         @(negedge clk);
-        if ((front.data_unwrapped - last) * direction > 0) begin
-          moves++;
-          if (moves == 3) found = m - 2;
-        end else moves = 0;
-        last = front.data_unwrapped;
+        path[m] += real'(front.data_unwrapped - start_code) * real'(direction) / 64.0;
       end
-      answers[trial] = found < 0 ? 99 : found;
     end
-    answers.sort();
-    median = answers[3];
+    latency = -1;
+    for (int m = 16; m >= 1; m--) if (path[m] >= 0.5) latency = m;
+    $display("latency mean path in codes: %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f", path[1], path[2], path[3],
+             path[4], path[5], path[6], path[7], path[8]);
   endtask
 
   // RUN

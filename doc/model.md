@@ -1,0 +1,160 @@
+# Lane model
+
+The lane model is a set of real-number SystemVerilog blocks around the same word-clock RTL that the chip carries (`lestap_logic`). Verilator builds the blocks, the RTL and a small C++ file for the parameter file into one binary. The model evaluates the summer only at the sampling instants of the data, edge and error samplers, from a pulse-response table, which is what lets the logic train and run for millions of UI in seconds.
+
+We use the model for the logic bench, the stress run, the choice of boost code and the waveform that the lane's model agreement row compares. Every figure in this note comes from the model, none from the schematic or an extracted layout.
+
+## Blocks
+
+| Block | File | What it computes |
+|---|---|---|
+| Channel and pad | parameter file | `pad.pulse`, the differential pad voltage for one +1 symbol on a zero baseline, at 1 ps steps |
+| CTLE | `model/front_end.sv` | two stages in series, each g (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) at its own boost code |
+| Summer | `model/front_end.sv` | g / (1 + s/wp) |
+| Excess delay | `model/front_end.sv` | `delay.pad_to_summer` added after the filters |
+| Tap DAC | `model/front_end.sv` | w tap.gain (s d[n-k] + (1 - s) d[n-k-1]) at bit n, s the settled fraction, d the decisions as +-1 |
+| Samplers | `model/front_end.sv` | data: summer minus `sampler.offset` above 0; error (CKD rising, even bits): summer above t threshold.step; edge: summer above 0, with the taps halfway through their step |
+| Interpolators | `model/interp_decode.sv`, `model/front_end.sv` | thermometer and sign controls decoded back to a code, then `interp.phase` plus `clock.insertion` |
+| Far end | `model/front_end.sv` | training pulse every 65 UI on a '0' baseline, or PRBS7, at its own UI for a frequency offset |
+| Noise and RJ | `model/model_pkg.sv` | Gaussian, `noise.rms` on every sample and `rj.rms` on every CKD and CKE edge, from a seeded xorshift64* generator |
+| Supply and temperature | `model/model_dpi.cpp` | every scalar NAME moves by NAME.temp a kelvin and NAME.supply per relative rail step |
+| Bench | `model/lestap_model.sv` | word clock, reset, register access, the cases' sequences and the figures |
+
+The CTLE and summer are discretised by the bilinear transform at the pad pulse's 1 ps step. The model stops with an error if a pole or zero lies above a quarter of the sampling rate, because the bilinear transform folds such a corner into a slowly decaying ring near Nyquist.
+
+## Sampled evaluation
+
+The table is the summer's response to one +1 symbol: the pad pulse through both CTLE stages and the summer, then delayed by the excess delay. It is rebuilt whenever a boost code changes, the temperature moves by 0.5 K or the rails by 0.1 %.
+
+A sample at instant T sums the symbols of the last 48 UI, each weighted by the table at its own delay, and weights the rest of the response (summed over every later UI) by the mean of the 128 symbols before those 48 UI. For each word the model takes one row of the table at the word's data phase and one at its edge phase, with their slopes. Every sample of the word is then a dot product over the row, to first order in its small offset from the row's phase (RJ and the drift of a frequency offset across the word, at most a few ps). A debug run (`+trace=1`) checks the first bit of every word against the direct sum.
+
+The loop closes as follows. The samples of word w use the interpolator codes that the logic registered at the edge before word w, and the word reaches the logic's ports at the edge after word w. The model therefore adds two words to the logic's own latency. The deserialiser's latency in the chip is not in the model.
+
+A positive frequency offset means a far end faster than the receiver. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
+
+The model ran at 1.86 to 1.90 million UI a second on one core in the logic bench (all cases together, RTL included), and at 1.29 million UI a second in the stress run, where the table is rebuilt 264 times.
+
+## Assertions
+
+| Check | Where |
+|---|---|
+| Each interpolator's controls are a valid code (contiguous thermometer, quadrant from the signs) | `interp_decode` |
+| At most one code a word, exactly one unit moved for a code step and none otherwise | `interp_decode` |
+| A sign moves only where its pair carries no unit on one side of the step | `interp_decode` |
+| No unknown bit on boost, tap, threshold and read data | bench |
+| Both taps never on one position while both are non-zero, and no negative zero in tap or threshold codes | bench |
+| Boost codes written to the register reach the model | bench |
+
+A failed assertion prints a line beginning `assertion:` and is counted in `assertion_failures`, which fails the case. Verilator simulates two states, so the unknown-bit check only means something in the Icarus reset test, and the bench builds with `--x-initial unique` so that an uninitialised register shows up as a wrong value.
+
+## Parameter file
+
+One `name value...` line each, SI units, `#` comments. The names are those of the interface between the logic and the model: `ui`, `pad.dt`, `pad.pulse`, `ctle.C.gain`, `ctle.C.zero`, `ctle.C.pole1`, `ctle.C.pole2` for C = 0..7, `summer.gain`, `summer.pole`, `delay.pad_to_summer`, `tap.gain`, `tap.settled`, `threshold.step`, `sampler.offset`, `clock.insertion`, `clock.clk_to_q`, `interp.phase` (64 values), `noise.rms`, `rj.rms`, and optional `NAME.temp` and `NAME.supply` for any scalar. A name given twice, a value that is not a number or a missing name stops the run. The temperature at which the parameters were measured is given on the command line (`--reference-celsius`, 27 C unless set). `pad.dt` must divide the UI, and the pad pulse must be longer than the 48 UI span.
+
+`clock.clk_to_q` only shapes the tap steps in the waveform output.
+
+## Nominal parameters
+
+The logic bench runs on nominal parameters, `tests/cases/model_nominal.txt`, written by `tests/cases/model_nominal.py` (`make model-parameters`). It has no transistor corner. The benches with corners take their model parameters from transistor runs at their own corner.
+
+| Parameter | Nominal value | Source |
+|---|---|---|
+| pad.pulse | 72.6 mV peak at 1.95 ns, V_DC 181.3 mV | the channel generator's analytic RLGC response, into 44 ohm and 100 fF a side (the rx_term budget of the architecture), from 50 ohm a side with 400 mV EMF and 30 ps edges; 20 ns kept |
+| ctle.C.gain | -2.00 dB at every code | datasheet, development decks, tt |
+| ctle.7.zero | 1.70 GHz | solved so that code 7 gives the datasheet's 8.6 dB boost at 5 GHz (development decks, tt) |
+| ctle.C.pole1, ctle.C.pole2 | 10 GHz, 20 GHz | assumed, no transistor figure yet |
+| ctle.C.zero, C < 7 | 10 GHz at code 0 to 1.93 GHz at code 6 | the stage steers its tail in sevenths between a peaking and a flat pair, so code C puts C/7 of its transconductance on the peaking pair |
+| summer.gain, summer.pole | -1.00 dB, 16.8 GHz | datasheet, development decks, tt, with the sampler load |
+| delay.pad_to_summer | 0 | no transistor step delay to match |
+| tap.gain | 0.868 mV a code | datasheet, block results, tapdac at tt: 26.90 mV over 31 codes |
+| tap.settled | 0.962 | datasheet, block results, taps at tt |
+| threshold.step | 5.99 mV | datasheet, block results, thdac at tt: 185.8 mV over 31 codes |
+| sampler.offset | 0 | nominal samplers carry no mismatch |
+| clock.insertion | 0 | no transistor figure yet; it only moves the sampling instant, which the CDR takes up |
+| clock.clk_to_q | 17.0 ps | datasheet, development decks, tt |
+| interp.phase | 3.125 ps a code | datasheet, interpolator control (the mean step) |
+| noise.rms, rj.rms | 2 mV, 1 ps | the specification's assumptions for the model |
+
+On these parameters V_DC is 99.2 mV at the summer (the lane bench measured 170.2 mV at the pad and 93.7 mV at the summer at tt on the schematic). The CTLE poles and the codes below 7 are the weakest part of the nominal file. The ctle bench, once built, gives them per corner.
+
+## The logic bench
+
+`signoff sim signoff/lestap.toml logic --corner tt` builds the model into `build/model/logic`, runs every case below one after another on one core, runs the reset test in Icarus and prints `name = number` figures. The row `logic` counts failed cases, `logic_cases` counts cases and `logic_reset` takes `reset_unknown` from the Icarus reset test (`verif/reset_tb.sv` on `rtl/*.sv`). A failed build, a run that crashes or prints a garbled or missing figure, or a reset test without its count exits non-zero. Each case is one run of the binary with its own conditions, and each failed case prints a line naming the case and the reason.
+
+Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker and count zero errors over the next 128,000 bits.
+
+| Case | Conditions | Passes when |
+|---|---|---|
+| prbs_0ppm | 0 ppm, then 64 phase steps of +-0.4 UI for the latency | trained, no errors, both residuals within +-2.5 mV |
+| start_S_P | start phase S = 0, 8, .. 56 (all 64 under `make logic-all`), P = 0, +200, -200 ppm | trained, no errors; within each offset the same tap positions, and weights within 3 codes of the group's median |
+| vdc_120mv | summer response scaled to V_DC = 120 mV | trained, no errors |
+| vdc_180mv | V_DC = 180 mV | training fails with a status code and both taps at zero |
+| vdc_200mv | V_DC = 200 mV, beyond the threshold DAC's 185.8 mV | as vdc_180mv |
+| window_0.45ui | the training '1' lowered until the isolated pulse's '1' window is 0.45 UI | trained, no errors |
+| window_0.45ui_P_near, \_far | the same at +200 and -200 ppm, the window just above the reset code (near) or just below it, so the upward scan travels about 16 codes (far) | trained, no errors |
+| override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
+| no_signal | no signal | status 1 (no signal), taps zero |
+| wrong_period | pulse every 64 UI | status 5 (period), taps zero |
+
+A start phase S shifts the far end's timing by S codes against the receiver, which has the same effect as starting the CDR S codes away. The logic's scan only moves upward, so the two scan directions against the pulse's drift come from the sign of the offset. The residual at a tapped position k is the model's own h[k] at the mean sampling instant of the last 256 words, plus the mean tap weight times tap.gain and the settled fraction (and the unsettled part of a tap at k - 1).
+
+The bench also prints the model's loop latency, the limit cycle, the UI simulated and the speed. The latency is taken from 64 far-end phase steps of 0.4 UI, alternately up and down: it is the first word sampled with a moved code, counted from the first word sampled after the step, where the mean code path turned to the step's direction passes half a code. The bang-bang limit cycle has runs of moves of its own, so a single step cannot give it. The limit cycle is half the spread of the data code over the last 256 words at 0 ppm.
+
+## Results
+
+The RTL under test is commit 4703803 (sequencer, pulse tracker and sweep, tap choice, LMS and training means). All figures are from the model on the nominal parameters.
+
+`signoff sim signoff/lestap.toml logic --corner tt`, 8 start phases at each offset:
+
+| Figure | Value |
+|---|---|
+| cases | 36 |
+| failed cases | 5 |
+| reset_unknown (Icarus) | 0 |
+| UI simulated | 27.2 million |
+| model speed | 1.90 million UI a second |
+| loop latency, model included | 4 words (2 of them the model's) |
+| limit cycle at 0 ppm | +-3.0 codes |
+| residuals, prbs_0ppm | -0.05 and -0.48 mV |
+| residuals, override_mission | -0.08 and -0.36 mV |
+| bench time after the build | 15.2 s |
+
+The nominal case trained in 9,749 words (624,000 UI) to taps at k = 2 and 3 with mean weights -6.8 and -6.0 codes and a threshold of 11.5 codes, the data code at 8.78. The model's pulse response at that instant is h[-1] = 0.0, h0 = 85.8, h1 = -17.4, h2 = 5.8, h3 = 4.3, h4 = 3.4 and h5 = 1.5 mV. The override case started mission mode from weights +5 and -18 and came back to -7.0 and -5.4.
+
+The failed cases:
+- start_0, 8, 32 and 40 at -200 ppm end in status 3 (no lock). In start_0 the data code runs away downward at about 0.7 code a word through the 4,096 words of the lock state, while the far end drifts upward by 0.41 code a word.
+- vdc_180mv trains (taps -13 and -10, no PRBS errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
+
+`make logic-all`, every start phase at each offset, same RTL and parameters: 204 cases, 26 failed, 143.5 million UI in 82 s. Every start phase at 0 and +200 ppm trained with the same tap positions and weights within 3 codes. At -200 ppm, 25 of the 64 start phases ended in status 3 (S = 0, 1, 2, 7, 8, 11, 13, 14, 22, 27, 28, 29, 32, 33, 34, 36, 40, 42, 43, 44, 46, 53, 59, 60, 61). vdc_180mv failed as above.
+
+## Boost code
+
+`make model-boost` trains at each boost code on both stages (start phase 0, 0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits:
+
+| Boost | '1' window of the training pulse | Result |
+|---|---|---|
+| 0, 1 | none, the pulse never crosses zero | status 2 (no window) |
+| 2 | 0.29 UI | status 5 (period) |
+| 3 | 0.61 UI | 97.4 mV |
+| 4 | 0.75 UI | 114.0 mV |
+| 5 | 0.85 UI | 117.7 mV |
+| 6 | 0.90 UI | 121.4 mV |
+| 7 | 0.94 UI | status 4 (wide window) |
+
+Code 6 gives the largest eye from start phase 0, but the logic bench run at code 6 failed 15 of 36 cases: 12 start phases ended in status 4 (the '1' window is wider than the logic's 28-code window scan), and two start phases and the near 0.45 UI window case at -200 ppm in status 3. The cases therefore run at code 5. At code 7, the lane's code today, the nominal model cannot train at all. Choosing the boost code by the trained eye alone (lane review L9) needs the condition that the code trains from every start phase.
+
+## Stress run
+
+`make model-stress` (`python3 -m lestap.model stress FILE`) trains at -20 C and +200 ppm, then runs 2,000,000 bits while the temperature ramps to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used.
+
+On the nominal file, which has no coefficients, so only the offset sweep moves anything: 0 errors in 2,000,000 bits, still locked at the end, residuals +1.81 and -0.83 mV over the last 256 words, 1.29 million UI a second. We did not add a `model` bench to the sign-off configuration, because the row is meant to run on parameters from transistor benches at each corner, which do not exist yet.
+
+## Waveform for the agreement row
+
+`python3 -m lestap.model wave FILE --boost B --code C --tap-a K W --tap-b K W --first F --bits N --samples FILE --wave FILE` writes the summer over bits F to F + N - 1 of `lestap.measure.prbs7` with the codes frozen and noise and RJ off. The samples file holds, for each bit, its index, the bit sent, the summer at the data instant nearest its cursor and the decision. The waveform file holds the summer at 1 ps steps from the first bit's launch, the taps stepping clk_to_q after each CKD edge with the settling that tap.settled implies. The eye height at the data instant is printed. A known-answer test (a 100 mV rectangle, flat filters, summer gain 2 and one tap) checks every sample to 1 uV. The launch time of the model's first bit and that of the lane's transmitter still have to be related through clock.insertion and delay.pad_to_summer from transistor runs.
+
+## Not done
+
+- No `model` bench, jitter tolerance estimate or AMI library yet.
+- The PULSE_H read-out is printed by each case but not checked against the model's own pulse response.
+- The nominal CTLE poles are assumed, and clock insertion and sampler offset are zero.
