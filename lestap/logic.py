@@ -20,6 +20,7 @@ BOOST = 5
 DATA_STATE = 9                  # the sequencer waits for data
 NO_SIGNAL, PERIOD = 1, 5        # status codes
 RESIDUAL_MV = 2.5
+PULSE_POSITIONS = ["m1"] + [str(k) for k in range(9)]   # PULSE_H read-out, k = -1..8
 SAME_WEIGHT = 3                 # codes between start phases that still count as the same tap
 # Start phases for the 0.45 UI window: the upward scan from the reset code meets the window at
 # once (near) or after about 16 codes, the window having just passed the reset code (far)
@@ -116,7 +117,7 @@ class Case:
 
 
 TRAINED = ("locked", "prbs_errors", "model_position_a", "model_position_b", "model_weight_a",
-           "model_weight_b")
+           "model_weight_b", "threshold_step_mv")
 ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
           "seconds")
 
@@ -126,20 +127,7 @@ def check(case):
     if figures.get("assertion_failures", 0):
         reasons.append(f"{figures['assertion_failures']:.0f} assertion failures")
     if case.expect == "train":
-        if figures["status"] != 0 or not figures["trained"]:
-            reasons.append(f"training ended in status {figures['status']:.0f} "
-                           f"(state {figures.get('state', -1):.0f})")
-        elif not figures["locked"]:
-            reasons.append("no PRBS lock after training")
-        elif figures["prbs_errors"]:
-            reasons.append(f"{figures['prbs_errors']:.0f} PRBS errors after lock")
-        if case.residuals:
-            for tap in "ab":
-                residual = figures.get(f"residual_{tap}_mv")
-                if residual is None:
-                    reasons.append(f"no residual at tap {tap}")
-                elif abs(residual) > RESIDUAL_MV:
-                    reasons.append(f"residual {tap} {residual:+.2f} mV outside +-{RESIDUAL_MV} mV")
+        check_training(figures, reasons, case.residuals)
     else:
         if figures["status"] == 0 or figures["trained"]:
             reasons.append("training did not fail")
@@ -147,6 +135,33 @@ def check(case):
             reasons.append(f"status {figures['status']:.0f}, not {case.status}")
         if figures["final_weight_a"] or figures["final_weight_b"]:
             reasons.append(f"taps left at {figures['final_weight_a']:.0f} and {figures['final_weight_b']:.0f}")
+
+
+def check_training(figures, reasons, residuals):
+    if figures["status"] != 0 or not figures["trained"]:
+        reasons.append(f"training ended in status {figures['status']:.0f} (state {figures.get('state', -1):.0f})")
+        return
+    if not figures["locked"]:
+        reasons.append("no PRBS lock after training")
+        return
+    if figures["prbs_errors"]:
+        reasons.append(f"{figures['prbs_errors']:.0f} PRBS errors after lock")
+
+    # The logic's pulse read-out against the model's own h[k] at the sweep's sampling instant
+    for k in PULSE_POSITIONS:
+        measured, expected = figures.get(f"pulse_h{k}_mv"), figures.get(f"sweep_h{k}_mv")
+        if measured is None or expected is None:
+            reasons.append(f"no pulse read-out at k = {k}")
+        elif abs(measured - expected) > 0.5 * figures["threshold_step_mv"]:
+            reasons.append(f"PULSE_H at k = {k} reads {measured:+.2f} mV, the model's h is {expected:+.2f} mV")
+
+    if residuals:
+        for tap in "ab":
+            residual = figures.get(f"residual_{tap}_mv")
+            if residual is None:
+                reasons.append(f"no residual at tap {tap}")
+            elif abs(residual) > RESIDUAL_MV:
+                reasons.append(f"residual {tap} {residual:+.2f} mV outside +-{RESIDUAL_MV} mV")
 
 
 def check_groups(cases):

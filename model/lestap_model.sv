@@ -120,6 +120,8 @@ module lestap_model import model_pkg::*; ;
   int      state, status, trained, locked;
   int      data_state, switch_words;
   longint  train_words, lock_words;
+  real     sweep_offset = 0.0;               // summed over the words of the threshold sweep
+  int      sweep_words = 0;
   logic [15:0] value;
 
   task automatic read_status();
@@ -186,10 +188,25 @@ module lestap_model import model_pkg::*; ;
     $display("mean_weight_b = %.4f", signed_field(value, 12) / 16.0);
     read_register(MEAN_THRESHOLD, value);
     $display("mean_threshold = %.4f", signed_field(value, 16) / 16.0);
-    for (int index = 0; index <= 9; index++) begin
-      write_register(PULSE_SELECT, 16'(index));
+    // PULSE_H holds 2 h[k] in threshold codes x 32 at index k (15 for k = -1), and the
+    // baseline in threshold codes x 32 at 9. The model's own h[k] is read at the mean
+    // sampling instant of the sweep, for a training '1' at one_level.
+    $display("threshold_step_mv = %.4f", front.threshold_step * 1e3);
+    if (sweep_words > 0) $display("sweep_offset_ui = %.4f", sweep_offset / sweep_words / front.ui);
+    for (int k = -1; k <= 9; k++) begin
+      string label;
+      label = k < 0 ? "m1" : $sformatf("%0d", k);
+      write_register(PULSE_SELECT, 16'(k < 0 ? 15 : k));
       read_register(PULSE_H, value);
-      $display("pulse_h%0d = %0d", index, signed_field(value, 16));
+      if (k == 9) begin
+        $display("pulse_baseline_mv = %.3f", signed_field(value, 12) / 32.0 * front.threshold_step * 1e3);
+      end else begin
+        $display("pulse_h%s_found = %0d", label, value[15]);
+        $display("pulse_h%s_mv = %.3f", label, signed_field(value, 12) / 64.0 * front.threshold_step * 1e3);
+        if (sweep_words > 0)
+          $display("sweep_h%s_mv = %.3f", label,
+                   0.5 * (one_level + 1.0) * front.pulse_at(sweep_offset / sweep_words + k * front.ui) * 1e3);
+      end
     end
   endtask
 
@@ -324,6 +341,10 @@ module lestap_model import model_pkg::*; ;
         $display("trace %0d state %0d data %0d edge %0d ones %0d offset %.3f UI row error %.3g V", train_words,
                  state, front.data_unwrapped, front.edge_unwrapped, $countones(data_word),
                  front.sampling_offset / front.ui, front.row_error);
+      if (state == 7) begin
+        sweep_offset += front.sampling_offset;
+        sweep_words++;
+      end
       if (status != 0 || trained) break;
       if (pattern == TRAINING && (state == data_state || (switch_words > 0 && train_words >= switch_words)))
         pattern = PRBS;

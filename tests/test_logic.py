@@ -53,7 +53,10 @@ def test_crashed_run_fails(tmp_path):
 def trained(**changes):
     figures = {"status": 0, "state": 12, "trained": 1, "locked": 1, "prbs_errors": 0, "assertion_failures": 0,
                "final_weight_a": -7, "final_weight_b": -5, "model_position_a": 2, "model_position_b": 3,
-               "model_weight_a": -7.0, "model_weight_b": -5.0, "residual_a_mv": 0.5, "residual_b_mv": -0.4}
+               "model_weight_a": -7.0, "model_weight_b": -5.0, "residual_a_mv": 0.5, "residual_b_mv": -0.4,
+               "threshold_step_mv": 6.0}
+    for k in logic.PULSE_POSITIONS:
+        figures[f"pulse_h{k}_mv"] = figures[f"sweep_h{k}_mv"] = 1.0
     figures.update(changes)
     return figures
 
@@ -75,10 +78,18 @@ def test_clean_training_passes():
     ({"assertion_failures": 1}, "assertion"),
     ({"residual_b_mv": -2.6}, "residual b -2.60"),
     ({"residual_a_mv": 2.6}, "residual a +2.60"),
+    ({"pulse_h2_mv": 4.1}, "k = 2 reads +4.10 mV"),
+    ({"pulse_hm1_mv": -2.1}, "k = m1 reads -2.10 mV"),
 ])
 def test_training_misses_are_named(changes, reason):
     reasons = checked(Case("nominal", {}, residuals=True), trained(**changes))
     assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_missing_pulse_read_out_is_a_miss():
+    figures = trained()
+    del figures["sweep_h5_mv"]
+    assert checked(Case("nominal", {}), figures) == ["no pulse read-out at k = 5"]
 
 
 def test_failure_case_needs_status_and_zero_taps():
