@@ -8,7 +8,7 @@ module cdr #(
   input  logic        clk,
   input  logic        rst_n,
 
-  // registered words
+  // words as they arrive
   input  logic [63:0] data_word,
   input  logic [63:0] edge_word,
   input  logic        data_last,     // bit 63 of the word before
@@ -37,32 +37,44 @@ module cdr #(
   localparam int ACC_BITS = FRAC_BITS + 3;
 
   // PHASE DETECTOR
+  // Transition j sits between data_ext[j] and data_ext[j+1], with edge_ext[j] between them.
   logic [64:0] data_ext, edge_ext;
+  logic [63:0] early_bits, late_bits;
   logic [5:0]  early [2], late [2];
   logic signed [1:0] half_vote [2];
 
   assign data_ext = {data_word, data_last};
   assign edge_ext = {edge_word, edge_last};
 
-  // Transition j sits between data_ext[j] and data_ext[j+1], with edge_ext[j] between them.
   always_comb begin
-    for (int half = 0; half < 2; half++) begin
-      early[half] = '0;
-      late[half]  = '0;
-      for (int k = 0; k < 32; k++) begin
-        if (data_ext[32*half+k] != data_ext[32*half+k+1] && (both_edges || data_ext[32*half+k+1])) begin
-          if (edge_ext[32*half+k] == data_ext[32*half+k+1])
-            late[half]  = late[half] + 6'd1;
-          else
-            early[half] = early[half] + 6'd1;
-        end
-      end
-      half_vote[half] = early[half] > late[half] ? 2'sd1 :
-                        late[half] > early[half] ? -2'sd1 : 2'sd0;
+    for (int j = 0; j < 64; j++) begin
+      logic counted;
+      counted       = data_ext[j] != data_ext[j+1] && (both_edges || data_ext[j+1]);
+      late_bits[j]  = counted && edge_ext[j] == data_ext[j+1];
+      early_bits[j] = counted && edge_ext[j] != data_ext[j+1];
     end
   end
 
-  assign vote = votes_on ? 3'(half_vote[0]) + 3'(half_vote[1]) : 3'sd0;
+  for (genvar half = 0; half < 2; half++) begin : halves
+    popcount #(.WIDTH(32)) early_sum (.bits(early_bits[32*half +: 32]), .count(early[half]));
+    popcount #(.WIDTH(32)) late_sum  (.bits(late_bits[32*half +: 32]),  .count(late[half]));
+
+    assign half_vote[half] = early[half] > late[half] ? 2'sd1 :
+                             late[half] > early[half] ? -2'sd1 : 2'sd0;
+  end
+
+  // The votes are registered in place of the word, so the loop still moves the
+  // controls on the second clock edge after a word arrives.
+  logic signed [2:0] word_vote;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      word_vote <= '0;
+    else
+      word_vote <= 3'(half_vote[0]) + 3'(half_vote[1]);
+  end
+
+  assign vote = votes_on ? word_vote : 3'sd0;
 
   // LOOP FILTER
   logic signed [ACC_BITS-1:0] integral, integral_sum, integral_next;
@@ -81,7 +93,8 @@ module cdr #(
     else
       integral_next = integral_sum;
 
-    accumulator_sum = accumulator + ACC_BITS'(vote) * ACC_BITS'(PROPORTIONAL) + integral_next;
+    // The registered integral keeps the adder out of the vote-to-control path.
+    accumulator_sum = accumulator + ACC_BITS'(vote) * ACC_BITS'(PROPORTIONAL) + integral;
     loop_step = 2'sd0;
     accumulator_next = accumulator_sum;
     if (accumulator_sum >= ONE) begin

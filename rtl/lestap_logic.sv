@@ -47,25 +47,21 @@ module lestap_logic #(
   assign reset_n = reset_sync[1];
 
   // INPUT WORDS
-  logic [63:0] data_q, edge_q;
+  logic [63:0] data_q;
+  logic        edge_last;
   logic [31:0] error_q;
-  logic        data_last, edge_last;
   logic [5:0]  data_tail;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       data_q    <= '0;
-      edge_q    <= '0;
-      error_q   <= '0;
-      data_last <= 1'b0;
       edge_last <= 1'b0;
+      error_q   <= '0;
       data_tail <= '0;
     end else begin
       data_q    <= data_word;
-      edge_q    <= edge_word;
+      edge_last <= edge_word[63];
       error_q   <= error_word;
-      data_last <= data_q[63];
-      edge_last <= edge_q[63];
       data_tail <= data_q[63:58];
     end
   end
@@ -97,7 +93,7 @@ module lestap_logic #(
   logic signed [1:0] slew;
   logic [5:0]  spacing;
   logic        cursor_search, cursor_track, sweep_enable;
-  logic        lms_clear, lms_load, lms_training, lms_mission, mean_enable, threshold_signal;
+  logic        restart, lms_clear, lms_load, lms_training, lms_mission, mean_enable, threshold_signal;
   logic [5:0]  data_code, edge_code;
   logic signed [1:0] data_step;
   logic signed [2:0] vote;
@@ -119,12 +115,12 @@ module lestap_logic #(
     .state, .status, .trained,
     .votes_on, .both_edges, .loop_clear, .slew, .spacing, .move_edge,
     .cursor_search, .cursor_track, .sweep_enable,
-    .lms_clear, .lms_load, .lms_training, .lms_mission, .mean_enable, .threshold_signal
+    .restart, .lms_clear, .lms_load, .lms_training, .lms_mission, .mean_enable, .threshold_signal
   );
 
   // CDR
   cdr cdr (
-    .clk, .rst_n(reset_n), .data_word(data_q), .edge_word(edge_q), .data_last, .edge_last,
+    .clk, .rst_n(reset_n), .data_word, .edge_word, .data_last(data_q[63]), .edge_last,
     .votes_on, .both_edges, .clear(loop_clear), .slew, .spacing, .move_edge,
     .data_code, .edge_code, .data_step, .vote,
     .data_therm, .data_sign_i, .data_sign_q, .edge_therm, .edge_sign_i, .edge_sign_q
@@ -138,7 +134,7 @@ module lestap_logic #(
   );
 
   pulse_sweep pulse_sweep (
-    .clk, .rst_n(reset_n), .clear(lms_clear), .enable(sweep_enable), .error_word(error_q),
+    .clk, .rst_n(reset_n), .clear(restart), .enable(sweep_enable), .error_word(error_q),
     .cursor_valid, .cursor, .last_valid, .last_cursor,
     .threshold(sweep_threshold), .done(sweep_done), .timeout(sweep_timeout), .crossing, .level
   );
@@ -149,7 +145,7 @@ module lestap_logic #(
   logic signed [5:0] choice_weight_a, choice_weight_b, choice_threshold;
 
   tap_choice tap_choice (
-    .level, .reference, .tap_ratio, .height,
+    .clk, .rst_n(reset_n), .level, .reference, .tap_ratio, .height,
     .enable_a(choice_enable_a), .enable_b(choice_enable_b),
     .position_a(choice_position_a), .position_b(choice_position_b),
     .weight_a(choice_weight_a), .weight_b(choice_weight_b), .threshold(choice_threshold)
@@ -182,7 +178,7 @@ module lestap_logic #(
   );
 
   training_mean training_mean (
-    .clk, .rst_n(reset_n), .clear(lms_clear), .enable(mean_enable),
+    .clk, .rst_n(reset_n), .clear(restart), .enable(mean_enable),
     .data_code, .data_step, .position_a, .position_b, .weight_a, .weight_b, .threshold,
     .mean_code, .mean_tap_a, .mean_tap_b, .mean_threshold
   );

@@ -17,10 +17,26 @@ module lms_counter #(
   localparam logic signed [WIDTH-1:0] TOP  = WIDTH'(31) <<< FRAC_BITS;
   localparam logic signed [WIDTH-1:0] HALF = WIDTH'(1) <<< (FRAC_BITS - 1);
 
+  // STEP
+  // The shifted step is registered, so the shifter and the adder sit in different words.
+  logic signed [WIDTH-1:0] step;
+  logic                    step_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step       <= '0;
+      step_valid <= 1'b0;
+    end else begin
+      step       <= (WIDTH'(net) <<< FRAC_BITS) >>> mu;
+      step_valid <= update;
+    end
+  end
+
+  // COUNT
   logic signed [WIDTH-1:0] count, sum;
 
   always_comb begin
-    sum = count + ((WIDTH'(net) <<< FRAC_BITS) >>> mu);
+    sum = count + step;
     if (sum > TOP)
       sum = TOP;
     else if (sum < -TOP)
@@ -34,7 +50,7 @@ module lms_counter #(
       count <= '0;
     else if (load)
       count <= WIDTH'(load_value) <<< FRAC_BITS;
-    else if (update)
+    else if (step_valid)
       count <= sum;
   end
 

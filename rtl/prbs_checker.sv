@@ -33,49 +33,69 @@ module prbs_checker #(
   assign generated = run(history);
 
   assign expected = locked ? generated : received[64:1] ^ received[63:0];
-  assign mismatch = expected ^ data_word;
 
-  always_comb begin
-    bit_errors = '0;
-    for (int n = 0; n < 64; n++)
-      bit_errors = bit_errors + 7'(mismatch[n]);
+  // MISMATCH
+  // The mismatches of a word are registered, counted a word later and acted on a word
+  // after that, each with the mode that the word was checked in.
+  logic       mismatch_zero, mismatch_locked;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mismatch        <= '0;
+      mismatch_zero   <= 1'b1;
+      mismatch_locked <= 1'b0;
+    end else begin
+      mismatch        <= expected ^ data_word;
+      mismatch_zero   <= data_word == '0;
+      mismatch_locked <= locked;
+    end
   end
 
+  popcount #(.WIDTH(64)) error_sum (.bits(mismatch), .count(bit_errors));
+
   // LOCK AND COUNT
+  logic [6:0] word_errors;
+  logic       word_zero, word_locked;
   logic [2:0] clean_count, bad_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history     <= '0;
+      word_errors <= '0;
+      word_zero   <= 1'b1;
+      word_locked <= 1'b0;
       locked      <= 1'b0;
       errors      <= '0;
       clean_count <= '0;
       bad_count   <= '0;
     end else begin
-      history <= locked ? generated[63:57] : data_word[63:57];
+      history     <= locked ? generated[63:57] : data_word[63:57];
+      word_errors <= bit_errors;
+      word_zero   <= mismatch_zero;
+      word_locked <= mismatch_locked;
 
       if (!locked) begin
         bad_count <= '0;
-        if (bit_errors != 0 || data_word == '0)
+        if (word_errors != 0 || word_zero || word_locked)
           clean_count <= '0;
         else if (clean_count == 3'(LOCK_WORDS - 1)) begin
           locked <= 1'b1;
           errors <= '0;
         end else
           clean_count <= clean_count + 3'd1;
-      end else begin
+      end else if (word_locked) begin
         clean_count <= '0;
-        if (bit_errors > 7'(BAD_BITS)) begin
+        if (word_errors > 7'(BAD_BITS)) begin
           if (bad_count == 3'(UNLOCK_WORDS - 1))
             locked <= 1'b0;
           else
             bad_count <= bad_count + 3'd1;
         end else
           bad_count <= '0;
-        if ({1'b0, errors} + 17'(bit_errors) > 17'hFFFF)
+        if ({1'b0, errors} + 17'(word_errors) > 17'hFFFF)
           errors <= 16'hFFFF;
         else
-          errors <= errors + 16'(bit_errors);
+          errors <= errors + 16'(word_errors);
       end
     end
   end

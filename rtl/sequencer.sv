@@ -38,6 +38,7 @@ module sequencer #(
   output logic        sweep_enable,
 
   // LMS
+  output logic        restart,         // rising edge of start
   output logic        lms_clear,
   output logic        lms_load,
   output logic        lms_training,
@@ -82,6 +83,7 @@ module sequencer #(
   localparam int LOCK_MIN      = 512;
   localparam int STEP_WORDS    = 1024; // time-out of the short states
   localparam int WINDOW_LOOK   = 8;
+  localparam logic [7:0] CHOICE_WORDS = 8'd6;  // the registered tap choice settles
   localparam int CURSOR_CHECK  = 64;
   localparam logic [4:0] FIRST_OFFSET = 5'd4;  // data after the edge while locking
   localparam logic [4:0] LAST_OFFSET  = 5'd28;
@@ -91,14 +93,8 @@ module sequencer #(
   logic [5:0] error_ones;
   logic [6:0] data_ones;
 
-  always_comb begin
-    error_ones = '0;
-    for (int j = 0; j < 32; j++)
-      error_ones = error_ones + 6'(error_word[j]);
-    data_ones = '0;
-    for (int i = 0; i < 64; i++)
-      data_ones = data_ones + 7'(data_word[i]);
-  end
+  popcount #(.WIDTH(32)) error_sum (.bits(error_word), .count(error_ones));
+  popcount #(.WIDTH(64)) data_sum  (.bits(data_word),  .count(data_ones));
 
   assign any_one = data_word != '0;
   assign quiet   = error_ones <= 6'd4;    // summer below the signal level nearly everywhere
@@ -263,14 +259,17 @@ module sequencer #(
 
           // TAP CHOICE
           CHOOSE: begin
-            if (!baseline_crossing)
-              fail(NO_BASELINE);
-            else if (!cursor_crossing)
-              fail(NO_CURSOR);
-            else if (tap_crossing != 4'hF)
-              fail(NO_TAP);
-            else
-              enter(DATA);
+            step_timer <= step_timer + 8'd1;
+            if (step_timer == CHOICE_WORDS) begin
+              if (!baseline_crossing)
+                fail(NO_BASELINE);
+              else if (!cursor_crossing)
+                fail(NO_CURSOR);
+              else if (tap_crossing != 4'hF)
+                fail(NO_TAP);
+              else
+                enter(DATA);
+            end
           end
 
           // WAIT FOR DATA
@@ -322,8 +321,10 @@ module sequencer #(
   assign cursor_track  = state == CURSOR || state == SWEEP;
   assign sweep_enable  = state == SWEEP;
 
-  assign lms_clear    = (start && !start_last) || state == FAILED;
-  assign lms_load     = state == CHOOSE && baseline_crossing && cursor_crossing && tap_crossing == 4'hF;
+  assign restart      = start && !start_last && !override;
+  assign lms_clear    = restart || state == FAILED;
+  assign lms_load     = state == CHOOSE && step_timer == CHOICE_WORDS &&
+                        baseline_crossing && cursor_crossing && tap_crossing == 4'hF;
   assign lms_training = state == TRAIN;
   assign lms_mission  = state == MISSION;
   assign mean_enable  = state == TRAIN;

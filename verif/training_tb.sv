@@ -15,7 +15,7 @@ module training_tb;
   localparam real THRESHOLD_STEP = 5.0e-3;
   localparam int  TABLE_STEPS    = 256;   // pulse table points a UI
   localparam int  TABLE_FIRST    = -8;    // UI
-  localparam int  TABLE_UI       = 14;
+  localparam int  TABLE_UI       = 22;
 
   // DUT
   logic        clk = 1'b0;
@@ -38,7 +38,8 @@ module training_tb;
   always #3.2 clk = !clk;
 
   // PULSE
-  // A main lobe, one pre- and one post-cursor, and two echoes near 2.7 and 4.0 UI.
+  // A main lobe wide enough for a steady baseline, a long tail, and two echoes near
+  // 2.7 and 4.0 UI. The isolated '1' lies above zero for 0.45 UI.
   real pulse_table [TABLE_STEPS * TABLE_UI];
 
   function automatic real lobe(input real t, input real centre, input real width);
@@ -46,8 +47,9 @@ module training_tb;
   endfunction
 
   function automatic real shape(input real t);
-    return 0.060 * lobe(t, 0.0, 0.3) + 0.015 * lobe(t, 1.0, 0.4) + 0.005 * lobe(t, -1.0, 0.4) +
-           0.004 * lobe(t, 2.7, 0.4) - 0.003 * lobe(t, 4.0, 0.4);
+    real tail;
+    tail = t > 0.0 ? 0.012 * $exp(-t / 3.0) * (1.0 - lobe(t, 0.0, 0.5)) : 0.0;
+    return 0.040 * lobe(t, 0.0, 0.5) + tail + 0.005 * lobe(t, 2.7, 0.4) - 0.004 * lobe(t, 4.0, 0.4);
   endfunction
 
   function automatic real pulse(input real t);
@@ -72,9 +74,9 @@ module training_tb;
   function automatic real summer(input real t);
     longint first;
     real sum;
-    first = $rtoi($floor(t)) - 5;
+    first = $rtoi($floor(t)) - 13;
     sum = 0.0;
-    for (longint n = first; n < first + 14; n++)
+    for (longint n = first; n < first + TABLE_UI; n++)
       sum += symbol(n) * pulse(t - n);
     return sum;
   endfunction
