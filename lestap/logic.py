@@ -116,7 +116,7 @@ class Case:
     reasons: list = field(default_factory=list)
 
 
-TRAINED = ("locked", "prbs_errors", "model_position_a", "model_position_b", "model_weight_a",
+TRAINED = ("locked", "prbs_errors", "model_bit_errors", "model_position_a", "model_position_b", "model_weight_a",
            "model_weight_b", "threshold_step_mv")
 ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
           "seconds")
@@ -146,6 +146,8 @@ def check_training(figures, reasons, residuals):
         return
     if figures["prbs_errors"]:
         reasons.append(f"{figures['prbs_errors']:.0f} PRBS errors after lock")
+    if figures["model_bit_errors"]:
+        reasons.append(f"{figures['model_bit_errors']:.0f} decisions differ from the bits sent")
 
     # The logic's pulse read-out against the model's own h[k] at the sweep's sampling instant
     for k in PULSE_POSITIONS:

@@ -79,7 +79,8 @@ def main():
         if arguments.run == "stress":
             figures, coefficients = stress(binary, arguments.parameters, arguments.reference_celsius)
             print("\n".join(coefficients) if coefficients else "no temperature or supply coefficient in the file")
-            for name in ("stress_bits", "stress_errors", "stress_locked", "stress_rebuilds", "residual_a_mv",
+            for name in ("stress_bits", "stress_errors", "stress_logic_errors", "stress_unlocked_words", "stress_locked",
+                         "stress_rebuilds", "residual_a_mv",
                          "residual_b_mv", "ui_per_second"):
                 if name in figures:
                     print(f"{name} = {figures[name]:g}")

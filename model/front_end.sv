@@ -303,6 +303,11 @@ module front_end import model_pkg::*; (
   endfunction
 
   // WORD
+  real ppm_last = 0.0;
+  // With checking_bits set, every data decision is compared with the symbol whose cursor
+  // is nearest its instant, independently of the logic's PRBS checker.
+  bit     checking_bits = 1'b0;
+  longint bits_checked = 0, bit_errors = 0;
   bit  debug = 1'b0;                    // checks bit 0 of every word against the direct sum
   real row_error;
   real sampling_offset;                  // data instant of the word's middle bit from the cursor peak, s
@@ -325,8 +330,16 @@ module front_end import model_pkg::*; (
       edge_unwrapped += wrap_step(int'(edge_code) - int'(edge_unwrapped % CODES));
     end
 
+    // A new frequency offset keeps the far end's phase: launch moves so that the symbol
+    // now arriving keeps its time, rather than every symbol moving by j times the UI change.
     ui_far = ui / (1.0 + ppm * 1e-6);
     reference = (sample_index + WORD / 2) * ui + phase_of(data_unwrapped) + insertion;
+    if (ppm != ppm_last) begin
+      real ui_old;
+      ui_old = ui / (1.0 + ppm_last * 1e-6);
+      launch += $floor(span_time(reference) / ui_old) * (ui_old - ui_far);
+      ppm_last = ppm;
+    end
     phase_data = span_time(reference) - $floor(span_time(reference) / ui_far) * ui_far;
     make_row(phase_data, ui_far, row_data, slope_data, tail_data);
     tail_mean_data = tail_mean_at(reference, ui_far);
@@ -353,6 +366,12 @@ module front_end import model_pkg::*; (
       edge_bits[i] = edge_value > 0.0;
 
       data_bits[i] = value - offset > 0.0;
+      if (checking_bits) begin
+        longint sent;
+        sent = longint'($floor((span_time(data_instant) - (peak - first) * step) / ui_far + 0.5));
+        bits_checked++;
+        if ((symbol(sent) > 0.0) != data_bits[i]) bit_errors++;
+      end
       if (debug && i == 0) row_error = value - taps(1'b0) - noise - summer_direct(data_instant, ui_far);
       for (int m = 7; m > 0; m--) past[m] = past[m - 1];
       past[0] = data_bits[i] ? 1.0 : -1.0;
@@ -410,24 +429,24 @@ module front_end import model_pkg::*; (
     if (sample_path != "") $fclose(handle);
 
     if (wave_path != "" && wave_step > 0.0) begin
-      tau = (ui - clk_to_q) / -$ln(1.0 - tap_settled);
+      tau = tap_settled < 1.0 ? (ui - clk_to_q) / -$ln(1.0 - tap_settled) : 1e-3 * step;
       handle = $fopen(wave_path, "w");
       for (real t = phase - 0.5 * ui; t < phase + (bits - 0.5) * ui; t += wave_step) begin
         int  n;
         real since;
+        // The tap for bit n starts its step clk_to_q after the sample of bit n - 1
         n = $rtoi($floor((t - phase) / ui)) + 1;   // next bit sampled
         since = t - (phase + (n - 1) * ui) - clk_to_q;
+        if (since < 0.0) begin
+          n--;
+          since += ui;
+        end
         value = frozen_summer(t, stretch, lead);
         for (int k = 2; k <= 5; k++) begin
           real weight, old_level, new_level;
           weight = (k == tap_a ? tap_a_weight : 0.0) + (k == tap_b ? tap_b_weight : 0.0);
           new_level = decided[lead + n - k];
           old_level = decided[lead + n - k - 1];
-          if (since < 0.0) begin
-            new_level = old_level;
-            old_level = decided[lead + n - k - 2];
-            since += ui;
-          end
           value += tap_gain * weight * (new_level + (old_level - new_level) * $exp(-since / tau));
         end
         $fwrite(handle, "%.6e %.6e\n", t, value);

@@ -240,6 +240,7 @@ module lestap_model import model_pkg::*; ;
     real    window, celsius, reference_celsius, run_words, ramp, data_words;
     int     boost_first, boost_second;
     int     override_case, latency_case, latency, errors_before;
+    longint lock_drops;
     longint last_errors;
 
     if (!$value$plusargs("params=%s", parameters)) $fatal(1, "no +params=FILE");
@@ -392,6 +393,10 @@ module lestap_model import model_pkg::*; ;
         run_words = model_plusarg("stress_bits", 2000000) / WORD;
         read_register(PRBS_ERRORS, value);
         errors_before = value;
+        front.bits_checked = 0;
+        front.bit_errors = 0;
+        front.checking_bits = 1'b1;
+        lock_drops = 0;
         for (longint w = 0; w < longint'(run_words); w++) begin
           ramp = w / run_words;
           delta_kelvin = -20.0 + 130.0 * ramp - reference_celsius;
@@ -399,19 +404,33 @@ module lestap_model import model_pkg::*; ;
           ppm = 200.0 - 400.0 * ramp;
           if (w + HISTORY >= longint'(run_words)) collecting = 1'b1;
           @(negedge clk);
+          read_status();
+          if (!locked) lock_drops++;
+          if ((w + 1) % (longint'(run_words) / 16) == 0)
+            $display("stress to bit %0d: %0d errors, %.1f C, rails %.0f %%, %.0f ppm, logic unlocked in %0d words, code %0d",
+                     (w + 1) * WORD, front.bit_errors, delta_kelvin + reference_celsius, 100 * supply_step, ppm,
+                     lock_drops, front.data_unwrapped);
         end
-        read_status();
+        front.checking_bits = 1'b0;
         read_register(PRBS_ERRORS, value);
-        $display("stress_bits = %0d", longint'(run_words) * WORD);
-        $display("stress_errors = %0d", int'(value) - errors_before);
+        $display("stress_bits = %0d", front.bits_checked);
+        $display("stress_errors = %0d", front.bit_errors);
+        $display("stress_logic_errors = %0d", int'(value) - errors_before);
+        $display("stress_unlocked_words = %0d", lock_drops);
         $display("stress_locked = %0d", locked);
         $display("stress_rebuilds = %0d", front.rebuilds);
         model_print_coefficients();
       end else begin
+        front.bits_checked = 0;
+        front.bit_errors = 0;
+        front.checking_bits = 1'b1;
         repeat ($rtoi(data_words) - HISTORY) @(negedge clk);
         collecting = 1'b1;
         repeat (HISTORY) @(negedge clk);
         collecting = 1'b0;
+        front.checking_bits = 1'b0;
+        $display("model_bits = %0d", front.bits_checked);
+        $display("model_bit_errors = %0d", front.bit_errors);
         read_status();
         read_register(PRBS_ERRORS, value);
         $display("data_bits = %0d", $rtoi(data_words) * WORD);

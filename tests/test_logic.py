@@ -51,7 +51,8 @@ def test_crashed_run_fails(tmp_path):
 
 
 def trained(**changes):
-    figures = {"status": 0, "state": 12, "trained": 1, "locked": 1, "prbs_errors": 0, "assertion_failures": 0,
+    figures = {"status": 0, "state": 12, "trained": 1, "locked": 1, "prbs_errors": 0, "model_bit_errors": 0,
+               "assertion_failures": 0,
                "final_weight_a": -7, "final_weight_b": -5, "model_position_a": 2, "model_position_b": 3,
                "model_weight_a": -7.0, "model_weight_b": -5.0, "residual_a_mv": 0.5, "residual_b_mv": -0.4,
                "threshold_step_mv": 6.0}
@@ -73,6 +74,7 @@ def test_clean_training_passes():
 
 @pytest.mark.parametrize("changes, reason", [
     ({"prbs_errors": 2}, "2 PRBS errors"),
+    ({"model_bit_errors": 3}, "3 decisions differ"),
     ({"status": 3, "trained": 0}, "status 3"),
     ({"locked": 0}, "no PRBS lock"),
     ({"assertion_failures": 1}, "assertion"),

@@ -38,13 +38,13 @@ def test_ctle_codes_span_flat_to_top_boost():
 # a summer gain of 2: each data sample is 0.2 V times the bit plus the tap's 1 mV a code on
 # the bit two before.
 
-def known_parameters(path):
+def known_parameters(path, settled=1.0, clk_to_q=0.0):
     pulse = [0.1] * 100 + [0.0] * 5000
     lines = ["ui 1e-10", "pad.dt 1e-12", "pad.pulse " + " ".join(f"{value:g}" for value in pulse)]
     for code in range(8):
         lines += [f"ctle.{code}.gain 1", f"ctle.{code}.zero 1e11", f"ctle.{code}.pole1 1e11", f"ctle.{code}.pole2 1e11"]
-    lines += ["summer.gain 2", "summer.pole 1e11", "delay.pad_to_summer 0", "tap.gain 1e-3", "tap.settled 1",
-              "threshold.step 5e-3", "sampler.offset 0", "clock.insertion 0", "clock.clk_to_q 0",
+    lines += ["summer.gain 2", "summer.pole 1e11", "delay.pad_to_summer 0", "tap.gain 1e-3", f"tap.settled {settled:g}",
+              "threshold.step 5e-3", "sampler.offset 0", "clock.insertion 0", f"clock.clk_to_q {clk_to_q:g}",
               "interp.phase " + " ".join(f"{code * 3.125e-12:g}" for code in range(64)),
               "noise.rms 0", "rj.rms 0"]
     path.write_text("\n".join(lines) + "\n")
@@ -67,6 +67,20 @@ def test_samples_follow_the_pulse_and_the_tap(binary, tmp_path, weight):
     expected = 0.2 * levels[2:] + 1e-3 * weight * levels[:-2]
     assert rows[2:, 2] == pytest.approx(expected, abs=1e-6)
     assert eye == pytest.approx(0.4 - 2e-3 * abs(weight), abs=1e-6)
+
+
+def test_waveform_meets_the_samples_at_the_sampling_instants(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt", settled=0.9, clk_to_q=17e-12)
+    samples, waveform = tmp_path / "samples.txt", tmp_path / "wave.txt"
+    model.wave(binary, parameters, 0, 16, (3, -12), (5, 7), 10, 40, samples=samples, waveform=waveform)
+    rows, wave = np.loadtxt(samples), np.loadtxt(waveform)
+    assert wave[0, 0] == pytest.approx(0.0, abs=1e-15)
+    instants = 50e-12 + 100e-12 * np.arange(len(rows))
+    nearest = [np.argmin(abs(wave[:, 0] - instant)) for instant in instants]
+    assert wave[nearest, 1] == pytest.approx(rows[:, 2], abs=1e-6)
+    # between the instants the taps still move, so the waveform is not the samples held
+    middle = [np.argmin(abs(wave[:, 0] - instant - 30e-12)) for instant in instants[5:]]
+    assert np.max(abs(wave[middle, 1] - rows[5:, 2])) > 1e-3
 
 
 def test_garbled_parameter_file_fails(binary, tmp_path):
