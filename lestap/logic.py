@@ -21,6 +21,7 @@ DATA_STATE = 9                  # the sequencer waits for data
 NO_SIGNAL, PERIOD = 1, 5        # status codes
 RESIDUAL_MV = 2.5
 PULSE_POSITIONS = ["m1"] + [str(k) for k in range(9)]   # PULSE_H read-out, k = -1..8
+DAC_CODES = 31                  # threshold DAC magnitude
 SAME_WEIGHT = 3                 # codes between start phases that still count as the same tap
 # Start phases for the 0.45 UI window: the upward scan from the reset code meets the window at
 # once (near) or after about 16 codes, the window having just passed the reset code (far)
@@ -117,7 +118,7 @@ class Case:
 
 
 TRAINED = ("locked", "prbs_errors", "model_bit_errors", "model_position_a", "model_position_b", "model_weight_a",
-           "model_weight_b", "threshold_step_mv")
+           "model_weight_b", "threshold_step_mv", "vdc_summer_mv")
 ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
           "seconds")
 
@@ -149,12 +150,25 @@ def check_training(figures, reasons, residuals):
     if figures["model_bit_errors"]:
         reasons.append(f"{figures['model_bit_errors']:.0f} decisions differ from the bits sent")
 
-    # The logic's pulse read-out against the model's own h[k] at the sweep's sampling instant
+    # The logic's pulse read-out against the model's own h[k] at the sweep's sampling instant.
+    # A level beyond the threshold DAC has no crossing; within half a code of its end either
+    # answer is taken.
+    step = figures["threshold_step_mv"]
     for k in PULSE_POSITIONS:
-        measured, expected = figures.get(f"pulse_h{k}_mv"), figures.get(f"sweep_h{k}_mv")
-        if measured is None or expected is None:
+        names = (f"pulse_h{k}_found", f"pulse_h{k}_mv", f"sweep_h{k}_mv")
+        if any(name not in figures for name in names):
             reasons.append(f"no pulse read-out at k = {k}")
-        elif abs(measured - expected) > 0.5 * figures["threshold_step_mv"]:
+            continue
+        found, measured, expected = (figures[name] for name in names)
+        level = 2 * expected - figures["vdc_summer_mv"]
+        if abs(level) >= (DAC_CODES + 0.5) * step:
+            if found:
+                reasons.append(f"PULSE_H at k = {k} has a crossing, the model's level is {level:+.1f} mV")
+        elif abs(level) > (DAC_CODES - 0.5) * step:
+            pass
+        elif not found:
+            reasons.append(f"PULSE_H at k = {k} has no crossing, the model's level is {level:+.1f} mV")
+        elif abs(measured - expected) > 0.5 * step:
             reasons.append(f"PULSE_H at k = {k} reads {measured:+.2f} mV, the model's h is {expected:+.2f} mV")
 
     if residuals:

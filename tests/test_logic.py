@@ -55,9 +55,10 @@ def trained(**changes):
                "assertion_failures": 0,
                "final_weight_a": -7, "final_weight_b": -5, "model_position_a": 2, "model_position_b": 3,
                "model_weight_a": -7.0, "model_weight_b": -5.0, "residual_a_mv": 0.5, "residual_b_mv": -0.4,
-               "threshold_step_mv": 6.0}
+               "threshold_step_mv": 6.0, "vdc_summer_mv": 100.0}
     for k in logic.PULSE_POSITIONS:
         figures[f"pulse_h{k}_mv"] = figures[f"sweep_h{k}_mv"] = 1.0
+        figures[f"pulse_h{k}_found"] = 1
     figures.update(changes)
     return figures
 
@@ -86,6 +87,16 @@ def test_clean_training_passes():
 def test_training_misses_are_named(changes, reason):
     reasons = checked(Case("nominal", {}, residuals=True), trained(**changes))
     assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_level_beyond_the_dac_needs_no_crossing():
+    # -100 mV baseline and h1 = -45 mV put the level at -190 mV, beyond 31 codes of 6 mV
+    beyond = trained(pulse_h1_found=0, pulse_h1_mv=0.0, sweep_h1_mv=-45.0)
+    assert checked(Case("nominal", {}), beyond) == []
+    inside = trained(pulse_h1_found=0, pulse_h1_mv=0.0, sweep_h1_mv=-30.0)
+    assert "no crossing" in checked(Case("nominal", {}), inside)[0]
+    found = trained(pulse_h1_found=1, pulse_h1_mv=-45.0, sweep_h1_mv=-45.0)
+    assert "has a crossing" in checked(Case("nominal", {}), found)[0]
 
 
 def test_missing_pulse_read_out_is_a_miss():
