@@ -30,9 +30,11 @@ A sample at instant T sums the symbols of the last 48 UI, each weighted by the t
 
 The loop closes as follows. The samples of word w use the interpolator codes that the logic registered at the edge before word w, and the word reaches the logic's ports at the edge after word w. The model therefore adds two words to the logic's own latency. The deserialiser's latency in the chip is not in the model.
 
-A positive frequency offset means a far end faster than the receiver. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
+A positive frequency offset means a far end faster than the receiver. When the offset changes, the far end keeps its phase: the symbol arriving at that moment keeps its time and only later symbols move. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
 
-The model ran at 1.86 to 1.90 million UI a second on one core in the logic bench (all cases together, RTL included), and at 1.29 million UI a second in the stress run, where the table is rebuilt 264 times.
+Besides the logic's PRBS checker, the model compares every data decision of a data run with the symbol whose cursor lies nearest its instant. This count does not depend on the checker's lock, which a burst of errors can drop and restart.
+
+The model ran at 1.84 to 2.21 million UI a second on one core in the logic bench (all cases together, RTL included), and at 1.25 million UI a second in the stress run, where the table is rebuilt 264 times.
 
 ## Assertions
 
@@ -81,17 +83,17 @@ On these parameters V_DC is 99.2 mV at the summer (the lane bench measured 170.2
 
 `signoff sim signoff/lestap.toml logic --corner tt` builds the model into `build/model/logic`, runs every case below one after another on one core, runs the reset test in Icarus and prints `name = number` figures. The row `logic` counts failed cases, `logic_cases` counts cases and `logic_reset` takes `reset_unknown` from the Icarus reset test (`verif/reset_tb.sv` on `rtl/*.sv`). A failed build, a run that crashes or prints a garbled or missing figure, or a reset test without its count exits non-zero. Each case is one run of the binary with its own conditions, and each failed case prints a line naming the case and the reason.
 
-Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker and count zero errors over the next 128,000 bits.
+Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker, and count zero errors over the next 128,000 bits both in the checker and in the model's own comparison. Its pulse read-out (PULSE_H at k = -1 to 8) must lie within half a threshold step of the model's own h[k] at the mean sampling instant of the threshold sweep. A position whose level lies beyond the threshold DAC must read no crossing, and one within half a code of the DAC's end may read either.
 
 | Case | Conditions | Passes when |
 |---|---|---|
-| prbs_0ppm | 0 ppm, then 64 phase steps of +-0.4 UI for the latency | trained, no errors, both residuals within +-2.5 mV |
-| start_S_P | start phase S = 0, 8, .. 56 (all 64 under `make logic-all`), P = 0, +200, -200 ppm | trained, no errors; within each offset the same tap positions, and weights within 3 codes of the group's median |
-| vdc_120mv | summer response scaled to V_DC = 120 mV | trained, no errors |
+| prbs_0ppm | 0 ppm, then 64 phase steps of +-0.4 UI for the latency | trained, both residuals within +-2.5 mV |
+| start_S_P | start phase S = 0, 8, .. 56 (all 64 under `make logic-all`), P = 0, +200, -200 ppm | trained; within each offset the same tap positions, and weights within 3 codes of the group's median |
+| vdc_120mv | summer response scaled to V_DC = 120 mV | trained |
 | vdc_180mv | V_DC = 180 mV | training fails with a status code and both taps at zero |
 | vdc_200mv | V_DC = 200 mV, beyond the threshold DAC's 185.8 mV | as vdc_180mv |
-| window_0.45ui | the training '1' lowered until the isolated pulse's '1' window is 0.45 UI | trained, no errors |
-| window_0.45ui_P_near, \_far | the same at +200 and -200 ppm, the window just above the reset code (near) or just below it, so the upward scan travels about 16 codes (far) | trained, no errors |
+| window_0.45ui | the training '1' lowered until the isolated pulse's '1' window is 0.45 UI (0.46 UI on the model's 1 ps grid) | trained |
+| window_0.45ui_P_near, \_far | the same at +200 and -200 ppm, the window just above the reset code (near) or just below it, so the upward scan travels about 16 codes (far) | trained |
 | override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
 | no_signal | no signal | status 1 (no signal), taps zero |
 | wrong_period | pulse every 64 UI | status 5 (period), taps zero |
@@ -102,59 +104,70 @@ The bench also prints the model's loop latency, the limit cycle, the UI simulate
 
 ## Results
 
-The RTL under test is commit 4703803 (sequencer, pulse tracker and sweep, tap choice, LMS and training means). All figures are from the model on the nominal parameters.
+All figures below are from the model on the nominal parameters, with the RTL as of project commit 8a96ebd (the logic's last change there is the registered votes and pipelined LMS). Each run was made in a clean export of that commit, on one core.
 
-`signoff sim signoff/lestap.toml logic --corner tt`, 8 start phases at each offset:
+`python3 -m lestap.logic`, the bench as CI runs it (8 start phases at each offset):
 
 | Figure | Value |
 |---|---|
 | cases | 36 |
-| failed cases | 5 |
+| failed cases | 2 |
 | reset_unknown (Icarus) | 0 |
-| UI simulated | 27.2 million |
-| model speed | 1.90 million UI a second |
-| loop latency, model included | 4 words (2 of them the model's) |
+| UI simulated | 28.6 million |
+| model speed | 2.16 million UI a second |
+| loop latency, model included | 5 words (2 of them the model's) |
 | limit cycle at 0 ppm | +-3.0 codes |
-| residuals, prbs_0ppm | -0.05 and -0.48 mV |
-| residuals, override_mission | -0.08 and -0.36 mV |
-| bench time after the build | 15.2 s |
+| residuals, prbs_0ppm | -0.09 and -0.72 mV |
+| residuals, override_mission | -0.09 and -0.66 mV |
+| bench time after the build | 14.1 s |
 
-The nominal case trained in 9,749 words (624,000 UI) to taps at k = 2 and 3 with mean weights -6.8 and -6.0 codes and a threshold of 11.5 codes, the data code at 8.78. The model's pulse response at that instant is h[-1] = 0.0, h0 = 85.8, h1 = -17.4, h2 = 5.8, h3 = 4.3, h4 = 3.4 and h5 = 1.5 mV. The override case started mission mode from weights +5 and -18 and came back to -7.0 and -5.4.
+The mean code path after the latency steps was -0.06, -0.08, -0.06, 0.45, 1.41 and 2.38 codes over words 1 to 6, so the first move falls in word 4 in about half of the steps and in word 5 in the rest. The logic's note gives its own part as 2 words, from its latency test, which we did not run.
+
+The nominal case trained in 9,769 words (625,000 UI) to taps at k = 2 and 3 with mean weights -7.0 and -5.9 codes and a threshold of 11.4 codes, the data code at 8.81. The model's pulse response at that instant is h[-1] = 0.0, h0 = 85.8, h1 = -17.4, h2 = 5.8, h3 = 4.3, h4 = 3.4 and h5 = 1.5 mV, and the logic's read-out agreed within half a threshold step at every position. The override case started mission mode from weights +5 and -18 and came back to -7.0 and -5.7.
 
 The failed cases:
-- start_0, 8, 32 and 40 at -200 ppm end in status 3 (no lock). In start_0 the data code runs away downward at about 0.7 code a word through the 4,096 words of the lock state, while the far end drifts upward by 0.41 code a word.
-- vdc_180mv trains (taps -13 and -10, no PRBS errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
+- start_0_-200ppm ends in status 3 (no lock). Its trace (`+trace=1`) shows the data code running away downward at about 0.72 code a word through the 4,096 words of the lock state, while the far end drifts upward by 0.41 code a word. With noise seed 1 in place of the case's seed 100, the same start phase locks and reaches the sweep.
+- vdc_180mv trains (taps -13 and -10, no errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
 
-`make logic-all`, every start phase at each offset, same RTL and parameters: 204 cases, 26 failed, 143.5 million UI in 82 s. Every start phase at 0 and +200 ppm trained with the same tap positions and weights within 3 codes. At -200 ppm, 25 of the 64 start phases ended in status 3 (S = 0, 1, 2, 7, 8, 11, 13, 14, 22, 27, 28, 29, 32, 33, 34, 36, 40, 42, 43, 44, 46, 53, 59, 60, 61). vdc_180mv failed as above.
+`make logic-all`, every start phase at each offset, same commit: 204 cases, 21 failed, 146 million UI in 70 s. Every start phase at 0 and +200 ppm trained with the same tap positions and weights within 3 codes. At -200 ppm, 20 of the 64 start phases ended in status 3 (S = 0, 1, 2, 3, 5, 9, 21, 23, 26, 28, 29, 31, 34, 36, 37, 38, 41, 55, 57, 62). vdc_180mv failed as above. With the RTL of commit 4703803 the same target failed 26 cases, 25 of them start phases at -200 ppm.
 
 ## Boost code
 
-`make model-boost` trains at each boost code on both stages (start phase 0, 0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits:
+`make model-boost` trains at each boost code on both stages (start phase 0, 0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits (commit 527477f, the same RTL):
 
 | Boost | '1' window of the training pulse | Result |
 |---|---|---|
 | 0, 1 | none, the pulse never crosses zero | status 2 (no window) |
 | 2 | 0.29 UI | status 5 (period) |
-| 3 | 0.61 UI | 97.4 mV |
-| 4 | 0.75 UI | 114.0 mV |
-| 5 | 0.85 UI | 117.7 mV |
-| 6 | 0.90 UI | 121.4 mV |
+| 3 | 0.61 UI | 97.5 mV |
+| 4 | 0.75 UI | 113.3 mV |
+| 5 | 0.85 UI | 117.6 mV |
+| 6 | 0.90 UI | 121.1 mV |
 | 7 | 0.94 UI | status 4 (wide window) |
 
-Code 6 gives the largest eye from start phase 0, but the logic bench run at code 6 failed 15 of 36 cases: 12 start phases ended in status 4 (the '1' window is wider than the logic's 28-code window scan), and two start phases and the near 0.45 UI window case at -200 ppm in status 3. The cases therefore run at code 5. At code 7, the lane's code today, the nominal model cannot train at all. Choosing the boost code by the trained eye alone (lane review L9) needs the condition that the code trains from every start phase.
+Code 6 gives the largest eye from start phase 0, but the bench's cases run at code 6 failed 17 of 36: 14 ended in status 4 (the '1' window is wider than the logic's 28-code window scan) and 3 start phases at -200 ppm in status 3. The cases therefore run at code 5. At code 7, the lane's code today, the nominal model cannot train at all. Choosing the boost code by the trained eye alone (lane review L9) needs the condition that the code trains from every start phase.
 
 ## Stress run
 
-`make model-stress` (`python3 -m lestap.model stress FILE`) trains at -20 C and +200 ppm, then runs 2,000,000 bits while the temperature ramps to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used.
+`make model-stress` (`python3 -m lestap.model stress FILE`) trains at -20 C and +200 ppm, then runs 2,000,000 bits while the temperature ramps to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
 
-On the nominal file, which has no coefficients, so only the offset sweep moves anything: 0 errors in 2,000,000 bits, still locked at the end, residuals +1.81 and -0.83 mV over the last 256 words, 1.29 million UI a second. We did not add a `model` bench to the sign-off configuration, because the row is meant to run on parameters from transistor benches at each corner, which do not exist yet.
+Runs at commit 527477f:
+
+| Parameter file | Bits | Errors (model) | Errors (checker) | Words out of lock | Residuals |
+|---|---|---|---|---|---|
+| nominal, no coefficients, so only the offset moves | 2,000,000 | 0 | 0 | 0 | -0.05, -0.54 mV |
+| nominal with made-up coefficients on ctle.5.gain, summer.gain, clock.insertion and tap.gain, to exercise the path | 2,000,000 | 0 | 0 | 0 | -0.13, -0.52 mV |
+
+Before commit 527477f a change of offset moved every symbol by its index times the change of UI, so the sweep drove a wrong phase. The first stress runs on the nominal file still reported 0 or 71 errors, depending on the seed, because the figure came from the logic's checker, which counts from each new lock. With the model counting its own errors, the same faulty sweep gave 7,792 errors from -100 ppm on. Both faults are fixed, and the runs above are made with the fixes.
+
+We did not add a `model` bench to the sign-off configuration, because the row is meant to run on parameters from transistor benches at each corner, which do not exist yet.
 
 ## Waveform for the agreement row
 
-`python3 -m lestap.model wave FILE --boost B --code C --tap-a K W --tap-b K W --first F --bits N --samples FILE --wave FILE` writes the summer over bits F to F + N - 1 of `lestap.measure.prbs7` with the codes frozen and noise and RJ off. The samples file holds, for each bit, its index, the bit sent, the summer at the data instant nearest its cursor and the decision. The waveform file holds the summer at 1 ps steps from the first bit's launch, the taps stepping clk_to_q after each CKD edge with the settling that tap.settled implies. The eye height at the data instant is printed. A known-answer test (a 100 mV rectangle, flat filters, summer gain 2 and one tap) checks every sample to 1 uV. The launch time of the model's first bit and that of the lane's transmitter still have to be related through clock.insertion and delay.pad_to_summer from transistor runs.
+`python3 -m lestap.model wave FILE --boost B --code C --tap-a K W --tap-b K W --first F --bits N --samples FILE --wave FILE` writes the summer over bits F to F + N - 1 of `lestap.measure.prbs7` with the codes frozen and noise and RJ off. The samples file holds, for each bit, its index, the bit sent, the summer at the data instant nearest its cursor and the decision. The waveform file holds the summer at 1 ps steps from the first bit's launch, the taps stepping clk_to_q after each CKD edge with the settling that tap.settled implies. The eye height at the data instant is printed. A known-answer test (a 100 mV rectangle, 100 GHz filters, summer gain 2 and one tap) checks every sample to 1 uV, and a second one checks that the waveform meets the samples at the sampling instants with a tap that settles 90 % and a 17 ps clock-to-Q. The launch time of the model's first bit and that of the lane's transmitter still have to be related through clock.insertion and delay.pad_to_summer from transistor runs.
 
 ## Not done
 
 - No `model` bench, jitter tolerance estimate or AMI library yet.
-- The PULSE_H read-out is printed by each case but not checked against the model's own pulse response.
 - The nominal CTLE poles are assumed, and clock insertion and sampler offset are zero.
+- No test yet holds the model's frequency offset to a known answer; the stress run's code path (down by 7,200 codes to 0 ppm and back) shows the sweep's phase.
