@@ -319,10 +319,20 @@ module lestap_model import model_pkg::*; ;
     started_seconds = model_seconds();
     started_words = words;
 
-    // Model speed alone: PRBS7 into the logic with training not started
+    // Model speed alone: PRBS7 into the logic with training not started, so the codes stay
+    // put. The offset may change halfway (+ppm_second), and the sampling instant against
+    // the cursor is printed at the start, halfway and at the end.
     if (mode == "speed") begin
+      int half;
       pattern = PRBS;
-      repeat ($rtoi(model_plusarg("speed_words", 50000))) @(negedge clk);
+      half = $rtoi(model_plusarg("speed_words", 50000)) / 2;
+      @(negedge clk);
+      $display("offset_start_ui = %.5f", front.sampling_offset / front.ui);
+      repeat (half) @(negedge clk);
+      $display("offset_middle_ui = %.5f", front.sampling_offset / front.ui);
+      ppm = model_plusarg("ppm_second", ppm);
+      repeat (half) @(negedge clk);
+      $display("offset_end_ui = %.5f", front.sampling_offset / front.ui);
       $display("speed_ui = %0d", (words - started_words) * WORD);
       $display("speed_seconds = %.3f", model_seconds() - started_seconds);
       $display("ui_per_second = %.0f", (words - started_words) * WORD / (model_seconds() - started_seconds));

@@ -1,4 +1,3 @@
-// Parameter file, plusargs, coefficients and wall clock for the real-number model.
 #include <chrono>
 #include <cmath>
 #include <cstdio>

@@ -83,6 +83,28 @@ def test_waveform_meets_the_samples_at_the_sampling_instants(binary, tmp_path):
     assert np.max(abs(wave[middle, 1] - rows[5:, 2])) > 1e-3
 
 
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_frequency_offset_moves_the_sampling_instant_and_keeps_its_phase(binary, tmp_path, ppm):
+    # A far end faster by ppm sends each symbol ppm * 1e-6 UI earlier than the last, so over
+    # 20 words (1280 UI) the sampling instant moves 0.256 UI later against the cursor. The
+    # opposite offset, set after the middle print, holds from the middle of the next word
+    # on, so it runs for one word fewer than the first and leaves two words of drift.
+    parameters = known_parameters(tmp_path / "known.txt")
+    figures, _ = logic.run_model(binary, {"params": parameters, "mode": "speed", "speed_words": 40, "ppm": ppm,
+                                          "ppm_second": -ppm, "boost": 0},
+                                 required=("offset_start_ui", "offset_middle_ui", "offset_end_ui", "done"))
+    def drift(offset, words):
+        return words * 64 * (1 - 1 / (1 + offset * 1e-6))
+
+    def wrapped(value):
+        return (value + 0.5) % 1.0 - 0.5
+
+    moved = figures["offset_middle_ui"] - figures["offset_start_ui"]
+    assert wrapped(moved) == pytest.approx(drift(ppm, 20), abs=1e-3)
+    back = figures["offset_end_ui"] - figures["offset_start_ui"]
+    assert wrapped(back) == pytest.approx(drift(ppm, 21) + drift(-ppm, 19), abs=1e-3)
+
+
 def test_garbled_parameter_file_fails(binary, tmp_path):
     parameters = known_parameters(tmp_path / "known.txt")
     parameters.write_text(parameters.read_text().replace("tap.gain 1e-3", "tap.gain 1e-3x"))

@@ -30,7 +30,7 @@ A sample at instant T sums the symbols of the last 48 UI, each weighted by the t
 
 The loop closes as follows. The samples of word w use the interpolator codes that the logic registered at the edge before word w, and the word reaches the logic's ports at the edge after word w. The model therefore adds two words to the logic's own latency. The deserialiser's latency in the chip is not in the model.
 
-A positive frequency offset means a far end faster than the receiver. When the offset changes, the far end keeps its phase: the symbol arriving at that moment keeps its time and only later symbols move. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
+A positive frequency offset means a far end faster than the receiver. When the offset changes, the far end keeps its phase: the symbol at the middle of the first word computed with the new offset keeps its time and only later symbols move. A test holds both to a known answer, with the codes standing still: 20 words at +-200 ppm move the sampling instant 0.256 UI against the cursor, and the opposite offset brings it back. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
 
 Besides the logic's PRBS checker, the model compares every data decision of a data run with the symbol whose cursor lies nearest its instant. This count does not depend on the checker's lock, which a burst of errors can drop and restart.
 
@@ -170,4 +170,3 @@ We did not add a `model` bench to the sign-off configuration, because the row is
 
 - No `model` bench, jitter tolerance estimate or AMI library yet.
 - The nominal CTLE poles are assumed, and clock insertion and sampler offset are zero.
-- No test yet holds the model's frequency offset to a known answer; the stress run's code path (down by 7,200 codes to 0 ppm and back) shows the sweep's phase.
