@@ -393,16 +393,16 @@ module front_end import model_pkg::*; (
   // with the settling that the settled fraction implies.
   function automatic real frozen_eye(real code, int tap_a, real tap_a_weight, int tap_b, real tap_b_weight,
                                      int first_bit, int bits, string sample_path, string wave_path, real wave_step);
-    int         lead, handle, code_low;
+    int         preamble, handle, code_low;
     real        prbs[127], stretch[], decided[], phase, value, lowest_one, highest_zero, tau;
     logic [6:0] state;
     state = 7'h7F;
     foreach (prbs[i]) prbs[i] = prbs7_next(state) ? 1.0 : -1.0;
 
-    lead = SPAN + TAIL + 8;
-    stretch = new[lead + bits];
-    foreach (stretch[j]) stretch[j] = prbs[((first_bit + j - lead) % 127 + 127) % 127];
-    decided = new[lead + bits];
+    preamble = SPAN + TAIL + 8;
+    stretch = new[preamble + bits];
+    foreach (stretch[j]) stretch[j] = prbs[((first_bit + j - preamble) % 127 + 127) % 127];
+    decided = new[preamble + bits];
 
     code_low = $rtoi($floor(code));
     phase = phase_of(code_low) + (code - code_low) * (phase_of(code_low + 1) - phase_of(code_low)) + insertion;
@@ -410,8 +410,8 @@ module front_end import model_pkg::*; (
     lowest_one = 1e9;
     highest_zero = -1e9;
     if (sample_path != "") handle = $fopen(sample_path, "w");
-    for (int j = 0; j < lead + bits; j++) begin
-      value = frozen_summer((j - lead) * ui + phase, stretch, lead);
+    for (int j = 0; j < preamble + bits; j++) begin
+      value = frozen_summer((j - preamble) * ui + phase, stretch, preamble);
       for (int k = 2; k <= 5; k++) begin
         real weight;
         weight = (k == tap_a ? tap_a_weight : 0.0) + (k == tap_b ? tap_b_weight : 0.0);
@@ -419,11 +419,11 @@ module front_end import model_pkg::*; (
           value += tap_gain * weight * (tap_settled * decided[j - k] + (1.0 - tap_settled) * decided[j - k - 1]);
       end
       decided[j] = value - offset > 0.0 ? 1.0 : -1.0;
-      if (j >= lead) begin
+      if (j >= preamble) begin
         if (stretch[j] > 0.0 && value < lowest_one) lowest_one = value;
         if (stretch[j] < 0.0 && value > highest_zero) highest_zero = value;
         if (sample_path != "")
-          $fwrite(handle, "%0d %0d %.6e %0d\n", first_bit + j - lead, stretch[j] > 0.0, value, decided[j] > 0.0);
+          $fwrite(handle, "%0d %0d %.6e %0d\n", first_bit + j - preamble, stretch[j] > 0.0, value, decided[j] > 0.0);
       end
     end
     if (sample_path != "") $fclose(handle);
@@ -441,12 +441,12 @@ module front_end import model_pkg::*; (
           n--;
           since += ui;
         end
-        value = frozen_summer(t, stretch, lead);
+        value = frozen_summer(t, stretch, preamble);
         for (int k = 2; k <= 5; k++) begin
           real weight, old_level, new_level;
           weight = (k == tap_a ? tap_a_weight : 0.0) + (k == tap_b ? tap_b_weight : 0.0);
-          new_level = decided[lead + n - k];
-          old_level = decided[lead + n - k - 1];
+          new_level = decided[preamble + n - k];
+          old_level = decided[preamble + n - k - 1];
           value += tap_gain * weight * (new_level + (old_level - new_level) * $exp(-since / tau));
         end
         $fwrite(handle, "%.6e %.6e\n", t, value);
@@ -456,10 +456,10 @@ module front_end import model_pkg::*; (
     return lowest_one - highest_zero;
   endfunction
 
-  function automatic real frozen_summer(real instant, const ref real stretch[], input int lead);
+  function automatic real frozen_summer(real instant, const ref real stretch[], input int preamble);
     real u, phase, value, mean;
     longint j;
-    u = instant - origin - first * step + lead * ui;
+    u = instant - origin - first * step + preamble * ui;
     j = longint'($floor(u / ui));
     phase = u - j * ui;
     mean = 0.0;
