@@ -34,7 +34,7 @@ A positive frequency offset means a far end faster than the receiver. When the o
 
 Besides the logic's PRBS checker, the model compares every data decision of a data run with the symbol whose cursor lies nearest its instant. This count does not depend on the checker's lock, which a burst of errors can drop and restart.
 
-The model ran at 1.84 to 2.21 million UI a second on one core in the logic bench (all cases together, RTL included), and at 1.25 million UI a second in the stress run, where the table is rebuilt 264 times.
+The model ran at 2.16 and 2.21 million UI a second on one core in the recorded logic bench runs below (all cases together, RTL included), and at 1.25 million UI a second in the stress run, where the table is rebuilt 264 times.
 
 ## Assertions
 
@@ -44,10 +44,10 @@ The model ran at 1.84 to 2.21 million UI a second on one core in the logic bench
 | At most one code a word, exactly one unit moved for a code step and none otherwise | `interp_decode` |
 | A sign moves only where its pair carries no unit on one side of the step | `interp_decode` |
 | No unknown bit on boost, tap, threshold and read data | bench |
-| Both taps never on one position while both are non-zero, and no negative zero in tap or threshold codes | bench |
+| The two taps never share a position while either is non-zero, and no tap or threshold code is a negative zero | bench |
 | Boost codes written to the register reach the model | bench |
 
-A failed assertion prints a line beginning `assertion:` and is counted in `assertion_failures`, which fails the case. Verilator simulates two states, so the unknown-bit check only means something in the Icarus reset test, and the bench builds with `--x-initial unique` so that an uninitialised register shows up as a wrong value.
+A failed assertion prints a line beginning `assertion:` and is counted in `assertion_failures`, which fails the case. Verilator simulates two states, so the unknown-bit check cannot fire there. Unknown outputs are the Icarus reset test's job, and the bench builds with `--x-initial unique` so that an uninitialised register shows up as a wrong value.
 
 ## Parameter file
 
