@@ -1,0 +1,190 @@
+# Word-clock logic
+
+The lane's logic runs on the 156.25 MHz word clock, one 64-UI word a cycle. It recovers the sampling phase with a bang-bang CDR that drives both phase interpolators, trains the two floating DFE taps from an isolated-pulse pattern, adapts them and the error threshold by sign-sign LMS, and checks PRBS7 on the data. The top module is `lestap_logic` in `rtl/lestap_logic.sv`, with one module a file:
+
+| Module | Function |
+|---|---|
+| `lestap_logic` | reset synchroniser, input registers, tap and threshold output registers, pulse read-out |
+| `registers` | register file |
+| `sequencer` | training states, time-outs and status |
+| `cdr` | phase detector, loop filter, data and edge codes |
+| `interp_control` | registered thermometer and sign controls of one interpolator |
+| `pulse_tracker` | position of the training pulse's cursor in each word |
+| `pulse_sweep` | threshold sweep and pulse levels |
+| `tap_choice` | tap positions and starting weights |
+| `lms`, `lms_counter` | sign-sign LMS of both taps and the threshold |
+| `training_mean` | means over 256 words of training |
+| `prbs_checker` | PRBS7 lock and error count |
+| `popcount` | balanced count of ones, used by the detector, LMS, checker and sequencer |
+
+Every flip-flop has an asynchronous reset. `rst_n` is asserted asynchronously and released through two flip-flops, so the logic leaves reset on the second clock edge after `rst_n` rises. The gearbox to the 64-bit word is not part of this logic yet.
+
+## CDR
+
+The phase detector looks at each transition between `data_word[i]` and `data_word[i+1]` and at `edge_word[i]` between them. An edge sample equal to the new bit means the clock is late, and the code moves down. Early and late counts are compared in each 32-bit half-word, so a word gives two votes of -1, 0 or +1. In pulse mode and in LMS training only rising transitions vote. In mission mode both do.
+
+| Loop quantity | Value |
+|---|---|
+| Proportional step | 1/2 code a half-word vote |
+| Integral step | 1/256 code a word for each vote |
+| Integral limit | 1/2 code a word (244 ppm), so it holds the 0.41 code a word of 200 ppm |
+| Accumulator | 10 fractional bits, at most one code step a word, excess dropped |
+| Loop latency | 2 words |
+
+The loop latency is counted from the clock period in which a word is on `data_word` and `edge_word` to the clock edge that changes the interpolator controls. The phase detector works on the words as they arrive and its two votes are registered at the first edge, in place of the word. The loop filter and the new codes then feed the control registers at the second edge. The deserialiser and gearbox latency comes on top, and the gearbox must drive `data_word` and `edge_word` from registers because the detector's counts take most of a word. `verif/latency_tb.sv` measures the logic's part (`loop_latency_words = 2`).
+
+Both interpolators move with the loop. The sequencer sets a spacing s, the edge code less the data code modulo 64, and one of the two codes closes any difference by one code a word in words where the loop leaves it free. We take `edge_word[i]` to be sampled s codes after `data_word[i]` for every s from 1 to 31, which gives the contract's half UI at s = 16. The data sample then sits 32 - s codes after the edge sample that precedes it. Note that a bit's index in the word follows the recovered clock: as the code keeps moving in one direction, the sampling instants move with it continuously through the wrap from 63 to 0.
+
+Each interpolator's controls are registered straight from `interp_controls(c)` of the code the loop moves to, so a code step turns exactly one thermometer unit on or off. Signs change only on the four steps into codes 16, 32, 48 and 0 and back. On such a step upwards the unit that empties one pair moves and that pair's sign flips on the same clock edge, and on the step back the sign returns with the unit that refills the pair. At the boundary code itself the flipped sign carries no unit.
+
+## Training
+
+Training starts on a rising edge of CONTROL bit 0, from any state, and runs through the states below. Every state except IDLE, MISSION and FAILED has a time-out, counted in words from its entry.
+
+| State | Name | Action | Next | Failure |
+|---|---|---|---|---|
+| 0 | IDLE | after reset, loop stopped, taps zero | 1 on start | none |
+| 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
+| 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
+| 3 | LOCK | rising-edge votes, data sample 4 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
+| 4 | WINDOW | data steps one code later against the locked edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge | NO_WINDOW if the first step fails, WIDE_WINDOW at 28 codes, TIMEOUT after 1024 words |
+| 5 | PLACE | data moves back to half the window | 6, 8 words after arriving | TIMEOUT after 1024 words |
+| 6 | CURSOR | the first word with exactly one '1' gives the cursor, the next 64 words are checked against a 65-UI period | 7 with at most 2 words off | PERIOD with more, or with no single '1' in 256 words |
+| 7 | SWEEP | threshold -31 to +31, pulse levels | 8 | TIMEOUT if one code takes 160 words, PERIOD if the cursor is lost |
+| 8 | CHOOSE | waits 6 words for the registered choice, checks the levels, loads taps and threshold | 9 | NO_BASELINE, NO_CURSOR, NO_TAP_LEVEL |
+| 9 | DATA | pulse-mode loop keeps running, waits for data | 10 after 4 words in a row with 16 or more ones | NO_DATA after 65535 words |
+| 10 | SPACING | votes stopped (the integral keeps the frequency), edge moved to data + 16 | 11, 4 words after arriving | TIMEOUT after 1024 words |
+| 11 | TRAIN | LMS with training mu, rising-edge votes | 12 after 4096 words, trained set | none |
+| 12 | MISSION | LMS with mission mu, both edges vote | stays | none |
+| 13 | FAILED | taps and threshold zero, loop keeps running with rising-edge votes at the spacing it had | 1 on start | none |
+
+| Status | Name | Meaning |
+|---|---|---|
+| 0 | OK | training running or done |
+| 1 | NO_SIGNAL | the summer never rested below the signal threshold |
+| 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
+| 3 | NO_LOCK | the rising-edge loop did not settle |
+| 4 | WIDE_WINDOW | the '1' window reached 28 codes |
+| 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep |
+| 6 | NO_BASELINE | the baseline position has no 50 % crossing inside the threshold DAC |
+| 7 | NO_CURSOR | the cursor has no 50 % crossing |
+| 8 | NO_TAP_LEVEL | a position from 2 to 5 has no 50 % crossing |
+| 9 | NO_DATA | no PRBS arrived after training |
+| 10 | TIMEOUT | a state ran out of time |
+
+Notes on the sequence:
+- The signal detector relies on the training pattern's baseline. Between pulses the summer rests at -V_DC, well under -4 codes (-20 mV), while an idle line leaves it near zero.
+- The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 4 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
+- The window is measured against the locked edge. Votes stop when the data sample leaves the '1', for a few words at the end of the measurement, and the integral holds the phase meanwhile.
+- Taps and threshold start from the pulse response in CHOOSE and are applied from then on. The 16-code spacing is restored only once data has arrived, so the pulse-mode loop holds the phase while it waits.
+- A rising edge of start clears the status, the trained flag, the taps, the pulse levels and the means. A failure clears only the taps and the threshold, so the pulse levels can still be read.
+
+## Pulse response
+
+The tracker follows the cursor (the data '1' of each pulse) from word to word. Its index moves up by one each word and skips one word in 65. The error sampler sees even bits only, so each position relative to the cursor is seen on every other pulse. At each threshold code the sweep waits 4 words and then counts until each position has 32 observations, which takes about 64 pulses. Positions -1 to 8 and a baseline position 32 UI after the cursor are counted.
+
+Because each code has exactly 32 observations of each position, the number of '1's over the whole sweep is 32 times the sum of the fractions above each code. For a spread that is symmetric about the level (noise), the 50 % point is then -31.5 + total / 32 codes. We use this as the level, since it resolves 1/32 code where the first code under 50 % resolves one. A position has a crossing when its fraction is at least 50 % at -31 and falls under 50 % at a later code. Then h[k] = (level[k] - baseline) / 2.
+
+The sweep takes 63 codes of about 70 words, some 4400 words (28 µs).
+
+## Tap choice
+
+A position k from 2 to 5 is a candidate when 2 |h[k]| / threshold_step > REFERENCE. Tap A takes the candidate with the largest |h[k]| and tap B the next, with ties going to the lower k. The choice is computed in registered steps (heights, sizes, positions, two halves of the product, weights) and is ready 6 words after the sweep ends. A tap without a candidate keeps weight zero and is not adapted. The starting weight is w = -h[k] / tap_gain, rounded and held to ±31 codes, which is -h[k] in threshold codes times the ratio threshold_step / tap_gain. TAP_RATIO holds that ratio times 16, and its reset value of 94 stands for 5.0 mV / 0.85 mV. The starting threshold is h[-1] + h[0] + h[1], the expected summer level for the LMS pattern below.
+
+## LMS
+
+Each error bit `error_word[j]` belongs to data bit n = 2j. It updates the taps and the threshold only when d[n-1], d[n] and d[n+1] are all '1', so the ISI of the untapped positions ±1 is the same in every update. An error bit of 1 means the summer was above the threshold. With a[m] = +1 for a decided '1' and -1 for a '0', and sgn(err) = +1 when the summer was below the threshold:
+
+- tap weight: w += mu · sgn(err) · a[n-k]
+- threshold: t -= mu · sgn(err)
+
+The updates of one word are summed (-32 to +32) and added at once. The marks, the sums and the shifted steps are registered in turn, so a counter moves on the fifth clock edge after its error bits arrive, which is of no consequence at these step sizes. Each counter has 15 fractional bits and saturates at ±31 codes, and its code is the counter rounded to the nearest integer. MU gives the step as a right shift, 2^-mu code an update: training mu in [3:0] (reset 6) and mission mu in [7:4] (reset 10). CONTROL bit 1 (hold) freezes all three counters. While CONTROL bit 2 (override) is set, the counters are loaded with the OVERRIDE values and positions every word, the sequencer goes to MISSION, and on release the LMS continues from those values with mission mu.
+
+## Means for the transistor lane
+
+During TRAIN the data code, both weights and the threshold are summed over blocks of 256 words that start with the state, and each register is written at the end of its block. TRAIN lasts a whole number of blocks, so after training the registers hold the means over the last 256 words of training, and they keep them until the next start. The code wraps at 64, so its mean is formed from offsets to the first code of the block and read modulo 64. Under a frequency offset the code keeps moving (0.41 code a word at 200 ppm), and the mean is then the code near the middle of the last block.
+
+## PRBS7 checker
+
+Unlocked, each bit is predicted from the received bits 6 and 7 UI before it (x^7 + x^6 + 1). Four error-free, non-zero words in a row lock the checker, which then runs its own generator, so every wrong bit counts once. The mismatches are registered and counted a word later, and the lock and count act on them a word after that. PRBS_ERRORS counts wrong bits from the lock on and saturates at 65535. Four words in a row with more than 8 errors drop the lock.
+
+## Registers
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0 | [0] start, [1] hold, [2] override |
+| 1 | BOOST | rw | 0x3F | [2:0] stage 1, [5:3] stage 2 |
+| 2 | REFERENCE | rw | 0 | [4:0] tap choice reference, threshold codes |
+| 3 | MU | rw | 0xA6 | [3:0] training mu, [7:4] mission mu |
+| 4 | OVERRIDE_A | rw | 0 | [1:0] k - 2, [13:8] signed weight |
+| 5 | OVERRIDE_B | rw | 0x0001 | as OVERRIDE_A |
+| 6 | OVERRIDE_TH | rw | 0 | [5:0] signed threshold code |
+| 7 | TAP_RATIO | rw | 94 | [7:0] threshold_step / tap_gain x 16, unsigned |
+| 8 | STATUS | ro | 0 | [3:0] state, [7:4] status, [8] PRBS lock, [9] trained |
+| 9 | PRBS_ERRORS | ro | 0 | wrong bits since lock, saturating |
+| A | MEAN_CODE | ro | 0 | [11:0] mean data code x 64 |
+| B | MEAN_TAP_A | ro | 0 | [13:12] k - 2, [11:0] signed mean weight x 16 |
+| C | MEAN_TAP_B | ro | 0 | as MEAN_TAP_A |
+| D | MEAN_THRESHOLD | ro | 0 | signed mean threshold code x 16 |
+| E | PULSE_H | ro | see below | [15] crossing found, [11:0] signed |
+| F | PULSE_SELECT | rw | 0 | [3:0] read-out index |
+
+PULSE_H reads 2 h[k] in threshold codes x 32 (so h[k] x 64) for PULSE_SELECT 0 to 8 (position k) and 15 (position -1), and the baseline level in threshold codes x 32 for 9. Indices 10 to 14 read zero. After reset and after each start, the heights read zero and the baseline reads -31.5 codes (0x0C10) until a sweep has run. The trained flag is set at the end of TRAIN, when the means are final. Writes to bits that no field uses are dropped.
+
+## Parameters
+
+| Parameter | Default | Use |
+|---|---|---|
+| SIGNAL_WORDS | 16384 | time-out of SIGNAL |
+| DATA_WORDS | 65535 | time-out of DATA |
+| TRAIN_WORDS | 4096 | length of TRAIN, a multiple of 256 |
+| SIGNAL_LEVEL | -4 | threshold code during SIGNAL |
+
+A bench may shorten the two waits. The rest of the timing is fixed in the sequencer.
+
+## Timing
+
+Words from start in the directed run at 0 ppm below, with PRBS sent 40 words after the logic reached DATA:
+
+| State | Words |
+|---|---|
+| SIGNAL | 29 |
+| SCAN | 1 (16 in the run that starts half a UI from the pulse) |
+| LOCK | 768 |
+| WINDOW | 153 |
+| PLACE | 18 |
+| CURSOR | 65 |
+| SWEEP | 4411 |
+| CHOOSE | 7 |
+| DATA | 46 |
+| SPACING | 14 |
+| TRAIN | 4096 |
+| start to MISSION | 9608 (614,912 UI) |
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| Lint | `verilator --lint-only -Wall rtl/*.sv --top-module lestap_logic` | no warnings |
+| Reset | `iverilog -g2012 rtl/*.sv verif/reset_tb.sv`, then `vvp` | `reset_unknown = 0` |
+| Loop latency | `iverilog -g2012 rtl/*.sv verif/latency_tb.sv`, then `vvp` | `loop_latency_words = 2` |
+| PRBS checker | `iverilog -g2012 rtl/popcount.sv rtl/prbs_checker.sv verif/prbs_tb.sv`, then `vvp` | `prbs_failures = 0` |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 13958 cells, 1417 of them flip-flops, no latches |
+| Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14592 cells, 189,004 µm², longest path 5.70 ns against 6.08 ns |
+
+The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
+
+`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes:
+
+| Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | Window, placement | PRBS |
+|---|---|---|---|---|---|
+| `+words=14000` | MISSION at word 9608 | k = 3 -7.69, k = 2 -7.75 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9620 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9610 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+gain=2.8 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5467 | zero | zero | 14 to 15 codes | none sent |
+| `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9634 | k = 3 -7.75, k = 2 -7.69 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+ppm=-200 +delay=0.5 +seed=7` | MISSION at word 9627 | k = 3 -7.75, k = 2 -7.69 | 9.81 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+gain=0 +words=17000 +seed=5` (no signal) | FAILED, NO_SIGNAL at word 16385 | zero | zero | none | none sent |
+| `+delay=0.5 +seed=8` (scan from half a UI off the pulse) | MISSION at word 9611, after 16 words of SCAN | k = 3 -7.69, k = 2 -7.75 | 9.88 | 12 to 13 codes, 6 after the edge | locked, 0 errors |
+
+The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. The heights read back through PULSE_H lie within 0.3 threshold code of the pulse at its peak, since the data sample sits near the peak rather than on it. No run moved more than one thermometer unit in a word.
