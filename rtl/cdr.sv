@@ -3,7 +3,7 @@ module cdr #(
   parameter int FRAC_BITS      = 10,  // fraction of a code in the loop
   parameter int PROPORTIONAL   = 512, // 1/2 code a half-word vote
   parameter int INTEGRAL       = 4,   // 1/256 code a word per vote
-  parameter int INTEGRAL_LIMIT = 512  // 1/2 code a word, 244 ppm
+  parameter int INTEGRAL_LIMIT = 768  // 3/4 code a word, 366 ppm
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -17,6 +17,8 @@ module cdr #(
   // sequencer
   input  logic        votes_on,      // votes move the phase
   input  logic        both_edges,    // falling transitions vote too
+  input  logic        pulse_mode,    // one transition a word, which votes twice
+  input  logic        fill_early,    // a word without a rising transition votes early
   input  logic        clear,         // integral and accumulator to zero
   input  logic signed [1:0] slew,    // move both interpolators one code
   input  logic [5:0]  spacing,       // wanted edge code minus data code
@@ -63,6 +65,28 @@ module cdr #(
                              late[half] > early[half] ? -2'sd1 : 2'sd0;
   end
 
+  // The training pulse gives one transition a word, so its vote counts twice to keep the
+  // loop gain of data mode. A locked data sample sits just after the rising crossing, so a
+  // word whose data has lost the '1' is taken as early. Without that vote a loop that
+  // overshoots early at 200 ppm loses the cursor while its integral runs the wrong way.
+  logic              transitions;
+  logic signed [2:0] word_vote_next;
+
+  assign transitions = (early_bits | late_bits) != '0;
+
+  logic signed [2:0] half_sum;
+
+  assign half_sum = 3'(half_vote[0]) + 3'(half_vote[1]);
+
+  always_comb begin
+    if (pulse_mode && !transitions)
+      word_vote_next = fill_early ? 3'sd2 : 3'sd0;
+    else if (pulse_mode)
+      word_vote_next = half_sum > 0 ? 3'sd2 : half_sum < 0 ? -3'sd2 : 3'sd0;
+    else
+      word_vote_next = half_sum;
+  end
+
   // The votes are registered in place of the word, so the loop still moves the
   // controls on the second clock edge after a word arrives.
   logic signed [2:0] word_vote;
@@ -71,7 +95,7 @@ module cdr #(
     if (!rst_n)
       word_vote <= '0;
     else
-      word_vote <= 3'(half_vote[0]) + 3'(half_vote[1]);
+      word_vote <= word_vote_next;
   end
 
   assign vote = votes_on ? word_vote : 3'sd0;

@@ -89,7 +89,7 @@ module lestap_logic #(
   );
 
   // SEQUENCER
-  logic        votes_on, both_edges, loop_clear, move_edge;
+  logic        votes_on, both_edges, pulse_votes, fill_early, loop_clear, move_edge;
   logic signed [1:0] slew;
   logic [5:0]  spacing;
   logic        cursor_search, cursor_track, sweep_enable;
@@ -113,7 +113,7 @@ module lestap_logic #(
     .cursor_found, .cursor_mismatch, .sweep_done, .sweep_timeout,
     .baseline_crossing(crossing[10]), .cursor_crossing(crossing[1]), .tap_crossing(crossing[6:3]),
     .state, .status, .trained,
-    .votes_on, .both_edges, .loop_clear, .slew, .spacing, .move_edge,
+    .votes_on, .both_edges, .pulse_votes, .fill_early, .loop_clear, .slew, .spacing, .move_edge,
     .cursor_search, .cursor_track, .sweep_enable,
     .restart, .lms_clear, .lms_load, .lms_training, .lms_mission, .mean_enable, .threshold_signal
   );
@@ -121,7 +121,7 @@ module lestap_logic #(
   // CDR
   cdr cdr (
     .clk, .rst_n(reset_n), .data_word, .edge_word, .data_last(data_q[63]), .edge_last,
-    .votes_on, .both_edges, .clear(loop_clear), .slew, .spacing, .move_edge,
+    .votes_on, .both_edges, .pulse_mode(pulse_votes), .fill_early, .clear(loop_clear), .slew, .spacing, .move_edge,
     .data_code, .edge_code, .data_step, .vote,
     .data_therm, .data_sign_i, .data_sign_q, .edge_therm, .edge_sign_i, .edge_sign_q
   );

@@ -27,6 +27,8 @@ module sequencer #(
   // CDR
   output logic        votes_on,
   output logic        both_edges,
+  output logic        pulse_votes,     // one transition a word
+  output logic        fill_early,      // a word that lost the cursor votes early
   output logic        loop_clear,
   output logic signed [1:0] slew,
   output logic [5:0]  spacing,
@@ -86,7 +88,7 @@ module sequencer #(
   localparam logic [7:0] CHOICE_WORDS = 8'd6;  // the registered tap choice settles
   localparam int CURSOR_CHECK  = 64;
   localparam logic [4:0] FIRST_OFFSET = 5'd4;  // data after the edge while locking
-  localparam logic [4:0] LAST_OFFSET  = 5'd28;
+  localparam logic [4:0] LAST_OFFSET  = 5'd31;
 
   // WORD FEATURES
   logic       any_one, quiet, busy;
@@ -312,6 +314,8 @@ module sequencer #(
 
   assign votes_on   = pulse_mode || state == TRAIN || state == MISSION;
   assign both_edges = state == MISSION;
+  assign pulse_votes = pulse_mode;
+  assign fill_early  = state == LOCK || state == CURSOR || state == SWEEP || state == CHOOSE || state == DATA;
   assign loop_clear = state == IDLE || state == SIGNAL || state == SCAN;
   assign slew       = state == SCAN && step_timer != 8'd2 && !any_one ? 2'sd1 : 2'sd0;
   assign spacing    = 6'd32 - 6'(offset);
