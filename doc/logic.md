@@ -23,11 +23,13 @@ Every flip-flop has an asynchronous reset. `rst_n` is asserted asynchronously an
 
 The phase detector looks at each transition between `data_word[i]` and `data_word[i+1]` and at `edge_word[i]` between them. An edge sample equal to the new bit means the clock is late, and the code moves down. Early and late counts are compared in each 32-bit half-word, so a word gives two votes of -1, 0 or +1. In pulse mode and in LMS training only rising transitions vote. In mission mode both do.
 
+The training pulse gives one rising transition a word, so in pulse mode (LOCK to DATA, and FAILED) the word's vote counts twice, which keeps the loop gain of data mode. In LOCK, CURSOR, SWEEP, CHOOSE and DATA the data sample sits inside the '1', just after the locked edge or in the middle of the window, so a word whose data holds no rising transition is taken as early and votes +2. Without that vote, a loop that overshoots early at -200 ppm loses the cursor while its integral keeps running the wrong way. Note that the one word in 65 that carries no pulse also votes early, which moves the lock point by a small fraction of a code. In WINDOW and PLACE the data sample leaves the '1' on purpose, and such words do not vote.
+
 | Loop quantity | Value |
 |---|---|
 | Proportional step | 1/2 code a half-word vote |
 | Integral step | 1/256 code a word for each vote |
-| Integral limit | 1/2 code a word (244 ppm), so it holds the 0.41 code a word of 200 ppm |
+| Integral limit | 3/4 code a word (366 ppm), above the 0.41 code a word of 200 ppm |
 | Accumulator | 10 fractional bits, at most one code step a word, excess dropped |
 | Loop latency | 2 words |
 
@@ -47,7 +49,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
 | 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
 | 3 | LOCK | rising-edge votes, data sample 4 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
-| 4 | WINDOW | data steps one code later against the locked edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge | NO_WINDOW if the first step fails, WIDE_WINDOW at 28 codes, TIMEOUT after 1024 words |
+| 4 | WINDOW | data steps one code later against the locked edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge | NO_WINDOW if the first step fails, WIDE_WINDOW when the '1' is still read 31 codes after the edge, TIMEOUT after 1024 words |
 | 5 | PLACE | data moves back to half the window | 6, 8 words after arriving | TIMEOUT after 1024 words |
 | 6 | CURSOR | the first word with exactly one '1' gives the cursor, the next 64 words are checked against a 65-UI period | 7 with at most 2 words off | PERIOD with more, or with no single '1' in 256 words |
 | 7 | SWEEP | threshold -31 to +31, pulse levels | 8 | TIMEOUT if one code takes 160 words, PERIOD if the cursor is lost |
@@ -64,7 +66,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | NO_SIGNAL | the summer never rested below the signal threshold |
 | 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
 | 3 | NO_LOCK | the rising-edge loop did not settle |
-| 4 | WIDE_WINDOW | the '1' window reached 28 codes |
+| 4 | WIDE_WINDOW | the '1' window reached 31 codes |
 | 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep |
 | 6 | NO_BASELINE | the baseline position has no 50 % crossing inside the threshold DAC |
 | 7 | NO_CURSOR | the cursor has no 50 % crossing |
@@ -75,7 +77,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 Notes on the sequence:
 - The signal detector relies on the training pattern's baseline. Between pulses the summer rests at -V_DC, well under -4 codes (-20 mV), while an idle line leaves it near zero.
 - The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 4 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
-- The window is measured against the locked edge. Votes stop when the data sample leaves the '1', for a few words at the end of the measurement, and the integral holds the phase meanwhile.
+- The window is measured against the locked edge. Votes stop when the data sample leaves the '1', for a few words at the end of the measurement and in PLACE, and the integral holds the phase meanwhile.
 - Taps and threshold start from the pulse response in CHOOSE and are applied from then on. The 16-code spacing is restored only once data has arrived, so the pulse-mode loop holds the phase while it waits.
 - A rising edge of start clears the status, the trained flag, the taps, the pulse levels and the means. A failure clears only the taps and the threshold, so the pulse levels can still be read.
 
@@ -144,22 +146,22 @@ A bench may shorten the two waits. The rest of the timing is fixed in the sequen
 
 ## Timing
 
-Words from start in the directed run at 0 ppm below, with PRBS sent 40 words after the logic reached DATA:
+Words spent in each state in the directed run at 0 ppm below, with PRBS sent 40 words after the logic reached DATA:
 
 | State | Words |
 |---|---|
 | SIGNAL | 29 |
 | SCAN | 1 (16 in the run that starts half a UI from the pulse) |
 | LOCK | 768 |
-| WINDOW | 153 |
-| PLACE | 18 |
+| WINDOW | 158 |
+| PLACE | 17 |
 | CURSOR | 65 |
 | SWEEP | 4411 |
 | CHOOSE | 7 |
 | DATA | 46 |
 | SPACING | 14 |
 | TRAIN | 4096 |
-| start to MISSION | 9608 (614,912 UI) |
+| start to MISSION | 9612 (615,168 UI) |
 
 ## Checks
 
@@ -169,22 +171,22 @@ Words from start in the directed run at 0 ppm below, with PRBS sent 40 words aft
 | Reset | `iverilog -g2012 rtl/*.sv verif/reset_tb.sv`, then `vvp` | `reset_unknown = 0` |
 | Loop latency | `iverilog -g2012 rtl/*.sv verif/latency_tb.sv`, then `vvp` | `loop_latency_words = 2` |
 | PRBS checker | `iverilog -g2012 rtl/popcount.sv rtl/prbs_checker.sv verif/prbs_tb.sv`, then `vvp` | `prbs_failures = 0` |
-| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 13958 cells, 1417 of them flip-flops, no latches |
-| Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14592 cells, 189,004 µm², longest path 5.70 ns against 6.08 ns |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 13935 cells, 1417 of them flip-flops, no latches |
+| Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14551 cells, 188,649 µm², longest path 5.76 ns against 6.08 ns |
 
 The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
 
 `verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes:
 
-| Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | Window, placement | PRBS |
+| Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | '1' lost, data placed | PRBS |
 |---|---|---|---|---|---|
-| `+words=14000` | MISSION at word 9608 | k = 3 -7.69, k = 2 -7.75 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
-| `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9620 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
-| `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9610 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
-| `+gain=2.8 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5467 | zero | zero | 14 to 15 codes | none sent |
-| `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9634 | k = 3 -7.75, k = 2 -7.69 | 9.88 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
-| `+ppm=-200 +delay=0.5 +seed=7` | MISSION at word 9627 | k = 3 -7.75, k = 2 -7.69 | 9.81 | 14 to 15 codes, 7 after the edge | locked, 0 errors |
+| `+words=14000` | MISSION at word 9612 | k = 3 -7.75, k = 2 -7.75 | 9.88 | 14 codes after the edge, 7 | locked, 0 errors |
+| `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9625 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14, 7 | locked, 0 errors |
+| `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9625 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14, 7 | locked, 0 errors |
+| `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9624 | k = 3 -7.81, k = 2 -7.75 | 9.88 | 14, 7 | locked, 0 errors |
+| `+ppm=-200 +delay=0.5 +seed=7` | MISSION at word 9617 | k = 3 -7.75, k = 2 -7.63 | 9.81 | 14, 7 | locked, 0 errors |
+| `+delay=0.5 +seed=8` (16 words of SCAN) | MISSION at word 9600 | k = 3 -7.63, k = 2 -7.69 | 9.88 | 12, 6 | locked, 0 errors |
+| `+gain=2.8 +words=6000 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5461 | zero | zero | 14, 7 | none sent |
 | `+gain=0 +words=17000 +seed=5` (no signal) | FAILED, NO_SIGNAL at word 16385 | zero | zero | none | none sent |
-| `+delay=0.5 +seed=8` (scan from half a UI off the pulse) | MISSION at word 9611, after 16 words of SCAN | k = 3 -7.69, k = 2 -7.75 | 9.88 | 12 to 13 codes, 6 after the edge | locked, 0 errors |
 
-The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. The heights read back through PULSE_H lie within 0.3 threshold code of the pulse at its peak, since the data sample sits near the peak rather than on it. No run moved more than one thermometer unit in a word.
+The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.
