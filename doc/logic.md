@@ -35,7 +35,7 @@ The training pulse gives one rising transition a word, so in pulse mode (LOCK to
 
 The loop latency is counted from the clock period in which a word is on `data_word` and `edge_word` to the clock edge that changes the interpolator controls. The phase detector works on the words as they arrive and its two votes are registered at the first edge, in place of the word. The loop filter and the new codes then feed the control registers at the second edge. The deserialiser and gearbox latency comes on top, and the gearbox must drive `data_word` and `edge_word` from registers because the detector's counts take most of a word. `verif/latency_tb.sv` measures the logic's part (`loop_latency_words = 2`).
 
-Both interpolators move with the loop. The sequencer sets a spacing s, the edge code less the data code modulo 64, and one of the two codes closes any difference by one code a word in words where the loop leaves it free. We take `edge_word[i]` to be sampled s codes after `data_word[i]` for every s from 1 to 31, which gives the contract's half UI at s = 16. The data sample then sits 32 - s codes after the edge sample that precedes it. Note that a bit's index in the word follows the recovered clock: as the code keeps moving in one direction, the sampling instants move with it continuously through the wrap from 63 to 0.
+Both interpolators move with the loop. The sequencer sets a spacing s, the edge code less the data code modulo 64, and one of the two codes closes any difference by one code a word in words where the loop leaves it free. We take `edge_word[i]` to be sampled s codes after `data_word[i]` for every s from 1 to 31, which gives the half UI of data mode at s = 16. The data sample then sits 32 - s codes after the edge sample that precedes it. Note that a bit's index in the word follows the recovered clock: as the code keeps moving in one direction, the sampling instants move with it continuously through the wrap from 63 to 0.
 
 Each interpolator's controls are registered straight from `interp_controls(c)` of the code the loop moves to, so a code step turns exactly one thermometer unit on or off. Signs change only on the four steps into codes 16, 32, 48 and 0 and back. On such a step upwards the unit that empties one pair moves and that pair's sign flips on the same clock edge, and on the step back the sign returns with the unit that refills the pair. At the boundary code itself the flipped sign carries no unit.
 
