@@ -25,6 +25,6 @@ if [ ${#missing[@]} -gt 0 ]; then
   $sudo apt-get install -y -qq "${missing[@]}" >/dev/null
 fi
 
-for tool in ngspice signoff /usr/bin/python3; do
+for tool in ngspice signoff verilator iverilog vvp /usr/bin/python3; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
