@@ -1,0 +1,879 @@
+"""Model parameters at the bench's corner, from short transistor runs of the blocks."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lestap import measure
+from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
+                         tx_source)
+from lestap.spice import Folder, SpiceError, measured, setting
+
+PERIOD = 2 * UI
+BOOST = 7                      # boost code of the step delay, as the lane's default
+TABLE_STEP = 4                 # phase table at every fourth code, linear in between
+INSERTION_CODES = (0, 16, 32, 48)
+SUPPLY_STEP = 0.05
+WORKERS = 2
+PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
+PULSE_BIT = 30
+PULSE_LAUNCH = TX_START + PULSE_BIT * UI
+SAMPLER_SWING = 0.05           # differential input of the clock-to-Q run, each sign
+
+FRONT_END_BIAS = ("ibctle1", "ibctle2", "ibsum", "ibseven", "ibsodd", "ibsedgee", "ibsedgeo", "ibserr")
+BOOST_PINS = ["boost10", "boost11", "boost12", "boost20", "boost21", "boost22"]
+TAP_PINS = ["tapasign", "tapamag0", "tapamag1", "tapamag2", "tapamag3", "tapamag4",
+            "tapbsign", "tapbmag0", "tapbmag1", "tapbmag2", "tapbmag3", "tapbmag4"]
+THRESHOLD_PINS = ["thsign", "th0", "th1", "th2", "th3", "th4"]
+
+
+class ParamsError(ValueError):
+    pass
+
+
+# CONDITIONS
+# The corner itself, its far temperature end, and both rails stepped by 5 %.
+
+def far_temperature(temperature):
+    """The other end of the -20 to 110 C range: 110 C from tt and cold corners, -20 C from hot ones."""
+    return -20.0 if temperature > 60 else 110.0
+
+
+def supply_step(vcc, nominal=2.5):
+    """Rail step in the direction that stays inside +-5 % of nominal."""
+    return SUPPLY_STEP if vcc < nominal * 0.99 else -SUPPLY_STEP
+
+
+class Condition:
+    def __init__(self, name, temperature=None, supply=0.0):
+        self.name, self.temperature, self.supply = name, temperature, supply
+
+    def lines(self):
+        """Header overrides: a later .temp and .param replace the header's."""
+        lines = []
+        if self.temperature is not None:
+            lines.append(f".temp {self.temperature:g}")
+        if self.supply:
+            scale = 1 + self.supply
+            lines.append(f".param vcc={float(setting('SIGNOFF_VCC')) * scale:.6g}")
+            lines.append(f".param vdd={float(setting('SIGNOFF_VDD')) * scale:.6g}")
+        return "\n".join(lines)
+
+
+def corner_conditions():
+    temperature = float(setting("SIGNOFF_TEMP"))
+    vcc = float(setting("SIGNOFF_VCC"))
+    return (Condition("corner"), Condition("temp", temperature=far_temperature(temperature)),
+            Condition("supply", supply=supply_step(vcc)))
+
+
+# FRONT END
+# rx_term, both CTLE stages and the summer with its five samplers, as in the lane. The sampler
+# clocks stand still with the even masters transparent, as they load the summer between edges.
+# Bias comes from ideal 100 uA units, because the bias block's start-up loops leave the front
+# end without an operating point.
+
+def boost_levels(code):
+    if not 0 <= code <= 7:
+        raise ParamsError("boost code must be 0..7")
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return bits + bits
+
+
+def rising(value, ramp):
+    """A source value that rises from zero over the power-up ramp, or holds for an operating point."""
+    return f"pwl(0 0 {RAMP:.4e} {value})" if ramp else f"dc {value}"
+
+
+def supplies(ramp=True):
+    return f"vvcc vcc 0 {rising('{vcc}', ramp)}\nvvdd vdd 0 {rising('{vdd}', ramp)}"
+
+
+def bias_currents(cells_text, used, ramp=True):
+    """Each bias pin takes as many 100 uA units as the lane's bias block gives it."""
+    units = bias_units(cells_text)
+    missing = [pin for pin in used if pin not in units]
+    if missing:
+        raise SpiceError(f"the bias block has no output {' '.join(missing)}")
+    return "\n".join(f"i{pin} vdd {pin} {rising(f'{units[pin] * 100}u', ramp)}" for pin in used)
+
+
+def front_end(cells_text, boost, ramp=True):
+    """Blocks, codes, tap inputs and still clocks; the pads padp padn are left to the caller."""
+    lines = [supplies(ramp), bias_currents(cells_text, FRONT_END_BIAS, ramp),
+             static_sources(BOOST_PINS + TAP_PINS + THRESHOLD_PINS,
+                            boost_levels(boost) + [0] * len(TAP_PINS) + [0] * len(THRESHOLD_PINS))]
+
+    # tap data at +1 with both codes at zero, and the clocks, all on the rail
+    for name, level in (("tapap", 0.0), ("tapan", -0.3), ("tapbp", 0.0), ("tapbn", -0.3),
+                        ("ckdp", -0.3), ("ckdn", 0.0), ("ckep", -0.3), ("cken", 0.0)):
+        lines.append(f"v{name} {name}_s vcc {rising(level, ramp)}")
+        lines.append(f"r{name} {name}_s {name} 50")
+
+    lines += [
+        "xterm padp padn inp inn vcc 0 rx_term",
+        "xctle1 inp inn c1p c1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
+        "xctle2 c1p c1n c2p c2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
+        "xsum c2p c2n tapap tapan tapbp tapbn " + " ".join(TAP_PINS) + " sump sumn ibsum vcc vdd 0 summer",
+        "xseven sump sumn ckdp ckdn e0p e0n ibseven vcc 0 sampler",
+        "xsodd sump sumn ckdn ckdp o0p o0n ibsodd vcc 0 sampler",
+        "xsedgee sump sumn ckep cken xe0p xe0n ibsedgee vcc 0 sampler",
+        "xsedgeo sump sumn cken ckep xo0p xo0n ibsedgeo vcc 0 sampler",
+        "xserr sump sumn ckdp ckdn " + " ".join(THRESHOLD_PINS) + " errp errn ibserr vcc vdd 0 sampler_th",
+    ]
+    return "\n".join(lines)
+
+
+def pad_source(levels):
+    """Bench TX on the pads: +-0.2 V a side from 50 ohm about the receiver's common mode.
+
+    levels is a list of (time, differential sign) corners with the sign at t = 0 held for the
+    operating point."""
+    def pwl(side):
+        return " ".join(f"{time:.4e} {0.2 * side * sign:.3f}" for time, sign in levels)
+    return "\n".join(["etxcm txcm 0 vcc 0 0.62",
+                      f"vtxp txp0 txcm pwl({pwl(+1)})", "rtxp txp0 txp 50",
+                      f"vtxn txn0 txcm pwl({pwl(-1)})", "rtxn txn0 txn 50"])
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Last point of every vector in an ASCII rawfile, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as problem:
+        raise SpiceError(f"{path} is not an ASCII rawfile") from problem
+    names = [lines[start + index].split()[1] for index in range(count)]
+    words = " ".join(lines[values:]).split()
+    points, extra = divmod(len(words), count + 1)
+    if points == 0 or extra:
+        raise SpiceError(f"{path} holds no complete point")
+    last = words[-count:]
+    return dict(zip(names, (float(word) for word in last)))
+
+
+def nodesets(state):
+    """.nodeset lines for every node voltage of a state."""
+    lines = [f".nodeset {name}={value:.6g}" for name, value in state.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise SpiceError("the power-up state holds no node voltage")
+    return "\n".join(lines)
+
+
+# FITS
+# Gain, zero and poles are fitted together with a pure delay to the complex response, in log
+# magnitude and phase, with every corner frequency kept positive by fitting its logarithm. A
+# free zero with no delay went into the right half plane to mimic the stage's excess phase.
+# The delay is not written: delay.pad_to_summer takes the whole excess from a step.
+
+def stage_response(frequency, gain, zero, pole1, pole2, delay=0.0):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return gain * (1 + s / zero) / ((1 + s / pole1) * (1 + s / pole2)) * np.exp(-2j * np.pi * frequency * delay)
+
+
+def summer_response(frequency, gain, pole, delay=0.0):
+    frequency = np.asarray(frequency, dtype=float)
+    return gain / (1 + 1j * frequency / pole) * np.exp(-2j * np.pi * frequency * delay)
+
+
+def log_error(model, response):
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        ratio = np.log(model / response)
+        return np.concatenate([ratio.real, np.angle(model / response)])
+
+
+def levenberg_marquardt(residual, start, passes=200):
+    point = np.asarray(start, dtype=float)
+    error = residual(point)
+    cost, damping = error @ error, 1e-3
+    for _ in range(passes):
+        jacobian = np.empty((error.size, point.size))
+        for index in range(point.size):
+            moved = point.copy()
+            moved[index] += 1e-6
+            jacobian[:, index] = (residual(moved) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while damping < 1e12:
+            trial = point - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            trial_error = residual(trial)
+            trial_cost = trial_error @ trial_error
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                improvement = cost - trial_cost
+                point, error, cost, damping = trial, trial_error, trial_cost, max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        else:
+            break
+        if improvement < 1e-14 * max(cost, 1e-30):
+            break
+    return point, cost
+
+
+def checked_response(frequency, response, least):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.size != response.size:
+        raise ParamsError("a fit needs one response value for each frequency")
+    if frequency.size < least or not np.all(frequency > 0):
+        raise ParamsError("too few positive frequencies for the fit")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise ParamsError("the response holds zero or non-finite values")
+    return frequency, response
+
+
+def fit_stage(frequency, response):
+    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage."""
+    frequency, response = checked_response(frequency, response, 10)
+    gain = abs(response[0])
+    if np.real(response[0]) <= 0:
+        raise ParamsError("the stage inverts at low frequency")
+
+    def residual(point):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            return log_error(stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12), response)
+
+    best = None
+    for zero in (0.5e9, 1.5e9, 4e9):
+        for pole1 in (3e9, 8e9):
+            for pole2 in (15e9, 40e9):
+                point, cost = levenberg_marquardt(residual, [np.log(gain), np.log(zero), np.log(pole1), np.log(pole2), 0.0])
+                if best is None or cost < best[1]:
+                    best = (point, cost)
+    point = best[0]
+    pole1, pole2 = sorted(np.exp(point[2:4]))
+    return {"gain": float(np.exp(point[0])), "zero": float(np.exp(point[1])), "pole1": float(pole1),
+            "pole2": float(pole2), "delay": float(point[4] * 1e-12)}
+
+
+def fit_summer(frequency, response):
+    """DC gain, pole (Hz) and excess delay of the summer."""
+    frequency, response = checked_response(frequency, response, 6)
+    if np.real(response[0]) <= 0:
+        raise ParamsError("the summer inverts at low frequency")
+
+    def residual(point):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            return log_error(summer_response(frequency, np.exp(point[0]), np.exp(point[1]), point[2] * 1e-12), response)
+
+    best = None
+    for pole in (3e9, 10e9, 30e9):
+        point, cost = levenberg_marquardt(residual, [np.log(abs(response[0])), np.log(pole), 0.0])
+        if best is None or cost < best[1]:
+            best = (point, cost)
+    point = best[0]
+    return {"gain": float(np.exp(point[0])), "pole": float(np.exp(point[1])), "delay": float(point[2] * 1e-12)}
+
+
+def fit_error_db(frequency, measured_response, fitted_response, top=10e9):
+    """Largest magnitude error of a fit up to top, in dB."""
+    frequency = np.asarray(frequency)
+    band = frequency <= top
+    if not band.any():
+        raise ParamsError("no frequency inside the band of the fit error")
+    error = 20 * np.log10(np.abs(fitted_response[band]) / np.abs(measured_response[band]))
+    return float(np.max(np.abs(error)))
+
+
+# MODEL FILTERS IN TIME
+
+def first_order(signal, step, n0, n1, d1):
+    """(n0 + n1 s) / (1 + d1 s) by the bilinear rule, starting from the DC state of signal[0]."""
+    c = 2 / step
+    b0, b1 = n0 + n1 * c, n0 - n1 * c
+    a0, a1 = 1 + d1 * c, 1 - d1 * c
+    output = np.empty_like(signal)
+    previous_in, previous_out = signal[0], n0 * signal[0]
+    for index, value in enumerate(signal):
+        previous_out = (b0 * value + b1 * previous_in - a1 * previous_out) / a0
+        previous_in = value
+        output[index] = previous_out
+    return output
+
+
+def model_front_end(signal, step, stage, summer):
+    """Pad to summer output through two equal CTLE stages and the summer, as the model has them."""
+    wz, wp1, wp2 = (2 * np.pi * stage[key] for key in ("zero", "pole1", "pole2"))
+    out = np.asarray(signal, dtype=float)
+    for _ in range(2):
+        out = first_order(out, step, stage["gain"], stage["gain"] / wz, 1 / wp1)
+        out = first_order(out, step, 1.0, 0.0, 1 / wp2)
+    return first_order(out, step, summer["gain"], 0.0, 1 / (2 * np.pi * summer["pole"]))
+
+
+def midpoint_time(time, signal):
+    """First zero crossing of a differential step away from its starting sign.
+
+    A differential step between symmetric levels passes 50 % of its settled swing at zero, which
+    holds also while the channel's long tail has not settled by the end of the run."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if abs(signal[0]) < 1e-6:
+        raise ParamsError("the step starts from zero, not from a '0' or '1' level")
+    found = measure.crossings(time, signal, direction=1 if signal[0] < 0 else -1)
+    if found.size == 0:
+        raise ParamsError("the step never crosses its midpoint")
+    return float(found[0])
+
+
+def excess_delay(time, pad, summer, stage, summer_fit, step=0.1e-12):
+    """Transistor pad-to-summer delay less the fitted filters' own, both from the same pad waveform;
+    also the transistor delay itself."""
+    time = np.asarray(time, dtype=float)
+    grid = np.arange(time[0], time[-1], step)
+    modelled = model_front_end(np.interp(grid, time, pad), step, stage, summer_fit)
+    transistor = midpoint_time(time, summer)
+    return transistor - midpoint_time(grid, modelled), transistor - midpoint_time(time, pad)
+
+
+# PULSE AT THE PAD
+
+def pad_pulse(time, pad, quiet_line, launch, span=PAD_SPAN, step=1e-12):
+    """Half of (pad with the pulse minus pad on a line that stays at '0') on a step grid from the launch.
+
+    Both come from one run, so the '0' line's slow settling after power-up drops out."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(pad, dtype=float) - np.asarray(quiet_line, dtype=float)
+    before = time < launch
+    if before.sum() < 5:
+        raise ParamsError("no '0' line before the pulse")
+    level = float(np.median(np.asarray(quiet_line)[before][-100:]))
+    if level >= 0:
+        raise ParamsError("the '0' line at the pad is not negative")
+    if np.max(np.abs(difference[before])) > 1e-4:
+        raise ParamsError("the two lines differ before the pulse")
+    grid = launch + np.arange(int(round(span / step))) * step
+    response = measure.sample(time, difference, grid) / 2
+    if response.max() <= 0 or response.max() < -response.min():
+        raise ParamsError("the pad pulse has no positive cursor")
+    return response, level
+
+
+# DECKS
+
+def renamed(text, suffix, nets):
+    """Element names and the given nets with a suffix, so that a second copy can sit beside the first."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        words = [words[0] + suffix] + [word + suffix if word in nets else word for word in words[1:]]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def deck_body(path, stop_at=None):
+    """A bench deck without its title line, includes and .end, and without everything from stop_at on."""
+    lines = Path(path).read_text().splitlines()[1:]
+    kept = []
+    for line in lines:
+        if stop_at and line.strip().lower().startswith(stop_at.lower()):
+            break
+        if line.lower().startswith(".include") or line.strip().lower() == ".end":
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def code_sources(names, slots, slot, start, vdd, edge=20e-12):
+    """PWL code bits that hold slots[k] from start + k*slot on, through 1 kohm."""
+    lines = []
+    for index, name in enumerate(names):
+        points = [f"0 {vdd * slots[0][index]:.4g}"]
+        for number, levels in enumerate(slots[1:], start=1):
+            time = start + number * slot
+            points.append(f"{time:.5e} {vdd * slots[number - 1][index]:.4g}")
+            points.append(f"{time + edge:.5e} {vdd * levels[index]:.4g}")
+        lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return "\n".join(lines)
+
+
+AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
+                      "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
+                      "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
+CLOCK_START = 0.9e-9           # the interp deck's clocks start from mid-level and run from 100 ps
+SLOT = 2 * PERIOD + TABLE_STEP * PERIOD / 64
+
+
+class ParamsBench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cells = folder.netlist.read_text()
+        self.library = f".include {folder.netlist}\n"
+        self.vdd = float(setting("SIGNOFF_VDD"))
+
+    def run(self, name, condition, body):
+        return self.folder.run(name, "\n".join([self.library, condition.lines(), body]))
+
+    # FRONT END: POWER-UP STATE, AC PER CODE, STEP DELAY
+
+    def state(self, condition):
+        """Front end powered up from zero with the pads balanced, as a guess for its operating point."""
+        name = f"state_{condition.name}"
+        body = "\n".join([front_end(self.cells, BOOST), AC_DRIVE, ".options method=gear klu",
+                          ".control", "tran 2p 4n 3.98n uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
+        self.run(name, condition, body)
+        return read_raw(self.folder.path / f"{name}.raw")
+
+    def boost_sources(self, ramp):
+        """Boost bits on both stages from parameters, so that a loop can step the code."""
+        lines = [".param boostbit0=1 boostbit1=1 boostbit2=1"]
+        for stage in (1, 2):
+            for bit in range(3):
+                lines.append(f"eboost{stage}{bit} boost{stage}{bit}_s 0 vdd 0 {{boostbit{bit}}}")
+                lines.append(f"rboost{stage}{bit} boost{stage}{bit}_s boost{stage}{bit} 1k")
+        return "\n".join(lines)
+
+    def front_end_fixed(self, ramp):
+        """The front end with its boost sources replaced by parameter-driven ones."""
+        lines = [line for line in front_end(self.cells, BOOST, ramp).splitlines()
+                 if not any(line.startswith((f"v{pin} ", f"r{pin} ")) for pin in BOOST_PINS)]
+        return "\n".join(lines + [self.boost_sources(ramp)])
+
+    def ac(self, condition, state):
+        """AC at every boost code from an operating point found from the power-up state.
+
+        The state's node voltages go in as nodesets, because the front end has no operating point
+        from scratch at ss_hot. The first Newton step still meets a NaN in the HBT self-heating, so
+        it is skipped (noopiter) and gmin stepping finds the point. KLU is left out, because the HBT
+        operating point can fail under it."""
+        name = f"ac_{condition.name}"
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for code in range(8):
+            control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
+            control += ["reset", "ac dec 20 10meg 40g",
+                        "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
+                        "let hone = (v(c1p) - v(c1n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
+                        "let freq = real(frequency)",
+                        "let onere = real(hone)", "let oneim = imag(hone)",
+                        "let sumre = real(hsum)", "let sumim = imag(hsum)",
+                        "let padre = real(hpad)", "let padim = imag(hpad)",
+                        f"wrdata {name}_{code}.txt freq onere oneim sumre sumim padre padim",
+                        "destroy all"]
+        control.append(".endc")
+        self.run(name, condition, "\n".join([self.front_end_fixed(False), AC_DRIVE, nodesets(state),
+                                             ".options noopiter", *control]))
+        results = []
+        for code in range(8):
+            table = self.folder.table(f"{name}_{code}.txt")
+            results.append({key: np.asarray(value) for key, value in table.items()})
+        return results
+
+    def step(self, state):
+        """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""
+        launch = 100e-12
+        body = "\n".join([self.front_end_fixed(False), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
+                          "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
+                          nodesets(state), ".options method=gear noopiter",
+                          ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
+                          "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
+        self.run("step", Condition("corner"), body)
+        return self.folder.table("step.txt")
+
+    # PAD PULSE
+
+    def pulse(self):
+        """One '1' on a '0' line into rx_term and the first CTLE stage, powered up from zero like the lane,
+        beside a copy whose line stays at '0'."""
+        units = bias_units(self.cells)
+        bits = [0] * PULSE_BIT + [1, 0]
+        lanes = []
+        for suffix, pattern in (("", bits), ("z", [0, 0])):
+            source = renamed(tx_source(pattern), suffix, ("txcm", "txp0", "txn0", "txp", "txn"))
+            lanes += [source,
+                      f"xchannel{suffix} txp{suffix} txn{suffix} padp{suffix} padn{suffix} channel",
+                      f"xterm{suffix} padp{suffix} padn{suffix} inp{suffix} inn{suffix} vcc 0 rx_term",
+                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} boost10 boost11 boost12 "
+                      f"ibctle1{suffix} vcc vdd 0 ctle_stage",
+                      f"iibctle1{suffix} vdd ibctle1{suffix} pwl(0 0 {RAMP:.4e} {units['ibctle1'] * 100}u)"]
+        body = "\n".join([
+            f".include {ROOT / 'channel' / 'channel.sp'}",
+            supplies(True), static_sources(BOOST_PINS[:3], boost_levels(BOOST)[:3]), *lanes,
+            ".options method=gear klu",
+            ".control", f"tran 1p {PULSE_LAUNCH + PAD_SPAN + 20e-12:.4e} 0 2p uic",
+            "set wr_singlescale", "set wr_vecnames", "wrdata pulse.txt v(padp) v(padn) v(padpz) v(padnz)", ".endc"])
+        self.run("pulse", Condition("corner"), body)
+        return self.folder.table("pulse.txt")
+
+    # CLOCKS
+
+    def clock_table(self, condition, codes):
+        """CKD rising edge at each code, and the I clock's rising edge at the bench pins.
+
+        The interp deck's circuit runs from its operating point; slot 0 only warms it up."""
+        name = f"clock_{condition.name}"
+        slots = [codes[0]] + list(codes)
+        levels = [interp_controls(code) + interp_controls((code + EDGE_CODES) % 64) for code in slots]
+        names = [f"d{pin}" for pin in [f"t{index}" for index in range(16)] + ["si", "sq"]]
+        names += [f"e{pin}" for pin in [f"t{index}" for index in range(16)] + ["si", "sq"]]
+        vdd = self.vdd * (1 + condition.supply)
+        stop = CLOCK_START + len(slots) * SLOT + PERIOD
+        body = "\n".join([deck_body(ROOT / "benches" / "interp.sp", "* CODE SEQUENCE"),
+                          code_sources(names, levels, SLOT, CLOCK_START, vdd),
+                          ".options method=gear", ".control", f"tran 1p {stop:.5e} 0 5p",
+                          "set wr_singlescale", "set wr_vecnames",
+                          f"wrdata {name}.txt v(ip) v(in) v(ckdp) v(ckdn)", ".endc"])
+        self.run(name, condition, body)
+        wave = self.folder.table(f"{name}.txt")
+        return read_clock_table(wave, len(slots))
+
+    # SAMPLER
+
+    def clk_to_q(self, condition):
+        """Sampler output crossing after each rising clock at the pins, input flipping every period."""
+        name = f"clk_to_q_{condition.name}"
+        half = SAMPLER_SWING / 2
+        points = ["0 {0}".format(half)]
+        for index in range(1, 7):
+            level = half if index % 2 == 0 else -half
+            time = index * PERIOD
+            points += [f"{time:.4e} {-level}", f"{time + 20e-12:.4e} {level}"]
+        data = " ".join(points)
+        body = "\n".join([
+            "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "ibias vdd ibias dc 200u",
+            "vckp ckps 0 pulse({vcc-0.3} {vcc} 90p 20p 20p 80p 200p)",
+            "vckn ckns 0 pulse({vcc} {vcc-0.3} 90p 20p 20p 80p 200p)",
+            "rckp ckps ckp 50", "rckn ckns ckn 50",
+            "vcm cm 0 dc {vcc-0.25}",
+            f"vinp inps cm pwl({data})", "einn inns cm inps cm -1",
+            "rinp inps inp 75", "rinn inns inn 75",
+            "xdut inp inn ckp ckn outp outn ibias vcc 0 sampler",
+            "cloadp outp 0 30f", "cloadn outn 0 30f",
+            ".options noinit rshunt=1e12",
+            ".control", "tran 0.25p 1.4n", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(ckp) v(ckn) v(outp) v(outn)", ".endc"])
+        self.run(name, condition, body)
+        wave = self.folder.table(f"{name}.txt")
+        return read_clk_to_q(wave)
+
+    def offset(self):
+        log = self.run("sampler", Condition("corner"), deck_body(ROOT / "benches" / "sampler.sp"))
+        return measured(log, "offset_mv") * 1e-3
+
+    def tap_gain(self):
+        """Tap DAC full scale over 31 codes into the summer load, the tapdac deck at this corner."""
+        log = self.run("tapdac", Condition("corner"), deck_body(ROOT / "benches" / "tapdac.sp"))
+        full_scale = measured(log, "full_scale_mv")
+        if full_scale < 3.1:
+            raise SpiceError(f"tap full scale of {full_scale:.2f} mV: the taps do not act")
+        return full_scale * 1e-3 / 31
+
+    def tap_settled(self):
+        """Smallest settled share of a tap step, the taps deck at this corner with KLU for speed."""
+        log = self.run("taps", Condition("corner"), deck_body(ROOT / "benches" / "taps.sp") + "\n.options klu")
+        return measured(log, "min_settled_pct") / 100
+
+    def threshold_step(self):
+        """Full scale of the threshold DAC over 31, the thdac deck's circuit at codes -31 and +31 only."""
+        # Vectors made before the first analysis live in the constant plot and outlive destroy.
+        control = [".control", "let found = vector(2)", "let low = 0", "let high = 0", "let step = 0",
+                   "let middle = 0", "let half = 0"]
+        for index, code in enumerate((-31, 31)):
+            sign = 1 if code > 0 else 0
+            control += [f"alterparam sign={sign}"] + [f"alterparam bit{bit}=1" for bit in range(5)]
+            control += [
+                "reset",
+                "dc vinp -0.12 0.12 0.0005",
+                "meas dc zero when v(xdut.pp)=v(xdut.pn)",
+                "let low = 2 * zero - 0.01", "let high = 2 * zero + 0.01",
+                "destroy all",
+                "let step = 0",
+                "while step < 10",
+                "  let middle = (low + high) / 2",
+                "  let half = middle / 2",
+                "  alter vinp dc = half",
+                "  tran 0.5p 110p",
+                "  let decision = v(outp) - v(outn)",
+                "  if decision[length(decision) - 1] > 0",
+                "    let high = middle",
+                "  else",
+                "    let low = middle",
+                "  end",
+                "  destroy all",
+                "  let step = step + 1",
+                "end",
+                f"let found[{index}] = (low + high) / 2"]
+        control += ["let negative_mv = -1000 * found[0]", "let positive_mv = 1000 * found[1]",
+                    "print negative_mv positive_mv", ".endc"]
+        log = self.run("thdac", Condition("corner"),
+                       deck_body(ROOT / "benches" / "thdac.sp", ".control") + "\n" + "\n".join(control))
+        negative, positive = measured(log, "negative_mv"), measured(log, "positive_mv")
+        if negative <= 0 or positive <= 0:
+            raise SpiceError(f"threshold DAC ends at {-negative:.1f} and {positive:.1f} mV: not both signs")
+        return min(negative, positive) * 1e-3 / 31
+
+
+# READING THE CLOCK AND SAMPLER RUNS
+
+def read_clock_table(wave, slots):
+    """(CKD edge, I pin edge) in the last clock period of each slot but the first."""
+    time = wave["time"]
+    ckd = wave["v(ckdp)"] - wave["v(ckdn)"]
+    pins = wave["v(ip)"] - wave["v(in)"]
+    edges = []
+    for slot in range(1, slots):
+        start = CLOCK_START + (slot + 1) * SLOT - PERIOD - 1e-12
+        edge = measure.clock_edge(time, ckd, start, start + PERIOD + 2e-12, PERIOD)
+        reference = measure.clock_edge(time, pins, edge - PERIOD, edge, PERIOD)
+        edges.append((edge, reference))
+    return edges
+
+
+def insertion_delays(edges):
+    """CKD edge less the I pin edge before it, within one clock period."""
+    return np.array([(edge - reference) % PERIOD for edge, reference in edges])
+
+
+def phase_table(codes, delays):
+    """CKD edge at each of the 64 codes relative to code 0, linear between the codes read."""
+    codes = list(codes)
+    if codes[0] != 0 or sorted(codes) != codes or len(codes) != len(delays) or len(codes) < 2:
+        raise ParamsError("the phase table needs increasing codes from 0, each with one delay")
+    unwrapped = np.unwrap(np.asarray(delays) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
+    table = np.interp(np.arange(64), codes + [64], np.append(unwrapped, unwrapped[0] + PERIOD)) - unwrapped[0]
+    if np.any(np.diff(table) < 0):
+        raise ParamsError("the phase table runs backwards")
+    return table
+
+
+def read_clk_to_q(wave, first=2):
+    """Mean delay from each rising clock crossing to the output crossing that follows it.
+
+    The input changes sign every period, so each rising clock must flip the output towards the
+    input sampled; the first edges are left out because the slave starts from its operating point."""
+    time = wave["time"]
+    clock = wave["v(ckp)"] - wave["v(ckn)"]
+    output = wave["v(outp)"] - wave["v(outn)"]
+    rising = measure.crossings(time, clock, direction=+1)
+    flips = measure.crossings(time, output)
+    delays = []
+    for edge in rising[first:]:
+        after = flips[(flips > edge) & (flips < edge + PERIOD)]
+        if edge + PERIOD > time[-1]:
+            break
+        if after.size != 1:
+            raise ParamsError(f"the sampler output did not flip once after the clock edge at {edge:.4e}")
+        delays.append(after[0] - edge)
+    if len(delays) < 2:
+        raise ParamsError("too few clock edges for clock-to-Q")
+    return float(np.mean(delays))
+
+
+# PARAMETER FILE
+
+def format_values(values):
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ParamsError("a parameter needs finite values")
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def write_parameters(path, parameters, comments=()):
+    lines = [f"# {comment}" for comment in comments]
+    lines += [f"{name} {format_values(values)}" for name, values in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """name -> array of values; fails on a line that is not a name and numbers."""
+    parameters = {}
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        try:
+            values = np.array([float(word) for word in words[1:]])
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: values must be numbers") from None
+        if values.size == 0:
+            raise ParamsError(f"{path}:{number}: {words[0]} has no value")
+        if words[0] in parameters:
+            raise ParamsError(f"{path}:{number}: {words[0]} given twice")
+        parameters[words[0]] = values
+    return parameters
+
+
+def coefficient(base, moved, change):
+    return (moved - base) / change
+
+
+def termination(ac_result):
+    """Differential input resistance at the pads at the lowest frequency, from 1 V of EMF behind 100 ohm."""
+    pad = complex(ac_result["padre"][0], ac_result["padim"][0])
+    return float((100 * pad / (1 - pad)).real)
+
+
+# BENCH
+
+FIT_TOP = 20e9                 # the stages' followers add poles above this
+
+
+def fit_codes(results):
+    fits, errors = [], []
+    for result in results:
+        band = result["freq"] <= FIT_TOP
+        frequency = result["freq"][band]
+        one = result["onere"][band] + 1j * result["oneim"][band]
+        summer = result["sumre"][band] + 1j * result["sumim"][band]
+        stage, summed = fit_stage(frequency, one), fit_summer(frequency, summer)
+        errors.append((fit_error_db(frequency, one, stage_response(frequency, **stage)),
+                       fit_error_db(frequency, summer, summer_response(frequency, **summed))))
+        fits.append((stage, summed))
+    return fits, errors
+
+
+def front_end_runs(bench, condition, with_step=False):
+    state = bench.state(condition)
+    results = bench.ac(condition, state)
+    step = bench.step(state) if with_step else None
+    return results, step
+
+
+def main():
+    folder = Folder.from_environment()
+    bench = ParamsBench(folder)
+    corner, hot_or_cold, stepped = corner_conditions()
+    table_codes = list(range(0, 64, TABLE_STEP)) + [0]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {
+            "tap_settled": pool.submit(bench.tap_settled),
+            "front": pool.submit(front_end_runs, bench, corner, True),
+            "clock": pool.submit(bench.clock_table, corner, table_codes),
+            "front_temp": pool.submit(front_end_runs, bench, hot_or_cold),
+            "front_supply": pool.submit(front_end_runs, bench, stepped),
+            "pulse": pool.submit(bench.pulse),
+            "clock_temp": pool.submit(bench.clock_table, hot_or_cold, INSERTION_CODES),
+            "clock_supply": pool.submit(bench.clock_table, stepped, INSERTION_CODES),
+            "clk_to_q": pool.submit(bench.clk_to_q, corner),
+            "clk_to_q_temp": pool.submit(bench.clk_to_q, hot_or_cold),
+            "clk_to_q_supply": pool.submit(bench.clk_to_q, stepped),
+            "tap_gain": pool.submit(bench.tap_gain),
+            "threshold": pool.submit(bench.threshold_step),
+            "offset": pool.submit(bench.offset),
+        }
+        done = {name: run.result() for name, run in runs.items()}
+
+    parameters, comments = {}, []
+    temperature_change = hot_or_cold.temperature - float(setting("SIGNOFF_TEMP"))
+
+    # PAD PULSE
+    wave = done["pulse"]
+    pad = wave["v(padp)"] - wave["v(padn)"]
+    pulse, zero_level = pad_pulse(wave["time"], pad, wave["v(padpz)"] - wave["v(padnz)"], PULSE_LAUNCH)
+    parameters["ui"] = UI
+    parameters["pad.dt"] = 1e-12
+    parameters["pad.pulse"] = pulse
+
+    # CTLE AND SUMMER
+    fits, errors = fit_codes(done["front"][0])
+    fits_temp, _ = fit_codes(done["front_temp"][0])
+    fits_supply, _ = fit_codes(done["front_supply"][0])
+    for code in range(8):
+        for key in ("gain", "zero", "pole1", "pole2"):
+            parameters[f"ctle.{code}.{key}"] = fits[code][0][key]
+    parameters["summer.gain"] = fits[BOOST][1]["gain"]
+    parameters["summer.pole"] = fits[BOOST][1]["pole"]
+
+    # STEP DELAY
+    step = done["front"][1]
+    time = step["time"]
+    excess, transistor_delay = excess_delay(time, step["v(padp)"] - step["v(padn)"], step["v(sump)"] - step["v(sumn)"],
+                                            fits[BOOST][0], fits[BOOST][1])
+    parameters["delay.pad_to_summer"] = excess
+
+    # TAPS, THRESHOLD, SAMPLER
+    parameters["tap.gain"] = done["tap_gain"]
+    parameters["tap.settled"] = done["tap_settled"]
+    parameters["threshold.step"] = done["threshold"]
+    parameters["sampler.offset"] = done["offset"]
+
+    # CLOCKS
+    delays = insertion_delays(done["clock"])
+    table = phase_table(table_codes[:-1], delays[:-1])
+    drift = float((delays[-1] - delays[0] + PERIOD / 2) % PERIOD - PERIOD / 2)
+    parameters["clock.insertion"] = delays[0]
+    parameters["clock.clk_to_q"] = done["clk_to_q"]
+    parameters["interp.phase"] = table
+    parameters["noise.rms"] = 2e-3
+    parameters["rj.rms"] = 1e-12
+
+    # COEFFICIENTS
+    insertion = np.array([delays[table_codes.index(code)] for code in INSERTION_CODES])
+    moved = {"temp": (insertion_delays(done["clock_temp"]), temperature_change, fits_temp, done["clk_to_q_temp"],
+                      done["front_temp"][0]),
+             "supply": (insertion_delays(done["clock_supply"]), stepped.supply, fits_supply, done["clk_to_q_supply"],
+                        done["front_supply"][0])}
+    resistance = termination(done["front"][0][BOOST])
+    for kind, (shifted, change, other_fits, clk_to_q, results) in moved.items():
+        shift = (shifted - insertion + PERIOD / 2) % PERIOD - PERIOD / 2
+        parameters[f"clock.insertion.{kind}"] = float(np.mean(shift)) / change
+        parameters[f"clock.clk_to_q.{kind}"] = coefficient(done["clk_to_q"], clk_to_q, change)
+        for code in range(8):
+            for key in ("gain", "zero", "pole1", "pole2"):
+                parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(fits[code][0][key], other_fits[code][0][key], change)
+        for key in ("gain", "pole"):
+            parameters[f"summer.{key}.{kind}"] = coefficient(fits[BOOST][1][key], other_fits[BOOST][1][key], change)
+        comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient "
+                        f"{coefficient(resistance, termination(results[BOOST]), change):.4g} ohm")
+
+    corner_name = setting("SIGNOFF_CORNER")
+    header = [f"LESTAP model parameters at {corner_name}: {setting('SIGNOFF_PROCESS')}, vcc {setting('SIGNOFF_VCC')} V, "
+              f"vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; transistor runs of the schematic",
+              f"coefficients from {hot_or_cold.temperature:g} C and from both rails stepped by {stepped.supply:+.2f}",
+              "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured"]
+    path = folder.path / "params.txt"
+    write_parameters(path, parameters, header + comments)
+    read_parameters(path)
+
+    # FIGURES
+    print(f"parameter file {path}")
+    print(f"pad_peak_mv = {pulse.max() * 1e3:.2f}")
+    print(f"pad_peak_ps = {np.argmax(pulse) * 1.0:.0f}")
+    print(f"pad_zero_level_mv = {zero_level * 1e3:.1f}")
+    for code in range(8):
+        stage = fits[code][0]
+        print(f"ctle{code}_gain = {stage['gain']:.4f}")
+        print(f"ctle{code}_zero_ghz = {stage['zero'] / 1e9:.3f}")
+        print(f"ctle{code}_pole1_ghz = {stage['pole1'] / 1e9:.3f}")
+        print(f"ctle{code}_pole2_ghz = {stage['pole2'] / 1e9:.3f}")
+        print(f"ctle{code}_fit_error_db = {errors[code][0]:.3f}")
+    summer_gains = [fit[1]["gain"] for fit in fits]
+    print(f"summer_gain = {parameters['summer.gain']:.4f}")
+    print(f"summer_pole_ghz = {parameters['summer.pole'] / 1e9:.3f}")
+    print(f"summer_fit_error_db = {errors[BOOST][1]:.3f}")
+    print(f"summer_gain_spread = {max(summer_gains) - min(summer_gains):.4f}")
+    print(f"pad_to_summer_ps = {transistor_delay * 1e12:.2f}")
+    print(f"delay_excess_ps = {excess * 1e12:.2f}")
+    print(f"termination_ohm = {resistance:.2f}")
+    print(f"tap_gain_mv = {parameters['tap.gain'] * 1e3:.4f}")
+    print(f"tap_settled_pct = {parameters['tap.settled'] * 100:.1f}")
+    print(f"threshold_step_mv = {parameters['threshold.step'] * 1e3:.4f}")
+    print(f"sampler_offset_mv = {parameters['sampler.offset'] * 1e3:.3f}")
+    print(f"clock_insertion_ps = {delays[0] * 1e12:.2f}")
+    print(f"clock_code0_drift_ps = {drift * 1e12:.2f}")
+    print(f"interp_max_step_ps = {np.max(np.diff(table)) * 1e12:.2f}")
+    print(f"clk_to_q_ps = {parameters['clock.clk_to_q'] * 1e12:.2f}")
+    for kind in ("temp", "supply"):
+        print(f"clock_insertion_{kind}_coefficient = {parameters[f'clock.insertion.{kind}']:.4g}")
+        print(f"clk_to_q_{kind}_coefficient = {parameters[f'clock.clk_to_q.{kind}']:.4g}")
+        print(f"summer_gain_{kind}_coefficient = {parameters[f'summer.gain.{kind}']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ParamsError, measure.MeasureError) as problem:
+        print(f"params bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

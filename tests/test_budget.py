@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from lestap.budget import (CODE_UI, UI, BudgetError, Pulse, bathtub, eye_centre, isi_levels, largest_tolerated,
+                           opening, parse_taps, phase_error, q_function, read_pulse, report, tolerance_ber)
+
+
+def square_pulse(height=10e-3, post=0.0, width=UI, step=1e-12):
+    """Flat-topped pulse one UI wide, with an optional post-cursor one UI later."""
+    time = np.arange(0, 2e-9, step)
+    values = np.where((time >= 500e-12) & (time < 500e-12 + width), height, 0.0)
+    values += np.where((time >= 600e-12) & (time < 700e-12), post, 0.0)
+    return Pulse(step, values, cursor=550e-12)
+
+
+# GAUSSIAN TAILS
+
+def test_q_function_known_tails():
+    assert q_function(0.0) == pytest.approx(0.5)
+    assert q_function(5.0) == pytest.approx(2.8665e-7, rel=1e-3)
+    assert q_function(7.0345) == pytest.approx(1e-12, rel=1e-2)
+
+
+def test_centre_ber_is_the_gaussian_tail_of_the_cursor():
+    grid, ber = bathtub(square_pulse(), {}, 0.0, noise=2e-3, jitter=0.0)
+    assert ber[np.argmin(np.abs(grid))] == pytest.approx(q_function(5.0), rel=1e-3)
+
+
+def test_twice_the_noise_is_caught():
+    grid, ber = bathtub(square_pulse(), {}, 0.0, noise=4e-3, jitter=0.0)
+    assert ber[np.argmin(np.abs(grid))] == pytest.approx(q_function(2.5), rel=1e-3)
+
+
+def test_offset_takes_from_one_symbol_and_gives_to_the_other():
+    for offset in (2e-3, -2e-3):
+        grid, ber = bathtub(square_pulse(), {}, offset, noise=2e-3, jitter=0.0)
+        expected = 0.5 * (q_function(4.0) + q_function(6.0))
+        assert ber[np.argmin(np.abs(grid))] == pytest.approx(expected, rel=1e-3)
+
+
+# ISI AND TAPS
+
+def test_histogram_and_peak_distortion_of_one_post_cursor():
+    cursors = np.zeros(15)
+    cursors[2] = 10e-3
+    cursors[3] = 3e-3
+    histogram = isi_levels(cursors, {}, "histogram")
+    assert sorted(set(np.round(histogram, 6))) == pytest.approx([7e-3, 13e-3])
+    assert isi_levels(cursors, {}, "peak") == pytest.approx([7e-3])
+
+
+def test_cursors_are_read_one_ui_apart_and_taps_only_from_position_two():
+    cursors = square_pulse(post=3e-3).cursors(0.0)
+    assert cursors[2] == pytest.approx(10e-3)
+    assert cursors[3] == pytest.approx(3e-3)
+    with pytest.raises(BudgetError):
+        isi_levels(cursors, {1: -3e-3}, "peak")
+
+
+def test_tap_at_position_two_cancels_or_doubles():
+    cursors = np.zeros(15)
+    cursors[2] = 10e-3
+    cursors[4] = 3e-3
+    assert isi_levels(cursors, {2: -3e-3}, "peak")[0] == pytest.approx(10e-3)
+    assert isi_levels(cursors, {2: 3e-3}, "peak")[0] == pytest.approx(4e-3)
+
+
+# BATHTUB
+
+def triangle_pulse(cursor=550e-12, step=1e-12):
+    time = np.arange(0, 2e-9, step)
+    return Pulse(step, np.clip(30e-3 * (1 - np.abs(time - 550e-12) / 100e-12), 0, None), cursor=cursor)
+
+
+def test_random_jitter_closes_the_edges_of_the_bathtub():
+    pulse = triangle_pulse()
+    grid, quiet = bathtub(pulse, {}, 0.0, jitter=0.0)
+    _, jittered = bathtub(pulse, {}, 0.0, jitter=5e-12)
+    assert opening(grid, jittered) < opening(grid, quiet)
+    assert eye_centre(grid, jittered) == pytest.approx(0.0, abs=0.01)
+
+
+def test_eye_centre_follows_an_early_cursor():
+    grid, ber = bathtub(triangle_pulse(cursor=570e-12), {}, 0.0, jitter=0.0)
+    assert eye_centre(grid, ber) == pytest.approx(-0.2, abs=0.02)
+    grid, ber = bathtub(triangle_pulse(cursor=530e-12), {}, 0.0, jitter=0.0)
+    assert eye_centre(grid, ber) == pytest.approx(0.2, abs=0.02)
+
+
+# JITTER TOLERANCE
+
+def test_loop_tracks_slow_jitter_within_a_few_codes():
+    errors = phase_error(0.15, 4e6, 0)
+    assert np.max(np.abs(errors)) < 4 * CODE_UI
+
+
+def test_latency_widens_the_phase_error():
+    assert np.max(np.abs(phase_error(0.15, 4e6, 4))) > np.max(np.abs(phase_error(0.15, 4e6, 1)))
+
+
+def test_jitter_faster_than_the_slew_is_not_tracked():
+    errors = phase_error(0.15, 40e6, 0)
+    assert np.max(np.abs(errors)) > 0.1
+
+
+def test_tolerated_amplitude_falls_with_latency():
+    grid, ber = bathtub(square_pulse(height=30e-3), {}, 0.0, jitter=1e-12)
+    short = largest_tolerated(grid, ber, 0.0, 4e6, 0)
+    long = largest_tolerated(grid, ber, 0.0, 4e6, 6)
+    assert 0 < long < short
+    assert tolerance_ber(grid, ber, 0.0, phase_error(0.0, 4e6, 0)) < 1e-12
+
+
+# INPUTS
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(BudgetError):
+        Pulse(1e-12, [])
+    with pytest.raises(BudgetError):
+        Pulse(1e-12, [0.0, np.nan, 0.01])
+    with pytest.raises(BudgetError):
+        Pulse(1e-12, [-0.01, -0.02])
+    with pytest.raises(BudgetError):
+        bathtub(square_pulse(), {}, 0.0, noise=0.0)
+    with pytest.raises(BudgetError):
+        phase_error(0.15, 0.0, 2)
+    with pytest.raises(BudgetError):
+        parse_taps("2:-1e-3,x")
+    with pytest.raises(BudgetError):
+        read_pulse(tmp_path / "missing.txt")
+    path = tmp_path / "pulse.txt"
+    path.write_text("0 0\n1e-12 0.01\n3e-12 0.02\n")
+    with pytest.raises(BudgetError):
+        read_pulse(path)
+    path.write_text("0 0 1\n1e-12 0.01 1\n")
+    with pytest.raises(BudgetError):
+        read_pulse(path)
+
+
+def test_report_prints_named_figures_and_a_plot(tmp_path, capsys):
+    path = tmp_path / "pulse.txt"
+    pulse = square_pulse()
+    np.savetxt(path, np.column_stack([np.arange(pulse.values.size) * pulse.step, pulse.values]))
+    figures = report(read_pulse(path), parse_taps("2:0"), 0.0, 2, plot=tmp_path / "bathtub.png")
+    out = capsys.readouterr().out
+    assert "ber_centre_log10 = " in out and "estimate" in out
+    assert figures["ber_centre_log10"] == pytest.approx(math.log10(q_function(5.0)), abs=0.05)
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000

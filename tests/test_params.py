@@ -1,0 +1,258 @@
+import numpy as np
+import pytest
+
+from lestap import params
+from lestap.measure import MeasureError
+from lestap.params import (ParamsError, excess_delay, far_temperature, fit_stage, fit_summer, insertion_delays,
+                           midpoint_time, model_front_end, pad_pulse, phase_table, read_clk_to_q, read_parameters,
+                           read_raw, stage_response, summer_response, supply_step, termination, write_parameters)
+from lestap.spice import SpiceError
+
+FREQUENCY = np.logspace(7, np.log10(20e9), 60)
+STAGE = {"gain": 0.8, "zero": 1.5e9, "pole1": 6e9, "pole2": 25e9}
+
+
+# CTLE AND SUMMER FITS
+
+def test_stage_fit_returns_known_gain_zero_and_poles():
+    found = fit_stage(FREQUENCY, stage_response(FREQUENCY, **STAGE))
+    for key, value in STAGE.items():
+        assert found[key] == pytest.approx(value, rel=1e-3), key
+
+
+def test_stage_fit_sorts_poles_and_keeps_a_low_gain():
+    known = {"gain": 0.3, "zero": 0.8e9, "pole1": 3e9, "pole2": 12e9}
+    response = stage_response(FREQUENCY, known["gain"], known["zero"], known["pole2"], known["pole1"])
+    found = fit_stage(FREQUENCY, response)
+    assert found["pole1"] == pytest.approx(3e9, rel=1e-3)
+    assert found["pole2"] == pytest.approx(12e9, rel=1e-3)
+    assert found["gain"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_stage_fit_rejects_an_inverted_response():
+    with pytest.raises(ParamsError):
+        fit_stage(FREQUENCY, -1 / stage_response(FREQUENCY, **STAGE))
+
+
+def test_summer_fit_of_a_first_order_response():
+    found = fit_summer(FREQUENCY, summer_response(FREQUENCY, 0.9, 14e9))
+    assert found["gain"] == pytest.approx(0.9, rel=1e-3)
+    assert found["pole"] == pytest.approx(14e9, rel=1e-3)
+    half = fit_summer(FREQUENCY, summer_response(FREQUENCY, 0.9, 7e9))
+    assert half["pole"] == pytest.approx(7e9, rel=1e-3)
+
+
+def test_fits_reject_missing_or_garbled_input():
+    with pytest.raises(ParamsError):
+        fit_summer(FREQUENCY[:3], summer_response(FREQUENCY[:3], 1.0, 1e10))
+    with pytest.raises(ParamsError):
+        fit_stage(FREQUENCY, stage_response(FREQUENCY[:-1], **STAGE))
+    garbled = stage_response(FREQUENCY, **STAGE)
+    garbled[5] = np.nan
+    with pytest.raises(ParamsError):
+        fit_stage(FREQUENCY, garbled)
+
+
+# MODEL FILTERS AND STEP DELAY
+
+def test_first_order_step_reaches_63_percent_at_its_time_constant():
+    step = 0.1e-12
+    time = np.arange(0, 200e-12, step)
+    signal = np.where(time > 0, 1.0, 0.0)
+    out = params.first_order(signal, step, 1.0, 0.0, 20e-12)
+    assert np.interp(20e-12, time, out) == pytest.approx(1 - np.exp(-1), abs=5e-3)
+    assert out[-1] == pytest.approx(1 - np.exp(-10), abs=1e-3)
+
+
+def test_model_front_end_dc_gain_is_stage_squared_times_summer():
+    signal = np.full(100, 0.1)
+    out = model_front_end(signal, 1e-12, STAGE, {"gain": 0.9, "pole": 14e9})
+    assert out[-1] == pytest.approx(0.1 * 0.8 ** 2 * 0.9, rel=1e-9)
+
+
+def test_midpoint_of_a_falling_and_a_rising_edge():
+    time = np.linspace(0, 100e-12, 1001)
+    rising = np.clip((time - 40e-12) / 20e-12, 0, 1) * 0.4 - 0.2
+    assert midpoint_time(time, rising) == pytest.approx(50e-12, abs=0.2e-12)
+    assert midpoint_time(time, -rising) == pytest.approx(50e-12, abs=0.2e-12)
+    with pytest.raises(ParamsError):
+        midpoint_time(time, np.zeros_like(time))
+    with pytest.raises(ParamsError):
+        midpoint_time(time, np.full_like(time, -0.2))
+
+
+def test_excess_delay_finds_a_pure_delay_after_the_filters():
+    step = 0.1e-12
+    time = np.arange(0, 600e-12, step)
+    pad = np.where(time > 50e-12, 0.2, -0.2)
+    summer_fit = {"gain": 0.9, "pole": 14e9}
+    modelled = model_front_end(pad, step, STAGE, summer_fit)
+    late = np.interp(time - 12e-12, time, modelled)
+    excess, total = excess_delay(time, pad, late, STAGE, summer_fit)
+    assert excess == pytest.approx(12e-12, abs=0.2e-12)
+    assert total > excess
+    early = np.interp(time + 5e-12, time, modelled)
+    assert excess_delay(time, pad, early, STAGE, summer_fit)[0] == pytest.approx(-5e-12, abs=0.2e-12)
+
+
+def test_stage_fit_takes_out_a_pure_delay():
+    found = fit_stage(FREQUENCY, stage_response(FREQUENCY, **STAGE, delay=4e-12))
+    assert found["delay"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert found["zero"] == pytest.approx(STAGE["zero"], rel=1e-3)
+
+
+# PAD PULSE
+
+def quiet_and_pulsed(drift=-2e-3):
+    time = np.arange(0, 16e-9, 1e-12)
+    quiet = -0.17 + drift * time / 1e-9
+    shape = 0.3 * np.exp(-((time - 12e-9) / 60e-12) ** 2)
+    return time, quiet, quiet + shape
+
+
+def test_pad_pulse_is_half_the_pulse_above_the_quiet_line():
+    time, quiet, pulsed = quiet_and_pulsed()
+    pulse, level = pad_pulse(time, pulsed, quiet, 10e-9)
+    assert level == pytest.approx(-0.19, abs=3e-4)
+    assert pulse.size == 5000
+    assert pulse.max() == pytest.approx(0.15, rel=1e-6)
+    assert np.argmax(pulse) == 2000
+    assert abs(pulse[-1]) < 1e-9
+
+
+def test_pad_pulse_fails_on_a_swapped_sign_or_a_short_or_mismatched_run():
+    time, quiet, pulsed = quiet_and_pulsed()
+    with pytest.raises(ParamsError):
+        pad_pulse(time, -pulsed, -quiet, 10e-9)
+    with pytest.raises(ParamsError):
+        pad_pulse(time, 2 * quiet - pulsed, quiet, 10e-9)
+    with pytest.raises(ParamsError):
+        pad_pulse(time, pulsed + 1e-3, quiet, 10e-9)
+    with pytest.raises(ParamsError):
+        pad_pulse(time[time > 10.5e-9], pulsed[time > 10.5e-9], quiet[time > 10.5e-9], 10e-9)
+    with pytest.raises(MeasureError):
+        pad_pulse(time[time < 14e-9], pulsed[time < 14e-9], quiet[time < 14e-9], 10e-9)
+
+
+# CLOCKS
+
+def test_insertion_is_the_ckd_edge_less_the_pin_edge_before_it():
+    delays = insertion_delays([(1.25e-9, 1.17e-9), (1.40e-9, 1.37e-9), (1.45e-9, 1.47e-9)])
+    assert delays == pytest.approx([80e-12, 30e-12, 180e-12], abs=1e-15)
+
+
+def test_phase_table_interpolates_and_wraps_through_a_period():
+    codes = list(range(0, 64, 4))
+    delays = (70e-12 + np.array(codes) * 3.125e-12) % 200e-12
+    table = phase_table(codes, delays)
+    assert table.size == 64
+    assert table[0] == 0
+    assert table[63] == pytest.approx(63 * 3.125e-12)
+    assert table[2] == pytest.approx(6.25e-12)
+
+
+def test_phase_table_fails_when_the_codes_run_backwards_or_are_missing():
+    codes = list(range(0, 64, 4))
+    delays = 70e-12 - np.array(codes) * 0.5e-12
+    with pytest.raises(ParamsError):
+        phase_table(codes, delays)
+    with pytest.raises(ParamsError):
+        phase_table(codes[1:], delays[1:])
+    with pytest.raises(ParamsError):
+        phase_table(codes, delays[:-1])
+
+
+# SAMPLER
+
+def clocked_wave(delay):
+    """Clock rising through zero at 100 ps and every 200 ps; at each edge the output ramps over
+    10 ps to the opposite sign, crossing zero delay after the edge."""
+    time = np.arange(0, 1.4e-9, 0.25e-12)
+    clock = np.sin(2 * np.pi * (time - 100e-12) / 200e-12)
+    output = np.full_like(time, -1.0)
+    for index, edge in enumerate(np.arange(100e-12, 1.4e-9, 200e-12)):
+        level = 1.0 if index % 2 == 0 else -1.0
+        ramp = np.clip((time - edge - delay) / 5e-12, -1, 1) * level
+        output = np.where(time >= edge + delay - 5e-12, ramp, output)
+    return {"time": time, "v(ckp)": clock / 2, "v(ckn)": -clock / 2, "v(outp)": output / 2, "v(outn)": -output / 2}
+
+
+def test_clk_to_q_of_a_known_delay():
+    short, long = read_clk_to_q(clocked_wave(15e-12)), read_clk_to_q(clocked_wave(30e-12))
+    assert short == pytest.approx(15e-12, abs=1.5e-12)
+    assert long == pytest.approx(30e-12, abs=1.5e-12)
+
+
+def test_clk_to_q_fails_on_a_dead_output():
+    wave = clocked_wave(15e-12)
+    wave["v(outp)"] = np.zeros_like(wave["time"])
+    wave["v(outn)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ParamsError):
+        read_clk_to_q(wave)
+    with pytest.raises(KeyError):
+        read_clk_to_q({"time": wave["time"]})
+
+
+# CONDITIONS
+
+def test_far_temperature_and_supply_step_stay_inside_the_range():
+    assert far_temperature(27) == 110
+    assert far_temperature(-20) == 110
+    assert far_temperature(110) == -20
+    assert supply_step(2.5) == -0.05
+    assert supply_step(2.625) == -0.05
+    assert supply_step(2.375) == 0.05
+
+
+# TERMINATION
+
+def test_termination_from_the_pad_voltage():
+    resistance = 88.0
+    pad = resistance / (resistance + 100)
+    assert termination({"padre": np.array([pad]), "padim": np.array([0.0])}) == pytest.approx(88.0)
+    pad = 44.0 / 144.0
+    assert termination({"padre": np.array([pad]), "padim": np.array([0.0])}) == pytest.approx(44.0)
+
+
+# FILES
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    write_parameters(path, {"ui": 1e-10, "pad.pulse": [0.0, 0.1, -0.02], "tap.gain.temp": -1.5e-6}, ["corner tt"])
+    text = path.read_text().splitlines()
+    assert text[0] == "# corner tt"
+    assert text[1] == "ui 1e-10"
+    read = read_parameters(path)
+    assert read["pad.pulse"] == pytest.approx([0.0, 0.1, -0.02])
+    assert read["tap.gain.temp"][0] == pytest.approx(-1.5e-6)
+
+
+def test_parameter_file_rejects_garbled_lines(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("ui 1e-10\ntap.gain\n")
+    with pytest.raises(ParamsError):
+        read_parameters(path)
+    path.write_text("ui 1e-10\ntap.gain one\n")
+    with pytest.raises(ParamsError):
+        read_parameters(path)
+    path.write_text("ui 1e-10\nui 2e-10\n")
+    with pytest.raises(ParamsError):
+        read_parameters(path)
+    with pytest.raises(ParamsError):
+        write_parameters(path, {"ui": [np.nan]})
+
+
+def test_raw_file_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text("Title: state\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                    "\t1\tv(a)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1e-9\n\t0.5\n\t1e-3\n"
+                    " 1\t2e-9\n\t0.7\n\t2e-3\n")
+    state = read_raw(path)
+    assert state == {"time": 2e-9, "v(a)": 0.7, "i(v1)": 2e-3}
+    assert params.nodesets(state) == ".nodeset v(a)=0.7"
+    path.write_text("Title: state\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                    "\t2\ti(v1)\tcurrent\nValues:\n 0\t1e-9\n\t0.5\n")
+    with pytest.raises(SpiceError):
+        read_raw(path)
+    with pytest.raises(SpiceError):
+        read_raw(tmp_path / "missing.raw")
