@@ -68,6 +68,31 @@ def read_pulse(path):
     return Pulse(steps.mean(), data[:, 1])
 
 
+def pulse_from_parameters(parameters, boost, step=0.1e-12):
+    """The model's pulse at the summer: pad.pulse through two CTLE stages at boost and the summer,
+    then delay.pad_to_summer later, on the pad pulse's own grid."""
+    from lestap.params import model_front_end
+    try:
+        pad = np.asarray(parameters["pad.pulse"], dtype=float)
+        pad_step = float(parameters["pad.dt"][0])
+        stage = {key: float(parameters[f"ctle.{boost}.{key}"][0]) for key in ("gain", "zero", "pole1", "pole2")}
+        summer = {key: float(parameters[f"summer.{key}"][0]) for key in ("gain", "pole")}
+        delay = float(parameters["delay.pad_to_summer"][0])
+    except KeyError as missing:
+        raise BudgetError(f"the parameter file has no {missing}") from None
+    time = np.arange(pad.size) * pad_step
+    fine = np.arange(0, time[-1], step)
+    summed = model_front_end(np.interp(fine, time, pad), step, stage, summer)
+    return Pulse(pad_step, np.interp(time - delay, fine, summed, left=0.0, right=summed[-1]))
+
+
+def cancelling_taps(pulse, tap_gain, count=2):
+    """The two largest |h[k]|, k = 2..5, cancelled by whole codes of tap_gain, at most 31."""
+    cursors = pulse.cursors(0.0)
+    ranked = sorted(range(2, 6), key=lambda k: -abs(cursors[k - FIRST]))[:count]
+    return {k: float(np.clip(np.round(-cursors[k - FIRST] / tap_gain), -31, 31) * tap_gain) for k in sorted(ranked)}
+
+
 # ISI
 
 def patterns(count=127):
@@ -258,20 +283,47 @@ def parse_taps(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise and jitter budget at the summer output")
-    parser.add_argument("pulse", help="pulse response at the summer: time (s) and voltage (V) columns")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--pulse", help="pulse response at the summer: time (s) and voltage (V) columns")
+    source.add_argument("--params", type=Path, help="model parameter file, whose pad pulse and filters give the pulse")
+    parser.add_argument("--boost", type=int, default=7, help="CTLE boost code with --params")
     parser.add_argument("--cursor", type=float, help="cursor instant in s from the first sample; the peak if left out")
-    parser.add_argument("--taps", default="", help="DFE taps as POSITION:VOLTS,... added to h[k]")
-    parser.add_argument("--offset", type=float, default=0.0, help="decision offset in V")
+    parser.add_argument("--taps", default="", help="DFE taps as POSITION:VOLTS,... added to h[k], or 'auto' "
+                        "with --params for the two largest of h[2..5] cancelled in whole tap codes")
+    parser.add_argument("--offset", type=float, help="decision offset in V; sampler.offset with --params, else 0")
     parser.add_argument("--latency", type=float, required=True, help="CDR loop latency in words")
-    parser.add_argument("--noise", type=float, default=NOISE_RMS)
-    parser.add_argument("--rj", type=float, default=RJ_RMS)
+    parser.add_argument("--noise", type=float, help="V rms; noise.rms with --params, else 2 mV")
+    parser.add_argument("--rj", type=float, help="s rms; rj.rms with --params, else 1 ps")
     parser.add_argument("--method", choices=("histogram", "peak"), default="histogram")
     parser.add_argument("--plot", type=Path)
     arguments = parser.parse_args(argv)
-    pulse = read_pulse(arguments.pulse)
+    noise, jitter, offset = NOISE_RMS, RJ_RMS, 0.0
+    if arguments.params:
+        from lestap.params import ParamsError, read_parameters
+        try:
+            parameters = read_parameters(arguments.params)
+        except (OSError, ParamsError) as problem:
+            raise BudgetError(f"cannot read {arguments.params}: {problem}") from None
+        pulse = pulse_from_parameters(parameters, arguments.boost)
+        try:
+            noise, jitter = float(parameters["noise.rms"][0]), float(parameters["rj.rms"][0])
+            offset = float(parameters["sampler.offset"][0])
+            tap_gain = float(parameters["tap.gain"][0])
+        except KeyError as missing:
+            raise BudgetError(f"the parameter file has no {missing}") from None
+    else:
+        pulse = read_pulse(arguments.pulse)
     if arguments.cursor is not None:
         pulse = Pulse(pulse.step, pulse.values, arguments.cursor)
-    report(pulse, parse_taps(arguments.taps), arguments.offset, arguments.latency, arguments.noise, arguments.rj,
+    if arguments.taps == "auto":
+        if not arguments.params:
+            raise BudgetError("automatic taps need the parameter file's tap.gain")
+        taps = cancelling_taps(pulse, tap_gain)
+    else:
+        taps = parse_taps(arguments.taps)
+    print("taps " + " ".join(f"h{k}:{weight * 1e3:+.2f}mV" for k, weight in taps.items()))
+    report(pulse, taps, offset if arguments.offset is None else arguments.offset, arguments.latency,
+           noise if arguments.noise is None else arguments.noise, jitter if arguments.rj is None else arguments.rj,
            arguments.method, arguments.plot)
 
 

@@ -1,5 +1,6 @@
 """Model parameters at the bench's corner, from short transistor runs of the blocks."""
 
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -425,7 +426,7 @@ class ParamsBench:
         self.run(name, condition, body)
         return read_raw(self.folder.path / f"{name}.raw")
 
-    def boost_sources(self, ramp):
+    def boost_sources(self):
         """Boost bits on both stages from parameters, so that a loop can step the code."""
         lines = [".param boostbit0=1 boostbit1=1 boostbit2=1"]
         for stage in (1, 2):
@@ -438,7 +439,7 @@ class ParamsBench:
         """The front end with its boost sources replaced by parameter-driven ones."""
         lines = [line for line in front_end(self.cells, BOOST, ramp).splitlines()
                  if not any(line.startswith((f"v{pin} ", f"r{pin} ")) for pin in BOOST_PINS)]
-        return "\n".join(lines + [self.boost_sources(ramp)])
+        return "\n".join(lines + [self.boost_sources()])
 
     def ac(self, condition, state):
         """AC at every boost code from an operating point found from the power-up state.
@@ -740,12 +741,131 @@ def front_end_runs(bench, condition, with_step=False):
     return results, step
 
 
+FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
+
+
+def collect(runs):
+    """Results of the runs that worked, and the reason for each that did not."""
+    done, failed = {}, {}
+    for name, run in runs.items():
+        try:
+            done[name] = run.result()
+        except FAILURES as problem:
+            failed[name] = str(problem).splitlines()[0]
+    return done, failed
+
+
+def derive(done, temperature_change, supply_change, table_codes):
+    """Parameters and figures from the runs, group by group; a group whose runs failed is left out."""
+    parameters = {"ui": UI, "pad.dt": 1e-12}
+    figures, comments, failed = {}, [], {}
+
+    def group(name, needs, work):
+        missing = [run for run in needs if run not in done]
+        if missing:
+            failed[name] = f"its run {', '.join(missing)} failed"
+            return
+        try:
+            work()
+        except FAILURES as problem:
+            failed[name] = str(problem).splitlines()[0]
+
+    def pad():
+        wave = done["pulse"]
+        pulse, level = pad_pulse(wave["time"], wave["v(padp)"] - wave["v(padn)"],
+                                 wave["v(padpz)"] - wave["v(padnz)"], PULSE_LAUNCH)
+        parameters["pad.pulse"] = pulse
+        figures.update(pad_peak_mv=pulse.max() * 1e3, pad_peak_ps=float(np.argmax(pulse)),
+                       pad_zero_level_mv=level * 1e3)
+
+    fits = {}
+
+    def filters():
+        fits["corner"], errors = fit_codes(done["front"][0])
+        for code, ((stage, _), (stage_error, _)) in enumerate(zip(fits["corner"], errors)):
+            for key in ("gain", "zero", "pole1", "pole2"):
+                parameters[f"ctle.{code}.{key}"] = stage[key]
+            figures.update({f"ctle{code}_gain": stage["gain"], f"ctle{code}_zero_ghz": stage["zero"] / 1e9,
+                            f"ctle{code}_pole1_ghz": stage["pole1"] / 1e9, f"ctle{code}_pole2_ghz": stage["pole2"] / 1e9,
+                            f"ctle{code}_fit_error_db": stage_error})
+        summer = fits["corner"][BOOST][1]
+        parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], summer["pole"]
+        gains = [fit[1]["gain"] for fit in fits["corner"]]
+        figures.update(summer_gain=summer["gain"], summer_pole_ghz=summer["pole"] / 1e9,
+                       summer_fit_error_db=errors[BOOST][1], summer_gain_spread=max(gains) - min(gains),
+                       termination_ohm=termination(done["front"][0][BOOST]))
+
+    def delay():
+        step = done["front"][1]
+        excess, total = excess_delay(step["time"], step["v(padp)"] - step["v(padn)"],
+                                     step["v(sump)"] - step["v(sumn)"], *fits["corner"][BOOST])
+        parameters["delay.pad_to_summer"] = excess
+        figures.update(pad_to_summer_ps=total * 1e12, delay_excess_ps=excess * 1e12)
+
+    def scalar(name, run, figure, scale):
+        def work():
+            parameters[name] = done[run]
+            figures[figure] = done[run] * scale
+        return work
+
+    delays = {}
+
+    def clocks():
+        delays["corner"] = insertion_delays(done["clock"])
+        table = phase_table(table_codes[:-1], delays["corner"][:-1])
+        drift = (delays["corner"][-1] - delays["corner"][0] + PERIOD / 2) % PERIOD - PERIOD / 2
+        parameters["clock.insertion"] = delays["corner"][0]
+        parameters["interp.phase"] = table
+        figures.update(clock_insertion_ps=delays["corner"][0] * 1e12, clock_code0_drift_ps=drift * 1e12,
+                       interp_max_step_ps=np.max(np.diff(table)) * 1e12)
+
+    def coefficients(kind, change):
+        def work():
+            insertion = np.array([delays["corner"][table_codes.index(code)] for code in INSERTION_CODES])
+            shift = (insertion_delays(done[f"clock_{kind}"]) - insertion + PERIOD / 2) % PERIOD - PERIOD / 2
+            parameters[f"clock.insertion.{kind}"] = float(np.mean(shift)) / change
+            parameters[f"clock.clk_to_q.{kind}"] = coefficient(done["clk_to_q"], done[f"clk_to_q_{kind}"], change)
+            moved, _ = fit_codes(done[f"front_{kind}"][0])
+            for code in range(8):
+                for key in ("gain", "zero", "pole1", "pole2"):
+                    parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(fits["corner"][code][0][key],
+                                                                          moved[code][0][key], change)
+            for key in ("gain", "pole"):
+                parameters[f"summer.{key}.{kind}"] = coefficient(fits["corner"][BOOST][1][key], moved[BOOST][1][key],
+                                                                 change)
+            resistance = termination(done["front"][0][BOOST])
+            term = coefficient(resistance, termination(done[f"front_{kind}"][0][BOOST]), change)
+            comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient {term:.4g} ohm")
+            figures.update({f"clock_insertion_{kind}_coefficient": parameters[f"clock.insertion.{kind}"],
+                            f"clk_to_q_{kind}_coefficient": parameters[f"clock.clk_to_q.{kind}"],
+                            f"summer_gain_{kind}_coefficient": parameters[f"summer.gain.{kind}"],
+                            f"termination_{kind}_coefficient": term})
+        return work
+
+    group("pad", ["pulse"], pad)
+    group("ctle and summer", ["front"], filters)
+    group("delay", ["front"], delay)
+    group("tap.gain", ["tap_gain"], scalar("tap.gain", "tap_gain", "tap_gain_mv", 1e3))
+    group("tap.settled", ["tap_settled"], scalar("tap.settled", "tap_settled", "tap_settled_pct", 100))
+    group("threshold.step", ["threshold"], scalar("threshold.step", "threshold", "threshold_step_mv", 1e3))
+    group("sampler.offset", ["offset"], scalar("sampler.offset", "offset", "sampler_offset_mv", 1e3))
+    group("clock", ["clock"], clocks)
+    group("clock.clk_to_q", ["clk_to_q"], scalar("clock.clk_to_q", "clk_to_q", "clk_to_q_ps", 1e12))
+    parameters["noise.rms"] = 2e-3
+    parameters["rj.rms"] = 1e-12
+    for kind, change in (("temp", temperature_change), ("supply", supply_change)):
+        group(f"{kind} coefficients", ["front", "clock", "clk_to_q", f"front_{kind}", f"clock_{kind}",
+                                       f"clk_to_q_{kind}"], coefficients(kind, change))
+    return parameters, figures, comments, failed
+
+
 def main():
     folder = Folder.from_environment()
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
     table_codes = list(range(0, 64, TABLE_STEP)) + [0]
 
+    # The taps deck is the longest run, so it starts first.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {
             "tap_settled": pool.submit(bench.tap_settled),
@@ -763,117 +883,32 @@ def main():
             "threshold": pool.submit(bench.threshold_step),
             "offset": pool.submit(bench.offset),
         }
-        done = {name: run.result() for name, run in runs.items()}
+        done, failed_runs = collect(runs)
 
-    parameters, comments = {}, []
     temperature_change = hot_or_cold.temperature - float(setting("SIGNOFF_TEMP"))
-
-    # PAD PULSE
-    wave = done["pulse"]
-    pad = wave["v(padp)"] - wave["v(padn)"]
-    pulse, zero_level = pad_pulse(wave["time"], pad, wave["v(padpz)"] - wave["v(padnz)"], PULSE_LAUNCH)
-    parameters["ui"] = UI
-    parameters["pad.dt"] = 1e-12
-    parameters["pad.pulse"] = pulse
-
-    # CTLE AND SUMMER
-    fits, errors = fit_codes(done["front"][0])
-    fits_temp, _ = fit_codes(done["front_temp"][0])
-    fits_supply, _ = fit_codes(done["front_supply"][0])
-    for code in range(8):
-        for key in ("gain", "zero", "pole1", "pole2"):
-            parameters[f"ctle.{code}.{key}"] = fits[code][0][key]
-    parameters["summer.gain"] = fits[BOOST][1]["gain"]
-    parameters["summer.pole"] = fits[BOOST][1]["pole"]
-
-    # STEP DELAY
-    step = done["front"][1]
-    time = step["time"]
-    excess, transistor_delay = excess_delay(time, step["v(padp)"] - step["v(padn)"], step["v(sump)"] - step["v(sumn)"],
-                                            fits[BOOST][0], fits[BOOST][1])
-    parameters["delay.pad_to_summer"] = excess
-
-    # TAPS, THRESHOLD, SAMPLER
-    parameters["tap.gain"] = done["tap_gain"]
-    parameters["tap.settled"] = done["tap_settled"]
-    parameters["threshold.step"] = done["threshold"]
-    parameters["sampler.offset"] = done["offset"]
-
-    # CLOCKS
-    delays = insertion_delays(done["clock"])
-    table = phase_table(table_codes[:-1], delays[:-1])
-    drift = float((delays[-1] - delays[0] + PERIOD / 2) % PERIOD - PERIOD / 2)
-    parameters["clock.insertion"] = delays[0]
-    parameters["clock.clk_to_q"] = done["clk_to_q"]
-    parameters["interp.phase"] = table
-    parameters["noise.rms"] = 2e-3
-    parameters["rj.rms"] = 1e-12
-
-    # COEFFICIENTS
-    insertion = np.array([delays[table_codes.index(code)] for code in INSERTION_CODES])
-    moved = {"temp": (insertion_delays(done["clock_temp"]), temperature_change, fits_temp, done["clk_to_q_temp"],
-                      done["front_temp"][0]),
-             "supply": (insertion_delays(done["clock_supply"]), stepped.supply, fits_supply, done["clk_to_q_supply"],
-                        done["front_supply"][0])}
-    resistance = termination(done["front"][0][BOOST])
-    for kind, (shifted, change, other_fits, clk_to_q, results) in moved.items():
-        shift = (shifted - insertion + PERIOD / 2) % PERIOD - PERIOD / 2
-        parameters[f"clock.insertion.{kind}"] = float(np.mean(shift)) / change
-        parameters[f"clock.clk_to_q.{kind}"] = coefficient(done["clk_to_q"], clk_to_q, change)
-        for code in range(8):
-            for key in ("gain", "zero", "pole1", "pole2"):
-                parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(fits[code][0][key], other_fits[code][0][key], change)
-        for key in ("gain", "pole"):
-            parameters[f"summer.{key}.{kind}"] = coefficient(fits[BOOST][1][key], other_fits[BOOST][1][key], change)
-        comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient "
-                        f"{coefficient(resistance, termination(results[BOOST]), change):.4g} ohm")
-
-    corner_name = setting("SIGNOFF_CORNER")
-    header = [f"LESTAP model parameters at {corner_name}: {setting('SIGNOFF_PROCESS')}, vcc {setting('SIGNOFF_VCC')} V, "
-              f"vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; transistor runs of the schematic",
+    parameters, figures, comments, failed = derive(done, temperature_change, stepped.supply, table_codes)
+    header = [f"LESTAP model parameters at {setting('SIGNOFF_CORNER')}: {setting('SIGNOFF_PROCESS')}, "
+              f"vcc {setting('SIGNOFF_VCC')} V, vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; "
+              "transistor runs of the schematic",
               f"coefficients from {hot_or_cold.temperature:g} C and from both rails stepped by {stepped.supply:+.2f}",
               "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured"]
+    header += [f"not measured: {name}, because {reason}" for name, reason in {**failed_runs, **failed}.items()]
     path = folder.path / "params.txt"
     write_parameters(path, parameters, header + comments)
     read_parameters(path)
 
-    # FIGURES
     print(f"parameter file {path}")
-    print(f"pad_peak_mv = {pulse.max() * 1e3:.2f}")
-    print(f"pad_peak_ps = {np.argmax(pulse) * 1.0:.0f}")
-    print(f"pad_zero_level_mv = {zero_level * 1e3:.1f}")
-    for code in range(8):
-        stage = fits[code][0]
-        print(f"ctle{code}_gain = {stage['gain']:.4f}")
-        print(f"ctle{code}_zero_ghz = {stage['zero'] / 1e9:.3f}")
-        print(f"ctle{code}_pole1_ghz = {stage['pole1'] / 1e9:.3f}")
-        print(f"ctle{code}_pole2_ghz = {stage['pole2'] / 1e9:.3f}")
-        print(f"ctle{code}_fit_error_db = {errors[code][0]:.3f}")
-    summer_gains = [fit[1]["gain"] for fit in fits]
-    print(f"summer_gain = {parameters['summer.gain']:.4f}")
-    print(f"summer_pole_ghz = {parameters['summer.pole'] / 1e9:.3f}")
-    print(f"summer_fit_error_db = {errors[BOOST][1]:.3f}")
-    print(f"summer_gain_spread = {max(summer_gains) - min(summer_gains):.4f}")
-    print(f"pad_to_summer_ps = {transistor_delay * 1e12:.2f}")
-    print(f"delay_excess_ps = {excess * 1e12:.2f}")
-    print(f"termination_ohm = {resistance:.2f}")
-    print(f"tap_gain_mv = {parameters['tap.gain'] * 1e3:.4f}")
-    print(f"tap_settled_pct = {parameters['tap.settled'] * 100:.1f}")
-    print(f"threshold_step_mv = {parameters['threshold.step'] * 1e3:.4f}")
-    print(f"sampler_offset_mv = {parameters['sampler.offset'] * 1e3:.3f}")
-    print(f"clock_insertion_ps = {delays[0] * 1e12:.2f}")
-    print(f"clock_code0_drift_ps = {drift * 1e12:.2f}")
-    print(f"interp_max_step_ps = {np.max(np.diff(table)) * 1e12:.2f}")
-    print(f"clk_to_q_ps = {parameters['clock.clk_to_q'] * 1e12:.2f}")
-    for kind in ("temp", "supply"):
-        print(f"clock_insertion_{kind}_coefficient = {parameters[f'clock.insertion.{kind}']:.4g}")
-        print(f"clk_to_q_{kind}_coefficient = {parameters[f'clock.clk_to_q.{kind}']:.4g}")
-        print(f"summer_gain_{kind}_coefficient = {parameters[f'summer.gain.{kind}']:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failed_runs or failed:
+        for name, reason in {**failed_runs, **failed}.items():
+            print(f"params bench: {name} failed: {reason}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, ParamsError, measure.MeasureError) as problem:
+    except FAILURES as problem:
         print(f"params bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

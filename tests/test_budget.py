@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from lestap.budget import (CODE_UI, UI, BudgetError, Pulse, bathtub, eye_centre, isi_levels, largest_tolerated,
-                           opening, parse_taps, phase_error, q_function, read_pulse, report, tolerance_ber)
+from lestap.budget import (CODE_UI, UI, BudgetError, Pulse, bathtub, cancelling_taps, eye_centre, isi_levels,
+                           largest_tolerated, opening, parse_taps, phase_error, pulse_from_parameters, q_function,
+                           read_pulse, report, tolerance_ber)
 
 
 def square_pulse(height=10e-3, post=0.0, width=UI, step=1e-12):
@@ -148,3 +149,40 @@ def test_report_prints_named_figures_and_a_plot(tmp_path, capsys):
     assert "ber_centre_log10 = " in out and "estimate" in out
     assert figures["ber_centre_log10"] == pytest.approx(math.log10(q_function(5.0)), abs=0.05)
     assert (tmp_path / "bathtub.png").stat().st_size > 1000
+
+
+# PULSE FROM THE PARAMETER FILE
+
+def flat_parameters(gain=1.0, delay=10e-12):
+    time = np.arange(0, 1e-9, 1e-12)
+    pad = np.exp(-((time - 300e-12) / 30e-12) ** 2) * 0.05
+    parameters = {"pad.pulse": pad, "pad.dt": np.array([1e-12]), "delay.pad_to_summer": np.array([delay]),
+                  "summer.gain": np.array([1.0]), "summer.pole": np.array([1e15])}
+    for key, value in (("gain", gain), ("zero", 1e9), ("pole1", 1e9), ("pole2", 1e15)):
+        parameters[f"ctle.7.{key}"] = np.array([value])
+    return parameters
+
+
+def test_pulse_from_parameters_is_the_pad_pulse_scaled_and_delayed():
+    pulse = pulse_from_parameters(flat_parameters(), 7)
+    assert np.argmax(pulse.values) == pytest.approx(310, abs=1)
+    assert pulse.values.max() == pytest.approx(0.05, rel=2e-3)
+    half = pulse_from_parameters(flat_parameters(gain=0.5 ** 0.5, delay=-20e-12), 7)
+    assert half.values.max() == pytest.approx(0.025, rel=2e-3)
+    assert np.argmax(half.values) == pytest.approx(280, abs=1)
+    parameters = flat_parameters()
+    del parameters["summer.pole"]
+    with pytest.raises(BudgetError):
+        pulse_from_parameters(parameters, 7)
+    with pytest.raises(BudgetError):
+        pulse_from_parameters(flat_parameters(), 3)
+
+
+def test_cancelling_taps_take_the_two_largest_of_positions_two_to_five():
+    step = 1e-12
+    values = np.zeros(2000)
+    for k, height in ((0, 20e-3), (2, 3.0e-3), (3, -6.0e-3), (4, 1.2e-3), (5, 4.5e-3)):
+        values[500 + k * 100:600 + k * 100] = height
+    pulse = Pulse(step, values, cursor=550e-12)
+    assert cancelling_taps(pulse, 0.75e-3) == pytest.approx({3: 6.0e-3, 5: -4.5e-3})
+    assert cancelling_taps(pulse, 0.1e-3) == pytest.approx({3: 3.1e-3, 5: -3.1e-3})

@@ -256,3 +256,72 @@ def test_raw_file_last_point(tmp_path):
         read_raw(path)
     with pytest.raises(SpiceError):
         read_raw(tmp_path / "missing.raw")
+
+
+# WHOLE DERIVATION
+
+def ac_results(gain_scale=1.0):
+    results = []
+    for code in range(8):
+        stage = dict(STAGE, gain=STAGE["gain"] * gain_scale, zero=STAGE["zero"] * (1 + code / 8))
+        one = stage_response(FREQUENCY, **stage)
+        summed = summer_response(FREQUENCY, 0.9 * gain_scale, 14e9)
+        pad = 88.0 / 188.0
+        results.append({"freq": FREQUENCY, "onere": one.real, "oneim": one.imag, "sumre": summed.real,
+                        "sumim": summed.imag, "padre": np.full(FREQUENCY.size, pad), "padim": np.zeros(FREQUENCY.size)})
+    return results
+
+
+def runs_at_a_corner():
+    time = np.arange(0, 16e-9, 1e-12)
+    quiet = np.full(time.size, -0.17)
+    pulsed = quiet + 0.3 * np.exp(-((time - params.PULSE_LAUNCH - 2e-9) / 60e-12) ** 2)
+    step_time = np.arange(0, 1e-9, 0.1e-12)
+    pad = np.where(step_time > 100e-12, 0.2, -0.2)
+    stage = dict(STAGE, zero=STAGE["zero"] * (1 + 7 / 8))
+    summed = model_front_end(pad, 0.1e-12, stage, {"gain": 0.9, "pole": 14e9})
+    late = np.interp(step_time - 8e-12, step_time, summed)
+    codes = list(range(0, 64, 4)) + [0]
+    clock = [(1e-9 + 70e-12 + code * 3.125e-12, 1e-9) for code in codes]
+    return {
+        "pulse": {"time": time, "v(padp)": pulsed / 2, "v(padn)": -pulsed / 2, "v(padpz)": quiet / 2,
+                  "v(padnz)": -quiet / 2},
+        "front": (ac_results(), {"time": step_time, "v(padp)": pad / 2, "v(padn)": -pad / 2,
+                                 "v(sump)": late / 2, "v(sumn)": -late / 2}),
+        "front_temp": (ac_results(0.9), None),
+        "front_supply": (ac_results(1.02), None),
+        "clock": clock,
+        "clock_temp": [(1e-9 + 75e-12 + code * 3.125e-12, 1e-9) for code in (0, 16, 32, 48)],
+        "clock_supply": [(1e-9 + 69e-12 + code * 3.125e-12, 1e-9) for code in (0, 16, 32, 48)],
+        "clk_to_q": 15e-12, "clk_to_q_temp": 18e-12, "clk_to_q_supply": 14.5e-12,
+        "tap_gain": 0.87e-3, "tap_settled": 0.962, "threshold": 6e-3, "offset": -1e-6,
+    }
+
+
+def test_derive_gives_every_parameter_with_its_coefficients():
+    parameters, figures, comments, failed = params.derive(runs_at_a_corner(), 83.0, -0.05, list(range(0, 64, 4)) + [0])
+    assert failed == {}
+    assert parameters["pad.pulse"].max() == pytest.approx(0.15, rel=1e-6)
+    assert parameters["ctle.7.zero"] == pytest.approx(1.5e9 * 15 / 8, rel=1e-3)
+    assert parameters["ctle.0.gain"] == pytest.approx(0.8, rel=1e-3)
+    assert parameters["summer.pole"] == pytest.approx(14e9, rel=1e-3)
+    assert parameters["delay.pad_to_summer"] == pytest.approx(8e-12, abs=0.3e-12)
+    assert parameters["clock.insertion"] == pytest.approx(70e-12)
+    assert parameters["interp.phase"][63] == pytest.approx(63 * 3.125e-12)
+    assert parameters["clock.insertion.temp"] == pytest.approx(5e-12 / 83.0)
+    assert parameters["clock.insertion.supply"] == pytest.approx(-1e-12 / -0.05)
+    assert parameters["clock.clk_to_q.temp"] == pytest.approx(3e-12 / 83.0)
+    assert parameters["ctle.3.gain.temp"] == pytest.approx(-0.08 / 83.0, rel=1e-3)
+    assert parameters["summer.gain.supply"] == pytest.approx(0.018 / -0.05, rel=1e-3)
+    assert parameters["tap.settled"] == 0.962
+    assert figures["termination_ohm"] == pytest.approx(88.0)
+    assert any("termination 88.00 ohm" in comment for comment in comments)
+
+
+def test_derive_names_what_a_failed_run_leaves_out():
+    runs = runs_at_a_corner()
+    del runs["tap_settled"], runs["clock_temp"]
+    parameters, _, _, failed = params.derive(runs, 83.0, -0.05, list(range(0, 64, 4)) + [0])
+    assert "tap.settled" not in parameters and "tap.settled" in failed
+    assert "temp coefficients" in failed and "clock.insertion.temp" not in parameters
+    assert "clock.insertion.supply" in parameters
