@@ -217,6 +217,7 @@ def largest_tolerated(grid, ber, centre, frequency, latency, target=TARGET):
 # REPORT
 
 def log10(value):
+    """log10 of a BER estimate; estimates below 1e-300 print as -300."""
     return math.log10(max(value, 1e-300))
 
 
@@ -246,7 +247,7 @@ def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method=
     print(f"assumptions: Gaussian noise {noise * 1e3:g} mV rms at the summer, random jitter {jitter * 1e12:g} ps rms, "
           f"ISI by {'the PRBS7 histogram' if method == 'histogram' else 'peak distortion'}, "
           f"cursors {FIRST}..{LAST}; SJ through a bang-bang CDR of one code a word and {latency:g} words of "
-          f"latency, no frequency offset; every BER here is an estimate")
+          f"latency, no frequency offset; every BER here is an estimate, and one below 1e-300 prints as -300")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if plot:

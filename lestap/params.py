@@ -403,7 +403,7 @@ AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
                       "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
 CLOCK_START = 0.9e-9           # the interp deck's clocks start from mid-level and run from 100 ps
-SLOT = 2 * PERIOD + TABLE_STEP * PERIOD / 64
+SLOT = 3 * PERIOD + TABLE_STEP * PERIOD / 64
 
 
 class ParamsBench:
@@ -428,7 +428,7 @@ class ParamsBench:
 
     def boost_sources(self):
         """Boost bits on both stages from parameters, so that a loop can step the code."""
-        lines = [".param boostbit0=1 boostbit1=1 boostbit2=1"]
+        lines = [".param " + " ".join(f"boostbit{bit}={(BOOST >> bit) & 1}" for bit in range(3))]
         for stage in (1, 2):
             for bit in range(3):
                 lines.append(f"eboost{stage}{bit} boost{stage}{bit}_s 0 vdd 0 {{boostbit{bit}}}")
@@ -617,13 +617,16 @@ class ParamsBench:
 # READING THE CLOCK AND SAMPLER RUNS
 
 def read_clock_table(wave, slots):
-    """(CKD edge, I pin edge) in the last clock period of each slot but the first."""
+    """(CKD edge, I pin edge) in each slot but the first.
+
+    The edge is read in the slot's second-last clock period, because the duty-cycle correction
+    takes the falling edge after it, which must not see the next code."""
     time = wave["time"]
     ckd = wave["v(ckdp)"] - wave["v(ckdn)"]
     pins = wave["v(ip)"] - wave["v(in)"]
     edges = []
     for slot in range(1, slots):
-        start = CLOCK_START + (slot + 1) * SLOT - PERIOD - 1e-12
+        start = CLOCK_START + (slot + 1) * SLOT - 2 * PERIOD - 1e-12
         edge = measure.clock_edge(time, ckd, start, start + PERIOD + 2e-12, PERIOD)
         reference = measure.clock_edge(time, pins, edge - PERIOD, edge, PERIOD)
         edges.append((edge, reference))

@@ -141,6 +141,21 @@ def test_insertion_is_the_ckd_edge_less_the_pin_edge_before_it():
     assert delays == pytest.approx([80e-12, 30e-12, 180e-12], abs=1e-15)
 
 
+def test_clock_table_reads_each_slot_against_the_pin_clock():
+    codes = [0, 0, 16, 32, 48]
+    stop = params.CLOCK_START + len(codes) * params.SLOT + params.PERIOD
+    time = np.arange(0, stop, 0.25e-12)
+    slot = np.clip(((time - params.CLOCK_START) // params.SLOT).astype(int), 0, len(codes) - 1)
+    delay = 70e-12 + np.array(codes)[slot] * 3.125e-12
+    pins = np.sin(2 * np.pi * (time - 110e-12) / params.PERIOD)
+    ckd = np.sin(2 * np.pi * (time - 110e-12 - delay) / params.PERIOD)
+    wave = {"time": time, "v(ip)": pins / 2, "v(in)": -pins / 2, "v(ckdp)": ckd / 2, "v(ckdn)": -ckd / 2}
+    delays = insertion_delays(params.read_clock_table(wave, len(codes)))
+    assert delays == pytest.approx([70e-12, 120e-12, 170e-12, 20e-12], abs=0.05e-12)
+    swapped = dict(wave, **{"v(ckdp)": -ckd / 2, "v(ckdn)": ckd / 2})
+    assert insertion_delays(params.read_clock_table(swapped, len(codes)))[0] == pytest.approx(170e-12, abs=0.05e-12)
+
+
 def test_phase_table_interpolates_and_wraps_through_a_period():
     codes = list(range(0, 64, 4))
     delays = (70e-12 + np.array(codes) * 3.125e-12) % 200e-12
