@@ -838,7 +838,8 @@ def derive(done, temperature_change, supply_change, table_codes):
                                                                  change)
             resistance = termination(done["front"][0][BOOST])
             term = coefficient(resistance, termination(done[f"front_{kind}"][0][BOOST]), change)
-            comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient {term:.4g} ohm")
+            unit = "ohm per K" if kind == "temp" else "ohm per relative rail step"
+            comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient {term:.4g} {unit}")
             figures.update({f"clock_insertion_{kind}_coefficient": parameters[f"clock.insertion.{kind}"],
                             f"clk_to_q_{kind}_coefficient": parameters[f"clock.clk_to_q.{kind}"],
                             f"summer_gain_{kind}_coefficient": parameters[f"summer.gain.{kind}"],
