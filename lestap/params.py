@@ -534,7 +534,7 @@ class ParamsBench:
         """Sampler output crossing after each rising clock at the pins, input flipping every period."""
         name = f"clk_to_q_{condition.name}"
         half = SAMPLER_SWING / 2
-        points = ["0 {0}".format(half)]
+        points = [f"0 {half}"]
         for index in range(1, 7):
             level = half if index % 2 == 0 else -half
             time = index * PERIOD
