@@ -745,6 +745,8 @@ def front_end_runs(bench, condition, with_step=False):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
+OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin stepping "
+                   "without KLU; the plain operating point fails at ss_hot")
 
 
 def collect(runs):
@@ -895,13 +897,15 @@ def main():
               f"vcc {setting('SIGNOFF_VCC')} V, vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; "
               "transistor runs of the schematic",
               f"coefficients from {hot_or_cold.temperature:g} C and from both rails stepped by {stepped.supply:+.2f}",
-              "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured"]
+              "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured",
+              OPERATING_POINT]
     header += [f"not measured: {name}, because {reason}" for name, reason in {**failed_runs, **failed}.items()]
     path = folder.path / "params.txt"
     write_parameters(path, parameters, header + comments)
     read_parameters(path)
 
     print(f"parameter file {path}")
+    print(OPERATING_POINT)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failed_runs or failed:
