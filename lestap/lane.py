@@ -1,4 +1,5 @@
-"""Lane bench: codes from short transistor runs, then PRBS7 through the whole lane."""
+"""Lane bench: block runs at the corner, the logic trained on the model, then its codes
+through the whole transistor lane with PRBS7."""
 
 import os
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
+from lestap.logic import DATA_STATE, BenchError, build, run_model
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
 from lestap.spice import Folder, SpiceError, measured, setting
 
@@ -19,13 +21,18 @@ RAMP = 2e-9                    # rails and reference rise from zero
 CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
 TX_START = 7e-9                # first bit; the line rests at '0' from the end of the ramp
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
-PULSE_BIT = 20                 # even, and late enough that the summer rests at -V_DC before it
 EDGE_CODES = 16                # CKE is CKD shifted by half a UI
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-DEFAULT_BOOST = (7, 7)
 LEAD_BITS = 24                 # warm-up before the compared window
 PRBS_BITS = 190                # about 130 of them reach the compared window
+# The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
+# crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
+# which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
+LAUNCH = (TX_START - CLOCK_START - 10e-12) % PERIOD
+MODEL_START = -LAUNCH / PERIOD * 64
+PARAMETER_WORKERS = 4
+DELAY_SEARCH_UI = 32           # launch to summer eye, whole UI searched
 
 # Every run is a power-up from zero (uic): the whole lane has no DC operating point.
 # Gear integration rides through the clock edges where trapezoidal rings on the idle
@@ -213,12 +220,14 @@ class LaneBench:
         return self.folder.table(f"{name}.txt"), log
 
     def phase_table(self):
-        """CKD rising edge against the bench I clock at every TABLE_STEP-th code.
+        """Clock insertion at code 0 and the CKD rising edge of every code against code 0.
 
-        One transient on the clock path alone steps the codes through PWL
-        controls, as the word-clock logic would, and reads each code in the
-        last clock period of its slot.
+        One transient on the clock path alone, fed by the bias block as in the lane, steps
+        the codes through PWL controls, as the word-clock logic would, and reads each code's
+        CKD edge against the bench I clock's edge before it in the last period of its slot.
         """
+        from lestap.params import phase_table
+
         units = bias_units(self.cells)
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
         codes = list(range(0, 64, TABLE_STEP))
@@ -251,40 +260,22 @@ class LaneBench:
         for index in range(3):
             lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
         lines += [OPTIONS, ".control", f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 1p uic",
-                  "set wr_singlescale", "set wr_vecnames", "wrdata phase_table.txt v(ckdp) v(ckdn)", ".endc"]
+                  "set wr_singlescale", "set wr_vecnames",
+                  "wrdata phase_table.txt v(ckdp) v(ckdn) v(ckip) v(ckin)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))
         wave = self.folder.table("phase_table.txt")
-        phases = []
+        time, ckd, pin = wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], wave["v(ckip)"] - wave["v(ckin)"]
+        delays = []
         for step in range(len(codes)):
             start = TABLE_START + step * slot + slot - PERIOD - 1e-12
-            phases.append(measure.clock_edge(wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], start, start + PERIOD + 2e-12, PERIOD))
-        phases = np.unwrap(np.array(phases) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
-        return np.interp(np.arange(64), codes + [64], np.append(phases, phases[0] + PERIOD)) - phases[0]
-
-    def tap_step(self):
-        """Mean tap DAC step into the summer load, mV a code, from the tapdac deck
-        run here at the same corner."""
-        deck = (ROOT / "benches" / "tapdac.sp").read_text().splitlines()[1:]
-        body = "\n".join(line for line in deck
-                          if not line.lower().startswith(".include") and line.strip().lower() != ".end")
-        log = self.folder.run("tapdac", self.library + body + "\n")
-        full_scale = measured(log, "full_scale_mv")
-        if full_scale < 3.1:
-            raise SpiceError(f"tap full scale of {full_scale:.2f} mV: the taps do not act")
-        return full_scale / 31
-
-    def pulse(self, codes, name):
-        """Isolated '1' at PULSE_BIT on a '0' baseline."""
-        bits = np.zeros(PULSE_BIT + 60, dtype=int)
-        bits[PULSE_BIT] = 1
-        stop = TX_START + (PULSE_BIT + 36) * UI
-        saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(padp)", "v(padn)",
-                 "v(xlane.ckdp)", "v(xlane.ckdn)"]
-        return self.deck(bits, codes, stop, saves, name)[0]
+            edge = measure.clock_edge(time, ckd, start, start + PERIOD + 2e-12, PERIOD)
+            before = measure.clock_edge(time, pin, edge - PERIOD - 1e-12, edge + 1e-12, PERIOD)
+            delays.append((edge - before) % PERIOD)
+        return delays[0], phase_table(codes, delays)
 
     def prbs(self, codes, bits):
         stop = TX_START + len(bits) * UI
-        saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)",
+        saves = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)", "v(padp)", "v(padn)",
                  "v(xlane.e0p)", "v(xlane.e0n)", "v(xlane.o0p)", "v(xlane.o0n)",
                  "v(xlane.errp)", "v(xlane.errn)",
                  "v(xlane.k5ip)", "v(xlane.k5in)", "v(xlane.k5qp)", "v(xlane.k5qn)",
@@ -295,45 +286,84 @@ class LaneBench:
         return self.deck(bits, codes, stop, saves, "prbs")
 
 
-# PULSE RESPONSE
-
-def resting_level(time, signal):
-    """Median of a signal over the 10 UI before the pulse is launched."""
-    launch = TX_START + PULSE_BIT * UI
-    quiet = (time > launch - 10 * UI) & (time < launch)
-    if not quiet.any():
-        raise SpiceError("no baseline before the pulse")
-    return float(np.median(signal[quiet]))
-
-
-def pulse_response(wave):
-    """Peak time and h(t) = (v - baseline) / 2 at the summer output."""
-    time = wave["time"]
-    summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
-    baseline = resting_level(time, summer)
-    response = (summer - baseline) / 2
-    after = time > TX_START + PULSE_BIT * UI
-    peak = int(np.argmax(np.where(after, response, -np.inf)))
-    return time[peak], time, response, baseline
-
-
-def cursors(peak_time, time, response, first=-2, last=10):
-    instants = peak_time + UI * np.arange(first, last + 1)
-    return dict(zip(range(first, last + 1), measure.sample(time, response, instants)))
-
-
 def circular(delta, period):
     return (delta + period / 2) % period - period / 2
 
 
-def choose_taps(h, step_mv_per_code):
-    """The two largest |h[k]|, k = 2..5, with codes that cancel them."""
-    ranked = sorted(range(2, 6), key=lambda k: -abs(h[k]))[:2]
+# MODEL PARAMETERS AT THIS CORNER
+
+def corner_parameters(bench):
+    """The model's parameters from block runs at this corner, side by side, with the
+    phase table taken on the bias block as in the lane; returns the file and its figures."""
+    from lestap import params
+
+    runner = params.ParamsBench(bench.folder)
+    corner, _, _ = params.corner_conditions()
+    with ThreadPoolExecutor(max_workers=PARAMETER_WORKERS) as pool:
+        runs = {
+            "tap_settled": pool.submit(runner.tap_settled),
+            "front": pool.submit(params.front_end_runs, runner, corner, True),
+            "table": pool.submit(bench.phase_table),
+            "pulse": pool.submit(runner.pulse),
+            "clk_to_q": pool.submit(runner.clk_to_q, corner),
+            "tap_gain": pool.submit(runner.tap_gain),
+            "threshold": pool.submit(runner.threshold_step),
+            "offset": pool.submit(runner.offset),
+        }
+        done, failed = params.collect(runs)
+    if failed:
+        raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
+
+    # The lane needs the corner's own figures only, so the coefficient groups stay out.
+    parameters, figures, comments, failed = params.derive(done, 0.0, 0.0, list(range(0, 64, TABLE_STEP)) + [0])
+    failed = {name: reason for name, reason in failed.items() if name not in ("clock", "temp coefficients",
+                                                                              "supply coefficients")}
+    if failed:
+        raise SpiceError("model parameters missing: " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
+    insertion, table = done["table"]
+    parameters["clock.insertion"] = insertion
+    parameters["interp.phase"] = table
+    figures.update(clock_insertion_ps=insertion * 1e12, interp_max_step_ps=float(np.max(np.diff(table))) * 1e12)
+    path = bench.folder.path / "params.txt"
+    params.write_parameters(path, parameters, [f"LESTAP model parameters at {setting('SIGNOFF_CORNER')}, "
+                                               "from transistor runs of the schematic in the lane bench"] + comments)
+    params.read_parameters(path)
+    return path, figures
+
+
+# TRAINING ON THE MODEL
+
+def train(binary, parameters):
+    """The logic trained on the model at every boost code, far end at the lane's phase;
+    returns the boost code with the largest trained eye, and that run's figures."""
+
+    required = ("status", "trained", "done")
+    runs = {}
+    for boost in range(8):
+        figures, _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": boost, "data_state": DATA_STATE,
+                                        "start": f"{MODEL_START:.4f}"}, required=required)
+        runs[boost] = figures
+        if figures["trained"]:
+            print(f"model boost {boost}: trained eye {figures['trained_eye_mv']:.1f} mV, "
+                  f"h1 {figures['pulse_h1_mv']:.1f} mV")
+        else:
+            print(f"model boost {boost}: training ended in status {figures['status']:.0f}")
+    trained = {boost: figures for boost, figures in runs.items() if figures["trained"]}
+    if not trained:
+        raise SpiceError("the logic trains on the model at no boost code")
+    boost = max(trained, key=lambda code: trained[code]["trained_eye_mv"])
+    return boost, trained[boost]
+
+
+def trained_codes(figures):
+    """Mean codes of the last 256 words of training, as the lane's static pins."""
+    data_code = int(round(figures["mean_code"])) % 64
     taps = []
-    for k in sorted(ranked):
-        code = int(np.clip(np.round(-h[k] * 1e3 / step_mv_per_code), -31, 31))
-        taps.append((k, code))
-    return taps
+    for tap in "ab":
+        weight = int(np.clip(round(figures[f"mean_weight_{tap}"]), -31, 31))
+        taps.append((int(figures[f"mean_position_{tap}"]), weight))
+    threshold = int(np.clip(round(figures["mean_threshold"]), -31, 31))
+    return data_code, taps, threshold
 
 
 def main():
@@ -342,52 +372,46 @@ def main():
     bench = LaneBench(folder, standins)
     if standins:
         print(f"development run with stand-ins for: {' '.join(standins)}")
-    boost = tuple(int(value) for value in os.environ.get("LESTAP_BOOST", "").split(",") if value) or DEFAULT_BOOST
 
-    # SHORT RUNS: PULSE RESPONSE, PHASE TABLE AND TAP STEP
-    # They are independent, so they run side by side, one ngspice thread each.
-    start_code = 0
-    idle = lane_codes(boost, (2, 0), (4, 0), 0, start_code)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        pulse_run = pool.submit(bench.pulse, idle, "pulse")
-        table_run = pool.submit(bench.phase_table)
-        step_run = pool.submit(bench.tap_step)
-        wave, table, step = pulse_run.result(), table_run.result(), step_run.result()
-
-    # SAMPLING PHASE AT THE PEAK OF THE PULSE RESPONSE
-    peak, time, response, baseline = pulse_response(wave)
-    ckd = wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"]
-    # CKD is read once the clock path has settled, after the pulse has reached the summer.
-    settled = TX_START + (PULSE_BIT + 20) * UI
-    clock = np.array([measure.clock_edge(time, ckd, settled + index * PERIOD, settled + (index + 1) * PERIOD, PERIOD)
-                      for index in range(7)])
-    lane_edge = clock[0] + float(np.median(circular(clock - clock[0], PERIOD)))
-    edges = lane_edge + table - table[start_code]
-    data_code = int(np.argmin(np.abs(circular(peak - edges, PERIOD))))
-
-    vdc_pad = -resting_level(time, wave["v(padp)"] - wave["v(padn)"])
-    vdc_summer = -baseline
-
-    # TAPS
-    h = cursors(peak, time, response)
-    taps = choose_taps(h, step)
-
-    for k in range(-2, 11):
-        print(f"pulse h{k} {h[k] * 1e3:.2f} mV")
-    print(f"tap step {step:.3f} mV per code, taps {taps}, data code {data_code}")
+    # BLOCK RUNS AND THE MODEL
+    parameters, block_figures = corner_parameters(bench)
+    binary = build(folder=folder.path / "model")
+    boost, figures = train(binary, parameters)
+    data_code, taps, threshold = trained_codes(figures)
+    for name in ("tap_gain_mv", "tap_settled_pct", "threshold_step_mv", "clock_insertion_ps", "pad_to_summer_ps"):
+        if name in block_figures:
+            print(f"block {name} {block_figures[name]:.3f}")
+    print(f"model codes: boost {boost}, data code {figures['mean_code']:.2f}, taps {taps}, threshold {threshold}")
 
     # PRBS7 THROUGH THE LANE
     bits = measure.prbs7(PRBS_BITS)
-    codes = lane_codes(boost, taps[0], taps[1], 0, data_code)
+    codes = lane_codes((boost, boost), taps[0], taps[1], threshold, data_code)
     wave, log = bench.prbs(codes, bits)
     source = "behavioural stand-ins" if standins else "transistor lane, schematic"
-    report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source)
+    report(wave, log, bits, boost, taps, (binary, parameters, data_code), source)
 
 
-def report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source):
+def launch_delay(time, summer, bits):
+    """Delay from a bit's launch to the centre of its eye at the summer, searched over whole UI.
+
+    The eye is then measured once more about the whole UI nearest the delay found, because
+    an eye read near the end of the search's two-UI span is cut off there."""
+    def eye(whole):
+        first = TX_START + (LEAD_BITS + whole) * UI
+        last = int((time[-1] - first) / UI) - 2
+        height, _, centre = measure.eye_height_width(time, summer, bits[LEAD_BITS:LEAD_BITS + last], first, UI)
+        return height, whole * UI + centre
+
+    delay = max((eye(whole) for whole in range(DELAY_SEARCH_UI)), key=lambda found: found[0])[1]
+    return eye(int(round(delay / UI)))[1]
+
+
+def report(wave, log, bits, boost, taps, model, source):
+    from lestap.model import wave as model_wave
+
     time = wave["time"]
     summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
-    delay = peak - (TX_START + PULSE_BIT * UI)
+    delay = launch_delay(time, summer, bits)
     first = LEAD_BITS
     last = int((time[-1] - TX_START - delay) / UI) - 2
     symbols = bits[first:last]
@@ -403,6 +427,16 @@ def report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source):
     levels = measure.sample(time, summer, first_instant + sampling + UI * np.arange(symbols.size))
     h, offset, rms = measure.fit_pulse_response(levels, symbols, 2, 10)
 
+    # MODEL AGAINST TRANSISTORS: SAME STRETCH, CODES FROZEN, NO NOISE, EACH AT ITS OWN SAMPLING INSTANT
+    binary, parameters, data_code = model
+    lane_eye = float(measure.eye_opening(time, summer, symbols, first_instant, UI, [sampling])[0])
+    model_eye = model_wave(binary, parameters, boost, data_code + MODEL_START, taps[0], taps[1], first, symbols.size)
+
+    # V_DC: THE LINE RESTS AT '0' UNTIL THE FIRST BIT ARRIVES
+    rest = (time > TX_START + delay - 0.9e-9) & (time < TX_START + delay - 0.3e-9)
+    vdc_summer = -float(np.median(summer[rest]))
+    vdc_pad = -float(np.median((wave["v(padp)"] - wave["v(padn)"])[rest]))
+
     # BITS AT THE DEMUX OUTPUTS
     errors, compared = compare_outputs(wave, bits, delay)
     windows = demux_windows(wave, first_instant)
@@ -416,9 +450,15 @@ def report(wave, log, bits, peak, taps, vdc_pad, vdc_summer, source):
     print(f"eye_width_ui = {width:.3f}")
     print(f"residual_a_mv = {h[taps[0][0]] * 1e3:.3f}")
     print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
+    print(f"boost_code = {boost}")
+    print(f"h1_mv = {h[1] * 1e3:.2f}")
     print(f"vdc_pad_mv = {vdc_pad * 1e3:.1f}")
     print(f"vdc_summer_mv = {vdc_summer * 1e3:.1f}")
-    print(f"sampling_offset_ui = {(sampling - centre) / UI:.3f}")
+    print(f"phase_offset_ui = {(sampling - centre) / UI:.3f}")
+    print(f"eye_at_sampling_mv = {lane_eye * 1e3:.2f}")
+    print(f"model_eye_mv = {model_eye * 1e3:.2f}")
+    print(f"model_eye_error_pct = {abs(model_eye - lane_eye) / lane_eye * 100:.1f}")
+    print(f"model_bits = {symbols.size}")
     print(f"lane_power_mw = {power * 1e3:.1f}")
     print(f"fit_rms_mv = {rms * 1e3:.3f}")
     for name, (setup, hold) in windows.items():
@@ -497,6 +537,6 @@ def plot_eye(time, summer, first_instant, centre, count, source):
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, measure.MeasureError) as problem:
+    except (SpiceError, measure.MeasureError, BenchError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from lestap.lane import bias_units, choose_taps, interp_controls, lane_codes, tap_pins
+from lestap.lane import (LAUNCH, MODEL_START, TX_START, UI, bias_units, interp_controls, lane_codes, launch_delay,
+                         tap_pins, trained_codes)
+from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
 from lestap.spice import SpiceError
 
@@ -47,12 +49,36 @@ def test_lane_codes_pin_count_and_edge_offset():
     assert codes[46:] == interp_controls(12)
 
 
-def test_taps_take_the_two_largest_and_cancel_them():
-    h = {2: 0.0030, 3: -0.0060, 4: 0.0012, 5: 0.0045}
-    assert choose_taps(h, 0.75) == [(3, 8), (5, -6)]
-    flipped = {2: 0.0045, 3: 0.0012, 4: -0.0060, 5: 0.0030}
-    assert choose_taps(flipped, 0.75) == [(2, -6), (4, 8)]
-    assert choose_taps({2: 0.1, 3: 0.0, 4: 0.0, 5: -0.1}, 0.75) == [(2, -31), (5, 31)]
+def test_trained_codes_round_wrap_and_clip():
+    figures = {"mean_code": 63.6, "mean_position_a": 3, "mean_weight_a": -7.4, "mean_position_b": 5,
+               "mean_weight_b": 40.0, "mean_threshold": -12.5}
+    assert trained_codes(figures) == (0, [(3, -7), (5, 31)], -12)
+    figures.update(mean_code=20.4, mean_weight_a=7.6, mean_weight_b=-33.0, mean_threshold=40.2)
+    assert trained_codes(figures) == (20, [(3, 8), (5, -31)], 31)
+
+
+def test_trained_codes_fail_on_a_missing_figure():
+    with pytest.raises(KeyError):
+        trained_codes({"mean_code": 3.0, "mean_position_a": 2, "mean_weight_a": 1.0})
+
+
+def test_model_start_puts_the_lane_launch_after_the_rising_clock():
+    # symbols leave 90 ps after the I clock's rising crossing, 28.8 codes of 3.125 ps
+    assert abs(LAUNCH - 90e-12) < 1e-15
+    assert abs(MODEL_START + 28.8) < 1e-9
+
+
+def test_launch_delay_finds_a_known_delay_in_both_directions():
+    bits = prbs7(120)
+    time = np.arange(0, TX_START + 125 * UI, 1e-12)
+    for delay in (1.83e-9, 0.47e-9):
+        index = np.floor((time - TX_START - delay) / UI + 0.5).astype(int)
+        level = np.where((index >= 0) & (index < bits.size), 2.0 * bits[np.clip(index, 0, bits.size - 1)] - 1.0, -1.0)
+        # a raised-cosine eye with its centre at the known delay
+        phase = (time - TX_START - delay) / UI - index
+        summer = 0.1 * level * np.cos(np.pi * phase) ** 2
+        found = launch_delay(time, summer, bits)
+        assert abs(found - delay) < 3e-12
 
 
 BIAS = """.subckt bias iref iba ibb
