@@ -10,9 +10,9 @@ STRESS_BITS = 2_000_000
 BOOST_CODES = range(8)
 
 
-def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS):
+def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
     """2,000,000 bits under the rail step, the temperature ramp and the +-200 ppm sweep."""
-    figures, notes = run_model(binary, {"params": parameters, "mode": "stress", "boost": BOOST, "data_state": DATA_STATE,
+    figures, notes = run_model(binary, {"params": parameters, "mode": "stress", "boost": boost, "data_state": DATA_STATE,
                                     "reference_celsius": reference_celsius, "stress_bits": bits},
                            required=("status", "trained", "done"))
     if not figures["trained"]:

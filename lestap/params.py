@@ -721,6 +721,10 @@ def termination(ac_result):
 # BENCH
 
 FIT_TOP = 20e9                 # the stages' followers add poles above this
+# A fitted corner far above the band (code 0's second pole lands near 900 GHz, where its zero
+# and first pole cancel) is held here, so that the model's filters on a 1 ps grid stay valid.
+# At 100 GHz a pole moves the response at 5 GHz by 0.01 dB.
+CORNER_LIMIT = 100e9
 
 
 def fit_codes(results):
@@ -789,12 +793,12 @@ def derive(done, temperature_change, supply_change, table_codes):
         fits["corner"], errors = fit_codes(done["front"][0])
         for code, ((stage, _), (stage_error, _)) in enumerate(zip(fits["corner"], errors)):
             for key in ("gain", "zero", "pole1", "pole2"):
-                parameters[f"ctle.{code}.{key}"] = stage[key]
+                parameters[f"ctle.{code}.{key}"] = stage[key] if key == "gain" else min(stage[key], CORNER_LIMIT)
             figures.update({f"ctle{code}_gain": stage["gain"], f"ctle{code}_zero_ghz": stage["zero"] / 1e9,
                             f"ctle{code}_pole1_ghz": stage["pole1"] / 1e9, f"ctle{code}_pole2_ghz": stage["pole2"] / 1e9,
                             f"ctle{code}_fit_error_db": stage_error})
         summer = fits["corner"][BOOST][1]
-        parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], summer["pole"]
+        parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], min(summer["pole"], CORNER_LIMIT)
         gains = [fit[1]["gain"] for fit in fits["corner"]]
         figures.update(summer_gain=summer["gain"], summer_pole_ghz=summer["pole"] / 1e9,
                        summer_fit_error_db=errors[BOOST][1], summer_gain_spread=max(gains) - min(gains),

@@ -1,0 +1,56 @@
+"""Model bench: block runs at the corner and at the far ends of temperature and supply, the
+logic trained on the model, the 2,000,000-bit stress run and the jitter tolerance estimate."""
+
+import sys
+
+from lestap import budget, params
+from lestap.lane import train
+from lestap.logic import DATA_STATE, BenchError, build, run_model
+from lestap.model import stress
+from lestap.spice import Folder, SpiceError, setting
+
+STRESS_FIGURES = ("stress_bits", "stress_errors", "stress_logic_errors", "stress_unlocked_words", "stress_locked",
+                  "stress_rebuilds", "ui_per_second")
+
+
+def main():
+    folder = Folder.from_environment()
+
+    # BLOCK RUNS AND COEFFICIENTS
+    path, figures, failed = params.measure(folder)
+    if failed:
+        raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
+    for name in ("clock_insertion_temp_coefficient", "clock_insertion_supply_coefficient",
+                 "clk_to_q_temp_coefficient", "clk_to_q_supply_coefficient",
+                 "summer_gain_temp_coefficient", "summer_gain_supply_coefficient",
+                 "termination_temp_coefficient", "termination_supply_coefficient"):
+        print(f"{name} = {figures[name]:.6g}")
+
+    # TRAINING, THEN THE STRESS RUN FROM THE TRAINED STATE
+    binary = build(folder=folder.path / "model")
+    boost, trained = train(binary, path)
+    result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=boost)
+    print("\n".join(coefficients))
+    print(f"boost_code = {boost}")
+    for name in STRESS_FIGURES:
+        if name in result:
+            print(f"{name} = {result[name]:g}")
+
+    # JITTER TOLERANCE ESTIMATE WITH THE LOOP'S LAG
+    latency, _ = run_model(binary, {"params": path, "boost": boost, "data_state": DATA_STATE, "latency": 1},
+                           required=("loop_latency_words", "done"))
+    parameters = params.read_parameters(path)
+    pulse = budget.pulse_from_parameters(parameters, boost)
+    tap_gain = float(parameters["tap.gain"][0])
+    taps = {int(trained[f"mean_position_{tap}"]): trained[f"mean_weight_{tap}"] * tap_gain for tap in "ab"}
+    estimate = budget.report(pulse, taps, float(parameters["sampler.offset"][0]), latency["loop_latency_words"],
+                             plot=folder.path / "bathtub.png")
+    print(f"jtol_log10_ber = {estimate['ber_sj_log10']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, BenchError, budget.BudgetError, params.ParamsError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
