@@ -311,6 +311,13 @@ def corner_parameters(bench):
             "offset": pool.submit(runner.offset),
         }
         done, failed = params.collect(runs)
+
+    # The taps deck still stops in a tap mux tail at ff_cold. The lane then runs with the
+    # tap step taken as settled at the sampling edge, and says so.
+    if "tap_settled" in failed:
+        print(f"tap.settled not measured: {failed.pop('tap_settled')}; the model takes each tap step "
+              "as settled at the sampling edge")
+        done["tap_settled"] = 1.0
     if failed:
         raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
 

@@ -869,14 +869,15 @@ def derive(done, temperature_change, supply_change, table_codes):
     return parameters, figures, comments, failed
 
 
-def main():
-    folder = Folder.from_environment()
+def measure(folder, workers=WORKERS):
+    """Every block run at the corner, its far temperature end and its stepped rails; writes
+    params.txt and returns its path, the figures and the reason for each group that failed."""
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
     table_codes = list(range(0, 64, TABLE_STEP)) + [0]
 
     # The taps deck is the longest run, so it starts first.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {
             "tap_settled": pool.submit(bench.tap_settled),
             "front": pool.submit(front_end_runs, bench, corner, True),
@@ -897,23 +898,29 @@ def main():
 
     temperature_change = hot_or_cold.temperature - float(setting("SIGNOFF_TEMP"))
     parameters, figures, comments, failed = derive(done, temperature_change, stepped.supply, table_codes)
+    failed = {**failed_runs, **failed}
     header = [f"LESTAP model parameters at {setting('SIGNOFF_CORNER')}: {setting('SIGNOFF_PROCESS')}, "
               f"vcc {setting('SIGNOFF_VCC')} V, vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; "
               "transistor runs of the schematic",
               f"coefficients from {hot_or_cold.temperature:g} C and from both rails stepped by {stepped.supply:+.2f}",
               "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured",
               OPERATING_POINT]
-    header += [f"not measured: {name}, because {reason}" for name, reason in {**failed_runs, **failed}.items()]
+    header += [f"not measured: {name}, because {reason}" for name, reason in failed.items()]
     path = folder.path / "params.txt"
     write_parameters(path, parameters, header + comments)
     read_parameters(path)
+    return path, figures, failed
 
+
+def main():
+    folder = Folder.from_environment()
+    path, figures, failed = measure(folder)
     print(f"parameter file {path}")
     print(OPERATING_POINT)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if failed_runs or failed:
-        for name, reason in {**failed_runs, **failed}.items():
+    if failed:
+        for name, reason in failed.items():
             print(f"params bench: {name} failed: {reason}", file=sys.stderr)
         sys.exit(1)
 
