@@ -17,7 +17,7 @@ def main():
     folder = Folder.from_environment()
 
     # BLOCK RUNS AND COEFFICIENTS
-    path, figures, failed = params.measure(folder)
+    path, figures, failed = params.measure_all(folder)
 
     # The taps deck still stops in a tap mux tail at ff_cold; the model then takes the tap
     # step as settled at the sampling edge, and says so.

@@ -869,7 +869,7 @@ def derive(done, temperature_change, supply_change, table_codes):
     return parameters, figures, comments, failed
 
 
-def measure(folder, workers=WORKERS):
+def measure_all(folder, workers=WORKERS):
     """Every block run at the corner, its far temperature end and its stepped rails; writes
     params.txt and returns its path, the figures and the reason for each group that failed."""
     bench = ParamsBench(folder)
@@ -914,7 +914,7 @@ def measure(folder, workers=WORKERS):
 
 def main():
     folder = Folder.from_environment()
-    path, figures, failed = measure(folder)
+    path, figures, failed = measure_all(folder)
     print(f"parameter file {path}")
     print(OPERATING_POINT)
     for name, value in figures.items():
