@@ -6,7 +6,7 @@
 .subckt tap_dac dp dn sign mag0 mag1 mag2 mag3 mag4 outp outn nbias vcc vdd vss
 
 * DATA PAIRS
-xqap outn dp ea vss npn13G2 Nx=1  $ pair A, straight; up to 0.6 mA, fully switched by 300 mV
+xqap outn dp ea vss npn13G2 Nx=1  $ pair A, straight; up to 0.8 mA, fully switched by 300 mV
 xqan outp dn ea vss npn13G2 Nx=1
 xqbp outp dp eb vss npn13G2 Nx=1  $ pair B, crossed
 xqbn outn dn eb vss npn13G2 Nx=1
@@ -21,7 +21,7 @@ xqcb eb vdd sb vss npn13G2 Nx=1
 xref pref nbias vss cml_tail k=1  $ 100 uA copy of the summer bias
 xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ leaves the reference npn 0.3 V at ss_hot
 xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u
-xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=9 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 9 half units: 11 uA each, 0.89 mV LSB into 40 ohm
+xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 8 half units: 12.5 uA each, 1.0 mV LSB into 40 ohm
 
 * MAGNITUDE BITS
 xbit0 sa sb sign mag0 nref vdd vss tap_bit units=1
