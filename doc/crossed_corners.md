@@ -79,3 +79,47 @@ Four rows fail at a crossed corner:
 - Threshold DAC (thdac) at ss_cold_high: the run is void, because one operating point of the threshold search between codes -5 and -4 failed ("Transient op failed, timestep too small") before the search went on. The figures that it printed (192.3 mV and 6.27 mV) would meet their rows, but a run with a simulator error counts as failed.
 
 Every other figure meets its row at every crossed corner. The tightest are the tap DAC full scale at ss_bcs_hot (0.03 mV inside), Vce at ff_wcs_cold (6 mV inside) and the threshold DAC full scale at ss_bcs_cold (12 mV inside).
+
+## Mends of the Vce and tap DAC misses
+
+Two of the misses are mended in the blocks themselves, the error sampler (commit 1f1cd5e) and the tap DAC in the summer (commit 178e4ed). The other blocks are as at commit 3722036.
+
+### Error sampler start-up
+
+The clock follower in sampler_th was not starved by its own sizing. Every tail of the block hangs on its bias line, which carries the 0.6 pF decoupling cap, the 0.6 pF of the filtered DAC line and the bases of about a hundred devices. In the lane the bias cell's 200 uA charges it at about 0.1 V/ns once the cell has started, and at ss_cold the cell starts about 6.7 ns into the run (about 5 ns at tt). The line must reach 0.97 V at -20 C. At 11 ns, where the op bench starts taking extremes, the reference diode of the block carried less than 1 % of its current, so the follower tails were nearly off and their collectors sat at the clock level less a small Vbe. The line was still rising at 14 ns, at the end of the run, and at tt it was still about 8 % short of its current at 14 ns. The data samplers have no cap on their bias lines and were settled by about 8.5 ns at ss_cold.
+
+We found this by reading the nodes of the ss_cold op deck, run again with the follower, bias and clock nodes written out and with 0 V sources in series with the bias pins of the error sampler, a data sampler and the data interpolator. A deck of sampler_th alone, with a 200 uA step at 6.7 ns, gave the same picture. These decks are not part of the project.
+
+A start-up follower now takes its base from the block's cascode bias (vcas, two Vbe above vss) and its emitter onto the bias line. It charges the line before the bias cell starts, to within the 114 mV of the reference's degeneration, and that margin keeps it off afterwards. On the block alone it adds 1.3 % to the line current at ss_hot and 3.1 % at ff_hot_low, and less than 0.1 % at -20 C. Its collector is on vdd. With the collector on vcc the device itself was the worst npn at tt, at 1.598 V.
+
+### Tap DAC unit current
+
+The reference diode of each tap DAC now has eight half units in place of nine, so every half unit carries 12.5 uA in place of 11.1 uA, and the full scale and step both grow by 12 %. With eight mismatch samples at tt the full scale spreads from 28.40 to 32.53 mV (sigma 1.22 mV), so the new 25.27 mV at ss_bcs_cold is about two sigma above the row. The largest step under mismatch is 1.127 mV at tt, and 1.127 mV nominal at ff_wcs_cold, both well inside 1.5 mV.
+
+### Figures after the mends
+
+Every figure is from the schematic in ngspice 45. The op and thdac figures are at commit 1f1cd5e, which holds both changes, and the tapdac figures at commit 178e4ed, whose summer is the same. The locked corners come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the crossed corners from `tools/crossed_corners.py` (`make crossed`) with one bench at a time.
+
+| Bench | Row | Corner | Before | After |
+|---|---|---|---|---|
+| op | vce | tt | 1.548 | 1.469 |
+| op | vce | ss_hot | 1.570 | 1.411 |
+| op | vce | ff_cold | 1.575 | 1.565 |
+| op | vce | ss_cold | **1.891** | **1.606** |
+| op | vce | ss_cold_high | **1.759** | **1.601** |
+| op | vce | ss_bcs_cold | 1.518 | 1.423 |
+| op | lv_stress | tt / ss_hot / ff_cold | 1.201 / 1.144 / 1.261 | 1.201 / 1.144 / 1.261 |
+| op | lv_stress | ss_cold / ss_cold_high / ss_bcs_cold | 1.148 / 1.267 / 1.148 | 1.148 / 1.267 / 1.148 |
+| tapdac | tap_range | tt / ss_hot / ff_cold | 26.9 / 27.1 / 26.5 | 30.06 / 30.20 / 29.60 |
+| tapdac | tap_range | ss_bcs_cold / ss_bcs_hot | **22.58** / 23.03 | 25.27 / 25.71 |
+| tapdac | tap_step | tt / ss_hot / ff_cold | 0.88 / 0.88 / 0.86 | 0.98 / 0.98 / 0.96 |
+| tapdac | tap_step | ff_wcs_cold (largest) | 1.01 | 1.127 |
+| tapdac | tap_monotonic | every corner, and 8 samples at tt, ss_hot and ff_cold | 0 | 0 |
+| thdac | threshold_range | tt / ss_hot / ff_cold | 185.8 / 194.4 / 173.3 | 186.9 / 196.3 / 174.2 |
+| thdac | threshold_step | tt / ss_hot / ff_cold | 6.0 / 6.4 / 5.6 | 6.05 / 6.43 / 5.62 |
+
+The figures before the mends at the locked corners are those of the project's results table. The worst npn at the locked corners is now a demux clock tail. The error sampler's follower tails reach 1.454 V at tt, 1.384 V at ss_hot, 1.555 V at ff_cold, 1.276 V at ss_cold, 1.520 V at ss_cold_high and 1.310 V at ss_bcs_cold. The tapdac figures at the other crossed corners are 29.54 mV and 0.96 mV at ss_cold, 28.61 and 0.93 at ff_hot_low, 34.58 and 1.127 at ff_wcs_cold, and 31.68 and 1.03 at ss_cold_high.
+
+### Still open
+
+The vce row still fails at ss_cold (1.606 V) and ss_cold_high (1.601 V), now in the interpolators (xlane.xclocks.xpid and xpie, the limiter preamp tail xqam and the limiter tail xqlim). The cause is the same. The interpolator's bias line carries a 1 pF cap, and at ss_cold it was at 0.77 V at 11 ns and 0.92 V at 14 ns, with xqam's collector coming down from 1.91 V at 10 ns to 1.61 V at 11 ns. The interpolator is being reworked, so it has not been changed here.
