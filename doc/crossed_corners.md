@@ -108,8 +108,9 @@ Every figure is from the schematic in ngspice 45. The op and thdac figures are a
 | op | vce | ss_cold | **1.891** | **1.606** |
 | op | vce | ss_cold_high | **1.759** | **1.601** |
 | op | vce | ss_bcs_cold | 1.518 | 1.423 |
+| op | vce | ff_wcs_cold | 1.594 | 1.532 |
 | op | lv_stress | tt / ss_hot / ff_cold | 1.201 / 1.144 / 1.261 | 1.201 / 1.144 / 1.261 |
-| op | lv_stress | ss_cold / ss_cold_high / ss_bcs_cold | 1.148 / 1.267 / 1.148 | 1.148 / 1.267 / 1.148 |
+| op | lv_stress | ss_cold / ss_cold_high / ss_bcs_cold / ff_wcs_cold | 1.148 / 1.267 / 1.148 / 1.261 | 1.148 / 1.267 / 1.148 / 1.261 |
 | tapdac | tap_range | tt / ss_hot / ff_cold | 26.9 / 27.1 / 26.5 | 30.06 / 30.20 / 29.60 |
 | tapdac | tap_range | ss_bcs_cold / ss_bcs_hot | **22.58** / 23.03 | 25.27 / 25.71 |
 | tapdac | tap_step | tt / ss_hot / ff_cold | 0.88 / 0.88 / 0.86 | 0.98 / 0.98 / 0.96 |
@@ -118,7 +119,7 @@ Every figure is from the schematic in ngspice 45. The op and thdac figures are a
 | thdac | threshold_range | tt / ss_hot / ff_cold | 185.8 / 194.4 / 173.3 | 186.9 / 196.3 / 174.2 |
 | thdac | threshold_step | tt / ss_hot / ff_cold | 6.0 / 6.4 / 5.6 | 6.05 / 6.43 / 5.62 |
 
-The figures before the mends at the locked corners are those of the project's results table. The worst npn at the locked corners is now a demux clock tail. The error sampler's follower tails reach 1.454 V at tt, 1.384 V at ss_hot, 1.555 V at ff_cold, 1.276 V at ss_cold, 1.520 V at ss_cold_high and 1.310 V at ss_bcs_cold. The tapdac figures at the other crossed corners are 29.54 mV and 0.96 mV at ss_cold, 28.61 and 0.93 at ff_hot_low, 34.58 and 1.127 at ff_wcs_cold, and 31.68 and 1.03 at ss_cold_high.
+The figures before the mends at the locked corners are those of the project's results table. The worst npn at the locked corners is now a demux clock tail. The error sampler's follower tails reach 1.454 V at tt, 1.384 V at ss_hot, 1.555 V at ff_cold, 1.276 V at ss_cold, 1.520 V at ss_cold_high, 1.310 V at ss_bcs_cold and 1.522 V at ff_wcs_cold. The tapdac figures at the other crossed corners are 29.54 mV and 0.96 mV at ss_cold, 28.61 and 0.93 at ff_hot_low, 34.58 and 1.127 at ff_wcs_cold, and 31.68 and 1.03 at ss_cold_high.
 
 ### Still open
 
