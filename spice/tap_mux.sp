@@ -1,8 +1,8 @@
 * MUX CELL
-* Pair a passes while cka is high. The switch closes the tail emitter resistor to vss while
-* sel is high. A deselected cell keeps about 9 uA through xtrickle, because a tail npn with
-* no current at all stalls the simulator at the clock edges. Each unused stage then puts
-* about 2 mV of its data on dp/dn, which the tap DAC pair ignores.
+* Pair a passes while cka is high. The tail always carries its 1.2 mA. A deselected cell
+* parks its dummy base 0.2 vcc under vcc, above the clock high level, so the dummy takes the
+* whole tail into vcc and the clock and data pairs carry only their bleeds. Each bleed puts
+* about 1 mV of its pair's data on outp/outn, 1.3 mV with bcs resistors at 110 C.
 .subckt tap_mux_cell ap an bp bn cka ckb outp outn nbias sel vcc vss
 xa1 outn ap ea vss npn13G2 Nx=1
 xa2 outp an ea vss npn13G2 Nx=1
@@ -10,10 +10,24 @@ xb1 outn bp eb vss npn13G2 Nx=1
 xb2 outp bn eb vss npn13G2 Nx=1
 xca ea cka tail vss npn13G2 Nx=1
 xcb eb ckb tail vss npn13G2 Nx=1
-xt tail nbias te vss npn13G2 Nx=1 m=12  $ 1.2 mA into 250 ohm for 300 mV
-xr te sw vss rppd w=6.77u l=2u  $ 86 ohm, with the switch the 97 ohm of a 12-unit tail
-xs sw sel vss vss sg13_lv_nmos w=50u l=0.13u ad=14.5p as=14.5p pd=100.6u ps=100.6u  $ 11 ohm at tt
-xtrickle sw vss vss rppd w=0.5u l=58u  $ 30 kohm
+xt tail nbias vss cml_tail k=12  $ 1.2 mA into 250 ohm for 300 mV
+xbla ea vss vss rhigh w=0.5u l=160u  $ 520 kohm, 3.5 uA at tt
+xblb eb vss vss rhigh w=0.5u l=160u
+
+* DUMMY
+* The diode holds the dummy collector a Vbe under vcc, so the off dummy stays under 1.6 V
+* of Vce while the clocks pull the tail down.
+xd dc park tail vss npn13G2 Nx=1
+xdd vcc vcc dc vss npn13G2 Nx=1
+xbld dc vss vss rhigh w=0.5u l=160u  $ keeps the diode on while the dummy is off
+
+* PARK LEVEL
+* A divider sets park 0.2 vcc under vcc, and the switch pulls it to about 0.42 vcc while
+* the cell is selected. The switch is a thick-oxide nMOS because its drain sees up to 2.1 V.
+xra vcc park vss rppd w=1u l=19.2u  $ 5 kohm
+xrk park vss vss rppd w=0.5u l=38.7u  $ 20 kohm
+xrs park pd vss rppd w=1u l=15.2u  $ 4 kohm
+xs pd sel vss vss sg13_hv_nmos w=20u l=0.45u  $ 0.5 mA at 1 V and ss_hot, under 0.3 mA needed
 .ends tap_mux_cell
 
 * NOR2 FOR THE STAGE DECODE
@@ -25,7 +39,7 @@ xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 .ends tap_mux_nor
 
 .subckt tap_mux e0p e0n e1p e1n e2p e2n e3p e3n o0p o0n o1p o1n o2p o2n o3p o3n ckp ckn pos0 pos1 dp dn ibias vcc vdd vss  $ ibias 2 x 100 uA
-xbias ibias vss cml_bias n=2  $ 2.0 mA of tails, base current under 1/25 of ibias at beta 380
+xbias ibias vss cml_bias n=2  $ 5.6 mA of tails, base current 1/14 of ibias at beta 380
 
 * STAGE DECODE
 * sel0..sel3 is high for the stage k - 2 chosen by pos1 pos0.
