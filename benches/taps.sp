@@ -10,12 +10,12 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 .include spice/summer.sp
 
 .param posa0=0 posa1=0 maga=0
-* The transient stopped with a time step too small at CKD edges at tt and ff_cold, after the
-* kit's HBT self-heating limiter received a NaN in a Newton step. ngspice named the last npn
-* of the netlist each time, so the name does not place the fault. A 1 Tohm shunt on every node,
-* as in the sampler and thdac benches, and a truncation tolerance of 1 instead of 7 (shorter
-* steps across the edges) let every corner run.
-.options method=gear klu rshunt=1e12 trtol=1  $ gear and KLU as in the lane runs
+* The transient stopped with a time step too small at CKD edges at tt, ff_cold and ff_hot_low,
+* after the kit's HBT self-heating limiter received a NaN in a Newton step. ngspice named the
+* last npn of the netlist each time, so the name does not place the fault. A 1 Tohm shunt on
+* every node, as in the sampler and thdac benches, a truncation tolerance of 1 instead of 7
+* (shorter steps across the edges) and reltol 1e-4 let every corner run.
+.options method=gear klu rshunt=1e12 trtol=1 reltol=1e-4  $ gear and KLU as in the lane runs
 .param high=-0.9175 low=-1.0425  $ under vcc, 250 mVppd at the CTLE output common mode
 
 * SUPPLIES AND BIAS
