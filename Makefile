@@ -6,7 +6,7 @@ CORNER ?= tt
 # matplotlib needs a writable folder of its own, also where HOME is empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane lane-dev test signoff crossed clean logic logic-all model-stress model-boost model-parameters
+.PHONY: all setup channel lane lane-dev test signoff crossed clean logic logic-all model-stress model-boost model-trace model-parameters
 STANDINS ?= rx_term,ctle_stage,summer,sampler,sampler_th,dfe_chain,tap_mux,clk_rx,phase_interp,clk_buf,cml_div2,cml_demux12,bias,cml_latch
 
 all: channel
@@ -51,6 +51,11 @@ model-stress: setup
 
 model-boost: setup
 	$(PYTHON) -m lestap.model boost $(PARAMETERS)
+
+# Training trace (threshold sweep and tap weights against words) from a parameter file
+BOOST ?= 5
+model-trace: setup
+	$(PYTHON) -m lestap.model trace $(PARAMETERS) --boost $(BOOST) --plot build/model/trace.png
 
 model-parameters: channel
 	$(PYTHON) tests/cases/model_nominal.py

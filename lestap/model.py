@@ -37,6 +37,38 @@ def wave(binary, parameters, boost, code, tap_a, tap_b, first, bits, samples="",
     return figures["eye_height_mv"] * 1e-3
 
 
+def trace(binary, parameters, boost, path, start=0.0, every=16):
+    """Training at one boost code with the data code, threshold and tap weights written every
+    few words; returns the columns: word, code, threshold, position and weight of both taps."""
+    run_model(binary, {"params": parameters, "mode": "eye", "boost": boost, "data_state": DATA_STATE,
+                       "start": f"{start:.4f}", "trace_file": Path(path).resolve(), "trace_every": every},
+              required=("trained", "done"))
+    rows = [line.split() for line in Path(path).read_text().splitlines()]
+    if not rows or any(len(row) != 7 for row in rows):
+        raise BenchError(f"the training trace {path} is empty or garbled")
+    return [list(column) for column in zip(*[[int(value) for value in row] for row in rows])]
+
+
+def plot_trace(columns, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    words, _, threshold, position_a, weight_a, position_b, weight_b = columns
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    upper.plot(words, threshold, lw=0.8)
+    upper.set_ylabel("threshold code")
+    lower.plot(words, weight_a, lw=0.8, label=f"tap A, k = {position_a[-1]}")
+    lower.plot(words, weight_b, lw=0.8, label=f"tap B, k = {position_b[-1]}")
+    lower.set_ylabel("tap weight (codes)")
+    lower.set_xlabel("word (64 UI)")
+    lower.legend(loc="best")
+    upper.set_title(title)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def boost_sweep(binary, parameters, codes=BOOST_CODES):
     """Trained eye in mV at each boost code on both stages; a code whose training fails gives
     its status code, negated."""
@@ -57,7 +89,7 @@ def best_boost(eyes):
 
 def main():
     parser = argparse.ArgumentParser(description="Model runs from a parameter file.")
-    parser.add_argument("run", choices=["stress", "wave", "boost"])
+    parser.add_argument("run", choices=["stress", "wave", "boost", "trace"])
     parser.add_argument("parameters", type=Path)
     parser.add_argument("--reference-celsius", type=float, default=27.0,
                         help="temperature at which the parameters were measured")
@@ -69,6 +101,8 @@ def main():
     parser.add_argument("--bits", type=int, default=160)
     parser.add_argument("--samples", default="")
     parser.add_argument("--wave", default="")
+    parser.add_argument("--start", type=float, default=0.0, help="far-end phase in codes")
+    parser.add_argument("--plot", type=Path, help="PNG of the training trace")
     arguments = parser.parse_args()
     if not arguments.parameters.is_file():
         print(f"no parameter file {arguments.parameters}")
@@ -91,6 +125,12 @@ def main():
                        (int(arguments.tap_a[0]), arguments.tap_a[1]), (int(arguments.tap_b[0]), arguments.tap_b[1]),
                        arguments.first, arguments.bits, arguments.samples, arguments.wave)
             print(f"eye_height_mv = {eye * 1e3:.3f}")
+        elif arguments.run == "trace":
+            columns = trace(binary, arguments.parameters, arguments.boost, BUILD / "trace.txt", arguments.start)
+            print(f"trace_words = {columns[0][-1]}")
+            if arguments.plot:
+                plot_trace(columns, arguments.plot, f"Training on the model, boost {arguments.boost}, "
+                                                    f"{arguments.parameters.name}")
         else:
             eyes = boost_sweep(binary, arguments.parameters)
             for code, eye in eyes.items():

@@ -75,8 +75,15 @@ module lestap_model import model_pkg::*; ;
   int     positions_a[HISTORY], positions_b[HISTORY];
   int     kept = 0;
 
+  // TRAINING TRACE
+  // +trace_file=PATH writes the data code, threshold and tap weights every +trace_every words.
+  int     trace_handle = 0, trace_every = 16;
+
   always @(negedge clk) begin
     words++;
+    if (trace_handle != 0 && words % trace_every == 0)
+      $fwrite(trace_handle, "%0d %0d %0d %0d %0d %0d %0d\n", words, front.data_unwrapped, front.threshold,
+              front.position_a, front.weight_a, front.position_b, front.weight_b);
     if (collecting) begin
       codes[kept % HISTORY]       = front.data_unwrapped;
       offsets[kept % HISTORY]     = front.sampling_offset;
@@ -308,6 +315,8 @@ module lestap_model import model_pkg::*; ;
     end
     data_state = int'(model_plusarg("data_state", -1));
     front.debug = model_plusarg("trace", 0) > 0;
+    trace_every = int'(model_plusarg("trace_every", 16));
+    if ($value$plusargs("trace_file=%s", sample_path)) trace_handle = $fopen(sample_path, "w");
     switch_words = int'(model_plusarg("switch_words", 0));
 
     pattern = model_plusarg("signal", 1) > 0 ? TRAINING : SILENT;

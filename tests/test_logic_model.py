@@ -6,6 +6,7 @@ import pytest
 
 from lestap import logic, model
 from lestap.logic import BenchError
+from lestap.model import trace
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -117,3 +118,32 @@ def test_missing_parameter_fails(binary, tmp_path):
     parameters.write_text(parameters.read_text().replace("summer.pole 1e11\n", ""))
     with pytest.raises(BenchError, match="summer.pole"):
         model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 0, 16)
+
+
+# TRAINING TRACE
+
+def fake_model(folder, rows):
+    """A stand-in for the model binary that writes the given trace rows and its figures."""
+    script = folder / "fake_model"
+    body = "\\n".join(rows)
+    script.write_text("#!/bin/sh\n"
+                      "for argument in \"$@\"; do case \"$argument\" in +trace_file=*) file=\"${argument#+trace_file=}\";; esac; done\n"
+                      f"printf '{body}' > \"$file\"\n"
+                      "echo 'trained = 1'\necho 'done = 1'\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_trace_reads_the_columns_in_order(tmp_path):
+    binary = fake_model(tmp_path, ["16 3 0 2 0 3 0", "32 4 -31 2 -5 3 7"])
+    columns = trace(binary, tmp_path / "params.txt", 5, tmp_path / "trace.txt")
+    assert columns[0] == [16, 32]
+    assert columns[2] == [0, -31]
+    assert columns[4] == [0, -5] and columns[6] == [0, 7]
+
+
+def test_trace_fails_on_a_garbled_or_empty_trace(tmp_path):
+    with pytest.raises(BenchError):
+        trace(fake_model(tmp_path, ["16 3 0 2 0 3"]), tmp_path / "params.txt", 5, tmp_path / "trace.txt")
+    with pytest.raises(BenchError):
+        trace(fake_model(tmp_path, []), tmp_path / "params.txt", 5, tmp_path / "trace.txt")
