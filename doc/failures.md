@@ -14,6 +14,13 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The DC gain moved 0.69 dB between ss_hot and ff_cold because 2Vt/I drifts with temperature. About a fifth of RL is now rsil, whose +3100 ppm/K cancels it to 0.12 dB.
 - The code 3 to 4 boost step was only 0.6 dB at ss_hot, because bit 2 had the largest share of emitter impedance that CE cannot bypass. Unbypassed rppd halves in the bit 0 and bit 1 peaking pairs evened the steps.
 - The input pair's Vce would have been 1.7 to 1.8 V at ff_cold for the chosen output common mode. An npn cascode with its base at 0.9 vcc splits the voltage.
+- With the tails cut at their bases, 40 um rhigh bleeds on the pair emitters raised the DC gain of both stages by 1.3 dB at ff_cold and cost 0.7 dB of boost, because each off pair kept about 4 % of the on pair's transconductance. 150 um bleeds gave -3.53 dB and 17.0 dB.
+- Both stages into the summer reached only 15.94 dB at code 7 at ss_hot. CE 1.3 times larger in every bit gave 16.37 dB with the DC gain unchanged.
+- The ctle bench's ideal bias current sources gave a NaN from the self-heating limiter in the first Newton step. The bias pins are fed from 20 V through resistors.
+- The summer with its five samplers had no AC operating point at ss_hot under any option tried, and failed at random codes at tt. The ctle bench loads the second stage with the summer alone; at ff_cold, where both converge, the samplers moved code 0 and code 7 by under 0.001 dB.
+- A failed AC operating point left the previous code's plot current, so the first ctle deck read that code's figures for the failed one. It now destroys old plots, retries once with gmin and rshunt, and stops with an error if the retry fails.
+- The front end had no operating point with the bias block, nor at ss_hot with ideal units. The model parameters take node sets from a 4 ns power-up transient, skip the first Newton step and find the point by gmin stepping without KLU.
+- A free zero fitted to the right half plane at boost 0 until the stage fit got a pure delay term. At code 0 the zero and the first pole still cancel and the second pole lands near 900 GHz, which the model's bilinear filters on a 1 ps grid cannot take, so the first lane run on the model stopped there. Fitted corners are held at 100 GHz.
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -22,11 +29,16 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Charge kicked back by the slave as it opens left up to 3 mV of memory at the input and made the threshold steps uneven. Base-shorted dummy devices cancel it.
 - A threshold search that started each code from the previous code's state found a self-heated state with the bias line at 0.12 V. Each code now starts from a fresh operating point.
 - The shared clock follower's tail saw 1.65 V at ff_cold, above vce_max. A 120 mV rppd drop between each follower output and its tail keeps it below 1.6 V.
+- At the crossed corner ss_cold (-20 C, low rails) the error sampler's clock follower tails saw 1.89 V, because the block's bias line (1.2 pF of decoupling and about a hundred bases) took about 7 ns to charge from its 200 uA pin after the bias cell started, so the tails were nearly off when the op bench started recording. A start-up follower from the cascode bias line charges the bias line first and turns off once the reference carries its current.
+- With its collector on vcc that start-up device itself saw 1.598 V at tt. Its collector is on vdd.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
 - With emitter switches alone, idle tap mux tails floated and a 1 ns supply ramp stalled there. Each idle cell now keeps a trickle through a 30 kohm resistor.
-- Still open: "timestep too small" stops the taps transient a few ns after the clocks start, at tt and ff_cold in the signed-off run, in a tap mux tail. Trapezoidal and gear integration both stall, and a 3 kohm keeper did not help.
+- "Timestep too small" stopped the taps transient at CKD edges at tt, ff_cold and two crossed corners. The log always named the last npn of the netlist (a tail in mux B's cell 3), which is only the first device ngspice checks. The cause was a NaN that the HBT self-heating limiter received in a Newton step, and the deselected mux cells had emitter nodes held only by leakage while the clock held one side off.
+- A tail cut at its base with 5 or 50 uA tail bleeds, 5 or 10 uA bleeds on the pair emitters and the tail, and the emitter switch with the same bleeds each still stopped at some corner. A deselected cell now keeps its tail on and a dummy npn steers the tail current into vcc. The dummy's base divider is switched by a thick-oxide nMOS, because its drain sees 2.1 V, a diode keeps the off dummy under 1.6 V of Vce, and rhigh bleeds hold the pair emitters.
+- The new cell alone still stopped at tt and ff_cold. The taps bench adds a 1 Tohm node shunt, trtol 1 and reltol 1e-4; itl4 100, the Sparse solver and abstol 1e-10 did not help.
+- The tap DAC full scale was 22.58 mV at the crossed corner ss_bcs_cold (bcs passives, -20 C). The half-unit current went from 11.1 to 12.5 uA.
 
 ## Clocks
 - One operating point and a short transient per code took 24 s a code, dominated by the MOS models. The interpolator bench now steps the codes with PWL controls in one transient.
@@ -61,6 +73,21 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With the m-scaled cells the block has no DC operating point with the ss models, at 110 C and at 27 C, where the unscaled cells had one. The lane needs none, and the bias bench runs only transients: a power-up for settling and a second power-up with one pin held at stepped voltages for the compliance.
 - Still open: the nMOS sinks sit 0.2 to 0.3 V from the edge of saturation, so cascode DIBL gives about +-2 % of error that changes sign between ss and ff.
 
+## Logic
+- The first RTL summed votes and searched the two largest taps through serial chains, a 12.1 ns path against the 6.4 ns word. Balanced popcounts, phase-detector votes registered in place of the input word, and a pipelined LMS, checker and tap choice brought the synthesis estimate to 5.76 ns on the slow Liberty.
+- A failed training cleared the pulse read-out. It is cleared only on start.
+- Reading each pulse level as the first code under 50 % gave one code (5 to 6 mV) of resolution, too coarse for echoes of 2 to 4 mV. Levels are the sum of the counts over the sweep, at 1/32 code.
+- Pulse-mode lock at -200 ppm failed from 20 of 64 start phases on the model. After an early overshoot the data sample lost the cursor, the votes stopped, and the integral path, wound the wrong way, carried the phase off. Voting from the edge samples instead was wrong, because with a 0.85 UI window the edge sample after the cursor sits on the falling side. A pulse word's vote now counts twice, a word that has lost the cursor votes early, and the integral holds up to 3/4 code a word.
+- The window scan stopped at 28 codes, narrower than the 0.90 UI window at boost 6. It goes to 31 codes.
+
+## Model
+- Changing the frequency offset moved every symbol by its index times the change of UI, so the stress run's sweep drove the wrong phase. The first stress runs still read 0 or 71 errors, because the figure came from the logic's PRBS checker, which restarts its count at each new lock. The far end now keeps its phase across a change of offset, and the stress figure is the model's own count of decisions against the symbols sent (7,792 errors before the fix).
+- The first runs at boost 4 ran at 7, because the model followed the RTL's reset value and the bench wrote it back. The bench checks that the boost written reaches the model.
+- The waveform output stepped the taps at the wrong time; a known-answer test caught it.
+- Filter corners above a quarter of the sample rate ring near Nyquist under the bilinear transform. The model stops with an error on such a corner.
+- The first latency measurement counted the limit cycle's own runs of moves. It uses the mean code path over 64 phase steps.
+- The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
+
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
 - A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
@@ -71,3 +98,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The first op run of the powered-up lane stopped on a stress line it could not read, because the op bench named the lane's iref port after itself while the bench connects it to irefpin. The op bench now takes the net on each lane port from the same list that the lane instance uses.
 - With the real bias block the lane's clocks reach full swing about 3 ns later than with ideal units, so a pulse launched at 8 ns met a CKD still building up, and the phase table found no clock at 5 ns. The first bit now leaves at 7 ns, the pulse at 9 ns, CKD is read from 11 ns, and the phase table starts at 11 ns.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.
+- A parameter function named like the measurement module it imports hid that module inside the parameter code, and the first lane and model bench runs at ff_cold and tt stopped on an attribute error after 17 minutes. The function is measure_all.
+- The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.
