@@ -126,3 +126,17 @@ The figures before the mends at the locked corners are those of the project's re
 The vce row still fails at ss_cold (1.606 V) and ss_cold_high (1.601 V), now in the interpolators (xlane.xclocks.xpid and xpie, the limiter preamp tail xqam and the limiter tail xqlim). The cause is the same. The interpolator's bias line carries a 1 pF cap, and at ss_cold it was at 0.77 V at 11 ns and 0.92 V at 14 ns, with xqam's collector coming down from 1.91 V at 10 ns to 1.61 V at 11 ns. The interpolator is being reworked, so it has not been changed here.
 
 The taps bench at tt now stops with a time step too small in xmuxb.xc3.xt, the tap mux tail of the failure already listed for ff_cold, at 23.0 ns in its first transient (`signoff sim signoff/lestap.toml taps --corner tt`). The same deck with the blocks before the mends runs past that point and gives 97.8 to 97.9 % at k = 2 and 96.2 to 98.2 % at k = 3 before we stopped it. With only the tap DAC change it stops at 23.0 ns, and with only the error sampler change at 24.6 ns, so either change trips it, and the stall is in the tap mux, which is also being reworked.
+
+## Tap mux rework
+
+The tap mux now keeps every cell's tail on and steers a deselected cell's current into vcc through a dummy npn (see the failures note), and the taps bench carries a node shunt, trtol 1 and reltol 1e-4. With that cell, at the blocks of commit 497b6d7 (before the two mends above), the taps bench runs at every corner it was tried at:
+
+| Corner | min_settled_pct | Run |
+|---|---|---|
+| tt | 96.87 | `signoff sim signoff/lestap.toml taps --corner tt` |
+| ss_hot | 97.40 | `signoff sim signoff/lestap.toml taps --corner ss_hot` |
+| ff_cold | 97.32 | `signoff sim signoff/lestap.toml taps --corner ff_cold` |
+| ff_hot_low | 97.96 | `make crossed BENCHES="taps" CORNERS="ff_hot_low"` |
+| ss_bcs_hot | 97.65 | `make crossed BENCHES="taps" CORNERS="ss_bcs_hot"` |
+
+The three changes (tap mux, error sampler start-up, tap DAC current) have not yet been run together at the crossed corners. The locked corners of the sign-off run them together in CI.
