@@ -104,32 +104,26 @@ The bench also prints the model's loop latency, the limit cycle, the UI simulate
 
 ## Results
 
-All figures below are from the model on the nominal parameters, with the RTL as of project commit 8a96ebd (the logic's last change there is the registered votes and pipelined LMS). Each run was made in a clean export of that commit, on one core.
+All figures below are from the model on the nominal parameters, with the final RTL of this change (pulse-mode votes counted twice, early votes for a word that lost the cursor, integral limit of 3/4 code a word, window scan to 31 codes).
 
-`python3 -m lestap.logic`, the bench as CI runs it (8 start phases at each offset):
+`signoff sim signoff/lestap.toml logic --corner tt`, the bench as CI runs it (8 start phases at each offset):
 
 | Figure | Value |
 |---|---|
 | cases | 36 |
-| failed cases | 2 |
+| failed cases | 1 |
 | reset_unknown (Icarus) | 0 |
-| UI simulated | 28.6 million |
+| UI simulated | 29.1 million |
 | model speed | 2.16 million UI a second |
-| loop latency, model included | 5 words (2 of them the model's) |
-| limit cycle at 0 ppm | +-3.0 codes |
-| residuals, prbs_0ppm | -0.09 and -0.72 mV |
-| residuals, override_mission | -0.09 and -0.66 mV |
-| bench time after the build | 14.1 s |
+| loop latency, model included | 4 words (2 of them the model's) |
+| limit cycle at 0 ppm | +-2.5 codes |
+| residuals, prbs_0ppm | -0.09 and -0.58 mV |
+| residuals, override_mission | -0.10 and -0.66 mV |
+| bench time after the build | 14.4 s |
 
-The mean code path after the latency steps was -0.06, -0.08, -0.06, 0.45, 1.41 and 2.38 codes over words 1 to 6, so the first move falls in word 4 in about half of the steps and in word 5 in the rest. The logic's note gives its own part as 2 words, from its latency test, which we did not run.
+The failed case is vdc_180mv, which trains (taps -13 and -10, no errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range, and it stays in as a listed miss. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
 
-The nominal case trained in 9,769 words (625,000 UI) to taps at k = 2 and 3 with mean weights -7.0 and -5.9 codes and a threshold of 11.4 codes, the data code at 8.81. The model's pulse response at that instant is h[-1] = 0.0, h0 = 85.8, h1 = -17.4, h2 = 5.8, h3 = 4.3, h4 = 3.4 and h5 = 1.5 mV, and the logic's read-out agreed within half a threshold step at every position. The override case started mission mode from weights +5 and -18 and came back to -7.0 and -5.7.
-
-The failed cases:
-- start_0_-200ppm ends in status 3 (no lock). Its trace (`+trace=1`) shows the data code running away downward at about 0.72 code a word through the 4,096 words of the lock state, while the far end drifts upward by 0.41 code a word. With noise seed 1 in place of the case's seed 100, the same start phase locks and reaches the sweep.
-- vdc_180mv trains (taps -13 and -10, no errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
-
-`make logic-all`, every start phase at each offset, same commit: 204 cases, 21 failed, 146 million UI in 70 s. Every start phase at 0 and +200 ppm trained with the same tap positions and weights within 3 codes. At -200 ppm, 20 of the 64 start phases ended in status 3 (S = 0, 1, 2, 3, 5, 9, 21, 23, 26, 28, 29, 31, 34, 36, 37, 38, 41, 55, 57, 62). vdc_180mv failed as above. With the RTL of commit 4703803 the same target failed 26 cases, 25 of them start phases at -200 ppm.
+`make logic-all`, every start phase at each offset, same RTL: 204 cases, 2 failed, 156 million UI in 4 min 21 s on a machine shared with a sign-off run. Every start phase at +200 and -200 ppm trained with the same tap positions and weights within 3 codes. At 0 ppm start phase 11 chose k = 4 in place of k = 3 for tap B, because h3 and h4 differ by about 0.3 threshold code there, close to the read-out's noise at 32 looks a position. vdc_180mv failed as above. Before the pulse-mode votes were changed, 20 of the 64 start phases at -200 ppm ended in status 3 (no lock), because the data sample lost the cursor after an early overshoot and the integral path, wound the wrong way, carried the phase off.
 
 ## Boost code
 
@@ -145,7 +139,7 @@ The failed cases:
 | 6 | 0.90 UI | 121.1 mV |
 | 7 | 0.94 UI | status 4 (wide window) |
 
-Code 6 gives the largest eye from start phase 0, but the bench's cases run at code 6 failed 17 of 36: 14 ended in status 4 (the '1' window is wider than the logic's 28-code window scan) and 3 start phases at -200 ppm in status 3. The cases therefore run at code 5. At code 7, the lane's code today, the nominal model cannot train at all. Choosing the boost code by the trained eye alone (lane review L9) needs the condition that the code trains from every start phase.
+These runs were made with the earlier RTL, whose window scan stopped at 28 codes. The bench's cases run at code 5, the largest eye among the codes whose '1' window fits the scan from every start phase. A window of 31 codes or more still ends in status 4 (wide window), so on the transistor parameters the lane and model benches choose among the codes that train, and at tt and ss_hot those are codes 0 to 3 and 0 to 2 (see the datasheet).
 
 ## Stress run
 
