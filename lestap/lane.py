@@ -385,7 +385,7 @@ def main():
     binary = build(folder=folder.path / "model")
     boost, figures = train(binary, parameters)
     data_code, taps, threshold = trained_codes(figures)
-    for name in ("tap_gain_mv", "tap_settled_pct", "threshold_step_mv", "clock_insertion_ps", "pad_to_summer_ps"):
+    for name in ("tap_gain_mv", "tap_settled_pct", "threshold_step_mv", "clock_insertion_ps", "delay_excess_ps"):
         if name in block_figures:
             print(f"block {name} {block_figures[name]:.3f}")
     print(f"model codes: boost {boost}, data code {figures['mean_code']:.2f}, taps {taps}, threshold {threshold}")

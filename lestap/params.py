@@ -727,6 +727,13 @@ FIT_TOP = 20e9                 # the stages' followers add poles above this
 CORNER_LIMIT = 100e9
 
 
+def held(key, value):
+    """A fitted zero or pole held at CORNER_LIMIT, an overflowed fit included; gains pass."""
+    if key == "gain":
+        return value
+    return min(value, CORNER_LIMIT) if np.isfinite(value) else CORNER_LIMIT
+
+
 def fit_codes(results):
     fits, errors = [], []
     for result in results:
@@ -793,12 +800,12 @@ def derive(done, temperature_change, supply_change, table_codes):
         fits["corner"], errors = fit_codes(done["front"][0])
         for code, ((stage, _), (stage_error, _)) in enumerate(zip(fits["corner"], errors)):
             for key in ("gain", "zero", "pole1", "pole2"):
-                parameters[f"ctle.{code}.{key}"] = stage[key] if key == "gain" else min(stage[key], CORNER_LIMIT)
+                parameters[f"ctle.{code}.{key}"] = held(key, stage[key])
             figures.update({f"ctle{code}_gain": stage["gain"], f"ctle{code}_zero_ghz": stage["zero"] / 1e9,
                             f"ctle{code}_pole1_ghz": stage["pole1"] / 1e9, f"ctle{code}_pole2_ghz": stage["pole2"] / 1e9,
                             f"ctle{code}_fit_error_db": stage_error})
         summer = fits["corner"][BOOST][1]
-        parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], min(summer["pole"], CORNER_LIMIT)
+        parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], held("pole", summer["pole"])
         gains = [fit[1]["gain"] for fit in fits["corner"]]
         figures.update(summer_gain=summer["gain"], summer_pole_ghz=summer["pole"] / 1e9,
                        summer_fit_error_db=errors[BOOST][1], summer_gain_spread=max(gains) - min(gains),
@@ -837,11 +844,11 @@ def derive(done, temperature_change, supply_change, table_codes):
             moved, _ = fit_codes(done[f"front_{kind}"][0])
             for code in range(8):
                 for key in ("gain", "zero", "pole1", "pole2"):
-                    parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(fits["corner"][code][0][key],
-                                                                          moved[code][0][key], change)
+                    parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(held(key, fits["corner"][code][0][key]),
+                                                                          held(key, moved[code][0][key]), change)
             for key in ("gain", "pole"):
-                parameters[f"summer.{key}.{kind}"] = coefficient(fits["corner"][BOOST][1][key], moved[BOOST][1][key],
-                                                                 change)
+                parameters[f"summer.{key}.{kind}"] = coefficient(held(key, fits["corner"][BOOST][1][key]),
+                                                                 held(key, moved[BOOST][1][key]), change)
             resistance = termination(done["front"][0][BOOST])
             term = coefficient(resistance, termination(done[f"front_{kind}"][0][BOOST]), change)
             unit = "ohm per K" if kind == "temp" else "ohm per relative rail step"

@@ -22,14 +22,6 @@ xdcas1 vcas vcas vmid vss npn13G2 Nx=1
 xdcas2 vmid vmid vss vss npn13G2 Nx=1
 xccas vcas vss cap_cmim w=14u l=14u  $ 0.3 pF
 
-* START-UP
-* The bias line carries 1.2 pF of caps besides the tail bases, which the 200 uA of the pin takes
-* some 7 ns to charge at -20 C, and until then the follower tails see up to 1.9 V. A follower from
-* vcas charges the line first, to within the reference's 114 mV of degeneration, and that much
-* keeps it off afterwards, apart from 1 to 3 % of the pin current at 110 C. Its collector is on
-* vdd, so that it never sees more than 1.3 V.
-xqstart vdd vcas ibias vss npn13G2 Nx=1
-
 * PREAMP
 xp1 pn inp pe1 vss npn13G2 Nx=1
 xp2 pp inn pe2 vss npn13G2 Nx=1

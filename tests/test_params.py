@@ -340,3 +340,12 @@ def test_derive_names_what_a_failed_run_leaves_out():
     assert "tap.settled" not in parameters and "tap.settled" in failed
     assert "temp coefficients" in failed and "clock.insertion.temp" not in parameters
     assert "clock.insertion.supply" in parameters
+
+
+def test_held_corners_keep_gains_and_cap_zeros_and_poles():
+    from lestap.params import CORNER_LIMIT, held
+    assert held("gain", 0.8) == 0.8
+    assert held("pole2", 8.9e11) == CORNER_LIMIT
+    assert held("zero", 1.2e9) == 1.2e9
+    assert held("pole1", float("inf")) == CORNER_LIMIT
+    assert held("pole", float("nan")) == CORNER_LIMIT
