@@ -140,3 +140,7 @@ The tap mux now keeps every cell's tail on and steers a deselected cell's curren
 | ss_bcs_hot | 97.65 | `make crossed BENCHES="taps" CORNERS="ss_bcs_hot"` |
 
 The three changes (tap mux, error sampler start-up, tap DAC current) have not yet been run together at the crossed corners. The locked corners of the sign-off run them together in CI.
+
+## Error sampler start-up taken out
+
+The first sign-off run with all three changes found the error sampler's output stuck below zero in the lane at every corner, so the lane bench could not read the error stream's retiming window and stopped. The lane runs made before the start-up follower was added had the error output toggling with the same threshold codes. The follower was taken out again, and the error sampler is as at commit 3722036. The Vce miss at ss_cold (1.891 V) and ss_cold_high (1.759 V) is therefore open again, and listed in the pending list. A start-up path for the error sampler's bias line that leaves the latch alone, or a smaller decoupling cap on that line, is the next attempt.
