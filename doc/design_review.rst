@@ -110,8 +110,9 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
        Each code step moves one unit, and a sign changes only where its pair
        carries no weight. The logic must register these controls.
      - ``interp`` bench steps the codes upwards through all 64 and the wrap
-       with the clock running. A bench stepping both ways that counts CKD
-       edges is pending, and so is the logic.
+       with the clock running; the logic registers the controls and the
+       model asserts one unit a code step (``logic`` bench). A bench stepping
+       both ways that counts CKD edges is pending.
    * - S3
      - With rising-edge votes only, the data sample sits 0.5 UI after the
        rising crossing of the training pulse, near its falling crossing. At
@@ -120,7 +121,7 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - In pulse mode the data sample is placed half the measured '1' window
        after the rising-edge lock, and 16 codes are restored before data
        mode.
-     - Pending with the logic: a training case at 0.45 UI pulse width.
+     - ``logic`` bench, cases at 0.45 UI pulse width, also at +-200 ppm.
    * - S4
      - No tap cancels h[1] or h[-1], so the error signs barely depend on a
        6 mV tap error and the sign-sign LMS loses its restoring force in
@@ -128,8 +129,8 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - serious
      - Taps and threshold update only for one fixed pattern of d[n-1], d[n],
        d[n+1], so the untapped ISI is constant.
-     - Pending with the logic and model: both residuals checked through the
-       long mission run, starting from wrong weights.
+     - ``logic`` bench, case override_mission: mission mode from weights 12
+       codes wrong, both residuals back within +-2.5 mV.
    * - S5
      - The AMI library gets PRBS in AMI_GetWave and never the isolated
        pulses that tap training needs, so the user sees a receiver with both
@@ -155,16 +156,19 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
        nodes held only by leakage and a bleed; the taps transient stalls in a
        tap mux tail at tt and ff_cold.
      - serious
-     - Not yet fixed: a deselected stage must be cut at the base of its tail,
-       keep a bleed, or steer into a dummy load.
-     - ``taps`` bench, row tap_settling at every corner, pending; ``op`` bench
-       at boost 0 and 7, pending (it runs at boost 7 today).
+     - CTLE tails cut at the base with bled pair emitters; interpolator unit
+       emitters bled; a deselected tap mux cell keeps its tail on and steers
+       it into vcc through a dummy npn. The taps bench carries a node shunt,
+       trtol 1 and reltol 1e-4 for a NaN in the HBT self-heating limiter.
+     - ``taps`` bench, row tap_settling at every corner; ``op`` bench at boost
+       0 and 7 with every tap position, rows vce and lv_stress.
    * - L3
      - The CTLE's boost range was never measured.
      - serious
      - A ``ctle`` bench of both stages into the summer, AC at every boost
        code.
-     - Row ctle_boost at every corner, pending until the bench exists.
+     - ``ctle`` bench, row ctle_boost at every corner, and the boost of every
+       code printed.
    * - L4
      - ``make test`` and ``make lane`` stopped on a fresh machine for want of
        pytest, numpy and matplotlib.
@@ -194,23 +198,26 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - minor
      - The phase-table deck instantiates the bias block as the lane does;
        outputs of blocks it leaves out go into their own npn diodes.
-     - ``lane`` bench prints ``sampling_offset_ui``; row model_phase is
-       pending with the model.
+     - ``lane`` bench takes its phase table on the bias block; row
+       model_phase at every corner.
    * - L8
      - The lane's pulse probe read half of the real tap step, so the k = 2
        tap over-corrected to +11.7 mV.
      - serious
-     - The lane bench takes the tap step from the tapdac deck, run inside the
-       bench at its corner. The LMS of the logic is to set the final weights.
-     - Rows residual_a and residual_b at every corner. The LMS is pending
-       with the logic.
+     - The lane bench takes the tap gain from the tapdac deck at its corner
+       into the model, and the LMS of the logic on the model sets the weights
+       that the lane uses.
+     - Rows residual_a and residual_b at every corner.
    * - L9
      - Boost 7 on both stages over-equalizes: h1 = -31.6 mV at tt, and a
        floating tap goes to the k = 2 undershoot.
      - serious
-     - The model must choose the boost code at each corner as the one that
-       maximises the trained eye.
-     - Pending with the model. The lane prints its boost code and h1.
+     - The lane bench trains the logic on the model at every boost code at
+       its corner and uses the code with the largest trained eye. Codes whose
+       training '1' window reaches the 31-code scan end in a status code and
+       are not chosen.
+     - ``lane`` bench prints the boost code and h1; rows eye_height and
+       residual_a at every corner.
    * - T1
      - The pulse-mode scan ran against a 200 ppm offset, so a 0.45 UI pulse
        read as 24 codes wide, or no edge was found.
@@ -218,35 +225,38 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - Scan only until a '1' is seen, lock on rising edges with a
        provisional 4-code spacing, then measure the window against the
        locked edge.
-     - Pending with the logic: 0.45 UI pulse at +-200 ppm in both scan
-       directions.
+     - ``logic`` bench, 0.45 UI pulse at +200 and -200 ppm from two start
+       phases each.
    * - T2
      - Three words of CDR loop latency give a +-3.5 code limit cycle.
      - serious
      - At most 2 words from sample to interpolator move; the lane takes mean
        codes and weights over 256 words.
-     - Pending with the logic: loop latency and limit cycle printed; rows
-       model_phase and jtol.
+     - ``logic`` bench prints the loop latency (2 words in the logic, 4 with
+       the model) and the limit cycle (+-2.5 codes); rows model_phase and
+       jtol.
    * - T3
      - The stress run's supply and temperature coefficients had no source.
      - serious
      - The model bench measures what moves at the ramp's far end and at the
        stepped rail.
-     - Pending with the model: rows stress and stress_bits.
+     - ``model`` bench, rows stress and stress_bits at every corner, with
+       every coefficient printed.
    * - T4
      - The agreement row compared a noisy, dithering model eye with a silent
        transistor eye.
      - moderate
      - Agreement on the same 160 UI stretch with noise and RJ off, codes
        frozen, both eyes read at the same instant.
-     - Row model_agreement, pending with the model.
+     - ``lane`` bench, row model_agreement at every corner.
    * - T5
      - The logic bench's 192 trainings outran its time with a waveform
        model.
      - moderate
      - A sampled-instant model from a pulse-response table; 8 start codes per
        offset in CI and all 64 as a make target.
-     - Pending with the logic: row logic_cases.
+     - ``logic`` bench, row logic_cases; ``make logic-all`` for all 64 start
+       phases (doc/model.md).
    * - T6
      - The plan still gave the edge demuxes CKE dividers without reset.
      - moderate
