@@ -15,6 +15,9 @@ NPN = ("c", "b", "e", "bn")
 MOS = ("d", "g", "s", "b")
 LEAVES = {"npn13g2": NPN, "sg13_lv_nmos": MOS, "sg13_lv_pmos": MOS}
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "diodevdd_2kv", "diodevss_2kv"}
+# Thick-oxide devices (the tap mux's park switches) are rated above the highest rail, so no
+# node of the lane can overstress them, and they take no part in the sg13_lv row.
+THICK_OXIDE = {"sg13_hv_nmos", "sg13_hv_pmos"}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 BITS = 70
@@ -32,7 +35,7 @@ def lane_devices(cells_text):
     if "sg13g2_" in cells_text and STDCELLS.is_file():
         text += STDCELLS.read_text()
     blocks = subcircuits(text)
-    return flatten(blocks, "lane", LEAVES, prefix="xlane.", nets=lane_nets(blocks), ignore=PASSIVES)
+    return flatten(blocks, "lane", LEAVES, prefix="xlane.", nets=lane_nets(blocks), ignore=PASSIVES | THICK_OXIDE)
 
 
 def lane_nets(blocks):

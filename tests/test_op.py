@@ -86,3 +86,18 @@ def test_extremes_take_headroom_from_tails_only():
 def test_extremes_fail_without_tails():
     with pytest.raises(SpiceError):
         extremes(ORDER, {"only": [1.4, 0.5, 1.1, 0.7, 1.0]}, set())
+
+
+def test_thick_oxide_switches_are_passed_over_and_unknown_models_still_fail():
+    from lestap.netlist import NetlistError, flatten, subcircuits
+    from lestap.op import LEAVES, PASSIVES, THICK_OXIDE
+    text = """.subckt lane a b vss
+xq a b e vss npn13G2 Nx=1
+xs e b vss vss sg13_hv_nmos w=20u l=0.45u
+xm a b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends lane
+"""
+    devices = flatten(subcircuits(text), "lane", LEAVES, ignore=PASSIVES | THICK_OXIDE)
+    assert [model for _, model, _ in devices] == ["npn13g2", "sg13_lv_nmos"]
+    with pytest.raises(NetlistError):
+        flatten(subcircuits(text.replace("sg13_hv_nmos", "nokit_nmos")), "lane", LEAVES, ignore=PASSIVES | THICK_OXIDE)

@@ -61,9 +61,18 @@ make lane     # the whole transistor lane at tt: prints its figures and writes d
 make test     # the measurement code's tests and the channel check
 ```
 
-Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` takes about 20 to 25 minutes on two to three cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while rows energy, model_agreement and model_phase are not measured, because their parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
+Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` runs the block decks at the corner, trains the logic on the model built from them, and puts the trained codes into the whole transistor lane. It takes about 25 to 35 minutes on four cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while row energy is not measured, because its parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
 
-`make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does.
+`make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make logic` | the logic bench on the model's nominal parameters, with the Icarus reset test |
+| `make logic-all` | the logic bench's cases from all 64 start phases at each offset (recorded in `doc/model.md`) |
+| `make model-stress PARAMETERS=FILE` | the 2,000,000-bit stress run on a parameter file |
+| `make model-boost PARAMETERS=FILE` | the trained eye at every boost code |
+| `make model-trace PARAMETERS=FILE BOOST=N` | the training trace and its plot |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 
 ## Tools the project needs
 
@@ -71,7 +80,9 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 |---|---|
 | `signoff` | the project's sign-off: `signoff run signoff/lestap.toml` judges every row of the specification; only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every transistor bench, with the IHP SG13G2 models under `$PDK_ROOT` |
-| Python 3 with numpy, matplotlib and pytest | the lane bench, the channel generator and the tests |
+| Python 3 with numpy, matplotlib and pytest | the lane, model and logic benches, the channel generator and the tests |
+| Verilator 5 and g++ | the real-number model with the logic inside it |
+| Icarus Verilog | the logic's reset test |
 
 ## Layout of the repository
 
@@ -80,9 +91,12 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | `spice/` | one block a file, hand-written subcircuits on the kit's devices; `lane.sp` instantiates them |
 | `channel/` | the RLGC channel generator and the `channel.sp` it writes |
 | `benches/` | plain ngspice decks for the block benches |
-| `lestap/` | the lane and operating-point benches and their measurement code |
+| `lestap/` | the lane, op, model and logic benches, the model parameters from block runs, the noise and jitter budget, and their measurement code |
+| `rtl/` | the word-clock logic, synthesisable SystemVerilog, one module a file |
+| `model/` | the real-number model around the logic |
+| `verif/` | the Icarus reset test and directed tests of the logic |
 | `dev/` | behavioural stand-ins for development runs of the lane (`make lane-dev`) and development decks |
-| `tools/` | the package list and the set-up script that `make` and CI share |
+| `tools/` | the package list and the set-up script that `make` and CI share, and the crossed-corner runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | tests of the measurement code and the channel |

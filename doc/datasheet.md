@@ -26,7 +26,7 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 | sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
 | sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
 | dfe_chain | e0 o0, ckp ckn to e1..e3 o1..o3 | 5 | see below |
-| tap_mux | e0..e3 o0..o3, ckp ckn, pos0 pos1 to dp dn | 2 | see below |
+| tap_mux | e0..e3 o0..o3, ckp ckn, pos0 pos1 to dp dn | 2 | about 6.2 mA, every cell's tail on (estimated from the tail currents, not measured) |
 | clk_rx | I and Q in to I and Q out | 3 | 5.85 mA |
 | phase_interp | I and Q, t0..t15, si sq to outp outn | 2 | 3.91 mA |
 | clk_buf | inp inn to outp outn | 2 | 3.15 mA |
@@ -73,6 +73,32 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 | Sampler clock-to-Q | 17.0 ps | 22.5 ps | 13.8 ps |
 | Divider clock-to-Q, 5 GHz in | 18.4 ps | 24.3 ps | 14.4 ps |
 | Narrowest demux retiming window (demux_dev) | 91.8 ps | 97.7 ps | 86.1 ps |
+
+## CTLE
+
+Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state. Both stages into the summer, from the ctle bench (AC, schematic, the `signoff run` of `.ci/run`):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DC gain, both stages | -3.57 dB | -3.51 dB | -3.52 dB |
+| Boost at 5 GHz, codes 0 to 7 | 0.04, 3.98, 7.22, 9.97, 11.83, 14.00, 15.91, 17.66 dB | -0.23, 3.56, 6.53, 9.20, 10.73, 12.86, 14.65, 16.37 dB | 0.17, 3.93, 7.32, 10.01, 12.36, 14.44, 16.42, 18.11 dB |
+
+The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
+
+## Logic and model
+
+The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang CDR, the training sequencer, the sign-sign LMS of both taps and the threshold, the PRBS7 checker and the registers. The real-number model (`model/`, described in `doc/model.md`) evaluates the summer at the sampling instants from a pulse-response table built from the model's parameters, around the same RTL, built by Verilator.
+
+The logic bench runs 36 cases on nominal parameters and 1 fails (vdc_180mv, a listed miss: the threshold DAC reaches 185.8 mV, so a 180 mV baseline still trains). Its loop latency is 2 words in the logic and 4 with the model's word of sampling and word of delivery, and the limit cycle at 0 ppm is +-2.5 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives about 13,900 cells and 1,417 flip-flops, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
+
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's runs (schematic) in the first sign-off run of this design:
+
+| Parameter | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Tap gain (tapdac) | 0.970 mV a code | see the lane runs | see the lane runs |
+| Threshold step (thdac) | 6.03 mV a code | | |
+| Tap settled at the sampling edge (taps) | 96.8 % | 97.3 % | 97.2 % |
+| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | | |
 
 ## Bias block
 
