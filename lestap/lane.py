@@ -488,13 +488,22 @@ RETIMING = {
 
 
 def demux_windows(wave, start):
-    """Setup and hold at each demux stage input, both clock edges."""
+    """Setup and hold at each demux stage input, both clock edges.
+
+    The error stream toggles only where the summer crosses the error threshold, which the LMS
+    sets at the data level, so it can stay quiet over a short run. Its window is then left
+    out with a note; a data stream without transitions still fails."""
     time = wave["time"]
     windows = {}
     for name, (data, clock) in RETIMING.items():
         data_edges = measure.crossings(time, wave[f"v({data}p)"] - wave[f"v({data}n)"])
         clock_edges = measure.crossings(time, wave[f"v({clock}p)"] - wave[f"v({clock}n)"])
-        windows[name] = measure.retiming_window(data_edges[data_edges > start], clock_edges[clock_edges > start])
+        try:
+            windows[name] = measure.retiming_window(data_edges[data_edges > start], clock_edges[clock_edges > start])
+        except measure.MeasureError as problem:
+            if not name.startswith("error"):
+                raise
+            print(f"{name} window not measured: {problem}")
     return windows
 
 
