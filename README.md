@@ -15,40 +15,49 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice; no figure comes from the model or an extracted layout yet. Each figure names the bench that made it. The lane, op and bias figures come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the block figures from the `signoff run` of `.ci/run` in a clean clone; that run gave the same lane and op figures.
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 95d8228.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic |
-| Eye height at the summer | at least 50 mV | 158.6 mV | 176.3 mV | 135.7 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.820 UI | 0.777 UI | 0.846 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +0.46 mV | -3.99 mV | +1.49 mV | lane, schematic; missed at ss_hot |
-| Residual at the second tapped position | +-2.5 mV | +0.71 mV | +0.11 mV | +0.22 mV | lane, schematic |
-| Largest npn13G2 Vce | at most 1.6 V | 1.548 V | 1.570 V | 1.575 V | op, schematic |
-| Largest voltage across an sg13_lv device | at most 1.32 V | 1.201 V | 1.144 V | 1.261 V | op, schematic |
-| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.08 dB | 11.40 dB | rl, schematic |
-| Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
-| Tap DAC full scale | at least 23 mV | 26.90 mV | 27.06 mV | 26.49 mV | tapdac, schematic |
-| Tap DAC largest step | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.86 mV | tapdac, schematic |
+| PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 (saved run) | lane, schematic, codes from the logic on the model |
+| Eye height at the summer | at least 50 mV | 140.3 mV | 85.5 mV | 120.2 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.920 UI | 0.841 UI | 0.896 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +0.37 mV | +1.38 mV | +0.20 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -0.07 mV | -0.02 mV | -0.44 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 9.0 % | 25.3 % | 5.9 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
+| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.548 V | 1.566 V | 1.576 V | op, schematic |
+| Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
+| CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB | ctle, schematic |
+| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB | rl, schematic |
+| Tap DAC full scale | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV | tapdac, schematic |
+| Tap DAC largest step | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV | tapdac, schematic |
 | Threshold DAC full scale | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
-| Interpolator largest step, data / edge | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps | interp, schematic |
-| Interpolator reversals | 0 | 0 | 0 | 0 | interp, schematic |
-| Tap settling at the sampling edge | at least 90 % | 96.2 % | 97.5 % | not measured | taps; the bench's transient stops in a tap mux tail at ff_cold |
-| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.98 ns | 5.95 ns | 5.92 ns | bias, schematic |
-| Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.22 V | 1.16 V | 1.28 V | bias, schematic |
+| Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps | interp, schematic |
+| Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.8 % | 97.3 % | 97.3 % | taps, schematic |
+| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | not finished | not finished | not finished | model bench, parameters from block runs at the corner; its run had not finished when these figures were taken |
+| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.97 ns | 5.95 ns | 5.92 ns | bias, schematic |
+| Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.221 V | 1.159 V | 1.282 V | bias, schematic |
+| Logic bench failures, cases | 0, at least 7 | 1 of 36 | | | logic, model on nominal parameters; the failure is a listed miss |
+| Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 0.89 +- 5.99 mV (from the sampler logs) | | | sampler, schematic |
 
-The lane's codes are a first cut, found by the lane bench itself from a pulse response, until the logic trains the taps on the model. The lane rows are met on the schematic; the specification asks for them through the extracted summer, which is not drawn yet. Lane figures that are printed but have no row yet, from the same runs:
+The lane bench's ff_cold run in that sign-off stopped in its retiming-window measurement, because the error stream stayed quiet (the LMS puts the error threshold at the data level, and over 190 bits the summer seldom crossed it). The measurement now leaves that window out with a note. Run once more on the saved waveform of that same run, the fixed report gives at ff_cold: 0 errors in 136 bits, eye 120.2 mV and 0.896 UI, residuals +0.20 and -0.44 mV, model agreement 5.9 %, sampling instant +0.045 UI from the eye centre, boost 3, h1 -2.7 mV. The ff_cold column below carries those figures. Model agreement misses at ss_hot (25.3 %), because the model's small-signal CTLE and summer overestimate the transistor eye there. The model bench's figures are in the datasheet where its run finished.
+
+The lane bench first runs the block decks at its corner (the front end's AC at every boost code and its step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase, and the code with the largest trained eye wins. Its mean codes and weights over the last 256 words of training go into the transistor lane. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| V_DC at the pad / at the summer | 170.2 / 93.7 mV | 205.2 / 99.1 mV | 142.4 / 85.6 mV |
-| Taps chosen (position, code) | k = 2 at +17, k = 4 at -2 | k = 2 at +21, k = 4 at +3 | k = 2 at +8, k = 4 at -5 |
-| Sampling instant from the eye centre | 0.090 UI | 0.082 UI | 0.081 UI |
-| Narrowest demux retiming window | 93.0 ps | 91.1 ps | 94.3 ps |
-| Lane power from both rails, without the edge and error demuxes and the CMOS side | 204.9 mW | 179.4 mW | 227.8 mW |
+| Boost code chosen by the model, both stages | 3 | 2 | 3 |
+| h1 at the summer, PRBS fit | -0.1 mV | +11.4 mV | -2.7 mV |
+| Taps from the model (position, code) | k = 2 at +4, k = 4 at -3 | k = 3 at -4, k = 4 at -1 | k = 4 at -4, k = 3 at -2 |
+| Model eye / transistor eye at the sampling instant | 150.8 / 138.4 mV | 105.7 / 84.3 mV | 122.7 / 115.9 mV |
+| V_DC at the pad / at the summer | 170.1 / 93.9 mV | 205.1 / 99.2 mV | 142.2 / 84.7 mV |
+| Narrowest demux retiming window | 93.7 ps | 82.1 ps | 94.8 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.7 mW | 197.5 mW | 252.8 mW |
 
-The eye at tt is in `doc/eye_tt.png`. The boost code is 7 on both CTLE stages at every corner, which leaves h1 near -30 mV at tt; choosing it per corner waits for the model.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png`, and the training trace on the tt parameters of that run's lane bench in `doc/training_tt.png` (model).
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

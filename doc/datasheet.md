@@ -47,19 +47,18 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.04 dB | 11.08 dB | 11.40 dB |
-| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 6.98 mV | | |
-| Tap DAC full scale (tapdac) | at least 23 mV | 26.9 mV | 27.1 mV | 26.5 mV |
-| Tap DAC largest step (tapdac) | at most 1.5 mV | 0.88 mV | 0.88 mV | 0.86 mV |
-| Tap DAC reversals, 8 samples (tapdac) | 0 | 0 | | |
+| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB |
+| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 0.89 +- 5.99 mV | | |
+| Tap DAC full scale (tapdac) | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV |
+| Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
 | Threshold full scale (thdac) | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV |
-| Threshold largest step (thdac) | at most 10 mV | 6.0 mV | 6.4 mV | 5.6 mV |
-| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.61 / 3.61 ps | 3.41 / 3.41 ps | 3.96 / 4.02 ps |
-| Interpolator largest step over 8 samples (interp) | at most 6.25 ps | 3.74 ps | | |
+| Threshold largest step (thdac) | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV |
+| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
-| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.2 % | 97.5 % | no result |
+| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.8 % | 97.3 % | 97.3 % |
+| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB |
 
-The taps bench's transient stops at ff_cold with a time step too small in a tap mux tail, so that corner gives no figure.
+The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note).
 
 Figures from the blocks' own development decks, schematic, run by hand with each corner's model header:
 
@@ -91,14 +90,15 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 36 cases on nominal parameters and 1 fails (vdc_180mv, a listed miss: the threshold DAC reaches 185.8 mV, so a 180 mV baseline still trains). Its loop latency is 2 words in the logic and 4 with the model's word of sampling and word of delivery, and the limit cycle at 0 ppm is +-2.5 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives about 13,900 cells and 1,417 flip-flops, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's runs (schematic) in the first sign-off run of this design:
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 95d8228:
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Tap gain (tapdac) | 0.970 mV a code | see the lane runs | see the lane runs |
-| Threshold step (thdac) | 6.03 mV a code | | |
-| Tap settled at the sampling edge (taps) | 96.8 % | 97.3 % | 97.2 % |
-| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | | |
+| Tap gain (tapdac) | 0.970 mV a code | 0.974 mV a code | 0.955 mV a code |
+| Threshold step (thdac) | 5.99 mV a code | 6.27 mV a code | 5.59 mV a code |
+| Tap settled at the sampling edge (taps) | 96.8 % | 97.3 % | 97.3 % |
+| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | 74.1 ps | 57.5 ps |
+| Excess pad-to-summer delay over the fitted filters | 6.1 ps | 11.4 ps | 3.8 ps |
 
 ## Bias block
 
@@ -119,18 +119,25 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with codes found by the lane bench from its own pulse response (`signoff sim signoff/lestap.toml lane --corner CORNER`, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 95d8228, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 158.6 mV | 176.3 mV | 135.7 mV |
-| Eye width at the summer | at least 0.45 UI | 0.820 UI | 0.777 UI | 0.846 UI |
-| Residual, first and second tapped position | +-2.5 mV | +0.46, +0.71 mV | -3.99, +0.11 mV | +1.49, +0.22 mV |
-| V_DC at the summer | | 93.7 mV | 99.1 mV | 85.6 mV |
-| Narrowest demux retiming window | | 93.0 ps | 91.1 ps | 94.3 ps |
-| Lane power, both rails | | 204.9 mW | 179.4 mW | 227.8 mW |
+| PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 (saved run) |
+| Eye height at the summer | at least 50 mV | 140.3 mV | 85.5 mV | 120.2 mV |
+| Eye width at the summer | at least 0.45 UI | 0.920 UI | 0.841 UI | 0.896 UI |
+| Residual, first and second tapped position | +-2.5 mV | +0.37, -0.07 mV | +1.38, -0.02 mV | +0.20, -0.44 mV |
+| Model eye against the transistor eye | at most 20 % | 9.0 % | 25.3 % | 5.9 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.062 UI | +0.045 UI |
+| Boost code (model), h1 | | 3, -0.1 mV | 2, +11.4 mV | 3, -2.7 mV |
+| V_DC at the summer | | 93.9 mV | 99.2 mV | 84.7 mV |
+| Narrowest demux retiming window | | 93.7 ps | 82.1 ps | 94.8 ps |
+| Lane power, both rails | | 226.7 mW | 197.5 mW | 252.8 mW |
 
-From the op bench at boost 7 (same corners, schematic), the largest npn13G2 Vce is 1.548, 1.570 and 1.575 V (a follower tail in sampler_th), and the largest voltage across an sg13_lv device is 1.201, 1.144 and 1.261 V. The smallest tail Vce it prints, 0.068 to 0.167 V, belongs to interpolator unit tails that their code switches off at the emitter.
+The lane bench's ff_cold run stopped in its retiming-window measurement, because the error stream stayed quiet. The ff_cold column is the fixed report run once more on that run's saved waveform, with the error stream's window left out.
 
-CKD reaches full swing about 10.5 ns after the start of the 2 ns supply ramp at tt. With ramped ideal 100 uA units in the bias block's place it takes about 6 ns, so the bias block's start-up sets the rest.
+From the op bench (same run, schematic), over two lane power-ups at boost 0 and 7 with every tap mux cell selected in one and deselected in the other, the largest npn13G2 Vce is 1.548, 1.566 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The tap mux's park switches are thick-oxide nMOS, rated above every rail.
+
+The model bench (stress run and jitter tolerance estimate) had not finished in that run when these figures were taken, so rows stress and stress_bits stay pending.
+
+The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.
