@@ -36,7 +36,8 @@ The table gives every row of the specification that has a bench today. "Schemati
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.8 % | 97.3 % | 97.3 % | taps, schematic |
-| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | not finished | not finished | not finished | model bench, parameters from block runs at the corner; its run had not finished when these figures were taken |
+| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -55.4 | -53.1 | -33.1 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.97 ns | 5.95 ns | 5.92 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.221 V | 1.159 V | 1.282 V | bias, schematic |
 | Logic bench failures, cases | 0, at least 7 | 1 of 36 | | | logic, model on nominal parameters; the failure is a listed miss |
@@ -57,7 +58,7 @@ The lane bench first runs the block decks at its corner (the front end's AC at e
 | Narrowest demux retiming window | 93.7 ps | 82.1 ps | 94.8 ps |
 | Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.7 mW | 197.5 mW | 252.8 mW |
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png`, and the training trace on the tt parameters of that run's lane bench in `doc/training_tt.png` (model).
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png`, the training trace on the tt parameters of that run's lane bench in `doc/training_tt.png` (model), and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model).
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

@@ -138,6 +138,6 @@ The lane bench's ff_cold run stopped in its retiming-window measurement, because
 
 From the op bench (same run, schematic), over two lane power-ups at boost 0 and 7 with every tap mux cell selected in one and deselected in the other, the largest npn13G2 Vce is 1.548, 1.566 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-The model bench (stress run and jitter tolerance estimate) had not finished in that run when these figures were taken, so rows stress and stress_bits stay pending.
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold under the 5 % rail step, the -20 to 110 C ramp and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag, is log10 BER -55.4, -53.1 and -33.1 (an estimate, not a measurement; the bathtub at tt is in `doc/bathtub_tt.png`).
 
 The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.
