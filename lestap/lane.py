@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.logic import DATA_STATE, BenchError, build, run_model
+from lestap.logic import BenchError, build
+from lestap.model import best_boost, boost_sweep
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
 from lestap.spice import Folder, SpiceError, measured, setting
 
@@ -343,23 +344,15 @@ def corner_parameters(bench):
 def train(binary, parameters):
     """The logic trained on the model at every boost code, far end at the lane's phase;
     returns the boost code with the largest trained eye, and that run's figures."""
-
-    required = ("status", "trained", "done")
-    runs = {}
-    for boost in range(8):
-        figures, _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": boost, "data_state": DATA_STATE,
-                                        "start": f"{MODEL_START:.4f}"}, required=required)
-        runs[boost] = figures
+    runs = boost_sweep(binary, parameters, start=MODEL_START)
+    for boost, figures in runs.items():
         if figures["trained"]:
             print(f"model boost {boost}: trained eye {figures['trained_eye_mv']:.1f} mV, "
                   f"h1 {figures['pulse_h1_mv']:.1f} mV")
         else:
             print(f"model boost {boost}: training ended in status {figures['status']:.0f}")
-    trained = {boost: figures for boost, figures in runs.items() if figures["trained"]}
-    if not trained:
-        raise SpiceError("the logic trains on the model at no boost code")
-    boost = max(trained, key=lambda code: trained[code]["trained_eye_mv"])
-    return boost, trained[boost]
+    boost = best_boost(runs)
+    return boost, runs[boost]
 
 
 def trained_codes(figures):

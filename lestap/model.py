@@ -69,19 +69,18 @@ def plot_trace(columns, path, title):
     figure.savefig(path)
 
 
-def boost_sweep(binary, parameters, codes=BOOST_CODES):
-    """Trained eye in mV at each boost code on both stages; a code whose training fails gives
-    its status code, negated."""
-    eyes = {}
+def boost_sweep(binary, parameters, codes=BOOST_CODES, start=0.0):
+    """The logic trained at each boost code on both stages, far end at start codes; the
+    figures of each run, whose trained_eye_mv is the eye with the mean codes frozen."""
+    runs = {}
     for code in codes:
-        figures, _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": code,
-                                        "data_state": DATA_STATE}, required=("status", "trained", "done"))
-        eyes[code] = figures.get("trained_eye_mv") if figures["trained"] else -figures["status"]
-    return eyes
+        runs[code], _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": code, "data_state": DATA_STATE,
+                                           "start": f"{start:.4f}"}, required=("status", "trained", "done"))
+    return runs
 
 
-def best_boost(eyes):
-    trained = {code: eye for code, eye in eyes.items() if eye > 0}
+def best_boost(runs):
+    trained = {code: figures["trained_eye_mv"] for code, figures in runs.items() if figures["trained"]}
     if not trained:
         raise BenchError("no boost code trains")
     return max(trained, key=trained.get)
@@ -132,10 +131,11 @@ def main():
                 plot_trace(columns, arguments.plot, f"Training on the model, boost {arguments.boost}, "
                                                     f"{arguments.parameters.name}")
         else:
-            eyes = boost_sweep(binary, arguments.parameters)
-            for code, eye in eyes.items():
-                print(f"boost {code}: " + (f"trained eye {eye:.1f} mV" if eye > 0 else f"training failed, status {-eye:.0f}"))
-            print(f"best_boost = {best_boost(eyes)}")
+            runs = boost_sweep(binary, arguments.parameters, start=arguments.start)
+            for code, figures in runs.items():
+                print(f"boost {code}: " + (f"trained eye {figures['trained_eye_mv']:.1f} mV" if figures["trained"]
+                                           else f"training failed, status {figures['status']:.0f}"))
+            print(f"best_boost = {best_boost(runs)}")
     except BenchError as error:
         print(f"model run failed: {error}")
         return 1
