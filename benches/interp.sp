@@ -146,7 +146,9 @@ ret15 st15 et15 1k
 resi ssi esi 1k
 resq ssq esq 1k
 
-.options method=gear
+* KLU solves each Newton step faster; at tt it printed the same figures as the default solver in
+* about three quarters of the time.
+.options method=gear klu
 
 .control
 tran 1p 27.08n 0 5p

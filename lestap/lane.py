@@ -153,8 +153,25 @@ def lane_pins():
     return pins + ["vcc", "vdd", "0"]
 
 
-def lane_instance(codes):
-    return static_sources(CODE_PINS + INTERP_CONTROLS, codes) + "\nxlane " + " ".join(lane_pins()) + " lane"
+def switched_sources(names, first, second, at, edge=20e-12):
+    """Code pins at first, then at second from the time at on, each riding on its rail: a pin
+    that keeps its level is a static source, one that changes follows vdd through a ramp."""
+    lines = [f"vcodeswitch codeswitch 0 pwl(0 0 {at:.4e} 0 {at + edge:.4e} 1)"]
+    for name, before, after in zip(names, first, second):
+        if before == after:
+            lines.append(static_sources([name], [before]))
+            continue
+        share = "v(codeswitch)" if after else "(1 - v(codeswitch))"
+        lines.append(f"b{name} {name}_s 0 v = v(vdd) * {share}")
+        lines.append(f"r{name} {name}_s {name} 1k")
+    return "\n".join(lines)
+
+
+def lane_instance(codes, switch=None):
+    """The lane with its code pins at codes, or switched to switch = (codes, time) mid-run."""
+    names = CODE_PINS + INTERP_CONTROLS
+    sources = static_sources(names, codes) if switch is None else switched_sources(names, codes, *switch)
+    return sources + "\nxlane " + " ".join(lane_pins()) + " lane"
 
 
 # DECKS
@@ -201,12 +218,13 @@ class LaneBench:
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
-    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0):
-        """Power-up and one transient of the whole lane; waveforms are kept from keep_from."""
+    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None):
+        """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
+        With switch = (codes, time), the code pins change to those codes at that time."""
         body = "\n".join([
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
-            lane_instance(codes),
+            lane_instance(codes, switch),
             OPTIONS,
             ".control",
             f"tran 1p {stop:.4e} {keep_from:.4e} 2p uic",

@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner and at the far ends of temperature and supply, the
-logic trained on the model, the 2,000,000-bit stress run and the jitter tolerance estimate."""
+logic trained on the model, the front end's AC at the far ends at the trained boost code, the
+2,000,000-bit stress run and the jitter tolerance estimate."""
 
 import sys
 
@@ -13,20 +14,41 @@ STRESS_FIGURES = ("stress_bits", "stress_errors", "stress_logic_errors", "stress
                   "stress_rebuilds", "ui_per_second")
 
 
-def main():
-    folder = Folder.from_environment()
+COEFFICIENT_GROUPS = ("temp coefficients", "supply coefficients")
 
-    # BLOCK RUNS AND COEFFICIENTS
-    path, figures, failed = params.measure_all(folder)
 
-    # The taps deck still stops in a tap mux tail at ff_cold; the model then takes the tap
-    # step as settled at the sampling edge, and says so.
+def settled_or_one(path, failed):
+    """The taps deck still stops in a tap mux tail at ff_cold; the model then takes the tap
+    step as settled at the sampling edge, and says so."""
     stopped = [failed.pop(name) for name in ("tap_settled", "tap.settled") if name in failed]
     if stopped:
         print(f"tap.settled not measured: {stopped[0]}; the model takes each tap step as settled at the sampling edge")
         with open(path, "a") as parameters:
             parameters.write("# tap.settled not measured, taken as 1\ntap.settled 1\n")
         params.read_parameters(path)
+
+
+def main():
+    folder = Folder.from_environment()
+
+    # BLOCK RUNS AT THE CORNER, AND AT THE FAR ENDS ALL BUT THE FRONT END'S AC
+    done, failed_runs = params.corner_runs(folder)
+    path, figures, failed = params.write_all(folder, done, dict(failed_runs))
+    settled_or_one(path, failed)
+    missing = {name: reason for name, reason in failed.items()
+               if name not in COEFFICIENT_GROUPS and not name.startswith(("clock_", "clk_to_q_", "state_"))}
+    if missing:
+        raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in missing.items()))
+
+    # TRAINING AT THE CORNER CHOOSES THE BOOST CODE
+    binary = build(folder=folder.path / "model")
+    boost, trained = train(binary, path)
+
+    # COEFFICIENTS: the stress run trains at the corner with this boost code and holds it, so
+    # the far ends' AC is needed at this code only
+    params.far_end_ac(folder, done, failed_runs, [boost])
+    path, figures, failed = params.write_all(folder, done, failed_runs)
+    settled_or_one(path, failed)
     if failed:
         raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
     for name in ("clock_insertion_temp_coefficient", "clock_insertion_supply_coefficient",
@@ -35,9 +57,7 @@ def main():
                  "termination_temp_coefficient", "termination_supply_coefficient"):
         print(f"{name} = {figures[name]:.6g}")
 
-    # TRAINING, THEN THE STRESS RUN FROM THE TRAINED STATE
-    binary = build(folder=folder.path / "model")
-    boost, trained = train(binary, path)
+    # THE STRESS RUN FROM THE TRAINED STATE
     result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=boost)
     print("\n".join(coefficients))
     print(f"boost_code = {boost}")

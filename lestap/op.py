@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lestap import measure
@@ -20,14 +19,24 @@ PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "diodevdd_2kv", "diodevss_2kv"}
 THICK_OXIDE = {"sg13_hv_nmos", "sg13_hv_pmos"}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
-BITS = 70
-
-# Lowest and highest boost on both stages. Each tap mux has its selected cell at a
-# different position in each run, so every mux cell runs both selected and deselected.
+# Lowest and highest boost on both stages, one after the other in one power-up: the codes
+# switch at SWITCH, as a register write would, and the extremes are taken over the running
+# lane on both sides of the switch and through it. Each tap mux has its selected cell at a
+# different position in each half, so every mux cell runs both selected and deselected.
 RUNS = {
     "boost0": ((0, 0), (2, 16), (3, -16)),
     "boost7": ((7, 7), (4, 16), (5, -16)),
 }
+SWITCH = TX_START + 70 * UI
+SETTLE = 10 * UI               # the code write itself is left out of the extremes
+STOP = SWITCH + 40 * UI
+BITS = round((STOP - TX_START) / UI)
+GRID = 1e-12                   # the transient's print step: 'linearize' puts every vector on it
+
+
+def window(start, stop):
+    """Index range of the linearized vectors, whose index 0 lies at RUNNING."""
+    return round((start - RUNNING) / GRID), round((stop - RUNNING) / GRID)
 
 
 def lane_devices(cells_text):
@@ -51,18 +60,24 @@ def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
-def stress_lines(devices):
-    """Control lines that print, device by device, the largest stress over the run."""
+def stress_lines(devices, window=None):
+    """Control lines that print, device by device, the largest stress over the run, or over
+    the index range window = (first, last) of vectors on a uniform time grid."""
     lines, order = [], []
+    part = "" if window is None else f"[{window[0]},{window[1]}]"
+
+    def node(net):
+        return voltage(net) + part if net != "0" else "0"
+
     for path, model, nodes in devices:
         if model == "npn13g2":
-            lines.append(f"print vecmax({voltage(nodes['c'])}-{voltage(nodes['e'])})")
+            lines.append(f"print vecmax({node(nodes['c'])}-{node(nodes['e'])})")
             order.append((path, "vce"))
-            lines.append(f"print vecmin({voltage(nodes['c'])}-{voltage(nodes['e'])})")
+            lines.append(f"print vecmin({node(nodes['c'])}-{node(nodes['e'])})")
             order.append((path, "vce_min"))
         else:
             for first, second in PAIRS:
-                lines.append(f"print vecmax(abs({voltage(nodes[first])}-{voltage(nodes[second])}))")
+                lines.append(f"print vecmax(abs({node(nodes[first])}-{node(nodes[second])}))")
                 order.append((path, "lv"))
     return lines, order
 
@@ -119,25 +134,27 @@ def main():
         raise SpiceError("the lane has no npn13G2")
     if len(npn) == len(devices):
         raise SpiceError("the lane has no sg13_lv device")
-    lines, order = stress_lines(devices)
+    windows = {"boost0": window(RUNNING, SWITCH), "boost7": window(SWITCH + SETTLE, STOP - GRID)}
+    lines, order = ["linearize"], None
+    for span in windows.values():
+        part, order = stress_lines(devices, span)
+        lines += part
 
-    # BOTH BOOST ENDS SIDE BY SIDE
+    # BOTH BOOST ENDS IN ONE RUN
     # Extremes are taken from the running lane only, not from the power-up ramp.
-    def run(name):
-        boost, tap_a, tap_b = RUNS[name]
-        codes = lane_codes(boost, tap_a, tap_b, 0, 0)
-        _, log = bench.deck(measure.prbs7(BITS), codes, TX_START + BITS * UI, ["v(padp)"], f"op_{name}", lines,
-                            keep_from=RUNNING)
-        return read_stress(log, len(order))
-
-    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-        futures = {name: pool.submit(run, name) for name in RUNS}
-        runs = {name: future.result() for name, future in futures.items()}
+    first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
+    _, log = bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", lines,
+                        keep_from=RUNNING, switch=(second, SWITCH))
+    values = read_stress(log, len(order) * len(windows))
+    runs = {name: values[index * len(order):(index + 1) * len(order)] for index, name in enumerate(windows)}
 
     tails = set(bias_lines(devices))
     worst_vce, worst_lv, smallest = extremes(order, runs, tails)
     for name, (boost, tap_a, tap_b) in RUNS.items():
-        print(f"run {name}: boost {boost[0]} and {boost[1]}, tap a at {tap_a[0]}, tap b at {tap_b[0]}")
+        print(f"{name}: boost {boost[0]} and {boost[1]}, tap a at {tap_a[0]}, tap b at {tap_b[0]}")
+    print(f"extremes over {RUNNING * 1e9:.1f} to {SWITCH * 1e9:.1f} ns at boost 0 and {(SWITCH + SETTLE) * 1e9:.1f} "
+          f"to {STOP * 1e9:.1f} ns at boost 7, on a {GRID * 1e12:g} ps grid; the code write at "
+          f"{SWITCH * 1e9:.1f} ns is left out")
     print(f"max_vce_v = {worst_vce[0]:.3f}")
     print(f"worst npn {worst_vce[1]} in run {worst_vce[2]}")
     print(f"max_lv_v = {worst_lv[0]:.3f}")

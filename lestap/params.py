@@ -10,6 +10,7 @@ import numpy as np
 from lestap import measure
 from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
+from lestap.lane import supplies as lane_supplies
 from lestap.spice import Folder, SpiceError, measured, setting
 
 PERIOD = 2 * UI
@@ -17,6 +18,7 @@ BOOST = 7                      # boost code of the step delay, as the lane's def
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
+BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
 WORKERS = 2
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
@@ -73,8 +75,9 @@ def corner_conditions():
 # FRONT END
 # rx_term, both CTLE stages and the summer with its five samplers, as in the lane. The sampler
 # clocks stand still with the even masters transparent, as they load the summer between edges.
-# Bias comes from ideal 100 uA units, because the bias block's start-up loops leave the front
-# end without an operating point.
+# Bias comes from ideal sources, because the bias block's start-up loops leave the front end
+# without an operating point; each carries the current that the bias block gives that pin at
+# the same conditions, from a power-up run of the bias block alone.
 
 def boost_levels(code):
     if not 0 <= code <= 7:
@@ -92,18 +95,21 @@ def supplies(ramp=True):
     return f"vvcc vcc 0 {rising('{vcc}', ramp)}\nvvdd vdd 0 {rising('{vdd}', ramp)}"
 
 
-def bias_currents(cells_text, used, ramp=True):
-    """Each bias pin takes as many 100 uA units as the lane's bias block gives it."""
+def bias_currents(cells_text, used, ramp=True, scale=None):
+    """Each bias pin takes as many 100 uA units as the lane's bias block gives it, times the
+    ratio that the bias block delivers on that pin at the same conditions (1 when not given)."""
     units = bias_units(cells_text)
     missing = [pin for pin in used if pin not in units]
     if missing:
         raise SpiceError(f"the bias block has no output {' '.join(missing)}")
-    return "\n".join(f"i{pin} vdd {pin} {rising(f'{units[pin] * 100}u', ramp)}" for pin in used)
+    scale = scale or {}
+    return "\n".join(f"i{pin} vdd {pin} {rising(f'{units[pin] * 100e-6 * scale.get(pin, 1.0):.6g}', ramp)}"
+                     for pin in used)
 
 
-def front_end(cells_text, boost, ramp=True):
+def front_end(cells_text, boost, ramp=True, scale=None):
     """Blocks, codes, tap inputs and still clocks; the pads padp padn are left to the caller."""
-    lines = [supplies(ramp), bias_currents(cells_text, FRONT_END_BIAS, ramp),
+    lines = [supplies(ramp), bias_currents(cells_text, FRONT_END_BIAS, ramp, scale),
              static_sources(BOOST_PINS + TAP_PINS + THRESHOLD_PINS,
                             boost_levels(boost) + [0] * len(TAP_PINS) + [0] * len(THRESHOLD_PINS))]
 
@@ -337,6 +343,40 @@ def excess_delay(time, pad, summer, stage, summer_fit, step=0.1e-12):
     return transistor - midpoint_time(grid, modelled), transistor - midpoint_time(time, pad)
 
 
+LIMIT_RANGE = (0.02, 5.0)       # summer.limit searched, V; the top end is a linear summer
+
+
+def fit_limit(time, pad, summer, stage, summer_fit, excess, step=0.1e-12):
+    """Swing limit L of the summer output, so that L tanh(linear / L) of the fitted filters on
+    the pad waveform, delayed by the excess delay, best meets the transistor summer.
+
+    Returns L and the rms misfit of the linear filters and of the limited ones."""
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    summer = np.asarray(summer, dtype=float)
+    if not (np.all(np.isfinite(pad)) and np.all(np.isfinite(summer))) or time.size < 10:
+        raise ParamsError("the step run holds no usable pad and summer waveforms")
+    grid = np.arange(time[0], time[-1], step)
+    linear = np.interp(time - excess, grid, model_front_end(np.interp(grid, time, pad), step, stage, summer_fit))
+
+    def misfit(limit):
+        return float(np.sqrt(np.mean((limit * np.tanh(linear / limit) - summer) ** 2)))
+
+    # coarse on a log grid, then golden section about the best point
+    candidates = np.geomspace(*LIMIT_RANGE, 200)
+    best = int(np.argmin([misfit(limit) for limit in candidates]))
+    low, high = candidates[max(best - 1, 0)], candidates[min(best + 1, candidates.size - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(first) < misfit(second):
+            high = second
+        else:
+            low = first
+    limit = (low + high) / 2
+    return limit, float(np.sqrt(np.mean((linear - summer) ** 2))), misfit(limit)
+
+
 # PULSE AT THE PAD
 
 def pad_pulse(time, pad, quiet_line, launch, span=PAD_SPAN, step=1e-12):
@@ -418,10 +458,35 @@ class ParamsBench:
 
     # FRONT END: POWER-UP STATE, AC PER CODE, STEP DELAY
 
-    def state(self, condition):
+    def bias_scale(self, condition):
+        """Current that the bias block gives each front-end pin, over its 100 uA units.
+
+        The bias block is powered up from zero as in the lane, every output into a reference
+        npn of its own unit count, as the blocks' bias pins are; the current is the mean over
+        the run's last nanosecond. The front-end decks then take ideal sources of these values,
+        since the bias block's start-up loops leave the front end without an operating point."""
+        units = bias_units(self.cells)
+        name = f"bias_{condition.name}"
+        lines = [lane_supplies(), "xbias irefpin " + " ".join(f"out_{net}" for net in units) + " vdd 0 bias"]
+        for net, count in units.items():
+            lines += [f"vam_{net} out_{net} load_{net} 0", f"xload_{net} load_{net} 0 cml_bias n={count}"]
+        lines += [".options method=gear klu", ".control", f"tran 5p {BIAS_RUN:.4e} 0 10p uic"]
+        lines += [f"meas tran i_{pin} avg i(vam_{pin}) from={BIAS_RUN - 1e-9:.4e} to={BIAS_RUN:.4e}"
+                  for pin in FRONT_END_BIAS]
+        lines.append(".endc")
+        log = self.run(name, condition, "\n".join(lines))
+        scale = {}
+        for pin in FRONT_END_BIAS:
+            ratio = measured(log, f"i_{pin}") / (units[pin] * 100e-6)
+            if not 0.5 < ratio < 1.5:
+                raise ParamsError(f"the bias block gives {pin} {ratio:.3f} of its units: it has not started")
+            scale[pin] = ratio
+        return scale
+
+    def state(self, condition, scale=None):
         """Front end powered up from zero with the pads balanced, as a guess for its operating point."""
         name = f"state_{condition.name}"
-        body = "\n".join([front_end(self.cells, BOOST), AC_DRIVE, ".options method=gear klu",
+        body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
                           ".control", "tran 2p 4n 3.98n uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
         return read_raw(self.folder.path / f"{name}.raw")
@@ -435,22 +500,24 @@ class ParamsBench:
                 lines.append(f"rboost{stage}{bit} boost{stage}{bit}_s boost{stage}{bit} 1k")
         return "\n".join(lines)
 
-    def front_end_fixed(self, ramp):
+    def front_end_fixed(self, ramp, scale=None):
         """The front end with its boost sources replaced by parameter-driven ones."""
-        lines = [line for line in front_end(self.cells, BOOST, ramp).splitlines()
+        lines = [line for line in front_end(self.cells, BOOST, ramp, scale).splitlines()
                  if not any(line.startswith((f"v{pin} ", f"r{pin} ")) for pin in BOOST_PINS)]
         return "\n".join(lines + [self.boost_sources()])
 
-    def ac(self, condition, state):
-        """AC at every boost code from an operating point found from the power-up state.
+    def ac(self, condition, state, scale=None, codes=range(8)):
+        """AC at each boost code of codes from an operating point found from the power-up state.
 
         The state's node voltages go in as nodesets, because the front end has no operating point
         from scratch at ss_hot. The first Newton step still meets a NaN in the HBT self-heating, so
-        it is skipped (noopiter) and gmin stepping finds the point. KLU is left out, because the HBT
-        operating point can fail under it."""
+        it is skipped (noopiter) and gmin stepping finds the point, which takes most of the run.
+        KLU is left out, because the HBT operating point can fail under it."""
+        codes = list(codes)
         name = f"ac_{condition.name}"
+        deck = f"{name}_{codes[0]}to{codes[-1]}"
         control = [".control", "set wr_singlescale", "set wr_vecnames"]
-        for code in range(8):
+        for code in codes:
             control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
             control += ["reset", "ac dec 20 10meg 40g",
                         "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
@@ -462,18 +529,18 @@ class ParamsBench:
                         f"wrdata {name}_{code}.txt freq onere oneim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
-        self.run(name, condition, "\n".join([self.front_end_fixed(False), AC_DRIVE, nodesets(state),
+        self.run(deck, condition, "\n".join([self.front_end_fixed(False, scale), AC_DRIVE, nodesets(state),
                                              ".options noopiter", *control]))
         results = []
-        for code in range(8):
+        for code in codes:
             table = self.folder.table(f"{name}_{code}.txt")
             results.append({key: np.asarray(value) for key, value in table.items()})
         return results
 
-    def step(self, state):
+    def step(self, state, scale=None):
         """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""
         launch = 100e-12
-        body = "\n".join([self.front_end_fixed(False), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
+        body = "\n".join([self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
                           "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
                           nodesets(state), ".options method=gear noopiter",
                           ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
@@ -511,7 +578,8 @@ class ParamsBench:
     def clock_table(self, condition, codes):
         """CKD rising edge at each code, and the I clock's rising edge at the bench pins.
 
-        The interp deck's circuit runs from its operating point; slot 0 only warms it up."""
+        The interp deck's circuit runs from its operating point; slot 0 only warms it up. KLU as in
+        the interp deck, where it gave the same figures faster."""
         name = f"clock_{condition.name}"
         slots = [codes[0]] + list(codes)
         levels = [interp_controls(code) + interp_controls((code + EDGE_CODES) % 64) for code in slots]
@@ -521,7 +589,7 @@ class ParamsBench:
         stop = CLOCK_START + len(slots) * SLOT + PERIOD
         body = "\n".join([deck_body(ROOT / "benches" / "interp.sp", "* CODE SEQUENCE"),
                           code_sources(names, levels, SLOT, CLOCK_START, vdd),
-                          ".options method=gear", ".control", f"tran 1p {stop:.5e} 0 5p",
+                          ".options method=gear klu", ".control", f"tran 1p {stop:.5e} 0 5p",
                           "set wr_singlescale", "set wr_vecnames",
                           f"wrdata {name}.txt v(ip) v(in) v(ckdp) v(ckdn)", ".endc"])
         self.run(name, condition, body)
@@ -735,24 +803,46 @@ def held(key, value):
 
 
 def fit_codes(results):
-    fits, errors = [], []
-    for result in results:
+    """Stage and summer fits of each code's AC result; results, fits and errors map code to each."""
+    fits, errors = {}, {}
+    for code, result in results.items():
         band = result["freq"] <= FIT_TOP
         frequency = result["freq"][band]
         one = result["onere"][band] + 1j * result["oneim"][band]
         summer = result["sumre"][band] + 1j * result["sumim"][band]
         stage, summed = fit_stage(frequency, one), fit_summer(frequency, summer)
-        errors.append((fit_error_db(frequency, one, stage_response(frequency, **stage)),
-                       fit_error_db(frequency, summer, summer_response(frequency, **summed))))
-        fits.append((stage, summed))
+        errors[code] = (fit_error_db(frequency, one, stage_response(frequency, **stage)),
+                        fit_error_db(frequency, summer, summer_response(frequency, **summed)))
+        fits[code] = (stage, summed)
     return fits, errors
 
 
-def front_end_runs(bench, condition, with_step=False):
-    state = bench.state(condition)
-    results = bench.ac(condition, state)
-    step = bench.step(state) if with_step else None
-    return results, step
+AC_DECK_CODES = 4               # boost codes in one AC deck; more codes go to decks side by side
+
+
+def front_end_state(bench, condition):
+    """Bias currents at this condition, then the front end's power-up state with them."""
+    scale = bench.bias_scale(condition)
+    return bench.state(condition, scale), scale
+
+
+def front_end_ac(bench, condition, prepared, codes=range(8), with_step=False):
+    """AC at each of codes (code -> result), and the step when asked, side by side from the state."""
+    state, scale = prepared
+    codes = list(codes)
+    decks = [codes[first:first + AC_DECK_CODES] for first in range(0, len(codes), AC_DECK_CODES)]
+    with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
+        parts = [pool.submit(bench.ac, condition, state, scale, deck) for deck in decks]
+        step = pool.submit(bench.step, state, scale) if with_step else None
+        results = {}
+        for deck, part in zip(decks, parts):
+            results.update(zip(deck, part.result()))
+        return results, step.result() if step else None, scale
+
+
+def front_end_runs(bench, condition, with_step=False, codes=range(8)):
+    """Bias currents, power-up state, then the AC decks and the step."""
+    return front_end_ac(bench, condition, front_end_state(bench, condition), codes, with_step)
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
@@ -798,7 +888,9 @@ def derive(done, temperature_change, supply_change, table_codes):
 
     def filters():
         fits["corner"], errors = fit_codes(done["front"][0])
-        for code, ((stage, _), (stage_error, _)) in enumerate(zip(fits["corner"], errors)):
+        figures.update({f"bias_ratio_{pin}": ratio for pin, ratio in done["front"][2].items()})
+        for code, (stage, _) in sorted(fits["corner"].items()):
+            stage_error = errors[code][0]
             for key in ("gain", "zero", "pole1", "pole2"):
                 parameters[f"ctle.{code}.{key}"] = held(key, stage[key])
             figures.update({f"ctle{code}_gain": stage["gain"], f"ctle{code}_zero_ghz": stage["zero"] / 1e9,
@@ -806,7 +898,7 @@ def derive(done, temperature_change, supply_change, table_codes):
                             f"ctle{code}_fit_error_db": stage_error})
         summer = fits["corner"][BOOST][1]
         parameters["summer.gain"], parameters["summer.pole"] = summer["gain"], held("pole", summer["pole"])
-        gains = [fit[1]["gain"] for fit in fits["corner"]]
+        gains = [fit[1]["gain"] for fit in fits["corner"].values()]
         figures.update(summer_gain=summer["gain"], summer_pole_ghz=summer["pole"] / 1e9,
                        summer_fit_error_db=errors[BOOST][1], summer_gain_spread=max(gains) - min(gains),
                        termination_ohm=termination(done["front"][0][BOOST]))
@@ -817,6 +909,11 @@ def derive(done, temperature_change, supply_change, table_codes):
                                      step["v(sump)"] - step["v(sumn)"], *fits["corner"][BOOST])
         parameters["delay.pad_to_summer"] = excess
         figures.update(pad_to_summer_ps=total * 1e12, delay_excess_ps=excess * 1e12)
+        limit, linear_rms, limited_rms = fit_limit(step["time"], step["v(padp)"] - step["v(padn)"],
+                                                   step["v(sump)"] - step["v(sumn)"], *fits["corner"][BOOST], excess)
+        parameters["summer.limit"] = limit
+        figures.update(summer_limit_mv=limit * 1e3, step_misfit_linear_mv=linear_rms * 1e3,
+                       step_misfit_limited_mv=limited_rms * 1e3)
 
     def scalar(name, run, figure, scale):
         def work():
@@ -841,16 +938,20 @@ def derive(done, temperature_change, supply_change, table_codes):
             shift = (insertion_delays(done[f"clock_{kind}"]) - insertion + PERIOD / 2) % PERIOD - PERIOD / 2
             parameters[f"clock.insertion.{kind}"] = float(np.mean(shift)) / change
             parameters[f"clock.clk_to_q.{kind}"] = coefficient(done["clk_to_q"], done[f"clk_to_q_{kind}"], change)
+            # CTLE coefficients at the codes measured there; summer and termination at the first of them
             moved, _ = fit_codes(done[f"front_{kind}"][0])
-            for code in range(8):
+            for code, (stage, _) in sorted(moved.items()):
                 for key in ("gain", "zero", "pole1", "pole2"):
                     parameters[f"ctle.{code}.{key}.{kind}"] = coefficient(held(key, fits["corner"][code][0][key]),
-                                                                          held(key, moved[code][0][key]), change)
+                                                                          held(key, stage[key]), change)
+            code = min(moved)
             for key in ("gain", "pole"):
-                parameters[f"summer.{key}.{kind}"] = coefficient(held(key, fits["corner"][BOOST][1][key]),
-                                                                 held(key, moved[BOOST][1][key]), change)
-            resistance = termination(done["front"][0][BOOST])
-            term = coefficient(resistance, termination(done[f"front_{kind}"][0][BOOST]), change)
+                parameters[f"summer.{key}.{kind}"] = coefficient(held(key, fits["corner"][code][1][key]),
+                                                                 held(key, moved[code][1][key]), change)
+            resistance = termination(done["front"][0][code])
+            term = coefficient(resistance, termination(done[f"front_{kind}"][0][code]), change)
+            comments.append(f"{kind} coefficients of the CTLE at boost code {', '.join(map(str, sorted(moved)))}, "
+                            f"of the summer and termination at code {code}")
             unit = "ohm per K" if kind == "temp" else "ohm per relative rail step"
             comments.append(f"termination {resistance:.2f} ohm differential, {kind} coefficient {term:.4g} {unit}")
             figures.update({f"clock_insertion_{kind}_coefficient": parameters[f"clock.insertion.{kind}"],
@@ -876,21 +977,23 @@ def derive(done, temperature_change, supply_change, table_codes):
     return parameters, figures, comments, failed
 
 
-def measure_all(folder, workers=WORKERS):
-    """Every block run at the corner, its far temperature end and its stepped rails; writes
-    params.txt and returns its path, the figures and the reason for each group that failed."""
+TABLE_CODES = list(range(0, 64, TABLE_STEP)) + [0]
+
+
+def corner_runs(folder, workers=WORKERS):
+    """Every block run at the corner, and at its far temperature end and its stepped rails every
+    run but the front end's AC, which far_end_ac adds; returns the runs done and those failed."""
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
-    table_codes = list(range(0, 64, TABLE_STEP)) + [0]
 
     # The taps deck is the longest run, so it starts first.
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {
             "tap_settled": pool.submit(bench.tap_settled),
             "front": pool.submit(front_end_runs, bench, corner, True),
-            "clock": pool.submit(bench.clock_table, corner, table_codes),
-            "front_temp": pool.submit(front_end_runs, bench, hot_or_cold),
-            "front_supply": pool.submit(front_end_runs, bench, stepped),
+            "clock": pool.submit(bench.clock_table, corner, TABLE_CODES),
+            "state_temp": pool.submit(front_end_state, bench, hot_or_cold),
+            "state_supply": pool.submit(front_end_state, bench, stepped),
             "pulse": pool.submit(bench.pulse),
             "clock_temp": pool.submit(bench.clock_table, hot_or_cold, INSERTION_CODES),
             "clock_supply": pool.submit(bench.clock_table, stepped, INSERTION_CODES),
@@ -901,22 +1004,52 @@ def measure_all(folder, workers=WORKERS):
             "threshold": pool.submit(bench.threshold_step),
             "offset": pool.submit(bench.offset),
         }
-        done, failed_runs = collect(runs)
+        return collect(runs)
 
+
+def far_end_ac(folder, done, failed, codes):
+    """AC of the front end at the far temperature end and the stepped rails, at codes only, from
+    the states that corner_runs left; adds front_temp and front_supply to done or failed."""
+    bench = ParamsBench(folder)
+    _, hot_or_cold, stepped = corner_conditions()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {f"front_{kind}": pool.submit(front_end_ac, bench, condition, done[f"state_{kind}"], codes)
+                for kind, condition in (("temp", hot_or_cold), ("supply", stepped)) if f"state_{kind}" in done}
+        found, lost = collect(runs)
+    done.update(found)
+    failed.update(lost)
+    for kind in ("temp", "supply"):
+        if f"state_{kind}" not in done:
+            failed[f"front_{kind}"] = f"its power-up state failed: {failed.get(f'state_{kind}', 'not run')}"
+
+
+def write_all(folder, done, failed_runs):
+    """Parameters from the runs done, written to params.txt with what each failed group leaves
+    out; returns its path, the figures and the reason for each group that failed."""
+    _, hot_or_cold, stepped = corner_conditions()
     temperature_change = hot_or_cold.temperature - float(setting("SIGNOFF_TEMP"))
-    parameters, figures, comments, failed = derive(done, temperature_change, stepped.supply, table_codes)
+    parameters, figures, comments, failed = derive(done, temperature_change, stepped.supply, TABLE_CODES)
     failed = {**failed_runs, **failed}
     header = [f"LESTAP model parameters at {setting('SIGNOFF_CORNER')}: {setting('SIGNOFF_PROCESS')}, "
               f"vcc {setting('SIGNOFF_VCC')} V, vdd {setting('SIGNOFF_VDD')} V, {setting('SIGNOFF_TEMP')} C; "
               "transistor runs of the schematic",
               f"coefficients from {hot_or_cold.temperature:g} C and from both rails stepped by {stepped.supply:+.2f}",
-              "front-end blocks biased by ideal 100 uA units; noise.rms and rj.rms are assumptions, not measured",
+              "front-end blocks biased by ideal sources at the currents that the bias block gives each pin "
+              "at the same conditions; noise.rms and rj.rms are assumptions, not measured",
               OPERATING_POINT]
     header += [f"not measured: {name}, because {reason}" for name, reason in failed.items()]
     path = folder.path / "params.txt"
     write_parameters(path, parameters, header + comments)
     read_parameters(path)
     return path, figures, failed
+
+
+def measure_all(folder, workers=WORKERS, far_codes=range(8)):
+    """Every block run at the corner, its far temperature end and its stepped rails, the far
+    ends' AC at far_codes; writes params.txt and returns its path, figures and failed groups."""
+    done, failed = corner_runs(folder, workers)
+    far_end_ac(folder, done, failed, far_codes)
+    return write_all(folder, done, failed)
 
 
 def main():

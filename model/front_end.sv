@@ -25,6 +25,7 @@ module front_end import model_pkg::*; (
   // PARAMETERS AT THE PRESENT CONDITIONS
   real ui, step, origin, vdc;
   real tap_gain, tap_settled, threshold_step, offset, insertion, clk_to_q;
+  real limit;                            // summer output swing limit, V: the data path compresses as tanh
   real phase_table[CODES];
   int  per_ui;                           // table steps in a UI
   real pad[];                            // pad.pulse
@@ -87,13 +88,19 @@ module front_end import model_pkg::*; (
     section(response, 0.0, scalar("summer.pole"), step);
     scale = scalar("summer.gain");
     origin = scalar("delay.pad_to_summer");
+    limit  = scalar("summer.limit");
+    assert (limit > 0.0) else $fatal(1, "summer.limit must be above zero");
 
     sum = 0.0;
     foreach (response[i]) sum += response[i];
     vdc = sum * scale * step / ui;
+    // A V_DC asked for is the summer's own level, so the linear one lies under the compression
     if (vdc_target > 0.0) begin
-      scale *= vdc_target / vdc;
-      vdc = vdc_target;
+      real linear;
+      assert (vdc_target < limit) else $fatal(1, "V_DC of %.3f V is beyond summer.limit", vdc_target);
+      linear = limit * $atanh(vdc_target / limit);
+      scale *= linear / vdc;
+      vdc = linear;
     end
     foreach (response[i]) response[i] *= scale;
 
@@ -132,6 +139,20 @@ module front_end import model_pkg::*; (
     built_kelvin = delta_kelvin;
     built_supply = supply_step;
     rebuilds++;
+  endfunction
+
+  // Large signal: the CTLE stages and the summer's gm pair run out of tail current at the
+  // top of a boosted edge. The linear sum is taken through limit * tanh(sum / limit), which
+  // keeps its sign and its small-signal gain; the tap currents add after it, in the load.
+  function automatic real compressed(real linear);
+    return limit * $tanh(linear / limit);
+  endfunction
+
+  // Slope of the compression at a linear level
+  function automatic real slope_at(real linear);
+    real t;
+    t = $tanh(linear / limit);
+    return 1.0 - t * t;
   endfunction
 
   // Response at a time after the cursor's peak, s
@@ -355,14 +376,14 @@ module front_end import model_pkg::*; (
       instant = (sample_index + i) * ui + phase_of(data_unwrapped) + insertion + rj_rms * gaussian();
       noise = noise_rms * gaussian();
       data_instant = instant;
-      value = summer_from_row(instant, phase_data, ui_far, row_data, slope_data, tail_data, tail_mean_data)
-              + taps(1'b0) + noise;
+      value = compressed(summer_from_row(instant, phase_data, ui_far, row_data, slope_data, tail_data,
+                                         tail_mean_data)) + taps(1'b0) + noise;
       if (i % 2 == 0) error_bits[i / 2] = value > threshold * threshold_step;
 
       // Edge samplers on CKE, with the taps halfway through their step
       instant = (sample_index + i) * ui + phase_of(edge_unwrapped) + insertion + rj_rms * gaussian();
-      edge_value = summer_from_row(instant, phase_edge, ui_far, row_edge, slope_edge, tail_edge, tail_mean_edge)
-                   + 0.5 * (taps(1'b0) + taps(1'b1)) + noise_rms * gaussian();
+      edge_value = compressed(summer_from_row(instant, phase_edge, ui_far, row_edge, slope_edge, tail_edge,
+                                              tail_mean_edge)) + 0.5 * (taps(1'b0) + taps(1'b1)) + noise_rms * gaussian();
       edge_bits[i] = edge_value > 0.0;
 
       data_bits[i] = value - offset > 0.0;
@@ -372,7 +393,7 @@ module front_end import model_pkg::*; (
         bits_checked++;
         if ((symbol(sent) > 0.0) != data_bits[i]) bit_errors++;
       end
-      if (debug && i == 0) row_error = value - taps(1'b0) - noise - summer_direct(data_instant, ui_far);
+      if (debug && i == 0) row_error = value - taps(1'b0) - noise - compressed(summer_direct(data_instant, ui_far));
       for (int m = 7; m > 0; m--) past[m] = past[m - 1];
       past[0] = data_bits[i] ? 1.0 : -1.0;
     end
@@ -411,7 +432,7 @@ module front_end import model_pkg::*; (
     highest_zero = -1e9;
     if (sample_path != "") handle = $fopen(sample_path, "w");
     for (int j = 0; j < preamble + bits; j++) begin
-      value = frozen_summer((j - preamble) * ui + phase, stretch, preamble);
+      value = compressed(frozen_summer((j - preamble) * ui + phase, stretch, preamble));
       for (int k = 2; k <= 5; k++) begin
         real weight;
         weight = (k == tap_a ? tap_a_weight : 0.0) + (k == tap_b ? tap_b_weight : 0.0);
@@ -441,7 +462,7 @@ module front_end import model_pkg::*; (
           n--;
           since += ui;
         end
-        value = frozen_summer(t, stretch, preamble);
+        value = compressed(frozen_summer(t, stretch, preamble));
         for (int k = 2; k <= 5; k++) begin
           real weight, old_level, new_level;
           weight = (k == tap_a ? tap_a_weight : 0.0) + (k == tap_b ? tap_b_weight : 0.0);

@@ -148,7 +148,7 @@ module lestap_model import model_pkg::*; ;
   // Pulse response, residuals and sampling phase over the kept words
   task automatic report_history();
     int  count, tap[2];
-    real offset, weight[2], response[10];
+    real offset, weight[2], response[10], slope;
     longint lowest, highest;
     count = kept < HISTORY ? kept : HISTORY;
     if (count == 0) return;
@@ -170,11 +170,17 @@ module lestap_model import model_pkg::*; ;
     $display("model_weight_a = %.3f", weight[0]);
     $display("model_weight_b = %.3f", weight[1]);
     $display("model_threshold = %.3f", mean(thresholds, count));
+    // h[k] is printed as the linear pulse response. A residual is what the summer shows: the
+    // ISI passes the compression at the slope it has at the cursor's level, and the tap
+    // currents add after it.
+    slope = front.slope_at(front.pulse_at(offset));
+    $display("model_compression_slope = %.4f", slope);
     for (int k = -1; k <= 8; k++) begin
       real residual;
       residual = front.pulse_at(offset + k * front.ui);
       if (k < 0) $display("model_hm%0d_mv = %.3f", -k, residual * 1e3);
       else $display("model_h%0d_mv = %.3f", k, residual * 1e3);
+      residual *= slope;
       for (int t = 0; t < 2; t++) begin
         if (tap[t] == k) residual += front.tap_settled * front.tap_gain * weight[t];
         if (tap[t] == k - 1) residual += (1.0 - front.tap_settled) * front.tap_gain * weight[t];
@@ -211,8 +217,9 @@ module lestap_model import model_pkg::*; ;
         $display("pulse_h%s_found = %0d", label, value[15]);
         $display("pulse_h%s_mv = %.3f", label, signed_field(value, 12) / 64.0 * front.threshold_step * 1e3);
         if (sweep_words > 0)
-          $display("sweep_h%s_mv = %.3f", label,
-                   0.5 * (one_level + 1.0) * front.pulse_at(sweep_offset / sweep_words + k * front.ui) * 1e3);
+          $display("sweep_h%s_mv = %.3f", label, 0.5 * 1e3 *
+                   (front.compressed((one_level + 1.0) * front.pulse_at(sweep_offset / sweep_words + k * front.ui)
+                                     - front.vdc) + front.compressed(front.vdc)));
       end
     end
   endtask
@@ -277,7 +284,7 @@ module lestap_model import model_pkg::*; ;
                              model_plusarg("weight_b", 0), int'(model_plusarg("first", 0)),
                              int'(model_plusarg("bits", 160)), sample_path, wave_path,
                              model_plusarg("wave_step", 1e-12));
-      $display("vdc_summer_mv = %.3f", front.vdc * 1e3);
+      $display("vdc_summer_mv = %.3f", front.compressed(front.vdc) * 1e3);
       $display("eye_height_mv = %.3f", eye * 1e3);
       $display("done = 1");
       $finish;
@@ -304,7 +311,7 @@ module lestap_model import model_pkg::*; ;
     period = int'(model_plusarg("period", 65));
     window = model_plusarg("window", 0.0);
     one_level = window > 0.0 ? front.level_for_window(window) : 1.0;
-    $display("vdc_summer_mv = %.3f", front.vdc * 1e3);
+    $display("vdc_summer_mv = %.3f", front.compressed(front.vdc) * 1e3);
     $display("one_window_ui = %.4f", front.one_window(one_level));
     $display("one_level = %.4f", one_level);
     begin
@@ -320,9 +327,10 @@ module lestap_model import model_pkg::*; ;
     switch_words = int'(model_plusarg("switch_words", 0));
 
     pattern = model_plusarg("signal", 1) > 0 ? TRAINING : SILENT;
+    // The stress run trains at the corner's own temperature and rails, with the boost code
+    // chosen there, and the far end +200 ppm fast.
     if (mode == "stress") begin
-      celsius = -20.0;
-      delta_kelvin = celsius - reference_celsius;
+      delta_kelvin = 0.0;
       ppm = 200.0;
     end
     started_seconds = model_seconds();
@@ -407,8 +415,9 @@ module lestap_model import model_pkg::*; ;
       end
 
       if (mode == "stress") begin
-        // 2,000,000 bits: temperature ramps from -20 to 110 C, both rails step down 5 % at a
-        // quarter and back at three quarters, and the offset sweeps from +200 to -200 ppm
+        // 2,000,000 bits: temperature ramps from the corner's to -20 C over the first quarter,
+        // then to 110 C, both rails step down 5 % at a quarter and back at three quarters,
+        // and the offset sweeps from +200 to -200 ppm
         run_words = model_plusarg("stress_bits", 2000000) / WORD;
         read_register(PRBS_ERRORS, value);
         errors_before = value;
@@ -418,7 +427,9 @@ module lestap_model import model_pkg::*; ;
         lock_drops = 0;
         for (longint w = 0; w < longint'(run_words); w++) begin
           ramp = w / run_words;
-          delta_kelvin = -20.0 + 130.0 * ramp - reference_celsius;
+          celsius = ramp < 0.25 ? reference_celsius + (-20.0 - reference_celsius) * ramp / 0.25
+                                : -20.0 + 130.0 * (ramp - 0.25) / 0.75;
+          delta_kelvin = celsius - reference_celsius;
           supply_step = (ramp >= 0.25 && ramp < 0.75) ? -0.05 : 0.0;
           ppm = 200.0 - 400.0 * ramp;
           if (w + HISTORY >= longint'(run_words)) collecting = 1'b1;

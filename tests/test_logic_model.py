@@ -39,12 +39,12 @@ def test_ctle_codes_span_flat_to_top_boost():
 # a summer gain of 2: each data sample is 0.2 V times the bit plus the tap's 1 mV a code on
 # the bit two before.
 
-def known_parameters(path, settled=1.0, clk_to_q=0.0):
+def known_parameters(path, settled=1.0, clk_to_q=0.0, limit=1e3):
     pulse = [0.1] * 100 + [0.0] * 5000
     lines = ["ui 1e-10", "pad.dt 1e-12", "pad.pulse " + " ".join(f"{value:g}" for value in pulse)]
     for code in range(8):
         lines += [f"ctle.{code}.gain 1", f"ctle.{code}.zero 1e11", f"ctle.{code}.pole1 1e11", f"ctle.{code}.pole2 1e11"]
-    lines += ["summer.gain 2", "summer.pole 1e11", "delay.pad_to_summer 0", "tap.gain 1e-3", f"tap.settled {settled:g}",
+    lines += ["summer.gain 2", "summer.pole 1e11", "delay.pad_to_summer 0", f"summer.limit {limit:g}", "tap.gain 1e-3", f"tap.settled {settled:g}",
               "threshold.step 5e-3", "sampler.offset 0", "clock.insertion 0", f"clock.clk_to_q {clk_to_q:g}",
               "interp.phase " + " ".join(f"{code * 3.125e-12:g}" for code in range(64)),
               "noise.rms 0", "rj.rms 0"]
@@ -68,6 +68,17 @@ def test_samples_follow_the_pulse_and_the_tap(binary, tmp_path, weight):
     expected = 0.2 * levels[2:] + 1e-3 * weight * levels[:-2]
     assert rows[2:, 2] == pytest.approx(expected, abs=1e-6)
     assert eye == pytest.approx(0.4 - 2e-3 * abs(weight), abs=1e-6)
+
+
+def test_compression_acts_on_the_data_path_and_the_tap_adds_after_it(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt", limit=0.3)
+    samples = tmp_path / "samples.txt"
+    eye = model.wave(binary, parameters, 0, 16, (2, 10), (5, 0), 3, 127, samples=samples)
+    rows = np.loadtxt(samples)
+    levels = 2 * rows[:, 1] - 1
+    data = 0.3 * np.tanh(0.2 / 0.3)
+    assert rows[2:, 2] == pytest.approx(data * levels[2:] + 10e-3 * levels[:-2], abs=1e-6)
+    assert eye == pytest.approx(2 * data - 20e-3, abs=1e-6)
 
 
 def test_waveform_meets_the_samples_at_the_sampling_instants(binary, tmp_path):

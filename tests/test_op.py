@@ -1,6 +1,6 @@
 import pytest
 
-from lestap.op import bias_lines, extremes, read_stress
+from lestap.op import GRID, RUNNING, bias_lines, extremes, read_stress, stress_lines, window
 from lestap.spice import SpiceError
 
 
@@ -41,6 +41,21 @@ def test_a_switch_two_steps_from_the_line_is_not_a_feed():
 
 
 # STRESS LINES
+
+def test_stress_lines_over_a_window_index_every_vector_but_ground():
+    devices = [npn("q", "c", "b", "0"), mos("m", "sg13_lv_nmos", "d", "g", "0", "0")]
+    lines, order = stress_lines(devices, (0, 2999))
+    assert lines[0] == "print vecmax(v(c)[0,2999]-0)"
+    assert lines[1] == "print vecmin(v(c)[0,2999]-0)"
+    assert lines[2] == "print vecmax(abs(v(d)[0,2999]-v(g)[0,2999]))"
+    assert order[:3] == [("q", "vce"), ("q", "vce_min"), ("m", "lv")] and len(lines) == len(order) == 8
+    assert stress_lines(devices)[0][0] == "print vecmax(v(c)-0)"
+
+
+def test_window_counts_from_the_start_of_the_kept_waveforms():
+    assert window(RUNNING, RUNNING + 3e-9) == (0, 3000)
+    assert window(RUNNING + 4e-9, RUNNING + 7e-9 - GRID) == (4000, 6999)
+
 
 def test_read_stress_in_order():
     log = "header\nvecmax(v(a)-v(b)) = 1.250000e+00\nnoise\nvecmin(v(a)-v(b)) = 2.0e-01\n"

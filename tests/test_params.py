@@ -4,7 +4,7 @@ import pytest
 from lestap import params
 from lestap.measure import MeasureError
 from lestap.params import (ParamsError, excess_delay, far_temperature, fit_stage, fit_summer, insertion_delays,
-                           midpoint_time, model_front_end, pad_pulse, phase_table, read_clk_to_q, read_parameters,
+                           fit_limit, midpoint_time, model_front_end, pad_pulse, phase_table, read_clk_to_q, read_parameters,
                            read_raw, stage_response, summer_response, supply_step, termination, write_parameters)
 from lestap.spice import SpiceError
 
@@ -93,6 +93,41 @@ def test_excess_delay_finds_a_pure_delay_after_the_filters():
     assert total > excess
     early = np.interp(time + 5e-12, time, modelled)
     assert excess_delay(time, pad, early, STAGE, summer_fit)[0] == pytest.approx(-5e-12, abs=0.2e-12)
+
+
+def limited_step(limit, delay=12e-12):
+    step = 1e-12
+    time = np.arange(0, 800e-12, step)
+    pad = np.where(time > 50e-12, 0.04, -0.04)
+    summer_fit = {"gain": 0.9, "pole": 14e9}
+    linear = np.interp(time - delay, time, model_front_end(pad, step, STAGE, summer_fit))
+    return time, pad, linear, summer_fit, delay
+
+
+def test_fit_limit_finds_a_known_swing_limit():
+    for limit in (0.1, 0.3):
+        time, pad, linear, summer_fit, delay = limited_step(limit)
+        summer = limit * np.tanh(linear / limit)
+        found, linear_rms, limited_rms = fit_limit(time, pad, summer, STAGE, summer_fit, delay)
+        assert found == pytest.approx(limit, rel=0.02)
+        assert limited_rms < 0.1 * linear_rms
+
+
+def test_fit_limit_leaves_a_linear_summer_at_the_top_of_its_range():
+    time, pad, linear, summer_fit, delay = limited_step(1.0)
+    found, linear_rms, limited_rms = fit_limit(time, pad, linear, STAGE, summer_fit, delay)
+    assert found > 1.0
+    assert linear_rms < 1e-3 and limited_rms < 1e-4
+
+
+def test_fit_limit_refuses_a_garbled_step():
+    time, pad, linear, summer_fit, delay = limited_step(0.2)
+    broken = linear.copy()
+    broken[40] = np.nan
+    with pytest.raises(ParamsError):
+        fit_limit(time, pad, broken, STAGE, summer_fit, delay)
+    with pytest.raises(ParamsError):
+        fit_limit(time[:5], pad[:5], linear[:5], STAGE, summer_fit, delay)
 
 
 def test_stage_fit_takes_out_a_pure_delay():
@@ -275,15 +310,15 @@ def test_raw_file_last_point(tmp_path):
 
 # WHOLE DERIVATION
 
-def ac_results(gain_scale=1.0):
-    results = []
-    for code in range(8):
+def ac_results(gain_scale=1.0, codes=range(8)):
+    results = {}
+    for code in codes:
         stage = dict(STAGE, gain=STAGE["gain"] * gain_scale, zero=STAGE["zero"] * (1 + code / 8))
         one = stage_response(FREQUENCY, **stage)
         summed = summer_response(FREQUENCY, 0.9 * gain_scale, 14e9)
         pad = 88.0 / 188.0
-        results.append({"freq": FREQUENCY, "onere": one.real, "oneim": one.imag, "sumre": summed.real,
-                        "sumim": summed.imag, "padre": np.full(FREQUENCY.size, pad), "padim": np.zeros(FREQUENCY.size)})
+        results[code] = {"freq": FREQUENCY, "onere": one.real, "oneim": one.imag, "sumre": summed.real,
+                         "sumim": summed.imag, "padre": np.full(FREQUENCY.size, pad), "padim": np.zeros(FREQUENCY.size)}
     return results
 
 
@@ -302,9 +337,9 @@ def runs_at_a_corner():
         "pulse": {"time": time, "v(padp)": pulsed / 2, "v(padn)": -pulsed / 2, "v(padpz)": quiet / 2,
                   "v(padnz)": -quiet / 2},
         "front": (ac_results(), {"time": step_time, "v(padp)": pad / 2, "v(padn)": -pad / 2,
-                                 "v(sump)": late / 2, "v(sumn)": -late / 2}),
-        "front_temp": (ac_results(0.9), None),
-        "front_supply": (ac_results(1.02), None),
+                                 "v(sump)": late / 2, "v(sumn)": -late / 2}, {"ibsum": 0.97, "ibctle1": 1.02}),
+        "front_temp": (ac_results(0.9), None, {}),
+        "front_supply": (ac_results(1.02), None, {}),
         "clock": clock,
         "clock_temp": [(1e-9 + 75e-12 + code * 3.125e-12, 1e-9) for code in (0, 16, 32, 48)],
         "clock_supply": [(1e-9 + 69e-12 + code * 3.125e-12, 1e-9) for code in (0, 16, 32, 48)],
@@ -321,6 +356,8 @@ def test_derive_gives_every_parameter_with_its_coefficients():
     assert parameters["ctle.0.gain"] == pytest.approx(0.8, rel=1e-3)
     assert parameters["summer.pole"] == pytest.approx(14e9, rel=1e-3)
     assert parameters["delay.pad_to_summer"] == pytest.approx(8e-12, abs=0.3e-12)
+    assert parameters["summer.limit"] > 1.0
+    assert figures["bias_ratio_ibsum"] == 0.97 and figures["bias_ratio_ibctle1"] == 1.02
     assert parameters["clock.insertion"] == pytest.approx(70e-12)
     assert parameters["interp.phase"][63] == pytest.approx(63 * 3.125e-12)
     assert parameters["clock.insertion.temp"] == pytest.approx(5e-12 / 83.0)
@@ -331,6 +368,18 @@ def test_derive_gives_every_parameter_with_its_coefficients():
     assert parameters["tap.settled"] == 0.962
     assert figures["termination_ohm"] == pytest.approx(88.0)
     assert any("termination 88.00 ohm" in comment for comment in comments)
+
+
+def test_far_end_coefficients_only_at_the_codes_measured_there():
+    runs = runs_at_a_corner()
+    runs["front_temp"] = (ac_results(0.9, codes=[3]), None, {})
+    runs["front_supply"] = (ac_results(1.02, codes=[3]), None, {})
+    parameters, _, comments, failed = params.derive(runs, 83.0, -0.05, list(range(0, 64, 4)) + [0])
+    assert failed == {}
+    assert parameters["ctle.3.gain.temp"] == pytest.approx(-0.08 / 83.0, rel=1e-3)
+    assert "ctle.2.gain.temp" not in parameters and "ctle.4.gain.supply" not in parameters
+    assert parameters["summer.gain.supply"] == pytest.approx(0.018 / -0.05, rel=1e-3)
+    assert any("temp coefficients of the CTLE at boost code 3" in comment for comment in comments)
 
 
 def test_derive_names_what_a_failed_run_leaves_out():

@@ -27,6 +27,7 @@ CTLE_BOOST_DB = 8.6             # at 5 GHz, code 7
 CTLE_POLE1 = 10e9               # peaking pole, assumed
 CTLE_POLE2 = 20e9               # follower and load pole, assumed
 BOOST_FREQUENCY = 5e9
+SUMMER_LIMIT = 0.23             # V, see the SUMMER section of the output
 
 
 def pad_pulse():
@@ -101,6 +102,9 @@ def lines(pulse, vdc):
         "summer.pole 1.68e10",
         "# No transistor step delay to match for nominal filters",
         "delay.pad_to_summer 0",
+        "# Swing limit of the data path, L tanh(x / L): 0.22 to 0.23 V fitted to the front-end step",
+        "# at tt, ss_hot and ff_cold of the lane bench (schematic) in the CI run of 95d8228",
+        f"summer.limit {SUMMER_LIMIT:.4g}",
         "",
         "# TAPS AND THRESHOLD",
         "# Datasheet, block results, tt: tapdac 26.90 mV over 31 codes, taps 96.2 % settled,",

@@ -87,6 +87,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Filter corners above a quarter of the sample rate ring near Nyquist under the bilinear transform. The model stops with an error on such a corner.
 - The first latency measurement counted the limit cycle's own runs of moves. It uses the mean code path over 64 phase steps.
 - The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
+- The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
@@ -99,4 +100,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With the real bias block the lane's clocks reach full swing about 3 ns later than with ideal units, so a pulse launched at 8 ns met a CKD still building up, and the phase table found no clock at 5 ns. The first bit now leaves at 7 ns, the pulse at 9 ns, CKD is read from 11 ns, and the phase table starts at 11 ns.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.
 - A parameter function named like the measurement module it imports hid that module inside the parameter code, and the first lane and model bench runs at ff_cold and tt stopped on an attribute error after 17 minutes. The function is measure_all.
+- The op bench ran two lane power-ups, one at each boost end, about 12 minutes each. One power-up that writes the codes from boost 0 to boost 7 mid-run took the place of both, and the first such run gave 1.284 V on sg13_lv at tt (xctle1.xmbpk0, a CTLE boost switch) against 1.202 V in the two power-ups, because the extremes took in the write itself: the 20 ps code edges couple into the switch's channel. The extremes are now read over the running lane before the write and from 1 ns after it, on a 1 ps output grid, which is what the two power-ups measured. A boost write in mission mode is not part of the lv_stress row, and its 1.284 V at tt is recorded here, not signed off.
 - The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.

@@ -10,7 +10,7 @@ We use the model for the logic bench, the stress run, the choice of boost code a
 |---|---|---|
 | Channel and pad | parameter file | `pad.pulse`, the differential pad voltage for one +1 symbol on a zero baseline, at 1 ps steps |
 | CTLE | `model/front_end.sv` | two stages in series, each g (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) at its own boost code |
-| Summer | `model/front_end.sv` | g / (1 + s/wp) |
+| Summer | `model/front_end.sv` | g / (1 + s/wp), then L tanh(x / L) on the data path at each sampling instant; the tap currents add after it |
 | Excess delay | `model/front_end.sv` | `delay.pad_to_summer` added after the filters |
 | Tap DAC | `model/front_end.sv` | w tap.gain (s d[n-k] + (1 - s) d[n-k-1]) at bit n, s the settled fraction, d the decisions as +-1 |
 | Samplers | `model/front_end.sv` | data: summer minus `sampler.offset` above 0; error (CKD rising, even bits): summer above t threshold.step; edge: summer above 0, with the taps halfway through their step |
@@ -21,6 +21,12 @@ We use the model for the logic bench, the stress run, the choice of boost code a
 | Bench | `model/lestap_model.sv` | word clock, reset, register access, the cases' sequences and the figures |
 
 The CTLE and summer are discretised by the bilinear transform at the pad pulse's 1 ps step. The model stops with an error if a pole or zero lies above a quarter of the sampling rate, because the bilinear transform folds such a corner into a slowly decaying ring near Nyquist.
+
+## Large signal
+
+The CTLE stages and the summer's gm pair run out of tail current at the top of a boosted edge, and a long run of one symbol sits near that limit too. The model passes the linear sum at each sampling instant through L tanh(x / L), with L = `summer.limit`, which keeps the sign and the small-signal gain, and adds the tap currents after it, as they add in the summer's load. A V_DC asked of the logic bench is the summer's own level, so the linear one is L atanh(V_DC / L). The residuals that the model prints take the ISI through the compression's slope at the cursor's level; h[k] is printed linear.
+
+The lane and model benches fit L to the front-end step at boost 7 (`lestap.params.fit_limit`): the step through the fitted filters, delayed by the excess delay, against the transistor summer, L searched from 0.02 to 5 V. On the steps of the CI run of 95d8228 (schematic) it gave 0.233, 0.221 and 0.229 V at tt, ss_hot and ff_cold, and the rms misfit fell from 10.8, 16.5 and 7.1 mV to 2.3, 1.9 and 2.9 mV. There is no step at the far ends of temperature and supply, so L has no coefficients. The jitter tolerance estimate in `lestap.budget` uses the linear pulse.
 
 ## Sampled evaluation
 
@@ -51,7 +57,7 @@ A failed assertion prints a line beginning `assertion:` and is counted in `asser
 
 ## Parameter file
 
-One `name value...` line each, SI units, `#` comments. The names are those of the interface between the logic and the model: `ui`, `pad.dt`, `pad.pulse`, `ctle.C.gain`, `ctle.C.zero`, `ctle.C.pole1`, `ctle.C.pole2` for C = 0..7, `summer.gain`, `summer.pole`, `delay.pad_to_summer`, `tap.gain`, `tap.settled`, `threshold.step`, `sampler.offset`, `clock.insertion`, `clock.clk_to_q`, `interp.phase` (64 values), `noise.rms`, `rj.rms`, and optional `NAME.temp` and `NAME.supply` for any scalar. A name given twice, a value that is not a number or a missing name stops the run. The temperature at which the parameters were measured is given on the command line (`--reference-celsius`, 27 C unless set). `pad.dt` must divide the UI, and the pad pulse must be longer than the 48 UI span.
+One `name value...` line each, SI units, `#` comments. The names are those of the interface between the logic and the model: `ui`, `pad.dt`, `pad.pulse`, `ctle.C.gain`, `ctle.C.zero`, `ctle.C.pole1`, `ctle.C.pole2` for C = 0..7, `summer.gain`, `summer.pole`, `summer.limit`, `delay.pad_to_summer`, `tap.gain`, `tap.settled`, `threshold.step`, `sampler.offset`, `clock.insertion`, `clock.clk_to_q`, `interp.phase` (64 values), `noise.rms`, `rj.rms`, and optional `NAME.temp` and `NAME.supply` for any scalar. A name given twice, a value that is not a number or a missing name stops the run. The temperature at which the parameters were measured is given on the command line (`--reference-celsius`, 27 C unless set). `pad.dt` must divide the UI, and the pad pulse must be longer than the 48 UI span.
 
 `clock.clk_to_q` only shapes the tap steps in the waveform output.
 
@@ -143,9 +149,9 @@ These runs were made with the earlier RTL, whose window scan stopped at 28 codes
 
 ## Stress run
 
-`make model-stress` (`python3 -m lestap.model stress FILE`) trains at -20 C and +200 ppm, then runs 2,000,000 bits while the temperature ramps to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
+`make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
 
-Runs at commit 527477f:
+Runs at commit 527477f, which trained at -20 C and ramped straight to 110 C:
 
 | Parameter file | Bits | Errors (model) | Errors (checker) | Words out of lock | Residuals |
 |---|---|---|---|---|---|
@@ -154,7 +160,7 @@ Runs at commit 527477f:
 
 Before commit 527477f a change of offset moved every symbol by its index times the change of UI, so the sweep drove a wrong phase. The first stress runs on the nominal file still reported 0 or 71 errors, depending on the seed, because the figure came from the logic's checker, which counts from each new lock. With the model counting its own errors, the same faulty sweep gave 7,792 errors from -100 ppm on. Both faults are fixed, and the runs above are made with the fixes.
 
-We did not add a `model` bench to the sign-off configuration, because the row is meant to run on parameters from transistor benches at each corner, which do not exist yet.
+The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the same stress at each corner on parameters from transistor runs at that corner; its figures are in the README.
 
 ## Waveform for the agreement row
 
@@ -162,5 +168,5 @@ We did not add a `model` bench to the sign-off configuration, because the row is
 
 ## Not done
 
-- No `model` bench, jitter tolerance estimate or AMI library yet.
+- No AMI library yet.
 - The nominal CTLE poles are assumed, and clock insertion and sampler offset are zero.
