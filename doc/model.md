@@ -147,6 +147,8 @@ The failed case is vdc_180mv, which trains (taps -13 and -10, no errors). The no
 
 These runs were made with the earlier RTL, whose window scan stopped at 28 codes. The bench's cases run at code 5, the largest eye among the codes whose '1' window fits the scan from every start phase. A window of 31 codes or more still ends in status 4 (wide window), so on the transistor parameters the lane and model benches choose among the codes that train, and at tt and ss_hot those are codes 0 to 3 and 0 to 2 (see the datasheet).
 
+The window check binds the boost choice on the transistor parameters. In `signoff sim signoff/lestap.toml lane` runs on the code of 7006f6e (model, on parameters from the schematic), boost 3 ended in status 4 at tt and ss_hot from the lane's own start phase, so the lane ran at boost 2 with a 97.4 mV eye at tt, where the CI run of 95d8228 had trained boost 3 and measured 140.3 mV. The model bench's sweep at tt, from start phase 0, trained boost 3 (144.8 mV). At -20 C a 0.1 % change of the CTLE gain moved boost 3 between status 0 and status 4, so that stress run trained only after it was moved to the corner's own temperature. A '1' window that fills the 31-code scan should place the data sample at the scan's middle rather than end the training; that change, with a boost choice that refuses a saturated tap, is not made yet and is listed in the pending list.
+
 ## Stress run
 
 `make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
