@@ -15,18 +15,18 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 95d8228.
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 7006f6e (32 min 46 s on 8 cores).
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 (saved run) | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 140.3 mV | 85.5 mV | 120.2 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.920 UI | 0.841 UI | 0.896 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +0.37 mV | +1.38 mV | +0.20 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -0.07 mV | -0.02 mV | -0.44 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 9.0 % | 25.3 % | 5.9 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
-| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.548 V | 1.566 V | 1.576 V | op, schematic |
+| PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
+| Eye height at the summer | at least 50 mV | 97.4 mV | 86.1 mV | 122.8 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.895 UI | 0.840 UI | 0.915 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +0.15 mV | +1.78 mV | +0.27 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | +0.47 mV | +1.29 mV | +0.23 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 7.5 % | 19.1 % | 4.8 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.044 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
+| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.546 V | 1.565 V | 1.576 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB | ctle, schematic |
 | Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB | rl, schematic |
@@ -36,29 +36,30 @@ The table gives every row of the specification that has a bench today. "Schemati
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.8 % | 97.3 % | 97.3 % | taps, schematic |
-| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -55.4 | -53.1 | -33.1 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag |
+| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -56.6 | -20.4 | -33.1 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.97 ns | 5.95 ns | 5.92 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.221 V | 1.159 V | 1.282 V | bias, schematic |
 | Logic bench failures, cases | 0, at least 7 | 1 of 36 | | | logic, model on nominal parameters; the failure is a listed miss |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 0.89 +- 5.99 mV (from the sampler logs) | | | sampler, schematic |
 
-The lane bench's ff_cold run in that sign-off stopped in its retiming-window measurement, because the error stream stayed quiet (the LMS puts the error threshold at the data level, and over 190 bits the summer seldom crossed it). The measurement now leaves that window out with a note. Run once more on the saved waveform of that same run, the fixed report gives at ff_cold: 0 errors in 136 bits, eye 120.2 mV and 0.896 UI, residuals +0.20 and -0.44 mV, model agreement 5.9 %, sampling instant +0.045 UI from the eye centre, boost 3, h1 -2.7 mV. The ff_cold column below carries those figures. Model agreement misses at ss_hot (25.3 %), because the model's small-signal CTLE and summer overestimate the transistor eye there. The model bench's figures are in the datasheet where its run finished.
+Model agreement meets its row at every corner since the model gained a swing limit fitted to the front-end step and its front-end decks take the bias block's own currents; at ss_hot it has little margin (19.1 % against 20 %). At tt the lane ran at boost 2 with a 97.4 mV eye, where the run of 95d8228 had boost 3 and 140.3 mV: from the lane's start phase boost 3 now ends training in status 4 (wide window), a limit of the training sequencer that `signoff/pending` lists. The model bench, from start phase 0, trained boost 3 at tt. The jitter tolerance estimate at ss_hot moved from -53.1 to -20.4 with the compressed model; it is an estimate on a stretch row.
 
 The lane bench first runs the block decks at its corner (the front end's AC at every boost code and its step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase, and the code with the largest trained eye wins. Its mean codes and weights over the last 256 words of training go into the transistor lane. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Boost code chosen by the model, both stages | 3 | 2 | 3 |
-| h1 at the summer, PRBS fit | -0.1 mV | +11.4 mV | -2.7 mV |
-| Taps from the model (position, code) | k = 2 at +4, k = 4 at -3 | k = 3 at -4, k = 4 at -1 | k = 4 at -4, k = 3 at -2 |
-| Model eye / transistor eye at the sampling instant | 150.8 / 138.4 mV | 105.7 / 84.3 mV | 122.7 / 115.9 mV |
-| V_DC at the pad / at the summer | 170.1 / 93.9 mV | 205.1 / 99.2 mV | 142.2 / 84.7 mV |
-| Narrowest demux retiming window | 93.7 ps | 82.1 ps | 94.8 ps |
-| Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.7 mW | 197.5 mW | 252.8 mW |
+| Boost code chosen by the model, both stages | 2 | 2 | 3 |
+| h1 at the summer, PRBS fit | +7.2 mV | +11.2 mV | -2.7 mV |
+| Taps from the model (position, code) | k = 4 at -3, k = 3 at -3 | k = 3 at -3, k = 2 at 0 | k = 4 at -4, k = 2 at +1 |
+| Model eye / transistor eye at the sampling instant | 104.2 / 96.9 mV | 101.2 / 85.0 mV | 125.5 / 119.8 mV |
+| V_DC at the pad / at the summer | 170.1 / 93.9 mV | 205.1 / 99.2 mV | 142.2 / 85.3 mV |
+| Narrowest demux retiming window | 93.6 ps | 84.3 ps | 94.9 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.5 mW | 197.4 mW | 252.8 mW |
+| Summer swing limit fitted to the front-end step (model parameter) | 0.231 V | 0.210 V | 0.240 V |
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png`, the training trace on the tt parameters of that run's lane bench in `doc/training_tt.png` (model), and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model).
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the run of 7006f6e. The training trace in `doc/training_tt.png` (model) is older: it was made on the tt parameters of the lane bench in the run of 95d8228, before the model's swing limit, and was not made again.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

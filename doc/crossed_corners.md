@@ -144,3 +144,19 @@ The three changes (tap mux, error sampler start-up, tap DAC current) have not ye
 ## Error sampler start-up taken out
 
 The first sign-off run with all three changes found the error sampler's output stuck below zero in the lane at every corner, so the lane bench could not read the error stream's retiming window and stopped. The lane runs made before the start-up follower was added had the error output toggling with the same threshold codes. The follower was taken out again, and the error sampler is as at commit 3722036. The Vce miss at ss_cold (1.891 V) and ss_cold_high (1.759 V) is therefore open again, and listed in the pending list. A start-up path for the error sampler's bias line that leaves the latch alone, or a smaller decoupling cap on that line, is the next attempt.
+
+## The merged blocks at the crossed corners
+
+`tools/crossed_corners.py --benches "taps tapdac op" -j 8` and `--benches thdac --corners "ss_cold_high ss_cold"` on commit 2d0fa95, which holds the tap mux rework, the 12.5 uA tap DAC half units and the error sampler as at commit 3722036, and the op bench's single power-up with a boost write (extremes read before the write and from 1 ns after it). Schematic, ngspice 45. A figure in bold fails its row.
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| tapdac | tap_range | at least 23 mV | 29.54 | 28.61 | 25.71 | 34.58 | 25.27 | 31.68 |
+| tapdac | tap_step | at most 1.5 mV | 0.96 | 0.93 | 0.84 | 1.13 | 0.82 | 1.03 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| taps | tap_settling | at least 90 % | 96.33 | 97.90 | 97.54 | 96.58 | 96.65 | 96.21 |
+| op | vce | at most 1.6 V | **1.891** | 1.440 | 1.515 | 1.596 | 1.493 | **1.746** |
+| op | lv_stress | at most 1.32 V | 1.148 | 1.142 | 1.144 | 1.262 | 1.148 | 1.267 |
+| thdac | threshold_range, threshold_step | at least 155 mV, at most 10 mV | 189.5, 6.14 | | | | | **void** (192.3, 6.27) |
+
+The taps bench now runs at every crossed corner, where ff_hot_low and ss_bcs_hot printed no figure at commit 3722036, and the tap DAC meets its range at ss_bcs_cold (25.27 mV against 22.58 mV before the unit current change). The vce row still fails at ss_cold and ss_cold_high in the error sampler's clock follower tails (xlane.xserr.xfol.xtp.xq, and .xtn at ss_bcs_cold, where it passes), as listed. At ss_cold_high one operating point of the threshold search still fails with a time step too small, so that run is void; the figures it printed before stopping meet the rows. The op bench at ff_wcs_cold has 4 mV of margin. The six corners took 19 minutes on 8 cores.

@@ -90,7 +90,7 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 36 cases on nominal parameters and 1 fails (vdc_180mv, a listed miss: the threshold DAC reaches 185.8 mV, so a 180 mV baseline still trains). Its loop latency is 2 words in the logic and 4 with the model's word of sampling and word of delivery, and the limit cycle at 0 ppm is +-2.5 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives about 13,900 cells and 1,417 flip-flops, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 95d8228:
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 7006f6e:
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -98,7 +98,9 @@ The lane and model benches take the model's parameters from transistor runs of t
 | Threshold step (thdac) | 5.99 mV a code | 6.27 mV a code | 5.59 mV a code |
 | Tap settled at the sampling edge (taps) | 96.8 % | 97.3 % | 97.3 % |
 | Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | 74.1 ps | 57.5 ps |
-| Excess pad-to-summer delay over the fitted filters | 6.1 ps | 11.4 ps | 3.8 ps |
+| Excess pad-to-summer delay over the fitted filters | 6.2 ps | 11.8 ps | 3.6 ps |
+| Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.231 V | 0.210 V | 0.240 V |
+| Bias block current on the front-end pins over its units (bias block alone, powered up) | 0.993 | 0.955 | 1.033 |
 
 ## Bias block
 
@@ -119,25 +121,25 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 95d8228, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 7006f6e, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 (saved run) |
-| Eye height at the summer | at least 50 mV | 140.3 mV | 85.5 mV | 120.2 mV |
-| Eye width at the summer | at least 0.45 UI | 0.920 UI | 0.841 UI | 0.896 UI |
-| Residual, first and second tapped position | +-2.5 mV | +0.37, -0.07 mV | +1.38, -0.02 mV | +0.20, -0.44 mV |
-| Model eye against the transistor eye | at most 20 % | 9.0 % | 25.3 % | 5.9 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.062 UI | +0.045 UI |
-| Boost code (model), h1 | | 3, -0.1 mV | 2, +11.4 mV | 3, -2.7 mV |
-| V_DC at the summer | | 93.9 mV | 99.2 mV | 84.7 mV |
-| Narrowest demux retiming window | | 93.7 ps | 82.1 ps | 94.8 ps |
-| Lane power, both rails | | 226.7 mW | 197.5 mW | 252.8 mW |
+| PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
+| Eye height at the summer | at least 50 mV | 97.4 mV | 86.1 mV | 122.8 mV |
+| Eye width at the summer | at least 0.45 UI | 0.895 UI | 0.840 UI | 0.915 UI |
+| Residual, first and second tapped position | +-2.5 mV | +0.15, +0.47 mV | +1.78, +1.29 mV | +0.27, +0.23 mV |
+| Model eye against the transistor eye | at most 20 % | 7.5 % | 19.1 % | 4.8 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.044 UI | +0.062 UI | +0.045 UI |
+| Boost code (model), h1 | | 2, +7.2 mV | 2, +11.2 mV | 3, -2.7 mV |
+| V_DC at the summer | | 93.9 mV | 99.2 mV | 85.3 mV |
+| Narrowest demux retiming window | | 93.6 ps | 84.3 ps | 94.9 ps |
+| Lane power, both rails | | 226.5 mW | 197.4 mW | 252.8 mW |
 
-The lane bench's ff_cold run stopped in its retiming-window measurement, because the error stream stayed quiet. The ff_cold column is the fixed report run once more on that run's saved waveform, with the error stream's window left out.
+At ff_cold the error stream stayed quiet, so its retiming window is left out with a note. At tt boost 3 ended training in status 4 (wide window) from the lane's start phase, so the lane ran at boost 2; the run of 95d8228, before the model's swing limit, trained boost 3 there and measured a 140.3 mV eye.
 
-From the op bench (same run, schematic), over two lane power-ups at boost 0 and 7 with every tap mux cell selected in one and deselected in the other, the largest npn13G2 Vce is 1.548, 1.566 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The tap mux's park switches are thick-oxide nMOS, rated above every rail.
+From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.546, 1.565 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold under the 5 % rail step, the -20 to 110 C ramp and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag, is log10 BER -55.4, -53.1 and -33.1 (an estimate, not a measurement; the bathtub at tt is in `doc/bathtub_tt.png`).
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag, is log10 BER -56.6, -20.4 and -33.1 (an estimate, not a measurement; the bathtub at tt is in `doc/bathtub_tt.png`).
 
-The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.
+The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available; `signoff/pending` lists this limit. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.
