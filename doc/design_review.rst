@@ -239,7 +239,8 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - The stress run's supply and temperature coefficients had no source.
      - serious
      - The model bench measures what moves at the ramp's far end and at the
-       stepped rail.
+       stepped rail, the front end's AC there at the boost code trained at
+       the corner, which the stress run holds.
      - ``model`` bench, rows stress and stress_bits at every corner, with
        every coefficient printed.
    * - T4

@@ -19,7 +19,7 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
-WORKERS = 4
+WORKERS = 2
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -638,19 +638,9 @@ class ParamsBench:
         return full_scale * 1e-3 / 31
 
     def tap_settled(self):
-        """Smallest settled share of a tap step, the taps deck at this corner with KLU for speed.
-
-        Positions 2 and 3 and positions 4 and 5 run as two decks side by side, each with its own
-        reference run, because the whole deck is the longest of the block runs."""
-        deck = deck_body(ROOT / "benches" / "taps.sp") + "\n.options klu"
-        loop = "foreach k 2 3 4 5"
-        if deck.count(loop) != 1:
-            raise ParamsError(f"the taps deck has no single '{loop}' to split")
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            logs = [pool.submit(self.run, f"taps_k{positions.replace(' ', '')}", Condition("corner"),
-                                deck.replace(loop, f"foreach k {positions}"))
-                    for positions in ("2 3", "4 5")]
-            return min(measured(log.result(), "min_settled_pct") for log in logs) / 100
+        """Smallest settled share of a tap step, the taps deck at this corner with KLU for speed."""
+        log = self.run("taps", Condition("corner"), deck_body(ROOT / "benches" / "taps.sp") + "\n.options klu")
+        return measured(log, "min_settled_pct") / 100
 
     def threshold_step(self):
         """Full scale of the threshold DAC over 31, the thdac deck's circuit at codes -31 and +31 only."""

@@ -151,7 +151,7 @@ The window check binds the boost choice on the transistor parameters. In `signof
 
 ## Stress run
 
-`make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. It prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
+`make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. In the `model` bench the front end's AC at the far ends of temperature and supply runs at the boost code that training chose at the corner, the only code that the stress run uses, so only that code has CTLE coefficients (the model prints the others as unused). The stress run prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
 
 Runs at commit 527477f, which trained at -20 C and ramped straight to 110 C:
 
