@@ -15,7 +15,7 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 7006f6e (32 min 46 s on 8 cores).
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 7006f6e (32 min 46 s on 8 cores; a later run of the same benches took 45 minutes, see the failures note).
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|

@@ -101,5 +101,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The first lane wiring gave the odd demux's second stage a 1.25 GHz clock whose edges fell on its data transitions. Both second stages now take Q of the 1.25 GHz divider, which is clocked by Q of the 2.5 GHz one.
 - A parameter function named like the measurement module it imports hid that module inside the parameter code, and the first lane and model bench runs at ff_cold and tt stopped on an attribute error after 17 minutes. The function is measure_all.
 - The op bench ran two lane power-ups, one at each boost end, about 12 minutes each. One power-up that writes the codes from boost 0 to boost 7 mid-run took the place of both, and the first such run gave 1.284 V on sg13_lv at tt (xctle1.xmbpk0, a CTLE boost switch) against 1.202 V in the two power-ups, because the extremes took in the write itself: the 20 ps code edges couple into the switch's channel. The extremes are now read over the running lane before the write and from 1 ns after it, on a 1 ps output grid, which is what the two power-ups measured. A boost write in mission mode is not part of the lv_stress row, and its 1.284 V at tt is recorded here, not signed off.
-- CI took 46 to 49 minutes against the 30 minutes it should take on 8 cores. The op bench's two power-ups, the interpolator decks without KLU and the model bench's far-end AC at all eight boost codes were the largest costs besides the lane's own runs; one power-up with a code write, KLU, and the far ends' AC at the trained code alone brought the CI run of 7006f6e to 32 min 46 s. Splitting the taps deck into two halves side by side and running the model bench's block runs four at a time then made the next CI run (c679e56) slower, not faster: with more decks at once every deck slowed, the op bench passed its 20-minute time-out at every corner and the lane bench its 40 minutes. Both were taken back, and the op bench's time-out is now 30 minutes, since it took 17 to 18 minutes in the run of 7006f6e.
+- CI took 46 to 49 minutes against the 30 minutes it should take on 8 cores. The op bench's two power-ups, the interpolator decks without KLU and the model bench's far-end AC at all eight boost codes were the largest costs besides the lane's own runs; one power-up with a code write, KLU, and the far ends' AC at the trained code alone brought the CI run of 7006f6e to 32 min 46 s. Splitting the taps deck into two halves side by side and running the model bench's block runs four at a time then made the next CI run (c679e56) slower, not faster: with more decks at once every deck slowed, the op bench passed its 20-minute time-out at every corner and the lane bench its 40 minutes. Both were taken back, and the op bench's time-out is now 30 minutes, since it took 17 to 18 minutes in the run of 7006f6e. The CI run of b207b90, with the blocks and benches of 7006f6e, ran slower on the same machine (op 24 to 26 minutes, lane 36 to 38) and failed only because the lane bench at ff_cold passed its 40-minute time-out in the last nanoseconds of its PRBS run; the lane bench's time-out is now 60 minutes, which no CI run has tried yet.
 - The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.
