@@ -21,7 +21,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 # Lowest and highest boost on both stages, one after the other in one power-up: the codes
 # switch at SWITCH, as a register write would, and the extremes are taken over the running
-# lane on both sides of the switch and through it. Each tap mux has its selected cell at a
+# lane before the switch and from SETTLE after it, not through the write. Each tap mux has its selected cell at a
 # different position in each half, so every mux cell runs both selected and deselected.
 RUNS = {
     "boost0": ((0, 0), (2, 16), (3, -16)),
