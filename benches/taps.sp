@@ -9,7 +9,6 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 .include spice/tap_mux.sp
 .include spice/summer.sp
 
-.param posa0=0 posa1=0 maga=0
 * The transient stopped with a time step too small at CKD edges at tt, ff_cold and ff_hot_low,
 * after the kit's HBT self-heating limiter received a NaN in a Newton step. ngspice named the
 * last npn of the netlist each time, so the name does not place the fault. A 1 Tohm shunt on
@@ -21,7 +20,9 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 * SUPPLIES AND BIAS
 * The run starts from zero with the rails ramping up over 4 ns, and every source rides on its
 * rail, because the operating point of the summer with its samplers does not converge. The
-* clocks start at 20 ns, once the tap DAC reference has charged its gate line.
+* clocks start at 20 ns, once the tap DAC reference has charged its gate line. One power-up
+* serves five segments of 5 ns: tap a at zero, then tap a at positions 2, 3, 4 and 5. The five
+* power-ups of separate runs had taken a quarter of the time.
 vvcc vcc 0 pwl(0 0 4n {vcc})
 vvdd vdd 0 pwl(0 0 4n {vdd})
 ibsum vdd ibsum pwl(0 0 4n 200u)
@@ -46,23 +47,29 @@ rckep sckep ckep 50
 rcken scken cken 50
 
 * SUMMER INPUT
-* Bit n is centred on its sampling instant.
-vinp sinp vcc pwl(0 {low} 21340p {low} 21360p {high} 21840p {high} 21860p {low} 22440p {low} 22460p {high}
-+ 22940p {high} 22960p {low} 23440p {low} 23460p {high} 23540p {high} 23560p {low}
+* Bit n of a segment is centred on its sampling instant; the pattern repeats every 5 ns from
+* the first segment at 20 ns.
+vinp sinp vcc pwl(0 {low} 20000p {low} 21340p {low} 21360p {high} 21840p {high} 21860p {low} 22440p {low}
++ 22460p {high} 22940p {high} 22960p {low} 23440p {low} 23460p {high} 23540p {high} 23560p {low}
 + 23640p {low} 23660p {high} 23840p {high} 23860p {low} 24040p {low} 24060p {high}
-+ 24140p {high} 24160p {low} 24240p {low} 24260p {high} 24540p {high} 24560p {low})
-vinn sinn vcc pwl(0 {high} 21340p {high} 21360p {low} 21840p {low} 21860p {high} 22440p {high} 22460p {low}
-+ 22940p {low} 22960p {high} 23440p {high} 23460p {low} 23540p {low} 23560p {high}
++ 24140p {high} 24160p {low} 24240p {low} 24260p {high} 24540p {high} 24560p {low} 25000p {low}) r=20000p
+vinn sinn vcc pwl(0 {high} 20000p {high} 21340p {high} 21360p {low} 21840p {low} 21860p {high} 22440p {high}
++ 22460p {low} 22940p {low} 22960p {high} 23440p {high} 23460p {low} 23540p {low} 23560p {high}
 + 23640p {high} 23660p {low} 23840p {low} 23860p {high} 24040p {high} 24060p {low}
-+ 24140p {low} 24160p {high} 24240p {high} 24260p {low} 24540p {low} 24560p {high})
++ 24140p {low} 24160p {high} 24240p {high} 24260p {low} 24540p {low} 24560p {high} 25000p {high}) r=20000p
 rinp sinp inp 50
 rinn sinn inn 50
 
 * CODES
-* Tap a runs at full scale with positive sign at position k. Tap b sits at zero, as a load.
-emaga maga 0 vdd 0 {maga}
-eposa0 posa0 0 vdd 0 {posa0}
-eposa1 posa1 0 vdd 0 {posa1}
+* Tap b sits at zero, as a load. Tap a is off in the first segment and at full scale with
+* positive sign from the second, at positions 2, 3, 4 and 5 in turn. Each code changes 150 ps
+* after the last sample of a segment, 0.9 ns before the next segment's first tap bit.
+vmagsel magsel 0 pwl(0 0 24850p 0 24870p 1)
+vp0sel p0sel 0 pwl(0 0 29850p 0 29870p 1 34850p 1 34870p 0 39850p 0 39870p 1)
+vp1sel p1sel 0 pwl(0 0 34850p 0 34870p 1)
+bmaga maga 0 v=v(vdd)*v(magsel)
+bposa0 posa0 0 v=v(vdd)*v(p0sel)
+bposa1 posa1 0 v=v(vdd)*v(p1sel)
 rasign vdd asign 1k
 ram0 maga am0 1k
 ram1 maga am1 1k
@@ -120,18 +127,19 @@ let last = vector(1)
 let wrong = 0
 let worst = 100
 
-* REFERENCE WITH TAP A AT ZERO
-* Sample times are indices on a 1 ps grid that starts when the clocks do.
-alterparam maga=0
-reset
-tran 1p 24850p 20000p 10p uic
+* ONE RUN, FIVE SEGMENTS
+* Sample times are indices on a 1 ps grid that starts when the clocks do, and each segment
+* 5000 indices after the one before.
+tran 1p 44850p 20000p 10p uic
 let last[0] = time[length(time)-1]
 linearize v(sump) v(sumn)
 let vd = v(sump) - v(sumn)
-if last < 24849e-12
-  echo "taps: the reference run stopped early"
+if last < 44849e-12
+  echo "taps: the run stopped early"
   quit 1
 end
+
+* REFERENCE WITH TAP A AT ZERO
 let n = 0
 while n < nbits
   let tick = 600 + 100*n
@@ -142,43 +150,16 @@ end
 
 * TAP A AT EACH POSITION
 foreach k 2 3 4 5
-  if $k = 2
-    alterparam posa0=0
-    alterparam posa1=0
-  end
-  if $k = 3
-    alterparam posa0=1
-    alterparam posa1=0
-  end
-  if $k = 4
-    alterparam posa0=0
-    alterparam posa1=1
-  end
-  if $k = 5
-    alterparam posa0=1
-    alterparam posa1=1
-  end
-  alterparam maga=1
-  reset
-  destroy all
+  let off = ($k - 1)*5000
   let settled[0] = 0
   let settled[1] = 0
   let settled[2] = 0
   let settled[3] = 0
-  let last[0] = 0
-  tran 1p 24850p 20000p 10p uic
-  let last[0] = time[length(time)-1]
-  linearize v(sump) v(sumn)
-  let vd = v(sump) - v(sumn)
-  if last < 24849e-12
-    echo "taps: the run at position $k stopped early"
-    quit 1
-  end
 
   * tap bit at every sampling instant from bit k on
   let n = $k
   while n < nbits
-    let tick = 600 + 100*n
+    let tick = off + 600 + 100*n
     let tap = vd[tick-15] - sample[n]
     let want = bits[n-$k]
     if tap > 0
@@ -197,7 +178,7 @@ foreach k 2 3 4 5
   let case = 0
   foreach first 8 24 13 19
     let n = $first + $k
-    let tick = 600 + 100*n
+    let tick = off + 600 + 100*n
     let vstart = vd[tick-100] - before[n-1]
     let vnow = vd[tick-15] - sample[n]
     let vend = vd[tick+3*100-15] - sample[n+3]

@@ -38,7 +38,9 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
        32 UI after the cursor, and a status for a position without a 50 %
        crossing.
      - The lane prints ``vdc_pad_mv`` and ``vdc_summer_mv`` at every corner.
-       The logic-bench cases at 120 and 180 mV are pending with the logic.
+       Logic bench: vdc_120mv trains; vdc_200mv ends in a status code with
+       both taps zero; vdc_180mv trains, because the threshold DAC reaches
+       185.8 mV at tt, and is a listed miss in the pending list.
    * - R3
      - A single divider phase put the 2.5 GHz edges on top of the even-data
        and error transitions (0 ps window against 60 ps).

@@ -278,7 +278,9 @@ class LaneBench:
             lines.append(f"xloadd{index} ckdp ckdn fd{index}p fd{index}n nload vcc 0 cml_follower")
         for index in range(3):
             lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
-        lines += [OPTIONS, ".control", f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 1p uic",
+        # A 2 ps step limit moved no code's edge by more than 0.08 ps from a 1 ps limit, at tt,
+        # ss_hot and ff_cold, and took half the time.
+        lines += [OPTIONS, ".control", f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 2p uic",
                   "set wr_singlescale", "set wr_vecnames",
                   "wrdata phase_table.txt v(ckdp) v(ckdn) v(ckip) v(ckin)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))

@@ -4,11 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lestap import measure
 from lestap.lane import (ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes,
                          lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
-from lestap.spice import Folder, SpiceError
+from lestap.spice import Folder, SpiceError, read_raw
 
 NPN = ("c", "b", "e", "bn")
 MOS = ("d", "g", "s", "b")
@@ -34,11 +36,6 @@ BITS = round((STOP - TX_START) / UI)
 GRID = 1e-12                   # the transient's print step: 'linearize' puts every vector on it
 
 
-def window(start, stop):
-    """Index range of the linearized vectors, whose index 0 lies at RUNNING."""
-    return round((start - RUNNING) / GRID), round((stop - RUNNING) / GRID)
-
-
 def lane_devices(cells_text):
     text = cells_text + (ROOT / "spice" / "cml_demux14.sp").read_text() + (ROOT / "spice" / "lane.sp").read_text()
     if "sg13g2_" in cells_text and STDCELLS.is_file():
@@ -56,45 +53,74 @@ def lane_nets(blocks):
     return {port.lower(): pin.lower() for port, pin in zip(ports, pins)}
 
 
-def voltage(net):
-    return "0" if net == "0" else f"v({net})"
+RAW = "op_nodes.raw"
+CHUNK = 200                    # vectors a 'write' line, to keep each control line short
 
 
-def stress_lines(devices, window=None):
-    """Control lines that print, device by device, the largest stress over the run, or over
-    the index range window = (first, last) of vectors on a uniform time grid."""
-    lines, order = [], []
-    part = "" if window is None else f"[{window[0]},{window[1]}]"
+def node_lines(nets):
+    """Control lines that put every net on the 1 ps grid and write them to RAW, a binary
+    raw file, CHUNK vectors a plot. The extremes are then taken in Python: a control-language
+    line for each device and window took minutes over the whole lane."""
+    lines = ["linearize", "set filetype=binary", "set appendwrite"]
+    for first in range(0, len(nets), CHUNK):
+        lines.append(f"write {RAW} " + " ".join(f"v({net})" for net in nets[first:first + CHUNK]))
+    return lines
+
+
+def device_nets(devices):
+    """Every net that a device terminal sits on, ground left out, in a fixed order."""
+    return sorted({net for _, _, nodes in devices for net in nodes.values() if net != "0"})
+
+
+def stress_order(devices):
+    """(device path, kind) of each stress value: an npn gives vce and vce_min, a MOS one lv
+    for each pair of its terminals."""
+    order = []
+    for path, model, _ in devices:
+        if model == "npn13g2":
+            order += [(path, "vce"), (path, "vce_min")]
+        else:
+            order += [(path, "lv")] * len(PAIRS)
+    return order
+
+
+def stress_values(devices, voltages, keep):
+    """Stress values in stress_order over the samples where keep is true: largest and
+    smallest Vce of each npn, largest |V| across each MOS terminal pair."""
+    if not np.any(keep):
+        raise SpiceError("the stress window holds no sample")
 
     def node(net):
-        return voltage(net) + part if net != "0" else "0"
+        if net == "0":
+            return np.zeros(int(np.count_nonzero(keep)))
+        if net not in voltages:
+            raise SpiceError(f"no waveform of net {net}")
+        return voltages[net][keep]
 
-    for path, model, nodes in devices:
-        if model == "npn13g2":
-            lines.append(f"print vecmax({node(nodes['c'])}-{node(nodes['e'])})")
-            order.append((path, "vce"))
-            lines.append(f"print vecmin({node(nodes['c'])}-{node(nodes['e'])})")
-            order.append((path, "vce_min"))
-        else:
-            for first, second in PAIRS:
-                lines.append(f"print vecmax(abs({node(nodes[first])}-{node(nodes[second])}))")
-                order.append((path, "lv"))
-    return lines, order
-
-
-def read_stress(log, count):
-    """Values of the stress lines in an ngspice log, in order; fails unless there are count."""
     values = []
-    for line in log.splitlines():
-        if line.startswith(("vecmax(", "vecmin(")):
-            value = line.partition("=")[2]
-            try:
-                values.append(float(value))
-            except ValueError:
-                raise SpiceError(f"unparsed stress line: {line[:120]}") from None
-    if len(values) != count:
-        raise SpiceError(f"expected {count} stress values, read {len(values)}")
+    for _, model, nodes in devices:
+        if model == "npn13g2":
+            vce = node(nodes["c"]) - node(nodes["e"])
+            values += [float(np.max(vce)), float(np.min(vce))]
+        else:
+            values += [float(np.max(np.abs(node(nodes[first]) - node(nodes[second])))) for first, second in PAIRS]
     return values
+
+
+def read_voltages(path):
+    """Node voltages on one time grid from RAW, keyed by net; fails unless every plot shares it."""
+    plots = read_raw(path)
+    time = plots[0].get("time")
+    voltages = {}
+    for plot in plots:
+        if "time" not in plot or plot["time"].shape != time.shape or not np.array_equal(plot["time"], time):
+            raise SpiceError(f"{path}: the plots do not share one time grid")
+        for name, values in plot.items():
+            if name.startswith("v(") and name.endswith(")"):
+                voltages[name[2:-1]] = values
+            elif name != "time":
+                voltages[name] = values
+    return time, voltages
 
 
 def extremes(order, runs, tails):
@@ -134,19 +160,20 @@ def main():
         raise SpiceError("the lane has no npn13G2")
     if len(npn) == len(devices):
         raise SpiceError("the lane has no sg13_lv device")
-    windows = {"boost0": window(RUNNING, SWITCH), "boost7": window(SWITCH + SETTLE, STOP - GRID)}
-    lines, order = ["linearize"], None
-    for span in windows.values():
-        part, order = stress_lines(devices, span)
-        lines += part
+    windows = {"boost0": (RUNNING, SWITCH), "boost7": (SWITCH + SETTLE, STOP - GRID)}
+    nets = device_nets(devices)
+    (folder.path / RAW).unlink(missing_ok=True)
 
     # BOTH BOOST ENDS IN ONE RUN
     # Extremes are taken from the running lane only, not from the power-up ramp.
     first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
-    _, log = bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", lines,
-                        keep_from=RUNNING, switch=(second, SWITCH))
-    values = read_stress(log, len(order) * len(windows))
-    runs = {name: values[index * len(order):(index + 1) * len(order)] for index, name in enumerate(windows)}
+    bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", node_lines(nets),
+               keep_from=RUNNING, switch=(second, SWITCH))
+    time, voltages = read_voltages(folder.path / RAW)
+    order = stress_order(devices)
+    runs = {name: stress_values(devices, voltages, (time > start - GRID / 2) & (time < stop + GRID / 2))
+            for name, (start, stop) in windows.items()}
+    (folder.path / RAW).unlink()
 
     tails = set(bias_lines(devices))
     worst_vce, worst_lv, smallest = extremes(order, runs, tails)

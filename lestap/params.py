@@ -11,7 +11,7 @@ from lestap import measure
 from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
 from lestap.lane import supplies as lane_supplies
-from lestap.spice import Folder, SpiceError, measured, setting
+from lestap.spice import Folder, SpiceError, measured, read_raw, setting
 
 PERIOD = 2 * UI
 BOOST = 7                      # boost code of the step delay, as the lane's default
@@ -147,25 +147,10 @@ def pad_source(levels):
 
 # RAW FILES
 
-def read_raw(path):
-    """Last point of every vector in an ASCII rawfile, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as problem:
-        raise SpiceError(f"{path} is not an ASCII rawfile") from problem
-    names = [lines[start + index].split()[1] for index in range(count)]
-    words = " ".join(lines[values:]).split()
-    points, extra = divmod(len(words), count + 1)
-    if points == 0 or extra:
-        raise SpiceError(f"{path} holds no complete point")
-    last = words[-count:]
-    return dict(zip(names, (float(word) for word in last)))
+def last_point(path):
+    """Last point of every vector in an ngspice rawfile, by name."""
+    plot = read_raw(path)[-1]
+    return {name: float(values[-1]) for name, values in plot.items()}
 
 
 def nodesets(state):
@@ -489,7 +474,7 @@ class ParamsBench:
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
                           ".control", "tran 2p 4n 3.98n uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
-        return read_raw(self.folder.path / f"{name}.raw")
+        return last_point(self.folder.path / f"{name}.raw")
 
     def boost_sources(self):
         """Boost bits on both stages from parameters, so that a loop can step the code."""

@@ -74,6 +74,57 @@ class Folder:
         return {key: data[:, column] for column, key in enumerate(names)}
 
 
+def read_raw(path):
+    """Plots of an ngspice rawfile of real vectors, binary or ASCII, as written by 'write', one
+    after another with appendwrite; returns a list of {name: array}, names in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    data = path.read_bytes()
+    plots, position = [], 0
+    while position < len(data):
+        markers = [(data.find(marker, position), marker) for marker in (b"Binary:\n", b"Values:\n")]
+        found = [(place, marker) for place, marker in markers if place >= 0]
+        if not found:
+            raise SpiceError(f"{path}: a plot without its 'Binary:' or 'Values:' line at byte {position}")
+        place, marker = min(found)
+        header = data[position:place].decode("ascii", errors="replace").splitlines()
+        fields = {line.partition(":")[0].strip(): line.partition(":")[2].strip() for line in header if ":" in line}
+        try:
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise SpiceError(f"{path}: a plot header without its counts") from None
+        if fields.get("Flags", "real") != "real":
+            raise SpiceError(f"{path}: a plot of flags {fields.get('Flags')!r}, not real")
+        names = [line.split()[1].lower() for line in header[header.index("Variables:") + 1:]
+                 if len(line.split()) >= 3] if "Variables:" in header else []
+        if len(names) != count:
+            raise SpiceError(f"{path}: {count} variables announced, {len(names)} listed")
+        start = place + len(marker)
+        if marker == b"Binary:\n":
+            end = start + 8 * count * points
+            if end > len(data):
+                raise SpiceError(f"{path}: a plot cut short, {len(data) - start} of {end - start} bytes")
+            values = np.frombuffer(data[start:end], dtype="<f8").reshape(points, count)
+        else:
+            end = data.find(b"\nTitle:", start)
+            end = len(data) if end < 0 else end + 1
+            words = data[start:end].split()
+            if len(words) != points * (count + 1):
+                raise SpiceError(f"{path}: {len(words)} words where {points} points of {count} values belong")
+            try:
+                values = np.array([float(word) for word in words]).reshape(points, count + 1)[:, 1:]
+            except ValueError:
+                raise SpiceError(f"{path}: an unparsed value") from None
+        if points == 0:
+            raise SpiceError(f"{path}: a plot without points")
+        plots.append({name: values[:, column] for column, name in enumerate(names)})
+        position = end
+    if not plots:
+        raise SpiceError(f"{path} holds no plot")
+    return plots
+
+
 def measured(log, name):
     """The value of one 'meas' result in a log; fails when it is absent or failed."""
     for line in log.splitlines():

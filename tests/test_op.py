@@ -1,7 +1,10 @@
 import pytest
 
-from lestap.op import GRID, RUNNING, bias_lines, extremes, read_stress, stress_lines, window
-from lestap.spice import SpiceError
+import numpy as np
+
+from lestap.op import (CHUNK, RAW, bias_lines, device_nets, extremes, node_lines, read_voltages, stress_order,
+                       stress_values)
+from lestap.spice import SpiceError, read_raw
 
 
 def npn(path, c, b, e):
@@ -40,36 +43,73 @@ def test_a_switch_two_steps_from_the_line_is_not_a_feed():
     assert bias_lines(devices) == ["middle_npn"]
 
 
-# STRESS LINES
+# STRESS FROM THE NODE WAVEFORMS
 
-def test_stress_lines_over_a_window_index_every_vector_but_ground():
+def write_raw(path, plots, cut=0):
+    """A binary raw file as ngspice writes it with appendwrite: each plot a header, then
+    its points as float64, variable after variable; cut drops bytes from the end."""
+    data = b""
+    for names, rows in plots:
+        header = ["Title: test", "Date: none", "Plotname: Transient Analysis (linearized)", "Flags: real",
+                  f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+        header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+        data += ("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(data[:len(data) - cut] if cut else data)
+
+
+def test_node_lines_write_every_net_in_chunks():
+    nets = [f"n{index}" for index in range(CHUNK + 3)]
+    lines = node_lines(nets)
+    writes = [line for line in lines if line.startswith("write ")]
+    assert lines[0] == "linearize" and "set appendwrite" in lines and len(writes) == 2
+    assert writes[0].split()[1] == RAW and writes[1].split()[2:] == ["v(n200)", "v(n201)", "v(n202)"]
+    assert device_nets([npn("q", "c", "b", "0"), mos("m", "sg13_lv_nmos", "d", "c", "0", "0")]) == ["b", "c", "d"]
+
+
+def test_read_raw_two_plots_with_known_values(tmp_path):
+    path = tmp_path / "t.raw"
+    write_raw(path, [(["time", "v(a)"], [[0.0, 1.5], [1e-12, -2.0]]),
+                     (["time", "v(b)", "v(c)"], [[0.0, 0.25, 3.0], [1e-12, 0.5, 4.0]])])
+    plots = read_raw(path)
+    assert len(plots) == 2 and list(plots[1]) == ["time", "v(b)", "v(c)"]
+    assert plots[0]["v(a)"].tolist() == [1.5, -2.0] and plots[1]["v(c)"].tolist() == [3.0, 4.0]
+    time, voltages = read_voltages(path)
+    assert time.tolist() == [0.0, 1e-12] and voltages["b"].tolist() == [0.25, 0.5]
+
+
+def test_read_raw_fails_on_a_cut_file_a_missing_file_and_a_shifted_grid(tmp_path):
+    path = tmp_path / "t.raw"
+    write_raw(path, [(["time", "v(a)"], [[0.0, 1.5], [1e-12, -2.0]])], cut=3)
+    with pytest.raises(SpiceError):
+        read_raw(path)
+    with pytest.raises(SpiceError):
+        read_raw(tmp_path / "missing.raw")
+    path.write_bytes(b"garbage without a header")
+    with pytest.raises(SpiceError):
+        read_raw(path)
+    write_raw(path, [(["time", "v(a)"], [[0.0, 1.5], [1e-12, -2.0]]), (["time", "v(b)"], [[0.0, 1.0], [2e-12, 1.0]])])
+    with pytest.raises(SpiceError):
+        read_voltages(path)
+
+
+def test_stress_values_over_a_window_with_signs_and_ground():
     devices = [npn("q", "c", "b", "0"), mos("m", "sg13_lv_nmos", "d", "g", "0", "0")]
-    lines, order = stress_lines(devices, (0, 2999))
-    assert lines[0] == "print vecmax(v(c)[0,2999]-0)"
-    assert lines[1] == "print vecmin(v(c)[0,2999]-0)"
-    assert lines[2] == "print vecmax(abs(v(d)[0,2999]-v(g)[0,2999]))"
-    assert order[:3] == [("q", "vce"), ("q", "vce_min"), ("m", "lv")] and len(lines) == len(order) == 8
-    assert stress_lines(devices)[0][0] == "print vecmax(v(c)-0)"
+    voltages = {"c": np.array([9.0, 1.2, 0.4, 9.0]), "b": np.zeros(4),
+                "d": np.array([0.0, 1.0, -1.3, 0.0]), "g": np.array([5.0, 0.2, 0.1, 5.0])}
+    keep = np.array([False, True, True, False])
+    values = stress_values(devices, voltages, keep)
+    order = stress_order(devices)
+    assert order[:3] == [("q", "vce"), ("q", "vce_min"), ("m", "lv")] and len(order) == len(values) == 8
+    # vce 1.2 and 0.4; |d - g| 1.4 at the second sample; |d - s| and |d - b| 1.3; |g - s| 0.2
+    assert values == pytest.approx([1.2, 0.4, 1.4, 1.3, 1.3, 0.2, 0.2, 0.0])
 
 
-def test_window_counts_from_the_start_of_the_kept_waveforms():
-    assert window(RUNNING, RUNNING + 3e-9) == (0, 3000)
-    assert window(RUNNING + 4e-9, RUNNING + 7e-9 - GRID) == (4000, 6999)
-
-
-def test_read_stress_in_order():
-    log = "header\nvecmax(v(a)-v(b)) = 1.250000e+00\nnoise\nvecmin(v(a)-v(b)) = 2.0e-01\n"
-    assert read_stress(log, 2) == [1.25, 0.2]
-
-
-def test_read_stress_fails_on_a_garbled_line():
+def test_stress_values_fail_on_a_missing_net_or_an_empty_window():
+    devices = [npn("q", "c", "b", "e")]
     with pytest.raises(SpiceError):
-        read_stress("vecmax(v(a)-v(b)) = nan(x\n", 1)
-
-
-def test_read_stress_fails_on_a_missing_line():
+        stress_values(devices, {"c": np.ones(2)}, np.array([True, True]))
     with pytest.raises(SpiceError):
-        read_stress("vecmax(v(a)-v(b)) = 1.0\n", 2)
+        stress_values(devices, {"c": np.ones(2), "e": np.zeros(2)}, np.array([False, False]))
 
 
 # WORST OVER RUNS

@@ -5,7 +5,7 @@ from lestap import params
 from lestap.measure import MeasureError
 from lestap.params import (ParamsError, excess_delay, far_temperature, fit_stage, fit_summer, insertion_delays,
                            fit_limit, midpoint_time, model_front_end, pad_pulse, phase_table, read_clk_to_q, read_parameters,
-                           read_raw, stage_response, summer_response, supply_step, termination, write_parameters)
+                           last_point, stage_response, summer_response, supply_step, termination, write_parameters)
 from lestap.spice import SpiceError
 
 FREQUENCY = np.logspace(7, np.log10(20e9), 60)
@@ -297,15 +297,15 @@ def test_raw_file_last_point(tmp_path):
     path.write_text("Title: state\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
                     "\t1\tv(a)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1e-9\n\t0.5\n\t1e-3\n"
                     " 1\t2e-9\n\t0.7\n\t2e-3\n")
-    state = read_raw(path)
+    state = last_point(path)
     assert state == {"time": 2e-9, "v(a)": 0.7, "i(v1)": 2e-3}
     assert params.nodesets(state) == ".nodeset v(a)=0.7"
     path.write_text("Title: state\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
                     "\t2\ti(v1)\tcurrent\nValues:\n 0\t1e-9\n\t0.5\n")
     with pytest.raises(SpiceError):
-        read_raw(path)
+        last_point(path)
     with pytest.raises(SpiceError):
-        read_raw(tmp_path / "missing.raw")
+        last_point(tmp_path / "missing.raw")
 
 
 # WHOLE DERIVATION

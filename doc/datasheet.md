@@ -58,7 +58,7 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.8 % | 97.3 % | 97.3 % |
 | CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB |
 
-The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note).
+The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note). One power-up serves its five 5 ns segments (tap a at zero, then at positions 2 to 5); from five separate power-ups (the CI run of b207b90) to the segments (`signoff sim` of the taps bench), the smallest settled share moved from 96.80 to 97.06 % at tt, 97.27 to 97.38 % at ss_hot and 97.27 to 97.22 % at ff_cold, in 40 % less time.
 
 Figures from the blocks' own development decks, schematic, run by hand with each corner's model header:
 
