@@ -218,14 +218,20 @@ class LaneBench:
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
-    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None):
+    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=()):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
-        With switch = (codes, time), the code pins change to those codes at that time."""
+        With switch = (codes, time), the code pins change to those codes at that time.
+
+        Only saves (written to NAME.txt), kept (for the control lines) and both supply
+        currents are stored: a 10 ns run at tt then held 142 MB against 824 MB with every
+        vector, and took 5 % less time."""
+        stored = list(saves) + list(kept) + ["i(vvcc)", "i(vvdd)"]
         body = "\n".join([
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
             OPTIONS,
+            *(".save " + " ".join(stored[first:first + 40]) for first in range(0, len(stored), 40)),
             ".control",
             f"tran 1p {stop:.4e} {keep_from:.4e} 2p uic",
             "set wr_singlescale", "set wr_vecnames",

@@ -168,7 +168,7 @@ def main():
     # Extremes are taken from the running lane only, not from the power-up ramp.
     first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
     bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", node_lines(nets),
-               keep_from=RUNNING, switch=(second, SWITCH))
+               keep_from=RUNNING, switch=(second, SWITCH), kept=[f"v({net})" for net in nets])
     time, voltages = read_voltages(folder.path / RAW)
     order = stress_order(devices)
     runs = {name: stress_values(devices, voltages, (time > start - GRID / 2) & (time < stop + GRID / 2))

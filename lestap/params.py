@@ -469,10 +469,15 @@ class ParamsBench:
         return scale
 
     def state(self, condition, scale=None):
-        """Front end powered up from zero with the pads balanced, as a guess for its operating point."""
+        """Front end powered up from zero with the pads balanced, as a guess for its operating point.
+
+        The step limit is 5 ps: without one, ngspice takes (4 ns - 3.98 ns) / 50 = 0.4 ps and the
+        run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
+        1 to 3; at boost 0 the summer response moved by up to 1 %, so the operating point found
+        there depends on the node sets."""
         name = f"state_{condition.name}"
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
-                          ".control", "tran 2p 4n 3.98n uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
+                          ".control", "tran 2p 4n 3.98n 5p uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
         return last_point(self.folder.path / f"{name}.raw")
 

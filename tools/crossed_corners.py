@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lestap.toml"
 LIMITS = "signoff/lestap.limits.toml"
 TEMPLATE_CORNER = "ss_hot"
-BENCHES = ["rl", "sampler", "thdac", "tapdac", "bias", "taps", "interp", "op"]
+BENCHES = ["rl", "ctle", "sampler", "thdac", "tapdac", "bias", "taps", "interp", "op"]
 
 # ---- CROSSED CORNERS
 # Process, passives, temperature and rails at ends that the locked corners never combine.

@@ -160,3 +160,17 @@ The first sign-off run with all three changes found the error sampler's output s
 | thdac | threshold_range, threshold_step | at least 155 mV, at most 10 mV | 189.5, 6.14 | | | | | **void** (192.3, 6.27) |
 
 The taps bench now runs at every crossed corner, where ff_hot_low and ss_bcs_hot printed no figure at commit 3722036, and the tap DAC meets its range at ss_bcs_cold (25.27 mV against 22.58 mV before the unit current change). The vce row still fails at ss_cold and ss_cold_high in the error sampler's clock follower tails (xlane.xserr.xfol.xtp.xq, and .xtn at ss_bcs_cold, where it passes), as listed. At ss_cold_high one operating point of the threshold search still fails with a time step too small, so that run is void; the figures it printed before stopping meet the rows. The op bench at ff_wcs_cold has 4 mV of margin. The six corners took 19 minutes on 8 cores.
+
+## The taps bench in one power-up
+
+The taps bench now powers up once and runs its five cases (tap a at zero, then at positions 2 to 5) as 5 ns segments of one transient, in place of five power-ups. `make crossed BENCHES="taps"` on commit dcd4e82, two runs at once, schematic:
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| taps | tap_settling | at least 90 % | 96.47 | 98.14 | 97.73 | 96.80 | 96.99 | 96.55 |
+
+Every crossing meets the row, within 0.35 percentage points of the five power-ups above, and each corner took 208 to 289 s.
+
+## What failed at the crossed corners
+
+Two rows fail at a crossing and stay in the pending list: vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails, and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.

@@ -102,4 +102,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A parameter function named like the measurement module it imports hid that module inside the parameter code, and the first lane and model bench runs at ff_cold and tt stopped on an attribute error after 17 minutes. The function is measure_all.
 - The op bench ran two lane power-ups, one at each boost end, about 12 minutes each. One power-up that writes the codes from boost 0 to boost 7 mid-run took the place of both, and the first such run gave 1.284 V on sg13_lv at tt (xctle1.xmbpk0, a CTLE boost switch) against 1.202 V in the two power-ups, because the extremes took in the write itself: the 20 ps code edges couple into the switch's channel. The extremes are now read over the running lane before the write and from 1 ns after it, on a 1 ps output grid, which is what the two power-ups measured. A boost write in mission mode is not part of the lv_stress row, and its 1.284 V at tt is recorded here, not signed off.
 - CI took 46 to 49 minutes against the 30 minutes it should take on 8 cores. The op bench's two power-ups, the interpolator decks without KLU and the model bench's far-end AC at all eight boost codes were the largest costs besides the lane's own runs; one power-up with a code write, KLU, and the far ends' AC at the trained code alone brought the CI run of 7006f6e to 32 min 46 s. Splitting the taps deck into two halves side by side and running the model bench's block runs four at a time then made the next CI run (c679e56) slower, not faster: with more decks at once every deck slowed, the op bench passed its 20-minute time-out at every corner and the lane bench its 40 minutes. Both were taken back, and the op bench's time-out is now 30 minutes, since it took 17 to 18 minutes in the run of 7006f6e. The CI run of b207b90, with the blocks and benches of 7006f6e, ran slower on the same machine (op 24 to 26 minutes, lane 36 to 38) and failed only because the lane bench at ff_cold passed its 40-minute time-out in the last nanoseconds of its PRBS run; the lane bench's time-out is now 60 minutes, which no CI run has tried yet.
+- The CI run of 28b7a39 could not be timed, and a profile of the lane, model and op benches at tt (`signoff sim`, the machine otherwise idle) found where the time went. The taps deck took 420 s, a quarter of it in the 20 ns power-up that each of its five runs repeated; the lane's phase table 358 s at a 1 ps step limit; the op bench 488 s of transient and then 169 s of control-language lines, one for each device and window, over the linearized waveforms; each front-end power-up state 92 s, because without a step limit ngspice caps the step at a fiftieth of the 20 ps that the run keeps, 0.4 ps. The taps deck now runs its five cases as segments of one power-up (250 s; the smallest settled share within 0.35 points of the five power-ups at the three corners and the six crossings), the phase table at a 2 ps limit (every code within 0.08 ps of the 1 ps table at the three corners), the op bench writes the node waveforms to a binary raw file and takes the extremes in Python (about 10 s, the same figures at tt), and the state has a 5 ps limit (9 s). The lane decks store only the vectors they use. Left out: a 3 ps limit on the PRBS run took 28 % less time but moved the eye by 1.8 mV and the phase by 0.024 UI at tt, and a 4 ps limit stopped on a NaN in the HBT self-heating limiter at 12.6 ns; dropping trtol 1 and reltol 1e-4 from the taps deck halved it but stopped its runs at tt and ff_cold again; KLU in the AC decks failed on their node sets, and the AC without noopiter took longer; a 2 ps limit on the front-end step moved it by up to 10 mV. With the taps, phase-table and op changes alone (commit dcd4e82) CI took 39 min 54 s, the lane bench at ff_cold 39 minutes of it, on a machine where the same benches had taken 32 min 46 s before.
 - The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.
