@@ -253,7 +253,8 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
        frozen, both eyes read at the same instant. The row then missed at
        ss_hot (25.3 %): the model gained a swing limit fitted to the
        front-end step, and its front-end decks the bias block's own currents
-       (19.1 % at ss_hot, see Design failures, Model).
+       (19.1 % at ss_hot in the run of 7006f6e, 16.1 % in that of
+       31b81d4, see Design failures, Model).
      - ``lane`` bench, row model_agreement at every corner.
    * - T5
      - The logic bench's 192 trainings outran its time with a waveform

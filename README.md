@@ -15,17 +15,17 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 7006f6e (32 min 46 s on 8 cores; a later run of the same benches took 45 minutes, see the failures note).
+The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 31b81d4 (38 min 15 s on 8 cores against the 30 minutes aimed at; see the failures note).
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 97.4 mV | 86.1 mV | 122.8 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.895 UI | 0.840 UI | 0.915 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +0.15 mV | +1.78 mV | +0.27 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | +0.47 mV | +1.29 mV | +0.23 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 7.5 % | 19.1 % | 4.8 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.044 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
+| Eye height at the summer | at least 50 mV | 98.6 mV | 86.8 mV | 122.8 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.891 UI | 0.838 UI | 0.915 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +0.92 mV | +1.30 mV | +0.27 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | +0.42 mV | +1.25 mV | +0.23 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 16.1 % | 4.7 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.045 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
 | Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.546 V | 1.565 V | 1.576 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB | ctle, schematic |
@@ -35,31 +35,31 @@ The table gives every row of the specification that has a bench today. "Schemati
 | Threshold DAC full scale | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps | interp, schematic |
-| Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.8 % | 97.3 % | 97.3 % | taps, schematic |
+| Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 97.1 % | 97.4 % | 97.2 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -56.6 | -20.4 | -33.1 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -57.1 | -48.1 | -13.3 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag (4 words, 5 at ff_cold) |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.97 ns | 5.95 ns | 5.92 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.221 V | 1.159 V | 1.282 V | bias, schematic |
 | Logic bench failures, cases | 0, at least 7 | 1 of 36 | | | logic, model on nominal parameters; the failure is a listed miss |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 0.89 +- 5.99 mV (from the sampler logs) | | | sampler, schematic |
+| Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 0.89 +- 6.09 mV | | | sampler, schematic |
 
-Model agreement meets its row at every corner since the model gained a swing limit fitted to the front-end step and its front-end decks take the bias block's own currents; at ss_hot it has little margin (19.1 % against 20 %). At tt the lane ran at boost 2 with a 97.4 mV eye, where the run of 95d8228 had boost 3 and 140.3 mV: from the lane's start phase boost 3 now ends training in status 4 (wide window), a limit of the training sequencer that `signoff/pending` lists. The model bench, from start phase 0, trained boost 3 at tt. The jitter tolerance estimate at ss_hot moved from -53.1 to -20.4 with the compressed model; it is an estimate on a stretch row.
+Model agreement meets its row at every corner since the model gained a swing limit fitted to the front-end step and its front-end decks take the bias block's own currents; ss_hot has the least margin (16.1 % against 20 %). At tt the lane ran at boost 2 with a 98.6 mV eye, where the run of 95d8228 had boost 3 and 140.3 mV: from the lane's start phase boost 3 ends training in status 4 (wide window), a limit of the training sequencer that `signoff/pending` lists. The model bench, from start phase 0, trained boost 3 at tt. The jitter tolerance estimate, a stretch row, is met with little margin at ff_cold (-13.3 against -12), where the model bench's loop took 5 words, not 4; in the run of 7006f6e it was -33.1 there.
 
 The lane bench first runs the block decks at its corner (the front end's AC at every boost code and its step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase, and the code with the largest trained eye wins. Its mean codes and weights over the last 256 words of training go into the transistor lane. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Boost code chosen by the model, both stages | 2 | 2 | 3 |
-| h1 at the summer, PRBS fit | +7.2 mV | +11.2 mV | -2.7 mV |
-| Taps from the model (position, code) | k = 4 at -3, k = 3 at -3 | k = 3 at -3, k = 2 at 0 | k = 4 at -4, k = 2 at +1 |
-| Model eye / transistor eye at the sampling instant | 104.2 / 96.9 mV | 101.2 / 85.0 mV | 125.5 / 119.8 mV |
-| V_DC at the pad / at the summer | 170.1 / 93.9 mV | 205.1 / 99.2 mV | 142.2 / 85.3 mV |
-| Narrowest demux retiming window | 93.6 ps | 84.3 ps | 94.9 ps |
+| h1 at the summer, PRBS fit | +7.1 mV | +11.2 mV | -2.7 mV |
+| Taps from the model (position, code) | k = 4 at -2, k = 3 at -3 | k = 3 at -4, k = 2 at 0 | k = 4 at -4, k = 2 at +1 |
+| Model eye / transistor eye at the sampling instant | 105.7 / 97.8 mV | 99.4 / 85.7 mV | 125.5 / 119.8 mV |
+| V_DC at the pad / at the summer | 170.1 / 94.0 mV | 205.1 / 99.2 mV | 142.2 / 85.3 mV |
+| Narrowest demux retiming window | 93.6 ps | 84.4 ps | 94.9 ps |
 | Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.5 mW | 197.4 mW | 252.8 mW |
 | Summer swing limit fitted to the front-end step (model parameter) | 0.231 V | 0.210 V | 0.240 V |
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the run of 7006f6e. The training trace in `doc/training_tt.png` (model) is older: it was made on the tt parameters of the lane bench in the run of 95d8228, before the model's swing limit, and was not made again.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of 31b81d4. The training trace in `doc/training_tt.png` (model) is older: it was made on the tt parameters of the lane bench in the run of 95d8228, before the model's swing limit, and was not made again.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 
@@ -72,7 +72,7 @@ make lane     # the whole transistor lane at tt: prints its figures and writes d
 make test     # the measurement code's tests and the channel check
 ```
 
-Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` runs the block decks at the corner, trains the logic on the model built from them, and puts the trained codes into the whole transistor lane. It takes about 25 to 35 minutes on four cores: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while row energy is not measured, because its parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
+Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` runs the block decks at the corner, trains the logic on the model built from them, and puts the trained codes into the whole transistor lane. At commit 31b81d4, in a fresh clone with an empty HOME, it took 22 min 44 s (34 CPU-minutes) on a machine that also ran the crossed-corner benches: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while row energy is not measured, because its parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
 
 `make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does. Other targets:
 

@@ -171,6 +171,32 @@ The taps bench now powers up once and runs its five cases (tap a at zero, then a
 
 Every crossing meets the row, within 0.35 percentage points of the five power-ups above, and each corner took 208 to 289 s.
 
+## Every block bench on commit 31b81d4
+
+`tools/crossed_corners.py -j 4` with every bench of its list, the ctle bench now among them, on commit 31b81d4 (the blocks of the sign-off run of that commit), schematic, ngspice 45, on a machine that also ran `make lane`. A figure in bold fails its row.
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| rl | return_loss | at least 10 dB | 12.86 | 12.98 | 12.69 | 13.13 | 11.24 | 12.89 |
+| ctle | ctle_boost | at least 16 dB | 18.54 | **15.83** | **14.12** | 20.82 | 16.11 | 18.51 |
+| sampler | sampler_offset | -10 to 10 mV | -0.0006 | +0.0006 | +0.0006 | +0.0006 | +0.0006 | -0.0116 |
+| thdac | threshold_range | at least 155 mV | 189.5 | 181.6 | 171.6 | 196.7 | 167.0 | **void** (192.3) |
+| thdac | threshold_step | at most 10 mV | 6.14 | 5.97 | 5.62 | 6.35 | 5.41 | **void** (6.27) |
+| tapdac | tap_range | at least 23 mV | 29.54 | 28.61 | 25.71 | 34.58 | 25.27 | 31.68 |
+| tapdac | tap_step | at most 1.5 mV | 0.96 | 0.93 | 0.84 | 1.13 | 0.82 | 1.03 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias | bias_settling (project row) | at most 8 ns | 6.36 | 5.68 | 5.96 | 6.14 | 6.39 | 5.42 |
+| bias | bias_stress (project row) | at most 1.32 V | 1.164 | 1.153 | 1.160 | 1.282 | 1.164 | 1.288 |
+| taps | tap_settling | at least 90 % | 96.47 | 98.14 | 97.73 | 96.80 | 96.99 | 96.55 |
+| interp | interp_data_step | at most 6.25 ps | 3.45 | 3.96 | 3.81 | 3.63 | 3.82 | 3.43 |
+| interp | interp_data_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| interp | interp_edge_step | at most 6.25 ps | 3.48 | 3.92 | 3.82 | 3.49 | 3.93 | 3.45 |
+| interp | interp_edge_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| op | vce | at most 1.6 V | **1.891** | 1.440 | 1.515 | 1.596 | 1.493 | **1.746** |
+| op | lv_stress | at most 1.32 V | 1.148 | 1.142 | 1.144 | 1.262 | 1.148 | 1.267 |
+
+The ctle bench, which came after the first crossed runs, misses its row where heat meets the fast passives: 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against 16 dB, while the sign-off corners give 17.66, 16.37 and 18.11 dB. Neither sign-off corner pairs 110 C with the bcs resistors and capacitors. The boost at the top code was not mended here; it is listed in the pending list. The interpolator, which the earlier table held for the blocks of commit 3722036 only, meets its rows at every crossing with the reworked phase_interp.
+
 ## What failed at the crossed corners
 
-Two rows fail at a crossing and stay in the pending list: vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails, and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.
+Three rows fail at a crossing and stay in the pending list: ctle_boost at ff_hot_low (15.83 dB) and ss_bcs_hot (14.12 dB); vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails; and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.

@@ -48,14 +48,14 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB |
-| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 0.89 +- 5.99 mV | | |
+| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 0.89 +- 6.09 mV | | |
 | Tap DAC full scale (tapdac) | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV |
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
 | Threshold full scale (thdac) | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV |
 | Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
-| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.8 % | 97.3 % | 97.3 % |
+| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 97.1 % | 97.4 % | 97.2 % |
 | CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB |
 
 The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note). One power-up serves its five 5 ns segments (tap a at zero, then at positions 2 to 5); from five separate power-ups (the CI run of b207b90) to the segments (`signoff sim` of the taps bench), the smallest settled share moved from 96.80 to 97.06 % at tt, 97.27 to 97.38 % at ss_hot and 97.27 to 97.22 % at ff_cold, in 40 % less time.
@@ -90,14 +90,14 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 36 cases on nominal parameters and 1 fails (vdc_180mv, a listed miss: the threshold DAC reaches 185.8 mV, so a 180 mV baseline still trains). Its loop latency is 2 words in the logic and 4 with the model's word of sampling and word of delivery, and the limit cycle at 0 ppm is +-2.5 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives about 13,900 cells and 1,417 flip-flops, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 7006f6e:
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 31b81d4, but for the bias ratios, which come from the run of 7006f6e (the bias block and its run have not changed since, and the later runs do not print them):
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Tap gain (tapdac) | 0.970 mV a code | 0.974 mV a code | 0.955 mV a code |
 | Threshold step (thdac) | 5.99 mV a code | 6.27 mV a code | 5.59 mV a code |
-| Tap settled at the sampling edge (taps) | 96.8 % | 97.3 % | 97.3 % |
-| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | 74.1 ps | 57.5 ps |
+| Tap settled at the sampling edge (taps) | 97.1 % | 97.4 % | 97.2 % |
+| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | 74.2 ps | 57.5 ps |
 | Excess pad-to-summer delay over the fitted filters | 6.2 ps | 11.8 ps | 3.6 ps |
 | Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.231 V | 0.210 V | 0.240 V |
 | Bias block current on the front-end pins over its units (bias block alone, powered up) | 0.993 | 0.955 | 1.033 |
@@ -121,25 +121,25 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 7006f6e, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 31b81d4, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 97.4 mV | 86.1 mV | 122.8 mV |
-| Eye width at the summer | at least 0.45 UI | 0.895 UI | 0.840 UI | 0.915 UI |
-| Residual, first and second tapped position | +-2.5 mV | +0.15, +0.47 mV | +1.78, +1.29 mV | +0.27, +0.23 mV |
-| Model eye against the transistor eye | at most 20 % | 7.5 % | 19.1 % | 4.8 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.044 UI | +0.062 UI | +0.045 UI |
-| Boost code (model), h1 | | 2, +7.2 mV | 2, +11.2 mV | 3, -2.7 mV |
-| V_DC at the summer | | 93.9 mV | 99.2 mV | 85.3 mV |
-| Narrowest demux retiming window | | 93.6 ps | 84.3 ps | 94.9 ps |
+| Eye height at the summer | at least 50 mV | 98.6 mV | 86.8 mV | 122.8 mV |
+| Eye width at the summer | at least 0.45 UI | 0.891 UI | 0.838 UI | 0.915 UI |
+| Residual, first and second tapped position | +-2.5 mV | +0.92, +0.42 mV | +1.30, +1.25 mV | +0.27, +0.23 mV |
+| Model eye against the transistor eye | at most 20 % | 8.0 % | 16.1 % | 4.7 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.045 UI | +0.062 UI | +0.045 UI |
+| Boost code (model), h1 | | 2, +7.1 mV | 2, +11.2 mV | 3, -2.7 mV |
+| V_DC at the summer | | 94.0 mV | 99.2 mV | 85.3 mV |
+| Narrowest demux retiming window | | 93.6 ps | 84.4 ps | 94.9 ps |
 | Lane power, both rails | | 226.5 mW | 197.4 mW | 252.8 mW |
 
 At ff_cold the error stream stayed quiet, so its retiming window is left out with a note. At tt boost 3 ended training in status 4 (wide window) from the lane's start phase, so the lane ran at boost 2; the run of 95d8228, before the model's swing limit, trained boost 3 there and measured a 140.3 mV eye.
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.546, 1.565 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's 4-word lag, is log10 BER -56.6, -20.4 and -33.1 (an estimate, not a measurement; the bathtub at tt is in `doc/bathtub_tt.png`).
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag (4 words at tt and ss_hot, 5 at ff_cold), is log10 BER -57.1, -48.1 and -13.3 (an estimate, not a measurement, met at ff_cold by 1.3 against the stretch row's -12; the bathtub at tt is in `doc/bathtub_tt.png`).
 
 The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available; `signoff/pending` lists this limit. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.

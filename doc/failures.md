@@ -21,6 +21,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A failed AC operating point left the previous code's plot current, so the first ctle deck read that code's figures for the failed one. It now destroys old plots, retries once with gmin and rshunt, and stops with an error if the retry fails.
 - The front end had no operating point with the bias block, nor at ss_hot with ideal units. The model parameters take node sets from a 4 ns power-up transient, skip the first Newton step and find the point by gmin stepping without KLU.
 - A free zero fitted to the right half plane at boost 0 until the stage fit got a pure delay term. At code 0 the zero and the first pole still cancel and the second pole lands near 900 GHz, which the model's bilinear filters on a 1 ps grid cannot take, so the first lane run on the model stopped there. Fitted corners are held at 100 GHz.
+- The ctle bench, run at the crossed corners for the first time on commit 31b81d4, gave 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against the 16 dB of row ctle_boost (17.66, 16.37 and 18.11 dB at the sign-off corners). These are the two crossings that pair 110 C with the bcs resistors and capacitors; the cause within the stages was not traced and the top boost code is not mended yet. The case is listed in the pending list.
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -102,5 +103,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A parameter function named like the measurement module it imports hid that module inside the parameter code, and the first lane and model bench runs at ff_cold and tt stopped on an attribute error after 17 minutes. The function is measure_all.
 - The op bench ran two lane power-ups, one at each boost end, about 12 minutes each. One power-up that writes the codes from boost 0 to boost 7 mid-run took the place of both, and the first such run gave 1.284 V on sg13_lv at tt (xctle1.xmbpk0, a CTLE boost switch) against 1.202 V in the two power-ups, because the extremes took in the write itself: the 20 ps code edges couple into the switch's channel. The extremes are now read over the running lane before the write and from 1 ns after it, on a 1 ps output grid, which is what the two power-ups measured. A boost write in mission mode is not part of the lv_stress row, and its 1.284 V at tt is recorded here, not signed off.
 - CI took 46 to 49 minutes against the 30 minutes it should take on 8 cores. The op bench's two power-ups, the interpolator decks without KLU and the model bench's far-end AC at all eight boost codes were the largest costs besides the lane's own runs; one power-up with a code write, KLU, and the far ends' AC at the trained code alone brought the CI run of 7006f6e to 32 min 46 s. Splitting the taps deck into two halves side by side and running the model bench's block runs four at a time then made the next CI run (c679e56) slower, not faster: with more decks at once every deck slowed, the op bench passed its 20-minute time-out at every corner and the lane bench its 40 minutes. Both were taken back, and the op bench's time-out is now 30 minutes, since it took 17 to 18 minutes in the run of 7006f6e. The CI run of b207b90, with the blocks and benches of 7006f6e, ran slower on the same machine (op 24 to 26 minutes, lane 36 to 38) and failed only because the lane bench at ff_cold passed its 40-minute time-out in the last nanoseconds of its PRBS run; the lane bench's time-out is now 60 minutes, which no CI run has tried yet.
-- The CI run of 28b7a39 could not be timed, and a profile of the lane, model and op benches at tt (`signoff sim`, the machine otherwise idle) found where the time went. The taps deck took 420 s, a quarter of it in the 20 ns power-up that each of its five runs repeated; the lane's phase table 358 s at a 1 ps step limit; the op bench 488 s of transient and then 169 s of control-language lines, one for each device and window, over the linearized waveforms; each front-end power-up state 92 s, because without a step limit ngspice caps the step at a fiftieth of the 20 ps that the run keeps, 0.4 ps. The taps deck now runs its five cases as segments of one power-up (250 s; the smallest settled share within 0.35 points of the five power-ups at the three corners and the six crossings), the phase table at a 2 ps limit (every code within 0.08 ps of the 1 ps table at the three corners), the op bench writes the node waveforms to a binary raw file and takes the extremes in Python (about 10 s, the same figures at tt), and the state has a 5 ps limit (9 s). The lane decks store only the vectors they use. Left out: a 3 ps limit on the PRBS run took 28 % less time but moved the eye by 1.8 mV and the phase by 0.024 UI at tt, and a 4 ps limit stopped on a NaN in the HBT self-heating limiter at 12.6 ns; dropping trtol 1 and reltol 1e-4 from the taps deck halved it but stopped its runs at tt and ff_cold again; KLU in the AC decks failed on their node sets, and the AC without noopiter took longer; a 2 ps limit on the front-end step moved it by up to 10 mV. With the taps, phase-table and op changes alone (commit dcd4e82) CI took 39 min 54 s, the lane bench at ff_cold 39 minutes of it, on a machine where the same benches had taken 32 min 46 s before.
+- The CI run of 28b7a39 could not be timed, and a profile of the lane, model and op benches at tt (`signoff sim`, the machine otherwise idle) found where the time went. The taps deck took 420 s, a quarter of it in the 20 ns power-up that each of its five runs repeated; the lane's phase table 358 s at a 1 ps step limit; the op bench 488 s of transient and then 169 s of control-language lines, one for each device and window, over the linearized waveforms; each front-end power-up state 92 s, because without a step limit ngspice caps the step at a fiftieth of the 20 ps that the run keeps, 0.4 ps. The taps deck now runs its five cases as segments of one power-up (250 s; the smallest settled share within 0.35 points of the five power-ups at the three corners and the six crossings), the phase table at a 2 ps limit (every code within 0.08 ps of the 1 ps table at the three corners), the op bench writes the node waveforms to a binary raw file and takes the extremes in Python (about 10 s, the same figures at tt), and the state has a 5 ps limit (9 s). The lane decks store only the vectors they use. Left out: a 3 ps limit on the PRBS run took 28 % less time but moved the eye by 1.8 mV and the phase by 0.024 UI at tt, and a 4 ps limit stopped on a NaN in the HBT self-heating limiter at 12.6 ns; dropping trtol 1 and reltol 1e-4 from the taps deck halved it but stopped its runs at tt and ff_cold again; KLU in the AC decks failed on their node sets, and the AC without noopiter took longer; a 2 ps limit on the front-end step moved it by up to 10 mV. With the taps, phase-table and op changes alone (commit dcd4e82) CI took 39 min 54 s, the lane bench at ff_cold 39 minutes of it, on a machine where the same benches had taken 32 min 46 s before. With all of them (commit 31b81d4) CI took 38 min 15 s: 16,500 CPU-seconds, 7.2 of the 8 cores busy on average, so the total work binds and not the order of the benches, and the same interpolator deck that runs in 93 s alone took 287 to 381 s inside the run. The 30 minutes is not met; the largest costs left are the lane's PRBS run at each corner (804 s alone at tt), the front end's AC at every boost code in both the lane and model benches (an operating point by gmin stepping for each code), and the taps deck in three benches at each corner.
 - The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.
