@@ -19,10 +19,14 @@ xccas vcas vss cap_cmim w=25u l=25u  $ about 1 pF, AC ground for the cascode bas
 * LOADS AND CASCODES
 * RL is rppd with an rsil fifth on top. The rsil's +3100 ppm/K offsets the rise of 2/gm with
 * temperature, which would otherwise move the DC gain by 0.7 dB between ss_hot and ff_cold.
-xrsp vcc topp vss rsil w=4u l=9.6u  $ RL temperature trim, about 19 ohm
-xrsn vcc topn vss rsil w=4u l=9.6u  $ matched to xrsp
-xrlp topp loadp vss rppd w=7.64u l=2u  $ RL, same l as RE so the ratio holds over corners
-xrln topn loadn vss rppd w=7.64u l=2u  $ matched to xrlp
+* RL and every RE are 1.25 times what the same DC gain needed at first. The top code is capped
+* by the emitter impedance that CE cannot bypass (2/gm, the npn's 28.5 ohm of ohmic re and the
+* unbypassed halves), which does not grow with them, so it gained 3.5 dB at 110 C with bcs
+* passives. The output common mode is 33 mV lower.
+xrsp vcc topp vss rsil w=3.665u l=9.6u  $ RL temperature trim, about 21 ohm
+xrsn vcc topn vss rsil w=3.665u l=9.6u  $ matched to xrsp
+xrlp topp loadp vss rppd w=6u l=2u  $ RL, same l as RE so the ratio holds over corners
+xrln topn loadn vss rppd w=6u l=2u  $ matched to xrlp
 xqcp loadp vcas sump vss npn13G2 Nx=1  $ takes the full 1.4 mA side current
 xqcn loadn vcas sumn vss npn13G2 Nx=1  $ matched to xqcp
 cwlp loadp vss 6f  $ estimated wire load
@@ -37,7 +41,7 @@ xqpkp0 sumn inp pkp0 vss npn13G2 Nx=1  $ 200 uA, Nx=1 keeps the pad capacitance 
 xqpkn0 sump inn pkn0 vss npn13G2 Nx=1  $ matched
 xrupkp0 pkp0 pkap0 vss rppd w=6.79u l=2u  $ unbypassed half, about 86 ohm
 xrupkn0 pkn0 pkan0 vss rppd w=6.79u l=2u  $ matched
-xrpk0 pkap0 pkan0 vss rppd w=0.516u l=2u  $ RE less the unbypassed part
+xrpk0 pkap0 pkan0 vss rppd w=0.38u l=2u  $ RE less the unbypassed part
 xcpk0 pkap0 pkan0 cap_cmim w=10.5u l=10.5u  $ CE, sets the zero with RE
 xtpkp0 pkp0 pkb0 pktp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
 xtpkn0 pkn0 pkb0 pktn0 vss npn13G2 Nx=1 m=2  $ matched
@@ -49,7 +53,7 @@ xrbpkp0 pkp0 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are 
 xrbpkn0 pkn0 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp0 sumn inp flp0 vss npn13G2 Nx=1  $ 200 uA a side
 xqfln0 sump inn fln0 vss npn13G2 Nx=1  $ matched
-xrfl0 flp0 fln0 vss rppd w=0.447u l=2u  $ RE, with re and 2/gm 1/7 of the stage's transconductance
+xrfl0 flp0 fln0 vss rppd w=0.34u l=2u  $ RE, with re and 2/gm 1/7 of the stage's transconductance
 xtflp0 flp0 flb0 fltp0 vss npn13G2 Nx=1 m=2  $ 2 tail units
 xtfln0 fln0 flb0 fltn0 vss npn13G2 Nx=1 m=2  $ matched
 xrtflp0 fltp0 vss vss rppd w=0.5u l=1.28u m=2  $ unit degeneration
@@ -64,7 +68,7 @@ xqpkp1 sumn inp pkp1 vss npn13G2 Nx=1  $ 400 uA a side
 xqpkn1 sump inn pkn1 vss npn13G2 Nx=1  $ matched
 xrupkp1 pkp1 pkap1 vss rppd w=20u l=2u  $ unbypassed half, about 29 ohm
 xrupkn1 pkn1 pkan1 vss rppd w=20u l=2u  $ matched
-xrpk1 pkap1 pkan1 vss rppd w=1.039u l=2u  $ RE less the unbypassed part
+xrpk1 pkap1 pkan1 vss rppd w=0.76u l=2u  $ RE less the unbypassed part
 xcpk1 pkap1 pkan1 cap_cmim w=16u l=16u  $ CE, twice bit 0
 xtpkp1 pkp1 pkb1 pktp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
 xtpkn1 pkn1 pkb1 pktn1 vss npn13G2 Nx=1 m=4  $ matched
@@ -76,7 +80,7 @@ xrbpkp1 pkp1 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are 
 xrbpkn1 pkn1 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp1 sumn inp flp1 vss npn13G2 Nx=1  $ 400 uA a side
 xqfln1 sump inn fln1 vss npn13G2 Nx=1  $ matched
-xrfl1 flp1 fln1 vss rppd w=0.94u l=2u  $ RE, 2/7 of the transconductance
+xrfl1 flp1 fln1 vss rppd w=0.705u l=2u  $ RE, 2/7 of the transconductance
 xtflp1 flp1 flb1 fltp1 vss npn13G2 Nx=1 m=4  $ 4 tail units
 xtfln1 fln1 flb1 fltn1 vss npn13G2 Nx=1 m=4  $ matched
 xrtflp1 fltp1 vss vss rppd w=0.5u l=1.28u m=4  $ unit degeneration
@@ -89,7 +93,7 @@ xrbfln1 fln1 vss vss rhigh w=0.5u l=150u  $ matched
 * BIT 2, 4 OF 7 TAIL UNITS
 xqpkp2 sumn inp pkp2 vss npn13G2 Nx=1  $ 800 uA a side
 xqpkn2 sump inn pkn2 vss npn13G2 Nx=1  $ matched
-xrpk2 pkp2 pkn2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
+xrpk2 pkp2 pkn2 vss rppd w=1.52u l=2u  $ RE, 4/7 of the transconductance
 xcpk2 pkp2 pkn2 cap_cmim w=23u l=23u  $ CE, 4.8 x bit 0 for even code steps
 xtpkp2 pkp2 pkb2 pktp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
 xtpkn2 pkn2 pkb2 pktn2 vss npn13G2 Nx=1 m=8  $ matched
@@ -101,7 +105,7 @@ xrbpkp2 pkp2 vss vss rhigh w=0.5u l=150u  $ bleed, a few uA while the tails are 
 xrbpkn2 pkn2 vss vss rhigh w=0.5u l=150u  $ matched
 xqflp2 sumn inp flp2 vss npn13G2 Nx=1  $ 800 uA a side
 xqfln2 sump inn fln2 vss npn13G2 Nx=1  $ matched
-xrfl2 flp2 fln2 vss rppd w=2.087u l=2u  $ RE, 4/7 of the transconductance
+xrfl2 flp2 fln2 vss rppd w=1.52u l=2u  $ RE, 4/7 of the transconductance
 xtflp2 flp2 flb2 fltp2 vss npn13G2 Nx=1 m=8  $ 8 tail units
 xtfln2 fln2 flb2 fltn2 vss npn13G2 Nx=1 m=8  $ matched
 xrtflp2 fltp2 vss vss rppd w=0.5u l=1.28u m=8  $ unit degeneration
