@@ -21,7 +21,11 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A failed AC operating point left the previous code's plot current, so the first ctle deck read that code's figures for the failed one. It now destroys old plots, retries once with gmin and rshunt, and stops with an error if the retry fails.
 - The front end had no operating point with the bias block, nor at ss_hot with ideal units. The model parameters take node sets from a 4 ns power-up transient, skip the first Newton step and find the point by gmin stepping without KLU.
 - A free zero fitted to the right half plane at boost 0 until the stage fit got a pure delay term. At code 0 the zero and the first pole still cancel and the second pole lands near 900 GHz, which the model's bilinear filters on a 1 ps grid cannot take, so the first lane run on the model stopped there. Fitted corners are held at 100 GHz.
-- The ctle bench, run at the crossed corners for the first time on commit 31b81d4, gave 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against the 16 dB of row ctle_boost (17.66, 16.37 and 18.11 dB at the sign-off corners). These are the two crossings that pair 110 C with the bcs resistors and capacitors; the cause within the stages was not traced and the top boost code is not mended yet. The case is listed in the pending list.
+- The ctle bench, run at the crossed corners for the first time on commit 31b81d4, gave 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against the 16 dB of row ctle_boost (17.66, 16.37 and 18.11 dB at the sign-off corners). These are the two crossings that pair 110 C with the bcs resistors and capacitors.
+- The zero was not what capped the top code there. Per stage at ss_bcs_hot, the collector current at code 7 rose 7.2 dB above DC at 4 GHz and levelled off near 8 dB by 10 GHz, because 2/gm, the 28.5 ohm of ohmic emitter resistance of an Nx=1 npn13G2 and the unbypassed halves stay in the emitter when CE shorts RE. Hot devices raise 2/gm and bcs resistors lower RE, so that share is largest at ss_bcs_hot. CE 1.5 and 2 times larger in every bit gave only 14.73 and 14.95 dB there (18.31 and 18.54 dB at tt).
+- Taking out the unbypassed halves of bits 0 and 1 gave 15.64 dB at ss_bcs_hot, but code 3 then passed code 4 (9.88 against 8.85 dB).
+- That change with bit 2's peaking and flat pairs on Nx=2 (RE corrected for the halved ohmic re) gave 17.65 dB at ss_bcs_hot and kept the codes in order. It cost 0.45 dB of return loss at ss_hot (10.62 dB) through the larger input junctions, and moved the DC gain by +0.22 dB at ss_bcs_hot and -0.10 dB at ff_cold.
+- RL and every RE are now 1.25 times as large, with the rsil trim re-set to about 21 ohm, so the DC gain is unchanged (-3.566, -3.498 and -3.509 dB at tt, ss_hot and ff_cold, against -3.571, -3.513 and -3.516 dB) while the impedance that CE cannot bypass stays as it was. Code 7 gives 21.49, 20.05 and 22.08 dB at the sign-off corners and 17.66 dB at ss_bcs_hot, the worst crossing, and return loss is unchanged (13.04, 11.09 and 11.40 dB). With the RL trim scaled by the same 1.25 the DC gain rose 0.3 dB at ss_hot, because 2/gm is now a smaller share of the emitter impedance and needs less trim. The output common mode is 33 mV lower, which leaves the second stage's tails 0.29 V of Vce at ss_cold (0.32 V before).
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -32,6 +36,10 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The shared clock follower's tail saw 1.65 V at ff_cold, above vce_max. A 120 mV rppd drop between each follower output and its tail keeps it below 1.6 V.
 - At the crossed corner ss_cold (-20 C, low rails) the error sampler's clock follower tails saw 1.89 V, because the block's bias line (1.2 pF of decoupling and about a hundred bases) took about 7 ns to charge from its 200 uA pin after the bias cell started, so the tails were nearly off when the op bench started recording. A start-up follower from the cascode bias line charges the bias line first and turns off once the reference carries its current.
 - With its collector on vcc that start-up device itself saw 1.598 V at tt. Its collector is on vdd.
+- At the crossed corner ss_cold_high one operating point of the thdac search, between codes -5 and -4, failed with a time step too small, so the run had no figure. The bench now powers up once from zero (uic) and holds each code for a 5.5 ns slot of one transient. An integrator in the bench nulls the preamp output, and two clocked decisions 0.2 mV below and above the held zero confirm each code. The runaway state that a search from the previous code's operating point once found does not appear in a transient, which follows the circuit's own path.
+- With 3 ns slots the code switch that turns on bit 4 kicked the filtered DAC bias line by 17 mV, which recovered with a time constant near 0.7 ns, and code 16 read 1 mV low. With 5.5 ns slots the worst code at tt was within 0.5 mV.
+- A unit switched off keeps conducting while its floating emitter charges, and that current fades over tens of nanoseconds. Counting the magnitude down from 31 in the negative half put 0.5 mV on code -15, and counting up in both halves left 0.96 mV on code +0 just after code -31. The magnitude now counts up in both halves with six slots at code 0 between them, and every code at tt is within 0.1 mV of the operating-point search. The step from 15 to 16, where 15 units switch off, still reads 0.1 to 0.17 mV larger than that search, at every corner.
+- With the default truncation tolerance the transient stopped at clock edges after a NaN from the npn13G2 temperature limiter, on xnn, the last npn of the netlist, as in the taps bench. trtol=1 and reltol=1e-4 let it run at every corner. Gear integration failed earlier in the run.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
