@@ -23,7 +23,7 @@ gbias vdd ibias vdd 0 {200u/vdd}  $ 200 uA
 * SLOTS
 * Each code holds for one slot, and the figures are read in its last nanosecond.
 .param slot=5.5n
-.param first=17.27n  $ first code after the power-up, 0.77 ns after a clock slot starts
+.param first=17.27n  $ first slot read, so that the clock edges fall 0.75 and 0.3 ns before each slot ends
 .param rest=6  $ slots at code 0 between the halves
 
 * CLOCK
@@ -103,9 +103,10 @@ cloadn outn 0 20f
 .control
 set noaskquit
 setplot const
+* slot, first and rest as in the netlist
 let slot = 5.5e-9
 let first = 17.27e-9
-let second = first + 38*slot
+let second = first + (32 + 6)*slot
 let grid = 5e-12
 let threshold = vector(63)*0
 let below = vector(63)*0

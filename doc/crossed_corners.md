@@ -200,3 +200,47 @@ The ctle bench, which came after the first crossed runs, misses its row where he
 ## What failed at the crossed corners
 
 Three rows fail at a crossing and stay in the pending list: ctle_boost at ff_hot_low (15.83 dB) and ss_bcs_hot (14.12 dB); vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails; and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.
+
+## CTLE top code and the thdac bench in one power-up
+
+Two benches were remade here. The CTLE stage now has RL and every RE 1.25 times as large, with the rsil trim re-set (commit d7bc32b), and the thdac bench powers up once from zero and runs every code in one transient (commit b69def2). The other blocks are as at commit 31b81d4. The sign-off corners come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the crossed corners from `tools/crossed_corners.py --signoff signoff --benches BENCH -j 1`, all on the schematic in ngspice 45.
+
+### CTLE boost per code
+
+Boost at 5 GHz over DC in dB, both stages into the summer. "Before" is the stage of commit 31b81d4, run with the same deck and the corner's model sections directly in ngspice; its code 7 agrees with the earlier sign-off and crossed figures to 0.01 dB. "After" is commit d7bc32b.
+
+| Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | DC gain | DC spread |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.04 | 3.98 | 7.22 | 9.97 | 11.83 | 14.00 | 15.91 | 17.66 | -3.571 | 0.009 |
+| | after | 0.19 | 5.42 | 9.45 | 12.75 | 14.95 | 17.42 | 19.56 | 21.49 | -3.566 | 0.001 |
+| ss_hot | before | -0.23 | 3.56 | 6.53 | 9.20 | 10.73 | 12.86 | 14.65 | 16.37 | -3.513 | 0.009 |
+| | after | 0.01 | 4.98 | 8.66 | 11.85 | 13.69 | 16.12 | 18.14 | 20.05 | -3.498 | 0.002 |
+| ff_cold | before | 0.17 | 3.93 | 7.32 | 10.01 | 12.36 | 14.44 | 16.42 | 18.11 | -3.516 | 0.010 |
+| | after | 0.25 | 5.35 | 9.61 | 12.86 | 15.61 | 17.99 | 20.21 | 22.08 | -3.509 | 0.002 |
+| ss_cold | before | 0.02 | 4.53 | 7.88 | 10.92 | 12.26 | 14.67 | 16.63 | 18.54 | -3.786 | 0.009 |
+| | after | 0.24 | 6.14 | 10.25 | 13.83 | 15.44 | 18.16 | 20.33 | 22.43 | -3.819 | 0.002 |
+| ff_hot_low | before | 0.01 | 3.22 | 6.11 | 8.49 | 10.60 | 12.49 | 14.27 | **15.83** | -3.570 | 0.009 |
+| | after | 0.11 | 4.46 | 8.13 | 11.04 | 13.56 | 15.75 | 17.78 | 19.53 | -3.473 | 0.001 |
+| ss_bcs_hot | before | -0.31 | 2.85 | 5.40 | 7.77 | 8.85 | 10.83 | 12.49 | **14.12** | -4.710 | 0.009 |
+| | after | -0.13 | 4.10 | 7.33 | 10.23 | 11.57 | 13.89 | 15.80 | 17.64 | -4.440 | 0.001 |
+| ff_wcs_cold | before | 0.20 | 4.79 | 8.72 | 11.74 | 14.80 | 16.99 | 19.07 | 20.82 | -2.660 | 0.010 |
+| | after | 0.33 | 6.41 | 11.22 | 14.76 | 18.25 | 20.71 | 23.00 | 24.90 | -2.871 | 0.002 |
+| ss_bcs_cold | before | -0.06 | 3.68 | 6.60 | 9.32 | 10.20 | 12.45 | 14.29 | 16.11 | -4.799 | 0.009 |
+| | after | 0.09 | 5.11 | 8.77 | 12.05 | 13.15 | 15.76 | 17.84 | 19.88 | -4.604 | 0.001 |
+| ss_cold_high | before | 0.01 | 4.51 | 7.86 | 10.89 | 12.24 | 14.65 | 16.60 | 18.51 | -3.705 | 0.009 |
+| | after | 0.21 | 6.09 | 10.20 | 13.77 | 15.39 | 18.11 | 20.28 | 22.38 | -3.720 | 0.002 |
+
+The DC gain (dB, code 0, from the CTLE input to the summer input) and its spread over the eight codes (dB) are the bench's dc_gain_db and dc_spread_db. Every corner now meets the ctle_boost row, the worst being ss_bcs_hot at 17.64 dB, and each code adds boost at every corner. The smallest step is from code 3 to 4, 1.10 dB at ss_bcs_cold. The DC gain at the sign-off corners is within 0.02 dB of before. At the crossings it moved by up to 0.27 dB (ss_bcs_hot, up) and 0.21 dB (ff_wcs_cold, down), because 2/gm is now a smaller share of the emitter impedance. Every code boosts more than before. At the sign-off corners code 1 gained 1.4 dB and code 7 gained 3.7 to 4.0 dB. Return loss (rl bench, code 4) is 13.04, 11.09 and 11.40 dB at tt, ss_hot and ff_cold, against 13.02, 11.07 and 11.39 dB before. The op bench at ff_cold and ss_hot gives a largest npn13G2 Vce of 1.576 and 1.565 V and a largest sg13_lv voltage of 1.261 and 1.144 V, the figures of the results table, and its worst devices are outside the CTLE.
+
+### Threshold DAC
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| threshold_range, before (mV) | at least 155 | 185.8 | 194.4 | 173.3 | 189.5 | 181.6 | 171.6 | 196.7 | 167.0 | **void** (192.3) |
+| threshold_range, after (mV) | at least 155 | 185.71 | 194.34 | 173.19 | 189.4 | 181.5 | 171.5 | 196.6 | 166.9 | 192.3 |
+| threshold_step, before (mV) | at most 10 | 6.02 | 6.36 | 5.59 | 6.14 | 5.97 | 5.62 | 6.35 | 5.41 | **void** (6.27) |
+| threshold_step, after (mV) | at most 10 | 6.154 | 6.381 | 5.750 | 6.306 | 6.131 | 5.785 | 6.436 | 5.547 | 6.371 |
+| CPU time, before (s) | | 170 | 232 | 201 | | | | | | |
+| CPU time, after (s) | | 110 | 105 | 130 | | | | | | |
+
+The figures before are those of the project's results table and of the run on commit 31b81d4 above. The thdac bench now gives a figure at every corner, and every code of every run was confirmed by its two clocked decisions. The full scale agrees with the operating-point search to 0.1 mV. The largest step is 0.1 to 0.17 mV larger than before, because it now falls on the step from 15 to 16 (or -15 to -16), where 15 units switch off and their current has not quite died away when code 16 is read (see the failures note). The CPU time before was measured on the old deck, at tt through `signoff sim` and at ss_hot and ff_cold with the same deck run directly in ngspice. A second run at tt on the new deck took 127 s on a busier machine, with the same figures, and the crossed runs took 86 to 120 s each.

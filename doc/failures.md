@@ -39,7 +39,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - At the crossed corner ss_cold_high one operating point of the thdac search, between codes -5 and -4, failed with a time step too small, so the run had no figure. The bench now powers up once from zero (uic) and holds each code for a 5.5 ns slot of one transient. An integrator in the bench nulls the preamp output, and two clocked decisions 0.2 mV below and above the held zero confirm each code. The runaway state that a search from the previous code's operating point once found does not appear in a transient, which follows the circuit's own path.
 - With 3 ns slots the code switch that turns on bit 4 kicked the filtered DAC bias line by 17 mV, which recovered with a time constant near 0.7 ns, and code 16 read 1 mV low. With 5.5 ns slots the worst code at tt was within 0.5 mV.
 - A unit switched off keeps conducting while its floating emitter charges, and that current fades over tens of nanoseconds. Counting the magnitude down from 31 in the negative half put 0.5 mV on code -15, and counting up in both halves left 0.96 mV on code +0 just after code -31. The magnitude now counts up in both halves with six slots at code 0 between them, and every code at tt is within 0.1 mV of the operating-point search. The step from 15 to 16, where 15 units switch off, still reads 0.1 to 0.17 mV larger than that search, at every corner.
-- With the default truncation tolerance the transient stopped at clock edges after a NaN from the npn13G2 temperature limiter, on xnn, the last npn of the netlist, as in the taps bench. trtol=1 and reltol=1e-4 let it run at every corner. Gear integration failed earlier in the run.
+- With the default truncation tolerance the transient stopped at clock edges after a NaN from the npn13G2 temperature limiter, on xnn, the last npn of the netlist, as in the taps bench. trtol=1 and reltol=1e-4 let it run at every corner. Gear integration alone stopped sooner, at 33 ns.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
