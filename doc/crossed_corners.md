@@ -203,7 +203,7 @@ Three rows fail at a crossing and stay in the pending list: ctle_boost at ff_hot
 
 ## CTLE top code and the thdac bench in one power-up
 
-Two benches were remade here. The CTLE stage now has RL and every RE 1.25 times as large, with the rsil trim re-set (commit d7bc32b), and the thdac bench powers up once from zero and runs every code in one transient (commit b69def2, whose deck commit e897050 changed only in comments). The other blocks are as at commit 31b81d4. The sign-off corners come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the crossed corners from `tools/crossed_corners.py --signoff signoff --benches BENCH -j 1`, all on the schematic in ngspice 45.
+Two benches were remade here. The CTLE stage now has RL and every RE 1.25 times as large, with the rsil trim re-set (commit d7bc32b), and the thdac bench powers up once from zero and runs every code in one transient (commit b69def2; commit e897050 changed only comments and the form of one constant in the deck, and its run at tt gave the same figures). The other blocks are as at commit 31b81d4. The sign-off corners come from `signoff sim signoff/lestap.toml BENCH --corner CORNER`, the crossed corners from `tools/crossed_corners.py --signoff signoff --benches BENCH -j 1`, all on the schematic in ngspice 45.
 
 ### CTLE boost per code
 
