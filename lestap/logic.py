@@ -18,7 +18,7 @@ RESET_BENCH = Path("verif/reset_tb.sv")
 # phases, so the cases run at 5, the largest eye among codes whose window fits.
 BOOST = 5
 DATA_STATE = 9                  # the sequencer waits for data
-NO_SIGNAL, PERIOD = 1, 5        # status codes
+NO_SIGNAL, WIDE_WINDOW, PERIOD, NO_CURSOR, NO_POST_CURSOR = 1, 4, 5, 7, 11   # status codes
 RESIDUAL_MV = 2.5
 PULSE_POSITIONS = ["m1"] + [str(k) for k in range(9)]   # PULSE_H read-out, k = -1..8
 DAC_CODES = 31                  # threshold DAC magnitude
@@ -26,6 +26,12 @@ SAME_WEIGHT = 3                 # codes between start phases that still count as
 # Start phases for the 0.45 UI window: the upward scan from the reset code meets the window at
 # once (near) or after about 16 codes, the window having just passed the reset code (far)
 WINDOW_STARTS = {"near": 0, "far": 18}
+# Windows that fill the 31-code scan come from a raised training '1'. At boost 5 a 1.2 UI window
+# needs a '1' 4.5 times the data's, which puts the cursor beyond the threshold DAC, so the
+# 1.2 UI cases run at boost 3, whose flatter pulse needs 3.8 times.
+WIDE_BOOST = {1.0: BOOST, 1.2: 3}
+# A '1' wide enough for both data samples of a clock period needs a flat pulse: at boost 0 the
+# 2.2 UI of the '1' are one lobe, while at boost 5 they are a 1.4 UI lobe and echoes.
 TIMEOUT = 600                   # s, one simulator run
 WORD = 64
 
@@ -225,6 +231,17 @@ def cases(all_starts=False):
         for label, start in WINDOW_STARTS.items():
             result.append(Case(f"window_0.45ui_{ppm:+d}ppm_{label}", {**common, "window": 0.45, "ppm": ppm,
                                                                        "start": start}))
+    for window, boost in WIDE_BOOST.items():
+        for ppm in (0, 200, -200):
+            result.append(Case(f"window_{window:.1f}ui_{ppm:+d}ppm", {**common, "boost": boost, "window": window,
+                                                                    "ppm": ppm, "seed": 200 + ppm // 100},
+                               residuals=True))
+    result += [
+        Case("window_2.2ui", {**common, "boost": 0, "window": 2.2}, expect="fail_with_zero_taps", status=WIDE_WINDOW),
+        Case("cursor_beyond_dac", {**common, "window": 1.2}, expect="fail_with_zero_taps", status=NO_CURSOR),
+        Case("post_cursor_beyond_dac", {**common, "boost": 7, "vdc": 0.13}, expect="fail_with_zero_taps",
+             status=NO_POST_CURSOR),
+    ]
     result += [
         Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
         Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",

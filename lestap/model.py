@@ -1,13 +1,18 @@
 import argparse
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from lestap.logic import BOOST, DATA_STATE, BenchError, build, run_model
 
-BUILD = Path("build/model/runs")
+BUILD = Path("build/model")
 
 STRESS_BITS = 2_000_000
 BOOST_CODES = range(8)
+# A mean weight of 30.5 codes or more rounds to the end code: the tap then spent at least half
+# of the last 256 words at 31, where a saturated counter can't be told from one that fits.
+FULL_SCALE = 30.5
 
 
 def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
@@ -79,10 +84,27 @@ def boost_sweep(binary, parameters, codes=BOOST_CODES, start=0.0):
     return runs
 
 
+def full_scale(figures):
+    """True when a trained tap's mean weight sits at the end of the DAC."""
+    try:
+        return any(abs(figures[f"mean_weight_{tap}"]) >= FULL_SCALE for tap in "ab")
+    except KeyError as error:
+        raise BenchError(f"boost run printed no {error.args[0]}") from None
+
+
 def best_boost(runs):
-    trained = {code: figures["trained_eye_mv"] for code, figures in runs.items() if figures["trained"]}
+    """The trained code with the largest eye, passing over codes with a tap at full scale."""
+    trained = {}
+    for code, figures in runs.items():
+        if "trained" not in figures:
+            raise BenchError(f"boost {code} printed no trained flag")
+        if not figures["trained"] or full_scale(figures):
+            continue
+        if "trained_eye_mv" not in figures:
+            raise BenchError(f"boost {code} trained but printed no trained_eye_mv")
+        trained[code] = figures["trained_eye_mv"]
     if not trained:
-        raise BenchError("no boost code trains")
+        raise BenchError("no boost code trains with its taps inside the DAC")
     return max(trained, key=trained.get)
 
 
@@ -107,8 +129,12 @@ def main():
         print(f"no parameter file {arguments.parameters}")
         return 1
 
+    # Every run builds in a folder of its own, so that runs started together in one checkout
+    # don't compile over each other.
+    BUILD.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="run_", dir=BUILD))
     try:
-        binary = build(folder=BUILD)
+        binary = build(folder=folder)
         if arguments.run == "stress":
             figures, coefficients = stress(binary, arguments.parameters, arguments.reference_celsius)
             print("\n".join(coefficients) if coefficients else "no temperature or supply coefficient in the file")
@@ -125,7 +151,7 @@ def main():
                        arguments.first, arguments.bits, arguments.samples, arguments.wave)
             print(f"eye_height_mv = {eye * 1e3:.3f}")
         elif arguments.run == "trace":
-            columns = trace(binary, arguments.parameters, arguments.boost, BUILD / "trace.txt", arguments.start)
+            columns = trace(binary, arguments.parameters, arguments.boost, folder / "trace.txt", arguments.start)
             print(f"trace_words = {columns[0][-1]}")
             if arguments.plot:
                 plot_trace(columns, arguments.plot, f"Training on the model, boost {arguments.boost}, "
@@ -133,12 +159,18 @@ def main():
         else:
             runs = boost_sweep(binary, arguments.parameters, start=arguments.start)
             for code, figures in runs.items():
-                print(f"boost {code}: " + (f"trained eye {figures['trained_eye_mv']:.1f} mV" if figures["trained"]
-                                           else f"training failed, status {figures['status']:.0f}"))
+                if not figures["trained"]:
+                    print(f"boost {code}: training failed, status {figures['status']:.0f}")
+                    continue
+                print(f"boost {code}: trained eye {figures['trained_eye_mv']:.1f} mV, mean weights "
+                      f"{figures['mean_weight_a']:+.2f} and {figures['mean_weight_b']:+.2f}"
+                      + (", a tap at full scale" if full_scale(figures) else ""))
             print(f"best_boost = {best_boost(runs)}")
     except BenchError as error:
         print(f"model run failed: {error}")
         return 1
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
     return 0
 
 

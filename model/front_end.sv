@@ -189,10 +189,20 @@ module front_end import model_pkg::*; (
     falling = (i - peak) * step;
   endfunction
 
-  // '1' level that gives an isolated pulse the window asked for
+  // '1' level that gives an isolated pulse the window asked for, below the data's '1' for a
+  // narrower window and above it for a wider one
   function automatic real level_for_window(real window);
     real low = -1.0, high = 1.0, middle;
-    if (one_window(high) <= window) return high;
+    if (one_window(high) == window) return high;
+    if (one_window(high) < window) begin
+      low = 1.0;
+      high = 2.0;
+      while (one_window(high) <= window) begin
+        assert (high < 64.0) else $fatal(1, "no '1' level gives a window of %.2f UI", window);
+        low = high;
+        high = 2.0 * high;
+      end
+    end
     for (int i = 0; i < 40; i++) begin
       middle = 0.5 * (low + high);
       if (one_window(middle) > window) high = middle;

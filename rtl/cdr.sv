@@ -136,6 +136,50 @@ module cdr #(
       accumulator_next = -ONE + ACC_BITS'(1);
   end
 
+  // HELD RATE
+  // A word moves at most one code, so with votes the excess of a vote that runs with the
+  // integral is dropped, and the integral settles above the frequency offset (0.62 against
+  // 0.41 code a word at 200 ppm in pulse mode). When the votes stop, the integral is loaded
+  // with the codes moved over the last whole block of 256 words instead, so the edge holds.
+  logic [7:0] block_word;
+  logic signed [1:0] step_last;
+  logic signed [9:0] block_steps, block_sum;
+  logic signed [ACC_BITS-1:0] rate, block_rate;
+  logic votes_last;
+
+  assign block_sum  = block_steps + 10'(step_last);
+  assign block_rate = ACC_BITS'(block_sum) <<< (FRAC_BITS - 8);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      block_word  <= '0;
+      step_last   <= '0;
+      block_steps <= '0;
+      rate        <= '0;
+      votes_last  <= 1'b0;
+    end else if (clear) begin
+      block_word  <= '0;
+      step_last   <= '0;
+      block_steps <= '0;
+      rate        <= '0;
+      votes_last  <= 1'b0;
+    end else begin
+      block_word <= block_word + 8'd1;
+      step_last  <= loop_step;
+      votes_last <= votes_on;
+      if (block_word == 8'd255) begin
+        block_steps <= '0;
+        if (block_rate > LIMIT)
+          rate <= LIMIT;
+        else if (block_rate < -LIMIT)
+          rate <= -LIMIT;
+        else
+          rate <= block_rate;
+      end else
+        block_steps <= block_sum;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral    <= '0;
@@ -144,7 +188,7 @@ module cdr #(
       integral    <= '0;
       accumulator <= '0;
     end else begin
-      integral    <= integral_next;
+      integral    <= votes_last && !votes_on ? rate : integral_next;
       accumulator <= accumulator_next;
     end
   end

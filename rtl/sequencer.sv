@@ -18,6 +18,7 @@ module sequencer #(
   input  logic        sweep_timeout,
   input  logic        baseline_crossing,
   input  logic        cursor_crossing,
+  input  logic        post_crossing,   // position 1
   input  logic [3:0]  tap_crossing,    // positions 2..5
 
   output logic [3:0]  state,
@@ -77,6 +78,7 @@ module sequencer #(
   localparam logic [3:0] NO_TAP      = 4'd8;
   localparam logic [3:0] NO_DATA     = 4'd9;
   localparam logic [3:0] TIMEOUT     = 4'd10;
+  localparam logic [3:0] NO_POST_CURSOR = 4'd11;
 
   // TIMING IN WORDS
   localparam int SETTLE        = 4;    // a move reaches the registered words
@@ -87,11 +89,12 @@ module sequencer #(
   localparam int WINDOW_LOOK   = 8;
   localparam logic [7:0] CHOICE_WORDS = 8'd6;  // the registered tap choice settles
   localparam int CURSOR_CHECK  = 64;
-  localparam logic [4:0] FIRST_OFFSET = 5'd4;  // data after the edge while locking
-  localparam logic [4:0] LAST_OFFSET  = 5'd31;
+  localparam logic [4:0] FIRST_OFFSET = 5'd6;  // data after the edge while locking
+  localparam logic [4:0] LAST_OFFSET  = 5'd31; // past 32 codes the other slot reads the pulse
+  localparam logic [4:0] DATA_OFFSET  = 5'd16; // the data-mode spacing
 
   // WORD FEATURES
-  logic       any_one, quiet, busy;
+  logic       any_one, quiet, busy, double;
   logic [5:0] error_ones;
   logic [6:0] data_ones;
 
@@ -101,6 +104,7 @@ module sequencer #(
   assign any_one = data_word != '0;
   assign quiet   = error_ones <= 6'd4;    // summer below the signal level nearly everywhere
   assign busy    = data_ones >= 7'd16;    // PRBS, not pulses
+  assign double  = data_ones >= 7'd2;     // the cursor and the bit after it
 
   // SEQUENCE
   logic        start_last;
@@ -136,7 +140,7 @@ module sequencer #(
       step_timer    <= '0;
       count         <= '0;
       vote_sum      <= '0;
-      offset        <= 5'd16;
+      offset        <= DATA_OFFSET;
     end else begin
       start_last    <= start;
       if (timer != 16'hFFFF)
@@ -145,7 +149,7 @@ module sequencer #(
       if (override) begin
         if (state != MISSION)
           enter(MISSION);
-        offset <= 5'd16;
+        offset <= DATA_OFFSET;
       end else if (start && !start_last) begin
         status  <= OK;
         trained <= 1'b0;
@@ -192,6 +196,8 @@ module sequencer #(
 
           // MEASURE THE '1' WINDOW
           // The data sample steps later against the locked edge until the cursor reads '0'.
+          // A window that fills the scan is common at high boost, as an equalized pulse is
+          // about 1 UI wide at zero, so the sample then goes to the data-mode spacing.
           WINDOW: begin
             if (!spacing_reached) begin
               step_timer <= '0;
@@ -204,9 +210,10 @@ module sequencer #(
                 step_timer <= '0;
                 count      <= '0;
                 if (count >= 9'(WINDOW_LOOK - 2)) begin
-                  if (offset == LAST_OFFSET)
-                    fail(WIDE_WINDOW);
-                  else
+                  if (offset == LAST_OFFSET) begin
+                    offset <= DATA_OFFSET;
+                    enter(PLACE);
+                  end else
                     offset <= offset + 5'd1;
                 end else if (offset == FIRST_OFFSET)
                   fail(NO_WINDOW);
@@ -221,11 +228,23 @@ module sequencer #(
           end
 
           // HALF THE WINDOW AFTER THE EDGE
+          // Both data samples of a clock period reading '1' leave no cursor to find.
           PLACE: begin
-            step_timer <= spacing_reached ? step_timer + 8'd1 : '0;
-            if (step_timer == 8'(2 * SETTLE))
-              enter(CURSOR);
-            else if (timer == 16'(STEP_WORDS))
+            if (!spacing_reached) begin
+              step_timer <= '0;
+              count      <= '0;
+            end else begin
+              step_timer <= step_timer + 8'd1;
+              if (step_timer >= 8'(SETTLE))
+                count <= count + 9'(double);
+              if (step_timer == 8'(SETTLE + WINDOW_LOOK)) begin
+                if (count >= 9'(WINDOW_LOOK - 2))
+                  fail(WIDE_WINDOW);
+                else
+                  enter(CURSOR);
+              end
+            end
+            if (timer == 16'(STEP_WORDS))
               fail(TIMEOUT);
           end
 
@@ -267,6 +286,8 @@ module sequencer #(
                 fail(NO_BASELINE);
               else if (!cursor_crossing)
                 fail(NO_CURSOR);
+              else if (!post_crossing)
+                fail(NO_POST_CURSOR);
               else if (tap_crossing != 4'hF)
                 fail(NO_TAP);
               else
@@ -278,7 +299,7 @@ module sequencer #(
           DATA: begin
             count <= busy ? count + 9'd1 : '0;
             if (count == 9'd4) begin
-              offset <= 5'd16;
+              offset <= DATA_OFFSET;
               enter(SPACING);
             end else if (timer == 16'(DATA_WORDS))
               fail(NO_DATA);
@@ -312,7 +333,8 @@ module sequencer #(
   assign pulse_mode = state == LOCK || state == WINDOW || state == PLACE || state == CURSOR ||
                       state == SWEEP || state == CHOOSE || state == DATA || state == FAILED;
 
-  assign votes_on   = pulse_mode || state == TRAIN || state == MISSION;
+  // While the data sample scans, the integral alone holds the edge.
+  assign votes_on   = (pulse_mode && state != WINDOW && state != PLACE) || state == TRAIN || state == MISSION;
   assign both_edges = state == MISSION;
   assign pulse_votes = pulse_mode;
   assign fill_early  = state == LOCK || state == CURSOR || state == SWEEP || state == CHOOSE || state == DATA;
@@ -328,7 +350,7 @@ module sequencer #(
   assign restart      = start && !start_last && !override;
   assign lms_clear    = restart || state == FAILED;
   assign lms_load     = state == CHOOSE && step_timer == CHOICE_WORDS &&
-                        baseline_crossing && cursor_crossing && tap_crossing == 4'hF;
+                        baseline_crossing && cursor_crossing && post_crossing && tap_crossing == 4'hF;
   assign lms_training = state == TRAIN;
   assign lms_mission  = state == MISSION;
   assign mean_enable  = state == TRAIN;
