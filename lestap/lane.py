@@ -369,15 +369,22 @@ def corner_parameters(bench):
 
 def train(binary, parameters):
     """The logic trained on the model at every boost code, far end at the lane's phase;
-    returns the boost code with the largest trained eye, and that run's figures."""
+    returns the boost code with the largest trained eye and its taps inside the DAC, and
+    that run's figures."""
+    from lestap.model import full_scale
+
     runs = boost_sweep(binary, parameters, start=MODEL_START)
     for boost, figures in runs.items():
         if figures["trained"]:
             print(f"model boost {boost}: trained eye {figures['trained_eye_mv']:.1f} mV, "
-                  f"h1 {figures['pulse_h1_mv']:.1f} mV")
+                  f"h1 {figures['pulse_h1_mv']:.1f} mV, mean weights {figures['mean_weight_a']:+.2f} "
+                  f"and {figures['mean_weight_b']:+.2f}" + (", a tap at full scale" if full_scale(figures) else ""))
         else:
             print(f"model boost {boost}: training ended in status {figures['status']:.0f}")
+    for boost, figures in runs.items():
+        print(f"boost_status_{boost} = {figures['status']:.0f}")
     boost = best_boost(runs)
+    print(f"boost_chosen = {boost}")
     return boost, runs[boost]
 
 

@@ -89,6 +89,9 @@ module sequencer #(
   localparam int WINDOW_LOOK   = 8;
   localparam logic [7:0] CHOICE_WORDS = 8'd6;  // the registered tap choice settles
   localparam int CURSOR_CHECK  = 64;
+  // With a '1' window of a UI or more every edge sample after the crossing votes late, so only
+  // the first FIRST_OFFSET codes before the lock point vote early. Six codes hold the overshoot
+  // of a lock at -200 ppm, where four let it slip a UI, and leave windows from 7 codes up.
   localparam logic [4:0] FIRST_OFFSET = 5'd6;  // data after the edge while locking
   localparam logic [4:0] LAST_OFFSET  = 5'd31; // past 32 codes the other slot reads the pulse
   localparam logic [4:0] DATA_OFFSET  = 5'd16; // the data-mode spacing

@@ -146,6 +146,18 @@ def test_every_case_counts():
     assert {"vdc_120mv", "vdc_180mv", "window_0.45ui", "override_mission", "no_signal", "wrong_period"} <= set(names)
 
 
+def test_wide_windows_train_at_every_offset_and_the_widest_fails():
+    cases = {case.name: case for case in logic.cases()}
+    for window in ("1.0", "1.2"):
+        for ppm in ("+0", "+200", "-200"):
+            case = cases[f"window_{window}ui_{ppm}ppm"]
+            assert case.expect == "train" and case.residuals
+            assert case.arguments["ppm"] == int(ppm) and case.arguments["window"] == float(window)
+    assert cases["window_2.2ui"].status == logic.WIDE_WINDOW
+    assert cases["cursor_beyond_dac"].status == logic.NO_CURSOR
+    assert cases["post_cursor_beyond_dac"].status == logic.NO_POST_CURSOR
+
+
 @pytest.mark.parametrize("text", ["", "reset_unknown = x\n", "reset_unknown = 1\nreset_unknown = 0\n"])
 def test_reset_count_must_be_one_number(text):
     with pytest.raises(BenchError):
