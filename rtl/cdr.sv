@@ -140,35 +140,39 @@ module cdr #(
   // A word moves at most one code, so with votes the excess of a vote that runs with the
   // integral is dropped, and the integral settles above the frequency offset (0.62 against
   // 0.41 code a word at 200 ppm in pulse mode). When the votes stop, the integral is loaded
-  // with the codes moved over the last whole block of 256 words instead, so the edge holds.
+  // with the codes moved over the last two whole blocks of 256 words instead, so the edge
+  // holds. Two blocks halve the error that the limit cycle leaves at the ends of the count.
   logic [7:0] block_word;
   logic signed [1:0] step_last;
-  logic signed [9:0] block_steps, block_sum;
+  logic signed [9:0] block_steps, block_sum, block_before;
   logic signed [ACC_BITS-1:0] rate, block_rate;
   logic votes_last;
 
   assign block_sum  = block_steps + 10'(step_last);
-  assign block_rate = ACC_BITS'(block_sum) <<< (FRAC_BITS - 8);
+  assign block_rate = (ACC_BITS'(block_before) + ACC_BITS'(block_sum)) <<< (FRAC_BITS - 9);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      block_word  <= '0;
-      step_last   <= '0;
-      block_steps <= '0;
-      rate        <= '0;
-      votes_last  <= 1'b0;
+      block_word   <= '0;
+      step_last    <= '0;
+      block_steps  <= '0;
+      block_before <= '0;
+      rate         <= '0;
+      votes_last   <= 1'b0;
     end else if (clear) begin
-      block_word  <= '0;
-      step_last   <= '0;
-      block_steps <= '0;
-      rate        <= '0;
-      votes_last  <= 1'b0;
+      block_word   <= '0;
+      step_last    <= '0;
+      block_steps  <= '0;
+      block_before <= '0;
+      rate         <= '0;
+      votes_last   <= 1'b0;
     end else begin
       block_word <= block_word + 8'd1;
       step_last  <= loop_step;
       votes_last <= votes_on;
       if (block_word == 8'd255) begin
-        block_steps <= '0;
+        block_steps  <= '0;
+        block_before <= block_sum;
         if (block_rate > LIMIT)
           rate <= LIMIT;
         else if (block_rate < -LIMIT)
