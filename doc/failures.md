@@ -80,6 +80,10 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Reading each pulse level as the first code under 50 % gave one code (5 to 6 mV) of resolution, too coarse for echoes of 2 to 4 mV. Levels are the sum of the counts over the sweep, at 1/32 code.
 - Pulse-mode lock at -200 ppm failed from 20 of 64 start phases on the model. After an early overshoot the data sample lost the cursor, the votes stopped, and the integral path, wound the wrong way, carried the phase off. Voting from the edge samples instead was wrong, because with a 0.85 UI window the edge sample after the cursor sits on the falling side. A pulse word's vote now counts twice, a word that has lost the cursor votes early, and the integral holds up to 3/4 code a word.
 - The window scan stopped at 28 codes, narrower than the 0.90 UI window at boost 6. It goes to 31 codes.
+- A '1' window that filled the 31-code scan ended training in status 4. An equalized pulse is about a UI wide at zero, so on the lane's parameters this refused boost 3 to 7 at tt and ss_hot and the lane ran at boost 2. Widening the scan is no cure, since past 32 codes the other half-rate slot reads the pulse. A full scan now places the data sample at 16 codes and training goes on; status 4 is left for a '1' that both data samples of a clock period read.
+- With no votes during the window scan, the integral alone moved the edge 10 to 13 codes in the first 50 to 80 words at +-200 ppm on the model. In pulse mode a word moves at most one code and the excess of a vote that runs with the integral is dropped, so the integral settles well above the offset (0.62 against 0.41 code a word). The integral is now loaded with the codes moved over the last two 256-word blocks when the votes stop.
+- Still open: the held edge keeps the limit cycle's excursion at the instant the votes stop (about +-2.5 codes), so the threshold sweep's sampling instant spreads over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` chose another tap order or k = 4 for tap B (all trained). Holding the edge at the mean of its limit cycle would remove it.
+- With a '1' window of a UI or more, LOCK at -200 ppm slipped a UI at a time and ended in status 3 from 7 of 16 start phases, because every edge sample inside the '1' votes late and only the 4 codes before the lock point voted early, less than the loop's overshoot. The data sample locks 6 codes after the edge now.
 
 ## Model
 - Changing the frequency offset moved every symbol by its index times the change of UI, so the stress run's sweep drove the wrong phase. The first stress runs still read 0 or 71 errors, because the figure came from the logic's PRBS checker, which restarts its count at each new lock. The far end now keeps its phase across a change of offset, and the stress figure is the model's own count of decisions against the symbols sent (7,792 errors before the fix).
@@ -87,6 +91,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The waveform output stepped the taps at the wrong time; a known-answer test caught it.
 - Filter corners above a quarter of the sample rate ring near Nyquist under the bilinear transform. The model stops with an error on such a corner.
 - The first latency measurement counted the limit cycle's own runs of moves. It uses the mean code path over 64 phase steps.
+- Two model runs started together in one checkout built into the same folder and broke each other (compiler killed, segfault). Each run builds in a temporary folder of its own under `build/model`, removed afterwards.
+- The model's '1' window counts every stretch of the isolated pulse above zero. At boost 5 a '1' raised for 2.2 UI gave a 1.4 UI lobe and echoes, not a wide lobe, so the wide-window case runs at boost 0, where the 2.2 UI are one lobe (the model prints the rising and falling crossings around the peak).
 - The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
 - The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
 

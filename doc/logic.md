@@ -23,13 +23,16 @@ Every flip-flop has an asynchronous reset. `rst_n` is asserted asynchronously an
 
 The phase detector looks at each transition between `data_word[i]` and `data_word[i+1]` and at `edge_word[i]` between them. An edge sample equal to the new bit means the clock is late, and the code moves down. Early and late counts are compared in each 32-bit half-word, so a word gives two votes of -1, 0 or +1. In pulse mode and in LMS training only rising transitions vote. In mission mode both do.
 
-The training pulse gives one rising transition a word, so in pulse mode (LOCK to DATA, and FAILED) the word's vote counts twice, which keeps the loop gain of data mode. In LOCK, CURSOR, SWEEP, CHOOSE and DATA the data sample sits inside the '1', just after the locked edge or in the middle of the window, so a word whose data holds no rising transition is taken as early and votes +2. Without that vote, a loop that overshoots early at -200 ppm loses the cursor while its integral keeps running the wrong way. Note that the one word in 65 that carries no pulse also votes early, which moves the lock point by a small fraction of a code. In WINDOW and PLACE the data sample leaves the '1' on purpose, and such words do not vote.
+The training pulse gives one rising transition a word, so in pulse mode (LOCK to DATA, and FAILED) the word's vote counts twice, which keeps the loop gain of data mode. In LOCK, CURSOR, SWEEP, CHOOSE and DATA the data sample sits inside the '1', just after the locked edge or in the middle of the window, so a word whose data holds no rising transition is taken as early and votes +2. Without that vote, a loop that overshoots early at -200 ppm loses the cursor while its integral keeps running the wrong way. Note that the one word in 65 that carries no pulse also votes early, which moves the lock point by a small fraction of a code.
+
+In WINDOW and PLACE the data sample scans, and no word votes. Edge votes taken there would pair samples that data mode never pairs, and the edge retiming is only designed for the 16-code spacing. The edge is then held by the loop's integral path alone, and the accumulator keeps stepping with it. The integral itself is not the frequency offset in pulse mode, because a word moves at most one code and the excess of a vote that runs the same way as the integral is dropped: at 200 ppm the integral settles near 0.62 code a word against the 0.41 of the offset, and held alone it moved the edge 10 to 13 codes in the first 50 to 80 words of WINDOW on the model. So when the votes stop, the integral is loaded with the codes moved over the last two whole blocks of 256 words (times 2, in 1/1024 code a word), held to the integral limit. The loop's blocks start with LOCK, so the later block is the one that passed the lock check. The same load happens when SPACING stops the votes. The count still carries the limit cycle's excursion at its two ends, and the held edge carries the excursion at the instant the votes stop, so a window measured against it can be off by a few codes (see the model note for the spread across start phases).
 
 | Loop quantity | Value |
 |---|---|
 | Proportional step | 1/2 code a half-word vote |
 | Integral step | 1/256 code a word for each vote |
 | Integral limit | 3/4 code a word (366 ppm), above the 0.41 code a word of 200 ppm |
+| Held rate | codes moved over the last two 256-word blocks, loaded into the integral when the votes stop |
 | Accumulator | 10 fractional bits, at most one code step a word, excess dropped |
 | Loop latency | 2 words |
 
@@ -48,12 +51,12 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 0 | IDLE | after reset, loop stopped, taps zero | 1 on start | none |
 | 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
 | 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
-| 3 | LOCK | rising-edge votes, data sample 4 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
-| 4 | WINDOW | data steps one code later against the locked edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge | NO_WINDOW if the first step fails, WIDE_WINDOW when the '1' is still read 31 codes after the edge, TIMEOUT after 1024 words |
-| 5 | PLACE | data moves back to half the window | 6, 8 words after arriving | TIMEOUT after 1024 words |
+| 3 | LOCK | rising-edge votes, data sample 6 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
+| 4 | WINDOW | no votes, data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge, or 16 codes after it when the '1' is still read at 31 codes | NO_WINDOW if the first step fails, TIMEOUT after 1024 words |
+| 5 | PLACE | no votes, data moves to its place, then 4 words to settle and 8 to look | 6, 12 words after arriving | WIDE_WINDOW when 6 of the 8 words hold two '1's or more, TIMEOUT after 1024 words |
 | 6 | CURSOR | the first word with exactly one '1' gives the cursor, the next 64 words are checked against a 65-UI period | 7 with at most 2 words off | PERIOD with more, or with no single '1' in 256 words |
 | 7 | SWEEP | threshold -31 to +31, pulse levels | 8 | TIMEOUT if one code takes 160 words, PERIOD if the cursor is lost |
-| 8 | CHOOSE | waits 6 words for the registered choice, checks the levels, loads taps and threshold | 9 | NO_BASELINE, NO_CURSOR, NO_TAP_LEVEL |
+| 8 | CHOOSE | waits 6 words for the registered choice, checks the levels, loads taps and threshold | 9 | NO_BASELINE, NO_CURSOR, NO_POST_CURSOR, NO_TAP |
 | 9 | DATA | pulse-mode loop keeps running, waits for data | 10 after 4 words in a row with 16 or more ones | NO_DATA after 65535 words |
 | 10 | SPACING | votes stopped (the integral keeps the frequency), edge moved to data + 16 | 11, 4 words after arriving | TIMEOUT after 1024 words |
 | 11 | TRAIN | LMS with training mu, rising-edge votes | 12 after 4096 words, trained set | none |
@@ -66,18 +69,22 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | NO_SIGNAL | the summer never rested below the signal threshold |
 | 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
 | 3 | NO_LOCK | the rising-edge loop did not settle |
-| 4 | WIDE_WINDOW | the '1' window reached 31 codes |
+| 4 | WIDE_WINDOW | with the data sample placed, both data samples of a clock period read the '1' (the bit after the cursor too), so no cursor can be found |
 | 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep |
 | 6 | NO_BASELINE | the baseline position has no 50 % crossing inside the threshold DAC |
-| 7 | NO_CURSOR | the cursor has no 50 % crossing |
-| 8 | NO_TAP_LEVEL | a position from 2 to 5 has no 50 % crossing |
+| 7 | NO_CURSOR | the cursor has no 50 % crossing inside the threshold DAC |
+| 8 | NO_TAP | a position from 2 to 5 has no 50 % crossing inside the threshold DAC |
 | 9 | NO_DATA | no PRBS arrived after training |
 | 10 | TIMEOUT | a state ran out of time |
+| 11 | NO_POST_CURSOR | position 1 has no 50 % crossing inside the threshold DAC |
 
 Notes on the sequence:
 - The signal detector relies on the training pattern's baseline. Between pulses the summer rests at -V_DC, well under -4 codes (-20 mV), while an idle line leaves it near zero.
-- The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 4 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
-- The window is measured against the locked edge. Votes stop when the data sample leaves the '1', for a few words at the end of the measurement and in PLACE, and the integral holds the phase meanwhile.
+- The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 6 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
+- The lock offset is a compromise. When the '1' window is a UI or more, every edge sample inside the '1' votes late, and only the FIRST_OFFSET codes before the lock point vote early. With 4 codes a lock at -200 ppm overshot that range and slipped a UI at a time (status 3 from 7 of 16 start phases with 1.0 and 1.2 UI windows on the model); 6 codes locked from all 16. A narrow window needs the offset well inside it: the 0.29 UI (9.3-code) window of boost 2 on the nominal model parameters no longer locks (status 3, where the 4-code offset locked and ended later in status 5), while the 0.45 UI window cases lock at +-200 ppm from every start phase tried.
+- The window is measured against the locked edge, held by the loaded integral. The scan stops at 31 codes, because past 32 codes the data sample of the other half-rate slot reads the pulse, and every step then reads '1'.
+- A pulse equalized to a clean eye is close to a UI wide at zero, so a window that fills the scan is normal at the higher boost codes. The data sample then goes to 16 codes after the edge, the data-mode spacing, and training goes on. Only when the bit after the cursor reads '1' there too (a '1' longer than 1.5 UI) does training end in WIDE_WINDOW.
+- Statuses 6, 7, 8 and 11 name a pulse level that the threshold DAC can't reach (beyond ±31 codes), at the baseline, the cursor, a tap position or position 1. Position 1 is untapped, but its level enters the starting threshold.
 - Taps and threshold start from the pulse response in CHOOSE and are applied from then on. The 16-code spacing is restored only once data has arrived, so the pulse-mode loop holds the phase while it waits.
 - A rising edge of start clears the status, the trained flag, the taps, the pulse levels and the means. A failure clears only the taps and the threshold, so the pulse levels can still be read.
 
@@ -146,22 +153,22 @@ A bench may shorten the two waits. The rest of the timing is fixed in the sequen
 
 ## Timing
 
-Words spent in each state in the directed run at 0 ppm below, with PRBS sent 40 words after the logic reached DATA:
+Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on the RTL of 83b6fb1, whose held rate counted one block; the two-block count of 5093087 was not run here), with PRBS sent 40 words after the logic reached DATA:
 
 | State | Words |
 |---|---|
-| SIGNAL | 29 |
-| SCAN | 1 (16 in the run that starts half a UI from the pulse) |
+| SIGNAL | 27 |
+| SCAN | 1 |
 | LOCK | 768 |
-| WINDOW | 158 |
-| PLACE | 17 |
+| WINDOW | 167 |
+| PLACE | 22 |
 | CURSOR | 65 |
 | SWEEP | 4411 |
 | CHOOSE | 7 |
 | DATA | 46 |
 | SPACING | 14 |
 | TRAIN | 4096 |
-| start to MISSION | 9612 (615,168 UI) |
+| start to MISSION | 9624 (615,936 UI) |
 
 ## Checks
 
@@ -176,11 +183,11 @@ Words spent in each state in the directed run at 0 ppm below, with PRBS sent 40 
 
 The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
 
-`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes:
+`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of 83b6fb1; the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
 
 | Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | '1' lost, data placed | PRBS |
 |---|---|---|---|---|---|
-| `+words=14000` | MISSION at word 9612 | k = 3 -7.75, k = 2 -7.75 | 9.88 | 14 codes after the edge, 7 | locked, 0 errors |
+| `+words=14000` | MISSION at word 9624 | k = 2 -7.75, k = 3 -7.75 | 9.81 | 17 codes after the edge, 8 | locked, 0 errors |
 | `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9625 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14, 7 | locked, 0 errors |
 | `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9625 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14, 7 | locked, 0 errors |
 | `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9624 | k = 3 -7.81, k = 2 -7.75 | 9.88 | 14, 7 | locked, 0 errors |
@@ -189,4 +196,4 @@ The reset test holds every input at zero, asserts `rst_n` for three clocks, and 
 | `+gain=2.8 +words=6000 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5461 | zero | zero | 14, 7 | none sent |
 | `+gain=0 +words=17000 +seed=5` (no signal) | FAILED, NO_SIGNAL at word 16385 | zero | zero | none | none sent |
 
-The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.
+The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the first row the '1' was first lost 17 codes after the edge, against the pulse's 14.4 codes of '1' (0.45 UI), and the edge code moved one code during the scan while it was held without votes. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.

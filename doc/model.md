@@ -89,7 +89,7 @@ On these parameters V_DC is 99.2 mV at the summer (the lane bench measured 170.2
 
 `signoff sim signoff/lestap.toml logic --corner tt` builds the model into `build/model/logic`, runs every case below one after another on one core, runs the reset test in Icarus and prints `name = number` figures. The row `logic` counts failed cases, `logic_cases` counts cases and `logic_reset` takes `reset_unknown` from the Icarus reset test (`verif/reset_tb.sv` on `rtl/*.sv`). A failed build, a run that crashes or prints a garbled or missing figure, or a reset test without its count exits non-zero. Each case is one run of the binary with its own conditions, and each failed case prints a line naming the case and the reason.
 
-Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker, and count zero errors over the next 128,000 bits both in the checker and in the model's own comparison. Its pulse read-out (PULSE_H at k = -1 to 8) must lie within half a threshold step of the model's own h[k] at the mean sampling instant of the threshold sweep. A position whose level lies beyond the threshold DAC must read no crossing, and one within half a code of the DAC's end may read either.
+Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages, unless the table gives another code. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker, and count zero errors over the next 128,000 bits both in the checker and in the model's own comparison. Its pulse read-out (PULSE_H at k = -1 to 8) must lie within half a threshold step of the model's own h[k] at the mean sampling instant of the threshold sweep. A position whose level lies beyond the threshold DAC must read no crossing, and one within half a code of the DAC's end may read either.
 
 | Case | Conditions | Passes when |
 |---|---|---|
@@ -100,6 +100,11 @@ Every case writes TAP_RATIO from the parameters (111 for the nominal file) and B
 | vdc_200mv | V_DC = 200 mV, beyond the threshold DAC's 185.8 mV | as vdc_180mv |
 | window_0.45ui | the training '1' lowered until the isolated pulse's '1' window is 0.45 UI (0.46 UI on the model's 1 ps grid) | trained |
 | window_0.45ui_P_near, \_far | the same at +200 and -200 ppm, the window just above the reset code (near) or just below it, so the upward scan travels about 16 codes (far) | trained |
+| window_1.0ui_P | P = 0, +200, -200 ppm, the training '1' raised to 1.83 times the data's until the '1' window is 1.0 UI (1.01 UI on the 1 ps grid), so it fills the window scan | trained, both residuals within +-2.5 mV |
+| window_1.2ui_P | the same with a 1.2 UI window at boost 3 ('1' raised 3.77 times); at boost 5 a 1.2 UI window needs 4.5 times, which puts the cursor beyond the threshold DAC | trained, both residuals within +-2.5 mV |
+| window_2.2ui | boost 0, the '1' raised until one lobe of 2.2 UI is above zero | status 4 (wide window), taps zero |
+| cursor_beyond_dac | a 1.2 UI window at boost 5 | status 7 (no cursor), taps zero |
+| post_cursor_beyond_dac | boost 7, V_DC = 130 mV, which puts position 1 near -208 mV | status 11 (no post-cursor), taps zero |
 | override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
 | no_signal | no signal | status 1 (no signal), taps zero |
 | wrong_period | pulse every 64 UI | status 5 (period), taps zero |
@@ -110,44 +115,43 @@ The bench also prints the model's loop latency, the limit cycle, the UI simulate
 
 ## Results
 
-All figures below are from the model on the nominal parameters, with the final RTL of this change (pulse-mode votes counted twice, early votes for a word that lost the cursor, integral limit of 3/4 code a word, window scan to 31 codes).
+All figures below are from the model on the nominal parameters. The RTL is that of commit 83b6fb1 for the logic bench runs (window scan to 31 codes with the sample placed at 16 codes when the '1' fills it, no votes in WINDOW and PLACE with the edge held by the codes moved over one 256-word block, lock 6 codes after the edge, status 11 for position 1 beyond the threshold DAC) and of commit 5093087 for the boost sweeps (the same, with the held rate counted over two blocks).
 
-`signoff sim signoff/lestap.toml logic --corner tt`, the bench as CI runs it (8 start phases at each offset):
+`signoff sim signoff/lestap.toml logic --corner tt`, the bench as CI runs it (8 start phases at each offset), on 83b6fb1:
 
 | Figure | Value |
 |---|---|
-| cases | 36 |
+| cases | 45 |
 | failed cases | 1 |
 | reset_unknown (Icarus) | 0 |
-| UI simulated | 29.1 million |
-| model speed | 2.16 million UI a second |
+| UI simulated | 34.0 million |
+| model speed | 0.58 million UI a second, on a machine shared with three other simulation jobs |
 | loop latency, model included | 4 words (2 of them the model's) |
 | limit cycle at 0 ppm | +-2.5 codes |
-| residuals, prbs_0ppm | -0.09 and -0.58 mV |
-| residuals, override_mission | -0.10 and -0.66 mV |
-| bench time after the build | 14.4 s |
+| residuals, prbs_0ppm | -0.50 and -0.60 mV |
+| residuals, override_mission | -0.17 and -0.85 mV |
+| bench time after the build | 63.3 s (2 min 39 s with the build) |
 
-The failed case is vdc_180mv, which trains (taps -13 and -10, no errors). The nominal threshold DAC reaches 185.8 mV, so the baseline at -180 mV has a 50 % crossing. The case was written for the specification's 155 mV DAC range, and it stays in as a listed miss. vdc_200mv, beyond the DAC, ends in a status code with both taps zero.
+The failed case is start_48_+200ppm, which trained with no errors and residuals of -0.09 and -0.40 mV but chose k = 4 for tap B where the rest of its group chose k = 3. The read-out gave h3 = 3.47 and h4 = 3.56 mV there, a tie within the read-out's noise at 32 looks a position. It stays in as a listed miss. The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residuals within 2.5 mV, and window_2.2ui, cursor_beyond_dac and post_cursor_beyond_dac ended in statuses 4, 7 and 11 with both taps zero. vdc_180mv, a listed miss before, now ends in status 11: position 1 sits near -230 mV there, beyond the DAC, although the baseline at -180 mV is within it.
 
-`make logic-all`, every start phase at each offset, same RTL: 204 cases, 2 failed, 156 million UI in 4 min 21 s on a machine shared with a sign-off run. Every start phase at +200 and -200 ppm trained with the same tap positions and weights within 3 codes. At 0 ppm start phase 11 chose k = 4 in place of k = 3 for tap B, because h3 and h4 differ by about 0.3 threshold code there, close to the read-out's noise at 32 looks a position. vdc_180mv failed as above. Before the pulse-mode votes were changed, 20 of the 64 start phases at -200 ppm ended in status 3 (no lock), because the data sample lost the cursor after an early overshoot and the integral path, wound the wrong way, carried the phase off.
+`make logic-all`, every start phase at each offset, on 83b6fb1: 213 cases, 15 failed, 160 million UI in 4 min 23 s. Every case trained and the residuals passed; all 15 misses are the group check. In 8 of them taps A and B swapped positions (A at k = 3, B at k = 2), and in 7 tap B took k = 4 in place of k = 3. On the RTL before this change the same run had one such miss. The held edge carries the limit cycle's excursion at the instant the votes stop (about +-2.5 codes) into the window measurement, so the threshold sweep's sampling instant now spreads over about 6 codes across start phases at 0 ppm (from -0.108 to +0.080 UI of the pulse's peak, 16 start phases) where the RTL before this change held it within 1 code, and h2, h3 and h4 are close enough on the nominal pulse that the order of their sizes follows the instant. Counting the held rate over two blocks (5093087) narrowed the spread at +-200 ppm from 5 to 3 codes, and left it at 0 ppm. Holding the edge at the mean of its limit cycle is not built.
 
 ## Boost code
 
-`make model-boost` trains at each boost code on both stages (start phase 0, 0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits (commit 527477f, the same RTL):
+`python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`.
 
-| Boost | '1' window of the training pulse | Result |
-|---|---|---|
-| 0, 1 | none, the pulse never crosses zero | status 2 (no window) |
-| 2 | 0.29 UI | status 5 (period) |
-| 3 | 0.61 UI | 97.5 mV |
-| 4 | 0.75 UI | 113.3 mV |
-| 5 | 0.85 UI | 117.6 mV |
-| 6 | 0.90 UI | 121.1 mV |
-| 7 | 0.94 UI | status 4 (wide window) |
+Runs on the RTL of 5093087, the codes of each start phase in one run of `boost_sweep` (the figure with a tap's mean weights in codes):
 
-These runs were made with the earlier RTL, whose window scan stopped at 28 codes. The bench's cases run at code 5, the largest eye among the codes whose '1' window fits the scan from every start phase. A window of 31 codes or more still ends in status 4 (wide window), so on the transistor parameters the lane and model benches choose among the codes that train, and at tt and ss_hot those are codes 0 to 3 and 0 to 2 (see the datasheet).
+| Parameters | Start | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | -28.8 | status 2 | status 2 | status 3 | 96.0 | 111.8 | 115.7 | 118.9 | 120.6 | 7 |
+| lane, tt | -28.8 | status 2 | 58.4 | 104.8 | 145.6 | 161.2 | 170.9 | 186.4 | 193.2 (+26.0, +3.0) | 7 |
+| lane, ss_hot | -28.8 | status 2 | 60.5 | 99.1 | 141.2 | 168.8 | 182.6 | 194.8 | 200.0 (+24.5, +4.8) | 7 |
+| lane, ff_cold | -28.8 | status 2 | 51.9 | 95.6 | 125.9 | 139.2 | 147.4 | 157.4 | 161.9 (+18.1, -6.9) | 7 |
 
-The window check binds the boost choice on the transistor parameters. In `signoff sim signoff/lestap.toml lane` runs on the code of 7006f6e (model, on parameters from the schematic), boost 3 ended in status 4 at tt and ss_hot from the lane's own start phase, so the lane ran at boost 2 with a 97.4 mV eye at tt, where the CI run of 95d8228 had trained boost 3 and measured 140.3 mV. The model bench's sweep at tt, from start phase 0, trained boost 3 (144.8 mV). At -20 C a 0.1 % change of the CTLE gain moved boost 3 between status 0 and status 4, so that stress run trained only after it was moved to the corner's own temperature. A '1' window that fills the 31-code scan should place the data sample at the scan's middle rather than end the training; that change, with a boost choice that refuses a saturated tap, is not made yet and is listed in the pending list.
+Eyes are in mV. Start -28.8 codes is the lane's own start phase (`MODEL_START`). From start phases 0, 16, 32 and 48 the picture is the same: boost 7 is chosen at every corner with eyes of 186.9 to 189.8 mV at tt, 195.4 to 203.2 mV at ss_hot and 156.4 to 160.8 mV at ff_cold, no code ends in status 4, and the only other failure is boost 1 at ss_hot from start 32 (status 5, a 0.41 UI window). The '1' window of the training pulse is 1.07 to 1.23 UI at codes 4 to 7 at tt, 1.09 to 1.29 UI at ss_hot and 1.02 to 1.16 UI at ff_cold, so all of these codes fill the window scan. Boost 0 never crosses zero (status 2) anywhere. On the nominal file boost 2 (a 0.29 UI window) ends in status 3 with the 6-code lock offset, where it locked with 4 codes and ended in status 5.
+
+The same files and start phase on the RTL of af98ad5 (the same model) trained boosts 1 and 2 at tt and ss_hot and 1 to 3 at ff_cold, and every code above ended in status 4, so the choice was boost 2 at 105.5 mV at tt and 100.4 mV at ss_hot, and boost 3 at 125.5 mV at ff_cold. The parameter files are those of the lane bench at each corner, from transistor runs of the schematic; the lane bench itself was not run here, so no transistor eye goes with these figures.
 
 ## Stress run
 
