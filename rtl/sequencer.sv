@@ -118,6 +118,8 @@ module sequencer #(
   logic [4:0]  offset;     // data sample after the edge sample, codes
 
   logic        spacing_reached;
+  logic        held;       // votes stopped in WINDOW
+  logic        was_late;   // the last vote moved the edge earlier
   assign spacing_reached = spacing_now == spacing;
 
   task automatic enter(input logic [3:0] next);
@@ -144,8 +146,11 @@ module sequencer #(
       count         <= '0;
       vote_sum      <= '0;
       offset        <= DATA_OFFSET;
+      held          <= 1'b0;
+      was_late      <= 1'b0;
     end else begin
       start_last    <= start;
+      was_late      <= vote < 0;
       if (timer != 16'hFFFF)
         timer <= timer + 16'd1;
 
@@ -157,6 +162,7 @@ module sequencer #(
         status  <= OK;
         trained <= 1'b0;
         offset  <= FIRST_OFFSET;
+        held    <= 1'b0;
         enter(SIGNAL);
       end else begin
         case (state)
@@ -201,8 +207,14 @@ module sequencer #(
           // The data sample steps later against the locked edge until the cursor reads '0'.
           // A window that fills the scan is common at high boost, as an equalized pulse is
           // about 1 UI wide at zero, so the sample then goes to the data-mode spacing.
+          // The votes stop on the first early vote after a late one, which holds the edge at the
+          // same point of its limit cycle from any start.
           WINDOW: begin
-            if (!spacing_reached) begin
+            if (!held) begin
+              step_timer <= '0;
+              count      <= '0;
+              held       <= was_late && vote > 0;
+            end else if (!spacing_reached) begin
               step_timer <= '0;
               count      <= '0;
             end else begin
@@ -215,6 +227,7 @@ module sequencer #(
                 if (count >= 9'(WINDOW_LOOK - 2)) begin
                   if (offset == LAST_OFFSET) begin
                     offset <= DATA_OFFSET;
+                    held   <= 1'b0;
                     enter(PLACE);
                   end else
                     offset <= offset + 5'd1;
@@ -222,6 +235,7 @@ module sequencer #(
                   fail(NO_WINDOW);
                 else begin
                   offset <= offset >> 1;
+                  held   <= 1'b0;
                   enter(PLACE);
                 end
               end
@@ -337,10 +351,11 @@ module sequencer #(
                       state == SWEEP || state == CHOOSE || state == DATA || state == FAILED;
 
   // While the data sample scans, the integral alone holds the edge.
-  assign votes_on   = (pulse_mode && state != WINDOW && state != PLACE) || state == TRAIN || state == MISSION;
+  assign votes_on   = (pulse_mode && state != PLACE && !(state == WINDOW && held)) || state == TRAIN || state == MISSION;
   assign both_edges = state == MISSION;
   assign pulse_votes = pulse_mode;
-  assign fill_early  = state == LOCK || state == CURSOR || state == SWEEP || state == CHOOSE || state == DATA;
+  assign fill_early  = state == LOCK || (state == WINDOW && !held) || state == CURSOR || state == SWEEP ||
+                       state == CHOOSE || state == DATA;
   assign loop_clear = state == IDLE || state == SIGNAL || state == SCAN;
   assign slew       = state == SCAN && step_timer != 8'd2 && !any_one ? 2'sd1 : 2'sd0;
   assign spacing    = 6'd32 - 6'(offset);
