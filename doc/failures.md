@@ -82,7 +82,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The window scan stopped at 28 codes, narrower than the 0.90 UI window at boost 6. It goes to 31 codes.
 - A '1' window that filled the 31-code scan ended training in status 4. An equalized pulse is about a UI wide at zero, so on the lane's parameters this refused boost 3 to 7 at tt and ss_hot and the lane ran at boost 2. Widening the scan is no cure, since past 32 codes the other half-rate slot reads the pulse. A full scan now places the data sample at 16 codes and training goes on; status 4 is left for a '1' that both data samples of a clock period read.
 - With no votes during the window scan, the integral alone moved the edge 10 to 13 codes in the first 50 to 80 words at +-200 ppm on the model. In pulse mode a word moves at most one code and the excess of a vote that runs with the integral is dropped, so the integral settles well above the offset (0.62 against 0.41 code a word). The integral is now loaded with the codes moved over the last two 256-word blocks when the votes stop.
-- Still open: the held edge keeps the limit cycle's excursion at the instant the votes stop (about +-2.5 codes), so the threshold sweep's sampling instant spreads over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` chose another tap order or k = 4 for tap B (all trained). Holding the edge at the mean of its limit cycle would remove it.
+- The held edge kept the limit cycle's excursion at the instant the votes stopped (about +-2.5 codes), so the threshold sweep's sampling instant spread over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` then chose another tap order or k = 4 for tap B (all trained). The votes now stop on the first early vote after a late one, the same point of the limit cycle from every start, which left 4 such misses.
 - With a '1' window of a UI or more, LOCK at -200 ppm slipped a UI at a time and ended in status 3 from 7 of 16 start phases, because every edge sample inside the '1' votes late and only the 4 codes before the lock point voted early, less than the loop's overshoot. The data sample locks 6 codes after the edge now.
 
 ## Model

@@ -25,7 +25,7 @@ The phase detector looks at each transition between `data_word[i]` and `data_wor
 
 The training pulse gives one rising transition a word, so in pulse mode (LOCK to DATA, and FAILED) the word's vote counts twice, which keeps the loop gain of data mode. In LOCK, CURSOR, SWEEP, CHOOSE and DATA the data sample sits inside the '1', just after the locked edge or in the middle of the window, so a word whose data holds no rising transition is taken as early and votes +2. Without that vote, a loop that overshoots early at -200 ppm loses the cursor while its integral keeps running the wrong way. Note that the one word in 65 that carries no pulse also votes early, which moves the lock point by a small fraction of a code.
 
-In WINDOW and PLACE the data sample scans, and no word votes. Edge votes taken there would pair samples that data mode never pairs, and the edge retiming is only designed for the 16-code spacing. The edge is then held by the loop's integral path alone, and the accumulator keeps stepping with it. The integral itself is not the frequency offset in pulse mode, because a word moves at most one code and the excess of a vote that runs the same way as the integral is dropped: at 200 ppm the integral settles near 0.62 code a word against the 0.41 of the offset, and held alone it moved the edge 10 to 13 codes in the first 50 to 80 words of WINDOW on the model. So when the votes stop, the integral is loaded with the codes moved over the last two whole blocks of 256 words (times 2, in 1/1024 code a word), held to the integral limit. The loop's blocks start with LOCK, so the later block is the one that passed the lock check. The same load happens when SPACING stops the votes. The count still carries the limit cycle's excursion at its two ends, and the held edge carries the excursion at the instant the votes stop, so a window measured against it can be off by a few codes (see the model note for the spread across start phases).
+While the data sample scans (WINDOW and PLACE), no word votes, because the edge retiming is only designed for the 16-code spacing and a scan slides the data clock against the edge clock. The votes stop in WINDOW on the first early vote after a late one, so the edge is held from the same point of its limit cycle whatever the start phase; until then the data sample stays 6 codes after the edge and its words vote as in LOCK. The edge is then held by the loop's integral path alone, and the accumulator keeps stepping with it. The integral itself is not the frequency offset in pulse mode, because a word moves at most one code and the excess of a vote that runs the same way as the integral is dropped: at 200 ppm the integral settles near 0.62 code a word against the 0.41 of the offset, and held alone it moved the edge 10 to 13 codes in the first 50 to 80 words of WINDOW on the model. So when the votes stop, the integral is loaded with the codes moved over the last two whole blocks of 256 words (times 2, in 1/1024 code a word), held to the integral limit. The loop's blocks start with LOCK, so they are the last two blocks of LOCK. The same load happens when SPACING stops the votes.
 
 | Loop quantity | Value |
 |---|---|
@@ -52,7 +52,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
 | 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
 | 3 | LOCK | rising-edge votes, data sample 6 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
-| 4 | WINDOW | no votes, data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge, or 16 codes after it when the '1' is still read at 31 codes | NO_WINDOW if the first step fails, TIMEOUT after 1024 words |
+| 4 | WINDOW | votes as in LOCK until the first early vote after a late one, then none; data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge, or 16 codes after it when the '1' is still read at 31 codes | NO_WINDOW if the first step fails, TIMEOUT after 1024 words |
 | 5 | PLACE | no votes, data moves to its place, then 4 words to settle and 8 to look | 6, 12 words after arriving | WIDE_WINDOW when 6 of the 8 words hold two '1's or more, TIMEOUT after 1024 words |
 | 6 | CURSOR | the first word with exactly one '1' gives the cursor, the next 64 words are checked against a 65-UI period | 7 with at most 2 words off | PERIOD with more, or with no single '1' in 256 words |
 | 7 | SWEEP | threshold -31 to +31, pulse levels | 8 | TIMEOUT if one code takes 160 words, PERIOD if the cursor is lost |

@@ -115,43 +115,43 @@ The bench also prints the model's loop latency, the limit cycle, the UI simulate
 
 ## Results
 
-All figures below are from the model on the nominal parameters. The RTL is that of commit 83b6fb1 for the logic bench runs (window scan to 31 codes with the sample placed at 16 codes when the '1' fills it, no votes in WINDOW and PLACE with the edge held by the codes moved over one 256-word block, lock 6 codes after the edge, status 11 for position 1 beyond the threshold DAC) and of commit 5093087 for the boost sweeps (the same, with the held rate counted over two blocks).
+All figures below are from the model on the nominal parameters, on the RTL of commit c3fd47b: window scan to 31 codes with the sample placed at 16 codes when the '1' fills it, the votes stopped in WINDOW (on the first early vote after a late one) and PLACE with the edge held by the codes moved over the last two 256-word blocks, lock 6 codes after the edge, and status 11 for position 1 beyond the threshold DAC.
 
-`signoff sim signoff/lestap.toml logic --corner tt`, the bench as CI runs it (8 start phases at each offset), on 83b6fb1:
+`signoff sim signoff/lestap.toml logic --corner tt`, the bench as CI runs it (8 start phases at each offset):
 
 | Figure | Value |
 |---|---|
 | cases | 45 |
-| failed cases | 1 |
+| failed cases | 0 |
 | reset_unknown (Icarus) | 0 |
-| UI simulated | 34.0 million |
-| model speed | 0.58 million UI a second, on a machine shared with three other simulation jobs |
-| loop latency, model included | 4 words (2 of them the model's) |
-| limit cycle at 0 ppm | +-2.5 codes |
-| residuals, prbs_0ppm | -0.50 and -0.60 mV |
-| residuals, override_mission | -0.17 and -0.85 mV |
-| bench time after the build | 63.3 s (2 min 39 s with the build) |
+| UI simulated | 34.1 million |
+| model speed | 0.75 million UI a second, on a machine shared with other simulation jobs |
+| loop latency, model included | 5 words (2 of them the model's) |
+| limit cycle at 0 ppm | +-3.0 codes |
+| residuals, prbs_0ppm | -0.20 and -0.58 mV |
+| residuals, override_mission | -0.23 and -0.65 mV |
+| bench time after the build | 48.9 s (2 min 8 s with the build) |
 
-The failed case is start_48_+200ppm, which trained with no errors and residuals of -0.09 and -0.40 mV but chose k = 4 for tap B where the rest of its group chose k = 3. The read-out gave h3 = 3.47 and h4 = 3.56 mV there, a tie within the read-out's noise at 32 looks a position. It stays in as a listed miss. The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residuals within 2.5 mV, and window_2.2ui, cursor_beyond_dac and post_cursor_beyond_dac ended in statuses 4, 7 and 11 with both taps zero. vdc_180mv, a listed miss before, now ends in status 11: position 1 sits near -230 mV there, beyond the DAC, although the baseline at -180 mV is within it.
+The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residuals within 2.5 mV, and window_2.2ui, cursor_beyond_dac and post_cursor_beyond_dac ended in statuses 4, 7 and 11 with both taps zero. vdc_180mv, a listed miss before, now ends in status 11: position 1 sits near -230 mV there, beyond the DAC, although the baseline at -180 mV is within it. The latency and limit cycle are read in prbs_0ppm, whose noise moves with the training's length; the same bench on the two commits before (83b6fb1 and 5093087) gave 4 words and +-2.5 codes, the Icarus latency test still gives 2 words for the logic, and the data-mode loop is unchanged. On 83b6fb1 one case missed: start_48_+200ppm trained (residuals -0.09 and -0.40 mV) but chose k = 4 for tap B where its group chose k = 3, with h3 and h4 read as 3.47 and 3.56 mV.
 
-`make logic-all`, every start phase at each offset, on 83b6fb1: 213 cases, 15 failed, 160 million UI in 4 min 23 s. Every case trained and the residuals passed; all 15 misses are the group check. In 8 of them taps A and B swapped positions (A at k = 3, B at k = 2), and in 7 tap B took k = 4 in place of k = 3. On the RTL before this change the same run had one such miss. The held edge carries the limit cycle's excursion at the instant the votes stop (about +-2.5 codes) into the window measurement, so the threshold sweep's sampling instant now spreads over about 6 codes across start phases at 0 ppm (from -0.108 to +0.080 UI of the pulse's peak, 16 start phases) where the RTL before this change held it within 1 code, and h2, h3 and h4 are close enough on the nominal pulse that the order of their sizes follows the instant. Counting the held rate over two blocks (5093087) narrowed the spread at +-200 ppm from 5 to 3 codes, and left it at 0 ppm. Holding the edge at the mean of its limit cycle is not built.
+`make logic-all`, every start phase at each offset: 213 cases, 4 failed, 161 million UI in 5 min 19 s. Every start case trained, and the 4 misses are the group check: at 0 ppm start phases 2, 12 and 23 swapped taps A and B (A at k = 3, B at k = 2), and at +200 ppm start phase 49 took k = 4 for tap B. h2, h3 and h4 are close on the nominal pulse, so the order of their sizes follows the threshold sweep's sampling instant, and that instant follows the held edge. While the edge was held from wherever the limit cycle stood when LOCK ended (83b6fb1), the instant spread over about 6 codes across start phases at 0 ppm (-0.108 to +0.080 UI of the pulse's peak, 16 start phases) and the run had 15 such misses; counting the held rate over two blocks (5093087) left 7. Holding the edge from the first early vote after a late one puts 14 of 16 start phases at 0 ppm within one code (0.017 to 0.050 UI, the others at -0.014 and +0.080 UI) and 15 of 16 at +-200 ppm within 1 to 2 codes. The RTL before this change, which still voted during the scan, had one such miss in 204 cases.
 
 ## Boost code
 
 `python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`.
 
-Runs on the RTL of 5093087, the codes of each start phase in one run of `boost_sweep` (the figure with a tap's mean weights in codes):
+Runs on the RTL of c3fd47b from the lane's own start phase (`MODEL_START`, -28.8 codes), eyes in mV, with the mean tap weights of the chosen code in codes:
 
-| Parameters | Start | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nominal | -28.8 | status 2 | status 2 | status 3 | 96.0 | 111.8 | 115.7 | 118.9 | 120.6 | 7 |
-| lane, tt | -28.8 | status 2 | 58.4 | 104.8 | 145.6 | 161.2 | 170.9 | 186.4 | 193.2 (+26.0, +3.0) | 7 |
-| lane, ss_hot | -28.8 | status 2 | 60.5 | 99.1 | 141.2 | 168.8 | 182.6 | 194.8 | 200.0 (+24.5, +4.8) | 7 |
-| lane, ff_cold | -28.8 | status 2 | 51.9 | 95.6 | 125.9 | 139.2 | 147.4 | 157.4 | 161.9 (+18.1, -6.9) | 7 |
+| Parameters | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | status 2 | status 2 | status 3 | 96.0 | 111.9 | 116.1 | 119.1 | 120.6 (-7.2, -5.0) | 7 |
+| lane, tt | status 2 | 58.8 | 105.2 | 145.4 | 161.0 | 171.1 | 186.8 | 193.2 (+26.0, +3.0) | 7 |
+| lane, ss_hot | status 2 | 60.1 | 98.8 | 141.7 | 166.6 | 183.0 | 193.8 | 199.5 (+24.6, +4.9) | 7 |
+| lane, ff_cold | status 2 | 52.1 | 95.2 | 126.0 | 139.7 | 147.4 | 157.1 | 161.6 (+18.2, -6.6) | 7 |
 
-Eyes are in mV. Start -28.8 codes is the lane's own start phase (`MODEL_START`). From start phases 0, 16, 32 and 48 the picture is the same: boost 7 is chosen at every corner with eyes of 186.9 to 189.8 mV at tt, 195.4 to 203.2 mV at ss_hot and 156.4 to 160.8 mV at ff_cold, no code ends in status 4, and the only other failure is boost 1 at ss_hot from start 32 (status 5, a 0.41 UI window). The '1' window of the training pulse is 1.07 to 1.23 UI at codes 4 to 7 at tt, 1.09 to 1.29 UI at ss_hot and 1.02 to 1.16 UI at ff_cold, so all of these codes fill the window scan. Boost 0 never crosses zero (status 2) anywhere. On the nominal file boost 2 (a 0.29 UI window) ends in status 3 with the 6-code lock offset, where it locked with 4 codes and ended in status 5.
+From start phases 0, 16, 32 and 48 the picture is the same: boost 7 is chosen at every corner, with eyes of 186.4 to 189.9 mV at tt, 196.0 to 203.0 mV at ss_hot and 155.9 to 159.8 mV at ff_cold. No code ends in status 4 at any corner or start phase, and no chosen tap comes near full scale. Boost 0 never crosses zero (status 2), and the only other failure is boost 1 at ss_hot from start phases 32 and 48 (status 5, a 0.41 UI window). The '1' window of the training pulse is 1.07 to 1.23 UI at codes 4 to 7 at tt, 1.09 to 1.29 UI at ss_hot and 1.02 to 1.16 UI at ff_cold, so all of these codes fill the window scan. On the nominal file boost 2 (a 0.29 UI window) ends in status 3 with the 6-code lock offset, where it locked with 4 codes and ended in status 5. `python3 -m lestap.model boost FILE --start -28.8` on each lane file, which builds its own binary, printed the same codes and eyes on 5093087 as the sweep on that commit's binary.
 
-The same files and start phase on the RTL of af98ad5 (the same model) trained boosts 1 and 2 at tt and ss_hot and 1 to 3 at ff_cold, and every code above ended in status 4, so the choice was boost 2 at 105.5 mV at tt and 100.4 mV at ss_hot, and boost 3 at 125.5 mV at ff_cold. The parameter files are those of the lane bench at each corner, from transistor runs of the schematic; the lane bench itself was not run here, so no transistor eye goes with these figures.
+The same files and start phase on the RTL of af98ad5 (the same model) trained boosts 1 and 2 at tt and ss_hot and 1 to 3 at ff_cold, and every code above ended in status 4, so the choice was boost 2 at 105.5 mV at tt and 100.4 mV at ss_hot, and boost 3 at 125.5 mV at ff_cold. The parameter files are those of the lane bench at each corner, from transistor runs of the schematic; the lane bench itself was not run here, so no transistor eye goes with these figures. At boost 7 tap A takes a mean of +26.0 codes at tt, 5 codes from the end of the tap DAC.
 
 ## Stress run
 
