@@ -13,9 +13,9 @@ MODEL_SOURCES = ["model/model_pkg.sv", "RTL", "model/interp_decode.sv", "model/f
                  "model/lestap_model.sv", "model/model_dpi.cpp"]
 RESET_BENCH = Path("verif/reset_tb.sv")
 
-# Boost code of every case. On the nominal parameters code 6 trains to a larger eye from start
-# phase 0, but its 0.90 UI '1' window is wider than the window scan's 28 codes from most start
-# phases, so the cases run at 5, the largest eye among codes whose window fits.
+# Boost code of the cases that name none. Code 5 keeps the nominal '1' window (0.85 UI) inside the
+# window scan, so these cases place the sample at half the window; the wide-window cases cover a
+# scan that fills.
 BOOST = 5
 DATA_STATE = 9                  # the sequencer waits for data
 NO_SIGNAL, WIDE_WINDOW, PERIOD, NO_CURSOR, NO_POST_CURSOR = 1, 4, 5, 7, 11   # status codes
@@ -30,8 +30,6 @@ WINDOW_STARTS = {"near": 0, "far": 18}
 # needs a '1' 4.5 times the data's, which puts the cursor beyond the threshold DAC, so the
 # 1.2 UI cases run at boost 3, whose flatter pulse needs 3.8 times.
 WIDE_BOOST = {1.0: BOOST, 1.2: 3}
-# A '1' wide enough for both data samples of a clock period needs a flat pulse: at boost 0 the
-# 2.2 UI of the '1' are one lobe, while at boost 5 they are a 1.4 UI lobe and echoes.
 TIMEOUT = 600                   # s, one simulator run
 WORD = 64
 
@@ -236,6 +234,8 @@ def cases(all_starts=False):
             result.append(Case(f"window_{window:.1f}ui_{ppm:+d}ppm", {**common, "boost": boost, "window": window,
                                                                     "ppm": ppm, "seed": 200 + ppm // 100},
                                residuals=True))
+    # A '1' that both data samples of a clock period read needs a flat pulse: at boost 0 the 2.2 UI
+    # of the '1' are one lobe, while at boost 5 they are a 1.4 UI lobe and echoes.
     result += [
         Case("window_2.2ui", {**common, "boost": 0, "window": 2.2}, expect="fail_with_zero_taps", status=WIDE_WINDOW),
         Case("cursor_beyond_dac", {**common, "window": 1.2}, expect="fail_with_zero_taps", status=NO_CURSOR),

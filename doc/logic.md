@@ -153,22 +153,22 @@ A bench may shorten the two waits. The rest of the timing is fixed in the sequen
 
 ## Timing
 
-Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on the RTL of 83b6fb1, whose held rate counted one block; the two-block count of 5093087 was not run here), with PRBS sent 40 words after the logic reached DATA:
+Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on the RTL of c3fd47b), with PRBS sent 40 words after the logic reached DATA:
 
 | State | Words |
 |---|---|
 | SIGNAL | 27 |
 | SCAN | 1 |
 | LOCK | 768 |
-| WINDOW | 167 |
-| PLACE | 22 |
+| WINDOW | 154 |
+| PLACE | 21 |
 | CURSOR | 65 |
 | SWEEP | 4411 |
 | CHOOSE | 7 |
 | DATA | 46 |
-| SPACING | 14 |
+| SPACING | 13 |
 | TRAIN | 4096 |
-| start to MISSION | 9624 (615,936 UI) |
+| start to MISSION | 9609 (614,976 UI) |
 
 ## Checks
 
@@ -178,16 +178,16 @@ Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on
 | Reset | `iverilog -g2012 rtl/*.sv verif/reset_tb.sv`, then `vvp` | `reset_unknown = 0` |
 | Loop latency | `iverilog -g2012 rtl/*.sv verif/latency_tb.sv`, then `vvp` | `loop_latency_words = 2` |
 | PRBS checker | `iverilog -g2012 rtl/popcount.sv rtl/prbs_checker.sv verif/prbs_tb.sv`, then `vvp` | `prbs_failures = 0` |
-| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 13935 cells, 1417 of them flip-flops, no latches |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 14065 cells, 1460 of them flip-flops, no latches (c3fd47b; 13935 and 1417 before the held rate and the hold in WINDOW) |
 | Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14551 cells, 188,649 µm², longest path 5.76 ns against 6.08 ns |
 
-The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
+The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate was not repeated in its recorded form after the held rate and the hold in WINDOW were added. With the script `+strash;scorr;ifraig;retime,{D};strash;dch,-f;map,-p,-M,1,{D},-f;topo;dnsize;buffer,-p;upsize,{D};dnsize,{D};stime,-p` it gave 14645 cells, 206,366 µm² and 5.97 ns on c3fd47b against 14373 cells, 201,726 µm² and 6.00 ns on the RTL before this change, so the change costs about 2 % of area and no delay. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
 
-`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of 83b6fb1; the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
+`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of c3fd47b; the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
 
 | Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | '1' lost, data placed | PRBS |
 |---|---|---|---|---|---|
-| `+words=14000` | MISSION at word 9624 | k = 2 -7.75, k = 3 -7.75 | 9.81 | 17 codes after the edge, 8 | locked, 0 errors |
+| `+words=14000` | MISSION at word 9609 | k = 2 -7.75, k = 3 -7.81 | 9.81 | 16 codes after the edge, 8 | locked, 0 errors |
 | `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9625 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14, 7 | locked, 0 errors |
 | `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9625 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14, 7 | locked, 0 errors |
 | `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9624 | k = 3 -7.81, k = 2 -7.75 | 9.88 | 14, 7 | locked, 0 errors |
@@ -196,4 +196,4 @@ The reset test holds every input at zero, asserts `rst_n` for three clocks, and 
 | `+gain=2.8 +words=6000 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5461 | zero | zero | 14, 7 | none sent |
 | `+gain=0 +words=17000 +seed=5` (no signal) | FAILED, NO_SIGNAL at word 16385 | zero | zero | none | none sent |
 
-The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the first row the '1' was first lost 17 codes after the edge, against the pulse's 14.4 codes of '1' (0.45 UI), and the edge code moved one code during the scan while it was held without votes. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.
+The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the first row the '1' was first lost 16 codes after the edge, against the pulse's 14.4 codes of '1' (0.45 UI), and the held edge code did not move during the scan. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.
