@@ -81,7 +81,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 Notes on the sequence:
 - The signal detector relies on the training pattern's baseline. Between pulses the summer rests at -V_DC, well under -4 codes (-20 mV), while an idle line leaves it near zero.
 - The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 6 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
-- The lock offset is a compromise. When the '1' window is a UI or more, every edge sample inside the '1' votes late, and only the FIRST_OFFSET codes before the lock point vote early. With 4 codes a lock at -200 ppm overshot that range and slipped a UI at a time (status 3 from 7 of 16 start phases with 1.0 and 1.2 UI windows on the model); 6 codes locked from all 16. A narrow window needs the offset well inside it: the 0.29 UI (9.3-code) window of boost 2 on the nominal model parameters no longer locks (status 3, where the 4-code offset locked and ended later in status 5), while the 0.45 UI window cases lock at +-200 ppm from every start phase tried.
+- The lock offset is a compromise. When the '1' window is a UI or more, every edge sample inside the '1' votes late, and only the FIRST_OFFSET codes before the lock point vote early. With 4 codes a lock at -200 ppm overshot that range and slipped a UI at a time (status 3 from 7 of 16 start phases with 1.0 and 1.2 UI windows on the model); 6 codes locked from all 16. A narrow window needs the offset well inside it: the 0.29 UI (9.3-code) window of boost 2 on the nominal model parameters no longer locks (status 3, where the 4-code offset locked and ended later in status 5), while the 0.45 UI window locked at +-200 ppm from all 8 start phases tried (0 to 56 in steps of 8).
 - The window is measured against the locked edge, held by the loaded integral. The scan stops at 31 codes, because past 32 codes the data sample of the other half-rate slot reads the pulse, and every step then reads '1'.
 - A pulse equalized to a clean eye is close to a UI wide at zero, so a window that fills the scan is normal at the higher boost codes. The data sample then goes to 16 codes after the edge, the data-mode spacing, and training goes on. Only when the bit after the cursor reads '1' there too (a '1' longer than 1.5 UI) does training end in WIDE_WINDOW.
 - Statuses 6, 7, 8 and 11 name a pulse level that the threshold DAC can't reach (beyond ±31 codes), at the baseline, the cursor, a tap position or position 1. Position 1 is untapped, but its level enters the starting threshold.
