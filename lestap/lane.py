@@ -3,7 +3,7 @@ through the whole transistor lane with PRBS7."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +12,7 @@ from lestap import measure
 from lestap.logic import BenchError, build
 from lestap.model import best_boost, boost_sweep
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
-from lestap.spice import Folder, SpiceError, measured, setting
+from lestap.spice import USAGE, Folder, SpiceError, measured, setting
 
 ROOT = Path.cwd()
 UI = 100e-12
@@ -32,7 +32,6 @@ PRBS_BITS = 190                # about 130 of them reach the compared window
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
 LAUNCH = (TX_START - CLOCK_START - 10e-12) % PERIOD
 MODEL_START = -LAUNCH / PERIOD * 64
-PARAMETER_WORKERS = 4
 DELAY_SEARCH_UI = 32           # launch to summer eye, whole UI searched
 
 # Every run is a power-up from zero (uic): the whole lane has no DC operating point.
@@ -239,6 +238,7 @@ class LaneBench:
             f"meas tran ivcc avg i(vvcc) from={RUNNING:.4e}",
             f"meas tran ivdd avg i(vvdd) from={RUNNING:.4e}",
             *control,
+            "rusage all",
             ".endc",
         ])
         log = self.folder.run(name, body)
@@ -320,24 +320,22 @@ def circular(delta, period):
 # MODEL PARAMETERS AT THIS CORNER
 
 def corner_parameters(bench):
-    """The model's parameters from block runs at this corner, side by side, with the
+    """The model's parameters from block runs at this corner, one after another, with the
     phase table taken on the bias block as in the lane; returns the file and its figures."""
     from lestap import params
 
     runner = params.ParamsBench(bench.folder)
     corner, _, _ = params.corner_conditions()
-    with ThreadPoolExecutor(max_workers=PARAMETER_WORKERS) as pool:
-        runs = {
-            "tap_settled": pool.submit(runner.tap_settled),
-            "front": pool.submit(params.front_end_runs, runner, corner, True),
-            "table": pool.submit(bench.phase_table),
-            "pulse": pool.submit(runner.pulse),
-            "clk_to_q": pool.submit(runner.clk_to_q, corner),
-            "tap_gain": pool.submit(runner.tap_gain),
-            "threshold": pool.submit(runner.threshold_step),
-            "offset": pool.submit(runner.offset),
-        }
-        done, failed = params.collect(runs)
+    done, failed = params.attempt({
+        "tap_settled": runner.tap_settled,
+        "front": partial(params.front_end_runs, runner, corner, True),
+        "table": bench.phase_table,
+        "pulse": runner.pulse,
+        "clk_to_q": partial(runner.clk_to_q, corner),
+        "tap_gain": runner.tap_gain,
+        "threshold": runner.threshold_step,
+        "offset": runner.offset,
+    })
 
     # The taps deck still stops in a tap mux tail at ff_cold. The lane then runs with the
     # tap step taken as settled at the sampling edge, and says so.
@@ -413,6 +411,11 @@ def main():
     bits = measure.prbs7(PRBS_BITS)
     codes = lane_codes((boost, boost), taps[0], taps[1], threshold, data_code)
     wave, log = bench.prbs(codes, bits)
+    cpu = USAGE.cpu("prbs")
+    print(f"prbs_cpu_s = {cpu:.1f}")
+    print(f"prbs_bits_launched = {len(bits)}")
+    print(f"prbs_cpu_s_per_bit = {cpu / len(bits):.3f}")
+    print(f"block_cpu_s = {USAGE.total() - cpu:.1f}")
     source = "behavioural stand-ins" if standins else "transistor lane, schematic"
     report(wave, log, bits, boost, taps, (binary, parameters, data_code), source)
 

@@ -2,7 +2,7 @@
 
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +19,6 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
-WORKERS = 2
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -807,9 +806,6 @@ def fit_codes(results):
     return fits, errors
 
 
-AC_DECK_CODES = 4               # boost codes in one AC deck; more codes go to decks side by side
-
-
 def front_end_state(bench, condition):
     """Bias currents at this condition, then the front end's power-up state with them."""
     scale = bench.bias_scale(condition)
@@ -817,17 +813,12 @@ def front_end_state(bench, condition):
 
 
 def front_end_ac(bench, condition, prepared, codes=range(8), with_step=False):
-    """AC at each of codes (code -> result), and the step when asked, side by side from the state."""
+    """AC at each of codes (code -> result) in one deck, and the step when asked, from the state."""
     state, scale = prepared
     codes = list(codes)
-    decks = [codes[first:first + AC_DECK_CODES] for first in range(0, len(codes), AC_DECK_CODES)]
-    with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
-        parts = [pool.submit(bench.ac, condition, state, scale, deck) for deck in decks]
-        step = pool.submit(bench.step, state, scale) if with_step else None
-        results = {}
-        for deck, part in zip(decks, parts):
-            results.update(zip(deck, part.result()))
-        return results, step.result() if step else None, scale
+    results = dict(zip(codes, bench.ac(condition, state, scale, codes)))
+    step = bench.step(state, scale) if with_step else None
+    return results, step, scale
 
 
 def front_end_runs(bench, condition, with_step=False, codes=range(8)):
@@ -840,12 +831,13 @@ OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up 
                    "without KLU; the plain operating point fails at ss_hot")
 
 
-def collect(runs):
-    """Results of the runs that worked, and the reason for each that did not."""
+def attempt(runs):
+    """Each run in turn (name -> function); the results of those that worked, and the reason
+    for each that did not."""
     done, failed = {}, {}
     for name, run in runs.items():
         try:
-            done[name] = run.result()
+            done[name] = run()
         except FAILURES as problem:
             failed[name] = str(problem).splitlines()[0]
     return done, failed
@@ -970,31 +962,27 @@ def derive(done, temperature_change, supply_change, table_codes):
 TABLE_CODES = list(range(0, 64, TABLE_STEP)) + [0]
 
 
-def corner_runs(folder, workers=WORKERS):
+def corner_runs(folder):
     """Every block run at the corner, and at its far temperature end and its stepped rails every
     run but the front end's AC, which far_end_ac adds; returns the runs done and those failed."""
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
-
-    # The taps deck is the longest run, so it starts first.
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {
-            "tap_settled": pool.submit(bench.tap_settled),
-            "front": pool.submit(front_end_runs, bench, corner, True),
-            "clock": pool.submit(bench.clock_table, corner, TABLE_CODES),
-            "state_temp": pool.submit(front_end_state, bench, hot_or_cold),
-            "state_supply": pool.submit(front_end_state, bench, stepped),
-            "pulse": pool.submit(bench.pulse),
-            "clock_temp": pool.submit(bench.clock_table, hot_or_cold, INSERTION_CODES),
-            "clock_supply": pool.submit(bench.clock_table, stepped, INSERTION_CODES),
-            "clk_to_q": pool.submit(bench.clk_to_q, corner),
-            "clk_to_q_temp": pool.submit(bench.clk_to_q, hot_or_cold),
-            "clk_to_q_supply": pool.submit(bench.clk_to_q, stepped),
-            "tap_gain": pool.submit(bench.tap_gain),
-            "threshold": pool.submit(bench.threshold_step),
-            "offset": pool.submit(bench.offset),
-        }
-        return collect(runs)
+    return attempt({
+        "tap_settled": bench.tap_settled,
+        "front": partial(front_end_runs, bench, corner, True),
+        "clock": partial(bench.clock_table, corner, TABLE_CODES),
+        "state_temp": partial(front_end_state, bench, hot_or_cold),
+        "state_supply": partial(front_end_state, bench, stepped),
+        "pulse": bench.pulse,
+        "clock_temp": partial(bench.clock_table, hot_or_cold, INSERTION_CODES),
+        "clock_supply": partial(bench.clock_table, stepped, INSERTION_CODES),
+        "clk_to_q": partial(bench.clk_to_q, corner),
+        "clk_to_q_temp": partial(bench.clk_to_q, hot_or_cold),
+        "clk_to_q_supply": partial(bench.clk_to_q, stepped),
+        "tap_gain": bench.tap_gain,
+        "threshold": bench.threshold_step,
+        "offset": bench.offset,
+    })
 
 
 def far_end_ac(folder, done, failed, codes):
@@ -1002,10 +990,9 @@ def far_end_ac(folder, done, failed, codes):
     the states that corner_runs left; adds front_temp and front_supply to done or failed."""
     bench = ParamsBench(folder)
     _, hot_or_cold, stepped = corner_conditions()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {f"front_{kind}": pool.submit(front_end_ac, bench, condition, done[f"state_{kind}"], codes)
-                for kind, condition in (("temp", hot_or_cold), ("supply", stepped)) if f"state_{kind}" in done}
-        found, lost = collect(runs)
+    found, lost = attempt({f"front_{kind}": partial(front_end_ac, bench, condition, done[f"state_{kind}"], codes)
+                           for kind, condition in (("temp", hot_or_cold), ("supply", stepped))
+                           if f"state_{kind}" in done})
     done.update(found)
     failed.update(lost)
     for kind in ("temp", "supply"):
@@ -1034,10 +1021,10 @@ def write_all(folder, done, failed_runs):
     return path, figures, failed
 
 
-def measure_all(folder, workers=WORKERS, far_codes=range(8)):
+def measure_all(folder, far_codes=range(8)):
     """Every block run at the corner, its far temperature end and its stepped rails, the far
     ends' AC at far_codes; writes params.txt and returns its path, figures and failed groups."""
-    done, failed = corner_runs(folder, workers)
+    done, failed = corner_runs(folder)
     far_end_ac(folder, done, failed, far_codes)
     return write_all(folder, done, failed)
 

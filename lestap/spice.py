@@ -2,6 +2,8 @@
 
 import os
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +18,63 @@ FATAL = ("error:", "fatal", "simulation interrupted", "timestep too small",
          "could not find", "no such", "unknown subckt")
 
 
+# signoff gives each bench one core and runs as many benches as there are cores, so a bench
+# runs one ngspice at a time whatever threads it starts.
+SIMULATORS = threading.BoundedSemaphore(1)
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+class Usage:
+    """CPU and wall seconds of each ngspice run of a bench, from the child's own rusage."""
+
+    def __init__(self):
+        self.runs = []
+        self.lock = threading.Lock()
+
+    def add(self, name, cpu, wall):
+        with self.lock:
+            self.runs.append((name, cpu, wall))
+
+    def cpu(self, name):
+        found = [cpu for run, cpu, _ in self.runs if run == name]
+        if not found:
+            raise SpiceError(f"no ngspice run named {name}")
+        return found[-1]
+
+    def total(self):
+        return sum(cpu for _, cpu, _ in self.runs)
+
+
+USAGE = Usage()
+
+
+def simulate(deck, cwd, log, timeout):
+    """ngspice -b on deck, one run at a time in this process; returns the exit code, CPU and
+    wall seconds. The run is killed and fails once timeout seconds have passed."""
+    with SIMULATORS, open(log, "w") as out:
+        start = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+    if expired.is_set():
+        raise SpiceError(f"ngspice on {deck} had not finished after {timeout:.0f} s")
+    return process.returncode, usage.ru_utime + usage.ru_stime, wall
 
 
 def setting(name):
@@ -50,15 +107,15 @@ class Folder:
         deck = self.path / f"{name}.sp"
         deck.write_text(f"* {name}\n.include {self.header}\n{body}\n.end\n")
         log = self.path / f"{name}.log"
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.path, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
+        code, cpu, wall = simulate(deck.name, self.path, log, timeout)
+        USAGE.add(name, cpu, wall)
+        print(f"ngspice {name}: {cpu:.1f} CPU-s, {wall:.1f} s wall", flush=True)
         text = log.read_text(errors="replace")
         lowered = text.lower()
         problem = next((word for word in FATAL if word in lowered), None)
-        if result.returncode != 0 or problem:
+        if code != 0 or problem:
             tail = "\n".join(text.splitlines()[-15:])
-            raise SpiceError(f"ngspice failed on {deck} ({problem or result.returncode}):\n{tail}")
+            raise SpiceError(f"ngspice failed on {deck} ({problem or code}):\n{tail}")
         return text
 
     def table(self, name):

@@ -398,3 +398,66 @@ def test_held_corners_keep_gains_and_cap_zeros_and_poles():
     assert held("zero", 1.2e9) == 1.2e9
     assert held("pole1", float("inf")) == CORNER_LIMIT
     assert held("pole", float("nan")) == CORNER_LIMIT
+
+
+# RUNS ONE AFTER ANOTHER
+
+def test_attempt_runs_in_order_and_keeps_each_failure():
+    order = []
+
+    def works(name, value):
+        def run():
+            order.append(name)
+            return value
+        return run
+
+    def fails():
+        order.append("broken")
+        raise SpiceError("ngspice failed on broken.sp\nmore lines")
+
+    done, failed = params.attempt({"first": works("first", 1), "broken": fails, "last": works("last", 3)})
+    assert order == ["first", "broken", "last"]
+    assert done == {"first": 1, "last": 3}
+    assert failed == {"broken": "ngspice failed on broken.sp"}
+
+
+def test_attempt_lets_a_programming_error_through():
+    def wrong():
+        raise KeyError("no such figure")
+
+    with pytest.raises(KeyError):
+        params.attempt({"wrong": wrong})
+
+
+def test_simulate_counts_the_child_cpu_time(tmp_path):
+    from lestap.spice import simulate
+
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".control\ntran 10p 200n\nmeas tran top max v(b)\n.endc\n.end\n")
+    code, cpu, wall = simulate(deck.name, tmp_path, tmp_path / "rc.log", 60)
+    assert code == 0
+    assert 0 < cpu <= wall * 1.05 + 0.05
+    assert "top" in (tmp_path / "rc.log").read_text()
+
+
+def test_simulate_stops_a_run_at_its_time_limit(tmp_path):
+    from lestap.spice import simulate
+
+    deck = tmp_path / "long.sp"
+    deck.write_text("* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 0.01p 10u\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="had not finished"):
+        simulate(deck.name, tmp_path, tmp_path / "long.log", 0.5)
+
+
+def test_usage_names_each_run_and_fails_on_an_unknown_one():
+    from lestap.spice import Usage
+
+    usage = Usage()
+    usage.add("taps", 250.0, 260.0)
+    usage.add("prbs", 800.0, 810.0)
+    usage.add("prbs", 700.0, 705.0)
+    assert usage.cpu("prbs") == 700.0
+    assert usage.total() == 1750.0
+    with pytest.raises(SpiceError):
+        usage.cpu("phase_table")
