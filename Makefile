@@ -2,6 +2,8 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+# The lane bench runs its block decks two at a time when a second core is free for them
+EXTRA_SIMULATORS ?= 1
 
 # matplotlib needs a writable folder of its own, also where HOME is empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
@@ -25,13 +27,13 @@ doc/channel_loss.png: channel/gen_channel.py
 
 # Whole transistor lane at one corner, with its figures and eye plot
 lane: setup channel
-	$(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER); status=$$?; \
+	LESTAP_EXTRA_SIMULATORS=$(EXTRA_SIMULATORS) $(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER); status=$$?; \
 	eye=build/signoff/lestap.sim.lane/spec/lane/$(CORNER)/eye.png; \
 	if [ -f $$eye ]; then cp $$eye doc/eye_$(CORNER).png; fi; exit $$status
 
 # Development only: the same bench with behavioural stand-ins for the listed blocks
 lane-dev: setup channel
-	LESTAP_STANDINS=$(STANDINS) $(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER)
+	LESTAP_STANDINS=$(STANDINS) LESTAP_EXTRA_SIMULATORS=$(EXTRA_SIMULATORS) $(SIGNOFF) sim signoff/lestap.toml lane --corner $(CORNER)
 
 test: setup channel
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,7 @@ from lestap import measure
 from lestap.logic import BenchError, build
 from lestap.model import best_boost, boost_sweep
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
-from lestap.spice import USAGE, Folder, SpiceError, measured, setting
+from lestap.spice import USAGE, Folder, SpiceError, allow, measured, setting
 
 ROOT = Path.cwd()
 UI = 100e-12
@@ -33,6 +33,7 @@ PRBS_BITS = 190                # about 130 of them reach the compared window
 LAUNCH = (TX_START - CLOCK_START - 10e-12) % PERIOD
 MODEL_START = -LAUNCH / PERIOD * 64
 DELAY_SEARCH_UI = 32           # launch to summer eye, whole UI searched
+SIMULATORS = 2                 # block runs two at a time, the second on a machine slot when free
 
 # Every run is a power-up from zero (uic): the whole lane has no DC operating point.
 # Gear integration rides through the clock edges where trapezoidal rings on the idle
@@ -320,22 +321,23 @@ def circular(delta, period):
 # MODEL PARAMETERS AT THIS CORNER
 
 def corner_parameters(bench):
-    """The model's parameters from block runs at this corner, one after another, with the
-    phase table taken on the bias block as in the lane; returns the file and its figures."""
+    """The model's parameters from block runs at this corner, with the phase table taken on the
+    bias block as in the lane; returns the file and its figures. The two longest runs start
+    first, so that two workers end close together."""
     from lestap import params
 
     runner = params.ParamsBench(bench.folder)
     corner, _, _ = params.corner_conditions()
     done, failed = params.attempt({
-        "tap_settled": runner.tap_settled,
         "front": partial(params.front_end_runs, runner, corner, True),
+        "tap_settled": runner.tap_settled,
         "table": bench.phase_table,
         "pulse": runner.pulse,
         "clk_to_q": partial(runner.clk_to_q, corner),
         "tap_gain": runner.tap_gain,
         "threshold": runner.threshold_step,
         "offset": runner.offset,
-    })
+    }, SIMULATORS)
 
     # The taps deck still stops in a tap mux tail at ff_cold. The lane then runs with the
     # tap step taken as settled at the sampling edge, and says so.
@@ -392,6 +394,7 @@ def trained_codes(figures):
 
 def main():
     folder = Folder.from_environment()
+    allow(SIMULATORS)
     standins = development_standins()
     bench = LaneBench(folder, standins)
     if standins:

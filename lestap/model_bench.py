@@ -8,13 +8,14 @@ from lestap import budget, params
 from lestap.lane import train
 from lestap.logic import DATA_STATE, BenchError, build, run_model
 from lestap.model import stress
-from lestap.spice import Folder, SpiceError, setting
+from lestap.spice import Folder, SpiceError, allow, setting
 
 STRESS_FIGURES = ("stress_bits", "stress_errors", "stress_logic_errors", "stress_unlocked_words", "stress_locked",
                   "stress_rebuilds", "ui_per_second")
 
 
 COEFFICIENT_GROUPS = ("temp coefficients", "supply coefficients")
+SIMULATORS = 2                 # block runs two at a time, the second on a machine slot when free
 
 
 def settled_or_one(path, failed):
@@ -30,9 +31,10 @@ def settled_or_one(path, failed):
 
 def main():
     folder = Folder.from_environment()
+    allow(SIMULATORS)
 
     # BLOCK RUNS AT THE CORNER, AND AT THE FAR ENDS ALL BUT THE FRONT END'S AC
-    done, failed_runs = params.corner_runs(folder)
+    done, failed_runs = params.corner_runs(folder, SIMULATORS)
     path, figures, failed = params.write_all(folder, done, dict(failed_runs))
     settled_or_one(path, failed)
     missing = {name: reason for name, reason in failed.items()
@@ -46,7 +48,7 @@ def main():
 
     # COEFFICIENTS: the stress run trains at the corner with this boost code and holds it, so
     # the far ends' AC is needed at this code only
-    params.far_end_ac(folder, done, failed_runs, [boost])
+    params.far_end_ac(folder, done, failed_runs, [boost], SIMULATORS)
     path, figures, failed = params.write_all(folder, done, failed_runs)
     settled_or_one(path, failed)
     if failed:

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
@@ -831,15 +832,23 @@ OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up 
                    "without KLU; the plain operating point fails at ss_hot")
 
 
-def attempt(runs):
-    """Each run in turn (name -> function); the results of those that worked, and the reason
-    for each that did not."""
-    done, failed = {}, {}
-    for name, run in runs.items():
+def attempt(runs, workers=1):
+    """The runs (name -> function), started in order on up to workers threads; the results of
+    those that worked, and the reason for each that did not."""
+    def one(item):
+        name, run = item
         try:
-            done[name] = run()
+            return name, run(), None
         except FAILURES as problem:
-            failed[name] = str(problem).splitlines()[0]
+            return name, None, str(problem).splitlines()[0]
+
+    if workers == 1:
+        results = [one(item) for item in runs.items()]
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(one, runs.items()))
+    done = {name: value for name, value, reason in results if reason is None}
+    failed = {name: reason for name, _, reason in results if reason is not None}
     return done, failed
 
 
@@ -962,14 +971,16 @@ def derive(done, temperature_change, supply_change, table_codes):
 TABLE_CODES = list(range(0, 64, TABLE_STEP)) + [0]
 
 
-def corner_runs(folder):
+def corner_runs(folder, workers=1):
     """Every block run at the corner, and at its far temperature end and its stepped rails every
-    run but the front end's AC, which far_end_ac adds; returns the runs done and those failed."""
+    run but the front end's AC, which far_end_ac adds; returns the runs done and those failed.
+
+    The two longest runs start first, so that two workers end close together."""
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
     return attempt({
-        "tap_settled": bench.tap_settled,
         "front": partial(front_end_runs, bench, corner, True),
+        "tap_settled": bench.tap_settled,
         "clock": partial(bench.clock_table, corner, TABLE_CODES),
         "state_temp": partial(front_end_state, bench, hot_or_cold),
         "state_supply": partial(front_end_state, bench, stepped),
@@ -982,17 +993,17 @@ def corner_runs(folder):
         "tap_gain": bench.tap_gain,
         "threshold": bench.threshold_step,
         "offset": bench.offset,
-    })
+    }, workers)
 
 
-def far_end_ac(folder, done, failed, codes):
+def far_end_ac(folder, done, failed, codes, workers=1):
     """AC of the front end at the far temperature end and the stepped rails, at codes only, from
     the states that corner_runs left; adds front_temp and front_supply to done or failed."""
     bench = ParamsBench(folder)
     _, hot_or_cold, stepped = corner_conditions()
     found, lost = attempt({f"front_{kind}": partial(front_end_ac, bench, condition, done[f"state_{kind}"], codes)
                            for kind, condition in (("temp", hot_or_cold), ("supply", stepped))
-                           if f"state_{kind}" in done})
+                           if f"state_{kind}" in done}, workers)
     done.update(found)
     failed.update(lost)
     for kind in ("temp", "supply"):

@@ -1,7 +1,10 @@
 """Running ngspice from a bench folder and reading its results back."""
 
+import contextlib
+import fcntl
 import os
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -18,9 +21,13 @@ FATAL = ("error:", "fatal", "simulation interrupted", "timestep too small",
          "could not find", "no such", "unknown subckt")
 
 
-# signoff gives each bench one core and runs as many benches as there are cores, so a bench
-# runs one ngspice at a time whatever threads it starts.
+# signoff gives each bench one core, so a bench runs one ngspice at a time on its own slot. A
+# bench allowed more (allow) runs a further one only while it holds one of the machine's
+# LESTAP_EXTRA_SIMULATORS slots, a lock file that every bench of the run shares; .ci/run lowers
+# signoff's -j by as many, so no core ever holds two simulators.
+EXTRA = "LESTAP_EXTRA_SIMULATORS"
 SIMULATORS = threading.BoundedSemaphore(1)
+OWN = threading.Lock()
 
 
 class SpiceError(RuntimeError):
@@ -51,10 +58,53 @@ class Usage:
 USAGE = Usage()
 
 
+def allow(count):
+    """Let this bench run up to count ngspice at once, the first on its own slot and the others
+    on the machine's extra slots while any is free."""
+    global SIMULATORS
+    SIMULATORS = threading.BoundedSemaphore(count)
+
+
+def extra_slots():
+    value = os.environ.get(EXTRA, "0").strip() or "0"
+    if not value.isdigit():
+        raise SpiceError(f"{EXTRA} must be a whole number, not {value!r}")
+    return int(value)
+
+
+@contextlib.contextmanager
+def slot(poll=1.0):
+    """The bench's own simulator slot, or else a free one of the machine's extra slots."""
+    count = extra_slots()
+    folder = Path(tempfile.gettempdir()) / "lestap-simulators"
+    while True:
+        if OWN.acquire(blocking=False):
+            try:
+                yield
+            finally:
+                OWN.release()
+            return
+        for index in range(count):
+            folder.mkdir(exist_ok=True)
+            handle = open(folder / f"extra{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
 def simulate(deck, cwd, log, timeout):
-    """ngspice -b on deck, one run at a time in this process; returns the exit code, CPU and
-    wall seconds. The run is killed and fails once timeout seconds have passed."""
-    with SIMULATORS, open(log, "w") as out:
+    """ngspice -b on deck on a free simulator slot; returns the exit code, CPU and wall seconds.
+    The run is killed and fails once timeout seconds have passed."""
+    with SIMULATORS, slot(), open(log, "w") as out:
         start = time.monotonic()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)

@@ -461,3 +461,73 @@ def test_usage_names_each_run_and_fails_on_an_unknown_one():
     assert usage.total() == 1750.0
     with pytest.raises(SpiceError):
         usage.cpu("phase_table")
+
+
+def most_at_once(count, threads, monkeypatch, tmp_path):
+    """Largest number of threads inside spice.slot at once, with count extra machine slots."""
+    import threading
+    import time
+
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, str(count))
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setattr(spice.tempfile, "tempdir", None)
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def work():
+        with spice.slot(poll=0.01):
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.2)
+            with lock:
+                inside[0] -= 1
+
+    workers = [threading.Thread(target=work) for _ in range(threads)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    return most[0]
+
+
+def test_a_bench_runs_one_simulator_without_extra_slots(monkeypatch, tmp_path):
+    assert most_at_once(0, 3, monkeypatch, tmp_path) == 1
+
+
+def test_extra_slots_bound_the_simulators_at_once(monkeypatch, tmp_path):
+    assert most_at_once(1, 4, monkeypatch, tmp_path) == 2
+    assert most_at_once(2, 4, monkeypatch, tmp_path) == 3
+
+
+def test_an_extra_slot_held_elsewhere_is_not_taken(monkeypatch, tmp_path):
+    import fcntl
+
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    folder = tmp_path / "lestap-simulators"
+    folder.mkdir()
+    with open(folder / "extra0.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert most_at_once(1, 3, monkeypatch, tmp_path) == 1
+
+
+def test_a_garbled_extra_slot_count_fails(monkeypatch):
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, "three")
+    with pytest.raises(SpiceError):
+        with spice.slot():
+            pass
+
+
+def test_attempt_on_two_workers_keeps_every_result_and_failure():
+    def value(number):
+        return lambda: number
+
+    def fails():
+        raise ParamsError("no fit")
+
+    done, failed = params.attempt({"a": value(1), "b": fails, "c": value(3), "d": value(4)}, workers=2)
+    assert list(done) == ["a", "c", "d"] and done == {"a": 1, "c": 3, "d": 4}
+    assert failed == {"b": "no fit"}
