@@ -30,4 +30,24 @@ What was run on the whole transistor lane at tt, and what it showed:
 
 ## The lane bench
 
-At its corner the bench runs three short transients side by side: a pulse response of the whole lane (an isolated '1' on a '0' baseline), the phase table of the clock path with the bias block (CKD against the bench clock at every fourth interpolator code), and the tapdac deck for the tap step. The data code puts the sampling instant at the peak of the pulse response, and the two largest |h[k]| for k = 2..5 get the taps, each coded as -h[k] over the tap step. Then the whole lane carries 190 bits of PRBS7, and the bits at the eight 1.25 Gb/s outputs are compared with those sent. These codes are a first cut, until the logic trains the taps on the model.
+At its corner the bench first runs the block decks that give the model its parameters: the front end's AC at every boost code and its step, the pad pulse, the phase table of the clock path on the bias block, the taps deck, the tap and threshold DACs, clock-to-Q and the sampler. The logic then trains on the model at every boost code, and the codes of the best one go into the whole transistor lane, which carries 190 bits of PRBS7 from power-up. The bits at the eight 1.25 Gb/s outputs are compared with those sent.
+
+## Run time
+
+signoff gives each bench one core, so a bench runs one ngspice at a time. The lane and model benches run their block decks on two threads, and the second thread simulates only while it holds one of three machine-wide slots (lock files in the temporary folder, `LESTAP_EXTRA_SIMULATORS`). `.ci/run` sets three such slots and runs signoff with three cores fewer than the machine has, so no core ever holds two simulators. Every ngspice run prints its CPU and wall seconds, and the lane bench prints `prbs_cpu_s`, `prbs_bits_launched` and `prbs_cpu_s_per_bit`.
+
+CPU seconds of each run of the lane bench, one run at a time (`signoff sim`, commit 0e9a2e6, on a machine that ran about eight ngspice processes for other work, where runs took 2 to 3 times the CPU time of an earlier profile on an idle machine, for example 711 against 250 CPU-seconds for the taps deck at tt):
+
+| Run | tt | ff_cold |
+|---|---|---|
+| taps deck | 711 | 811 |
+| bias currents and front-end state | 46 | 42 |
+| front-end AC at eight boost codes | 462 | 168 |
+| front-end step | 154 | 136 |
+| phase table | 452 | 462 |
+| pad pulse | 103 | 95 |
+| clock-to-Q, tap DAC, threshold DAC, sampler | 53 | 48 |
+| all block runs | 1,981 | 1,762 |
+| PRBS run, 190 bits | 1,421 (7.5 a bit) | over 1,700, stopped by the time-out |
+
+The front-end AC finds each code's operating point by gmin stepping from the state at boost 7, and at tt five of the eight codes fall back from dynamic to true gmin stepping, which makes it 2.7 times as long as at ff_cold. The tt PRBS figure comes from a rerun of the bench's own deck with abstol 1e-10 and vntol 1e-5, which changed no lane figure and no iteration count. The PRBS run is a power-up of the whole lane (19,825 equations, 1,017 npn13G2 and 914 sg13_lv devices) at a 2 ps step limit. ngspice reaches about 600 time points a nanosecond, limited by that step and by the restart after each clock-edge breakpoint, at 3.2 to 3.7 Newton iterations a point, and three quarters of its time goes into loading the device models.
