@@ -105,6 +105,6 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - CI took 46 to 49 minutes against the 30 minutes it should take on 8 cores. The op bench's two power-ups, the interpolator decks without KLU and the model bench's far-end AC at all eight boost codes were the largest costs besides the lane's own runs; one power-up with a code write, KLU, and the far ends' AC at the trained code alone brought the CI run of 7006f6e to 32 min 46 s. Splitting the taps deck into two halves side by side and running the model bench's block runs four at a time then made the next CI run (c679e56) slower, not faster: with more decks at once every deck slowed, the op bench passed its 20-minute time-out at every corner and the lane bench its 40 minutes. Both were taken back, and the op bench's time-out is now 30 minutes, since it took 17 to 18 minutes in the run of 7006f6e. The CI run of b207b90, with the blocks and benches of 7006f6e, ran slower on the same machine (op 24 to 26 minutes, lane 36 to 38) and failed only because the lane bench at ff_cold passed its 40-minute time-out in the last nanoseconds of its PRBS run; the lane bench's time-out is now 60 minutes, which no CI run has tried yet.
 - The CI run of 28b7a39 could not be timed, and a profile of the lane, model and op benches at tt (`signoff sim`, the machine otherwise idle) found where the time went. The taps deck took 420 s, a quarter of it in the 20 ns power-up that each of its five runs repeated; the lane's phase table 358 s at a 1 ps step limit; the op bench 488 s of transient and then 169 s of control-language lines, one for each device and window, over the linearized waveforms; each front-end power-up state 92 s, because without a step limit ngspice caps the step at a fiftieth of the 20 ps that the run keeps, 0.4 ps. The taps deck now runs its five cases as segments of one power-up (250 s; the smallest settled share within 0.35 points of the five power-ups at the three corners and the six crossings), the phase table at a 2 ps limit (every code within 0.08 ps of the 1 ps table at the three corners), the op bench writes the node waveforms to a binary raw file and takes the extremes in Python (about 10 s, the same figures at tt), and the state has a 5 ps limit (9 s). The lane decks store only the vectors they use. Left out: a 3 ps limit on the PRBS run took 28 % less time but moved the eye by 1.8 mV and the phase by 0.024 UI at tt, and a 4 ps limit stopped on a NaN in the HBT self-heating limiter at 12.6 ns; dropping trtol 1 and reltol 1e-4 from the taps deck halved it but stopped its runs at tt and ff_cold again; KLU in the AC decks failed on their node sets, and the AC without noopiter took longer; a 2 ps limit on the front-end step moved it by up to 10 mV. With the taps, phase-table and op changes alone (commit dcd4e82) CI took 39 min 54 s, the lane bench at ff_cold 39 minutes of it, on a machine where the same benches had taken 32 min 46 s before. With all of them (commit 31b81d4) CI took 38 min 15 s: 16,500 CPU-seconds, 7.2 of the 8 cores busy on average, so the total work binds and not the order of the benches, and the same interpolator deck that runs in 93 s alone took 287 to 381 s inside the run. The 30 minutes is not met; the largest costs left are the lane's PRBS run at each corner (804 s alone at tt), the front end's AC at every boost code in both the lane and model benches (an operating point by gmin stepping for each code), and the taps deck in three benches at each corner.
 - The first search for the delay from a bit's launch to its eye at the summer read the eye over two UI around each whole-UI guess, so a guess one UI late cut the eye at the span's edge and could still win on height. The search measures the eye once more about the whole UI nearest the delay found.
-- signoff runs as many benches at once as there are cores and gives each one core, while the lane, model and op benches each ran two to four ngspice side by side, so a CI run held about 24 simulators on 8 cores and the lane's PRBS run got a third of a core. Each bench now runs one ngspice at a time. Run that way, one deck after another (commit 0e9a2e6, `signoff sim`, on a machine busy with about eight other ngspice processes), the lane bench passed its 60-minute time-out in the PRBS run at tt and at ff_cold: the block runs took 35 and 30 minutes (1,981 and 1,762 CPU-seconds, the taps deck 711 and 811, the front-end AC 462 and 168, the phase table 452 and 462), and the PRBS run was stopped after about 25 minutes. The lane and model benches therefore run their block decks on two threads again, the second only on one of three machine-wide simulator slots, and `.ci/run` gives signoff three cores fewer, so at most eight simulators run at once. The lane bench is then expected at about 18 minutes of block runs at tt (15 at ff_cold) and 25 to 30 minutes of PRBS run on such a machine, which is still above the 40 minutes aimed at.
+- signoff runs as many benches at once as there are cores and gives each one core, while the lane, model and op benches each ran two to four ngspice side by side, so a CI run held about 24 simulators on 8 cores and the lane's PRBS run got a third of a core. Each bench now runs one ngspice at a time. Run that way, one deck after another (commit 0e9a2e6, `signoff sim`, on a machine busy with about eight other ngspice processes), the lane bench passed its 60-minute time-out in the PRBS run at tt and at ff_cold: the block runs took 35 and 30 minutes (1,981 and 1,762 CPU-seconds, the taps deck 711 and 811, the front-end AC 462 and 168, the phase table 452 and 462), and the PRBS run was stopped after about 25 minutes. The lane and model benches therefore run their block decks on two threads again, the second only on one of three machine-wide simulator slots, and `.ci/run` gives signoff three cores fewer, so at most eight simulators run at once. With two threads (commit 6bef68e, one extra slot) the block runs at tt took 18.3 minutes on the same machine and wrote the same parameter file. With 25 to 30 minutes of PRBS run after them, the lane bench still needs about 45 minutes on such a machine, above the 40 minutes aimed at.
 - The PRBS run at tt took 1,421 CPU-seconds on that machine (7.5 a bit launched, 10.4 a bit compared): 16,109 time points, 3.45 Newton iterations a point, no rejected point, and 76 % of the time in loading the device models. The step is set by the 2 ps limit and by the restart after each clock-edge breakpoint (about 620 points a nanosecond), so looser tolerances do not help: abstol 1e-10 and vntol 1e-5 left every lane figure at tt as it was (0 errors in 136 bits, 98.61 mV, 0.891 UI, residuals +0.918 and +0.422 mV, model 8.0 %, phase +0.045 UI) and the iteration count at 3.45 a point, so they were left out. From a 10 ns run of the same lane (613 CPU-seconds), about 30 % of the PRBS run is the power-up to the first bit at 7 ns, 20 % the warm-up to the first compared bit at 12.2 ns (24 lead bits, 8 more before the first word and 19.6 UI from launch to the summer), and 50 % the compared stretch.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
