@@ -398,3 +398,136 @@ def test_held_corners_keep_gains_and_cap_zeros_and_poles():
     assert held("zero", 1.2e9) == 1.2e9
     assert held("pole1", float("inf")) == CORNER_LIMIT
     assert held("pole", float("nan")) == CORNER_LIMIT
+
+
+# RUNS ONE AFTER ANOTHER
+
+def test_attempt_runs_in_order_and_keeps_each_failure():
+    order = []
+
+    def works(name, value):
+        def run():
+            order.append(name)
+            return value
+        return run
+
+    def fails():
+        order.append("broken")
+        raise SpiceError("ngspice failed on broken.sp\nmore lines")
+
+    done, failed = params.attempt({"first": works("first", 1), "broken": fails, "last": works("last", 3)})
+    assert order == ["first", "broken", "last"]
+    assert done == {"first": 1, "last": 3}
+    assert failed == {"broken": "ngspice failed on broken.sp"}
+
+
+def test_attempt_lets_a_programming_error_through():
+    def wrong():
+        raise KeyError("no such figure")
+
+    with pytest.raises(KeyError):
+        params.attempt({"wrong": wrong})
+
+
+def test_simulate_counts_the_child_cpu_time(tmp_path):
+    from lestap.spice import simulate
+
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".control\ntran 10p 200n\nmeas tran top max v(b)\n.endc\n.end\n")
+    code, cpu, wall = simulate(deck.name, tmp_path, tmp_path / "rc.log", 60)
+    assert code == 0
+    assert 0 < cpu <= wall * 1.05 + 0.05
+    assert "top" in (tmp_path / "rc.log").read_text()
+
+
+def test_simulate_stops_a_run_at_its_time_limit(tmp_path):
+    from lestap.spice import simulate
+
+    deck = tmp_path / "long.sp"
+    deck.write_text("* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 0.01p 10u\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="had not finished"):
+        simulate(deck.name, tmp_path, tmp_path / "long.log", 0.5)
+
+
+def test_usage_names_each_run_and_fails_on_an_unknown_one():
+    from lestap.spice import Usage
+
+    usage = Usage()
+    usage.add("taps", 250.0, 260.0)
+    usage.add("prbs", 800.0, 810.0)
+    usage.add("prbs", 700.0, 705.0)
+    assert usage.cpu("prbs") == 700.0
+    assert usage.total() == 1750.0
+    with pytest.raises(SpiceError):
+        usage.cpu("phase_table")
+
+
+def most_at_once(count, threads, monkeypatch, tmp_path):
+    """Largest number of threads inside spice.slot at once, with count extra machine slots."""
+    import threading
+    import time
+
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, str(count))
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setattr(spice.tempfile, "tempdir", None)
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def work():
+        with spice.slot(poll=0.01):
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.2)
+            with lock:
+                inside[0] -= 1
+
+    workers = [threading.Thread(target=work) for _ in range(threads)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    return most[0]
+
+
+def test_a_bench_runs_one_simulator_without_extra_slots(monkeypatch, tmp_path):
+    assert most_at_once(0, 3, monkeypatch, tmp_path) == 1
+
+
+def test_extra_slots_bound_the_simulators_at_once(monkeypatch, tmp_path):
+    assert most_at_once(1, 4, monkeypatch, tmp_path) == 2
+    assert most_at_once(2, 4, monkeypatch, tmp_path) == 3
+
+
+def test_an_extra_slot_held_elsewhere_is_not_taken(monkeypatch, tmp_path):
+    import fcntl
+
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    folder = tmp_path / "lestap-simulators"
+    folder.mkdir()
+    with open(folder / "extra0.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert most_at_once(1, 3, monkeypatch, tmp_path) == 1
+
+
+def test_a_garbled_extra_slot_count_fails(monkeypatch):
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, "three")
+    with pytest.raises(SpiceError):
+        with spice.slot():
+            pass
+
+
+def test_attempt_on_two_workers_keeps_every_result_and_failure():
+    def value(number):
+        return lambda: number
+
+    def fails():
+        raise ParamsError("no fit")
+
+    done, failed = params.attempt({"a": value(1), "b": fails, "c": value(3), "d": value(4)}, workers=2)
+    assert list(done) == ["a", "c", "d"] and done == {"a": 1, "c": 3, "d": 4}
+    assert failed == {"b": "no fit"}
