@@ -151,6 +151,18 @@ foreach unit ctle1 ctle2 sum seven sodd sedgee sedgeo serr chain muxa muxb clkrx
     let top = high
   end
 end
+foreach unit serr clkrx pid pie bufd bufe div5 div25 dmxeven0 dmxeven1 dmxeven2 dmxodd0 dmxodd1 dmxodd2 dmxedgee dmxedgeo dmxerr
+  foreach node sensec sensee flag flagb hysteresis kickg
+    let high = vecmax(v(xbias.xstart{$unit}.{$node}))
+    let low = vecmin(v(xbias.xstart{$unit}.{$node}))
+    if high > top
+      let top = high
+    end
+    if low < bottom
+      let bottom = low
+    end
+  end
+end
 let lv_peak_v = top - bottom
 echo "lv_peak_v = $&lv_peak_v"
 

@@ -41,6 +41,31 @@ xkick gate kick vss vss sg13_lv_nmos w=4u l=0.13u ng=8 ad=0.76p as=0.91p pd=7.04
 xkickcas casgate kick vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
 .ends bias_feed
 
+.subckt line_start line vdd vss units=1
+
+* SENSE
+* A replica of the block's reference diode reads the line, and its copy into xthreshold
+* turns the kick off 60 to 130 mV below the line's final level.
+xsense sensec line sensee vss npn13G2 Nx=1
+xrsense sensee vss vss rppd w=0.5u l=20u  $ 11.5 kohm, ten reference resistors
+xsenseload sensec sensec vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ wide, keeps xsense out of saturation when cold
+xsensecopy flag sensec vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xthreshold flag vss vss rppd w=0.5u l=120u  $ 68 kohm, the same kind as xrsense, so that the trip tracks it
+
+* HYSTERESIS
+* A second copy joins once the kick is off, so that the kick comes back only if the
+* line drops 120 to 190 mV below its final level. Clock kicks on the line cannot reach it.
+xsensecopy2 hysteresis sensec vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhysteresis flag flagb hysteresis vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* KICK
+xinvp flagb flag vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xinvn flagb flag vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdrivep kickg flagb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m={units}
+xdriven kickg flagb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m={units}
+xkick line kickg vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m={units}  $ 0.2 to 0.5 mA a unit near the trip, for about 0.6 pF a unit
+.ends line_start
+
 .subckt bias iref ibctle1 ibctle2 ibsum ibseven ibsodd ibsedgee ibsedgeo ibserr ibchain ibmuxa ibmuxb ibclkrx
 + ibpid ibpie ibbufd ibbufe ibdiv5 ibdiv25 ibdmxeven0 ibdmxeven1 ibdmxeven2 ibdmxodd0 ibdmxodd1 ibdmxodd2 ibdmxedgee ibdmxedgeo ibdmxerr vdd vss
 
@@ -100,4 +125,25 @@ xunitdmxodd2 ibdmxodd2 ngate ncas vdd vss bias_unit units=2
 xunitdmxedgee ibdmxedgee ngate ncas vdd vss bias_unit units=2
 xunitdmxedgeo ibdmxedgeo ngate ncas vdd vss bias_unit units=2
 xunitdmxerr ibdmxerr ngate ncas vdd vss bias_unit units=2
+
+* LINE START-UP
+* Lines with decoupling charge from vdd as soon as it is up, long before the units start,
+* and each start cell then switches itself off for good.
+xstartserr ibserr vdd vss line_start units=2
+xstartclkrx ibclkrx vdd vss line_start units=3
+xstartpid ibpid vdd vss line_start units=2
+xstartpie ibpie vdd vss line_start units=2
+xstartbufd ibbufd vdd vss line_start units=2
+xstartbufe ibbufe vdd vss line_start units=2
+xstartdiv5 ibdiv5 vdd vss line_start units=2
+xstartdiv25 ibdiv25 vdd vss line_start units=2
+xstartdmxeven0 ibdmxeven0 vdd vss line_start units=2
+xstartdmxeven1 ibdmxeven1 vdd vss line_start units=2
+xstartdmxeven2 ibdmxeven2 vdd vss line_start units=2
+xstartdmxodd0 ibdmxodd0 vdd vss line_start units=2
+xstartdmxodd1 ibdmxodd1 vdd vss line_start units=2
+xstartdmxodd2 ibdmxodd2 vdd vss line_start units=2
+xstartdmxedgee ibdmxedgee vdd vss line_start units=2
+xstartdmxedgeo ibdmxedgeo vdd vss line_start units=2
+xstartdmxerr ibdmxerr vdd vss line_start units=2
 .ends bias
