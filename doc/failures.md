@@ -30,8 +30,9 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Charge kicked back by the slave as it opens left up to 3 mV of memory at the input and made the threshold steps uneven. Base-shorted dummy devices cancel it.
 - A threshold search that started each code from the previous code's state found a self-heated state with the bias line at 0.12 V. Each code now starts from a fresh operating point.
 - The shared clock follower's tail saw 1.65 V at ff_cold, above vce_max. A 120 mV rppd drop between each follower output and its tail keeps it below 1.6 V.
-- At the crossed corner ss_cold (-20 C, low rails) the error sampler's clock follower tails saw 1.89 V, because the block's bias line (1.2 pF of decoupling and about a hundred bases) took about 7 ns to charge from its 200 uA pin after the bias cell started, so the tails were nearly off when the op bench started recording. A start-up follower from the cascode bias line charges the bias line first and turns off once the reference carries its current.
-- With its collector on vcc that start-up device itself saw 1.598 V at tt. Its collector is on vdd.
+- At the crossed corner ss_cold (-20 C, low rails) the error sampler's clock follower tails saw 1.89 V, because the block's bias line (1.2 pF of decoupling and about a hundred bases) took about 7 ns to charge from its 200 uA pin after the bias cell started, so the tails were nearly off when the op bench started recording. A start-up follower from the cascode bias line charged the line first and brought the Vce to 1.606 V.
+- With its collector on vcc that start-up device itself saw 1.598 V at tt, so its collector went to vdd.
+- The start-up follower stopped the error sampler's output toggling in the lane at every corner. The cause was not traced. The follower stayed on the line, held off by only the 114 mV of the reference's degeneration, where a clock kick that pulls the line down can turn it on. It was taken out. The line is now charged by a start cell in the bias block whose kick device is off by its whole gate voltage once the line is up (see Bias).
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
@@ -72,6 +73,10 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Two variants with 0.2 um pMOS cascodes had no operating point at ss_hot. The cascodes are 0.15 um long.
 - With one cell for each 100 uA output the block held 806 MOS devices against 560 in the rest of the lane, and the whole lane ran about 40 % slower a nanosecond. Each block's ibias pin now has one cell whose devices are scaled by its unit count (m), 350 MOS devices in all.
 - With the m-scaled cells the block has no DC operating point with the ss models, at 110 C and at 27 C, where the unscaled cells had one. The lane needs none, and the bias bench runs only transients: a power-up for settling and a second power-up with one pin held at stepped voltages for the compliance.
+- At ss_cold every line with decoupling (the error sampler's 1.2 pF, the interpolators', clock receiver's and clock buffers' 1 pF, the dividers' and demuxes' 0.6 pF) charged at about 0.1 V/ns from its 200 uA once the units started, 6.7 ns into the run, and was still 0.2 to 0.3 V short at 11 ns, where the op bench starts recording. Tails nearly off left the error sampler's follower tails at 1.89 V and the interpolators' limiter tails at 1.61 V. A beta helper in the blocks' reference does not fit, because it lifts the diode's collector to two Vbe plus the degeneration, about 1.6 V, above the 1.14 V rail of the pMOS that feeds it, and the reference cell has no supply pin. Each decoupled output of the bias block now has a start cell. A pMOS kick from vdd charges the line from the end of the ramp, long before the units start, and a replica npn on the line, whose pMOS copy works into a 68 kohm rppd load, turns the kick off 60 to 130 mV below the line's final level. A second copy adds hysteresis, so the kick comes back only if the line falls 120 to 190 mV below that level. Once off, the kick's gate is at vdd, and the line gives the cell at most about 0.1 uA (the replica's base and the kick's leakage, 0.05 % of a 200 uA line, in a DC sweep at ss_hot).
+- A first start cell latched its kick off, so that nothing would watch the line afterwards. The latch came up in the wrong state during the ramp, because every node with a pMOS drain rides up with vdd, and moving the latch's polarity only moved the problem to the other node. The cell has no latch now, and the hysteresis keeps clock kicks from turning it on.
+- A cap that held the sense copies off during the ramp delayed the sense by about 1.5 ns, and the line overshot its final level by 90 mV at tt. The cap was removed and the three sense pMOS were made small (1 um by 0.13 um).
+- With an nMOS threshold gated from vdd the kick turned off above the line's final level at -20 C, because the nMOS current grows with cold and the replica's does not. An rhigh threshold turned it off 25 mV below the final level at ff_hot_low and 105 mV below at ss_hot. The threshold is now rppd, the same kind as the replica's emitter resistor, which holds the trip at 60 to 130 mV below the final level over the sign-off and crossed corners.
 - Still open: the nMOS sinks sit 0.2 to 0.3 V from the edge of saturation, so cascode DIBL gives about +-2 % of error that changes sign between ss and ff.
 
 ## Logic
