@@ -200,3 +200,21 @@ The ctle bench, which came after the first crossed runs, misses its row where he
 ## What failed at the crossed corners
 
 Three rows fail at a crossing and stay in the pending list: ctle_boost at ff_hot_low (15.83 dB) and ss_bcs_hot (14.12 dB); vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails; and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.
+
+## Start cells on the decoupled bias lines
+
+The Vce miss at ss_cold and ss_cold_high came from bias lines still charging when the op bench starts recording, in the error sampler and then in the interpolators. It is now mended in the bias block rather than in the blocks (commit fee1813). Each bias output that feeds a decoupled line (the error sampler, clock receiver, both interpolators and clock buffers, both dividers and every demux stage) has a start cell beside its unit. A pMOS kick from vdd charges the line from the end of the supply ramp, and a replica of the blocks' reference diode on the line turns the kick off 60 to 130 mV below the line's final level, with 60 mV of hysteresis. The blocks themselves, sampler_th with its quiet bias among them, are as at commit af98ad5, and so is every block bench except the bias bench. The failures note has the cell's design steps.
+
+On a design deck of the bias block with the error sampler and the clock path (clock receiver, both interpolators and clock buffers) at ss_cold, the error sampler's line reaches 0.92 V 3 ns after the ramp, where it used to sit at 0.17 V until the units started at 6.7 ns, and every line in the deck is within 3 mV of its level at 14 ns by 11 ns. Over 9 to 14 ns the error sampler's follower tail sees at most 1.27 V (1.89 V before) and the interpolator's limiter tails 1.03 and 1.14 V (1.91 and 1.94 V before). This deck is not part of the project.
+
+Op bench, schematic, ngspice 45, on commit fee1813, the crossed corners from `tools/crossed_corners.py --benches op --corners "ss_cold ss_cold_high" -j 2`, tt from `signoff sim signoff/lestap.toml op --corner tt`:
+
+| Row | Limit | ss_cold | ss_cold_high | tt |
+|---|---|---|---|---|
+| vce | at most 1.6 V | 1.307 (1.891 before) | 1.533 (1.746 before) | 1.468 (1.546 before) |
+| lv_stress | at most 1.32 V | 1.148 (1.148) | 1.267 (1.267) | 1.202 (1.202) |
+| smallest tail Vce, no row | | 0.232 | 0.345 | 0.358 |
+
+The worst npn is now the summer's xq3 at ss_cold, a demux clock tail (xlane.xdmxeven.xsecond1.xclock.xtp) at ss_cold_high and another (xlane.xdmxeven.xsecond0.xclock.xtp) at tt, all in run boost7, so no npn of any block is over 1.6 V. The smallest tail Vce at ss_cold was -0.100 V on commit 3722036. Each crossed run took about 24 minutes on a loaded machine. The figures before are those of the crossed-corner table of commit 31b81d4 and of the project's results table at tt.
+
+The bias bench at tt (`signoff sim signoff/lestap.toml bias --corner tt`) gives a settling of 5.93 ns for the outputs without decoupling (5.98 ns before) and 6.52 ns for every output (9.89 ns before), a largest voltage of 1.221 V (unchanged), an end error of 0.68 % (0.67 %), and 15.49 mA from vdd (14.91 mA before). The 0.58 mA is the replicas and their copies, about 34 uA a cell.
