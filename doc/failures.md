@@ -33,6 +33,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - At the crossed corner ss_cold (-20 C, low rails) the error sampler's clock follower tails saw 1.89 V, because the block's bias line (1.2 pF of decoupling and about a hundred bases) took about 7 ns to charge from its 200 uA pin after the bias cell started, so the tails were nearly off when the op bench started recording. A start-up follower from the cascode bias line charged the line first and brought the Vce to 1.606 V.
 - With its collector on vcc that start-up device itself saw 1.598 V at tt, so its collector went to vdd.
 - The start-up follower stopped the error sampler's output toggling in the lane at every corner. The cause was not traced. The follower stayed on the line, held off by only the 114 mV of the reference's degeneration, where a clock kick that pulls the line down can turn it on. It was taken out. The line is now charged by a start cell in the bias block whose kick device is off by its whole gate voltage once the line is up (see Bias).
+- With the follower out and the start cells in (commit fee1813) the lane at tt still leaves the error sampler's output below zero over the whole run (errp - errn between -0.34 and -0.16 V from 11 to 26 ns, threshold code 13), so the error stream's retiming window is not measured. The follower was therefore not the cause, or not the only one. Still open, not traced.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
