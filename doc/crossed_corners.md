@@ -219,4 +219,4 @@ The worst npn is now the summer's xq3 at ss_cold, a demux clock tail (xlane.xdmx
 
 The bias bench at tt (`signoff sim signoff/lestap.toml bias --corner tt`) gives a settling of 5.93 ns for the outputs without decoupling (5.98 ns before) and 6.52 ns for every output (9.89 ns before), a largest voltage of 1.221 V (unchanged), an end error of 0.68 % (0.67 %), and 15.49 mA from vdd (14.91 mA before). The 0.58 mA is the replicas and their copies, about 34 uA a cell.
 
-The lane at tt on commit fee1813 (`signoff sim signoff/lestap.toml lane --corner tt`, schematic) meets its rows: 0 errors in 136 bits, a 97.5 mV by 0.895 UI eye, residuals of +0.15 and +0.47 mV, 7.7 % model agreement and a phase offset of +0.045 UI, at boost 2 with threshold code 13. The narrowest demux window is 93.6 ps. The error sampler's output stays below zero for the whole run, so the error stream's retiming window is not measured. That fault is not caused by the bias lines and is still open.
+The lane at tt on commit fee1813 (`signoff sim signoff/lestap.toml lane --corner tt`, schematic) meets its rows: 0 errors in 136 bits, a 97.5 mV by 0.895 UI eye, residuals of +0.15 and +0.47 mV, 7.7 % model agreement and a phase offset of +0.045 UI, at boost 2 with threshold code 13. The narrowest demux window is 93.6 ps. The error sampler's output stays below zero for the whole run, so the error stream's retiming window is not measured. The fault stays with the follower out and the start cells in, and is still open.
