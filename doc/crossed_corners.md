@@ -244,3 +244,23 @@ The DC gain (dB, code 0, from the CTLE input to the summer input) and its spread
 | CPU time, after (s) | | 110 | 105 | 130 | | | | | | |
 
 The figures before are those of the project's results table and of the run on commit 31b81d4 above. The thdac bench now gives a figure at every corner, and every code of every run was confirmed by its two clocked decisions. The full scale agrees with the operating-point search to 0.1 mV. The largest step is 0.1 to 0.17 mV larger than before, because it now falls on the step from 15 to 16 (or -15 to -16), where 15 units switch off and their current has not quite died away when code 16 is read (see the failures note). The CPU time before was measured on the old deck, at tt through `signoff sim` and at ss_hot and ff_cold with the same deck run directly in ngspice. A second run at tt on the new deck took 127 s on a busier machine, with the same figures, and the crossed runs took 86 to 120 s each.
+
+## Start cells on the decoupled bias lines
+
+The Vce miss at ss_cold and ss_cold_high came from bias lines still charging when the op bench starts recording, in the error sampler and then in the interpolators. It is now mended in the bias block rather than in the blocks (commit fee1813). Each bias output that feeds a decoupled line (the error sampler, clock receiver, both interpolators and clock buffers, both dividers and every demux stage) has a start cell beside its unit. A pMOS kick from vdd charges the line from the end of the supply ramp, and a replica of the blocks' reference diode on the line turns the kick off 60 to 130 mV below the line's final level, with 60 mV of hysteresis. The blocks themselves, sampler_th with its quiet bias among them, are as at commit af98ad5, and so is every block bench except the bias bench. The failures note has the cell's design steps.
+
+On a design deck of the bias block with the error sampler and the clock path (clock receiver, both interpolators and clock buffers) at ss_cold, the error sampler's line reaches 0.92 V 3 ns after the ramp, where it used to sit at 0.17 V until the units started at 6.7 ns, and every line in the deck is within 3 mV of its level at 14 ns by 11 ns. Over 9 to 14 ns the error sampler's follower tail sees at most 1.27 V (1.89 V before) and the interpolator's limiter tails 1.03 and 1.14 V (1.91 and 1.94 V before). This deck is not part of the project.
+
+Op bench, schematic, ngspice 45, on commit fee1813, the crossed corners from `tools/crossed_corners.py --benches op --corners "ss_cold ss_cold_high" -j 2`, tt from `signoff sim signoff/lestap.toml op --corner tt`:
+
+| Row | Limit | ss_cold | ss_cold_high | tt |
+|---|---|---|---|---|
+| vce | at most 1.6 V | 1.307 (1.891 before) | 1.533 (1.746 before) | 1.468 (1.546 before) |
+| lv_stress | at most 1.32 V | 1.148 (1.148) | 1.267 (1.267) | 1.202 (1.202) |
+| smallest tail Vce, no row | | 0.232 | 0.345 | 0.358 |
+
+The worst npn is now the summer's xq3 at ss_cold, a demux clock tail (xlane.xdmxeven.xsecond1.xclock.xtp) at ss_cold_high and another (xlane.xdmxeven.xsecond0.xclock.xtp) at tt, all in run boost7, so no npn of any block is over 1.6 V. The smallest tail Vce at ss_cold was -0.100 V on commit 3722036. Each crossed run took about 24 minutes on a loaded machine. The figures before are those of the crossed-corner table of commit 31b81d4 and of the project's results table at tt.
+
+The bias bench at tt (`signoff sim signoff/lestap.toml bias --corner tt`) gives a settling of 5.93 ns for the outputs without decoupling (5.98 ns before) and 6.52 ns for every output (9.89 ns before), a largest voltage of 1.221 V (unchanged), an end error of 0.68 % (0.67 %), and 15.49 mA from vdd (14.91 mA before). The 0.58 mA is the replicas and their copies, about 34 uA a cell.
+
+The lane at tt on commit fee1813 (`signoff sim signoff/lestap.toml lane --corner tt`, schematic) meets its rows: 0 errors in 136 bits, a 97.5 mV by 0.895 UI eye, residuals of +0.15 and +0.47 mV, 7.7 % model agreement and a phase offset of +0.045 UI, at boost 2 with threshold code 13. The narrowest demux window is 93.6 ps. The error sampler's output stays below zero for the whole run, so the error stream's retiming window is not measured. The fault stays with the follower out and the start cells in, and is still open.
