@@ -7,8 +7,10 @@ cases through it by reading and arithmetic on the kit's model cards, with no
 simulation, and reported only faults they could show. A second reading of the
 plan added cases S1 to S5. The first landed lane was then read and run block by
 block (L1 to L9), and the plan's rewritten logic, model, start-up, layout and
-flow sections were read once more (T1 to T6). The table keeps each finding, its
-fix and the test or run that covers it. A run listed as pending stands in ``signoff/pending``.
+flow sections were read once more (T1 to T6). The trained lane was read and run
+again (M1 to M7), and the repairs proposed for it were read before they were
+built (U1 to U5). The table keeps each finding, its fix and the test or run that
+covers it. A run listed as pending stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +272,121 @@ fix and the test or run that covers it. A run listed as pending stands in ``sign
      - ``edge_retime`` on CKD after each edge sampler, and every CML demux on
        the one CKD chain.
      - Pending: the edge_demux bench from every divider start state.
+
+   * - M1
+     - On the lane's own parameters boosts 3 to 7 ended training in status 4
+       at tt and ss_hot, and 4 to 7 at ff_cold, because a well-equalized
+       pulse reads '1' over the whole 31-code window scan. The lane ran
+       boost 2 with a 98.6 mV eye.
+     - serious
+     - A '1' window that fills the scan places the data sample at 16 codes
+       and training goes on. Status 4 is left for a '1' that both data
+       samples of a clock period read (a '1' longer than 1.5 UI). The boost
+       choice passes over a code whose mean tap weight is 30.5 codes or more.
+     - ``logic`` bench, cases window_1.0ui and window_1.2ui at 0 and +-200
+       ppm (residuals within +-2.5 mV) and window_2.2ui (status 4). The
+       ``lane`` and ``model`` benches print ``boost_status_N`` for every code
+       and ``boost_chosen`` at every corner.
+   * - M2
+     - At ss_cold the error sampler's clock follower tails saw 1.891 V, and
+       with that block mended the interpolators' limiter tails 1.606 V,
+       because decoupled bias lines were still charging when the op bench
+       started recording.
+     - serious
+     - A start cell beside each decoupled output of the bias block kicks its
+       line from vdd at power-up and turns off 60 to 130 mV below the line's
+       final level, with hysteresis. No helper sits on the reference diode
+       (U1).
+     - ``make crossed BENCHES="bias op"`` at every crossed corner, rows vce
+       and lv_stress; ``bias`` bench at every corner; ``lane`` bench at tt.
+   * - M3
+     - The top boost code gave 14.12 dB at ss_bcs_hot and 15.83 dB at
+       ff_hot_low against 16 dB, and 0.37 dB of margin at ss_hot.
+     - serious
+     - RL and every RE of the CTLE stage 1.25 times as large, with the rsil
+       trim re-set, so the DC gain is unchanged while the emitter impedance
+       that CE cannot bypass stays the same. Code 7 gives at least 17.64 dB
+       at every corner, with a DC gain spread of 0.002 dB over the codes.
+     - ``ctle`` bench, row ctle_boost at every corner; ``make crossed
+       BENCHES=ctle`` at every crossed corner (doc/crossed_corners.md).
+   * - M4
+     - At ss_cold_high one operating point of the threshold search failed,
+       so the thdac run had no figure.
+     - moderate
+     - The thdac bench powers up once from zero and holds each code for a
+       5.5 ns slot of one transient, nulled by a loop in the bench and
+       confirmed by two clocked decisions. trtol=1 and reltol=1e-4 stay in
+       the deck with their reason.
+     - ``thdac`` bench, rows threshold_range and threshold_step at every
+       corner; ``make crossed BENCHES=thdac`` gives a figure at every crossed
+       corner.
+   * - M5
+     - Two model runs started together in one checkout built the model in
+       one folder and broke each other.
+     - minor
+     - Each model run builds in a temporary folder of its own under
+       ``build/model``.
+     - ``tests/test_logic_model.py`` starts two model runs at once and sees
+       both finish.
+   * - M6
+     - The training trace plot was older than the model's swing limit.
+     - minor
+     - Remade from the current model on the lane bench's tt parameters.
+     - The README names the run and command that made ``doc/training_tt.png``.
+   * - M7
+     - A CI run held about 24 ngspice processes on 8 cores, so the lane's
+       PRBS run went at a third of a core and the lane bench neared or passed
+       its 60 minutes.
+     - serious
+     - Each bench runs one ngspice at a time. The lane and model benches run
+       a second only on one of three machine-wide slots, and ``.ci/run``
+       gives signoff three cores fewer, so no core holds two simulators.
+       Every run prints its CPU seconds, and the lane bench its PRBS run's
+       CPU-seconds a bit.
+     - ``.ci/run`` prints its CPU-minutes and wall time. The 300
+       CPU-minute and 40-minute lane targets are listed in
+       ``signoff/pending`` while unmet.
+   * - U1
+     - A beta helper on a block's reference diode lifts its collector to
+       about 1.6 V, above the 1.14 V rail of the pMOS that feeds it.
+     - serious
+     - The bias lines are charged by start cells in the bias block, on vdd,
+       with no helper on the diode.
+     - As M2.
+   * - U2
+     - A window scan past one UI reads the other half-rate slot, pairs edge
+       votes across slots and slides CKD against CKE across the edge
+       retiming.
+     - serious
+     - The scan stays at 31 codes. While the data sample scans, no votes are
+       taken and the edge is held by the integral alone, loaded with the
+       codes moved over the last 512 words, from the first early vote after
+       a late one.
+     - ``logic`` bench window cases at +-200 ppm. The edge_demux bench is
+       pending with the edge retiming.
+   * - U3
+     - With a window of 32 codes or more a wider scan reads '1' through the
+       other slot and places the sample at 24 codes.
+     - moderate
+     - No scan past 31 codes.
+     - ``logic`` bench cases window_1.0ui and window_1.2ui.
+   * - U4
+     - More boost at code 7 pushes the training pulse's cursor and position 1
+       beyond the threshold DAC's reach.
+     - moderate
+     - A level beyond the DAC at position 1 ends in status 11
+       (NO_POST_CURSOR), at the cursor in status 7, with both taps zero; the
+       boost choice passes over such a code. The DC gain was not cut.
+     - ``logic`` bench cases cursor_beyond_dac (status 7) and
+       post_cursor_beyond_dac (status 11); the ``lane`` bench prints every
+       code's status.
+   * - U5
+     - One core a bench with the lane's decks in series needs about 26
+       CPU-minutes at ff_cold, so capping processes alone leaves the lane at
+       its limit.
+     - serious
+     - The lane and model benches run their block decks two at a time on the
+       machine's extra slots. The PRBS run itself was not made cheaper
+       (see Design failures, Lane).
+     - ``.ci/run`` CPU-minutes and the lane bench's wall time in the CI log;
+       listed in ``signoff/pending`` while unmet.
