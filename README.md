@@ -15,7 +15,30 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 ## Results
 
-The table gives every row of the specification that has a bench today. "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet. Every figure comes from the `signoff run` of `.ci/run` in a clean clone, at commit 31b81d4 (38 min 15 s on 8 cores against the 30 minutes aimed at; see the failures note).
+"Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
+
+### Since commit 31b81d4
+
+Four repairs changed the blocks and the logic after the CI run that made the table further down:
+- The training sequencer places the data sample at 16 codes where the '1' window fills its 31-code scan, holds the edge without votes while the sample scans, and ends in status 11 where position 1 lies beyond the threshold DAC. The boost choice passes over a code whose tap sits at full scale.
+- The CTLE stage has RL and every RE 1.25 times as large at the same DC gain, so code 7 gives 21.49 / 20.05 / 22.08 dB at tt / ss_hot / ff_cold (ctle bench, schematic, `signoff sim` on d7bc32b) and at least 17.64 dB at every crossed corner.
+- The bias block has a start cell on each decoupled output, so the vce row holds at every crossed corner (1.321 V at ss_cold, 1.533 V at ss_cold_high, `make crossed` on 2065154, schematic).
+- The thdac bench powers up once from zero and gives a figure at every crossed corner.
+- The logic bench has 45 cases, with '1' windows of 1.0 and 1.2 UI at 0 and +-200 ppm among the new ones, and none fails (`signoff sim signoff/lestap.toml logic` on c3fd47b, model on nominal parameters). vdc_180mv now ends in status 11 with both taps zero.
+
+Every block bench meets its rows at all six crossed corners on these blocks (`doc/crossed_corners.md`). In the lane benches of the CI run of commit 115d34b the logic, trained on the model at each corner, left no boost code in status 4:
+
+| Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, model eye (mV) or status | status 2 | 76.2 | 142.5 | 165.7 | 191.1 | 203.3 | status 7 | status 7 | 5 |
+| ss_hot | status 2 | 79.3 | 135.2 | 181.6 | 197.5 | 208.3 | 209.8 | status 5 | 6 |
+| ff_cold | status 2 | 68.4 | 128.2 | 140.6 | 156.7 | 166.2 | status 7 | status 7 | 5 |
+
+Against the boost 2, 2 and 3 of the table below, with model eyes of 105.5, 100.4 and 125.5 mV. That CI run then stopped each lane bench at its 60-minute limit in the PRBS run, which takes more than 35 CPU-minutes at these codes, so the lane rows have no transistor figure on the repaired blocks yet. The lane and model benches now have 100 and 80 minutes, and CI gives signoff every core with one ngspice a bench. The op bench of that run gave 1.468 / 1.405 V for Vce and 1.202 / 1.144 V on sg13_lv at tt / ss_hot. The failures note (Lane) and `signoff/pending` give the rest.
+
+### Last complete CI run
+
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone, at commit 31b81d4 (38 min 15 s on 8 cores against the 30 minutes aimed at; see the failures note), on the blocks and logic before the repairs above.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
@@ -59,7 +82,7 @@ The lane bench first runs the block decks at its corner (the front end's AC at e
 | Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.5 mW | 197.4 mW | 252.8 mW |
 | Summer swing limit fitted to the front-end step (model parameter) | 0.231 V | 0.210 V | 0.240 V |
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of 31b81d4. The training trace in `doc/training_tt.png` (model) is older: it was made on the tt parameters of the lane bench in the run of 95d8228, before the model's swing limit, and was not made again.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of 31b81d4. The training trace in `doc/training_tt.png` (model) was made on commit 115d34b from the tt parameter file that the lane bench wrote in the CI run of that commit, at its chosen boost 5 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 5 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

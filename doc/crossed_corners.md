@@ -197,9 +197,9 @@ Every crossing meets the row, within 0.35 percentage points of the five power-up
 
 The ctle bench, which came after the first crossed runs, misses its row where heat meets the fast passives: 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against 16 dB, while the sign-off corners give 17.66, 16.37 and 18.11 dB. Neither sign-off corner pairs 110 C with the bcs resistors and capacitors. The boost at the top code was not mended here; it is listed in the pending list. The interpolator, which the earlier table held for the blocks of commit 3722036 only, meets its rows at every crossing with the reworked phase_interp.
 
-## What failed at the crossed corners
+## What failed at the crossed corners on commit 31b81d4
 
-Three rows fail at a crossing and stay in the pending list: ctle_boost at ff_hot_low (15.83 dB) and ss_bcs_hot (14.12 dB); vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails; and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.
+Three rows failed at a crossing there: ctle_boost at ff_hot_low (15.83 dB) and ss_bcs_hot (14.12 dB); vce at ss_cold (1.891 V) and ss_cold_high (1.746 V), in the error sampler's clock follower tails; and the thdac run at ss_cold_high, void because one operating point of the threshold search stops with a time step too small (the figures it printed meet the rows). Every other block bench meets its rows at all six crossings.
 
 ## CTLE top code and the thdac bench in one power-up
 
@@ -264,3 +264,31 @@ The worst npn is now the summer's xq3 at ss_cold, a demux clock tail (xlane.xdmx
 The bias bench at tt (`signoff sim signoff/lestap.toml bias --corner tt`) gives a settling of 5.93 ns for the outputs without decoupling (5.98 ns before) and 6.52 ns for every output (9.89 ns before), a largest voltage of 1.221 V (unchanged), an end error of 0.68 % (0.67 %), and 15.49 mA from vdd (14.91 mA before). The 0.58 mA is the replicas and their copies, about 34 uA a cell.
 
 The lane at tt on commit fee1813 (`signoff sim signoff/lestap.toml lane --corner tt`, schematic) meets its rows: 0 errors in 136 bits, a 97.5 mV by 0.895 UI eye, residuals of +0.15 and +0.47 mV, 7.7 % model agreement and a phase offset of +0.045 UI, at boost 2 with threshold code 13. The narrowest demux window is 93.6 ps. The error sampler's output stays below zero for the whole run, so the error stream's retiming window is not measured. The fault stays with the follower out and the start cells in, and is still open.
+
+## Every bench on the blocks of the repairs
+
+`tools/crossed_corners.py` with every bench of its list on the blocks of commit 2065154: the CTLE stage with RL and RE 1.25 times as large, the thdac bench in one power-up, and the bias block with its line start cells. The block benches ran with `-j 3` on commit f0352e1 ( whose blocks differ from 2065154 only in the bias block, which no deck bench below op and bias instantiates), and `--benches "bias op" -j 3` ran from a clean clone of 2065154. Schematic, ngspice 45, on a machine that also ran other simulations, so the run times are not comparable with earlier tables. Every figure meets its row.
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| rl | return_loss | at least 10 dB | 12.88 | 13.00 | 12.72 | 13.14 | 11.25 | 12.91 |
+| ctle | ctle_boost | at least 16 dB | 22.43 | 19.53 | 17.64 | 24.90 | 19.88 | 22.38 |
+| sampler | sampler_offset | -10 to 10 mV | -0.0006 | +0.0006 | +0.0006 | +0.0006 | +0.0006 | -0.0116 |
+| thdac | threshold_range | at least 155 mV | 189.4 | 181.5 | 171.5 | 196.6 | 166.9 | 192.3 |
+| thdac | threshold_step | at most 10 mV | 6.31 | 6.13 | 5.79 | 6.44 | 5.55 | 6.37 |
+| tapdac | tap_range | at least 23 mV | 29.54 | 28.61 | 25.71 | 34.58 | 25.27 | 31.68 |
+| tapdac | tap_step | at most 1.5 mV | 0.96 | 0.93 | 0.84 | 1.13 | 0.82 | 1.03 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias | bias_settling (project row) | at most 8 ns | 7.84 | 5.71 | 5.87 | 6.25 | 6.24 | 5.28 |
+| bias | bias_stress (project row) | at most 1.32 V | 1.182 | 1.153 | 1.167 | 1.282 | 1.188 | 1.300 |
+| taps | tap_settling | at least 90 % | 96.47 | 98.14 | 97.73 | 96.80 | 96.99 | 96.55 |
+| interp | interp_data_step | at most 6.25 ps | 3.45 | 3.96 | 3.81 | 3.63 | 3.82 | 3.43 |
+| interp | interp_data_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| interp | interp_edge_step | at most 6.25 ps | 3.48 | 3.92 | 3.82 | 3.49 | 3.93 | 3.45 |
+| interp | interp_edge_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| op | vce | at most 1.6 V | 1.321 | 1.438 | 1.437 | 1.533 | 1.332 | 1.533 |
+| op | lv_stress | at most 1.32 V | 1.148 | 1.142 | 1.144 | 1.264 | 1.148 | 1.267 |
+
+The worst npn is the summer's xq3 at ss_cold, a tail of the summer's second tap DAC (xlane.xsum.xtcb) at ss_bcs_cold, and a demux clock tail (xlane.xdmxeven.xsecond0 or xsecond1, xclock.xtp) at the other four crossings. No npn in the error sampler or the interpolators comes near the limit any more.
+
+The start cells cost margin in the bias block's own rows at two crossings. At ss_cold the outputs without decoupling settle in 7.84 ns (6.36 ns before), a cause we have not traced, and at ss_cold_high the largest voltage in the bias block during power-up is 1.300 V (1.288 V before). Both still meet their project rows. The tapdac, taps and interp figures are the same as on commit 31b81d4 to the last digit printed, as their blocks did not change. The thdac figures come from the power-up bench.

@@ -53,10 +53,13 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
 | Threshold full scale (thdac) | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV |
+
+The thdac bench now powers up once and steps every code in one transient. On commit b69def2 (`signoff sim`, schematic) it gives 185.71, 194.34 and 173.19 mV of full scale and 6.15, 6.38 and 5.75 mV of largest step at tt, ss_hot and ff_cold; the largest step reads 0.1 to 0.17 mV above the operating-point search it replaced.
+
 | Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
 | Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 97.1 % | 97.4 % | 97.2 % |
-| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB |
+| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB (before the CTLE change, see CTLE) |
 
 The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note). One power-up serves its five 5 ns segments (tap a at zero, then at positions 2 to 5); from five separate power-ups (the CI run of b207b90) to the segments (`signoff sim` of the taps bench), the smallest settled share moved from 96.80 to 97.06 % at tt, 97.27 to 97.38 % at ss_hot and 97.27 to 97.22 % at ff_cold, in 40 % less time.
 
@@ -79,8 +82,10 @@ Each stage steers its tail units between a peaking pair and a flat pair that are
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain, both stages | -3.57 dB | -3.51 dB | -3.52 dB |
-| Boost at 5 GHz, codes 0 to 7 | 0.04, 3.98, 7.22, 9.97, 11.83, 14.00, 15.91, 17.66 dB | -0.23, 3.56, 6.53, 9.20, 10.73, 12.86, 14.65, 16.37 dB | 0.17, 3.93, 7.32, 10.01, 12.36, 14.44, 16.42, 18.11 dB |
+| DC gain, both stages | -3.57 dB | -3.50 dB | -3.51 dB |
+| Boost at 5 GHz, codes 0 to 7 | 0.19, 5.42, 9.45, 12.75, 14.95, 17.42, 19.56, 21.49 dB | 0.01, 4.98, 8.66, 11.85, 13.69, 16.12, 18.14, 20.05 dB | 0.25, 5.35, 9.61, 12.86, 15.61, 17.99, 20.21, 22.08 dB |
+
+These are the stage with RL and every RE 1.25 times as large (ctle bench, `signoff sim` on commit d7bc32b, schematic), which keeps the DC gain within 0.002 dB over the codes and gives code 7 at least 17.64 dB at every crossed corner (`doc/crossed_corners.md`). Before that change code 7 gave 17.66, 16.37 and 18.11 dB.
 
 The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
 
@@ -88,7 +93,7 @@ The bench loads the second stage with the summer alone, because the summer with 
 
 The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang CDR, the training sequencer, the sign-sign LMS of both taps and the threshold, the PRBS7 checker and the registers. The real-number model (`model/`, described in `doc/model.md`) evaluates the summer at the sampling instants from a pulse-response table built from the model's parameters, around the same RTL, built by Verilator.
 
-The logic bench runs 36 cases on nominal parameters and 1 fails (vdc_180mv, a listed miss: the threshold DAC reaches 185.8 mV, so a 180 mV baseline still trains). Its loop latency is 2 words in the logic and 4 with the model's word of sampling and word of delivery, and the limit cycle at 0 ppm is +-2.5 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives about 13,900 cells and 1,417 flip-flops, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
+The logic bench runs 45 cases on nominal parameters and none fails (`signoff sim` on commit c3fd47b); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test). The logic bench, which reads latency and limit cycle in its prbs_0ppm case, printed 5 words and +-3.0 codes on c3fd47b, against 4 words and +-2.5 codes before; the data-mode loop did not change, and the case's noise realization shifts with the training timeline. The Icarus reset test finds no unknown output. Synthesis with Yosys gave about 13,900 cells and 1,417 flip-flops before the sequencer repair and 14,065 cells and 1,460 flip-flops on c3fd47b, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
 The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 31b81d4, but for the bias ratios, which come from the run of 7006f6e (the bias block and its run have not changed since, and the later runs do not print them):
 
@@ -120,6 +125,8 @@ Figures from the bias bench, schematic, `signoff sim signoff/lestap.toml bias` a
 The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss_hot); at 0.6 and 0.8 V the output is within 1.3 % at tt, 1.8 % at ss_hot and 3.9 % at ff_cold. Over 10 mismatch samples at tt, when the block still had one cell for each 100 uA output, the error of one output had a sigma of about 2.1 %.
 
 ## Lane results
+
+The figures of this section are from blocks and logic before the repairs of the CTLE, the bias lines and the training sequencer. On the repaired design the lane trains at boost 5, 6 and 5 (tt, ss_hot, ff_cold; model eyes 203.3, 209.8 and 166.2 mV), and its transistor figures are not yet measured, because the PRBS run at those codes outran the lane bench's 60 minutes (see the README).
 
 The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 31b81d4, schematic).
 

@@ -128,3 +128,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - signoff runs as many benches at once as there are cores and gives each one core, while the lane, model and op benches each ran two to four ngspice side by side, so a CI run held about 24 simulators on 8 cores and the lane's PRBS run got a third of a core. Each bench now runs one ngspice at a time. Run that way, one deck after another (commit 0e9a2e6, `signoff sim`, on a machine busy with about eight other ngspice processes), the lane bench passed its 60-minute time-out in the PRBS run at tt and at ff_cold: the block runs took 35 and 30 minutes (1,981 and 1,762 CPU-seconds, the taps deck 711 and 811, the front-end AC 462 and 168, the phase table 452 and 462), and the PRBS run was stopped after about 25 minutes. The lane and model benches therefore run their block decks on two threads again, the second only on one of three machine-wide simulator slots, and `.ci/run` gives signoff three cores fewer, so at most eight simulators run at once. With two threads (commit 6bef68e, one extra slot) the block runs at tt took 18.3 minutes on the same machine and wrote the same parameter file. With 25 to 30 minutes of PRBS run after them, the lane bench still needs about 45 minutes on such a machine, above the 40 minutes aimed at.
 - The PRBS run at tt took 1,421 CPU-seconds on that machine (7.5 a bit launched, 10.4 a bit compared): 16,109 time points, 3.45 Newton iterations a point, no rejected point, and 76 % of the time in loading the device models. The step is set by the 2 ps limit and by the restart after each clock-edge breakpoint (about 620 points a nanosecond), so looser tolerances do not help: abstol 1e-10 and vntol 1e-5 left every lane figure at tt as it was (0 errors in 136 bits, 98.61 mV, 0.891 UI, residuals +0.918 and +0.422 mV, model 8.0 %, phase +0.045 UI) and the iteration count at 3.45 a point, so they were left out. From a 10 ns run of the same lane (613 CPU-seconds), about 30 % of the PRBS run is the power-up to the first bit at 7 ns, 20 % the warm-up to the first compared bit at 12.2 ns (24 lead bits, 8 more before the first word and 19.6 UI from launch to the summer), and 50 % the compared stretch.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
+- The first CI run with the merged repairs (commit 115d34b, signoff with five cores and three machine-wide extra slots, on a machine that ran the crossed-corner op and bias benches for its first 25 minutes) stopped the lane bench at its 60-minute limit at all three corners, in the PRBS run. The block runs took 24 to 29 minutes of wall time on two threads (2,078, 2,496 and 1,856 CPU-seconds at tt, ss_hot and ff_cold), and the PRBS runs had used 35, 31 and 30 CPU-minutes when they were stopped, against 24 CPU-minutes (1,421 CPU-seconds) for the PRBS run at tt at boost 2 before the repairs. Three runs of the tt PRBS deck to 13 ns side by side gave 789 CPU-seconds as it stands (boost 5, bias block with its line start cells), 764 s with boost 2 on the same blocks, and 680 s with the bias block of commit af98ad5, so the start cells cost about 14 % of the power-up and the boost code little of it; the rest of the rise was not traced. With the PRBS run at more than 35 CPU-minutes a lane bench cannot finish in 60 minutes, however its block runs are spread. CI now gives signoff every core with no extra slots, so no core holds two simulators, and the lane and model benches have 100 and 80 minutes. That CI configuration has not been run before this commit.
