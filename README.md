@@ -36,6 +36,19 @@ Every block bench meets its rows at all six crossed corners on these blocks (`do
 
 Against the boost 2, 2 and 3 of the table below, with model eyes of 105.5, 100.4 and 125.5 mV. That CI run then stopped each lane bench at its 60-minute limit in the PRBS run, which takes more than 35 CPU-minutes at these codes, so the lane rows have no transistor figure on the repaired blocks yet. The lane and model benches now have 100 and 80 minutes, and CI gives signoff every core with one ngspice a bench. The op bench of that run gave 1.468 / 1.405 V for Vce and 1.202 / 1.144 V on sg13_lv at tt / ss_hot. The failures note (Lane) and `signoff/pending` give the rest.
 
+To see the lane rows before a whole CI run, the PRBS decks that those lane benches wrote (the trained codes in place) were run again outside signoff, cut at 21 ns, and read by the lane bench's own measurement code (schematic, 88 bits compared, fewer than the 127 that row prbs_bits needs):
+
+| Figure | Limit | tt, boost 5 | ss_hot, boost 6 |
+|---|---|---|---|
+| PRBS7 errors | 0 | 0 of 88 | 0 of 88 |
+| Eye height / width at the summer | at least 50 mV / 0.45 UI | 189.6 mV / 0.775 UI | 224.1 mV / 0.673 UI |
+| Residuals, first and second tapped position | +-2.5 mV | -1.09, -1.69 mV | **-7.31, -4.95 mV** |
+| Model eye against the transistor eye | at most 20 % | 17.2 % | 17.2 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.049 UI | +0.045 UI |
+| Narrowest demux window, error stream's included | | 93.2 ps | 91.3 ps |
+
+The error stream now toggles at both corners, so its retiming window is measured. The residuals miss at ss_hot, where tap A sits at +30 codes, and stand in `signoff/pending`.
+
 ### Last complete CI run
 
 Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone, at commit 31b81d4 (38 min 15 s on 8 cores against the 30 minutes aimed at; see the failures note), on the blocks and logic before the repairs above.
