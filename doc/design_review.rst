@@ -338,14 +338,15 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        PRBS run went at a third of a core and the lane bench neared or passed
        its 60 minutes.
      - serious
-     - Each bench runs one ngspice at a time. The lane and model benches run
-       a second only on one of three machine-wide slots, and ``.ci/run``
-       gives signoff three cores fewer, so no core holds two simulators.
-       Every run prints its CPU seconds, and the lane bench its PRBS run's
-       CPU-seconds a bit.
-     - ``.ci/run`` prints its CPU-minutes and wall time. The 300
-       CPU-minute and 40-minute lane targets are listed in
-       ``signoff/pending`` while unmet.
+     - Each bench runs one ngspice at a time and signoff takes every core,
+       so no core holds two simulators. Every run prints its CPU seconds,
+       and the lane bench its PRBS run's CPU-seconds a bit. At the boost
+       codes the repaired training chooses, the PRBS run takes more than 35
+       CPU-minutes, so the lane and model benches were given 100 and 80
+       minutes.
+     - ``.ci/run`` prints its CPU-minutes and wall time. The 300 CPU-minute
+       and 40-minute lane targets are not met and stand in
+       ``signoff/pending`` (ci_time).
    * - U1
      - A beta helper on a block's reference diode lifts its collector to
        about 1.6 V, above the 1.14 V rail of the pMOS that feeds it.
@@ -385,8 +386,9 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        CPU-minutes at ff_cold, so capping processes alone leaves the lane at
        its limit.
      - serious
-     - The lane and model benches run their block decks two at a time on the
-       machine's extra slots. The PRBS run itself was not made cheaper
+     - Not met. Two block decks at a time on machine-wide extra slots did
+       not bring the lane under 60 minutes once the PRBS run grew at the
+       higher boost codes, and the PRBS run itself was not made cheaper
        (see Design failures, Lane).
      - ``.ci/run`` CPU-minutes and the lane bench's wall time in the CI log;
        listed in ``signoff/pending`` while unmet.

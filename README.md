@@ -38,16 +38,16 @@ Against the boost 2, 2 and 3 of the table below, with model eyes of 105.5, 100.4
 
 To see the lane rows before a whole CI run, the PRBS decks that those lane benches wrote (the trained codes in place) were run again outside signoff, cut at 21 ns, and read by the lane bench's own measurement code (schematic, 88 bits compared, fewer than the 127 that row prbs_bits needs):
 
-| Figure | Limit | tt, boost 5 | ss_hot, boost 6 |
-|---|---|---|---|
-| PRBS7 errors | 0 | 0 of 88 | 0 of 88 |
-| Eye height / width at the summer | at least 50 mV / 0.45 UI | 189.6 mV / 0.775 UI | 224.1 mV / 0.673 UI |
-| Residuals, first and second tapped position | +-2.5 mV | -1.09, -1.69 mV | **-7.31, -4.95 mV** |
-| Model eye against the transistor eye | at most 20 % | 17.2 % | 17.2 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.049 UI | +0.045 UI |
-| Narrowest demux window, error stream's included | | 93.2 ps | 91.3 ps |
+| Figure | Limit | tt, boost 5 | ss_hot, boost 6 | ff_cold, boost 5 |
+|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 of 88 | 0 of 88 | 0 of 88 |
+| Eye height / width at the summer | at least 50 mV / 0.45 UI | 189.6 mV / 0.775 UI | 224.1 mV / 0.673 UI | 156.8 mV / 0.804 UI |
+| Residuals, first and second tapped position | +-2.5 mV | -1.09, -1.69 mV | **-7.31, -4.95 mV** | **+2.82**, -0.86 mV |
+| Model eye against the transistor eye | at most 20 % | 17.2 % | 17.2 % | 10.3 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.049 UI | +0.045 UI | +0.047 UI |
+| Narrowest demux window, error stream's included | | 93.2 ps | 91.3 ps | 94.4 ps |
 
-The error stream now toggles at both corners, so its retiming window is measured. The residuals miss at ss_hot, where tap A sits at +30 codes, and stand in `signoff/pending`.
+The error stream now toggles at every corner, so its retiming window is measured. The residuals miss at ss_hot, where tap A sits at +30 codes, and the first one narrowly at ff_cold; both rows stand in `signoff/pending`.
 
 ### Last complete CI run
 

@@ -129,4 +129,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The PRBS run at tt took 1,421 CPU-seconds on that machine (7.5 a bit launched, 10.4 a bit compared): 16,109 time points, 3.45 Newton iterations a point, no rejected point, and 76 % of the time in loading the device models. The step is set by the 2 ps limit and by the restart after each clock-edge breakpoint (about 620 points a nanosecond), so looser tolerances do not help: abstol 1e-10 and vntol 1e-5 left every lane figure at tt as it was (0 errors in 136 bits, 98.61 mV, 0.891 UI, residuals +0.918 and +0.422 mV, model 8.0 %, phase +0.045 UI) and the iteration count at 3.45 a point, so they were left out. From a 10 ns run of the same lane (613 CPU-seconds), about 30 % of the PRBS run is the power-up to the first bit at 7 ns, 20 % the warm-up to the first compared bit at 12.2 ns (24 lead bits, 8 more before the first word and 19.6 UI from launch to the summer), and 50 % the compared stretch.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
 - The first CI run with the merged repairs (commit 115d34b, signoff with five cores and three machine-wide extra slots, on a machine that ran the crossed-corner op and bias benches for its first 25 minutes) stopped the lane bench at its 60-minute limit at all three corners, in the PRBS run. The block runs took 24 to 29 minutes of wall time on two threads (2,078, 2,496 and 1,856 CPU-seconds at tt, ss_hot and ff_cold), and the PRBS runs had used 35, 31 and 30 CPU-minutes when they were stopped, against 24 CPU-minutes (1,421 CPU-seconds) for the PRBS run at tt at boost 2 before the repairs. Three runs of the tt PRBS deck to 13 ns side by side gave 789 CPU-seconds as it stands (boost 5, bias block with its line start cells), 764 s with boost 2 on the same blocks, and 680 s with the bias block of commit af98ad5, so the start cells cost about 14 % of the power-up and the boost code little of it; the rest of the rise was not traced. With the PRBS run at more than 35 CPU-minutes a lane bench cannot finish in 60 minutes, however its block runs are spread. CI now gives signoff every core with no extra slots, so no core holds two simulators, and the lane and model benches have 100 and 80 minutes. That CI configuration has not been run before this commit.
-- A check run of the PRBS decks that the lane benches of 115d34b wrote, cut at 21 ns and read by the lane's own measurement code, met every row at tt (boost 5) but gave residuals of -7.31 and -4.95 mV at ss_hot, where the logic trained boost 6 with tap A at +30 codes. The model's eye was 17.2 % above the transistor eye at both corners, against 8.0 and 16.1 % at boost 2, so the model's pulse response, from which the LMS sets the weights, strays from the transistors' as the boost rises. Not mended: the rows stand in the pending list.
+- A check run of the PRBS decks that the lane benches of 115d34b wrote, cut at 21 ns and read by the lane's own measurement code, met every row at tt (boost 5) but gave residuals of -7.31 and -4.95 mV at ss_hot and +2.82 mV at the first tapped position at ff_cold (boost 5, tap A at +21 codes), where the logic trained boost 6 with tap A at +30 codes. The model's eye was 17.2 % above the transistor eye at both corners, against 8.0 and 16.1 % at boost 2, so the model's pulse response, from which the LMS sets the weights, strays from the transistors' as the boost rises. Not mended: the rows stand in the pending list.
