@@ -2,7 +2,8 @@
 
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+import time
 from functools import partial
 from pathlib import Path
 
@@ -12,7 +13,7 @@ from lestap import measure
 from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
 from lestap.lane import supplies as lane_supplies
-from lestap.spice import Folder, SpiceError, measured, read_raw, setting
+from lestap.spice import Busy, Folder, SpiceError, deferring, measured, read_raw, setting
 
 PERIOD = 2 * UI
 BOOST = 7                      # boost code of the step delay, as the lane's default
@@ -439,7 +440,7 @@ class ParamsBench:
         self.vdd = float(setting("SIGNOFF_VDD"))
 
     def run(self, name, condition, body):
-        return self.folder.run(name, "\n".join([self.library, condition.lines(), body]))
+        return self.folder.run(name, "\n".join([self.library, condition.lines(), body]), shared=True)
 
     # FRONT END: POWER-UP STATE, AC PER CODE, STEP DELAY
 
@@ -832,23 +833,55 @@ OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up 
                    "without KLU; the plain operating point fails at ss_hot")
 
 
-def attempt(runs, workers=1):
+def attempt(runs, workers=1, poll=2.0):
     """The runs (name -> function), started in order on up to workers threads; the results of
-    those that worked, and the reason for each that did not."""
-    def one(item):
-        name, run = item
-        try:
-            return name, run(), None
-        except FAILURES as problem:
-            return name, None, str(problem).splitlines()[0]
+    those that worked, and the reason for each that did not.
+
+    A run that meets a shared deck which another bench is running goes to the back of the queue,
+    and the worker takes the next; once only such runs are left, it waits a poll and retries."""
+    queue = list(runs.items())
+    results = {}
+    lock = threading.Lock()
+
+    errors = []
+
+    def worker():
+        deferred = 0
+        while not errors:
+            with lock:
+                if not queue:
+                    return
+                name, run = queue.pop(0)
+                waiting = len(queue) + 1
+            try:
+                with deferring():
+                    results[name] = (run(), None)
+                deferred = 0
+            except Busy:
+                with lock:
+                    queue.append((name, run))
+                deferred += 1
+                if deferred >= waiting:
+                    time.sleep(poll)
+                    deferred = 0
+            except FAILURES as problem:
+                results[name] = (None, str(problem).splitlines()[0])
+                deferred = 0
+            except BaseException as problem:
+                errors.append(problem)
 
     if workers == 1:
-        results = [one(item) for item in runs.items()]
+        worker()
     else:
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            results = list(pool.map(one, runs.items()))
-    done = {name: value for name, value, reason in results if reason is None}
-    failed = {name: reason for name, _, reason in results if reason is not None}
+        threads = [threading.Thread(target=worker) for _ in range(workers)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+    if errors:
+        raise errors[0]
+    done = {name: results[name][0] for name in runs if name in results and results[name][1] is None}
+    failed = {name: results[name][1] for name in runs if name in results and results[name][1] is not None}
     return done, failed
 
 

@@ -2,7 +2,11 @@
 
 import contextlib
 import fcntl
+import hashlib
+import json
 import os
+import re
+import shutil
 import subprocess
 import tempfile
 import threading
@@ -32,6 +36,10 @@ OWN = threading.Lock()
 
 class SpiceError(RuntimeError):
     pass
+
+
+class Busy(Exception):
+    """A shared run that another bench is running now."""
 
 
 class Usage:
@@ -127,6 +135,84 @@ def simulate(deck, cwd, log, timeout):
     return process.returncode, usage.ru_utime + usage.ru_stime, wall
 
 
+# RUNS SHARED BETWEEN BENCHES
+# The lane and model benches of one checkout run the same block decks at a corner. A shared
+# deck whose text and inputs hash alike runs once: a bench that needs it again copies its
+# outputs, or waits while another bench runs it (or, while deferring, runs something else).
+SHARED = Path.cwd() / "build" / "runs"
+# a .lib line with one word opens a section of a library, with two it reads one
+INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc[ \t]|lib[ \t]+(?=\S+[ \t]+\S))[ \t]*\"?([^\"\s]+)",
+                     re.IGNORECASE | re.MULTILINE)
+OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+DEFER = threading.local()
+HASHES = {}
+
+
+@contextlib.contextmanager
+def deferring():
+    """Within this block, a shared run that another bench holds raises Busy instead of waiting."""
+    DEFER.active = True
+    try:
+        yield
+    finally:
+        DEFER.active = False
+
+
+def content_hash(path):
+    """Hash of a file without its comment lines, which the benches' cell netlists differ in."""
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key not in HASHES:
+        lines = path.read_bytes().splitlines()
+        HASHES[key] = hashlib.sha256(b"\n".join(line for line in lines if not line.startswith(b"*"))).hexdigest()
+    return HASHES[key]
+
+
+def included(text, base, seen):
+    """Every file that text includes, and those they include; None when one is missing."""
+    for name in INCLUDE.findall(text):
+        path = Path(name) if Path(name).is_absolute() else base / name
+        if path in seen:
+            continue
+        if not path.is_file():
+            return None
+        seen.add(path)
+        if included(path.read_text(errors="replace"), path.parent, seen) is None:
+            return None
+    return seen
+
+
+def run_key(deck_text, folder):
+    """Hash of the deck with its run folder named alike, of every file it reads, and of ngspice;
+    None when an input cannot be found, and the run is not shared."""
+    files = included(deck_text, folder, set())
+    simulator = shutil.which("ngspice")
+    if files is None or simulator is None:
+        return None
+    init = folder / ".spiceinit"
+    models = [Path(word) for word in init.read_text().split() if word.endswith(".osdi")]
+    digest = hashlib.sha256(deck_text.replace(str(folder), "@RUN@").encode())
+    for path in sorted(files | {init, Path(simulator), *models}):
+        digest.update(str(path).replace(str(folder), "@RUN@").encode())
+        digest.update(content_hash(path).encode())
+    return digest.hexdigest()
+
+
+def copy_outputs(source, target, names):
+    for name in names:
+        shutil.copyfile(source / name, target / name)
+
+
+def store(key, folder, name, outputs, cpu, wall):
+    """Outputs and log of a finished run into the shared folder, whole or not at all."""
+    building = SHARED / f"{key}.{os.getpid()}.{threading.get_ident()}"
+    building.mkdir(parents=True)
+    copy_outputs(folder, building, outputs + [f"{name}.log"])
+    (building / "run.json").write_text(json.dumps({"folder": str(folder), "name": name, "outputs": outputs,
+                                                  "cpu": cpu, "wall": wall}))
+    os.rename(building, SHARED / key)
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:
@@ -152,11 +238,37 @@ class Folder:
     def from_environment(cls):
         return cls(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
 
-    def run(self, name, body, timeout=3600):
-        """Write NAME.sp with the header, run ngspice in batch mode, return the log."""
+    def run(self, name, body, timeout=3600, shared=False):
+        """Write NAME.sp with the header, run ngspice in batch mode, return the log. A shared run
+        is taken from another bench of the checkout when it has run the same deck."""
         deck = self.path / f"{name}.sp"
-        deck.write_text(f"* {name}\n.include {self.header}\n{body}\n.end\n")
+        text = f"* {name}\n.include {self.header}\n{body}\n.end\n"
+        deck.write_text(text)
         log = self.path / f"{name}.log"
+        key = run_key(text, self.path) if shared else None
+        if key is None:
+            self.simulate(name, deck, log, timeout)
+        else:
+            SHARED.mkdir(parents=True, exist_ok=True)
+            with open(SHARED / f"{key}.lock", "w") as handle:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    if getattr(DEFER, "active", False):
+                        raise Busy(name) from None
+                    fcntl.flock(handle, fcntl.LOCK_EX)
+                found = SHARED / key
+                if found.is_dir():
+                    record = json.loads((found / "run.json").read_text())
+                    copy_outputs(found, self.path, record["outputs"] + [f"{name}.log"])
+                    USAGE.add(name, 0.0, 0.0)
+                    print(f"ngspice {name}: the run of {record['folder']} ({record['cpu']:.1f} CPU-s there)", flush=True)
+                else:
+                    cpu, wall = self.simulate(name, deck, log, timeout)
+                    store(key, self.path, name, OUTPUT.findall(body), cpu, wall)
+        return log.read_text(errors="replace")
+
+    def simulate(self, name, deck, log, timeout):
         code, cpu, wall = simulate(deck.name, self.path, log, timeout)
         USAGE.add(name, cpu, wall)
         print(f"ngspice {name}: {cpu:.1f} CPU-s, {wall:.1f} s wall", flush=True)
@@ -166,7 +278,7 @@ class Folder:
         if code != 0 or problem:
             tail = "\n".join(text.splitlines()[-15:])
             raise SpiceError(f"ngspice failed on {deck} ({problem or code}):\n{tail}")
-        return text
+        return cpu, wall
 
     def table(self, name):
         """Columns written by 'wrdata' with wr_singlescale and wr_vecnames."""
