@@ -112,7 +112,12 @@ def slot(poll=1.0):
 def simulate(deck, cwd, log, timeout):
     """ngspice -b on deck on a free simulator slot; returns the exit code, CPU and wall seconds.
     The run is killed and fails once timeout seconds have passed."""
-    with SIMULATORS, slot(), open(log, "w") as out:
+    with SIMULATORS, slot():
+        return simulate_in_slot(deck, cwd, log, timeout)
+
+
+def simulate_in_slot(deck, cwd, log, timeout):
+    with open(log, "w") as out:
         start = time.monotonic()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
@@ -133,7 +138,6 @@ def simulate(deck, cwd, log, timeout):
     if expired.is_set():
         raise SpiceError(f"ngspice on {deck} had not finished after {timeout:.0f} s")
     return process.returncode, usage.ru_utime + usage.ru_stime, wall
-
 
 # RUNS SHARED BETWEEN BENCHES
 # The lane and model benches of one checkout run the same block decks at a corner. A shared
@@ -247,29 +251,33 @@ class Folder:
         log = self.path / f"{name}.log"
         key = run_key(text, self.path) if shared else None
         if key is None:
-            self.simulate(name, deck, log, timeout)
-        else:
-            SHARED.mkdir(parents=True, exist_ok=True)
-            with open(SHARED / f"{key}.lock", "w") as handle:
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    if getattr(DEFER, "active", False):
-                        raise Busy(name) from None
-                    fcntl.flock(handle, fcntl.LOCK_EX)
-                found = SHARED / key
-                if found.is_dir():
-                    record = json.loads((found / "run.json").read_text())
-                    copy_outputs(found, self.path, record["outputs"] + [f"{name}.log"])
-                    USAGE.add(name, 0.0, 0.0)
-                    print(f"ngspice {name}: the run of {record['folder']} ({record['cpu']:.1f} CPU-s there)", flush=True)
-                else:
-                    cpu, wall = self.simulate(name, deck, log, timeout)
-                    store(key, self.path, name, OUTPUT.findall(body), cpu, wall)
+            with SIMULATORS, slot():
+                self.simulate(name, deck, log, timeout)
+            return log.read_text(errors="replace")
+
+        # The slot comes before the deck's lock, so that no bench holds a lock while it waits
+        # for a slot, which would keep another bench waiting on a run that has not started.
+        SHARED.mkdir(parents=True, exist_ok=True)
+        with SIMULATORS, slot(), open(SHARED / f"{key}.lock", "w") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                if getattr(DEFER, "active", False):
+                    raise Busy(name) from None
+                fcntl.flock(handle, fcntl.LOCK_EX)
+            found = SHARED / key
+            if found.is_dir():
+                record = json.loads((found / "run.json").read_text())
+                copy_outputs(found, self.path, record["outputs"] + [f"{name}.log"])
+                USAGE.add(name, 0.0, 0.0)
+                print(f"ngspice {name}: the run of {record['folder']} ({record['cpu']:.1f} CPU-s there)", flush=True)
+            else:
+                cpu, wall = self.simulate(name, deck, log, timeout)
+                store(key, self.path, name, OUTPUT.findall(body), cpu, wall)
         return log.read_text(errors="replace")
 
     def simulate(self, name, deck, log, timeout):
-        code, cpu, wall = simulate(deck.name, self.path, log, timeout)
+        code, cpu, wall = simulate_in_slot(deck.name, self.path, log, timeout)
         USAGE.add(name, cpu, wall)
         print(f"ngspice {name}: {cpu:.1f} CPU-s, {wall:.1f} s wall", flush=True)
         text = log.read_text(errors="replace")

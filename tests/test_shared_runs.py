@@ -126,3 +126,20 @@ def test_attempt_runs_the_next_while_a_deck_is_held_and_keeps_the_order(shared):
     assert order[:2] == ["held", "other"] and order[-1] == "held" and len(order) >= 3
     assert list(done) == ["held", "other"] and done["other"] == 2.0 and done["held"] > 0.9
     assert failed == {}
+
+
+def test_no_lock_is_held_while_a_run_waits_for_its_slot(shared):
+    folder = bench_folder(shared, "lane")
+    text = f"* rc\n.include {folder.header}\n{BODY.format(netlist=folder.netlist)}\n.end\n"
+    spice.SHARED.mkdir(parents=True, exist_ok=True)
+    lock = spice.SHARED / f"{spice.run_key(text, folder.path)}.lock"
+    spice.OWN.acquire()
+    waiting = threading.Thread(target=run, args=(folder,))
+    waiting.start()
+    time.sleep(0.5)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+    spice.OWN.release()
+    waiting.join()
+    assert (folder.path / "rc.txt").is_file()
