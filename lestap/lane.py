@@ -10,7 +10,7 @@ import numpy as np
 
 from lestap import measure
 from lestap.logic import BenchError, build
-from lestap.model import best_boost, boost_sweep
+from lestap.model import best_boost, boost_sweep, trained_codes
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
 from lestap.spice import USAGE, Folder, SpiceError, allow, measured, setting
 
@@ -378,7 +378,8 @@ def train(binary, parameters):
         if figures["trained"]:
             print(f"model boost {boost}: trained eye {figures['trained_eye_mv']:.1f} mV, "
                   f"h1 {figures['pulse_h1_mv']:.1f} mV, mean weights {figures['mean_weight_a']:+.2f} "
-                  f"and {figures['mean_weight_b']:+.2f}" + (", a tap at full scale" if full_scale(figures) else ""))
+                  f"and {figures['mean_weight_b']:+.2f}, residuals {figures['residual_a_mv']:+.2f} and "
+                  f"{figures['residual_b_mv']:+.2f} mV" + (", a tap at full scale" if full_scale(figures) else ""))
         else:
             print(f"model boost {boost}: training ended in status {figures['status']:.0f}")
     for boost, figures in runs.items():
@@ -386,17 +387,6 @@ def train(binary, parameters):
     boost = best_boost(runs)
     print(f"boost_chosen = {boost}")
     return boost, runs[boost]
-
-
-def trained_codes(figures):
-    """Mean codes of the last 256 words of training, as the lane's static pins."""
-    data_code = int(round(figures["mean_code"])) % 64
-    taps = []
-    for tap in "ab":
-        weight = int(np.clip(round(figures[f"mean_weight_{tap}"]), -31, 31))
-        taps.append((int(figures[f"mean_position_{tap}"]), weight))
-    threshold = int(np.clip(round(figures["mean_threshold"]), -31, 31))
-    return data_code, taps, threshold
 
 
 def main():

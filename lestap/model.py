@@ -4,6 +4,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
+from lestap import measure
 from lestap.logic import BOOST, DATA_STATE, BenchError, build, run_model
 
 BUILD = Path("build/model")
@@ -13,6 +16,12 @@ BOOST_CODES = range(8)
 # A mean weight of 30.5 codes or more rounds to the end code: the tap then spent at least half
 # of the last 256 words at 31, where a saturated counter can't be told from one that fits.
 FULL_SCALE = 30.5
+# Residual ISI that the boost choice allows at a tapped position on the model, leaving 1 mV of
+# the lane's 2.5 mV to the difference between model and transistors. From boost 5 up the
+# summer's swing makes the ISI depend on the pattern, and the taps, trained on the '111'
+# pattern alone, leave 3 to 5 mV in a fit over every pattern.
+RESIDUAL_TARGET = 1.5
+RESIDUAL_BITS = 4 * 127
 
 
 def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
@@ -76,12 +85,44 @@ def plot_trace(columns, path, title):
 
 def boost_sweep(binary, parameters, codes=BOOST_CODES, start=0.0):
     """The logic trained at each boost code on both stages, far end at start codes; the
-    figures of each run, whose trained_eye_mv is the eye with the mean codes frozen."""
+    figures of each run, whose trained_eye_mv is the eye with the mean codes frozen, and of
+    each trained run the residuals at both tapped positions."""
     runs = {}
     for code in codes:
         runs[code], _ = run_model(binary, {"params": parameters, "mode": "eye", "boost": code, "data_state": DATA_STATE,
                                            "start": f"{start:.4f}"}, required=("status", "trained", "done"))
+        if runs[code]["trained"]:
+            residuals = frozen_residuals(binary, parameters, code, runs[code], start)
+            runs[code].update(residual_a_mv=residuals[0], residual_b_mv=residuals[1])
     return runs
+
+
+def trained_codes(figures):
+    """Mean codes of the last 256 words of training, as the lane's static pins."""
+    data_code = int(round(figures["mean_code"])) % 64
+    taps = []
+    for tap in "ab":
+        weight = int(np.clip(round(figures[f"mean_weight_{tap}"]), -31, 31))
+        taps.append((int(figures[f"mean_position_{tap}"]), weight))
+    threshold = int(np.clip(round(figures["mean_threshold"]), -31, 31))
+    return data_code, taps, threshold
+
+
+def frozen_residuals(binary, parameters, boost, figures, start=0.0):
+    """Residual ISI in mV at both tapped positions, least-squares fitted over four PRBS7 periods
+    of the model's summer at the data instant, with the trained mean codes frozen."""
+    data_code, taps, _ = trained_codes(figures)
+    with tempfile.TemporaryDirectory(prefix="residual") as folder:
+        path = Path(folder) / "samples.txt"
+        wave(binary, parameters, boost, data_code + start, taps[0], taps[1], 0, RESIDUAL_BITS, samples=path)
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"the model's samples at boost {boost} are garbled: {error}") from None
+    if table.shape != (RESIDUAL_BITS, 4):
+        raise BenchError(f"the model wrote {table.shape[0]} samples at boost {boost}, not {RESIDUAL_BITS}")
+    response, _, _ = measure.fit_pulse_response(table[:, 2] * 1e3, table[:, 1].astype(int), 2, 10)
+    return response[taps[0][0]], response[taps[1][0]]
 
 
 def full_scale(figures):
@@ -92,19 +133,28 @@ def full_scale(figures):
         raise BenchError(f"boost run printed no {error.args[0]}") from None
 
 
+def residual_beyond(figures):
+    """True when the trained model leaves more than the target at a tapped position."""
+    try:
+        return any(abs(figures[f"residual_{tap}_mv"]) > RESIDUAL_TARGET for tap in "ab")
+    except KeyError as error:
+        raise BenchError(f"boost run gave no {error.args[0]}") from None
+
+
 def best_boost(runs):
-    """The trained code with the largest eye, passing over codes with a tap at full scale."""
+    """The trained code with the largest eye, passing over codes with a tap at full scale or
+    with residual ISI beyond the target."""
     trained = {}
     for code, figures in runs.items():
         if "trained" not in figures:
             raise BenchError(f"boost {code} printed no trained flag")
-        if not figures["trained"] or full_scale(figures):
+        if not figures["trained"] or full_scale(figures) or residual_beyond(figures):
             continue
         if "trained_eye_mv" not in figures:
             raise BenchError(f"boost {code} trained but printed no trained_eye_mv")
         trained[code] = figures["trained_eye_mv"]
     if not trained:
-        raise BenchError("no boost code trains with its taps inside the DAC")
+        raise BenchError("no boost code trains with its taps inside the DAC and its residuals within the target")
     return max(trained, key=trained.get)
 
 
@@ -163,7 +213,8 @@ def main():
                     print(f"boost {code}: training failed, status {figures['status']:.0f}")
                     continue
                 print(f"boost {code}: trained eye {figures['trained_eye_mv']:.1f} mV, mean weights "
-                      f"{figures['mean_weight_a']:+.2f} and {figures['mean_weight_b']:+.2f}"
+                      f"{figures['mean_weight_a']:+.2f} and {figures['mean_weight_b']:+.2f}, residuals "
+                      f"{figures['residual_a_mv']:+.2f} and {figures['residual_b_mv']:+.2f} mV"
                       + (", a tap at full scale" if full_scale(figures) else ""))
             print(f"best_boost = {best_boost(runs)}")
     except BenchError as error:
