@@ -130,3 +130,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
 - The first CI run with the merged repairs (commit 115d34b, signoff with five cores and three machine-wide extra slots, on a machine that ran the crossed-corner op and bias benches for its first 25 minutes) stopped the lane bench at its 60-minute limit at all three corners, in the PRBS run. The block runs took 24 to 29 minutes of wall time on two threads (2,078, 2,496 and 1,856 CPU-seconds at tt, ss_hot and ff_cold), and the PRBS runs had used 35, 31 and 30 CPU-minutes when they were stopped, against 24 CPU-minutes (1,421 CPU-seconds) for the PRBS run at tt at boost 2 before the repairs. Three runs of the tt PRBS deck to 13 ns side by side gave 789 CPU-seconds as it stands (boost 5, bias block with its line start cells), 764 s with boost 2 on the same blocks, and 680 s with the bias block of commit af98ad5, so the start cells cost about 14 % of the power-up and the boost code little of it; the rest of the rise was not traced. With the PRBS run at more than 35 CPU-minutes a lane bench cannot finish in 60 minutes, however its block runs are spread. CI now gives signoff every core with no extra slots, so no core holds two simulators, and the lane and model benches have 100 and 80 minutes. That CI configuration has not been run before this commit.
 - A check run of the PRBS decks that the lane benches of 115d34b wrote, cut at 21 ns and read by the lane's own measurement code, met every row at tt (boost 5) but gave residuals of -7.31 and -4.95 mV at ss_hot and +2.82 mV at the first tapped position at ff_cold (boost 5, tap A at +21 codes), where the logic trained boost 6 with tap A at +30 codes. The model's eye was 17.2 % above the transistor eye at both corners, against 8.0 and 16.1 % at boost 2, so the model's pulse response, from which the LMS sets the weights, strays from the transistors' as the boost rises. Not mended: the rows stand in the pending list.
+- The model itself left 3.2 to 4.7 mV at the first tapped position at the codes that the lane trained from boost 5 up (tt 5, ss_hot 6, ff_cold 5), in a least-squares fit over four PRBS7 periods of its summer at the data instant with the mean codes frozen, against 0.1 to 1.6 mV at boost 1 to 4. The LMS updates only on the '111' pattern, and there the model's residual at k = 2 was within 1.1 mV; with the larger swing of the higher codes the ISI depends on the pattern (fit residual 5 to 8 mV rms against about 1 mV), so taps that null the '111' pattern leave several millivolts in a fit over every pattern. The boost choice now passes over a code whose frozen model leaves more than 1.5 mV at either tapped position, the margin that the design keeps within the 2.5 mV row for the model's difference from the transistors. On the parameter files of the 115d34b lane benches this chose boost 4, 4 and 3 at tt, ss_hot and ff_cold (model eyes 191.1, 197.5 and 140.6 mV). The PRBS decks of those benches at these codes (`/usr/bin/python3` with the lane's own deck and `report()`, full length, three at a time beside six other ngspice runs) gave 0 errors in 136 bits at every corner, eyes of 182.1, 183.6 and 138.2 mV and 0.816, 0.767 and 0.875 UI, model agreement 12.9, 8.4 and 6.7 %, and residuals of -1.14 and -1.96 mV at tt and +0.48 and -0.47 mV at ff_cold, which meet the row, but -4.33 and -3.09 mV at ss_hot, which do not. At ss_hot the model leaves -0.12 and -0.67 mV at those codes, so the transistor post-cursors at k = 2 and 3 are about 4 and 2.4 mV larger than the model's there; not yet traced. The runs took 1,766, 1,689 and 2,252 CPU-seconds.
