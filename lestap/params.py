@@ -496,16 +496,8 @@ class ParamsBench:
                  if not any(line.startswith((f"v{pin} ", f"r{pin} ")) for pin in BOOST_PINS)]
         return "\n".join(lines + [self.boost_sources()])
 
-    def ac(self, condition, state, scale=None, codes=range(8)):
-        """AC at each boost code of codes from an operating point found from the power-up state.
-
-        The state's node voltages go in as nodesets, because the front end has no operating point
-        from scratch at ss_hot. The first Newton step still meets a NaN in the HBT self-heating, so
-        it is skipped (noopiter) and gmin stepping finds the point, which takes most of the run.
-        KLU is left out, because the HBT operating point can fail under it."""
-        codes = list(codes)
-        name = f"ac_{condition.name}"
-        deck = f"{name}_{codes[0]}to{codes[-1]}"
+    def ac_deck(self, condition, deck, circuit, state, codes, prefix):
+        """One deck that steps the boost code through codes, an AC run at each, into PREFIX_CODE.txt."""
         control = [".control", "set wr_singlescale", "set wr_vecnames"]
         for code in codes:
             control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
@@ -516,16 +508,62 @@ class ParamsBench:
                         "let onere = real(hone)", "let oneim = imag(hone)",
                         "let sumre = real(hsum)", "let sumim = imag(hsum)",
                         "let padre = real(hpad)", "let padim = imag(hpad)",
-                        f"wrdata {name}_{code}.txt freq onere oneim sumre sumim padre padim",
+                        f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
-        self.run(deck, condition, "\n".join([self.front_end_fixed(False, scale), AC_DRIVE, nodesets(state),
-                                             ".options noopiter", *control]))
-        results = []
+        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), ".options noopiter", *control]))
+        results = {}
         for code in codes:
-            table = self.folder.table(f"{name}_{code}.txt")
-            results.append({key: np.asarray(value) for key, value in table.items()})
+            table = self.folder.table(f"{prefix}_{code}.txt")
+            results[code] = {key: np.asarray(value) for key, value in table.items()}
         return results
+
+    # samplers, their bias, clocks and threshold code, left out of the stage deck
+    SAMPLER_PARTS = ("xseven", "xsodd", "xsedgee", "xsedgeo", "xserr", "iibseven", "iibsodd", "iibsedgee",
+                     "iibsedgeo", "iibserr", "vck", "rck", "vth", "rth")
+
+    def without_samplers(self, circuit, state):
+        """The front end's lines without the samplers, and the state's node voltages that are left."""
+        kept = [line for line in circuit.splitlines()
+                if line.strip() and not line.split()[0].lower().startswith(self.SAMPLER_PARTS)]
+        names = {word.lower() for line in kept for word in line.split()}
+        voltages = {key: value for key, value in state.items()
+                    if key.startswith("v(") and key[2:-1].split(".")[0] in names}
+        return "\n".join(kept), voltages
+
+    @staticmethod
+    def with_summer(stages, summer):
+        """Each code's stage and pad response with the summer response of the whole front end."""
+        results = []
+        for result in stages:
+            if result["freq"].shape != summer["freq"].shape or not np.allclose(result["freq"], summer["freq"]):
+                raise SpiceError("the stage and summer AC runs have different frequencies")
+            results.append({**result, "sumre": summer["sumre"], "sumim": summer["sumim"]})
+        return results
+
+    def ac(self, condition, state, scale=None, codes=range(8)):
+        """AC at each boost code of codes from an operating point found from the power-up state.
+
+        The state's node voltages go in as nodesets, because the front end has no operating point
+        from scratch at ss_hot. The first Newton step still meets a NaN in the HBT self-heating, so
+        it is skipped (noopiter) and gmin stepping finds the point. KLU is left out, because the HBT
+        operating point can fail under it.
+
+        The whole front end runs at the first code only, for the summer, whose response does not
+        move with the boost code. The pads and the first stage at every code come from a second
+        deck without the samplers, which load only the summer's output behind its cascodes. There
+        dynamic gmin stepping converges at once, where with the samplers it fails and the true gmin
+        stepping after it takes about a minute a code."""
+        codes = list(codes)
+        name = f"ac_{condition.name}"
+        circuit = self.front_end_fixed(False, scale)
+        whole = self.ac_deck(condition, f"{name}_{codes[0]}", circuit, state, codes[:1], name)
+        if len(codes) == 1:
+            return [whole[codes[0]]]
+        reduced, voltages = self.without_samplers(circuit, state)
+        stages = self.ac_deck(condition, f"{name}_{codes[0]}to{codes[-1]}_stages", reduced, voltages, codes,
+                              f"{name}_stages")
+        return self.with_summer([stages[code] for code in codes], whole[codes[0]])
 
     def step(self, state, scale=None):
         """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""

@@ -308,6 +308,68 @@ def test_raw_file_last_point(tmp_path):
         last_point(tmp_path / "missing.raw")
 
 
+# FRONT-END AC DECKS
+
+class StubBench(params.ParamsBench):
+    """The AC deck logic without ngspice: each deck returns prepared responses and is recorded."""
+
+    def __init__(self, whole, stages):
+        self.cells = ""
+        self.prepared = {"whole": whole, "stages": stages}
+        self.decks = []
+
+    def front_end_fixed(self, ramp, scale=None):
+        return "\n".join(["vvcc vcc 0 dc {vcc}", "iibsum vdd ibsum dc 3e-4", "iibseven vdd ibseven dc 2e-4",
+                          "xsum c2p c2n tapap tapan sump sumn ibsum vcc vdd 0 summer",
+                          "xseven sump sumn ckdp ckdn e0p e0n ibseven vcc 0 sampler",
+                          "vckdp ckdp_s vcc dc -0.3", "rckdp ckdp_s ckdp 50", "", "vth0 th0_s 0 0"])
+
+    def ac_deck(self, condition, deck, circuit, state, codes, prefix):
+        self.decks.append((deck, circuit, state, list(codes)))
+        kind = "stages" if deck.endswith("_stages") else "whole"
+        return {code: self.prepared[kind][code] for code in codes}
+
+
+def test_ac_takes_the_stages_from_the_reduced_deck_and_the_summer_from_the_whole():
+    whole, stages = ac_results(), ac_results(gain_scale=0.5)
+    bench = StubBench(whole, stages)
+    state = {"v(sump)": 1.9, "v(xsum.xq1.t)": 300.0, "v(e0p)": 2.2, "v(xseven.m1)": 2.0, "v(ckdp)": 2.2,
+             "i(vvcc)": -0.07}
+    results = bench.ac(params.Condition("corner"), state, codes=[0, 3, 7])
+    assert [deck for deck, _, _, _ in bench.decks] == ["ac_corner_0", "ac_corner_0to7_stages"]
+    assert bench.decks[0][3] == [0] and bench.decks[1][3] == [0, 3, 7]
+
+    # the reduced deck keeps the summer and drops the samplers, clocks and their nodes
+    _, reduced, voltages, _ = bench.decks[1]
+    assert "xsum" in reduced and "iibsum" in reduced
+    assert not any(word in reduced for word in ("xseven", "iibseven", "vckdp", "rckdp", "vth0"))
+    assert voltages == {"v(sump)": 1.9, "v(xsum.xq1.t)": 300.0}
+
+    for code, result in zip([0, 3, 7], results):
+        assert np.array_equal(result["onere"], stages[code]["onere"])
+        assert np.array_equal(result["padre"], stages[code]["padre"])
+        assert np.array_equal(result["sumre"], whole[0]["sumre"])
+        assert not np.array_equal(result["sumre"], stages[code]["sumre"])
+
+
+def test_ac_at_one_code_runs_the_whole_front_end_alone():
+    whole = ac_results()
+    bench = StubBench(whole, {})
+    results = bench.ac(params.Condition("temp", temperature=110.0), {"v(sump)": 1.9}, codes=[5])
+    assert [deck for deck, _, _, _ in bench.decks] == ["ac_temp_5"]
+    assert np.array_equal(results[0]["onere"], whole[5]["onere"])
+
+
+def test_ac_fails_when_the_two_decks_have_different_frequencies():
+    whole, stages = ac_results(), ac_results()
+    stages[2] = dict(stages[2], freq=stages[2]["freq"] * 1.01)
+    with pytest.raises(SpiceError):
+        StubBench(whole, stages).ac(params.Condition("corner"), {"v(sump)": 1.9}, codes=[0, 2])
+    stages[2] = dict(stages[2], freq=stages[2]["freq"][:-1])
+    with pytest.raises(SpiceError):
+        StubBench(whole, stages).ac(params.Condition("corner"), {"v(sump)": 1.9}, codes=[0, 2])
+
+
 # WHOLE DERIVATION
 
 def ac_results(gain_scale=1.0, codes=range(8)):
