@@ -20,9 +20,11 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 * SUPPLIES AND BIAS
 * The run starts from zero with the rails ramping up over 4 ns, and every source rides on its
 * rail, because the operating point of the summer with its samplers does not converge. The
-* clocks start at 20 ns, once the tap DAC reference has charged its gate line. One power-up
-* serves five segments of 5 ns: tap a at zero, then tap a at positions 2, 3, 4 and 5. The five
-* power-ups of separate runs had taken a quarter of the time.
+* clocks start at 20 ns. The summer's tap DAC reference gate line (about 5 ns) is then within
+* 10 mV of its final level, but it and the npn self-heating nodes still move, and clocks from
+* 12 ns moved the settled shares by up to 0.9 points. One power-up serves five segments of 5 ns:
+* tap a at zero, then tap a at positions 2, 3, 4 and 5. The five power-ups of separate runs had
+* taken a quarter of the time.
 vvcc vcc 0 pwl(0 0 4n {vcc})
 vvdd vdd 0 pwl(0 0 4n {vdd})
 ibsum vdd ibsum pwl(0 0 4n 200u)

@@ -21,6 +21,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A failed AC operating point left the previous code's plot current, so the first ctle deck read that code's figures for the failed one. It now destroys old plots, retries once with gmin and rshunt, and stops with an error if the retry fails.
 - The front end had no operating point with the bias block, nor at ss_hot with ideal units. The model parameters take node sets from a 4 ns power-up transient, skip the first Newton step and find the point by gmin stepping without KLU.
 - A free zero fitted to the right half plane at boost 0 until the stage fit got a pure delay term. At code 0 the zero and the first pole still cancel and the second pole lands near 900 GHz, which the model's bilinear filters on a 1 ps grid cannot take, so the first lane run on the model stopped there. Fitted corners are held at 100 GHz.
+- At tt the stage fit at code 0 is not fixed by its data. A random change of one part in a million in the AC points of the CI run of 115d34b flips it between two solutions, a zero and first pole at 21.2 and 27.1 GHz or at 23.9 and 36.3 GHz, with the fitted delay (5.3 or 3.9 ps) and the second pole taking up the difference. The two fitted responses differ by up to 0.17 dB and 11 degrees below 20 GHz. At ss_hot and ff_cold the same fit is stable. Not mended: holding the delay, or the zero and first pole together, at code 0 would take away the freedom.
 - The ctle bench, run at the crossed corners for the first time on commit 31b81d4, gave 15.83 dB at ff_hot_low and 14.12 dB at ss_bcs_hot against the 16 dB of row ctle_boost (17.66, 16.37 and 18.11 dB at the sign-off corners). These are the two crossings that pair 110 C with the bcs resistors and capacitors.
 - The zero was not what capped the top code there. Per stage at ss_bcs_hot, the collector current at code 7 rose 7.2 dB above DC at 4 GHz and levelled off near 8 dB by 10 GHz, because 2/gm, the 28.5 ohm of ohmic emitter resistance of an Nx=1 npn13G2 and the unbypassed halves stay in the emitter when CE shorts RE. Hot devices raise 2/gm and bcs resistors lower RE, so that share is largest at ss_bcs_hot. CE 1.5 and 2 times larger in every bit gave only 14.73 and 14.95 dB there (18.31 and 18.54 dB at tt).
 - Taking out the unbypassed halves of bits 0 and 1 gave 15.64 dB at ss_bcs_hot, but code 3 then passed code 4 (9.88 against 8.85 dB).
@@ -130,3 +131,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
 - The first CI run with the merged repairs (commit 115d34b, signoff with five cores and three machine-wide extra slots, on a machine that ran the crossed-corner op and bias benches for its first 25 minutes) stopped the lane bench at its 60-minute limit at all three corners, in the PRBS run. The block runs took 24 to 29 minutes of wall time on two threads (2,078, 2,496 and 1,856 CPU-seconds at tt, ss_hot and ff_cold), and the PRBS runs had used 35, 31 and 30 CPU-minutes when they were stopped, against 24 CPU-minutes (1,421 CPU-seconds) for the PRBS run at tt at boost 2 before the repairs. Three runs of the tt PRBS deck to 13 ns side by side gave 789 CPU-seconds as it stands (boost 5, bias block with its line start cells), 764 s with boost 2 on the same blocks, and 680 s with the bias block of commit af98ad5, so the start cells cost about 14 % of the power-up and the boost code little of it; the rest of the rise was not traced. With the PRBS run at more than 35 CPU-minutes a lane bench cannot finish in 60 minutes, however its block runs are spread. CI now gives signoff every core with no extra slots, so no core holds two simulators, and the lane and model benches have 100 and 80 minutes. That CI configuration has not been run before this commit.
 - A check run of the PRBS decks that the lane benches of 115d34b wrote, cut at 21 ns and read by the lane's own measurement code, met every row at tt (boost 5) but gave residuals of -7.31 and -4.95 mV at ss_hot and +2.82 mV at the first tapped position at ff_cold (boost 5, tap A at +21 codes), where the logic trained boost 6 with tap A at +30 codes. The model's eye was 17.2 % above the transistor eye at both corners, against 8.0 and 16.1 % at boost 2, so the model's pulse response, from which the LMS sets the weights, strays from the transistors' as the boost rises. Not mended: the rows stand in the pending list.
+- The taps deck's power-up to 20 ns is a small part of its cost, 42 of 601 CPU-seconds at tt (`signoff sim`, on a machine busy with about eight other simulators). What still moves at 20 ns is the tap DAC reference gate line in the summer (nref, a time constant of about 5 ns, 10 mV short of its final level) and the npn13G2 self-heating nodes (the summer's output cascodes are 26 K above ambient and still warm by about 0.7 K/ns). Clocks from 12 ns instead of 20 ns took 615 and 517 CPU-seconds against 601 and 512 at tt and ss_hot and moved the settled shares by up to 0.80 and 0.94 points (smallest 96.999 against 97.058 % and 97.252 against 97.375 %), so the clocks still start at 20 ns.
+- Without trtol 1 and reltol 1e-4 the taps deck took 230 CPU-seconds at ss_hot against 512 and moved the settled shares by up to 0.29 points, and at tt it stopped at 28 ns with a time step too small after a NaN in the self-heating limiter, as under Floating taps. trtol 1 alone ran at tt in 359 CPU-seconds and moved the shares by up to 0.51 points (smallest 96.763 %). reltol 1e-4 alone ran at tt in 455 CPU-seconds and moved them by up to 0.26 points (smallest 96.794 %). Both options stay. Saving only the summer outputs gave the same figures to the last digit at tt and no saving that stood out from the machine's load (734 CPU-seconds), so the deck still saves every vector.
+- The front end's AC took 466 CPU-seconds at tt on that machine, 51 to 85 s for each code's operating point and 0.2 to 0.3 s for the sweep. At every code dynamic gmin stepping failed and true gmin stepping found the point. Node sets from the operating point itself did not shorten it (over 100 s at code 0), nor did a 1 Tohm node shunt (75 s), and KLU stopped the AC as out of memory. Without the samplers dynamic gmin stepping converges at once, and the summer's fitted gain and pole are the same at every code to four digits at all three corners. The bench now runs the whole front end at the first code for the summer, and a deck without the samplers for the pads and the first stage at every code. That took 134, 186 and 47 CPU-seconds at tt, ss_hot and ff_cold against 505, 905 and 216 in the CI run of 115d34b. Every code's stage, summer and pad response agrees with that run to 0.006 %, and every fitted gain, zero and pole to 0.001 %, except code 0 at tt, whose fit is not fixed by its data (see Front end).
+- The lane's phase table reads each code in the last period of its slot. The duty-cycle correction takes the falling crossing after that edge, about 65 ps after the next code is applied, so each entry partly sees the next code: at tt code 0 reads 65.67 ps against 66.53 ps one period earlier. The table also moves with the switching instants. Written from a start of 1.1000000000000002e-08 s instead of 1.1e-08 s, which moved some switching instants by 1 ps through the four-digit PWL times, it moved by up to 0.150 ps at tt (code 16). Starts at 9, 7.6 and 7.5 ns took 475, 450 and 448 CPU-seconds against 536 for 11 ns at tt and moved codes by up to 0.146, 0.141 and 2.6 ps against the CI run's table. The last puts the code switches at another phase of the clock, and 9 ns moved no code by more than 0.041 ps against the 11 ns run written the same way. The start stays at 11 ns, because the table moves more with its own rounding than the 0.1 ps allowed for a cheaper run. Not mended: a slot of three periods read in its second-last period, as in the interpolator deck, with exact switching instants.
