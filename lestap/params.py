@@ -552,8 +552,8 @@ class ParamsBench:
         The whole front end runs at the first code only, for the summer, whose response does not
         move with the boost code. The pads and the first stage at every code come from a second
         deck without the samplers, which load only the summer's output behind its cascodes. There
-        dynamic gmin stepping converges at once, where with the samplers it fails and the true gmin
-        stepping after it takes about a minute a code."""
+        dynamic gmin stepping converges, where with the samplers it fails and the true gmin stepping
+        after it takes half a minute to two minutes a code."""
         codes = list(codes)
         name = f"ac_{condition.name}"
         circuit = self.front_end_fixed(False, scale)
