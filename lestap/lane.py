@@ -250,14 +250,14 @@ class LaneBench:
 
         One transient on the clock path alone, fed by the bias block as in the lane, steps
         the codes through PWL controls, as the word-clock logic would, and reads each code's
-        CKD edge against the bench I clock's edge before it in the last period of its slot.
+        CKD edge against the bench I clock's edge before it in the second-last period of its slot.
         """
         from lestap.params import phase_table
 
         units = bias_units(self.cells)
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
         codes = list(range(0, 64, TABLE_STEP))
-        slot = 2 * PERIOD + TABLE_STEP * PERIOD / 64
+        slot = 3 * PERIOD + TABLE_STEP * PERIOD / 64
         names = INTERP_CONTROLS
         vdd = float(setting("SIGNOFF_VDD"))
         lines = [self.library, supplies(), clock_sources()]
@@ -291,14 +291,7 @@ class LaneBench:
                   "set wr_singlescale", "set wr_vecnames",
                   "wrdata phase_table.txt v(ckdp) v(ckdn) v(ckip) v(ckin)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))
-        wave = self.folder.table("phase_table.txt")
-        time, ckd, pin = wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], wave["v(ckip)"] - wave["v(ckin)"]
-        delays = []
-        for step in range(len(codes)):
-            start = TABLE_START + step * slot + slot - PERIOD - 1e-12
-            edge = measure.clock_edge(time, ckd, start, start + PERIOD + 2e-12, PERIOD)
-            before = measure.clock_edge(time, pin, edge - PERIOD - 1e-12, edge + 1e-12, PERIOD)
-            delays.append((edge - before) % PERIOD)
+        delays = read_phase_table(self.folder.table("phase_table.txt"), len(codes), slot)
         return delays[0], phase_table(codes, delays)
 
     def prbs(self, codes, bits):
@@ -312,6 +305,22 @@ class LaneBench:
             saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
         return self.deck(bits, codes, stop, saves, "prbs")
+
+
+def read_phase_table(wave, count, slot, start=TABLE_START):
+    """Delay of the CKD rising edge after the bench I clock's rising edge before it, in each of
+    count slots from start.
+
+    Each code is read in the second-last period of its slot, because the duty-cycle correction's
+    falling crossing after the last period's edge comes after the next code is applied."""
+    time, ckd, pin = wave["time"], wave["v(ckdp)"] - wave["v(ckdn)"], wave["v(ckip)"] - wave["v(ckin)"]
+    delays = []
+    for step in range(count):
+        begin = start + (step + 1) * slot - 2 * PERIOD - 1e-12
+        edge = measure.clock_edge(time, ckd, begin, begin + PERIOD + 2e-12, PERIOD)
+        before = measure.clock_edge(time, pin, edge - PERIOD - 1e-12, edge + 1e-12, PERIOD)
+        delays.append((edge - before) % PERIOD)
+    return delays
 
 
 def circular(delta, period):

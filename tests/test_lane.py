@@ -113,3 +113,41 @@ def test_clock_edge_corrects_duty_cycle():
     assert clock_edge(time, late, 190.0, 390.0, period) == pytest.approx(230.0, abs=1.0)
     with pytest.raises(MeasureError):
         clock_edge(time, np.ones_like(time), 0.0, 400.0, period)
+
+
+# PHASE TABLE READING
+
+def table_wave(settled, stale, slot, start=11e-9, step=0.25e-12):
+    """Bench I clock rising at every whole period and CKD rising settled[n] after it in the
+    second-last period of slot n; from three quarters of a period after that edge, CKD already
+    runs stale[n] late, as when the next code has been applied."""
+    from lestap.lane import PERIOD
+    time = np.arange(0.0, start + len(settled) * slot + 2 * PERIOD, step)
+    delay = np.full(time.size, settled[0])
+    for index, (good, bad) in enumerate(zip(settled, stale)):
+        begin = start + (index + 1) * slot - 2 * PERIOD - 1e-12
+        edge = begin + (good - begin) % PERIOD
+        delay[time >= edge - 1.25 * PERIOD] = good
+        delay[time >= edge + 0.75 * PERIOD] = bad
+    ckd = np.sin(2 * np.pi * (time - delay) / PERIOD)
+    pin = np.sin(2 * np.pi * time / PERIOD)
+    return {"time": time, "v(ckdp)": ckd / 2, "v(ckdn)": -ckd / 2, "v(ckip)": pin / 2, "v(ckin)": -pin / 2}
+
+
+@pytest.mark.parametrize("settled", [[20e-12, 65e-12, 130e-12, 185e-12], [185e-12, 130e-12, 65e-12, 20e-12]])
+def test_phase_table_reads_the_second_last_period_of_each_slot(settled):
+    from lestap.lane import PERIOD, read_phase_table
+    slot = 3 * PERIOD + 12.5e-12
+    stale = [delay + 9e-12 for delay in settled]
+    delays = read_phase_table(table_wave(settled, stale, slot), len(settled), slot)
+    assert np.allclose(delays, settled, atol=0.2e-12)
+
+
+def test_phase_table_fails_without_a_clock():
+    from lestap.lane import PERIOD, read_phase_table
+    slot = 3 * PERIOD + 12.5e-12
+    wave = table_wave([50e-12] * 3, [50e-12] * 3, slot)
+    wave["v(ckdp)"] = np.zeros_like(wave["time"]) + 0.1
+    wave["v(ckdn)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        read_phase_table(wave, 3, slot)

@@ -135,4 +135,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The taps deck's power-up to 20 ns is a small part of its cost, 42 of 601 CPU-seconds at tt (`signoff sim`, on a machine busy with about eight other simulators). What still moves at 20 ns is the tap DAC reference gate line in the summer (nref, a time constant of about 5 ns, 10 mV short of its final level) and the npn13G2 self-heating nodes (the summer's output cascodes are 26 K above ambient and still warm by about 0.7 K/ns). Clocks from 12 ns instead of 20 ns took 615 and 517 CPU-seconds against 601 and 512 at tt and ss_hot and moved the settled shares by up to 0.80 and 0.94 points (smallest 96.999 against 97.058 % and 97.252 against 97.375 %), so the clocks still start at 20 ns.
 - Without trtol 1 and reltol 1e-4 the taps deck took 230 CPU-seconds at ss_hot against 512 and moved the settled shares by up to 0.29 points, and at tt it stopped at 28 ns with a time step too small after a NaN in the self-heating limiter, as under Floating taps. trtol 1 alone ran at tt in 359 CPU-seconds and moved the shares by up to 0.51 points (smallest 96.763 %). reltol 1e-4 alone ran at tt in 455 CPU-seconds and moved them by up to 0.26 points (smallest 96.794 %). Both options stay. Saving only the summer outputs gave the same figures to the last digit at tt and no saving that stood out from the machine's load (734 CPU-seconds), so the deck still saves every vector.
 - The front end's AC took 466 CPU-seconds at tt on that machine, 51 to 85 s for each code's operating point and 0.2 to 0.3 s for the sweep. At every code dynamic gmin stepping failed and true gmin stepping found the point. Node sets from the operating point itself did not shorten it (over 100 s at code 0), nor did a 1 Tohm node shunt (75 s), and KLU stopped the AC as out of memory. Without the samplers dynamic gmin stepping converged at every code and corner, and the summer's fitted gain and pole are the same at every code to four digits at all three corners. The bench now runs the whole front end at the first code for the summer, and a deck without the samplers for the pads and the first stage at every code. That took 126 to 134, 186 and 47 CPU-seconds at tt, ss_hot and ff_cold against 505, 905 and 216 in the CI run of 115d34b (466 at tt on the same machine). Every code's stage, summer and pad response agrees with that run to 0.006 %, and every fitted gain, zero and pole to 0.001 %, except code 0 at tt, whose fit is not fixed by its data (see Front end).
-- The lane's phase table reads each code in the last period of its slot. The duty-cycle correction takes the falling crossing after that edge, about 65 ps after the next code is applied, so each entry partly sees the next code: at tt code 0 reads 65.67 ps against 66.53 ps one period earlier. The table also moves with the switching instants. Written from a start of 1.1000000000000002e-08 s instead of 1.1e-08 s, which moved some switching instants by 1 ps through the four-digit PWL times, it moved by up to 0.150 ps at tt (code 16). Starts at 9, 7.6 and 7.5 ns took 475, 450 and 448 CPU-seconds against 536 for 11 ns at tt and moved codes by up to 0.146, 0.141 and 3.4 ps against the CI run's table. The last puts the code switches at another phase of the clock, and 9 ns moved no code by more than 0.041 ps against the 11 ns run written the same way. The start stays at 11 ns, because the table moves more with its own rounding than the 0.1 ps allowed for a cheaper run. A run with slots of three periods and exact switching instants (660, 625 and 722 CPU-seconds at tt, ss_hot and ff_cold) read its last periods within 0.29 ps of the table, and its second-last periods, which the next code does not reach, up to 3.0, 2.2 and 4.5 ps away from it. The table's largest step moved from 13.95, 13.70 and 14.75 ps to 14.18, 13.50 and 14.70 ps. Not mended: the lane's table should be read as the interpolator deck reads its own, in the second-last period of three.
+- The lane's phase table reads each code in the last period of its slot. The duty-cycle correction takes the falling crossing after that edge, about 65 ps after the next code is applied, so each entry partly sees the next code: at tt code 0 reads 65.67 ps against 66.53 ps one period earlier. The table also moves with the switching instants. Written from a start of 1.1000000000000002e-08 s instead of 1.1e-08 s, which moved some switching instants by 1 ps through the four-digit PWL times, it moved by up to 0.150 ps at tt (code 16). Starts at 9, 7.6 and 7.5 ns took 475, 450 and 448 CPU-seconds against 536 for 11 ns at tt and moved codes by up to 0.146, 0.141 and 3.4 ps against the CI run's table. The last puts the code switches at another phase of the clock, and 9 ns moved no code by more than 0.041 ps against the 11 ns run written the same way. The start stays at 11 ns, because the table moves more with its own rounding than the 0.1 ps allowed for a cheaper run. A run with slots of three periods and exact switching instants (660, 625 and 722 CPU-seconds at tt, ss_hot and ff_cold) read its last periods within 0.29 ps of the table, and its second-last periods, which the next code does not reach, up to 3.0, 2.2 and 4.5 ps away from it. The table's largest step moved from 13.95, 13.70 and 14.75 ps to 14.18, 13.50 and 14.70 ps. The lane's table now has slots of three periods and reads the second-last, as the interpolator deck reads its own, and a test with a clock that runs late from three quarters of a period after that edge checks the reading.
