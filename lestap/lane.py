@@ -36,9 +36,15 @@ DELAY_SEARCH_UI = 32           # launch to summer eye, whole UI searched
 SIMULATORS = 2                 # block runs two at a time, the second on a machine slot when free
 
 # Every run is a power-up from zero (uic): the whole lane has no DC operating point.
-# Gear integration rides through the clock edges where trapezoidal rings on the idle
-# emitter nodes, and KLU takes a Newton iteration of the whole lane several times faster.
+# Gear integration rode through the edges of pulse clocks where trapezoidal rang on the
+# idle emitter nodes, and KLU takes a Newton iteration of the whole lane several times faster.
 OPTIONS = ".options method=gear klu"
+STEP_LIMIT = 2e-12
+# The PRBS run integrates trapezoidally at a 3 ps limit, which the sine clocks allow. Gear at
+# 3 ps shrank the summer eye by 7.8 mV at tt against gear at 2 ps, and a 4 ps limit stopped
+# on a NaN in a bias start cell's npn as it flipped at 9.5 ns.
+PRBS_OPTIONS = ".options method=trap klu"
+PRBS_STEP_LIMIT = 3e-12
 
 CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
@@ -99,7 +105,11 @@ def static_sources(names, values):
 def tx_source(bits, edge=30e-12):
     """Differential EMF +-400 mV from 50 ohm a side, DC coupled at the receiver's
     common mode, so that a long run rests at V_DC as in training. The line rests
-    at '0' from the end of the ramp, and bits[0] leaves at TX_START."""
+    at '0' from the end of the ramp, and bits[0] leaves at TX_START.
+
+    The waveform is a behavioural source's PWL of time, because a PWL voltage source
+    sets a breakpoint at both corners of every bit edge, and each breakpoint restarts
+    the step at first order."""
     def pwl(sign):
         points, level = [(0.0, 0.0), (RAMP, -0.2 * sign)], -0.2 * sign
         for index, bit in enumerate(bits):
@@ -108,26 +118,28 @@ def tx_source(bits, edge=30e-12):
             if value != level:
                 points += [(start, level), (start + edge, value)]
             level = value
-        return " ".join(f"{time:.4e} {value:.3f}" for time, value in points)
+        return ", ".join(f"{time:.4e}, {value:.3f}" for time, value in points)
     return "\n".join([
         "etxcm txcm 0 vcc 0 0.62",
-        f"vtxp txp0 txcm pwl({pwl(+1)})", "rtxp txp0 txp 50",
-        f"vtxn txn0 txcm pwl({pwl(-1)})", "rtxn txn0 txn 50",
+        f"btxp txp0 txcm v = pwl(time, {pwl(+1)})", "rtxp txp0 txp 50",
+        f"btxn txn0 txcm v = pwl(time, {pwl(-1)})", "rtxn txn0 txn 50",
     ])
 
 
 def clock_sources():
-    """I and Q at 5 GHz, collector level, 20 ps edges, 50 ohm a side.
+    """I and Q at 5 GHz, collector level, 50 ohm a side.
 
     Each side sits 150 mV under vcc during the ramp and swings +-150 mV about
-    that level from CLOCK_START on.
+    that level from CLOCK_START on, I crossing upwards 10 ps after CLOCK_START
+    and Q half a UI later. The clocks are sines, because a pulse source's four
+    corners a period restarted the time step eight times a period.
     """
     lines = []
     for name, delay, sign in (("ckip", 0.0, 1), ("ckin", 0.0, -1),
                               ("ckqp", UI / 2, 1), ("ckqn", UI / 2, -1)):
+        start = CLOCK_START + delay + 10e-12 - PERIOD / 4     # the sine leaves its low peak
         lines.append(f"v{name}level {name}_l vcc pwl(0 0 {RAMP:.4e} -0.15)")
-        lines.append(f"v{name} {name}_s {name}_l pulse({-0.15 * sign} {0.15 * sign} "
-                     f"{CLOCK_START + delay:.4e} 20p 20p 80p 200p)")
+        lines.append(f"v{name} {name}_s {name}_l sin(0 {0.15 * sign} {1 / PERIOD:.4e} {start:.4e} 0 -90)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
 
@@ -218,7 +230,8 @@ class LaneBench:
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
-    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=()):
+    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=(),
+             options=OPTIONS, limit=STEP_LIMIT):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
         With switch = (codes, time), the code pins change to those codes at that time.
 
@@ -230,10 +243,10 @@ class LaneBench:
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
-            OPTIONS,
+            options,
             *(".save " + " ".join(stored[first:first + 40]) for first in range(0, len(stored), 40)),
             ".control",
-            f"tran 1p {stop:.4e} {keep_from:.4e} 2p uic",
+            f"tran 1p {stop:.4e} {keep_from:.4e} {limit:.4e} uic",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(saves),
             f"meas tran ivcc avg i(vvcc) from={RUNNING:.4e}",
@@ -311,7 +324,7 @@ class LaneBench:
         for demux in ("xdmxeven", "xdmxodd"):
             saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
-        return self.deck(bits, codes, stop, saves, "prbs")
+        return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT)
 
 
 def circular(delta, period):

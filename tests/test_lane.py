@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from lestap.lane import (LAUNCH, MODEL_START, TX_START, UI, bias_units, interp_controls, lane_codes, launch_delay,
-                         tap_pins, trained_codes)
+import re
+
+from lestap.lane import (CLOCK_START, LAUNCH, MODEL_START, RAMP, TX_START, UI, bias_units, clock_sources, interp_controls,
+                         lane_codes, launch_delay, tap_pins, trained_codes, tx_source)
 from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
 from lestap.spice import SpiceError
@@ -113,3 +115,48 @@ def test_clock_edge_corrects_duty_cycle():
     assert clock_edge(time, late, 190.0, 390.0, period) == pytest.approx(230.0, abs=1.0)
     with pytest.raises(MeasureError):
         clock_edge(time, np.ones_like(time), 0.0, 400.0, period)
+
+
+def sine_waves(deck):
+    """Each sine source of deck as a function of time, as ngspice evaluates SIN(vo va f td theta phase)."""
+    waves = {}
+    for name, arguments in re.findall(r"^v(\w+) \S+ \S+ sin\(([^)]*)\)", deck, flags=re.M):
+        offset, amplitude, frequency, delay, damping, phase = (float(word) for word in arguments.split())
+        assert damping == 0.0
+
+        def wave(time, offset=offset, amplitude=amplitude, frequency=frequency, delay=delay, phase=phase):
+            angle = 2 * np.pi * frequency * np.maximum(time - delay, 0.0) + np.radians(phase)
+            return offset + amplitude * np.sin(angle)
+        waves[name] = wave
+    return waves
+
+
+def test_clocks_rest_low_then_cross_upwards_10_ps_after_start_and_q_half_a_ui_later():
+    waves = sine_waves(clock_sources())
+    assert sorted(waves) == ["ckin", "ckip", "ckqn", "ckqp"]
+    rest = np.array([0.0, RAMP, CLOCK_START - 60e-12])
+    assert np.allclose(waves["ckip"](rest), -0.15) and np.allclose(waves["ckin"](rest), 0.15)
+    for pair, crossing in (("cki", CLOCK_START + 10e-12), ("ckq", CLOCK_START + 10e-12 + UI / 2)):
+        differential = lambda time: waves[pair + "p"](time) - waves[pair + "n"](time)
+        for period in range(3):
+            rising = crossing + period * 2 * UI
+            assert abs(differential(np.array(rising))) < 1e-9
+            assert differential(np.array(rising - 1e-12)) < 0 < differential(np.array(rising + 1e-12))
+            assert differential(np.array(rising + UI / 2)) == pytest.approx(0.3)
+            assert differential(np.array(rising + UI)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tx_source_sends_each_bit_at_its_slot_and_rests_at_zero():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1]
+    deck = tx_source(bits)
+    levels = {}
+    for side in "pn":
+        (arguments,) = re.findall(rf"^btx{side} tx{side}0 txcm v = pwl\(time, ([^)]*)\)", deck, flags=re.M)
+        values = np.array([float(word) for word in arguments.split(",")]).reshape(-1, 2)
+        assert np.all(np.diff(values[:, 0]) > 0)
+        levels[side] = lambda time, values=values: np.interp(time, values[:, 0], values[:, 1])
+    middles = TX_START + (np.arange(len(bits)) + 0.5) * UI
+    assert np.allclose(levels["p"](middles), np.where(np.array(bits) == 1, 0.2, -0.2))
+    assert np.allclose(levels["n"](middles), -levels["p"](middles))
+    assert levels["p"](RAMP) == pytest.approx(-0.2) and levels["p"](TX_START - UI / 2) == pytest.approx(-0.2)
+    assert levels["p"](TX_START + 15e-12) == pytest.approx(0.0, abs=1e-9)     # halfway up the first edge
