@@ -38,11 +38,15 @@ SIMULATORS = 2                 # block runs two at a time, the second on a machi
 # Every run is a power-up from zero (uic): the whole lane has no DC operating point.
 # Gear integration rode through the edges of pulse clocks where trapezoidal rang on the
 # idle emitter nodes, and KLU takes a Newton iteration of the whole lane several times faster.
-# The 2 ps limit binds, and is the accuracy of the lane's figures: with the sine clocks, gear
-# at 3 ps shrank the summer eye by 7.8 mV at tt, and trapezoidal at 3 ps opened it by 5.0 mV
-# at ss_hot. A 4 ps limit under gear stopped on a NaN in a bias start cell's npn as it flipped.
 OPTIONS = ".options method=gear klu"
 STEP_LIMIT = 2e-12
+# The PRBS run is trapezoidal at a 4 ps limit, which the sine clocks allow, and takes half the
+# Newton iterations. Its figures met gear at 2 ps at tt, ss_hot and ff_cold, but trapezoidal at
+# 3 ps opened the ss_hot eye by 5.0 mV, and gear at 3 ps shrank the tt eye by 7.8 mV, so the
+# integration error is of the order of these limits. Gear at 4 ps stopped on a NaN in a bias
+# start cell's npn as it flipped at 9.5 ns.
+PRBS_OPTIONS = ".options method=trap klu"
+PRBS_STEP_LIMIT = 4e-12
 
 CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
@@ -228,7 +232,8 @@ class LaneBench:
                         + f".include {ROOT / 'spice' / 'lane.sp'}\n"
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
-    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=()):
+    def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=(),
+             options=OPTIONS, limit=STEP_LIMIT):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
         With switch = (codes, time), the code pins change to those codes at that time.
 
@@ -240,10 +245,10 @@ class LaneBench:
             self.library, supplies(), clock_sources(), tx_source(bits),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
-            OPTIONS,
+            options,
             *(".save " + " ".join(stored[first:first + 40]) for first in range(0, len(stored), 40)),
             ".control",
-            f"tran 1p {stop:.4e} {keep_from:.4e} {STEP_LIMIT:.4e} uic",
+            f"tran 1p {stop:.4e} {keep_from:.4e} {limit:.4e} uic",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(saves),
             f"meas tran ivcc avg i(vvcc) from={RUNNING:.4e}",
@@ -321,7 +326,7 @@ class LaneBench:
         for demux in ("xdmxeven", "xdmxodd"):
             saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
-        return self.deck(bits, codes, stop, saves, "prbs")
+        return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT)
 
 
 def circular(delta, period):

@@ -130,3 +130,29 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Two cheaper operating points for the front-end AC failed. Node sets from one power-up that stepped through all eight boost codes gave the same AC (the files agreed to 1e-7 at boost 7), but dynamic gmin stepping still failed at codes 7 and 1, which then took 142 and 148 CPU-seconds each against 58 a code in the one deck. Classic gmin stepping (gminsteps=10) failed at the first code, and source stepping and the transient operating point after it failed as well.
 - The first CI run with the merged repairs (commit 115d34b, signoff with five cores and three machine-wide extra slots, on a machine that ran the crossed-corner op and bias benches for its first 25 minutes) stopped the lane bench at its 60-minute limit at all three corners, in the PRBS run. The block runs took 24 to 29 minutes of wall time on two threads (2,078, 2,496 and 1,856 CPU-seconds at tt, ss_hot and ff_cold), and the PRBS runs had used 35, 31 and 30 CPU-minutes when they were stopped, against 24 CPU-minutes (1,421 CPU-seconds) for the PRBS run at tt at boost 2 before the repairs. Three runs of the tt PRBS deck to 13 ns side by side gave 789 CPU-seconds as it stands (boost 5, bias block with its line start cells), 764 s with boost 2 on the same blocks, and 680 s with the bias block of commit af98ad5, so the start cells cost about 14 % of the power-up and the boost code little of it; the rest of the rise was not traced. With the PRBS run at more than 35 CPU-minutes a lane bench cannot finish in 60 minutes, however its block runs are spread. CI now gives signoff every core with no extra slots, so no core holds two simulators, and the lane and model benches have 100 and 80 minutes. That CI configuration has not been run before this commit.
 - A check run of the PRBS decks that the lane benches of 115d34b wrote, cut at 21 ns and read by the lane's own measurement code, met every row at tt (boost 5) but gave residuals of -7.31 and -4.95 mV at ss_hot and +2.82 mV at the first tapped position at ff_cold (boost 5, tap A at +21 codes), where the logic trained boost 6 with tap A at +30 codes. The model's eye was 17.2 % above the transistor eye at both corners, against 8.0 and 16.1 % at boost 2, so the model's pulse response, from which the LMS sets the weights, strays from the transistors' as the boost rises. Not mended: the rows stand in the pending list.
+- The PRBS run cost about 10 CPU-seconds a bit launched, because the 2 ps step limit bound the step and the bench sources restarted it. A pulse source sets a breakpoint at each of its four corners a period, and the transmitter's PWL one at each end of every bit edge, so a 21 ns cut of the tt deck had a breakpoint every 25 ps or less. After each one ngspice cuts the step to a tenth of the gap to the next breakpoint (1 ps where an I clock corner fell 10 ps before a bit edge's end) and restarts gear at first order. That cut took 12,937 time points (1.62 ps on average) and 46,829 Newton iterations, 3.6 a point. The clocks are now sines of the same frequency, amplitude, phase and common mode, resting at the low peak until they start, and the transmitter is a behavioural source with a PWL of time. Neither sets a breakpoint, and together they took 19 % of the points and 16 % of the iterations away at tt, every figure within the limits of the comparison below. The PRBS run is also trapezoidal at a 4 ps limit, which halved its Newton iterations at all three corners (23,403, 20,683 and 29,713 against 46,829, 44,749 and 60,595 at tt, ss_hot and ff_cold) with every figure within the limits of the comparison. That is about 5 CPU-seconds a bit launched, against the 1 aimed at. Gear at 4 ps stopped on a NaN from the self-heating limiter of xlane.xbias.xstartdmxerr.xsense at 9.5 ns, with pulse and with sine clocks, as that start cell flipped. Gear at 3 ps shrank the tt eye by 7.75 mV, since gear damps the summer's fast edges at the larger step. Trapezoidal at 3 ps opened the ss_hot eye by 4.95 mV while trapezoidal at 4 ps met the 2 ps gear figures at all three corners, so the integration error of these figures is of the order of their limits, and the gear run at 2 ps is not a converged reference. reltol 2e-3 took 3 % of the iterations away and bypass=1 changed nothing, so neither is used. The op bench takes the new sources but keeps gear at 2 ps, since its stress extremes were not compared at a larger step, and it has not been run since.
+
+  The trials below ran on the PRBS deck of the lane bench of 115d34b cut at 21 ns (140 bits launched, 88 compared), at the trained codes, each against that deck as written (pulse clocks, PWL transmitter, gear at 2 ps), and were read by the lane's own report code. CPU-seconds were taken with eight to nine simulators on the 8 cores, against three for the reference runs, so the iteration count is the fairer measure. Every trial read the same bits at the demux outputs as its reference, with 0 errors in 88 bits, and supply currents within 0.05 %.
+
+  | Change | Corner | CPU-s | Points | Iterations | Eye height (mV) | Eye width (UI) | Residuals A, B (mV) | Largest summer difference (mV) |
+  |---|---|---|---|---|---|---|---|---|
+  | none (reference) | tt | 1,284 | 12,937 | 46,829 | 189.62 | 0.775 | -1.093, -1.693 | |
+  | none (reference) | ss_hot | 1,225 | 12,937 | 44,749 | 224.07 | 0.673 | -7.314, -4.946 | |
+  | none (reference) | ff_cold | 1,567 | 12,939 | 60,595 | 156.84 | 0.804 | +2.824, -0.864 | |
+  | sine clocks | tt | 1,066 | 10,918 | 40,578 | -0.05 | +0.001 | -0.090, -0.154 | 2.11 |
+  | sine clocks, behavioural transmitter | tt | 1,110 | 10,516 | 39,544 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | sine clocks, behavioural transmitter | ss_hot | 1,083 | 10,516 | 36,078 | -0.42 | +0.001 | +0.102, -0.280 | 7.89 |
+  | sine clocks, behavioural transmitter | ff_cold | 1,478 | 10,516 | 51,427 | -0.54 | -0.001 | -0.045, +0.004 | 1.25 |
+  | the same, reltol 2e-3 | tt | 1,203 | 10,516 | 38,268 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | the same, bypass=1 | tt | 1,230 | 10,516 | 39,544 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | pulse clocks, gear at 4 ps | tt | stopped at 9.56 ns | | | | | | |
+  | sine clocks, gear at 4 ps | tt | stopped at 9.51 ns | | | | | | |
+  | sine clocks, behavioural transmitter, gear at 3 ps | tt | 793 | 7,016 | 28,890 | -7.75 | -0.018 | -0.245, -0.383 | 6.66 |
+  | the same, trapezoidal at 3 ps | tt | 880 | 7,016 | 28,762 | +0.87 | +0.003 | +0.017, -0.048 | 3.30 |
+  | the same, trapezoidal at 3 ps | ss_hot | 798 | 7,016 | 25,979 | +4.95 | +0.002 | +0.269, +0.117 | 2.89 |
+  | the same, trapezoidal at 3 ps | ff_cold | 1,114 | 7,016 | 37,182 | +0.69 | +0.005 | -0.128, +0.019 | 2.52 |
+  | the same, trapezoidal at 4 ps | tt | 726 | 5,267 | 23,403 | -0.20 | +0.005 | -0.092, -0.195 | 2.15 |
+  | the same, trapezoidal at 4 ps | ss_hot | 597 | 5,267 | 20,683 | -0.65 | +0.004 | +0.125, -0.275 | 8.08 |
+  | the same, trapezoidal at 4 ps | ff_cold | 844 | 5,267 | 29,713 | -0.93 | +0.003 | -0.004, -0.012 | 1.18 |
+
+  The largest summer difference is taken at the reference's sampling instants over 94 UI. At ss_hot it is one sample at 13.47 ns on a -171 mV level, about 8 mV deeper with the new sources under gear at 2 ps as under trapezoidal at 4 ps, so the sources move that bit and the integration does not. Over all samples the difference is 0.91 and 0.97 mV rms.
