@@ -40,7 +40,7 @@ SIMULATORS = 2                 # block runs two at a time, the second on a machi
 # idle emitter nodes, and KLU takes a Newton iteration of the whole lane several times faster.
 OPTIONS = ".options method=gear klu"
 STEP_LIMIT = 2e-12
-# The PRBS run is trapezoidal at a 4 ps limit, which the sine clocks allow, and takes half the
+# The PRBS run is trapezoidal at a 4 ps limit with the sine clocks, and takes half the
 # Newton iterations. Its figures met gear at 2 ps at tt, ss_hot and ff_cold, but trapezoidal at
 # 3 ps opened the ss_hot eye by 5.0 mV, and gear at 3 ps shrank the tt eye by 7.8 mV, so the
 # integration error is of the order of these limits. Gear at 4 ps stopped on a NaN in a bias
