@@ -136,3 +136,29 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Without trtol 1 and reltol 1e-4 the taps deck took 230 CPU-seconds at ss_hot against 512 and moved the settled shares by up to 0.29 points, and at tt it stopped at 28 ns with a time step too small after a NaN in the self-heating limiter, as under Floating taps. trtol 1 alone ran at tt in 359 CPU-seconds and moved the shares by up to 0.51 points (smallest 96.763 %). reltol 1e-4 alone ran at tt in 455 CPU-seconds and moved them by up to 0.26 points (smallest 96.794 %). Both options stay. Saving only the summer outputs gave the same figures to the last digit at tt and no saving that stood out from the machine's load (734 CPU-seconds), so the deck still saves every vector.
 - The front end's AC took 466 CPU-seconds at tt on that machine, 51 to 85 s for each code's operating point and 0.2 to 0.3 s for the sweep. At every code dynamic gmin stepping failed and true gmin stepping found the point. Node sets from the operating point itself did not shorten it (over 100 s at code 0), nor did a 1 Tohm node shunt (75 s), and KLU stopped the AC as out of memory. Without the samplers dynamic gmin stepping converged at every code and corner, and the summer's fitted gain and pole are the same at every code to four digits at all three corners. The bench now runs the whole front end at the first code for the summer, and a deck without the samplers for the pads and the first stage at every code. That took 126 to 134, 186 and 47 CPU-seconds at tt, ss_hot and ff_cold against 505, 905 and 216 in the CI run of 115d34b (466 at tt on the same machine). Every code's stage, summer and pad response agrees with that run to 0.006 %, and every fitted gain, zero and pole to 0.001 %, except code 0 at tt, whose fit is not fixed by its data (see Front end).
 - The lane's phase table reads each code in the last period of its slot. The duty-cycle correction takes the falling crossing after that edge, about 65 ps after the next code is applied, so each entry partly sees the next code: at tt code 0 reads 65.67 ps against 66.53 ps one period earlier. The table also moves with the switching instants. Written from a start of 1.1000000000000002e-08 s instead of 1.1e-08 s, which moved some switching instants by 1 ps through the four-digit PWL times, it moved by up to 0.150 ps at tt (code 16). Starts at 9, 7.6 and 7.5 ns took 475, 450 and 448 CPU-seconds against 536 for 11 ns at tt and moved codes by up to 0.146, 0.141 and 3.4 ps against the CI run's table. The last puts the code switches at another phase of the clock, and 9 ns moved no code by more than 0.041 ps against the 11 ns run written the same way. The start stays at 11 ns, because the table moves more with its own rounding than the 0.1 ps allowed for a cheaper run. A run with slots of three periods and exact switching instants (660, 625 and 722 CPU-seconds at tt, ss_hot and ff_cold) read its last periods within 0.29 ps of the table, and its second-last periods, which the next code does not reach, up to 3.0, 2.2 and 4.5 ps away from it. The table's largest step moved from 13.95, 13.70 and 14.75 ps to 14.18, 13.50 and 14.70 ps. The lane's table now has slots of three periods and reads the second-last, as the interpolator deck reads its own, and a test with a clock that runs late from three quarters of a period after that edge checks the reading.
+- The PRBS run cost about 10 CPU-seconds a bit launched, because the 2 ps step limit bound the step and the bench sources restarted it. A pulse source sets a breakpoint at each of its four corners a period, and the transmitter's PWL one at each end of every bit edge, so a 21 ns cut of the tt deck had a breakpoint every 25 ps or less. After each one ngspice cuts the step to a tenth of the gap to the next breakpoint (1 ps where an I clock corner fell 10 ps before a bit edge's end) and restarts gear at first order. That cut took 12,937 time points (1.62 ps on average) and 46,829 Newton iterations, 3.6 a point. The clocks are now sines of the same frequency, amplitude, phase and common mode, resting at the low peak until they start, and the transmitter is a behavioural source with a PWL of time. Neither sets a breakpoint, and together they took 19 % of the points and 16 % of the iterations away at tt, every figure within the limits of the comparison below. The PRBS run is also trapezoidal at a 4 ps limit, which halved its Newton iterations at all three corners (23,403, 20,683 and 29,713 against 46,829, 44,749 and 60,595 at tt, ss_hot and ff_cold) with every figure within the limits of the comparison. That is about 5 CPU-seconds a bit launched, against the 1 aimed at. Gear at 4 ps stopped on a NaN from the self-heating limiter of xlane.xbias.xstartdmxerr.xsense at 9.5 ns, with pulse and with sine clocks, as that start cell flipped. Gear at 3 ps shrank the tt eye by 7.75 mV, since gear damps the summer's fast edges at the larger step. Trapezoidal at 3 ps opened the ss_hot eye by 4.95 mV while trapezoidal at 4 ps met the 2 ps gear figures at all three corners, so the integration error of these figures is of the order of their limits, and the gear run at 2 ps is not a converged reference. reltol 2e-3 took 3 % of the iterations away and bypass=1 changed nothing, so neither is used. The op bench takes the new sources but keeps gear at 2 ps, since its stress extremes were not compared at a larger step, and it has not been run since.
+
+  The trials below ran on the PRBS deck of the lane bench of 115d34b cut at 21 ns (140 bits launched, 88 compared), at the trained codes, each against that deck as written (pulse clocks, PWL transmitter, gear at 2 ps), and were read by the lane's own report code. CPU-seconds were taken with eight to nine simulators on the 8 cores, against three for the reference runs, so the iteration count is the fairer measure. Every trial read the same bits at the demux outputs as its reference, with 0 errors in 88 bits, and supply currents within 0.05 %.
+
+  | Change | Corner | CPU-s | Points | Iterations | Eye height (mV) | Eye width (UI) | Residuals A, B (mV) | Largest summer difference (mV) |
+  |---|---|---|---|---|---|---|---|---|
+  | none (reference) | tt | 1,284 | 12,937 | 46,829 | 189.62 | 0.775 | -1.093, -1.693 | |
+  | none (reference) | ss_hot | 1,225 | 12,937 | 44,749 | 224.07 | 0.673 | -7.314, -4.946 | |
+  | none (reference) | ff_cold | 1,567 | 12,939 | 60,595 | 156.84 | 0.804 | +2.824, -0.864 | |
+  | sine clocks | tt | 1,066 | 10,918 | 40,578 | -0.05 | +0.001 | -0.090, -0.154 | 2.11 |
+  | sine clocks, behavioural transmitter | tt | 1,110 | 10,516 | 39,544 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | sine clocks, behavioural transmitter | ss_hot | 1,083 | 10,516 | 36,078 | -0.42 | +0.001 | +0.102, -0.280 | 7.89 |
+  | sine clocks, behavioural transmitter | ff_cold | 1,478 | 10,516 | 51,427 | -0.54 | -0.001 | -0.045, +0.004 | 1.25 |
+  | the same, reltol 2e-3 | tt | 1,203 | 10,516 | 38,268 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | the same, bypass=1 | tt | 1,230 | 10,516 | 39,544 | -0.24 | +0.001 | -0.098, -0.167 | 2.11 |
+  | pulse clocks, gear at 4 ps | tt | stopped at 9.56 ns | | | | | | |
+  | sine clocks, gear at 4 ps | tt | stopped at 9.51 ns | | | | | | |
+  | sine clocks, behavioural transmitter, gear at 3 ps | tt | 793 | 7,016 | 28,890 | -7.75 | -0.018 | -0.245, -0.383 | 6.66 |
+  | the same, trapezoidal at 3 ps | tt | 880 | 7,016 | 28,762 | +0.87 | +0.003 | +0.017, -0.048 | 3.30 |
+  | the same, trapezoidal at 3 ps | ss_hot | 798 | 7,016 | 25,979 | +4.95 | +0.002 | +0.269, +0.117 | 2.89 |
+  | the same, trapezoidal at 3 ps | ff_cold | 1,114 | 7,016 | 37,182 | +0.69 | +0.005 | -0.128, +0.019 | 2.52 |
+  | the same, trapezoidal at 4 ps | tt | 726 | 5,267 | 23,403 | -0.20 | +0.005 | -0.092, -0.195 | 2.15 |
+  | the same, trapezoidal at 4 ps | ss_hot | 597 | 5,267 | 20,683 | -0.65 | +0.004 | +0.125, -0.275 | 8.08 |
+  | the same, trapezoidal at 4 ps | ff_cold | 844 | 5,267 | 29,713 | -0.93 | +0.003 | -0.004, -0.012 | 1.18 |
+
+  The largest summer difference is taken at the reference's sampling instants over 94 UI. At ss_hot it is one sample at 13.47 ns on a -171 mV level, about 8 mV deeper with the new sources under gear at 2 ps as under trapezoidal at 4 ps, so the sources move that bit and the integration does not. Over all samples the difference is 0.91 and 0.97 mV rms.
