@@ -282,11 +282,14 @@ covers it. A run listed as pending stands in ``signoff/pending``.
      - A '1' window that fills the scan places the data sample at 16 codes
        and training goes on. Status 4 is left for a '1' that both data
        samples of a clock period read (a '1' longer than 1.5 UI). The boost
-       choice passes over a code whose mean tap weight is 30.5 codes or more.
+       choice passes over a code whose mean tap weight is 30.5 codes or more,
+       and over a code whose trained model, codes frozen, leaves more than
+       1.5 mV at a tapped position in a fit over four PRBS7 periods.
      - ``logic`` bench, cases window_1.0ui and window_1.2ui at 0 and +-200
        ppm (residuals within +-2.5 mV) and window_2.2ui (status 4). The
        ``lane`` and ``model`` benches print ``boost_status_N`` for every code
-       and ``boost_chosen`` at every corner.
+       and ``boost_chosen`` at every corner, and each trained code's
+       residuals; ``tests/test_boost_choice.py``.
    * - M2
      - At ss_cold the error sampler's clock follower tails saw 1.891 V, and
        with that block mended the interpolators' limiter tails 1.606 V,
