@@ -120,6 +120,8 @@ def tx_source(bits, edge=30e-12):
             if value != level:
                 points += [(start, level), (start + edge, value)]
             level = value
+        # pwl() of a behavioural source runs on along its last segment, so the last level is held
+        points.append((1.0, level))
         return ", ".join(f"{time:.4e}, {value:.3f}" for time, value in points)
     return "\n".join([
         "etxcm txcm 0 vcc 0 0.62",

@@ -186,6 +186,17 @@ def test_clocks_rest_low_then_cross_upwards_10_ps_after_start_and_q_half_a_ui_la
             assert differential(np.array(rising + UI)) == pytest.approx(0.0, abs=1e-9)
 
 
+def ngspice_pwl(time, values):
+    """A behavioural source's pwl() as ngspice evaluates it: linear, and past either end along
+    its end segment."""
+    time = np.atleast_1d(np.asarray(time, dtype=float))
+    inside = np.interp(time, values[:, 0], values[:, 1])
+    for end, (first, second) in ((time < values[0, 0], (0, 1)), (time > values[-1, 0], (-2, -1))):
+        slope = (values[second, 1] - values[first, 1]) / (values[second, 0] - values[first, 0])
+        inside[end] = values[first, 1] + slope * (time[end] - values[first, 0])
+    return inside if inside.size > 1 else float(inside[0])
+
+
 def test_tx_source_sends_each_bit_at_its_slot_and_rests_at_zero():
     bits = [1, 0, 0, 1, 1, 1, 0, 1]
     deck = tx_source(bits)
@@ -194,9 +205,11 @@ def test_tx_source_sends_each_bit_at_its_slot_and_rests_at_zero():
         (arguments,) = re.findall(rf"^btx{side} tx{side}0 txcm v = pwl\(time, ([^)]*)\)", deck, flags=re.M)
         values = np.array([float(word) for word in arguments.split(",")]).reshape(-1, 2)
         assert np.all(np.diff(values[:, 0]) > 0)
-        levels[side] = lambda time, values=values: np.interp(time, values[:, 0], values[:, 1])
+        levels[side] = lambda time, values=values: ngspice_pwl(time, values)
     middles = TX_START + (np.arange(len(bits)) + 0.5) * UI
     assert np.allclose(levels["p"](middles), np.where(np.array(bits) == 1, 0.2, -0.2))
     assert np.allclose(levels["n"](middles), -levels["p"](middles))
     assert levels["p"](RAMP) == pytest.approx(-0.2) and levels["p"](TX_START - UI / 2) == pytest.approx(-0.2)
     assert levels["p"](TX_START + 15e-12) == pytest.approx(0.0, abs=1e-9)     # halfway up the first edge
+    after = TX_START + len(bits) * UI + np.array([0.0, 1e-9, 50e-9])
+    assert np.allclose(levels["p"](after), 0.2) and np.allclose(levels["n"](after), -0.2)
