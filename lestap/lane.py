@@ -41,10 +41,10 @@ SIMULATORS = 2                 # block runs two at a time, the second on a machi
 OPTIONS = ".options method=gear klu"
 STEP_LIMIT = 2e-12
 # The PRBS run is trapezoidal at a 4 ps limit with the sine clocks, and takes half the
-# Newton iterations. Its figures met gear at 2 ps at tt, ss_hot and ff_cold, but trapezoidal at
-# 3 ps opened the ss_hot eye by 5.0 mV, and gear at 3 ps shrank the tt eye by 7.8 mV, so the
-# integration error is of the order of these limits. Gear at 4 ps stopped on a NaN in a bias
-# start cell's npn as it flipped at 9.5 ns.
+# Newton iterations of gear at 2 ps. Against gear at 1 ps, which trapezoidal at 2 ps matched
+# within 0.01 mV, it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within
+# 0.53 mV, as gear at 2 ps did (3.8 and 10.8 mV, 0.44 mV). Gear at 4 ps stopped on a NaN in a
+# bias start cell's npn as it flipped at 9.5 ns.
 PRBS_OPTIONS = ".options method=trap klu"
 PRBS_STEP_LIMIT = 4e-12
 

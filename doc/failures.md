@@ -162,3 +162,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | the same, trapezoidal at 4 ps | ff_cold | 844 | 5,267 | 29,713 | -0.93 | +0.003 | -0.004, -0.012 | 1.18 |
 
   The largest summer difference is taken at the reference's sampling instants over 94 UI. At ss_hot it is one sample at 13.47 ns on a -171 mV level, about 8 mV deeper with the new sources under gear at 2 ps as under trapezoidal at 4 ps, so the sources move that bit and the integration does not. Over all samples the difference is 0.91 and 0.97 mV rms.
+- The trials above compared each setting with gear at 2 ps, which was not converged. Gear at 1 ps on the same 21 ns decks (1,876 and 1,986 CPU-seconds at ss_hot and tt) gave eyes of 234.91 and 193.40 mV and residuals of -6.87 and -4.69 mV at ss_hot and -0.92 and -1.58 mV at tt, and trapezoidal at 2 ps matched it at ss_hot within 0.01 mV (1,093 CPU-seconds). Against that reference gear at 2 ps read the eye 10.8 and 3.8 mV low and the residuals within 0.44 mV, and trapezoidal at 4 ps 11.5 and 4.0 mV low and within 0.53 mV, so the setting kept halves the run with the same error as before, on the side that makes the eye rows harder to meet.
+- A behavioural source's pwl() runs on along its last segment past its last point, where a voltage source's PWL holds the last value. The first pad pulse run with the new transmitter therefore saw the quiet copy's line leave -0.2 V after the ramp, and stopped on "the two lines differ before the pulse" in the lane and model benches at tt. The PRBS run had the same fault over its last three bits (PRBS7 ends in 1 1 1 at 190 bits), after the last compared bit had reached the summer. The source now holds its last level with a point at 1 s, and its test evaluates pwl() as ngspice does.
