@@ -164,4 +164,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   The largest summer difference is taken at the reference's sampling instants over 94 UI. At ss_hot it is one sample at 13.47 ns on a -171 mV level, about 8 mV deeper with the new sources under gear at 2 ps as under trapezoidal at 4 ps, so the sources move that bit and the integration does not. Over all samples the difference is 0.91 and 0.97 mV rms.
 - The trials above compared each setting with gear at 2 ps, which was not converged. Gear at 1 ps on the same 21 ns decks (1,876 and 1,986 CPU-seconds at ss_hot and tt) gave eyes of 234.91 and 193.40 mV and residuals of -6.87 and -4.69 mV at ss_hot and -0.92 and -1.58 mV at tt, and trapezoidal at 2 ps matched it at ss_hot within 0.01 mV (1,093 CPU-seconds). Against that reference gear at 2 ps read the eye 10.8 and 3.8 mV low and the residuals within 0.44 mV, and trapezoidal at 4 ps 11.5 and 4.0 mV low and within 0.53 mV, so the setting kept halves the run with the same error as before, on the side that makes the eye rows harder to meet.
 - A behavioural source's pwl() runs on along its last segment past its last point, where a voltage source's PWL holds the last value. The first pad pulse run with the new transmitter therefore saw the quiet copy's line leave -0.2 V after the ramp, and stopped on "the two lines differ before the pulse" in the lane and model benches at tt. The PRBS run had the same fault over its last three bits (PRBS7 ends in 1 1 1 at 190 bits), after the last compared bit had reached the summer. The source now holds its last level with a point at 1 s, and its test evaluates pwl() as ngspice does.
-- signoff starts the benches in the order of the specification's rows, so in a CI run the three lane benches start first and the model benches after the block benches, and a lane bench meets none of the decks it shares with the model bench already run. One ngspice a bench then leaves the lane at tt with about 1,650 CPU-seconds of block decks (1,152 of them the taps deck and the phase table in a `signoff sim` run at tt beside the model bench on 0da14d4's successors, which took the rest) before its PRBS run. CI now keeps two cores back as extra slots (`signoff run -j 6`), on which the lane and model benches run a second block deck while one is free, and the lane and model benches are back at 60 and 40 minutes.
+- signoff starts the benches in the order of the specification's rows, so in a CI run the three lane benches start first and the model benches after the block benches, and a lane bench meets none of the decks it shares with the model bench already run. One ngspice a bench then leaves the lane at tt with about 1,650 CPU-seconds of block decks (1,152 of them the taps deck and the phase table in a `signoff sim` run at tt of e6ce9da beside the model bench, which ran the rest) before its PRBS run. CI now keeps two cores back as extra slots (`signoff run -j 6`), on which the lane and model benches run a second block deck while one is free, and the lane and model benches are back at 60 and 40 minutes.
