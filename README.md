@@ -17,85 +17,63 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-### Since commit 31b81d4
-
-Four repairs changed the blocks and the logic after the CI run that made the table further down:
-- The training sequencer places the data sample at 16 codes where the '1' window fills its 31-code scan, holds the edge without votes while the sample scans, and ends in status 11 where position 1 lies beyond the threshold DAC. The boost choice passes over a code whose tap sits at full scale.
-- The CTLE stage has RL and every RE 1.25 times as large at the same DC gain, so code 7 gives 21.49 / 20.05 / 22.08 dB at tt / ss_hot / ff_cold (ctle bench, schematic, `signoff sim` on d7bc32b) and at least 17.64 dB at every crossed corner.
-- The bias block has a start cell on each decoupled output, so the vce row holds at every crossed corner (1.321 V at ss_cold, 1.533 V at ss_cold_high, `make crossed` on 2065154, schematic).
-- The thdac bench powers up once from zero and gives a figure at every crossed corner.
-- The logic bench has 45 cases, with '1' windows of 1.0 and 1.2 UI at 0 and +-200 ppm among the new ones, and none fails (`signoff sim signoff/lestap.toml logic` on c3fd47b, model on nominal parameters). vdc_180mv now ends in status 11 with both taps zero.
-
-Every block bench meets its rows at all six crossed corners on these blocks (`doc/crossed_corners.md`). In the lane benches of the CI run of commit 115d34b the logic, trained on the model at each corner, left no boost code in status 4:
-
-| Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, model eye (mV) or status | status 2 | 76.2 | 142.5 | 165.7 | 191.1 | 203.3 | status 7 | status 7 | 5 |
-| ss_hot | status 2 | 79.3 | 135.2 | 181.6 | 197.5 | 208.3 | 209.8 | status 5 | 6 |
-| ff_cold | status 2 | 68.4 | 128.2 | 140.6 | 156.7 | 166.2 | status 7 | status 7 | 5 |
-
-Against the boost 2, 2 and 3 of the table below, with model eyes of 105.5, 100.4 and 125.5 mV. That CI run then stopped each lane bench at its 60-minute limit in the PRBS run, which takes more than 35 CPU-minutes at these codes, so the lane rows have no transistor figure on the repaired blocks yet. The lane and model benches now have 100 and 80 minutes, and CI gives signoff every core with one ngspice a bench. The op bench of that run gave 1.468 / 1.405 V for Vce and 1.202 / 1.144 V on sg13_lv at tt / ss_hot. The failures note (Lane) and `signoff/pending` give the rest.
-
-To see the lane rows before a whole CI run, the PRBS decks that those lane benches wrote (the trained codes in place) were run again outside signoff, cut at 21 ns, and read by the lane bench's own measurement code (schematic, 88 bits compared, fewer than the 127 that row prbs_bits needs):
-
-| Figure | Limit | tt, boost 5 | ss_hot, boost 6 | ff_cold, boost 5 |
-|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 of 88 | 0 of 88 | 0 of 88 |
-| Eye height / width at the summer | at least 50 mV / 0.45 UI | 189.6 mV / 0.775 UI | 224.1 mV / 0.673 UI | 156.8 mV / 0.804 UI |
-| Residuals, first and second tapped position | +-2.5 mV | -1.09, -1.69 mV | **-7.31, -4.95 mV** | **+2.82**, -0.86 mV |
-| Model eye against the transistor eye | at most 20 % | 17.2 % | 17.2 % | 10.3 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.049 UI | +0.045 UI | +0.047 UI |
-| Narrowest demux window, error stream's included | | 93.2 ps | 91.3 ps | 94.4 ps |
-
-The error stream now toggles at every corner, so its retiming window is measured. The residuals miss at ss_hot, where tap A sits at +30 codes, and the first one narrowly at ff_cold; both rows stand in `signoff/pending`.
-
-### Last complete CI run
-
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone, at commit 31b81d4 (38 min 15 s on 8 cores against the 30 minutes aimed at; see the failures note), on the blocks and logic before the repairs above.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit cbaed26. The run took 50 min 23 s on 8 cores and 324.9 CPU-minutes, and `signoff` ended in SIGNOFF OPEN: every failing row is on the pending list.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 98.6 mV | 86.8 mV | 122.8 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.891 UI | 0.838 UI | 0.915 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +0.92 mV | +1.30 mV | +0.27 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | +0.42 mV | +1.25 mV | +0.23 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 16.1 % | 4.7 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.045 UI | +0.062 UI | +0.045 UI | lane, schematic, codes from the model |
-| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.546 V | 1.565 V | 1.576 V | op, schematic |
+| Eye height at the summer | at least 50 mV | 161.1 mV | 182.6 mV | 136.1 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.771 UI | 0.878 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | -0.76 mV | **-4.40 mV** | -0.35 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -0.18 mV | **-3.22 mV** | -0.46 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 8.2 % | 6.2 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.015 UI | lane, schematic, codes from the model |
+| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.565 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
-| CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB | ctle, schematic |
-| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB | rl, schematic |
+| CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB | ctle, schematic |
+| Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.09 dB | 11.40 dB | rl, schematic |
 | Tap DAC full scale | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV | tapdac, schematic |
 | Tap DAC largest step | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV | tapdac, schematic |
-| Threshold DAC full scale | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV | thdac, schematic |
-| Threshold DAC largest step | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV | thdac, schematic |
-| Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps | interp, schematic |
+| Threshold DAC full scale | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV | thdac, schematic |
+| Threshold DAC largest step | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV | thdac, schematic |
+| Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.06 / 4.07 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 97.1 % | 97.4 % | 97.2 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -57.1 | -48.1 | -13.3 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag (4 words, 5 at ff_cold) |
-| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.97 ns | 5.95 ns | 5.92 ns | bias, schematic |
-| Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.221 V | 1.159 V | 1.282 V | bias, schematic |
-| Logic bench failures, cases | 0, at least 7 | 1 of 36 | | | logic, model on nominal parameters; the failure is a listed miss |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -13.93 | **-7.34** | **-4.86** | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.93 ns | 7.64 ns | 6.07 ns | bias, schematic |
+| Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
+| Logic bench failures, cases | 0, at least 7 | 0 of 45 | | | logic, model on nominal parameters |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| Sampler offset, mean +- 3 sigma, 30 samples | +-10 mV | 0.89 +- 6.09 mV | | | sampler, schematic |
+| Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 
-Model agreement meets its row at every corner since the model gained a swing limit fitted to the front-end step and its front-end decks take the bias block's own currents; ss_hot has the least margin (16.1 % against 20 %). At tt the lane ran at boost 2 with a 98.6 mV eye, where the run of 95d8228 had boost 3 and 140.3 mV: from the lane's start phase boost 3 ends training in status 4 (wide window), a limit of the training sequencer that `signoff/pending` lists. The model bench, from start phase 0, trained boost 3 at tt. The jitter tolerance estimate, a stretch row, is met with little margin at ff_cold (-13.3 against -12), where the model bench's loop took 5 words, not 4; in the run of 7006f6e it was -33.1 there.
+The residuals miss at ss_hot, where the transistor post-cursors at k = 2 and 3 are about 4 and 2.5 mV larger than the model's, and the jitter tolerance estimate, a stretch row printed as a note, misses at ss_hot and ff_cold; both stand in `signoff/pending` with the rows and parts not built yet.
 
-The lane bench first runs the block decks at its corner (the front end's AC at every boost code and its step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase, and the code with the largest trained eye wins. Its mean codes and weights over the last 256 words of training go into the transistor lane. Lane figures without a row, from the same runs:
+### Training and boost choice
+
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods. From boost 5 up the taps, which the LMS trains on the '111' pattern alone, leave 3 to 4 mV in a fit over every pattern, so those codes are passed over. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the same run:
+
+| Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | status 2 | 76.3 | 142.7 | 164.5 | 190.0 (+1.51 mV) | 201.3 (+3.96 mV) | status 7 | status 7 | 3 |
+| ss_hot | status 2 | 79.0 | 133.9 | 180.8 | 196.1 | 207.2 (+1.56 mV) | 209.7 (+3.24 mV) | status 5 | 4 |
+| ff_cold | status 2 | 68.5 | 127.2 | 139.1 | 155.1 (+1.83 mV) | 162.8 (+3.43 mV) | status 7 | status 7 | 3 |
+
+A residual in parentheses is the one beyond 1.5 mV that the choice passed over. No code ends in status 4. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Boost code chosen by the model, both stages | 2 | 2 | 3 |
-| h1 at the summer, PRBS fit | +7.1 mV | +11.2 mV | -2.7 mV |
-| Taps from the model (position, code) | k = 4 at -2, k = 3 at -3 | k = 3 at -4, k = 2 at 0 | k = 4 at -4, k = 2 at +1 |
-| Model eye / transistor eye at the sampling instant | 105.7 / 97.8 mV | 99.4 / 85.7 mV | 125.5 / 119.8 mV |
-| V_DC at the pad / at the summer | 170.1 / 94.0 mV | 205.1 / 99.2 mV | 142.2 / 85.3 mV |
-| Narrowest demux retiming window | 93.6 ps | 84.4 ps | 94.9 ps |
-| Lane power from both rails, without the edge and error demuxes and the CMOS side | 226.5 mW | 197.4 mW | 252.8 mW |
-| Summer swing limit fitted to the front-end step (model parameter) | 0.231 V | 0.210 V | 0.240 V |
+| Taps from the model (position, code), threshold code | k = 2 at +11, k = 4 at -2, 16 | k = 2 at +18, k = 3 at +5, 20 | k = 2 at +6, k = 4 at -5, 14 |
+| h1 at the summer, PRBS fit | -7.9 mV | -1.3 mV | -12.2 mV |
+| Model eye / transistor eye at the sampling instant | 163.0 / 150.9 mV | 197.6 / 182.6 mV | 138.6 / 130.5 mV |
+| V_DC at the pad / at the summer | 170.1 / 94.6 mV | 205.2 / 100.1 mV | 142.2 / 85.6 mV |
+| Narrowest demux retiming window, the error stream's included | 93.2 ps | 88.6 ps | 94.8 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 228.3 mW | 200.9 mW | 253.8 mW |
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of 31b81d4. The training trace in `doc/training_tt.png` (model) was made on commit 115d34b from the tt parameter file that the lane bench wrote in the CI run of that commit, at its chosen boost 5 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 5 --start -28.8 --plot doc/training_tt.png`.
+### Run time
+
+The lane benches took 30, 37 and 33 minutes of their 60 at tt, ss_hot and ff_cold. The PRBS run took 840, 719 and 1,015 CPU-seconds, or 4.4, 3.8 and 5.3 CPU-seconds a bit launched (190 bits), against about 1 aimed at, and the block decks 1,754, 1,716 and 1,828 CPU-seconds. The model benches took 6 to 7 minutes, because the block decks that they share with the lane bench are taken from the lane bench's runs (same deck text and inputs, hashed), and the op benches 15 to 21 minutes. The lane, op and model benches used 131, 53 and 21 of the 324.9 CPU-minutes, against the 300 aimed at.
+
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of cbaed26. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 3 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 3 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 
@@ -108,7 +86,7 @@ make lane     # the whole transistor lane at tt: prints its figures and writes d
 make test     # the measurement code's tests and the channel check
 ```
 
-Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` runs the block decks at the corner, trains the logic on the model built from them, and puts the trained codes into the whole transistor lane. At commit 31b81d4, in a fresh clone with an empty HOME, it took 22 min 44 s (34 CPU-minutes) on a machine that also ran the crossed-corner benches: the lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while row energy is not measured, because its parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
+Both first install the Debian packages of `tools/packages.txt` that are missing (as root, or through sudo), the same list that CI installs. `make lane` runs the block decks at the corner, trains the logic on the model built from them, and puts the trained codes into the whole transistor lane. The same bench at tt took 33 min 15 s (`signoff sim` of e6ce9da, one ngspice at a time, beside the model bench on an otherwise idle machine). The lane has no DC operating point in ngspice, so the bench powers it up from zero in every run (see the lane closure note in `doc/`). It prints the lane's figures and writes the eye plot, and exits non-zero while row energy is not measured, because its parts are not built yet. `make lane-dev` runs the same bench with behavioural stand-ins.
 
 `make lane CORNER=ss_hot` runs another corner. `make signoff` runs the whole sign-off, which is what CI does. Other targets:
 
