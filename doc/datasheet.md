@@ -43,23 +43,22 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at every corner (and over mismatch samples at tt where the row asks for them).
+Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit cbaed26, at every corner (and over mismatch samples at tt where the row asks for them).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.02 dB | 11.07 dB | 11.39 dB |
-| Sampler offset, mean +- 3 sigma over 30 samples (sampler) | +-10 mV | 0.89 +- 6.09 mV | | |
+| Return loss, 10 MHz to 5 GHz (rl) | at least 10 dB | 13.04 dB | 11.09 dB | 11.40 dB |
+| Sampler offset, 3 sigma over 30 samples (sampler) | +-10 mV | 6.98 mV | | |
 | Tap DAC full scale (tapdac) | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV |
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
-| Threshold full scale (thdac) | at least 155 mV | 185.8 mV | 194.4 mV | 173.3 mV |
-| Threshold largest step (thdac) | at most 10 mV | 6.02 mV | 6.36 mV | 5.59 mV |
-
-The thdac bench now powers up once and steps every code in one transient. On commit b69def2 (`signoff sim`, schematic) it gives 185.71, 194.34 and 173.19 mV of full scale and 6.15, 6.38 and 5.75 mV of largest step at tt, ss_hot and ff_cold; the largest step reads 0.1 to 0.17 mV above the operating-point search it replaced.
-
-| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.05 / 4.07 ps |
+| Threshold full scale (thdac) | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV |
+| Threshold largest step (thdac) | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV |
+| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.06 / 4.07 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
 | Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 97.1 % | 97.4 % | 97.2 % |
-| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 17.66 dB | 16.37 dB | 18.11 dB (before the CTLE change, see CTLE) |
+| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB |
+
+The thdac bench powers up once and steps every code in one transient; its largest step reads 0.1 to 0.17 mV above the operating-point search it replaced.
 
 The taps bench runs with a node shunt, trtol 1 and reltol 1e-4, because a NaN in the HBT self-heating limiter stopped its transient at CKD edges (see the failures note). One power-up serves its five 5 ns segments (tap a at zero, then at positions 2 to 5); from five separate power-ups (the CI run of b207b90) to the segments (`signoff sim` of the taps bench), the smallest settled share moved from 96.80 to 97.06 % at tt, 97.27 to 97.38 % at ss_hot and 97.27 to 97.22 % at ff_cold, in 40 % less time.
 
@@ -78,7 +77,7 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 ## CTLE
 
-Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state. Both stages into the summer, from the ctle bench (AC, schematic, the `signoff run` of `.ci/run`):
+Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state. Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` on commit d7bc32b; the CI run of cbaed26 gave the same code 7 boost):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -95,58 +94,55 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 45 cases on nominal parameters and none fails (`signoff sim` on commit c3fd47b); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test). The logic bench, which reads latency and limit cycle in its prbs_0ppm case, printed 5 words and +-3.0 codes on c3fd47b, against 4 words and +-2.5 codes before; the data-mode loop did not change, and the case's noise realization shifts with the training timeline. The Icarus reset test finds no unknown output. Synthesis with Yosys gave about 13,900 cells and 1,417 flip-flops before the sequencer repair and 14,065 cells and 1,460 flip-flops on c3fd47b, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit 31b81d4, but for the bias ratios, which come from the run of 7006f6e (the bias block and its run have not changed since, and the later runs do not print them):
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit cbaed26, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Tap gain (tapdac) | 0.970 mV a code | 0.974 mV a code | 0.955 mV a code |
 | Threshold step (thdac) | 5.99 mV a code | 6.27 mV a code | 5.59 mV a code |
 | Tap settled at the sampling edge (taps) | 97.1 % | 97.4 % | 97.2 % |
-| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 65.5 ps | 74.2 ps | 57.5 ps |
-| Excess pad-to-summer delay over the fitted filters | 6.2 ps | 11.8 ps | 3.6 ps |
-| Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.231 V | 0.210 V | 0.240 V |
+| Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 66.1 ps | 75.4 ps | 58.2 ps |
+| Excess pad-to-summer delay over the fitted filters | 5.7 ps | 10.9 ps | 3.0 ps |
+| Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.231 V | 0.219 V | 0.233 V |
 | Bias block current on the front-end pins over its units (bias block alone, powered up) | 0.993 | 0.955 | 1.033 |
 
 ## Bias block
 
-Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point with the ss models, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy.
+Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point with the ss models, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy. A start cell beside each decoupled output kicks its line from vdd at power-up and turns off 60 to 130 mV below the line's final level, with hysteresis, so the decoupled lines settle about as fast as the bare ones.
 
-Figures from the bias bench, schematic, `signoff sim signoff/lestap.toml bias` at each corner. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
+Figures from the bias bench, schematic, in the `signoff run` of `.ci/run` at commit cbaed26. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Settling, outputs without decoupling | 5.98 ns | 5.95 ns | 5.92 ns |
-| Settling, every output with its block's decoupling (ibpid, 1 pF) | 9.89 ns | 11.95 ns | 7.71 ns |
-| Output against 3 x iref on ibsum, worst of 0, 0.3, 0.6, 0.8 and 0.95 V | 3.07 % | 3.94 % | 5.74 % |
-| Worst output against its nominal units x 100 uA | 0.67 % | 4.47 % | 3.30 % |
-| Current from vdd | 14.9 mA | 14.3 mA | 15.5 mA |
-| Largest voltage across the block during power-up | 1.22 V | 1.16 V | 1.28 V |
+| Settling, outputs without decoupling | 5.93 ns | 7.64 ns | 6.07 ns |
+| Settling, every output with its block's decoupling | 6.52 ns | 7.64 ns | 6.53 ns |
+| Output against 3 x iref on ibsum, worst of 0, 0.3, 0.6, 0.8 and 0.95 V | 3.07 % | 3.94 % | 5.73 % |
+| Worst output against its nominal units x 100 uA | 0.68 % | 4.49 % | 3.30 % |
+| Current from vdd | 15.5 mA | 14.9 mA | 16.1 mA |
+| Largest voltage across the block during power-up | 1.23 V | 1.17 V | 1.28 V |
 
 The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss_hot); at 0.6 and 0.8 V the output is within 1.3 % at tt, 1.8 % at ss_hot and 3.9 % at ff_cold. Over 10 mismatch samples at tt, when the block still had one cell for each 100 uA output, the error of one output had a sigma of about 2.1 %.
 
 ## Lane results
 
-The figures of this section are from blocks and logic before the repairs of the CTLE, the bias lines and the training sequencer. On the repaired design the lane trains at boost 5, 6 and 5 (tt, ss_hot, ff_cold; model eyes 203.3, 209.8 and 166.2 mV), and its transistor figures are not yet measured, because the PRBS run at those codes outran the lane bench's 60 minutes (see the README).
-
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 31b81d4, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit cbaed26, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 98.6 mV | 86.8 mV | 122.8 mV |
-| Eye width at the summer | at least 0.45 UI | 0.891 UI | 0.838 UI | 0.915 UI |
-| Residual, first and second tapped position | +-2.5 mV | +0.92, +0.42 mV | +1.30, +1.25 mV | +0.27, +0.23 mV |
-| Model eye against the transistor eye | at most 20 % | 8.0 % | 16.1 % | 4.7 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.045 UI | +0.062 UI | +0.045 UI |
-| Boost code (model), h1 | | 2, +7.1 mV | 2, +11.2 mV | 3, -2.7 mV |
-| V_DC at the summer | | 94.0 mV | 99.2 mV | 85.3 mV |
-| Narrowest demux retiming window | | 93.6 ps | 84.4 ps | 94.9 ps |
-| Lane power, both rails | | 226.5 mW | 197.4 mW | 252.8 mW |
+| Eye height at the summer | at least 50 mV | 161.1 mV | 182.6 mV | 136.1 mV |
+| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.771 UI | 0.878 UI |
+| Residual, first and second tapped position | +-2.5 mV | -0.76, -0.18 mV | **-4.40, -3.22 mV** | -0.35, -0.46 mV |
+| Model eye against the transistor eye | at most 20 % | 8.0 % | 8.2 % | 6.2 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.015 UI |
+| Boost code (model), h1 | | 3, -7.9 mV | 4, -1.3 mV | 3, -12.2 mV |
+| V_DC at the summer | | 94.6 mV | 100.1 mV | 85.6 mV |
+| Narrowest demux retiming window, the error stream's included | | 93.2 ps | 88.6 ps | 94.8 ps |
+| Lane power, both rails | | 228.3 mW | 200.9 mW | 253.8 mW |
 
-At ff_cold the error stream stayed quiet, so its retiming window is left out with a note. At tt boost 3 ended training in status 4 (wide window) from the lane's start phase, so the lane ran at boost 2; the run of 95d8228, before the model's swing limit, trained boost 3 there and measured a 140.3 mV eye.
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the model leaves -0.10 and -0.61 mV at the chosen code while the transistors leave -4.40 and -3.22 mV, so the transistor post-cursors at k = 2 and 3 are larger than the model's there; the rows stand in `signoff/pending`. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
-From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.546, 1.565 and 1.576 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
+From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 2 and 3. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag (4 words at tt and ss_hot, 5 at ff_cold), is log10 BER -57.1, -48.1 and -13.3 (an estimate, not a measurement, met at ff_cold by 1.3 against the stretch row's -12; the bathtub at tt is in `doc/bathtub_tt.png`).
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 5 and 4. The model bench's own parameter file, whose clock table comes from the interpolator deck, lets it take a higher code than the lane at ss_hot and ff_cold. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, is log10 BER -13.93, -7.34 and -4.86 (an estimate, not a measurement; the stretch row's -12 is missed at ss_hot and ff_cold, where 0.26 and 0.19 UIpp are tolerated, and `signoff/pending` lists it). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
 
-The model chooses boost codes 2 and 3, well below the top code. Codes whose isolated training '1' is 31 codes (0.97 UI) wide or more end training in status 4 (wide window), so they are never chosen, and the eye the model predicts for them is not available; `signoff/pending` lists this limit. The eye at ss_hot is in `doc/eye_ss_hot.png`, the training trace on the tt parameters in `doc/training_tt.png`.
