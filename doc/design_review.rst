@@ -341,15 +341,19 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        PRBS run went at a third of a core and the lane bench neared or passed
        its 60 minutes.
      - serious
-     - Each bench runs one ngspice at a time and signoff takes every core,
-       so no core holds two simulators. Every run prints its CPU seconds,
-       and the lane bench its PRBS run's CPU-seconds a bit. At the boost
-       codes the repaired training chooses, the PRBS run takes more than 35
-       CPU-minutes, so the lane and model benches were given 100 and 80
-       minutes.
-     - ``.ci/run`` prints its CPU-minutes and wall time. The 300 CPU-minute
-       and 40-minute lane targets are not met and stand in
-       ``signoff/pending`` (ci_time).
+     - Each bench runs one ngspice at a time, and a second block deck only
+       on one of two machine-wide extra slots that ``.ci/run`` keeps back from
+       signoff (``-j 6``), so no core holds two simulators. A block deck whose
+       text and inputs hash alike runs once in a checkout and the other bench
+       takes its outputs. The front end's AC runs the whole front end at one
+       code and the stages without the samplers. The PRBS run has sine clocks,
+       a transmitter without breakpoints and trapezoidal integration at a
+       4 ps limit, checked against gear at 1 ps.
+     - CI run of cbaed26: lane benches 30, 37 and 33 of their 60 minutes,
+       PRBS run 4.4, 3.8 and 5.3 CPU-seconds a bit, model benches 6 to 7 of
+       their 40 minutes, 324.9 CPU-minutes in all (447 before). The 300
+       CPU-minutes and 1 CPU-second a bit are not met and stand in
+       ``signoff/pending`` (ci_time). ``tests/test_shared_runs.py``.
    * - U1
      - A beta helper on a block's reference diode lifts its collector to
        about 1.6 V, above the 1.14 V rail of the pMOS that feeds it.
@@ -389,9 +393,7 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        CPU-minutes at ff_cold, so capping processes alone leaves the lane at
        its limit.
      - serious
-     - Not met. Two block decks at a time on machine-wide extra slots did
-       not bring the lane under 60 minutes once the PRBS run grew at the
-       higher boost codes, and the PRBS run itself was not made cheaper
-       (see Design failures, Lane).
-     - ``.ci/run`` CPU-minutes and the lane bench's wall time in the CI log;
-       listed in ``signoff/pending`` while unmet.
+     - Less work, as under M7: shared block decks, a cheaper front-end AC,
+       half the PRBS run's Newton iterations with the same bits compared, and
+       two extra slots for a second block deck.
+     - As M7.
