@@ -880,7 +880,6 @@ def attempt(runs, workers=1, poll=2.0):
     queue = list(runs.items())
     results = {}
     lock = threading.Lock()
-
     errors = []
 
     def worker():

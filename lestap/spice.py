@@ -250,15 +250,19 @@ class Folder:
         deck.write_text(text)
         log = self.path / f"{name}.log"
         key = run_key(text, self.path) if shared else None
-        if key is None:
-            with SIMULATORS, slot():
-                self.simulate(name, deck, log, timeout)
-            return log.read_text(errors="replace")
-
-        # The slot comes before the deck's lock, so that no bench holds a lock while it waits
+        # The slot comes before a shared deck's lock, so that no bench holds a lock while it waits
         # for a slot, which would keep another bench waiting on a run that has not started.
+        with SIMULATORS, slot():
+            if key is None:
+                self.simulate(name, deck, log, timeout)
+            else:
+                self.shared(key, name, deck, body, log, timeout)
+        return log.read_text(errors="replace")
+
+    def shared(self, key, name, deck, body, log, timeout):
+        """The outputs of the run that another bench made of the same deck, or this run, kept."""
         SHARED.mkdir(parents=True, exist_ok=True)
-        with SIMULATORS, slot(), open(SHARED / f"{key}.lock", "w") as handle:
+        with open(SHARED / f"{key}.lock", "w") as handle:
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -274,7 +278,6 @@ class Folder:
             else:
                 cpu, wall = self.simulate(name, deck, log, timeout)
                 store(key, self.path, name, OUTPUT.findall(body), cpu, wall)
-        return log.read_text(errors="replace")
 
     def simulate(self, name, deck, log, timeout):
         code, cpu, wall = simulate_in_slot(deck.name, self.path, log, timeout)
