@@ -19,14 +19,14 @@ ibld vdd ibld 100u
 xbld ibld 0 cml_bias n=1  $ tail line of the load followers
 
 * I AND Q CLOCKS
-* I rises through its midpoint at 110 ps and every 200 ps after, Q 50 ps later.
-* Both start at mid-level, so that the operating point has every pair balanced.
-* Started from a static low level, the pairs began with a thermal offset that
-* drifted the phase by 4 ps over the first 20 ns.
-vip sip 0 pwl(0 {vcc-0.15} 80p {vcc-0.15} 100p {vcc-0.3} 120p {vcc} 200p {vcc} 220p {vcc-0.3} 300p {vcc-0.3}) r=100p
-vin sin 0 pwl(0 {vcc-0.15} 80p {vcc-0.15} 100p {vcc} 120p {vcc-0.3} 200p {vcc-0.3} 220p {vcc} 300p {vcc}) r=100p
-vqp sqp 0 pwl(0 {vcc-0.15} 130p {vcc-0.15} 150p {vcc-0.3} 170p {vcc} 250p {vcc} 270p {vcc-0.3} 350p {vcc-0.3}) r=150p
-vqn sqn 0 pwl(0 {vcc-0.15} 130p {vcc-0.15} 150p {vcc} 170p {vcc-0.3} 250p {vcc-0.3} 270p {vcc} 350p {vcc}) r=150p
+* Sines at 5 GHz, as in the lane: I rises through its midpoint at 110 ps and every 200 ps after,
+* Q 50 ps later. Each holds its mid-level until then, so that the operating point has every pair
+* balanced. A static low start gave the pairs a thermal offset that drifted the phase by 4 ps
+* over the first 20 ns, and the four corners a period of a trapezoid restarted the time step.
+vip sip 0 sin({vcc-0.15} 0.15 5e9 110p)
+vin sin 0 sin({vcc-0.15} -0.15 5e9 110p)
+vqp sqp 0 sin({vcc-0.15} 0.15 5e9 160p)
+vqn sqn 0 sin({vcc-0.15} -0.15 5e9 160p)
 rip sip ip 50
 rin sin in 50
 rqp sqp qp 50

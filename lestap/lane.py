@@ -302,9 +302,11 @@ class LaneBench:
             lines.append(f"xloadd{index} ckdp ckdn fd{index}p fd{index}n nload vcc 0 cml_follower")
         for index in range(3):
             lines.append(f"xloade{index} ckep cken fe{index}p fe{index}n nload vcc 0 cml_follower")
-        # A 2 ps step limit moved no code's edge by more than 0.08 ps from a 1 ps limit, at tt,
-        # ss_hot and ff_cold, and took half the time.
-        lines += [OPTIONS, ".control", f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 2p uic",
+        # Trapezoidal at a 4 ps limit, as the PRBS run, moved no code's edge by more than 0.13 ps
+        # from gear at 2 ps (itself within 0.08 ps of gear at 1 ps) at tt, ss_hot and ff_cold,
+        # and took 270 to 363 CPU-seconds against 448 to 553.
+        lines += [PRBS_OPTIONS, ".control",
+                  f"tran 0.5p {TABLE_START + len(codes) * slot + PERIOD:.4e} 0 {PRBS_STEP_LIMIT:.4e} uic",
                   "set wr_singlescale", "set wr_vecnames",
                   "wrdata phase_table.txt v(ckdp) v(ckdn) v(ckip) v(ckin)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))
@@ -348,16 +350,16 @@ def circular(delta, period):
 
 def corner_parameters(bench):
     """The model's parameters from block runs at this corner, with the phase table taken on the
-    bias block as in the lane; returns the file and its figures. The two longest runs start
-    first, so that two workers end close together."""
+    bias block as in the lane; returns the file and its figures. The longest runs come first,
+    so that a slot that frees late is not left holding one."""
     from lestap import params
 
     runner = params.ParamsBench(bench.folder)
     corner, _, _ = params.corner_conditions()
     done, failed = params.attempt({
-        "front": partial(params.front_end_runs, runner, corner, True),
         "tap_settled": runner.tap_settled,
         "table": bench.phase_table,
+        "front": partial(params.front_end_runs, runner, corner, True),
         "pulse": runner.pulse,
         "clk_to_q": partial(runner.clk_to_q, corner),
         "tap_gain": runner.tap_gain,

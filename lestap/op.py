@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.lane import (ROOT, RUNNING, TX_START, LaneBench, UI, development_standins, lane_codes,
-                         lane_pins)
+from lestap.lane import (PRBS_OPTIONS, PRBS_STEP_LIMIT, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins,
+                         lane_codes, lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
 from lestap.spice import Folder, SpiceError, read_raw
 
@@ -168,7 +168,8 @@ def main():
     # Extremes are taken from the running lane only, not from the power-up ramp.
     first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
     bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", node_lines(nets),
-               keep_from=RUNNING, switch=(second, SWITCH), kept=[f"v({net})" for net in nets])
+               keep_from=RUNNING, switch=(second, SWITCH), kept=[f"v({net})" for net in nets],
+               options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT)
     time, voltages = read_voltages(folder.path / RAW)
     order = stress_order(devices)
     runs = {name: stress_values(devices, voltages, (time > start - GRID / 2) & (time < stop + GRID / 2))

@@ -13,7 +13,7 @@ from lestap import measure
 from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
 from lestap.lane import supplies as lane_supplies
-from lestap.spice import Busy, Folder, SpiceError, deferring, measured, read_raw, setting
+from lestap.spice import Busy, Folder, SpiceError, deferring, measured, read_raw, setting, slot
 
 PERIOD = 2 * UI
 BOOST = 7                      # boost code of the step delay, as the lane's default
@@ -428,7 +428,7 @@ def code_sources(names, slots, slot, start, vdd, edge=20e-12):
 AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
                       "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
-CLOCK_START = 0.9e-9           # the interp deck's clocks start from mid-level and run from 100 ps
+CLOCK_START = 0.9e-9           # the interp deck's clocks hold mid-level until 110 ps
 SLOT = 3 * PERIOD + TABLE_STEP * PERIOD / 64
 
 
@@ -666,10 +666,13 @@ class ParamsBench:
             raise SpiceError(f"tap full scale of {full_scale:.2f} mV: the taps do not act")
         return full_scale * 1e-3 / 31
 
+    def taps(self):
+        """Log of the taps bench's deck at this corner, which the taps bench and the lane share."""
+        return self.run("taps", Condition("corner"), deck_body(ROOT / "benches" / "taps.sp"))
+
     def tap_settled(self):
-        """Smallest settled share of a tap step, the taps deck at this corner with KLU for speed."""
-        log = self.run("taps", Condition("corner"), deck_body(ROOT / "benches" / "taps.sp") + "\n.options klu")
-        return measured(log, "min_settled_pct") / 100
+        """Smallest settled share of a tap step."""
+        return measured(self.taps(), "min_settled_pct") / 100
 
     def threshold_step(self):
         """Full scale of the threshold DAC over 31, the thdac deck's circuit at codes -31 and +31 only."""
@@ -875,8 +878,10 @@ def attempt(runs, workers=1, poll=2.0):
     """The runs (name -> function), started in order on up to workers threads; the results of
     those that worked, and the reason for each that did not.
 
-    A run that meets a shared deck which another bench is running goes to the back of the queue,
-    and the worker takes the next; once only such runs are left, it waits a poll and retries."""
+    A worker takes a simulator slot before it takes the next run, so that a run never waits for
+    a slot while a later one runs. A run that meets a shared deck which another bench is running
+    goes to the back of the queue, and the worker takes the next; once only such runs are left,
+    it waits a poll without its slot and retries."""
     queue = list(runs.items())
     results = {}
     lock = threading.Lock()
@@ -888,24 +893,31 @@ def attempt(runs, workers=1, poll=2.0):
             with lock:
                 if not queue:
                     return
-                name, run = queue.pop(0)
-                waiting = len(queue) + 1
-            try:
-                with deferring():
-                    results[name] = (run(), None)
-                deferred = 0
-            except Busy:
+            pause = False
+            with slot():
                 with lock:
-                    queue.append((name, run))
-                deferred += 1
-                if deferred >= waiting:
-                    time.sleep(poll)
+                    if not queue:
+                        return
+                    name, run = queue.pop(0)
+                    waiting = len(queue) + 1
+                try:
+                    with deferring():
+                        results[name] = (run(), None)
                     deferred = 0
-            except FAILURES as problem:
-                results[name] = (None, str(problem).splitlines()[0])
-                deferred = 0
-            except BaseException as problem:
-                errors.append(problem)
+                except Busy:
+                    with lock:
+                        queue.append((name, run))
+                    deferred += 1
+                    if deferred >= waiting:
+                        pause = True
+                        deferred = 0
+                except FAILURES as problem:
+                    results[name] = (None, str(problem).splitlines()[0])
+                    deferred = 0
+                except BaseException as problem:
+                    errors.append(problem)
+            if pause:
+                time.sleep(poll)
 
     if workers == 1:
         worker()
@@ -1045,13 +1057,13 @@ def corner_runs(folder, workers=1):
     """Every block run at the corner, and at its far temperature end and its stepped rails every
     run but the front end's AC, which far_end_ac adds; returns the runs done and those failed.
 
-    The two longest runs start first, so that two workers end close together."""
+    The longest runs come first, so that a slot that frees late is not left holding one."""
     bench = ParamsBench(folder)
     corner, hot_or_cold, stepped = corner_conditions()
     return attempt({
-        "front": partial(front_end_runs, bench, corner, True),
         "tap_settled": bench.tap_settled,
         "clock": partial(bench.clock_table, corner, TABLE_CODES),
+        "front": partial(front_end_runs, bench, corner, True),
         "state_temp": partial(front_end_state, bench, hot_or_cold),
         "state_supply": partial(front_end_state, bench, stepped),
         "pulse": bench.pulse,

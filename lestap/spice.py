@@ -32,6 +32,7 @@ FATAL = ("error:", "fatal", "simulation interrupted", "timestep too small",
 EXTRA = "LESTAP_EXTRA_SIMULATORS"
 SIMULATORS = threading.BoundedSemaphore(1)
 OWN = threading.Lock()
+HELD = threading.local()
 
 
 class SpiceError(RuntimeError):
@@ -82,16 +83,26 @@ def extra_slots():
 
 @contextlib.contextmanager
 def slot(poll=1.0):
-    """The bench's own simulator slot, or else a free one of the machine's extra slots."""
+    """The bench's own simulator slot, or else a free one of the machine's extra slots. A thread
+    that holds one already keeps it."""
+    if getattr(HELD, "slot", False):
+        yield
+        return
+    release = take_slot(poll)
+    HELD.slot = True
+    try:
+        yield
+    finally:
+        HELD.slot = False
+        release()
+
+
+def take_slot(poll):
     count = extra_slots()
     folder = Path(tempfile.gettempdir()) / "lestap-simulators"
     while True:
         if OWN.acquire(blocking=False):
-            try:
-                yield
-            finally:
-                OWN.release()
-            return
+            return OWN.release
         for index in range(count):
             folder.mkdir(exist_ok=True)
             handle = open(folder / f"extra{index}.lock", "w")
@@ -100,12 +111,11 @@ def slot(poll=1.0):
             except BlockingIOError:
                 handle.close()
                 continue
-            try:
-                yield
-            finally:
+
+            def release(handle=handle):
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
-            return
+            return release
         time.sleep(poll)
 
 

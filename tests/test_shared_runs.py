@@ -1,4 +1,5 @@
 import fcntl
+import tempfile
 import threading
 import time
 
@@ -143,3 +144,32 @@ def test_no_lock_is_held_while_a_run_waits_for_its_slot(shared):
     spice.OWN.release()
     waiting.join()
     assert (folder.path / "rc.txt").is_file()
+
+
+def timed_runs(names, events, seconds=0.3):
+    def run(name):
+        def work():
+            events.append(("start", name))
+            time.sleep(seconds)
+            events.append(("stop", name))
+            return name
+        return work
+    return {name: run(name) for name in names}
+
+
+def test_a_worker_takes_its_slot_before_the_next_run(monkeypatch, tmp_path):
+    monkeypatch.setenv(spice.EXTRA, "0")
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    events = []
+    done, failed = params.attempt(timed_runs("abc", events), workers=2, poll=0.05)
+    assert events == [("start", "a"), ("stop", "a"), ("start", "b"), ("stop", "b"), ("start", "c"), ("stop", "c")]
+    assert done == {"a": "a", "b": "b", "c": "c"} and failed == {}
+
+
+def test_a_second_worker_runs_on_a_free_extra_slot(monkeypatch, tmp_path):
+    monkeypatch.setenv(spice.EXTRA, "1")
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    events = []
+    done, failed = params.attempt(timed_runs("ab", events, seconds=1.5), workers=2, poll=0.05)
+    assert sorted(events[:2]) == [("start", "a"), ("start", "b")]
+    assert set(done) == {"a", "b"} and failed == {}
