@@ -167,7 +167,7 @@ def main():
     # BOTH BOOST ENDS IN ONE RUN
     # Extremes are taken from the running lane only, not from the power-up ramp. Trapezoidal at
     # 4 ps, as the PRBS run, gave the extremes of gear at 2 ps to the millivolt at tt and ss_hot,
-    # and the largest Vce 3 mV higher at ff_cold, in 56 to 66 % of the CPU time.
+    # and the largest Vce 3 mV higher at ff_cold, in 58 to 61 % of the CPU time.
     first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
     bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", node_lines(nets),
                keep_from=RUNNING, switch=(second, SWITCH), kept=[f"v({net})" for net in nets],
