@@ -165,3 +165,9 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The trials above compared each setting with gear at 2 ps, which was not converged. Gear at 1 ps on the same 21 ns decks (1,876 and 1,986 CPU-seconds at ss_hot and tt) gave eyes of 234.91 and 193.40 mV and residuals of -6.87 and -4.69 mV at ss_hot and -0.92 and -1.58 mV at tt, and trapezoidal at 2 ps matched it at ss_hot within 0.01 mV (1,093 CPU-seconds). Against that reference gear at 2 ps read the eye 10.8 and 3.8 mV low and the residuals within 0.44 mV, and trapezoidal at 4 ps 11.5 and 4.0 mV low and within 0.53 mV, so the setting kept halves the run with the same error as before, on the side that makes the eye rows harder to meet.
 - A behavioural source's pwl() runs on along its last segment past its last point, where a voltage source's PWL holds the last value. The first pad pulse run with the new transmitter therefore saw the quiet copy's line leave -0.2 V after the ramp, and stopped on "the two lines differ before the pulse" in the lane and model benches at tt. The PRBS run had the same fault over its last three bits (PRBS7 ends in 1 1 1 at 190 bits), after the last compared bit had reached the summer. The source now holds its last level with a point at 1 s, and its test evaluates pwl() as ngspice does.
 - signoff starts the benches in the order of the specification's rows, so in a CI run the three lane benches start first and the model benches after the block benches, and a lane bench meets none of the decks it shares with the model bench already run. One ngspice a bench then leaves the lane at tt with about 1,650 CPU-seconds of block decks (1,152 of them the taps deck and the phase table in a `signoff sim` run at tt of e6ce9da beside the model bench, which ran the rest) before its PRBS run. CI now keeps two cores back as extra slots (`signoff run -j 6`), on which the lane and model benches run a second block deck while one is free, and the lane and model benches are back at 60 and 40 minutes.
+- The CI run of cec154c took 306.5 CPU-minutes, and the lane bench at ff_cold 42 of its 60 minutes. Of the 191 CPU-minutes of ngspice in the lane, model and op benches, the op bench took 49, the PRBS runs 44, the taps deck 32 and the phase table 25, and signoff's own decks took about 90 more: the interpolator deck 44 (eleven runs), the taps deck 33 again. In the lane at ff_cold the taps deck waited 11.5 minutes for an extra slot, because a worker took its next run before it had a slot, and the run then waited while the other worker ran the rest on the bench's own slot. The changes, each checked against the CI run's figures:
+  - The op bench runs trapezoidal at a 4 ps limit, as the PRBS run: the same largest Vce, largest sg13_lv voltage and smallest tail Vce at tt and ss_hot to the millivolt, the largest Vce 1.568 against 1.565 V at ff_cold, in 488 to 698 CPU-seconds against 842 to 1,169.
+  - The lane's phase table runs the same way: every code within 0.06, 0.02 and 0.13 ps of gear at 2 ps at tt, ss_hot and ff_cold, in 270, 285 and 363 CPU-seconds against 469, 448 and 553. Trapezoidal at 2 ps took 586 CPU-seconds at ff_cold, so the gain comes from the step and not from the method.
+  - The interpolator deck takes sines for its I and Q clocks, as the lane does, in place of trapezoids whose corners restarted the time step. At tt it took 175 against 236 s, and its largest step moved from 3.62 to 3.49 ps (INL 1.11 to 0.88 ps), because the clock receiver sees the slower edges of a sine; ss_hot and ff_cold gave 3.30 and 3.77 ps. Trapezoidal integration there took longer than gear (194 s with sines, 241 s with trapezoids), so the deck stays on gear. The model bench's clock decks take the same sources.
+  - The taps deck is run once a corner: the taps bench is now a command that runs the deck through the lane's shared runs, so whichever of the two comes first runs it and the other takes its outputs. Trapezoidal integration there saved 20 % but moved the smallest settled share by 0.2 points at tt, and was left out.
+  - A block-run worker now takes a simulator slot before it takes its next run, and the longest runs (taps deck, phase table, front end) come first. `.ci/run` keeps three cores as extra slots, one for each lane bench from the start.
