@@ -18,13 +18,14 @@ xqca ea vdd sa vss npn13G2 Nx=1  $ smallest collector on the data pair emitters
 xqcb eb vdd sb vss npn13G2 Nx=1
 
 * REFERENCE
-* The diode carries 64 half units so that its gm charges the 70 unit gates on nref within
-* a few nanoseconds of the summer's bias line. With 8 half units (100 uA) nref was still
-* 36 mV short at 20 ns after power-up at ss_hot, so the taps gave 31 to 82 % of their step
-* in the lane's compared window.
-xref pref nbias vss cml_tail k=8  $ 800 uA copy of the summer bias
-xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u m=8 ad=20p as=20p pd=121u ps=121u  $ leaves the reference npn 0.3 V at ss_hot
-xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u m=8 ad=20p as=20p pd=121u ps=121u
+* The mirror gives the diode eight times the reference, so that its gm charges the 70 unit
+* gates on nref within a few nanoseconds of the summer's bias line. With 100 uA nref was still
+* 36 mV short 20 ns after power-up at ss_hot, and the taps gave 31 to 82 % of their step in the
+* lane's compared window. Scaling the reference npn as well left the front end's AC decks
+* without an operating point at ss_hot.
+xref pref nbias vss cml_tail k=1  $ 100 uA copy of the summer bias
+xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ leaves the reference npn 0.3 V at ss_hot
+xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u m=8 ad=20p as=20p pd=121u ps=121u  $ 800 uA
 xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=64 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 64 half units: 12.5 uA each, 1.0 mV LSB into 40 ohm
 
 * MAGNITUDE BITS
