@@ -25,8 +25,11 @@ RUNNING = 11e-9                # lane powered up: supply currents are averaged f
 EDGE_CODES = 16                # CKE is CKD shifted by half a UI
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-LEAD_BITS = 24                 # warm-up before the compared window
-PRBS_BITS = 190                # about 130 of them reach the compared window
+# The compared window starts near 30 ns, because the tap DACs' reference gate line (nref in
+# the summer) charges from its 100 uA for about 25 ns after power-up at ss_hot, and the taps
+# gave only 31 to 82 % of their settled step across a window from 11.4 ns.
+LEAD_BITS = 210                # warm-up before the compared window
+PRBS_BITS = 376                # about 136 of them reach the compared window
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
 # crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
@@ -481,6 +484,7 @@ def report(wave, log, bits, boost, taps, model, source):
     sampling = float(np.median(circular(clock - first_instant, UI)))
     levels = measure.sample(time, summer, first_instant + sampling + UI * np.arange(symbols.size))
     h, offset, rms = measure.fit_pulse_response(levels, symbols, 2, 10)
+    drift = measure.response_drift(levels, symbols, 2, 10)
 
     # MODEL AGAINST TRANSISTORS: SAME STRETCH, CODES FROZEN, NO NOISE, EACH AT ITS OWN SAMPLING INSTANT
     binary, parameters, data_code = model
@@ -505,6 +509,8 @@ def report(wave, log, bits, boost, taps, model, source):
     print(f"eye_width_ui = {width:.3f}")
     print(f"residual_a_mv = {h[taps[0][0]] * 1e3:.3f}")
     print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
+    print(f"residual_a_drift_mv = {drift[taps[0][0]] * 1e3:.3f}")
+    print(f"residual_b_drift_mv = {drift[taps[1][0]] * 1e3:.3f}")
     print(f"boost_code = {boost}")
     print(f"h1_mv = {h[1] * 1e3:.2f}")
     print(f"vdc_pad_mv = {vdc_pad * 1e3:.1f}")

@@ -186,6 +186,21 @@ def fit_pulse_response(levels, symbols, precursors, postcursors):
     return response, float(solution[-1]), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def response_drift(levels, symbols, precursors, postcursors):
+    """h[k] fitted over the second half of the symbols less h[k] over the first half.
+
+    A response that settles during the stretch (a tap current still rising, say) shows
+    up here, where a fit over the whole stretch gives only its mean."""
+    symbols = _bits(symbols, "symbols")
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != symbols.size:
+        raise MeasureError("one level is needed for each symbol")
+    middle = symbols.size // 2
+    early, _, _ = fit_pulse_response(levels[:middle], symbols[:middle], precursors, postcursors)
+    late, _, _ = fit_pulse_response(levels[middle:], symbols[middle:], precursors, postcursors)
+    return {k: late[k] - early[k] for k in early}
+
+
 # WORST CASE
 
 def worst(values, key=lambda value: value):

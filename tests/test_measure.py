@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lestap.measure import (MeasureError, compare_words, crossings, eye_height_width,
-                            fit_pulse_response, prbs7, sample, worst)
+                            fit_pulse_response, prbs7, response_drift, sample, worst)
 
 UI = 100e-12
 
@@ -155,6 +155,44 @@ def test_fit_needs_enough_symbols():
         fit_pulse_response(np.zeros(8), prbs7(8), 2, 6)
     with pytest.raises(MeasureError):
         fit_pulse_response(np.zeros(9), prbs7(10), 2, 6)
+
+
+def ramped_tap(count, start, stop, position=2, cursor=0.1):
+    """PRBS7 levels with a fixed cursor and a tap at position whose weight moves linearly."""
+    symbols = prbs7(count)
+    signed = 2.0 * symbols - 1.0
+    weight = np.linspace(start, stop, count)
+    return cursor * signed + weight * np.roll(signed, position), symbols
+
+
+def test_drift_of_a_settled_response_is_zero():
+    levels, symbols = ramped_tap(288, -0.015, -0.015)
+    drift = response_drift(levels, symbols, 2, 10)
+    assert all(abs(value) < 1e-9 for value in drift.values())
+
+
+def test_drift_follows_a_rising_tap_with_its_sign():
+    # the weight moves by 8 mV over the stretch, so the half means are 4 mV apart
+    levels, symbols = ramped_tap(288, -0.012, -0.004)
+    drift = response_drift(levels, symbols, 2, 10)
+    assert drift[2] == pytest.approx(0.004, abs=0.0004)
+    assert abs(drift[0]) < 0.0004 and abs(drift[3]) < 0.0004
+    levels, symbols = ramped_tap(288, -0.004, -0.012, position=3)
+    drift = response_drift(levels, symbols, 2, 10)
+    assert drift[3] == pytest.approx(-0.004, abs=0.0004)
+    assert abs(drift[2]) < 0.0004
+
+
+def test_drift_fails_on_a_short_or_garbled_stretch():
+    levels, symbols = ramped_tap(288, 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        response_drift(levels[:28], symbols[:28], 2, 10)
+    with pytest.raises(MeasureError):
+        response_drift(levels[:-1], symbols, 2, 10)
+    garbled = symbols.copy()
+    garbled[5] = 2
+    with pytest.raises(MeasureError):
+        response_drift(levels, garbled, 2, 10)
 
 
 # WORST CASE
