@@ -3,7 +3,7 @@ import pytest
 
 import re
 
-from lestap.lane import (CLOCK_START, LAUNCH, MODEL_START, RAMP, TX_START, UI, bias_units, clock_sources, interp_controls,
+from lestap.lane import (CLOCK_START, LAUNCH, LEAD_BITS, MODEL_START, RAMP, TX_START, UI, bias_units, clock_sources, interp_controls,
                          lane_codes, launch_delay, tap_pins, trained_codes, tx_source)
 from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
@@ -71,8 +71,8 @@ def test_model_start_puts_the_lane_launch_after_the_rising_clock():
 
 
 def test_launch_delay_finds_a_known_delay_in_both_directions():
-    bits = prbs7(120)
-    time = np.arange(0, TX_START + 125 * UI, 1e-12)
+    bits = prbs7(LEAD_BITS + 96)
+    time = np.arange(0, TX_START + (LEAD_BITS + 101) * UI, 1e-12)
     for delay in (1.83e-9, 0.47e-9):
         index = np.floor((time - TX_START - delay) / UI + 0.5).astype(int)
         level = np.where((index >= 0) & (index < bits.size), 2.0 * bits[np.clip(index, 0, bits.size - 1)] - 1.0, -1.0)
