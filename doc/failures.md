@@ -110,7 +110,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The model's '1' window counts every stretch of the isolated pulse above zero. At boost 5 a '1' raised for 2.2 UI gave a 1.4 UI lobe and echoes, not a wide lobe, so the wide-window case runs at boost 0, where the 2.2 UI are one lobe (the model prints the rising and falling crossings around the peak).
 - The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
 - The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
-- Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against about -10.2 mV. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. Not mended: with the settled taps the residual at k = 2 meets the row at ss_hot with 0.11 mV to spare (+2.39 mV), about a fifth of the 0.53 mV that the PRBS run's integration setting is known to move the residuals.
+- Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against -10.2 mV, so the model overstates h2 by 16 and 11 %. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. Not mended. With the compared window from 30 ns the residual at k = 2 reads +2.39 mV at ss_hot, but the taps are still about 2 % short there on average, so the fully settled figure is about +2.7 mV, beyond the row by about 0.2 mV, and the PRBS run's integration setting is known to move the residuals by up to 0.53 mV.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
@@ -179,4 +179,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | eye width (UI) | 0.771 | 0.816 | 0.860 | 0.890 |
   | model eye error (%) | 8.2 | 0.6 | 8.0 | 1.0 |
 
-  Tap A is at k = 2 at both corners, tap B at k = 3 at ss_hot and k = 4 at tt. The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line, about 2 % at 30 ns, and the tap A residual moved by 0.34 mV between the halves. The PRBS run costs about 80 % more: 1,419 and 1,551 CPU-seconds at ss_hot and tt against 698 and 786 s for the 190-bit deck on this machine, busy with other simulators. A faster start of nref in the summer would save that time, but the DAC reference is not changed here.
+  Tap A is at k = 2 at both corners, tap B at k = 3 at ss_hot and k = 4 at tt. The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419 and 1,551 CPU-seconds at ss_hot and tt against 698 and 786 s for the 190-bit deck on this machine, busy with other simulators. A faster start of nref in the summer would save that time, but the DAC reference is not changed here.
