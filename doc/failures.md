@@ -110,7 +110,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The model's '1' window counts every stretch of the isolated pulse above zero. At boost 5 a '1' raised for 2.2 UI gave a 1.4 UI lobe and echoes, not a wide lobe, so the wide-window case runs at boost 0, where the 2.2 UI are one lobe (the model prints the rising and falling crossings around the peak).
 - The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
 - The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
-- Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against -10.2 mV, so the model overstates h2 by 16 and 11 %. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. Not mended. With the compared window from 30 ns the residual at k = 2 reads +2.39 mV at ss_hot, but the taps are still about 2 % short there on average, so the fully settled figure is about +2.7 mV, beyond the row by about 0.2 mV, and the PRBS run's integration setting is known to move the residuals by up to 0.53 mV.
+- Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against -10.2 mV, so the model overstates h2 by 16 and 11 %. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. A lower boost does not help: the ss_hot deck at the codes that the model trains at boost 3 (tap A at +12 codes, tap B at +1 at k = 3, model residuals -0.30 and -1.06 mV), read from 30 ns, gave +2.38 and -1.62 mV, the same as at boost 4 with a tap step a third smaller, and an eye of 172.4 mV. Not mended. With the compared window from 30 ns the residual at k = 2 reads +2.39 mV at ss_hot, but the taps are still about 2 % short there on average, so the fully settled figure is about +2.7 mV, beyond the row by about 0.2 mV, and the PRBS run's integration setting is known to move the residuals by up to 0.53 mV.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
@@ -168,15 +168,15 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - signoff starts the benches in the order of the specification's rows, so in a CI run the three lane benches start first and the model benches after the block benches, and a lane bench meets none of the decks it shares with the model bench already run. One ngspice a bench then leaves the lane at tt with about 1,650 CPU-seconds of block decks (1,152 of them the taps deck and the phase table in a `signoff sim` run at tt of e6ce9da beside the model bench, which ran the rest) before its PRBS run. CI now keeps two cores back as extra slots (`signoff run -j 6`), on which the lane and model benches run a second block deck while one is free, and the lane and model benches are back at 60 and 40 minutes.
 - The residuals at ss_hot in the CI run of cec154c (-4.40 and -3.22 mV at boost 4, tap A at +18 codes at k = 2 and tap B at +5 at k = 3) were read while the tap DACs were still starting up. We ran that bench's PRBS deck again with ngspice and read it with the lane's own fit. With both tap codes at zero the summer gave h2 = -14.44 and h3 = -6.13 mV, so the taps had added only +10.04 and +2.92 mV, where tap.gain and tap.settled give +17.07 and +5.20 mV. Over thirds of the compared window (11.4 to 25.8 ns) the tap at k = 2 added 5.3, 10.6 and 13.9 mV, while the main cursor stayed within 1.2 mV. The same deck run on to 40 ns showed the cause: the DAC reference gate line in the summer (nref, 70 nMOS gates of 4 by 2 um on one 100 uA diode in each DAC) stood at 0.089 V at 7 ns, 0.288 V at 13 ns, 0.406 V at 25 ns and 0.4239 V at 40 ns. It charges at about 25 mV/ns once the summer's bias is up at about 9 ns and then settles with a time constant near 5 ns. The summer and tap mux bias lines and the tap mux outputs were settled by 7 ns. At tt the line is faster (0.392 V at 20 ns, 0.4071 V at 40 ns), and the tap at k = 2 (+11 codes) added 5.9, 8.9 and 10.1 mV of its 10.35 mV over the same thirds, so the tt figures of that run were also read on unsettled taps.
 - Three other suspects were cleared on the same runs. Moving the sampling instant by 10 ps either way moved h2 by at most 0.6 mV and h3 by 1.3 mV. The fitted CTLE and summer filters gave the same pulse as the measured AC response of the first stage squared and the summer, within 0.05 mV at k = 2. The second stage, which drives the summer rather than a CTLE stage, lies 0.17 dB under the first at 5 GHz (an AC run at boost 4 at ss_hot), which moves h2 by 0.4 mV before the compression.
-- The compared window now starts near 30 ns (210 lead bits, 376 bits launched), and the lane prints how much each tapped residual changes between the two halves of the window (`residual_a_drift_mv`, `residual_b_drift_mv`). The PRBS decks of the CI run of cec154c, lengthened to 376 bits at the same codes and read by the lane's own report code, gave 0 errors in 136 bits at both corners and these figures (schematic):
+- The compared window now starts near 30 ns (210 lead bits, 376 bits launched), and the lane prints how much each tapped residual changes between the two halves of the window (`residual_a_drift_mv`, `residual_b_drift_mv`). The PRBS decks of the CI run of cec154c, lengthened to 376 bits at the same codes and read by the lane's own report code, gave 0 errors in 136 bits at every corner and these figures (schematic):
 
-  | Figure | ss_hot, CI window | ss_hot, from 30 ns | tt, CI window | tt, from 30 ns |
-  |---|---|---|---|---|
-  | residual at tap A (mV) | -4.40 | +2.39 | -0.76 | +1.80 |
-  | residual at tap B (mV) | -3.22 | -1.61 | -0.18 | -0.82 |
-  | drift of the residual at tap A across the window (mV) | +6.85 | +0.34 | +2.91 | -0.02 |
-  | eye height (mV) | 182.61 | 200.43 | 161.14 | 173.55 |
-  | eye width (UI) | 0.771 | 0.816 | 0.860 | 0.890 |
-  | model eye error (%) | 8.2 | 0.6 | 8.0 | 1.0 |
+  | Figure | ss_hot, CI window | ss_hot, from 30 ns | tt, CI window | tt, from 30 ns | ff_cold, CI window | ff_cold, from 30 ns |
+  |---|---|---|---|---|---|---|
+  | residual at tap A (mV) | -4.40 | +2.39 | -0.76 | +1.80 | -0.35 | +0.44 |
+  | residual at tap B (mV) | -3.22 | -1.61 | -0.18 | -0.82 | -0.46 | -1.09 |
+  | drift of the residual at tap A across the window (mV) | +6.85 | +0.34 | +2.91 | -0.02 | +0.89 | -0.08 |
+  | eye height (mV) | 182.61 | 200.43 | 161.14 | 173.55 | 136.10 | 145.24 |
+  | eye width (UI) | 0.771 | 0.816 | 0.860 | 0.890 | 0.878 | 0.898 |
+  | model eye error (%) | 8.2 | 0.6 | 8.0 | 1.0 | 6.2 | 0.7 |
 
-  Tap A is at k = 2 at both corners, tap B at k = 3 at ss_hot and k = 4 at tt. The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419 and 1,551 CPU-seconds at ss_hot and tt against 698 and 786 s for the 190-bit deck on this machine, busy with other simulators. A faster start of nref in the summer would save that time, but the DAC reference is not changed here.
+  The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). A faster start of nref in the summer would save that time, but the DAC reference is not changed here.
