@@ -25,11 +25,8 @@ RUNNING = 11e-9                # lane powered up: supply currents are averaged f
 EDGE_CODES = 16                # CKE is CKD shifted by half a UI
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-# The compared window starts near 30 ns, because the tap DACs' reference gate line (nref in
-# the summer) charges from its 100 uA for about 25 ns after power-up at ss_hot, and the taps
-# gave only 31 to 82 % of their settled step across a window from 11.4 ns.
-LEAD_BITS = 210                # warm-up before the compared window
-PRBS_BITS = 376                # about 136 of them reach the compared window
+LEAD_BITS = 24                 # warm-up before the compared window
+PRBS_BITS = 190                # about 130 of them reach the compared window
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
 # crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
