@@ -73,6 +73,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The DAC current was 6 % low at ss_hot because the tail base currents took too much of a 2-unit ibias. The summer takes 3 units.
 - Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
 - The first op bench run of the powered-up lane found 2.02 V across the npn that sinks the cascode base line's current at tt, against vce_max of 1.6 V, because its collector sat on that line at vcc - 0.35 V. A 4 kohm rppd in series drops 0.8 V and leaves the current as it was.
+- The tap DACs' reference gate line (nref, 70 unit gates of 4 by 2 um on each DAC) charged from a 100 uA diode, and at ss_hot it stood at 0.288 V at 13 ns and 0.406 V at 25 ns against 0.424 V settled, so in the lane's compared window (11.4 to 25.8 ns) the taps gave 31 to 82 % of their step and the residuals read -4.40 and -3.22 mV in the CI run of cec154c (see Lane). The mirror now gives the diode 800 uA (64 half units, the unit current unchanged). With the 60/0.3 um pMOS scaled up as well, the reference npn at 800 uA left the front end's AC decks without an operating point at ss_hot, and with only the output pMOS eight times as wide pref took about 3 ns longer to come down, and nref at 17 ns was still 15.7 mV under its level at 20 ns. The mirror pair is now 30/0.15 um, one and eight of them, so pref carries about the gate area it had. On the lane's PRBS decks of cec154c cut at 20 ns nref comes within 2.1 and 0.3 mV of its level at 20 ns by 14 and 12 ns at ss_hot and tt, and at ff_cold it stands 0.6 mV above it at 9 ns, and the AC deck at ss_hot converges in 81 CPU-seconds. pref moved from 0.41 to 0.47 V at ss_hot, which leaves the reference npn more headroom. The tapdac bench gives 31.65, 30.79 and 32.52 mV full scale and 1.03, 1.00 and 1.06 mV largest steps at tt, ss_hot and ff_cold (30.06 mV at tt before), and the vdd rail carries 1.4 mA more.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
@@ -174,7 +175,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - A block-run worker now takes a simulator slot before it takes its next run, and the longest runs (taps deck, phase table, front end) come first. `.ci/run` keeps three cores as extra slots, one for each lane bench from the start.
 - The residuals at ss_hot in the CI run of cec154c (-4.40 and -3.22 mV at boost 4, tap A at +18 codes at k = 2 and tap B at +5 at k = 3) were read while the tap DACs were still starting up. We ran that bench's PRBS deck again with ngspice and read it with the lane's own fit. With both tap codes at zero the summer gave h2 = -14.44 and h3 = -6.13 mV, so the taps had added only +10.04 and +2.92 mV, where tap.gain and tap.settled give +17.07 and +5.20 mV. Over thirds of the compared window (11.4 to 25.8 ns) the tap at k = 2 added 5.3, 10.6 and 13.9 mV, while the main cursor stayed within 1.2 mV. The same deck run on to 40 ns showed the cause: the DAC reference gate line in the summer (nref, 70 nMOS gates of 4 by 2 um on one 100 uA diode in each DAC) stood at 0.089 V at 7 ns, 0.288 V at 13 ns, 0.406 V at 25 ns and 0.4239 V at 40 ns. It charges at about 25 mV/ns once the summer's bias is up at about 9 ns and then settles with a time constant near 5 ns. The summer and tap mux bias lines and the tap mux outputs were settled by 7 ns. At tt the line is faster (0.392 V at 20 ns, 0.4071 V at 40 ns), and the tap at k = 2 (+11 codes) added 5.9, 8.9 and 10.1 mV of its 10.35 mV over the same thirds, so the tt figures of that run were also read on unsettled taps.
 - Three other suspects were cleared on the same runs. Moving the sampling instant by 10 ps either way moved h2 by at most 0.6 mV and h3 by 1.3 mV. The fitted CTLE and summer filters gave the same pulse as the measured AC response of the first stage squared and the summer, within 0.05 mV at k = 2. The second stage, which drives the summer rather than a CTLE stage, lies 0.17 dB under the first at 5 GHz (an AC run at boost 4 at ss_hot), which moves h2 by 0.4 mV before the compression.
-- The compared window now starts near 30 ns (210 lead bits, 376 bits launched), and the lane prints how much each tapped residual changes between the two halves of the window (`residual_a_drift_mv`, `residual_b_drift_mv`). The PRBS decks of the CI run of cec154c, lengthened to 376 bits at the same codes and read by the lane's own report code, gave 0 errors in 136 bits at every corner and these figures (schematic):
+- We first moved the compared window to start near 30 ns (210 lead bits, 376 bits launched), and the lane now prints how much each tapped residual changes between the two halves of the window (`residual_a_drift_mv`, `residual_b_drift_mv`). The PRBS decks of the CI run of cec154c, lengthened to 376 bits at the same codes and read by the lane's own report code, gave 0 errors in 136 bits at every corner and these figures (schematic):
 
   | Figure | ss_hot, CI window | ss_hot, from 30 ns | tt, CI window | tt, from 30 ns | ff_cold, CI window | ff_cold, from 30 ns |
   |---|---|---|---|---|---|---|
@@ -185,4 +186,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | eye width (UI) | 0.771 | 0.816 | 0.860 | 0.890 | 0.878 | 0.898 |
   | model eye error (%) | 8.2 | 0.6 | 8.0 | 1.0 | 6.2 | 0.7 |
 
-  The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). A faster start of nref in the summer would save that time, but the DAC reference is not changed here.
+  The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). That cost would have put the lane bench at ff_cold past its time, so the window went back to 24 lead bits and the reference was mended instead (below).
