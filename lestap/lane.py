@@ -483,6 +483,7 @@ def report(wave, log, bits, boost, taps, model, source):
     sampling = float(np.median(circular(clock - first_instant, UI)))
     levels = measure.sample(time, summer, first_instant + sampling + UI * np.arange(symbols.size))
     h, offset, rms = measure.fit_pulse_response(levels, symbols, 2, 10)
+    drift = measure.response_drift(levels, symbols, 2, 10)
 
     # MODEL AGAINST TRANSISTORS: SAME STRETCH, CODES FROZEN, NO NOISE, EACH AT ITS OWN SAMPLING INSTANT
     binary, parameters, data_code = model
@@ -507,6 +508,8 @@ def report(wave, log, bits, boost, taps, model, source):
     print(f"eye_width_ui = {width:.3f}")
     print(f"residual_a_mv = {h[taps[0][0]] * 1e3:.3f}")
     print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
+    print(f"residual_a_drift_mv = {drift[taps[0][0]] * 1e3:.3f}")
+    print(f"residual_b_drift_mv = {drift[taps[1][0]] * 1e3:.3f}")
     print(f"boost_code = {boost}")
     print(f"h1_mv = {h[1] * 1e3:.2f}")
     print(f"vdc_pad_mv = {vdc_pad * 1e3:.1f}")
