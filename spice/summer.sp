@@ -18,15 +18,10 @@ xqca ea vdd sa vss npn13G2 Nx=1  $ smallest collector on the data pair emitters
 xqcb eb vdd sb vss npn13G2 Nx=1
 
 * REFERENCE
-* The mirror gives the diode eight times the reference, so that its gm charges the 70 unit
-* gates on nref within a few nanoseconds of the summer's bias line, and the short pMOS keep
-* the gate area on pref near that of one 100 uA pair of 60/0.3 um. With 100 uA in the
-* diode nref was still 36 mV short 20 ns after power-up at ss_hot, and the taps gave 31 to 82 %
-* of their step in the lane's compared window.
 xref pref nbias vss cml_tail k=1  $ 100 uA copy of the summer bias
-xmpd pref pref vdd vdd sg13_lv_pmos w=30u l=0.15u ad=10p as=10p pd=61u ps=61u  $ pref at 0.47 V at ss_hot, 64 mV above a 60/0.3 um pair, for the reference npn
-xmpo nref pref vdd vdd sg13_lv_pmos w=30u l=0.15u m=8 ad=10p as=10p pd=61u ps=61u  $ 800 uA
-xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=64 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 64 half units: 12.5 uA each, 1.0 mV LSB into 40 ohm
+xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ leaves the reference npn 0.3 V at ss_hot
+xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u
+xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 8 half units: 12.5 uA each, 1.0 mV LSB into 40 ohm
 
 * MAGNITUDE BITS
 xbit0 sa sb sign mag0 nref vdd vss tap_bit units=1
