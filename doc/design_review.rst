@@ -299,9 +299,15 @@ covers it. A run listed as pending stands in ``signoff/pending``.
      - A start cell beside each decoupled output of the bias block kicks its
        line from vdd at power-up and turns off 60 to 130 mV below the line's
        final level, with hysteresis. No helper sits on the reference diode
-       (U1).
+       (U1). The tap DACs' own reference line inside the summer still
+       charges for about 25 ns at ss_hot; an 800 uA diode that settles it
+       within about 14 ns left the front-end AC at tt and 110 C without an
+       operating point and is not in, so the line stands in
+       ``signoff/pending`` (tap_reference_start).
      - ``make crossed BENCHES="bias op"`` at every crossed corner, rows vce
        and lv_stress; ``bias`` bench at every corner; ``lane`` bench at tt.
+       The lane bench prints the change of each tapped residual across its
+       compared window.
    * - M3
      - The top boost code gave 14.12 dB at ss_bcs_hot and 15.83 dB at
        ff_hot_low against 16 dB, and 0.37 dB of margin at ss_hot.
@@ -342,18 +348,22 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        its 60 minutes.
      - serious
      - Each bench runs one ngspice at a time, and a second block deck only
-       on one of two machine-wide extra slots that ``.ci/run`` keeps back from
-       signoff (``-j 6``), so no core holds two simulators. A block deck whose
-       text and inputs hash alike runs once in a checkout and the other bench
-       takes its outputs. The front end's AC runs the whole front end at one
-       code and the stages without the samplers. The PRBS run has sine clocks,
-       a transmitter without breakpoints and trapezoidal integration at a
-       4 ps limit, checked against gear at 1 ps.
-     - CI run of cbaed26: lane benches 30, 37 and 33 of their 60 minutes,
-       PRBS run 4.4, 3.8 and 5.3 CPU-seconds a bit, model benches 6 to 7 of
-       their 40 minutes, 324.9 CPU-minutes in all (447 before). The 300
-       CPU-minutes and 1 CPU-second a bit are not met and stand in
-       ``signoff/pending`` (ci_time). ``tests/test_shared_runs.py``.
+       on one of three machine-wide extra slots that ``.ci/run`` keeps back
+       from signoff (``-j 5``), so no core holds two simulators. A worker
+       takes its slot before its next block run, longest first. A block deck
+       whose text and inputs hash alike runs once in a checkout and the other
+       bench takes its outputs; the taps bench shares the lane's taps deck.
+       The front end's AC runs the whole front end at one code and the stages
+       without the samplers. The PRBS run, the phase table and the op bench
+       run trapezoidal at a 4 ps limit, the PRBS run with sine clocks and a
+       transmitter without breakpoints, checked against gear at 1 and 2 ps,
+       and the interpolator deck has sine clocks.
+     - CI run of d3af916: lane benches 24, 23 and 28 of their 60
+       minutes, PRBS run 3.7, 3.4 and 4.7 CPU-seconds a bit, model
+       benches 4 to 4 of their 40 minutes, 213.7 CPU-minutes in all
+       (324.9 in the run of cbaed26, 447 before). The 1 CPU-second a bit
+       is not met and stands in ``signoff/pending`` (ci_time).
+       ``tests/test_shared_runs.py``.
    * - U1
      - A beta helper on a block's reference diode lifts its collector to
        about 1.6 V, above the 1.14 V rail of the pMOS that feeds it.
@@ -395,5 +405,5 @@ covers it. A run listed as pending stands in ``signoff/pending``.
      - serious
      - Less work, as under M7: shared block decks, a cheaper front-end AC,
        half the PRBS run's Newton iterations with the same bits compared, and
-       two extra slots for a second block deck.
+       three extra slots for a second block deck, taken before the next run.
      - As M7.

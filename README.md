@@ -17,18 +17,18 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit cbaed26. The run took 50 min 23 s on 8 cores and 324.9 CPU-minutes, and `signoff` ended in SIGNOFF OPEN: every failing row is on the pending list.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit d3af916. The run took 36 min 34 s on 8 cores and 213.7 CPU-minutes, and `signoff` ended in SIGNOFF OPEN: every failing row is on the pending list.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 161.1 mV | 182.6 mV | 136.1 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.771 UI | 0.878 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | -0.76 mV | **-4.40 mV** | -0.35 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -0.18 mV | **-3.22 mV** | -0.46 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 8.2 % | 6.2 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.015 UI | lane, schematic, codes from the model |
-| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.565 V | op, schematic |
+| Eye height at the summer | at least 50 mV | 161.1 mV | 181.6 mV | 149.7 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.769 UI | 0.830 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | -0.76 mV | **-4.92 mV** | +0.32 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -0.18 mV | **-3.26 mV** | -0.44 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 7.8 % | 8.0 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.037 UI | lane, schematic, codes from the model |
+| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.568 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB | ctle, schematic |
 | Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.09 dB | 11.40 dB | rl, schematic |
@@ -36,17 +36,17 @@ Every figure in this table comes from the `signoff run` of `.ci/run` in a clean 
 | Tap DAC largest step | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV | tapdac, schematic |
 | Threshold DAC full scale | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV | thdac, schematic |
-| Interpolator largest step, data / edge | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.06 / 4.07 ps | interp, schematic |
+| Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.50 ps | 3.30 / 3.31 ps | 3.77 / 3.74 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 97.1 % | 97.4 % | 97.2 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -13.93 | **-7.34** | **-4.86** | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
-| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.93 ns | 7.64 ns | 6.07 ns | bias, schematic |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -14.96 | **-7.34** | **-10.55** | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.92 ns | 7.63 ns | 6.07 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
 | Logic bench failures, cases | 0, at least 7 | 0 of 45 | | | logic, model on nominal parameters |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 
-The residuals miss at ss_hot, where the transistor post-cursors at k = 2 and 3 are about 4 and 2.5 mV larger than the model's, and the jitter tolerance estimate, a stretch row printed as a note, misses at ss_hot and ff_cold; both stand in `signoff/pending` with the rows and parts not built yet.
+The residuals miss at ss_hot. There the tap DACs' reference line in the summer is still charging across the compared window (the residual at the first tapped position moves by 6.4 mV between its halves), and with settled taps the model overstates the k = 2 post-cursor by about 16 %, so the taps over-cancel; the three attempts so far are in the failures note (Summer, Model and Lane). The jitter tolerance estimate, a stretch row printed as a note, misses at ss_hot and ff_cold. Both stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
@@ -54,26 +54,27 @@ The lane bench first runs the block decks at its corner (the front end's AC and 
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | status 2 | 76.3 | 142.7 | 164.5 | 190.0 (+1.51 mV) | 201.3 (+3.96 mV) | status 7 | status 7 | 3 |
-| ss_hot | status 2 | 79.0 | 133.9 | 180.8 | 196.1 | 207.2 (+1.56 mV) | 209.7 (+3.24 mV) | status 5 | 4 |
-| ff_cold | status 2 | 68.5 | 127.2 | 139.1 | 155.1 (+1.83 mV) | 162.8 (+3.43 mV) | status 7 | status 7 | 3 |
+| tt | status 2 | 76.2 | 142.7 | 164.4 | 189.2 (+1.52 mV) | 200.6 (+3.97 mV) | status 7 | status 7 | 3 |
+| ss_hot | status 2 | 79.1 | 134.0 | 180.3 | 196.2 | 207.7 (+1.56 mV) | 210.5 (+3.24 mV) | status 5 | 4 |
+| ff_cold | status 2 | 68.5 | 127.4 | 139.0 | 154.6 | 163.6 (+3.46 mV) | status 7 | status 7 | 4 |
 
 A residual in parentheses is the one beyond 1.5 mV that the choice passed over. No code ends in status 4. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Taps from the model (position, code), threshold code | k = 2 at +11, k = 4 at -2, 16 | k = 2 at +18, k = 3 at +5, 20 | k = 2 at +6, k = 4 at -5, 14 |
-| h1 at the summer, PRBS fit | -7.9 mV | -1.3 mV | -12.2 mV |
-| Model eye / transistor eye at the sampling instant | 163.0 / 150.9 mV | 197.6 / 182.6 mV | 138.6 / 130.5 mV |
-| V_DC at the pad / at the summer | 170.1 / 94.6 mV | 205.2 / 100.1 mV | 142.2 / 85.6 mV |
-| Narrowest demux retiming window, the error stream's included | 93.2 ps | 88.6 ps | 94.8 ps |
-| Lane power from both rails, without the edge and error demuxes and the CMOS side | 228.3 mW | 200.9 mW | 253.8 mW |
+| Taps from the model (position, code), threshold code | k = 2 at +11, k = 4 at -2, 16 | k = 2 at +17, k = 3 at +5, 20 | k = 2 at +14, k = 4 at -5, 16 |
+| h1 at the summer, PRBS fit | -7.9 mV | -1.3 mV | -23.9 mV |
+| Change of the tapped residuals between the halves of the window | +2.91, -0.75 mV | +6.42, +1.30 mV | +2.14, -1.49 mV |
+| Model eye / transistor eye at the sampling instant | 162.9 / 150.9 mV | 195.6 / 181.5 mV | 152.2 / 140.9 mV |
+| V_DC at the pad / at the summer | 170.1 / 94.6 mV | 205.2 / 100.1 mV | 142.2 / 87.2 mV |
+| Narrowest demux retiming window, the error stream's included | 93.2 ps | 90.4 ps | 94.8 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 228.3 mW | 200.9 mW | 254.0 mW |
 
 ### Run time
 
-The lane benches took 30, 37 and 33 minutes of their 60 at tt, ss_hot and ff_cold. The PRBS run took 840, 719 and 1,015 CPU-seconds, or 4.4, 3.8 and 5.3 CPU-seconds a bit launched (190 bits), against about 1 aimed at, and the block decks 1,754, 1,716 and 1,828 CPU-seconds. The model benches took 6 to 7 minutes, because the block decks that they share with the lane bench are taken from the lane bench's runs (same deck text and inputs, hashed), and the op benches 15 to 21 minutes. The lane, op and model benches used 131, 53 and 21 of the 324.9 CPU-minutes, against the 300 aimed at.
+The lane benches took 24, 23 and 28 minutes of their 60 at tt, ss_hot and ff_cold. The PRBS run took 701, 642 and 898 CPU-seconds, or 3.7, 3.4 and 4.7 CPU-seconds a bit launched (190 bits), against about 1 aimed at, and the block decks 1,336, 1,368 and 1,367 CPU-seconds. The model benches took 4, 4 and 4 minutes, because the block decks that they share with the lane bench are taken from the lane bench's runs (same deck text and inputs, hashed), and the op benches 9, 8 and 10 minutes. The whole run took 213.7 CPU-minutes against the 300 aimed at. Where the time went before and what changed is in the failures note (Lane).
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of cbaed26. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 3 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 3 --start -28.8 --plot doc/training_tt.png`.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of d3af916. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 3 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 3 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

@@ -43,7 +43,7 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit cbaed26, at every corner (and over mismatch samples at tt where the row asks for them).
+Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit d3af916, at every corner (and over mismatch samples at tt where the row asks for them).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
 | Threshold full scale (thdac) | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV |
-| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.62 / 3.63 ps | 3.44 / 3.44 ps | 4.06 / 4.07 ps |
+| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.49 / 3.50 ps | 3.30 / 3.31 ps | 3.77 / 3.74 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
 | Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 97.1 % | 97.4 % | 97.2 % |
 | CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB |
@@ -94,7 +94,7 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 45 cases on nominal parameters and none fails (`signoff sim` on commit c3fd47b); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test). The logic bench, which reads latency and limit cycle in its prbs_0ppm case, printed 5 words and +-3.0 codes on c3fd47b, against 4 words and +-2.5 codes before; the data-mode loop did not change, and the case's noise realization shifts with the training timeline. The Icarus reset test finds no unknown output. Synthesis with Yosys gave about 13,900 cells and 1,417 flip-flops before the sequencer repair and 14,065 cells and 1,460 flip-flops on c3fd47b, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit cbaed26, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit d3af916, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -110,7 +110,7 @@ The lane and model benches take the model's parameters from transistor runs of t
 
 Each block's ibias pin has its own cell of as many 100 uA units as the block takes. A cell is a 1:1 pMOS mirror in weak inversion (240/0.2 um a unit), cascoded so that its diode and output sit at the same Vsd, fed by a cascoded nMOS sink on a gate line that an eight-times copy of the reference drives. At power-up every pMOS gate rides up with vdd, so each cell pulls its own gates down until it carries about two thirds of its sink current, and a follower charges the nMOS gate line until it is within 20 to 40 mV of the reference. The block has no DC operating point with the ss models, because of these start-up loops, so its bench runs transients only. The first bias block held every output within 1.7 to 2.4 % over a 0 to 0.95 V pin, but its 2.6 nF gate line took about 10 us to settle; the new block settles in nanoseconds and gives up about 1 to 3 % of that accuracy. A start cell beside each decoupled output kicks its line from vdd at power-up and turns off 60 to 130 mV below the line's final level, with hysteresis, so the decoupled lines settle about as fast as the bare ones.
 
-Figures from the bias bench, schematic, in the `signoff run` of `.ci/run` at commit cbaed26. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
+Figures from the bias bench, schematic, in the `signoff run` of `.ci/run` at commit d3af916. Settling is counted from the end of the 2 ns ramp to within 1 % of the value at 20 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -125,24 +125,24 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit cbaed26, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit d3af916, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 161.1 mV | 182.6 mV | 136.1 mV |
-| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.771 UI | 0.878 UI |
-| Residual, first and second tapped position | +-2.5 mV | -0.76, -0.18 mV | **-4.40, -3.22 mV** | -0.35, -0.46 mV |
-| Model eye against the transistor eye | at most 20 % | 8.0 % | 8.2 % | 6.2 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.015 UI |
-| Boost code (model), h1 | | 3, -7.9 mV | 4, -1.3 mV | 3, -12.2 mV |
-| V_DC at the summer | | 94.6 mV | 100.1 mV | 85.6 mV |
-| Narrowest demux retiming window, the error stream's included | | 93.2 ps | 88.6 ps | 94.8 ps |
-| Lane power, both rails | | 228.3 mW | 200.9 mW | 253.8 mW |
+| Eye height at the summer | at least 50 mV | 161.1 mV | 181.6 mV | 149.7 mV |
+| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.769 UI | 0.830 UI |
+| Residual, first and second tapped position | +-2.5 mV | -0.76, -0.18 mV | **-4.92, -3.26 mV** | +0.32, -0.44 mV |
+| Model eye against the transistor eye | at most 20 % | 8.0 % | 7.8 % | 8.0 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.037 UI |
+| Boost code (model), h1 | | 3, -7.9 mV | 4, -1.3 mV | 4, -23.9 mV |
+| V_DC at the summer | | 94.6 mV | 100.1 mV | 87.2 mV |
+| Narrowest demux retiming window, the error stream's included | | 93.2 ps | 90.4 ps | 94.8 ps |
+| Lane power, both rails | | 228.3 mW | 200.9 mW | 254.0 mW |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the model leaves -0.10 and -0.61 mV at the chosen code while the transistors leave -4.40 and -3.22 mV, so the transistor post-cursors at k = 2 and 3 are larger than the model's there; the rows stand in `signoff/pending`. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
-From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
+From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.568 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 5 and 4. The model bench's own parameter file, whose clock table comes from the interpolator deck, lets it take a higher code than the lane at ss_hot and ff_cold. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, is log10 BER -13.93, -7.34 and -4.86 (an estimate, not a measurement; the stretch row's -12 is missed at ss_hot and ff_cold, where 0.26 and 0.19 UIpp are tolerated, and `signoff/pending` lists it). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 5 and 3. The model bench's own parameter file, whose clock table comes from the interpolator deck, lets it take a higher code than the lane at ss_hot. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, is log10 BER -14.96, -7.34 and -10.55 (an estimate, not a measurement; the stretch row's -12 is missed at ss_hot and ff_cold, where 0.26 and 0.275 UIpp are tolerated, and `signoff/pending` lists it). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
 

@@ -73,7 +73,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The DAC current was 6 % low at ss_hot because the tail base currents took too much of a 2-unit ibias. The summer takes 3 units.
 - Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
 - The first op bench run of the powered-up lane found 2.02 V across the npn that sinks the cascode base line's current at tt, against vce_max of 1.6 V, because its collector sat on that line at vcc - 0.35 V. A 4 kohm rppd in series drops 0.8 V and leaves the current as it was.
-- The tap DACs' reference gate line (nref, 70 unit gates of 4 by 2 um on each DAC) charged from a 100 uA diode, and at ss_hot it stood at 0.288 V at 13 ns and 0.406 V at 25 ns against 0.424 V settled, so in the lane's compared window (11.4 to 25.8 ns) the taps gave 31 to 82 % of their step and the residuals read -4.40 and -3.22 mV in the CI run of cec154c (see Lane). The mirror now gives the diode 800 uA (64 half units, the unit current unchanged). With the 60/0.3 um pMOS scaled up as well, the reference npn at 800 uA left the front end's AC decks without an operating point at ss_hot, and with only the output pMOS eight times as wide pref took about 3 ns longer to come down, and nref at 17 ns was still 15.7 mV under its level at 20 ns. The mirror pair is now 30/0.15 um, one and eight of them, so pref carries about the gate area it had. On the lane's PRBS decks of cec154c cut at 20 ns nref comes within 2.1 and 0.3 mV of its level at 20 ns by 14 and 12 ns at ss_hot and tt, and at ff_cold it stands 0.6 mV above it at 9 ns, and the AC deck at ss_hot converges in 81 CPU-seconds. pref moved from 0.41 to 0.47 V at ss_hot, which leaves the reference npn more headroom. The tapdac bench gives 31.65, 30.79 and 32.52 mV full scale and 1.03, 1.00 and 1.06 mV largest steps at tt, ss_hot and ff_cold (30.06 mV at tt before), and the vdd rail carries 1.4 mA more.
+- The tap DACs' reference gate line (nref, 70 unit gates of 4 by 2 um on each DAC) charges from a 100 uA diode, and at ss_hot it stood at 0.288 V at 13 ns and 0.406 V at 25 ns against 0.424 V settled, so in the lane's compared window (11.4 to 25.8 ns) the taps give 31 to 82 % of their step, and the residuals of the CI run of cec154c (-4.40 and -3.22 mV at ss_hot) were read on unsettled taps (see Lane). A mirror that gives the diode 800 uA (64 half units, the unit current unchanged) was tried. With the 60/0.3 um pMOS and the reference npn scaled up eight times, the front end's AC deck at ss_hot had no operating point; with only the output pMOS eight times as wide, pref took about 3 ns longer to come down and nref at 17 ns was still 15.7 mV under its level at 20 ns. A mirror pair of 30/0.15 um, one and eight of them, kept pref's gate area near the old pair's: on the lane's PRBS decks of cec154c cut at 20 ns nref came within 2.1 and 0.3 mV of its level at 20 ns by 14 and 12 ns at ss_hot and tt, and at ff_cold it stood 0.6 mV above it at 9 ns. The tapdac bench then gave 31.65, 30.79 and 32.52 mV full scale and 1.03, 1.00 and 1.06 mV largest steps at tt, ss_hot and ff_cold, and the tapdac bench at every crossed corner met its rows. In the CI run of 9735258 the lane benches with it gave 0 errors in 136 bits at every corner, taps settled across the window (residual drift within 0.35 mV at tap A), model eye agreement of 1.7, 0.7 and 2.2 %, and residuals of +1.34 and -0.85, +4.20 and -1.04, and +2.25 and -1.62 mV at tt (boost 3), ss_hot (boost 5) and ff_cold (boost 4). But the model bench's front-end AC at tt and 110 C found no operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed), so that run ended in SIGNOFF FAIL, and the reference is back at 100 uA until the AC decks hold their operating point with the faster line.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
@@ -112,6 +112,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The pad pulse of a single power-up run drifted about 1.5 mV/ns 5 ns after the ramp. The pulse run holds a second copy of the front end whose line stays at '0', and that copy is subtracted.
 - The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
 - Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against -10.2 mV, so the model overstates h2 by 16 and 11 %. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. A lower boost does not help: the ss_hot deck at the codes that the model trains at boost 3 (tap A at +12 codes, tap B at +1 at k = 3, model residuals -0.30 and -1.06 mV), read from 30 ns, gave +2.38 and -1.62 mV, the same as at boost 4 with a tap step a third smaller, and an eye of 172.4 mV. Not mended. With the compared window from 30 ns the residual at k = 2 reads +2.39 mV at ss_hot, but the taps are still about 2 % short there on average, so the fully settled figure is about +2.7 mV, beyond the row by about 0.2 mV, and the PRBS run's integration setting is known to move the residuals by up to 0.53 mV.
+- A third attempt at the k = 2 post-cursor looked inside the CTLE stages. Static limits L tanh(x / L) at either stage output, at the summer or before the summer's pole, tried on the pad waveform of the lane's PRBS run at ss_hot (boost 4, taps at zero), gave no h2 smaller than -15.7 mV without taking h0 below 120 mV, and all left h1 at -5 to -12 mV where the transistors give -1.4 mV. A PRBS run of the front end alone at the same corner and boost, with both stage outputs saved, showed each stage acting as an emitter-degenerated pair whose tail current limits its output, so it loses its boost before its low-frequency gain. Such a pair met the first stage's output within 0.95 mV rms at a limit of 0.40 V (1.67 mV for the best static limit, 3.96 mV linear) and the second stage's within 2.30 mV at 0.35 V (5.17 and 13.95 mV). A model built that way, with the limit fitted to the step at both stage outputs and the symbol response taken as the stages' best linear fit over a periodic PRBS7, brought the model's h2 within 5.2 and 5.5 % of the lane's at ss_hot and tt (18.8 and 11.7 % before) on the step and PRBS decks of the CI run of cec154c, while h0 moved from 0.2 % above to 2.1 to 2.6 % below the lane's. It also moved the model's boost choice from 4 to 6 at ss_hot and from 3 to 5 at tt, where the lane's ISI depends strongly on the pattern: one PRBS deck at the new ss_hot codes gave 0 errors, residuals of +1.42 and -1.86 mV read on unsettled taps, 0.684 UI of eye width against 0.816 and a model eye error of 15.1 %. It is not in the lane benches yet, because the choice of the higher codes has been checked in that one run only and ff_cold has not been refitted; the residual rows stay open.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
@@ -173,6 +174,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - The interpolator deck takes sines for its I and Q clocks, as the lane does, in place of trapezoids whose corners restarted the time step. At tt it took 175 against 236 s, and its largest step moved from 3.62 to 3.49 ps (INL 1.11 to 0.88 ps), because the clock receiver sees the slower edges of a sine; ss_hot and ff_cold gave 3.30 and 3.77 ps. Trapezoidal integration there took longer than gear (194 s with sines, 241 s with trapezoids), so the deck stays on gear. The model bench's clock decks take the same sources.
   - The taps deck is run once a corner: the taps bench is now a command that runs the deck through the lane's shared runs, so whichever of the two comes first runs it and the other takes its outputs. Trapezoidal integration there saved 20 % but moved the smallest settled share by 0.2 points at tt, and was left out.
   - A block-run worker now takes a simulator slot before it takes its next run, and the longest runs (taps deck, phase table, front end) come first. `.ci/run` keeps three cores as extra slots, one for each lane bench from the start.
+  - The CI run of d3af916 took 213.7 CPU-minutes and 36 min 34 s, with the lane benches at 24, 23 and 28 of their 60 minutes and the op benches at 8 to 10 minutes. While the lane benches are in their PRBS runs, signoff's five slots hold the other benches and the extra slots stand idle unless a model bench takes one.
 - The residuals at ss_hot in the CI run of cec154c (-4.40 and -3.22 mV at boost 4, tap A at +18 codes at k = 2 and tap B at +5 at k = 3) were read while the tap DACs were still starting up. We ran that bench's PRBS deck again with ngspice and read it with the lane's own fit. With both tap codes at zero the summer gave h2 = -14.44 and h3 = -6.13 mV, so the taps had added only +10.04 and +2.92 mV, where tap.gain and tap.settled give +17.07 and +5.20 mV. Over thirds of the compared window (11.4 to 25.8 ns) the tap at k = 2 added 5.3, 10.6 and 13.9 mV, while the main cursor stayed within 1.2 mV. The same deck run on to 40 ns showed the cause: the DAC reference gate line in the summer (nref, 70 nMOS gates of 4 by 2 um on one 100 uA diode in each DAC) stood at 0.089 V at 7 ns, 0.288 V at 13 ns, 0.406 V at 25 ns and 0.4239 V at 40 ns. It charges at about 25 mV/ns once the summer's bias is up at about 9 ns and then settles with a time constant near 5 ns. The summer and tap mux bias lines and the tap mux outputs were settled by 7 ns. At tt the line is faster (0.392 V at 20 ns, 0.4071 V at 40 ns), and the tap at k = 2 (+11 codes) added 5.9, 8.9 and 10.1 mV of its 10.35 mV over the same thirds, so the tt figures of that run were also read on unsettled taps.
 - Three other suspects were cleared on the same runs. Moving the sampling instant by 10 ps either way moved h2 by at most 0.6 mV and h3 by 1.3 mV. The fitted CTLE and summer filters gave the same pulse as the measured AC response of the first stage squared and the summer, within 0.05 mV at k = 2. The second stage, which drives the summer rather than a CTLE stage, lies 0.17 dB under the first at 5 GHz (an AC run at boost 4 at ss_hot), which moves h2 by 0.4 mV before the compression.
 - We first moved the compared window to start near 30 ns (210 lead bits, 376 bits launched), and the lane now prints how much each tapped residual changes between the two halves of the window (`residual_a_drift_mv`, `residual_b_drift_mv`). The PRBS decks of the CI run of cec154c, lengthened to 376 bits at the same codes and read by the lane's own report code, gave 0 errors in 136 bits at every corner and these figures (schematic):
@@ -186,4 +188,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | eye width (UI) | 0.771 | 0.816 | 0.860 | 0.890 | 0.878 | 0.898 |
   | model eye error (%) | 8.2 | 0.6 | 8.0 | 1.0 | 6.2 | 0.7 |
 
-  The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). That cost would have put the lane bench at ff_cold past its time, so the window went back to 24 lead bits and the reference was mended instead (below).
+  The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). That cost would have put the lane bench at ff_cold past its time, so the window went back to 24 lead bits, and a faster reference was tried instead (see Summer); it is not in the design yet, so the lane's residuals are still read on unsettled taps.
