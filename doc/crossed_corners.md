@@ -292,3 +292,15 @@ The lane at tt on commit fee1813 (`signoff sim signoff/lestap.toml lane --corner
 The worst npn is the summer's xq3 at ss_cold, a tail of the summer's second tap DAC (xlane.xsum.xtcb) at ss_bcs_cold, and a demux clock tail (xlane.xdmxeven.xsecond0 or xsecond1, xclock.xtp) at the other four crossings. No npn in the error sampler or the interpolators comes near the limit any more.
 
 The start cells cost margin in the bias block's own rows at two crossings. At ss_cold the outputs without decoupling settle in 7.84 ns (6.36 ns before), a cause we have not traced, and at ss_cold_high the largest voltage in the bias block during power-up is 1.300 V (1.288 V before). Both still meet their project rows. The tapdac, taps and interp figures are the same as on commit 31b81d4 to the last digit printed, as their blocks did not change. The thdac figures come from the power-up bench.
+
+## The interpolator deck on sine clocks
+
+The interpolator deck now takes sine I and Q clocks, as the lane does (see the failures note, Lane). `tools/crossed_corners.py --benches interp -j 1` on commit b5871ac, schematic, ngspice 45, beside a CI run:
+
+| Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|
+| interp_data_step | at most 6.25 ps | 3.28 | 3.79 | 3.62 | 3.27 | 3.68 | 3.28 |
+| interp_edge_step | at most 6.25 ps | 3.27 | 3.78 | 3.63 | 3.29 | 3.69 | 3.26 |
+| interp_data_monotonic, interp_edge_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every crossing meets its rows, as with the trapezoid clocks (3.43 to 3.96 ps before). The op bench, which now runs trapezoidal at a 4 ps limit, was not run again at the crossings.
