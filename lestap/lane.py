@@ -8,21 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from lestap import measure
+from lestap import measure, params
 from lestap.logic import BenchError, build
 from lestap.model import best_boost, boost_sweep, trained_codes
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
+from lestap.pins import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
+                         supplies, tx_source)
 from lestap.spice import USAGE, Folder, SpiceError, allow, measured, setting
 
-ROOT = Path.cwd()
-UI = 100e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
-RAMP = 2e-9                    # rails and reference rise from zero
 CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
-TX_START = 7e-9                # first bit; the line rests at '0' from the end of the ramp
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
-EDGE_CODES = 16                # CKE is CKD shifted by half a UI
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
 LEAD_BITS = 24                 # warm-up before the compared window
@@ -62,18 +59,6 @@ FRAMINGS = ([0, 2, 4, 6, 1, 3, 5, 7], [1, 3, 5, 7, 0, 2, 4, 6])
 
 # CODES
 
-def interp_controls(code):
-    """Thermometer and sign controls of the glitch-free interpolator."""
-    if not 0 <= code < 64:
-        raise ValueError("interpolator code must be 0..63")
-    quadrant, step = divmod(code, 16)
-    weight_q = step if quadrant % 2 == 0 else 16 - step
-    thermometer = [1 if unit < weight_q else 0 for unit in range(16)]
-    sign_i = 1 if quadrant in (0, 3) else 0
-    sign_q = 1 if quadrant in (0, 1) else 0
-    return thermometer + [sign_i, sign_q]
-
-
 def tap_pins(position, code):
     """pos1 pos0 = k - 2, then sign and 5-bit magnitude."""
     if not 2 <= position <= 5 or not -31 <= code <= 31:
@@ -92,44 +77,6 @@ def lane_codes(boost, tap_a, tap_b, threshold, data_code):
     return codes + interp_controls(data_code) + interp_controls(edge_code)
 
 
-# BENCH SOURCES
-# Every bench source rides on its rail, because a source at full value while the
-# rails are still at zero forward-biases junctions and stops the time step.
-
-def static_sources(names, values):
-    lines = []
-    for name, value in zip(names, values):
-        lines.append(f"v{name} {name}_s {'vdd' if value else '0'} 0")
-        lines.append(f"r{name} {name}_s {name} 1k")
-    return "\n".join(lines)
-
-
-def tx_source(bits, edge=30e-12):
-    """Differential EMF +-400 mV from 50 ohm a side, DC coupled at the receiver's
-    common mode, so that a long run rests at V_DC as in training. The line rests
-    at '0' from the end of the ramp, and bits[0] leaves at TX_START.
-
-    The waveform is a behavioural source's PWL of time, because a PWL voltage source
-    sets a breakpoint at both corners of every bit edge, and each breakpoint restarts
-    the step at first order."""
-    def pwl(sign):
-        points, level = [(0.0, 0.0), (RAMP, -0.2 * sign)], -0.2 * sign
-        for index, bit in enumerate(bits):
-            value = sign * (0.2 if bit else -0.2)
-            start = TX_START + index * UI
-            if value != level:
-                points += [(start, level), (start + edge, value)]
-            level = value
-        # pwl() of a behavioural source runs on along its last segment, so the last level is held
-        points.append((1.0, level))
-        return ", ".join(f"{time:.4e}, {value:.3f}" for time, value in points)
-    return "\n".join([
-        "etxcm txcm 0 vcc 0 0.62",
-        f"btxp txp0 txcm v = pwl(time, {pwl(+1)})", "rtxp txp0 txp 50",
-        f"btxn txn0 txcm v = pwl(time, {pwl(-1)})", "rtxn txn0 txn 50",
-    ])
-
-
 def clock_sources():
     """I and Q at 5 GHz, collector level, 50 ohm a side.
 
@@ -146,19 +93,6 @@ def clock_sources():
         lines.append(f"v{name} {name}_s {name}_l sin(0 {0.15 * sign} {1 / PERIOD:.4e} {start:.4e} 0 -90)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
-
-
-def supplies():
-    """Rails, and the 100 uA reference from 5 V through 43 kohm, ramped from zero.
-
-    The reference has a real source impedance: an ideal current source leaves
-    its node at I/gmin in the first Newton step, where the npn self-heating
-    model returns NaN.
-    """
-    return "\n".join([
-        f"vvcc vcc 0 pwl(0 0 {RAMP:.4e} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
-        f"vrefsource refsource 0 pwl(0 0 {RAMP:.4e} 5)", "rrefsource refsource irefpin 43k",
-    ])
 
 
 def lane_pins():
@@ -191,26 +125,6 @@ def lane_instance(codes, switch=None):
 
 
 # DECKS
-
-def bias_units(cells_text):
-    """100 uA units on each output of the bias block: the units= of the cell on each port."""
-    blocks = subcircuits(cells_text)
-    if "bias" not in blocks:
-        raise SpiceError("no bias subcircuit among the cells")
-    ports, body = blocks["bias"]
-    units = {}
-    for line in body:
-        words = line.split()
-        settings = dict(word.split("=", 1) for word in words if "=" in word)
-        nodes = [word for word in words[1:] if "=" not in word]
-        if nodes and nodes[-1].lower().endswith("bias_unit"):
-            units[nodes[0]] = int(settings.get("units", "1"))
-    outputs = ports[1:-2]
-    missing = [port for port in outputs if port not in units]
-    if missing:
-        raise SpiceError(f"bias outputs without a cell: {' '.join(missing)}")
-    return {port: units[port] for port in outputs}
-
 
 def development_standins():
     """Blocks to replace by behavioural stand-ins, for development runs only."""
@@ -269,8 +183,6 @@ class LaneBench:
         the codes through PWL controls, as the word-clock logic would, and reads each code's
         CKD edge against the bench I clock's edge before it in the second-last period of its slot.
         """
-        from lestap.params import phase_table
-
         units = bias_units(self.cells)
         pins = ["ibclkrx", "ibpid", "ibpie", "ibbufd", "ibbufe"]
         codes = list(range(0, 64, TABLE_STEP))
@@ -311,7 +223,7 @@ class LaneBench:
                   "wrdata phase_table.txt v(ckdp) v(ckdn) v(ckip) v(ckin)", ".endc"]
         self.folder.run("phase_table", "\n".join(lines))
         delays = read_phase_table(self.folder.table("phase_table.txt"), len(codes), slot)
-        return delays[0], phase_table(codes, delays)
+        return delays[0], params.phase_table(codes, delays)
 
     def prbs(self, codes, bits):
         stop = TX_START + len(bits) * UI
@@ -352,8 +264,6 @@ def corner_parameters(bench):
     """The model's parameters from block runs at this corner, with the phase table taken on the
     bias block as in the lane; returns the file and its figures. The longest runs come first,
     so that a slot that frees late is not left holding one."""
-    from lestap import params
-
     runner = params.ParamsBench(bench.folder)
     corner, _, _ = params.corner_conditions()
     done, failed = params.attempt({

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.lane import (PRBS_OPTIONS, PRBS_STEP_LIMIT, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins,
-                         lane_codes, lane_pins)
+from lestap.lane import (PRBS_OPTIONS, PRBS_STEP_LIMIT, RUNNING, LaneBench, development_standins, lane_codes,
+                         lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
+from lestap.pins import ROOT, TX_START, UI
 from lestap.spice import Folder, SpiceError, read_raw
 
 NPN = ("c", "b", "e", "bn")

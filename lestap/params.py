@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.lane import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
+from lestap.pins import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
-from lestap.lane import supplies as lane_supplies
+from lestap.pins import supplies as lane_supplies
 from lestap.spice import Busy, Folder, SpiceError, deferring, measured, read_raw, setting, slot
 
 PERIOD = 2 * UI
