@@ -3,7 +3,6 @@
 import subprocess
 import sys
 import threading
-import time
 from functools import partial
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from lestap import measure
 from lestap.pins import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          tx_source)
 from lestap.pins import supplies as lane_supplies
-from lestap.spice import Busy, Folder, SpiceError, deferring, measured, read_raw, setting, slot
+from lestap.spice import Folder, SpiceError, measured, read_raw, setting, slot
 
 PERIOD = 2 * UI
 BOOST = 7                      # boost code of the step delay, as the lane's default
@@ -440,7 +439,7 @@ class ParamsBench:
         self.vdd = float(setting("SIGNOFF_VDD"))
 
     def run(self, name, condition, body):
-        return self.folder.run(name, "\n".join([self.library, condition.lines(), body]), shared=True)
+        return self.folder.run(name, "\n".join([self.library, condition.lines(), body]))
 
     # FRONT END: POWER-UP STATE, AC PER CODE, STEP DELAY
 
@@ -667,7 +666,7 @@ class ParamsBench:
         return full_scale * 1e-3 / 31
 
     def taps(self):
-        """Log of the taps bench's deck at this corner, which the taps bench and the lane share."""
+        """Log of the taps bench's deck at this corner."""
         return self.run("taps", Condition("corner"), deck_body(ROOT / "benches" / "taps.sp"))
 
     def tap_settled(self):
@@ -874,50 +873,33 @@ OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up 
                    "without KLU; the plain operating point fails at ss_hot")
 
 
-def attempt(runs, workers=1, poll=2.0):
+def attempt(runs, workers=1):
     """The runs (name -> function), started in order on up to workers threads; the results of
     those that worked, and the reason for each that did not.
 
     A worker takes a simulator slot before it takes the next run, so that a run never waits for
-    a slot while a later one runs. A run that meets a shared deck which another bench is running
-    goes to the back of the queue, and the worker takes the next; once only such runs are left,
-    it waits a poll without its slot and retries."""
+    a slot while a later one runs."""
     queue = list(runs.items())
     results = {}
     lock = threading.Lock()
     errors = []
 
     def worker():
-        deferred = 0
         while not errors:
             with lock:
                 if not queue:
                     return
-            pause = False
             with slot():
                 with lock:
                     if not queue:
                         return
                     name, run = queue.pop(0)
-                    waiting = len(queue) + 1
                 try:
-                    with deferring():
-                        results[name] = (run(), None)
-                    deferred = 0
-                except Busy:
-                    with lock:
-                        queue.append((name, run))
-                    deferred += 1
-                    if deferred >= waiting:
-                        pause = True
-                        deferred = 0
+                    results[name] = (run(), None)
                 except FAILURES as problem:
                     results[name] = (None, str(problem).splitlines()[0])
-                    deferred = 0
                 except BaseException as problem:
                     errors.append(problem)
-            if pause:
-                time.sleep(poll)
 
     if workers == 1:
         worker()

@@ -2,11 +2,7 @@
 
 import contextlib
 import fcntl
-import hashlib
-import json
 import os
-import re
-import shutil
 import subprocess
 import tempfile
 import threading
@@ -37,10 +33,6 @@ HELD = threading.local()
 
 class SpiceError(RuntimeError):
     pass
-
-
-class Busy(Exception):
-    """A shared run that another bench is running now."""
 
 
 class Usage:
@@ -149,83 +141,6 @@ def simulate_in_slot(deck, cwd, log, timeout):
         raise SpiceError(f"ngspice on {deck} had not finished after {timeout:.0f} s")
     return process.returncode, usage.ru_utime + usage.ru_stime, wall
 
-# RUNS SHARED BETWEEN BENCHES
-# The lane and model benches of one checkout run the same block decks at a corner. A shared
-# deck whose text and inputs hash alike runs once: a bench that needs it again copies its
-# outputs, or waits while another bench runs it (or, while deferring, runs something else).
-SHARED = Path.cwd() / "build" / "runs"
-# a .lib line with one word opens a section of a library, with two it reads one
-INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc[ \t]|lib[ \t]+(?=\S+[ \t]+\S))[ \t]*\"?([^\"\s]+)",
-                     re.IGNORECASE | re.MULTILINE)
-OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-DEFER = threading.local()
-HASHES = {}
-
-
-@contextlib.contextmanager
-def deferring():
-    """Within this block, a shared run that another bench holds raises Busy instead of waiting."""
-    DEFER.active = True
-    try:
-        yield
-    finally:
-        DEFER.active = False
-
-
-def content_hash(path):
-    """Hash of a file without its comment lines, which the benches' cell netlists differ in."""
-    stat = path.stat()
-    key = (str(path), stat.st_mtime_ns, stat.st_size)
-    if key not in HASHES:
-        lines = path.read_bytes().splitlines()
-        HASHES[key] = hashlib.sha256(b"\n".join(line for line in lines if not line.startswith(b"*"))).hexdigest()
-    return HASHES[key]
-
-
-def included(text, base, seen):
-    """Every file that text includes, and those they include; None when one is missing."""
-    for name in INCLUDE.findall(text):
-        path = Path(name) if Path(name).is_absolute() else base / name
-        if path in seen:
-            continue
-        if not path.is_file():
-            return None
-        seen.add(path)
-        if included(path.read_text(errors="replace"), path.parent, seen) is None:
-            return None
-    return seen
-
-
-def run_key(deck_text, folder):
-    """Hash of the deck with its run folder named alike, of every file it reads, and of ngspice;
-    None when an input cannot be found, and the run is not shared."""
-    files = included(deck_text, folder, set())
-    simulator = shutil.which("ngspice")
-    if files is None or simulator is None:
-        return None
-    init = folder / ".spiceinit"
-    models = [Path(word) for word in init.read_text().split() if word.endswith(".osdi")]
-    digest = hashlib.sha256(deck_text.replace(str(folder), "@RUN@").encode())
-    for path in sorted(files | {init, Path(simulator), *models}):
-        digest.update(str(path).replace(str(folder), "@RUN@").encode())
-        digest.update(content_hash(path).encode())
-    return digest.hexdigest()
-
-
-def copy_outputs(source, target, names):
-    for name in names:
-        shutil.copyfile(source / name, target / name)
-
-
-def store(key, folder, name, outputs, cpu, wall):
-    """Outputs and log of a finished run into the shared folder, whole or not at all."""
-    building = SHARED / f"{key}.{os.getpid()}.{threading.get_ident()}"
-    building.mkdir(parents=True)
-    copy_outputs(folder, building, outputs + [f"{name}.log"])
-    (building / "run.json").write_text(json.dumps({"folder": str(folder), "name": name, "outputs": outputs,
-                                                  "cpu": cpu, "wall": wall}))
-    os.rename(building, SHARED / key)
-
 
 def setting(name):
     value = os.environ.get(name)
@@ -252,42 +167,14 @@ class Folder:
     def from_environment(cls):
         return cls(setting("SIGNOFF_DIR"), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
 
-    def run(self, name, body, timeout=3600, shared=False):
-        """Write NAME.sp with the header, run ngspice in batch mode, return the log. A shared run
-        is taken from another bench of the checkout when it has run the same deck."""
+    def run(self, name, body, timeout=3600):
+        """Write NAME.sp with the header, run ngspice in batch mode, return the log."""
         deck = self.path / f"{name}.sp"
-        text = f"* {name}\n.include {self.header}\n{body}\n.end\n"
-        deck.write_text(text)
+        deck.write_text(f"* {name}\n.include {self.header}\n{body}\n.end\n")
         log = self.path / f"{name}.log"
-        key = run_key(text, self.path) if shared else None
-        # The slot comes before a shared deck's lock, so that no bench holds a lock while it waits
-        # for a slot, which would keep another bench waiting on a run that has not started.
         with SIMULATORS, slot():
-            if key is None:
-                self.simulate(name, deck, log, timeout)
-            else:
-                self.shared(key, name, deck, body, log, timeout)
+            self.simulate(name, deck, log, timeout)
         return log.read_text(errors="replace")
-
-    def shared(self, key, name, deck, body, log, timeout):
-        """The outputs of the run that another bench made of the same deck, or this run, kept."""
-        SHARED.mkdir(parents=True, exist_ok=True)
-        with open(SHARED / f"{key}.lock", "w") as handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                if getattr(DEFER, "active", False):
-                    raise Busy(name) from None
-                fcntl.flock(handle, fcntl.LOCK_EX)
-            found = SHARED / key
-            if found.is_dir():
-                record = json.loads((found / "run.json").read_text())
-                copy_outputs(found, self.path, record["outputs"] + [f"{name}.log"])
-                USAGE.add(name, 0.0, 0.0)
-                print(f"ngspice {name}: the run of {record['folder']} ({record['cpu']:.1f} CPU-s there)", flush=True)
-            else:
-                cpu, wall = self.simulate(name, deck, log, timeout)
-                store(key, self.path, name, OUTPUT.findall(body), cpu, wall)
 
     def simulate(self, name, deck, log, timeout):
         code, cpu, wall = simulate_in_slot(deck.name, self.path, log, timeout)

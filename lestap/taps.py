@@ -1,4 +1,4 @@
-"""Floating-tap settling bench: the taps deck at the corner, run once for this bench and the lane."""
+"""Floating-tap settling bench: the taps deck at the corner, in this bench's own run folder."""
 
 from lestap.params import ParamsBench
 from lestap.spice import Folder, measured

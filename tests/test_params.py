@@ -593,3 +593,97 @@ def test_attempt_on_two_workers_keeps_every_result_and_failure():
     done, failed = params.attempt({"a": value(1), "b": fails, "c": value(3), "d": value(4)}, workers=2)
     assert list(done) == ["a", "c", "d"] and done == {"a": 1, "c": 3, "d": 4}
     assert failed == {"b": "no fit"}
+
+
+RC_DECK = """.include {netlist}
+xrc in out rc
+vin in 0 pulse(0 1 0 1n 1n 5n 10n)
+.control
+tran 10p 20n
+set wr_singlescale
+set wr_vecnames
+wrdata rc.txt v(out)
+meas tran top max v(out)
+.endc"""
+
+
+def bench_folder(root, name):
+    from lestap.spice import Folder
+
+    path = root / name
+    path.mkdir()
+    (path / "header.spice").write_text("* corner\n.temp 27\n")
+    (path / "cells.spice").write_text(f"* The cells of bench {name}\n.subckt rc in out\nr1 in out 1k\nc1 out 0 1p\n.ends\n")
+    return Folder(path, path / "header.spice", path / "cells.spice")
+
+
+def test_two_benches_run_the_same_deck_each_in_its_own_folder(monkeypatch, tmp_path, capsys):
+    from lestap import spice
+
+    monkeypatch.chdir(tmp_path)
+    usage = spice.Usage()
+    monkeypatch.setattr(spice, "USAGE", usage)
+    logs = {}
+    for name in ("lane", "model"):
+        folder = bench_folder(tmp_path, name)
+        logs[name] = folder.run("rc", RC_DECK.format(netlist=folder.netlist))
+        assert all((folder.path / file).is_file() for file in ("rc.sp", "rc.log", "rc.txt"))
+    assert [run for run, _, _ in usage.runs] == ["rc", "rc"]
+    assert all(cpu > 0 for _, cpu, _ in usage.runs)
+    printed = capsys.readouterr().out.splitlines()
+    assert len([line for line in printed if line.startswith("ngspice rc: ") and "CPU-s" in line]) == 2
+    for log in logs.values():
+        assert spice.measured(log, "top") == pytest.approx(1 - np.exp(-5), abs=0.02)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lane", "model"]
+
+
+def test_a_failed_run_fails_in_its_own_folder(tmp_path):
+    folder = bench_folder(tmp_path, "lane")
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        folder.run("rc", RC_DECK.format(netlist=folder.netlist).replace("xrc in out rc", "xrc in out nosuch"))
+
+
+def timed_runs(names, events, seconds=0.3):
+    import time
+
+    def run(name):
+        def work():
+            events.append(("start", name))
+            time.sleep(seconds)
+            events.append(("stop", name))
+            return name
+        return work
+    return {name: run(name) for name in names}
+
+
+def test_a_worker_takes_its_slot_before_the_next_run(monkeypatch, tmp_path):
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, "0")
+    monkeypatch.setattr(spice.tempfile, "tempdir", str(tmp_path))
+    events = []
+    done, failed = params.attempt(timed_runs("abc", events), workers=2)
+    assert events == [("start", "a"), ("stop", "a"), ("start", "b"), ("stop", "b"), ("start", "c"), ("stop", "c")]
+    assert done == {"a": "a", "b": "b", "c": "c"} and failed == {}
+
+
+def test_a_second_worker_runs_on_a_free_extra_slot(monkeypatch, tmp_path):
+    from lestap import spice
+
+    monkeypatch.setenv(spice.EXTRA, "1")
+    monkeypatch.setattr(spice.tempfile, "tempdir", str(tmp_path))
+    events = []
+    done, failed = params.attempt(timed_runs("ab", events, seconds=1.5), workers=2)
+    assert sorted(events[:2]) == [("start", "a"), ("start", "b")]
+    assert set(done) == {"a", "b"} and failed == {}
+
+
+def test_the_block_decks_take_the_lane_pins_without_the_lane_bench():
+    import subprocess
+    import sys
+
+    loaded = subprocess.run([sys.executable, "-c", "import sys, lestap.params, lestap.taps; "
+                             "print(' '.join(sorted(name for name in sys.modules if name.startswith('lestap'))))"],
+                            capture_output=True, text=True, check=True).stdout.split()
+    assert "lestap.pins" in loaded and "lestap.params" in loaded
+    assert "lestap.lane" not in loaded
