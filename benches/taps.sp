@@ -13,8 +13,10 @@ LESTAP floating taps settling into the summer at positions 2 to 5
 * after the kit's HBT self-heating limiter received a NaN in a Newton step. ngspice named the
 * last npn of the netlist each time, so the name does not place the fault. A 1 Tohm shunt on
 * every node, as in the sampler and thdac benches, a truncation tolerance of 1 instead of 7
-* (shorter steps across the edges) and reltol 1e-4 let every corner run.
-.options method=gear klu rshunt=1e12 trtol=1 reltol=1e-4  $ gear and KLU as in the lane runs
+* (shorter steps across the edges) and reltol 1e-4 let every corner run. Trapezoidal integration
+* with the same options took 23 to 34 % less CPU time than gear at tt, ss_hot and ff_cold and moved
+* no settled share by more than 0.5 points; without trtol 1 it stopped at 21 ns at tt.
+.options method=trap klu rshunt=1e12 trtol=1 reltol=1e-4  $ KLU as in the lane runs
 .param high=-0.9175 low=-1.0425  $ under vcc, 250 mVppd at the CTLE output common mode
 
 * SUPPLIES AND BIAS
