@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 PARAMETERS = Path("tests/cases/model_nominal.txt")
+SS_HOT = Path("tests/cases/model_ss_hot.txt")       # block runs at ss_hot, schematic
 BUILD = Path("build/model/logic")
 MODEL_SOURCES = ["model/model_pkg.sv", "RTL", "model/interp_decode.sv", "model/front_end.sv",
                  "model/lestap_model.sv", "model/model_dpi.cpp"]
@@ -242,6 +243,10 @@ def cases(all_starts=False):
         Case("post_cursor_beyond_dac", {**common, "boost": 7, "vdc": 0.13}, expect="fail_with_zero_taps",
              status=NO_POST_CURSOR),
     ]
+    # At ss_hot boost 7 the '1' window is 1.42 UI, so the bit after the cursor reads '1' now and
+    # then while the cursor is tracked, and the cursor at the sweep's instant is 31.7 codes.
+    result.append(Case("cursor_beyond_dac_ss_hot", {**common, "params": SS_HOT, "boost": 7},
+                       expect="fail_with_zero_taps", status=NO_CURSOR))
     result += [
         Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
         Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",

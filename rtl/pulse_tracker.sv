@@ -18,6 +18,7 @@ module pulse_tracker (
   logic        one_hot;
   logic [5:0]  first_one;
   logic [63:0] expected;
+  logic [63:0] allowed;    // the cursor and the bit after it
 
   assign one_hot = data_word != '0 && (data_word & (data_word - 64'd1)) == '0;
 
@@ -31,7 +32,11 @@ module pulse_tracker (
   assign cursor_valid = found && phase != 7'd64;
   assign cursor       = phase[5:0];
   assign expected     = cursor_valid ? 64'd1 << phase[5:0] : '0;
-  assign mismatch     = found && track && data_word != expected;
+
+  // Where the '1' window is over a UI wide, the bit after the cursor reads '1' at the early end
+  // of the limit cycle. That bit is let through, so a wide '1' is not taken for a wrong period.
+  assign allowed  = expected | (expected << 1) | 64'(last_valid && last_cursor == 6'd63);
+  assign mismatch = found && track && ((data_word & expected) != expected || (data_word & ~allowed) != '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -158,6 +158,12 @@ def test_wide_windows_train_at_every_offset_and_the_widest_fails():
     assert cases["post_cursor_beyond_dac"].status == logic.NO_POST_CURSOR
 
 
+def test_the_ss_hot_case_runs_on_its_own_parameter_file():
+    case = {case.name: case for case in logic.cases()}["cursor_beyond_dac_ss_hot"]
+    assert case.arguments["params"] == logic.SS_HOT and logic.SS_HOT.is_file()
+    assert case.arguments["boost"] == 7 and case.status == logic.NO_CURSOR
+
+
 @pytest.mark.parametrize("text", ["", "reset_unknown = x\n", "reset_unknown = 1\nreset_unknown = 0\n"])
 def test_reset_count_must_be_one_number(text):
     with pytest.raises(BenchError):

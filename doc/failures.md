@@ -100,6 +100,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With no votes during the window scan, the integral alone moved the edge 10 to 13 codes in the first 50 to 80 words at +-200 ppm on the model. In pulse mode a word moves at most one code and the excess of a vote that runs with the integral is dropped, so the integral settles well above the offset (0.62 against 0.41 code a word). The integral is now loaded with the codes moved over the last two 256-word blocks when the votes stop.
 - The held edge kept the limit cycle's excursion at the instant the votes stopped (about +-2.5 codes), so the threshold sweep's sampling instant spread over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` then chose another tap order or k = 4 for tap B (all trained). The votes now stop on the first early vote after a late one, the same point of the limit cycle from every start, which left 4 such misses.
 - With a '1' window of a UI or more, LOCK at -200 ppm slipped a UI at a time and ended in status 3 from 7 of 16 start phases, because every edge sample inside the '1' votes late and only the 4 codes before the lock point voted early, less than the loop's overshoot. The data sample locks 6 codes after the edge now.
+- Boost 7 at ss_hot ended training in status 5 (period) where the cursor lies beyond the threshold DAC. On the model at the parameters of the ss_hot model bench of 9823780, the '1' window there is 1.42 UI (-0.78 to +0.65 UI about the peak). The data sample, placed 16 codes after the edge, swings with the limit cycle from -0.21 to -0.35 UI, and at the early end the bit after the cursor reads '1' too. That happened in 3 of the 64 words of the cursor check, which allows 2, so training ended in PERIOD although the period was right. The tracker now lets a '1' on the bit after the cursor through, and the sweep then finds the cursor at 198.9 mV (31.7 codes) and training ends in status 7. Over the lane's start phase and 8 others at 0 and +-200 ppm (27 runs) the old tracker ended in status 5 in 10 runs, in 7 in 11 and in 4 (wide window) in 6. The new one ends in 7 in 21 and in 4 in the same 6, where the held edge puts the data sample early enough that both samples of a clock period read '1' in PLACE. A check of the cursor against the DAC's top code during PLACE was tried and dropped, because the placed sample (-0.34 UI) sees the cursor below the top code and only the sweep's mean instant (-0.27 UI) sees it above.
 
 ## Model
 - Changing the frequency offset moved every symbol by its index times the change of UI, so the stress run's sweep drove the wrong phase. The first stress runs still read 0 or 71 errors, because the figure came from the logic's PRBS checker, which restarts its count at each new lock. The far end now keeps its phase across a change of offset, and the stress figure is the model's own count of decisions against the symbols sent (7,792 errors before the fix).

@@ -70,7 +70,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
 | 3 | NO_LOCK | the rising-edge loop did not settle |
 | 4 | WIDE_WINDOW | with the data sample placed, both data samples of a clock period read the '1' (the bit after the cursor too), so no cursor can be found |
-| 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep |
+| 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep (a '1' on the bit after it is let through) |
 | 6 | NO_BASELINE | the baseline position has no 50 % crossing inside the threshold DAC |
 | 7 | NO_CURSOR | the cursor has no 50 % crossing inside the threshold DAC |
 | 8 | NO_TAP | a position from 2 to 5 has no 50 % crossing inside the threshold DAC |
@@ -90,7 +90,7 @@ Notes on the sequence:
 
 ## Pulse response
 
-The tracker follows the cursor (the data '1' of each pulse) from word to word. Its index moves up by one each word and skips one word in 65. The error sampler sees even bits only, so each position relative to the cursor is seen on every other pulse. At each threshold code the sweep waits 4 words and then counts until each position has 32 observations, which takes about 64 pulses. Positions -1 to 8 and a baseline position 32 UI after the cursor are counted.
+The tracker follows the cursor (the data '1' of each pulse) from word to word. Its index moves up by one each word and skips one word in 65. A word that misses the expected '1' or carries another '1' is a mismatch, except for a '1' on the bit right after the cursor. Where the '1' window is over a UI wide, the early end of the limit cycle puts that bit above zero now and then, and the period is still right. The error sampler sees even bits only, so each position relative to the cursor is seen on every other pulse. At each threshold code the sweep waits 4 words and then counts until each position has 32 observations, which takes about 64 pulses. Positions -1 to 8 and a baseline position 32 UI after the cursor are counted.
 
 Because each code has exactly 32 observations of each position, the number of '1's over the whole sweep is 32 times the sum of the fractions above each code. For a spread that is symmetric about the level (noise), the 50 % point is then -31.5 + total / 32 codes. We use this as the level, since it resolves 1/32 code where the first code under 50 % resolves one. A position has a crossing when its fraction is at least 50 % at -31 and falls under 50 % at a later code. Then h[k] = (level[k] - baseline) / 2.
 

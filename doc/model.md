@@ -105,6 +105,7 @@ Every case writes TAP_RATIO from the parameters (111 for the nominal file) and B
 | window_2.2ui | boost 0, the '1' raised until one lobe of 2.2 UI is above zero | status 4 (wide window), taps zero |
 | cursor_beyond_dac | a 1.2 UI window at boost 5 | status 7 (no cursor), taps zero |
 | post_cursor_beyond_dac | boost 7, V_DC = 130 mV, which puts position 1 near -208 mV | status 11 (no post-cursor), taps zero |
+| cursor_beyond_dac_ss_hot | boost 7 on `tests/cases/model_ss_hot.txt`, the parameters that the model bench wrote at ss_hot on 9823780 (schematic block runs): a 1.42 UI '1' window, and the cursor at 198.9 mV (31.7 codes) at the sweep's instant | status 7 (no cursor), taps zero |
 | override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
 | no_signal | no signal | status 1 (no signal), taps zero |
 | wrong_period | pulse every 64 UI | status 5 (period), taps zero |
