@@ -221,7 +221,7 @@ def log10(value):
     return math.log10(max(value, 1e-300))
 
 
-def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method="histogram", plot=None):
+def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method="histogram", plot=None, suffix=""):
     grid, ber = bathtub(pulse, taps, offset, noise, jitter, method)
     centre = eye_centre(grid, ber)
     at_centre = float(np.interp(centre, grid, ber))
@@ -249,7 +249,7 @@ def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method=
           f"cursors {FIRST}..{LAST}; SJ through a bang-bang CDR of one code a word and {latency:g} words of "
           f"latency, no frequency offset; every BER here is an estimate, and one below 1e-300 prints as -300")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name}{suffix} = {value:.4g}")
     if plot:
         plot_bathtub(grid, ber, centre, plot)
     return figures

@@ -141,21 +141,28 @@ def residual_beyond(figures):
         raise BenchError(f"boost run gave no {error.args[0]}") from None
 
 
-def best_boost(runs):
-    """The trained code with the largest eye, passing over codes with a tap at full scale or
-    with residual ISI beyond the target."""
-    trained = {}
-    for code, figures in runs.items():
+def passing_codes(runs):
+    """The codes that the boost choice may take: trained, both taps inside the DAC and the
+    frozen model's residual within the target at both tapped positions, in rising order."""
+    passing = []
+    for code, figures in sorted(runs.items()):
         if "trained" not in figures:
             raise BenchError(f"boost {code} printed no trained flag")
-        if not figures["trained"] or full_scale(figures) or residual_beyond(figures):
-            continue
-        if "trained_eye_mv" not in figures:
-            raise BenchError(f"boost {code} trained but printed no trained_eye_mv")
-        trained[code] = figures["trained_eye_mv"]
-    if not trained:
+        if figures["trained"] and not full_scale(figures) and not residual_beyond(figures):
+            passing.append(code)
+    if not passing:
         raise BenchError("no boost code trains with its taps inside the DAC and its residuals within the target")
-    return max(trained, key=trained.get)
+    return passing
+
+
+def best_boost(runs):
+    """The passing code with the largest trained eye."""
+    eyes = {}
+    for code in passing_codes(runs):
+        if "trained_eye_mv" not in runs[code]:
+            raise BenchError(f"boost {code} trained but printed no trained_eye_mv")
+        eyes[code] = runs[code]["trained_eye_mv"]
+    return max(eyes, key=eyes.get)
 
 
 def main():

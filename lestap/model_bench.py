@@ -1,18 +1,24 @@
 """Model bench: block runs at the corner and at the far ends of temperature and supply, the
-logic trained on the model, the front end's AC at the far ends at the trained boost code, the
-2,000,000-bit stress run and the jitter tolerance estimate."""
+logic trained on the model at every boost code, then the 2,000,000-bit stress run and the
+jitter tolerance estimate at every code that the boost choice may take."""
 
+import math
+import resource
 import sys
+import time
 
 from lestap import budget, params
-from lestap.lane import train
+from lestap.lane import MODEL_START
 from lestap.logic import DATA_STATE, BenchError, build, run_model
-from lestap.model import stress
+from lestap.model import best_boost, boost_sweep, full_scale, passing_codes, stress
 from lestap.spice import Folder, SpiceError, allow, setting
 
-STRESS_FIGURES = ("stress_bits", "stress_errors", "stress_logic_errors", "stress_unlocked_words", "stress_locked",
-                  "stress_rebuilds", "ui_per_second")
-
+# Figures of the stress run, each with the direction in which it gets worse (None: printed
+# for each code only)
+STRESS_FIGURES = {"stress_bits": "low", "stress_errors": "high", "stress_logic_errors": "high",
+                  "stress_unlocked_words": "high", "stress_locked": "low", "stress_rebuilds": None,
+                  "ui_per_second": None}
+JITTER_FIGURE = "jtol_log10_ber"
 
 COEFFICIENT_GROUPS = ("temp coefficients", "supply coefficients")
 SIMULATORS = 2                 # block runs two at a time, the second on a machine slot when free
@@ -29,6 +35,114 @@ def settled_or_one(path, failed):
         params.read_parameters(path)
 
 
+# CODES
+
+def sweep(binary, path):
+    """The logic trained on the model at every boost code, far end at the lane's phase; the
+    runs, the codes that pass the boost choice's filters and the code that it takes."""
+    runs = boost_sweep(binary, path, start=MODEL_START)
+    for code, figures in runs.items():
+        if figures["trained"]:
+            print(f"model boost {code}: trained eye {figures['trained_eye_mv']:.1f} mV, mean weights "
+                  f"{figures['mean_weight_a']:+.2f} and {figures['mean_weight_b']:+.2f}, residuals "
+                  f"{figures['residual_a_mv']:+.2f} and {figures['residual_b_mv']:+.2f} mV"
+                  + (", a tap at full scale" if full_scale(figures) else ""))
+        else:
+            print(f"model boost {code}: training ended in status {figures['status']:.0f}")
+    passing = passing_codes(runs)
+    boost = best_boost(runs)
+    for code, figures in runs.items():
+        print(f"boost_status_{code} = {figures['status']:.0f}")
+        print(f"boost_passing_{code} = {int(code in passing)}")
+    print(f"boost_code = {boost}")
+    print(f"boost_codes_judged = {len(passing)}")
+    return runs, passing, boost
+
+
+def worst(values, direction):
+    """The code whose figure is worst ('high' or 'low' is worse), the lower code on a tie,
+    and that figure."""
+    if not values:
+        raise BenchError("no code to take the worst of")
+    if direction not in ("high", "low"):
+        raise BenchError(f"unknown direction {direction!r}")
+    for code, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"boost {code} gave {value}, not a number")
+    sign = -1 if direction == "high" else 1
+    code = min(values, key=lambda code: (sign * values[code], code))
+    return code, values[code]
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# STRESS AND JITTER AT ONE CODE
+
+def stress_at(binary, path, code):
+    started = child_seconds()
+    result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=code)
+    print("\n".join(coefficients))
+    for name in STRESS_FIGURES:
+        if name in result:
+            print(f"{name}_boost_{code} = {result[name]:g}")
+    print(f"stress_cpu_s_boost_{code} = {child_seconds() - started:.1f}")
+    return result
+
+
+def jitter_at(binary, path, code, trained, plot):
+    started, own = child_seconds(), time.process_time()
+    latency, _ = run_model(binary, {"params": path, "boost": code, "data_state": DATA_STATE, "latency": 1},
+                           required=("loop_latency_words", "done"))
+    parameters = params.read_parameters(path)
+    pulse = budget.pulse_from_parameters(parameters, code)
+    tap_gain = float(parameters["tap.gain"][0])
+    try:
+        taps = {int(trained[f"mean_position_{tap}"]): trained[f"mean_weight_{tap}"] * tap_gain for tap in "ab"}
+    except KeyError as missing:
+        raise BenchError(f"boost {code} printed no {missing.args[0]}") from None
+    print(f"loop_latency_words_boost_{code} = {latency['loop_latency_words']:g}")
+    estimate = budget.report(pulse, taps, float(parameters["sampler.offset"][0]),
+                             latency["loop_latency_words"], plot=plot, suffix=f"_boost_{code}")
+    print(f"{JITTER_FIGURE}_boost_{code} = {estimate['ber_sj_log10']:.2f}")
+    print(f"jtol_cpu_s_boost_{code} = {child_seconds() - started + time.process_time() - own:.1f}")
+    return estimate["ber_sj_log10"]
+
+
+def judge(binary, path, runs, passing, folder):
+    """Stress and jitter at every passing code, each code's figures, then the worst of each
+    under the row's own name. A code whose run fails leaves the rows unprinted."""
+    stressed, jitter, problems = {}, {}, []
+    for code in passing:
+        try:
+            stressed[code] = stress_at(binary, path, code)
+        except BenchError as problem:
+            problems.append(f"stress run at boost {code}: {problem}")
+        try:
+            jitter[code] = jitter_at(binary, path, code, runs[code], folder / f"bathtub_boost_{code}.png")
+        except (BenchError, budget.BudgetError, params.ParamsError) as problem:
+            problems.append(f"jitter tolerance at boost {code}: {problem}")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+    for name, direction in STRESS_FIGURES.items():
+        if direction is None:
+            continue
+        values = {code: result[name] for code, result in stressed.items() if name in result}
+        if len(values) != len(passing):
+            raise BenchError(f"the stress run printed no {name} at boost "
+                             + ", ".join(str(code) for code in passing if code not in values))
+        code, value = worst(values, direction)
+        print(f"{name} = {value:g}")
+        print(f"{name}_worst_boost = {code}")
+    code, value = worst(jitter, "high")
+    print(f"{JITTER_FIGURE} = {value:.2f}")
+    print(f"{JITTER_FIGURE}_worst_boost = {code}")
+    (folder / f"bathtub_boost_{code}.png").replace(folder / "bathtub.png")
+
+
 def main():
     folder = Folder.from_environment()
     allow(SIMULATORS)
@@ -42,13 +156,13 @@ def main():
     if missing:
         raise SpiceError("block runs failed: " + "; ".join(f"{name}: {reason}" for name, reason in missing.items()))
 
-    # TRAINING AT THE CORNER CHOOSES THE BOOST CODE
+    # TRAINING AT THE CORNER AT EVERY BOOST CODE
     binary = build(folder=folder.path / "model")
-    boost, trained = train(binary, path)
+    runs, passing, _ = sweep(binary, path)
 
-    # COEFFICIENTS: the stress run trains at the corner with this boost code and holds it, so
-    # the far ends' AC is needed at this code only
-    params.far_end_ac(folder, done, failed_runs, [boost], SIMULATORS)
+    # COEFFICIENTS: each stress run trains at the corner with its code and holds it, so the far
+    # ends' AC is needed at the passing codes only
+    params.far_end_ac(folder, done, failed_runs, passing, SIMULATORS)
     path, figures, failed = params.write_all(folder, done, failed_runs)
     settled_or_one(path, failed)
     if failed:
@@ -59,24 +173,8 @@ def main():
                  "termination_temp_coefficient", "termination_supply_coefficient"):
         print(f"{name} = {figures[name]:.6g}")
 
-    # THE STRESS RUN FROM THE TRAINED STATE
-    result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=boost)
-    print("\n".join(coefficients))
-    print(f"boost_code = {boost}")
-    for name in STRESS_FIGURES:
-        if name in result:
-            print(f"{name} = {result[name]:g}")
-
-    # JITTER TOLERANCE ESTIMATE WITH THE LOOP'S LAG
-    latency, _ = run_model(binary, {"params": path, "boost": boost, "data_state": DATA_STATE, "latency": 1},
-                           required=("loop_latency_words", "done"))
-    parameters = params.read_parameters(path)
-    pulse = budget.pulse_from_parameters(parameters, boost)
-    tap_gain = float(parameters["tap.gain"][0])
-    taps = {int(trained[f"mean_position_{tap}"]): trained[f"mean_weight_{tap}"] * tap_gain for tap in "ab"}
-    estimate = budget.report(pulse, taps, float(parameters["sampler.offset"][0]), latency["loop_latency_words"],
-                             plot=folder.path / "bathtub.png")
-    print(f"jtol_log10_ber = {estimate['ber_sj_log10']:.2f}")
+    # STRESS RUN AND JITTER TOLERANCE ESTIMATE AT EVERY PASSING CODE
+    judge(binary, path, runs, passing, folder.path)
 
 
 if __name__ == "__main__":
