@@ -171,28 +171,48 @@ def opening(grid, ber, target=TARGET):
 
 # JITTER TOLERANCE
 
-def phase_error(amplitude, frequency, latency, slew=CODE_UI, words=400, steps=16):
-    """Phase error in UI of a bang-bang CDR tracking sinusoidal jitter of amplitude (UI, peak).
+def track(jitter, latency, slew=CODE_UI, words=400, steps=16):
+    """Phase error in UI of a bang-bang CDR following jitter(instants) (UI), word by word.
 
     Once a word the loop moves by slew towards the sign of the error it saw latency words before,
-    with no frequency offset for the integral path to take up. A bang-bang detector has no dead
-    zone, so an error of exactly zero counts as late. The error is sampled steps times a word, and
-    the first quarter of the run is dropped."""
-    if amplitude < 0 or frequency <= 0 or latency < 0 or slew <= 0:
-        raise BudgetError("jitter tolerance needs amplitude >= 0, frequency > 0, latency >= 0, slew > 0")
+    so the move reaches the word latency + 1 words after the one seen. A bang-bang detector has no
+    dead zone, so an error of exactly zero counts as late. The error is sampled steps times a word;
+    returns one row of steps for each word."""
+    if latency < 0 or latency != int(latency) or slew <= 0:
+        raise BudgetError("the loop needs a whole latency >= 0 and a slew > 0")
     word = WORD_UI * UI
     signs = [0.0] * int(latency)
     tracked, errors = 0.0, []
     for index in range(words):
-        start = index * word
-        instants = start + np.arange(steps) * word / steps
-        jitter = amplitude * np.sin(2 * np.pi * frequency * instants)
-        error = jitter - tracked
-        if index >= words // 4:
-            errors.extend(error)
+        instants = index * word + np.arange(steps) * word / steps
+        error = jitter(instants) - tracked
+        errors.append(error)
         signs.append(1.0 if error[0] >= 0 else -1.0)
         tracked += slew * signs.pop(0)
     return np.array(errors)
+
+
+def phase_error(amplitude, frequency, latency, slew=CODE_UI, words=400, steps=16):
+    """Phase error in UI of the loop of track() under sinusoidal jitter of amplitude (UI, peak),
+    with no frequency offset for the integral path to take up; the first quarter of the run is
+    dropped."""
+    if amplitude < 0 or frequency <= 0:
+        raise BudgetError("jitter tolerance needs amplitude >= 0 and frequency > 0")
+    errors = track(lambda instants: amplitude * np.sin(2 * np.pi * frequency * instants), latency, slew, words, steps)
+    return errors[words // 4:].ravel()
+
+
+# The model's loop_latency_words counts from the first word sampled after a far-end phase step
+# to the first word sampled with a moved code. The loop of track() with latency 0 already reads 2
+# on that count (the word seen, then the word that the move reaches), so those words come off.
+MEASURED_WORDS = 2
+
+
+def loop_lag(measured):
+    """The latency of track() that the model's loop_latency_words stands for."""
+    if measured != int(measured) or measured < MEASURED_WORDS:
+        raise BudgetError(f"a measured loop latency of {measured} words is no latency of a loop")
+    return int(measured) - MEASURED_WORDS
 
 
 def tolerance_ber(grid, ber, centre, errors):
@@ -246,8 +266,9 @@ def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method=
     }
     print(f"assumptions: Gaussian noise {noise * 1e3:g} mV rms at the summer, random jitter {jitter * 1e12:g} ps rms, "
           f"ISI by {'the PRBS7 histogram' if method == 'histogram' else 'peak distortion'}, "
-          f"cursors {FIRST}..{LAST}; SJ through a bang-bang CDR of one code a word and {latency:g} words of "
-          f"latency, no frequency offset; every BER here is an estimate, and one below 1e-300 prints as -300")
+          f"cursors {FIRST}..{LAST}; SJ through a bang-bang CDR of one code a word whose move reaches the "
+          f"samples {latency + 1:g} words after the word it saw, no frequency offset; every BER here is an "
+          f"estimate, and one below 1e-300 prints as -300")
     for name, value in figures.items():
         print(f"{name}{suffix} = {value:.4g}")
     if plot:
@@ -292,7 +313,8 @@ def main(argv=None):
     parser.add_argument("--taps", default="", help="DFE taps as POSITION:VOLTS,... added to h[k], or 'auto' "
                         "with --params for the two largest of h[2..5] cancelled in whole tap codes")
     parser.add_argument("--offset", type=float, help="decision offset in V; sampler.offset with --params, else 0")
-    parser.add_argument("--latency", type=float, required=True, help="CDR loop latency in words")
+    parser.add_argument("--latency", type=int, required=True,
+                        help="CDR loop latency in words as track() takes it, the model's loop_latency_words less 2")
     parser.add_argument("--noise", type=float, help="V rms; noise.rms with --params, else 2 mV")
     parser.add_argument("--rj", type=float, help="s rms; rj.rms with --params, else 1 ps")
     parser.add_argument("--method", choices=("histogram", "peak"), default="histogram")

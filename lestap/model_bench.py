@@ -105,7 +105,7 @@ def jitter_at(binary, path, code, trained, plot):
         raise BenchError(f"boost {code} printed no {missing.args[0]}") from None
     print(f"loop_latency_words_boost_{code} = {latency['loop_latency_words']:g}")
     estimate = budget.report(pulse, taps, float(parameters["sampler.offset"][0]),
-                             latency["loop_latency_words"], plot=plot, suffix=f"_boost_{code}")
+                             budget.loop_lag(latency["loop_latency_words"]), plot=plot, suffix=f"_boost_{code}")
     print(f"{JITTER_FIGURE}_boost_{code} = {estimate['ber_sj_log10']:.2f}")
     print(f"jtol_cpu_s_boost_{code} = {child_seconds() - started + time.process_time() - own:.1f}")
     return estimate["ber_sj_log10"]

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from lestap.budget import (CODE_UI, UI, BudgetError, Pulse, bathtub, cancelling_taps, eye_centre, isi_levels,
-                           largest_tolerated, opening, parse_taps, phase_error, pulse_from_parameters, q_function,
-                           read_pulse, report, tolerance_ber)
+                           largest_tolerated, loop_lag, opening, parse_taps, phase_error, pulse_from_parameters,
+                           q_function, read_pulse, report, tolerance_ber, track)
 
 
 def square_pulse(height=10e-3, post=0.0, width=UI, step=1e-12):
@@ -106,6 +106,30 @@ def test_jitter_faster_than_the_slew_is_not_tracked():
     assert np.max(np.abs(errors)) > 0.1
 
 
+def step_latency(latency, step=0.4, words=16):
+    """The loop after a far-end phase step just before its first word, read as the model reads its
+    own loop: the first word sampled with a code moved by half a code, counted from 1."""
+    errors = track(lambda instants: np.full(instants.shape, step), latency, words=words, steps=1)[:, 0]
+    return int(np.nonzero(step - errors >= CODE_UI / 2)[0][0]) + 1
+
+
+@pytest.mark.parametrize("latency", range(6))
+def test_the_model_s_latency_figure_maps_back_to_the_loop_s_own(latency):
+    assert step_latency(latency) == latency + 2
+    assert loop_lag(step_latency(latency)) == latency
+
+
+@pytest.mark.parametrize("measured", [-1, 0, 1, 4.5])
+def test_a_measured_latency_below_two_words_or_garbled_fails(measured):
+    with pytest.raises(BudgetError):
+        loop_lag(measured)
+
+
+def test_the_model_s_five_words_give_three_words_of_lag():
+    # the model read 5 words at ss_hot, boost 5; the loop then swings to 0.21 UI, not 0.33
+    assert np.max(np.abs(phase_error(0.15, 4e6, loop_lag(5)))) == pytest.approx(0.211, abs=0.005)
+
+
 def test_tolerated_amplitude_falls_with_latency():
     grid, ber = bathtub(square_pulse(height=30e-3), {}, 0.0, jitter=1e-12)
     short = largest_tolerated(grid, ber, 0.0, 4e6, 0)
@@ -127,6 +151,8 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         bathtub(square_pulse(), {}, 0.0, noise=0.0)
     with pytest.raises(BudgetError):
         phase_error(0.15, 0.0, 2)
+    with pytest.raises(BudgetError):
+        phase_error(0.15, 4e6, 2.5)
     with pytest.raises(BudgetError):
         parse_taps("2:-1e-3,x")
     with pytest.raises(BudgetError):
