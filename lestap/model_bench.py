@@ -54,6 +54,7 @@ def sweep(binary, path):
     for code, figures in runs.items():
         print(f"boost_status_{code} = {figures['status']:.0f}")
         print(f"boost_passing_{code} = {int(code in passing)}")
+    print(f"boost_chosen = {boost}")
     print(f"boost_code = {boost}")
     print(f"boost_codes_judged = {len(passing)}")
     return runs, passing, boost

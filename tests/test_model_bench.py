@@ -112,6 +112,6 @@ def test_the_sweep_prints_each_code_and_the_choice(monkeypatch, capsys):
     _, passing, boost = model_bench.sweep("binary", "parameters")
     assert passing == [1, 2] and boost == 2
     printed, _ = logic.parse_figures(capsys.readouterr().out, required=())
-    assert printed["boost_code"] == 2 and printed["boost_codes_judged"] == 2
+    assert printed["boost_code"] == printed["boost_chosen"] == 2 and printed["boost_codes_judged"] == 2
     assert {code: printed[f"boost_passing_{code}"] for code in runs} == {0: 0, 1: 1, 2: 1, 3: 0, 4: 0, 7: 0}
     assert printed["boost_status_7"] == 7

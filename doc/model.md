@@ -139,7 +139,7 @@ The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residua
 
 ## Boost code
 
-`python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`.
+`python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`, and the model bench prints whether each code passes the filters as `boost_passing_C`.
 
 Runs on the RTL of c3fd47b from the lane's own start phase (`MODEL_START`, -28.8 codes), eyes in mV, with the mean tap weights of the chosen code in codes:
 
@@ -156,7 +156,7 @@ The same files and start phase on the RTL of af98ad5 (the same model) trained bo
 
 ## Stress run
 
-`make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. In the `model` bench the front end's AC at the far ends of temperature and supply runs at the boost code that training chose at the corner, the only code that the stress run uses, so only that code has CTLE coefficients (the model prints the others as unused). The stress run prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
+`make model-stress` (`python3 -m lestap.model stress FILE`) trains at the temperature of the parameter file (`--reference-celsius`) with the far end +200 ppm fast, then runs 2,000,000 bits while the temperature ramps to -20 C over the first quarter and on to 110 C, both rails step down 5 % at a quarter of the run and back at three quarters, and the offset sweeps from +200 to -200 ppm, with 2 mV noise and 1 ps RJ. The stress run prints every temperature and supply coefficient that it used, its progress in sixteen steps, the model's own bit errors (the row's figure), the logic checker's count and the words in which the checker was out of lock.
 
 Runs at commit 527477f, which trained at -20 C and ramped straight to 110 C:
 
@@ -167,7 +167,13 @@ Runs at commit 527477f, which trained at -20 C and ramped straight to 110 C:
 
 Before commit 527477f a change of offset moved every symbol by its index times the change of UI, so the sweep drove a wrong phase. The first stress runs on the nominal file still reported 0 or 71 errors, depending on the seed, because the figure came from the logic's checker, which counts from each new lock. With the model counting its own errors, the same faulty sweep gave 7,792 errors from -100 ppm on. Both faults are fixed, and the runs above are made with the fixes.
 
-The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the same stress at each corner on parameters from transistor runs at that corner; its figures are in the README.
+The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the same stress at each corner on parameters from transistor runs at that corner; its figures are in the README. The bench first trains at every boost code from the lane's start phase, as the lane bench does, and takes every code that the boost choice's filters let through (trained, both mean weights under 30.5 codes, the frozen model within 1.5 mV at both tapped positions). The lane bench makes its own parameter file, and a code near a filter's edge can pass in one bench and not in the other (boost 5 at ss_hot in the CI run of d3af916 left +1.40 mV in the model bench and +1.56 mV in the lane bench), so the lane may run a code other than the model bench's choice. The bench therefore runs the stress run and the jitter tolerance estimate at each of those codes, prints each figure as `NAME_boost_C`, and prints the worst over the codes under the row's own name, with the code as `NAME_worst_boost`. A code whose run fails leaves the row figures unprinted and the bench exits non-zero. The front end's AC at the far ends of temperature and supply runs at those codes only, so the other codes have no CTLE coefficients (the model prints them as unused).
+
+## Jitter tolerance estimate
+
+`lestap.budget` reads the bathtub from the model's linear pulse at the code, with the trained mean weights on their taps, 2 mV rms noise and 1 ps rms RJ. It then runs 0.3 UIpp of 4 MHz sinusoidal jitter through a bang-bang loop of one code a word and averages the bathtub over the loop's phase error. The loop's lag comes from the model's `loop_latency_words`, which counts from the first word sampled after a far-end phase step to the first word sampled with a moved code. The budget's own loop, with no latency, already reads 2 on that count (the word seen and the word that its move reaches), so it takes the model's figure less 2 words. A test drives the budget's loop with a step and reads it the way the model does.
+
+On the ss_hot parameters of the model bench of 9823780 the model's mean code path after the step was 0.42 code in word 4 and 1.31 in word 5 at boost 5, so the model prints 5 words. Before the 2 words came off, the budget ran its loop with a move 6 words after the word seen, which swung the phase by -0.316 to +0.328 UI, against 0.211 UI with the lag of 3 words. The bathtub there is open at 1e-12 from -0.352 to +0.266 UI about the pulse's peak (0.625 UI), with its least BER at -0.078 UI. The larger swing therefore crossed the early wall, and the estimate read log10 BER -7.34 where the lag of 3 words gives -106.1. The estimate changed by orders of magnitude for one word of lag at every code (boost 4: -13.9 at 5 words, -127.1 at 3), and the model's figure moves between 4 and 5 words from code to code with the noise of the 64 steps (boost 3 printed 4).
 
 ## Waveform for the agreement row
 
