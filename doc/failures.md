@@ -114,6 +114,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The model's eye at the summer was 25.3 % above the transistor lane's at ss_hot in the CI run of 95d8228 (105.7 against 84.3 mV at the same instant; 9.0 % at tt, 5.9 % at ff_cold), against the 20 % of the agreement row. Two causes were found. The CTLE and summer were linear fits from AC, while the transistor front end compresses: through the step at boost 7 the linear filters overshot the transistor summer by up to 94 mV at ss_hot. And the front-end decks ran on ideal 100 uA bias units while the lane's bias block gives 95.5 % of that at ss_hot. The run above is the first attempt. Attempt 2 added the swing limit L tanh(x / L), fitted to the step (L = 0.221 V at ss_hot, step misfit 16.5 to 1.9 mV rms); on that run's saved waveforms and codes it moved the model's eye only to 103.1 mV (22.3 %), because the eye's inner levels sit where the compression is slight. Attempt 3 fed the front-end decks with the currents that the bias block gives each pin at the same conditions, from a power-up run of the bias block alone; with both, `signoff sim signoff/lestap.toml lane --corner ss_hot` gave 19.1 % (101.2 against 85.0 mV), which meets the row with little margin. The rest of the gap is a main cursor about 8 % larger in the model (h0 75 against 68 mV at ss_hot on the saved run), not yet traced.
 - Once the taps had settled, the lane still left about +2 mV at k = 2, because the transistor post-cursor there is smaller than the model's. At ss_hot, boost 4, with both taps at zero, the lane gave h2 = -14.4 mV where the model gives -17.2 mV, with h0 122.6 against 122.9 mV. At tt, boost 3, it gave -9.1 mV against -10.2 mV, so the model overstates h2 by 16 and 11 %. The model's linear filters give -25.3 mV at ss_hot, so the transistor front end takes the near post-cursor down to 0.57 of its linear size and the model's limit to 0.68. The limit itself is not the cause. A step at boost 4 at ss_hot fits L = 218 mV against 219 mV from boost 7, and the lane's PRBS levels, binned against the model's linear level, follow L tanh(x / L) within 5 mV. A lower summer pole, which the step fit prefers slightly, makes h2 larger, not smaller. The likeliest cause is compression inside the CTLE stages, which a static limit at the summer cannot reproduce. A lower boost does not help: the ss_hot deck at the codes that the model trains at boost 3 (tap A at +12 codes, tap B at +1 at k = 3, model residuals -0.30 and -1.06 mV), read from 30 ns, gave +2.38 and -1.62 mV, the same as at boost 4 with a tap step a third smaller, and an eye of 172.4 mV. Not mended. With the compared window from 30 ns the residual at k = 2 reads +2.39 mV at ss_hot, but the taps are still about 2 % short there on average, so the fully settled figure is about +2.7 mV, beyond the row by about 0.2 mV, and the PRBS run's integration setting is known to move the residuals by up to 0.53 mV.
 - A third attempt at the k = 2 post-cursor looked inside the CTLE stages. Static limits L tanh(x / L) at either stage output, at the summer or before the summer's pole, tried on the pad waveform of the lane's PRBS run at ss_hot (boost 4, taps at zero), gave no h2 smaller than -15.7 mV without taking h0 below 120 mV, and all left h1 at -5 to -12 mV where the transistors give -1.4 mV. A PRBS run of the front end alone at the same corner and boost, with both stage outputs saved, showed each stage acting as an emitter-degenerated pair whose tail current limits its output, so it loses its boost before its low-frequency gain. Such a pair met the first stage's output within 0.95 mV rms at a limit of 0.40 V (1.67 mV for the best static limit, 3.96 mV linear) and the second stage's within 2.30 mV at 0.35 V (5.17 and 13.95 mV). A model built that way, with the limit fitted to the step at both stage outputs and the symbol response taken as the stages' best linear fit over a periodic PRBS7, brought the model's h2 within 5.2 and 5.5 % of the lane's at ss_hot and tt (18.8 and 11.7 % before) on the step and PRBS decks of the CI run of cec154c, while h0 moved from 0.2 % above to 2.1 to 2.6 % below the lane's. It also moved the model's boost choice from 4 to 6 at ss_hot and from 3 to 5 at tt, where the lane's ISI depends strongly on the pattern: one PRBS deck at the new ss_hot codes gave 0 errors, residuals of +1.42 and -1.86 mV read on unsettled taps, 0.684 UI of eye width against 0.816 and a model eye error of 15.1 %. It is not in the lane benches yet, because the choice of the higher codes has been checked in that one run only and ff_cold has not been refitted; the residual rows stay open.
+- The model bench ran its stress run and jitter tolerance estimate at its own choice of boost code, which was not the lane's at ss_hot in the CI run of d3af916 (model bench 5, lane bench 4). Boost 5 left +1.40 mV in the model bench and +1.56 mV in the lane bench against the choice's 1.5 mV, so the two parameter files fell on either side of the cut. Taking the lane's code would make one bench print from another's result. The model bench now runs both at every code that the choice's filters let through and reports the worst.
+- The jitter tolerance estimate took the model's loop latency figure (5 words at ss_hot, boost 5) as the words between the word its loop sees and the move, but the model counts from the first word after a phase step to the first word with a moved code, which is 2 for the budget's loop with no latency at all. The estimate so ran a loop 2 words slower than the model's, whose phase swung to 0.33 UI instead of 0.21 UI, and read log10 BER -7.34 where the model's own lag gives -106.1. The budget now takes 2 words off, and a test drives its loop with a phase step and reads it the way the model does.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
