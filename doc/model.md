@@ -175,6 +175,10 @@ The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the 
 
 On the ss_hot parameters of the model bench of 9823780 the model's mean code path after the step was 0.42 code in word 4 and 1.31 in word 5 at boost 5, so the model prints 5 words. Before the 2 words came off, the budget ran its loop with a move 6 words after the word seen, which swung the phase by -0.316 to +0.328 UI, against 0.211 UI with the lag of 3 words. The bathtub there is open at 1e-12 from -0.352 to +0.266 UI about the pulse's peak (0.625 UI), with its least BER at -0.078 UI. The larger swing therefore crossed the early wall, and the estimate read log10 BER -7.34 where the lag of 3 words gives -106.1. The estimate changed by orders of magnitude for one word of lag at every code (boost 4: -13.9 at 5 words, -127.1 at 3), and the model's figure moves between 4 and 5 words from code to code with the noise of the 64 steps (boost 3 printed 4).
 
+The same reading reproduces the CI run of d3af916 at the other corners on the parameter files of the model benches of 0fee299: -14.96 at tt (boost 3, 5 words) and -10.55 at ff_cold (boost 3, 4 words, least BER at -0.160 UI). With the 2 words off, those benches gave -35.56, -53.26 and -42.72 at tt, ss_hot and ff_cold as the worst over the passing codes (1 to 3, 1 to 5 and 1 to 3), each time at boost 1, whose bathtub is the narrowest (0.60 to 0.65 UI).
+
+Each passing code costs the bench 2.5 to 4.0 CPU-seconds of stress run and 2.8 to 6.6 of jitter estimate (its training and latency run and the budget), and the far ends' AC takes a few more codes into the same two decks. At ss_hot, five codes took 162 CPU-seconds of far-end AC against 91 at one code. The benches of 0fee299 took 20.5 and 18.4 minutes at tt and ff_cold with every deck run afresh, and the ss_hot bench of 9823780 took 23.5 minutes at one code, so about 25 minutes with five.
+
 ## Waveform for the agreement row
 
 `python3 -m lestap.model wave FILE --boost B --code C --tap-a K W --tap-b K W --first F --bits N --samples FILE --wave FILE` writes the summer over bits F to F + N - 1 of `lestap.measure.prbs7` with the codes frozen and noise and RJ off. The samples file holds, for each bit, its index, the bit sent, the summer at the data instant nearest its cursor and the decision. The waveform file holds the summer at 1 ps steps from the first bit's launch, the taps stepping clk_to_q after each CKD edge with the settling that tap.settled implies. The eye height at the data instant is printed. A known-answer test (a 100 mV rectangle, 100 GHz filters, summer gain 2 and one tap) checks every sample to 1 uV, and a second one checks that the waveform meets the samples at the sampling instants with a tap that settles 90 % and a 17 ps clock-to-Q. The launch time of the model's first bit and that of the lane's transmitter still have to be related through clock.insertion and delay.pad_to_summer from transistor runs.
