@@ -104,18 +104,21 @@ def static_sources(names, values):
     return "\n".join(lines)
 
 
-def tx_source(bits, edge=30e-12):
+def tx_source(bits, edge=30e-12, swing=0.4):
     """Differential EMF +-400 mV from 50 ohm a side, DC coupled at the receiver's
     common mode, so that a long run rests at V_DC as in training. The line rests
-    at '0' from the end of the ramp, and bits[0] leaves at TX_START.
+    at '0' from the end of the ramp, and bits[0] leaves at TX_START. swing is the
+    launch into a matched line in V peak-to-peak differential (half the EMF's).
 
     The waveform is a behavioural source's PWL of time, because a PWL voltage source
     sets a breakpoint at both corners of every bit edge, and each breakpoint restarts
     the step at first order."""
+    side = swing / 2
+
     def pwl(sign):
-        points, level = [(0.0, 0.0), (RAMP, -0.2 * sign)], -0.2 * sign
+        points, level = [(0.0, 0.0), (RAMP, -side * sign)], -side * sign
         for index, bit in enumerate(bits):
-            value = sign * (0.2 if bit else -0.2)
+            value = sign * (side if bit else -side)
             start = TX_START + index * UI
             if value != level:
                 points += [(start, level), (start + edge, value)]
@@ -235,7 +238,7 @@ class LaneBench:
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
     def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=(),
-             options=OPTIONS, limit=STEP_LIMIT):
+             options=OPTIONS, limit=STEP_LIMIT, swing=0.4):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
         With switch = (codes, time), the code pins change to those codes at that time.
 
@@ -244,7 +247,7 @@ class LaneBench:
         vector, and took 5 % less time."""
         stored = list(saves) + list(kept) + ["i(vvcc)", "i(vvdd)"]
         body = "\n".join([
-            self.library, supplies(), clock_sources(), tx_source(bits),
+            self.library, supplies(), clock_sources(), tx_source(bits, swing=swing),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
             options,
