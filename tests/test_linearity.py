@@ -1,0 +1,248 @@
+import numpy as np
+import pytest
+
+from lestap import lane
+from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, largest, pattern_response,
+                              pattern_rows, read_inputs, run_response, small_signal, untapped)
+from lestap.measure import MeasureError, prbs7
+
+UI = lane.UI
+DELAY = 1.234e-9                # synthetic launch to the summer
+CLOCK_OFFSET = 7e-12            # synthetic data clock after the bit centre
+RESPONSE = {0: 0.1, 2: 0.010, 3: -0.004}
+TAPS = [(2, 5), (3, -2)]
+
+
+# SMALL-SIGNAL FIT
+
+def responses(constant, slope, cubic, swings=(0.4, 0.2, 0.1)):
+    return [{k: constant[k] + slope[k] * swing + cubic[k] * swing ** 3 for k in constant} for swing in swings]
+
+
+def test_cubic_term_comes_back_and_the_constant_is_not_scaled():
+    constant = {2: 0.5e-3, 3: -0.2e-3, 4: 0.0, 5: 0.1e-3}
+    slope = {2: -50e-3, 3: -20e-3, 4: -15e-3, 5: -5e-3}
+    cubic = {2: 25e-3, 3: -10e-3, 4: 0.0, 5: 4e-3}
+    terms = small_signal((0.4, 0.2, 0.1), responses(constant, slope, cubic))
+    found = compression(terms, 0.4)
+    for k in constant:
+        assert found[k] == pytest.approx(cubic[k] * 0.064, abs=1e-9)
+        assert terms[k][0] == pytest.approx(constant[k], abs=1e-9)
+    assert found[2] == pytest.approx(1.6e-3, rel=0.01)
+    assert found[3] == pytest.approx(-0.64e-3, rel=0.01)
+
+    # A launch-independent 0.5 mV at k = 2 and a linear front end: no compression, where four
+    # times the quarter launch would read 1.5 mV
+    terms = small_signal((0.4, 0.2, 0.1), responses(constant, slope, {k: 0.0 for k in constant}))
+    assert abs(compression(terms, 0.4)[2]) < 1e-9
+
+
+def test_small_signal_needs_three_launches():
+    three = responses({2: 0.0}, {2: 1.0}, {2: 0.0})
+    with pytest.raises(MeasureError):
+        small_signal((0.4, 0.2), three[:2])
+    with pytest.raises(MeasureError):
+        small_signal((0.4, 0.4, 0.1), three)
+    with pytest.raises(MeasureError):
+        small_signal((0.4, 0.2, 0.1), three[:2])
+
+
+def test_largest_position_in_both_orders():
+    assert largest({2: -1.5e-3, 3: 1.0e-3, 4: 0.2e-3, 5: 0.0}) == (2, -1.5e-3)
+    assert largest({2: 1.0e-3, 3: -1.5e-3, 4: 0.2e-3, 5: 0.0}) == (3, -1.5e-3)
+    assert largest({2: 0.1e-3, 3: 0.2e-3, 4: 0.3e-3, 5: 0.9e-3}) == (5, 0.9e-3)
+    assert largest({2: 0.9e-3, 3: 0.3e-3, 4: 0.2e-3, 5: 0.1e-3}) == (2, 0.9e-3)
+    with pytest.raises(MeasureError):
+        largest({2: 1.0, 3: 1.0, 4: 1.0})
+
+
+# LMS UPDATE PATTERN
+
+def test_pattern_rows_on_a_known_sequence():
+    symbols = [1, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    assert pattern_rows(symbols, postcursors=2, precursors=1).tolist() == [2, 6, 10, 11, 12]
+    assert pattern_rows(symbols, postcursors=3, precursors=2).tolist() == [6, 10, 11]
+
+
+def linear_levels(symbols, response, pattern_extra=None):
+    signed = 2.0 * np.asarray(symbols) - 1.0
+    levels = np.full(signed.size, 0.003)
+    for k, h in response.items():
+        levels += h * np.roll(signed, k)
+    if pattern_extra:
+        rows = pattern_rows(symbols)
+        for k, extra in pattern_extra.items():
+            levels[rows] += extra * signed[rows - k]
+    return levels
+
+
+def test_pattern_response_of_a_linear_front_end_is_its_response():
+    symbols = prbs7(254)
+    response = {-2: 0.002, -1: 0.02, 0: 0.1, 1: 0.03, 2: -0.012, 3: -0.006, 4: 0.004, 5: -0.003,
+                6: 0.0025, 7: -0.0015, 8: 0.001, 9: 0.0, 10: 0.0005}
+    found = pattern_response(linear_levels(symbols, response), symbols, response)
+    for k in (-2, 2, 3, 4, 5):
+        assert found[k] == pytest.approx(response[k], abs=1e-12)
+
+
+def test_pattern_response_finds_a_pattern_dependent_post_cursor():
+    symbols = prbs7(254)
+    response = {0: 0.1, 2: -0.012, 3: -0.006, 6: 0.002, 7: -0.001, 8: 0.001}
+    levels = linear_levels(symbols, response, pattern_extra={3: 0.0015})
+    full = {k: response.get(k, 0.0) for k in range(-2, 11)}
+    found = pattern_response(levels, symbols, full)
+    assert found[3] - full[3] == pytest.approx(0.0015, abs=1e-12)
+    assert found[2] == pytest.approx(-0.012, abs=1e-12)
+
+
+def test_pattern_response_fails_on_too_few_rows():
+    symbols = prbs7(30)
+    with pytest.raises(MeasureError):
+        pattern_response(np.zeros(30), symbols, {k: 0.0 for k in range(-2, 11)})
+
+
+# CODES FROM THE LANE DECK
+
+def test_pins_decode_to_the_codes_that_made_them():
+    levels = lane.lane_codes((3, 3), (4, -17), (2, 9), -12, 45)
+    assert decode_pins(levels) == (3, 45, [(4, -17), (2, 9)], -12)
+    zero = untapped(levels)
+    assert decode_pins(zero) == (3, 45, [(4, 0), (2, 0)], -12)
+    assert zero == lane.lane_codes((3, 3), (4, 0), (2, 0), -12, 45)
+
+
+def test_pins_of_two_boost_codes_or_a_wrong_edge_code_fail():
+    with pytest.raises(InputError):
+        decode_pins(lane.lane_codes((3, 4), (2, 1), (3, 1), 0, 10))
+    levels = lane.lane_codes((3, 3), (2, 1), (3, 1), 0, 10)
+    levels[-18:] = lane.interp_controls(30)
+    with pytest.raises(InputError):
+        decode_pins(levels)
+
+
+def test_deck_pins_read_each_static_source_once():
+    levels = lane.lane_codes((2, 2), (2, 3), (5, -4), 7, 20)
+    text = lane.lane_instance(levels)
+    assert deck_pins(text) == levels
+    with pytest.raises(InputError):
+        deck_pins(text.replace("vth3 th3_s", "vth3x th3_s"))
+    with pytest.raises(InputError):
+        deck_pins(text + "\nvboost10 boost10_s 0 0")
+
+
+def test_tx_source_launch_scales_and_keeps_the_default_text():
+    bits = prbs7(40)
+    assert lane.tx_source(bits) == lane.tx_source(bits, swing=0.4)
+    assert lane.tx_source(bits, swing=0.2) == lane.tx_source(bits).replace("0.200", "0.100")
+
+
+# LANE RUN FOLDER
+
+def synthetic_lane(folder, residual_shift=0.0, limit=lane.PRBS_STEP_LIMIT, drop=()):
+    """A lane run folder whose summer is a known pulse response, DELAY after launch, with the data
+    clock CLOCK_OFFSET after each bit centre."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = prbs7(lane.PRBS_BITS)
+    stop = lane.TX_START + len(bits) * UI
+    codes = lane.lane_codes((3, 3), TAPS[0], TAPS[1], 6, 40)
+    (folder / "prbs.sp").write_text("\n".join([
+        "* prbs", lane.tx_source(bits), lane.lane_instance(codes), lane.PRBS_OPTIONS, ".control",
+        f"tran 1p {stop:.4e} {0.0:.4e} {limit:.4e} uic", ".endc"]))
+
+    signed = 2.0 * bits - 1.0
+    levels = sum(h * np.concatenate((np.full(k, -1.0), signed[:signed.size - k])) for k, h in RESPONSE.items())
+    starts = lane.TX_START + DELAY + UI * np.arange(bits.size)
+    points = np.column_stack([starts + 5e-12, starts + UI - 5e-12]).ravel()
+    time = np.arange(0.0, stop, 1e-12)
+    summer = np.interp(time, points, np.repeat(levels, 2), left=-0.1)
+    clock = np.sin(np.pi * (time - (lane.TX_START + DELAY + UI / 2 + CLOCK_OFFSET)) / UI)
+    columns = {"time": time, "v(xlane.sump)": summer / 2, "v(xlane.sumn)": -summer / 2,
+               "v(xlane.ckdp)": clock / 2, "v(xlane.ckdn)": -clock / 2}
+    names = [name for name in columns if name not in drop]
+    np.savetxt(folder / "prbs.txt", np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="")
+
+    log = ["boost_code = 3", f"residual_a_mv = {RESPONSE[2] * 1e3 + residual_shift:.3f}",
+           f"residual_b_mv = {RESPONSE[3] * 1e3:.3f}"]
+    (folder / "command.log").write_text("\n".join(log) + "\n")
+    for name in ("params.txt", "header.spice", "lane_cells.spice"):
+        (folder / name).write_text("* placeholder\n")
+    return bits
+
+
+def test_collect_finds_the_codes_and_the_data_instant(tmp_path):
+    bits = synthetic_lane(tmp_path / "lane_run")
+    inputs = collect(tmp_path / "lane_run", tmp_path / "linearity")
+    assert (inputs.boost, inputs.data_code, inputs.taps, inputs.threshold) == (3, 40, TAPS, 6)
+    expected = lane.TX_START + lane.LEAD_BITS * UI + DELAY + UI / 2 + CLOCK_OFFSET
+    assert inputs.instant == pytest.approx(expected, abs=0.2e-12)
+    assert inputs.count == int((len(bits) * UI - DELAY - UI / 2) / UI) - 2 - lane.LEAD_BITS
+    assert inputs.lane_h[2] == pytest.approx(RESPONSE[2], abs=1e-6)
+    assert inputs.lane_h[3] == pytest.approx(RESPONSE[3], abs=1e-6)
+    assert (tmp_path / "linearity" / "lane" / "prbs.sp").is_file()
+    assert read_inputs(tmp_path / "linearity").instant == inputs.instant
+
+
+def test_collect_fails_without_the_report(tmp_path):
+    synthetic_lane(tmp_path / "lane_run")
+    (tmp_path / "lane_run" / "command.log").unlink()
+    with pytest.raises(InputError):
+        collect(tmp_path / "lane_run", tmp_path / "linearity")
+
+
+def test_collect_fails_without_the_summer(tmp_path):
+    synthetic_lane(tmp_path / "lane_run", drop=("v(xlane.sumn)",))
+    with pytest.raises(InputError):
+        collect(tmp_path / "lane_run", tmp_path / "linearity")
+
+
+def test_collect_fails_on_a_garbled_waveform(tmp_path):
+    synthetic_lane(tmp_path / "lane_run")
+    path = tmp_path / "lane_run" / "prbs.txt"
+    path.write_text(path.read_text()[:5000] + "\n1.0e-9 nan? 0.1\n")
+    with pytest.raises(InputError):
+        collect(tmp_path / "lane_run", tmp_path / "linearity")
+
+
+def test_collect_fails_when_the_instant_misses_the_lane_residual(tmp_path):
+    synthetic_lane(tmp_path / "lane_run", residual_shift=0.05)
+    with pytest.raises(InputError):
+        collect(tmp_path / "lane_run", tmp_path / "linearity")
+
+
+def test_collect_fails_on_another_step_limit(tmp_path):
+    synthetic_lane(tmp_path / "lane_run", limit=2e-12)
+    with pytest.raises(InputError):
+        collect(tmp_path / "lane_run", tmp_path / "linearity")
+
+
+# ONE RUN
+
+class FakeBench:
+    def __init__(self, folder, wave):
+        self.folder = type("Folder", (), {"path": folder})()
+        self.wave = wave
+
+    def deck(self, bits, codes, stop, saves, name, **settings):
+        self.settings = dict(settings, codes=codes)
+        return self.wave, ""
+
+
+def test_run_response_fits_at_the_instant_and_fails_without_the_summer(tmp_path):
+    synthetic_lane(tmp_path / "lane_run")
+    inputs = collect(tmp_path / "lane_run", tmp_path / "linearity")
+    with open(tmp_path / "linearity" / "lane" / "prbs.txt") as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    wave = {name: data[:, index] for index, name in enumerate(names)}
+
+    bench = FakeBench(tmp_path, wave)
+    response, _, shift = run_response(bench, inputs, "half", inputs.instant)
+    assert response[2] == pytest.approx(RESPONSE[2], abs=1e-6)
+    assert abs(shift) < 0.2e-12
+    assert bench.settings["swing"] == 0.2 and bench.settings["limit"] == lane.PRBS_STEP_LIMIT
+    assert decode_pins(bench.settings["codes"])[2] == [(2, 0), (3, 0)]
+
+    del wave["v(xlane.sump)"]
+    with pytest.raises(InputError):
+        run_response(FakeBench(tmp_path, wave), inputs, "full", inputs.instant)
