@@ -20,7 +20,7 @@ FULL = SWINGS[0]
 FINE_STEP_LIMIT = 2e-12         # floor check against the lane's own limit
 TAPPED = (2, 3, 4, 5)
 PRECURSORS, POSTCURSORS = 2, 10
-LIMIT = 1e-3
+TARGET = 1e-3
 SAVES = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)"]
 TIMEOUT = 4 * 3600              # s, one run at the fine step limit at a slow corner
 
@@ -189,7 +189,10 @@ def read_inputs(target):
 # FITS
 
 def pattern_rows(symbols, postcursors=POSTCURSORS, precursors=PRECURSORS):
-    """Bits that the LMS updates on: d[n-1] d[n] d[n+1] = 1 1 1, among the rows of the fit."""
+    """Bits that the LMS updates on: d[n-1] d[n] d[n+1] = 1 1 1, among the rows of the fit.
+
+    Both bit parities are taken. The error sampler's even bits alone leave about eight rows in
+    the compared stretch, too few for the fit, and both parities read the one summer."""
     symbols = np.asarray(symbols)
     rows = np.arange(postcursors, symbols.size - precursors)
     keep = (symbols[rows - 1] == 1) & (symbols[rows] == 1) & (symbols[rows + 1] == 1)
@@ -304,7 +307,7 @@ def model_response(target, inputs):
 
 
 def measure_corner(target, jobs=1):
-    target = Path(target)
+    target = Path(target).resolve()
     inputs = read_inputs(target)
     folder = RunFolder(target, target / "lane" / "header.spice", target / "lane" / "lane_cells.spice")
     bench = lane.LaneBench(folder)
@@ -348,9 +351,9 @@ def report(corner, inputs, results, model):
     pattern_k, pattern_value = largest({k: pattern[k] - full[k] for k in TAPPED})
     lines.append(f"floor: 4 ps against 2 ps step limit at full launch, largest difference {abs(floor_value) * mv:.3f} mV "
                  f"at k = {floor_k}")
-    verdict = "met" if abs(figure_value) <= LIMIT else f"MISSED by {(abs(figure_value) - LIMIT) * mv:.3f} mV"
+    verdict = "met" if abs(figure_value) <= TARGET else f"MISSED by {(abs(figure_value) - TARGET) * mv:.3f} mV"
     lines.append(f"figure: largest compression at k = 2..5 {abs(figure_value) * mv:.3f} mV at k = {figure_k}, "
-                 f"limit {LIMIT * mv:.0f} mV at boost {inputs.boost}: {verdict}")
+                 f"target at most {TARGET * mv:.0f} mV at boost {inputs.boost}: {verdict}")
     lines.append(f"LMS pattern: largest h on '111' less h over every pattern {pattern_value * mv:+.3f} mV at k = {pattern_k}")
     for tap, position in (("a", position_a), ("b", position_b)):
         lines.append(f"tap {tap} at k = {position}: lane h {full[position] * mv:+.3f} mV, "
@@ -361,7 +364,7 @@ def report(corner, inputs, results, model):
         lines.append(f"ngspice {name}: {USAGE.cpu(name):.1f} CPU-s")
 
     lines += [f"linearity_mv = {abs(figure_value) * mv:.3f}", f"linearity_position = {figure_k}",
-              f"linearity_met = {int(abs(figure_value) <= LIMIT)}", f"floor_mv = {abs(floor_value) * mv:.3f}",
+              f"linearity_met = {int(abs(figure_value) <= TARGET)}", f"floor_mv = {abs(floor_value) * mv:.3f}",
               f"pattern_difference_mv = {pattern_value * mv:.3f}",
               f"lane_h_a_mv = {full[position_a] * mv:.3f}", f"model_h_a_mv = {model[position_a] * mv:.3f}",
               f"lane_h_b_mv = {full[position_b] * mv:.3f}", f"model_h_b_mv = {model[position_b] * mv:.3f}",

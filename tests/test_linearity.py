@@ -246,3 +246,30 @@ def test_run_response_fits_at_the_instant_and_fails_without_the_summer(tmp_path)
     del wave["v(xlane.sump)"]
     with pytest.raises(InputError):
         run_response(FakeBench(tmp_path, wave), inputs, "full", inputs.instant)
+
+
+# REPORT
+
+def test_report_prints_the_cubic_term_and_a_miss():
+    from lestap.linearity import RUNS, Inputs, report
+    from lestap.spice import USAGE
+
+    bits = prbs7(lane.PRBS_BITS)
+    count = 144
+    signed = 2.0 * bits[lane.LEAD_BITS:lane.LEAD_BITS + count] - 1.0
+    codes = lane.lane_codes((3, 3), (2, 11), (4, -2), 16, 58)
+    inputs = Inputs(bits, codes, 3, 58, [(2, 11), (4, -2)], 16, 1e-8, count, {})
+
+    def response(swing):
+        return {k: (0.1 if k == 0 else -0.01 / k) * swing / 0.4 - 0.02 * swing ** 3 * (k == 3) + 0.0003
+                for k in range(-2, 11)}
+
+    results = {}
+    for name, (swing, _) in RUNS.items():
+        h = response(swing)
+        results[name] = (h, sum(h[k] * np.roll(signed, k) for k in h), 0.0)
+        USAGE.add(name, 100.0, 100.0)
+    text = report("tt", inputs, results, response(0.4))
+    assert "linearity_mv = 1.280" in text and "linearity_position = 3" in text
+    assert "linearity_met = 0" in text and "MISSED by 0.280 mV" in text
+    assert "floor_mv = 0.000" in text and "cpu_s = 400.0" in text
