@@ -8,7 +8,7 @@ EXTRA_SIMULATORS ?= 1
 # matplotlib needs a writable folder of its own, also where HOME is empty
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane lane-dev test signoff crossed clean logic logic-all model-stress model-boost model-trace model-parameters
+.PHONY: all setup channel lane lane-dev test signoff crossed linearity clean logic logic-all model-stress model-boost model-trace model-parameters
 STANDINS ?= rx_term,ctle_stage,summer,sampler,sampler_th,dfe_chain,tap_mux,clk_rx,phase_interp,clk_buf,cml_div2,cml_demux12,bias,cml_latch
 
 all: channel
@@ -68,6 +68,27 @@ signoff: setup channel
 # Block benches at the crossed corners, outside CI (BENCHES="taps interp", CORNERS=ss_cold)
 crossed: setup channel
 	$(PYTHON) tools/crossed_corners.py --signoff $(SIGNOFF) $(if $(BENCHES),--benches "$(BENCHES)") $(if $(CORNERS),--corners "$(CORNERS)")
+
+# Front-end linearity at the lane bench's trained codes, outside CI (CORNERS=tt, JOBS=2). The lane
+# bench runs first at a corner whose run folder is missing, and what these runs need is copied
+# out of it at once, because the next signoff sim empties it.
+linearity: CORNERS ?= tt ss_hot ff_cold
+linearity: JOBS ?= 1
+linearity: setup channel
+	@for corner in $(CORNERS); do \
+	  lane=build/signoff/lestap.sim.lane/spec/lane/$$corner; \
+	  if [ ! -f $$lane/prbs.txt ]; then \
+	    LESTAP_EXTRA_SIMULATORS=$$(($(JOBS) - 1)) $(SIGNOFF) sim signoff/lestap.toml lane --corner $$corner; \
+	    echo "lane bench at $$corner exited $$?"; \
+	  fi; \
+	  $(PYTHON) -m lestap.linearity collect $$lane build/linearity/$$corner || exit 1; \
+	done; \
+	status=0; \
+	for corner in $(CORNERS); do \
+	  LESTAP_EXTRA_SIMULATORS=$$(($(JOBS) - 1)) $(PYTHON) -m lestap.linearity run build/linearity/$$corner \
+	    --corner $$corner --jobs $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
