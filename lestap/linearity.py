@@ -244,6 +244,14 @@ def compression(terms, swing):
     return {k: q * swing ** 3 for k, (_, _, q) in terms.items()}
 
 
+def figure_weights(swings, swing):
+    """Weights of each launch's h[k] in the cubic term at swing. Their magnitudes add up to the
+    gain with which an error in every run, such as the integration floor, reaches the figure."""
+    swings = np.asarray(swings, dtype=float)
+    matrix = np.column_stack([np.ones(swings.size), swings, swings ** 3])
+    return swing ** 3 * np.linalg.pinv(matrix)[2]
+
+
 def largest(values, positions=TAPPED):
     """The position and value of the largest magnitude among the positions."""
     missing = [k for k in positions if k not in values]
@@ -349,8 +357,12 @@ def report(corner, inputs, results, model):
     floor_k, floor_value = largest(floor)
     figure_k, figure_value = largest(compressed)
     pattern_k, pattern_value = largest({k: pattern[k] - full[k] for k in TAPPED})
+    weights = figure_weights(SWINGS, FULL)
+    carried = float(np.sum(np.abs(weights))) * abs(floor_value)
     lines.append(f"floor: 4 ps against 2 ps step limit at full launch, largest difference {abs(floor_value) * mv:.3f} mV "
                  f"at k = {floor_k}")
+    lines.append("the figure weighs the launches by " + ", ".join(f"{weight:+.2f}" for weight in weights)
+                 + f", so that floor in every run can move it by up to {carried * mv:.3f} mV")
     verdict = "met" if abs(figure_value) <= TARGET else f"MISSED by {(abs(figure_value) - TARGET) * mv:.3f} mV"
     lines.append(f"figure: largest compression at k = 2..5 {abs(figure_value) * mv:.3f} mV at k = {figure_k}, "
                  f"target at most {TARGET * mv:.0f} mV at boost {inputs.boost}: {verdict}")
@@ -365,6 +377,7 @@ def report(corner, inputs, results, model):
 
     lines += [f"linearity_mv = {abs(figure_value) * mv:.3f}", f"linearity_position = {figure_k}",
               f"linearity_met = {int(abs(figure_value) <= TARGET)}", f"floor_mv = {abs(floor_value) * mv:.3f}",
+              f"floor_in_figure_mv = {carried * mv:.3f}",
               f"pattern_difference_mv = {pattern_value * mv:.3f}",
               f"lane_h_a_mv = {full[position_a] * mv:.3f}", f"model_h_a_mv = {model[position_a] * mv:.3f}",
               f"lane_h_b_mv = {full[position_b] * mv:.3f}", f"model_h_b_mv = {model[position_b] * mv:.3f}",

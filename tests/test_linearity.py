@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lestap import lane
-from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, largest, pattern_response,
+from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, figure_weights, largest, pattern_response,
                               pattern_rows, read_inputs, run_response, small_signal, untapped)
 from lestap.measure import MeasureError, prbs7
 
@@ -35,6 +35,15 @@ def test_cubic_term_comes_back_and_the_constant_is_not_scaled():
     # times the quarter launch would read 1.5 mV
     terms = small_signal((0.4, 0.2, 0.1), responses(constant, slope, {k: 0.0 for k in constant}))
     assert abs(compression(terms, 0.4)[2]) < 1e-9
+
+
+def test_figure_weights_null_a_linear_response_and_give_the_cubic_term():
+    swings = np.array([0.4, 0.2, 0.1])
+    weights = figure_weights(swings, 0.4)
+    assert weights @ np.ones(3) == pytest.approx(0.0, abs=1e-12)
+    assert weights @ swings == pytest.approx(0.0, abs=1e-12)
+    assert weights @ swings ** 3 == pytest.approx(0.064, rel=1e-9)
+    assert np.abs(weights).sum() == pytest.approx(9.143, abs=1e-3)
 
 
 def test_small_signal_needs_three_launches():
@@ -267,9 +276,11 @@ def test_report_prints_the_cubic_term_and_a_miss():
     results = {}
     for name, (swing, _) in RUNS.items():
         h = response(swing)
+        if name == "full_fine":
+            h[3] += 1e-4
         results[name] = (h, sum(h[k] * np.roll(signed, k) for k in h), 0.0)
         USAGE.add(name, 100.0, 100.0)
     text = report("tt", inputs, results, response(0.4))
     assert "linearity_mv = 1.280" in text and "linearity_position = 3" in text
     assert "linearity_met = 0" in text and "MISSED by 0.280 mV" in text
-    assert "floor_mv = 0.000" in text and "cpu_s = 400.0" in text
+    assert "floor_mv = 0.100" in text and "floor_in_figure_mv = 0.914" in text and "cpu_s = 400.0" in text
