@@ -101,7 +101,7 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 | `make linearity` | the front end's linearity at the lane bench's trained codes, four PRBS runs a corner, outside CI (`CORNERS=tt`, `JOBS=2`) |
 
-`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing. With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code. A fourth run at full launch with a 2 ps step limit instead of 4 ps gives the floor. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails or an input is missing, and prints a missed figure without failing.
+`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing. With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code. A fourth run at full launch with a 2 ps step limit instead of 4 ps gives the floor. The fit weighs the three launches by +1.52, -4.57 and +3.05, so the target also prints how far that floor, if every run carried it, could move the figure. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails or an input is missing, and prints a missed figure without failing.
 
 ## Tools the project needs
 
