@@ -149,7 +149,7 @@ class LaneBench:
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
     def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=(),
-             options=OPTIONS, limit=STEP_LIMIT):
+             options=OPTIONS, limit=STEP_LIMIT, swing=0.4):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
         With switch = (codes, time), the code pins change to those codes at that time.
 
@@ -158,7 +158,7 @@ class LaneBench:
         vector, and took 5 % less time."""
         stored = list(saves) + list(kept) + ["i(vvcc)", "i(vvdd)"]
         body = "\n".join([
-            self.library, supplies(), clock_sources(), tx_source(bits),
+            self.library, supplies(), clock_sources(), tx_source(bits, swing=swing),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
             options,
