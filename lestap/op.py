@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lestap import measure
-from lestap.lane import (PRBS_OPTIONS, PRBS_STEP_LIMIT, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins,
+from lestap.lane import (PRBS_OPTIONS, ROOT, RUNNING, TX_START, LaneBench, UI, development_standins,
                          lane_codes, lane_pins)
 from lestap.netlist import NetlistError, flatten, subcircuits
 from lestap.spice import Folder, SpiceError, read_raw
@@ -34,6 +34,10 @@ SETTLE = 10 * UI               # the code write itself is left out of the extrem
 STOP = SWITCH + 40 * UI
 BITS = round((STOP - TX_START) / UI)
 GRID = 1e-12                   # the transient's print step: 'linearize' puts every vector on it
+# Trapezoidal at 4 ps, as the PRBS run, stopped at ff_hot_low at 4.97 ns, where the dividers and
+# demux latches start toggling: one Newton iterate overshot their npn junctions, a self-heating
+# temperature went negative, and the NaN it gave never left the solution. 3 ps ran through.
+STEP_LIMIT = 3e-12
 
 
 def lane_devices(cells_text):
@@ -165,13 +169,11 @@ def main():
     (folder.path / RAW).unlink(missing_ok=True)
 
     # BOTH BOOST ENDS IN ONE RUN
-    # Extremes are taken from the running lane only, not from the power-up ramp. Trapezoidal at
-    # 4 ps, as the PRBS run, gave the extremes of gear at 2 ps to the millivolt at tt and ss_hot,
-    # and the largest Vce 3 mV higher at ff_cold, in 58 to 61 % of the CPU time.
+    # Extremes are taken from the running lane only, not from the power-up ramp.
     first, second = (lane_codes(boost, tap_a, tap_b, 0, 0) for boost, tap_a, tap_b in RUNS.values())
     bench.deck(measure.prbs7(BITS), first, STOP, ["v(padp)"], "op_boost0_then_7", node_lines(nets),
                keep_from=RUNNING, switch=(second, SWITCH), kept=[f"v({net})" for net in nets],
-               options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT)
+               options=PRBS_OPTIONS, limit=STEP_LIMIT)
     time, voltages = read_voltages(folder.path / RAW)
     order = stress_order(devices)
     runs = {name: stress_values(devices, voltages, (time > start - GRID / 2) & (time < stop + GRID / 2))
