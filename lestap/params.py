@@ -424,6 +424,11 @@ def code_sources(names, slots, slot, start, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
+# With the tap DACs' start-up kick in the summer, gmin stepping, source stepping and the transient
+# operating point all failed on the front end at tt and 110 C. A 1 Tohm shunt on every node and a
+# gmin of 1e-10 S let source stepping find the point, with the kick off and nref where the power-up
+# run leaves it; the ctle bench retries a failed code with the same two.
+SHUNTS = "gmin=1e-10 rshunt=1e12"
 AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
                       "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
@@ -511,7 +516,7 @@ class ParamsBench:
                         f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
-        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), ".options noopiter", *control]))
+        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), f".options noopiter {SHUNTS}", *control]))
         results = {}
         for code in codes:
             table = self.folder.table(f"{prefix}_{code}.txt")
@@ -570,7 +575,7 @@ class ParamsBench:
         launch = 100e-12
         body = "\n".join([self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
                           "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
-                          nodesets(state), ".options method=gear noopiter",
+                          nodesets(state), f".options method=gear noopiter {SHUNTS}",
                           ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
                           "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
         self.run("step", Condition("corner"), body)
@@ -869,8 +874,8 @@ def front_end_runs(bench, condition, with_step=False, codes=range(8)):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
-OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin stepping "
-                   "without KLU; the plain operating point fails at ss_hot")
+OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin and source "
+                   "stepping without KLU, with a 1 Tohm shunt on every node; the plain operating point fails at ss_hot")
 
 
 def attempt(runs, workers=1):
