@@ -20,6 +20,7 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
+STATE_RUN = 16e-9              # front-end power-up for node sets, past the tap DACs' start-up kick
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -426,8 +427,9 @@ def code_sources(names, slots, slot, start, vdd, edge=20e-12):
 
 # With the tap DACs' start-up kick in the summer, gmin stepping, source stepping and the transient
 # operating point all failed on the front end at tt and 110 C. A 1 Tohm shunt on every node and a
-# gmin of 1e-10 S let source stepping find the point, with the kick off and nref where the power-up
-# run leaves it; the ctle bench retries a failed code with the same two.
+# gmin of 1e-10 S let source stepping find the point there, with the kick off and nref where the
+# power-up run leaves it, but the same options lost the point at tt and 27 C. A deck whose operating
+# point fails is therefore run once more with them, as the ctle bench retries a failed code.
 SHUNTS = "gmin=1e-10 rshunt=1e12"
 AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
@@ -476,13 +478,15 @@ class ParamsBench:
     def state(self, condition, scale=None):
         """Front end powered up from zero with the pads balanced, as a guess for its operating point.
 
-        The step limit is 5 ps: without one, ngspice takes (4 ns - 3.98 ns) / 50 = 0.4 ps and the
-        run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
+        The step limit is 5 ps: without one, ngspice takes the last 20 ps in steps of 0.4 ps, and a
+        4 ns run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
         1 to 3; at boost 0 the summer response moved by up to 1 %, so the operating point found
-        there depends on the node sets."""
+        there depends on the node sets. The run lasts 16 ns, because from 4 ns, with the tap DACs'
+        start-up kick still on, no operating point was found at tt; from 12 ns, kick off, it was."""
         name = f"state_{condition.name}"
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
-                          ".control", "tran 2p 4n 3.98n 5p uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
+                          ".control", f"tran 2p {STATE_RUN:.4e} {STATE_RUN - 20e-12:.4e} 5p uic", "set filetype=ascii",
+                          f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
         return last_point(self.folder.path / f"{name}.raw")
 
@@ -516,12 +520,20 @@ class ParamsBench:
                         f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
-        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), f".options noopiter {SHUNTS}", *control]))
+        self.retried(deck, condition, [circuit, AC_DRIVE, nodesets(state)], "noopiter", control)
         results = {}
         for code in codes:
             table = self.folder.table(f"{prefix}_{code}.txt")
             results[code] = {key: np.asarray(value) for key, value in table.items()}
         return results
+
+    def retried(self, name, condition, lines, options, control):
+        """One run, and once more with the node shunts if it fails; returns the log."""
+        try:
+            return self.run(name, condition, "\n".join([*lines, f".options {options}", *control]))
+        except SpiceError as problem:
+            print(f"{name}: {str(problem).splitlines()[0]}; run again with {SHUNTS}", flush=True)
+            return self.run(name, condition, "\n".join([*lines, f".options {options} {SHUNTS}", *control]))
 
     # samplers, their bias, clocks and threshold code, left out of the stage deck
     SAMPLER_PARTS = ("xseven", "xsodd", "xsedgee", "xsedgeo", "xserr", "iibseven", "iibsodd", "iibsedgee",
@@ -573,12 +585,11 @@ class ParamsBench:
     def step(self, state, scale=None):
         """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""
         launch = 100e-12
-        body = "\n".join([self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
-                          "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
-                          nodesets(state), f".options method=gear noopiter {SHUNTS}",
-                          ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
-                          "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
-        self.run("step", Condition("corner"), body)
+        lines = [self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
+                 "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}", nodesets(state)]
+        self.retried("step", Condition("corner"), lines, "method=gear noopiter",
+                     [".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
         return self.folder.table("step.txt")
 
     # PAD PULSE
@@ -874,8 +885,9 @@ def front_end_runs(bench, condition, with_step=False, codes=range(8)):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
-OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin and source "
-                   "stepping without KLU, with a 1 Tohm shunt on every node; the plain operating point fails at ss_hot")
+OPERATING_POINT = ("front-end operating points from nodesets of a 16 ns power-up transient, then gmin stepping "
+                   "without KLU, and once more with a 1 Tohm shunt on every node where that fails; the plain "
+                   "operating point fails at ss_hot")
 
 
 def attempt(runs, workers=1):

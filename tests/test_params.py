@@ -687,3 +687,30 @@ def test_the_block_decks_take_the_lane_pins_without_the_lane_bench():
                             capture_output=True, text=True, check=True).stdout.split()
     assert "lestap.pins" in loaded and "lestap.params" in loaded
     assert "lestap.lane" not in loaded
+
+
+def test_a_failed_operating_point_runs_once_more_with_the_node_shunts():
+    bench = object.__new__(params.ParamsBench)
+    bodies = []
+
+    def run(name, condition, body):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise SpiceError("ngspice failed on deck.sp (error:):\nthe operating point could not be simulated")
+        return "log"
+
+    bench.run = run
+    assert bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"]) == "log"
+    assert bodies[0].splitlines()[1] == ".options noopiter"
+    assert bodies[1].splitlines()[1] == f".options noopiter {params.SHUNTS}"
+
+
+def test_a_second_failure_of_the_operating_point_is_raised():
+    bench = object.__new__(params.ParamsBench)
+
+    def run(name, condition, body):
+        raise SpiceError("ngspice failed on deck.sp (error:)")
+
+    bench.run = run
+    with pytest.raises(SpiceError):
+        bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"])
