@@ -33,12 +33,12 @@ xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7
 * delayed pref, and the kick with it, by about 1 ns at ss_hot.
 xthresholdref pthreshold nbias vss cml_tail k=1
 xthresholddiode pthreshold pthreshold vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpd
-xthreshold threshold pthreshold vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpo; a single 60 um finger carries no more than a 7 um one, so no smaller device gives a known share
+xthreshold threshold pthreshold vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpo; in the kit's model a single 60 um finger carries about what a 7 um one does, so no narrower device gives a known share
 xthresholdcas sense vss threshold vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ keeps the 60 um drain off the sense node
 xsensecas sense vdd sensedrain vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ keeps the copy's drains, and their gate overlap to nref, off the sense node
 xsense sensedrain nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ as xmnd
 xclamp sense sense nref vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xkick vdd sense nref vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 12 or 16 times overshot the line by 3 to 11 % at tt and ff_cold
+xkick vdd sense nref vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ twelve times overshot the line by 5 % at tt and 11 % at ff_cold
 
 * HYSTERESIS
 * Once the kick is off, three more units join the nref copy, so a code kick must pull the line
