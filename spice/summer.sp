@@ -26,25 +26,21 @@ xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7
 * START-UP KICK
 * The line carries 70 unit gates and charges from xmnd alone for about 25 ns. Here a copy of
 * xmpo's current is set against a copy of xmnd's. While the line is short, the excess flows
-* through xclamp into nref and xkick mirrors ten times the excess into nref too, so the kick
-* fades as the line nears its level. Once the nref copy wins, the sense node falls, the inverter
-* adds xhold and the kick gate ends 0.3 V below nref.
-* The comparison takes its own copy of the summer bias, because a third 60 um gate on pref
-* delayed pref, and the kick with it, by about 1 ns at ss_hot.
-xthresholdref pthreshold nbias vss cml_tail k=1
-xthresholddiode pthreshold pthreshold vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpd
-xthreshold threshold pthreshold vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpo; in the kit's model a single 60 um finger carries about what a 7 um one does, so no narrower device gives a known share
+* through xclamp into nref, and xkick mirrors twelve times that excess into nref too, so the
+* kick fades as the line nears its level instead of overshooting it. Once the nref copy wins,
+* the sense node falls, the inverter adds xhold and the kick gate sits below nref.
+xthreshold threshold pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpo: a single 60 um finger, so no smaller device gives a known share of it
 xthresholdcas sense vss threshold vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ keeps the 60 um drain off the sense node
-xsensecas sense vdd sensedrain vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ keeps the copy's drains, and their gate overlap to nref, off the sense node
-xsense sensedrain nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ as xmnd
-xclamp sense sense nref vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xkick vdd sense nref vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ twelve times overshot the line by 5 % at tt and 11 % at ff_cold
+xsense sense nref vss vss sg13_lv_nmos w=4u l=2u m=7 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xsensetrim sense nref vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.7u ps=6.7u  $ 7.75 units against 8: the sense node sits 0.3 V above nref, so the balance lands on the settled line
+xclamp sense sense nref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xkick vdd sense nref vss sg13_lv_nmos w=4u l=0.13u m=12 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ up to 1.2 mA at power-up; ratios of 16 and 24 overshot the line by 3 to 5 % at tt and 2 to 4 % at ff_cold
 
 * HYSTERESIS
 * Once the kick is off, three more units join the nref copy, so a code kick must pull the line
-* below 73 % of its current before the kick comes back.
+* below 72 % of its current before the kick comes back.
 xhold hold nref vss vss sg13_lv_nmos w=4u l=2u m=3 ad=1.4p as=1.4p pd=8.7u ps=8.7u
-xholdswitch sense kickb hold vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ in the drain: a switch under xhold coupled 3 mV into nref through its gate
+xholdswitch sense kickb hold vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ in the drain, so that the swing of hold cannot reach nref through the gates of xhold
 xinvp kickb sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 xinvn kickb sense vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 
