@@ -34,7 +34,7 @@ xthresholdcas sense vss threshold vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p
 xsense sense nref vss vss sg13_lv_nmos w=4u l=2u m=7 ad=1.4p as=1.4p pd=8.7u ps=8.7u
 xsensetrim sense nref vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.7u ps=6.7u  $ 7.75 units against 8: the sense node sits 0.3 V above nref, so the balance lands on the settled line
 xclamp sense sense nref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xkick vdd sense nref vss sg13_lv_nmos w=4u l=0.13u m=12 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ up to 1.2 mA at power-up; ratios of 16 and 24 overshot the line by 3 to 5 % at tt and 2 to 4 % at ff_cold
+xkick vdd sense nref vss sg13_lv_nmos w=4u l=0.13u m=12 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ up to 1.2 mA at power-up; 16 overshot the line by 6 % at tt and 13 % at ff_cold
 
 * HYSTERESIS
 * Once the kick is off, three more units join the nref copy, so a code kick must pull the line
