@@ -140,7 +140,7 @@ The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from z
 | Narrowest demux retiming window, the error stream's included | | 93.2 ps | 90.4 ps | 94.8 ps |
 | Lane power, both rails | | 228.3 mW | 200.9 mW | 254.0 mW |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. Each tap DAC now starts its reference line with a kick that mirrors ten times the shortfall of a copy of the line's diode current into the line and latches off once the line is up. With it, the lane bench at ss_hot (`signoff sim`, commit 7888647, schematic) read a tap unit's current 2.8 % short of its end-of-run value at the first compared bit, both kick gates at 0.127 V (below nref) at the end of the run, and residuals of +2.42 and -1.49 mV at boost 4. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. Each tap DAC now starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; its lane figures are in the failures note (Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.568 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 

@@ -74,16 +74,14 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
 - The first op bench run of the powered-up lane found 2.02 V across the npn that sinks the cascode base line's current at tt, against vce_max of 1.6 V, because its collector sat on that line at vcc - 0.35 V. A 4 kohm rppd in series drops 0.8 V and leaves the current as it was.
 - The tap DACs' reference gate line (nref, 70 unit gates of 4 by 2 um on each DAC) charges from a 100 uA diode, and at ss_hot it stood at 0.288 V at 13 ns and 0.406 V at 25 ns against 0.424 V settled, so in the lane's compared window (11.4 to 25.8 ns) the taps give 31 to 82 % of their step, and the residuals of the CI run of cec154c (-4.40 and -3.22 mV at ss_hot) were read on unsettled taps (see Lane). A mirror that gives the diode 800 uA (64 half units, the unit current unchanged) was tried. With the 60/0.3 um pMOS and the reference npn scaled up eight times, the front end's AC deck at ss_hot had no operating point; with only the output pMOS eight times as wide, pref took about 3 ns longer to come down and nref at 17 ns was still 15.7 mV under its level at 20 ns. A mirror pair of 30/0.15 um, one and eight of them, kept pref's gate area near the old pair's: on the lane's PRBS decks of cec154c cut at 20 ns nref came within 2.1 and 0.3 mV of its level at 20 ns by 14 and 12 ns at ss_hot and tt, and at ff_cold it stood 0.6 mV above it at 9 ns. The tapdac bench then gave 31.65, 30.79 and 32.52 mV full scale and 1.03, 1.00 and 1.06 mV largest steps at tt, ss_hot and ff_cold, and the tapdac bench at every crossed corner met its rows. In the CI run of 9735258 the lane benches with it gave 0 errors in 136 bits at every corner, taps settled across the window (residual drift within 0.35 mV at tap A), model eye agreement of 1.7, 0.7 and 2.2 %, and residuals of +1.34 and -0.85, +4.20 and -1.04, and +2.25 and -1.62 mV at tt (boost 3), ss_hot (boost 5) and ff_cold (boost 4). But the model bench's front-end AC at tt and 110 C found no operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed), so that run ended in SIGNOFF FAIL, and the reference is back at 100 uA until the AC decks hold their operating point with the faster line.
-- The tap DACs' reference line now has a start-up kick (commits 92a7f17 and 7888647). A copy of xmpo's current, from its own copy of the summer bias, is set against a copy of xmnd's (eight units). While the line is short, the excess flows through a diode-connected nMOS into nref, and a follower on the same gate mirrors ten times the excess into nref, so the kick fades as the line nears its level; once the nref copy wins, an inverter adds three units to the copy and the kick's gate ends 0.3 V below nref. The figures below come from a development deck of the summer fed by the bias block with the lane's rails and reference (tap A at +31, tap B at 0, shortfall of the tap output against its value at 30 ns, schematic, run by hand and not committed), unless a run is named.
+- The tap DACs' reference line now has a start-up kick (commit 92a7f17, back in commit 5061492). A copy of xmpo's current is set against a copy of xmnd's (7.75 units). While the line is short, the excess flows through a diode-connected nMOS into nref, and a follower on the same gate mirrors twelve times the excess into nref, so the kick fades as the line nears its level; once the nref copy wins, an inverter adds three units to the copy and the kick's gate ends about 0.3 V below nref. The figures below come from a development deck of the summer fed by the bias block with the lane's rails and reference (tap A at +31, tap B at 0, shortfall of the tap output against its value at 30 ns, schematic, run by hand and not committed), unless a run is named.
   - A follower kick that two inverters switched fully on, in the manner of the bias unit's kick, overshot the line by 19, 34 and 53 % of the tap current at ss_hot, tt and ff_cold. The comparison node needs about a nanosecond to swing once the two copies are within a few percent, and the kick charges the line by 50 to 100 mV/ns meanwhile. A kick whose current follows the excess has no such lag to make up for.
-  - A fraction of xmpo's current cannot come from a narrower pMOS. In the kit's model a single 60 um finger (xmpd, xmpo) carries 97 uA where a 7.5 um one carries 101 uA at the same bias (ss_hot), and a 1 um finger carries 15.1, 17.5 and 19.2 % of the 60 um one at ss_hot, tt and ff_cold. The comparison therefore runs at the full 100 uA with a 60 um copy, and the kick's share of the excess is set by the follower's ratio instead.
-  - With the 60 um copy on pref itself, pref came down about 1 ns later at ss_hot (0.474 against 0.414 V at 8 ns) and the kick with it; at 11.4 ns the tap current was still 7.6 % short there. The copy now hangs on its own diode from its own 100 uA copy of the summer bias, which costs 200 uA from vdd in each DAC.
-  - The switch that turns on the hysteresis units first sat between their sources and vss. When it closed, their sources fell by about 0.3 V and coupled 3 mV into nref through their gates, 3.6 % of the tap current at tt. It is now in their drain. The copies' drains now also sit under an nMOS cascode and the kick devices are 2 um wide instead of 4 um, which cut the remaining step at the latch at tt from about 3 % to 0.5 % of the tap current.
-  - With its own bias copy, a follower ratio of 12 brought ss_hot to 0.7 % above its level at 11.4 ns but overshot by 5 % at tt and 11 % at ff_cold; 8 left ss_hot 6.7 % short. A 10 or 20 fF capacitor from the inverter's output to nref, to give back the charge that the kick's gates take at the latch, pushed nref up by 2 % at ss_hot before the sense node fell, and is not in.
-  - With the cell in (ratio 10), the tap current at 11.4 ns stood 3.60 % short at ss_hot, 1.51 % above at tt and 1.12 % above at ff_cold, and at 13 ns within 0.23, 0.54 and 0.81 %. The largest overshoot was 3.2 % at tt (10 ns) and 8.4 % at ff_cold (8 ns). The 1 % aimed at by the start of the compared window is not met at ss_hot, where pref itself is within 1 % of its level only from about 11 ns.
-  - The kick is off in every DC solution. The tapdac bench (`signoff sim`, commit 7888647) gave 30.04, 30.14 and 29.59 mV full scale and 0.98, 0.98 and 0.96 mV largest steps at tt, ss_hot and ff_cold, against 30.06, 30.20 and 29.60 and 0.98, 0.98 and 0.96 mV without the kick, with every mismatch sample met, and the crossed corners (`tools/crossed_corners.py --benches tapdac -j 1`, commit d3c43fe) met every row, the smallest full scale 25.24 mV at ss_bcs_cold and the largest step 1.126 mV at ff_wcs_cold. In the tapdac deck's operating point, run by hand with a 0 V source in each drain, the kick follower carried 11, 15 and 46 pA and its diode 63, 16 and 9 pA at ss_hot, tt and ff_cold, far below the 100 nA allowed at ss_hot, with the kick gate at 0.128, 0.103 and 0.089 V against nref at 0.431, 0.408 and 0.378 V. The ctle bench met its row at tt and ss_hot (21.49 and 20.05 dB, `signoff sim`, the cell of 7888647), and its own operating point at ss_hot, printed by hand from its deck, had nref at 0.4309 V and the kick gate at 0.128 V in both DACs. The return-loss bench holds no summer.
-  - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascodes, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). With those options always on, the model bench of commit 7888647 then lost the point at tt and 27 C instead, with and without the shunts, and the lane bench of the same commit found it at ss_hot. From node sets of a 12 ns power-up the deck at tt and 27 C converged by true gmin stepping, with the shunts and also with neither the shunts nor the skipped first Newton step, with nref at 0.4071 V and the kick gate at 0.102 V. The power-up for the node sets now runs 16 ns, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe).
-  - The lane bench at ss_hot (`signoff sim`, commit 7888647, schematic) gave a tap unit's current 2.79 and 2.75 % short of its value at the end of the run at the first compared bit in taps A and B, residual drifts of +0.099 and -0.976 mV across the window, and both kick gates at 0.127 V at the end of the run. The residuals were +2.424 and -1.489 mV at boost 4, the eye 197.87 mV and 0.815 UI with 0 errors in 136 bits, the model eye within 0.3 % of the lane's and the lane power 202.6 mW. The 1 % and 0.5 mV aimed at are not met at ss_hot.
+  - A fraction of xmpo's current cannot come from a narrower pMOS. In the kit's model a single 60 um finger (xmpd, xmpo) carries 97 uA where a 7.5 um one carries 101 uA at the same bias (ss_hot), and a 1 um finger carries 15.1, 17.5 and 19.2 % of the 60 um one at ss_hot, tt and ff_cold. The comparison therefore runs at the full 100 uA with a 60 um copy, and the kick's share of the excess is set by the follower's ratio instead. Eight units against it left the balance 2 to 3 % below the settled line, because the sense node sits about 0.3 V above nref; 7.75 units brought it within 0.4 % of the line at tt.
+  - The switch that turns on the hysteresis units first sat between their sources and vss. When it closed, their sources fell by about 0.3 V and coupled 3 mV into nref through their gates, 3.6 % of the tap current at tt. It is now in their drain.
+  - With the cell in, the tap current at 11.4 ns, the start of the lane's compared window, stood 7.56 % short at ss_hot, 2.14 % above at tt and 0.23 % above at ff_cold, and at 13 ns 0.59, 1.92 and 0.09 % above. The largest overshoot was 2.4 % at tt and 8.4 % at ff_cold, and when the kick latched off (13 to 15 ns at tt) nref stepped down by about 3 mV through the gates of the kick devices. A ratio of 16 overshot the line by 6 % at tt and 13 % at ff_cold. The 1 % aimed at by the start of the compared window is not met at ss_hot, where the third 60 um gate on pref, the comparison's copy, makes pref come down about 1 ns later (0.474 against 0.414 V at 8 ns), and the kick with it.
+  - A second cell (commit 7888647) took the copy from its own 100 uA copy of the summer bias and diode, which kept pref as fast as without the kick, put the copies' drains under an nMOS cascode and made the kick devices 2 um wide with a ratio of 10. In the development deck it stood 3.60 % short at ss_hot, 1.51 % above at tt and 1.12 % above at ff_cold at 11.4 ns, and in the lane bench at ss_hot (`signoff sim`, commit 7888647, schematic) a tap unit's current was 2.79 and 2.75 % short of its end-of-run value at the first compared bit in taps A and B, the residual drifts +0.099 and -0.976 mV, both kick gates 0.127 V at the end, and the residuals +2.424 and -1.489 mV at boost 4 (eye 197.87 mV and 0.815 UI, 0 errors in 136 bits, model within 0.3 %, lane power 202.6 mW). But the front end's AC decks found no operating point with it at tt and 110 C, with node sets from a 16 ns power-up and with or without node shunts (model bench of commit d3c43fe, and the same deck by hand), so it is not in the design. A 10 or 20 fF capacitor from the inverter's output to nref, to give back the charge that the kick's gates take at the latch, pushed nref up by 2 % at ss_hot before the sense node fell, and is not in either.
+  - The kick is off in every DC solution. The tapdac bench (`signoff sim -j 1`, commit 5061492) gave 30.06, 30.20 and 29.60 mV full scale and 0.98, 0.98 and 0.96 mV largest steps at tt, ss_hot and ff_cold, the same as without the kick, with every mismatch sample met, and the crossed corners (`tools/crossed_corners.py --benches tapdac -j 1`, same commit) met every row, the smallest full scale 25.27 mV at ss_bcs_cold and the largest step 1.127 mV at ff_wcs_cold. In the tapdac deck's operating point, run by hand with a 0 V source in each drain (the cell of 92a7f17), the kick follower carried 26, 36 and 110 pA and its diode 167, 41 and 23 pA at ss_hot, tt and ff_cold, far below the 100 nA allowed at ss_hot, with the kick gate at 0.128, 0.104 and 0.090 V against nref at 0.431, 0.408 and 0.378 V.
+  - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascode, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). The power-up for the node sets now runs 16 ns, past the kick, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe).
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
