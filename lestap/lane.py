@@ -22,8 +22,10 @@ CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-LEAD_BITS = 24                 # warm-up before the compared window
-PRBS_BITS = 190                # about 130 of them reach the compared window
+# At ss_hot the summer's bias reaches the tap DACs' reference only at about 8 ns, and a tap unit
+# is within 1 % of its current from about 12 ns. The compared window starts at 12.2 ns there.
+LEAD_BITS = 32                 # warm-up before the compared window, a whole number of words
+PRBS_BITS = 198                # about 130 of them reach the compared window
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
 # crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
