@@ -121,8 +121,10 @@ def front_end(cells_text, boost, ramp=True, scale=None):
 
     lines += [
         "xterm padp padn inp inn vcc 0 rx_term",
-        "xctle1 inp inn c1p c1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
-        "xctle2 c1p c1n c2p c2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
+        "xctle1 inp inn c1p c1n l1p l1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
+        "xload1 l1p l1n vcc 0 ctle_load_split",
+        "xctle2 c1p c1n c2p c2n l2p l2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
+        "xload2 l2p l2n vcc 0 ctle_load",
         "xsum c2p c2n tapap tapan tapbp tapbn " + " ".join(TAP_PINS) + " sump sumn ibsum vcc vdd 0 summer",
         "xseven sump sumn ckdp ckdn e0p e0n ibseven vcc 0 sampler",
         "xsodd sump sumn ckdn ckdp o0p o0n ibsodd vcc 0 sampler",
@@ -224,16 +226,20 @@ def checked_response(frequency, response, least):
     return frequency, response
 
 
-def fit_stage(frequency, response):
-    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage."""
+def fit_stage(frequency, response, stages=1):
+    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage,
+    such that that many equal stages in a row best meet the response."""
     frequency, response = checked_response(frequency, response, 10)
-    gain = abs(response[0])
+    if stages < 1:
+        raise ParamsError("a fit needs at least one stage")
+    gain = abs(response[0]) ** (1 / stages)
     if np.real(response[0]) <= 0:
         raise ParamsError("the stage inverts at low frequency")
 
     def residual(point):
         with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-            return log_error(stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12), response)
+            stage = stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12)
+            return log_error(stage ** stages, response)
 
     best = None
     for zero in (0.5e9, 1.5e9, 4e9):
@@ -503,12 +509,12 @@ class ParamsBench:
             control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
             control += ["reset", "ac dec 20 10meg 40g",
                         "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
-                        "let hone = (v(c1p) - v(c1n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
+                        "let hboth = (v(c2p) - v(c2n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
                         "let freq = real(frequency)",
-                        "let onere = real(hone)", "let oneim = imag(hone)",
+                        "let bothre = real(hboth)", "let bothim = imag(hboth)",
                         "let sumre = real(hsum)", "let sumim = imag(hsum)",
                         "let padre = real(hpad)", "let padim = imag(hpad)",
-                        f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
+                        f"wrdata {prefix}_{code}.txt freq bothre bothim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
         self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), ".options noopiter", *control]))
@@ -550,7 +556,7 @@ class ParamsBench:
         operating point can fail under it.
 
         The whole front end runs at the first code only, for the summer, whose response does not
-        move with the boost code. The pads and the first stage at every code come from a second
+        move with the boost code. The pads and both stages at every code come from a second
         deck without the samplers, which load only the summer's output behind its cascodes. There
         dynamic gmin stepping converges, where with the samplers it fails and the true gmin stepping
         after it takes half a minute to two minutes a code."""
@@ -589,8 +595,9 @@ class ParamsBench:
             lanes += [source,
                       f"xchannel{suffix} txp{suffix} txn{suffix} padp{suffix} padn{suffix} channel",
                       f"xterm{suffix} padp{suffix} padn{suffix} inp{suffix} inn{suffix} vcc 0 rx_term",
-                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} boost10 boost11 boost12 "
-                      f"ibctle1{suffix} vcc vdd 0 ctle_stage",
+                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} l1p{suffix} l1n{suffix} "
+                      f"boost10 boost11 boost12 ibctle1{suffix} vcc vdd 0 ctle_stage",
+                      f"xload1{suffix} l1p{suffix} l1n{suffix} vcc 0 ctle_load_split",
                       f"iibctle1{suffix} vdd ibctle1{suffix} pwl(0 0 {RAMP:.4e} {units['ibctle1'] * 100}u)"]
         body = "\n".join([
             f".include {ROOT / 'channel' / 'channel.sp'}",
@@ -834,15 +841,18 @@ def held(key, value):
 
 
 def fit_codes(results):
-    """Stage and summer fits of each code's AC result; results, fits and errors map code to each."""
+    """Stage and summer fits of each code's AC result; results, fits and errors map code to each.
+
+    The stages differ in load, so the model's stage is the one whose square best meets both
+    stages in a row, from the CTLE input to the summer input."""
     fits, errors = {}, {}
     for code, result in results.items():
         band = result["freq"] <= FIT_TOP
         frequency = result["freq"][band]
-        one = result["onere"][band] + 1j * result["oneim"][band]
+        both = result["bothre"][band] + 1j * result["bothim"][band]
         summer = result["sumre"][band] + 1j * result["sumim"][band]
-        stage, summed = fit_stage(frequency, one), fit_summer(frequency, summer)
-        errors[code] = (fit_error_db(frequency, one, stage_response(frequency, **stage)),
+        stage, summed = fit_stage(frequency, both, stages=2), fit_summer(frequency, summer)
+        errors[code] = (fit_error_db(frequency, both, stage_response(frequency, **stage) ** 2),
                         fit_error_db(frequency, summer, summer_response(frequency, **summed)))
         fits[code] = (stage, summed)
     return fits, errors
