@@ -264,8 +264,8 @@ def largest(values, positions=TAPPED):
 # RUNS
 
 class RunFolder(Folder):
-    def run(self, name, body, timeout=TIMEOUT, shared=False):
-        return super().run(name, body, timeout, shared)
+    def run(self, name, body, timeout=TIMEOUT):
+        return super().run(name, body, timeout)
 
 
 RUNS = {                        # name: launch and step limit

@@ -284,3 +284,21 @@ def test_report_prints_the_cubic_term_and_a_miss():
     assert "linearity_mv = 1.280" in text and "linearity_position = 3" in text
     assert "linearity_met = 0" in text and "MISSED by 0.280 mV" in text
     assert "floor_mv = 0.100" in text and "floor_in_figure_mv = 0.914" in text and "cpu_s = 400.0" in text
+
+
+def test_run_folder_runs_ngspice_with_its_own_time_limit(tmp_path, monkeypatch):
+    from lestap import linearity
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    limits = []
+
+    def simulate(self, name, deck, log, timeout):
+        limits.append(timeout)
+        log.write_text(f"ran {name}\n")
+
+    monkeypatch.setattr(linearity.Folder, "simulate", simulate)
+    folder = linearity.RunFolder(tmp_path / "runs", header, cells)
+    assert folder.run("full", "* body") == "ran full\n"
+    assert folder.run("half", "* body", 60) == "ran half\n"
+    assert limits == [linearity.TIMEOUT, 60]
