@@ -27,6 +27,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Taking out the unbypassed halves of bits 0 and 1 gave 15.64 dB at ss_bcs_hot, but code 3 then passed code 4 (9.88 against 8.85 dB).
 - That change with bit 2's peaking and flat pairs on Nx=2 (RE corrected for the halved ohmic re) gave 17.65 dB at ss_bcs_hot and kept the codes in order. It cost 0.45 dB of return loss at ss_hot (10.62 dB) through the larger input junctions, and moved the DC gain by +0.22 dB at ss_bcs_hot and -0.10 dB at ff_cold.
 - RL and every RE are now 1.25 times as large, with the rsil trim re-set to about 21 ohm, so the DC gain is unchanged (-3.566, -3.498 and -3.509 dB at tt, ss_hot and ff_cold, against -3.571, -3.513 and -3.516 dB) while the impedance that CE cannot bypass stays as it was. Code 7 gives 21.49, 20.05 and 22.08 dB at the sign-off corners and 17.66 dB at ss_bcs_hot, the worst crossing, and return loss is unchanged (13.04, 11.09 and 11.40 dB). With the RL trim scaled by the same 1.25 the DC gain rose 0.3 dB at ss_hot, because 2/gm is now a smaller share of the emitter impedance and needs less trim. The output common mode is 33 mV lower, which leaves the second stage's tails 0.29 V of Vce at ss_cold (0.32 V before).
+- With both stages alike, the second stage compressed the post-cursors that the taps cancel at the full 400 mVppd launch. At ss_hot and boost 4, with both taps at code 0, h2 at the summer scaled to the full launch was -14.7, -21.0 and -20.6 mV at launches of 400, 200 and 100 mVppd (the lane bench's PRBS deck of 9823780, schematic), while the first stage's output stayed within 1.1 mV of linear. More tail current at the same gain leaves the second stage's output limit (tail current times RL) and input range (tail current times RE) where they are, and more unbypassed emitter impedance costs code 7 its boost, so the gain ahead of the second stage was cut instead, with the input devices untouched. The load moved out of ctle_stage into cells of its own: ctle_load (RL a side) on the second stage and ctle_load_split on the first, where a common resistor carries both sides' current and a smaller one sits under it on each side. The common-mode drop stays at I RL, so the followers, the second stage's input and every tail keep their operating point. On the ctle deck at ss_cold both stages' outputs sit within 0.5 mV of each other and the second stage's on tails keep 0.288 V of Vce, as before.
+- The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. The cut went up to 10.9 dB: RL/3.5 a side under a common 5/14 RL (commit 4abef37), every resistor a ctle_load device widened, which takes tap A at ss_hot, boost 7, to about 20 mV and leaves the eye there above 65 mV.
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -194,3 +196,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). That cost would have put the lane bench at ff_cold past its time, so the window went back to 24 lead bits, and a faster reference was tried instead (see Summer); it is not in the design yet, so the lane's residuals are still read on unsettled taps.
 - The first `make linearity` at tt stopped before any ngspice run had started, because ngspice, run inside the run folder, could not find the header given by a path relative to the checkout. The linearity script now takes its run folder by its absolute path.
 - The front end's linearity misses its target of at most 1 mV at tt. On the schematic (lane bench of 9823780 at tt, boost 3, then `make linearity` of bccd4bb with the same blocks, both taps at code 0) h2 at the summer is -9.11, -5.32 and -2.32 mV at launches of 400, 200 and 100 mVppd. The fit h(A) = c + sA + qA^3 puts its small-signal value at 400 mVppd at -12.47 mV, so the compression at k = 2 is 3.36 mV. It is 0.73 mV at k = 4 and below 0.2 mV at k = 3 and 5. On the LMS update pattern alone h2 is 1.06 mV larger in magnitude than over every pattern. The floor is 0.18 mV between the 4 ps and 2 ps step limits at full launch, but the figure weighs the three launches by +1.52, -4.57 and +3.05, so the same error in every run could move it by up to 1.6 mV. Not mended here: the cure is less gain ahead of the second CTLE stage.
+- `make linearity` stopped on its first PRBS run with a type error, because its run folder still passed the shared-run flag that the run folders lost when benches stopped sharing runs. The run folder now passes only its time limit, and a unit test runs it.
