@@ -44,7 +44,7 @@ rwn padn inn 1
 .ends rx_term
 
 .subckt ctle_stage inp inn outp outn loadp loadn boost0 boost1 boost2 ibias vcc vdd vss
-* The side currents run into the load cell, so ctle_load gives 0.794 and ctle_load_split 1/3.5 of it.
+* The side currents run into the load cell, so ctle_load gives 0.794 and ctle_load_split a third of it.
 xload ibias vss bh_load
 bx x 0 v = v(inp)-v(inn)
 cz x h 1p

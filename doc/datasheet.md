@@ -84,19 +84,19 @@ The load from vcc to the cascode collectors is a cell of its own, so the two sta
 
 | Stage | Load | Differential load | Common-mode drop |
 |---|---|---|---|
-| xctle1, on the pads | ctle_load_split: a common 5/14 RL from vcc, RL/3.5 on each side under it | RL/3.5 | I RL, as ctle_load |
+| xctle1, on the pads | ctle_load_split: a common RL/3 from vcc, RL/3 on each side under it | RL/3 | I RL, as ctle_load |
 | xctle2, into the summer | ctle_load: RL on each side | RL | I RL |
 
-RL is about 119 ohm at tt (rppd with a 21 ohm rsil trim on top, from a DC run of the two load cells alone at 1.4 mA a side). Every resistor of ctle_load_split is a ctle_load device widened (3.5 times on the sides, 2.8 times in the common part), so ratio and temperature trim follow ctle_load. The first stage therefore gives 10.9 dB less gain at the same output common mode, and the followers, the second stage's input and every tail keep their operating points. The gain is cut ahead of the second stage because at the full 400 mVppd launch the second stage, with the first stage's full gain ahead of it, compressed the transitions that the taps cancel (see Design failures, Front end).
+RL is about 119 ohm at tt (rppd with a 21 ohm rsil trim on top, from a DC run of the two load cells alone at 1.4 mA a side). Each third in ctle_load_split is three RL devices in parallel, so ratio and temperature trim follow ctle_load. The first stage therefore gives 9.54 dB less gain at the same output common mode, and the followers, the second stage's input and every tail keep their operating points. The gain is cut ahead of the second stage because at the full 400 mVppd launch the second stage, with the first stage's full gain ahead of it, compressed the transitions that the taps cancel (see Design failures, Front end).
 
-Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` of the ctle bench on commit 4abef37):
+Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` of the ctle bench on commit c5ce212):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain, both stages | -14.43 dB | -14.36 dB | -14.38 dB |
-| Boost at 5 GHz, codes 0 to 7 | 0.18, 5.41, 9.44, 12.74, 14.93, 17.41, 19.55, 21.48 dB | -0.01, 4.96, 8.64, 11.82, 13.66, 16.10, 18.12, 20.03 dB | 0.24, 5.34, 9.60, 12.85, 15.60, 17.99, 20.20, 22.07 dB |
+| DC gain, both stages | -13.11 dB | -13.04 dB | -13.05 dB |
+| Boost at 5 GHz, codes 0 to 7 | 0.18, 5.41, 9.44, 12.74, 14.94, 17.41, 19.55, 21.48 dB | 0.00, 4.96, 8.64, 11.83, 13.67, 16.10, 18.12, 20.03 dB | 0.24, 5.34, 9.60, 12.85, 15.60, 17.99, 20.20, 22.07 dB |
 
-The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 10.87 dB at every corner and the boost of every code moved by at most 0.03 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. Code 7 had given at least 17.64 dB at every crossed corner with the stage's RL and every RE 1.25 times as large as first drawn (`doc/crossed_corners.md`).
+The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 9.54 dB at every corner and the boost of every code moved by at most 0.02 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. Code 7 had given at least 17.64 dB at every crossed corner with the stage's RL and every RE 1.25 times as large as first drawn (`doc/crossed_corners.md`).
 
 The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
 
