@@ -304,3 +304,17 @@ The interpolator deck now takes sine I and Q clocks, as the lane does (see the f
 | interp_data_monotonic, interp_edge_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every crossing meets its rows, as with the trapezoid clocks (3.43 to 3.96 ps before). The op bench, which now runs trapezoidal at a 4 ps limit, was not run again at the crossings.
+
+## The split first-stage load
+
+The first CTLE stage now carries ctle_load_split (RL/3 a side under a common RL/3, 9.5 dB less gain at the same output common mode) and the second ctle_load. `make crossed BENCHES="ctle rl op"` on commit c5ce212 (default `-j 2`), schematic, ngspice 45, on a machine that also ran other simulations:
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| rl | return_loss | at least 10 dB | 12.88 | 13.00 | 12.72 | 13.14 | 11.25 | 12.91 |
+| ctle | ctle_boost | at least 16 dB | 22.41 | 19.52 | 17.62 | 24.89 | 19.86 | 22.36 |
+| op | vce | at most 1.6 V | 1.293 | 1.438 | 1.437 | 1.533 | 1.330 | 1.533 |
+| op | lv_stress | at most 1.32 V | 1.148 | 1.142 | 1.144 | 1.261 | 1.148 | 1.267 |
+| op | smallest tail Vce, no row | | 0.233 | 0.400 | 0.310 | 0.372 | 0.252 | 0.347 |
+
+Every crossing meets its rows. Return loss is the same to the last digit printed and code 7 within 0.02 dB of the table above. The smallest tail Vce is in the summer's second tap DAC reference (xlane.xsum.xtapb.xref.xq) at every crossing but ff_wcs_cold (an interpolator input tail). The CTLE's own tails were read on the ctle deck at ss_cold with an operating point at codes 0 and 7: the second stage's on tails keep 0.288 V, as before the change. The same benches on a 10.9 dB cut (commit 4abef37) gave the same op and rl figures and code 7 within 0.01 dB; that cut is not in the design (see the failures note, Front end).

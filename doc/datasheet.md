@@ -96,7 +96,7 @@ Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` o
 | DC gain, both stages | -13.11 dB | -13.04 dB | -13.05 dB |
 | Boost at 5 GHz, codes 0 to 7 | 0.18, 5.41, 9.44, 12.74, 14.94, 17.41, 19.55, 21.48 dB | 0.00, 4.96, 8.64, 11.83, 13.67, 16.10, 18.12, 20.03 dB | 0.24, 5.34, 9.60, 12.85, 15.60, 17.99, 20.20, 22.07 dB |
 
-The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 9.54 dB at every corner and the boost of every code moved by at most 0.02 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. Code 7 had given at least 17.64 dB at every crossed corner with the stage's RL and every RE 1.25 times as large as first drawn (`doc/crossed_corners.md`).
+The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 9.54 dB at every corner and the boost of every code moved by at most 0.02 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. At the six crossed corners code 7 gives at least 17.62 dB (ss_bcs_hot) and return loss at least 11.25 dB (ss_bcs_cold), against 17.64 and 11.25 dB before (`make crossed BENCHES="ctle rl op"` on commit c5ce212, schematic).
 
 The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
 
