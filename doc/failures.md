@@ -28,7 +28,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - That change with bit 2's peaking and flat pairs on Nx=2 (RE corrected for the halved ohmic re) gave 17.65 dB at ss_bcs_hot and kept the codes in order. It cost 0.45 dB of return loss at ss_hot (10.62 dB) through the larger input junctions, and moved the DC gain by +0.22 dB at ss_bcs_hot and -0.10 dB at ff_cold.
 - RL and every RE are now 1.25 times as large, with the rsil trim re-set to about 21 ohm, so the DC gain is unchanged (-3.566, -3.498 and -3.509 dB at tt, ss_hot and ff_cold, against -3.571, -3.513 and -3.516 dB) while the impedance that CE cannot bypass stays as it was. Code 7 gives 21.49, 20.05 and 22.08 dB at the sign-off corners and 17.66 dB at ss_bcs_hot, the worst crossing, and return loss is unchanged (13.04, 11.09 and 11.40 dB). With the RL trim scaled by the same 1.25 the DC gain rose 0.3 dB at ss_hot, because 2/gm is now a smaller share of the emitter impedance and needs less trim. The output common mode is 33 mV lower, which leaves the second stage's tails 0.29 V of Vce at ss_cold (0.32 V before).
 - With both stages alike, the second stage compressed the post-cursors that the taps cancel at the full 400 mVppd launch. At ss_hot and boost 4, with both taps at code 0, h2 at the summer scaled to the full launch was -14.7, -21.0 and -20.6 mV at launches of 400, 200 and 100 mVppd (the lane bench's PRBS deck of 9823780, schematic), while the first stage's output stayed within 1.1 mV of linear. More tail current at the same gain leaves the second stage's output limit (tail current times RL) and input range (tail current times RE) where they are, and more unbypassed emitter impedance costs code 7 its boost, so the gain ahead of the second stage was cut instead, with the input devices untouched. The load moved out of ctle_stage into cells of its own: ctle_load (RL a side) on the second stage and ctle_load_split on the first, where a common resistor carries both sides' current and a smaller one sits under it on each side. The common-mode drop stays at I RL, so the followers, the second stage's input and every tail keep their operating point. On the ctle deck at ss_cold both stages' outputs sit within 0.5 mV of each other and the second stage's on tails keep 0.288 V of Vce, as before.
-- The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. The cut went up to 10.9 dB: RL/3.5 a side under a common 5/14 RL (commit 4abef37), every resistor a ctle_load device widened, which takes tap A at ss_hot, boost 7, to about 20 mV and leaves the eye there above 65 mV.
+- The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. We then tried a 10.9 dB cut, RL/3.5 a side under a common 5/14 RL with every resistor a ctle_load device widened (commit 4abef37). Its block rows were the same (DC gain -14.43, -14.36 and -14.38 dB, code 7 within 0.01 dB, return loss and op figures unchanged at the sign-off and crossed corners). In the lane before the reference was mended, ss_hot trained codes 1 to 6 and chose 6 (code 7 ended in status 4, wide window), with tap A at +16 codes, 0 errors in 136 bits and an eye of 71.59 mV. At ff_cold no code trained at all. Every code ended in status 1 (no signal), because the summer's resting level with the line at '0' no longer fell below the signal threshold of -4 threshold codes (lane benches of 4abef37, `signoff sim`, schematic). The load went back to RL/3 (commit ff571c9). The signal threshold, not the eye, bounds the cut from above.
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
