@@ -196,7 +196,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   The codes are those of that run: boost 4, 3 and 3, tap A at k = 2 (+18, +11 and +6 codes), tap B at k = 3 at ss_hot (+5) and at k = 4 at tt (-2) and ff_cold (-5). The unsettled taps therefore also made most of the model agreement gap. Across the new window nref still rose by 7.5 mV at ss_hot (0.4171 V at 30 ns, 0.4246 V at 44.5 ns), but the units copy the diode's current, which falls short of its 100 uA only by the current that charges the line (about 3.9 pF, from the 25.6 mV/ns slope at 10 ns). That is 5.6 % at 30 ns, 2.4 % at 35 ns and 1.0 % at 40 ns, about 2 % of tap A's 17.07 mV over the window, and the tap A residual moved by 0.34 mV between the halves. With the taps fully settled the residual at tap A would therefore read about +2.7 mV at ss_hot, beyond the row (see Model). The PRBS run costs about 80 % more: 1,419, 1,551 and 1,858 CPU-seconds at ss_hot, tt and ff_cold against 698 and 786 s for the 190-bit deck at ss_hot and tt on this machine, busy with other simulators (1,013 s at ff_cold in the CI run). That cost would have put the lane bench at ff_cold past its time, so the window went back to 24 lead bits, and a faster reference was tried instead (see Summer); it is not in the design yet, so the lane's residuals are still read on unsettled taps.
 - The first `make linearity` at tt stopped before any ngspice run had started, because ngspice, run inside the run folder, could not find the header given by a path relative to the checkout. The linearity script now takes its run folder by its absolute path.
 - The front end's linearity misses its target of at most 1 mV at tt. On the schematic (lane bench of 9823780 at tt, boost 3, then `make linearity` of bccd4bb with the same blocks, both taps at code 0) h2 at the summer is -9.11, -5.32 and -2.32 mV at launches of 400, 200 and 100 mVppd. The fit h(A) = c + sA + qA^3 puts its small-signal value at 400 mVppd at -12.47 mV, so the compression at k = 2 is 3.36 mV. It is 0.73 mV at k = 4 and below 0.2 mV at k = 3 and 5. On the LMS update pattern alone h2 is 1.06 mV larger in magnitude than over every pattern. The floor is 0.18 mV between the 4 ps and 2 ps step limits at full launch, but the figure weighs the three launches by +1.52, -4.57 and +3.05, so the same error in every run could move it by up to 1.6 mV. Not mended here: the cure is less gain ahead of the second CTLE stage.
-- With the 9.5 dB split load (commit c5ce212) and the tap DACs' reference still charging through the compared window, the lane benches (`signoff sim signoff/lestap.toml lane`, schematic) gave the figures below. Every code from 1 to 7 trained at every corner (code 0 ended in status 2 at ss_hot and 3 at tt and ff_cold), and no trained code left more than 1.68 mV in the model with its codes frozen (tt, boost 7).
+- With the 9.5 dB split load (commit c5ce212) and the tap DACs' reference still charging through the compared window, the lane benches (`signoff sim signoff/lestap.toml lane`, schematic, ff_cold on ff571c9 with the same netlists) gave the figures below. Every code from 1 to 7 trained at every corner (code 0 ended in status 2 at ss_hot and 3 at tt and ff_cold), and no trained code left more than 1.68 mV in the model with its codes frozen (tt, boost 7).
 
   | Figure | tt | ss_hot | ff_cold |
   |---|---|---|---|
