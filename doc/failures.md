@@ -217,12 +217,13 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | Model eye against the transistor eye | 29.1 % | 30.2 % | 13.0 % |
   | h1 at the summer | -20.51 mV | -15.61 mV | -34.12 mV |
 
-  `make linearity`'s two steps (`python3 -m lestap.linearity collect` and `run --jobs 2`, commit 505582e) on the tt and ss_hot runs above, taps at code 0, gave a compression figure of 1.89 mV at tt (boost 6) and 3.61 mV at ss_hot (boost 7), both at k = 2, against at most 1 mV. At k = 3 to 5 it is at most 0.31 mV at tt and 1.41 mV at ss_hot. The step-limit floor was 0.17 and 0.31 mV, which the figure's weights can turn into up to 1.58 and 2.81 mV, and h on the LMS update pattern less h over every pattern was -0.54 mV at k = 2 at both corners. The front end is not yet linear enough at the codes that the boost choice takes. With the cut, the choice moved up to the codes with the most high-frequency gain (6 and 7 against 3 and 4 before). Which stage compresses at those codes has not been traced, and the figures are open.
+  `make linearity`'s two steps (`python3 -m lestap.linearity collect` and `run --jobs 2`, commit 505582e) on the three runs above, taps at code 0, gave a compression figure of 1.89 mV at tt (boost 6), 3.61 mV at ss_hot (boost 7) and 1.90 mV at ff_cold (boost 7), each at k = 2, against at most 1 mV. At k = 3 to 5 it is at most 0.31, 1.41 and 0.62 mV. The step-limit floor was 0.17, 0.31 and 0.16 mV, which the figure's weights can turn into up to 1.58, 2.81 and 1.46 mV, and h on the LMS update pattern less h over every pattern was -0.54, -0.54 and -0.89 mV at k = 2. The front end is not yet linear enough at the codes that the boost choice takes. With the cut, the choice moved up to the codes with the most high-frequency gain (6 and 7 against 3 and 4 before). Which stage compresses at those codes has not been traced, and the figures are open.
 
   | k = 2 (mV) | h at 400 mVppd | h at 200 | h at 100 | small-signal at 400 | compression |
   |---|---|---|---|---|---|
   | tt, boost 6 | -14.56 | -7.50 | -3.35 | -16.44 | 1.89 |
   | ss_hot, boost 7 | -20.14 | -10.90 | -5.10 | -23.76 | 3.61 |
+  | ff_cold, boost 7 | -12.03 | -6.46 | -3.05 | -13.92 | 1.90 |
 
   The residual at tap A at ss_hot and the model agreement at tt and ss_hot miss their rows, and each moves by more than the row across the window, so they are read on taps that are still coming up. They are to be judged again once the reference is mended. At ss_hot tap A sits at +23 codes, about 22.4 mV, above the 20 mV we aimed at.
 - `make linearity` stopped on its first PRBS run with a type error, because its run folder still passed the shared-run flag that the run folders lost when benches stopped sharing runs. The run folder now passes only its time limit, and a unit test runs it.
