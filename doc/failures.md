@@ -226,4 +226,5 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | ff_cold, boost 7 | -12.03 | -6.46 | -3.05 | -13.92 | 1.90 |
 
   The residual at tap A at ss_hot and the model agreement at tt and ss_hot miss their rows, and each moves by more than the row across the window, so they are read on taps that are still coming up. They are to be judged again once the reference is mended. At ss_hot tap A sits at +23 codes, about 22.4 mV, above the 20 mV we aimed at.
+- With the tap DACs' reference kick merged (commit 99effba), `make lane CORNER=ss_hot` met every lane row at ss_hot: boost 7 chosen with every code from 1 to 7 trained, tap A at k = 2 at +23 codes, tap B at k = 3 at +6, threshold code 11, 0 errors in 136 bits, an eye of 104.23 mV by 0.774 UI, residuals of +1.85 and -1.37 mV with drifts across the window of -0.35 and -0.63 mV, and a model eye error of 2.5 % (99.19 against 96.81 mV at the sampling instant). The tap current was still 6.68 % short at the start of the window. The front-end AC and step decks there needed their second try with gmin and node shunts. Tap A at +23 codes is still above the 20 mV aimed at, and the linearity figure at this code (3.61 mV before the merge) was not run again. The tt and ff_cold lanes were not run on the merged tree.
 - `make linearity` stopped on its first PRBS run with a type error, because its run folder still passed the shared-run flag that the run folders lost when benches stopped sharing runs. The run folder now passes only its time limit, and a unit test runs it.
