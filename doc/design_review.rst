@@ -9,8 +9,11 @@ plan added cases S1 to S5. The first landed lane was then read and run block by
 block (L1 to L9), and the plan's rewritten logic, model, start-up, layout and
 flow sections were read once more (T1 to T6). The trained lane was read and run
 again (M1 to M7), and the repairs proposed for it were read before they were
-built (U1 to U5). The table keeps each finding, its fix and the test or run that
-covers it. A run listed as pending stands in ``signoff/pending``.
+built (U1 to U5). The repaired lane was read and run once more, with its own
+PRBS deck at three launch levels (N1 to N6), and the repairs proposed for it
+were read before they were built (V1 to V5). The table keeps each finding, its
+fix and the test or run that covers it. A run listed as pending stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -350,9 +353,9 @@ covers it. A run listed as pending stands in ``signoff/pending``.
      - Each bench runs one ngspice at a time, and a second block deck only
        on one of three machine-wide extra slots that ``.ci/run`` keeps back
        from signoff (``-j 5``), so no core holds two simulators. A worker
-       takes its slot before its next block run, longest first. A block deck
-       whose text and inputs hash alike runs once in a checkout and the other
-       bench takes its outputs; the taps bench shares the lane's taps deck.
+       takes its slot before its next block run, longest first. Benches at
+       first shared block decks whose text and inputs hashed alike; that
+       sharing was taken out again under N3.
        The front end's AC runs the whole front end at one code and the stages
        without the samplers. The PRBS run, the phase table and the op bench
        run trapezoidal at a 4 ps limit, the PRBS run with sine clocks and a
@@ -363,7 +366,6 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        benches 4 to 4 of their 40 minutes, 213.7 CPU-minutes in all
        (324.9 in the run of cbaed26, 447 before). The 1 CPU-second a bit
        is not met and stands in ``signoff/pending`` (ci_time).
-       ``tests/test_shared_runs.py``.
    * - U1
      - A beta helper on a block's reference diode lifts its collector to
        about 1.6 V, above the 1.14 V rail of the pMOS that feeds it.
@@ -407,3 +409,119 @@ covers it. A run listed as pending stands in ``signoff/pending``.
        half the PRBS run's Newton iterations with the same bits compared, and
        three extra slots for a second block deck, taken before the next run.
      - As M7.
+   * - N1
+     - At ss_hot and boost 4 the second CTLE stage compresses the transitions
+       at the full 400 mVppd launch: the post-cursor at the first tapped
+       position is 5.9 mV (29 %) below its small-signal value, which neither
+       the linear model nor sign-sign LMS on one pattern follows, so
+       residual_a and residual_b miss (-4.92 and -3.26 mV).
+     - serious
+     - The first stage's load is a cell of its own, ctle_load_split (a common
+       RL/3 from vcc and RL/3 on each side under it), which cuts the gain
+       ahead of the second stage by 9.5 dB at the same output common mode.
+       The input devices and tails are unchanged. A 10.9 dB cut left the
+       summer's resting level above the signal threshold at ff_cold, so no
+       code trained there.
+     - ``ctle``, ``rl`` and ``op`` benches at every sign-off corner and, by
+       ``make crossed``, at every crossed corner; lane rows residual_a and
+       residual_b. ``make linearity`` (outside CI) still reads 1.9 to 3.6 mV
+       at the codes now chosen, against 1 mV, so N1 stays open in
+       ``signoff/pending`` (front_end_linearity).
+   * - N2
+     - The tap DACs' reference line (nref) charges from one 100 uA diode and
+       reaches its level about 25 ns after power-up at ss_hot, so the
+       residuals are read on taps that give 57 to 96 % of their step.
+     - serious
+     - A current-comparison kick in each tap DAC: a 100 uA pMOS copy of the
+       reference is set against an nMOS copy of the line's diode, its excess
+       flows into nref and a follower mirrors twelve times that excess, so
+       the kick fades as the line comes up. Once the copy wins, an inverter
+       adds three units to it, so a code kick must pull the line below about
+       72 % before the kick returns. The compared window of the lane bench
+       starts at bit 32, since the summer's own bias reaches the reference
+       only at about 8 ns at ss_hot.
+     - ``tapdac`` bench at every sign-off and crossed corner with the kick
+       in; the lane bench prints the tap unit's shortfall at the first
+       compared bit, the residuals' drift across the window and both kick
+       gates. The kick's off current from the tapdac deck's operating point
+       is in the failures note (Summer).
+   * - N3
+     - Block decks whose text and inputs hashed alike ran once in a checkout,
+       and another bench printed from their outputs.
+     - serious
+     - No shared runs and no ``build/runs``: each bench runs its own decks in
+       its own run folder, the taps bench its own deck, which now runs
+       trapezoidal. The lane's pins and timing are in ``lestap/pins.py``,
+       which ``lane.py`` and ``params.py`` both import.
+     - Each bench's command log lists its own ngspice runs;
+       ``tests/test_params.py``; the CI time in ``signoff/pending``
+       (ci_time).
+   * - N4
+     - The model bench judged the stress run and the jitter estimate at its
+       own chosen code, which can differ from the lane's across the boost
+       choice's 1.5 mV cut.
+     - moderate
+     - The model bench runs both at every code that passes the boost
+       choice's filters and prints each code's figures and the worst. The
+       jitter estimate no longer counts twice the 2 words of loop lag that
+       the budget's loop already holds.
+     - ``model`` bench (``tests/test_model_bench.py``); the README gives both
+       benches' chosen codes.
+   * - N5
+     - Boost 7 at ss_hot ended training in status 5 (period) where its
+       cursor is beyond the threshold DAC.
+     - minor
+     - The pulse tracker takes a '1' on the bit after the cursor as no
+       mismatch, so the code ends in status 7.
+     - ``logic`` bench case cursor_beyond_dac_ss_hot. Six of 27 start
+       conditions still end in status 4 before the sweep
+       (training_top_codes in ``signoff/pending``).
+   * - N6
+     - The op bench stopped at ff_hot_low (time step too small on the sense
+       npn of a line start cell after a NaN in the npn13G2 self-heating), so
+       vce and lv_stress went unjudged there.
+     - moderate
+     - The op bench's power-up runs at a 3 ps limit, which the start cells
+       survive; no device or limit changed.
+     - ``make crossed BENCHES=op`` at all six crossings
+       (``doc/crossed_corners.md``).
+   * - V1
+     - More tail current at the same gain gains no linear range, and
+       unbypassed emitter impedance costs the top code's boost.
+     - serious
+     - The repair of N1 cuts the gain ahead of the second stage with the
+       first stage's load; tails and emitter networks are unchanged.
+     - As N1; code 7 gives at least 17.62 dB at the crossed corners.
+   * - V2
+     - A linear front end lifts the training pulse's cursor past the
+       threshold DAC and takes tap A to about 21 codes.
+     - serious
+     - The cut of N1. No trained code ends in status 7 at any corner.
+     - The lane bench prints each code's status and tap codes. At ss_hot tap
+       A trains to +23 codes (about 22 mV) at boost 7, above the 20 mV aimed
+       at; listed with N1.
+   * - V3
+     - The proposed linearity figure quadrupled what does not scale with the
+       launch, read each launch at its own instant and included k = 1.
+     - serious
+     - ``make linearity`` fits h_k for k = 2 to 5 over launches of 400, 200
+       and 100 mVppd at the lane's trained data instant with the same bits,
+       codes and integration, after a floor check of two full-launch runs at
+       different step limits, and prints h_k on the LMS update pattern and
+       the model's h_k beside it.
+     - ``tests/test_linearity.py``; the recorded table in the failures note
+       (Front end).
+   * - V4
+     - The bias block's line_start senses with an npn, which is off at nref's
+       0.424 V, so its kick would stay on.
+     - serious
+     - The current-comparison kick of N2.
+     - As N2; the front-end AC decks take their node sets from a 16 ns
+       power-up, past the kick, and find their operating point with the
+       kick off.
+   * - V5
+     - Running the model bench at the lane's code would make one bench print
+       from another's result.
+     - serious
+     - As N4: every code that passes the choice, no code taken from the lane.
+     - As N4.
