@@ -318,3 +318,18 @@ The first CTLE stage now carries ctle_load_split (RL/3 a side under a common RL/
 | op | smallest tail Vce, no row | | 0.233 | 0.400 | 0.310 | 0.372 | 0.252 | 0.347 |
 
 Every crossing meets its rows. Return loss is the same to the last digit printed and code 7 within 0.02 dB of the table above. The smallest tail Vce is in the summer's second tap DAC reference (xlane.xsum.xtapb.xref.xq) at every crossing but ff_wcs_cold (an interpolator input tail). The CTLE's own tails were read on the ctle deck at ss_cold with an operating point at codes 0 and 7: the second stage's on tails keep 0.288 V, as before the change. The same benches on a 10.9 dB cut (commit 4abef37) gave the same op and rl figures and code 7 within 0.01 dB; that cut is not in the design (see the failures note, Front end).
+
+## The tap DAC kick and the op bench at 3 ps
+
+The op bench now powers the lane up at a 3 ps limit, since at 4 ps it stopped at ff_hot_low on a NaN in the self-heating of the sense npn of the error demux's line start cell. Each tap DAC now also starts its reference line with a current-comparison kick, and the first CTLE stage carries ctle_load_split. `make crossed BENCHES="op tapdac"` on commit 579f373, which holds all three (default `-j 2`, beside three lane benches), schematic, ngspice 45:
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| op | vce | at most 1.6 V | 1.305 | 1.438 | 1.437 | 1.533 | 1.330 | 1.533 |
+| op | lv_stress | at most 1.32 V | 1.173 | 1.142 | 1.142 | 1.261 | 1.174 | 1.261 |
+| op | smallest tail Vce, no row | | 0.232 | 0.399 | 0.309 | 0.372 | 0.250 | 0.346 |
+| tapdac | tap_range | at least 23 mV | 29.54 | 28.61 | 25.71 | 34.58 | 25.27 | 31.68 |
+| tapdac | tap_step | at most 1.5 mV | 0.964 | 0.933 | 0.837 | 1.127 | 0.824 | 1.031 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The op bench gives figures at all six crossings and every row is met. The op runs took 287 to 422 s each. The smallest tail Vce is in a tap DAC's reference npn (xlane.xsum.xtapa.xref.xq or xtapb) at every crossing but ff_wcs_cold, where it is an interpolator input tail. The kick is off in the tapdac bench's operating point, and every tapdac figure rounds to the one that the DAC without the kick gave on commit 31b81d4 (table above).

@@ -229,3 +229,17 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   The residual at tap A at ss_hot and the model agreement at tt and ss_hot miss their rows, and each moves by more than the row across the window, so they are read on taps that are still coming up. They are to be judged again once the reference is mended. At ss_hot tap A sits at +23 codes, about 22.4 mV, above the 20 mV we aimed at.
 - With the tap DACs' reference kick merged (commit 99effba), `make lane CORNER=ss_hot` met every lane row at ss_hot: boost 7 chosen with every code from 1 to 7 trained, tap A at k = 2 at +23 codes, tap B at k = 3 at +6, threshold code 11, 0 errors in 136 bits, an eye of 104.23 mV by 0.774 UI, residuals of +1.85 and -1.37 mV with drifts across the window of -0.35 and -0.63 mV, and a model eye error of 2.5 % (99.19 against 96.81 mV at the sampling instant). The tap current was still 6.68 % short at the start of the window. The front-end AC and step decks there needed their second try with gmin and node shunts. Tap A at +23 codes is still above the 20 mV aimed at, and the linearity figure at this code (3.61 mV before the merge) was not run again. The tt and ff_cold lanes were not run on the merged tree.
 - `make linearity` stopped on its first PRBS run with a type error, because its run folder still passed the shared-run flag that the run folders lost when benches stopped sharing runs. The run folder now passes only its time limit, and a unit test runs it.
+- With both repairs in and the compared window from bit 32 (commit 579f373), the lane benches (`signoff sim signoff/lestap.toml lane`, schematic, the three corners at once, two simulators each) met every lane row at every corner, the residuals among them:
+
+  | Figure | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | Boost chosen (codes 1 to 7 trained) | 6 | 7 | 7 |
+  | PRBS7 errors, bits | 0 of 136 | 0 of 136 | 0 of 136 |
+  | Eye height, width | 90.7 mV, 0.846 UI | 104.23 mV, 0.774 UI | 71.29 mV, 0.797 UI |
+  | Residuals at tap A, tap B | +2.084, -0.609 mV | +1.810, -1.418 mV | +2.020, -0.736 mV |
+  | Change of the residuals across the window | +0.239, -0.372 mV | -0.005, -0.777 mV | +0.010, +0.054 mV |
+  | Tap unit current short of its end-of-run value at the first compared bit | -1.95 % | +0.36 % | -0.30 % |
+  | Model eye against the transistor eye | 2.4 % | 2.5 % | 1.6 % |
+  | PRBS run | 389 CPU-s, 1.97 a bit | 353 CPU-s, 1.78 a bit | 523 CPU-s, 2.64 a bit |
+
+  The kick overshoots the line at tt, where the tap current stands 1.95 % above its final value at the first compared bit, and at ss_hot the residual at tap B still moves by 0.78 mV across the window, so the 1 % and 0.5 mV aimed at by the tap reference's start are not met at every corner (tap_reference_start in the pending list). The residual at tap A sits 0.4 to 0.7 mV inside its row at every corner.
