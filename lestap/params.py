@@ -20,7 +20,6 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
-STATE_RUN = 16e-9              # front-end power-up for node sets, past the tap DACs' start-up kick
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -122,10 +121,8 @@ def front_end(cells_text, boost, ramp=True, scale=None):
 
     lines += [
         "xterm padp padn inp inn vcc 0 rx_term",
-        "xctle1 inp inn c1p c1n l1p l1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
-        "xload1 l1p l1n vcc 0 ctle_load_split",
-        "xctle2 c1p c1n c2p c2n l2p l2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
-        "xload2 l2p l2n vcc 0 ctle_load",
+        "xctle1 inp inn c1p c1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
+        "xctle2 c1p c1n c2p c2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
         "xsum c2p c2n tapap tapan tapbp tapbn " + " ".join(TAP_PINS) + " sump sumn ibsum vcc vdd 0 summer",
         "xseven sump sumn ckdp ckdn e0p e0n ibseven vcc 0 sampler",
         "xsodd sump sumn ckdn ckdp o0p o0n ibsodd vcc 0 sampler",
@@ -227,20 +224,16 @@ def checked_response(frequency, response, least):
     return frequency, response
 
 
-def fit_stage(frequency, response, stages=1):
-    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage,
-    such that that many equal stages in a row best meet the response."""
+def fit_stage(frequency, response):
+    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage."""
     frequency, response = checked_response(frequency, response, 10)
-    if stages < 1:
-        raise ParamsError("a fit needs at least one stage")
-    gain = abs(response[0]) ** (1 / stages)
+    gain = abs(response[0])
     if np.real(response[0]) <= 0:
         raise ParamsError("the stage inverts at low frequency")
 
     def residual(point):
         with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-            stage = stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12)
-            return log_error(stage ** stages, response)
+            return log_error(stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12), response)
 
     best = None
     for zero in (0.5e9, 1.5e9, 4e9):
@@ -431,12 +424,6 @@ def code_sources(names, slots, slot, start, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
-# With the tap DACs' start-up kick in the summer, gmin stepping, source stepping and the transient
-# operating point all failed on the front end at tt and 110 C. A 1 Tohm shunt on every node and a
-# gmin of 1e-10 S let source stepping find the point there, with the kick off and nref where the
-# power-up run leaves it, but the same options lost the point at tt and 27 C. A deck whose operating
-# point fails is therefore run once more with them, as the ctle bench retries a failed code.
-SHUNTS = "gmin=1e-10 rshunt=1e12"
 AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
                       "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
@@ -484,15 +471,13 @@ class ParamsBench:
     def state(self, condition, scale=None):
         """Front end powered up from zero with the pads balanced, as a guess for its operating point.
 
-        The step limit is 5 ps: without one, ngspice takes the last 20 ps in steps of 0.4 ps, and a
-        4 ns run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
+        The step limit is 5 ps: without one, ngspice takes (4 ns - 3.98 ns) / 50 = 0.4 ps and the
+        run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
         1 to 3; at boost 0 the summer response moved by up to 1 %, so the operating point found
-        there depends on the node sets. The run lasts 16 ns, because from 4 ns, with the tap DACs'
-        start-up kick still on, no operating point was found at tt; from 12 ns, kick off, it was."""
+        there depends on the node sets."""
         name = f"state_{condition.name}"
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
-                          ".control", f"tran 2p {STATE_RUN:.4e} {STATE_RUN - 20e-12:.4e} 5p uic", "set filetype=ascii",
-                          f"write {name}.raw", ".endc"])
+                          ".control", "tran 2p 4n 3.98n 5p uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
         return last_point(self.folder.path / f"{name}.raw")
 
@@ -518,28 +503,20 @@ class ParamsBench:
             control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
             control += ["reset", "ac dec 20 10meg 40g",
                         "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
-                        "let hboth = (v(c2p) - v(c2n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
+                        "let hone = (v(c1p) - v(c1n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
                         "let freq = real(frequency)",
-                        "let bothre = real(hboth)", "let bothim = imag(hboth)",
+                        "let onere = real(hone)", "let oneim = imag(hone)",
                         "let sumre = real(hsum)", "let sumim = imag(hsum)",
                         "let padre = real(hpad)", "let padim = imag(hpad)",
-                        f"wrdata {prefix}_{code}.txt freq bothre bothim sumre sumim padre padim",
+                        f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
                         "destroy all"]
         control.append(".endc")
-        self.retried(deck, condition, [circuit, AC_DRIVE, nodesets(state)], "noopiter", control)
+        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), ".options noopiter", *control]))
         results = {}
         for code in codes:
             table = self.folder.table(f"{prefix}_{code}.txt")
             results[code] = {key: np.asarray(value) for key, value in table.items()}
         return results
-
-    def retried(self, name, condition, lines, options, control):
-        """One run, and once more with the node shunts if it fails; returns the log."""
-        try:
-            return self.run(name, condition, "\n".join([*lines, f".options {options}", *control]))
-        except SpiceError as problem:
-            print(f"{name}: {str(problem).splitlines()[0]}; run again with {SHUNTS}", flush=True)
-            return self.run(name, condition, "\n".join([*lines, f".options {options} {SHUNTS}", *control]))
 
     # samplers, their bias, clocks and threshold code, left out of the stage deck
     SAMPLER_PARTS = ("xseven", "xsodd", "xsedgee", "xsedgeo", "xserr", "iibseven", "iibsodd", "iibsedgee",
@@ -573,7 +550,7 @@ class ParamsBench:
         operating point can fail under it.
 
         The whole front end runs at the first code only, for the summer, whose response does not
-        move with the boost code. The pads and both stages at every code come from a second
+        move with the boost code. The pads and the first stage at every code come from a second
         deck without the samplers, which load only the summer's output behind its cascodes. There
         dynamic gmin stepping converges, where with the samplers it fails and the true gmin stepping
         after it takes half a minute to two minutes a code."""
@@ -591,11 +568,12 @@ class ParamsBench:
     def step(self, state, scale=None):
         """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""
         launch = 100e-12
-        lines = [self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
-                 "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}", nodesets(state)]
-        self.retried("step", Condition("corner"), lines, "method=gear noopiter",
-                     [".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
-                      "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
+        body = "\n".join([self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
+                          "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
+                          nodesets(state), ".options method=gear noopiter",
+                          ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
+                          "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
+        self.run("step", Condition("corner"), body)
         return self.folder.table("step.txt")
 
     # PAD PULSE
@@ -611,9 +589,8 @@ class ParamsBench:
             lanes += [source,
                       f"xchannel{suffix} txp{suffix} txn{suffix} padp{suffix} padn{suffix} channel",
                       f"xterm{suffix} padp{suffix} padn{suffix} inp{suffix} inn{suffix} vcc 0 rx_term",
-                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} l1p{suffix} l1n{suffix} "
-                      f"boost10 boost11 boost12 ibctle1{suffix} vcc vdd 0 ctle_stage",
-                      f"xload1{suffix} l1p{suffix} l1n{suffix} vcc 0 ctle_load_split",
+                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} boost10 boost11 boost12 "
+                      f"ibctle1{suffix} vcc vdd 0 ctle_stage",
                       f"iibctle1{suffix} vdd ibctle1{suffix} pwl(0 0 {RAMP:.4e} {units['ibctle1'] * 100}u)"]
         body = "\n".join([
             f".include {ROOT / 'channel' / 'channel.sp'}",
@@ -857,18 +834,15 @@ def held(key, value):
 
 
 def fit_codes(results):
-    """Stage and summer fits of each code's AC result; results, fits and errors map code to each.
-
-    The stages differ in load, so the model's stage is the one whose square best meets both
-    stages in a row, from the CTLE input to the summer input."""
+    """Stage and summer fits of each code's AC result; results, fits and errors map code to each."""
     fits, errors = {}, {}
     for code, result in results.items():
         band = result["freq"] <= FIT_TOP
         frequency = result["freq"][band]
-        both = result["bothre"][band] + 1j * result["bothim"][band]
+        one = result["onere"][band] + 1j * result["oneim"][band]
         summer = result["sumre"][band] + 1j * result["sumim"][band]
-        stage, summed = fit_stage(frequency, both, stages=2), fit_summer(frequency, summer)
-        errors[code] = (fit_error_db(frequency, both, stage_response(frequency, **stage) ** 2),
+        stage, summed = fit_stage(frequency, one), fit_summer(frequency, summer)
+        errors[code] = (fit_error_db(frequency, one, stage_response(frequency, **stage)),
                         fit_error_db(frequency, summer, summer_response(frequency, **summed)))
         fits[code] = (stage, summed)
     return fits, errors
@@ -895,9 +869,8 @@ def front_end_runs(bench, condition, with_step=False, codes=range(8)):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
-OPERATING_POINT = ("front-end operating points from nodesets of a 16 ns power-up transient, then gmin stepping "
-                   "without KLU, and once more with a 1 Tohm shunt on every node where that fails; the plain "
-                   "operating point fails at ss_hot")
+OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin stepping "
+                   "without KLU; the plain operating point fails at ss_hot")
 
 
 def attempt(runs, workers=1):

@@ -34,45 +34,6 @@ def test_stage_fit_rejects_an_inverted_response():
         fit_stage(FREQUENCY, -1 / stage_response(FREQUENCY, **STAGE))
 
 
-def test_two_stage_fit_of_a_cut_first_stage_is_the_geometric_mean():
-    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3))
-    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9))
-    found = fit_stage(FREQUENCY, first * second, stages=2)
-    assert found["gain"] == pytest.approx(np.sqrt(0.27), rel=1e-3)
-    for key in ("zero", "pole1", "pole2"):
-        assert found[key] == pytest.approx(STAGE[key], rel=1e-3), key
-    assert fit_stage(FREQUENCY, first * second)["gain"] == pytest.approx(0.27, rel=0.05)
-
-
-def test_two_stage_fit_of_unlike_stages_meets_their_product():
-    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3, zero=1.2e9))
-    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9, pole1=8e9))
-    found = fit_stage(FREQUENCY, first * second, stages=2)
-    fitted = stage_response(FREQUENCY, **{key: found[key] for key in STAGE}) ** 2
-    assert params.fit_error_db(FREQUENCY, first * second, fitted) < 0.1
-    assert found["gain"] == pytest.approx(np.sqrt(0.27), rel=5e-3)
-
-
-def test_stage_fit_needs_a_stage():
-    with pytest.raises(ParamsError):
-        fit_stage(FREQUENCY, stage_response(FREQUENCY, **STAGE), stages=0)
-
-
-def test_code_fits_take_both_stages_in_a_row():
-    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3))
-    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9, zero=2e9))
-    summed = summer_response(FREQUENCY, 0.9, 14e9)
-    both = first * second
-    result = {"freq": FREQUENCY, "bothre": both.real, "bothim": both.imag, "sumre": summed.real, "sumim": summed.imag}
-    fits, errors = params.fit_codes({4: result})
-    stage, summer = fits[4]
-    assert stage["gain"] ** 2 == pytest.approx(0.27, rel=5e-3)
-    assert summer["gain"] == pytest.approx(0.9, rel=1e-3)
-    assert errors[4][0] < 0.2
-    with pytest.raises(KeyError):
-        params.fit_codes({4: {key: value for key, value in result.items() if key != "bothre"}})
-
-
 def test_summer_fit_of_a_first_order_response():
     found = fit_summer(FREQUENCY, summer_response(FREQUENCY, 0.9, 14e9))
     assert found["gain"] == pytest.approx(0.9, rel=1e-3)
@@ -385,7 +346,7 @@ def test_ac_takes_the_stages_from_the_reduced_deck_and_the_summer_from_the_whole
     assert voltages == {"v(sump)": 1.9, "v(xsum.xq1.t)": 300.0}
 
     for code, result in zip([0, 3, 7], results):
-        assert np.array_equal(result["bothre"], stages[code]["bothre"])
+        assert np.array_equal(result["onere"], stages[code]["onere"])
         assert np.array_equal(result["padre"], stages[code]["padre"])
         assert np.array_equal(result["sumre"], whole[0]["sumre"])
         assert not np.array_equal(result["sumre"], stages[code]["sumre"])
@@ -396,7 +357,7 @@ def test_ac_at_one_code_runs_the_whole_front_end_alone():
     bench = StubBench(whole, {})
     results = bench.ac(params.Condition("temp", temperature=110.0), {"v(sump)": 1.9}, codes=[5])
     assert [deck for deck, _, _, _ in bench.decks] == ["ac_temp_5"]
-    assert np.array_equal(results[0]["bothre"], whole[5]["bothre"])
+    assert np.array_equal(results[0]["onere"], whole[5]["onere"])
 
 
 def test_ac_fails_when_the_two_decks_have_different_frequencies():
@@ -415,10 +376,10 @@ def ac_results(gain_scale=1.0, codes=range(8)):
     results = {}
     for code in codes:
         stage = dict(STAGE, gain=STAGE["gain"] * gain_scale, zero=STAGE["zero"] * (1 + code / 8))
-        both = stage_response(FREQUENCY, **stage) ** 2
+        one = stage_response(FREQUENCY, **stage)
         summed = summer_response(FREQUENCY, 0.9 * gain_scale, 14e9)
         pad = 88.0 / 188.0
-        results[code] = {"freq": FREQUENCY, "bothre": both.real, "bothim": both.imag, "sumre": summed.real,
+        results[code] = {"freq": FREQUENCY, "onere": one.real, "oneim": one.imag, "sumre": summed.real,
                          "sumim": summed.imag, "padre": np.full(FREQUENCY.size, pad), "padim": np.zeros(FREQUENCY.size)}
     return results
 
@@ -726,30 +687,3 @@ def test_the_block_decks_take_the_lane_pins_without_the_lane_bench():
                             capture_output=True, text=True, check=True).stdout.split()
     assert "lestap.pins" in loaded and "lestap.params" in loaded
     assert "lestap.lane" not in loaded
-
-
-def test_a_failed_operating_point_runs_once_more_with_the_node_shunts():
-    bench = object.__new__(params.ParamsBench)
-    bodies = []
-
-    def run(name, condition, body):
-        bodies.append(body)
-        if len(bodies) == 1:
-            raise SpiceError("ngspice failed on deck.sp (error:):\nthe operating point could not be simulated")
-        return "log"
-
-    bench.run = run
-    assert bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"]) == "log"
-    assert bodies[0].splitlines()[1] == ".options noopiter"
-    assert bodies[1].splitlines()[1] == f".options noopiter {params.SHUNTS}"
-
-
-def test_a_second_failure_of_the_operating_point_is_raised():
-    bench = object.__new__(params.ParamsBench)
-
-    def run(name, condition, body):
-        raise SpiceError("ngspice failed on deck.sp (error:)")
-
-    bench.run = run
-    with pytest.raises(SpiceError):
-        bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"])

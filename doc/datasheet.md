@@ -21,8 +21,7 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 | Block | Signal ports | Bias units | vcc current at tt |
 |---|---|---|---|
 | rx_term | padp padn to inp inn | none | 0.20 mA |
-| ctle_stage | inp inn to outp outn, boost0..2, load at loadp loadn | 5 | 4.45 mA |
-| ctle_load, ctle_load_split | loadp loadn to vcc | none | carries the stage's |
+| ctle_stage | inp inn to outp outn, boost0..2 | 5 | 4.45 mA |
 | summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 3 | see below |
 | sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
 | sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
@@ -67,8 +66,8 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| CTLE DC gain, one stage on ctle_load | -2.00 dB | -1.94 dB | -2.05 dB |
-| CTLE boost at 5 GHz, one stage on ctle_load, code 7 | 8.6 dB | 8.1 dB | 8.7 dB |
+| CTLE DC gain, one stage | -2.00 dB | -1.94 dB | -2.05 dB |
+| CTLE boost at 5 GHz, one stage, code 7 | 8.6 dB | 8.1 dB | 8.7 dB |
 | Summer DC gain | -1.00 dB | -1.59 dB | -0.64 dB |
 | Summer bandwidth with its sampler load | 16.8 GHz | 13.2 GHz | 21.0 GHz |
 | Tap step settled 45 ps after the tap data edge (summer alone) | 95.8 % | 93.9 % | 97.4 % |
@@ -78,25 +77,14 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 ## CTLE
 
-Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state.
-
-The load from vcc to the cascode collectors is a cell of its own, so the two stages share their input devices and differ in gain:
-
-| Stage | Load | Differential load | Common-mode drop |
-|---|---|---|---|
-| xctle1, on the pads | ctle_load_split: a common RL/3 from vcc, RL/3 on each side under it | RL/3 | I RL, as ctle_load |
-| xctle2, into the summer | ctle_load: RL on each side | RL | I RL |
-
-RL is about 119 ohm at tt (rppd with a 21 ohm rsil trim on top, from a DC run of the two load cells alone at 1.4 mA a side). Each third in ctle_load_split is three RL devices in parallel, so ratio and temperature trim follow ctle_load. The first stage therefore gives 9.54 dB less gain at the same output common mode, and the followers, the second stage's input and every tail keep their operating points. The gain is cut ahead of the second stage because at the full 400 mVppd launch the second stage, with the first stage's full gain ahead of it, compressed the transitions that the taps cancel (see Design failures, Front end).
-
-Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` of the ctle bench on commit c5ce212):
+Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state. Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` on commit d7bc32b; the CI run of cbaed26 gave the same code 7 boost):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain, both stages | -13.11 dB | -13.04 dB | -13.05 dB |
-| Boost at 5 GHz, codes 0 to 7 | 0.18, 5.41, 9.44, 12.74, 14.94, 17.41, 19.55, 21.48 dB | 0.00, 4.96, 8.64, 11.83, 13.67, 16.10, 18.12, 20.03 dB | 0.24, 5.34, 9.60, 12.85, 15.60, 17.99, 20.20, 22.07 dB |
+| DC gain, both stages | -3.57 dB | -3.50 dB | -3.51 dB |
+| Boost at 5 GHz, codes 0 to 7 | 0.19, 5.42, 9.45, 12.75, 14.95, 17.42, 19.56, 21.49 dB | 0.01, 4.98, 8.66, 11.85, 13.69, 16.12, 18.14, 20.05 dB | 0.25, 5.35, 9.61, 12.86, 15.61, 17.99, 20.21, 22.08 dB |
 
-The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 9.54 dB at every corner and the boost of every code moved by at most 0.02 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. At the six crossed corners code 7 gives at least 17.62 dB (ss_bcs_hot) and return loss at least 11.25 dB (ss_bcs_cold), against 17.64 and 11.25 dB before (`make crossed BENCHES="ctle rl op"` on commit c5ce212, schematic).
+These are the stage with RL and every RE 1.25 times as large (ctle bench, `signoff sim` on commit d7bc32b, schematic), which keeps the DC gain within 0.002 dB over the codes and gives code 7 at least 17.64 dB at every crossed corner (`doc/crossed_corners.md`). Before that change code 7 gave 17.66, 16.37 and 18.11 dB.
 
 The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
 
@@ -152,7 +140,7 @@ The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from z
 | Narrowest demux retiming window, the error stream's included | | 93.2 ps | 90.4 ps | 94.8 ps |
 | Lane power, both rails | | 228.3 mW | 200.9 mW | 254.0 mW |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. Each tap DAC now starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; its lane figures are in the failures note (Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.568 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
