@@ -416,35 +416,30 @@ fix and the test or run that covers it. A run listed as pending stands in
        the linear model nor sign-sign LMS on one pattern follows, so
        residual_a and residual_b miss (-4.92 and -3.26 mV).
      - serious
-     - The first stage's load is a cell of its own, ctle_load_split (a common
-       RL/3 from vcc and RL/3 on each side under it), which cuts the gain
-       ahead of the second stage by 9.5 dB at the same output common mode.
-       The input devices and tails are unchanged. A 10.9 dB cut left the
-       summer's resting level above the signal threshold at ff_cold, so no
-       code trained there.
-     - ``ctle``, ``rl`` and ``op`` benches at every sign-off corner and, by
-       ``make crossed``, at every crossed corner; lane rows residual_a and
-       residual_b. ``make linearity`` (outside CI) still reads 1.9 to 3.6 mV
-       at the codes now chosen, against 1 mV, so N1 stays open in
-       ``signoff/pending`` (front_end_linearity).
+     - Tried and taken out again: the first stage's load in a cell of its
+       own (a common RL/3 from vcc and RL/3 on each side under it), 9.5 dB
+       less gain ahead of the second stage at the same common mode. With the
+       kick of N2 it met both residual rows at every corner, but the boost
+       choice then took boosts 6 and 7, where the compression figure stayed
+       at 1.9 to 3.6 mV, and the model bench's front-end AC found no
+       operating point at two far ends. Open.
+     - ``signoff/pending`` (residual_a, residual_b, front_end_linearity);
+       ``make linearity`` and the failures note (Front end, Lane).
    * - N2
      - The tap DACs' reference line (nref) charges from one 100 uA diode and
        reaches its level about 25 ns after power-up at ss_hot, so the
        residuals are read on taps that give 57 to 96 % of their step.
      - serious
-     - A current-comparison kick in each tap DAC: a 100 uA pMOS copy of the
-       reference is set against an nMOS copy of the line's diode, its excess
-       flows into nref and a follower mirrors twelve times that excess, so
-       the kick fades as the line comes up. Once the copy wins, an inverter
-       adds three units to it, so a code kick must pull the line below about
-       72 % before the kick returns. The compared window of the lane bench
-       starts at bit 32, since the summer's own bias reaches the reference
-       only at about 8 ns at ss_hot.
-     - ``tapdac`` bench at every sign-off and crossed corner with the kick
-       in; the lane bench prints the tap unit's shortfall at the first
-       compared bit, the residuals' drift across the window and both kick
-       gates. The kick's off current from the tapdac deck's operating point
-       is in the failures note (Summer).
+     - Tried and taken out again: a current-comparison kick in each tap DAC
+       (a 100 uA pMOS copy of the reference against an nMOS copy of the
+       line's diode, its excess mirrored twelve times into nref, latched off
+       with three more units once the copy wins). The tapdac bench met its
+       rows at every sign-off and crossed corner with the kick off in its
+       operating point, and a tap unit came within 0.36 % at ss_hot from
+       bit 32, but the front-end AC decks lost their operating point at two
+       far ends with it. Open.
+     - ``signoff/pending`` (tap_reference_start); the failures note
+       (Summer).
    * - N3
      - Block decks whose text and inputs hashed alike ran once in a checkout,
        and another bench printed from their outputs.
@@ -489,17 +484,17 @@ fix and the test or run that covers it. A run listed as pending stands in
      - More tail current at the same gain gains no linear range, and
        unbypassed emitter impedance costs the top code's boost.
      - serious
-     - The repair of N1 cuts the gain ahead of the second stage with the
-       first stage's load; tails and emitter networks are unchanged.
-     - As N1; code 7 gives at least 17.62 dB at the crossed corners.
+     - The repair tried under N1 cut the gain ahead of the second stage with
+       the first stage's load and left tails and emitter networks as they
+       were; code 7 kept at least 17.62 dB at the crossed corners.
+     - As N1.
    * - V2
      - A linear front end lifts the training pulse's cursor past the
        threshold DAC and takes tap A to about 21 codes.
      - serious
-     - The cut of N1. No trained code ends in status 7 at any corner.
-     - The lane bench prints each code's status and tap codes. At ss_hot tap
-       A trains to +23 codes (about 22 mV) at boost 7, above the 20 mV aimed
-       at; listed with N1.
+     - With the cut tried under N1 no trained code ended in status 7, but tap
+       A trained to +23 codes (about 22 mV) at ss_hot and boost 7.
+     - As N1; the lane bench prints each code's status and tap codes.
    * - V3
      - The proposed linearity figure quadrupled what does not scale with the
        launch, read each launch at its own instant and included k = 1.
@@ -515,10 +510,8 @@ fix and the test or run that covers it. A run listed as pending stands in
      - The bias block's line_start senses with an npn, which is off at nref's
        0.424 V, so its kick would stay on.
      - serious
-     - The current-comparison kick of N2.
-     - As N2; the front-end AC decks take their node sets from a 16 ns
-       power-up, past the kick, and find their operating point with the
-       kick off.
+     - The current-comparison kick tried under N2.
+     - As N2.
    * - V5
      - Running the model bench at the lane's code would make one bench print
        from another's result.

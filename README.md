@@ -17,17 +17,17 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit d3af916. The run took 36 min 34 s on 8 cores and 213.7 CPU-minutes, and `signoff` ended in SIGNOFF OPEN: every failing row is on the pending list.
+The lane and model rows of this table come from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit 7bae8d6. That run took 26 min 12 s on 8 cores and 138.6 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The block rows (op, ctle, rl, the DACs, interp, taps, bias, logic and sampler) come from the CI run of d3af916, whose blocks are the same. In the run of 7bae8d6 those benches met the same rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 161.1 mV | 181.6 mV | 149.7 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.769 UI | 0.830 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | -0.76 mV | **-4.92 mV** | +0.32 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -0.18 mV | **-3.26 mV** | -0.44 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 8.0 % | 7.8 % | 8.0 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.037 UI | lane, schematic, codes from the model |
+| Eye height at the summer | at least 50 mV | 181.1 mV | 182.6 mV | 136.0 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.821 UI | 0.771 UI | 0.877 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | -1.18 mV | **-4.40 mV** | -0.34 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -2.18 mV | **-3.22 mV** | +0.43 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 12.6 % | 8.2 % | 5.2 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.012 UI | +0.014 UI | +0.015 UI | lane, schematic, codes from the model |
 | Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.568 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB | ctle, schematic |
@@ -39,18 +39,18 @@ Every figure in this table comes from the `signoff run` of `.ci/run` in a clean 
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.50 ps | 3.30 / 3.31 ps | 3.77 / 3.74 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 97.1 % | 97.4 % | 97.2 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER (stretch row) | at most -12 | -14.96 | **-7.34** | **-10.55** | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice (stretch row) | at most -12 | -35.96 | -38.40 | -21.47 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.92 ns | 7.63 ns | 6.07 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
 | Logic bench failures, cases | 0, at least 7 | 0 of 45 | | | logic, model on nominal parameters |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 
-The residuals miss at ss_hot. There the tap DACs' reference line in the summer is still charging across the compared window (the residual at the first tapped position moves by 6.4 mV between its halves), and with settled taps the model overstates the k = 2 post-cursor by about 16 %, so the taps over-cancel; the three attempts so far are in the failures note (Summer, Model and Lane). The jitter tolerance estimate, a stretch row printed as a note, misses at ss_hot and ff_cold. Both stand in `signoff/pending` with the rows and parts not built yet.
+The residuals miss at ss_hot, where the tap DACs' reference line in the summer is still charging across the compared window and the second CTLE stage compresses the post-cursors at the full launch. In a separate run, a 9.5 dB cut ahead of the second stage together with a start-up kick on the reference met both residual rows at every corner. With those two changes, though, the model bench's front-end AC lost its operating point at two far ends, so they are out again (failures note, Summer and Lane). The chosen codes in this run are boost 4, 4 and 3 in the lane bench and 3, 5 and 4 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice and prints the worst. The open rows stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
-The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods. From boost 5 up the taps, which the LMS trains on the '111' pattern alone, leave 3 to 4 mV in a fit over every pattern, so those codes are passed over. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the same run:
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods. From boost 5 up the taps, which the LMS trains on the '111' pattern alone, leave 3 to 4 mV in a fit over every pattern, so those codes are passed over. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of d3af916 (in the run of 7bae8d6 the lane chose boost 4, 4 and 3):
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ A residual in parentheses is the one beyond 1.5 mV that the choice passed over. 
 
 ### Run time
 
-The lane benches took 24, 23 and 28 minutes of their 60 at tt, ss_hot and ff_cold. The PRBS run took 701, 642 and 898 CPU-seconds, or 3.7, 3.4 and 4.7 CPU-seconds a bit launched (190 bits), against about 1 aimed at, and the block decks 1,336, 1,368 and 1,367 CPU-seconds. The model benches took 4, 4 and 4 minutes, because the block decks that they share with the lane bench are taken from the lane bench's runs (same deck text and inputs, hashed), and the op benches 9, 8 and 10 minutes. The whole run took 213.7 CPU-minutes against the 300 aimed at. Where the time went before and what changed is in the failures note (Lane).
+In the CI run of 7bae8d6 the PRBS run took 385, 346 and 490 CPU-seconds at tt, ss_hot and ff_cold, or 2.0, 1.8 and 2.6 CPU-seconds a bit launched (190 bits), against about 1 aimed at. The whole run took 138.6 CPU-minutes against the 300 aimed at, and 26 min 12 s. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
 
 The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of d3af916. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 3 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 3 --start -28.8 --plot doc/training_tt.png`.
 

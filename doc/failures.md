@@ -76,7 +76,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Against the real samplers the tap step settled only 79 % in 45 ps with 75 ohm loads, because each sampler input is six devices a side. 40 ohm loads brought it to 95.8 % at tt and 93.9 % at ss_hot.
 - The first op bench run of the powered-up lane found 2.02 V across the npn that sinks the cascode base line's current at tt, against vce_max of 1.6 V, because its collector sat on that line at vcc - 0.35 V. A 4 kohm rppd in series drops 0.8 V and leaves the current as it was.
 - The tap DACs' reference gate line (nref, 70 unit gates of 4 by 2 um on each DAC) charges from a 100 uA diode, and at ss_hot it stood at 0.288 V at 13 ns and 0.406 V at 25 ns against 0.424 V settled, so in the lane's compared window (11.4 to 25.8 ns) the taps give 31 to 82 % of their step, and the residuals of the CI run of cec154c (-4.40 and -3.22 mV at ss_hot) were read on unsettled taps (see Lane). A mirror that gives the diode 800 uA (64 half units, the unit current unchanged) was tried. With the 60/0.3 um pMOS and the reference npn scaled up eight times, the front end's AC deck at ss_hot had no operating point; with only the output pMOS eight times as wide, pref took about 3 ns longer to come down and nref at 17 ns was still 15.7 mV under its level at 20 ns. A mirror pair of 30/0.15 um, one and eight of them, kept pref's gate area near the old pair's: on the lane's PRBS decks of cec154c cut at 20 ns nref came within 2.1 and 0.3 mV of its level at 20 ns by 14 and 12 ns at ss_hot and tt, and at ff_cold it stood 0.6 mV above it at 9 ns. The tapdac bench then gave 31.65, 30.79 and 32.52 mV full scale and 1.03, 1.00 and 1.06 mV largest steps at tt, ss_hot and ff_cold, and the tapdac bench at every crossed corner met its rows. In the CI run of 9735258 the lane benches with it gave 0 errors in 136 bits at every corner, taps settled across the window (residual drift within 0.35 mV at tap A), model eye agreement of 1.7, 0.7 and 2.2 %, and residuals of +1.34 and -0.85, +4.20 and -1.04, and +2.25 and -1.62 mV at tt (boost 3), ss_hot (boost 5) and ff_cold (boost 4). But the model bench's front-end AC at tt and 110 C found no operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed), so that run ended in SIGNOFF FAIL, and the reference is back at 100 uA until the AC decks hold their operating point with the faster line.
-- The tap DACs' reference line now has a start-up kick (commit 92a7f17, back in commit 5061492). A copy of xmpo's current is set against a copy of xmnd's (7.75 units). While the line is short, the excess flows through a diode-connected nMOS into nref, and a follower on the same gate mirrors twelve times the excess into nref, so the kick fades as the line nears its level; once the nref copy wins, an inverter adds three units to the copy and the kick's gate ends about 0.3 V below nref. The figures below come from a development deck of the summer fed by the bias block with the lane's rails and reference (tap A at +31, tap B at 0, shortfall of the tap output against its value at 30 ns, schematic, run by hand and not committed), unless a run is named.
+- The tap DACs' reference line had a start-up kick from commit 92a7f17 (back in commit 5061492) to commit 579f373, and is without it again (see the last item of Lane). A copy of xmpo's current is set against a copy of xmnd's (7.75 units). While the line is short, the excess flows through a diode-connected nMOS into nref, and a follower on the same gate mirrors twelve times the excess into nref, so the kick fades as the line nears its level; once the nref copy wins, an inverter adds three units to the copy and the kick's gate ends about 0.3 V below nref. The figures below come from a development deck of the summer fed by the bias block with the lane's rails and reference (tap A at +31, tap B at 0, shortfall of the tap output against its value at 30 ns, schematic, run by hand and not committed), unless a run is named.
   - A follower kick that two inverters switched fully on, in the manner of the bias unit's kick, overshot the line by 19, 34 and 53 % of the tap current at ss_hot, tt and ff_cold. The comparison node needs about a nanosecond to swing once the two copies are within a few percent, and the kick charges the line by 50 to 100 mV/ns meanwhile. A kick whose current follows the excess has no such lag to make up for.
   - A fraction of xmpo's current cannot come from a narrower pMOS. In the kit's model a single 60 um finger (xmpd, xmpo) carries 97 uA where a 7.5 um one carries 101 uA at the same bias (ss_hot), and a 1 um finger carries 15.1, 17.5 and 19.2 % of the 60 um one at ss_hot, tt and ff_cold. The comparison therefore runs at the full 100 uA with a 60 um copy, and the kick's share of the excess is set by the follower's ratio instead. Eight units against it left the balance 2 to 3 % below the settled line, because the sense node sits about 0.3 V above nref; 7.75 units brought it within 0.4 % of the line at tt.
   - The switch that turns on the hysteresis units first sat between their sources and vss. When it closed, their sources fell by about 0.3 V and coupled 3 mV into nref through their gates, 3.6 % of the tap current at tt. It is now in their drain.
@@ -84,7 +84,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - A second cell (commit 7888647) took the copy from its own 100 uA copy of the summer bias and diode, which kept pref as fast as without the kick, put the copies' drains under an nMOS cascode and made the kick devices 2 um wide with a ratio of 10. In the development deck it stood 3.60 % short at ss_hot, 1.51 % above at tt and 1.12 % above at ff_cold at 11.4 ns, and in the lane bench at ss_hot (`signoff sim`, commit 7888647, schematic) a tap unit's current was 2.79 and 2.75 % short of its end-of-run value at the first compared bit in taps A and B, the residual drifts +0.099 and -0.976 mV, both kick gates 0.127 V at the end, and the residuals +2.424 and -1.489 mV at boost 4 (eye 197.87 mV and 0.815 UI, 0 errors in 136 bits, model within 0.3 %, lane power 202.6 mW). But the front end's AC decks found no operating point with it at tt and 110 C, with node sets from a 16 ns power-up and with or without node shunts (model bench of commit d3c43fe, and the same deck by hand), so it is not in the design. A 10 or 20 fF capacitor from the inverter's output to nref, to give back the charge that the kick's gates take at the latch, pushed nref up by 2 % at ss_hot before the sense node fell, and is not in either.
   - The kick is off in every DC solution. The tapdac bench (`signoff sim -j 1`, commit 5061492) gave 30.06, 30.20 and 29.60 mV full scale and 0.98, 0.98 and 0.96 mV largest steps at tt, ss_hot and ff_cold, the same as without the kick, with every mismatch sample met, and the crossed corners (`tools/crossed_corners.py --benches tapdac -j 1`, same commit) met every row, the smallest full scale 25.27 mV at ss_bcs_cold and the largest step 1.127 mV at ff_wcs_cold. In the tapdac deck's operating point, run by hand with a 0 V source in each drain (the cell of 92a7f17), the kick follower carried 26, 36 and 110 pA and its diode 167, 41 and 23 pA at ss_hot, tt and ff_cold, far below the 100 nA allowed at ss_hot, with the kick gate at 0.128, 0.104 and 0.090 V against nref at 0.431, 0.408 and 0.378 V.
   - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascode, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). The power-up for the node sets now runs 16 ns, past the kick, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe). The model bench at tt (`signoff sim`, commit 5061492, schematic) then found every front-end operating point: the deck at 110 C failed its first try (225 CPU-seconds) and converged by source stepping with the shunts, and the bench met its rows with 0 errors in 2,000,000 stress bits and a jitter tolerance estimate of log10 BER -35.7 at worst over the codes that pass the boost choice. The op bench at tt ran only with the cell of commit 7888647 (`signoff sim`), and gave 1.468 V largest Vce and 1.202 V across an sg13_lv device, as before the kick. The lane bench at ss_hot (`signoff sim`, commit 5061492, schematic) read a tap unit's current 6.56 and 6.52 % short of its end-of-run value at the first compared bit in taps A and B, residual drifts of -0.044 and -0.993 mV across the window and both kick gates at 0.129 V at the end of the run, with residuals of +2.449 and -1.510 mV at boost 4, the eye 198.07 mV and 0.815 UI, 0 errors in 136 bits, the model eye within 0.4 % and the lane power 202.5 mW. The 1 % and 0.5 mV aimed at are not met at ss_hot.
-  - In that run's PRBS vectors a tap unit's current stood 14.2 % short of its end-of-run value at 11 ns, 6.1 % at 11.4 ns, 0.9 % at 12 ns and 1.3 to 1.5 % above it from 13 to 16 ns, before the kick's latch step brought it back within 0.3 % by 25 ns. The line is therefore up by about 12 ns, and what remains short at 11.4 ns is the summer's own bias, which reaches pref only at about 8 ns at ss_hot. The lane bench's compared window now starts at bit 32 instead of 24 (about 12.2 ns), with 198 bits launched so that 136 are still compared (commit 64891ef).
+  - In that run's PRBS vectors a tap unit's current stood 14.2 % short of its end-of-run value at 11 ns, 6.1 % at 11.4 ns, 0.9 % at 12 ns and 1.3 to 1.5 % above it from 13 to 16 ns, before the kick's latch step brought it back within 0.3 % by 25 ns. The line is therefore up by about 12 ns, and what remains short at 11.4 ns is the summer's own bias, which reaches pref only at about 8 ns at ss_hot. With the kick, the lane bench's compared window started at bit 32 instead of 24 (about 12.2 ns), with 198 bits launched so that 136 were still compared (commit 64891ef); it went back to bit 24 with the kick.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
@@ -243,3 +243,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   | PRBS run | 389 CPU-s, 1.97 a bit | 353 CPU-s, 1.78 a bit | 523 CPU-s, 2.64 a bit |
 
   The kick overshoots the line at tt, where the tap current stands 1.95 % above its final value at the first compared bit, and at ss_hot the residual at tap B still moves by 0.78 mV across the window, so the 1 % and 0.5 mV aimed at by the tap reference's start are not met at every corner (tap_reference_start in the pending list). The residual at tap A sits 0.4 to 0.7 mV inside its row at every corner.
+- In the CI run of 978c09a, which held the split first-stage load, the tap DACs' kick and the later window (`.ci/run` in a clean clone with an empty HOME, 36 min 26 s, 162.6 CPU-minutes), every lane and block row was met at every corner, but the model bench failed at ss_hot and ff_cold: the front-end AC deck at the supply end at ss_hot (vcc 2.494 V) and at the temperature end at ff_cold found no operating point on either try (dynamic and true gmin stepping, source stepping and the transient operating point all failed, after a NaN in the HBT temperature limiter). Run again by hand on the CI run's decks, neither deck converged without the noopiter option, with gmin 1e-9 S and 1 Gohm shunts, with more gmin and source steps, or with a transient operating point at 5 or 10 ps and 16 ns, with or without a supply ramp. With the kick's follower and clamp removed the ff_cold deck converged and the ss_hot deck did not, and with ctle_load on the first stage in place of the split load the ff_cold deck converged, so neither change alone is shown to be the cause. The model bench's stress and jitter rows went unjudged at two corners, which fails the sign-off, so the split load, the kick and the later window were taken out again (commit 7bae8d6), and the residual rows, the linearity figure and the tap reference's start are open in the pending list. `make linearity CORNERS=ss_hot` on the lane run of 579f373 gave 3.44 mV at k = 2 (boost 7), the floor 0.25 mV, h on the '111' pattern 0.56 mV below h over every pattern, and the lane's h at the tapped positions -20.15 and -7.27 mV against the model's -21.05 and -6.66 mV.
