@@ -3,6 +3,8 @@
 .include spice/cml_tail.sp
 .include spice/rx_term.sp
 .include spice/ctle_stage.sp
+.include spice/ctle_load.sp
+.include spice/ctle_load_split.sp
 .include spice/summer.sp
 
 .param code=7
@@ -43,8 +45,10 @@ cpadn padn 0 200f  $ estimated wire load, pad
 
 * FRONT END AS IN THE LANE
 xterm padp padn inp inn vcc 0 rx_term
-xctle1 inp inn c1p c1n boost0 boost1 boost2 ibctle1 vcc vdd 0 ctle_stage
-xctle2 c1p c1n c2p c2n boost0 boost1 boost2 ibctle2 vcc vdd 0 ctle_stage
+xctle1 inp inn c1p c1n l1p l1n boost0 boost1 boost2 ibctle1 vcc vdd 0 ctle_stage
+xload1 l1p l1n vcc 0 ctle_load_split
+xctle2 c1p c1n c2p c2n l2p l2n boost0 boost1 boost2 ibctle2 vcc vdd 0 ctle_stage
+xload2 l2p l2n vcc 0 ctle_load
 
 * SUMMER, TAPS AT ZERO
 * The tap data inputs sit at the tap mux's levels, a full step apart.

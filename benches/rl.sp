@@ -1,6 +1,8 @@
 * differential return loss at the receiver pad
 .include spice/rx_term.sp
 .include spice/ctle_stage.sp
+.include spice/ctle_load.sp
+.include spice/ctle_load_split.sp
 
 * SUPPLIES AND BIAS
 vvcc vcc 0 {vcc}
@@ -29,8 +31,10 @@ cpadn padn 0 200f  $ estimated wire load, pad
 
 * TERMINATION AND CTLE
 xterm padp padn inp inn vcc 0 rx_term
-xstage1 inp inn midp midn boost0 boost1 boost2 ibias1 vcc vdd 0 ctle_stage
-xstage2 midp midn outp outn boost0 boost1 boost2 ibias2 vcc vdd 0 ctle_stage
+xstage1 inp inn midp midn l1p l1n boost0 boost1 boost2 ibias1 vcc vdd 0 ctle_stage
+xload1 l1p l1n vcc 0 ctle_load_split
+xstage2 midp midn outp outn l2p l2n boost0 boost1 boost2 ibias2 vcc vdd 0 ctle_stage
+xload2 l2p l2n vcc 0 ctle_load
 
 .control
 set noaskquit

@@ -43,7 +43,8 @@ rwp padp inp 1
 rwn padn inn 1
 .ends rx_term
 
-.subckt ctle_stage inp inn outp outn boost0 boost1 boost2 ibias vcc vdd vss
+.subckt ctle_stage inp inn outp outn loadp loadn boost0 boost1 boost2 ibias vcc vdd vss
+* The side currents run into the load cell, so ctle_load gives 0.794 and ctle_load_split a third of it.
 xload ibias vss bh_load
 bx x 0 v = v(inp)-v(inn)
 cz x h 1p
@@ -52,8 +53,10 @@ bk k 0 v = 1.5*(u(v(boost0)-0.6)+2*u(v(boost1)-0.6)+4*u(v(boost2)-0.6))/7
 by y 0 v = 0.794*(v(x) + v(k)*v(h))
 rp y yp 1k
 cp yp 0 12f
-bp outp 0 v = 0.62*v(vcc) + 0.5*tanh(v(yp)/0.5)*0.5
-bn outn 0 v = 0.62*v(vcc) - 0.5*tanh(v(yp)/0.5)*0.5
+bip loadp vss i = 1.4m*(1 - tanh(v(yp)/0.333))
+bin loadn vss i = 1.4m*(1 + tanh(v(yp)/0.333))
+bp outp 0 v = v(loadp) - 0.78
+bn outn 0 v = v(loadn) - 0.78
 .ends ctle_stage
 
 .subckt summer inp inn tapap tapan tapbp tapbn

@@ -22,8 +22,10 @@ CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-LEAD_BITS = 24                 # warm-up before the compared window
-PRBS_BITS = 190                # about 130 of them reach the compared window
+# At ss_hot the summer's bias reaches the tap DACs' reference only at about 8 ns, and a tap unit
+# is within 1 % of its current from about 12 ns. The compared window starts at 12.2 ns there.
+LEAD_BITS = 32                 # warm-up before the compared window, a whole number of words
+PRBS_BITS = 198                # about 130 of them reach the compared window
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
 # crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
@@ -55,6 +57,18 @@ OUTPUTS = [f"ev{index}" for index in range(4)] + [f"od{index}" for index in rang
 # Word framings: even bit first, or odd bit first. Which holds depends on where the
 # dividers start the 8-bit groups, so the bench takes the one that fits.
 FRAMINGS = ([0, 2, 4, 6, 1, 3, 5, 7], [1, 3, 5, 7, 0, 2, 4, 6])
+TAPS = "ab"
+
+
+def tap_probes():
+    """A bench copy of one tap DAC unit on each DAC's reference line, drain at 0.4 V as the units'
+    steering nodes sit, so that the run stores a unit's current without touching the lane."""
+    lines = []
+    for tap in TAPS:
+        lines += [f"eunit{tap} unitgate{tap} 0 xlane.xsum.xtap{tap}.nref 0 1",
+                  f"vunit{tap} unitdrain{tap} 0 0.4",
+                  f"xunit{tap} unitdrain{tap} unitgate{tap} 0 0 sg13_lv_nmos w=4u l=2u ad=1.4p as=1.4p pd=8.7u ps=8.7u"]
+    return "\n".join(lines)
 
 
 # CODES
@@ -142,6 +156,7 @@ class LaneBench:
             primitives = {block.lower() for block in subcircuits(behavioural) if block.startswith("bh_")}
             cells += keep_subcircuits(behavioural, names | primitives)
         self.cells = cells
+        self.probed = "summer" not in {name.lower() for name in standins}
         (folder.path / "lane_cells.spice").write_text(cells)
         self.library = (f".include {folder.path / 'lane_cells.spice'}\n"
                         + f".include {ROOT / 'spice' / 'cml_demux14.sp'}\n"
@@ -149,7 +164,7 @@ class LaneBench:
                         + f".include {ROOT / 'channel' / 'channel.sp'}\n")
 
     def deck(self, bits, codes, stop, saves, name, control=(), keep_from=0.0, switch=None, kept=(),
-             options=OPTIONS, limit=STEP_LIMIT, swing=0.4):
+             options=OPTIONS, limit=STEP_LIMIT, swing=0.4, probes=""):
         """Power-up and one transient of the whole lane; waveforms are kept from keep_from.
         With switch = (codes, time), the code pins change to those codes at that time.
 
@@ -161,6 +176,7 @@ class LaneBench:
             self.library, supplies(), clock_sources(), tx_source(bits, swing=swing),
             "xchannel txp txn padp padn channel",
             lane_instance(codes, switch),
+            probes,
             options,
             *(".save " + " ".join(stored[first:first + 40]) for first in range(0, len(stored), 40)),
             ".control",
@@ -235,7 +251,10 @@ class LaneBench:
         for demux in ("xdmxeven", "xdmxodd"):
             saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
-        return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT)
+        if self.probed:
+            saves += [f"i(vunit{tap})" for tap in TAPS] + [f"v(xlane.xsum.xtap{tap}.sense)" for tap in TAPS]
+        return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT,
+                         probes=tap_probes() if self.probed else "")
 
 
 def read_phase_table(wave, count, slot, start=TABLE_START):
@@ -355,7 +374,7 @@ def main():
     print(f"prbs_cpu_s_per_bit = {cpu / len(bits):.3f}")
     print(f"block_cpu_s = {USAGE.total() - cpu:.1f}")
     source = "behavioural stand-ins" if standins else "transistor lane, schematic"
-    report(wave, log, bits, boost, taps, (binary, parameters, data_code), source)
+    report(wave, log, bits, boost, taps, (binary, parameters, data_code), source, bench.probed)
 
 
 def launch_delay(time, summer, bits):
@@ -373,7 +392,7 @@ def launch_delay(time, summer, bits):
     return eye(int(round(delay / UI)))[1]
 
 
-def report(wave, log, bits, boost, taps, model, source):
+def report(wave, log, bits, boost, taps, model, source, probed=True):
     from lestap.model import wave as model_wave
 
     time = wave["time"]
@@ -400,6 +419,12 @@ def report(wave, log, bits, boost, taps, model, source):
     lane_eye = float(measure.eye_opening(time, summer, symbols, first_instant, UI, [sampling])[0])
     model_eye = model_wave(binary, parameters, boost, data_code + MODEL_START, taps[0], taps[1], first, symbols.size)
 
+    # TAP DAC REFERENCE: A UNIT'S CURRENT AT THE FIRST COMPARED BIT AGAINST THE END OF THE RUN,
+    # AND THE START-UP KICK'S GATE, WHICH SITS BELOW NREF ONCE THE KICK IS OFF
+    if probed:
+        shortfall = {tap: measure.shortfall_pct(time, -wave[f"i(vunit{tap})"], first_instant) for tap in TAPS}
+        kick_gate = {tap: float(wave[f"v(xlane.xsum.xtap{tap}.sense)"][-1]) for tap in TAPS}
+
     # V_DC: THE LINE RESTS AT '0' UNTIL THE FIRST BIT ARRIVES
     rest = (time > TX_START + delay - 0.9e-9) & (time < TX_START + delay - 0.3e-9)
     vdc_summer = -float(np.median(summer[rest]))
@@ -420,6 +445,14 @@ def report(wave, log, bits, boost, taps, model, source):
     print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
     print(f"residual_a_drift_mv = {drift[taps[0][0]] * 1e3:.3f}")
     print(f"residual_b_drift_mv = {drift[taps[1][0]] * 1e3:.3f}")
+    if probed:
+        for tap in TAPS:
+            print(f"tap_shortfall_{tap}_pct = {shortfall[tap]:.2f}")
+        print(f"tap_shortfall_pct = {measure.largest(shortfall.values()):.2f}")
+        for tap in TAPS:
+            print(f"kick_gate_{tap}_v = {kick_gate[tap]:.3f}")
+    else:
+        print("tap reference not measured: the summer is a behavioural stand-in")
     print(f"boost_code = {boost}")
     print(f"h1_mv = {h[1] * 1e3:.2f}")
     print(f"vdc_pad_mv = {vdc_pad * 1e3:.1f}")

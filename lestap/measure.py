@@ -201,6 +201,23 @@ def response_drift(levels, symbols, precursors, postcursors):
     return {k: late[k] - early[k] for k in early}
 
 
+# SETTLING
+
+def shortfall_pct(time, value, instant):
+    """How far a waveform at instant falls short of its last value, in percent of that value;
+    negative where it stands above it. The last value must be positive and finite."""
+    level = sample(time, value, [instant])[0]
+    final = float(np.asarray(value, dtype=float)[-1])
+    if not final > 0:
+        raise MeasureError("the waveform ends at zero or below, so it has no settled value to compare with")
+    return 100.0 * (1.0 - level / final)
+
+
+def largest(values):
+    """The entry farthest from zero, either sign; fails on an empty list."""
+    return worst(values, key=lambda value: -abs(value))
+
+
 # WORST CASE
 
 def worst(values, key=lambda value: value):

@@ -20,6 +20,7 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
+STATE_RUN = 16e-9              # front-end power-up for node sets, past the tap DACs' start-up kick
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -121,8 +122,10 @@ def front_end(cells_text, boost, ramp=True, scale=None):
 
     lines += [
         "xterm padp padn inp inn vcc 0 rx_term",
-        "xctle1 inp inn c1p c1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
-        "xctle2 c1p c1n c2p c2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
+        "xctle1 inp inn c1p c1n l1p l1n boost10 boost11 boost12 ibctle1 vcc vdd 0 ctle_stage",
+        "xload1 l1p l1n vcc 0 ctle_load_split",
+        "xctle2 c1p c1n c2p c2n l2p l2n boost20 boost21 boost22 ibctle2 vcc vdd 0 ctle_stage",
+        "xload2 l2p l2n vcc 0 ctle_load",
         "xsum c2p c2n tapap tapan tapbp tapbn " + " ".join(TAP_PINS) + " sump sumn ibsum vcc vdd 0 summer",
         "xseven sump sumn ckdp ckdn e0p e0n ibseven vcc 0 sampler",
         "xsodd sump sumn ckdn ckdp o0p o0n ibsodd vcc 0 sampler",
@@ -160,6 +163,61 @@ def nodesets(state):
     if not lines:
         raise SpiceError("the power-up state holds no node voltage")
     return "\n".join(lines)
+
+
+PIN_HENRY = 1e9                # 63 Pohm at 10 MHz, so the AC never sees a pin
+PIN_LIMIT = 10e-6              # a tenth of a 100 uA unit
+
+
+def driven_nodes(circuit):
+    """Nodes of the top level that a voltage source sets, which a pin would short."""
+    nodes, depth = {"0"}, 0
+    for line in circuit.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0][0] in "ve" and len(words) > 2:
+            nodes.update(words[1:3])
+    return nodes
+
+
+def pins(state, circuit):
+    """Every node voltage of a state held by a source through PIN_HENRY, except the nodes that a
+    source of circuit sets; returns the lines and the node of each pin's source."""
+    driven = driven_nodes(circuit)
+    lines, held = [], {}
+    for name, value in state.items():
+        node = name[2:-1]
+        if not name.startswith("v(") or "#" in name or node.lower() in driven:
+            continue
+        index = len(held)
+        lines += [f"lpin{index} {node} pin{index} {PIN_HENRY:g}", f"vpin{index} pin{index} 0 dc {value:.9g}"]
+        held[f"vpin{index}"] = node
+    if not held:
+        raise SpiceError("the power-up state holds no node voltage to pin")
+    return "\n".join(lines), held
+
+
+def pin_current(operating_point, held):
+    """Largest current that a pin of an electrical node carries, and its node. A thermal node (the
+    npn's t) is left out, because its pin takes the heat that was still flowing into the device
+    when the power-up ended."""
+    currents = {}
+    for source, node in held.items():
+        if node.lower().endswith(".t"):
+            continue
+        key = next((key for key in (f"i({source})", f"{source}#branch") if key in operating_point), None)
+        if key is None:
+            raise SpiceError(f"the operating point has no current of {source} ({node})")
+        currents[node] = abs(operating_point[key])
+    if not currents:
+        raise SpiceError("no electrical node is pinned")
+    node = max(currents, key=currents.get)
+    return currents[node], node
 
 
 # FITS
@@ -224,16 +282,20 @@ def checked_response(frequency, response, least):
     return frequency, response
 
 
-def fit_stage(frequency, response):
-    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage."""
+def fit_stage(frequency, response, stages=1):
+    """DC gain, zero, two poles (Hz, poles in rising order) and excess delay of one CTLE stage,
+    such that that many equal stages in a row best meet the response."""
     frequency, response = checked_response(frequency, response, 10)
-    gain = abs(response[0])
+    if stages < 1:
+        raise ParamsError("a fit needs at least one stage")
+    gain = abs(response[0]) ** (1 / stages)
     if np.real(response[0]) <= 0:
         raise ParamsError("the stage inverts at low frequency")
 
     def residual(point):
         with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-            return log_error(stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12), response)
+            stage = stage_response(frequency, np.exp(point[0]), *np.exp(point[1:4]), point[4] * 1e-12)
+            return log_error(stage ** stages, response)
 
     best = None
     for zero in (0.5e9, 1.5e9, 4e9):
@@ -424,6 +486,12 @@ def code_sources(names, slots, slot, start, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
+# With the tap DACs' start-up kick in the summer, gmin stepping, source stepping and the transient
+# operating point all failed on the front end at tt and 110 C. A 1 Tohm shunt on every node and a
+# gmin of 1e-10 S let source stepping find the point there, with the kick off and nref where the
+# power-up run leaves it, but the same options lost the point at tt and 27 C. A deck whose operating
+# point fails is therefore run once more with them, as the ctle bench retries a failed code.
+SHUNTS = "gmin=1e-10 rshunt=1e12"
 AC_DRIVE = "\n".join(["etxcm txcm 0 vcc 0 0.62",
                       "vacp acp txcm dc 0 ac 0.5", "racp acp padp 50",
                       "vacn acn txcm dc 0 ac -0.5", "racn acn padn 50"])
@@ -471,13 +539,15 @@ class ParamsBench:
     def state(self, condition, scale=None):
         """Front end powered up from zero with the pads balanced, as a guess for its operating point.
 
-        The step limit is 5 ps: without one, ngspice takes (4 ns - 3.98 ns) / 50 = 0.4 ps and the
-        run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
+        The step limit is 5 ps: without one, ngspice takes the last 20 ps in steps of 0.4 ps, and a
+        4 ns run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
         1 to 3; at boost 0 the summer response moved by up to 1 %, so the operating point found
-        there depends on the node sets."""
+        there depends on the node sets. The run lasts 16 ns, because from 4 ns, with the tap DACs'
+        start-up kick still on, no operating point was found at tt; from 12 ns, kick off, it was."""
         name = f"state_{condition.name}"
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
-                          ".control", "tran 2p 4n 3.98n 5p uic", "set filetype=ascii", f"write {name}.raw", ".endc"])
+                          ".control", f"tran 2p {STATE_RUN:.4e} {STATE_RUN - 20e-12:.4e} 5p uic", "set filetype=ascii",
+                          f"write {name}.raw", ".endc"])
         self.run(name, condition, body)
         return last_point(self.folder.path / f"{name}.raw")
 
@@ -496,27 +566,60 @@ class ParamsBench:
                  if not any(line.startswith((f"v{pin} ", f"r{pin} ")) for pin in BOOST_PINS)]
         return "\n".join(lines + [self.boost_sources()])
 
+    @staticmethod
+    def ac_control(prefix, code):
+        """AC run from 10 MHz to 40 GHz with each response written to PREFIX_CODE.txt."""
+        return ["ac dec 20 10meg 40g",
+                "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
+                "let hboth = (v(c2p) - v(c2n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
+                "let freq = real(frequency)",
+                "let bothre = real(hboth)", "let bothim = imag(hboth)",
+                "let sumre = real(hsum)", "let sumim = imag(hsum)",
+                "let padre = real(hpad)", "let padim = imag(hpad)",
+                f"wrdata {prefix}_{code}.txt freq bothre bothim sumre sumim padre padim"]
+
     def ac_deck(self, condition, deck, circuit, state, codes, prefix):
         """One deck that steps the boost code through codes, an AC run at each, into PREFIX_CODE.txt."""
         control = [".control", "set wr_singlescale", "set wr_vecnames"]
         for code in codes:
             control += [f"alterparam boostbit{bit}={(code >> bit) & 1}" for bit in range(3)]
-            control += ["reset", "ac dec 20 10meg 40g",
-                        "let hin = v(inp) - v(inn)", "let hpad = v(padp) - v(padn)",
-                        "let hone = (v(c1p) - v(c1n)) / hin", "let hsum = (v(sump) - v(sumn)) / (v(c2p) - v(c2n))",
-                        "let freq = real(frequency)",
-                        "let onere = real(hone)", "let oneim = imag(hone)",
-                        "let sumre = real(hsum)", "let sumim = imag(hsum)",
-                        "let padre = real(hpad)", "let padim = imag(hpad)",
-                        f"wrdata {prefix}_{code}.txt freq onere oneim sumre sumim padre padim",
-                        "destroy all"]
+            control += ["reset", *self.ac_control(prefix, code), "destroy all"]
         control.append(".endc")
-        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, nodesets(state), ".options noopiter", *control]))
+        self.retried(deck, condition, [circuit, AC_DRIVE, nodesets(state)], "noopiter", control)
         results = {}
         for code in codes:
             table = self.folder.table(f"{prefix}_{code}.txt")
             results[code] = {key: np.asarray(value) for key, value in table.items()}
         return results
+
+    def pinned_ac(self, condition, deck, circuit, state):
+        """AC of the whole front end at BOOST, the power-up state's own code, about that state.
+
+        Every node is held at its power-up voltage through PIN_HENRY, which the AC never sees. The
+        samplers' latches make the operating point from node sets a matter of luck: at the supply
+        end at ss_hot and the temperature end at ff_cold no gmin or source stepping found one,
+        and where it did it took minutes. The pins leave Newton each device with its terminals
+        fixed. The response is then the one about the state at the end of the power-up, with the
+        self-heating that had built up by then. The largest pin current of an electrical node
+        shows how far that state is from rest, and above PIN_LIMIT the run fails."""
+        held_lines, held = pins(state, "\n".join([circuit, AC_DRIVE]))
+        control = [".control", "op", "set filetype=ascii", f"write {deck}_op.raw",
+                   "set wr_singlescale", "set wr_vecnames", *self.ac_control(deck, BOOST), ".endc"]
+        self.run(deck, condition, "\n".join([circuit, AC_DRIVE, held_lines, *control]))
+        current, node = pin_current(last_point(self.folder.path / f"{deck}_op.raw"), held)
+        print(f"{deck}: largest pin current {current * 1e6:.2f} uA at {node}", flush=True)
+        if current > PIN_LIMIT:
+            raise SpiceError(f"{deck}: the power-up state is not at rest, {current * 1e6:.1f} uA into {node}")
+        table = self.folder.table(f"{deck}_{BOOST}.txt")
+        return {key: np.asarray(value) for key, value in table.items()}
+
+    def retried(self, name, condition, lines, options, control):
+        """One run, and once more with the node shunts if it fails; returns the log."""
+        try:
+            return self.run(name, condition, "\n".join([*lines, f".options {options}", *control]))
+        except SpiceError as problem:
+            print(f"{name}: {str(problem).splitlines()[0]}; run again with {SHUNTS}", flush=True)
+            return self.run(name, condition, "\n".join([*lines, f".options {options} {SHUNTS}", *control]))
 
     # samplers, their bias, clocks and threshold code, left out of the stage deck
     SAMPLER_PARTS = ("xseven", "xsodd", "xsedgee", "xsedgeo", "xserr", "iibseven", "iibsodd", "iibsedgee",
@@ -542,38 +645,32 @@ class ParamsBench:
         return results
 
     def ac(self, condition, state, scale=None, codes=range(8)):
-        """AC at each boost code of codes from an operating point found from the power-up state.
+        """AC at each boost code of codes, from the power-up state at BOOST.
 
-        The state's node voltages go in as nodesets, because the front end has no operating point
-        from scratch at ss_hot. The first Newton step still meets a NaN in the HBT self-heating, so
-        it is skipped (noopiter) and gmin stepping finds the point. KLU is left out, because the HBT
-        operating point can fail under it.
-
-        The whole front end runs at the first code only, for the summer, whose response does not
-        move with the boost code. The pads and the first stage at every code come from a second
-        deck without the samplers, which load only the summer's output behind its cascodes. There
-        dynamic gmin stepping converges, where with the samplers it fails and the true gmin stepping
-        after it takes half a minute to two minutes a code."""
+        The summer's response, which does not move with the boost code, comes from the whole
+        front end held at the state (pinned_ac). The pads and both stages at every code come from
+        a deck without the samplers, which load only the summer's output behind its cascodes, with
+        the state's node voltages as node sets, because the boost code moves the stages' tails
+        away from the state. The first Newton step there meets a NaN in the HBT self-heating, so
+        it is skipped (noopiter) and dynamic gmin stepping finds the point. KLU is left out,
+        because the HBT operating point can fail under it."""
         codes = list(codes)
         name = f"ac_{condition.name}"
         circuit = self.front_end_fixed(False, scale)
-        whole = self.ac_deck(condition, f"{name}_{codes[0]}", circuit, state, codes[:1], name)
-        if len(codes) == 1:
-            return [whole[codes[0]]]
+        whole = self.pinned_ac(condition, f"{name}_summer", circuit, state)
         reduced, voltages = self.without_samplers(circuit, state)
         stages = self.ac_deck(condition, f"{name}_{codes[0]}to{codes[-1]}_stages", reduced, voltages, codes,
                               f"{name}_stages")
-        return self.with_summer([stages[code] for code in codes], whole[codes[0]])
+        return self.with_summer([stages[code] for code in codes], whole)
 
     def step(self, state, scale=None):
         """'0' to '1' through the channel at BOOST, from the operating point with the line at '0'."""
         launch = 100e-12
-        body = "\n".join([self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
-                          "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}",
-                          nodesets(state), ".options method=gear noopiter",
-                          ".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
-                          "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
-        self.run("step", Condition("corner"), body)
+        lines = [self.front_end_fixed(False, scale), pad_source([(0, -1), (launch, -1), (launch + 30e-12, 1)]),
+                 "xchannel txp txn padp padn channel", f".include {ROOT / 'channel' / 'channel.sp'}", nodesets(state)]
+        self.retried("step", Condition("corner"), lines, "method=gear noopiter",
+                     [".control", "tran 1p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata step.txt v(padp) v(padn) v(sump) v(sumn)", ".endc"])
         return self.folder.table("step.txt")
 
     # PAD PULSE
@@ -589,8 +686,9 @@ class ParamsBench:
             lanes += [source,
                       f"xchannel{suffix} txp{suffix} txn{suffix} padp{suffix} padn{suffix} channel",
                       f"xterm{suffix} padp{suffix} padn{suffix} inp{suffix} inn{suffix} vcc 0 rx_term",
-                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} boost10 boost11 boost12 "
-                      f"ibctle1{suffix} vcc vdd 0 ctle_stage",
+                      f"xctle1{suffix} inp{suffix} inn{suffix} c1p{suffix} c1n{suffix} l1p{suffix} l1n{suffix} "
+                      f"boost10 boost11 boost12 ibctle1{suffix} vcc vdd 0 ctle_stage",
+                      f"xload1{suffix} l1p{suffix} l1n{suffix} vcc 0 ctle_load_split",
                       f"iibctle1{suffix} vdd ibctle1{suffix} pwl(0 0 {RAMP:.4e} {units['ibctle1'] * 100}u)"]
         body = "\n".join([
             f".include {ROOT / 'channel' / 'channel.sp'}",
@@ -834,15 +932,18 @@ def held(key, value):
 
 
 def fit_codes(results):
-    """Stage and summer fits of each code's AC result; results, fits and errors map code to each."""
+    """Stage and summer fits of each code's AC result; results, fits and errors map code to each.
+
+    The stages differ in load, so the model's stage is the one whose square best meets both
+    stages in a row, from the CTLE input to the summer input."""
     fits, errors = {}, {}
     for code, result in results.items():
         band = result["freq"] <= FIT_TOP
         frequency = result["freq"][band]
-        one = result["onere"][band] + 1j * result["oneim"][band]
+        both = result["bothre"][band] + 1j * result["bothim"][band]
         summer = result["sumre"][band] + 1j * result["sumim"][band]
-        stage, summed = fit_stage(frequency, one), fit_summer(frequency, summer)
-        errors[code] = (fit_error_db(frequency, one, stage_response(frequency, **stage)),
+        stage, summed = fit_stage(frequency, both, stages=2), fit_summer(frequency, summer)
+        errors[code] = (fit_error_db(frequency, both, stage_response(frequency, **stage) ** 2),
                         fit_error_db(frequency, summer, summer_response(frequency, **summed)))
         fits[code] = (stage, summed)
     return fits, errors
@@ -869,8 +970,9 @@ def front_end_runs(bench, condition, with_step=False, codes=range(8)):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
-OPERATING_POINT = ("front-end operating points from nodesets of a 4 ns power-up transient, then gmin stepping "
-                   "without KLU; the plain operating point fails at ss_hot")
+OPERATING_POINT = ("front-end operating points from nodesets of a 16 ns power-up transient, then gmin stepping "
+                   "without KLU, and once more with a 1 Tohm shunt on every node where that fails; the plain "
+                   "operating point fails at ss_hot")
 
 
 def attempt(runs, workers=1):

@@ -1,7 +1,7 @@
 * CTLE STAGE
 * Each boost bit steers its tail units between a peaking pair and a flat pair that are identical
 * at DC, so the DC gain is the same at every code.
-.subckt ctle_stage inp inn outp outn boost0 boost1 boost2 ibias vcc vdd vss  $ ibias 5 x 100 uA
+.subckt ctle_stage inp inn outp outn loadp loadn boost0 boost1 boost2 ibias vcc vdd vss  $ ibias 5 x 100 uA
 
 * BIAS REFERENCE
 * Built from the same 100 uA unit as every tail (Nx=1, rppd, base fed through an on pMOS), so
@@ -16,17 +16,10 @@ xrcu vcc vcas vss rppd w=4.5u l=43.5u  $ 2.5 kohm, 0.1 mA divider
 xrcd vcas vss vss rppd w=0.5u l=43.5u  $ 22.5 kohm, same l so the ratio holds
 xccas vcas vss cap_cmim w=25u l=25u  $ about 1 pF, AC ground for the cascode bases
 
-* LOADS AND CASCODES
-* RL is rppd with an rsil fifth on top. The rsil's +3100 ppm/K offsets the rise of 2/gm with
-* temperature, which would otherwise move the DC gain by 0.7 dB between ss_hot and ff_cold.
-* RL and every RE are 1.25 times what the same DC gain needed at first. The top code is capped
-* by the emitter impedance that CE cannot bypass (2/gm, the npn's 28.5 ohm of ohmic re and the
-* unbypassed halves), which does not grow with them, so it gained 3.5 dB at 110 C with bcs
-* passives. The output common mode is 33 mV lower.
-xrsp vcc topp vss rsil w=3.665u l=9.6u  $ RL temperature trim, about 21 ohm
-xrsn vcc topn vss rsil w=3.665u l=9.6u  $ matched to xrsp
-xrlp topp loadp vss rppd w=6u l=2u  $ RL, same l as RE so the ratio holds over corners
-xrln topn loadn vss rppd w=6u l=2u  $ matched to xrlp
+* CASCODES
+* The load from vcc to loadp and loadn is a cell of its own (ctle_load, or ctle_load_split for
+* a stage that drives another CTLE stage), so the two stages can differ in gain with the same
+* input devices.
 xqcp loadp vcas sump vss npn13G2 Nx=1  $ takes the full 1.4 mA side current
 xqcn loadn vcas sumn vss npn13G2 Nx=1  $ matched to xqcp
 cwlp loadp vss 6f  $ estimated wire load

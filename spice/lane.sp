@@ -13,8 +13,10 @@
 
 * FRONT END
 xterm padp padn inp inn vcc vss rx_term
-xctle1 inp inn c1p c1n boost10 boost11 boost12 ibctle1 vcc vdd vss ctle_stage
-xctle2 c1p c1n c2p c2n boost20 boost21 boost22 ibctle2 vcc vdd vss ctle_stage
+xctle1 inp inn c1p c1n l1p l1n boost10 boost11 boost12 ibctle1 vcc vdd vss ctle_stage
+xload1 l1p l1n vcc vss ctle_load_split
+xctle2 c1p c1n c2p c2n l2p l2n boost20 boost21 boost22 ibctle2 vcc vdd vss ctle_stage
+xload2 l2p l2n vcc vss ctle_load
 xsum c2p c2n tapap tapan tapbp tapbn
 + tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4
 + tapbsign tapbmag0 tapbmag1 tapbmag2 tapbmag3 tapbmag4

@@ -23,6 +23,27 @@ xmpd pref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  
 xmpo nref pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u
 xmnd nref nref vss vss sg13_lv_nmos w=4u l=2u m=8 ad=1.4p as=1.4p pd=8.7u ps=8.7u  $ 8 half units: 12.5 uA each, 1.0 mV LSB into 40 ohm
 
+* START-UP KICK
+* The line carries 70 unit gates and charges from xmnd alone for about 25 ns. Here a copy of
+* xmpo's current is set against a copy of xmnd's. While the line is short, the excess flows
+* through xclamp into nref, and xkick mirrors twelve times that excess into nref too, so the
+* kick fades as the line nears its level instead of overshooting it. Once the nref copy wins,
+* the sense node falls, the inverter adds xhold and the kick gate sits below nref.
+xthreshold threshold pref vdd vdd sg13_lv_pmos w=60u l=0.3u ad=20p as=20p pd=121u ps=121u  $ as xmpo: a single 60 um finger, so no smaller device gives a known share of it
+xthresholdcas sense vss threshold vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ keeps the 60 um drain off the sense node
+xsense sense nref vss vss sg13_lv_nmos w=4u l=2u m=7 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xsensetrim sense nref vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.7u ps=6.7u  $ 7.75 units against 8: the sense node sits 0.3 V above nref, so the balance lands on the settled line
+xclamp sense sense nref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xkick vdd sense nref vss sg13_lv_nmos w=4u l=0.13u m=12 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ up to 1.2 mA at power-up; 16 overshot the line by 6 % at tt and 13 % at ff_cold
+
+* HYSTERESIS
+* Once the kick is off, three more units join the nref copy, so a code kick must pull the line
+* below 72 % of its current before the kick comes back.
+xhold hold nref vss vss sg13_lv_nmos w=4u l=2u m=3 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xholdswitch sense kickb hold vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ in the drain, so that the swing of hold cannot reach nref through the gates of xhold
+xinvp kickb sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xinvn kickb sense vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+
 * MAGNITUDE BITS
 xbit0 sa sb sign mag0 nref vdd vss tap_bit units=1
 xbit1 sa sb sign mag1 nref vdd vss tap_bit units=2

@@ -4,7 +4,7 @@ import pytest
 import re
 
 from lestap.lane import (CLOCK_START, LAUNCH, LEAD_BITS, MODEL_START, RAMP, TX_START, UI, bias_units, clock_sources, interp_controls,
-                         lane_codes, launch_delay, tap_pins, trained_codes, tx_source)
+                         lane_codes, launch_delay, tap_pins, tap_probes, trained_codes, tx_source)
 from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
 from lestap.spice import SpiceError
@@ -213,3 +213,12 @@ def test_tx_source_sends_each_bit_at_its_slot_and_rests_at_zero():
     assert levels["p"](TX_START + 15e-12) == pytest.approx(0.0, abs=1e-9)     # halfway up the first edge
     after = TX_START + len(bits) * UI + np.array([0.0, 1e-9, 50e-9])
     assert np.allclose(levels["p"](after), 0.2) and np.allclose(levels["n"](after), -0.2)
+
+
+def test_tap_probes_copy_a_dac_unit_on_each_reference_line():
+    unit = re.search(r"^xmsp dp nref vss vss (sg13_lv_nmos w=\S+ l=\S+) m=", open("spice/summer.sp").read(), re.M).group(1)
+    lines = tap_probes().splitlines()
+    for tap in "ab":
+        assert f"eunit{tap} unitgate{tap} 0 xlane.xsum.xtap{tap}.nref 0 1" in lines
+        device = next(line for line in lines if line.startswith(f"xunit{tap} "))
+        assert f"unitdrain{tap} unitgate{tap} 0 0 {unit} " in device

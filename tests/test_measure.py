@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lestap.measure import (MeasureError, compare_words, crossings, eye_height_width,
-                            fit_pulse_response, prbs7, response_drift, sample, worst)
+                            fit_pulse_response, largest, prbs7, response_drift, sample, shortfall_pct, worst)
 
 UI = 100e-12
 
@@ -230,3 +230,45 @@ def test_window_needs_edges():
         retiming_window([5.0], [1.0, 2.0])
     with pytest.raises(MeasureError):
         retiming_window([0.0, 10.0], [20.0])
+
+
+# SETTLING
+
+def test_shortfall_of_a_known_charging_curve():
+    time = np.linspace(0.0, 30e-9, 3001)
+    current = 100e-6 * (1.0 - np.exp(-time / 5e-9))
+    expected = 100.0 * (1.0 - (1.0 - np.exp(-2.0)) / (1.0 - np.exp(-6.0)))
+    assert shortfall_pct(time, current, 10e-9) == pytest.approx(expected, abs=0.01)
+    assert shortfall_pct(time, current, 20e-9) == pytest.approx(100.0 * (np.exp(-4.0) - np.exp(-6.0)) / (1.0 - np.exp(-6.0)), abs=0.01)
+
+
+def test_shortfall_is_negative_above_the_settled_value():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([0.0, 1.1, 1.02, 1.0])
+    assert shortfall_pct(time, current, 1.0) == pytest.approx(-10.0)
+    assert shortfall_pct(time, current, 0.5) == pytest.approx(45.0)
+
+
+def test_shortfall_rejects_garbled_and_missing_input():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        shortfall_pct(time, np.array([0.0, np.nan, 1.0]), 1.5)
+    with pytest.raises(MeasureError):
+        shortfall_pct(time, np.array([0.0, 1.0, 1.0]), 2.5)
+    with pytest.raises(MeasureError):
+        shortfall_pct(time, np.array([0.0, 1.0, 0.0]), 1.0)
+    with pytest.raises(MeasureError):
+        shortfall_pct(time, np.array([0.0, -1.0, -2.0]), 1.0)
+    with pytest.raises(MeasureError):
+        shortfall_pct([], [], 0.0)
+    with pytest.raises(MeasureError):
+        shortfall_pct(time, np.array([0.0, 1.0]), 0.5)
+
+
+def test_largest_takes_the_value_farthest_from_zero_in_either_order():
+    assert largest([1.5, -3.0]) == -3.0
+    assert largest([-3.0, 1.5]) == -3.0
+    assert largest([0.4, -0.2]) == 0.4
+    assert largest([-0.2, 0.4]) == 0.4
+    with pytest.raises(MeasureError):
+        largest([])

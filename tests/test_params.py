@@ -34,6 +34,45 @@ def test_stage_fit_rejects_an_inverted_response():
         fit_stage(FREQUENCY, -1 / stage_response(FREQUENCY, **STAGE))
 
 
+def test_two_stage_fit_of_a_cut_first_stage_is_the_geometric_mean():
+    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3))
+    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9))
+    found = fit_stage(FREQUENCY, first * second, stages=2)
+    assert found["gain"] == pytest.approx(np.sqrt(0.27), rel=1e-3)
+    for key in ("zero", "pole1", "pole2"):
+        assert found[key] == pytest.approx(STAGE[key], rel=1e-3), key
+    assert fit_stage(FREQUENCY, first * second)["gain"] == pytest.approx(0.27, rel=0.05)
+
+
+def test_two_stage_fit_of_unlike_stages_meets_their_product():
+    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3, zero=1.2e9))
+    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9, pole1=8e9))
+    found = fit_stage(FREQUENCY, first * second, stages=2)
+    fitted = stage_response(FREQUENCY, **{key: found[key] for key in STAGE}) ** 2
+    assert params.fit_error_db(FREQUENCY, first * second, fitted) < 0.1
+    assert found["gain"] == pytest.approx(np.sqrt(0.27), rel=5e-3)
+
+
+def test_stage_fit_needs_a_stage():
+    with pytest.raises(ParamsError):
+        fit_stage(FREQUENCY, stage_response(FREQUENCY, **STAGE), stages=0)
+
+
+def test_code_fits_take_both_stages_in_a_row():
+    first = stage_response(FREQUENCY, **dict(STAGE, gain=0.3))
+    second = stage_response(FREQUENCY, **dict(STAGE, gain=0.9, zero=2e9))
+    summed = summer_response(FREQUENCY, 0.9, 14e9)
+    both = first * second
+    result = {"freq": FREQUENCY, "bothre": both.real, "bothim": both.imag, "sumre": summed.real, "sumim": summed.imag}
+    fits, errors = params.fit_codes({4: result})
+    stage, summer = fits[4]
+    assert stage["gain"] ** 2 == pytest.approx(0.27, rel=5e-3)
+    assert summer["gain"] == pytest.approx(0.9, rel=1e-3)
+    assert errors[4][0] < 0.2
+    with pytest.raises(KeyError):
+        params.fit_codes({4: {key: value for key, value in result.items() if key != "bothre"}})
+
+
 def test_summer_fit_of_a_first_order_response():
     found = fit_summer(FREQUENCY, summer_response(FREQUENCY, 0.9, 14e9))
     assert found["gain"] == pytest.approx(0.9, rel=1e-3)
@@ -326,8 +365,11 @@ class StubBench(params.ParamsBench):
 
     def ac_deck(self, condition, deck, circuit, state, codes, prefix):
         self.decks.append((deck, circuit, state, list(codes)))
-        kind = "stages" if deck.endswith("_stages") else "whole"
-        return {code: self.prepared[kind][code] for code in codes}
+        return {code: self.prepared["stages"][code] for code in codes}
+
+    def pinned_ac(self, condition, deck, circuit, state):
+        self.decks.append((deck, circuit, state, [params.BOOST]))
+        return self.prepared["whole"][params.BOOST]
 
 
 def test_ac_takes_the_stages_from_the_reduced_deck_and_the_summer_from_the_whole():
@@ -336,8 +378,8 @@ def test_ac_takes_the_stages_from_the_reduced_deck_and_the_summer_from_the_whole
     state = {"v(sump)": 1.9, "v(xsum.xq1.t)": 300.0, "v(e0p)": 2.2, "v(xseven.m1)": 2.0, "v(ckdp)": 2.2,
              "i(vvcc)": -0.07}
     results = bench.ac(params.Condition("corner"), state, codes=[0, 3, 7])
-    assert [deck for deck, _, _, _ in bench.decks] == ["ac_corner_0", "ac_corner_0to7_stages"]
-    assert bench.decks[0][3] == [0] and bench.decks[1][3] == [0, 3, 7]
+    assert [deck for deck, _, _, _ in bench.decks] == ["ac_corner_summer", "ac_corner_0to7_stages"]
+    assert bench.decks[0][3] == [params.BOOST] and bench.decks[1][3] == [0, 3, 7]
 
     # the reduced deck keeps the summer and drops the samplers, clocks and their nodes
     _, reduced, voltages, _ = bench.decks[1]
@@ -346,18 +388,48 @@ def test_ac_takes_the_stages_from_the_reduced_deck_and_the_summer_from_the_whole
     assert voltages == {"v(sump)": 1.9, "v(xsum.xq1.t)": 300.0}
 
     for code, result in zip([0, 3, 7], results):
-        assert np.array_equal(result["onere"], stages[code]["onere"])
+        assert np.array_equal(result["bothre"], stages[code]["bothre"])
         assert np.array_equal(result["padre"], stages[code]["padre"])
-        assert np.array_equal(result["sumre"], whole[0]["sumre"])
+        assert np.array_equal(result["sumre"], whole[params.BOOST]["sumre"])
         assert not np.array_equal(result["sumre"], stages[code]["sumre"])
 
 
-def test_ac_at_one_code_runs_the_whole_front_end_alone():
-    whole = ac_results()
-    bench = StubBench(whole, {})
+def test_ac_at_one_code_takes_the_summer_at_the_state_code():
+    whole, stages = ac_results(gain_scale=2.0), ac_results()
+    bench = StubBench(whole, stages)
     results = bench.ac(params.Condition("temp", temperature=110.0), {"v(sump)": 1.9}, codes=[5])
-    assert [deck for deck, _, _, _ in bench.decks] == ["ac_temp_5"]
-    assert np.array_equal(results[0]["onere"], whole[5]["onere"])
+    assert [deck for deck, _, _, _ in bench.decks] == ["ac_temp_summer", "ac_temp_5to5_stages"]
+    assert np.array_equal(results[0]["bothre"], stages[5]["bothre"])
+    assert np.array_equal(results[0]["sumre"], whole[params.BOOST]["sumre"])
+
+
+# PINNED OPERATING POINT
+
+def test_pins_hold_every_node_but_the_driven_ones():
+    circuit = "\n".join(["vvcc vcc 0 dc 2.5", "etxcm txcm 0 vcc 0 0.62", ".subckt cell a b", "vinner a b 0",
+                          ".ends cell", "x1 a b cell", "rload a vcc 1k"])
+    state = {"time": 1.6e-8, "v(vcc)": 2.5, "v(txcm)": 1.55, "v(a)": 1.9, "v(x1.q.t)": 12.5,
+             "v(x1#int)": 0.3, "i(vvcc)": -1e-3, "v(b)": 0.4}
+    lines, held = params.pins(state, circuit)
+    assert sorted(held.values()) == ["a", "b", "x1.q.t"]
+    assert "lpin0 a pin0 1e+09" in lines.splitlines()
+    assert "vpin0 pin0 0 dc 1.9" in lines.splitlines()
+    assert not any(" vcc " in line or " txcm " in line for line in lines.splitlines())
+    with pytest.raises(SpiceError):
+        params.pins({"v(vcc)": 2.5, "i(vvcc)": 1e-3}, circuit)
+
+
+def test_pin_current_takes_the_largest_electrical_pin():
+    held = {"vpin0": "sump", "vpin1": "xsum.xq3.t", "vpin2": "sumn"}
+    for first, second in ((2e-6, 5e-6), (5e-6, 2e-6)):
+        point = {"i(vpin0)": first, "i(vpin1)": 7e-4, "i(vpin2)": -second}
+        current, node = params.pin_current(point, held)
+        assert current == pytest.approx(5e-6)
+        assert node == ("sumn" if second > first else "sump")
+    with pytest.raises(SpiceError):
+        params.pin_current({"i(vpin0)": 1e-6, "i(vpin1)": 0.0}, held)
+    with pytest.raises(SpiceError):
+        params.pin_current({"i(vpin1)": 1e-3}, {"vpin1": "xsum.xq3.t"})
 
 
 def test_ac_fails_when_the_two_decks_have_different_frequencies():
@@ -376,10 +448,10 @@ def ac_results(gain_scale=1.0, codes=range(8)):
     results = {}
     for code in codes:
         stage = dict(STAGE, gain=STAGE["gain"] * gain_scale, zero=STAGE["zero"] * (1 + code / 8))
-        one = stage_response(FREQUENCY, **stage)
+        both = stage_response(FREQUENCY, **stage) ** 2
         summed = summer_response(FREQUENCY, 0.9 * gain_scale, 14e9)
         pad = 88.0 / 188.0
-        results[code] = {"freq": FREQUENCY, "onere": one.real, "oneim": one.imag, "sumre": summed.real,
+        results[code] = {"freq": FREQUENCY, "bothre": both.real, "bothim": both.imag, "sumre": summed.real,
                          "sumim": summed.imag, "padre": np.full(FREQUENCY.size, pad), "padim": np.zeros(FREQUENCY.size)}
     return results
 
@@ -687,3 +759,30 @@ def test_the_block_decks_take_the_lane_pins_without_the_lane_bench():
                             capture_output=True, text=True, check=True).stdout.split()
     assert "lestap.pins" in loaded and "lestap.params" in loaded
     assert "lestap.lane" not in loaded
+
+
+def test_a_failed_operating_point_runs_once_more_with_the_node_shunts():
+    bench = object.__new__(params.ParamsBench)
+    bodies = []
+
+    def run(name, condition, body):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise SpiceError("ngspice failed on deck.sp (error:):\nthe operating point could not be simulated")
+        return "log"
+
+    bench.run = run
+    assert bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"]) == "log"
+    assert bodies[0].splitlines()[1] == ".options noopiter"
+    assert bodies[1].splitlines()[1] == f".options noopiter {params.SHUNTS}"
+
+
+def test_a_second_failure_of_the_operating_point_is_raised():
+    bench = object.__new__(params.ParamsBench)
+
+    def run(name, condition, body):
+        raise SpiceError("ngspice failed on deck.sp (error:)")
+
+    bench.run = run
+    with pytest.raises(SpiceError):
+        bench.retried("ac", None, ["circuit"], "noopiter", [".control", ".endc"])
