@@ -154,11 +154,23 @@ def bathtub(pulse, taps, offset, noise=NOISE_RMS, jitter=RJ_RMS, method="histogr
     return grid, np.interp(grid, fine, smoothed)
 
 
-def eye_centre(grid, ber):
-    """Phase of least BER, the middle of the run of phases within a factor 10 of the least."""
-    floor = ber.min()
-    inside = np.nonzero(ber <= 10 * floor)[0]
-    return float(grid[inside].mean())
+def eye_centre(grid, ber, target=TARGET):
+    """Middle of the run of phases about the least BER that stay at or below target, or within a
+    factor 10 of the least where that is above target.
+
+    The least BER alone does not mark the centre: far below target it is set by the noise tails
+    and can sit anywhere on a flat floor, 0.2 UI from the middle of the opening at high boost."""
+    grid, ber = np.asarray(grid, dtype=float), np.asarray(ber, dtype=float)
+    if grid.size != ber.size or grid.size == 0 or not np.all(np.isfinite(ber)):
+        raise BudgetError("the bathtub needs one finite BER at each phase")
+    least = int(np.argmin(ber))
+    inside = ber <= max(target, 10 * ber[least])
+    low = high = least
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < grid.size - 1 and inside[high + 1]:
+        high += 1
+    return float((grid[low] + grid[high]) / 2)
 
 
 def opening(grid, ber, target=TARGET):

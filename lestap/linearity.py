@@ -22,6 +22,8 @@ TAPPED = (2, 3, 4, 5)
 PRECURSORS, POSTCURSORS = 2, 10
 TARGET = 1e-3
 SAVES = ["v(xlane.sump)", "v(xlane.sumn)", "v(xlane.ckdp)", "v(xlane.ckdn)"]
+STAGES = {"first stage": ("v(xlane.c1p)", "v(xlane.c1n)"),     # traced at each stage's own eye centre
+          "second stage": ("v(xlane.c2p)", "v(xlane.c2n)")}
 TIMEOUT = 4 * 3600              # s, one run at the fine step limit at a slow corner
 
 
@@ -261,6 +263,35 @@ def largest(values, positions=TAPPED):
     return k, values[k]
 
 
+def relative_compression(terms, swing):
+    """Cubic term at the launch over the small-signal value there, for each position."""
+    relative = {}
+    for k, (_, slope, cubic) in terms.items():
+        if slope == 0:
+            raise measure.MeasureError(f"h[{k}] does not grow with the launch")
+        relative[k] = cubic * swing ** 2 / slope
+    return relative
+
+
+def stage_trace(stage_waves, bits, count, swings=SWINGS):
+    """Relative compression of h[k] at each stage output, read at that stage's own eye centre in
+    the first run and at the same instant in the others. stage_waves holds one {stage: (time,
+    signal)} for each launch of swings."""
+    symbols = bits[lane.LEAD_BITS:lane.LEAD_BITS + count]
+    trace = {}
+    for stage in stage_waves[0]:
+        time, signal = stage_waves[0][stage]
+        instant = lane.TX_START + lane.LEAD_BITS * lane.UI + lane.launch_delay(time, signal, bits)
+        responses = []
+        for waves in stage_waves:
+            time, signal = waves[stage]
+            levels = measure.sample(time, signal, instant + lane.UI * np.arange(count))
+            response, _, _ = measure.fit_pulse_response(levels, symbols, PRECURSORS, POSTCURSORS)
+            responses.append({k: response[k] for k in TAPPED})
+        trace[stage] = relative_compression(small_signal(swings, responses), swings[0])
+    return trace
+
+
 # RUNS
 
 class RunFolder(Folder):
@@ -281,10 +312,11 @@ def run_response(bench, inputs, name, instant):
     and the shift of this run's data clock against the lane's."""
     swing, limit = RUNS[name]
     stop = lane.TX_START + len(inputs.bits) * lane.UI
-    wave, _ = bench.deck(inputs.bits, untapped(inputs.codes), stop, SAVES, name, options=lane.PRBS_OPTIONS,
+    saves = SAVES + [vector for pair in STAGES.values() for vector in pair]
+    wave, _ = bench.deck(inputs.bits, untapped(inputs.codes), stop, saves, name, options=lane.PRBS_OPTIONS,
                          limit=limit, swing=swing)
     path = bench.folder.path / f"{name}.txt"
-    for vector in SAVES:
+    for vector in saves:
         column(wave, vector, path)
     summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
     symbols = inputs.bits[lane.LEAD_BITS:lane.LEAD_BITS + inputs.count]
@@ -293,7 +325,8 @@ def run_response(bench, inputs, name, instant):
     clock = measure.crossings(wave["time"], wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"])
     clock = clock[clock > instant - lane.UI]
     shift = float(np.median(lane.circular(clock - instant, lane.UI)))
-    return response, levels, shift
+    stages = {stage: (wave["time"], wave[positive] - wave[negative]) for stage, (positive, negative) in STAGES.items()}
+    return response, levels, shift, stages
 
 
 def model_response(target, inputs):
@@ -332,7 +365,7 @@ def measure_corner(target, jobs=1):
 def report(corner, inputs, results, model):
     lines = []
     mv = 1e3
-    full, levels, _ = results["full"]
+    full, levels = results["full"][:2]
     responses = [results[name][0] for name in ("full", "half", "quarter")]
     terms = small_signal(SWINGS, [{k: response[k] for k in TAPPED} for response in responses])
     compressed = compression(terms, FULL)
@@ -366,6 +399,12 @@ def report(corner, inputs, results, model):
     verdict = "met" if abs(figure_value) <= TARGET else f"MISSED by {(abs(figure_value) - TARGET) * mv:.3f} mV"
     lines.append(f"figure: largest compression at k = 2..5 {abs(figure_value) * mv:.3f} mV at k = {figure_k}, "
                  f"target at most {TARGET * mv:.0f} mV at boost {inputs.boost}: {verdict}")
+    stage_waves = [results[name][3] for name in ("full", "half", "quarter")]
+    trace = dict(stage_trace(stage_waves, inputs.bits, inputs.count), summer=relative_compression(terms, FULL))
+    lines.append("compression at 400 mVppd over the small-signal h, in %, at each stage's own eye centre")
+    lines.append(f"{'':>13} " + " ".join(f"{'k=' + str(k):>7}" for k in TAPPED))
+    for stage, relative in trace.items():
+        lines.append(f"{stage:>13} " + " ".join(f"{relative[k] * 100:7.2f}" for k in TAPPED))
     lines.append(f"LMS pattern: largest h on '111' less h over every pattern {pattern_value * mv:+.3f} mV at k = {pattern_k}")
     for tap, position in (("a", position_a), ("b", position_b)):
         lines.append(f"tap {tap} at k = {position}: lane h {full[position] * mv:+.3f} mV, "

@@ -20,7 +20,7 @@ TABLE_STEP = 4                 # phase table at every fourth code, linear in bet
 INSERTION_CODES = (0, 16, 32, 48)
 SUPPLY_STEP = 0.05
 BIAS_RUN = 16e-9               # bias block power-up; its decoupled outputs settle within 12 ns
-STATE_RUN = 16e-9              # front-end power-up for node sets, past the tap DACs' start-up kick
+STATE_RUN = 24e-9              # front-end power-up for pins and node sets, past the tap DACs' start-up kick
 PAD_SPAN = 50 * UI             # pad.pulse from the symbol's launch
 PULSE_BIT = 30
 PULSE_LAUNCH = TX_START + PULSE_BIT * UI
@@ -537,13 +537,14 @@ class ParamsBench:
         return scale
 
     def state(self, condition, scale=None):
-        """Front end powered up from zero with the pads balanced, as a guess for its operating point.
+        """Front end powered up from zero with the pads balanced: the state that the AC decks hold
+        or start from.
 
         The step limit is 5 ps: without one, ngspice takes the last 20 ps in steps of 0.4 ps, and a
-        4 ns run took 92 s at tt against 9 s. The node sets from either run gave the same AC at boost
-        1 to 3; at boost 0 the summer response moved by up to 1 %, so the operating point found
-        there depends on the node sets. The run lasts 16 ns, because from 4 ns, with the tap DACs'
-        start-up kick still on, no operating point was found at tt; from 12 ns, kick off, it was."""
+        4 ns run took 92 s at tt against 9 s. The run lasts 24 ns. From 4 ns, with the tap DACs'
+        start-up kick still on, no operating point was found at tt, and at 16 ns the kick's sense
+        node was still falling through its threshold at ss_hot's cold end (-20 C), 53 uA from
+        rest; by 18 ns it had switched there."""
         name = f"state_{condition.name}"
         body = "\n".join([front_end(self.cells, BOOST, True, scale), AC_DRIVE, ".options method=gear klu",
                           ".control", f"tran 2p {STATE_RUN:.4e} {STATE_RUN - 20e-12:.4e} 5p uic", "set filetype=ascii",

@@ -90,6 +90,28 @@ def test_eye_centre_follows_an_early_cursor():
     assert eye_centre(grid, ber) == pytest.approx(0.2, abs=0.02)
 
 
+def test_eye_centre_is_the_middle_of_the_opening_not_the_deepest_phase():
+    grid = np.linspace(-0.5, 0.5, 129)
+    # opening at 1e-12 from -0.4 to +0.2 UI, its deepest point at -0.3 UI
+    ber = np.where(np.abs(grid + 0.1) <= 0.3, 1e-40 * 10 ** (60 * (np.abs(grid + 0.3) - 0.0)), 1e-3)
+    ber = np.minimum(ber, 1e-13)
+    ber[np.abs(grid + 0.1) > 0.3] = 1e-3
+    ber[np.argmin(np.abs(grid + 0.3))] = 1e-100
+    assert eye_centre(grid, ber) == pytest.approx(-0.1, abs=0.01)
+    assert eye_centre(grid, ber[::-1]) == pytest.approx(0.1, abs=0.01)
+
+
+def test_eye_centre_of_a_closed_eye_is_the_least_ber():
+    grid = np.linspace(-0.5, 0.5, 129)
+    ber = 1e-9 * 10 ** (8 * (grid - 0.15) ** 2)
+    assert eye_centre(grid, ber) == pytest.approx(0.15, abs=0.01)
+    assert eye_centre(grid[::-1], ber[::-1]) == pytest.approx(0.15, abs=0.01)
+    with pytest.raises(BudgetError):
+        eye_centre(grid, np.full(grid.size, np.nan))
+    with pytest.raises(BudgetError):
+        eye_centre(grid, ber[:-1])
+
+
 # JITTER TOLERANCE
 
 def test_loop_tracks_slow_jitter_within_a_few_codes():

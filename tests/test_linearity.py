@@ -3,7 +3,8 @@ import pytest
 
 from lestap import lane
 from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, figure_weights, largest, pattern_response,
-                              pattern_rows, read_inputs, run_response, small_signal, untapped)
+                              pattern_rows, read_inputs, relative_compression, run_response, small_signal, stage_trace,
+                              untapped)
 from lestap.measure import MeasureError, prbs7
 
 UI = lane.UI
@@ -244,17 +245,65 @@ def test_run_response_fits_at_the_instant_and_fails_without_the_summer(tmp_path)
         names = handle.readline().split()
         data = np.loadtxt(handle)
     wave = {name: data[:, index] for index, name in enumerate(names)}
+    for stage in ("c1", "c2"):
+        wave[f"v(xlane.{stage}p)"] = wave["v(xlane.sump)"] * 0.5
+        wave[f"v(xlane.{stage}n)"] = wave["v(xlane.sumn)"] * 0.5
 
     bench = FakeBench(tmp_path, wave)
-    response, _, shift = run_response(bench, inputs, "half", inputs.instant)
+    response, _, shift, stages = run_response(bench, inputs, "half", inputs.instant)
+    time, signal = stages["first stage"]
+    assert np.allclose(signal, 0.5 * (wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]))
     assert response[2] == pytest.approx(RESPONSE[2], abs=1e-6)
     assert abs(shift) < 0.2e-12
     assert bench.settings["swing"] == 0.2 and bench.settings["limit"] == lane.PRBS_STEP_LIMIT
     assert decode_pins(bench.settings["codes"])[2] == [(2, 0), (3, 0)]
 
+    del wave["v(xlane.c2n)"]
+    with pytest.raises(InputError):
+        run_response(FakeBench(tmp_path, wave), inputs, "full", inputs.instant)
     del wave["v(xlane.sump)"]
     with pytest.raises(InputError):
         run_response(FakeBench(tmp_path, wave), inputs, "full", inputs.instant)
+
+
+# STAGE TRACE
+
+def stage_wave(bits, response, delay):
+    signed = 2.0 * bits - 1.0
+    levels = sum(h * np.concatenate((np.full(k, -1.0), signed[:signed.size - k])) for k, h in response.items())
+    starts = lane.TX_START + delay + UI * np.arange(bits.size)
+    points = np.column_stack([starts + 5e-12, starts + UI - 5e-12]).ravel()
+    time = np.arange(0.0, lane.TX_START + len(bits) * UI, 1e-12)
+    return time, np.interp(time, points, np.repeat(levels, 2), left=-0.1)
+
+
+def test_relative_compression_of_a_known_cubic():
+    terms = small_signal((0.4, 0.2, 0.1), responses({2: 1e-3, 3: 0.0}, {2: -50e-3, 3: 20e-3}, {2: 25e-3, 3: 5e-3}))
+    relative = relative_compression(terms, 0.4)
+    assert relative[2] == pytest.approx(25e-3 * 0.16 / -50e-3, rel=1e-6)
+    assert relative[3] == pytest.approx(5e-3 * 0.16 / 20e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        relative_compression({2: (0.0, 0.0, 1.0)}, 0.4)
+
+
+def test_stage_trace_places_the_compression_in_its_stage():
+    bits = prbs7(lane.PRBS_BITS)
+    count = 120
+    swings = (0.4, 0.2, 0.1)
+
+    def response(swing, squeeze):
+        # post-cursors shrink as squeeze * A^2 of their small-signal value
+        return {0: 0.5 * swing, 1: 0.1 * swing, 2: -0.05 * swing * (1 - squeeze * swing ** 2),
+                3: -0.02 * swing, 4: 0.01 * swing * (1 - squeeze * swing ** 2), 5: 0.005 * swing}
+
+    for first, second in ((0.5, 0.0), (0.0, 0.5)):
+        waves = [{"first stage": stage_wave(bits, response(swing, first), 0.9e-9),
+                  "second stage": stage_wave(bits, response(swing, second), 1.05e-9)} for swing in swings]
+        trace = stage_trace(waves, bits, count, swings)
+        assert trace["first stage"][2] == pytest.approx(-first * 0.16, abs=1e-3)
+        assert trace["second stage"][2] == pytest.approx(-second * 0.16, abs=1e-3)
+        assert trace["first stage"][4] == pytest.approx(-first * 0.16, abs=1e-3)
+        assert abs(trace["first stage"][3]) < 1e-3 and abs(trace["second stage"][5]) < 1e-3
 
 
 # REPORT
@@ -278,12 +327,17 @@ def test_report_prints_the_cubic_term_and_a_miss():
         h = response(swing)
         if name == "full_fine":
             h[3] += 1e-4
-        results[name] = (h, sum(h[k] * np.roll(signed, k) for k in h), 0.0)
+        stage = stage_wave(bits, {k: value for k, value in h.items() if k >= 0}, 1e-9)
+        results[name] = (h, sum(h[k] * np.roll(signed, k) for k in h), 0.0,
+                         {"first stage": stage, "second stage": stage})
         USAGE.add(name, 100.0, 100.0)
     text = report("tt", inputs, results, response(0.4))
     assert "linearity_mv = 1.280" in text and "linearity_position = 3" in text
     assert "linearity_met = 0" in text and "MISSED by 0.280 mV" in text
     assert "floor_mv = 0.100" in text and "floor_in_figure_mv = 0.914" in text and "cpu_s = 400.0" in text
+    # k = 3: cubic -0.02 V/V^3 at 0.4 V over a slope of -1/120: +38.4 % in every stage
+    rows = {line.split()[0]: line.split()[-3] for line in text.splitlines() if line.startswith(("  first", " second", "       summer"))}
+    assert rows == {"first": "38.40", "second": "38.40", "summer": "38.40"}
 
 
 def test_run_folder_runs_ngspice_with_its_own_time_limit(tmp_path, monkeypatch):
