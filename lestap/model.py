@@ -2,6 +2,7 @@ import argparse
 import shutil
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ FULL_SCALE = 30.5
 # pattern alone, leave 3 to 5 mV in a fit over every pattern.
 RESIDUAL_TARGET = 1.5
 RESIDUAL_BITS = 4 * 127
+LIMITS = Path("signoff/lestap.limits.toml")
 
 
 def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
@@ -141,17 +143,40 @@ def residual_beyond(figures):
         raise BenchError(f"boost run gave no {error.args[0]}") from None
 
 
-def passing_codes(runs):
-    """The codes that the boost choice may take: trained, both taps inside the DAC and the
-    frozen model's residual within the target at both tapped positions, in rising order."""
+def eye_floor_mv(path=LIMITS):
+    """The specification's least eye height at the summer, from the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the limits file {path} can't be read: {error}") from None
+    found = [row["min"] for row in rows if row.get("name") == "eye_height" and "min" in row]
+    if len(found) != 1:
+        raise BenchError(f"the limits file {path} holds no single eye_height row with a minimum")
+    return float(found[0])
+
+
+def passing_codes(runs, floor=None):
+    """The codes that the boost choice may take: trained, both taps inside the DAC, the frozen
+    model's residual within the target at both tapped positions and its trained eye at least the
+    specification's eye height, in rising order.
+
+    Below that eye a code could not carry the lane's rows, and with the first stage's gain cut
+    boost 1 trains to an eye of about 23 mV, whose bathtub never reaches 1e-12."""
+    floor = eye_floor_mv() if floor is None else floor
     passing = []
     for code, figures in sorted(runs.items()):
         if "trained" not in figures:
             raise BenchError(f"boost {code} printed no trained flag")
-        if figures["trained"] and not full_scale(figures) and not residual_beyond(figures):
+        if not figures["trained"] or full_scale(figures) or residual_beyond(figures):
+            continue
+        if "trained_eye_mv" not in figures:
+            raise BenchError(f"boost {code} trained but printed no trained_eye_mv")
+        if figures["trained_eye_mv"] >= floor:
             passing.append(code)
     if not passing:
-        raise BenchError("no boost code trains with its taps inside the DAC and its residuals within the target")
+        raise BenchError("no boost code trains with its taps inside the DAC, its residuals within the target "
+                         f"and an eye of {floor:g} mV")
     return passing
 
 

@@ -95,8 +95,9 @@ def stress_at(binary, path, code):
 
 def jitter_at(binary, path, code, trained, plot):
     started, own = child_seconds(), time.process_time()
-    latency, _ = run_model(binary, {"params": path, "boost": code, "data_state": DATA_STATE, "latency": 1},
-                           required=("loop_latency_words", "done"))
+    # from the sweep's start: at ss_hot boost 6 trained there and ended in status 4 from start 0
+    latency, _ = run_model(binary, {"params": path, "boost": code, "data_state": DATA_STATE, "latency": 1,
+                                    "start": f"{MODEL_START:.4f}"}, required=("loop_latency_words", "done"))
     parameters = params.read_parameters(path)
     pulse = budget.pulse_from_parameters(parameters, code)
     tap_gain = float(parameters["tap.gain"][0])

@@ -25,6 +25,29 @@ def test_a_tap_at_full_scale_is_refused_in_either_order(saturated, order):
     assert model.best_boost(runs) == kept
 
 
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_an_eye_below_the_eye_height_row_is_refused_in_either_order(order):
+    refused, kept = order
+    runs = {refused: run(49.9), kept: run(50.0)}
+    assert model.passing_codes(runs) == [kept]
+    assert model.passing_codes(runs, floor=40.0) == [1, 2]
+    with pytest.raises(BenchError, match="no boost code"):
+        model.passing_codes(runs, floor=60.0)
+
+
+def test_the_eye_floor_is_the_eye_height_row(tmp_path):
+    assert model.eye_floor_mv() == 50.0
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "eye_width"\nmin = 0.45\n')
+    with pytest.raises(BenchError):
+        model.eye_floor_mv(path)
+    path.write_text('[[spec]\nname = "eye_height"\n')
+    with pytest.raises(BenchError):
+        model.eye_floor_mv(path)
+    with pytest.raises(BenchError):
+        model.eye_floor_mv(tmp_path / "missing.toml")
+
+
 def test_a_failed_code_is_passed_over():
     runs = {3: run(0.0, 0.0, 0.0, status=4), 4: run(110.0)}
     assert model.best_boost(runs) == 4

@@ -115,3 +115,17 @@ def test_the_sweep_prints_each_code_and_the_choice(monkeypatch, capsys):
     assert printed["boost_code"] == printed["boost_chosen"] == 2 and printed["boost_codes_judged"] == 2
     assert {code: printed[f"boost_passing_{code}"] for code in runs} == {0: 0, 1: 1, 2: 1, 3: 0, 4: 0, 7: 0}
     assert printed["boost_status_7"] == 7
+
+
+def test_the_latency_run_starts_where_the_sweep_trained(monkeypatch, tmp_path):
+    seen = []
+
+    def run_model(binary, arguments, required=("done",)):
+        seen.append(dict(arguments))
+        raise BenchError("stop after the latency run")
+
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    with pytest.raises(BenchError, match="stop"):
+        model_bench.jitter_at("binary", tmp_path / "params.txt", 6, run(90.0), tmp_path / "bathtub.png")
+    assert seen[0]["latency"] == 1 and seen[0]["boost"] == 6
+    assert float(seen[0]["start"]) == pytest.approx(model_bench.MODEL_START, abs=1e-4)
