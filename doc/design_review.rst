@@ -416,30 +416,36 @@ fix and the test or run that covers it. A run listed as pending stands in
        the linear model nor sign-sign LMS on one pattern follows, so
        residual_a and residual_b miss (-4.92 and -3.26 mV).
      - serious
-     - Tried and taken out again: the first stage's load in a cell of its
-       own (a common RL/3 from vcc and RL/3 on each side under it), 9.5 dB
-       less gain ahead of the second stage at the same common mode. With the
-       kick of N2 it met both residual rows at every corner, but the boost
-       choice then took boosts 6 and 7, where the compression figure stayed
-       at 1.9 to 3.6 mV, and the model bench's front-end AC found no
-       operating point at two far ends. Open.
-     - ``signoff/pending`` (residual_a, residual_b, front_end_linearity);
-       ``make linearity`` and the failures note (Front end, Lane).
+     - The first stage's load is a cell of its own (ctle_load_split, a
+       common RL/3 from vcc and RL/3 on each side under it), 9.5 dB less gain
+       ahead of the second stage at the same common mode; the second stage
+       keeps ctle_load. With the kick of N2 the lane benches meet both
+       residual rows at every corner at boosts 6, 7 and 7. The model bench
+       takes the summer's AC about the power-up state with every node held,
+       which found the far-end operating points that node sets missed. The
+       linearity figure is still 3.44 mV at ss_hot, because at boosts 6 and
+       7 the first stage's own output compresses h2 by 17.8 %; open.
+     - ``lane`` and ``model`` benches; ``make linearity`` with its stage
+       trace; ``signoff/pending`` (front_end_linearity); the failures note
+       (Front end, Model).
    * - N2
      - The tap DACs' reference line (nref) charges from one 100 uA diode and
        reaches its level about 25 ns after power-up at ss_hot, so the
        residuals are read on taps that give 57 to 96 % of their step.
      - serious
-     - Tried and taken out again: a current-comparison kick in each tap DAC
-       (a 100 uA pMOS copy of the reference against an nMOS copy of the
-       line's diode, its excess mirrored twelve times into nref, latched off
-       with three more units once the copy wins). The tapdac bench met its
-       rows at every sign-off and crossed corner with the kick off in its
-       operating point, and a tap unit came within 0.36 % at ss_hot from
-       bit 32, but the front-end AC decks lost their operating point at two
-       far ends with it. Open.
-     - ``signoff/pending`` (tap_reference_start); the failures note
-       (Summer).
+     - A current-comparison kick in each tap DAC (a 100 uA pMOS copy of the
+       reference against an nMOS copy of the line's diode, its excess
+       mirrored twelve times into nref, latched off with three more units
+       once the copy wins), and the compared window from bit 32. The tapdac
+       bench meets its rows at every sign-off and crossed corner with the
+       kick off in its operating point, and a tap unit stands within 0.36 %
+       at ss_hot at the first compared bit. At tt it stands 1.95 % above,
+       because the kick's latch pulls nref down by about 2.6 mV and the
+       diode takes some 5 ns to give it back, and tap B's residual moves by
+       0.74 mV across the window at ss_hot; open.
+     - The ``lane`` bench prints tap_shortfall_pct, the residuals' drift and
+       the kick gates; ``signoff/pending`` (tap_reference_start); the
+       failures note (Summer).
    * - N3
      - Block decks whose text and inputs hashed alike ran once in a checkout,
        and another bench printed from their outputs.
@@ -459,9 +465,14 @@ fix and the test or run that covers it. A run listed as pending stands in
      - The model bench runs both at every code that passes the boost
        choice's filters and prints each code's figures and the worst. The
        jitter estimate no longer counts twice the 2 words of loop lag that
-       the budget's loop already holds.
-     - ``model`` bench (``tests/test_model_bench.py``); the README gives both
-       benches' chosen codes.
+       the budget's loop already holds, centres the jitter on the middle of
+       the bathtub's opening at 1e-12 instead of its deepest phase, and takes
+       the loop latency from a run that starts where the sweep trained. The
+       boost choice passes over a code whose trained eye is below the
+       eye-height row, as boost 1 (about 23 mV) is with the cut of N1.
+     - ``model`` bench (``tests/test_model_bench.py``,
+       ``tests/test_budget.py``, ``tests/test_boost_choice.py``); the README
+       gives both benches' chosen codes.
    * - N5
      - Boost 7 at ss_hot ended training in status 5 (period) where its
        cursor is beyond the threshold DAC.
@@ -470,7 +481,9 @@ fix and the test or run that covers it. A run listed as pending stands in
        mismatch, so the code ends in status 7.
      - ``logic`` bench case cursor_beyond_dac_ss_hot. Six of 27 start
        conditions still end in status 4 before the sweep
-       (training_top_codes in ``signoff/pending``).
+       (training_top_codes in ``signoff/pending``). After N1 boost 7 trains
+       at ss_hot in the lane and model benches, and boost 6 at ss_hot ends
+       in status 4 from start phase 0 (failures note, Model).
    * - N6
      - The op bench stopped at ff_hot_low (time step too small on the sense
        npn of a line start cell after a NaN in the npn13G2 self-heating), so
@@ -484,16 +497,16 @@ fix and the test or run that covers it. A run listed as pending stands in
      - More tail current at the same gain gains no linear range, and
        unbypassed emitter impedance costs the top code's boost.
      - serious
-     - The repair tried under N1 cut the gain ahead of the second stage with
-       the first stage's load and left tails and emitter networks as they
-       were; code 7 kept at least 17.62 dB at the crossed corners.
+     - N1 cuts the gain ahead of the second stage with the first stage's
+       load and leaves tails and emitter networks as they were; code 7 keeps
+       at least 17.62 dB at the crossed corners.
      - As N1.
    * - V2
      - A linear front end lifts the training pulse's cursor past the
        threshold DAC and takes tap A to about 21 codes.
      - serious
-     - With the cut tried under N1 no trained code ended in status 7, but tap
-       A trained to +23 codes (about 22 mV) at ss_hot and boost 7.
+     - With the cut of N1 no trained code ends in status 7, but tap A
+       trains to +23 codes (about 22 mV) at ss_hot and boost 7.
      - As N1; the lane bench prints each code's status and tap codes.
    * - V3
      - The proposed linearity figure quadrupled what does not scale with the
@@ -510,7 +523,7 @@ fix and the test or run that covers it. A run listed as pending stands in
      - The bias block's line_start senses with an npn, which is off at nref's
        0.424 V, so its kick would stay on.
      - serious
-     - The current-comparison kick tried under N2.
+     - The current-comparison kick of N2.
      - As N2.
    * - V5
      - Running the model bench at the lane's code would make one bench print

@@ -17,64 +17,65 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-The lane and model rows of this table come from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit 7bae8d6. That run took 26 min 12 s on 8 cores and 138.6 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The block rows (op, ctle, rl, the DACs, interp, taps, bias, logic and sampler) come from the CI run of d3af916, whose blocks are the same. In the run of 7bae8d6 those benches met the same rows.
+Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit ef1ea49. That run took 27 min 42 s on 8 cores and 147.0 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 181.1 mV | 182.6 mV | 136.0 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.821 UI | 0.771 UI | 0.877 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | -1.18 mV | **-4.40 mV** | -0.34 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -2.18 mV | **-3.22 mV** | +0.43 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 12.6 % | 8.2 % | 5.2 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.012 UI | +0.014 UI | +0.015 UI | lane, schematic, codes from the model |
-| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.568 V | op, schematic |
-| Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.144 V | 1.261 V | op, schematic |
-| CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB | ctle, schematic |
+| Eye height at the summer | at least 50 mV | 90.70 mV | 104.23 mV | 71.29 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.846 UI | 0.774 UI | 0.797 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +2.084 mV | +1.810 mV | +2.020 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -0.609 mV | -1.418 mV | -0.736 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 2.4 % | 2.4 % | 1.6 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.036 UI | +0.040 UI | lane, schematic, codes from the model |
+| Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.565 V | op, schematic |
+| Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.142 V | 1.261 V | op, schematic |
+| CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.48 dB | 20.03 dB | 22.07 dB | ctle, schematic |
 | Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.09 dB | 11.40 dB | rl, schematic |
 | Tap DAC full scale | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV | tapdac, schematic |
 | Tap DAC largest step | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV | tapdac, schematic |
 | Threshold DAC full scale | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV | thdac, schematic |
-| Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.50 ps | 3.30 / 3.31 ps | 3.77 / 3.74 ps | interp, schematic |
-| Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 97.1 % | 97.4 % | 97.2 % | taps, schematic |
+| Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.51 ps | 3.30 / 3.32 ps | 3.77 / 3.74 ps | interp, schematic |
+| Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.9 % | 97.5 % | 97.4 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice (stretch row) | at most -12 | -35.96 | -38.40 | -21.47 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
-| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.92 ns | 7.63 ns | 6.07 ns | bias, schematic |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice (stretch row) | at most -12 | -34.15 | -28.17 | -26.26 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.93 ns | 7.64 ns | 6.07 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
-| Logic bench failures, cases | 0, at least 7 | 0 of 45 | | | logic, model on nominal parameters |
+| Logic bench failures, cases | 0, at least 7 | 0 of 46 | | | logic, model on nominal parameters |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 
-The residuals miss at ss_hot, where the tap DACs' reference line in the summer is still charging across the compared window and the second CTLE stage compresses the post-cursors at the full launch. In a separate run, a 9.5 dB cut ahead of the second stage together with a start-up kick on the reference met both residual rows at every corner. With those two changes, though, the model bench's front-end AC lost its operating point at two far ends, so they are out again (failures note, Summer and Lane). The chosen codes in this run are boost 4, 4 and 3 in the lane bench and 3, 5 and 4 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice and prints the worst. The open rows stand in `signoff/pending` with the rows and parts not built yet.
+The first CTLE stage runs on a split load with 9.5 dB less gain than the second, and each tap DAC starts its reference line with a kick, so the residuals are read on taps that have nearly settled. The chosen codes in this run are boost 6, 7 and 7 in the lane bench and 7, 7 and 7 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7) and prints the worst. At the first compared bit a tap unit's current stands -1.95, +0.36 and -0.30 % from its end-of-run value, and across the window the residual at the second tapped position moves by -0.37, -0.78 and +0.05 mV, so the reference's start is still open at tt and ss_hot. The open rows and known limits stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
-The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods. From boost 5 up the taps, which the LMS trains on the '111' pattern alone, leave 3 to 4 mV in a fit over every pattern, so those codes are passed over. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of d3af916 (in the run of 7bae8d6 the lane chose boost 4, 4 and 3):
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of ef1ea49:
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | status 2 | 76.2 | 142.7 | 164.4 | 189.2 (+1.52 mV) | 200.6 (+3.97 mV) | status 7 | status 7 | 3 |
-| ss_hot | status 2 | 79.1 | 134.0 | 180.3 | 196.2 | 207.7 (+1.56 mV) | 210.5 (+3.24 mV) | status 5 | 4 |
-| ff_cold | status 2 | 68.5 | 127.4 | 139.0 | 154.6 | 163.6 (+3.46 mV) | status 7 | status 7 | 4 |
+| tt | status 3 | 24.6 (eye) | 48.4 (eye) | 56.8 | 67.8 | 74.0 | 83.9 | 89.8 (+1.67 mV) | 6 |
+| ss_hot | status 2 | 24.0 (eye) | 44.8 (eye) | 63.8 | 73.1 | 81.6 | 92.8 | 99.8 | 7 |
+| ff_cold | status 3 | 22.7 (eye) | 41.5 (eye) | 47.7 (eye) | 54.7 | 57.9 | 63.0 | 65.5 | 7 |
 
-A residual in parentheses is the one beyond 1.5 mV that the choice passed over. No code ends in status 4. Lane figures without a row, from the same runs:
+A code marked (eye) trained to an eye below 50 mV, and a residual in parentheses is the one beyond 1.5 mV; the choice passes over both. No code ends in status 4. The model bench, on its own parameter file, chose boost 7 at every corner. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Taps from the model (position, code), threshold code | k = 2 at +11, k = 4 at -2, 16 | k = 2 at +17, k = 3 at +5, 20 | k = 2 at +14, k = 4 at -5, 16 |
-| h1 at the summer, PRBS fit | -7.9 mV | -1.3 mV | -23.9 mV |
-| Change of the tapped residuals between the halves of the window | +2.91, -0.75 mV | +6.42, +1.30 mV | +2.14, -1.49 mV |
-| Model eye / transistor eye at the sampling instant | 162.9 / 150.9 mV | 195.6 / 181.5 mV | 152.2 / 140.9 mV |
-| V_DC at the pad / at the summer | 170.1 / 94.6 mV | 205.2 / 100.1 mV | 142.2 / 87.2 mV |
-| Narrowest demux retiming window, the error stream's included | 93.2 ps | 90.4 ps | 94.8 ps |
-| Lane power from both rails, without the edge and error demuxes and the CMOS side | 228.3 mW | 200.9 mW | 254.0 mW |
+| Taps from the model (position, code), threshold code | k = 2 at +17, k = 3 at +3, 8 | k = 2 at +23, k = 3 at +6, 11 | k = 2 at +14, k = 4 at -4, 7 |
+| h1 at the summer, PRBS fit | -20.76 mV | -16.44 mV | -34.23 mV |
+| Change of the tapped residuals between the halves of the window | +0.24, -0.37 mV | -0.01, -0.78 mV | +0.01, +0.05 mV |
+| Tap unit current at the first compared bit against its end-of-run value | -1.95 % | +0.36 % | -0.30 % |
+| Model eye / transistor eye at the sampling instant | 82.90 / 80.98 mV | 99.17 / 96.81 mV | 65.37 / 66.44 mV |
+| V_DC at the pad / at the summer | 170.1 / 41.6 mV | 205.2 / 35.7 mV | 142.2 / 40.1 mV |
+| Narrowest demux retiming window, the error stream's included | 93.0 ps | 91.1 ps | 94.5 ps |
+| Lane power from both rails, without the edge and error demuxes and the CMOS side | 229.1 mW | 202.1 mW | 254.2 mW |
 
 ### Run time
 
-In the CI run of 7bae8d6 the PRBS run took 385, 346 and 490 CPU-seconds at tt, ss_hot and ff_cold, or 2.0, 1.8 and 2.6 CPU-seconds a bit launched (190 bits), against about 1 aimed at. The whole run took 138.6 CPU-minutes against the 300 aimed at, and 26 min 12 s. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
+In the CI run of ef1ea49 the PRBS run took 379.5, 327.3 and 484.0 CPU-seconds at tt, ss_hot and ff_cold, or 1.9, 1.7 and 2.4 CPU-seconds a bit launched (198 bits), against about 1 aimed at. The lane benches took 13 to 14 minutes a corner and the model benches 7 to 10 minutes. The whole run took 147.0 CPU-minutes against the 300 aimed at, and 27 min 42 s. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt in `doc/bathtub_tt.png` (model), all from the CI run of d3af916. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 3 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 3 --start -28.8 --plot doc/training_tt.png`.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged code (boost 3), in `doc/bathtub_tt.png` (model), all from the CI run of ef1ea49. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 6 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 6 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 
@@ -101,7 +102,7 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 | `make linearity` | the front end's linearity at the lane bench's trained codes, four PRBS runs a corner, outside CI (`CORNERS=tt`, `JOBS=2`) |
 
-`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing. With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code. A fourth run at full launch with a 2 ps step limit instead of 4 ps gives the floor. The fit weighs the three launches by +1.52, -4.57 and +3.05, so the target also prints how far that floor, if every run carried it, could move the figure. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails or an input is missing, and prints a missed figure without failing.
+`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing. With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code. A fourth run at full launch with a 2 ps step limit instead of 4 ps gives the floor. The fit weighs the three launches by +1.52, -4.57 and +3.05, so the target also prints how far that floor, if every run carried it, could move the figure. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. It also fits h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches, and prints the compression at each stage output as a share of its small-signal h_k, so that the stage where it arises can be told. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails or an input is missing, and prints a missed figure without failing.
 
 ## Tools the project needs
 

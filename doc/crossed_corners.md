@@ -307,7 +307,7 @@ Every crossing meets its rows, as with the trapezoid clocks (3.43 to 3.96 ps bef
 
 ## The split first-stage load
 
-On commit c5ce212 the first CTLE stage carried ctle_load_split (RL/3 a side under a common RL/3, 9.5 dB less gain at the same output common mode) and the second ctle_load. The split load is out of the design again (see the failures note, Lane). `make crossed BENCHES="ctle rl op"` on commit c5ce212 (default `-j 2`), schematic, ngspice 45, on a machine that also ran other simulations:
+The first CTLE stage carries ctle_load_split (RL/3 a side under a common RL/3, 9.5 dB less gain at the same output common mode) and the second ctle_load. It was out of the design from commit 7bae8d6 to 40c3fbb, with the same cells as on c5ce212. `make crossed BENCHES="ctle rl op"` on commit c5ce212 (default `-j 2`), schematic, ngspice 45, on a machine that also ran other simulations:
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
 |---|---|---|---|---|---|---|---|---|
@@ -321,7 +321,7 @@ Every crossing meets its rows. Return loss is the same to the last digit printed
 
 ## The tap DAC kick and the op bench at 3 ps
 
-The op bench now powers the lane up at a 3 ps limit, since at 4 ps it stopped at ff_hot_low on a NaN in the self-heating of the sense npn of the error demux's line start cell. Commit 579f373 also had a current-comparison kick in each tap DAC and ctle_load_split on the first CTLE stage, both out of the design again. `make crossed BENCHES="op tapdac"` on commit 579f373, which holds all three (default `-j 2`, beside three lane benches), schematic, ngspice 45:
+The op bench now powers the lane up at a 3 ps limit, since at 4 ps it stopped at ff_hot_low on a NaN in the self-heating of the sense npn of the error demux's line start cell. Each tap DAC also starts its reference line with a current-comparison kick, and the first CTLE stage carries ctle_load_split. Both were out of the design from commit 7bae8d6 and are back from 40c3fbb with the cells of 579f373. `make crossed BENCHES="op tapdac"` on commit 579f373, which holds all three (default `-j 2`, beside three lane benches), schematic, ngspice 45:
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
 |---|---|---|---|---|---|---|---|---|
@@ -336,7 +336,7 @@ The op bench gives figures at all six crossings and every row is met. The op run
 
 ### The op bench on commit 7bae8d6
 
-The design without the kick and the split load, with the op bench at 3 ps, `make crossed BENCHES=op` on commit 7bae8d6 (default `-j 2`, beside a CI run), schematic, ngspice 45:
+The design without the kick and the split load, as it stood from 7bae8d6 to 40c3fbb, with the op bench at 3 ps, `make crossed BENCHES=op` on commit 7bae8d6 (default `-j 2`, beside a CI run), schematic, ngspice 45:
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
 |---|---|---|---|---|---|---|---|---|

@@ -21,7 +21,8 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 | Block | Signal ports | Bias units | vcc current at tt |
 |---|---|---|---|
 | rx_term | padp padn to inp inn | none | 0.20 mA |
-| ctle_stage | inp inn to outp outn, boost0..2 | 5 | 4.45 mA |
+| ctle_stage | inp inn to outp outn, boost0..2, load at loadp loadn | 5 | 4.45 mA |
+| ctle_load, ctle_load_split | loadp loadn to vcc | none | carries the stage's |
 | summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 3 | see below |
 | sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
 | sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
@@ -43,7 +44,7 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit d3af916, at every corner (and over mismatch samples at tt where the row asks for them).
+Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit ef1ea49, at every corner (and over mismatch samples at tt where the row asks for them).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -53,10 +54,10 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
 | Threshold full scale (thdac) | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV |
-| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.49 / 3.50 ps | 3.30 / 3.31 ps | 3.77 / 3.74 ps |
+| Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.49 / 3.51 ps | 3.30 / 3.32 ps | 3.77 / 3.74 ps |
 | Interpolator reversals (interp) | 0 | 0 | 0 | 0 |
-| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 97.1 % | 97.4 % | 97.2 % |
-| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 21.49 dB | 20.05 dB | 22.08 dB |
+| Tap settled at the sampling edge, k = 2..5, both parities (taps) | at least 90 % | 96.9 % | 97.5 % | 97.4 % |
+| CTLE boost at 5 GHz, both stages, code 7 (ctle) | at least 16 dB | 21.48 dB | 20.03 dB | 22.07 dB |
 
 The thdac bench powers up once and steps every code in one transient; its largest step reads 0.1 to 0.17 mV above the operating-point search it replaced.
 
@@ -66,8 +67,8 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| CTLE DC gain, one stage | -2.00 dB | -1.94 dB | -2.05 dB |
-| CTLE boost at 5 GHz, one stage, code 7 | 8.6 dB | 8.1 dB | 8.7 dB |
+| CTLE DC gain, one stage on ctle_load | -2.00 dB | -1.94 dB | -2.05 dB |
+| CTLE boost at 5 GHz, one stage on ctle_load, code 7 | 8.6 dB | 8.1 dB | 8.7 dB |
 | Summer DC gain | -1.00 dB | -1.59 dB | -0.64 dB |
 | Summer bandwidth with its sampler load | 16.8 GHz | 13.2 GHz | 21.0 GHz |
 | Tap step settled 45 ps after the tap data edge (summer alone) | 95.8 % | 93.9 % | 97.4 % |
@@ -77,14 +78,25 @@ Figures from the blocks' own development decks, schematic, run by hand with each
 
 ## CTLE
 
-Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state. Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` on commit d7bc32b; the CI run of cbaed26 gave the same code 7 boost):
+Each stage steers its tail units between a peaking pair and a flat pair that are equal at DC, so the DC gain holds at every code. A code bit that turns a group off cuts its tails at the base and leaves a 150 um rhigh bleed on each pair emitter, so no node is left to junction leakage in any code state.
+
+The load from vcc to the cascode collectors is a cell of its own, so the two stages share their input devices and differ in gain:
+
+| Stage | Load | Differential load | Common-mode drop |
+|---|---|---|---|
+| xctle1, on the pads | ctle_load_split: a common RL/3 from vcc, RL/3 on each side under it | RL/3 | I RL, as ctle_load |
+| xctle2, into the summer | ctle_load: RL on each side | RL | I RL |
+
+RL is about 119 ohm at tt (rppd with a 21 ohm rsil trim on top, from a DC run of the two load cells alone at 1.4 mA a side). Each third in ctle_load_split is three RL devices in parallel, so ratio and temperature trim follow ctle_load. The first stage therefore gives 9.54 dB less gain at the same output common mode, and the followers, the second stage's input and every tail keep their operating points. The gain is cut ahead of the second stage because at the full 400 mVppd launch the second stage, with the first stage's full gain ahead of it, compressed the transitions that the taps cancel (see Design failures, Front end).
+
+Both stages into the summer, from the ctle bench (AC, schematic, `signoff sim` of the ctle bench on commit c5ce212):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain, both stages | -3.57 dB | -3.50 dB | -3.51 dB |
-| Boost at 5 GHz, codes 0 to 7 | 0.19, 5.42, 9.45, 12.75, 14.95, 17.42, 19.56, 21.49 dB | 0.01, 4.98, 8.66, 11.85, 13.69, 16.12, 18.14, 20.05 dB | 0.25, 5.35, 9.61, 12.86, 15.61, 17.99, 20.21, 22.08 dB |
+| DC gain, both stages | -13.11 dB | -13.04 dB | -13.05 dB |
+| Boost at 5 GHz, codes 0 to 7 | 0.18, 5.41, 9.44, 12.74, 14.94, 17.41, 19.55, 21.48 dB | 0.00, 4.96, 8.64, 11.83, 13.67, 16.10, 18.12, 20.03 dB | 0.24, 5.34, 9.60, 12.85, 15.60, 17.99, 20.20, 22.07 dB |
 
-These are the stage with RL and every RE 1.25 times as large (ctle bench, `signoff sim` on commit d7bc32b, schematic), which keeps the DC gain within 0.002 dB over the codes and gives code 7 at least 17.64 dB at every crossed corner (`doc/crossed_corners.md`). Before that change code 7 gave 17.66, 16.37 and 18.11 dB.
+The DC gain stays within 0.003 dB over the codes. Against the equal stages of commit d7bc32b (-3.57, -3.50 and -3.51 dB) the DC gain fell by 9.54 dB at every corner and the boost of every code moved by at most 0.02 dB, and return loss (rl bench, code 4) is unchanged at 13.04, 11.09 and 11.40 dB. At the six crossed corners code 7 gives at least 17.62 dB (ss_bcs_hot) and return loss at least 11.25 dB (ss_bcs_cold), against 17.64 and 11.25 dB before (`make crossed BENCHES="ctle rl op"` on commit c5ce212, schematic).
 
 The bench loads the second stage with the summer alone, because the summer with its five samplers has no AC operating point at ss_hot. At ff_cold, where both converge, the samplers move the boost of codes 0 and 7 by less than 0.001 dB.
 
@@ -94,16 +106,16 @@ The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang C
 
 The logic bench runs 45 cases on nominal parameters and none fails (`signoff sim` on commit c3fd47b); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test). The logic bench, which reads latency and limit cycle in its prbs_0ppm case, printed 5 words and +-3.0 codes on c3fd47b, against 4 words and +-2.5 codes before; the data-mode loop did not change, and the case's noise realization shifts with the training timeline. The Icarus reset test finds no unknown output. Synthesis with Yosys gave about 13,900 cells and 1,417 flip-flops before the sequencer repair and 14,065 cells and 1,460 flip-flops on c3fd47b, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
 
-The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit d3af916, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
+The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit ef1ea49, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Tap gain (tapdac) | 0.970 mV a code | 0.974 mV a code | 0.955 mV a code |
 | Threshold step (thdac) | 5.99 mV a code | 6.27 mV a code | 5.59 mV a code |
-| Tap settled at the sampling edge (taps) | 97.1 % | 97.4 % | 97.2 % |
+| Tap settled at the sampling edge (taps) | 96.9 % | 97.5 % | 97.4 % |
 | Clock insertion, bench pins to CKD at code 0 (phase table on the bias block) | 66.1 ps | 75.4 ps | 58.2 ps |
-| Excess pad-to-summer delay over the fitted filters | 5.7 ps | 10.9 ps | 3.0 ps |
-| Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.231 V | 0.219 V | 0.233 V |
+| Excess pad-to-summer delay over the fitted filters | 5.7 ps | 9.8 ps | 3.4 ps |
+| Summer swing limit L, L tanh(x / L) fitted to the front-end step at boost 7 | 0.239 V | 0.215 V | 0.244 V |
 | Bias block current on the front-end pins over its units (bias block alone, powered up) | 0.993 | 0.955 | 1.033 |
 
 ## Bias block
@@ -125,24 +137,25 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit d3af916, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit ef1ea49, schematic).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 161.1 mV | 181.6 mV | 149.7 mV |
-| Eye width at the summer | at least 0.45 UI | 0.860 UI | 0.769 UI | 0.830 UI |
-| Residual, first and second tapped position | +-2.5 mV | -0.76, -0.18 mV | **-4.92, -3.26 mV** | +0.32, -0.44 mV |
-| Model eye against the transistor eye | at most 20 % | 8.0 % | 7.8 % | 8.0 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.028 UI | +0.014 UI | +0.037 UI |
-| Boost code (model), h1 | | 3, -7.9 mV | 4, -1.3 mV | 4, -23.9 mV |
-| V_DC at the summer | | 94.6 mV | 100.1 mV | 87.2 mV |
-| Narrowest demux retiming window, the error stream's included | | 93.2 ps | 90.4 ps | 94.8 ps |
-| Lane power, both rails | | 228.3 mW | 200.9 mW | 254.0 mW |
+| Eye height at the summer | at least 50 mV | 90.70 mV | 104.23 mV | 71.29 mV |
+| Eye width at the summer | at least 0.45 UI | 0.846 UI | 0.774 UI | 0.797 UI |
+| Residual, first and second tapped position | +-2.5 mV | +2.084, -0.609 mV | +1.810, -1.418 mV | +2.020, -0.736 mV |
+| Model eye against the transistor eye | at most 20 % | 2.4 % | 2.4 % | 1.6 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.036 UI | +0.040 UI |
+| Boost code (model), h1 | | 6, -20.76 mV | 7, -16.44 mV | 7, -34.23 mV |
+| Tap unit current at the first compared bit against its end-of-run value | | -1.95 % | +0.36 % | -0.30 % |
+| V_DC at the summer | | 41.6 mV | 35.7 mV | 40.1 mV |
+| Narrowest demux retiming window, the error stream's included | | 93.0 ps | 91.1 ps | 94.5 ps |
+| Lane power, both rails | | 229.1 mW | 202.1 mW | 254.2 mW |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC and whose model, codes frozen, leaves at most 1.5 mV at each tapped position (the README gives every code's eye and status). No code ends in status 4. At ss_hot the residuals miss (-4.92 and -3.26 mV), because the tap DACs' reference line in the summer still charges across the compared window there (the residual at the first tapped position moves by 6.4 mV between the window's halves) and because, with settled taps, the model overstates the k = 2 post-cursor by about 16 %; the rows stand in `signoff/pending`. The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +17 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. When the kick latches, its gates pull the line down by about 2.6 mV, which the diode gives back over some 5 ns, so at tt a tap unit stands 1.95 % from its final current at the first compared bit, against the 1 % aimed at (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
-From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.568 V, and the largest voltage across an sg13_lv device is 1.202, 1.144 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
+From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.142 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the trained boost code, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep, at boost 3, 5 and 3. The model bench's own parameter file, whose clock table comes from the interpolator deck, lets it take a higher code than the lane at ss_hot. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, is log10 BER -14.96, -7.34 and -10.55 (an estimate, not a measurement; the stretch row's -12 is missed at ss_hot and ff_cold, where 0.26 and 0.275 UIpp are tolerated, and `signoff/pending` lists it). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the codes that pass the boost choice, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7), trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep. The summer's AC comes from the whole front end held at its 24 ns power-up state through 1 GH pins, whose largest current on an electrical node was 1.60 uA (ss_hot's cold end) against the 10 uA allowed. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, centred on the middle of the bathtub's opening at 1e-12, is log10 BER -34.15, -28.17 and -26.26 at worst over those codes (boost 3, 3 and 4; an estimate, not a measurement). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
 

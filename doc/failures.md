@@ -29,6 +29,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - RL and every RE are now 1.25 times as large, with the rsil trim re-set to about 21 ohm, so the DC gain is unchanged (-3.566, -3.498 and -3.509 dB at tt, ss_hot and ff_cold, against -3.571, -3.513 and -3.516 dB) while the impedance that CE cannot bypass stays as it was. Code 7 gives 21.49, 20.05 and 22.08 dB at the sign-off corners and 17.66 dB at ss_bcs_hot, the worst crossing, and return loss is unchanged (13.04, 11.09 and 11.40 dB). With the RL trim scaled by the same 1.25 the DC gain rose 0.3 dB at ss_hot, because 2/gm is now a smaller share of the emitter impedance and needs less trim. The output common mode is 33 mV lower, which leaves the second stage's tails 0.29 V of Vce at ss_cold (0.32 V before).
 - With both stages alike, the second stage compressed the post-cursors that the taps cancel at the full 400 mVppd launch. At ss_hot and boost 4, with both taps at code 0, h2 at the summer scaled to the full launch was -14.7, -21.0 and -20.6 mV at launches of 400, 200 and 100 mVppd (the lane bench's PRBS deck of 9823780, schematic), while the first stage's output stayed within 1.1 mV of linear. More tail current at the same gain leaves the second stage's output limit (tail current times RL) and input range (tail current times RE) where they are, and more unbypassed emitter impedance costs code 7 its boost, so the gain ahead of the second stage was cut instead, with the input devices untouched. The load moved out of ctle_stage into cells of its own: ctle_load (RL a side) on the second stage and ctle_load_split on the first, where a common resistor carries both sides' current and a smaller one sits under it on each side. The common-mode drop stays at I RL, so the followers, the second stage's input and every tail keep their operating point. On the ctle deck at ss_cold both stages' outputs sit within 0.5 mV of each other and the second stage's on tails keep 0.288 V of Vce, as before.
 - The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. We then tried a 10.9 dB cut, RL/3.5 a side under a common 5/14 RL with every resistor a ctle_load device widened (commit 4abef37). Its block rows were the same (DC gain -14.43, -14.36 and -14.38 dB, code 7 within 0.01 dB, return loss and op figures unchanged at the sign-off and crossed corners). In the lane before the reference was mended, ss_hot trained codes 1 to 6 and chose 6 (code 7 ended in status 4, wide window), with tap A at +16 codes, 0 errors in 136 bits and an eye of 71.59 mV. At ff_cold no code trained at all. Every code ended in status 1 (no signal), because the summer's resting level with the line at '0' no longer fell below the signal threshold of -4 threshold codes (lane benches of 4abef37, `signoff sim`, schematic). The load went back to RL/3 (commit ff571c9). The signal threshold, not the eye, bounds the cut from above.
+- `make linearity CORNERS=ss_hot` on the lane run of 40c3fbb (boost 7, tap A at +23 and tap B at +7 codes, schematic) read the summer's h2 3.44 mV from its small-signal value at the full launch, as on 579f373, with a step-limit floor of 0.25 mV. The target now also reads h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches. There the first stage's output already falls short of its small-signal h2 by 17.8 % at the full launch (h3 11.1 %, h4 8.5 %), the second stage's output by 11.1 % and the summer by 14.0 %. With the gain cut ahead of the second stage, then, the compression at the codes that train comes from the first stage itself, whose peaking pairs keep only their unbypassed emitter impedance at the transitions, and the cut cannot reach it. At ss_hot and boost 4, before the cut, the first stage's output had stayed within 1.1 mV of linear. The figure stays open (front_end_linearity in the pending list).
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -85,6 +86,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - The kick is off in every DC solution. The tapdac bench (`signoff sim -j 1`, commit 5061492) gave 30.06, 30.20 and 29.60 mV full scale and 0.98, 0.98 and 0.96 mV largest steps at tt, ss_hot and ff_cold, the same as without the kick, with every mismatch sample met, and the crossed corners (`tools/crossed_corners.py --benches tapdac -j 1`, same commit) met every row, the smallest full scale 25.27 mV at ss_bcs_cold and the largest step 1.127 mV at ff_wcs_cold. In the tapdac deck's operating point, run by hand with a 0 V source in each drain (the cell of 92a7f17), the kick follower carried 26, 36 and 110 pA and its diode 167, 41 and 23 pA at ss_hot, tt and ff_cold, far below the 100 nA allowed at ss_hot, with the kick gate at 0.128, 0.104 and 0.090 V against nref at 0.431, 0.408 and 0.378 V.
   - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascode, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). The power-up for the node sets now runs 16 ns, past the kick, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe). The model bench at tt (`signoff sim`, commit 5061492, schematic) then found every front-end operating point: the deck at 110 C failed its first try (225 CPU-seconds) and converged by source stepping with the shunts, and the bench met its rows with 0 errors in 2,000,000 stress bits and a jitter tolerance estimate of log10 BER -35.7 at worst over the codes that pass the boost choice. The op bench at tt ran only with the cell of commit 7888647 (`signoff sim`), and gave 1.468 V largest Vce and 1.202 V across an sg13_lv device, as before the kick. The lane bench at ss_hot (`signoff sim`, commit 5061492, schematic) read a tap unit's current 6.56 and 6.52 % short of its end-of-run value at the first compared bit in taps A and B, residual drifts of -0.044 and -0.993 mV across the window and both kick gates at 0.129 V at the end of the run, with residuals of +2.449 and -1.510 mV at boost 4, the eye 198.07 mV and 0.815 UI, 0 errors in 136 bits, the model eye within 0.4 % and the lane power 202.5 mW. The 1 % and 0.5 mV aimed at are not met at ss_hot.
   - In that run's PRBS vectors a tap unit's current stood 14.2 % short of its end-of-run value at 11 ns, 6.1 % at 11.4 ns, 0.9 % at 12 ns and 1.3 to 1.5 % above it from 13 to 16 ns, before the kick's latch step brought it back within 0.3 % by 25 ns. The line is therefore up by about 12 ns, and what remains short at 11.4 ns is the summer's own bias, which reaches pref only at about 8 ns at ss_hot. With the kick, the lane bench's compared window started at bit 32 instead of 24 (about 12.2 ns), with 198 bits launched so that 136 were still compared (commit 64891ef); it went back to bit 24 with the kick.
+- The kick is in again from commit 40c3fbb. At tt the lane benches of 40c3fbb still read a tap unit's current 1.95 % above its end-of-run value at the first compared bit. A power-up of the front end at tt with both taps at code 0 (the model bench's state deck of 6c9a69e run on to 40 ns by hand, schematic) shows the kick's latch. nref rises 1.4 mV past its level at 8 ns, and when the sense node falls at about 9.5 ns the kick's gates pull it down to 2.6 mV under its level at 11.7 ns (the start of the compared window), from where the line's diode gives it back with a time constant of about 5 ns (1.3 mV under at 16 ns, 0.2 mV at 25 ns). About 1 mV on nref is 1 % of the tap current, so the line is within 1 % only from about 18 ns. At ss_hot's cold end (-20 C) the sense node fell slowly from 1.0 V at 6 ns to 0.6 V at 14 ns and switched at about 16 ns, with nref 1.5 mV under its level then. Not mended.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
@@ -127,6 +129,10 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - A third attempt at the k = 2 post-cursor looked inside the CTLE stages. Static limits L tanh(x / L) at either stage output, at the summer or before the summer's pole, tried on the pad waveform of the lane's PRBS run at ss_hot (boost 4, taps at zero), gave no h2 smaller than -15.7 mV without taking h0 below 120 mV, and all left h1 at -5 to -12 mV where the transistors give -1.4 mV. A PRBS run of the front end alone at the same corner and boost, with both stage outputs saved, showed each stage acting as an emitter-degenerated pair whose tail current limits its output, so it loses its boost before its low-frequency gain. Such a pair met the first stage's output within 0.95 mV rms at a limit of 0.40 V (1.67 mV for the best static limit, 3.96 mV linear) and the second stage's within 2.30 mV at 0.35 V (5.17 and 13.95 mV). A model built that way, with the limit fitted to the step at both stage outputs and the symbol response taken as the stages' best linear fit over a periodic PRBS7, brought the model's h2 within 5.2 and 5.5 % of the lane's at ss_hot and tt (18.8 and 11.7 % before) on the step and PRBS decks of the CI run of cec154c, while h0 moved from 0.2 % above to 2.1 to 2.6 % below the lane's. It also moved the model's boost choice from 4 to 6 at ss_hot and from 3 to 5 at tt, where the lane's ISI depends strongly on the pattern: one PRBS deck at the new ss_hot codes gave 0 errors, residuals of +1.42 and -1.86 mV read on unsettled taps, 0.684 UI of eye width against 0.816 and a model eye error of 15.1 %. It is not in the lane benches yet, because the choice of the higher codes has been checked in that one run only and ff_cold has not been refitted; the residual rows stay open.
 - The model bench ran its stress run and jitter tolerance estimate at its own choice of boost code, which was not the lane's at ss_hot in the CI run of d3af916 (model bench 5, lane bench 4). Boost 5 left +1.40 mV in the model bench and +1.56 mV in the lane bench against the choice's 1.5 mV, so the two parameter files fell on either side of the cut. Taking the lane's code would make one bench print from another's result. The model bench now runs both at every code that the choice's filters let through and reports the worst.
 - The jitter tolerance estimate took the model's loop latency figure (5 words at ss_hot, boost 5) as the words between the word its loop sees and the move, but the model counts from the first word after a phase step to the first word with a moved code, which is 2 for the budget's loop with no latency at all. The estimate so ran a loop 2 words slower than the model's, whose phase swung to 0.33 UI instead of 0.21 UI, and read log10 BER -7.34 where the model's own lag gives -106.1. The budget now takes 2 words off, and a test drives its loop with a phase step and reads it the way the model does.
+- The model bench's front-end AC at the far ends was mended by holding the whole front end at its power-up state for the summer's response (commit 40c3fbb). Every node voltage of the state goes in as a source behind 1 GH, which the AC from 10 MHz never sees, so Newton solves each device with its terminals fixed and the samplers' latches and the kick's hysteresis have no second state to fall into. Run by hand on the failing decks of the CI run of 978c09a, the held deck converged at both far ends in 27 and 47 CPU-seconds. A first try held only the nodes and left the npn13G2 thermal nodes free, and the electrical pins then carried up to 142 uA at the summer's output. The self-heating had reached only about 60 % of its final rise in the 16 ns power-up (21.8 K at the summer's output devices where about 30 K is final), and the free thermal nodes took that up. Holding the thermal nodes too gives the response about the state as the power-up left it, and the largest electrical pin current shows how far that state is from rest (about 3 uA at most in those decks). On the ss_hot corner deck the held summer response at 10 MHz and 10 GHz was within 0.07 and 0.75 % of the one from node sets. The pads and both stages at each code still come from node sets without the samplers, since the boost code moves the stages' tails away from the state, and that deck converged at every code and end. The step deck, a transient from node sets, failed its first try at ss_hot and converged on the second with the node shunts.
+- The model bench of 40c3fbb at ss_hot then stopped at its cold end (-20 C): the held summer deck carried 53 uA into the kick's sense node, which was falling through its threshold at 16 ns (see Summer). The power-up now runs 24 ns (commit 6c9a69e), and the largest electrical pin current was 0.72, 1.60 and 0.51 uA at ss_hot's corner, cold end and supply end, and below 0.35 uA everywhere at tt and ff_cold (model benches of 6c9a69e, `signoff sim`). Every held deck must stay below 10 uA.
+- With the first stage's gain cut, the model benches of 40c3fbb and 6c9a69e read a jitter tolerance of log10 BER -10.17 and -8.62 at tt and ff_cold (boost 1), and before the next change -6.39 and -3.05 at boosts 6 and 7. Two causes were found. The estimate centred the jitter on the phase of least BER, which far below 1e-12 is set by the noise tails and sat at -0.22 to -0.25 UI at boosts 6 and 7, near one wall of a bathtub open from about -0.38 to +0.21 UI, so the loop's 0.21 UI of tracking error ran out of the eye on that side. The centre is now the middle of the run of phases at or below 1e-12 about the least, and boosts 2 to 7 then read -17.9 to -36.1 at ff_cold. And boost 1 trains to an eye of 22.7 to 24.7 mV with the cut (boost 2 to 41.5 to 48.3 mV), whose bathtub never reaches 1e-12 (-11.4 and -9.4 at its centre at tt and ff_cold). The boost choice now also passes over a code whose trained eye is below the eye-height row's 50 mV (commit 101efce), which such a code could not meet in the lane, so codes 1 and 2 are no longer among the codes judged.
+- The model bench's loop latency run trained from start phase 0, where the sweep had trained from the lane's phase, and at ss_hot boost 6 ended in status 4 there, so the bench stopped with no latency for that code. The latency run now starts from the sweep's phase, where every code from 1 to 7 trained at ss_hot with a latency of 5 words (4 or 5 from phase 0).
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
@@ -244,3 +250,4 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 
   The kick overshoots the line at tt, where the tap current stands 1.95 % above its final value at the first compared bit, and at ss_hot the residual at tap B still moves by 0.78 mV across the window, so the 1 % and 0.5 mV aimed at by the tap reference's start are not met at every corner (tap_reference_start in the pending list). The residual at tap A sits 0.4 to 0.7 mV inside its row at every corner.
 - In the CI run of 978c09a, which held the split first-stage load, the tap DACs' kick and the later window (`.ci/run` in a clean clone with an empty HOME, 36 min 26 s, 162.6 CPU-minutes), every lane and block row was met at every corner, but the model bench failed at ss_hot and ff_cold: the front-end AC deck at the supply end at ss_hot (vcc 2.494 V) and at the temperature end at ff_cold found no operating point on either try (dynamic and true gmin stepping, source stepping and the transient operating point all failed, after a NaN in the HBT temperature limiter). Run again by hand on the CI run's decks, neither deck converged without the noopiter option, with gmin 1e-9 S and 1 Gohm shunts, with more gmin and source steps, or with a transient operating point at 5 or 10 ps and 16 ns, with or without a supply ramp. With the kick's follower and clamp removed the ff_cold deck converged and the ss_hot deck did not, and with ctle_load on the first stage in place of the split load the ff_cold deck converged, so neither change alone is shown to be the cause. The model bench's stress and jitter rows went unjudged at two corners, which fails the sign-off, so the split load, the kick and the later window were taken out again (commit 7bae8d6), and the residual rows, the linearity figure and the tap reference's start are open in the pending list. `make linearity CORNERS=ss_hot` on the lane run of 579f373 gave 3.44 mV at k = 2 (boost 7), the floor 0.25 mV, h on the '111' pattern 0.56 mV below h over every pattern, and the lane's h at the tapped positions -20.15 and -7.27 mV against the model's -21.05 and -6.66 mV.
+- The split load and the kick are back from commit 40c3fbb, with the model bench's summer AC held at the power-up state (see Model). In the CI run of ef1ea49 (`.ci/run` in a clean clone with an empty HOME, 27 min 42 s, 147.0 CPU-minutes, SIGNOFF OPEN with 34 of 47 items passed) the lane benches met both residual rows at every corner: +2.084 and -0.609 mV at tt (boost 6), +1.810 and -1.418 mV at ss_hot (boost 7) and +2.020 and -0.736 mV at ff_cold (boost 7), the same figures as the lane benches of 579f373, with eyes of 90.70, 104.23 and 71.29 mV and model agreement of 2.4, 2.4 and 1.6 %. The model benches met their rows at every code that passes the boost choice. The tap reference's start is still short of its aim at tt (-1.95 %) and in tap B's drift at ss_hot (-0.78 mV).
