@@ -439,10 +439,11 @@ fix and the test or run that covers it. A run listed as pending stands in
        once the copy wins), and the compared window from bit 32. The tapdac
        bench meets its rows at every sign-off and crossed corner with the
        kick off in its operating point, and a tap unit stands within 0.36 %
-       at ss_hot at the first compared bit. At tt it stands 1.95 % above,
-       because the kick's latch pulls nref down by about 2.6 mV and the
-       diode takes some 5 ns to give it back, and tap B's residual moves by
-       0.74 mV across the window at ss_hot; open.
+       at ss_hot at the first compared bit. Across the window it still
+       swings by 2 to 3 % at tt and ss_hot, because the comparison balances
+       at the settled line, so the kick fades slowly and holds the line
+       high, and its latch then pulls nref down through the kick's gates;
+       tap B's residual moves by 0.78 mV at ss_hot. Open.
      - The ``lane`` bench prints tap_shortfall_pct, the residuals' drift and
        the kick gates; ``signoff/pending`` (tap_reference_start); the
        failures note (Summer).

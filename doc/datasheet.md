@@ -153,7 +153,7 @@ The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from z
 | Narrowest demux retiming window, the error stream's included | | 93.0 ps | 91.1 ps | 94.5 ps |
 | Lane power, both rails | | 229.1 mW | 202.1 mW | 254.2 mW |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +17 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. When the kick latches, its gates pull the line down by about 2.6 mV, which the diode gives back over some 5 ns, so at tt a tap unit stands 1.95 % from its final current at the first compared bit, against the 1 % aimed at (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +17 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. Across the compared window a tap unit's current still swings by 2 to 3 % at tt and ss_hot, because the kick fades slowly near the settled line and its latch pulls the line down through the kick's gates; at ff_cold it stays within 0.4 % (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.142 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 

@@ -86,7 +86,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - The kick is off in every DC solution. The tapdac bench (`signoff sim -j 1`, commit 5061492) gave 30.06, 30.20 and 29.60 mV full scale and 0.98, 0.98 and 0.96 mV largest steps at tt, ss_hot and ff_cold, the same as without the kick, with every mismatch sample met, and the crossed corners (`tools/crossed_corners.py --benches tapdac -j 1`, same commit) met every row, the smallest full scale 25.27 mV at ss_bcs_cold and the largest step 1.127 mV at ff_wcs_cold. In the tapdac deck's operating point, run by hand with a 0 V source in each drain (the cell of 92a7f17), the kick follower carried 26, 36 and 110 pA and its diode 167, 41 and 23 pA at ss_hot, tt and ff_cold, far below the 100 nA allowed at ss_hot, with the kick gate at 0.128, 0.104 and 0.090 V against nref at 0.431, 0.408 and 0.378 V.
   - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascode, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). The power-up for the node sets now runs 16 ns, past the kick, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe). The model bench at tt (`signoff sim`, commit 5061492, schematic) then found every front-end operating point: the deck at 110 C failed its first try (225 CPU-seconds) and converged by source stepping with the shunts, and the bench met its rows with 0 errors in 2,000,000 stress bits and a jitter tolerance estimate of log10 BER -35.7 at worst over the codes that pass the boost choice. The op bench at tt ran only with the cell of commit 7888647 (`signoff sim`), and gave 1.468 V largest Vce and 1.202 V across an sg13_lv device, as before the kick. The lane bench at ss_hot (`signoff sim`, commit 5061492, schematic) read a tap unit's current 6.56 and 6.52 % short of its end-of-run value at the first compared bit in taps A and B, residual drifts of -0.044 and -0.993 mV across the window and both kick gates at 0.129 V at the end of the run, with residuals of +2.449 and -1.510 mV at boost 4, the eye 198.07 mV and 0.815 UI, 0 errors in 136 bits, the model eye within 0.4 % and the lane power 202.5 mW. The 1 % and 0.5 mV aimed at are not met at ss_hot.
   - In that run's PRBS vectors a tap unit's current stood 14.2 % short of its end-of-run value at 11 ns, 6.1 % at 11.4 ns, 0.9 % at 12 ns and 1.3 to 1.5 % above it from 13 to 16 ns, before the kick's latch step brought it back within 0.3 % by 25 ns. The line is therefore up by about 12 ns, and what remains short at 11.4 ns is the summer's own bias, which reaches pref only at about 8 ns at ss_hot. With the kick, the lane bench's compared window started at bit 32 instead of 24 (about 12.2 ns), with 198 bits launched so that 136 were still compared (commit 64891ef); it went back to bit 24 with the kick.
-- The kick is in again from commit 40c3fbb. At tt the lane benches of 40c3fbb still read a tap unit's current 1.95 % above its end-of-run value at the first compared bit. A power-up of the front end at tt with both taps at code 0 (the model bench's state deck of 6c9a69e run on to 40 ns by hand, schematic) shows the kick's latch. nref rises 1.4 mV past its level at 8 ns, and when the sense node falls at about 9.5 ns the kick's gates pull it down to 2.6 mV under its level at 11.7 ns (the start of the compared window), from where the line's diode gives it back with a time constant of about 5 ns (1.3 mV under at 16 ns, 0.2 mV at 25 ns). About 1 mV on nref is 1 % of the tap current, so the line is within 1 % only from about 18 ns. At ss_hot's cold end (-20 C) the sense node fell slowly from 1.0 V at 6 ns to 0.6 V at 14 ns and switched at about 16 ns, with nref 1.5 mV under its level then. Not mended.
+- The kick is in again from commit 40c3fbb. The lane's PRBS vectors in the CI run of ef1ea49 (schematic) show what is left. At tt a tap unit's current rises 2.8 % past its end-of-run value by 10 ns, stays 2.1 to 2.3 % above it from 11.7 ns (the first compared bit) to 13 ns while the kick's sense node creeps down from 0.88 to 0.62 V, falls to 1.9 % under it at 15 ns when the kick latches, and is within 0.4 % from 22 ns. At ss_hot the same happens later: -3.0 % at 11.7 ns, +1.2 to +1.8 % from 13 to 18 ns with the sense node creeping from 0.75 to 0.61 V, the latch at about 18.5 ns, -1.25 % at 20 ns and -0.3 % at 25 ns, so the shortfall read at the first compared bit (+0.36 %) hides swings of about 3 % across the window, which is where tap B's drift of -0.78 mV comes from. At ff_cold the kick latches by 10 ns and the current is within 0.4 % from 11.7 ns. Two causes were found. With 7.75 units against the 60 um copy the comparison balances at the settled line, so while the line sits near it the excess is small, the sense node falls slowly, and the kick follower, whose gate is the sense node, keeps feeding the line a little above its level. And when the sense node does fall, about 0.5 V, the gates of the kick follower and the clamp pull nref down. A power-up of the front end at tt with ideal bias and both taps at code 0 (the model bench's state deck of 6c9a69e, run on to 40 ns by hand) gave a latch step of 2.6 mV on nref, about 2.6 % of the tap current, which the line's diode gave back with a time constant of about 5 ns. Not mended.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
