@@ -419,10 +419,13 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
     lane_eye = float(measure.eye_opening(time, summer, symbols, first_instant, UI, [sampling])[0])
     model_eye = model_wave(binary, parameters, boost, data_code + MODEL_START, taps[0], taps[1], first, symbols.size)
 
-    # TAP DAC REFERENCE: A UNIT'S CURRENT AT THE FIRST COMPARED BIT AGAINST THE END OF THE RUN,
+    # TAP DAC REFERENCE: A UNIT'S CURRENT AT THE FIRST COMPARED BIT AND ACROSS THE WINDOW AGAINST THE END OF THE RUN,
     # AND THE START-UP KICK'S GATE, WHICH SITS BELOW NREF ONCE THE KICK IS OFF
     if probed:
         shortfall = {tap: measure.shortfall_pct(time, -wave[f"i(vunit{tap})"], first_instant) for tap in TAPS}
+        last_instant = first_instant + (symbols.size - 1) * UI
+        swing = {tap: measure.window_shortfall_pct(time, -wave[f"i(vunit{tap})"], first_instant, last_instant)
+                 for tap in TAPS}
         kick_gate = {tap: float(wave[f"v(xlane.xsum.xtap{tap}.sense)"][-1]) for tap in TAPS}
 
     # V_DC: THE LINE RESTS AT '0' UNTIL THE FIRST BIT ARRIVES
@@ -449,6 +452,9 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
         for tap in TAPS:
             print(f"tap_shortfall_{tap}_pct = {shortfall[tap]:.2f}")
         print(f"tap_shortfall_pct = {measure.largest(shortfall.values()):.2f}")
+        for tap in TAPS:
+            print(f"tap_window_shortfall_{tap}_pct = {swing[tap]:.2f}")
+        print(f"tap_window_shortfall_pct = {measure.largest(swing.values()):.2f}")
         for tap in TAPS:
             print(f"kick_gate_{tap}_v = {kick_gate[tap]:.3f}")
     else:

@@ -213,6 +213,21 @@ def shortfall_pct(time, value, instant):
     return 100.0 * (1.0 - level / final)
 
 
+def window_shortfall_pct(time, value, start, stop, step=10e-12):
+    """The shortfall_pct farthest from zero, either sign, over start to stop, read every step.
+
+    A shortfall read at one instant can hide a line that swings across the window, as a kick
+    that holds it high and then lets it fall does."""
+    if not stop > start or not step > 0:
+        raise MeasureError("the window needs stop after start and a positive step")
+    instants = np.append(np.arange(start, stop, step), stop)
+    levels = sample(time, value, instants)
+    final = float(np.asarray(value, dtype=float)[-1])
+    if not final > 0:
+        raise MeasureError("the waveform ends at zero or below, so it has no settled value to compare with")
+    return largest(100.0 * (1.0 - levels / final))
+
+
 def largest(values):
     """The entry farthest from zero, either sign; fails on an empty list."""
     return worst(values, key=lambda value: -abs(value))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from lestap.measure import (MeasureError, compare_words, crossings, eye_height_width,
-                            fit_pulse_response, largest, prbs7, response_drift, sample, shortfall_pct, worst)
+                            fit_pulse_response, largest, prbs7, response_drift, sample, shortfall_pct, window_shortfall_pct,
+                            worst)
 
 UI = 100e-12
 
@@ -247,6 +248,24 @@ def test_shortfall_is_negative_above_the_settled_value():
     current = np.array([0.0, 1.1, 1.02, 1.0])
     assert shortfall_pct(time, current, 1.0) == pytest.approx(-10.0)
     assert shortfall_pct(time, current, 0.5) == pytest.approx(45.0)
+
+
+def test_window_shortfall_takes_the_largest_swing_of_either_sign():
+    time = np.linspace(0.0, 30e-9, 3001)
+    for high, low in ((2.3, -1.9), (1.2, -3.0)):
+        # +high % at 12 ns, low % at 15 ns, settled from 25 ns
+        current = np.interp(time, [0.0, 10e-9, 12e-9, 13e-9, 15e-9, 25e-9, 30e-9],
+                            [0.0, 1.0, 1 + high / 100, 1 + high / 100, 1 + low / 100, 1.0, 1.0]) * 100e-6
+        found = window_shortfall_pct(time, current, 11.7e-9, 26e-9)
+        expected = -high if high > -low else -low
+        assert found == pytest.approx(expected, abs=0.01)
+        assert window_shortfall_pct(time, current, 20e-9, 26e-9) == pytest.approx(-low / 2, abs=0.01)
+    with pytest.raises(MeasureError):
+        window_shortfall_pct(time, current, 26e-9, 11.7e-9)
+    with pytest.raises(MeasureError):
+        window_shortfall_pct(time, current, 11.7e-9, 31e-9)
+    with pytest.raises(MeasureError):
+        window_shortfall_pct(time, -current, 11.7e-9, 26e-9)
 
 
 def test_shortfall_rejects_garbled_and_missing_input():
