@@ -29,7 +29,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - RL and every RE are now 1.25 times as large, with the rsil trim re-set to about 21 ohm, so the DC gain is unchanged (-3.566, -3.498 and -3.509 dB at tt, ss_hot and ff_cold, against -3.571, -3.513 and -3.516 dB) while the impedance that CE cannot bypass stays as it was. Code 7 gives 21.49, 20.05 and 22.08 dB at the sign-off corners and 17.66 dB at ss_bcs_hot, the worst crossing, and return loss is unchanged (13.04, 11.09 and 11.40 dB). With the RL trim scaled by the same 1.25 the DC gain rose 0.3 dB at ss_hot, because 2/gm is now a smaller share of the emitter impedance and needs less trim. The output common mode is 33 mV lower, which leaves the second stage's tails 0.29 V of Vce at ss_cold (0.32 V before).
 - With both stages alike, the second stage compressed the post-cursors that the taps cancel at the full 400 mVppd launch. At ss_hot and boost 4, with both taps at code 0, h2 at the summer scaled to the full launch was -14.7, -21.0 and -20.6 mV at launches of 400, 200 and 100 mVppd (the lane bench's PRBS deck of 9823780, schematic), while the first stage's output stayed within 1.1 mV of linear. More tail current at the same gain leaves the second stage's output limit (tail current times RL) and input range (tail current times RE) where they are, and more unbypassed emitter impedance costs code 7 its boost, so the gain ahead of the second stage was cut instead, with the input devices untouched. The load moved out of ctle_stage into cells of its own: ctle_load (RL a side) on the second stage and ctle_load_split on the first, where a common resistor carries both sides' current and a smaller one sits under it on each side. The common-mode drop stays at I RL, so the followers, the second stage's input and every tail keep their operating point. On the ctle deck at ss_cold both stages' outputs sit within 0.5 mV of each other and the second stage's on tails keep 0.288 V of Vce, as before.
 - The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. We then tried a 10.9 dB cut, RL/3.5 a side under a common 5/14 RL with every resistor a ctle_load device widened (commit 4abef37). Its block rows were the same (DC gain -14.43, -14.36 and -14.38 dB, code 7 within 0.01 dB, return loss and op figures unchanged at the sign-off and crossed corners). In the lane before the reference was mended, ss_hot trained codes 1 to 6 and chose 6 (code 7 ended in status 4, wide window), with tap A at +16 codes, 0 errors in 136 bits and an eye of 71.59 mV. At ff_cold no code trained at all. Every code ended in status 1 (no signal), because the summer's resting level with the line at '0' no longer fell below the signal threshold of -4 threshold codes (lane benches of 4abef37, `signoff sim`, schematic). The load went back to RL/3 (commit ff571c9). The signal threshold, not the eye, bounds the cut from above.
-- `make linearity CORNERS=ss_hot` on the lane run of 40c3fbb (boost 7, tap A at +23 and tap B at +7 codes, schematic) read the summer's h2 3.44 mV from its small-signal value at the full launch, as on 579f373, with a step-limit floor of 0.25 mV. The target now also reads h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches. There the first stage's output already falls short of its small-signal h2 by 17.8 % at the full launch (h3 11.1 %, h4 8.5 %), the second stage's output by 11.1 % and the summer by 14.0 %. With the gain cut ahead of the second stage, then, the compression at the codes that train comes from the first stage itself, whose peaking pairs keep only their unbypassed emitter impedance at the transitions, and the cut cannot reach it. At ss_hot and boost 4, before the cut, the first stage's output had stayed within 1.1 mV of linear. The figure stays open (front_end_linearity in the pending list).
+- `make linearity` on the lane runs of the CI run of ef1ea49 (run by hand in that clone with its lane folders, schematic) read the summer's h2 1.975, 3.439 and 1.900 mV from its small-signal value at the full launch at tt (boost 6), ss_hot (boost 7) and ff_cold (boost 7), with step-limit floors of 0.17, 0.25 and 0.16 mV, which the fit's weights can turn into up to 1.56, 2.30 and 1.45 mV. The target now also reads h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches. At full launch h2 falls short of its small-signal value by 11.9, 17.8 and 5.2 % at the first stage's output, 6.8, 11.1 and 3.3 % at the second's and 11.2, 14.0 and 13.1 % at the summer. With the gain cut ahead of the second stage, then, the compression at the codes that train comes from the first stage itself at tt and ss_hot, whose peaking pairs keep only their unbypassed emitter impedance at the transitions, and from the summer at ff_cold, and the cut reaches neither. At ss_hot and boost 4, before the cut, the first stage's output had stayed within 1.1 mV of linear. h2 on the LMS update pattern was 0.57, 0.56 and 0.95 mV larger in magnitude than over every pattern, and the lane's h at the first tapped position -14.57, -20.15 and -12.04 mV against the model's -15.20, -21.07 and -12.38 mV. The figure stays open (front_end_linearity in the pending list).
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
@@ -87,6 +87,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
   - The front end's AC decks take their operating point from node sets of a power-up run, and the model bench of commit 92a7f17 at tt lost it at 110 C, as the 800 uA mirror had: the 4 ns power-up left the kick on (nref 0.264 V, kick gate 0.74 V), and gmin stepping, source stepping and the transient operating point all failed on a NaN in the HBT self-heating. Run by hand, node sets from a 12 ns power-up (kick off) failed the same way, and so did the cell without its hysteresis or without its cascode, while a 1 Tohm shunt on every node with gmin at 1e-10 S let source stepping find the point from either set (nref 0.3953 V, kick gate 0.127 V). The power-up for the node sets now runs 16 ns, past the kick, and a deck whose operating point fails runs once more with the shunts (commit d3c43fe). The model bench at tt (`signoff sim`, commit 5061492, schematic) then found every front-end operating point: the deck at 110 C failed its first try (225 CPU-seconds) and converged by source stepping with the shunts, and the bench met its rows with 0 errors in 2,000,000 stress bits and a jitter tolerance estimate of log10 BER -35.7 at worst over the codes that pass the boost choice. The op bench at tt ran only with the cell of commit 7888647 (`signoff sim`), and gave 1.468 V largest Vce and 1.202 V across an sg13_lv device, as before the kick. The lane bench at ss_hot (`signoff sim`, commit 5061492, schematic) read a tap unit's current 6.56 and 6.52 % short of its end-of-run value at the first compared bit in taps A and B, residual drifts of -0.044 and -0.993 mV across the window and both kick gates at 0.129 V at the end of the run, with residuals of +2.449 and -1.510 mV at boost 4, the eye 198.07 mV and 0.815 UI, 0 errors in 136 bits, the model eye within 0.4 % and the lane power 202.5 mW. The 1 % and 0.5 mV aimed at are not met at ss_hot.
   - In that run's PRBS vectors a tap unit's current stood 14.2 % short of its end-of-run value at 11 ns, 6.1 % at 11.4 ns, 0.9 % at 12 ns and 1.3 to 1.5 % above it from 13 to 16 ns, before the kick's latch step brought it back within 0.3 % by 25 ns. The line is therefore up by about 12 ns, and what remains short at 11.4 ns is the summer's own bias, which reaches pref only at about 8 ns at ss_hot. With the kick, the lane bench's compared window started at bit 32 instead of 24 (about 12.2 ns), with 198 bits launched so that 136 were still compared (commit 64891ef); it went back to bit 24 with the kick.
 - The kick is in again from commit 40c3fbb. The lane's PRBS vectors in the CI run of ef1ea49 (schematic) show what is left. At tt a tap unit's current rises 2.8 % past its end-of-run value by 10 ns, stays 2.1 to 2.3 % above it from 11.7 ns (the first compared bit) to 13 ns while the kick's sense node creeps down from 0.88 to 0.62 V, falls to 1.9 % under it at 15 ns when the kick latches, and is within 0.4 % from 22 ns. At ss_hot the same happens later: -3.0 % at 11.7 ns, +1.2 to +1.8 % from 13 to 18 ns with the sense node creeping from 0.75 to 0.61 V, the latch at about 18.5 ns, -1.25 % at 20 ns and -0.3 % at 25 ns, so the shortfall read at the first compared bit (+0.36 %) hides swings of about 3 % across the window, which is where tap B's drift of -0.78 mV comes from. At ff_cold the kick latches by 10 ns and the current is within 0.4 % from 11.7 ns. Two causes were found. With 7.75 units against the 60 um copy the comparison balances at the settled line, so while the line sits near it the excess is small, the sense node falls slowly, and the kick follower, whose gate is the sense node, keeps feeding the line a little above its level. And when the sense node does fall, about 0.5 V, the gates of the kick follower and the clamp pull nref down. A power-up of the front end at tt with ideal bias and both taps at code 0 (the model bench's state deck of 6c9a69e, run on to 40 ns by hand) gave a latch step of 2.6 mV on nref, about 2.6 % of the tap current, which the line's diode gave back with a time constant of about 5 ns. Not mended.
+- Two changes to the kick were tried on that state deck at tt, ss_hot and ff_cold (nref's largest departure from its level at 40 ns between 11.7 and 27 ns, schematic, run by hand, not in the design). Without them it was -2.61, -2.82 and -1.11 mV. A capacitor from the inverter's output to nref, to give back the latch's charge, gave -1.37, +2.87 and -0.43 mV at 10 fF, +1.36, +3.87 and +0.33 mV at 20 fF and +4.23, +4.81 and +1.14 mV at 30 fF: at ss_hot the inverter's output rises while the sense node is still creeping down, so the capacitor lifts the line before the latch, as it had in the development deck. Eight units against the copy, so that the comparison balances below the settled line and the kick cannot hold it high, gave -3.77, -4.33 and -1.81 mV, because the latch then comes while the line is still short, and with 20 fF as well -1.13, +2.40 and -0.41 mV. Neither keeps the line within about 1 mV at every corner, and each would be judged in the lane, whose summer bias comes up later than these decks' ideal units. A comparator that switches decisively at the line's level, with its swing kept off nref, is still to be designed.
 
 ## Bias
 - A plain nMOS reference mirror was off by 4 to 14 %, because its two devices sat at different drain voltages that moved in opposite directions over the corners. A low-voltage cascode mirror holds it within 0.5 %.
