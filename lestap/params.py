@@ -596,13 +596,13 @@ class ParamsBench:
     def pinned_ac(self, condition, deck, circuit, state):
         """AC of the whole front end at BOOST, the power-up state's own code, about that state.
 
-        Every node is held at its power-up voltage through PIN_HENRY, which the AC never sees. The
-        samplers' latches make the operating point from node sets a matter of luck: at the supply
-        end at ss_hot and the temperature end at ff_cold no gmin or source stepping found one,
-        and where it did it took minutes. The pins leave Newton each device with its terminals
-        fixed. The response is then the one about the state at the end of the power-up, with the
-        self-heating that had built up by then. The largest pin current of an electrical node
-        shows how far that state is from rest, and above PIN_LIMIT the run fails."""
+        Every node is held at its power-up voltage through PIN_HENRY, which the AC never sees.
+        From node sets alone, with the split load and the tap DACs' kick in, no gmin or source
+        stepping found a point at ss_hot's supply end or ff_cold's temperature end. Held, Newton
+        solves each device with its terminals fixed (at tt after dynamic gmin stepping, about two
+        and a half minutes). The response is then the one about the state at the end of the
+        power-up, with the self-heating that had built up by then. The largest pin current of an
+        electrical node shows how far that state is from rest, and above PIN_LIMIT the run fails."""
         held_lines, held = pins(state, "\n".join([circuit, AC_DRIVE]))
         control = [".control", "op", "set filetype=ascii", f"write {deck}_op.raw",
                    "set wr_singlescale", "set wr_vecnames", *self.ac_control(deck, BOOST), ".endc"]
