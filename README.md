@@ -17,7 +17,7 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit ef1ea49. That run took 27 min 42 s on 8 cores and 147.0 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`.
+Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit c4dd9df. That run took 31 min 37 s on 8 cores and 167.2 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`. The CI run of ef1ea49, whose circuits, benches and model are the same, gave every figure of the table to the last digit in 27 min 42 s and 147.0 CPU-minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Every row of this table comes from the `signoff run` of `.ci/run` in a clean clo
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 
-The first CTLE stage runs on a split load with 9.5 dB less gain than the second, and each tap DAC starts its reference line with a kick, so the residuals are read on taps that have nearly settled. The chosen codes in this run are boost 6, 7 and 7 in the lane bench and 7, 7 and 7 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7) and prints the worst. At the first compared bit a tap unit's current stands -1.95, +0.36 and -0.30 % from its end-of-run value, and across the window the residual at the second tapped position moves by -0.37, -0.78 and +0.05 mV, so the reference's start is still open at tt and ss_hot. The open rows and known limits stand in `signoff/pending` with the rows and parts not built yet.
+The first CTLE stage runs on a split load with 9.5 dB less gain than the second, and each tap DAC starts its reference line with a kick, so the residuals are read on taps that are within a few percent of their current. The chosen codes in this run are boost 6, 7 and 7 in the lane bench and 7, 7 and 7 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7) and prints the worst. At the first compared bit a tap unit's current stands -1.95, +0.36 and -0.30 % from its end-of-run value, across the window it departs from it by up to -3.88, -2.95 and -0.38 %, and the residual at the second tapped position moves by -0.37, -0.78 and +0.05 mV, so the reference's start is still open at tt and ss_hot. The open rows and known limits stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
-The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of ef1ea49:
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of c4dd9df (the same in that of ef1ea49):
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
@@ -66,6 +66,7 @@ A code marked (eye) trained to an eye below 50 mV, and a residual in parentheses
 | h1 at the summer, PRBS fit | -20.76 mV | -16.44 mV | -34.23 mV |
 | Change of the tapped residuals between the halves of the window | +0.24, -0.37 mV | -0.01, -0.78 mV | +0.01, +0.05 mV |
 | Tap unit current at the first compared bit against its end-of-run value | -1.95 % | +0.36 % | -0.30 % |
+| Its largest departure across the compared window | -3.88 % | -2.95 % | -0.38 % |
 | Model eye / transistor eye at the sampling instant | 82.90 / 80.98 mV | 99.17 / 96.81 mV | 65.37 / 66.44 mV |
 | V_DC at the pad / at the summer | 170.1 / 41.6 mV | 205.2 / 35.7 mV | 142.2 / 40.1 mV |
 | Narrowest demux retiming window, the error stream's included | 93.0 ps | 91.1 ps | 94.5 ps |
@@ -73,9 +74,9 @@ A code marked (eye) trained to an eye below 50 mV, and a residual in parentheses
 
 ### Run time
 
-In the CI run of ef1ea49 the PRBS run took 379.5, 327.3 and 484.0 CPU-seconds at tt, ss_hot and ff_cold, or 1.9, 1.7 and 2.4 CPU-seconds a bit launched (198 bits), against about 1 aimed at. The lane benches took 13 to 14 minutes a corner and the model benches 7 to 10 minutes. The whole run took 147.0 CPU-minutes against the 300 aimed at, and 27 min 42 s. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
+In the CI run of c4dd9df the PRBS run took 455.8, 408.7 and 580.5 CPU-seconds at tt, ss_hot and ff_cold, or 2.3, 2.1 and 2.9 CPU-seconds a bit launched (198 bits), against about 1 aimed at. The lane benches took 15 to 17 minutes a corner and the model benches 7 to 11 minutes. The whole run took 167.2 CPU-minutes against the 300 aimed at, and 31 min 37 s. The run of ef1ea49 on the same machine, with the same decks, took 379.5, 327.3 and 484.0 CPU-seconds for the PRBS runs, 13 to 14 minutes a lane bench and 147.0 CPU-minutes in all. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged code (boost 3), in `doc/bathtub_tt.png` (model), all from the CI run of ef1ea49. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 6 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 6 --start -28.8 --plot doc/training_tt.png`.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged code (boost 3), in `doc/bathtub_tt.png` (model), all from the CI run of ef1ea49 (the run of c4dd9df gave the same figures). The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 6 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 6 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

@@ -137,7 +137,7 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit ef1ea49, schematic).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit c4dd9df, schematic; the run of ef1ea49 gave the same figures).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -149,6 +149,7 @@ The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from z
 | Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.036 UI | +0.040 UI |
 | Boost code (model), h1 | | 6, -20.76 mV | 7, -16.44 mV | 7, -34.23 mV |
 | Tap unit current at the first compared bit against its end-of-run value | | -1.95 % | +0.36 % | -0.30 % |
+| Its largest departure across the compared window | | -3.88 % | -2.95 % | -0.38 % |
 | V_DC at the summer | | 41.6 mV | 35.7 mV | 40.1 mV |
 | Narrowest demux retiming window, the error stream's included | | 93.0 ps | 91.1 ps | 94.5 ps |
 | Lane power, both rails | | 229.1 mW | 202.1 mW | 254.2 mW |
