@@ -345,3 +345,19 @@ The design without the kick and the split load, as it stood from 7bae8d6 to 40c3
 | op | smallest tail Vce, no row | | 0.228 | 0.396 | 0.308 | 0.372 | 0.249 | 0.342 |
 
 The op bench gives figures at all six crossings, among them ff_hot_low, where it stopped at 4 ps, and every row is met. The runs took 299 to 437 s each.
+
+## The split load and the kick back in
+
+With the split first-stage load and the tap DACs' kick back in the design, `tools/crossed_corners.py --benches "op tapdac ctle" -j 6` and `--benches rl -j 6` on commit 5a298f5, schematic, ngspice 45, on an otherwise idle machine:
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold | ss_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| ctle | ctle_boost | at least 16 dB | 22.41 | 19.52 | 17.62 | 24.89 | 19.86 | 22.36 |
+| rl | return_loss | at least 10 dB | 12.88 | 13.00 | 12.72 | 13.14 | 11.25 | 12.91 |
+| op | vce | at most 1.6 V | 1.305 | 1.438 | 1.437 | 1.533 | 1.330 | 1.533 |
+| op | lv_stress | at most 1.32 V | 1.173 | 1.142 | 1.142 | 1.261 | 1.174 | 1.261 |
+| tapdac | tap_range | at least 23 mV | 29.54 | 28.61 | 25.71 | 34.58 | 25.27 | 31.68 |
+| tapdac | tap_step | at most 1.5 mV | 0.9636 | 0.9329 | 0.8369 | 1.127 | 0.8243 | 1.031 |
+| tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every crossing meets its rows, and the op bench gives figures at all six, ff_hot_low included.
