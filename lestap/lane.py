@@ -422,10 +422,10 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
     # TAP DAC REFERENCE: A UNIT'S CURRENT AT THE FIRST COMPARED BIT AND ACROSS THE WINDOW AGAINST THE END OF THE RUN,
     # AND THE START-UP KICK'S GATE, WHICH SITS BELOW NREF ONCE THE KICK IS OFF
     if probed:
-        shortfall = {tap: measure.shortfall_pct(time, -wave[f"i(vunit{tap})"], first_instant) for tap in TAPS}
+        unit = {tap: -wave[f"i(vunit{tap})"] for tap in TAPS}
         last_instant = first_instant + (symbols.size - 1) * UI
-        swing = {tap: measure.window_shortfall_pct(time, -wave[f"i(vunit{tap})"], first_instant, last_instant)
-                 for tap in TAPS}
+        shortfall = {tap: measure.shortfall_pct(time, unit[tap], first_instant) for tap in TAPS}
+        swing = {tap: measure.window_shortfall_pct(time, unit[tap], first_instant, last_instant) for tap in TAPS}
         kick_gate = {tap: float(wave[f"v(xlane.xsum.xtap{tap}.sense)"][-1]) for tap in TAPS}
 
     # V_DC: THE LINE RESTS AT '0' UNTIL THE FIRST BIT ARRIVES

@@ -206,11 +206,7 @@ def response_drift(levels, symbols, precursors, postcursors):
 def shortfall_pct(time, value, instant):
     """How far a waveform at instant falls short of its last value, in percent of that value;
     negative where it stands above it. The last value must be positive and finite."""
-    level = sample(time, value, [instant])[0]
-    final = float(np.asarray(value, dtype=float)[-1])
-    if not final > 0:
-        raise MeasureError("the waveform ends at zero or below, so it has no settled value to compare with")
-    return 100.0 * (1.0 - level / final)
+    return float(_shortfalls(time, value, [instant])[0])
 
 
 def window_shortfall_pct(time, value, start, stop, step=10e-12):
@@ -220,12 +216,15 @@ def window_shortfall_pct(time, value, start, stop, step=10e-12):
     that holds it high and then lets it fall does."""
     if not stop > start or not step > 0:
         raise MeasureError("the window needs stop after start and a positive step")
-    instants = np.append(np.arange(start, stop, step), stop)
+    return largest(_shortfalls(time, value, np.append(np.arange(start, stop, step), stop)))
+
+
+def _shortfalls(time, value, instants):
     levels = sample(time, value, instants)
     final = float(np.asarray(value, dtype=float)[-1])
     if not final > 0:
         raise MeasureError("the waveform ends at zero or below, so it has no settled value to compare with")
-    return largest(100.0 * (1.0 - levels / final))
+    return 100.0 * (1.0 - levels / final)
 
 
 def largest(values):

@@ -971,9 +971,9 @@ def front_end_runs(bench, condition, with_step=False, codes=range(8)):
 
 
 FAILURES = (SpiceError, ParamsError, measure.MeasureError, subprocess.TimeoutExpired)
-OPERATING_POINT = ("front-end operating points from nodesets of a 16 ns power-up transient, then gmin stepping "
-                   "without KLU, and once more with a 1 Tohm shunt on every node where that fails; the plain "
-                   "operating point fails at ss_hot")
+OPERATING_POINT = (f"front-end AC about a {STATE_RUN * 1e9:.0f} ns power-up transient: the summer's with every node "
+                   "held at that state, the stages' from its node sets, then gmin stepping without KLU, and once "
+                   "more with a 1 Tohm shunt on every node where that fails; the plain operating point fails at ss_hot")
 
 
 def attempt(runs, workers=1):
