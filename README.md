@@ -17,7 +17,7 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit c4dd9df. That run took 31 min 37 s on 8 cores and 167.2 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`. The CI run of ef1ea49, whose circuits, benches and model are the same, gave every figure of the table to the last digit in 27 min 42 s and 147.0 CPU-minutes.
+Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit c4dd9df. That run took 31 min 37 s on 8 cores and 167.2 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`. The CI run of ef1ea49, whose circuits, benches and model are the same, gave every figure of the table to the last digit in 27 min 42 s and 147.0 CPU-minutes. The CI run of 9d5ff4c, after a clean-up that left the benches' behaviour as it was, gave them again in 30 min 15 s and 159.8 CPU-minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
