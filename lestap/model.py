@@ -26,6 +26,20 @@ RESIDUAL_BITS = 4 * 127
 LIMITS = Path("signoff/lestap.limits.toml")
 
 
+# Latch offsets in V, as the model's plusargs: data latches on CKD (even bits) and CKDB,
+# edge latches, and the error latch against its threshold DAC
+LATCHES = ("offset_even", "offset_odd", "offset_edge_even", "offset_edge_odd", "offset_error")
+
+
+def latch_offsets(offsets):
+    """The plusargs of a set of latch offsets; an unknown latch raises."""
+    offsets = dict(offsets or {})
+    unknown = sorted(set(offsets) - set(LATCHES))
+    if unknown:
+        raise BenchError("no latch " + ", ".join(unknown))
+    return {name: f"{float(value):.6g}" for name, value in offsets.items()}
+
+
 def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
     """2,000,000 bits under the rail step, the temperature ramp and the +-200 ppm sweep."""
     figures, notes = run_model(binary, {"params": parameters, "mode": "stress", "boost": boost, "data_state": DATA_STATE,
@@ -39,12 +53,14 @@ def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=B
     return figures, [note for note in notes if note.startswith("coefficient ")]
 
 
-def wave(binary, parameters, boost, code, tap_a, tap_b, first, bits, samples="", waveform="", step=1e-12):
+def wave(binary, parameters, boost, code, tap_a, tap_b, first, bits, samples="", waveform="", step=1e-12,
+         offsets=None):
     """Summer over a PRBS7 stretch with frozen codes, no noise and no jitter; returns the eye
-    height at the data instant in volts. tap_a and tap_b are (position, weight)."""
+    height at the data instant in volts. tap_a and tap_b are (position, weight), offsets the
+    latch offsets in V by plusarg name."""
     arguments = {"params": parameters, "mode": "wave", "boost": boost, "code": code,
                  "position_a": tap_a[0], "weight_a": tap_a[1], "position_b": tap_b[0], "weight_b": tap_b[1],
-                 "first": first, "bits": bits, "wave_step": step}
+                 "first": first, "bits": bits, "wave_step": step, **latch_offsets(offsets)}
     if samples:
         arguments["samples"] = Path(samples).resolve()
     if waveform:

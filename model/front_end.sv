@@ -333,6 +333,12 @@ module front_end import model_pkg::*; (
     return tap_gain * value;
   endfunction
 
+  // Even bits of a word, and of the frozen stretch, go to the CKD latch; a negative
+  // index keeps its parity under %.
+  function automatic real data_offset(longint bit_index);
+    return offset + (bit_index % 2 == 0 ? offset_even : offset_odd);
+  endfunction
+
   // WORD
   real ppm_last = 0.0;
   // With checking_bits set, every data decision is compared with the symbol whose cursor
@@ -388,15 +394,15 @@ module front_end import model_pkg::*; (
       data_instant = instant;
       value = compressed(summer_from_row(instant, phase_data, ui_far, row_data, slope_data, tail_data,
                                          tail_mean_data)) + taps(1'b0) + noise;
-      if (i % 2 == 0) error_bits[i / 2] = value > threshold * threshold_step;
+      if (i % 2 == 0) error_bits[i / 2] = value - offset_error > threshold * threshold_step;
 
       // Edge samplers on CKE, with the taps halfway through their step
       instant = (sample_index + i) * ui + phase_of(edge_unwrapped) + insertion + rj_rms * gaussian();
       edge_value = compressed(summer_from_row(instant, phase_edge, ui_far, row_edge, slope_edge, tail_edge,
                                               tail_mean_edge)) + 0.5 * (taps(1'b0) + taps(1'b1)) + noise_rms * gaussian();
-      edge_bits[i] = edge_value > 0.0;
+      edge_bits[i] = edge_value - offset - (i % 2 == 0 ? offset_edge_even : offset_edge_odd) > 0.0;
 
-      data_bits[i] = value - offset > 0.0;
+      data_bits[i] = value - data_offset(i) > 0.0;
       if (checking_bits) begin
         longint sent;
         sent = longint'($floor((span_time(data_instant) - (peak - first) * step) / ui_far + 0.5));
@@ -449,7 +455,7 @@ module front_end import model_pkg::*; (
         if (j - k - 1 >= 0)
           value += tap_gain * weight * (tap_settled * decided[j - k] + (1.0 - tap_settled) * decided[j - k - 1]);
       end
-      decided[j] = value - offset > 0.0 ? 1.0 : -1.0;
+      decided[j] = value - data_offset(first_bit + j - preamble) > 0.0 ? 1.0 : -1.0;
       if (j >= preamble) begin
         if (stretch[j] > 0.0 && value < lowest_one) lowest_one = value;
         if (stretch[j] < 0.0 && value > highest_zero) highest_zero = value;

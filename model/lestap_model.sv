@@ -270,6 +270,11 @@ module lestap_model import model_pkg::*; ;
     boost_first = int'(model_plusarg("boost1", model_plusarg("boost", 7)));
     boost_second = int'(model_plusarg("boost2", model_plusarg("boost", 7)));
     vdc_target = model_plusarg("vdc", 0.0);
+    offset_even = model_plusarg("offset_even", 0.0);
+    offset_odd = model_plusarg("offset_odd", 0.0);
+    offset_edge_even = model_plusarg("offset_edge_even", 0.0);
+    offset_edge_odd = model_plusarg("offset_edge_odd", 0.0);
+    offset_error = model_plusarg("offset_error", 0.0);
     front.rebuild(boost_first, boost_second);
 
     // FROZEN CODES

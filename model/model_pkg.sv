@@ -30,6 +30,15 @@ package model_pkg;
   real      one_level = 1.0;             // level of the training '1', -1 being the '0'
   real      vdc_target = 0.0;            // summer V_DC forced by scaling, 0 keeps the file's
 
+  // LATCH OFFSETS
+  // Untrimmed input offsets in V, each latch its own, added to the file's nominal
+  // sampler.offset (data and edge latches) or to the threshold DAC's level (error latch).
+  real      offset_even = 0.0;           // data latch on CKD, the error latch's partner
+  real      offset_odd = 0.0;            // data latch on CKDB
+  real      offset_edge_even = 0.0;
+  real      offset_edge_odd = 0.0;
+  real      offset_error = 0.0;
+
   function automatic real scalar(string name);
     return model_scalar(name, delta_kelvin, supply_step);
   endfunction

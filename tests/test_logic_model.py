@@ -117,6 +117,40 @@ def test_frequency_offset_moves_the_sampling_instant_and_keeps_its_phase(binary,
     assert wrapped(back) == pytest.approx(drift(ppm, 21) + drift(-ppm, 19), abs=1e-3)
 
 
+# LATCH OFFSETS
+# Every sample is +-0.2 V with the taps at zero, so an offset beyond 0.2 V fixes its own
+# latch's decisions and leaves the other latch's alone.
+
+@pytest.mark.parametrize("latch, offset, decided", [("offset_even", 0.25, 0), ("offset_even", -0.25, 1),
+                                                    ("offset_odd", 0.25, 0), ("offset_odd", -0.25, 1)])
+def test_a_data_offset_moves_its_own_latchs_decisions(binary, tmp_path, latch, offset, decided):
+    parameters = known_parameters(tmp_path / "known.txt")
+    samples = tmp_path / "samples.txt"
+    model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 3, 127, samples=samples, offsets={latch: offset})
+    rows = np.loadtxt(samples)
+    moved = rows[:, 0] % 2 == (0 if latch == "offset_even" else 1)
+    assert np.all(rows[moved, 3] == decided)
+    assert np.array_equal(rows[~moved, 3], rows[~moved, 1])
+    assert np.any(rows[moved, 1] != decided)
+
+
+def test_an_offset_within_the_eye_moves_no_decision(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt")
+    samples = tmp_path / "samples.txt"
+    model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 3, 127, samples=samples,
+               offsets={"offset_even": 0.15, "offset_odd": -0.15})
+    rows = np.loadtxt(samples)
+    assert np.array_equal(rows[:, 3], rows[:, 1])
+
+
+def test_an_unknown_latch_or_a_garbled_offset_fails(binary, tmp_path):
+    parameters = known_parameters(tmp_path / "known.txt")
+    with pytest.raises(BenchError, match="no latch"):
+        model.wave(binary, parameters, 0, 16, (2, 0), (5, 0), 0, 16, offsets={"offset_data": 0.01})
+    with pytest.raises(BenchError, match="bad value"):
+        logic.run_model(binary, {"params": parameters, "mode": "wave", "offset_even": "0.01x"})
+
+
 def test_garbled_parameter_file_fails(binary, tmp_path):
     parameters = known_parameters(tmp_path / "known.txt")
     parameters.write_text(parameters.read_text().replace("tap.gain 1e-3", "tap.gain 1e-3x"))
