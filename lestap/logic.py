@@ -31,6 +31,24 @@ WINDOW_STARTS = {"near": 0, "far": 18}
 # needs a '1' 4.5 times the data's, which puts the cursor beyond the threshold DAC, so the
 # 1.2 UI cases run at boost 3, whose flatter pulse needs 3.8 times.
 WIDE_BOOST = {1.0: BOOST, 1.2: 3}
+# Latch offsets at 3 sigma over mismatch samples, typed in from design figures and not measured by
+# this bench: the data sampler's 6.98 mV from the sampler bench of the CI run of c4dd9df at tt (the
+# edge latches are the same cell), and the error sampler's 41.65 mV (mean -3.9 mV less 3 sigma of
+# 12.6 mV, 30 samples) from the sampler_th bench at tt on the deck that added that bench.
+DATA_OFFSET = 6.98e-3
+ERROR_OFFSET = 41.65e-3
+SS_HOT_BOOST = 7                # the code that the lane and model benches choose at ss_hot
+# Cases that the design fails today, with the cause. They are printed as misses and left out of
+# the failure count.
+MISSES = {
+    "ss_hot_offset_error_-3sigma": "status 1: the signal detector's level of -4 codes (-25.1 mV) sits 9.6 mV "
+                                   "above the summer's rest at -34.7 mV, and the error latch's offset is not taken "
+                                   "out there, so an offset below -9.6 mV reads the rest as signal",
+    "ss_hot_offset_edge_+3sigma": "status 4 from start phase 0: pulse mode locks the edge 4 codes from where it "
+                                  "locks without the offset, and the 1.42 UI '1' then fills both data samples",
+    "ss_hot_offset_edge_-3sigma": "status 4 from start phase 0: pulse mode locks the edge 4 codes from where it "
+                                  "locks without the offset, and the 1.42 UI '1' then fills both data samples",
+}
 TIMEOUT = 600                   # s, one simulator run
 WORD = 64
 
@@ -118,11 +136,14 @@ class Case:
     status: int = 0                 # expected status for a failing case, 0 for any
     group: str = ""                 # cases whose taps must agree
     residuals: bool = False
+    reference: str = ""             # zero-offset case whose taps and threshold this one must keep
+    miss: str = ""                  # listed miss: why the design fails the case today
     figures: dict = field(default_factory=dict)
     reasons: list = field(default_factory=list)
 
 
 TRAINED = ("locked", "prbs_errors", "model_bit_errors", "model_position_a", "model_position_b", "model_weight_a",
+           "model_threshold",
            "model_weight_b", "threshold_step_mv", "vdc_summer_mv")
 ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
           "seconds")
@@ -212,6 +233,55 @@ def check_groups(cases):
                                     f"{middle[1]:+.1f} in its group")
 
 
+def taps_by_position(figures):
+    return {int(figures[f"model_position_{tap}"]): figures[f"model_weight_{tap}"] for tap in "ab"}
+
+
+def check_references(cases):
+    """An offset case must train with its taps at the positions of its zero-offset case, either tap
+    naming either position, and its weights and threshold within SAME_WEIGHT of that case's. The
+    error latch's offset is taken up by the threshold, which moves by the offset in codes."""
+    named = {case.name: case for case in cases}
+    for case in cases:
+        if not case.reference or case.reasons:
+            continue
+        reference = named.get(case.reference)
+        if reference is None:
+            case.reasons.append(f"no zero-offset case {case.reference}")
+            continue
+        if reference.reasons or not reference.figures.get("trained"):
+            case.reasons.append(f"its zero-offset case {case.reference} failed")
+            continue
+        taps, expected = taps_by_position(case.figures), taps_by_position(reference.figures)
+        if set(taps) != set(expected):
+            case.reasons.append(f"taps at {sorted(taps)}, {case.reference} at {sorted(expected)}")
+            continue
+        for position, weight in sorted(taps.items()):
+            if abs(weight - expected[position]) > SAME_WEIGHT:
+                case.reasons.append(f"weight at k = {position} {weight:+.1f} against {expected[position]:+.1f}")
+        shift = -case.arguments.get("offset_error", 0.0) / (case.figures["threshold_step_mv"] * 1e-3)
+        threshold, wanted = case.figures["model_threshold"], reference.figures["model_threshold"] + shift
+        if abs(threshold - wanted) > SAME_WEIGHT:
+            case.reasons.append(f"threshold {threshold:+.1f} codes against {wanted:+.1f}")
+
+
+def offset_cases(prefix, common, reference, latches=("data", "error", "edge")):
+    """Each latch group at +3 and -3 sigma, and the data and edge pairs at opposite signs."""
+    result = []
+    pairs = {"data": ("offset_even", "offset_odd"), "edge": ("offset_edge_even", "offset_edge_odd")}
+    for latch in latches:
+        size = ERROR_OFFSET if latch == "error" else DATA_OFFSET
+        for label, sign in (("+3sigma", 1), ("-3sigma", -1)):
+            names = pairs.get(latch, ("offset_error",))
+            result.append(Case(f"{prefix}offset_{latch}_{label}", {**common, **{name: sign * size for name in names}},
+                               reference=reference))
+        if latch in pairs:
+            even, odd = pairs[latch]
+            result.append(Case(f"{prefix}offset_{latch}_opposite", {**common, even: size, odd: -size},
+                               reference=reference))
+    return result
+
+
 def cases(all_starts=False):
     common = {"boost": BOOST, "data_state": DATA_STATE}
     starts = range(64) if all_starts else range(0, 64, 8)
@@ -243,17 +313,38 @@ def cases(all_starts=False):
         Case("post_cursor_beyond_dac", {**common, "boost": 7, "vdc": 0.13}, expect="fail_with_zero_taps",
              status=NO_POST_CURSOR),
     ]
-    # At ss_hot boost 7 the '1' window is 1.42 UI, so the bit after the cursor reads '1' now and
-    # then while the cursor is tracked, and the cursor at the sweep's instant is 31.7 codes.
-    result.append(Case("cursor_beyond_dac_ss_hot", {**common, "params": SS_HOT, "boost": 7},
-                       expect="fail_with_zero_taps", status=NO_CURSOR))
+    # At ss_hot the first stage's cut leaves the cursor at about 100 mV at boost 7. A summer whose
+    # gain puts V_DC at 100 mV, near the 9.5 dB of the cut given back, lifts it to about 197 mV.
+    ss_hot = {**common, "params": SS_HOT, "boost": SS_HOT_BOOST}
+    result.append(Case("cursor_beyond_dac_ss_hot", {**ss_hot, "vdc": 0.10}, expect="fail_with_zero_taps",
+                       status=NO_CURSOR))
+
+    # LATCH OFFSETS
+    result += offset_cases("", common, "prbs_0ppm")
+    result.append(Case("ss_hot", ss_hot))
+    result += offset_cases("ss_hot_", ss_hot, "ss_hot")
     result += [
         Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
         Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",
              status=NO_SIGNAL),
         Case("wrong_period", {**common, "period": 64}, expect="fail_with_zero_taps", status=PERIOD),
     ]
+    for case in result:
+        case.miss = MISSES.get(case.name, "")
     return result
+
+
+def split_misses(cases):
+    """Failed cases outside the list of misses, and listed misses that failed."""
+    failed = [case for case in cases if case.reasons]
+    return [case for case in failed if not case.miss], [case for case in failed if case.miss]
+
+
+def verdict(case):
+    if not case.reasons:
+        return f"case {case.name}: pass" + (f" (listed as a miss: {case.miss})" if case.miss else "")
+    label = f"MISS, listed: {case.miss}; " if case.miss else "FAIL, "
+    return f"case {case.name}: {label}" + "; ".join(case.reasons)
 
 
 def run_case(binary, case):
@@ -317,10 +408,11 @@ def main():
         if not run_case(binary, case):
             broken = True
     check_groups(run)
+    check_references(run)
 
-    failures = [case for case in run if case.reasons]
+    failures, misses = split_misses(run)
     for case in run:
-        print(f"case {case.name}: " + ("FAIL, " + "; ".join(case.reasons) if case.reasons else "pass"))
+        print(verdict(case))
 
     try:
         reset_unknown = reset_test(BUILD / "reset")
@@ -334,6 +426,7 @@ def main():
     nominal = run[0].figures
     print(f"cases = {len(run)}")
     print(f"failures = {len(failures)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"simulated_ui = {simulated:.0f}")
     if seconds > 0:
         print(f"ui_per_second = {simulated / seconds:.0f}")

@@ -162,6 +162,80 @@ def test_the_ss_hot_case_runs_on_its_own_parameter_file():
     case = {case.name: case for case in logic.cases()}["cursor_beyond_dac_ss_hot"]
     assert case.arguments["params"] == logic.SS_HOT and logic.SS_HOT.is_file()
     assert case.arguments["boost"] == 7 and case.status == logic.NO_CURSOR
+    assert "146d058" in logic.SS_HOT.read_text().splitlines()[0]
+
+
+# LATCH OFFSETS
+
+def referenced(reference, changes, arguments=None):
+    zero = Case("zero", {}, figures=trained(model_threshold=10.0))
+    case = Case("offset", arguments or {}, reference=reference, figures=trained(**{"model_threshold": 10.0, **changes}))
+    logic.check_references([zero, case])
+    return case.reasons
+
+
+def test_an_offset_case_keeps_its_references_taps_and_threshold():
+    assert referenced("zero", {"model_weight_a": -4.5, "model_threshold": 12.5}) == []
+
+
+def test_the_taps_may_swap_names():
+    swapped = {"model_position_a": 3, "model_weight_a": -5.0, "model_position_b": 2, "model_weight_b": -7.0}
+    assert referenced("zero", swapped) == []
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"model_weight_a": -10.5}, "weight at k = 2"),
+    ({"model_weight_b": -1.5}, "weight at k = 3"),
+    ({"model_position_b": 4}, "taps at [2, 4]"),
+    ({"model_threshold": 13.5}, "threshold +13.5"),
+    ({"model_threshold": 6.5}, "threshold +6.5"),
+])
+def test_an_offset_case_off_its_reference_is_named(changes, reason):
+    assert any(reason in text for text in referenced("zero", changes))
+
+
+@pytest.mark.parametrize("offset, threshold, passes", [(0.03, 5.0, True), (-0.03, 15.0, True),
+                                                       (0.03, 15.0, False), (-0.03, 5.0, False),
+                                                       (0.03, 10.0, False)])
+def test_the_error_latchs_offset_moves_the_threshold_by_its_codes(offset, threshold, passes):
+    # 30 mV is 5 codes of 6 mV: the threshold follows the offset downwards
+    reasons = referenced("zero", {"model_threshold": threshold}, {"offset_error": offset})
+    assert (reasons == []) == passes
+
+
+def test_a_missing_or_failed_reference_fails_the_case():
+    assert "no zero-offset case" in referenced("nothing", {})[0]
+    zero = Case("zero", {}, figures=trained(), reasons=["training did not fail"])
+    case = Case("offset", {}, reference="zero", figures=trained())
+    logic.check_references([zero, case])
+    assert "failed" in case.reasons[0]
+
+
+def test_every_latch_is_offset_both_ways_at_both_parameter_files():
+    cases = {case.name: case for case in logic.cases()}
+    for prefix, reference in (("", "prbs_0ppm"), ("ss_hot_", "ss_hot")):
+        for latch in ("data", "error", "edge"):
+            for label in ("+3sigma", "-3sigma"):
+                case = cases[f"{prefix}offset_{latch}_{label}"]
+                assert case.reference == reference and case.expect == "train"
+                values = [value for name, value in case.arguments.items() if name.startswith("offset_")]
+                size = logic.ERROR_OFFSET if latch == "error" else logic.DATA_OFFSET
+                assert values and all(value == (size if label == "+3sigma" else -size) for value in values)
+        assert cases[f"{prefix}offset_data_opposite"].arguments["offset_odd"] == -logic.DATA_OFFSET
+    assert cases["ss_hot"].arguments["params"] == logic.SS_HOT and cases["ss_hot"].arguments["boost"] == 7
+
+
+def test_listed_misses_name_cases_and_stay_out_of_the_failures():
+    names = {case.name for case in logic.cases()}
+    assert set(logic.MISSES) <= names
+    cases = [Case("plain", {}, reasons=["no PRBS lock after training"]),
+             Case("listed", {}, miss="known cause", reasons=["training ended in status 4"]),
+             Case("recovered", {}, miss="known cause")]
+    failures, misses = logic.split_misses(cases)
+    assert [case.name for case in failures] == ["plain"]
+    assert [case.name for case in misses] == ["listed"]
+    assert logic.verdict(cases[1]).startswith("case listed: MISS, listed: known cause")
+    assert "listed as a miss" in logic.verdict(cases[2])
 
 
 @pytest.mark.parametrize("text", ["", "reset_unknown = x\n", "reset_unknown = 1\nreset_unknown = 0\n"])
