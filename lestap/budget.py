@@ -1,4 +1,9 @@
-"""Noise and jitter budget at the summer output: bathtub, BER estimate and jitter tolerance."""
+"""Noise and jitter budget at the summer output: bathtub, BER estimate and jitter tolerance.
+
+A data latch's offset enters as the bathtub's decision offset. An edge latch's offset is not in
+the estimate: where rising transitions vote alone (pulse mode and training) it moves the CDR's lock
+point, and in mission mode, where both edges vote, it leaves a dead zone of about the offset over
+the edge's slope, within which the loop does not see the phase."""
 
 import argparse
 import math
@@ -279,8 +284,10 @@ def report(pulse, taps, offset, latency, noise=NOISE_RMS, jitter=RJ_RMS, method=
     print(f"assumptions: Gaussian noise {noise * 1e3:g} mV rms at the summer, random jitter {jitter * 1e12:g} ps rms, "
           f"ISI by {'the PRBS7 histogram' if method == 'histogram' else 'peak distortion'}, "
           f"cursors {FIRST}..{LAST}; SJ through a bang-bang CDR of one code a word whose move reaches the "
-          f"samples {latency + 1:g} words after the word it saw, no frequency offset; every BER here is an "
-          f"estimate, and one below 1e-300 prints as -300")
+          f"samples {latency + 1:g} words after the word it saw, no frequency offset; the data latches' offset "
+          f"as the decision offset, the edge latches' left out (it moves the lock point in pulse mode and "
+          f"training, and in mission mode leaves a dead zone of about the offset over the edge's slope); every "
+          f"BER here is an estimate, and one below 1e-300 prints as -300")
     for name, value in figures.items():
         print(f"{name}{suffix} = {value:.4g}")
     if plot:

@@ -329,6 +329,7 @@ def train(binary, parameters):
     returns the boost code with the largest trained eye and its taps inside the DAC, and
     that run's figures."""
     from lestap.model import full_scale
+    from lestap.model import report_threshold_reach
 
     runs = boost_sweep(binary, parameters, start=MODEL_START)
     for boost, figures in runs.items():
@@ -343,6 +344,7 @@ def train(binary, parameters):
         print(f"boost_status_{boost} = {figures['status']:.0f}")
     boost = best_boost(runs)
     print(f"boost_chosen = {boost}")
+    report_threshold_reach(runs, [code for code, figures in runs.items() if figures["trained"]], boost)
     return boost, runs[boost]
 
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import shutil
 import sys
 import tempfile
@@ -24,6 +25,9 @@ FULL_SCALE = 30.5
 RESIDUAL_TARGET = 1.5
 RESIDUAL_BITS = 4 * 127
 LIMITS = Path("signoff/lestap.limits.toml")
+CONFIGURATION = Path("signoff/lestap.toml")
+THRESHOLD_REACH_MV = 155.0      # the threshold DAC's range by the specification, each way
+ALLOWANCE_ROW = "sampler_th_offset"
 
 
 # Latch offsets in V, as the model's plusargs: data latches on CKD (even bits) and CKDB,
@@ -40,10 +44,11 @@ def latch_offsets(offsets):
     return {name: f"{float(value):.6g}" for name, value in offsets.items()}
 
 
-def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST):
-    """2,000,000 bits under the rail step, the temperature ramp and the +-200 ppm sweep."""
+def stress(binary, parameters, reference_celsius=27.0, bits=STRESS_BITS, boost=BOOST, offsets=None):
+    """2,000,000 bits under the rail step, the temperature ramp and the +-200 ppm sweep; offsets
+    are the latch offsets' plusargs."""
     figures, notes = run_model(binary, {"params": parameters, "mode": "stress", "boost": boost, "data_state": DATA_STATE,
-                                    "reference_celsius": reference_celsius, "stress_bits": bits},
+                                    "reference_celsius": reference_celsius, "stress_bits": bits, **(offsets or {})},
                            required=("status", "trained", "done"))
     if not figures["trained"]:
         raise BenchError(f"training before the stress run ended in status {figures['status']:.0f}")
@@ -172,6 +177,66 @@ def eye_floor_mv(path=LIMITS):
     return float(found[0])
 
 
+# THRESHOLD DAC REACH
+
+def threshold_allowance_mv(path=CONFIGURATION):
+    """The error latch's offset allowance, the limit of the project's row on sampler_th's offset."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the configuration {path} can't be read: {error}") from None
+    found = [row for row in rows if row.get("name") == ALLOWANCE_ROW]
+    if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
+        raise BenchError(f"{path} holds no single {ALLOWANCE_ROW} row with both limits")
+    low, high = float(found[0]["min"]), float(found[0]["max"])
+    if not high > 0 or low != -high:
+        raise BenchError(f"the {ALLOWANCE_ROW} row's limits {low:g} and {high:g} are not one allowance each way")
+    return high
+
+
+def reach_levels_mv(figures):
+    """The training pulse's cursor and the baseline at the error latch, from a trained run: the
+    cursor at the sweep's mean instant, and the summer's rest at -V_DC."""
+    try:
+        vdc = figures["vdc_summer_mv"]
+        return 2 * figures["sweep_h0_mv"] - vdc, -vdc
+    except KeyError as error:
+        raise BenchError(f"the trained run printed no {error.args[0]}") from None
+
+
+def threshold_reach_margin_mv(cursor_mv, baseline_mv, allowance_mv, reach_mv=THRESHOLD_REACH_MV):
+    """What the threshold DAC has to spare once the cursor and the baseline are each moved by the
+    error latch's offset allowance either way; below zero one of them lies beyond the DAC."""
+    for name, value in (("cursor", cursor_mv), ("baseline", baseline_mv), ("allowance", allowance_mv)):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"no {name} level for the threshold DAC's reach")
+    if allowance_mv < 0:
+        raise BenchError(f"a negative offset allowance of {allowance_mv:g} mV")
+    return reach_mv - allowance_mv - max(abs(cursor_mv), abs(baseline_mv))
+
+
+def report_threshold_reach(runs, codes, chosen=None, allowance_mv=None):
+    """The reach at each code given, and at the chosen code, or else the least over the codes;
+    returns that figure."""
+    allowance_mv = threshold_allowance_mv() if allowance_mv is None else allowance_mv
+    margins = {}
+    for code in codes:
+        cursor, baseline = reach_levels_mv(runs[code])
+        margins[code] = threshold_reach_margin_mv(cursor, baseline, allowance_mv)
+        print(f"boost {code}: training cursor {cursor:+.1f} mV, baseline {baseline:+.1f} mV, offset allowance "
+              f"{allowance_mv:g} mV, threshold DAC margin {margins[code]:+.1f} mV of {THRESHOLD_REACH_MV:g}")
+        print(f"threshold_reach_margin_mv_boost_{code} = {margins[code]:.2f}")
+    if not margins:
+        raise BenchError("no trained code for the threshold DAC's reach")
+    if chosen is not None and chosen not in margins:
+        raise BenchError(f"boost {chosen} is not among the codes of the threshold DAC's reach")
+    code = chosen if chosen is not None else min(margins, key=lambda code: (margins[code], code))
+    print(f"threshold_reach_margin_mv = {margins[code]:.2f}")
+    print(f"threshold_reach_boost = {code}")
+    return margins[code]
+
+
 def passing_codes(runs, floor=None):
     """The codes that the boost choice may take: trained, both taps inside the DAC, the frozen
     model's residual within the target at both tapped positions and its trained eye at least the
@@ -264,7 +329,9 @@ def main():
                       f"{figures['mean_weight_a']:+.2f} and {figures['mean_weight_b']:+.2f}, residuals "
                       f"{figures['residual_a_mv']:+.2f} and {figures['residual_b_mv']:+.2f} mV"
                       + (", a tap at full scale" if full_scale(figures) else ""))
-            print(f"best_boost = {best_boost(runs)}")
+            best = best_boost(runs)
+            print(f"best_boost = {best}")
+            report_threshold_reach(runs, [code for code, figures in runs.items() if figures["trained"]], best)
     except BenchError as error:
         print(f"model run failed: {error}")
         return 1

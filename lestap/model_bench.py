@@ -9,8 +9,8 @@ import time
 
 from lestap import budget, params
 from lestap.lane import MODEL_START
-from lestap.logic import DATA_STATE, BenchError, build, run_model
-from lestap.model import best_boost, boost_sweep, full_scale, passing_codes, stress
+from lestap.logic import DATA_OFFSET, DATA_STATE, BenchError, build, run_model
+from lestap.model import best_boost, boost_sweep, full_scale, latch_offsets, passing_codes, report_threshold_reach, stress
 from lestap.spice import Folder, SpiceError, allow, setting
 
 # Figures of the stress run, each with the direction in which it gets worse (None: printed
@@ -19,6 +19,13 @@ STRESS_FIGURES = {"stress_bits": "low", "stress_errors": "high", "stress_logic_e
                   "stress_unlocked_words": "high", "stress_locked": "low", "stress_rebuilds": None,
                   "ui_per_second": None}
 JITTER_FIGURE = "jtol_log10_ber"
+
+# Even and odd data latch offsets, V, of the stress run and the jitter estimate. The estimate takes
+# one decision offset for every bit, so latches of opposite sign, each with half the bits, lie
+# between its two single-sign cases and are left to the stress run.
+DATA_OFFSETS = {"zero": (0.0, 0.0), "plus": (DATA_OFFSET, DATA_OFFSET), "minus": (-DATA_OFFSET, -DATA_OFFSET),
+                "opposite": (DATA_OFFSET, -DATA_OFFSET)}
+JITTER_OFFSETS = ("zero", "plus", "minus")
 
 COEFFICIENT_GROUPS = ("temp coefficients", "supply coefficients")
 SIMULATORS = 2                 # block runs two at a time, the second on a machine slot when free
@@ -57,12 +64,14 @@ def sweep(binary, path):
     print(f"boost_chosen = {boost}")
     print(f"boost_code = {boost}")
     print(f"boost_codes_judged = {len(passing)}")
+    report_threshold_reach(runs, passing)
     return runs, passing, boost
 
 
 def worst(values, direction):
     """The code whose figure is worst ('high' or 'low' is worse), the lower code on a tie,
-    and that figure."""
+    and that figure. A code may be a (code, case) pair, whose ties go to the lower code and
+    then to the lower case."""
     if not values:
         raise BenchError("no code to take the worst of")
     if direction not in ("high", "low"):
@@ -80,24 +89,33 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-# STRESS AND JITTER AT ONE CODE
+# STRESS AND JITTER AT ONE CODE AND ONE PAIR OF DATA LATCH OFFSETS
 
-def stress_at(binary, path, code):
+def offset_plusargs(label):
+    even, odd = DATA_OFFSETS[label]
+    return latch_offsets({"offset_even": even, "offset_odd": odd})
+
+
+def stress_at(binary, path, code, label="zero"):
     started = child_seconds()
-    result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=code)
+    result, coefficients = stress(binary, path, reference_celsius=float(setting("SIGNOFF_TEMP")), boost=code,
+                                  offsets=offset_plusargs(label))
     print("\n".join(coefficients))
     for name in STRESS_FIGURES:
         if name in result:
-            print(f"{name}_boost_{code} = {result[name]:g}")
-    print(f"stress_cpu_s_boost_{code} = {child_seconds() - started:.1f}")
+            print(f"{name}_boost_{code}_offset_{label} = {result[name]:g}")
+    print(f"stress_cpu_s_boost_{code}_offset_{label} = {child_seconds() - started:.1f}")
     return result
 
 
-def jitter_at(binary, path, code, trained, plot):
+def jitter_at(binary, path, code, trained, plot, label="zero"):
+    """The estimate with the taps trained at zero offset, which the logic bench finds the data
+    latches' offsets leave in place, and the data offset added to the sampler's own."""
     started, own = child_seconds(), time.process_time()
     # from the sweep's start: at ss_hot boost 6 trained there and ended in status 4 from start 0
     latency, _ = run_model(binary, {"params": path, "boost": code, "data_state": DATA_STATE, "latency": 1,
-                                    "start": f"{MODEL_START:.4f}"}, required=("loop_latency_words", "done"))
+                                    "start": f"{MODEL_START:.4f}", **offset_plusargs(label)},
+                           required=("loop_latency_words", "done"))
     parameters = params.read_parameters(path)
     pulse = budget.pulse_from_parameters(parameters, code)
     tap_gain = float(parameters["tap.gain"][0])
@@ -105,44 +123,62 @@ def jitter_at(binary, path, code, trained, plot):
         taps = {int(trained[f"mean_position_{tap}"]): trained[f"mean_weight_{tap}"] * tap_gain for tap in "ab"}
     except KeyError as missing:
         raise BenchError(f"boost {code} printed no {missing.args[0]}") from None
-    print(f"loop_latency_words_boost_{code} = {latency['loop_latency_words']:g}")
-    estimate = budget.report(pulse, taps, float(parameters["sampler.offset"][0]),
-                             budget.loop_lag(latency["loop_latency_words"]), plot=plot, suffix=f"_boost_{code}")
-    print(f"{JITTER_FIGURE}_boost_{code} = {estimate['ber_sj_log10']:.2f}")
-    print(f"jtol_cpu_s_boost_{code} = {child_seconds() - started + time.process_time() - own:.1f}")
+    suffix = f"_boost_{code}_offset_{label}"
+    print(f"loop_latency_words{suffix} = {latency['loop_latency_words']:g}")
+    offset = float(parameters["sampler.offset"][0]) + DATA_OFFSETS[label][0]
+    estimate = budget.report(pulse, taps, offset, budget.loop_lag(latency["loop_latency_words"]), plot=plot,
+                             suffix=suffix)
+    print(f"{JITTER_FIGURE}{suffix} = {estimate['ber_sj_log10']:.2f}")
+    print(f"jtol_cpu_s{suffix} = {child_seconds() - started + time.process_time() - own:.1f}")
     return estimate["ber_sj_log10"]
 
 
+def print_worst(name, values, direction, digits="g"):
+    """The worst over (code, offset label) pairs under the row's own name, with where it fell; a tie
+    goes to the lower code, then to the label listed first in DATA_OFFSETS."""
+    order = list(DATA_OFFSETS)
+    (code, case), value = worst({(code, order.index(label)): value for (code, label), value in values.items()},
+                                direction)
+    label = order[case]
+    even, odd = DATA_OFFSETS[label]
+    print(f"{name} = {value:{digits}}")
+    print(f"{name}_worst_boost = {code}")
+    print(f"{name}_worst_offset_even_mv = {even * 1e3:.2f}")
+    print(f"{name}_worst_offset_odd_mv = {odd * 1e3:.2f}")
+    return code, label
+
+
 def judge(binary, path, runs, passing, folder):
-    """Stress and jitter at every passing code, each code's figures, then the worst of each
-    under the row's own name. A code whose run fails leaves the rows unprinted."""
+    """Stress and jitter at every passing code and data latch offset, each case's figures, then the
+    worst of each under the row's own name. A case whose run fails leaves the rows unprinted."""
     stressed, jitter, problems = {}, {}, []
     for code in passing:
-        try:
-            stressed[code] = stress_at(binary, path, code)
-        except BenchError as problem:
-            problems.append(f"stress run at boost {code}: {problem}")
-        try:
-            jitter[code] = jitter_at(binary, path, code, runs[code], folder / f"bathtub_boost_{code}.png")
-        except (BenchError, budget.BudgetError, params.ParamsError) as problem:
-            problems.append(f"jitter tolerance at boost {code}: {problem}")
+        for label in DATA_OFFSETS:
+            try:
+                stressed[code, label] = stress_at(binary, path, code, label)
+            except BenchError as problem:
+                problems.append(f"stress run at boost {code}, offsets {label}: {problem}")
+        for label in JITTER_OFFSETS:
+            try:
+                jitter[code, label] = jitter_at(binary, path, code, runs[code],
+                                                folder / f"bathtub_boost_{code}_offset_{label}.png", label)
+            except (BenchError, budget.BudgetError, params.ParamsError) as problem:
+                problems.append(f"jitter tolerance at boost {code}, offsets {label}: {problem}")
     if problems:
         raise BenchError("; ".join(problems))
 
+    cases = [(code, label) for code in passing for label in DATA_OFFSETS]
     for name, direction in STRESS_FIGURES.items():
         if direction is None:
             continue
-        values = {code: result[name] for code, result in stressed.items() if name in result}
-        if len(values) != len(passing):
-            raise BenchError(f"the stress run printed no {name} at boost "
-                             + ", ".join(str(code) for code in passing if code not in values))
-        code, value = worst(values, direction)
-        print(f"{name} = {value:g}")
-        print(f"{name}_worst_boost = {code}")
-    code, value = worst(jitter, "high")
-    print(f"{JITTER_FIGURE} = {value:.2f}")
-    print(f"{JITTER_FIGURE}_worst_boost = {code}")
-    (folder / f"bathtub_boost_{code}.png").replace(folder / "bathtub.png")
+        values = {case: result[name] for case, result in stressed.items() if name in result}
+        if len(values) != len(cases):
+            raise BenchError(f"the stress run printed no {name} at "
+                             + ", ".join(f"boost {code} offsets {label}" for code, label in cases
+                                         if (code, label) not in values))
+        print_worst(name, values, direction)
+    code, label = print_worst(JITTER_FIGURE, jitter, "high", ".2f")
+    (folder / f"bathtub_boost_{code}_offset_{label}.png").replace(folder / "bathtub.png")
 
 
 def main():

@@ -8,7 +8,8 @@ from lestap.logic import BenchError
 def run(eye, weight_a=-7.0, weight_b=-5.0, status=0, residual_a=0.4, residual_b=-0.6):
     return {"status": status, "trained": int(status == 0), "trained_eye_mv": eye, "pulse_h1_mv": -20.0,
             "mean_weight_a": weight_a, "mean_weight_b": weight_b,
-            "residual_a_mv": residual_a, "residual_b_mv": residual_b}
+            "residual_a_mv": residual_a, "residual_b_mv": residual_b, "sweep_h0_mv": 60.0 + eye / 10,
+            "vdc_summer_mv": 40.0}
 
 
 @pytest.mark.parametrize("order", [(5, 7), (7, 5)])
@@ -75,6 +76,12 @@ def test_train_prints_every_status_and_the_choice_as_figures(monkeypatch, capsys
     printed, _ = logic.parse_figures(capsys.readouterr().out, required=("boost_chosen",))
     assert printed["boost_chosen"] == 2
     assert {code: printed[f"boost_status_{code}"] for code in runs} == {0: 2, 1: 0, 2: 0, 3: 0, 4: 11}
+    # the threshold DAC's reach at every trained code, and at the chosen one: cursor 2 h0 - V_DC
+    allowance = model.threshold_allowance_mv()
+    for code, eye in ((1, 60.0), (2, 110.0), (3, 175.0)):
+        assert printed[f"threshold_reach_margin_mv_boost_{code}"] == pytest.approx(155.0 - allowance - (80.0 + eye / 5))
+    assert "threshold_reach_margin_mv_boost_4" not in printed
+    assert printed["threshold_reach_margin_mv"] == printed["threshold_reach_margin_mv_boost_2"]
 
 
 @pytest.mark.parametrize("residuals", [(1.6, 0.0), (0.0, -1.6), (-2.0, 1.0), (0.2, 4.7)])

@@ -9,7 +9,7 @@ from lestap.logic import BenchError
 def run(eye, weight_a=-7.0, weight_b=-5.0, status=0, residual_a=0.4, residual_b=-0.6):
     return {"status": status, "trained": int(status == 0), "trained_eye_mv": eye,
             "mean_position_a": 2, "mean_weight_a": weight_a, "mean_position_b": 3, "mean_weight_b": weight_b,
-            "residual_a_mv": residual_a, "residual_b_mv": residual_b}
+            "residual_a_mv": residual_a, "residual_b_mv": residual_b, "sweep_h0_mv": 60.0, "vdc_summer_mv": 40.0}
 
 
 # CODES THAT THE BOOST CHOICE MAY TAKE
@@ -57,22 +57,26 @@ def test_no_worst_from_nothing_a_garbled_figure_or_an_unknown_direction(values, 
         model_bench.worst(values, direction)
 
 
-# STRESS AND JITTER AT EVERY PASSING CODE
+# STRESS AND JITTER AT EVERY PASSING CODE AND DATA LATCH OFFSET
 
 def fake_runs(monkeypatch, stress_errors, jitter, failing=()):
-    """stress_at and jitter_at give the figures listed for each code; a code in failing raises."""
+    """stress_at and jitter_at give the figures listed for each code, or for each (code, label)
+    where one is listed; a code in failing raises."""
     judged = []
 
-    def stress_at(binary, path, code):
-        judged.append(code)
+    def pick(table, code, label):
+        return table.get((code, label), table.get(code, 0))
+
+    def stress_at(binary, path, code, label):
+        judged.append((code, label))
         if code in failing:
             raise BenchError("training before the stress run ended in status 5")
-        return {"stress_bits": 2_000_000 - 64 * code, "stress_errors": stress_errors[code], "stress_logic_errors": 0,
-                "stress_unlocked_words": 0, "stress_locked": 1}
+        return {"stress_bits": 2_000_000 - 64 * code, "stress_errors": pick(stress_errors, code, label),
+                "stress_logic_errors": 0, "stress_unlocked_words": 0, "stress_locked": 1}
 
-    def jitter_at(binary, path, code, trained, plot):
-        plot.write_bytes(b"png")
-        return jitter[code]
+    def jitter_at(binary, path, code, trained, plot, label):
+        plot.write_bytes(label.encode())
+        return pick(jitter, code, label)
 
     monkeypatch.setattr(model_bench, "stress_at", stress_at)
     monkeypatch.setattr(model_bench, "jitter_at", jitter_at)
@@ -87,12 +91,57 @@ def test_the_rows_print_the_worst_passing_code(monkeypatch, capsys, tmp_path, co
     jitter = {codes[0]: -7.34, codes[1]: -14.96}
     judged = fake_runs(monkeypatch, errors, jitter)
     model_bench.judge("binary", "params", runs, [3, 5], tmp_path)
-    assert judged == [3, 5]
+    assert [code for code, _ in judged] == [3] * 4 + [5] * 4
     printed, _ = logic.parse_figures(capsys.readouterr().out, required=())
     assert printed["stress_errors"] == 3 and printed["stress_errors_worst_boost"] == codes[1]
     assert printed["jtol_log10_ber"] == -7.34 and printed["jtol_log10_ber_worst_boost"] == codes[0]
     assert printed["stress_bits"] == 2_000_000 - 64 * 5 and printed["stress_bits_worst_boost"] == 5
-    assert (tmp_path / "bathtub.png").is_file()
+    assert (tmp_path / "bathtub.png").read_bytes() == b"zero"
+
+
+@pytest.mark.parametrize("labels", [("plus", "minus"), ("minus", "plus")])
+def test_the_worst_offset_case_of_a_code_gives_the_rows(monkeypatch, capsys, tmp_path, labels):
+    worse, better = labels
+    errors = {(5, worse): 7, (5, better): 2, (5, "opposite"): 4}
+    jitter = {(3, worse): -9.5, (3, better): -11.0, (3, "zero"): -10.2, 5: -20.0}
+    judged = fake_runs(monkeypatch, errors, jitter)
+    model_bench.judge("binary", "params", {3: run(100.0), 5: run(110.0)}, [3, 5], tmp_path)
+    assert sorted(judged) == sorted((code, label) for code in (3, 5) for label in model_bench.DATA_OFFSETS)
+    printed, _ = logic.parse_figures(capsys.readouterr().out, required=())
+    sign = 1 if worse == "plus" else -1
+    assert printed["stress_errors"] == 7 and printed["stress_errors_worst_boost"] == 5
+    assert printed["stress_errors_worst_offset_even_mv"] == printed["stress_errors_worst_offset_odd_mv"] == sign * 6.98
+    assert printed["jtol_log10_ber"] == -9.5 and printed["jtol_log10_ber_worst_boost"] == 3
+    assert printed["jtol_log10_ber_worst_offset_even_mv"] == sign * 6.98
+    assert (tmp_path / "bathtub.png").read_bytes() == worse.encode()
+
+
+def test_opposite_latches_are_stressed_and_a_tie_goes_to_zero_offset(monkeypatch, capsys, tmp_path):
+    fake_runs(monkeypatch, {(3, "opposite"): 1}, {3: -20.0})
+    model_bench.judge("binary", "params", {3: run(100.0)}, [3], tmp_path)
+    printed, _ = logic.parse_figures(capsys.readouterr().out, required=())
+    assert printed["stress_errors"] == 1
+    assert (printed["stress_errors_worst_offset_even_mv"], printed["stress_errors_worst_offset_odd_mv"]) == (6.98, -6.98)
+    assert printed["jtol_log10_ber_worst_offset_even_mv"] == 0
+
+
+def test_the_stress_and_latency_runs_carry_the_data_offsets(monkeypatch, tmp_path):
+    seen = []
+
+    def run_model(binary, arguments, required=("done",)):
+        seen.append(dict(arguments))
+        raise BenchError("stop after the first run")
+
+    monkeypatch.setattr(model, "run_model", run_model)
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    monkeypatch.setattr(model_bench, "setting", lambda name: "110")
+    with pytest.raises(BenchError, match="stop"):
+        model_bench.stress_at("binary", tmp_path / "params.txt", 7, "opposite")
+    with pytest.raises(BenchError, match="stop"):
+        model_bench.jitter_at("binary", tmp_path / "params.txt", 7, run(90.0), tmp_path / "bathtub.png", "minus")
+    assert (float(seen[0]["offset_even"]), float(seen[0]["offset_odd"])) == (6.98e-3, -6.98e-3)
+    assert seen[0]["mode"] == "stress" and seen[0]["boost"] == 7
+    assert float(seen[1]["offset_even"]) == float(seen[1]["offset_odd"]) == -6.98e-3
 
 
 def test_a_code_that_fails_leaves_the_rows_unprinted(monkeypatch, capsys, tmp_path):
@@ -100,7 +149,7 @@ def test_a_code_that_fails_leaves_the_rows_unprinted(monkeypatch, capsys, tmp_pa
     judged = fake_runs(monkeypatch, {2: 0, 3: 0, 4: 0}, {2: -20.0, 3: -20.0, 4: -20.0}, failing=(3,))
     with pytest.raises(BenchError, match="boost 3"):
         model_bench.judge("binary", "params", runs, [2, 3, 4], tmp_path)
-    assert judged == [2, 3, 4]
+    assert sorted({code for code, _ in judged}) == [2, 3, 4]
     printed, _ = logic.parse_figures(capsys.readouterr().out, required=())
     assert "stress_errors" not in printed and "jtol_log10_ber" not in printed
 
@@ -115,6 +164,10 @@ def test_the_sweep_prints_each_code_and_the_choice(monkeypatch, capsys):
     assert printed["boost_code"] == printed["boost_chosen"] == 2 and printed["boost_codes_judged"] == 2
     assert {code: printed[f"boost_passing_{code}"] for code in runs} == {0: 0, 1: 1, 2: 1, 3: 0, 4: 0, 7: 0}
     assert printed["boost_status_7"] == 7
+    # the threshold DAC's reach at each passing code: 155 - allowance - (2 x 60 - 40)
+    allowance = model.threshold_allowance_mv()
+    assert printed["threshold_reach_margin_mv_boost_1"] == pytest.approx(75.0 - allowance)
+    assert "threshold_reach_margin_mv_boost_3" not in printed
 
 
 def test_the_latency_run_starts_where_the_sweep_trained(monkeypatch, tmp_path):
