@@ -115,6 +115,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The held edge kept the limit cycle's excursion at the instant the votes stopped (about +-2.5 codes), so the threshold sweep's sampling instant spread over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` then chose another tap order or k = 4 for tap B (all trained). The votes now stop on the first early vote after a late one, the same point of the limit cycle from every start, which left 4 such misses.
 - With a '1' window of a UI or more, LOCK at -200 ppm slipped a UI at a time and ended in status 3 from 7 of 16 start phases, because every edge sample inside the '1' votes late and only the 4 codes before the lock point voted early, less than the loop's overshoot. The data sample locks 6 codes after the edge now.
 - Boost 7 at ss_hot ended training in status 5 (period) where the cursor lies beyond the threshold DAC. On the model at the parameters of the ss_hot model bench of 9823780, the '1' window there is 1.42 UI (-0.78 to +0.65 UI about the peak). The data sample, placed 16 codes after the edge, swings with the limit cycle from -0.21 to -0.35 UI, and at the early end the bit after the cursor reads '1' too. That happened in 3 of the 64 words of the cursor check, which allows 2, so training ended in PERIOD although the period was right. The tracker now lets a '1' on the bit after the cursor through, and the sweep then finds the cursor at 198.9 mV (31.7 codes) and training ends in status 7. Over the lane's start phase and 8 others at 0 and +-200 ppm (27 runs) the old tracker ended in status 5 in 10 runs, in 7 in 11 and in 4 (wide window) in 6. The new one ends in 7 in 21 and in 4 in the same 6, where the held edge puts the data sample early enough that both samples of a clock period read '1' in PLACE. A check of the cursor against the DAC's top code during PLACE was tried and dropped, because the placed sample (-0.34 UI) sees the cursor below the top code and only the sweep's mean instant (-0.27 UI) sees it above.
+- With the error latch at -41.65 mV (3 sigma of the sampler_th bench at tt), training at ss_hot boost 7 ended in status 1, no signal (logic bench of ac42a20, model on the ss_hot parameters of 146d058). The signal detector compares the summer's rest at -V_DC, -34.7 mV there, with a fixed threshold of -4 codes (-25.1 mV), and the error latch's offset adds to that threshold, so any offset below -9.6 mV reads every rest as signal. The threshold sweep cancels the offset, but the detector does not. Not mended yet: the case stays in as a listed miss.
+- With both edge latches at +6.98 or -6.98 mV, training at ss_hot boost 7 from start phase 0 ended in status 4, wide window (same run). Pulse mode locked the edge at code 1 instead of 5, for either sign, and the placed data sample then found the 1.42 UI '1' on both samples of a clock period. The offset's own shift of the crossing is under a code, so the 4 codes come from the lock's spread, which the window scan at this code already shows from some start phases without an offset. From the lane's start phase both cases trained with the zero-offset taps. Not mended yet: both stay in as listed misses.
 
 ## Model
 - Changing the frequency offset moved every symbol by its index times the change of UI, so the stress run's sweep drove the wrong phase. The first stress runs still read 0 or 71 errors, because the figure came from the logic's PRBS checker, which restarts its count at each new lock. The far end now keeps its phase across a change of offset, and the stress figure is the model's own count of decisions against the symbols sent (7,792 errors before the fix).
@@ -134,6 +136,9 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The model bench of 40c3fbb at ss_hot then stopped at its cold end (-20 C): the held summer deck carried 53 uA into the kick's sense node, which was falling through its threshold at 16 ns (see Summer). The power-up now runs 24 ns (commit 6c9a69e), and the largest electrical pin current was 0.72, 1.60 and 0.51 uA at ss_hot's corner, cold end and supply end, and below 0.35 uA everywhere at tt and ff_cold (model benches of 6c9a69e, `signoff sim`). Every held deck must stay below 10 uA.
 - With the first stage's gain cut, the model benches of 40c3fbb and 6c9a69e read a jitter tolerance of log10 BER -10.17 and -8.62 at tt and ff_cold (boost 1), and before the next change -6.39 and -3.05 at boosts 6 and 7. Two causes were found. The estimate centred the jitter on the phase of least BER, which far below 1e-12 is set by the noise tails and sat at -0.22 to -0.25 UI at boosts 6 and 7, near one wall of a bathtub open from about -0.38 to +0.21 UI, so the loop's 0.21 UI of tracking error ran out of the eye on that side. The centre is now the middle of the run of phases at or below 1e-12 about the least, and boosts 2 to 7 then read -17.9 to -36.1 at ff_cold. And boost 1 trains to an eye of 22.7 to 24.7 mV with the cut (boost 2 to 41.5 to 48.3 mV), whose bathtub never reaches 1e-12 (-11.4 and -9.4 at its centre at tt and ff_cold). The boost choice now also passes over a code whose trained eye is below the eye-height row's 50 mV (commit 101efce), which such a code could not meet in the lane, so codes 1 and 2 are no longer among the codes judged.
 - The model bench's loop latency run trained from start phase 0, where the sweep had trained from the lane's phase, and at ss_hot boost 6 ended in status 4 there, so the bench stopped with no latency for that code. The latency run now starts from the sweep's phase, where every code from 1 to 7 trained at ss_hot with a latency of 5 words (4 or 5 from phase 0).
+- Both data decisions took the parameter file's `sampler.offset`, the nominal offset of a symmetric sampler (about -0.0006 mV), and the edge and error latches took none, so no case or run saw an untrimmed latch. Each latch now carries its own offset (commit b072b33), and the logic bench trains with each group at 3 sigma.
+- `tests/cases/model_ss_hot.txt` still held the parameters of 9823780, before the first CTLE stage's 9.5 dB cut, so cursor_beyond_dac_ss_hot ran on a front end that is gone. On the parameters of the ss_hot model bench of 146d058 the cursor at boost 7 is 100.4 mV at the sweep's instant, and the case trained. The file is remade from that run, and the case now raises the summer's gain until V_DC is 100 mV (about the 9.5 dB given back), which ends in status 7 as before. At 104 mV it ended in status 4 instead, as boost 7 at ss_hot does from some start phases with its 1.42 UI '1' window.
+- The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. The preamp and the master latch are single devices a side, where the data sampler averages six; we take that to be the cause but have not run a deck to show it. Not mended: the row is listed as unmet.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.

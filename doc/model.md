@@ -13,7 +13,7 @@ We use the model for the logic bench, the stress run, the choice of boost code a
 | Summer | `model/front_end.sv` | g / (1 + s/wp), then L tanh(x / L) on the data path at each sampling instant; the tap currents add after it |
 | Excess delay | `model/front_end.sv` | `delay.pad_to_summer` added after the filters |
 | Tap DAC | `model/front_end.sv` | w tap.gain (s d[n-k] + (1 - s) d[n-k-1]) at bit n, s the settled fraction, d the decisions as +-1 |
-| Samplers | `model/front_end.sv` | data: summer minus `sampler.offset` above 0; error (CKD rising, even bits): summer above t threshold.step; edge: summer above 0, with the taps halfway through their step |
+| Samplers | `model/front_end.sv` | data: summer minus `sampler.offset` and the latch's own offset above 0; error (CKD rising, even bits): summer minus its offset above t threshold.step; edge: summer minus `sampler.offset` and the latch's own offset above 0, with the taps halfway through their step |
 | Interpolators | `model/interp_decode.sv`, `model/front_end.sv` | thermometer and sign controls decoded back to a code, then `interp.phase` plus `clock.insertion` |
 | Far end | `model/front_end.sv` | training pulse every 65 UI on a '0' baseline, or PRBS7, at its own UI for a frequency offset |
 | Noise and RJ | `model/model_pkg.sv` | Gaussian, `noise.rms` on every sample and `rj.rms` on every CKD and CKE edge, from a seeded xorshift64* generator |
@@ -61,6 +61,35 @@ One `name value...` line each, SI units, `#` comments. The names are those of th
 
 `clock.clk_to_q` only shapes the tap steps in the waveform output.
 
+## Latch offsets
+
+The latches are untrimmed, so each one carries its own input offset, set on the model's command line in volts and zero unless given. `sampler.offset` from the parameter file is the nominal offset of a symmetric sampler, and the data and edge latches' own offsets add to it. The even bits of a word (and of a frozen stretch) are the CKD latches', the odd bits the CKDB latches'.
+
+| Plusarg | Latch | Enters as |
+|---|---|---|
+| `+offset_even` | data latch on CKD, beside the error latch | summer minus `sampler.offset` minus this, above 0 |
+| `+offset_odd` | data latch on CKDB | as above |
+| `+offset_edge_even`, `+offset_edge_odd` | edge latches | the same, at the edge instants that feed the CDR's votes |
+| `+offset_error` | error latch | summer minus this, above the threshold DAC's level |
+
+A test on the known-answer parameters (every sample at +-0.2 V) checks that an offset of 0.25 V fixes every decision of its own latch and leaves the other latch's alone, and that +-0.15 V moves no decision.
+
+The error latch's offset moves every 50 % point of the threshold sweep by the same amount, the baseline 32 UI after the cursor among them. Each height is taken against that baseline, so the tap choice does not see the offset, and the LMS threshold counter, which adapts on the same bits as the taps, ends the offset's worth of codes from where it would end without it. It still takes from the threshold DAC's reach. Signal detection does not cancel it: the detector compares the summer's rest at -V_DC with a fixed level of -4 codes.
+
+An edge latch's offset moves the CDR's lock point where rising transitions vote alone (pulse mode and training). In mission mode both edges vote, and an offset on an edge latch leaves a dead zone of about the offset over the edge's slope, within which the loop does not see the phase.
+
+## Threshold DAC reach
+
+The threshold DAC must reach the training pulse's cursor and its baseline, each moved either way by the error latch's offset. At every trained code we take the cursor as the model's level at the sweep's mean instant, 2 h[0] - V_DC, and the baseline as -V_DC. The margin is 155 mV, the DAC's range by the specification, less the offset allowance, less the larger magnitude of the two. The allowance is the limit of the project's row on the error sampler's offset (`sampler_th_offset`, 38 mV): the DC gain budget lets V_DC reach 117 mV at ff_cold, which leaves 38 mV of the 155 mV. The lane bench prints `threshold_reach_margin_mv_boost_C` at every trained code and `threshold_reach_margin_mv` at the chosen code, and the model bench prints the former at every passing code and the least of them as the latter. No row gates the margin yet.
+
+| Parameters | Run | V_DC | Cursor at boost 7 | Margin at boost 7 | Least margin over the codes |
+|---|---|---|---|---|---|
+| tt | `python3 -m lestap.model boost FILE --start -28.8` on the params.txt of the model bench of 146d058 | 31.8 mV | 106.7 mV | +10.3 mV | +10.3 mV (codes 1 to 7 trained) |
+| ss_hot | the model bench of ac42a20 (`LESTAP_EXTRA_SIMULATORS=1 signoff sim signoff/lestap.toml model --corner ss_hot`) | 34.7 mV | 100.4 mV | +16.6 mV | +16.6 mV (codes 3 to 7 passing) |
+| ff_cold | as tt, on the params.txt of the model bench of 146d058 | 28.7 mV | 100.2 mV | +16.8 mV | +16.8 mV (codes 1 to 7 trained) |
+
+All three come from the model on parameters from transistor runs of the schematic, and boost 7 is the code chosen in each. The cursor, not V_DC, sets the margin at these codes. With the error sampler's measured 41.65 mV in place of the allowance the margin at tt boost 7 would be +6.7 mV. The lane bench has not been run with the check yet.
+
 ## Nominal parameters
 
 The logic bench runs on nominal parameters, `tests/cases/model_nominal.txt`, written by `tests/cases/model_nominal.py` (`make model-parameters`). It has no transistor corner. The benches with corners take their model parameters from transistor runs at their own corner.
@@ -87,7 +116,7 @@ On these parameters V_DC is 99.2 mV at the summer (the lane bench measured 170.2
 
 ## The logic bench
 
-`signoff sim signoff/lestap.toml logic --corner tt` builds the model into `build/model/logic`, runs every case below one after another on one core, runs the reset test in Icarus and prints `name = number` figures. The row `logic` counts failed cases, `logic_cases` counts cases and `logic_reset` takes `reset_unknown` from the Icarus reset test (`verif/reset_tb.sv` on `rtl/*.sv`). A failed build, a run that crashes or prints a garbled or missing figure, or a reset test without its count exits non-zero. Each case is one run of the binary with its own conditions, and each failed case prints a line naming the case and the reason.
+`signoff sim signoff/lestap.toml logic --corner tt` builds the model into `build/model/logic`, runs every case below one after another on one core, runs the reset test in Icarus and prints `name = number` figures. The row `logic` counts failed cases other than the listed misses, `logic_cases` counts cases and `logic_reset` takes `reset_unknown` from the Icarus reset test (`verif/reset_tb.sv` on `rtl/*.sv`). A failed build, a run that crashes or prints a garbled or missing figure, or a reset test without its count exits non-zero. Each case is one run of the binary with its own conditions, and each failed case prints a line naming the case and the reason.
 
 Every case writes TAP_RATIO from the parameters (111 for the nominal file) and BOOST 5 on both stages, unless the table gives another code. The far end sends the training pattern until the logic waits for data (state 9), then PRBS7. A trained case must reach data mode with status 0, lock the PRBS checker, and count zero errors over the next 128,000 bits both in the checker and in the model's own comparison. Its pulse read-out (PULSE_H at k = -1 to 8) must lie within half a threshold step of the model's own h[k] at the mean sampling instant of the threshold sweep. A position whose level lies beyond the threshold DAC must read no crossing, and one within half a code of the DAC's end may read either.
 
@@ -105,10 +134,18 @@ Every case writes TAP_RATIO from the parameters (111 for the nominal file) and B
 | window_2.2ui | boost 0, the '1' raised until one lobe of 2.2 UI is above zero | status 4 (wide window), taps zero |
 | cursor_beyond_dac | a 1.2 UI window at boost 5 | status 7 (no cursor), taps zero |
 | post_cursor_beyond_dac | boost 7, V_DC = 130 mV, which puts position 1 near -208 mV | status 11 (no post-cursor), taps zero |
-| cursor_beyond_dac_ss_hot | boost 7 on `tests/cases/model_ss_hot.txt`, the parameters that the model bench wrote at ss_hot on 9823780 (schematic block runs): a 1.42 UI '1' window, and the cursor at 198.9 mV (31.7 codes) at the sweep's instant | status 7 (no cursor), taps zero |
+| cursor_beyond_dac_ss_hot | boost 7 on `tests/cases/model_ss_hot.txt`, the parameters that the model bench wrote at ss_hot on 146d058 (schematic block runs), with the summer's gain raised until V_DC is 100 mV, about the 9.5 dB of the first stage's cut given back: the cursor at about 197 mV, beyond the DAC's 194.5 mV | status 7 (no cursor), taps zero |
+| offset_L_+3sigma, \_-3sigma | nominal parameters, latch group L at +3 or -3 sigma: data (both data latches, 6.98 mV), edge (both edge latches, 6.98 mV) or error (41.65 mV) | trained, taps at the positions of prbs_0ppm, weights within 3 codes of its, threshold within 3 codes of its less the error latch's offset in codes |
+| offset_L_opposite | data or edge latches, even at +6.98 mV and odd at -6.98 mV | as above |
+| ss_hot | boost 7 on the ss_hot parameters, the code that the lane and model benches choose there | trained |
+| ss_hot_offset_L_... | the offset cases on the ss_hot parameters at boost 7 | as the offset cases, against ss_hot |
 | override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
 | no_signal | no signal | status 1 (no signal), taps zero |
 | wrong_period | pulse every 64 UI | status 5 (period), taps zero |
+
+The 3-sigma offsets are design figures typed into the bench, each with its source beside it: the data sampler's from the sampler bench of the CI run of c4dd9df at tt, which the edge latches share because they are the same cell, and the error sampler's from the sampler_th bench at tt (mean -3.9 mV, sigma 12.6 mV over 30 samples, so -41.65 mV at 3 sigma). An offset case compares its tap positions as a set, so taps A and B may swap names.
+
+A case that the design fails today stays in as a listed miss, with its cause beside its name in `lestap.logic.MISSES`. It prints `MISS` with that cause and is counted in `listed_misses`, not in `failures`; a listed miss that passes prints so.
 
 A start phase S shifts the far end's timing by S codes against the receiver, which has the same effect as starting the CDR S codes away. The logic's scan only moves upward, so the two scan directions against the pulse's drift come from the sign of the offset. The residual at a tapped position k is the model's own h[k] at the mean sampling instant of the last 256 words, plus the mean tap weight times tap.gain and the settled fraction (and the unsettled part of a tap at k - 1).
 
@@ -136,6 +173,19 @@ All figures below are from the model on the nominal parameters, on the RTL of co
 The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residuals within 2.5 mV, and window_2.2ui, cursor_beyond_dac and post_cursor_beyond_dac ended in statuses 4, 7 and 11 with both taps zero. vdc_180mv, a listed miss before, now ends in status 11: position 1 sits near -230 mV there, beyond the DAC, although the baseline at -180 mV is within it. The latency and limit cycle are read in prbs_0ppm, whose noise moves with the training's length; the same bench on the two commits before (83b6fb1 and 5093087) gave 4 words and +-2.5 codes, the Icarus latency test still gives 2 words for the logic, and the data-mode loop is unchanged. On 83b6fb1 one case missed: start_48_+200ppm trained (residuals -0.09 and -0.40 mV) but chose k = 4 for tap B where its group chose k = 3, with h3 and h4 read as 3.47 and 3.56 mV.
 
 `make logic-all`, every start phase at each offset: 213 cases, 4 failed, 161 million UI in 5 min 19 s. Every start case trained, and the 4 misses are the group check: at 0 ppm start phases 2, 12 and 23 swapped taps A and B (A at k = 3, B at k = 2), and at +200 ppm start phase 49 took k = 4 for tap B. h2, h3 and h4 are close on the nominal pulse, so the order of their sizes follows the threshold sweep's sampling instant, and that instant follows the held edge. While the edge was held from wherever the limit cycle stood when LOCK ended (83b6fb1), the instant spread over about 6 codes across start phases at 0 ppm (-0.108 to +0.080 UI of the pulse's peak, 16 start phases) and the run had 15 such misses; counting the held rate over two blocks (5093087) left 7. Holding the edge from the first early vote after a late one puts 14 of 16 start phases at 0 ppm within one code (0.017 to 0.050 UI, the others at -0.014 and +0.080 UI) and 15 of 16 at +-200 ppm within 1 to 2 codes. The RTL before this change, which still voted during the scan, had one such miss in 204 cases.
+
+### Latch offsets
+
+`signoff sim signoff/lestap.toml logic --corner tt` on commit ac42a20 (the model on the nominal and ss_hot parameters): 63 cases, 0 failures, 3 listed misses, reset_unknown 0, 46.3 million UI, bench time 25.3 s after the build (53 s wall with it). On the nominal parameters every offset case trained with the taps, weights and threshold of prbs_0ppm (k = 2 and 3, -6.25 and -5.00 codes, threshold 11.13 codes), except that the error latch at +41.65 mV swapped the names of the two taps (-6.48 at k = 2, -5.13 at k = 3). The threshold ended at 4.16 and 18.07 codes with the error latch at +41.65 and -41.65 mV, 6.96 and 6.94 codes from 11.13, where the offset is 6.95 codes of 5.99 mV. The data latches' offsets moved neither taps nor threshold, and the edge latches' moved the weights by at most 0.37 code and the mean data code by up to 0.64 code. The bench prints only each case's verdict, so these figures come from the same cases run one at a time on the model of b072b33, which the later commits leave unchanged.
+
+At ss_hot, boost 7 trained at k = 2 and 3 with +23.2 and +6.7 codes and a threshold of 10.68 codes, and the data latch cases and the error latch at +41.65 mV (threshold 4.00 codes) kept them. The three listed misses are all there, from start phase 0:
+
+| Case | Status | Cause |
+|---|---|---|
+| ss_hot_offset_error_-3sigma | 1 (no signal) | the signal detector's level of -4 codes (-25.1 mV) sits 9.6 mV above the summer's rest at -V_DC (-34.7 mV); the detector takes no account of the error latch's offset, so one below -9.6 mV reads the rest as signal |
+| ss_hot_offset_edge_+3sigma, \_-3sigma | 4 (wide window) | pulse mode locks the edge at code 1 against 5 at zero offset, for either sign, and the 1.42 UI '1' then fills both data samples of a clock period in PLACE |
+
+A 6.98 mV offset over the rising edge's slope is under a code, so the 4-code move is the lock's own spread rather than the offset's direct shift; the same two edge offsets trained from the lane's start phase (-28.8 codes) with the zero-offset taps. A test builds the model on a copy of the RTL patched with `tests/cases/tap_choice_fixed_baseline.patch`, a deliberate test bug that takes every height against the fixed baseline that the sweep measures on the nominal parameters at zero offset. There prbs_0ppm still trains, and both error offset cases read PULSE_H about 21 mV off the model's h[k] at every position (the offset's half), and the case at +41.65 mV chooses its taps at k = 5 and 4.
 
 ## Boost code
 
@@ -167,11 +217,15 @@ Runs at commit 527477f, which trained at -20 C and ramped straight to 110 C:
 
 Before commit 527477f a change of offset moved every symbol by its index times the change of UI, so the sweep drove a wrong phase. The first stress runs on the nominal file still reported 0 or 71 errors, depending on the seed, because the figure came from the logic's checker, which counts from each new lock. With the model counting its own errors, the same faulty sweep gave 7,792 errors from -100 ppm on. Both faults are fixed, and the runs above are made with the fixes.
 
-The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the same stress at each corner on parameters from transistor runs at that corner; its figures are in the README. The bench first trains at every boost code from the lane's start phase, as the lane bench does, and takes every code that the boost choice's filters let through (trained, both mean weights under 30.5 codes, the frozen model within 1.5 mV at both tapped positions). The lane bench makes its own parameter file, and a code near a filter's edge can pass in one bench and not in the other (boost 5 at ss_hot in the CI run of d3af916 left +1.40 mV in the model bench and +1.56 mV in the lane bench), so the lane may run a code other than the model bench's choice. The bench therefore runs the stress run and the jitter tolerance estimate at each of those codes, prints each figure as `NAME_boost_C`, and prints the worst over the codes under the row's own name, with the code as `NAME_worst_boost`. A code whose run fails leaves the row figures unprinted and the bench exits non-zero. The front end's AC at the far ends of temperature and supply runs at those codes only, so the other codes have no CTLE coefficients (the model prints them as unused).
+The `model` bench of the sign-off configuration (`lestap.model_bench`) runs the same stress at each corner on parameters from transistor runs at that corner; its figures are in the README. The bench first trains at every boost code from the lane's start phase, as the lane bench does, and takes every code that the boost choice's filters let through (trained, both mean weights under 30.5 codes, the frozen model within 1.5 mV at both tapped positions). The lane bench makes its own parameter file, and a code near a filter's edge can pass in one bench and not in the other (boost 5 at ss_hot in the CI run of d3af916 left +1.40 mV in the model bench and +1.56 mV in the lane bench), so the lane may run a code other than the model bench's choice. The bench therefore runs the stress run and the jitter tolerance estimate at each of those codes, prints each figure with its code and offset case, and prints the worst under the row's own name, with the code as `NAME_worst_boost`. A code whose run fails leaves the row figures unprinted and the bench exits non-zero. The front end's AC at the far ends of temperature and supply runs at those codes only, so the other codes have no CTLE coefficients (the model prints them as unused).
+
+The bench runs the stress at each passing code with the data latches at zero, at +6.98 mV, at -6.98 mV, and at +6.98 mV on the even latch and -6.98 mV on the odd, and the jitter estimate with the first three (the estimate takes one decision offset for every bit, so the opposite pair lies between its two single-sign cases). Each case prints as `NAME_boost_C_offset_L` (L one of zero, plus, minus, opposite), and the row's figure is the worst over the codes and cases, printed with `NAME_worst_boost`, `NAME_worst_offset_even_mv` and `NAME_worst_offset_odd_mv`. The taps of the jitter estimate are those trained at zero offset, which the logic bench's data offset cases leave in place.
+
+In the model bench of ac42a20 at ss_hot (codes 3 to 7 passing) all 20 stress runs gave 0 errors in 2,000,000 bits. The jitter estimate read log10 BER -28.17 to -49.91 at zero offset and -16.39 to -37.36 with the data latches at +-6.98 mV, and the worst, -16.39, fell at boost 3 with either sign, against -28.17 at zero offset on the same parameters. The loop latency is measured afresh for each case, and it read 3 words for boost 4 at -6.98 mV where the others read 4 or 5, which is why that case read better than zero offset. The bench took 9 min 38 s and 14.7 CPU-minutes (`time -v`, two simulators on two cores of a shared machine), against 7 min 24 s for the bench of 146d058 at the same corner (from the times of its run folder's first and last files). Its ngspice decks took 765 and 745 CPU-seconds, and its stress and jitter runs 66.2 and 17.6.
 
 ## Jitter tolerance estimate
 
-`lestap.budget` reads the bathtub from the model's linear pulse at the code, with the trained mean weights on their taps, 2 mV rms noise and 1 ps rms RJ. It then runs 0.3 UIpp of 4 MHz sinusoidal jitter through a bang-bang loop of one code a word and averages the bathtub over the loop's phase error. The loop's lag comes from the model's `loop_latency_words`, which counts from the first word sampled after a far-end phase step to the first word sampled with a moved code. The budget's own loop, with no latency, already reads 2 on that count (the word seen and the word that its move reaches), so it takes the model's figure less 2 words. A test drives the budget's loop with a step and reads it the way the model does.
+`lestap.budget` reads the bathtub from the model's linear pulse at the code, with the trained mean weights on their taps, 2 mV rms noise and 1 ps rms RJ, and the data latch's offset added to `sampler.offset` as the decision offset. The edge latches' offsets are not in the estimate: one moves the lock point in pulse mode and training, and in mission mode leaves a dead zone of about the offset over the edge's slope. It then runs 0.3 UIpp of 4 MHz sinusoidal jitter through a bang-bang loop of one code a word and averages the bathtub over the loop's phase error. The loop's lag comes from the model's `loop_latency_words`, which counts from the first word sampled after a far-end phase step to the first word sampled with a moved code. The budget's own loop, with no latency, already reads 2 on that count (the word seen and the word that its move reaches), so it takes the model's figure less 2 words. A test drives the budget's loop with a step and reads it the way the model does.
 
 On the ss_hot parameters of the model bench of 9823780 the model's mean code path after the step was 0.42 code in word 4 and 1.31 in word 5 at boost 5, so the model prints 5 words. Before the 2 words came off, the budget ran its loop with a move 6 words after the word seen, which swung the phase by -0.316 to +0.328 UI, against 0.211 UI with the lag of 3 words. The bathtub there is open at 1e-12 from -0.352 to +0.266 UI about the pulse's peak (0.625 UI), with its least BER at -0.078 UI. The larger swing therefore crossed the early wall, and the estimate read log10 BER -7.34 where the lag of 3 words gives -106.1. The estimate changed by orders of magnitude for one word of lag at every code (boost 4: -13.9 at 5 words, -127.1 at 3), and the model's figure moves between 4 and 5 words from code to code with the noise of the 64 steps (boost 3 printed 4).
 
@@ -186,4 +240,5 @@ Each passing code costs the bench 2.5 to 4.0 CPU-seconds of stress run and 2.8 t
 ## Not done
 
 - No AMI library yet.
-- The nominal CTLE poles are assumed, and clock insertion and sampler offset are zero.
+- The nominal CTLE poles are assumed, and clock insertion and the nominal sampler offset are zero; each latch's own offset is set per case.
+- The edge latches' offsets are not in the jitter estimate, and the stress run holds them at zero.
