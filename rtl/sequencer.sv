@@ -95,6 +95,7 @@ module sequencer #(
   localparam logic [4:0] FIRST_OFFSET = 5'd6;  // data after the edge while locking
   localparam logic [4:0] LAST_OFFSET  = 5'd31; // past 32 codes the other slot reads the pulse
   localparam logic [4:0] DATA_OFFSET  = 5'd16; // the data-mode spacing
+  localparam logic [5:0] SINGLE_MARGIN = 6'd8; // placed data after the first offset with a single '1'
 
   // WORD FEATURES
   logic       any_one, quiet, busy, double;
@@ -116,11 +117,22 @@ module sequencer #(
   logic [8:0]  count;
   logic signed [9:0] vote_sum;
   logic [4:0]  offset;     // data sample after the edge sample, codes
+  logic [3:0]  doubles;    // words of a look with two '1's
+  logic [4:0]  single_at;  // first offset of the scan with one '1' a word, 0 before it
+  logic        two_held;
+  logic [4:0]  single_offset, wide_place;
+  logic [5:0]  margin_place, half_place;
 
   logic        spacing_reached;
   logic        held;       // votes stopped in WINDOW
   logic        was_late;   // the last vote moved the edge earlier
   assign spacing_reached = spacing_now == spacing;
+  assign two_held      = doubles >= 4'(WINDOW_LOOK - 2);
+  assign single_offset = single_at != '0 ? single_at : two_held ? '0 : offset;
+  assign margin_place  = 6'(single_offset) + SINGLE_MARGIN;
+  assign half_place    = 6'(DATA_OFFSET) + 6'(single_offset >> 1);
+  assign wide_place    = margin_place < 6'(DATA_OFFSET) ? DATA_OFFSET :
+                         margin_place < half_place ? margin_place[4:0] : half_place[4:0];
 
   task automatic enter(input logic [3:0] next);
     state      <= next;
@@ -146,6 +158,8 @@ module sequencer #(
       count         <= '0;
       vote_sum      <= '0;
       offset        <= DATA_OFFSET;
+      doubles       <= '0;
+      single_at     <= '0;
       held          <= 1'b0;
       was_late      <= 1'b0;
     end else begin
@@ -162,6 +176,8 @@ module sequencer #(
         status  <= OK;
         trained <= 1'b0;
         offset  <= FIRST_OFFSET;
+        doubles <= '0;
+        single_at <= '0;
         held    <= 1'b0;
         enter(SIGNAL);
       end else begin
@@ -206,31 +222,45 @@ module sequencer #(
           // MEASURE THE '1' WINDOW
           // The data sample steps later against the locked edge until the cursor reads '0'.
           // A window that fills the scan is common at high boost, as an equalized pulse is
-          // about 1 UI wide at zero, so the sample then goes to the data-mode spacing.
+          // about 1 UI wide at zero. Early in such a window the bit after the cursor reads '1'
+          // too, so the scan also keeps the first offset where it does not. The sample goes
+          // SINGLE_MARGIN codes past that offset, or halfway from it to the next slot at 32 codes
+          // if that is nearer, but never before the data-mode 16 codes. The held edge drifts
+          // by a few codes during the scan, and at 16 codes a 1.4 UI window gave two '1's
+          // from a third of start phases. Two '1's at every offset fail at once.
           // The votes stop on the first early vote after a late one, which holds the edge at the
           // same point of its limit cycle from any start.
           WINDOW: begin
             if (!held) begin
               step_timer <= '0;
               count      <= '0;
+              doubles    <= '0;
               held       <= was_late && vote > 0;
             end else if (!spacing_reached) begin
               step_timer <= '0;
               count      <= '0;
+              doubles    <= '0;
             end else begin
               step_timer <= step_timer + 8'd1;
-              if (step_timer >= 8'(SETTLE))
-                count <= count + 9'(any_one);
+              if (step_timer >= 8'(SETTLE)) begin
+                count   <= count + 9'(any_one);
+                doubles <= doubles + 4'(double);
+              end
               if (step_timer == 8'(SETTLE + WINDOW_LOOK)) begin
                 step_timer <= '0;
                 count      <= '0;
+                doubles    <= '0;
                 if (count >= 9'(WINDOW_LOOK - 2)) begin
-                  if (offset == LAST_OFFSET) begin
-                    offset <= DATA_OFFSET;
+                  single_at <= single_offset;
+                  if (offset != LAST_OFFSET)
+                    offset <= offset + 5'd1;
+                  else if (single_offset == '0)
+                    fail(WIDE_WINDOW);
+                  else begin
+                    offset <= wide_place;
                     held   <= 1'b0;
                     enter(PLACE);
-                  end else
-                    offset <= offset + 5'd1;
+                  end
                 end else if (offset == FIRST_OFFSET)
                   fail(NO_WINDOW);
                 else begin
@@ -244,7 +274,7 @@ module sequencer #(
               fail(TIMEOUT);
           end
 
-          // HALF THE WINDOW AFTER THE EDGE
+          // PLACE THE DATA SAMPLE
           // Both data samples of a clock period reading '1' leave no cursor to find.
           PLACE: begin
             if (!spacing_reached) begin
