@@ -43,8 +43,13 @@ logic: setup
 	$(SIGNOFF) sim signoff/lestap.toml logic --corner tt
 
 # The same cases from all 64 start codes at each offset, recorded in doc/model.md
+# With BOOSTS, every start phase at those codes on PARAMETERS, with the data latches at each of
+# OFFSETS (mV, EVEN/ODD for two values)
+BOOSTS ?=
+OFFSETS ?= 0
+STARTS ?=
 logic-all: setup
-	$(PYTHON) -m lestap.logic --all
+	$(PYTHON) -m lestap.logic --all $(if $(BOOSTS),--parameters $(PARAMETERS) --boosts $(BOOSTS) --offsets="$(OFFSETS)" $(if $(STARTS),--starts $(STARTS)))
 
 # Model runs from a parameter file: the stress run, and the trained eye at every boost code
 PARAMETERS ?= tests/cases/model_nominal.txt

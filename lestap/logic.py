@@ -256,6 +256,78 @@ def cases(all_starts=False):
     return result
 
 
+# START SWEEP
+# make logic-all with BOOSTS: every start phase at each boost code and data-latch offset, on a
+# parameter file of its own, seeded as the model's boost sweep is
+
+def latch_offset(text):
+    """One data-latch offset in mV: a value for both latches, or EVEN/ODD for each."""
+    parts = text.split("/")
+    try:
+        values = [float(part) for part in parts]
+    except ValueError:
+        raise BenchError(f"garbled latch offset {text!r}") from None
+    if len(values) == 1:
+        values *= 2
+    if len(values) != 2:
+        raise BenchError(f"latch offset {text!r} needs one value or two")
+    return tuple(values)
+
+
+def offset_label(offset):
+    even, odd = offset
+    return f"{even:+g}mV" if even == odd else f"{even:+g}/{odd:+g}mV"
+
+
+def sweep_cases(parameters, boosts, offsets=((0.0, 0.0),), starts=range(64)):
+    parameters = Path(parameters)
+    if not parameters.is_file():
+        raise BenchError(f"no parameter file {parameters}")
+    if not boosts or not offsets or not starts:
+        raise BenchError("the start sweep needs at least one boost code, offset and start phase")
+    result = []
+    for boost in boosts:
+        if not 0 <= boost <= 7:
+            raise BenchError(f"no boost code {boost}")
+        for offset in offsets:
+            for start in starts:
+                arguments = {"params": parameters, "mode": "eye", "boost": boost, "data_state": DATA_STATE,
+                             "start": f"{start:.4f}",
+                             "offset_even": f"{offset[0] * 1e-3:.6g}", "offset_odd": f"{offset[1] * 1e-3:.6g}"}
+                result.append(Case(f"boost_{boost}_{offset_label(offset)}_start_{start:g}", arguments,
+                                   group=f"boost_{boost}_{offset_label(offset)}"))
+    return result
+
+
+def sweep_table(run):
+    """Lines of the sweep's result, one for each boost code and offset: the start phases trained
+    with the range of their trained eyes, and each start phase that missed with its status, or
+    with its reason when it trained."""
+    groups = {}
+    for case in run:
+        groups.setdefault(case.group, []).append(case)
+    lines = []
+    for group, members in groups.items():
+        misses = []
+        for case in members:
+            if not case.reasons:
+                continue
+            start = case.name.rsplit("_", 1)[1]
+            status = case.figures.get("status")
+            if status is None:
+                misses.append(f"{start} (no run)")
+            elif status != 0 or not case.figures.get("trained"):
+                misses.append(f"{start} (status {status:.0f})")
+            else:
+                misses.append(f"{start} ({'; '.join(case.reasons)})")
+        trained = sum(1 for case in members if case.figures.get("trained"))
+        eyes = [case.figures["trained_eye_mv"] for case in members if "trained_eye_mv" in case.figures]
+        lines.append(f"sweep {group}: {trained} of {len(members)} trained"
+                     + (f", eyes {min(eyes):.1f} to {max(eyes):.1f} mV" if eyes else "")
+                     + f", {len(misses)} missed" + (": " + ", ".join(misses) if misses else ""))
+    return lines
+
+
 def run_case(binary, case):
     """Runs and checks one case; False when the simulator itself failed."""
     try:
@@ -302,7 +374,25 @@ def reset_count(text):
 def main():
     parser = argparse.ArgumentParser(description="Logic bench closed around the lane model.")
     parser.add_argument("--all", action="store_true", help="all 64 start codes at each offset")
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="parameter file of the start sweep")
+    parser.add_argument("--boosts", type=int, nargs="+", help="with --all, the start sweep at these boost codes")
+    parser.add_argument("--offsets", default="0",
+                        help="data-latch offsets of the start sweep in mV, one string, EVEN/ODD for two values")
+    parser.add_argument("--starts", type=float, nargs="+", help="start phases of the sweep, codes (0 to 63)")
     arguments = parser.parse_args()
+    sweep = None
+    if arguments.starts and not arguments.boosts:
+        parser.error("--starts needs --boosts")
+    if arguments.boosts:
+        if not arguments.all:
+            parser.error("--boosts needs --all")
+        try:
+            sweep = sweep_cases(arguments.parameters, arguments.boosts,
+                                [latch_offset(text) for text in arguments.offsets.replace(',', ' ').split()],
+                                arguments.starts if arguments.starts else range(64))
+        except BenchError as error:
+            print(f"start sweep: {error}")
+            return 1
 
     broken = False
     try:
@@ -312,7 +402,7 @@ def main():
         return 1
 
     started = time.monotonic()
-    run = cases(arguments.all)
+    run = sweep if sweep else cases(arguments.all)
     for case in run:
         if not run_case(binary, case):
             broken = True
@@ -337,6 +427,10 @@ def main():
     print(f"simulated_ui = {simulated:.0f}")
     if seconds > 0:
         print(f"ui_per_second = {simulated / seconds:.0f}")
+    if sweep:
+        print("\n".join(sweep_table(run)))
+        print(f"bench_seconds = {time.monotonic() - started:.1f}")
+        return 1 if broken else 0
     if "loop_latency_words" in nominal:
         print(f"loop_latency_words = {nominal['loop_latency_words']:.0f}")
     if "model_code_spread" in nominal:

@@ -172,3 +172,94 @@ def test_reset_count_must_be_one_number(text):
 
 def test_reset_count_is_read():
     assert logic.reset_count("VCD info\nreset_unknown = 3\n") == 3
+
+
+# START SWEEP
+
+def test_latch_offsets_are_read_in_millivolts():
+    assert logic.latch_offset("6.98") == (6.98, 6.98)
+    assert logic.latch_offset("-6.98/2") == (-6.98, 2.0)
+    assert logic.latch_offset("2/-6.98") == (2.0, -6.98)
+
+
+@pytest.mark.parametrize("text", ["", "x", "1/2/3", "1/", "6.98mV"])
+def test_garbled_latch_offset_fails(text):
+    with pytest.raises(BenchError):
+        logic.latch_offset(text)
+
+
+def test_sweep_runs_every_start_at_each_code_and_offset(tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("ui 1e-10\n")
+    run = logic.sweep_cases(parameters, [6, 7], [(0.0, 0.0), (6.98, -6.98)])
+    assert len(run) == 2 * 2 * 64 and len({case.name for case in run}) == len(run)
+    case = next(case for case in run if case.name == "boost_7_+6.98/-6.98mV_start_5")
+    assert case.arguments["boost"] == 7 and case.arguments["start"] == "5.0000"
+    assert float(case.arguments["offset_even"]) == pytest.approx(0.00698)
+    assert float(case.arguments["offset_odd"]) == pytest.approx(-0.00698)
+    assert case.arguments["params"] == parameters and case.expect == "train"
+    assert len({case.group for case in run}) == 4
+
+
+@pytest.mark.parametrize("boosts, offsets, starts", [([], [(0.0, 0.0)], [0]), ([8], [(0.0, 0.0)], [0]),
+                                                  ([-1], [(0.0, 0.0)], [0]), ([7], [], [0]),
+                                                  ([7], [(0.0, 0.0)], [])])
+def test_sweep_needs_real_codes_offsets_and_starts(tmp_path, boosts, offsets, starts):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("ui 1e-10\n")
+    with pytest.raises(BenchError):
+        logic.sweep_cases(parameters, boosts, offsets, starts)
+
+
+def test_sweep_needs_its_parameter_file(tmp_path):
+    with pytest.raises(BenchError, match="no parameter file"):
+        logic.sweep_cases(tmp_path / "missing.txt", [7])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_sweep_table_names_each_miss(tmp_path, order):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("ui 1e-10\n")
+    run = logic.sweep_cases(parameters, [7], starts=range(4))
+    run[0].figures = {"status": 0, "trained": 1, "trained_eye_mv": 101.0}
+    run[1].figures = {"status": 4, "trained": 0}
+    run[1].reasons = ["training ended in status 4 (state 13)"]
+    run[2].figures = {"status": 0, "trained": 1, "trained_eye_mv": 97.5}
+    run[2].reasons = ["taps at 2 and 4, most of its group at 2 and 3"]
+    run[3].reasons = ["run failed: timed out"]
+    lines = logic.sweep_table([run[index] for index in order])
+    assert len(lines) == 1
+    assert lines[0].startswith("sweep boost_7_+0mV: 2 of 4 trained, eyes 97.5 to 101.0 mV, 3 missed: ")
+    for miss in ("1 (status 4)", "2 (taps at 2 and 4, most of its group at 2 and 3)", "3 (no run)"):
+        assert miss in lines[0]
+
+
+# WINDOW PLACEMENT
+
+# Data offset after the edge, state and status for each '1' window in codes: half the window
+# inside the scan, 16 codes while the bit after the cursor reads '0' from the first step, then
+# 8 codes past the first offset without it or halfway to 32, and status 4 where it never stops
+PLACED = {20: (10, 6, 0), 28: (14, 6, 0), 36: (16, 6, 0), 40: (16, 6, 0), 45: (21, 6, 0), 50: (25, 6, 0),
+          56: (28, 6, 0), 63: (31, 6, 0), 64: (31, 13, 4), 70: (31, 13, 4)}
+
+
+def placed(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("window_"):
+            name, values = line.split(" = ")
+            found[int(name.split("_")[1])] = tuple(int(value) for value in values.split())
+    return found
+
+
+def test_window_lines_are_read():
+    assert placed("window_45 = 21 6 0\nVCD info\nwindow_70 = 31 13 4\n") == {45: (21, 6, 0), 70: (31, 13, 4)}
+
+
+def test_sequencer_places_the_sample_clear_of_the_second_one(tmp_path):
+    import subprocess
+    binary = tmp_path / "window.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "rtl/popcount.sv", "rtl/sequencer.sv",
+                    "verif/window_tb.sv"], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True, timeout=120)
+    assert placed(result.stdout) == PLACED

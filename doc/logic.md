@@ -52,7 +52,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
 | 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
 | 3 | LOCK | rising-edge votes, data sample 6 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
-| 4 | WINDOW | votes as in LOCK until the first early vote after a late one, then none; data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1' | 5, with the data sample half the window after the edge, or 16 codes after it when the '1' is still read at 31 codes | NO_WINDOW if the first step fails, TIMEOUT after 1024 words |
+| 4 | WINDOW | votes as in LOCK until the first early vote after a late one, then none; data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1'; the first step at which fewer than 6 of the 8 words hold two '1's is kept | 5, with the data sample half the window after the edge, or, when the '1' is still read at 31 codes, 8 codes after the kept step, or halfway from it to 32 codes where that is earlier, and never before 16 codes | NO_WINDOW if the first step fails, WIDE_WINDOW if two '1's are held at every step, TIMEOUT after 1024 words |
 | 5 | PLACE | no votes, data moves to its place, then 4 words to settle and 8 to look | 6, 12 words after arriving | WIDE_WINDOW when 6 of the 8 words hold two '1's or more, TIMEOUT after 1024 words |
 | 6 | CURSOR | the first word with exactly one '1' gives the cursor, the next 64 words are checked against a 65-UI period | 7 with at most 2 words off | PERIOD with more, or with no single '1' in 256 words |
 | 7 | SWEEP | threshold -31 to +31, pulse levels | 8 | TIMEOUT if one code takes 160 words, PERIOD if the cursor is lost |
@@ -69,7 +69,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 1 | NO_SIGNAL | the summer never rested below the signal threshold |
 | 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
 | 3 | NO_LOCK | the rising-edge loop did not settle |
-| 4 | WIDE_WINDOW | with the data sample placed, both data samples of a clock period read the '1' (the bit after the cursor too), so no cursor can be found |
+| 4 | WIDE_WINDOW | both data samples of a clock period read the '1' (the bit after the cursor too) at every step of the scan, or with the data sample placed, so no cursor can be found |
 | 5 | PERIOD | the cursor did not repeat every 65 UI, or was lost in the sweep (a '1' on the bit after it is let through) |
 | 6 | NO_BASELINE | the baseline position has no 50 % crossing inside the threshold DAC |
 | 7 | NO_CURSOR | the cursor has no 50 % crossing inside the threshold DAC |
@@ -83,7 +83,8 @@ Notes on the sequence:
 - The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 6 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
 - The lock offset is a compromise. When the '1' window is a UI or more, every edge sample inside the '1' votes late, and only the FIRST_OFFSET codes before the lock point vote early. With 4 codes a lock at -200 ppm overshot that range and slipped a UI at a time (status 3 from 7 of 16 start phases with 1.0 and 1.2 UI windows on the model); 6 codes locked from all 16. A narrow window needs the offset well inside it: the 0.29 UI (9.3-code) window of boost 2 on the nominal model parameters no longer locks (status 3, where the 4-code offset locked and ended later in status 5), while the 0.45 UI window locked at +-200 ppm from all 8 start phases tried (0 to 56 in steps of 8).
 - The window is measured against the locked edge, held by the loaded integral. The scan stops at 31 codes, because past 32 codes the data sample of the other half-rate slot reads the pulse, and every step then reads '1'.
-- A pulse equalized to a clean eye is close to a UI wide at zero, so a window that fills the scan is normal at the higher boost codes. The data sample then goes to 16 codes after the edge, the data-mode spacing, and training goes on. Only when the bit after the cursor reads '1' there too (a '1' longer than 1.5 UI) does training end in WIDE_WINDOW.
+- A pulse equalized to a clean eye is close to a UI wide at zero, so a window that fills the scan is normal at the higher boost codes. In a window wider than 32 codes the bit after the cursor, sampled 32 codes later, reads '1' too while the sample is early in the window. The scan therefore keeps its first step without two '1's, s, and the data sample goes to the latest of 16 codes (the data-mode spacing) and the earlier of s + 8 and 16 + s / 2 codes, which is halfway between s and the next slot's edge at 32 codes. Training ends in WIDE_WINDOW only when two '1's are read at every step up to 31 codes (a '1' of about 2 UI), or again at the placed sample.
+- The placement must leave room for the held edge to drift. At 0 ppm the held rate is whatever the edge moved over the last two blocks of LOCK, which still carries some of the lock's own approach. At boost 7 on the model at ss_hot the edge moved 0 to 5 codes earlier between the start of WINDOW and the end of PLACE (64 start phases). The '1' window there is 1.42 UI (45 codes), so 16 codes after the edge left the sample a few codes clear of a second '1' at best, and training ended in WIDE_WINDOW from 22 of 64 start phases, 15 of them after the edge had moved 3 to 5 codes. The sample now sits 8 codes clear of it. CURSOR and SWEEP vote again and take the edge back to its lock point, so the sweep's sampling instant keeps the offset from the held edge and spreads by 2 to 5 codes across start phases where it spread by about 1 code at 16.
 - Statuses 6, 7, 8 and 11 name a pulse level that the threshold DAC can't reach (beyond ±31 codes), at the baseline, the cursor, a tap position or position 1. Position 1 is untapped, but its level enters the starting threshold.
 - Taps and threshold start from the pulse response in CHOOSE and are applied from then on. The 16-code spacing is restored only once data has arrived, so the pulse-mode loop holds the phase while it waits.
 - A rising edge of start clears the status, the trained flag, the taps, the pulse levels and the means. A failure clears only the taps and the threshold, so the pulse levels can still be read.
@@ -177,13 +178,14 @@ Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on
 | Lint | `verilator --lint-only -Wall rtl/*.sv --top-module lestap_logic` | no warnings |
 | Reset | `iverilog -g2012 rtl/*.sv verif/reset_tb.sv`, then `vvp` | `reset_unknown = 0` |
 | Loop latency | `iverilog -g2012 rtl/*.sv verif/latency_tb.sv`, then `vvp` | `loop_latency_words = 2` |
+| Data placement | `iverilog -g2012 rtl/popcount.sv rtl/sequencer.sv verif/window_tb.sv`, then `vvp` (run by `make test`) | the placed offset, state and status for '1' windows of 20 to 70 codes, as listed in `tests/test_logic.py` |
 | PRBS checker | `iverilog -g2012 rtl/popcount.sv rtl/prbs_checker.sv verif/prbs_tb.sv`, then `vvp` | `prbs_failures = 0` |
-| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 14065 cells, 1460 of them flip-flops, no latches (c3fd47b; 13935 and 1417 before the held rate and the hold in WINDOW) |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 14364 cells, 1469 of them flip-flops, no latches (d155fd5, the placement past the second '1'; 14240 and 1460 on 146d058, 14065 and 1460 on c3fd47b) |
 | Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14551 cells, 188,649 µm², longest path 5.76 ns against 6.08 ns |
 
-The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate was not repeated in its recorded form after the held rate and the hold in WINDOW were added. With the script `+strash;scorr;ifraig;retime,{D};strash;dch,-f;map,-p,-M,1,{D},-f;topo;dnsize;buffer,-p;upsize,{D};dnsize,{D};stime,-p` it gave 14645 cells, 206,366 µm² and 5.97 ns on c3fd47b against 14373 cells, 201,726 µm² and 6.00 ns on the RTL before this change, so the change costs about 2 % of area and no delay. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
+The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate was not repeated in its recorded form after the held rate and the hold in WINDOW were added, nor after the placement past the second '1'. With the script `+strash;scorr;ifraig;retime,{D};strash;dch,-f;map,-p,-M,1,{D},-f;topo;dnsize;buffer,-p;upsize,{D};dnsize,{D};stime,-p` it gave 14645 cells, 206,366 µm² and 5.97 ns on c3fd47b against 14373 cells, 201,726 µm² and 6.00 ns on the RTL before this change, so the change costs about 2 % of area and no delay. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
 
-`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of c3fd47b; the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
+`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of c3fd47b, and the RTL of d155fd5 gave the same figures (its 0.45 UI window never reaches the placement past a second '1'); the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
 
 | Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | '1' lost, data placed | PRBS |
 |---|---|---|---|---|---|

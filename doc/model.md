@@ -137,6 +137,28 @@ The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residua
 
 `make logic-all`, every start phase at each offset: 213 cases, 4 failed, 161 million UI in 5 min 19 s. Every start case trained, and the 4 misses are the group check: at 0 ppm start phases 2, 12 and 23 swapped taps A and B (A at k = 3, B at k = 2), and at +200 ppm start phase 49 took k = 4 for tap B. h2, h3 and h4 are close on the nominal pulse, so the order of their sizes follows the threshold sweep's sampling instant, and that instant follows the held edge. While the edge was held from wherever the limit cycle stood when LOCK ended (83b6fb1), the instant spread over about 6 codes across start phases at 0 ppm (-0.108 to +0.080 UI of the pulse's peak, 16 start phases) and the run had 15 such misses; counting the held rate over two blocks (5093087) left 7. Holding the edge from the first early vote after a late one puts 14 of 16 start phases at 0 ppm within one code (0.017 to 0.050 UI, the others at -0.014 and +0.080 UI) and 15 of 16 at +-200 ppm within 1 to 2 codes. The RTL before this change, which still voted during the scan, had one such miss in 204 cases.
 
+On the RTL of d155fd5, which places the sample past a second '1' only in windows wider than the scan, `make logic-all` ran 214 cases (cursor_beyond_dac_ss_hot has been added since) with the same 4 misses, 161 million UI in 1 min 37 s of wall time and 1 min 36 s of CPU time.
+
+
+### Start sweep on a corner's parameters
+
+`make logic-all PARAMETERS=FILE BOOSTS="6 7" OFFSETS="0 6.98 -6.98"` runs every start phase from 0 to 63 at each boost code on a parameter file of a corner, once for each data-latch offset in mV, which is added to both data latches (CKD and CKDB; EVEN/ODD gives each its own). Each run is seeded as the boost sweep is, at 0 ppm, and must pass as a trained case above. Each boost code and offset is a group for the tap check. The run prints a line for each code and offset with the start phases trained, the range of their trained eyes, and each miss with its status. The offset of 6.98 mV is 3 sigma of a data latch in the sampler bench at tt (CI run of c4dd9df).
+
+On the ss_hot parameter file of the model bench on 146d058 (`signoff sim signoff/lestap.toml model --corner ss_hot`, schematic block runs) the run gave the figures below. The column for 146d058 comes from the same cases on a binary of that commit's RTL, built around this model, and each of its misses ended in status 4 (wide window).
+
+| Boost | Data latches | 146d058 trained | 146d058 start phases in status 4 | d155fd5 trained | d155fd5 trained eyes |
+|---|---|---|---|---|---|
+| 6 | 0 | 60 of 64 | 0, 3, 6, 30 | 64 of 64 | 90.2 to 94.5 mV |
+| 6 | +6.98 mV | 63 of 64 | 3 | 64 of 64 | 90.2 to 94.2 mV |
+| 6 | -6.98 mV | 52 of 64 | 0, 3, 24, 25, 28 to 30, 54, 57, 58, 60, 61 | 64 of 64 | 90.2 to 94.7 mV |
+| 7 | 0 | 42 of 64 | 1 to 4, 14, 19 to 22, 27, 28, 30, 36, 43, 47, 55 to 59, 61, 63 | 64 of 64 | 97.8 to 103.5 mV |
+| 7 | +6.98 mV | 46 of 64 | 2 to 6, 14, 22, 27, 28, 43, 47, 55 to 59, 61, 63 | 64 of 64 | 98.4 to 102.8 mV |
+| 7 | -6.98 mV | 27 of 64 | 1 to 3, 12 to 14, 19 to 22, 24, 25, 27 to 40, 43, 44, 46, 47, 55 to 59, 61, 63 | 64 of 64 | 97.8 to 103.5 mV |
+
+On the RTL of d155fd5 the 384 cases had no miss, group checks included (both taps at k = 2 and 3 in every run). The run took 2 min 35 s of wall time and 2 min 34 s of CPU time on one core, the build included. It is not part of CI.
+
+The same sweep at +200 and -200 ppm (the model's `+ppm`, outside `make logic-all`, no latch offset) trained boosts 6 and 7 from all 64 start phases on d155fd5, where 146d058 ended in status 4 from 2 and 6 start phases at +200 ppm and from 3 and 6 at -200 ppm.
+
 ## Boost code
 
 `python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`, and the model bench prints whether each code passes the filters as `boost_passing_C`.
@@ -153,6 +175,19 @@ Runs on the RTL of c3fd47b from the lane's own start phase (`MODEL_START`, -28.8
 From start phases 0, 16, 32 and 48 the picture is the same: boost 7 is chosen at every corner, with eyes of 186.4 to 189.9 mV at tt, 196.0 to 203.0 mV at ss_hot and 155.9 to 159.8 mV at ff_cold. No code ends in status 4 at any corner or start phase, and no chosen tap comes near full scale. Boost 0 never crosses zero (status 2), and the only other failure is boost 1 at ss_hot from start phases 32 and 48 (status 5, a 0.41 UI window). The '1' window of the training pulse is 1.07 to 1.23 UI at codes 4 to 7 at tt, 1.09 to 1.29 UI at ss_hot and 1.02 to 1.16 UI at ff_cold, so all of these codes fill the window scan. On the nominal file boost 2 (a 0.29 UI window) ends in status 3 with the 6-code lock offset, where it locked with 4 codes and ended in status 5. `python3 -m lestap.model boost FILE --start -28.8` on each lane file, which builds its own binary, printed the same codes and eyes on 5093087 as the sweep on that commit's binary.
 
 The same files and start phase on the RTL of af98ad5 (the same model) trained boosts 1 and 2 at tt and ss_hot and 1 to 3 at ff_cold, and every code above ended in status 4, so the choice was boost 2 at 105.5 mV at tt and 100.4 mV at ss_hot, and boost 3 at 125.5 mV at ff_cold. The parameter files are those of the lane bench at each corner, from transistor runs of the schematic; the lane bench itself was not run here, so no transistor eye goes with these figures. At boost 7 tap A takes a mean of +26.0 codes at tt, 5 codes from the end of the tap DAC.
+
+
+The boost sweep from every start phase from 0 to 63, on the parameter files of the model bench on 146d058 at each corner (schematic block runs), before and after the data sample was placed past the second '1' (RTL of 146d058 and d155fd5, the same model):
+
+| Corner | Codes 1 to 5 | Boost 6 | Boost 7 |
+|---|---|---|---|
+| tt | 64 and 64 of 64 trained | 64 and 64 | 64 and 64 |
+| ss_hot | 64 and 64 | 60 and 64 (status 4 from 4 before) | 42 and 64 (status 4 from 22 before) |
+| ff_cold | 64 and 64 | 64 and 64 | 64 and 64 |
+
+Codes 1 and 2 at every corner, and code 3 at tt and ff_cold, have windows inside the scan or read a single '1' at its first step, so their runs did not change. Above them the threshold sweep samples later. At boost 7 its mean instant across start phases went from -0.29 to -0.25 UI of the pulse's peak to -0.08 to 0.00 UI at ss_hot, from -0.24 to -0.22 UI to -0.15 to -0.02 UI at tt, and from -0.19 to -0.17 UI to -0.16 to -0.03 UI at ff_cold, which brings it nearer the data-mode instant (-0.04 UI at ss_hot from start phase 0). Every run that trained before kept its tap positions, except boost 6 at ff_cold from start phase 28, which went from k = 2 and 3 to the k = 2 and 4 of the other 63.
+
+From the lane's own start phase (-28.8 codes) the trained figures of boost 7 moved as follows. At ss_hot the eye stayed at 102.1 mV, the mean weights went from +23.12 and +6.94 to +23.31 and +6.62 codes, and the mean data code from 57.17 to 57.08. At ff_cold the eye went from 64.8 to 64.9 mV, the weights from +14.00 and -4.00 to +14.12 and -4.12, and the code from 20.91 to 20.97. Both still choose boost 7. At tt tap A's mean weight went from +21.31 to +21.50 codes, which rounds to 22 rather than 21. The frozen model's residual at k = 2 then reads +2.04 mV against +1.10 before, beyond the 1.5 mV target, so the choice went from boost 7 (88.8 mV before) to boost 6 (83.8 mV, the same code as before within 0.1 mV). At tt boost 7 sits at that rounding step from most start phases: over all 64 it passed the boost choice's residual and full-scale filters from 23 before and 18 after, and boost 6 from all 64. At ss_hot boost 7 passed them from 42 before and 64 after, and at ff_cold from 63 before and 62 after.
 
 ## Stress run
 
