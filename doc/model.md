@@ -159,6 +159,8 @@ On the RTL of d155fd5 the 384 cases had no miss, group checks included (both tap
 
 The same sweep at +200 and -200 ppm (the model's `+ppm`, outside `make logic-all`, no latch offset) trained boosts 6 and 7 from all 64 start phases on d155fd5, where 146d058 ended in status 4 from 2 and 6 start phases at +200 ppm and from 3 and 6 at -200 ppm.
 
+The later sample costs headroom at the cursor. At boost 7 from start phase 0 the cursor's level in the sweep (the baseline plus 2 h0) went from 15.8 to 18.8 threshold codes at ss_hot, from 17.6 to 19.9 at tt and from 18.0 to 18.8 at ff_cold, against the DAC's 31. On the older ss_hot parameters of 9823780 (`tests/cases/model_ss_hot.txt`, from before the first stage's gain was cut) the cursor of boost 6 already stood at 29.4 codes. There boost 6 went from 60 of 64 start phases trained (the other 4 in status 4) to status 7 (no cursor) from all 64, with the cursor at 31.3 codes, and boost 7 went from status 7 in 47 and status 4 in 17 to status 7 in all 64.
+
 ## Boost code
 
 `python3 -m lestap.model boost FILE --start S` trains at each boost code on both stages (0 ppm) and reads the eye at the summer with the mean codes and weights, noise and RJ off, over 1,270 PRBS7 bits. A code whose training fails, or whose mean weight of either tap is 30.5 codes or more, is passed over. At 30.5 the mean rounds to the end code, so the tap spent at least half of the last 256 words at 31, where a saturated counter can't be told from one that just fits. The lane and model benches print each code's status as `boost_status_C` and the chosen code as `boost_chosen`, and the model bench prints whether each code passes the filters as `boost_passing_C`.
