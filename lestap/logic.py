@@ -44,10 +44,6 @@ MISSES = {
     "ss_hot_offset_error_-3sigma": "status 1: the signal detector's level of -4 codes (-25.1 mV) sits 9.6 mV "
                                    "above the summer's rest at -34.7 mV, and the error latch's offset is not taken "
                                    "out there, so an offset below -9.6 mV reads the rest as signal",
-    "ss_hot_offset_edge_+3sigma": "status 4 from start phase 0: pulse mode locks the edge 4 codes from where it "
-                                  "locks without the offset, and the 1.42 UI '1' then fills both data samples",
-    "ss_hot_offset_edge_-3sigma": "status 4 from start phase 0: pulse mode locks the edge 4 codes from where it "
-                                  "locks without the offset, and the 1.42 UI '1' then fills both data samples",
 }
 TIMEOUT = 600                   # s, one simulator run
 WORD = 64
