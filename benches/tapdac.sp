@@ -49,6 +49,12 @@ rbm4 0 bm4 1k
 xsum inp inn tapap tapan tapbp tapbn asign am0 am1 am2 am3 am4 bsign bm0 bm1 bm2 bm3 bm4
 + sump sumn ibsum vcc vdd 0 summer
 
+* START-UP KICK CURRENT
+* Channel current of each DAC's kick follower and its diode into nref, which the kick's latch
+* must hold off in every DC solution.
+.save all @n.xsum.xtapa.xkick.nsg13_lv_nmos[ids] @n.xsum.xtapa.xclamp.nsg13_lv_nmos[ids]
++ @n.xsum.xtapb.xkick.nsg13_lv_nmos[ids] @n.xsum.xtapb.xclamp.nsg13_lv_nmos[ids]
+
 .control
 set noaskquit
 
@@ -89,7 +95,14 @@ while k < 62
   end
   let k = k + 1
 end
-print full_scale_mv max_step_mv reversals
+let kicka = abs(@n.xsum.xtapa.xkick.nsg13_lv_nmos[ids]) + abs(@n.xsum.xtapa.xclamp.nsg13_lv_nmos[ids])
+let kickb = abs(@n.xsum.xtapb.xkick.nsg13_lv_nmos[ids]) + abs(@n.xsum.xtapb.xclamp.nsg13_lv_nmos[ids])
+let kicks = kicka[total-63,total-1]
+if maximum(kickb[total-63,total-1]) > maximum(kicks)
+  let kicks = kickb[total-63,total-1]
+end
+let kick_off_ua = 1e6*maximum(kicks)
+print full_scale_mv max_step_mv reversals kick_off_ua
 quit 0
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 from lestap import measure, params
 from lestap.logic import BenchError, build
-from lestap.model import best_boost, boost_sweep, trained_codes
+from lestap.model import best_boost, boost_sweep, frozen_residuals, trained_codes
 from lestap.netlist import keep_subcircuits, strip_subcircuits, subcircuits
 from lestap.pins import (EDGE_CODES, RAMP, ROOT, TX_START, UI, bias_units, interp_controls, static_sources,
                          supplies, tx_source)
@@ -22,10 +22,12 @@ CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-# At ss_hot the summer's bias reaches the tap DACs' reference only at about 8 ns, and a tap unit
-# is within 1 % of its current from about 12 ns. The compared window starts at 12.2 ns there.
-LEAD_BITS = 32                 # warm-up before the compared window, a whole number of words
-PRBS_BITS = 198                # about 130 of them reach the compared window
+# The tap DACs' start-up kick latches at about 15 ns at tt and 18.5 ns at ss_hot, and its latch
+# leaves nref 2 to 3 mV low, which the reference diode alone gives back with a time constant of
+# about 6 ns. A tap unit's current is within 1 % of its end-of-run value from about 27 ns at
+# ss_hot, so the compared window starts at bit 200, about 28 ns.
+LEAD_BITS = 200                # warm-up before the compared window, a whole number of words
+PRBS_BITS = LEAD_BITS + 166    # 136 of them are compared
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
 # crosses 10 ps after CLOCK_START, so the lane's symbols leave LAUNCH after a rising I edge,
 # which the model takes as a far-end phase of -LAUNCH in codes of 3.125 ps.
@@ -60,12 +62,24 @@ FRAMINGS = ([0, 2, 4, 6, 1, 3, 5, 7], [1, 3, 5, 7, 0, 2, 4, 6])
 TAPS = "ab"
 
 
+# TAP DAC PROBES
+# The nets that the PRBS run reads inside each tap DAC, named once. The extracted summer will be
+# flat, with xtapa.nref as the net xtapa_nref, so tap_node takes the separator.
+SUMMER = "xlane.xsum"
+TAP_DACS = {"a": "xtapa", "b": "xtapb"}
+TAP_NETS = {"reference": "nref", "sense": "sense", "latch": "kickb"}
+
+
+def tap_node(tap, net, separator="."):
+    return f"{SUMMER}.{TAP_DACS[tap]}{separator}{TAP_NETS[net]}"
+
+
 def tap_probes():
     """A bench copy of one tap DAC unit on each DAC's reference line, drain at 0.4 V as the units'
     steering nodes sit, so that the run stores a unit's current without touching the lane."""
     lines = []
     for tap in TAPS:
-        lines += [f"eunit{tap} unitgate{tap} 0 xlane.xsum.xtap{tap}.nref 0 1",
+        lines += [f"eunit{tap} unitgate{tap} 0 {tap_node(tap, 'reference')} 0 1",
                   f"vunit{tap} unitdrain{tap} 0 0.4",
                   f"xunit{tap} unitdrain{tap} unitgate{tap} 0 0 sg13_lv_nmos w=4u l=2u ad=1.4p as=1.4p pd=8.7u ps=8.7u"]
     return "\n".join(lines)
@@ -252,7 +266,8 @@ class LaneBench:
             saves += [f"v(xlane.{demux}.{net})" for net in ("earlyp", "earlyn", "latep", "laten")]
         saves += [f"v({name}{side})" for name in OUTPUTS for side in "pn"]
         if self.probed:
-            saves += [f"i(vunit{tap})" for tap in TAPS] + [f"v(xlane.xsum.xtap{tap}.sense)" for tap in TAPS]
+            saves += [f"i(vunit{tap})" for tap in TAPS]
+            saves += [f"v({tap_node(tap, net)})" for tap in TAPS for net in ("sense", "latch")]
         return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT,
                          probes=tap_probes() if self.probed else "")
 
@@ -374,7 +389,7 @@ def main():
     print(f"prbs_cpu_s_per_bit = {cpu / len(bits):.3f}")
     print(f"block_cpu_s = {USAGE.total() - cpu:.1f}")
     source = "behavioural stand-ins" if standins else "transistor lane, schematic"
-    report(wave, log, bits, boost, taps, (binary, parameters, data_code), source, bench.probed)
+    report(wave, log, bits, boost, taps, (binary, parameters, data_code, figures), source, bench.probed)
 
 
 def launch_delay(time, summer, bits):
@@ -410,23 +425,44 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
     clock = measure.crossings(time, wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"])
     clock = clock[clock > first_instant - UI]
     sampling = float(np.median(circular(clock - first_instant, UI)))
-    levels = measure.sample(time, summer, first_instant + sampling + UI * np.arange(symbols.size))
+    instants = first_instant + sampling + UI * np.arange(symbols.size)
+    levels = measure.sample(time, summer, instants)
     h, offset, rms = measure.fit_pulse_response(levels, symbols, 2, 10)
     drift = measure.response_drift(levels, symbols, 2, 10)
 
     # MODEL AGAINST TRANSISTORS: SAME STRETCH, CODES FROZEN, NO NOISE, EACH AT ITS OWN SAMPLING INSTANT
-    binary, parameters, data_code = model
+    binary, parameters, data_code, trained = model
     lane_eye = float(measure.eye_opening(time, summer, symbols, first_instant, UI, [sampling])[0])
     model_eye = model_wave(binary, parameters, boost, data_code + MODEL_START, taps[0], taps[1], first, symbols.size)
 
     # TAP DAC REFERENCE: A UNIT'S CURRENT AT THE FIRST COMPARED BIT AND ACROSS THE WINDOW AGAINST THE END OF THE RUN,
-    # AND THE START-UP KICK'S GATE, WHICH SITS BELOW NREF ONCE THE KICK IS OFF
+    # THE START-UP KICK'S GATE, WHICH SITS BELOW NREF ONCE THE KICK IS OFF, AND WHEN THE KICK LATCHED
     if probed:
         unit = {tap: -wave[f"i(vunit{tap})"] for tap in TAPS}
         last_instant = first_instant + (symbols.size - 1) * UI
         shortfall = {tap: measure.shortfall_pct(time, unit[tap], first_instant) for tap in TAPS}
         swing = {tap: measure.window_shortfall_pct(time, unit[tap], first_instant, last_instant) for tap in TAPS}
-        kick_gate = {tap: float(wave[f"v(xlane.xsum.xtap{tap}.sense)"][-1]) for tap in TAPS}
+        kick_gate = {tap: float(wave[f"v({tap_node(tap, 'sense')})"][-1]) for tap in TAPS}
+        latch_level = float(setting("SIGNOFF_VDD")) / 2
+        latch = {tap: measure.last_rise(time, wave[f"v({tap_node(tap, 'latch')})"], latch_level) for tap in TAPS}
+        departure = {tap: -measure.mean_shortfall_pct(time, unit[tap], instants) / 100 for tap in TAPS}
+
+    # TERMS OF EACH RESIDUAL
+    # The model's own residual with its codes frozen, then the tap's share of it, which the model
+    # with both weights at zero gives. A tap unit current departing by d over the window moves the
+    # tap's share by d times that share (the trained code times the LSB into the load, as far as
+    # it has settled), and what is left of the lane's residual is its h less the model's.
+    untapped = frozen_residuals(binary, parameters, boost, dict(trained, mean_weight_a=0.0, mean_weight_b=0.0),
+                                MODEL_START)
+    terms = {}
+    for index, tap in enumerate(TAPS):
+        position = taps[index][0]
+        lane_residual = h[position] * 1e3
+        model_residual = trained[f"residual_{tap}_mv"]
+        tap_share = model_residual - untapped[index]
+        drift_term = departure[tap] * tap_share if probed else None
+        difference = lane_residual - model_residual - drift_term if probed else None
+        terms[tap] = (model_residual, difference, drift_term, tap_share)
 
     # V_DC: THE LINE RESTS AT '0' UNTIL THE FIRST BIT ARRIVES
     rest = (time > TX_START + delay - 0.9e-9) & (time < TX_START + delay - 0.3e-9)
@@ -448,6 +484,13 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
     print(f"residual_b_mv = {h[taps[1][0]] * 1e3:.3f}")
     print(f"residual_a_drift_mv = {drift[taps[0][0]] * 1e3:.3f}")
     print(f"residual_b_drift_mv = {drift[taps[1][0]] * 1e3:.3f}")
+    for tap in TAPS:
+        model_residual, difference, drift_term, tap_share = terms[tap]
+        print(f"residual_{tap}_model_mv = {model_residual:.3f}")
+        print(f"residual_{tap}_tap_share_mv = {tap_share:.3f}")
+        if probed:
+            print(f"residual_{tap}_h_difference_mv = {difference:.3f}")
+            print(f"residual_{tap}_tap_drift_mv = {drift_term:.3f}")
     if probed:
         for tap in TAPS:
             print(f"tap_shortfall_{tap}_pct = {shortfall[tap]:.2f}")
@@ -457,6 +500,12 @@ def report(wave, log, bits, boost, taps, model, source, probed=True):
         print(f"tap_window_shortfall_pct = {measure.largest(swing.values()):.2f}")
         for tap in TAPS:
             print(f"kick_gate_{tap}_v = {kick_gate[tap]:.3f}")
+        for tap in TAPS:
+            print(f"kick_latch_ns_{tap} = {latch[tap] * 1e9:.2f}")
+        print(f"first_compared_ns = {first_instant * 1e9:.2f}")
+        print(f"kick_latch_lead_ns = {(first_instant - max(latch.values())) * 1e9:.2f}")
+        for tap in TAPS:
+            print(f"tap_mean_departure_{tap}_pct = {departure[tap] * 100:.3f}")
     else:
         print("tap reference not measured: the summer is a behavioural stand-in")
     print(f"boost_code = {boost}")

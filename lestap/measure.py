@@ -219,6 +219,30 @@ def window_shortfall_pct(time, value, start, stop, step=10e-12):
     return largest(_shortfalls(time, value, np.append(np.arange(start, stop, step), stop)))
 
 
+def mean_shortfall_pct(time, value, instants):
+    """The mean of shortfall_pct over instants, as a fit over those instants weighs them."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0:
+        raise MeasureError("no instant to average the shortfall over")
+    return float(np.mean(_shortfalls(time, value, instants)))
+
+
+def last_rise(time, value, level):
+    """The time of the rising crossing of level after which value stays above it to the end.
+
+    Fails on a waveform that ends at or below level, and on one that never was below it, which
+    has no such crossing to time."""
+    value = np.asarray(value, dtype=float)
+    if value.size < 2 or not np.isfinite(value).all():
+        raise MeasureError("the waveform is empty or holds values that are not finite")
+    if not value[-1] > level:
+        raise MeasureError(f"the waveform ends at or below {level:g}")
+    found = crossings(time, value, level, direction=+1)
+    if found.size == 0:
+        raise MeasureError(f"the waveform never rises through {level:g}")
+    return float(found[-1])
+
+
 def _shortfalls(time, value, instants):
     levels = sample(time, value, instants)
     final = float(np.asarray(value, dtype=float)[-1])

@@ -4,7 +4,7 @@ import pytest
 import re
 
 from lestap.lane import (CLOCK_START, LAUNCH, LEAD_BITS, MODEL_START, RAMP, TX_START, UI, bias_units, clock_sources, interp_controls,
-                         lane_codes, launch_delay, tap_pins, tap_probes, trained_codes, tx_source)
+                         lane_codes, launch_delay, tap_node, tap_pins, tap_probes, trained_codes, tx_source)
 from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
 from lestap.spice import SpiceError
@@ -222,3 +222,21 @@ def test_tap_probes_copy_a_dac_unit_on_each_reference_line():
         assert f"eunit{tap} unitgate{tap} 0 xlane.xsum.xtap{tap}.nref 0 1" in lines
         device = next(line for line in lines if line.startswith(f"xunit{tap} "))
         assert f"unitdrain{tap} unitgate{tap} 0 0 {unit} " in device
+
+
+def test_tap_nodes_name_each_dac_net_in_the_hierarchy_or_flat():
+    assert tap_node("a", "reference") == "xlane.xsum.xtapa.nref"
+    assert tap_node("b", "sense") == "xlane.xsum.xtapb.sense"
+    assert tap_node("a", "latch", "_") == "xlane.xsum.xtapa_kickb"
+    summer = open("spice/summer.sp").read()
+    body = summer[summer.index(".subckt tap_dac"):summer.index(".ends tap_dac")]
+    for net in ("nref", "sense", "kickb"):
+        assert re.search(rf"\s{net}\s", body), net
+    with pytest.raises(KeyError):
+        tap_node("c", "reference")
+
+
+def test_window_starts_on_a_word_and_compares_enough_bits():
+    from lestap.lane import PRBS_BITS
+    assert LEAD_BITS % 8 == 0
+    assert PRBS_BITS - LEAD_BITS - 30 >= 127

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lestap.measure import (MeasureError, compare_words, crossings, eye_height_width,
-                            fit_pulse_response, largest, prbs7, response_drift, sample, shortfall_pct, window_shortfall_pct,
+                            fit_pulse_response, largest, last_rise, mean_shortfall_pct, prbs7, response_drift, sample, shortfall_pct, window_shortfall_pct,
                             worst)
 
 UI = 100e-12
@@ -291,3 +291,34 @@ def test_largest_takes_the_value_farthest_from_zero_in_either_order():
     assert largest([-0.2, 0.4]) == 0.4
     with pytest.raises(MeasureError):
         largest([])
+
+
+def test_mean_shortfall_weighs_each_instant_once():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    current = np.array([0.0, 1.1, 0.9, 1.02, 1.0])
+    assert mean_shortfall_pct(time, current, [1.0, 2.0]) == pytest.approx(0.0, abs=1e-9)
+    assert mean_shortfall_pct(time, current, [1.0, 3.0]) == pytest.approx(-6.0)
+    assert mean_shortfall_pct(time, current, [3.0, 1.0]) == pytest.approx(-6.0)
+    assert mean_shortfall_pct(time, current, [2.0]) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        mean_shortfall_pct(time, current, [])
+    with pytest.raises(MeasureError):
+        mean_shortfall_pct(time, current, [1.0, 5.0])
+    with pytest.raises(MeasureError):
+        mean_shortfall_pct(time, np.array([0.0, 1.0, np.nan, 1.0, 1.0]), [1.0])
+
+
+def test_last_rise_times_the_crossing_that_holds():
+    time = np.arange(0.0, 10.0, 1.0)
+    latch = np.array([0.0, 0.0, 0.8, 0.2, 0.0, 0.0, 0.4, 1.0, 1.2, 1.2])
+    # it rose through 0.6 at 1.75, fell back, and rose for good at 6.333
+    assert last_rise(time, latch, 0.6) == pytest.approx(6.0 + 0.2 / 0.6)
+    assert last_rise(time, latch, 0.1) == pytest.approx(5.25)
+    with pytest.raises(MeasureError):
+        last_rise(time, latch[::-1], 0.6)                  # ends low: never latched
+    with pytest.raises(MeasureError):
+        last_rise(time, np.full(time.size, 1.2), 0.6)       # never below the level
+    with pytest.raises(MeasureError):
+        last_rise(time, np.append(latch[:-1], np.nan), 0.6)
+    with pytest.raises(MeasureError):
+        last_rise([], [], 0.6)
