@@ -22,10 +22,10 @@ CLOCK_START = 2.5e-9           # bench clocks start toggling once vcc is up
 RUNNING = 11e-9                # lane powered up: supply currents are averaged from here
 TABLE_STEP = 4                 # phase table at every fourth code, linear in between
 TABLE_START = 11e-9            # the clock path alone is running by then
-# The tap DACs' start-up kick latches at about 15 ns at tt and 18.5 ns at ss_hot, and its latch
+# The tap DACs' start-up kick latches at about 12 ns at tt and 17 ns at ss_hot, and its latch
 # leaves nref 2 to 3 mV low, which the reference diode alone gives back with a time constant of
 # about 6 ns. A tap unit's current is within 1 % of its end-of-run value from about 27 ns at
-# ss_hot, so the compared window starts at bit 200, about 28 ns.
+# ss_hot, so the compared window starts at bit 200, about 29 ns.
 LEAD_BITS = 200                # warm-up before the compared window, a whole number of words
 PRBS_BITS = LEAD_BITS + 166    # 136 of them are compared
 # The model's bench clock rises at t = 0 and its symbol 0 leaves at t = 0. Here the I clock
