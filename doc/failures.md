@@ -92,7 +92,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - We traced the tap reference's start on a development deck of the bias block and the summer alone, with tap A at +20 and tap B at +5 codes, the tap data held and a unit copy on each nref as in the lane (schematic, run by hand, not committed). It follows the lane: at ss_hot the kick latched at 17.1 ns in both, and a tap unit's current stood 2.1 and 2.2 % short of its end value at 20 ns in the deck and in the lane bench of 9d9401e. Against its value at 40 ns the current stood 2.2 % above at 11.4 ns at tt, 2.1 % short at 15 ns after the latch at 12.2 ns and 0.34 % short at 25 ns. At ss_hot it stood 6.9 % short at 11.4 ns, 2.1 % short at 20 ns and 1.0 % short at 26 ns, and at ff_cold it latched at 8.7 ns and stayed within 0.4 % from 11.4 ns. After the latch the diode alone gives the line back with a time constant of 5.5 ns at tt and 5.7 ns at ss_hot. Two mechanisms set the swing.
   - While the kick is partly on, the line settles where xmnd carries xmpo's current plus thirteen times the comparison's excess. With 7.75 units that excess reaches zero about 2.5 % above the line, so the line is held there with the clamp at about 0.2 uA and the sense node near 0.65 V, just above the inverter's trip. The latch then waits on slow drift, such as pref rising by 1 to 2 mV from 10 to 15 ns at tt while the summer's bias settles.
   - At the latch the sense node falls by about 0.5 V in 2 ns. It couples into nref through the overlap of the kick follower (48 um of gate width), the clamp (4 um) and the drains of the nref copies (31 um), which is 2 to 3 % of the tap current.
-- Two cell changes were tried on that deck and are not in the design. A MIM capacitor from a latch signal sharpened by two more inverters to nref, to give the latch's charge back, left the current within 0.3 % from 15 ns at tt with 12 fF, but its edge comes 2 ns before the sense node has fallen, so the line stood 5.5 % high at 12.8 ns. At ss_hot the same capacitor left the line 4.0 % high at 18 ns, and at ff_cold, where the kick latches at 8.8 ns, 2.1 % high at 11.4 ns and 1.0 % at 15 ns. A 2 um switch between the kick's sources and nref, opened at the latch, slowed the charge (61 % short at 9 ns at tt) and then overshot the line by 6.5 %, because the switch's drop separates the clamp from the follower it sets. No cell change held nref within about 0.3 mV from 11.4 ns at every corner.
+- Three cell changes were tried on that deck and are not in the design. A MIM capacitor from a latch signal sharpened by two more inverters to nref, to give the latch's charge back, left the current within 0.3 % from 15 ns at tt with 12 fF, but its edge comes 2 ns before the sense node has fallen, so the line stood 5.5 % high at 12.8 ns. At ss_hot the same capacitor left the line 4.0 % high at 18 ns, and at ff_cold, where the kick latches at 8.8 ns, 2.1 % high at 11.4 ns and 1.0 % at 15 ns. A 2 um switch between the kick's sources and nref, opened at the latch, slowed the charge (61 % short at 9 ns at tt) and then overshot the line by 6.5 %, because the switch's drop separates the clamp from the follower it sets. A clamp and follower of 1 um each, the same ratio with a quarter of their overlap, charged the line more slowly (22 % short at 11.4 ns at ss_hot, latch at 19.7 ns) and still left nref 1.3 % low after the latch at tt, where the drains of the nref copies now give most of the step. No cell change held nref within about 0.3 mV from 11.4 ns at every corner.
 - The compared window therefore starts at bit 200 instead of 32 (commit 9d9401e), about 29 ns, with 366 bits launched so that 136 are still compared, and the lane bench prints when each kick latched and how far ahead of the first compared bit. The lane benches of that commit (`signoff sim signoff/lestap.toml lane`, one extra simulator, two corners at a time, schematic) met every lane row at every corner:
 
   | Figure | tt | ss_hot | ff_cold |
