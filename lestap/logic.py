@@ -40,11 +40,7 @@ ERROR_OFFSET = 41.65e-3
 SS_HOT_BOOST = 7                # the code that the lane and model benches choose at ss_hot
 # Cases that the design fails today, with the cause. They are printed as misses and left out of
 # the failure count.
-MISSES = {
-    "ss_hot_offset_error_-3sigma": "status 1: the signal detector's level of -4 codes (-25.1 mV) sits 9.6 mV "
-                                   "above the summer's rest at -34.7 mV, and the error latch's offset is not taken "
-                                   "out there, so an offset below -9.6 mV reads the rest as signal",
-}
+MISSES = {}
 TIMEOUT = 600                   # s, one simulator run
 WORD = 64
 
@@ -323,6 +319,13 @@ def cases(all_starts=False):
         Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
         Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",
              status=NO_SIGNAL),
+    ]
+    # An idle line must not pass for signal with the error latch's offset below or above zero.
+    for label, sign in (("+3sigma", 1), ("-3sigma", -1)):
+        result.append(Case(f"no_signal_offset_error_{label}", {**common, "signal": 0, "train_limit": 40000,
+                                                                "offset_error": sign * ERROR_OFFSET},
+                           expect="fail_with_zero_taps", status=NO_SIGNAL))
+    result += [
         Case("wrong_period", {**common, "period": 64}, expect="fail_with_zero_taps", status=PERIOD),
     ]
     for case in result:

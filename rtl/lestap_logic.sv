@@ -3,7 +3,7 @@ module lestap_logic #(
   parameter int SIGNAL_WORDS = 16384,          // time-out of the wait for signal
   parameter int DATA_WORDS   = 65535,          // time-out of the wait for data
   parameter int TRAIN_WORDS  = 4096,           // LMS with training mu, a multiple of 256
-  parameter logic signed [5:0] SIGNAL_LEVEL = -6'sd4  // threshold code of the signal detector
+  parameter logic signed [5:0] SIGNAL_MARGIN = 6'sd4 // signal threshold above the summer's rest, codes
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -94,6 +94,7 @@ module lestap_logic #(
   logic [5:0]  spacing;
   logic        cursor_search, cursor_track, sweep_enable;
   logic        restart, lms_clear, lms_load, lms_training, lms_mission, mean_enable, threshold_signal;
+  logic signed [5:0] signal_threshold;
   logic [5:0]  data_code, edge_code;
   logic signed [1:0] data_step;
   logic signed [2:0] vote;
@@ -106,7 +107,8 @@ module lestap_logic #(
   logic [10:0] crossing;
 
   sequencer #(
-    .SIGNAL_WORDS(SIGNAL_WORDS), .DATA_WORDS(DATA_WORDS), .TRAIN_WORDS(TRAIN_WORDS)
+    .SIGNAL_WORDS(SIGNAL_WORDS), .DATA_WORDS(DATA_WORDS), .TRAIN_WORDS(TRAIN_WORDS),
+    .SIGNAL_MARGIN(SIGNAL_MARGIN)
   ) sequencer (
     .clk, .rst_n(reset_n), .start, .override,
     .data_word(data_q), .error_word(error_q), .vote, .spacing_now(6'(edge_code - data_code)),
@@ -116,7 +118,8 @@ module lestap_logic #(
     .state, .status, .trained,
     .votes_on, .both_edges, .pulse_votes, .fill_early, .loop_clear, .slew, .spacing, .move_edge,
     .cursor_search, .cursor_track, .sweep_enable,
-    .restart, .lms_clear, .lms_load, .lms_training, .lms_mission, .mean_enable, .threshold_signal
+    .restart, .lms_clear, .lms_load, .lms_training, .lms_mission, .mean_enable, .threshold_signal,
+    .signal_threshold
   );
 
   // CDR
@@ -196,7 +199,7 @@ module lestap_logic #(
     if (override)
       threshold_code = override_threshold;
     else if (threshold_signal)
-      threshold_code = SIGNAL_LEVEL;
+      threshold_code = signal_threshold;
     else if (sweep_enable)
       threshold_code = sweep_threshold;
     else

@@ -2,7 +2,8 @@
 module sequencer #(
   parameter int SIGNAL_WORDS = 16384, // time-out of the wait for signal
   parameter int DATA_WORDS   = 65535, // time-out of the wait for data
-  parameter int TRAIN_WORDS  = 4096   // LMS with training mu, a multiple of 256
+  parameter int TRAIN_WORDS  = 4096,  // LMS with training mu, a multiple of 256
+  parameter logic signed [5:0] SIGNAL_MARGIN = 6'sd4  // signal threshold above the rest, codes
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -47,7 +48,8 @@ module sequencer #(
   output logic        lms_training,
   output logic        lms_mission,
   output logic        mean_enable,
-  output logic        threshold_signal  // the threshold DAC takes the signal level
+  output logic        threshold_signal, // the threshold DAC takes the signal threshold
+  output logic signed [5:0] signal_threshold
 );
 
   // STATES
@@ -89,6 +91,10 @@ module sequencer #(
   localparam int WINDOW_LOOK   = 8;
   localparam logic [7:0] CHOICE_WORDS = 8'd6;  // the registered tap choice settles
   localparam int CURSOR_CHECK  = 64;
+  localparam int REST_LOOK     = 2;    // words counted at each code of the rest search
+  localparam int PULSE_LOOK    = 32;   // words counted at the signal threshold
+  localparam int PULSE_HITS    = 12;   // words of the look that must hold a '1'
+  localparam logic [4:0] SIGNAL_SHIFT = 5'd16; // half a UI, codes moved after a failed look
   // With a '1' window of a UI or more every edge sample after the crossing votes late, so only
   // the first FIRST_OFFSET codes before the lock point vote early. Six codes hold the overshoot
   // of a lock at -200 ppm, where four let it slip a UI, and leave windows from 7 codes up.
@@ -106,7 +112,7 @@ module sequencer #(
   popcount #(.WIDTH(64)) data_sum  (.bits(data_word),  .count(data_ones));
 
   assign any_one = data_word != '0;
-  assign quiet   = error_ones <= 6'd4;    // summer below the signal level nearly everywhere
+  assign quiet   = error_ones <= 6'd4;    // summer below the signal threshold nearly everywhere
   assign busy    = data_ones >= 7'd16;    // PRBS, not pulses
   assign double  = data_ones >= 7'd2;     // the cursor and the bit after it
 
@@ -126,6 +132,10 @@ module sequencer #(
   logic        spacing_reached;
   logic        held;       // votes stopped in WINDOW
   logic        was_late;   // the last vote moved the edge earlier
+  logic        rest_found; // the signal threshold sits above the rest
+  logic [4:0]  shift;      // codes still to move in SIGNAL
+  logic signed [6:0] rest_top;
+  assign rest_top      = 7'(signal_threshold) + 7'(SIGNAL_MARGIN);
   assign spacing_reached = spacing_now == spacing;
   assign two_held      = doubles >= 4'(WINDOW_LOOK - 2);
   assign single_offset = single_at != '0 ? single_at : two_held ? '0 : offset;
@@ -162,6 +172,9 @@ module sequencer #(
       single_at     <= '0;
       held          <= 1'b0;
       was_late      <= 1'b0;
+      rest_found    <= 1'b0;
+      signal_threshold <= -6'sd31;
+      shift         <= '0;
     end else begin
       start_last    <= start;
       was_late      <= vote < 0;
@@ -179,18 +192,59 @@ module sequencer #(
         doubles <= '0;
         single_at <= '0;
         held    <= 1'b0;
+        rest_found <= 1'b0;
+        signal_threshold <= -6'sd31;
+        shift   <= '0;
         enter(SIGNAL);
       end else begin
         case (state)
 
           // WAIT FOR SIGNAL
-          // Between pulses the summer rests at -V_DC, under a small negative threshold.
+          // The error latch's offset is of the order of V_DC, so the threshold is set from the
+          // summer's own rest, the first code at which fewer than half the samples read '1'.
+          // SIGNAL_MARGIN codes above it the training pulses read '1' in most words and nothing
+          // else does, while an idle line reads no '1' at all. The even bits catch the cursor on
+          // every other pulse, and a narrow pulse sampled half a UI off its peak on both can stay
+          // under the threshold, so a failed look moves the phase half a UI and starts over.
           SIGNAL: begin
-            if (timer >= 16'(SETTLE) && spacing_reached)
-              count <= quiet ? count + 9'd1 : '0;
-            if (count == 9'd16)
-              enter(SCAN);
-            else if (timer == 16'(SIGNAL_WORDS))
+            if (shift != '0)
+              shift <= shift - 5'd1;
+            if (!spacing_reached) begin
+              step_timer <= '0;
+              count      <= '0;
+            end else if (!rest_found) begin
+              step_timer <= step_timer + 8'd1;
+              if (step_timer >= 8'(SETTLE))
+                count <= count + 9'(error_ones);
+              if (step_timer == 8'(SETTLE + REST_LOOK - 1)) begin
+                step_timer <= '0;
+                count      <= '0;
+                if (count + 9'(error_ones) < 9'(16 * REST_LOOK)) begin
+                  if (rest_top <= 7'sd31) begin
+                    rest_found       <= 1'b1;
+                    signal_threshold <= rest_top[5:0];
+                  end else
+                    signal_threshold <= -6'sd31;
+                end else if (signal_threshold == 6'sd31)
+                  signal_threshold <= -6'sd31;
+                else
+                  signal_threshold <= signal_threshold + 6'sd1;
+              end
+            end else begin
+              step_timer <= step_timer + 8'd1;
+              if (step_timer >= 8'(SETTLE))
+                count <= count + 9'(error_ones != '0);
+              if (step_timer >= 8'(SETTLE) && !quiet ||
+                  step_timer == 8'(SETTLE + PULSE_LOOK - 1) && count + 9'(error_ones != '0) < 9'(PULSE_HITS)) begin
+                step_timer       <= '0;
+                count            <= '0;
+                rest_found       <= 1'b0;
+                signal_threshold <= -6'sd31;
+                shift            <= SIGNAL_SHIFT;
+              end else if (step_timer == 8'(SETTLE + PULSE_LOOK - 1))
+                enter(SCAN);
+            end
+            if (timer == 16'(SIGNAL_WORDS))
               fail(NO_SIGNAL);
           end
 
@@ -387,7 +441,7 @@ module sequencer #(
   assign fill_early  = state == LOCK || (state == WINDOW && !held) || state == CURSOR || state == SWEEP ||
                        state == CHOOSE || state == DATA;
   assign loop_clear = state == IDLE || state == SIGNAL || state == SCAN;
-  assign slew       = state == SCAN && step_timer != 8'd2 && !any_one ? 2'sd1 : 2'sd0;
+  assign slew       = state == SCAN && step_timer != 8'd2 && !any_one || state == SIGNAL && shift != '0 ? 2'sd1 : 2'sd0;
   assign spacing    = 6'd32 - 6'(offset);
   assign move_edge  = state != WINDOW && state != PLACE;
 

@@ -337,3 +337,47 @@ def test_sequencer_places_the_sample_clear_of_the_second_one(tmp_path):
                     "verif/window_tb.sv"], check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True, timeout=120)
     assert placed(result.stdout) == PLACED
+
+
+# SIGNAL DETECTOR
+
+OFFSETS_MV = ("-90.00", "-45.00", "-41.65", "-12.00", "+0.00", "+12.00", "+41.65", "+45.00", "+90.00")
+
+
+def detected(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(("signal_", "idle_")):
+            name, values = line.split(" = ")
+            found[name] = tuple(int(value) for value in values.split())
+    return found
+
+
+def test_detector_lines_are_read():
+    assert detected("signal_-45.00mV = 2 0 246\nVCD info\nidle_+0.00mV = 13 1 2049\n") == {
+        "signal_-45.00mV": (2, 0, 246), "idle_+0.00mV": (13, 1, 2049)}
+
+
+def test_sequencer_tells_signal_from_an_idle_line_whatever_the_error_latchs_offset(tmp_path):
+    # Pulses go on to SCAN well inside the 2048-word time-out, an idle line ends in NO_SIGNAL
+    # only at the time-out.
+    import subprocess
+    binary = tmp_path / "signal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "rtl/popcount.sv", "rtl/sequencer.sv",
+                    "verif/signal_tb.sv"], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True, timeout=120)
+    found = detected(result.stdout)
+    assert len(found) == 2 * len(OFFSETS_MV)
+    for offset in OFFSETS_MV:
+        state, status, words = found[f"signal_{offset}mV"]
+        assert (state, status) == (2, 0) and words < 512
+        assert found[f"idle_{offset}mV"] == (13, logic.NO_SIGNAL, 2049)
+
+
+def test_no_signal_fails_with_the_error_latch_offset_either_way():
+    cases = {case.name: case for case in logic.cases()}
+    for label, sign in (("+3sigma", 1), ("-3sigma", -1)):
+        case = cases[f"no_signal_offset_error_{label}"]
+        assert case.arguments["signal"] == 0 and case.arguments["offset_error"] == sign * logic.ERROR_OFFSET
+        assert case.expect == "fail_with_zero_taps" and case.status == logic.NO_SIGNAL
+    assert "ss_hot_offset_error_-3sigma" not in logic.MISSES

@@ -15,15 +15,17 @@ module window_tb;
   logic        trained, votes_on, both_edges, pulse_votes, fill_early, loop_clear, move_edge;
   logic        cursor_search, cursor_track, sweep_enable, restart, lms_clear, lms_load;
   logic        lms_training, lms_mission, mean_enable, threshold_signal;
+  logic signed [5:0] signal_threshold;
   logic signed [1:0] slew;
+  logic [31:0] error_word;
 
   sequencer dut (
-    .clk, .rst_n, .start, .override(1'b0), .data_word, .error_word(32'd0), .vote, .spacing_now,
+    .clk, .rst_n, .start, .override(1'b0), .data_word, .error_word, .vote, .spacing_now,
     .cursor_found(1'b0), .cursor_mismatch(1'b0), .sweep_done(1'b0), .sweep_timeout(1'b0),
     .baseline_crossing(1'b0), .cursor_crossing(1'b0), .post_crossing(1'b0), .tap_crossing(4'h0),
     .state, .status, .trained, .votes_on, .both_edges, .pulse_votes, .fill_early, .loop_clear, .slew,
     .spacing, .move_edge, .cursor_search, .cursor_track, .sweep_enable, .restart, .lms_clear, .lms_load,
-    .lms_training, .lms_mission, .mean_enable, .threshold_signal
+    .lms_training, .lms_mission, .mean_enable, .threshold_signal, .signal_threshold
   );
 
   always #3.2 clk = !clk;
@@ -40,6 +42,10 @@ module window_tb;
     else if (spacing_now > spacing) spacing_now <= spacing_now - 6'd1;
     vote <= vote == 3'sd1 ? -3'sd1 : 3'sd1;
   end
+
+  // The summer rests at code -10 and a pulse in every word reaches code 0.
+  always @(posedge clk)
+    error_word <= signal_threshold < -6'sd10 ? '1 : signal_threshold < 6'sd0 ? 32'h0000_0100 : '0;
 
   always_comb begin
     data_offset = 32 - int'(spacing_now);
