@@ -115,8 +115,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The held edge kept the limit cycle's excursion at the instant the votes stopped (about +-2.5 codes), so the threshold sweep's sampling instant spread over about 6 codes across start phases, against 1 code while the scan still voted. On the nominal pulse, where h2, h3 and h4 are close, 15 of 192 start phases in `make logic-all` then chose another tap order or k = 4 for tap B (all trained). The votes now stop on the first early vote after a late one, the same point of the limit cycle from every start, which left 4 such misses.
 - With a '1' window of a UI or more, LOCK at -200 ppm slipped a UI at a time and ended in status 3 from 7 of 16 start phases, because every edge sample inside the '1' votes late and only the 4 codes before the lock point voted early, less than the loop's overshoot. The data sample locks 6 codes after the edge now.
 - Boost 7 at ss_hot ended training in status 5 (period) where the cursor lies beyond the threshold DAC. On the model at the parameters of the ss_hot model bench of 9823780, the '1' window there is 1.42 UI (-0.78 to +0.65 UI about the peak). The data sample, placed 16 codes after the edge, swings with the limit cycle from -0.21 to -0.35 UI, and at the early end the bit after the cursor reads '1' too. That happened in 3 of the 64 words of the cursor check, which allows 2, so training ended in PERIOD although the period was right. The tracker now lets a '1' on the bit after the cursor through, and the sweep then finds the cursor at 198.9 mV (31.7 codes) and training ends in status 7. Over the lane's start phase and 8 others at 0 and +-200 ppm (27 runs) the old tracker ended in status 5 in 10 runs, in 7 in 11 and in 4 (wide window) in 6. The new one ends in 7 in 21 and in 4 in the same 6, where the held edge puts the data sample early enough that both samples of a clock period read '1' in PLACE. A check of the cursor against the DAC's top code during PLACE was tried and dropped, because the placed sample (-0.34 UI) sees the cursor below the top code and only the sweep's mean instant (-0.27 UI) sees it above.
-- With the error latch at -41.65 mV (3 sigma of the sampler_th bench at tt), training at ss_hot boost 7 ended in status 1, no signal (logic bench of ac42a20, model on the ss_hot parameters of 146d058). The signal detector compares the summer's rest at -V_DC, -34.7 mV there, with a fixed threshold of -4 codes (-25.1 mV), and the error latch's offset adds to that threshold, so any offset below -9.6 mV reads every rest as signal. The threshold sweep cancels the offset, but the detector does not. Not mended yet: the case stays in as a listed miss.
-- With both edge latches at +6.98 or -6.98 mV, training at ss_hot boost 7 from start phase 0 ended in status 4, wide window (same run). Pulse mode locked the edge at code 1 instead of 5, for either sign, and the placed data sample then found the 1.42 UI '1' on both samples of a clock period. The offset's own shift of the crossing is under a code, so the 4 codes come from the lock's spread, which the window scan at this code already shows from some start phases without an offset. From the lane's start phase both cases trained with the zero-offset taps. Not mended yet: both stay in as listed misses.
+- With the error latch at -41.65 mV (3 sigma of the sampler_th bench at tt), training at ss_hot boost 7 ended in status 1, no signal (logic bench of ac42a20, model on the ss_hot parameters of 146d058). The signal detector compares the summer's rest at -V_DC, -34.7 mV there, with a fixed threshold of -4 codes (-25.1 mV), and the error latch's offset adds to that threshold, so any offset below -9.6 mV reads every rest as signal. The threshold sweep cancels the offset, but the detector did not. The detector now finds the rest first, as the code at which half the error bits read '1', and calls it signal when, 4 codes above that code, at least 12 of 32 words hold a '1' and none holds more than 4, so the offset cancels. A failed look moves the phase half a UI, because at boost 1 a pulse sampled half a UI from its peak stayed under the threshold from some start phases. The case trains with the taps and threshold of its zero-offset case and has left the list of misses, and an idle line with the error latch at +-41.65 mV ends in status 1 (logic bench of e65f700, 65 cases, no failure). With the error latch at -41.65 mV the boost sweep from start phases 0 to 56 in steps of 8 trained at no code at tt, ss_hot and ff_cold on the parameters of 146d058 before the change, and at boost 1 to 7 from all 8 phases after it, as at 0 and +41.65 mV. Boost 0 trains at no phase either way.
+- With both edge latches at +6.98 or -6.98 mV, training at ss_hot boost 7 from start phase 0 ended in status 4, wide window (same run). Pulse mode locked the edge at code 1 instead of 5, for either sign, and the placed data sample then found the 1.42 UI '1' on both samples of a clock period. The offset's own shift of the crossing is under a code, so the 4 codes come from the lock's spread, which the window scan at this code already shows from some start phases without an offset. From the lane's start phase both cases trained with the zero-offset taps. Both train since the window placement below, and have left the list of misses (logic bench of e65f700).
 - Boosts 6 and 7 ended training in status 4 (wide window) from some start phases at ss_hot: from 4 and 22 of 64 on the model with the ss_hot parameters of the model bench of 146d058, and from 12 and 37 with both data latches offset by -6.98 mV (3 sigma). The trace of boost 7 shows the '1' window filling the scan (1.42 UI, 45 codes). PLACE put the data sample 16 codes after the held edge, but the edge had moved 0 to 5 codes earlier since the start of WINDOW, because the held rate is loaded from the codes moved over the last two blocks of LOCK and these still carry part of the lock's approach. In the failing runs, 15 of them after a move of 3 to 5 codes, the placed sample sat at -0.36 to -0.45 UI of the pulse's peak, so the bit after the cursor, 1 UI later, still lay inside the '1' window, which ends at +0.65 UI, and 6 or more of the 8 words held two '1's. The window scan now also keeps the first offset without a second '1' and places the sample 8 codes after it, or halfway from it to 32 codes, and no earlier than 16. Boosts 6 and 7 then trained from all 64 start phases with the data latches at 0 and +-6.98 mV, and at +-200 ppm, and every code that trained before still trained from all 64 at tt, ss_hot and ff_cold (`make logic-all` and the boost sweep on d155fd5). The later sample raises the cursor in the sweep by 1 to 3 threshold codes at boost 7, to 18.8 to 19.9 of the DAC's 31 codes at the three corners; on the ss_hot parameters of 9823780, from before the gain cut, it pushed boost 6 past the DAC (status 7 from all 64 start phases, where 60 trained).
 
 ## Model

@@ -49,7 +49,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | State | Name | Action | Next | Failure |
 |---|---|---|---|---|
 | 0 | IDLE | after reset, loop stopped, taps zero | 1 on start | none |
-| 1 | SIGNAL | error threshold at -4 codes, edge moved to data + 28 | 2 after 16 words in a row with at most 4 of 32 error bits set | NO_SIGNAL after 16384 words |
+| 1 | SIGNAL | edge moved to data + 26; the error threshold steps up from -31 codes, 4 words to settle and 2 to count at each, to the rest (the first code at which fewer than half the error bits read '1'), then sits SIGNAL_MARGIN codes above it for 4 words to settle and 32 to look | 2 when at least 12 of the 32 words hold a '1' and none holds more than 4; otherwise both interpolators move 16 codes and the search starts again | NO_SIGNAL after 16384 words |
 | 2 | SCAN | both interpolators 2 codes later every 3 words | 3 on any '1' in the data word | NO_WINDOW after 512 words |
 | 3 | LOCK | rising-edge votes, data sample 6 codes after the edge | 4 when, in a 256-word block after the first 512 words, at least 224 words hold a '1' and the votes sum to within ±64 | NO_LOCK after 4096 words |
 | 4 | WINDOW | votes as in LOCK until the first early vote after a late one, then none; data steps one code later against the held edge, 4 words to settle and 8 to look at each step, while 6 of the 8 words hold the '1'; the first step at which fewer than 6 of the 8 words hold two '1's is kept | 5, with the data sample half the window after the edge, or, when the '1' is still read at 31 codes, 8 codes after the kept step, or halfway from it to 32 codes where that is earlier, and never before 16 codes | NO_WINDOW if the first step fails, WIDE_WINDOW if two '1's are held at every step, TIMEOUT after 1024 words |
@@ -66,7 +66,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | Status | Name | Meaning |
 |---|---|---|
 | 0 | OK | training running or done |
-| 1 | NO_SIGNAL | the summer never rested below the signal threshold |
+| 1 | NO_SIGNAL | no training pulses stood out above the summer's rest |
 | 2 | NO_WINDOW | the scan saw no '1', or the locked data sample lost it at the first step |
 | 3 | NO_LOCK | the rising-edge loop did not settle |
 | 4 | WIDE_WINDOW | both data samples of a clock period read the '1' (the bit after the cursor too) at every step of the scan, or with the data sample placed, so no cursor can be found |
@@ -79,7 +79,9 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 11 | NO_POST_CURSOR | position 1 has no 50 % crossing inside the threshold DAC |
 
 Notes on the sequence:
-- The signal detector relies on the training pattern's baseline. Between pulses the summer rests at -V_DC, well under -4 codes (-20 mV), while an idle line leaves it near zero.
+- The signal detector takes its threshold from the summer's own rest, because the error latch's offset is untrimmed and as large as V_DC (41.65 mV at 3 sigma at tt, against a V_DC of 31.8, 34.7 and 28.7 mV at tt, ss_hot and ff_cold on the model's parameter files of the model benches of 146d058). With a fixed threshold the offset alone decides whether the rest at -V_DC or an idle line at zero reads as signal. Between pulses at least 30 of every 32 error bits sit at rest, so the code at which half of them read '1' is the rest less the offset, within a code. SIGNAL_MARGIN codes above it the cursors read '1' and the rest and the ISI between pulses read '0', while an idle line (zero, with about 2 mV rms of noise) reads no '1' at all. The offset therefore cancels here as it does in the pulse sweep and the LMS.
+- The even bits catch the cursor's peak on every other pulse only, so at most phases about half the words hold a '1', and the look asks for 12 of 32. At boost 1 a pulse sampled near half a UI from its peak on every pulse can stay under the threshold, and the first look then found 0 to 10 words with a '1' at some start phases. A failed look therefore moves both interpolators by half a UI before the next search. At boost 2 to 7 the first look found 15 to 32 words with a '1' from every start phase from 0 to 62 codes in steps of 2, and no word with more than 4, with the error latch at -45, 0 and +45 mV (model, on the ss_hot, tt and ff_cold parameter files of the model benches of 146d058, on the RTL of e65f700 less the half-UI move, which leaves the first look as it is). With the move, the boost sweep's runs trained at boost 1 to 7 from every start phase from 0 to 56 codes in steps of 8 on the same files, with the error latch at 0 and +-41.65 mV (RTL of e65f700).
+- The first search and look took 114 to 295 words in `verif/signal_tb.sv` and 160 in the directed run below, depending on where the rest falls in the threshold range. A failed look adds another search. The detector reaches an offset of at least +-90 mV against a rest of -29 mV (`verif/signal_tb.sv`), well beyond the +-45 mV that the design must take.
 - The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 6 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.
 - The lock offset is a compromise. When the '1' window is a UI or more, every edge sample inside the '1' votes late, and only the FIRST_OFFSET codes before the lock point vote early. With 4 codes a lock at -200 ppm overshot that range and slipped a UI at a time (status 3 from 7 of 16 start phases with 1.0 and 1.2 UI windows on the model); 6 codes locked from all 16. A narrow window needs the offset well inside it: the 0.29 UI (9.3-code) window of boost 2 on the nominal model parameters no longer locks (status 3, where the 4-code offset locked and ended later in status 5), while the 0.45 UI window locked at +-200 ppm from all 8 start phases tried (0 to 56 in steps of 8).
 - The window is measured against the locked edge, held by the loaded integral. The scan stops at 31 codes, because past 32 codes the data sample of the other half-rate slot reads the pulse, and every step then reads '1'.
@@ -148,28 +150,28 @@ PULSE_H reads 2 h[k] in threshold codes x 32 (so h[k] x 64) for PULSE_SELECT 0 t
 | SIGNAL_WORDS | 16384 | time-out of SIGNAL |
 | DATA_WORDS | 65535 | time-out of DATA |
 | TRAIN_WORDS | 4096 | length of TRAIN, a multiple of 256 |
-| SIGNAL_LEVEL | -4 | threshold code during SIGNAL |
+| SIGNAL_MARGIN | 4 | codes of the signal threshold above the summer's rest |
 
 A bench may shorten the two waits. The rest of the timing is fixed in the sequencer.
 
 ## Timing
 
-Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on the RTL of c3fd47b), with PRBS sent 40 words after the logic reached DATA:
+Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on the RTL of e65f700), with PRBS sent 40 words after the logic reached DATA:
 
 | State | Words |
 |---|---|
-| SIGNAL | 27 |
+| SIGNAL | 160 |
 | SCAN | 1 |
 | LOCK | 768 |
-| WINDOW | 154 |
+| WINDOW | 157 |
 | PLACE | 21 |
 | CURSOR | 65 |
 | SWEEP | 4411 |
 | CHOOSE | 7 |
 | DATA | 46 |
-| SPACING | 13 |
+| SPACING | 14 |
 | TRAIN | 4096 |
-| start to MISSION | 9609 (614,976 UI) |
+| start to MISSION | 9746 (623,744 UI) |
 
 ## Checks
 
@@ -178,18 +180,19 @@ Words spent in each state in the directed run at 0 ppm below (`+words=14000`, on
 | Lint | `verilator --lint-only -Wall rtl/*.sv --top-module lestap_logic` | no warnings |
 | Reset | `iverilog -g2012 rtl/*.sv verif/reset_tb.sv`, then `vvp` | `reset_unknown = 0` |
 | Loop latency | `iverilog -g2012 rtl/*.sv verif/latency_tb.sv`, then `vvp` | `loop_latency_words = 2` |
+| Signal detector | `iverilog -g2012 rtl/popcount.sv rtl/sequencer.sv verif/signal_tb.sv`, then `vvp` (run by `make test`) | pulses on a -29 mV rest reach SCAN, and an idle line ends in NO_SIGNAL at the 2048-word time-out, with the error latch at each of -90 to +90 mV, as listed in `tests/test_logic.py` |
 | Data placement | `iverilog -g2012 rtl/popcount.sv rtl/sequencer.sv verif/window_tb.sv`, then `vvp` (run by `make test`) | the placed offset, state and status for '1' windows of 20 to 70 codes, as listed in `tests/test_logic.py` |
 | PRBS checker | `iverilog -g2012 rtl/popcount.sv rtl/prbs_checker.sv verif/prbs_tb.sv`, then `vvp` | `prbs_failures = 0` |
-| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 14364 cells, 1469 of them flip-flops, no latches (d155fd5, the placement past the second '1'; 14240 and 1460 on 146d058, 14065 and 1460 on c3fd47b) |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top lestap_logic; synth -top lestap_logic; stat"` | 14490 cells, 1482 of them flip-flops, no latches (e65f700, the signal detector referenced to the rest; 14364 and 1469 on d155fd5, 14240 and 1460 on 146d058, 14065 and 1460 on c3fd47b) |
 | Mapped estimate | the same, then `dfflibmap` and `abc -D 6080` with `buffer`, `upsize`, `dnsize` on `sg13g2_stdcell_slow_1p08V_125C.lib` | 14551 cells, 188,649 µm², longest path 5.76 ns against 6.08 ns |
 
-The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate was not repeated in its recorded form after the held rate and the hold in WINDOW were added, nor after the placement past the second '1'. With the script `+strash;scorr;ifraig;retime,{D};strash;dch,-f;map,-p,-M,1,{D},-f;topo;dnsize;buffer,-p;upsize,{D};dnsize,{D};stime,-p` it gave 14645 cells, 206,366 µm² and 5.97 ns on c3fd47b against 14373 cells, 201,726 µm² and 6.00 ns on the RTL before this change, so the change costs about 2 % of area and no delay. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
+The reset test holds every input at zero, asserts `rst_n` for three clocks, and counts the output bits that are x or z once in reset and at each of 200 clocks after release, while `reg_addr` steps through every address. The mapped estimate was not repeated in its recorded form after the held rate and the hold in WINDOW were added, nor after the placement past the second '1' or the signal detector referenced to the rest. With the script `+strash;scorr;ifraig;retime,{D};strash;dch,-f;map,-p,-M,1,{D},-f;topo;dnsize;buffer,-p;upsize,{D};dnsize,{D};stime,-p` it gave 14645 cells, 206,366 µm² and 5.97 ns on c3fd47b against 14373 cells, 201,726 µm² and 6.00 ns on the RTL before this change, so the change costs about 2 % of area and no delay. The mapped estimate is ABC's delay without wires, clock tree or the flow's own sizing, so it only says that no path is far over a word. The routed slack comes from the OpenROAD flow, which was not run here.
 
-`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first row is from the RTL of c3fd47b, and the RTL of d155fd5 gave the same figures (its 0.45 UI window never reaches the placement past a second '1'); the other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
+`verif/training_tb.sv` is a directed run of the whole sequence in Icarus on a channel of its own. It evaluates the summer only at the sampling instants, from a made-up pulse (main lobe, a long tail and echoes near 2.7 and 4.0 UI) that stays above zero for 0.45 UI on a baseline of about -69 mV, with 2 mV rms noise on every sample. It sends PRBS7 40 words after the logic reaches DATA, decodes the interpolator controls back into codes, and counts steps that move more than one thermometer unit. It is not the lane model, and its figures say nothing about the lane. Each run below took 3 to 4 CPU-minutes (8 on a loaded machine). The first and last rows are from the RTL of e65f700, the signal detector referenced to the rest. On the RTL of c3fd47b the first row reached MISSION at word 9609, with -7.75 at k = 2, -7.81 at k = 3 and a threshold of 9.81, and the RTL of d155fd5 gave the same figures (its 0.45 UI window never reaches the placement past a second '1'). The other rows were run on the RTL before the edge was held in WINDOW and the lock offset went from 4 to 6 codes, and have not been rerun:
 
 | Plusargs | End | Taps (mean over the last 256 words of training) | Threshold | '1' lost, data placed | PRBS |
 |---|---|---|---|---|---|
-| `+words=14000` | MISSION at word 9609 | k = 2 -7.75, k = 3 -7.81 | 9.81 | 16 codes after the edge, 8 | locked, 0 errors |
+| `+words=14000` | MISSION at word 9746 | k = 3 -7.63, k = 2 -7.50 | 9.88 | 16 codes after the edge, 8 | locked, 0 errors |
 | `+ppm=200 +delay=0.3 +seed=2` | MISSION at word 9625 | k = 3 -7.56, k = 2 -7.88 | 9.88 | 14, 7 | locked, 0 errors |
 | `+ppm=-200 +delay=0.7 +seed=3` | MISSION at word 9625 | k = 3 -7.75, k = 2 -7.56 | 9.94 | 14, 7 | locked, 0 errors |
 | `+ppm=200 +delay=0.5 +seed=6` | MISSION at word 9624 | k = 3 -7.81, k = 2 -7.75 | 9.88 | 14, 7 | locked, 0 errors |
@@ -198,4 +201,4 @@ The reset test holds every input at zero, asserts `rst_n` for three clocks, and 
 | `+gain=2.8 +words=6000 +seed=4` (V_DC about 190 mV) | FAILED, NO_BASELINE at word 5461 | zero | zero | 14, 7 | none sent |
 | `+gain=0 +words=17000 +seed=5` (no signal) | FAILED, NO_SIGNAL at word 16385 | zero | zero | none | none sent |
 
-The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the first row the '1' was first lost 16 codes after the edge, against the pulse's 14.4 codes of '1' (0.45 UI), and the held edge code did not move during the scan. In the 0 ppm run PULSE_H read 2 h[0] = 15.66 codes against 16.0 at the pulse's peak, and a baseline of -13.75 codes (-68.8 mV) against the pulse's V_DC of about 70 mV. In every run the interpolator controls moved at most one thermometer unit a word.
+The pulse's own -h[k] / tap_gain at its peak is -7.5 at k = 2 and -8.5 at k = 3. In the first row the '1' was first lost 16 codes after the edge, against the pulse's 14.4 codes of '1' (0.45 UI), and on c3fd47b the held edge code did not move during the scan. In the 0 ppm run PULSE_H read 2 h[0] = 15.84 codes against 16.0 at the pulse's peak, and a baseline of -13.84 codes (-69.2 mV) against the pulse's V_DC of about 70 mV (15.66 and -13.75 codes on c3fd47b). In every run the interpolator controls moved at most one thermometer unit a word.
