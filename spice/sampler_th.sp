@@ -25,7 +25,7 @@ xccas vcas vss cap_cmim w=14u l=14u  $ 0.3 pF
 * PREAMP
 * The kit draws one area mismatch for every instance, whatever its size or m. The input pair
 * stays one device a side to keep its load on the summer, so it sets most of the offset. It
-* runs at 0.25 mA, where its own emitter resistance adds little to that draw.
+* runs at 0.25 mA a side, which halves what its emitter resistance adds to the draw.
 xp1 pn inp pe1 vss npn13G2 Nx=1
 xp2 pp inn pe2 vss npn13G2 Nx=1
 xrdeg pe1 pe2 vss rppd w=1u l=1.62u  $ 486 ohm, 6.0 mV threshold step at tt
@@ -34,7 +34,7 @@ xc1 pe1 vcas s1 vss npn13G2 Nx=1
 xc2 pe2 vcas s2 vss npn13G2 Nx=1
 xt1 s1 qbias vss sampler_th_tail  $ 0.25 mA standing current a side
 xt2 s2 qbias vss sampler_th_tail
-xrlp vcc pp vss rppd w=4u l=5.12u  $ 350 ohm, 446 mV at full steering as before; wide for 0.3 % matching
+xrlp vcc pp vss rppd w=4u l=5.12u  $ 350 ohm, the old 446 mV at full steering, wide for 0.3 % matching
 xrln vcc pn vss rppd w=4u l=5.12u
 cwpp pp vss 4f  $ estimated wire load
 cwpn pn vss 4f  $ estimated wire load

@@ -46,6 +46,10 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With 3 ns slots the code switch that turns on bit 4 kicked the filtered DAC bias line by 17 mV, which recovered with a time constant near 0.7 ns, and code 16 read 1 mV low. With 5.5 ns slots the worst code at tt was within 0.5 mV.
 - A unit switched off keeps conducting while its floating emitter charges, and that current fades over tens of nanoseconds. Counting the magnitude down from 31 in the negative half put 0.5 mV on code -15, and counting up in both halves left 0.96 mV on code +0 just after code -31. The magnitude now counts up in both halves with six slots at code 0 between them, and every code at tt is within 0.1 mV of the operating-point search. The step from 15 to 16, where 15 units switch off, still reads 0.1 to 0.17 mV larger than that search, at every corner.
 - With the default truncation tolerance the transient stopped at clock edges after a NaN from the npn13G2 temperature limiter, on xnn, the last npn of the netlist, as in the taps bench. trtol=1 and reltol=1e-4 let it run at every corner. Gear integration alone stopped sooner, at 33 ns.
+- The error sampler read -41.65 mV at 3 sigma on the deck of f48e885 (see Model). To find the cause we stepped the area of one device at a time by the kit's 10 % sigma, or one resistor by 1 %, with every other device nominal, and bisected the offset on the bench's own deck (design decks, not part of the project). A preamp input device moved it by 3.80 mV, a master data device by 4.08 mV, a master hold device by 1.59 mV, one preamp tail (a single m = 5 instance) by 2.31 mV and a slave data device by 1.10 mV. A preamp load moved it by 1.54 mV a percent, and the kit gives that 1 um by 0.7 um resistor 1.8 % sigma. Together these give about 10 mV of sigma, against 12.6 mV over the bench's 30 samples. The input pair and the master's data pair dominated, and the master's offset reached the input through a preamp gain of only 0.74.
+- Splitting the input pair was ruled out by its load on the summer. With two devices a side its input capacitance rose from 4.6 to 8.5 fF a side (AC at 5 GHz, master tracking), where we hold it to 1.5 times the old figure, and the data samplers give 78 fF a side each. The pair stays one device a side at 0.25 mA, where its own emitter resistance adds less to the area draw (3.23 mV per device). The standing tails are now ten separate 25 uA units a side, the loads 350 ohm wide resistors (0.3 %), and the master has three data and two hold devices a side with wide 375 ohm loads. The preamp gain rose to 0.905, and the input capacitance is 5.2 fF a side.
+- Three data bases a side put the preamp's output pole at 7.8 GHz (0.65 of the DC gain at 10 GHz, 0.91 before). A 42 fF capacitor across the degeneration resistor cancels that pole, and the gain is now 0.94, 0.97 and 1.03 of its DC value at 5, 10 and 20 GHz (0.97, 0.91 and 0.81 before). The threshold is set at DC, so the capacitor leaves the DAC's transfer alone.
+- With these changes the sampler_th bench at tt gives a mean of -0.72 mV, a sigma of 5.90 mV and -18.44 mV at 3 sigma (samples from -12.10 to +15.57 mV), against the 38 mV allowance (`signoff sim signoff/lestap.toml sampler_th --corner tt` on commit 512014e, schematic). The single-device steps on the new cell add up to 5.3 mV of sigma, of which the input pair gives 4.6 mV. Reaching 12 mV at 3 sigma would need two input devices a side and the capacitance that comes with them.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
