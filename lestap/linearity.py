@@ -17,7 +17,7 @@ from lestap.spice import USAGE, Folder, SpiceError, allow
 LANE_FILES = ("prbs.sp", "prbs.txt", "params.txt", "header.spice", "lane_cells.spice", "command.log")
 SWINGS = (0.4, 0.2, 0.1)        # launches, V peak-to-peak differential
 FULL = SWINGS[0]
-FINE_STEP_LIMIT = 2e-12         # floor check against the lane's own limit
+FINE_STEP_LIMIT = 2e-12         # the figure's runs; the lane's own 4 ps limit gives the step-limit part
 TAPPED = (2, 3, 4, 5)
 PRECURSORS, POSTCURSORS = 2, 10
 TARGET = 1e-3
@@ -292,6 +292,106 @@ def stage_trace(stage_waves, bits, count, swings=SWINGS):
     return trace
 
 
+# UNCERTAINTY
+#
+# Every run is sampled at the same instants against the same bits, so its fit has the same
+# matrix X, and h_i = pinv(X) y_i. The figure sum_i w_i h_i[k] is therefore the fit of the
+# combined levels z = sum_i w_i y_i, and its fit error is the standard error of that one fit,
+# sqrt(RSS_z / (rows - columns) * inv(X'X)[k, k]). What the runs share, such as kickback that
+# follows the decisions or ISI past k = 10 that scales with the launch, cancels in z as it does
+# in the figure, while each run's own error, added as if independent, would still carry it. The
+# residuals are taken as white, which holds only while the rows do not repeat the PRBS7 period.
+# The step-limit part is the whole change of the figure from the runs at 4 ps to those at 2 ps.
+# It is a bias, not a spread, so it is added to the fit error in full.
+PERIOD = 127                    # PRBS7
+
+def fit_matrix(symbols, precursors=PRECURSORS, postcursors=POSTCURSORS):
+    """Rows of the PRBS fit (symbols as +-1 at k = -precursors..postcursors, then a constant), the
+    positions of its columns and the slice of symbols that the rows stand for."""
+    symbols = np.asarray(symbols)
+    if symbols.ndim != 1 or not np.isin(symbols, (0, 1)).all():
+        raise measure.MeasureError("symbols must be a row of 0 and 1")
+    signed = 2.0 * symbols - 1.0
+    taps = np.arange(-precursors, postcursors + 1)
+    first, last = postcursors, symbols.size - precursors
+    if last - first <= taps.size + 1:
+        raise measure.MeasureError("too few symbols for the fit")
+    matrix = np.ones((last - first, taps.size + 1))
+    for index, k in enumerate(taps):
+        matrix[:, index] = signed[first - k:last - k]
+    return matrix, taps.tolist(), slice(first, last)
+
+
+def weighted_fit(level_sets, weights, symbols):
+    """h[k] of the levels of several runs combined with the weights, and the standard error of
+    each h[k]."""
+    if not level_sets or len(level_sets) != len(weights):
+        raise measure.MeasureError("one weight is needed for each run")
+    symbols = np.asarray(symbols)
+    combined = np.zeros(symbols.size)
+    for levels, weight in zip(level_sets, weights):
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != symbols.shape:
+            raise measure.MeasureError("one level is needed for each symbol")
+        if not np.isfinite(levels).all():
+            raise measure.MeasureError("a run's levels are not finite")
+        combined += weight * levels
+    matrix, taps, rows = fit_matrix(symbols)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise measure.MeasureError("the pattern does not determine every tap")
+    target = combined[rows]
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    freedom = matrix.shape[0] - matrix.shape[1]
+    variance = residual @ residual / freedom * np.diag(np.linalg.inv(matrix.T @ matrix))
+    return dict(zip(taps, solution[:-1])), dict(zip(taps, np.sqrt(variance[:-1])))
+
+
+def figure_parts(coarse, fine, symbols, swings=SWINGS, swing=FULL, positions=TAPPED):
+    """The cubic term at swing from the fine runs, its fit error and its step-limit part, at each
+    position. coarse and fine hold the levels of each launch in the order of swings."""
+    weights = figure_weights(swings, swing)
+    figure, fit = weighted_fit(fine, weights, symbols)
+    other, _ = weighted_fit(coarse, weights, symbols)
+    return ({k: figure[k] for k in positions}, {k: fit[k] for k in positions},
+            {k: abs(other[k] - figure[k]) for k in positions})
+
+
+def independent_error(level_sets, weights, symbols, positions=TAPPED):
+    """The figure's fit error if each run's own were independent of the others'."""
+    errors = [weighted_fit([levels], [1.0], symbols)[1] for levels in level_sets]
+    return {k: float(np.sqrt(sum((weight * error[k]) ** 2 for weight, error in zip(weights, errors))))
+            for k in positions}
+
+
+def halves(level_sets, weights, symbols, positions=TAPPED):
+    """The figure over the later half of the symbols less that over the earlier half, and the
+    standard error of that difference from each half's own fit."""
+    symbols = np.asarray(symbols)
+    middle = symbols.size // 2
+    early, early_error = weighted_fit([np.asarray(levels)[:middle] for levels in level_sets], weights,
+                                      symbols[:middle])
+    late, late_error = weighted_fit([np.asarray(levels)[middle:] for levels in level_sets], weights,
+                                    symbols[middle:])
+    return ({k: late[k] - early[k] for k in positions},
+            {k: float(np.hypot(early_error[k], late_error[k])) for k in positions})
+
+
+def verdict(figure, uncertainty, target=TARGET, positions=TAPPED):
+    """'missed' where some position lies beyond the target by more than its uncertainty, 'met'
+    where every one lies within it by at least its own, and 'undecided' otherwise."""
+    for k in positions:
+        if k not in figure or k not in uncertainty:
+            raise measure.MeasureError(f"no figure or uncertainty at k = {k}")
+        if not (np.isfinite(figure[k]) and np.isfinite(uncertainty[k]) and uncertainty[k] >= 0):
+            raise measure.MeasureError(f"the figure at k = {k} is {figure[k]} +- {uncertainty[k]}")
+    if any(abs(figure[k]) - uncertainty[k] > target for k in positions):
+        return "missed"
+    if all(abs(figure[k]) + uncertainty[k] <= target for k in positions):
+        return "met"
+    return "undecided"
+
+
 # RUNS
 
 class RunFolder(Folder):
@@ -299,33 +399,63 @@ class RunFolder(Folder):
         return super().run(name, body, timeout)
 
 
-RUNS = {                        # name: launch and step limit
+RUNS = {                        # name: launch and step limit, the slower runs first
+    "full_fine": (FULL, FINE_STEP_LIMIT),
+    "half_fine": (SWINGS[1], FINE_STEP_LIMIT),
+    "quarter_fine": (SWINGS[2], FINE_STEP_LIMIT),
     "full": (FULL, lane.PRBS_STEP_LIMIT),
     "half": (SWINGS[1], lane.PRBS_STEP_LIMIT),
     "quarter": (SWINGS[2], lane.PRBS_STEP_LIMIT),
-    "full_fine": (FULL, FINE_STEP_LIMIT),
 }
+FINE = ("full_fine", "half_fine", "quarter_fine")       # in the order of SWINGS
+COARSE = ("full", "half", "quarter")
+ON_POINT = 1e-15                # s, a sample this close to a time point is read as solved there
+
+
+def marked_instants(instant, count):
+    """The sampling instants as the deck writes them."""
+    return np.array([float(f"{instant + index * lane.UI:.8e}") for index in range(count)])
+
+
+def marker_source(instants):
+    """A PWL source on a node of its own with a corner at every sampling instant.
+
+    ngspice puts a time point on every corner, so the summer is read where it was solved rather
+    than interpolated between points up to a step limit apart. The node reaches no lane net."""
+    points = ["0 0"] + [f"{instant:.8e} {index % 2}" for index, instant in enumerate(instants)]
+    lines = [" ".join(points[first:first + 8]) for first in range(0, len(points), 8)]
+    return "\n".join([f"vmark mark 0 pwl({lines[0]}"] + [f"+ {line}" for line in lines[1:]]
+                     + ["+ )", "rmark mark 0 1k"])
 
 
 def run_response(bench, inputs, name, instant):
     """One PRBS run with both taps at code 0; returns h[k] at the instant, the sampled levels,
-    and the shift of this run's data clock against the lane's."""
+    the shift of this run's data clock against the lane's, and each stage's output."""
     swing, limit = RUNS[name]
     stop = lane.TX_START + len(inputs.bits) * lane.UI
     saves = SAVES + [vector for pair in STAGES.values() for vector in pair]
+    instants = marked_instants(instant, inputs.count)
     wave, _ = bench.deck(inputs.bits, untapped(inputs.codes), stop, saves, name, options=lane.PRBS_OPTIONS,
-                         limit=limit, swing=swing)
+                         limit=limit, swing=swing, probes=marker_source(instants))
     path = bench.folder.path / f"{name}.txt"
-    for vector in saves:
+    for vector in saves + ["time"]:
         column(wave, vector, path)
+    time = wave["time"]
+    nearest = np.clip(np.searchsorted(time, instants), 1, time.size - 1)
+    apart = np.minimum(np.abs(time[nearest] - instants), np.abs(time[nearest - 1] - instants))
+    if apart.max() > ON_POINT:
+        raise InputError(f"{path} has no time point within {ON_POINT * 1e15:.0f} fs of a sampling instant "
+                         f"({apart.max() * 1e12:.3f} ps away)")
     summer = wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]
     symbols = inputs.bits[lane.LEAD_BITS:lane.LEAD_BITS + inputs.count]
-    levels = measure.sample(wave["time"], summer, instant + lane.UI * np.arange(inputs.count))
+    levels = measure.sample(time, summer, instants)
     response, _, _ = measure.fit_pulse_response(levels, symbols, PRECURSORS, POSTCURSORS)
-    clock = measure.crossings(wave["time"], wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"])
+    clock = measure.crossings(time, wave["v(xlane.ckdp)"] - wave["v(xlane.ckdn)"])
     clock = clock[clock > instant - lane.UI]
+    if clock.size == 0:
+        raise InputError(f"the data clock of {name} never crosses")
     shift = float(np.median(lane.circular(clock - instant, lane.UI)))
-    stages = {stage: (wave["time"], wave[positive] - wave[negative]) for stage, (positive, negative) in STAGES.items()}
+    stages = {stage: (time, wave[positive] - wave[negative]) for stage, (positive, negative) in STAGES.items()}
     return response, levels, shift, stages
 
 
@@ -360,67 +490,110 @@ def measure_corner(target, jobs=1):
     return inputs, results, model
 
 
+def usage(name):
+    """CPU and wall seconds of the last ngspice run of that name."""
+    found = [(cpu, wall) for run, cpu, wall in USAGE.runs if run == name]
+    if not found:
+        raise SpiceError(f"no ngspice run named {name}")
+    return found[-1]
+
+
 # REPORT
 
 def report(corner, inputs, results, model):
+    missing = [name for name in RUNS if name not in results]
+    if missing:
+        raise measure.MeasureError(f"no result of the runs {' '.join(missing)}")
     lines = []
     mv = 1e3
-    full, levels = results["full"][:2]
-    responses = [results[name][0] for name in ("full", "half", "quarter")]
-    terms = small_signal(SWINGS, [{k: response[k] for k in TAPPED} for response in responses])
-    compressed = compression(terms, FULL)
     symbols = inputs.bits[lane.LEAD_BITS:lane.LEAD_BITS + inputs.count]
-    pattern = pattern_response(levels, symbols, full)
-    floor = {k: full[k] - results["full_fine"][0][k] for k in TAPPED}
+    rows = symbols.size - PRECURSORS - POSTCURSORS
+    if rows > PERIOD:
+        raise measure.MeasureError(f"the fit's {rows} rows repeat the PRBS7 period, so its residuals are not independent")
+    fine = [results[name][0] for name in FINE]
+    coarse = [results[name][0] for name in COARSE]
+    fine_levels = [results[name][1] for name in FINE]
+    coarse_levels = [results[name][1] for name in COARSE]
+    weights = figure_weights(SWINGS, FULL)
+    terms = small_signal(SWINGS, [{k: response[k] for k in TAPPED} for response in fine])
+    figure, fit, step = figure_parts(coarse_levels, fine_levels, symbols)
+    uncertainty = {k: fit[k] + step[k] for k in TAPPED}
+    independent = independent_error(fine_levels, weights, symbols)
+    split, split_error = halves(fine_levels, weights, symbols)
+    differences = [{k: other[k] - own[k] for k in TAPPED} for other, own in zip(coarse, fine)]
+    unrelated = {k: sum(abs(weight * difference[k]) for weight, difference in zip(weights, differences))
+                 for k in TAPPED}
+    full = results["full_fine"][0]
+    pattern = pattern_response(results["full_fine"][1], symbols, full)
     (position_a, weight_a), (position_b, weight_b) = inputs.taps
 
     lines.append(f"Front-end linearity at {corner}: boost {inputs.boost}, data code {inputs.data_code}, "
                  f"threshold {inputs.threshold:+d}, taps at k = {position_a} and {position_b} at code 0 "
                  f"(trained {weight_a:+d} and {weight_b:+d}), {inputs.count} bits from bit {lane.LEAD_BITS}, "
                  f"data instant {inputs.instant * 1e12:.1f} ps")
-    lines.append("h in mV at the summer at the lane's data instant; small-signal = c + s A at 400 mVppd")
+    lines.append(f"h in mV at the summer at the lane's data instant, {FINE_STEP_LIMIT * 1e12:.0f} ps step limit; "
+                 "small-signal = c + s A at 400 mVppd")
     lines.append(f"{'k':>2} {'h 400':>8} {'h 200':>8} {'h 100':>8} {'c':>7} {'small':>8} {'cubic':>7} "
-                 f"{'h 111':>8} {'111-all':>8} {'4-2 ps':>7}")
+                 f"{'h 111':>8} {'111-all':>8}")
     for k in TAPPED:
         c, s, _ = terms[k]
-        lines.append(f"{k:>2} {responses[0][k] * mv:8.3f} {responses[1][k] * mv:8.3f} {responses[2][k] * mv:8.3f} "
-                     f"{c * mv:7.3f} {(c + s * FULL) * mv:8.3f} {compressed[k] * mv:7.3f} {pattern[k] * mv:8.3f} "
-                     f"{(pattern[k] - full[k]) * mv:8.3f} {floor[k] * mv:7.3f}")
+        lines.append(f"{k:>2} {fine[0][k] * mv:8.3f} {fine[1][k] * mv:8.3f} {fine[2][k] * mv:8.3f} "
+                     f"{c * mv:7.3f} {(c + s * FULL) * mv:8.3f} {figure[k] * mv:7.3f} {pattern[k] * mv:8.3f} "
+                     f"{(pattern[k] - full[k]) * mv:8.3f}")
 
-    floor_k, floor_value = largest(floor)
-    figure_k, figure_value = largest(compressed)
-    pattern_k, pattern_value = largest({k: pattern[k] - full[k] for k in TAPPED})
-    weights = figure_weights(SWINGS, FULL)
-    carried = float(np.sum(np.abs(weights))) * abs(floor_value)
-    lines.append(f"floor: 4 ps against 2 ps step limit at full launch, largest difference {abs(floor_value) * mv:.3f} mV "
-                 f"at k = {floor_k}")
-    lines.append("the figure weighs the launches by " + ", ".join(f"{weight:+.2f}" for weight in weights)
-                 + f", so that floor in every run can move it by up to {carried * mv:.3f} mV")
-    verdict = "met" if abs(figure_value) <= TARGET else f"MISSED by {(abs(figure_value) - TARGET) * mv:.3f} mV"
-    lines.append(f"figure: largest compression at k = 2..5 {abs(figure_value) * mv:.3f} mV at k = {figure_k}, "
-                 f"target at most {TARGET * mv:.0f} mV at boost {inputs.boost}: {verdict}")
-    stage_waves = [results[name][3] for name in ("full", "half", "quarter")]
+    coarse_ps, fine_ps = lane.PRBS_STEP_LIMIT * 1e12, FINE_STEP_LIMIT * 1e12
+    lines.append(f"uncertainty of the cubic term in mV; h at {coarse_ps:.0f} ps less h at {fine_ps:.0f} ps for each launch")
+    lines.append(f"{'k':>2} {'cubic':>7} {'fit':>6} {'d 400':>7} {'d 200':>7} {'d 100':>7} {'step':>6} {'total':>6}")
+    for k in TAPPED:
+        lines.append(f"{k:>2} {figure[k] * mv:7.3f} {fit[k] * mv:6.3f} "
+                     + " ".join(f"{difference[k] * mv:7.3f}" for difference in differences)
+                     + f" {step[k] * mv:6.3f} {uncertainty[k] * mv:6.3f}")
+
+    figure_k, figure_value = largest(figure)
+    size, spread = abs(figure_value), uncertainty[figure_k]
+    lines.append("fit: the launches' levels are combined with the figure's weights "
+                 + ", ".join(f"{weight:+.2f}" for weight in weights)
+                 + f" and fitted once ({rows} rows); its standard error at k = {figure_k} is {fit[figure_k] * mv:.3f} mV, "
+                 f"where the runs' own errors taken as independent would give {independent[figure_k] * mv:.3f} mV")
+    lines.append(f"halves: the figure over the later {symbols.size - symbols.size // 2} bits less the earlier "
+                 f"{symbols.size // 2} is {split[figure_k] * mv:+.3f} mV at k = {figure_k}, against a standard error "
+                 f"of {split_error[figure_k] * mv:.3f} mV for that difference")
+    lines.append(f"step: the figure at {coarse_ps:.0f} ps less that at {fine_ps:.0f} ps is {step[figure_k] * mv:.3f} mV "
+                 f"at k = {figure_k}; the launches' own differences, were they unrelated, could move it by up to "
+                 f"{unrelated[figure_k] * mv:.3f} mV")
+    lines.append("total: fit error plus the whole step part, which is a bias and not a spread")
+    decision = verdict(figure, uncertainty)
+    lines.append(f"figure: largest compression at k = 2..5 {size * mv:.3f} +- {spread * mv:.3f} mV at k = {figure_k} "
+                 f"(fit {fit[figure_k] * mv:.3f}, step {step[figure_k] * mv:.3f}), target at most {TARGET * mv:.0f} mV "
+                 f"at boost {inputs.boost}: {decision}")
+
+    stage_waves = [results[name][3] for name in FINE]
     trace = dict(stage_trace(stage_waves, inputs.bits, inputs.count), summer=relative_compression(terms, FULL))
     lines.append("compression at 400 mVppd over the small-signal h, in %, at each stage's own eye centre")
     lines.append(f"{'':>13} " + " ".join(f"{'k=' + str(k):>7}" for k in TAPPED))
     for stage, relative in trace.items():
         lines.append(f"{stage:>13} " + " ".join(f"{relative[k] * 100:7.2f}" for k in TAPPED))
+    pattern_k, pattern_value = largest({k: pattern[k] - full[k] for k in TAPPED})
     lines.append(f"LMS pattern: largest h on '111' less h over every pattern {pattern_value * mv:+.3f} mV at k = {pattern_k}")
+    lane_full = results["full"][0]
     for tap, position in (("a", position_a), ("b", position_b)):
-        lines.append(f"tap {tap} at k = {position}: lane h {full[position] * mv:+.3f} mV, "
-                     f"model h {model[position] * mv:+.3f} mV")
+        lines.append(f"tap {tap} at k = {position}: lane h {lane_full[position] * mv:+.3f} mV at the lane's "
+                     f"{coarse_ps:.0f} ps limit, model h {model[position] * mv:+.3f} mV")
     lines.append("data clock against the lane run's instant: "
                  + ", ".join(f"{name} {result[2] * 1e12:+.2f} ps" for name, result in results.items()))
-    for name in RUNS:
-        lines.append(f"ngspice {name}: {USAGE.cpu(name):.1f} CPU-s")
+    times = {name: usage(name) for name in RUNS}
+    for name, (swing, limit) in RUNS.items():
+        cpu, wall = times[name]
+        lines.append(f"ngspice {name}: {swing * 1e3:.0f} mVppd at {limit * 1e12:.0f} ps, {cpu:.1f} CPU-s, {wall:.1f} s wall")
 
-    lines += [f"linearity_mv = {abs(figure_value) * mv:.3f}", f"linearity_position = {figure_k}",
-              f"linearity_met = {int(abs(figure_value) <= TARGET)}", f"floor_mv = {abs(floor_value) * mv:.3f}",
-              f"floor_in_figure_mv = {carried * mv:.3f}",
+    lines += [f"linearity_mv = {size * mv:.3f}", f"linearity_uncertainty_mv = {spread * mv:.3f}",
+              f"linearity_fit_mv = {fit[figure_k] * mv:.3f}", f"linearity_step_mv = {step[figure_k] * mv:.3f}",
+              f"linearity_position = {figure_k}", f"linearity_verdict = {decision}",
+              f"linearity_met = {int(decision == 'met')}",
               f"pattern_difference_mv = {pattern_value * mv:.3f}",
-              f"lane_h_a_mv = {full[position_a] * mv:.3f}", f"model_h_a_mv = {model[position_a] * mv:.3f}",
-              f"lane_h_b_mv = {full[position_b] * mv:.3f}", f"model_h_b_mv = {model[position_b] * mv:.3f}",
-              f"cpu_s = {sum(USAGE.cpu(name) for name in RUNS):.1f}"]
+              f"lane_h_a_mv = {lane_full[position_a] * mv:.3f}", f"model_h_a_mv = {model[position_a] * mv:.3f}",
+              f"lane_h_b_mv = {lane_full[position_b] * mv:.3f}", f"model_h_b_mv = {model[position_b] * mv:.3f}",
+              f"cpu_s = {sum(cpu for cpu, _ in times.values()):.1f}"]
     return "\n".join(lines)
 
 

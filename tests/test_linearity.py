@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from lestap import lane
-from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, figure_weights, largest, pattern_response,
+from lestap.linearity import (InputError, collect, compression, decode_pins, deck_pins, figure_parts, figure_weights, fit_matrix,
+                              halves, independent_error, largest, marked_instants, marker_source, pattern_response,
                               pattern_rows, read_inputs, relative_compression, run_response, small_signal, stage_trace,
-                              untapped)
-from lestap.measure import MeasureError, prbs7
+                              untapped, verdict, weighted_fit)
+from lestap.measure import MeasureError, fit_pulse_response, prbs7
 
 UI = lane.UI
 DELAY = 1.234e-9                # synthetic launch to the summer
@@ -64,6 +65,199 @@ def test_largest_position_in_both_orders():
     assert largest({2: 0.9e-3, 3: 0.3e-3, 4: 0.2e-3, 5: 0.1e-3}) == (2, 0.9e-3)
     with pytest.raises(MeasureError):
         largest({2: 1.0, 3: 1.0, 4: 1.0})
+
+
+# UNCERTAINTY
+
+SWINGS = (0.4, 0.2, 0.1)
+WEIGHTS = figure_weights(SWINGS, 0.4)
+SYMBOLS = prbs7(lane.PRBS_BITS)[lane.LEAD_BITS:lane.LEAD_BITS + 136]
+
+
+def signed_at(symbols, k):
+    signed = 2.0 * np.asarray(symbols) - 1.0
+    return np.roll(signed, k)
+
+
+def launch_levels(swing, constant, slope, cubic, symbols=SYMBOLS):
+    """Summer levels of a front end whose h[k] is c + s A + q A^3 at launch A, main cursor in."""
+    levels = 0.1 * swing * signed_at(symbols, 0) + 0.004
+    for k in constant:
+        levels = levels + (constant[k] + slope[k] * swing + cubic[k] * swing ** 3) * signed_at(symbols, k)
+    return levels
+
+
+CONSTANT = {2: 0.4e-3, 3: -0.1e-3, 4: 0.0, 5: 0.2e-3}
+SLOPE = {2: -50e-3, 3: -20e-3, 4: 12e-3, 5: -5e-3}
+CUBIC = {2: 20e-3, 3: -8e-3, 4: 0.0, 5: 3e-3}
+
+
+def clean_runs():
+    return [launch_levels(swing, CONSTANT, SLOPE, CUBIC) for swing in SWINGS]
+
+
+def orthogonal_residual(seed=3, norm=1e-3):
+    """A residual that no column of the fit sees, of known norm."""
+    matrix, _, rows = fit_matrix(SYMBOLS)
+    vector = np.random.default_rng(seed).normal(size=matrix.shape[0])
+    vector -= matrix @ np.linalg.lstsq(matrix, vector, rcond=None)[0]
+    residual = np.zeros(SYMBOLS.size)
+    residual[rows] = vector * norm / np.linalg.norm(vector)
+    return residual
+
+
+def test_weighted_fit_is_the_weighted_sum_of_the_runs_fits():
+    rng = np.random.default_rng(5)
+    runs = [level + rng.normal(scale=2e-3, size=SYMBOLS.size) for level in clean_runs()]
+    combined, _ = weighted_fit(runs, WEIGHTS, SYMBOLS)
+    each = [fit_pulse_response(level, SYMBOLS, 2, 10)[0] for level in runs]
+    terms = compression(small_signal(SWINGS, each), 0.4)
+    for k in range(-2, 11):
+        assert combined[k] == pytest.approx(sum(w * h[k] for w, h in zip(WEIGHTS, each)), abs=1e-12)
+        assert combined[k] == pytest.approx(terms[k], abs=1e-12)
+
+
+def test_known_cubic_comes_back_with_no_fit_error():
+    figure, fit, step = figure_parts(clean_runs(), clean_runs(), SYMBOLS)
+    for k in (2, 3, 4, 5):
+        assert figure[k] == pytest.approx(CUBIC[k] * 0.064, abs=1e-12)
+        assert fit[k] < 1e-12 and step[k] < 1e-12
+    assert figure[2] == pytest.approx(1.28e-3, rel=1e-9)
+
+
+def test_fit_error_follows_the_weights_of_the_run_that_carries_the_residual():
+    residual = orthogonal_residual()
+
+    def error(shares):
+        runs = [level + share * residual for level, share in zip(clean_runs(), shares)]
+        figure, fit = weighted_fit(runs, WEIGHTS, SYMBOLS)
+        assert figure[2] == pytest.approx(CUBIC[2] * 0.064, abs=1e-12)
+        return fit[2]
+
+    one = error((1, 0, 0))
+    assert one > 0
+    assert error((0, 1, 0)) == pytest.approx(3.0 * one, rel=1e-6)       # 4.571 against 1.524
+    assert error((0, 0, 1)) == pytest.approx(2.0 * one, rel=1e-6)       # 3.048
+    assert error((1, 1, 0)) == pytest.approx(2.0 * one, rel=1e-6)       # 4.571 - 1.524
+    assert error((1, 0, 1)) == pytest.approx(3.0 * one, rel=1e-6)       # 1.524 + 3.048
+    assert error((1, 1, 1)) < 1e-9 * one                               # shared by every run
+    assert error((0.4, 0.2, 0.1)) < 1e-9 * one                         # scales with the launch
+
+    # Alone, its standard error is the residual over the freedom, through inv(X'X)
+    matrix, _, _ = fit_matrix(SYMBOLS)
+    freedom = matrix.shape[0] - matrix.shape[1]
+    inverse = np.linalg.inv(matrix.T @ matrix)[4, 4]                   # column of k = 2
+    assert one == pytest.approx(WEIGHTS[0] * 1e-3 / np.sqrt(freedom) * np.sqrt(inverse), rel=1e-9)
+
+
+def test_fit_error_matches_the_spread_of_independent_noise():
+    rng = np.random.default_rng(11)
+    sigma = 1e-3
+    found, estimates, independent = [], [], []
+    for _ in range(400):
+        runs = [level + rng.normal(scale=sigma, size=SYMBOLS.size) for level in clean_runs()]
+        figure, fit = weighted_fit(runs, WEIGHTS, SYMBOLS)
+        found.append(figure[2])
+        estimates.append(fit[2])
+        independent.append(independent_error(runs, WEIGHTS, SYMBOLS)[2])
+    spread = np.std(found)
+    assert np.mean(found) == pytest.approx(CUBIC[2] * 0.064, abs=3 * spread / np.sqrt(400))
+    assert np.median(estimates) == pytest.approx(spread, rel=0.1)
+    assert np.median(independent) == pytest.approx(spread, rel=0.1)
+    # sigma sqrt(sum w^2) / sqrt(124 rows), to within the PRBS columns' small correlations
+    assert spread == pytest.approx(sigma * np.sqrt(np.sum(WEIGHTS ** 2)) / np.sqrt(124), rel=0.15)
+
+
+def test_shared_noise_cancels_where_independent_errors_would_not():
+    noise = np.random.default_rng(2).normal(scale=1e-3, size=SYMBOLS.size)
+    runs = [level + noise for level in clean_runs()]
+    _, fit = weighted_fit(runs, WEIGHTS, SYMBOLS)
+    assert fit[2] < 1e-9
+    assert independent_error(runs, WEIGHTS, SYMBOLS)[2] > 1e-4
+
+
+def test_step_part_follows_each_launchs_difference_with_its_sign():
+    def step(shifts, k=2):
+        coarse = [level + shift * signed_at(SYMBOLS, k) for level, shift in zip(clean_runs(), shifts)]
+        figure, fit, parts = figure_parts(coarse, clean_runs(), SYMBOLS)
+        assert figure[k] == pytest.approx(CUBIC[k] * 0.064, abs=1e-12) and fit[k] < 1e-12
+        return parts[k]
+
+    assert step((0.1e-3, 0, 0)) == pytest.approx(0.1524e-3, abs=1e-7)
+    assert step((0, 0.1e-3, 0)) == pytest.approx(0.4571e-3, abs=1e-7)
+    assert step((0, 0, 0.1e-3)) == pytest.approx(0.3048e-3, abs=1e-7)
+    assert step((0.1e-3, 0.1e-3, 0)) == pytest.approx(0.3048e-3, abs=1e-7)
+    assert step((0.1e-3, 0, 0.1e-3)) == pytest.approx(0.4571e-3, abs=1e-7)
+    assert step((0, -0.1e-3, 0), k=4) == pytest.approx(0.4571e-3, abs=1e-7)
+    assert step((0.1e-3, 0.1e-3, 0.1e-3)) < 1e-12
+    assert step((0.4e-3, 0.2e-3, 0.1e-3)) < 1e-12
+
+
+def test_halves_give_the_later_less_the_earlier():
+    symbols = SYMBOLS
+    middle = symbols.size // 2
+    levels = 0.1 * signed_at(symbols, 0) - 10e-3 * signed_at(symbols, 2)
+    levels[middle:] += -2e-3 * signed_at(symbols, 2)[middle:]
+    difference, error = halves([levels], [1.0], symbols)
+    assert difference[2] == pytest.approx(-2e-3, abs=1e-9)
+    assert abs(difference[3]) < 1e-9 and error[2] < 1e-9
+    difference, _ = halves([levels], [-1.0], symbols)
+    assert difference[2] == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_missing_or_garbled_runs_fail():
+    runs = clean_runs()
+    with pytest.raises(MeasureError):
+        weighted_fit(runs[:2], WEIGHTS, SYMBOLS)
+    with pytest.raises(MeasureError):
+        weighted_fit([runs[0], runs[1][:-1], runs[2]], WEIGHTS, SYMBOLS)
+    garbled = runs[2].copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError):
+        figure_parts(clean_runs(), [runs[0], runs[1], garbled], SYMBOLS)
+    with pytest.raises(MeasureError):
+        weighted_fit(runs, WEIGHTS, np.where(SYMBOLS == 1, 2, 0))
+    with pytest.raises(MeasureError):
+        weighted_fit([], [], SYMBOLS)
+
+
+def test_verdict_met_missed_and_undecided():
+    zero = {k: 0.0 for k in (2, 3, 4, 5)}
+    small = {k: 0.1e-3 for k in (2, 3, 4, 5)}
+    assert verdict({2: 0.8e-3, 3: -0.2e-3, 4: 0.0, 5: 0.1e-3}, small) == "met"
+    assert verdict({2: 0.95e-3, 3: -0.2e-3, 4: 0.0, 5: 0.1e-3}, small) == "undecided"
+    assert verdict({2: -1.05e-3, 3: -0.2e-3, 4: 0.0, 5: 0.1e-3}, small) == "undecided"
+    assert verdict({2: -1.15e-3, 3: -0.2e-3, 4: 0.0, 5: 0.1e-3}, small) == "missed"
+    assert verdict({2: 1.0e-3, 3: 0.0, 4: 0.0, 5: 0.0}, zero) == "met"
+    # the worst position in either order, each with its own uncertainty
+    assert verdict({2: 0.5e-3, 3: 0.9e-3, 4: 0.0, 5: 0.0}, {**zero, 3: 0.2e-3}) == "undecided"
+    assert verdict({2: 0.9e-3, 3: 0.5e-3, 4: 0.0, 5: 0.0}, {**zero, 3: 0.2e-3}) == "met"
+    assert verdict({2: 0.5e-3, 3: 1.3e-3, 4: 0.0, 5: 0.0}, {**zero, 2: 0.6e-3}) == "missed"
+    assert verdict({2: 1.3e-3, 3: 0.5e-3, 4: 0.0, 5: 0.0}, {**zero, 2: 0.6e-3}) == "undecided"
+
+
+def test_verdict_fails_on_a_missing_or_garbled_figure():
+    with pytest.raises(MeasureError):
+        verdict({2: 0.1e-3, 3: 0.0, 4: 0.0}, {k: 0.0 for k in (2, 3, 4, 5)})
+    with pytest.raises(MeasureError):
+        verdict({k: 0.0 for k in (2, 3, 4, 5)}, {2: 0.0, 3: 0.0, 4: 0.0, 5: float("nan")})
+    with pytest.raises(MeasureError):
+        verdict({k: 0.0 for k in (2, 3, 4, 5)}, {2: 0.0, 3: -0.1e-3, 4: 0.0, 5: 0.0})
+
+
+def test_marker_source_puts_a_corner_on_every_instant():
+    instants = marked_instants(12.3456789012e-9, 136)
+    assert instants.size == 136
+    assert instants[1] - instants[0] == pytest.approx(UI, abs=1e-17)
+    assert np.abs(instants - (12.3456789012e-9 + UI * np.arange(136))).max() < 1e-16
+    text = marker_source(instants)
+    lines = text.splitlines()
+    assert lines[0].startswith("vmark mark 0 pwl(0 0 ") and lines[-2] == "+ )" and lines[-1] == "rmark mark 0 1k"
+    values = " ".join(line.removeprefix("vmark mark 0 pwl(").removeprefix("+ ") for line in lines[:-2]).split()
+    times = np.array([float(value) for value in values[0::2]])
+    assert times[0] == 0.0 and np.array_equal(times[1:], instants)
+    assert [float(value) for value in values[1::2]][:5] == [0.0, 0.0, 1.0, 0.0, 1.0]
+    assert not any(net in text for net in ("xlane", "sump", "padp", "vdd"))
 
 
 # LMS UPDATE PATTERN
@@ -250,13 +444,27 @@ def test_run_response_fits_at_the_instant_and_fails_without_the_summer(tmp_path)
         wave[f"v(xlane.{stage}n)"] = wave["v(xlane.sumn)"] * 0.5
 
     bench = FakeBench(tmp_path, wave)
-    response, _, shift, stages = run_response(bench, inputs, "half", inputs.instant)
+    response, levels, shift, stages = run_response(bench, inputs, "half", inputs.instant)
     time, signal = stages["first stage"]
     assert np.allclose(signal, 0.5 * (wave["v(xlane.sump)"] - wave["v(xlane.sumn)"]))
     assert response[2] == pytest.approx(RESPONSE[2], abs=1e-6)
+    assert levels.size == inputs.count
     assert abs(shift) < 0.2e-12
     assert bench.settings["swing"] == 0.2 and bench.settings["limit"] == lane.PRBS_STEP_LIMIT
     assert decode_pins(bench.settings["codes"])[2] == [(2, 0), (3, 0)]
+    assert bench.settings["probes"] == marker_source(marked_instants(inputs.instant, inputs.count))
+    run_response(bench, inputs, "quarter_fine", inputs.instant)
+    assert bench.settings["swing"] == 0.1 and bench.settings["limit"] == 2e-12
+
+    # Samples must fall on the simulator's own time points
+    late = inputs.instant + 0.4e-12
+    with pytest.raises(InputError):
+        run_response(FakeBench(tmp_path, wave), inputs, "full", late)
+    instants = marked_instants(late, inputs.count)
+    time = np.union1d(wave["time"], instants)
+    marked = {name: np.interp(time, wave["time"], values) for name, values in wave.items()}
+    response, _, _, _ = run_response(FakeBench(tmp_path, marked), inputs, "full", late)
+    assert response[2] == pytest.approx(RESPONSE[2], abs=1e-6)
 
     del wave["v(xlane.c2n)"]
     with pytest.raises(InputError):
@@ -308,36 +516,76 @@ def test_stage_trace_places_the_compression_in_its_stage():
 
 # REPORT
 
-def test_report_prints_the_cubic_term_and_a_miss():
+def report_of(cubic, coarse_shift=1e-4, garble=None):
+    """The report of six runs whose h[3] has the given cubic term, with the 4 ps run at full
+    launch reading h[3] coarse_shift higher than the 2 ps one."""
     from lestap.linearity import RUNS, Inputs, report
     from lestap.spice import USAGE
 
     bits = prbs7(lane.PRBS_BITS)
-    count = 144
+    count = 136
     signed = 2.0 * bits[lane.LEAD_BITS:lane.LEAD_BITS + count] - 1.0
     codes = lane.lane_codes((3, 3), (2, 11), (4, -2), 16, 58)
     inputs = Inputs(bits, codes, 3, 58, [(2, 11), (4, -2)], 16, 1e-8, count, {})
 
     def response(swing):
-        return {k: (0.1 if k == 0 else -0.01 / k) * swing / 0.4 - 0.02 * swing ** 3 * (k == 3) + 0.0003
+        return {k: (0.1 if k == 0 else -0.01 / k) * swing / 0.4 + cubic * swing ** 3 * (k == 3) + 0.0003
                 for k in range(-2, 11)}
 
     results = {}
     for name, (swing, _) in RUNS.items():
         h = response(swing)
-        if name == "full_fine":
-            h[3] += 1e-4
+        if name == "full":
+            h[3] += coarse_shift
         stage = stage_wave(bits, {k: value for k, value in h.items() if k >= 0}, 1e-9)
         results[name] = (h, sum(h[k] * np.roll(signed, k) for k in h), 0.0,
                          {"first stage": stage, "second stage": stage})
-        USAGE.add(name, 100.0, 100.0)
-    text = report("tt", inputs, results, response(0.4))
+        USAGE.add(name, 100.0, 50.0)
+    if garble:
+        garble(results)
+    return report("tt", inputs, results, response(0.4))
+
+
+def test_report_prints_the_figure_its_uncertainty_and_a_miss():
+    text = report_of(-0.02)
+    # k = 3: -0.02 V/V^3 at 0.4 V is 1.280 mV; the 4 ps run at full launch 0.1 mV off moves it by 1.524 x 0.1
     assert "linearity_mv = 1.280" in text and "linearity_position = 3" in text
-    assert "linearity_met = 0" in text and "MISSED by 0.280 mV" in text
-    assert "floor_mv = 0.100" in text and "floor_in_figure_mv = 0.914" in text and "cpu_s = 400.0" in text
+    assert "linearity_uncertainty_mv = 0.152" in text and "linearity_step_mv = 0.152" in text
+    assert "linearity_fit_mv = 0.000" in text
+    assert "linearity_verdict = missed" in text and "linearity_met = 0" in text
+    assert "1.280 +- 0.152 mV at k = 3" in text and text.count(": missed") == 1
+    assert "cpu_s = 600.0" in text and "50.0 s wall" in text
     # k = 3: cubic -0.02 V/V^3 at 0.4 V over a slope of -1/120: +38.4 % in every stage
     rows = {line.split()[0]: line.split()[-3] for line in text.splitlines() if line.startswith(("  first", " second", "       summer"))}
     assert rows == {"first": "38.40", "second": "38.40", "summer": "38.40"}
+
+
+def test_report_calls_a_straddled_target_undecided_and_a_clear_one_met():
+    text = report_of(-0.015)
+    assert "linearity_mv = 0.960" in text and "linearity_uncertainty_mv = 0.152" in text
+    assert "linearity_verdict = undecided" in text and "linearity_met = 0" in text
+    text = report_of(-0.015, coarse_shift=-0.02e-3)
+    assert "linearity_uncertainty_mv = 0.030" in text and "linearity_verdict = met" in text
+    text = report_of(0.010, coarse_shift=0.3e-3)
+    assert "linearity_mv = 0.640" in text and "linearity_uncertainty_mv = 0.457" in text
+    assert "linearity_verdict = undecided" in text
+
+
+def test_report_fails_on_a_missing_or_garbled_run():
+    with pytest.raises(MeasureError):
+        report_of(-0.02, garble=lambda results: results.pop("half"))
+
+    def short(results):
+        h, levels, shift, stages = results["quarter_fine"]
+        results["quarter_fine"] = (h, levels[:-3], shift, stages)
+    with pytest.raises(MeasureError):
+        report_of(-0.02, garble=short)
+
+    def blank(results):
+        h, levels, shift, stages = results["half"]
+        results["half"] = (h, np.where(np.arange(levels.size) == 50, np.nan, levels), shift, stages)
+    with pytest.raises(MeasureError):
+        report_of(-0.02, garble=blank)
 
 
 def test_run_folder_runs_ngspice_with_its_own_time_limit(tmp_path, monkeypatch):
@@ -356,3 +604,14 @@ def test_run_folder_runs_ngspice_with_its_own_time_limit(tmp_path, monkeypatch):
     assert folder.run("full", "* body") == "ran full\n"
     assert folder.run("half", "* body", 60) == "ran half\n"
     assert limits == [linearity.TIMEOUT, 60]
+
+
+def test_report_fails_where_the_rows_repeat_the_prbs_period():
+    from lestap import linearity
+    from lestap.linearity import Inputs
+
+    bits = prbs7(lane.PRBS_BITS + 10)
+    inputs = Inputs(bits, lane.lane_codes((3, 3), (2, 11), (4, -2), 16, 58), 3, 58, [(2, 11), (4, -2)], 16,
+                    1e-8, 140, {})
+    with pytest.raises(MeasureError):
+        linearity.report("tt", inputs, {name: None for name in linearity.RUNS}, {})
