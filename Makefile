@@ -71,13 +71,17 @@ crossed: setup channel
 
 # Front-end linearity at the lane bench's trained codes, outside CI (CORNERS=tt, JOBS=2). The lane
 # bench runs first at a corner whose run folder is missing, and what these runs need is copied
-# out of it at once, because the next signoff sim empties it.
+# out of it at once, because the next signoff sim empties it. LANE=FOLDER takes another run's
+# lane folders instead, one a corner, and a corner missing there fails rather than running the
+# bench.
+SIM_LANE = build/signoff/lestap.sim.lane/spec/lane
 linearity: CORNERS ?= tt ss_hot ff_cold
 linearity: JOBS ?= 1
+linearity: LANE ?= $(SIM_LANE)
 linearity: setup channel
 	@for corner in $(CORNERS); do \
-	  lane=build/signoff/lestap.sim.lane/spec/lane/$$corner; \
-	  if [ ! -f $$lane/prbs.txt ]; then \
+	  lane=$(LANE)/$$corner; \
+	  if [ ! -f $$lane/prbs.txt ] && [ "$(LANE)" = "$(SIM_LANE)" ]; then \
 	    LESTAP_EXTRA_SIMULATORS=$$(($(JOBS) - 1)) $(SIGNOFF) sim signoff/lestap.toml lane --corner $$corner; \
 	    echo "lane bench at $$corner exited $$?"; \
 	  fi; \
