@@ -300,11 +300,10 @@ def stage_trace(stage_waves, bits, count, swings=SWINGS):
 # sqrt(RSS_z / (rows - columns) * inv(X'X)[k, k]). What the runs share, such as kickback that
 # follows the decisions or ISI past k = 10 that scales with the launch, cancels in z as it does
 # in the figure, while each run's own error, added as if independent, would still carry it. The
-# residuals are taken as white, which holds only while the rows do not repeat the PRBS7 period.
+# residuals are taken as white. Rows a PRBS7 period apart repeat their residual along with their
+# bits, so the variance is scaled by rows over distinct rows, which counts each pattern once.
 # The step-limit part is the whole change of the figure from the runs at 4 ps to those at 2 ps.
 # It is a bias, not a spread, so it is added to the fit error in full.
-PERIOD = 127                    # PRBS7
-
 def fit_matrix(symbols, precursors=PRECURSORS, postcursors=POSTCURSORS):
     """Rows of the PRBS fit (symbols as +-1 at k = -precursors..postcursors, then a constant), the
     positions of its columns and the slice of symbols that the rows stand for."""
@@ -343,7 +342,8 @@ def weighted_fit(level_sets, weights, symbols):
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     residual = target - matrix @ solution
     freedom = matrix.shape[0] - matrix.shape[1]
-    variance = residual @ residual / freedom * np.diag(np.linalg.inv(matrix.T @ matrix))
+    repeats = matrix.shape[0] / np.unique(matrix, axis=0).shape[0]
+    variance = repeats * residual @ residual / freedom * np.diag(np.linalg.inv(matrix.T @ matrix))
     return dict(zip(taps, solution[:-1])), dict(zip(taps, np.sqrt(variance[:-1])))
 
 
@@ -507,9 +507,6 @@ def report(corner, inputs, results, model):
     lines = []
     mv = 1e3
     symbols = inputs.bits[lane.LEAD_BITS:lane.LEAD_BITS + inputs.count]
-    rows = symbols.size - PRECURSORS - POSTCURSORS
-    if rows > PERIOD:
-        raise measure.MeasureError(f"the fit's {rows} rows repeat the PRBS7 period, so its residuals are not independent")
     fine = [results[name][0] for name in FINE]
     coarse = [results[name][0] for name in COARSE]
     fine_levels = [results[name][1] for name in FINE]
@@ -553,7 +550,7 @@ def report(corner, inputs, results, model):
     size, spread = abs(figure_value), uncertainty[figure_k]
     lines.append("fit: the launches' levels are combined with the figure's weights "
                  + ", ".join(f"{weight:+.2f}" for weight in weights)
-                 + f" and fitted once ({rows} rows); its standard error at k = {figure_k} is {fit[figure_k] * mv:.3f} mV, "
+                 + f" and fitted once ({symbols.size - PRECURSORS - POSTCURSORS} rows); its standard error at k = {figure_k} is {fit[figure_k] * mv:.3f} mV, "
                  f"where the runs' own errors taken as independent would give {independent[figure_k] * mv:.3f} mV")
     lines.append(f"halves: the figure over the later {symbols.size - symbols.size // 2} bits less the earlier "
                  f"{symbols.size // 2} is {split[figure_k] * mv:+.3f} mV at k = {figure_k}, against a standard error "

@@ -168,6 +168,19 @@ def test_fit_error_matches_the_spread_of_independent_noise():
     assert spread == pytest.approx(sigma * np.sqrt(np.sum(WEIGHTS ** 2)) / np.sqrt(124), rel=0.15)
 
 
+def test_fit_error_counts_a_repeated_prbs_period_once():
+    pattern = np.random.default_rng(7).normal(scale=1e-3, size=127)
+    errors = []
+    for periods in (1, 2, 3):
+        symbols = prbs7(127 * periods + 12)
+        noise = np.tile(pattern, periods + 1)[:symbols.size]
+        levels = 0.1 * signed_at(symbols, 0) - 10e-3 * signed_at(symbols, 2) + noise
+        errors.append(weighted_fit([levels], [1.0], symbols)[1][2])
+    # the same residual pattern in every period: no gain past the first, within the freedom
+    assert errors[1] == pytest.approx(errors[0], rel=0.05)
+    assert errors[2] == pytest.approx(errors[0], rel=0.06)
+
+
 def test_shared_noise_cancels_where_independent_errors_would_not():
     noise = np.random.default_rng(2).normal(scale=1e-3, size=SYMBOLS.size)
     runs = [level + noise for level in clean_runs()]
@@ -604,14 +617,3 @@ def test_run_folder_runs_ngspice_with_its_own_time_limit(tmp_path, monkeypatch):
     assert folder.run("full", "* body") == "ran full\n"
     assert folder.run("half", "* body", 60) == "ran half\n"
     assert limits == [linearity.TIMEOUT, 60]
-
-
-def test_report_fails_where_the_rows_repeat_the_prbs_period():
-    from lestap import linearity
-    from lestap.linearity import Inputs
-
-    bits = prbs7(lane.PRBS_BITS + 10)
-    inputs = Inputs(bits, lane.lane_codes((3, 3), (2, 11), (4, -2), 16, 58), 3, 58, [(2, 11), (4, -2)], 16,
-                    1e-8, 140, {})
-    with pytest.raises(MeasureError):
-        linearity.report("tt", inputs, {name: None for name in linearity.RUNS}, {})
