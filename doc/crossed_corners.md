@@ -361,3 +361,16 @@ With the split first-stage load and the tap DACs' kick back in the design, `tool
 | tapdac | tap_monotonic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every crossing meets its rows, and the op bench gives figures at all six, ff_hot_low included.
+
+## The tap DAC with its kick's off current
+
+`tools/crossed_corners.py --benches tapdac -j 1` on commit 9d9401e, where the tapdac deck also prints the start-up kick's current into the reference line once it has latched (row tap_kick_off, at most 0.1 uA). The tap DAC cell is the one of 146d058. Every row is met at every crossing.
+
+| Corner | Full scale | Largest step | Reversals | Kick off current |
+|---|---|---|---|---|
+| ss_cold | 29.54 mV | 0.964 mV | 0 | 8.4e-8 uA |
+| ff_hot_low | 28.61 mV | 0.933 mV | 0 | 5.7e-3 uA |
+| ss_bcs_hot | 25.71 mV | 0.837 mV | 0 | 1.7e-4 uA |
+| ff_wcs_cold | 34.58 mV | 1.127 mV | 0 | 2.3e-5 uA |
+| ss_bcs_cold | 25.27 mV | 0.824 mV | 0 | 8.4e-8 uA |
+| ss_cold_high | 31.68 mV | 1.031 mV | 0 | 8.4e-8 uA |
