@@ -103,18 +103,26 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 | `make linearity` | the front end's linearity at the lane bench's trained codes, four PRBS runs a corner, outside CI (`CORNERS=tt`, `JOBS=2`) |
 
-`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing. With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code. A fourth run at full launch with a 2 ps step limit instead of 4 ps gives the floor. The fit weighs the three launches by +1.52, -4.57 and +3.05, so the target also prints how far that floor, if every run carried it, could move the figure. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. It also fits h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches, and prints the compression at each stage output as a share of its small-signal h_k, so that the stage where it arises can be told. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails or an input is missing, and prints a missed figure without failing.
+`make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing (`LANE=FOLDER` reads another run's lane folders instead). With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code.
 
-On the lane runs of the CI run of ef1ea49 (run by hand in that clone, schematic), the figure misses at every corner, and `signoff/pending` lists it (front_end_linearity):
+The figure comes with its uncertainty, made of two parts:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Boost code chosen by the lane | 6 | 7 | 7 |
-| Largest compression, k = 2 to 5 (target at most 1 mV) | 1.975 mV at k = 2 | 3.439 mV at k = 2 | 1.900 mV at k = 2 |
-| Floor, and how far it could move the figure | 0.171 / 1.56 mV | 0.252 / 2.30 mV | 0.159 / 1.45 mV |
-| h2 short of its small-signal value at the first stage, second stage, summer | 11.9, 6.8, 11.2 % | 17.8, 11.1, 14.0 % | 5.2, 3.3, 13.1 % |
-| h2 on '111' less h2 over every pattern | -0.573 mV | -0.560 mV | -0.950 mV |
-| Lane h / model h at the first tapped position | -14.57 / -15.20 mV | -20.15 / -21.07 mV | -12.04 / -12.38 mV |
+- Fit error. The fit weighs the launches by +1.52, -4.57 and +3.05, and every run is sampled at the same instants against the same bits, so the figure is also the fit of the launches' levels combined with those weights. Its fit error is the least-squares standard error of that one fit, with rows a PRBS7 period apart counted once. What the runs share cancels there as it does in the figure, where each run's own error, added as if independent, would not.
+- Step-limit part. Each launch runs at a 2 ps step limit for the figure and again at the lane's 4 ps, and the whole change of the figure between the two is added to the fit error, because it is a bias.
+
+A PWL source on a node of its own puts a time point on every sampling instant, so no sample is interpolated between time points. The target reads met only where the figure plus its uncertainty stays within 1 mV at every position, missed where the figure less its uncertainty lies beyond 1 mV at some position, and undecided otherwise. Beside the figure it prints h_k on the LMS update pattern ('111') against h_k over every pattern, and the lane's h_k against the model's at both tapped positions. It also fits h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches, and prints the compression at each stage output as a share of its small-signal h_k, so that the stage where it arises can be told. Each corner's table is written to `build/linearity/CORNER/report.txt`. The target fails when a run fails, an input is missing or a sample misses its time point, and prints a missed figure without failing.
+
+On the lane benches of commit 67b9fe8 at tt and ss_hot (`signoff sim`, schematic, with the same codes and lane figures as the CI run of ef1ea49), the figure misses at both corners, and `signoff/pending` lists it (front_end_linearity). The uncertainty is within 0.3 mV at tt but not at ss_hot, where both parts are larger. ff_cold was not run with the uncertainty. Without it, on the lane run of the CI run of ef1ea49, it read 1.900 mV at k = 2 (boost 7). The tt report was made from that target's six runs by the report code of commit 202e224.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Boost code chosen by the lane | 6 | 7 |
+| Largest compression, k = 2 to 5 (target at most 1 mV) | 2.113 ± 0.127 mV at k = 2, missed | 2.788 ± 1.144 mV at k = 2, missed |
+| Fit error, step-limit part | 0.086, 0.041 mV | 0.501, 0.644 mV |
+| h2 short of its small-signal value at the first stage, second stage, summer | 12.4, 7.0, 11.8 % | 18.3, 11.4, 11.9 % |
+| h2 on '111' less h2 over every pattern | -0.581 mV | -0.956 mV |
+| Lane h / model h at the first tapped position | -14.59 / -15.20 mV | -20.16 / -21.07 mV |
+| Six PRBS runs, two at a time | 3,238 CPU-s, 29.5 min | 2,599 CPU-s, 24.5 min |
 
 ## Tools the project needs
 

@@ -30,6 +30,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With both stages alike, the second stage compressed the post-cursors that the taps cancel at the full 400 mVppd launch. At ss_hot and boost 4, with both taps at code 0, h2 at the summer scaled to the full launch was -14.7, -21.0 and -20.6 mV at launches of 400, 200 and 100 mVppd (the lane bench's PRBS deck of 9823780, schematic), while the first stage's output stayed within 1.1 mV of linear. More tail current at the same gain leaves the second stage's output limit (tail current times RL) and input range (tail current times RE) where they are, and more unbypassed emitter impedance costs code 7 its boost, so the gain ahead of the second stage was cut instead, with the input devices untouched. The load moved out of ctle_stage into cells of its own: ctle_load (RL a side) on the second stage and ctle_load_split on the first, where a common resistor carries both sides' current and a smaller one sits under it on each side. The common-mode drop stays at I RL, so the followers, the second stage's input and every tail keep their operating point. On the ctle deck at ss_cold both stages' outputs sit within 0.5 mV of each other and the second stage's on tails keep 0.288 V of Vce, as before.
 - The first split load, RL/3 a side under a common RL/3 (9.54 dB less gain, commit c5ce212), met every block row: ctle boost at code 7 of 21.48, 20.03 and 22.07 dB at tt, ss_hot and ff_cold and at least 17.62 dB (ss_bcs_hot) at the crossed corners, return loss 13.04, 11.09 and 11.40 dB, largest Vce 1.468, 1.405 and 1.565 V, and at the crossed corners a largest Vce of 1.533 V and return loss of at least 11.25 dB (`signoff sim` and `make crossed BENCHES="ctle rl op"`, schematic). In the lane, before the tap DACs' reference was mended, every code from 1 to 7 trained at ss_hot and tt, and the boost choice took 7 at ss_hot and 6 at tt. At ss_hot tap A went to +23 of its 31 codes (about 22.4 mV at 0.974 mV a code, against about 20 mV aimed at), with 0 errors in 136 bits and an eye of 86.27 mV (lane bench of c5ce212, `signoff sim`, schematic). `make linearity` on that run (commit 505582e) gave h2 = -20.14, -10.90 and -5.10 mV at 400, 200 and 100 mVppd, a compression figure of 3.61 mV at k = 2 against the 1 mV aimed at, with a step-limit floor of 0.31 mV that the figure's weights can turn into up to 2.81 mV. We then tried a 10.9 dB cut, RL/3.5 a side under a common 5/14 RL with every resistor a ctle_load device widened (commit 4abef37). Its block rows were the same (DC gain -14.43, -14.36 and -14.38 dB, code 7 within 0.01 dB, return loss and op figures unchanged at the sign-off and crossed corners). In the lane before the reference was mended, ss_hot trained codes 1 to 6 and chose 6 (code 7 ended in status 4, wide window), with tap A at +16 codes, 0 errors in 136 bits and an eye of 71.59 mV. At ff_cold no code trained at all. Every code ended in status 1 (no signal), because the summer's resting level with the line at '0' no longer fell below the signal threshold of -4 threshold codes (lane benches of 4abef37, `signoff sim`, schematic). The load went back to RL/3 (commit ff571c9). The signal threshold, not the eye, bounds the cut from above.
 - `make linearity` on the lane runs of the CI run of ef1ea49 (run by hand in that clone with its lane folders, schematic) read the summer's h2 1.975, 3.439 and 1.900 mV from its small-signal value at the full launch at tt (boost 6), ss_hot (boost 7) and ff_cold (boost 7), with step-limit floors of 0.17, 0.25 and 0.16 mV, which the fit's weights can turn into up to 1.56, 2.30 and 1.45 mV. The target now also reads h_k at the outputs of both CTLE stages, each at its own eye centre and over the same three launches. At full launch h2 falls short of its small-signal value by 11.9, 17.8 and 5.2 % at the first stage's output, 6.8, 11.1 and 3.3 % at the second's and 11.2, 14.0 and 13.1 % at the summer. With the gain cut ahead of the second stage, then, the compression at the codes that train comes from the first stage itself at tt and ss_hot, whose peaking pairs keep only their unbypassed emitter impedance at the transitions, and from the summer at ff_cold, and the cut reaches neither. At ss_hot and boost 4, before the cut, the first stage's output had stayed within 1.1 mV of linear. h2 on the LMS update pattern was 0.57, 0.56 and 0.95 mV larger in magnitude than over every pattern, and the lane's h at the first tapped position -14.57, -20.15 and -12.04 mV against the model's -15.20, -21.07 and -12.38 mV. The figure stays open (front_end_linearity in the pending list).
+- The linearity figure of the runs of ef1ea49 was set by its own floor. Each launch was read at a 4 ps step limit between time points, and the difference of a single 2 ps run at full launch (0.17 to 0.25 mV) could, through the weights +1.52, -4.57 and +3.05, move the figure by up to 2.3 mV, with no fit error counted at all. `make linearity` now runs every launch at 2 ps and at 4 ps, puts a time point on every sampling instant, takes the fit error from one fit of the launches' levels combined with the weights, and adds the whole change of the figure from 4 ps to 2 ps. On the lane benches of 67b9fe8 (`signoff sim`, schematic, the codes and lane figures of the CI run of ef1ea49) it reads 2.113 ± 0.127 mV at k = 2 at tt (fit 0.086, step 0.041 mV) and 2.788 ± 1.144 mV at k = 2 at ss_hot (fit 0.501, step 0.644 mV), missed at both. At tt the 4 to 2 ps differences of h2 (0.114, 0.093 and 0.070 mV at 400, 200 and 100 mVppd) are mostly common to the launches, so the figure moved by 0.041 mV. At ss_hot they are not (-0.190, -0.198 and +0.009 mV), and at k = 3 the figure moved by 1.075 mV. The combined fit at ss_hot also leaves more pattern-dependent residual than at tt. The uncertainty is within the 0.3 mV aimed at only at tt. The six runs took 3,238 and 2,599 CPU-seconds, 29.5 and 24.5 minutes on two cores. ff_cold was not run with the uncertainty.
+- That first run at tt stopped at its report after all six runs, because a guard refused fits with more rows than the PRBS7 period. The lane's compared stretch gives 132 rows at tt and ss_hot, not the 124 expected. Rows a period apart repeat their residual, so the fit error now scales the variance by rows over distinct rows (commit 202e224), and the tt report was made from those six runs' waveforms.
 
 ## Samplers
 - Input offset sigma was 2.8 to 4 mV with one or four devices a side, because the kit's mismatch model draws one random area term per instance whatever its size or m. The master now uses six separate data devices and two hold devices a side, with split loads: 2.0 to 2.1 mV sigma.
