@@ -597,8 +597,16 @@ fix and the test or run that covers it. A run listed as pending stands in
    * - P6
      - The linearity figure's uncertainty was larger than its 1 mV target.
      - minor
-     - P6_FIX
-     - P6_TEST
+     - ``make linearity`` runs each launch at 2 ps and at the lane's 4 ps,
+       samples on the simulator's own time points, and prints the figure
+       with its uncertainty: the standard error of one fit of the launches'
+       levels combined with the fit's weights, plus the whole change of the
+       figure from 4 to 2 ps. On lane runs of the schematic it reads
+       2.113 +- 0.127 mV at tt and 2.788 +- 1.144 mV at ss_hot, both at
+       k = 2 and both missed. The uncertainty is below 0.3 mV at tt only, so
+       no third circuit attempt is judged yet.
+     - ``tests/test_linearity.py``; the report at each corner;
+       front_end_linearity in ``signoff/pending``.
    * - W1
      - The lane's tap probes named hierarchical nets that extraction renames.
      - serious

@@ -96,12 +96,12 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | Target | What it runs |
 |---|---|
 | `make logic` | the logic bench on the model's nominal parameters, with the Icarus reset test |
-| `make logic-all` | the logic bench's cases from all 64 start phases at each offset (recorded in `doc/model.md`) |
+| `make logic-all` | the logic bench's cases from all 64 start phases at each offset; with `PARAMETERS=FILE BOOSTS="6 7" OFFSETS="0 6.98 -6.98"`, every start phase at those codes on a corner's parameter file with the data latches offset (recorded in `doc/model.md`) |
 | `make model-stress PARAMETERS=FILE` | the 2,000,000-bit stress run on a parameter file |
 | `make model-boost PARAMETERS=FILE` | the trained eye at every boost code |
 | `make model-trace PARAMETERS=FILE BOOST=N` | the training trace and its plot |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
-| `make linearity` | the front end's linearity at the lane bench's trained codes, four PRBS runs a corner, outside CI (`CORNERS=tt`, `JOBS=2`) |
+| `make linearity` | the front end's linearity with its uncertainty at the lane bench's trained codes, six PRBS runs a corner, outside CI (`CORNERS=tt`, `JOBS=2`, `LANE=FOLDER` for another run's lane folders) |
 
 `make linearity` measures how much the front end compresses the post-cursors that the taps cancel. At each corner it takes the bits, codes, data instant and integration of the lane bench's PRBS run, and runs the lane bench first where that run folder is missing (`LANE=FOLDER` reads another run's lane folders instead). With both tap DACs at code 0 it fits h_k at that one instant over the PRBS for launches of 400, 200 and 100 mVppd. We fit h_k(A) = c + sA + qA^3 through the three launches, so that what does not scale with the launch (kickback, tap DAC feedthrough, integration error) stays in c. The figure is the largest |qA^3| at 400 mVppd for k = 2 to 5, against a target of at most 1 mV at the chosen boost code.
 
