@@ -46,9 +46,9 @@ vloadckn loadckn 0 dc {vcc-0.45}
 xload outp outn loadckp loadckn l0p l0n l1p l1n ibload vcc 0 cml_demux12
 
 * BISECTION
-* The preamp's input pair is one device a side, so the offset runs above the data
-* sampler's and the search spans +-100 mV. A tera-ohm from every node to ground lets the
-* operating point settle the emitters of the switched-off DAC units.
+* The preamp and the master are single devices a side, so the offset runs well above
+* the data sampler's and the search spans +-100 mV. A tera-ohm from every node to ground lets the operating point settle the emitters of the
+* switched-off DAC units.
 .options noinit rshunt=1e12
 .control
 let low = -0.1

@@ -543,7 +543,7 @@ fix and the test or run that covers it. A run listed as pending stands in
      - The model carries an offset for each latch (even and odd data, even
        and odd edge, error), zero by default. The logic bench trains with
        each group at +-3 sigma on the nominal and ss_hot parameters (data and
-       edge latches 6.98 mV, error latch 18.44 mV). Two causes that the cases
+       edge latches 6.98 mV, error latch 41.65 mV). Two causes that the cases
        found are mended: the signal detector now takes its level from the
        summer's rest, found with the error latch itself (W3), and the edge
        offset cases at ss_hot trained once P2 was mended. The model bench
@@ -625,13 +625,14 @@ fix and the test or run that covers it. A run listed as pending stands in
        its size had never been measured.
      - moderate
      - The sampler_th bench measures it over 30 mismatch samples: 41.65 mV
-       at 3 sigma on the first cell, whose preamp and master were single
-       devices a side. The cell now has split tails, loads and master pairs
-       and a preamp gain of 0.905, and reads 18.44 mV against the row's
-       38 mV allowance. A case shows the offset cancelling, and a test with a
-       deliberate patch that fixes the baseline shows it leaking in. The
-       signal detector, which did not cancel it, now does. The threshold
-       DAC's reach is printed at every trained code.
+       at 3 sigma, against the row's 38 mV allowance. A redesign with split
+       tails, loads and master pairs read 18.44 mV, but stopped the lane's
+       PRBS run at tt on a simulator NaN in the error demux's bias line and
+       is not in, so the row stands unmet. A case shows the offset
+       cancelling, and a test with a deliberate patch that fixes the
+       baseline shows it leaking in. The signal detector, which did not
+       cancel it, now does. The threshold DAC's reach is printed at every
+       trained code.
      - ``sampler_th`` bench, row sampler_th_offset; the ``logic`` bench's
        error offset cases; ``tests/test_baseline_cancels_offset.py``;
        ``verif/signal_tb.sv``; threshold_reach_margin_mv in the ``lane`` and

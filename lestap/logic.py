@@ -33,10 +33,10 @@ WINDOW_STARTS = {"near": 0, "far": 18}
 WIDE_BOOST = {1.0: BOOST, 1.2: 3}
 # Latch offsets at 3 sigma over mismatch samples, typed in from design figures and not measured by
 # this bench: the data sampler's 6.98 mV from the sampler bench of the CI run of c4dd9df at tt (the
-# edge latches are the same cell), and the error sampler's 18.44 mV (mean -0.72 mV less 3 sigma of
-# 5.90 mV, 30 samples) from the sampler_th bench at tt on the cell of commit 512014e.
+# edge latches are the same cell), and the error sampler's 41.65 mV (mean -3.9 mV less 3 sigma of
+# 12.6 mV, 30 samples) from the sampler_th bench at tt on the deck of commit f48e885.
 DATA_OFFSET = 6.98e-3
-ERROR_OFFSET = 18.44e-3
+ERROR_OFFSET = 41.65e-3
 SS_HOT_BOOST = 7                # the code that the lane and model benches choose at ss_hot
 # Cases that the design fails today, with the cause. They are printed as misses and left out of
 # the failure count.

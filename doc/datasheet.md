@@ -25,7 +25,7 @@ CML signals between blocks sit at collector level, high near vcc and low about 0
 | ctle_load, ctle_load_split | loadp loadn to vcc | none | carries the stage's |
 | summer | inp inn, tapa/tapb data, sign and magnitude, to outp outn | 3 | see below |
 | sampler | inp inn, ckp ckn to outp outn | 2 | 3.11 mA |
-| sampler_th | as sampler, with thsign th0..4 | 2 | 2.77 mA at code 0 |
+| sampler_th | as sampler, with thsign th0..4 | 2 | 3.21 mA at code 0 |
 | dfe_chain | e0 o0, ckp ckn to e1..e3 o1..o3 | 5 | see below |
 | tap_mux | e0..e3 o0..o3, ckp ckn, pos0 pos1 to dp dn | 2 | about 6.2 mA, every cell's tail on (estimated from the tail currents, not measured) |
 | clk_rx | I and Q in to I and Q out | 3 | 5.85 mA |

@@ -52,6 +52,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Splitting the input pair was ruled out by its load on the summer. With two devices a side its input capacitance rose from 4.6 to 8.5 fF a side (AC at 5 GHz, master tracking), where we hold it to 1.5 times the old figure, and the data samplers give 78 fF a side each. The pair stays one device a side at 0.25 mA, where its own emitter resistance adds less to the area draw (3.23 mV per device). The standing tails are now ten separate 25 uA units a side, the loads 350 ohm wide resistors (0.3 %), and the master has three data and two hold devices a side with wide 375 ohm loads. The preamp gain rose to 0.905, and the input capacitance is 5.2 fF a side.
 - Three data bases a side put the preamp's output pole at 7.8 GHz (0.65 of the DC gain at 10 GHz, 0.91 before). A 42 fF capacitor across the degeneration resistor cancels that pole, and the gain is now 0.94, 0.97 and 1.03 of its DC value at 5, 10 and 20 GHz (0.97, 0.91 and 0.81 before). The threshold is set at DC, so the capacitor leaves the DAC's transfer alone.
 - With these changes the sampler_th bench at tt gives a mean of -0.72 mV, a sigma of 5.90 mV and -18.44 mV at 3 sigma (samples from -12.10 to +15.57 mV), against the 38 mV allowance (`signoff sim signoff/lestap.toml sampler_th --corner tt` on commit 512014e, schematic). The single-device steps on the new cell add up to 5.3 mV of sigma, of which the input pair gives 4.6 mV. Reaching 12 mV at 3 sigma would need two input devices a side and the capacitance that comes with them.
+- With that cell in, the lane's PRBS run at tt stopped at 41.96 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of f8c0cc0, schematic), while ss_hot and ff_cold ran through. The same deck, run by hand, stopped at 25.36 ns with the node shunts of the block decks (gmin 1e-10 S, rshunt 1e12 ohm), and at 11.56 ns in a tail of the error demux with that sense npn's self-heating switched off, with or without the shunts. With the old cell put back in the same deck, codes unchanged, it ran to its end. The redesign is therefore taken out again and the row stays unmet (sampler_th_offset in the pending list). What in the new cell's output drives the error demux's bias line into that state has not been traced.
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
@@ -166,7 +167,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The model bench's loop latency run trained from start phase 0, where the sweep had trained from the lane's phase, and at ss_hot boost 6 ended in status 4 there, so the bench stopped with no latency for that code. The latency run now starts from the sweep's phase, where every code from 1 to 7 trained at ss_hot with a latency of 5 words (4 or 5 from phase 0).
 - Both data decisions took the parameter file's `sampler.offset`, the nominal offset of a symmetric sampler (about -0.0006 mV), and the edge and error latches took none, so no case or run saw an untrimmed latch. Each latch now carries its own offset (commit b072b33), and the logic bench trains with each group at 3 sigma.
 - `tests/cases/model_ss_hot.txt` still held the parameters of 9823780, before the first CTLE stage's 9.5 dB cut, so cursor_beyond_dac_ss_hot ran on a front end that is gone. On the parameters of the ss_hot model bench of 146d058 the cursor at boost 7 is 100.4 mV at the sweep's instant, and the case trained. The file is remade from that run, and the case now raises the summer's gain until V_DC is 100 mV (about the 9.5 dB given back), which ends in status 7 as before. At 104 mV it ended in status 4 instead, as boost 7 at ss_hot does from some start phases with its 1.42 UI '1' window.
-- The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. The cell was redesigned (failures note, Samplers), and the same bench reads -18.44 mV at 3 sigma on it.
+- The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. A redesign read -18.44 mV but is not in the design (failures note, Samplers), so the row is listed as unmet.
 
 ## Lane
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.

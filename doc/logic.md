@@ -79,7 +79,7 @@ Training starts on a rising edge of CONTROL bit 0, from any state, and runs thro
 | 11 | NO_POST_CURSOR | position 1 has no 50 % crossing inside the threshold DAC |
 
 Notes on the sequence:
-- The signal detector takes its threshold from the summer's own rest, because the error latch's offset is untrimmed and as large as V_DC (41.65 mV at 3 sigma at tt before the error sampler's redesign and 18.44 mV after it, against a V_DC of 31.8, 34.7 and 28.7 mV at tt, ss_hot and ff_cold on the model's parameter files of the model benches of 146d058). With a fixed threshold the offset alone decides whether the rest at -V_DC or an idle line at zero reads as signal. Between pulses at least 30 of every 32 error bits sit at rest, so the code at which half of them read '1' is the rest less the offset, within a code. SIGNAL_MARGIN codes above it the cursors read '1' and the rest and the ISI between pulses read '0', while an idle line (zero, with about 2 mV rms of noise) reads no '1' at all. The offset therefore cancels here as it does in the pulse sweep and the LMS.
+- The signal detector takes its threshold from the summer's own rest, because the error latch's offset is untrimmed and as large as V_DC (41.65 mV at 3 sigma at tt, against a V_DC of 31.8, 34.7 and 28.7 mV at tt, ss_hot and ff_cold on the model's parameter files of the model benches of 146d058). With a fixed threshold the offset alone decides whether the rest at -V_DC or an idle line at zero reads as signal. Between pulses at least 30 of every 32 error bits sit at rest, so the code at which half of them read '1' is the rest less the offset, within a code. SIGNAL_MARGIN codes above it the cursors read '1' and the rest and the ISI between pulses read '0', while an idle line (zero, with about 2 mV rms of noise) reads no '1' at all. The offset therefore cancels here as it does in the pulse sweep and the LMS.
 - The even bits catch the cursor's peak on every other pulse only, so at most phases about half the words hold a '1', and the look asks for 12 of 32. At boost 1 a pulse sampled near half a UI from its peak on every pulse can stay under the threshold, and the first look then found 0 to 10 words with a '1' at some start phases. A failed look therefore moves both interpolators by half a UI before the next search. At boost 2 to 7 the first look found 15 to 32 words with a '1' from every start phase from 0 to 62 codes in steps of 2, and no word with more than 4, with the error latch at -45, 0 and +45 mV (model, on the ss_hot, tt and ff_cold parameter files of the model benches of 146d058, on the RTL of e65f700 less the half-UI move, which leaves the first look as it is). With the move, the boost sweep's runs trained at boost 1 to 7 from every start phase from 0 to 56 codes in steps of 8 on the same files, with the error latch at 0 and +-41.65 mV (RTL of e65f700).
 - The first search and look took 114 to 295 words in `verif/signal_tb.sv` and 160 in the directed run below, depending on where the rest falls in the threshold range. A failed look adds another search. The detector reaches an offset of at least +-90 mV against a rest of -29 mV (`verif/signal_tb.sv`), well beyond the +-45 mV that the design must take.
 - The scan moves about 0.67 code a word, above the 0.41 code a word of a 200 ppm offset, so the pulse is crossed in either direction of drift. Once a '1' is seen, the loop locks on rising edges with the data sample provisionally 6 codes after the edge, which gives one lock point, and the integral takes up the offset before the window is measured.

@@ -88,7 +88,7 @@ The threshold DAC must reach the training pulse's cursor and its baseline, each 
 | ss_hot | the model bench of ac42a20 (`LESTAP_EXTRA_SIMULATORS=1 signoff sim signoff/lestap.toml model --corner ss_hot`) | 34.7 mV | 100.4 mV | +16.6 mV | +16.6 mV (codes 3 to 7 passing) |
 | ff_cold | as tt, on the params.txt of the model bench of 146d058 | 28.7 mV | 100.2 mV | +16.8 mV | +16.8 mV (codes 1 to 7 trained) |
 
-All three come from the model on parameters from transistor runs of the schematic, and boost 7 is the code chosen in each. The cursor, not V_DC, sets the margin at these codes. With the redesigned error sampler's measured 18.44 mV in place of the allowance the margin at tt boost 7 would be +30.2 mV. The lane bench of the error sampler's redesign at ss_hot printed +17.34 mV at boost 7, its chosen code (schematic block runs, model training).
+All three come from the model on parameters from transistor runs of the schematic, and boost 7 is the code chosen in each. The cursor, not V_DC, sets the margin at these codes. With the error sampler's measured 41.65 mV in place of the allowance the margin at tt boost 7 would be +6.7 mV.
 
 ## Nominal parameters
 
@@ -135,16 +135,16 @@ Every case writes TAP_RATIO from the parameters (111 for the nominal file) and B
 | cursor_beyond_dac | a 1.2 UI window at boost 5 | status 7 (no cursor), taps zero |
 | post_cursor_beyond_dac | boost 7, V_DC = 130 mV, which puts position 1 near -208 mV | status 11 (no post-cursor), taps zero |
 | cursor_beyond_dac_ss_hot | boost 7 on `tests/cases/model_ss_hot.txt`, the parameters that the model bench wrote at ss_hot on 146d058 (schematic block runs), with the summer's gain raised until V_DC is 100 mV, about the 9.5 dB of the first stage's cut given back: the cursor at about 197 mV, beyond the DAC's 194.5 mV | status 7 (no cursor), taps zero |
-| offset_L_+3sigma, \_-3sigma | nominal parameters, latch group L at +3 or -3 sigma: data (both data latches, 6.98 mV), edge (both edge latches, 6.98 mV) or error (18.44 mV) | trained, taps at the positions of prbs_0ppm, weights within 3 codes of its, threshold within 3 codes of its less the error latch's offset in codes |
+| offset_L_+3sigma, \_-3sigma | nominal parameters, latch group L at +3 or -3 sigma: data (both data latches, 6.98 mV), edge (both edge latches, 6.98 mV) or error (41.65 mV) | trained, taps at the positions of prbs_0ppm, weights within 3 codes of its, threshold within 3 codes of its less the error latch's offset in codes |
 | offset_L_opposite | data or edge latches, even at +6.98 mV and odd at -6.98 mV | as above |
 | ss_hot | boost 7 on the ss_hot parameters, the code that the lane and model benches choose there | trained |
 | ss_hot_offset_L_... | the offset cases on the ss_hot parameters at boost 7 | as the offset cases, against ss_hot |
 | override_mission | after training, OVERRIDE with both weights 12 codes wrong for 64 words, then released into 30,000 words of mission mode | both residuals within +-2.5 mV |
 | no_signal | no signal | status 1 (no signal), taps zero |
-| no_signal_offset_error_+3sigma, \_-3sigma | no signal, the error latch at +18.44 or -18.44 mV | status 1 (no signal), taps zero |
+| no_signal_offset_error_+3sigma, \_-3sigma | no signal, the error latch at +41.65 or -41.65 mV | status 1 (no signal), taps zero |
 | wrong_period | pulse every 64 UI | status 5 (period), taps zero |
 
-The 3-sigma offsets are design figures typed into the bench, each with its source beside it: the data sampler's from the sampler bench of the CI run of c4dd9df at tt, which the edge latches share because they are the same cell, and the error sampler's from the sampler_th bench at tt on the redesigned cell (mean -0.72 mV, sigma 5.90 mV over 30 samples, so -18.44 mV at 3 sigma). An offset case compares its tap positions as a set, so taps A and B may swap names.
+The 3-sigma offsets are design figures typed into the bench, each with its source beside it: the data sampler's from the sampler bench of the CI run of c4dd9df at tt, which the edge latches share because they are the same cell, and the error sampler's from the sampler_th bench at tt (mean -3.9 mV, sigma 12.6 mV over 30 samples, so -41.65 mV at 3 sigma). An offset case compares its tap positions as a set, so taps A and B may swap names.
 
 A case that the design fails today stays in as a listed miss, with its cause beside its name in `lestap.logic.MISSES`. It prints `MISS` with that cause and is counted in `listed_misses`, not in `failures`; a listed miss that passes prints so.
 
@@ -177,9 +177,9 @@ The six 1.0 and 1.2 UI window cases trained at 0 and +-200 ppm with both residua
 
 ### Latch offsets
 
-`signoff sim signoff/lestap.toml logic --corner tt` on the merged tree with the window placement fix, the signal detector referenced to the summer's rest and the redesigned error sampler's offset (model on the nominal and ss_hot parameters): 65 cases, 0 failures, 0 listed misses, reset_unknown 0, 49.9 million UI, bench time 29 s after the build. On the nominal parameters every offset case trains with the taps, weights and threshold of prbs_0ppm within the bench's tolerance, and the error latch's offset moves only the threshold, by the offset's worth of codes. At ss_hot boost 7 trains at k = 2 and 3, and every data, edge and error offset case keeps those taps.
+`signoff sim signoff/lestap.toml logic --corner tt` on the merged tree with the window placement fix, the signal detector referenced to the summer's rest (model on the nominal and ss_hot parameters): 65 cases, 0 failures, 0 listed misses, reset_unknown 0, 49.9 million UI, bench time 29 s after the build. On the nominal parameters every offset case trains with the taps, weights and threshold of prbs_0ppm within the bench's tolerance, and the error latch's offset moves only the threshold, by the offset's worth of codes. At ss_hot boost 7 trains at k = 2 and 3, and every data, edge and error offset case keeps those taps.
 
-Before the window placement fix and the signal detector's change (logic bench of ac42a20, the error latch then at 41.65 mV) three ss_hot cases were listed misses from start phase 0: the error latch at -41.65 mV ended in status 1, because the detector's fixed level of -4 codes (-25.1 mV) sat only 9.6 mV above the rest at -34.7 mV, and both edge latch cases ended in status 4, where pulse mode locked the edge 4 codes from its zero-offset point and PLACE then read two '1's. Both causes are mended (failures note, Logic).
+Before the window placement fix and the signal detector's change (logic bench of ac42a20) three ss_hot cases were listed misses from start phase 0: the error latch at -41.65 mV ended in status 1, because the detector's fixed level of -4 codes (-25.1 mV) sat only 9.6 mV above the rest at -34.7 mV, and both edge latch cases ended in status 4, where pulse mode locked the edge 4 codes from its zero-offset point and PLACE then read two '1's. Both causes are mended (failures note, Logic).
 
 A test builds the model on a copy of the RTL patched with `tests/cases/tap_choice_fixed_baseline.patch`, a deliberate test bug that takes every height against the fixed baseline that the sweep measures on the nominal parameters at zero offset. There prbs_0ppm still trains, but both error offset cases read PULSE_H off the model's h[k] at every position by about half the offset, so the baseline of the sweep is what cancels the error latch's offset.
 
