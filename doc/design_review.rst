@@ -610,9 +610,10 @@ fix and the test or run that covers it. A run listed as pending stands in
    * - W1
      - The lane's tap probes named hierarchical nets that extraction renames.
      - serious
-     - The probed nets are named in one place in the lane bench, which
-       takes the separator of the netlist it is given. The lane on the
-       extracted summer comes with the drawn summer.
+     - The probed nets are named in one place in the lane bench, with the
+       hierarchy separator as an argument for the flat extracted netlist.
+       Taking the names from the netlist given, and the lane on the
+       extracted summer, come with the drawn summer.
      - The drawn summer's lane runs.
    * - W2
      - Status 4 is set in PLACE, before the tracker and the sweep run.
@@ -626,9 +627,10 @@ fix and the test or run that covers it. A run listed as pending stands in
      - moderate
      - The sampler_th bench measures it over 30 mismatch samples: 41.65 mV
        at 3 sigma, against the row's 38 mV allowance. A redesign with split
-       tails, loads and master pairs read 18.44 mV, but stopped the lane's
-       PRBS run at tt on a simulator NaN in the error demux's bias line and
-       is not in, so the row stands unmet. A case shows the offset
+       tails, loads and master pairs read 18.44 mV. It was taken out after a
+       simulator NaN stopped the lane's PRBS run at tt, which the old cell
+       later met as well, and it has not been run with the lane's retry at
+       3 ps yet, so the row stands unmet. A case shows the offset
        cancelling, and a test with a deliberate patch that fixes the
        baseline shows it leaking in. The signal detector, which did not
        cancel it, now does. The threshold DAC's reach is printed at every

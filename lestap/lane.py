@@ -48,6 +48,11 @@ STEP_LIMIT = 2e-12
 # bias start cell's npn as it flipped at 9.5 ns.
 PRBS_OPTIONS = ".options method=trap klu"
 PRBS_STEP_LIMIT = 4e-12
+# At tt the run stopped at 27.6 ns on a time step too small in the sense npn of the error demux's
+# line start cell, after an npn self-heating limiter returned a NaN, with every node of that cell
+# at rest. Gear at 4 ps and the block decks' node shunts stopped there too, and trapezoidal at
+# 3 ps ran through, so a failed run is made once more at 3 ps.
+RETRY_STEP_LIMIT = 3e-12
 
 CODE_PINS = ("boost10 boost11 boost12 boost20 boost21 boost22 "
              "tapapos0 tapapos1 tapasign tapamag0 tapamag1 tapamag2 tapamag3 tapamag4 "
@@ -171,6 +176,7 @@ class LaneBench:
             cells += keep_subcircuits(behavioural, names | primitives)
         self.cells = cells
         self.probed = "summer" not in {name.lower() for name in standins}
+        self.prbs_limit = PRBS_STEP_LIMIT
         (folder.path / "lane_cells.spice").write_text(cells)
         self.library = (f".include {folder.path / 'lane_cells.spice'}\n"
                         + f".include {ROOT / 'spice' / 'cml_demux14.sp'}\n"
@@ -268,8 +274,16 @@ class LaneBench:
         if self.probed:
             saves += [f"i(vunit{tap})" for tap in TAPS]
             saves += [f"v({tap_node(tap, net)})" for tap in TAPS for net in ("sense", "latch")]
-        return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT,
-                         probes=tap_probes() if self.probed else "")
+        probes = tap_probes() if self.probed else ""
+        try:
+            return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=PRBS_STEP_LIMIT,
+                             probes=probes)
+        except SpiceError as problem:
+            print(f"prbs: {str(problem).splitlines()[0]}; run again at a {RETRY_STEP_LIMIT * 1e12:.0f} ps limit",
+                  flush=True)
+            self.prbs_limit = RETRY_STEP_LIMIT
+            return self.deck(bits, codes, stop, saves, "prbs", options=PRBS_OPTIONS, limit=RETRY_STEP_LIMIT,
+                             probes=probes)
 
 
 def read_phase_table(wave, count, slot, start=TABLE_START):
@@ -389,6 +403,7 @@ def main():
     print(f"prbs_cpu_s = {cpu:.1f}")
     print(f"prbs_bits_launched = {len(bits)}")
     print(f"prbs_cpu_s_per_bit = {cpu / len(bits):.3f}")
+    print(f"prbs_step_limit_ps = {bench.prbs_limit * 1e12:.0f}")
     print(f"block_cpu_s = {USAGE.total() - cpu:.1f}")
     source = "behavioural stand-ins" if standins else "transistor lane, schematic"
     report(wave, log, bits, boost, taps, (binary, parameters, data_code, figures), source, bench.probed)

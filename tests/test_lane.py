@@ -7,6 +7,7 @@ from lestap.lane import (CLOCK_START, LAUNCH, LEAD_BITS, MODEL_START, RAMP, TX_S
                          lane_codes, launch_delay, tap_node, tap_pins, tap_probes, trained_codes, tx_source)
 from lestap.measure import prbs7
 from lestap.measure import MeasureError, clock_edge
+from lestap import lane
 from lestap.spice import SpiceError
 
 
@@ -240,3 +241,41 @@ def test_window_starts_on_a_word_and_compares_enough_bits():
     from lestap.lane import PRBS_BITS
     assert LEAD_BITS % 8 == 0
     assert PRBS_BITS - LEAD_BITS - 30 >= 127
+
+
+# PRBS RUN RETRY
+
+def stub_bench(failures):
+    bench = object.__new__(lane.LaneBench)
+    bench.probed = False
+    bench.prbs_limit = lane.PRBS_STEP_LIMIT
+    limits = []
+
+    def deck(bits, codes, stop, saves, name, options, limit, probes):
+        limits.append(limit)
+        if len(limits) <= failures:
+            raise SpiceError("ngspice failed on prbs.sp (1):\ntimestep too small")
+        return {}, ""
+    bench.deck = deck
+    return bench, limits
+
+
+def test_a_failed_prbs_run_is_made_once_more_at_the_finer_limit():
+    bench, limits = stub_bench(failures=1)
+    bench.prbs([], [0, 1, 1])
+    assert limits == [lane.PRBS_STEP_LIMIT, lane.RETRY_STEP_LIMIT]
+    assert lane.RETRY_STEP_LIMIT < lane.PRBS_STEP_LIMIT
+    assert bench.prbs_limit == lane.RETRY_STEP_LIMIT
+
+
+def test_a_prbs_run_that_passes_keeps_its_limit():
+    bench, limits = stub_bench(failures=0)
+    bench.prbs([], [0, 1, 1])
+    assert limits == [lane.PRBS_STEP_LIMIT] and bench.prbs_limit == lane.PRBS_STEP_LIMIT
+
+
+def test_a_prbs_run_that_fails_twice_fails():
+    bench, limits = stub_bench(failures=2)
+    with pytest.raises(SpiceError):
+        bench.prbs([], [0, 1, 1])
+    assert len(limits) == 2

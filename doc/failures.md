@@ -52,7 +52,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Splitting the input pair was ruled out by its load on the summer. With two devices a side its input capacitance rose from 4.6 to 8.5 fF a side (AC at 5 GHz, master tracking), where we hold it to 1.5 times the old figure, and the data samplers give 78 fF a side each. The pair stays one device a side at 0.25 mA, where its own emitter resistance adds less to the area draw (3.23 mV per device). The standing tails are now ten separate 25 uA units a side, the loads 350 ohm wide resistors (0.3 %), and the master has three data and two hold devices a side with wide 375 ohm loads. The preamp gain rose to 0.905, and the input capacitance is 5.2 fF a side.
 - Three data bases a side put the preamp's output pole at 7.8 GHz (0.65 of the DC gain at 10 GHz, 0.91 before). A 42 fF capacitor across the degeneration resistor cancels that pole, and the gain is now 0.94, 0.97 and 1.03 of its DC value at 5, 10 and 20 GHz (0.97, 0.91 and 0.81 before). The threshold is set at DC, so the capacitor leaves the DAC's transfer alone.
 - With these changes the sampler_th bench at tt gives a mean of -0.72 mV, a sigma of 5.90 mV and -18.44 mV at 3 sigma (samples from -12.10 to +15.57 mV), against the 38 mV allowance (`signoff sim signoff/lestap.toml sampler_th --corner tt` on commit 512014e, schematic). The single-device steps on the new cell add up to 5.3 mV of sigma, of which the input pair gives 4.6 mV. Reaching 12 mV at 3 sigma would need two input devices a side and the capacitance that comes with them.
-- With that cell in, the lane's PRBS run at tt stopped at 41.96 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of f8c0cc0, schematic), while ss_hot and ff_cold ran through. The same deck, run by hand, stopped at 25.36 ns with the node shunts of the block decks (gmin 1e-10 S, rshunt 1e12 ohm), and at 11.56 ns in a tail of the error demux with that sense npn's self-heating switched off, with or without the shunts. With the old cell put back in the same deck, codes unchanged, it ran to its end. The redesign is therefore taken out again and the row stays unmet (sampler_th_offset in the pending list). What in the new cell's output drives the error demux's bias line into that state has not been traced.
+- With that cell in, the lane's PRBS run at tt stopped at 41.96 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of f8c0cc0, schematic), while ss_hot and ff_cold ran through. The same deck, run by hand, stopped at 25.36 ns with the node shunts of the block decks (gmin 1e-10 S, rshunt 1e12 ohm), and at 11.56 ns in a tail of the error demux with that sense npn's self-heating switched off, with or without the shunts. With the old cell put back in the same deck, codes unchanged, it ran to its end, and the redesign was taken out again. The CI run of a186845, with the old cell, then stopped on the same npn at 27.6 ns, where tt now trains to boost 7, so the new cell was not the cause (Lane). The redesign has not been run since the lane gained its retry at 3 ps, and it stays out until it has, so the row stays unmet (sampler_th_offset in the pending list).
 
 ## Floating taps
 - The summer, samplers and tap muxes together had no operating point, with a NaN from the self-heating model first. The taps bench starts from zero with the rails ramped over 4 ns (uic), every source riding on its rail, and the clocks starting at 20 ns, which also gives the tap DAC's reference gate line time to settle.
@@ -170,6 +170,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. A redesign read -18.44 mV but is not in the design (failures note, Samplers), so the row is listed as unmet.
 
 ## Lane
+- The lane's PRBS run at tt stopped at 27.6 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of a186845, schematic, boost 7). A rerun of that deck with the start cell's nodes saved shows every node of the cell and the bias line at rest to 0.5 mV up to 27.5 ns, so the stop is numerical. The same deck stopped there too with gear at 4 ps (29.96 ns) and with the block decks' node shunts (25.36 ns on the deck of f8c0cc0), and with that npn's self-heating off the stop moved to a demux tail on the same line. Trapezoidal at a 3 ps limit ran to the end. A PRBS run that fails is therefore made once more at 3 ps, and the bench prints the limit that its figures come from (prbs_step_limit_ps).
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
 - A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
 - The tap step was first measured with both taps at +31, which pulled the baseline down by 46 mV so the pulse never read '1' and the taps never acted. The probe now uses +31 and -31, which leaves the baseline where it was.
