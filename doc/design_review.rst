@@ -655,6 +655,10 @@ fix and the test or run that covers it. A run listed as pending stands in
    * - W6
      - Nothing held CI to its 30-minute aim.
      - moderate
-     - W6_FIX
+     - The later compared window was priced before it went in (about 4 to
+       5 minutes a lane bench), and the clean-clone CI of 1c79d15 on an
+       otherwise idle machine took 29 min 6 s and 165.6 CPU-minutes, the
+       tt lane bench 24.0 of its 60 minutes with its PRBS run made twice
+       (first stop on a simulator NaN at 4 ps, then 3 ps).
      - The clean-clone CI's wall and CPU time in the README; ci_time in
        ``signoff/pending``.

@@ -17,66 +17,74 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit c4dd9df. That run took 31 min 37 s on 8 cores and 167.2 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 34 of 47 items passed, with every failing row listed in `signoff/pending`. The CI run of ef1ea49, whose circuits, benches and model are the same, gave every figure of the table to the last digit in 27 min 42 s and 147.0 CPU-minutes. The CI run of 9d5ff4c, after a clean-up that left the benches' behaviour as it was, gave them again in 30 min 15 s and 159.8 CPU-minutes.
+Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit 1c79d15, on an otherwise idle machine. That run took 29 min 6 s on 8 cores and 165.6 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 37 of 51 items passed, with every failing row listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 90.70 mV | 104.23 mV | 71.29 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.846 UI | 0.774 UI | 0.797 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +2.084 mV | +1.810 mV | +2.020 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -0.609 mV | -1.418 mV | -0.736 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 2.4 % | 2.4 % | 1.6 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.036 UI | +0.040 UI | lane, schematic, codes from the model |
+| Eye height at the summer | at least 50 mV | 96.48 mV | 106.93 mV | 71.09 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.829 UI | 0.786 UI | 0.797 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +2.210 mV | +1.968 mV | +1.985 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -1.089 mV | -0.344 mV | -0.712 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 5.7 % | 1.5 % | 1.1 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.040 UI | +0.034 UI | +0.040 UI | lane, schematic, codes from the model |
+| Tap DAC kick latched before the first compared bit (project row) | at least 0 ns | 16.71 ns | 11.87 ns | 20.26 ns | lane, schematic |
+| Tap unit current across the compared window against its end-of-run value (project row) | +-1 % | 0.24 % | 0.75 % | 0.17 % | lane, schematic |
 | Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.565 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.142 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.48 dB | 20.03 dB | 22.07 dB | ctle, schematic |
 | Return loss, 10 MHz to 5 GHz | at least 10 dB | 13.04 dB | 11.09 dB | 11.40 dB | rl, schematic |
 | Tap DAC full scale | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV | tapdac, schematic |
 | Tap DAC largest step | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV | tapdac, schematic |
+| Tap DAC kick current once latched (project row) | at most 0.1 uA | 4.1e-5 uA | 1.7e-4 uA | 2.3e-5 uA | tapdac, schematic |
 | Threshold DAC full scale | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV | thdac, schematic |
 | Threshold DAC largest step | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV | thdac, schematic |
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.51 ps | 3.30 / 3.32 ps | 3.77 / 3.74 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.9 % | 97.5 % | 97.4 % | taps, schematic |
-| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply (there at the trained boost code) |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice (stretch row) | at most -12 | -34.15 | -28.17 | -26.26 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm, data latches at 0, +-6.98 mV and opposite signs | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice and the data latch offsets (stretch row) | at most -12 | -16.11 | -16.29 | -17.06 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.93 ns | 7.64 ns | 6.07 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
-| Logic bench failures, cases | 0, at least 7 | 0 of 46 | | | logic, model on nominal parameters |
+| Logic bench failures, cases | 0, at least 7 | 0 of 65 | | | logic, model on nominal and ss_hot parameters |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
+| Error sampler offset, 3 sigma over 30 samples (project row, unmet) | +-38 mV | -41.65 / +33.83 mV | | | sampler_th, schematic |
 
-The first CTLE stage runs on a split load with 9.5 dB less gain than the second, and each tap DAC starts its reference line with a kick, so the residuals are read on taps that are within a few percent of their current. The chosen codes in this run are boost 6, 7 and 7 in the lane bench and 7, 7 and 7 in the model bench at tt, ss_hot and ff_cold. The model bench judges its stress run and jitter estimate at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7) and prints the worst. At the first compared bit a tap unit's current stands -1.95, +0.36 and -0.30 % from its end-of-run value, across the window it departs from it by up to -3.88, -2.95 and -0.38 %, and the residual at the second tapped position moves by -0.37, -0.78 and +0.05 mV, so the reference's start is still open at tt and ss_hot. The open rows and known limits stand in `signoff/pending` with the rows and parts not built yet.
+The compared window of the PRBS run starts at bit 200, about 29 ns, where both tap DACs' start-up kicks have latched and a tap unit carries its end-of-run current within 1 %. The run launches 366 bits and compares 136. The model carries an untrimmed offset for each latch. The logic bench trains with each latch group at 3 sigma, and the model bench judges its stress run and jitter estimate with the data latches at 0, +-6.98 mV and opposite signs. The jitter figure is set by boost 3 with the data latches offset. The error sampler's offset misses its allowance on the negative side, and the threshold DAC's reach is short at boost 7 at tt and ss_hot (below), so both stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
-The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's eye (mV) or the training status at each code, from the lane benches of the CI run of c4dd9df (the same in that of ef1ea49):
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's trained eye at each code, from the lane benches of the CI run of 1c79d15:
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | status 3 | 24.6 (eye) | 48.4 (eye) | 56.8 | 67.8 | 74.0 | 83.9 | 89.8 (+1.67 mV) | 6 |
-| ss_hot | status 2 | 24.0 (eye) | 44.8 (eye) | 63.8 | 73.1 | 81.6 | 92.8 | 99.8 | 7 |
-| ff_cold | status 3 | 22.7 (eye) | 41.5 (eye) | 47.7 (eye) | 54.7 | 57.9 | 63.0 | 65.5 | 7 |
+| tt | status 3 | 25.3 (eye) | 48.4 (eye) | 57.7 | 67.9 | 74.0 | 83.9 | 89.1 | 7 |
+| ss_hot | status 2 | 25.8 (eye) | 43.5 (eye) | 64.2 | 73.8 | 81.7 | 92.7 | 100.5 | 7 |
+| ff_cold | status 3 | 21.5 (eye) | 43.1 (eye) | 48.2 (eye) | 54.0 | 57.7 | 62.9 | 65.4 | 7 |
 
-A code marked (eye) trained to an eye below 50 mV, and a residual in parentheses is the one beyond 1.5 mV; the choice passes over both. No code ends in status 4. The model bench, on its own parameter file, chose boost 7 at every corner. Lane figures without a row, from the same runs:
+A code marked (eye) trained to an eye below 50 mV, and the choice passes over it. No code ends in status 4, and `make logic-all` at boosts 6 and 7 on the ss_hot parameters trains from every one of the 64 start phases (`doc/model.md`). At tt the choice between boosts 6 and 7 follows the start phase through the rounding of tap A's weight (boost_choice_start_phase in `signoff/pending`). The model bench, on its own parameter file, chose boost 6, 7 and 7. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Taps from the model (position, code), threshold code | k = 2 at +17, k = 3 at +3, 8 | k = 2 at +23, k = 3 at +6, 11 | k = 2 at +14, k = 4 at -4, 7 |
-| h1 at the summer, PRBS fit | -20.76 mV | -16.44 mV | -34.23 mV |
-| Change of the tapped residuals between the halves of the window | +0.24, -0.37 mV | -0.01, -0.78 mV | +0.01, +0.05 mV |
-| Tap unit current at the first compared bit against its end-of-run value | -1.95 % | +0.36 % | -0.30 % |
-| Its largest departure across the compared window | -3.88 % | -2.95 % | -0.38 % |
-| Model eye / transistor eye at the sampling instant | 82.90 / 80.98 mV | 99.17 / 96.81 mV | 65.37 / 66.44 mV |
-| V_DC at the pad / at the summer | 170.1 / 41.6 mV | 205.2 / 35.7 mV | 142.2 / 40.1 mV |
-| Narrowest demux retiming window, the error stream's included | 93.0 ps | 91.1 ps | 94.5 ps |
+| Taps from the model (position, code), threshold code | k = 2 at +21, k = 3 at +3, 9 | k = 2 at +23, k = 3 at +7, 11 | k = 2 at +14, k = 4 at -4, 7 |
+| Residual at the first tapped position: the model's, the lane's h less the model's, the tap current's drift | +0.734, +1.485, -0.010 mV | +0.771, +1.244, -0.048 mV | +0.634, +1.349, +0.001 mV |
+| Residual at the second tapped position, the same terms | -0.504, -0.583, -0.002 mV | +0.564, -0.899, -0.009 mV | -0.217, -0.495, -0.000 mV |
+| Change of the tapped residuals between the halves of the window | +0.411, +0.387 mV | +0.515, +0.254 mV | +0.204, +0.178 mV |
+| Kick latched, first compared bit | 12.24 ns, 28.95 ns | 17.09 ns, 28.97 ns | 8.68 ns, 28.94 ns |
+| Threshold DAC's reach at boost 7 with the error sampler's 38 mV allowance | -2.67 mV | -1.81 mV | +11.30 mV |
+| Model eye / transistor eye at the sampling instant | 87.97 / 93.25 mV | 101.11 / 99.63 mV | 65.37 / 66.13 mV |
+| h1 at the summer, PRBS fit | -27.64 mV | -16.27 mV | -34.01 mV |
+| V_DC at the pad / at the summer | 170.1 / 43.7 mV | 205.2 / 35.7 mV | 142.2 / 40.1 mV |
+| Narrowest demux retiming window, the error stream's included | 88.0 ps | 91.1 ps | 94.6 ps |
 | Lane power from both rails, without the edge and error demuxes and the CMOS side | 229.1 mW | 202.1 mW | 254.2 mW |
+
+The three terms of each residual add up to it. The lane's h less the model's is the largest at every corner, which is the front end's compression (front_end_linearity in `signoff/pending`).
 
 ### Run time
 
-In the CI run of c4dd9df the PRBS run took 455.8, 408.7 and 580.5 CPU-seconds at tt, ss_hot and ff_cold, or 2.3, 2.1 and 2.9 CPU-seconds a bit launched (198 bits), against about 1 aimed at. The lane benches took 15 to 17 minutes a corner and the model benches 7 to 11 minutes. The whole run took 167.2 CPU-minutes against the 300 aimed at, and 31 min 37 s. The run of ef1ea49 on the same machine, with the same decks, took 379.5, 327.3 and 484.0 CPU-seconds for the PRBS runs, 13 to 14 minutes a lane bench and 147.0 CPU-minutes in all. Every bench runs its own block decks in its own run folder, and no bench takes another's results. Where the time went before and what changed is in the failures note (Lane).
+In the CI run of 1c79d15 the PRBS run took 658.9, 489.8 and 702.3 CPU-seconds at tt, ss_hot and ff_cold, or 1.80, 1.34 and 1.92 CPU-seconds a bit launched (366 bits), against about 1 aimed at. At tt the first run, at the 4 ps step limit, stopped at 27.6 ns on a simulator NaN, and the figures come from the run made once more at 3 ps (failures note, Lane). The lane benches took 24.0, 15.8 and 16.3 minutes and the model benches 9.2, 7.9 and 6.3 minutes, against limits of 60 and 40. Every bench runs its own block decks in its own run folder, and no bench takes another's results.
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged code (boost 3), in `doc/bathtub_tt.png` (model), all from the CI run of ef1ea49 (the run of c4dd9df gave the same figures). The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 6 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 6 --start -28.8 --plot doc/training_tt.png`.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged case (boost 3, data latches at -6.98 mV), in `doc/bathtub_tt.png` (model), all from the CI run of 1c79d15. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 7 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 7 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 

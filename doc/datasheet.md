@@ -44,7 +44,7 @@ The interpolators take 16 thermometer controls and two sign controls rather than
 
 ## Block results
 
-Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit ef1ea49, at every corner (and over mismatch samples at tt where the row asks for them).
+Figures from the block benches, schematic, from the `signoff run` of `.ci/run` in a clean clone at commit 1c79d15, at every corner (and over mismatch samples at tt where the row asks for them).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -52,6 +52,8 @@ Figures from the block benches, schematic, from the `signoff run` of `.ci/run` i
 | Sampler offset, 3 sigma over 30 samples (sampler) | +-10 mV | 6.98 mV | | |
 | Tap DAC full scale (tapdac) | at least 23 mV | 30.06 mV | 30.20 mV | 29.60 mV |
 | Tap DAC largest step (tapdac) | at most 1.5 mV | 0.98 mV | 0.98 mV | 0.96 mV |
+| Tap DAC kick current once latched (tapdac) | at most 0.1 uA | 4.1e-5 uA | 1.7e-4 uA | 2.3e-5 uA |
+| Error sampler offset, 3 sigma over 30 samples (sampler_th) | +-38 mV, unmet | -41.65 / +33.83 mV | | |
 | Threshold full scale (thdac) | at least 155 mV | 185.7 mV | 194.3 mV | 173.2 mV |
 | Threshold largest step (thdac) | at most 10 mV | 6.15 mV | 6.38 mV | 5.75 mV |
 | Interpolator largest step, data / edge (interp) | at most 6.25 ps | 3.49 / 3.51 ps | 3.30 / 3.32 ps | 3.77 / 3.74 ps |
@@ -104,7 +106,7 @@ The bench loads the second stage with the summer alone, because the summer with 
 
 The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang CDR, the training sequencer, the sign-sign LMS of both taps and the threshold, the PRBS7 checker and the registers. The real-number model (`model/`, described in `doc/model.md`) evaluates the summer at the sampling instants from a pulse-response table built from the model's parameters, around the same RTL, built by Verilator.
 
-The logic bench runs 45 cases on nominal parameters and none fails (`signoff sim` on commit c3fd47b); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test). The logic bench, which reads latency and limit cycle in its prbs_0ppm case, printed 5 words and +-3.0 codes on c3fd47b, against 4 words and +-2.5 codes before; the data-mode loop did not change, and the case's noise realization shifts with the training timeline. The Icarus reset test finds no unknown output. Synthesis with Yosys gave about 13,900 cells and 1,417 flip-flops before the sequencer repair and 14,065 cells and 1,460 flip-flops on c3fd47b, and ABC's estimate of the longest path on the slow Liberty is 5.76 ns against the 6.4 ns word (no wires or clock tree, not the flow's slack).
+The logic bench runs 65 cases on the nominal and ss_hot parameters, every latch group at +-3 sigma among them, and none fails (`signoff run` of 1c79d15); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test), and the bench, which reads latency and limit cycle in its prbs_0ppm case, prints 5 words and +-3.0 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives 14,490 cells and 1,482 flip-flops with the window placement fix and the signal detector referenced to the summer's rest (14,065 and 1,460 on c3fd47b). ABC's estimate of the longest path on the slow Liberty, 5.76 ns against the 6.4 ns word on c3fd47b, has not been run again.
 
 The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit ef1ea49, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
 
@@ -137,26 +139,27 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit c4dd9df, schematic; the run of ef1ea49 gave the same figures).
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 1c79d15, schematic). The compared window starts at bit 200 of 366.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 90.70 mV | 104.23 mV | 71.29 mV |
-| Eye width at the summer | at least 0.45 UI | 0.846 UI | 0.774 UI | 0.797 UI |
-| Residual, first and second tapped position | +-2.5 mV | +2.084, -0.609 mV | +1.810, -1.418 mV | +2.020, -0.736 mV |
-| Model eye against the transistor eye | at most 20 % | 2.4 % | 2.4 % | 1.6 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.041 UI | +0.036 UI | +0.040 UI |
-| Boost code (model), h1 | | 6, -20.76 mV | 7, -16.44 mV | 7, -34.23 mV |
-| Tap unit current at the first compared bit against its end-of-run value | | -1.95 % | +0.36 % | -0.30 % |
-| Its largest departure across the compared window | | -3.88 % | -2.95 % | -0.38 % |
-| V_DC at the summer | | 41.6 mV | 35.7 mV | 40.1 mV |
-| Narrowest demux retiming window, the error stream's included | | 93.0 ps | 91.1 ps | 94.5 ps |
+| Eye height at the summer | at least 50 mV | 96.48 mV | 106.93 mV | 71.09 mV |
+| Eye width at the summer | at least 0.45 UI | 0.829 UI | 0.786 UI | 0.797 UI |
+| Residual, first and second tapped position | +-2.5 mV | +2.210, -1.089 mV | +1.968, -0.344 mV | +1.985, -0.712 mV |
+| Model eye against the transistor eye | at most 20 % | 5.7 % | 1.5 % | 1.1 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.040 UI | +0.034 UI | +0.040 UI |
+| Kick latched before the first compared bit | at least 0 ns | 16.71 ns | 11.87 ns | 20.26 ns |
+| Tap unit current across the window against its end-of-run value | +-1 % | 0.24 % | 0.75 % | 0.17 % |
+| Boost code (model), h1 | | 7, -27.64 mV | 7, -16.27 mV | 7, -34.01 mV |
+| V_DC at the summer | | 43.7 mV | 35.7 mV | 40.1 mV |
+| Narrowest demux retiming window, the error stream's included | | 88.0 ps | 91.1 ps | 94.6 ps |
 | Lane power, both rails | | 229.1 mW | 202.1 mW | 254.2 mW |
+| PRBS run step limit | | 3 ps (after a stop at 4 ps) | 4 ps | 4 ps |
 
 The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +17 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. Across the compared window a tap unit's current still swings by 2 to 3 % at tt and ss_hot, because the kick fades slowly near the settled line and its latch pulls the line down through the kick's gates; at ff_cold it stays within 0.4 % (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.142 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the codes that pass the boost choice, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold at every code that passes the boost choice (3 to 7, 3 to 7 and 4 to 7), trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep. The summer's AC comes from the whole front end held at its 24 ns power-up state through 1 GH pins, whose largest current on an electrical node was 1.60 uA (ss_hot's cold end) against the 10 uA allowed. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, centred on the middle of the bathtub's opening at 1e-12, is log10 BER -34.15, -28.17 and -26.26 at worst over those codes (boost 3, 3 and 4; an estimate, not a measurement). The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the codes that pass the boost choice, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold at every code that passes the boost choice, with the data latches at 0, +6.98, -6.98 mV and opposite signs, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, centred on the middle of the bathtub's opening at 1e-12, is log10 BER -16.11, -16.29 and -17.06 at worst over those codes and offsets (boost 3 at tt and ss_hot, boost 4 at ff_cold, data latches offset; an estimate, not a measurement). An edge latch's offset moves the lock point in pulse mode and training and leaves a dead zone of about the offset over the edge's slope in mission mode, which the estimate does not carry. The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
 

@@ -170,7 +170,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. A redesign read -18.44 mV but is not in the design (failures note, Samplers), so the row is listed as unmet.
 
 ## Lane
-- The lane's PRBS run at tt stopped at 27.6 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of a186845, schematic, boost 7). A rerun of that deck with the start cell's nodes saved shows every node of the cell and the bias line at rest to 0.5 mV up to 27.5 ns, so the stop is numerical. The same deck stopped there too with gear at 4 ps (29.96 ns) and with the block decks' node shunts (25.36 ns on the deck of f8c0cc0), and with that npn's self-heating off the stop moved to a demux tail on the same line. Trapezoidal at a 3 ps limit ran to the end. A PRBS run that fails is therefore made once more at 3 ps, and the bench prints the limit that its figures come from (prbs_step_limit_ps).
+- The lane's PRBS run at tt stopped at 27.6 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of a186845, schematic, boost 7). A rerun of that deck with the start cell's nodes saved shows every node of the cell and the bias line at rest to 0.5 mV up to 27.5 ns, so the stop is numerical. The same deck stopped there too with gear at 4 ps (29.96 ns) and with the block decks' node shunts (25.36 ns on the deck of f8c0cc0), and with that npn's self-heating off the stop moved to a demux tail on the same line. Trapezoidal at a 3 ps limit ran to the end. A PRBS run that fails is therefore made once more at 3 ps, and the bench prints the limit that its figures come from (prbs_step_limit_ps). In the CI run of 1c79d15 the tt run stopped at 4 ps again and ran through at 3 ps, and ss_hot and ff_cold ran through at 4 ps.
 - The stand-in lane failed its operating point once real blocks were mixed in, because the stand-ins divided by v(vdd), which is zero at the first iteration and during source stepping. The stand-ins now use fixed logic thresholds.
 - A stand-in divider sat at its metastable operating point and never toggled. A 10 uA offset in the behavioural latch breaks the symmetry.
 - The tap step was first measured with both taps at +31, which pulled the baseline down by 46 mV so the pulse never read '1' and the taps never acted. The probe now uses +31 and -31, which leaves the baseline where it was.
