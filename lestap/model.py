@@ -164,13 +164,18 @@ def residual_beyond(figures):
         raise BenchError(f"boost run gave no {error.args[0]}") from None
 
 
-def eye_floor_mv(path=LIMITS):
-    """The specification's least eye height at the summer, from the limits file."""
+def spec_rows(path, kind):
+    """The [[spec]] rows of a TOML file; kind names the file in the error."""
     try:
         with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
+            return tomllib.load(handle).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"the limits file {path} can't be read: {error}") from None
+        raise BenchError(f"the {kind} {path} can't be read: {error}") from None
+
+
+def eye_floor_mv(path=LIMITS):
+    """The specification's least eye height at the summer, from the limits file."""
+    rows = spec_rows(path, "limits file")
     found = [row["min"] for row in rows if row.get("name") == "eye_height" and "min" in row]
     if len(found) != 1:
         raise BenchError(f"the limits file {path} holds no single eye_height row with a minimum")
@@ -181,11 +186,7 @@ def eye_floor_mv(path=LIMITS):
 
 def threshold_allowance_mv(path=CONFIGURATION):
     """The error latch's offset allowance, the limit of the project's row on sampler_th's offset."""
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"the configuration {path} can't be read: {error}") from None
+    rows = spec_rows(path, "configuration")
     found = [row for row in rows if row.get("name") == ALLOWANCE_ROW]
     if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
         raise BenchError(f"{path} holds no single {ALLOWANCE_ROW} row with both limits")
