@@ -305,20 +305,8 @@ def stage_trace(stage_waves, bits, count, swings=SWINGS):
 # The step-limit part is the whole change of the figure from the runs at 4 ps to those at 2 ps.
 # It is a bias, not a spread, so it is added to the fit error in full.
 def fit_matrix(symbols, precursors=PRECURSORS, postcursors=POSTCURSORS):
-    """Rows of the PRBS fit (symbols as +-1 at k = -precursors..postcursors, then a constant), the
-    positions of its columns and the slice of symbols that the rows stand for."""
-    symbols = np.asarray(symbols)
-    if symbols.ndim != 1 or not np.isin(symbols, (0, 1)).all():
-        raise measure.MeasureError("symbols must be a row of 0 and 1")
-    signed = 2.0 * symbols - 1.0
-    taps = np.arange(-precursors, postcursors + 1)
-    first, last = postcursors, symbols.size - precursors
-    if last - first <= taps.size + 1:
-        raise measure.MeasureError("too few symbols for the fit")
-    matrix = np.ones((last - first, taps.size + 1))
-    for index, k in enumerate(taps):
-        matrix[:, index] = signed[first - k:last - k]
-    return matrix, taps.tolist(), slice(first, last)
+    """The lane's pulse fit rows, as measure.fit_pulse_response builds them."""
+    return measure.pulse_fit_matrix(symbols, precursors, postcursors)
 
 
 def weighted_fit(level_sets, weights, symbols):
@@ -490,14 +478,6 @@ def measure_corner(target, jobs=1):
     return inputs, results, model
 
 
-def usage(name):
-    """CPU and wall seconds of the last ngspice run of that name."""
-    found = [(cpu, wall) for run, cpu, wall in USAGE.runs if run == name]
-    if not found:
-        raise SpiceError(f"no ngspice run named {name}")
-    return found[-1]
-
-
 # REPORT
 
 def report(corner, inputs, results, model):
@@ -578,7 +558,7 @@ def report(corner, inputs, results, model):
                      f"{coarse_ps:.0f} ps limit, model h {model[position] * mv:+.3f} mV")
     lines.append("data clock against the lane run's instant: "
                  + ", ".join(f"{name} {result[2] * 1e12:+.2f} ps" for name, result in results.items()))
-    times = {name: usage(name) for name in RUNS}
+    times = {name: USAGE.last(name) for name in RUNS}
     for name, (swing, limit) in RUNS.items():
         cpu, wall = times[name]
         lines.append(f"ngspice {name}: {swing * 1e3:.0f} mVppd at {limit * 1e12:.0f} ps, {cpu:.1f} CPU-s, {wall:.1f} s wall")

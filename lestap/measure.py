@@ -159,6 +159,21 @@ def _edge(phases, opening, index, step):
 
 # PULSE-RESPONSE FIT
 
+def pulse_fit_matrix(symbols, precursors, postcursors):
+    """Rows of the pulse fit (symbols as +-1 at k = -precursors..postcursors, then a constant), the
+    positions of its columns and the slice of symbols that the rows stand for."""
+    symbols = _bits(symbols, "symbols")
+    signed = 2.0 * symbols - 1.0
+    taps = np.arange(-precursors, postcursors + 1)
+    first, last = postcursors, symbols.size - precursors
+    if last - first <= taps.size + 1:
+        raise MeasureError("too few symbols for the fit")
+    matrix = np.ones((last - first, taps.size + 1))
+    for column, k in enumerate(taps):
+        matrix[:, column] = signed[first - k:last - k]
+    return matrix, taps.tolist(), slice(first, last)
+
+
 def fit_pulse_response(levels, symbols, precursors, postcursors):
     """Least-squares h[k], k = -precursors..postcursors, with symbols as +-1.
 
@@ -168,21 +183,13 @@ def fit_pulse_response(levels, symbols, precursors, postcursors):
     levels = np.asarray(levels, dtype=float)
     if levels.size != symbols.size:
         raise MeasureError("one level is needed for each symbol")
-    signed = 2.0 * symbols - 1.0
-    taps = np.arange(-precursors, postcursors + 1)
-    first, last = postcursors, symbols.size - precursors
-    rows = last - first
-    if rows <= taps.size + 1:
-        raise MeasureError("too few symbols for the fit")
-    matrix = np.ones((rows, taps.size + 1))
-    for column, k in enumerate(taps):
-        matrix[:, column] = signed[first - k:last - k]
-    target = levels[first:last]
+    matrix, taps, rows = pulse_fit_matrix(symbols, precursors, postcursors)
+    target = levels[rows]
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasureError("the pattern does not determine every tap")
     residual = target - matrix @ solution
-    response = dict(zip(taps.tolist(), solution[:-1]))
+    response = dict(zip(taps, solution[:-1]))
     return response, float(solution[-1]), float(np.sqrt(np.mean(residual ** 2)))
 
 

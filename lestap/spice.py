@@ -46,11 +46,15 @@ class Usage:
         with self.lock:
             self.runs.append((name, cpu, wall))
 
-    def cpu(self, name):
-        found = [cpu for run, cpu, _ in self.runs if run == name]
+    def last(self, name):
+        """CPU and wall seconds of the last run of that name."""
+        found = [(cpu, wall) for run, cpu, wall in self.runs if run == name]
         if not found:
             raise SpiceError(f"no ngspice run named {name}")
         return found[-1]
+
+    def cpu(self, name):
+        return self.last(name)[0]
 
     def total(self):
         return sum(cpu for _, cpu, _ in self.runs)
