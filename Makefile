@@ -43,13 +43,16 @@ logic: setup
 	$(SIGNOFF) sim signoff/lestap.toml logic --corner tt
 
 # The same cases from all 64 start codes at each offset, recorded in doc/model.md
-# With BOOSTS, every start phase at those codes on PARAMETERS, with the data latches at each of
-# OFFSETS (mV, EVEN/ODD for two values)
+# With BOOSTS, every start phase at those codes on PARAMETERS, at each far-end offset of PPMS, with
+# the data latches at each of OFFSETS (mV, EVEN/ODD for two values); DESER_WORDS sets another
+# deserialiser latency than the model's
 BOOSTS ?=
 OFFSETS ?= 0
 STARTS ?=
+PPMS ?= 0
+DESER_WORDS ?=
 logic-all: setup
-	$(PYTHON) -m lestap.logic --all $(if $(BOOSTS),--parameters $(PARAMETERS) --boosts $(BOOSTS) --offsets="$(OFFSETS)" $(if $(STARTS),--starts $(STARTS)))
+	$(PYTHON) -m lestap.logic --all $(if $(BOOSTS),--parameters $(PARAMETERS) --boosts $(BOOSTS) --offsets="$(OFFSETS)" --ppms $(PPMS) $(if $(STARTS),--starts $(STARTS)) $(if $(DESER_WORDS),--deser-words $(DESER_WORDS)))
 
 # Model runs from a parameter file: the stress run, and the trained eye at every boost code
 PARAMETERS ?= tests/cases/model_nominal.txt

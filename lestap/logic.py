@@ -129,6 +129,7 @@ class Case:
     group: str = ""                 # cases whose taps must agree
     residuals: bool = False
     reference: str = ""             # zero-offset case whose taps and threshold this one must keep
+    kind: str = ""                  # start or offset, for the counts of those cases' failures
     miss: str = ""                  # listed miss: why the design fails the case today
     figures: dict = field(default_factory=dict)
     reasons: list = field(default_factory=list)
@@ -138,7 +139,7 @@ TRAINED = ("locked", "prbs_errors", "model_bit_errors", "model_position_a", "mod
            "model_threshold",
            "model_weight_b", "threshold_step_mv", "vdc_summer_mv")
 ALWAYS = ("status", "state", "trained", "final_weight_a", "final_weight_b", "assertion_failures", "simulated_ui",
-          "seconds")
+          "seconds", "deser_words")
 
 
 def check(case):
@@ -266,11 +267,21 @@ def offset_cases(prefix, common, reference, latches=("data", "error", "edge")):
         for label, sign in (("+3sigma", 1), ("-3sigma", -1)):
             names = pairs.get(latch, ("offset_error",))
             result.append(Case(f"{prefix}offset_{latch}_{label}", {**common, **{name: sign * size for name in names}},
-                               reference=reference))
+                               reference=reference, kind="offset"))
         if latch in pairs:
             even, odd = pairs[latch]
             result.append(Case(f"{prefix}offset_{latch}_opposite", {**common, even: size, odd: -size},
-                               reference=reference))
+                               reference=reference, kind="offset"))
+    return result
+
+
+def start_cases(prefix, common, starts):
+    result = []
+    for ppm in (0, 200, -200):
+        for start in starts:
+            result.append(Case(f"{prefix}start_{start}_{ppm:+d}ppm", {**common, "ppm": ppm, "start": start,
+                                                                      "seed": 100 + start},
+                               group=f"{prefix}{ppm:+d}ppm", kind="start"))
     return result
 
 
@@ -278,10 +289,7 @@ def cases(all_starts=False):
     common = {"boost": BOOST, "data_state": DATA_STATE}
     starts = range(64) if all_starts else range(0, 64, 8)
     result = [Case("prbs_0ppm", {**common, "latency": 1}, residuals=True)]
-    for ppm in (0, 200, -200):
-        for start in starts:
-            result.append(Case(f"start_{start}_{ppm:+d}ppm", {**common, "ppm": ppm, "start": start,
-                                                              "seed": 100 + start}, group=f"{ppm:+d}ppm"))
+    result += start_cases("", common, starts)
     result += [
         Case("vdc_120mv", {**common, "vdc": 0.12}),
         Case("vdc_180mv", {**common, "vdc": 0.18}, expect="fail_with_zero_taps"),
@@ -315,6 +323,7 @@ def cases(all_starts=False):
     result += offset_cases("", common, "prbs_0ppm")
     result.append(Case("ss_hot", ss_hot))
     result += offset_cases("ss_hot_", ss_hot, "ss_hot")
+    result += start_cases("ss_hot_", ss_hot, starts)
     result += [
         Case("override_mission", {**common, "override": 1, "data_words": 30000}, residuals=True),
         Case("no_signal", {**common, "signal": 0, "train_limit": 40000}, expect="fail_with_zero_taps",
@@ -324,7 +333,7 @@ def cases(all_starts=False):
     for label, sign in (("+3sigma", 1), ("-3sigma", -1)):
         result.append(Case(f"no_signal_offset_error_{label}", {**common, "signal": 0, "train_limit": 40000,
                                                                 "offset_error": sign * ERROR_OFFSET},
-                           expect="fail_with_zero_taps", status=NO_SIGNAL))
+                           expect="fail_with_zero_taps", status=NO_SIGNAL, kind="offset"))
     result += [
         Case("wrong_period", {**common, "period": 64}, expect="fail_with_zero_taps", status=PERIOD),
     ]
@@ -337,6 +346,15 @@ def split_misses(cases):
     """Failed cases outside the list of misses, and listed misses that failed."""
     failed = [case for case in cases if case.reasons]
     return [case for case in failed if not case.miss], [case for case in failed if case.miss]
+
+
+def deser_words(cases):
+    """The deserialiser latency that every case ran with; cases that disagree, or none that ran, raise."""
+    values = {case.figures["deser_words"] for case in cases if "deser_words" in case.figures}
+    if len(values) != 1:
+        raise BenchError("the cases ran with deserialiser latencies " + (", ".join(f"{value:g}" for value in sorted(values))
+                                                                        or "none"))
+    return values.pop()
 
 
 def verdict(case):
@@ -369,23 +387,31 @@ def offset_label(offset):
     return f"{even:+g}mV" if even == odd else f"{even:+g}/{odd:+g}mV"
 
 
-def sweep_cases(parameters, boosts, offsets=((0.0, 0.0),), starts=range(64)):
+def sweep_cases(parameters, boosts, offsets=((0.0, 0.0),), starts=range(64), ppms=(0,), deser_words=None):
     parameters = Path(parameters)
     if not parameters.is_file():
         raise BenchError(f"no parameter file {parameters}")
-    if not boosts or not offsets or not starts:
-        raise BenchError("the start sweep needs at least one boost code, offset and start phase")
+    if not boosts or not offsets or not starts or not ppms:
+        raise BenchError("the start sweep needs at least one boost code, offset, start phase and offset in ppm")
+    if deser_words is not None and deser_words < 0:
+        raise BenchError(f"no deserialiser latency of {deser_words} words")
     result = []
     for boost in boosts:
         if not 0 <= boost <= 7:
             raise BenchError(f"no boost code {boost}")
-        for offset in offsets:
-            for start in starts:
-                arguments = {"params": parameters, "mode": "eye", "boost": boost, "data_state": DATA_STATE,
-                             "start": f"{start:.4f}",
-                             "offset_even": f"{offset[0] * 1e-3:.6g}", "offset_odd": f"{offset[1] * 1e-3:.6g}"}
-                result.append(Case(f"boost_{boost}_{offset_label(offset)}_start_{start:g}", arguments,
-                                   group=f"boost_{boost}_{offset_label(offset)}"))
+        for ppm in ppms:
+            for offset in offsets:
+                group = f"boost_{boost}_{ppm:+g}ppm_{offset_label(offset)}"
+                for start in starts:
+                    arguments = {"params": parameters, "boost": boost, "data_state": DATA_STATE,
+                                 "start": f"{start:.4f}", "ppm": f"{ppm:g}",
+                                 "offset_even": f"{offset[0] * 1e-3:.6g}", "offset_odd": f"{offset[1] * 1e-3:.6g}"}
+                    # The trained eye is read with the mean code, which a frequency offset keeps moving
+                    if ppm == 0:
+                        arguments["mode"] = "eye"
+                    if deser_words is not None:
+                        arguments["deser_words"] = deser_words
+                    result.append(Case(f"{group}_start_{start:g}", arguments, group=group))
     return result
 
 
@@ -469,17 +495,22 @@ def main():
     parser.add_argument("--offsets", default="0",
                         help="data-latch offsets of the start sweep in mV, one string, EVEN/ODD for two values")
     parser.add_argument("--starts", type=float, nargs="+", help="start phases of the sweep, codes (0 to 63)")
+    parser.add_argument("--ppms", type=float, nargs="+", default=[0.0],
+                        help="far-end frequency offsets of the start sweep, ppm")
+    parser.add_argument("--deser-words", type=int,
+                        help="deserialiser latency of the start sweep in words, the model's own unless given")
     arguments = parser.parse_args()
     sweep = None
-    if arguments.starts and not arguments.boosts:
-        parser.error("--starts needs --boosts")
+    if (arguments.starts or arguments.deser_words is not None or arguments.ppms != [0.0]) and not arguments.boosts:
+        parser.error("--starts, --ppms and --deser-words need --boosts")
     if arguments.boosts:
         if not arguments.all:
             parser.error("--boosts needs --all")
         try:
             sweep = sweep_cases(arguments.parameters, arguments.boosts,
                                 [latch_offset(text) for text in arguments.offsets.replace(',', ' ').split()],
-                                arguments.starts if arguments.starts else range(64))
+                                arguments.starts if arguments.starts else range(64), arguments.ppms,
+                                arguments.deser_words)
         except BenchError as error:
             print(f"start sweep: {error}")
             return 1
@@ -516,6 +547,16 @@ def main():
     print(f"cases = {len(run)}")
     print(f"failures = {len(failures)}")
     print(f"listed_misses = {len(misses)}")
+    for kind in ("start", "offset"):
+        counted = [case for case in run if case.kind == kind]
+        if counted:
+            print(f"{kind}_cases = {len(counted)}")
+            print(f"{kind}_failures = {sum(1 for case in failures if case.kind == kind)}")
+    try:
+        print(f"deser_words = {deser_words(run):g}")
+    except BenchError as error:
+        print(f"deserialiser latency: {error}")
+        broken = True
     print(f"simulated_ui = {simulated:.0f}")
     if seconds > 0:
         print(f"ui_per_second = {simulated / seconds:.0f}")

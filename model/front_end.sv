@@ -339,6 +339,11 @@ module front_end import model_pkg::*; (
     return offset + (bit_index % 2 == 0 ? offset_even : offset_odd);
   endfunction
 
+  // DESERIALISER
+  logic [63:0] data_line[DESER_MAX] = '{default: '0};
+  logic [63:0] edge_line[DESER_MAX] = '{default: '0};
+  logic [31:0] error_line[DESER_MAX] = '{default: '0};
+
   // WORD
   real ppm_last = 0.0;
   // With checking_bits set, every data decision is compared with the symbol whose cursor
@@ -415,9 +420,23 @@ module front_end import model_pkg::*; (
     end
 
     sample_index += WORD;
-    data_word  <= data_bits;
-    edge_word  <= edge_bits;
-    error_word <= error_bits;
+    if (deser_words == 0) begin
+      data_word  <= data_bits;
+      edge_word  <= edge_bits;
+      error_word <= error_bits;
+    end else begin
+      data_word  <= data_line[deser_words - 1];
+      edge_word  <= edge_line[deser_words - 1];
+      error_word <= error_line[deser_words - 1];
+      for (int m = DESER_MAX - 1; m > 0; m--) begin
+        data_line[m]  = data_line[m - 1];
+        edge_line[m]  = edge_line[m - 1];
+        error_line[m] = error_line[m - 1];
+      end
+      data_line[0]  = data_bits;
+      edge_line[0]  = edge_bits;
+      error_line[0] = error_bits;
+    end
   end
 
   // FROZEN CODES

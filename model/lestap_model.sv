@@ -275,6 +275,9 @@ module lestap_model import model_pkg::*; ;
     offset_edge_even = model_plusarg("offset_edge_even", 0.0);
     offset_edge_odd = model_plusarg("offset_edge_odd", 0.0);
     offset_error = model_plusarg("offset_error", 0.0);
+    deser_words = int'(model_plusarg("deser_words", DESER_WORDS));
+    assert (deser_words >= 0 && deser_words <= DESER_MAX) else $fatal(1, "deser_words must lie in 0 to %0d", DESER_MAX);
+    $display("deser_words = %0d", deser_words);
     front.rebuild(boost_first, boost_second);
 
     // FROZEN CODES

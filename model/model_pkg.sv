@@ -30,6 +30,14 @@ package model_pkg;
   real      one_level = 1.0;             // level of the training '1', -1 being the '0'
   real      vdc_target = 0.0;            // summer V_DC forced by scaling, 0 keeps the file's
 
+  // DESERIALISER
+  // Whole words between the model's samples and the logic's ports: the CML 1:4, cml2cmos, the
+  // CMOS 1:4 and the registered 2:1 gearbox. Two words until those blocks are built and their
+  // latency is measured.
+  localparam int DESER_WORDS = 2;
+  localparam int DESER_MAX = 8;
+  int       deser_words = DESER_WORDS;
+
   // LATCH OFFSETS
   // Untrimmed input offsets in V, each latch its own, added to the file's nominal
   // sampler.offset (data and edge latches) or to the threshold DAC's level (error latch).

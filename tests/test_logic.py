@@ -146,6 +146,32 @@ def test_every_case_counts():
     assert {"vdc_120mv", "vdc_180mv", "window_0.45ui", "override_mission", "no_signal", "wrong_period"} <= set(names)
 
 
+def test_the_start_cases_run_at_every_offset_on_both_parameter_files():
+    cases = logic.cases()
+    for prefix, parameters in (("", logic.PARAMETERS), ("ss_hot_", logic.SS_HOT)):
+        starts = [case for case in cases if case.kind == "start" and case.name.startswith(prefix + "start_")]
+        assert len(starts) == 24
+        assert sorted({case.arguments["ppm"] for case in starts}) == [-200, 0, 200]
+        assert {case.arguments.get("params", logic.PARAMETERS) for case in starts} == {parameters}
+        assert len({case.group for case in starts}) == 3
+    assert {case.arguments["boost"] for case in cases if case.name.startswith("ss_hot_start_")} == {7}
+    assert len([case for case in cases if case.kind == "offset"]) == 18
+
+
+@pytest.mark.parametrize("values", [[2, 2, 2], [2, 2]])
+def test_the_deserialiser_latency_is_read_from_every_case(values):
+    run = [Case(f"c{index}", {}, figures={"deser_words": value}) for index, value in enumerate(values)]
+    assert logic.deser_words(run) == 2
+
+
+@pytest.mark.parametrize("values", [[2, 1, 2], [1, 2], []])
+def test_cases_that_disagree_on_the_latency_or_print_none_fail(values):
+    run = [Case(f"c{index}", {}, figures={"deser_words": value}) for index, value in enumerate(values)]
+    run.append(Case("crashed", {}))
+    with pytest.raises(BenchError):
+        logic.deser_words(run)
+
+
 def test_wide_windows_train_at_every_offset_and_the_widest_fails():
     cases = {case.name: case for case in logic.cases()}
     for window in ("1.0", "1.2"):
@@ -267,12 +293,30 @@ def test_sweep_runs_every_start_at_each_code_and_offset(tmp_path):
     parameters.write_text("ui 1e-10\n")
     run = logic.sweep_cases(parameters, [6, 7], [(0.0, 0.0), (6.98, -6.98)])
     assert len(run) == 2 * 2 * 64 and len({case.name for case in run}) == len(run)
-    case = next(case for case in run if case.name == "boost_7_+6.98/-6.98mV_start_5")
+    case = next(case for case in run if case.name == "boost_7_+0ppm_+6.98/-6.98mV_start_5")
     assert case.arguments["boost"] == 7 and case.arguments["start"] == "5.0000"
     assert float(case.arguments["offset_even"]) == pytest.approx(0.00698)
     assert float(case.arguments["offset_odd"]) == pytest.approx(-0.00698)
     assert case.arguments["params"] == parameters and case.expect == "train"
+    assert float(case.arguments["ppm"]) == 0 and "deser_words" not in case.arguments
+    assert case.arguments["mode"] == "eye"
     assert len({case.group for case in run}) == 4
+
+
+def test_sweep_runs_each_frequency_offset_with_the_latency_asked(tmp_path):
+    parameters = tmp_path / "params.txt"
+    parameters.write_text("ui 1e-10\n")
+    run = logic.sweep_cases(parameters, [7], starts=range(3), ppms=[200, -200], deser_words=1)
+    assert [case.name for case in run] == [f"boost_7_{ppm}ppm_+0mV_start_{start}"
+                                           for ppm in ("+200", "-200") for start in range(3)]
+    assert [float(case.arguments["ppm"]) for case in run] == [200] * 3 + [-200] * 3
+    assert not any("mode" in case.arguments for case in run)
+    assert {case.arguments["deser_words"] for case in run} == {1}
+    assert len({case.group for case in run}) == 2
+    with pytest.raises(BenchError):
+        logic.sweep_cases(parameters, [7], ppms=[])
+    with pytest.raises(BenchError):
+        logic.sweep_cases(parameters, [7], deser_words=-1)
 
 
 @pytest.mark.parametrize("boosts, offsets, starts", [([], [(0.0, 0.0)], [0]), ([8], [(0.0, 0.0)], [0]),
@@ -303,7 +347,7 @@ def test_sweep_table_names_each_miss(tmp_path, order):
     run[3].reasons = ["run failed: timed out"]
     lines = logic.sweep_table([run[index] for index in order])
     assert len(lines) == 1
-    assert lines[0].startswith("sweep boost_7_+0mV: 2 of 4 trained, eyes 97.5 to 101.0 mV, 3 missed: ")
+    assert lines[0].startswith("sweep boost_7_+0ppm_+0mV: 2 of 4 trained, eyes 97.5 to 101.0 mV, 3 missed: ")
     for miss in ("1 (status 4)", "2 (taps at 2 and 4, most of its group at 2 and 3)", "3 (no run)"):
         assert miss in lines[0]
 
