@@ -65,10 +65,14 @@ module cdr #(
                              late[half] > early[half] ? -2'sd1 : 2'sd0;
   end
 
-  // The training pulse gives one transition a word, so its vote counts twice to keep the
-  // loop gain of data mode. A locked data sample sits just after the rising crossing, so a
-  // word whose data has lost the '1' is taken as early. Without that vote a loop that
-  // overshoots early at 200 ppm loses the cursor while its integral runs the wrong way.
+  // The training pulse gives one transition a word, which votes once, so pulse mode moves half
+  // a code a word where data mode moves one. The deserialiser puts the word's move up to 7
+  // words after its sample, and a move of a whole code a word then overshoots the lock point by
+  // more than the codes on its early side. A locked data sample sits just after the rising
+  // crossing, so a word whose data has lost the '1' is taken as early, unless its edge samples
+  // still read the '1': then the data sample has run past a narrow '1' and the word is late.
+  // Without these votes a loop that overshoots at 200 ppm loses the cursor while its integral
+  // runs the wrong way.
   logic              transitions;
   logic signed [2:0] word_vote_next;
 
@@ -80,9 +84,9 @@ module cdr #(
 
   always_comb begin
     if (pulse_mode && !transitions)
-      word_vote_next = fill_early ? 3'sd2 : 3'sd0;
+      word_vote_next = !fill_early ? 3'sd0 : edge_word != '0 ? -3'sd1 : 3'sd1;
     else if (pulse_mode)
-      word_vote_next = half_sum > 0 ? 3'sd2 : half_sum < 0 ? -3'sd2 : 3'sd0;
+      word_vote_next = half_sum > 0 ? 3'sd1 : half_sum < 0 ? -3'sd1 : 3'sd0;
     else
       word_vote_next = half_sum;
   end
@@ -138,18 +142,24 @@ module cdr #(
 
   // HELD RATE
   // A word moves at most one code, so with votes the excess of a vote that runs with the
-  // integral is dropped, and the integral settles above the frequency offset (0.62 against
-  // 0.41 code a word at 200 ppm in pulse mode). When the votes stop, the integral is loaded
-  // with the codes moved over the last two whole blocks of 256 words instead, so the edge
-  // holds. Two blocks halve the error that the limit cycle leaves at the ends of the count.
+  // integral is dropped, and the integral settles away from the frequency offset. When the
+  // votes stop, the integral is loaded with the rate of the code instead, so the edge holds:
+  // the difference of the mean codes of the last two whole blocks of 256 words, divided by 256.
+  // Block means leave out most of the limit cycle, which grows with the deserialiser's
+  // latency and put up to 3 codes of drift into the window scan when the codes moved between
+  // the ends of the blocks were counted instead.
   logic [7:0] block_word;
   logic signed [1:0] step_last;
-  logic signed [9:0] block_steps, block_sum, block_before;
+  logic signed [9:0] block_steps, block_sum, block_before;  // codes moved since the block began
+  logic signed [17:0] block_area, area_sum, area_before;    // block_sum summed over the block
+  logic signed [19:0] mean_difference;                      // mean code difference x 256
   logic signed [ACC_BITS-1:0] rate, block_rate;
   logic votes_last;
 
   assign block_sum  = block_steps + 10'(step_last);
-  assign block_rate = (ACC_BITS'(block_before) + ACC_BITS'(block_sum)) <<< (FRAC_BITS - 9);
+  assign area_sum   = block_area + 18'(block_sum);
+  assign mean_difference = (20'(block_before) <<< 8) + 20'(area_sum) - 20'(area_before);
+  assign block_rate = ACC_BITS'(mean_difference >>> (16 - FRAC_BITS));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -157,6 +167,8 @@ module cdr #(
       step_last    <= '0;
       block_steps  <= '0;
       block_before <= '0;
+      block_area   <= '0;
+      area_before  <= '0;
       rate         <= '0;
       votes_last   <= 1'b0;
     end else if (clear) begin
@@ -164,6 +176,8 @@ module cdr #(
       step_last    <= '0;
       block_steps  <= '0;
       block_before <= '0;
+      block_area   <= '0;
+      area_before  <= '0;
       rate         <= '0;
       votes_last   <= 1'b0;
     end else begin
@@ -173,14 +187,18 @@ module cdr #(
       if (block_word == 8'd255) begin
         block_steps  <= '0;
         block_before <= block_sum;
+        block_area   <= '0;
+        area_before  <= area_sum;
         if (block_rate > LIMIT)
           rate <= LIMIT;
         else if (block_rate < -LIMIT)
           rate <= -LIMIT;
         else
           rate <= block_rate;
-      end else
+      end else begin
         block_steps <= block_sum;
+        block_area  <= area_sum;
+      end
     end
   end
 

@@ -96,9 +96,10 @@ module sequencer #(
   localparam int PULSE_HITS    = 12;   // words of the look that must hold a '1'
   localparam logic [4:0] SIGNAL_SHIFT = 5'd16; // half a UI, codes moved after a failed look
   // With a '1' window of a UI or more every edge sample after the crossing votes late, so only
-  // the first FIRST_OFFSET codes before the lock point vote early. Six codes hold the overshoot
-  // of a lock at -200 ppm, where four let it slip a UI, and leave windows from 7 codes up.
-  localparam logic [4:0] FIRST_OFFSET = 5'd6;  // data after the edge while locking
+  // the first FIRST_OFFSET codes before the lock point vote early. With the deserialiser in the
+  // loop ten codes hold the overshoot of a lock at -200 ppm, where six let it slip a UI, and
+  // leave windows from 11 codes up.
+  localparam logic [4:0] FIRST_OFFSET = 5'd10; // data after the edge while locking
   localparam logic [4:0] LAST_OFFSET  = 5'd31; // past 32 codes the other slot reads the pulse
   localparam logic [4:0] DATA_OFFSET  = 5'd16; // the data-mode spacing
   localparam logic [5:0] SINGLE_MARGIN = 6'd8; // placed data after the first offset with a single '1'
@@ -279,7 +280,8 @@ module sequencer #(
           // about 1 UI wide at zero. Early in such a window the bit after the cursor reads '1'
           // too, so the scan also keeps the first offset where it does not. The sample goes
           // SINGLE_MARGIN codes past that offset, or halfway from it to the next slot at 32 codes
-          // if that is nearer, but never before the data-mode 16 codes. The held edge drifts
+          // if that is nearer, but never before the data-mode 16 codes. Where the first step
+          // already reads a single '1', that step stands for the offset. The held edge drifts
           // by a few codes during the scan, and at 16 codes a 1.4 UI window gave two '1's
           // from a third of start phases. Two '1's at every offset fail at once.
           // The votes stop on the first early vote after a late one, which holds the edge at the

@@ -355,9 +355,10 @@ def test_sweep_table_names_each_miss(tmp_path, order):
 # WINDOW PLACEMENT
 
 # Data offset after the edge, state and status for each '1' window in codes: half the window
-# inside the scan, 16 codes while the bit after the cursor reads '0' from the first step, then
-# 8 codes past the first offset without it or halfway to 32, and status 4 where it never stops
-PLACED = {20: (10, 6, 0), 28: (14, 6, 0), 36: (16, 6, 0), 40: (16, 6, 0), 45: (21, 6, 0), 50: (25, 6, 0),
+# inside the scan, 8 codes past the first offset where the bit after the cursor reads '0' (the
+# scan's first step at 10 codes, when it reads '0' there already) or halfway to 32, never before
+# 16 codes, and status 4 where it never stops
+PLACED = {20: (10, 6, 0), 28: (14, 6, 0), 36: (18, 6, 0), 40: (18, 6, 0), 45: (21, 6, 0), 50: (25, 6, 0),
           56: (28, 6, 0), 63: (31, 6, 0), 64: (31, 13, 4), 70: (31, 13, 4)}
 
 
