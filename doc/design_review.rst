@@ -14,6 +14,7 @@ PRBS deck at three launch levels (N1 to N6), and the repairs proposed for it
 were read before they were built (V1 to V5). The linear front end was read and
 run once more, with the model's boost sweep from every start phase (P1 to P6),
 and the repairs proposed for it were read before they were built (W1 to W6).
+A later reading of the model's loop added X1.
 The table keeps each finding, its
 fix and the test or run that covers it. A run listed as pending stands in
 ``signoff/pending``.
@@ -662,3 +663,10 @@ fix and the test or run that covers it. A run listed as pending stands in
        (first stop on a simulator NaN at 4 ps, then 3 ps).
      - The clean-clone CI's wall and CPU time in the README; ci_time in
        ``signoff/pending``.
+   * - X1
+     - The model left the deserialiser out; with 2 words more, -200 ppm locks
+       slipped at ss_hot.
+     - serious
+     - Model carries 2 words; half-code pulse votes, 10-code lock offset,
+       edge-word late vote, held rate from block means.
+     - ``logic`` bench, rows logic_start, logic_offsets.

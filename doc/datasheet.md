@@ -106,7 +106,7 @@ The bench loads the second stage with the summer alone, because the summer with 
 
 The word-clock logic (`rtl/`, described in `doc/logic.md`) holds the bang-bang CDR, the training sequencer, the sign-sign LMS of both taps and the threshold, the PRBS7 checker and the registers. The real-number model (`model/`, described in `doc/model.md`) evaluates the summer at the sampling instants from a pulse-response table built from the model's parameters, around the same RTL, built by Verilator.
 
-The logic bench runs 65 cases on the nominal and ss_hot parameters, every latch group at +-3 sigma among them, and none fails (`signoff run` of 1c79d15); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test), and the bench, which reads latency and limit cycle in its prbs_0ppm case, prints 5 words and +-3.0 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives 14,490 cells and 1,482 flip-flops with the window placement fix and the signal detector referenced to the summer's rest (14,065 and 1,460 on c3fd47b). ABC's estimate of the longest path on the slow Liberty, 5.76 ns against the 6.4 ns word on c3fd47b, has not been run again.
+The model holds every word back 2 words between the samplers and the logic, the latency that the CML 1:4, cml2cmos, the CMOS 1:4 and the registered gearbox are taken to add until they are built and measured. The logic bench runs 89 cases on the nominal and ss_hot parameters with it, 48 start cases at 0 and +-200 ppm and every latch group at +-3 sigma among them, and none fails (`signoff sim signoff/lestap.toml logic --corner tt` on 43ca1db); vdc_180mv ends in status 11 (position 1 beyond the threshold DAC) with both taps zero. Its loop latency is 2 words in the logic (Icarus latency test), and the bench, which reads latency and limit cycle in its prbs_0ppm case, prints 6 words and +-5.0 codes. The Icarus reset test finds no unknown output. Synthesis with Yosys gives 14,823 cells and 1,519 flip-flops on 43ca1db, with the held rate from block means (14,065 and 1,460 on c3fd47b). ABC's estimate of the longest path on the slow Liberty, 5.76 ns against the 6.4 ns word on c3fd47b, has not been run again.
 
 The lane and model benches take the model's parameters from transistor runs of the blocks at their own corner. The figures below are from the lane bench's block runs (schematic) in the `signoff run` of `.ci/run` at commit ef1ea49, but for the bias ratios, which come from the run of 7006f6e (the later runs do not print them):
 

@@ -147,6 +147,8 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - With both edge latches at +6.98 or -6.98 mV, training at ss_hot boost 7 from start phase 0 ended in status 4, wide window (same run). Pulse mode locked the edge at code 1 instead of 5, for either sign, and the placed data sample then found the 1.42 UI '1' on both samples of a clock period. The offset's own shift of the crossing is under a code, so the 4 codes come from the lock's spread, which the window scan at this code already shows from some start phases without an offset. From the lane's start phase both cases trained with the zero-offset taps. Both train since the window placement below, and have left the list of misses (logic bench of e65f700).
 - Boosts 6 and 7 ended training in status 4 (wide window) from some start phases at ss_hot: from 4 and 22 of 64 on the model with the ss_hot parameters of the model bench of 146d058, and from 12 and 37 with both data latches offset by -6.98 mV (3 sigma). The trace of boost 7 shows the '1' window filling the scan (1.42 UI, 45 codes). PLACE put the data sample 16 codes after the held edge, but the edge had moved 0 to 5 codes earlier since the start of WINDOW, because the held rate is loaded from the codes moved over the last two blocks of LOCK and these still carry part of the lock's approach. In the failing runs, 15 of them after a move of 3 to 5 codes, the placed sample sat at -0.36 to -0.45 UI of the pulse's peak, so the bit after the cursor, 1 UI later, still lay inside the '1' window, which ends at +0.65 UI, and 6 or more of the 8 words held two '1's. The window scan now also keeps the first offset without a second '1' and places the sample 8 codes after it, or halfway from it to 32 codes, and no earlier than 16. Boosts 6 and 7 then trained from all 64 start phases with the data latches at 0 and +-6.98 mV, and at +-200 ppm, and every code that trained before still trained from all 64 at tt, ss_hot and ff_cold (`make logic-all` and the boost sweep on d155fd5). The later sample raises the cursor in the sweep by 1 to 3 threshold codes at boost 7, to 18.8 to 19.9 of the DAC's 31 codes at the three corners; on the ss_hot parameters of 9823780, from before the gain cut, it pushed boost 6 past the DAC (status 7 from all 64 start phases, where 60 trained).
 
+- Training was set on a model loop that left the deserialiser out. Holding every word back 2 words in the model (`+deser_words`), as the CML 1:4, cml2cmos, the CMOS 1:4 and the registered gearbox will, boost 7 on the ss_hot parameters of `tests/cases/model_ss_hot.txt` trained from 61, 64 and 9 of 64 start phases at 0, +200 and -200 ppm (RTL of ded9659, the start sweep's cases run six at a time on the model of cebaba8), and the logic bench failed 10 of its 89 cases. At -200 ppm the lock slipped a UI at a time and ended in status 3. The trace shows the loop reaching the lock point from the late side, where a '1' window of 1.42 UI gives 26 codes of late votes, at its whole code a word plus the offset's 0.41, and running past the 6 early codes before its first early vote took effect, with the integral wound the wrong way. A half-code pulse-mode step alone trained from 35 of 64 at -200 ppm, and a smaller step of a quarter code from 4, because it no longer outran the drift while the integral was still wrong. The half-code step with the lock 8 codes after the edge trained from all 192 start phases but from 55 of 64 with the data latches at +6.98 mV at -200 ppm. With 10 codes the 0.45 UI window at +200 ppm no longer locked, because its late side had shrunk to 4 codes, and a word whose data has lost the '1' now votes late where its edge word still holds it. A start sweep on the nominal parameters then swapped taps A and B (k = 2 and 3, whose heights are within 0.2 mV there) from 2 of 24 start phases, because the held rate counted over the ends of two blocks carried the limit cycle's +-2.5 codes into the window scan, which put the sweep's instant 4 codes later at start phase 40. The held rate is now the change of the blocks' mean codes. All cases of the logic bench pass, and the start sweep trains from every start phase at ss_hot (`doc/model.md`).
+
 ## Model
 - Changing the frequency offset moved every symbol by its index times the change of UI, so the stress run's sweep drove the wrong phase. The first stress runs still read 0 or 71 errors, because the figure came from the logic's PRBS checker, which restarts its count at each new lock. The far end now keeps its phase across a change of offset, and the stress figure is the model's own count of decisions against the symbols sent (7,792 errors before the fix).
 - The first runs at boost 4 ran at 7, because the model followed the RTL's reset value and the bench wrote it back. The bench checks that the boost written reaches the model.
@@ -168,6 +170,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Both data decisions took the parameter file's `sampler.offset`, the nominal offset of a symmetric sampler (about -0.0006 mV), and the edge and error latches took none, so no case or run saw an untrimmed latch. Each latch now carries its own offset (commit b072b33), and the logic bench trains with each group at 3 sigma.
 - `tests/cases/model_ss_hot.txt` still held the parameters of 9823780, before the first CTLE stage's 9.5 dB cut, so cursor_beyond_dac_ss_hot ran on a front end that is gone. On the parameters of the ss_hot model bench of 146d058 the cursor at boost 7 is 100.4 mV at the sweep's instant, and the case trained. The file is remade from that run, and the case now raises the summer's gain until V_DC is 100 mV (about the 9.5 dB given back), which ends in status 7 as before. At 104 mV it ended in status 4 instead, as boost 7 at ss_hot does from some start phases with its 1.42 UI '1' window.
 - The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. A redesign read -18.44 mV but is not in the design (failures note, Samplers), so the row is listed as unmet.
+- With the 2 words in the model, the jitter tolerance estimate of the model bench (a stretch row) went from log10 BER -16.11, -16.29 and -17.06 to -2.47, -1.82 and -2.19 at tt, ss_hot and ff_cold (`signoff sim` of the model bench on 43ca1db against the CI run of 1c79d15). Data mode is unchanged. The model now reads 7 to 8 words of loop latency, and the budget's bang-bang loop with 5 or 6 words of lag swings 0.33 to 0.40 UI peak under the 0.3 UIpp at 4 MHz, where 3 words gave 0.21 UI. A half-code step in data mode leaves 0.25 to 0.28 UI (the budget's loop alone), so the row is out of reach of the loop gain while the deserialiser's 2 words stand. Not mended.
 
 ## Lane
 - The lane's PRBS run at tt stopped at 27.6 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of a186845, schematic, boost 7). A rerun of that deck with the start cell's nodes saved shows every node of the cell and the bias line at rest to 0.5 mV up to 27.5 ns, so the stop is numerical. The same deck stopped there too with gear at 4 ps (29.96 ns) and with the block decks' node shunts (25.36 ns on the deck of f8c0cc0), and with that npn's self-heating off the stop moved to a demux tail on the same line. Trapezoidal at a 3 ps limit ran to the end. A PRBS run that fails is therefore made once more at 3 ps, and the bench prints the limit that its figures come from (prbs_step_limit_ps). In the CI run of 1c79d15 the tt run stopped at 4 ps again and ran through at 3 ps, and ss_hot and ff_cold ran through at 4 ps.

@@ -34,7 +34,7 @@ The table is the summer's response to one +1 symbol: the pad pulse through both 
 
 A sample at instant T sums the symbols of the last 48 UI, each weighted by the table at its own delay, and weights the rest of the response (summed over every later UI) by the mean of the 128 symbols before those 48 UI. For each word the model takes one row of the table at the word's data phase and one at its edge phase, with their slopes. Every sample of the word is then a dot product over the row, to first order in its small offset from the row's phase (RJ and the drift of a frequency offset across the word, at most a few ps). A debug run (`+trace=1`) checks the first bit of every word against the direct sum.
 
-The loop closes as follows. The samples of word w use the interpolator codes that the logic registered at the edge before word w, and the word reaches the logic's ports at the edge after word w. The model therefore adds two words to the logic's own latency. The deserialiser's latency in the chip is not in the model.
+The loop closes as follows. The samples of word w use the interpolator codes that the logic registered at the edge before word w, and the word would reach the logic's ports at the edge after word w, which adds two words to the logic's own latency. The model then holds every data, edge and error word back by the deserialiser's latency, 2 whole words, as the CML 1:4, cml2cmos, the CMOS 1:4 and the registered gearbox will in the chip. The figure stands until those blocks are built and their latency is measured. `+deser_words=N` sets another for a recorded run, and the model prints the latency it ran with as `deser_words`. Every bench that uses the model (logic, model, lane and the boost sweep) runs with the 2 words.
 
 A positive frequency offset means a far end faster than the receiver. When the offset changes, the far end keeps its phase: the symbol at the middle of the first word computed with the new offset keeps its time and only later symbols move. A test holds both to a known answer, with the codes standing still: 20 words at +-200 ppm move the sampling instant 0.256 UI against the cursor, and the opposite offset brings it back. Codes are unwrapped, so the sampling instant moves on smoothly through the 64-code wrap.
 
@@ -124,6 +124,7 @@ Every case writes TAP_RATIO from the parameters (111 for the nominal file) and B
 |---|---|---|
 | prbs_0ppm | 0 ppm, then 64 phase steps of +-0.4 UI for the latency | trained, both residuals within +-2.5 mV |
 | start_S_P | start phase S = 0, 8, .. 56 (all 64 under `make logic-all`), P = 0, +200, -200 ppm | trained; within each offset the same tap positions, and weights within 3 codes of the group's median |
+| ss_hot_start_S_P | the same start phases and offsets at boost 7 on the ss_hot parameters | as start_S_P |
 | vdc_120mv | summer response scaled to V_DC = 120 mV | trained |
 | vdc_180mv | V_DC = 180 mV | training fails with a status code and both taps at zero |
 | vdc_200mv | V_DC = 200 mV, beyond the threshold DAC's 185.8 mV | as vdc_180mv |
@@ -150,7 +151,7 @@ A case that the design fails today stays in as a listed miss, with its cause bes
 
 A start phase S shifts the far end's timing by S codes against the receiver, which has the same effect as starting the CDR S codes away. The logic's scan only moves upward, so the two scan directions against the pulse's drift come from the sign of the offset. The residual at a tapped position k is the model's own h[k] at the mean sampling instant of the last 256 words, plus the mean tap weight times tap.gain and the settled fraction (and the unsettled part of a tap at k - 1).
 
-The bench also prints the model's loop latency, the limit cycle, the UI simulated and the speed. The latency is taken from 64 far-end phase steps of 0.4 UI, alternately up and down: it is the first word sampled with a moved code, counted from the first word sampled after the step, where the mean code path turned to the step's direction passes half a code. The bang-bang limit cycle has runs of moves of its own, so a single step cannot give it. The limit cycle is half the spread of the data code over the last 256 words at 0 ppm.
+The bench prints the deserialiser latency that every case ran with (`deser_words`, which must be the same in all of them), and the failed start cases and latch offset cases on their own (`start_failures` of 48, `offset_failures` of 18). The project rows logic_deser_words (at least 2 words), logic_start and logic_offsets (none failed) hold them. The bench also prints the model's loop latency, the limit cycle, the UI simulated and the speed. The latency is taken from 64 far-end phase steps of 0.4 UI, alternately up and down: it is the first word sampled with a moved code, counted from the first word sampled after the step, where the mean code path turned to the step's direction passes half a code. The bang-bang limit cycle has runs of moves of its own, so a single step cannot give it. The limit cycle is half the spread of the data code over the last 256 words at 0 ppm.
 
 ## Results
 
@@ -206,6 +207,20 @@ On the RTL of d155fd5 the 384 cases had no miss, group checks included (both tap
 The same sweep at +200 and -200 ppm (the model's `+ppm`, outside `make logic-all`, no latch offset) trained boosts 6 and 7 from all 64 start phases on d155fd5, where 146d058 ended in status 4 from 2 and 6 start phases at +200 ppm and from 3 and 6 at -200 ppm.
 
 The later sample costs headroom at the cursor. At boost 7 from start phase 0 the cursor's level in the sweep (the baseline plus 2 h0) went from 15.8 to 18.8 threshold codes at ss_hot, from 17.6 to 19.9 at tt and from 18.0 to 18.8 at ff_cold, against the DAC's 31. On the older ss_hot parameters of 9823780 (`tests/cases/model_ss_hot.txt`, from before the first stage's gain was cut) the cursor of boost 6 already stood at 29.4 codes. There boost 6 went from 60 of 64 start phases trained (the other 4 in status 4) to status 7 (no cursor) from all 64, with the cursor at 31.3 codes, and boost 7 went from status 7 in 47 and status 4 in 17 to status 7 in all 64.
+
+### Deserialiser latency
+
+`make logic-all PARAMETERS=tests/cases/model_ss_hot.txt BOOSTS=7 PPMS="0 200 -200" OFFSETS="0 6.98 -6.98 6.98/-6.98"` on 43ca1db, the model's 2 words in the loop, trained boost 7 from all 64 start phases at each of the three offsets and four data-latch cases (768 cases, no miss, group checks included, 7 min 40 s of wall time on one core). The same target with `DESER_WORDS=1` and `DESER_WORDS=3`, at zero latch offset, trained all 192 cases each. The column for ded9659 comes from the same start sweep's cases on that commit's RTL around the model of cebaba8, run six at a time outside `make logic-all`:
+
+| Far end | ded9659, 0 words | ded9659, 1 word | ded9659, 2 words | 43ca1db, 1 word | 43ca1db, 2 words | 43ca1db, 3 words |
+|---|---|---|---|---|---|---|
+| 0 ppm | 64 of 64 | 64 of 64 | 61 (status 4 from 1, 2, 20) | 64 | 64 | 64 |
+| +200 ppm | 64 | 64 | 64 | 64 | 64 | 64 |
+| -200 ppm | 64 | 61 (status 3 from 7 and 53, 4 from 55) | 9 (status 3 from the other 55) | 64 | 64 | 64 |
+
+On the parameter files that the model benches of ded9659 wrote at tt and ff_cold (`signoff sim`, schematic block runs), the start sweep's cases on the RTL of 43ca1db, run six at a time, trained boosts 6 and 7 from all 64 start phases at 0 and +-200 ppm with the data latches at 0 and +-6.98 mV (1,152 cases a corner). At tt there was no miss. At ff_cold tap B went to k = 3 where most of its group took k = 4 in some trained runs: at boost 6 from 13 to 16 of 64 start phases at +200 ppm and none at 0 and -200 ppm, at boost 7 from 1 at +200 ppm. |h3| and |h4| lie within about 0.8 mV of each other at the sweep's instant there, and tap B takes -4 codes. The held rate from block means keeps the sweep's instant within 0.002 UI across start phases 0 to 11 at ff_cold boost 6 and +200 ppm, where the RTL of ded9659 with the same 2 words spread it from -0.094 to -0.031 UI, so the choice between k = 3 and 4 follows the heights' noise rather than the start phase.
+
+The CI logic bench's cases, run six at a time on the RTL of 43ca1db outside the bench, passed with 1 word but one, offset_edge_-3sigma on the nominal parameters, which chose k = 4 for tap B where prbs_0ppm chose k = 3 (h3 and h4 close on the nominal pulse). With 3 words all 89 passed.
 
 ## Boost code
 
