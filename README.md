@@ -17,19 +17,19 @@ LESTAP is a 10 GBd NRZ receiver slice in IHP SG13G2, the host-facing input of an
 
 "Schematic" means transistor netlists with estimated wire loads, simulated in ngspice, and "model" the real-number model with the logic inside it. No figure comes from an extracted layout yet.
 
-Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit 1c79d15, on an otherwise idle machine. That run took 29 min 6 s on 8 cores and 165.6 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 37 of 51 items passed, with every failing row listed in `signoff/pending`.
+Every row of this table comes from the `signoff run` of `.ci/run` in a clean clone with an empty HOME, at commit b49db4c, on an otherwise idle machine. That run took 42 min 4 s on 8 cores and 228.2 CPU-minutes, and `signoff` ended in SIGNOFF OPEN, 40 of 54 items passed, with every failing row listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the eight 1.25 Gb/s outputs, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 | lane, schematic, codes from the logic on the model |
-| Eye height at the summer | at least 50 mV | 96.48 mV | 106.93 mV | 71.09 mV | lane, schematic |
-| Eye width at the summer | at least 0.45 UI | 0.829 UI | 0.786 UI | 0.797 UI | lane, schematic |
-| Residual at the first tapped position | +-2.5 mV | +2.210 mV | +1.968 mV | +1.985 mV | lane, schematic |
-| Residual at the second tapped position | +-2.5 mV | -1.089 mV | -0.344 mV | -0.712 mV | lane, schematic |
-| Model eye against the transistor eye, same stretch and instant | at most 20 % | 5.7 % | 1.5 % | 1.1 % | lane, model against schematic |
-| Sampling instant against the eye centre | +-0.15 UI | +0.040 UI | +0.034 UI | +0.040 UI | lane, schematic, codes from the model |
-| Tap DAC kick latched before the first compared bit (project row) | at least 0 ns | 16.71 ns | 11.87 ns | 20.26 ns | lane, schematic |
-| Tap unit current across the compared window against its end-of-run value (project row) | +-1 % | 0.24 % | 0.75 % | 0.17 % | lane, schematic |
+| Eye height at the summer | at least 50 mV | 91.41 mV | 105.11 mV | 68.80 mV | lane, schematic |
+| Eye width at the summer | at least 0.45 UI | 0.850 UI | 0.778 UI | 0.824 UI | lane, schematic |
+| Residual at the first tapped position | +-2.5 mV | +1.955 mV | +2.002 mV | +1.902 mV | lane, schematic |
+| Residual at the second tapped position | +-2.5 mV | -0.883 mV | -1.313 mV | -0.313 mV | lane, schematic |
+| Model eye against the transistor eye, same stretch and instant | at most 20 % | 0.1 % | 1.4 % | 0.2 % | lane, model against schematic |
+| Sampling instant against the eye centre | +-0.15 UI | +0.011 UI | +0.035 UI | +0.019 UI | lane, schematic, codes from the model |
+| Tap DAC kick latched before the first compared bit (project row) | at least 0 ns | 16.72 ns | 11.87 ns | 20.26 ns | lane, schematic |
+| Tap unit current across the compared window against its end-of-run value (project row) | +-1 % | 0.26 % | 0.75 % | -0.25 % | lane, schematic |
 | Largest npn13G2 Vce, boost 0 and 7 | at most 1.6 V | 1.468 V | 1.405 V | 1.565 V | op, schematic |
 | Largest voltage across an sg13_lv device, boost 0 and 7 | at most 1.32 V | 1.202 V | 1.142 V | 1.261 V | op, schematic |
 | CTLE boost at 5 GHz, both stages into the summer, code 7 | at least 16 dB | 21.48 dB | 20.03 dB | 22.07 dB | ctle, schematic |
@@ -42,49 +42,50 @@ Every row of this table comes from the `signoff run` of `.ci/run` in a clean clo
 | Interpolator largest step, data / edge | at most 6.25 ps | 3.49 / 3.51 ps | 3.30 / 3.32 ps | 3.77 / 3.74 ps | interp, schematic |
 | Tap settled at the sampling edge, k = 2..5, both parities | at least 90 % | 96.9 % | 97.5 % | 97.4 % | taps, schematic |
 | Errors in 2,000,000 bits under the rail step, temperature ramp and +-200 ppm, data latches at 0, +-6.98 mV and opposite signs | 0 | 0 in 2,000,000 | 0 in 2,000,000 | 0 in 2,000,000 | model bench, parameters from block runs at the corner and at the far ends of temperature and supply |
-| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice and the data latch offsets (stretch row) | at most -12 | -16.11 | -16.29 | -17.06 | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag |
+| Jitter tolerance, 0.3 UIpp at 4 MHz, log10 of the estimated BER, worst over the codes that pass the boost choice and the data latch offsets (stretch row) | at most -12 | -2.47, missed | -1.82, missed | -2.19, missed | model bench, an estimate with 1 ps rms RJ, 2 mV rms noise and the loop's lag, the deserialiser's 2 words in it |
 | Bias settling, outputs without decoupling (project row) | at most 8 ns | 5.93 ns | 7.64 ns | 6.07 ns | bias, schematic |
 | Largest voltage in the bias block at power-up (project row) | at most 1.32 V | 1.226 V | 1.166 V | 1.282 V | bias, schematic |
-| Logic bench failures, cases | 0, at least 7 | 0 of 65 | | | logic, model on nominal and ss_hot parameters |
+| Logic bench failures, cases | 0, at least 7 | 0 of 89 | | | logic, model on nominal and ss_hot parameters, the deserialiser's 2 words in the loop |
+| Logic bench start and latch offset cases failed, with the deserialiser's latency in words (project rows) | 0, 0, at least 2 | 0 of 48, 0 of 18, 2 | | | logic, model |
 | Unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | Sampler offset, 3 sigma over 30 samples | +-10 mV | 6.98 mV | | | sampler, schematic |
 | Error sampler offset, 3 sigma over 30 samples (project row, unmet) | +-38 mV | -41.65 / +33.83 mV | | | sampler_th, schematic |
 
-The compared window of the PRBS run starts at bit 200, about 29 ns, where both tap DACs' start-up kicks have latched and a tap unit carries its end-of-run current within 1 %. The run launches 366 bits and compares 136. The model carries an untrimmed offset for each latch. The logic bench trains with each latch group at 3 sigma, and the model bench judges its stress run and jitter estimate with the data latches at 0, +-6.98 mV and opposite signs. The jitter figure is set by boost 3 with the data latches offset. The error sampler's offset misses its allowance on the negative side, and the threshold DAC's reach is short at boost 7 at tt and ss_hot (below), so both stand in `signoff/pending` with the rows and parts not built yet.
+The compared window of the PRBS run starts at bit 200, about 29 ns, where both tap DACs' start-up kicks have latched and a tap unit carries its end-of-run current within 1 %. The run launches 366 bits and compares 136. The model carries an untrimmed offset for each latch. The logic bench trains with each latch group at 3 sigma, and the model bench judges its stress run and jitter estimate with the data latches at 0, +-6.98 mV and opposite signs. The model holds every word back the 2 words that the deserialiser and gearbox are taken to add, so training, the stress run and the jitter estimate carry them. The jitter figure, a stretch row that gates nothing, is set by boost 6 at tt and ss_hot and boost 5 at ff_cold with the data latches at +6.98 mV, and misses at every corner with that latency (jtol_stretch in `signoff/pending`). The error sampler's offset misses its allowance on the negative side, and the threshold DAC's reach is short at boost 7 at tt and ss_hot (below), so both stand in `signoff/pending` with the rows and parts not built yet.
 
 ### Training and boost choice
 
-The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's trained eye at each code, from the lane benches of the CI run of 1c79d15:
+The lane bench first runs the block decks at its corner (the front end's AC and step, the pad pulse, the phase table on the bias block, the tap and threshold DACs, the sampler and the taps deck) and writes the model's parameters. The real logic then trains on the model at every boost code, with the far end at the lane's own phase. The boost choice takes the largest trained eye among the codes that trained with both taps inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position in a fit over four PRBS7 periods, and whose trained eye reaches the eye-height row's 50 mV. The mean codes and weights of the last 256 words of training go into the transistor lane. The model's trained eye at each code, from the lane benches of the CI run of b49db4c:
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | status 3 | 25.3 (eye) | 48.4 (eye) | 57.7 | 67.9 | 74.0 | 83.9 | 89.1 | 7 |
-| ss_hot | status 2 | 25.8 (eye) | 43.5 (eye) | 64.2 | 73.8 | 81.7 | 92.7 | 100.5 | 7 |
-| ff_cold | status 3 | 21.5 (eye) | 43.1 (eye) | 48.2 (eye) | 54.0 | 57.7 | 62.9 | 65.4 | 7 |
+| tt | status 1 | 24.8 (eye) | 48.2 (eye) | 56.8 | 68.7 | 74.6 | 84.8 | 90.8 (residual) | 6 |
+| ss_hot | status 1 | 25.8 (eye) | 44.9 (eye) | 63.7 | 72.9 | 81.8 | 92.8 | 100.7 | 7 |
+| ff_cold | status 1 | 22.2 (eye) | 43.3 (eye) | 47.6 (eye) | 54.0 | 57.8 | 63.2 | 66.9 (residual) | 6 |
 
-A code marked (eye) trained to an eye below 50 mV, and the choice passes over it. No code ends in status 4, and `make logic-all` at boosts 6 and 7 on the ss_hot parameters trains from every one of the 64 start phases (`doc/model.md`). At tt the choice between boosts 6 and 7 follows the start phase through the rounding of tap A's weight (boost_choice_start_phase in `signoff/pending`). The model bench, on its own parameter file, chose boost 6, 7 and 7. Lane figures without a row, from the same runs:
+A code marked (eye) trained to an eye below 50 mV, and one marked (residual) left more than 1.5 mV at a tapped position in the frozen model (+1.67 mV at tt and +1.56 mV at ff_cold), and the choice passes over both. Boost 0 ends in status 1, no signal. No code ends in status 4, and `make logic-all` at boost 7 on the ss_hot parameters, with the deserialiser's 2 words, trains from every one of the 64 start phases at 0 and +-200 ppm with the data latches at 0, +-6.98 mV and opposite signs (`doc/model.md`). At tt the choice between boosts 6 and 7 follows the start phase through the rounding of tap A's weight (boost_choice_start_phase in `signoff/pending`). The model bench, on its own parameter file, chose boost 7, 6 and 7. Lane figures without a row, from the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Taps from the model (position, code), threshold code | k = 2 at +21, k = 3 at +3, 9 | k = 2 at +23, k = 3 at +7, 11 | k = 2 at +14, k = 4 at -4, 7 |
-| Residual at the first tapped position: the model's, the lane's h less the model's, the tap current's drift | +0.734, +1.485, -0.010 mV | +0.771, +1.244, -0.048 mV | +0.634, +1.349, +0.001 mV |
-| Residual at the second tapped position, the same terms | -0.504, -0.583, -0.002 mV | +0.564, -0.899, -0.009 mV | -0.217, -0.495, -0.000 mV |
-| Change of the tapped residuals between the halves of the window | +0.411, +0.387 mV | +0.515, +0.254 mV | +0.204, +0.178 mV |
+| Taps from the model (position, code), threshold code | k = 2 at +17, k = 3 at +3, 8 | k = 2 at +23, k = 3 at +6, 11 | k = 2 at +12, k = 4 at -3, 7 |
+| Residual at the first tapped position: the model's, the lane's h less the model's, the tap current's drift | +0.365, +1.598, -0.008 mV | +0.771, +1.279, -0.048 mV | +0.593, +1.308, +0.002 mV |
+| Residual at the second tapped position, the same terms | -0.509, -0.373, -0.002 mV | -0.386, -0.920, -0.008 mV | +0.093, -0.405, -0.000 mV |
+| Change of the tapped residuals between the halves of the window | +0.249, +0.208 mV | +0.459, +0.139 mV | +0.165, +0.101 mV |
 | Kick latched, first compared bit | 12.24 ns, 28.95 ns | 17.09 ns, 28.97 ns | 8.68 ns, 28.94 ns |
-| Threshold DAC's reach at boost 7 with the error sampler's 38 mV allowance | -2.67 mV | -1.81 mV | +11.30 mV |
-| Model eye / transistor eye at the sampling instant | 87.97 / 93.25 mV | 101.11 / 99.63 mV | 65.37 / 66.13 mV |
-| h1 at the summer, PRBS fit | -27.64 mV | -16.27 mV | -34.01 mV |
-| V_DC at the pad / at the summer | 170.1 / 43.7 mV | 205.2 / 35.7 mV | 142.2 / 40.1 mV |
-| Narrowest demux retiming window, the error stream's included | 88.0 ps | 91.1 ps | 94.6 ps |
+| Threshold DAC's reach with the error sampler's 38 mV allowance, at boost 7 and at the chosen code | -3.66, +18.64 mV (boost 6) | -1.81 mV (boost 7) | +11.41, +28.80 mV (boost 6) |
+| Model eye / transistor eye at the sampling instant | 84.74 / 84.63 mV | 99.17 / 97.76 mV | 63.68 / 63.78 mV |
+| h1 at the summer, PRBS fit | -19.36 mV | -16.24 mV | -24.59 mV |
+| V_DC at the pad / at the summer | 170.1 / 41.7 mV | 205.2 / 35.7 mV | 142.2 / 39.0 mV |
+| Narrowest demux retiming window, the error stream's included | 86.3 ps | 91.1 ps | 94.5 ps |
 | Lane power from both rails, without the edge and error demuxes and the CMOS side | 229.1 mW | 202.1 mW | 254.2 mW |
 
 The three terms of each residual add up to it. The lane's h less the model's is the largest at every corner, which is the front end's compression (front_end_linearity in `signoff/pending`).
 
 ### Run time
 
-In the CI run of 1c79d15 the PRBS run took 658.9, 489.8 and 702.3 CPU-seconds at tt, ss_hot and ff_cold, or 1.80, 1.34 and 1.92 CPU-seconds a bit launched (366 bits), against about 1 aimed at. At tt the first run, at the 4 ps step limit, stopped at 27.6 ns on a simulator NaN, and the figures come from the run made once more at 3 ps (failures note, Lane). The lane benches took 24.0, 15.8 and 16.3 minutes and the model benches 9.2, 7.9 and 6.3 minutes, against limits of 60 and 40. Every bench runs its own block decks in its own run folder, and no bench takes another's results.
+In the CI run of b49db4c the PRBS run took 736.6, 673.0 and 967.4 CPU-seconds at tt, ss_hot and ff_cold, or 2.01, 1.84 and 2.64 CPU-seconds a bit launched (366 bits), against about 1 aimed at, each at the 4 ps step limit with no second run. The lane benches took 22.8, 22.1 and 23.2 minutes and the model benches 15.1, 11.3 and 9.9 minutes (from the times of each run folder's first and last files), against limits of 60 and 40. The whole CI run took 42 min 4 s against the 30 aimed at (ci_time in `signoff/pending`). Every bench runs its own block decks in its own run folder, and no bench takes another's results.
 
-The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged case (boost 3, data latches at -6.98 mV), in `doc/bathtub_tt.png` (model), all from the CI run of 1c79d15. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 7 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 7 --start -28.8 --plot doc/training_tt.png`.
+The eyes at tt and ss_hot are in `doc/eye_tt.png` and `doc/eye_ss_hot.png` (schematic) and the model bench's bathtub estimate at tt, at its worst judged case (boost 6, data latches at +6.98 mV), in `doc/bathtub_tt.png` (model), all from the CI run of b49db4c. The training trace in `doc/training_tt.png` (model) was made from the tt parameter file that the lane bench wrote in that run, at its chosen boost 6 and its start phase, with `python3 -m lestap.model trace PARAMS --boost 6 --start -28.8 --plot doc/training_tt.png`.
 
 Only a run of the sign-off tool that ends in `SIGNOFF PASS` is signed off. Until then the open rows are listed, with their reasons, in `signoff/pending`.
 
@@ -104,7 +105,7 @@ Both first install the Debian packages of `tools/packages.txt` that are missing 
 | Target | What it runs |
 |---|---|
 | `make logic` | the logic bench on the model's nominal parameters, with the Icarus reset test |
-| `make logic-all` | the logic bench's cases from all 64 start phases at each offset; with `PARAMETERS=FILE BOOSTS="6 7" OFFSETS="0 6.98 -6.98"`, every start phase at those codes on a corner's parameter file with the data latches offset (recorded in `doc/model.md`) |
+| `make logic-all` | the logic bench's cases from all 64 start phases at each offset; with `PARAMETERS=FILE BOOSTS="6 7" OFFSETS="0 6.98 -6.98" PPMS="0 200 -200"`, every start phase at those codes on a corner's parameter file with the data latches offset, at each far-end offset (`DESER_WORDS=N` for another deserialiser latency than the model's 2 words; recorded in `doc/model.md`) |
 | `make model-stress PARAMETERS=FILE` | the 2,000,000-bit stress run on a parameter file |
 | `make model-boost PARAMETERS=FILE` | the trained eye at every boost code |
 | `make model-trace PARAMETERS=FILE BOOST=N` | the training trace and its plot |

@@ -139,27 +139,27 @@ The largest errors sit at the ends of the sweep, at 0 V (ff_cold) and 0.95 V (ss
 
 ## Lane results
 
-The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit 1c79d15, schematic). The compared window starts at bit 200 of 366.
+The whole transistor lane, pad to the eight 1.25 Gb/s outputs, powered up from zero at each corner, with the codes that the real logic found on the model at the same corner (lane bench in the `signoff run` of `.ci/run`, commit b49db4c, schematic). The compared window starts at bit 200 of 366.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, at least 127 | 0 of 136 | 0 of 136 | 0 of 136 |
-| Eye height at the summer | at least 50 mV | 96.48 mV | 106.93 mV | 71.09 mV |
-| Eye width at the summer | at least 0.45 UI | 0.829 UI | 0.786 UI | 0.797 UI |
-| Residual, first and second tapped position | +-2.5 mV | +2.210, -1.089 mV | +1.968, -0.344 mV | +1.985, -0.712 mV |
-| Model eye against the transistor eye | at most 20 % | 5.7 % | 1.5 % | 1.1 % |
-| Sampling instant against the eye centre | +-0.15 UI | +0.040 UI | +0.034 UI | +0.040 UI |
-| Kick latched before the first compared bit | at least 0 ns | 16.71 ns | 11.87 ns | 20.26 ns |
-| Tap unit current across the window against its end-of-run value | +-1 % | 0.24 % | 0.75 % | 0.17 % |
-| Boost code (model), h1 | | 7, -27.64 mV | 7, -16.27 mV | 7, -34.01 mV |
-| V_DC at the summer | | 43.7 mV | 35.7 mV | 40.1 mV |
-| Narrowest demux retiming window, the error stream's included | | 88.0 ps | 91.1 ps | 94.6 ps |
+| Eye height at the summer | at least 50 mV | 91.41 mV | 105.11 mV | 68.80 mV |
+| Eye width at the summer | at least 0.45 UI | 0.850 UI | 0.778 UI | 0.824 UI |
+| Residual, first and second tapped position | +-2.5 mV | +1.955, -0.883 mV | +2.002, -1.313 mV | +1.902, -0.313 mV |
+| Model eye against the transistor eye | at most 20 % | 0.1 % | 1.4 % | 0.2 % |
+| Sampling instant against the eye centre | +-0.15 UI | +0.011 UI | +0.035 UI | +0.019 UI |
+| Kick latched before the first compared bit | at least 0 ns | 16.72 ns | 11.87 ns | 20.26 ns |
+| Tap unit current across the window against its end-of-run value | +-1 % | 0.26 % | 0.75 % | -0.25 % |
+| Boost code (model), h1 | | 6, -19.36 mV | 7, -16.24 mV | 6, -24.59 mV |
+| V_DC at the summer | | 41.7 mV | 35.7 mV | 39.0 mV |
+| Narrowest demux retiming window, the error stream's included | | 86.3 ps | 91.1 ps | 94.5 ps |
 | Lane power, both rails | | 229.1 mW | 202.1 mW | 254.2 mW |
-| PRBS run step limit | | 3 ps (after a stop at 4 ps) | 4 ps | 4 ps |
+| PRBS run step limit | | 4 ps | 4 ps | 4 ps |
 
-The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +17 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. Across the compared window a tap unit's current still swings by 2 to 3 % at tt and ss_hot, because the kick fades slowly near the settled line and its latch pulls the line down through the kick's gates; at ff_cold it stays within 0.4 % (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
+The boost choice takes the largest trained eye among the codes whose taps stay inside the DAC, whose model, codes frozen, leaves at most 1.5 mV at each tapped position, and whose trained eye reaches 50 mV (the README gives every code's eye and status). No code ends in status 4. With the first stage's gain cut the choice takes boosts 6 and 7, where tap A trains to +12 to +23 codes. Each tap DAC starts its reference line with a kick that mirrors twelve times the shortfall of a copy of the line's diode current into the line and latches off once the line is up; at the end of the run its gate sits at 0.104, 0.128 and 0.091 V. Across the compared window a tap unit's current still swings by 2 to 3 % at tt and ss_hot, because the kick fades slowly near the settled line and its latch pulls the line down through the kick's gates; at ff_cold it stays within 0.4 % (see Design failures, Summer). The PRBS run is trapezoidal at a 4 ps step limit with sine bench clocks and a transmitter source without breakpoints. Against gear at 1 ps on the same decks it reads the eye 4.0 and 11.5 mV low at tt and ss_hot and the residuals within 0.53 mV (see Design failures, Lane).
 
 From the op bench (same run, schematic), over one lane power-up at boost 0 whose codes are written to boost 7 halfway, with every tap mux cell selected in one half and deselected in the other, the largest npn13G2 Vce is 1.468, 1.405 and 1.565 V, and the largest voltage across an sg13_lv device is 1.202, 1.142 and 1.261 V. The op bench runs trapezoidal at a 4 ps limit; against gear at 2 ps it gave the same extremes at tt and ss_hot and a Vce 3 mV higher at ff_cold. The extremes are read before the write and from 1 ns after it; through the write itself a CTLE boost switch saw 1.284 V at tt in an earlier run (see Design failures, Lane). The tap mux's park switches are thick-oxide nMOS, rated above every rail.
 
-From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the codes that pass the boost choice, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold at every code that passes the boost choice, with the data latches at 0, +6.98, -6.98 mV and opposite signs, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, centred on the middle of the bathtub's opening at 1e-12, is log10 BER -16.11, -16.29 and -17.06 at worst over those codes and offsets (boost 3 at tt and ss_hot, boost 4 at ff_cold, data latches offset; an estimate, not a measurement). An edge latch's offset moves the lock point in pulse mode and training and leaves a dead zone of about the offset over the edge's slope in mission mode, which the estimate does not carry. The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
+From the model bench of the same run (model, parameters from block runs at the corner and at the far ends of temperature and supply, the far ends' AC at the codes that pass the boost choice, every coefficient printed): 0 errors in 2,000,000 bits at tt, ss_hot and ff_cold at every code that passes the boost choice, with the data latches at 0, +6.98, -6.98 mV and opposite signs, trained at the corner and then under the 5 % rail step, the ramp to -20 C and on to 110 C and the +-200 ppm sweep. Its jitter tolerance estimate for 0.3 UIpp at 4 MHz, with 1 ps rms RJ, 2 mV rms noise and the loop's lag, centred on the middle of the bathtub's opening at 1e-12, is log10 BER -2.47, -1.82 and -2.19 at worst over those codes and offsets (boost 6 at tt and ss_hot, boost 5 at ff_cold, data latches at +6.98 mV; an estimate, not a measurement), which misses the stretch row's -12. The loop's lag now carries the deserialiser's 2 words, and the model reads 4 to 9 words of loop latency from code to code, mostly 7 or more, against 4 to 5 without them. An edge latch's offset moves the lock point in pulse mode and training and leaves a dead zone of about the offset over the edge's slope in mission mode, which the estimate does not carry. The bathtub at tt is in `doc/bathtub_tt.png`, the eye at ss_hot in `doc/eye_ss_hot.png` and the training trace on the lane's tt parameters in `doc/training_tt.png`.
 

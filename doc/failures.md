@@ -170,7 +170,7 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Both data decisions took the parameter file's `sampler.offset`, the nominal offset of a symmetric sampler (about -0.0006 mV), and the edge and error latches took none, so no case or run saw an untrimmed latch. Each latch now carries its own offset (commit b072b33), and the logic bench trains with each group at 3 sigma.
 - `tests/cases/model_ss_hot.txt` still held the parameters of 9823780, before the first CTLE stage's 9.5 dB cut, so cursor_beyond_dac_ss_hot ran on a front end that is gone. On the parameters of the ss_hot model bench of 146d058 the cursor at boost 7 is 100.4 mV at the sweep's instant, and the case trained. The file is remade from that run, and the case now raises the summer's gain until V_DC is 100 mV (about the 9.5 dB given back), which ends in status 7 as before. At 104 mV it ended in status 4 instead, as boost 7 at ss_hot does from some start phases with its 1.42 UI '1' window.
 - The error sampler's offset had never been measured and was estimated from device counts at about 4 mV sigma. The sampler_th bench at tt (30 samples, on the deck of f48e885) gives a sigma of 12.6 mV and -41.65 mV at 3 sigma, with one sample at -38.3 mV, close to the end of the first search span of +-40 mV. The span is now +-100 mV, and that sample read the same. That is more than the 38 mV that the threshold DAC's reach allows. A redesign read -18.44 mV but is not in the design (failures note, Samplers), so the row is listed as unmet.
-- With the 2 words in the model, the jitter tolerance estimate of the model bench (a stretch row) went from log10 BER -16.11, -16.29 and -17.06 to -2.47, -1.82 and -2.19 at tt, ss_hot and ff_cold (`signoff sim` of the model bench on 43ca1db against the CI run of 1c79d15). Data mode is unchanged. The model now reads 7 to 8 words of loop latency, and the budget's bang-bang loop with 5 or 6 words of lag swings 0.33 to 0.40 UI peak under the 0.3 UIpp at 4 MHz, where 3 words gave 0.21 UI. A half-code step in data mode leaves 0.25 to 0.28 UI (the budget's loop alone), so the row is out of reach of the loop gain while the deserialiser's 2 words stand. Not mended.
+- With the 2 words in the model, the jitter tolerance estimate of the model bench (a stretch row) went from log10 BER -16.11, -16.29 and -17.06 to -2.47, -1.82 and -2.19 at tt, ss_hot and ff_cold (`signoff sim` of the model bench on 43ca1db, and the same in the CI run of b49db4c, against the CI run of 1c79d15). Data mode is unchanged. The model now reads 4 to 9 words of loop latency from code to code, mostly 7 or more, and the budget's bang-bang loop with 5 or 6 words of lag swings 0.33 to 0.40 UI peak under the 0.3 UIpp at 4 MHz, where 3 words gave 0.21 UI. A half-code step in data mode leaves 0.25 to 0.28 UI (the budget's loop alone), so the row is out of reach of the loop gain while the deserialiser's 2 words stand. Not mended.
 
 ## Lane
 - The lane's PRBS run at tt stopped at 27.6 of 43.6 ns on a time step too small in the sense npn of the error demux's line start cell, after an npn self-heating limiter had returned a NaN (CI run of a186845, schematic, boost 7). A rerun of that deck with the start cell's nodes saved shows every node of the cell and the bias line at rest to 0.5 mV up to 27.5 ns, so the stop is numerical. The same deck stopped there too with gear at 4 ps (29.96 ns) and with the block decks' node shunts (25.36 ns on the deck of f8c0cc0), and with that npn's self-heating off the stop moved to a demux tail on the same line. Trapezoidal at a 3 ps limit ran to the end. A PRBS run that fails is therefore made once more at 3 ps, and the bench prints the limit that its figures come from (prbs_step_limit_ps). In the CI run of 1c79d15 the tt run stopped at 4 ps again and ran through at 3 ps, and ss_hot and ff_cold ran through at 4 ps.
