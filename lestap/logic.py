@@ -348,7 +348,7 @@ def split_misses(cases):
     return [case for case in failed if not case.miss], [case for case in failed if case.miss]
 
 
-def deser_words(cases):
+def common_deser_words(cases):
     """The deserialiser latency that every case ran with; cases that disagree, or none that ran, raise."""
     values = {case.figures["deser_words"] for case in cases if "deser_words" in case.figures}
     if len(values) != 1:
@@ -553,7 +553,7 @@ def main():
             print(f"{kind}_cases = {len(counted)}")
             print(f"{kind}_failures = {sum(1 for case in failures if case.kind == kind)}")
     try:
-        print(f"deser_words = {deser_words(run):g}")
+        print(f"deser_words = {common_deser_words(run):g}")
     except BenchError as error:
         print(f"deserialiser latency: {error}")
         broken = True

@@ -340,9 +340,10 @@ module front_end import model_pkg::*; (
   endfunction
 
   // DESERIALISER
-  logic [63:0] data_line[DESER_MAX] = '{default: '0};
-  logic [63:0] edge_line[DESER_MAX] = '{default: '0};
-  logic [31:0] error_line[DESER_MAX] = '{default: '0};
+  // Entry m holds the word computed m clock edges ago, entry 0 this edge's.
+  logic [63:0] data_line[DESER_MAX + 1] = '{default: '0};
+  logic [63:0] edge_line[DESER_MAX + 1] = '{default: '0};
+  logic [31:0] error_line[DESER_MAX + 1] = '{default: '0};
 
   // WORD
   real ppm_last = 0.0;
@@ -420,23 +421,17 @@ module front_end import model_pkg::*; (
     end
 
     sample_index += WORD;
-    if (deser_words == 0) begin
-      data_word  <= data_bits;
-      edge_word  <= edge_bits;
-      error_word <= error_bits;
-    end else begin
-      data_word  <= data_line[deser_words - 1];
-      edge_word  <= edge_line[deser_words - 1];
-      error_word <= error_line[deser_words - 1];
-      for (int m = DESER_MAX - 1; m > 0; m--) begin
-        data_line[m]  = data_line[m - 1];
-        edge_line[m]  = edge_line[m - 1];
-        error_line[m] = error_line[m - 1];
-      end
-      data_line[0]  = data_bits;
-      edge_line[0]  = edge_bits;
-      error_line[0] = error_bits;
+    for (int m = DESER_MAX; m > 0; m--) begin
+      data_line[m]  = data_line[m - 1];
+      edge_line[m]  = edge_line[m - 1];
+      error_line[m] = error_line[m - 1];
     end
+    data_line[0]  = data_bits;
+    edge_line[0]  = edge_bits;
+    error_line[0] = error_bits;
+    data_word  <= data_line[deser_words];
+    edge_word  <= edge_line[deser_words];
+    error_word <= error_line[deser_words];
   end
 
   // FROZEN CODES

@@ -161,7 +161,7 @@ def test_the_start_cases_run_at_every_offset_on_both_parameter_files():
 @pytest.mark.parametrize("values", [[2, 2, 2], [2, 2]])
 def test_the_deserialiser_latency_is_read_from_every_case(values):
     run = [Case(f"c{index}", {}, figures={"deser_words": value}) for index, value in enumerate(values)]
-    assert logic.deser_words(run) == 2
+    assert logic.common_deser_words(run) == 2
 
 
 @pytest.mark.parametrize("values", [[2, 1, 2], [1, 2], []])
@@ -169,7 +169,7 @@ def test_cases_that_disagree_on_the_latency_or_print_none_fail(values):
     run = [Case(f"c{index}", {}, figures={"deser_words": value}) for index, value in enumerate(values)]
     run.append(Case("crashed", {}))
     with pytest.raises(BenchError):
-        logic.deser_words(run)
+        logic.common_deser_words(run)
 
 
 def test_wide_windows_train_at_every_offset_and_the_widest_fails():
