@@ -14,7 +14,7 @@ PRBS deck at three launch levels (N1 to N6), and the repairs proposed for it
 were read before they were built (V1 to V5). The linear front end was read and
 run once more, with the model's boost sweep from every start phase (P1 to P6),
 and the repairs proposed for it were read before they were built (W1 to W6).
-A later reading of the model's loop added X1.
+A later reading of the model's loop added X1, and one of the documents X2.
 The table keeps each finding, its
 fix and the test or run that covers it. A run listed as pending stands in
 ``signoff/pending``.
@@ -670,3 +670,11 @@ fix and the test or run that covers it. A run listed as pending stands in
      - Model carries 2 words; half-code pulse votes, 10-code lock offset,
        edge-word late vote, held rate from block means.
      - ``logic`` bench, rows logic_start, logic_offsets.
+   * - X2
+     - Datasheet omits which clock leads; crossed-corner note implies all
+       crossings run, yet ff_hot_high, not run, overstresses xdiv5's follower
+       tail.
+     - moderate
+     - Clock inputs row: Q lags I by 50 ps; note says six crossings, names
+       ff_hot_high.
+     - Documents only; no run.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The three corners of the sign-off pair slow transistors with slow passives, heat and low rails (ss_hot), and fast transistors with fast passives, cold and high rails (ff_cold). The specification allows more than that: both rails at +-5 %, -20 to 110 C, and process and passives each at either end. We run the shortest bench of every block once at the crossings that these ranges allow and that the sign-off corners leave out. These runs are not part of CI. `make crossed` makes them, and every figure below comes from it, on the schematic (transistor netlists with estimated wire loads), simulated in ngspice.
+The three corners of the sign-off pair slow transistors with slow passives, heat and low rails (ss_hot), and fast transistors with fast passives, cold and high rails (ff_cold). The specification allows more than that: both rails at +-5 %, -20 to 110 C, and process and passives each at either end. We run the shortest bench of every block once at six of the crossings that these ranges allow and that the sign-off corners leave out. These runs are not part of CI. `make crossed` makes them, and every figure below comes from it, on the schematic (transistor netlists with estimated wire loads), simulated in ngspice.
 
 ## Corners
 
@@ -20,6 +20,8 @@ We chose them as follows:
 - ff_wcs_cold takes the fast transistors with the slow passives. We put it at -20 C and the high rails, because the wcs loads give the largest swing for the largest currents, and ff_cold, which is also cold and high, gives the largest npn13G2 Vce and sg13_lv voltage of the sign-off corners. The stress rows (1.6 V Vce, 1.32 V on sg13_lv) have the least margin of the block rows at ff_cold, and speed is not at risk with fast transistors.
 - ss_bcs_cold was added after the first runs. The tap DAC full scale met its 23 mV at ss_bcs_hot by only 0.03 mV, and ss_cold gave a 2.5 % smaller full scale than ss_hot, so the same passives cold can bind.
 - ss_cold_high was added after ss_cold missed the Vce row on the error sampler's clock follower, whose tails see a collector voltage that we expected to rise with vcc. It did not (see below), so ss_cold stays the worse of the two.
+
+ff_hot_high (ff with bcs passives, 110 C, 1.26 / 2.625 V) is not run by `make crossed`, and there, in a whole-lane run with PRBS, a tail npn13G2 of the 2.5 GHz divider's clock follower (xlane.xdiv5.xclock) stays above the kit's 1.6 V Vce rating after power-up.
 
 Return loss binds at the sign-off corners themselves. The termination is rsil, whose sheet resistance and positive temperature coefficient add at ss_hot (wcs and hot, 11.08 dB) and at ff_cold (bcs and cold, 11.40 dB), and partly cancel at every crossing here.
 

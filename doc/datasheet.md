@@ -11,7 +11,7 @@ LESTAP takes a 10 GBd NRZ stream from a lossy host channel and delivers it as ei
 | Temperature | -20 to 110 C |
 | Corners signed off | tt (2.5 V, 1.2 V, 27 C), ss_hot (2.375 V, 1.14 V, 110 C, wcs), ff_cold (2.625 V, 1.26 V, -20 C, bcs) |
 | Input | 100 ohm differential, DC coupled at 0.62 vcc |
-| Clock inputs | I and Q at 5 GHz, CML at collector level |
+| Clock inputs | I and Q at 5 GHz, CML at collector level, Q lagging I by a quarter period (50 ps), so that a higher interpolator code delays the sampling clock |
 | Reference | 100 uA into iref |
 
 ## Block interfaces

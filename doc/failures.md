@@ -70,10 +70,12 @@ Each entry is a failure met while building the lane, with its cause and the fix.
 - Unit tail Vce reached 1.64 to 1.70 V at ff_cold. Series tail resistors and a diode level shift fixed it.
 - The interpolator's rising crossing drifted up to 3 ps over a run under mismatch, as limiter offsets unbalanced the operating point and the pairs warmed. The phase is now the duty-cycle-corrected edge, the mean of the rising and the next falling crossing less a quarter period.
 - A pMOS pull-up and an inverter overshoot put 1.35 V and 1.32 V across sg13_lv devices at ff_cold. An nMOS follower pull-up and a smaller unit inverter fixed both.
+- The datasheet gave I and Q at 5 GHz without saying which leads. With Q leading I a higher interpolator code advances the clock, against the sense the CDR assumes. The Clock inputs row now says Q lags I by a quarter period (50 ps), as the lane bench drives it.
 
 ## Dividers and demux
 - The divider's ibias pin peaked at 0.9525 V at ff_cold from clock kick through the tail junctions, above the 0.95 V the bias block can source. A 0.6 pF cap on the bias line brought it to 0.936 V.
 - With one divider chain, no phase centres the odd stream's second demux stage. It takes Q of the 1.25 GHz divider, which leaves 106 ps of hold, instead of I, which left 88 ps of setup.
+- The crossed corners note said it ran the crossings that the ranges allow, but ran six, and ff_hot_high (ff, bcs, 110 C, high rails) is not among them. A whole-lane PRBS run there keeps a tail of the 2.5 GHz divider's clock follower above the kit's 1.6 V Vce rating after power-up. No row of the specification sets that rating, and the circuit is unchanged; the note now says six crossings and names this one.
 
 ## Summer
 - With the kit's HBT self-heating on, the summer and its loads had no operating point, and above 80 C a single npn13G2 already returns a NaN from the temperature limiter in the first Newton step. The tapdac bench sweeps the codes at 27 C first and then at the corner from that solution, and the development deck starts from zero with ramped supplies.
