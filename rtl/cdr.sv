@@ -17,8 +17,8 @@ module cdr #(
   // sequencer
   input  logic        votes_on,      // votes move the phase
   input  logic        both_edges,    // falling transitions vote too
-  input  logic        pulse_mode,    // one transition a word, which votes twice
-  input  logic        fill_early,    // a word without a rising transition votes early
+  input  logic        pulse_mode,    // one transition a word, which votes once
+  input  logic        fill_early,    // a word without a rising transition votes early, late if its edge word holds a '1'
   input  logic        clear,         // integral and accumulator to zero
   input  logic signed [1:0] slew,    // move both interpolators one code
   input  logic [5:0]  spacing,       // wanted edge code minus data code

@@ -30,7 +30,7 @@ module sequencer #(
   output logic        votes_on,
   output logic        both_edges,
   output logic        pulse_votes,     // one transition a word
-  output logic        fill_early,      // a word that lost the cursor votes early
+  output logic        fill_early,      // a word that lost the cursor votes early, late if its edge word holds a '1'
   output logic        loop_clear,
   output logic signed [1:0] slew,
   output logic [5:0]  spacing,
